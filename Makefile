@@ -1,0 +1,77 @@
+# gunmetal-iq: netlists, benches and sign-off
+CORNER ?= tt
+BLOCK ?= vco
+MISMATCH ?= 0
+PYTHON ?= python3
+SIGNOFF ?= signoff
+CONFIG := signoff/pll.toml
+
+SCHEMATICS := $(wildcard circuits/*.sch)
+NETLISTS := $(patsubst circuits/%.sch,build/netlist/%.spice,$(SCHEMATICS))
+MODELS := $(patsubst model/%.va,build/osdi/%.osdi,$(wildcard model/*.va))
+BENCHES := vco stress
+
+.PHONY: all netlists symbols osdi loop loop-transistors bench model budget layout sweeps datasheet test signoff clean
+
+all: netlists osdi
+
+netlists: $(NETLISTS)
+
+build/netlist/%.spice: circuits/%.sch tools/netlist.sh
+	tools/netlist.sh build/netlist $<
+
+# Symbols are written by xschem from each schematic's pins
+symbols:
+	cd circuits && for sch in *.sch; do \
+	  xschem -q -x --no_x --rcfile $$PDK_ROOT/sky130A/libs.tech/xschem/xschemrc \
+	    --command 'xschem make_symbol; xschem exit closewindow force' $$sch >/dev/null 2>&1 || exit 1; done
+
+osdi: $(MODELS)
+
+build/osdi/%.osdi: model/%.va
+	@mkdir -p build/osdi
+	openvaf -o $@ $<
+
+# The whole transistor loop at typical; the behavioural settling run at other corners is not built yet
+loop: netlists osdi
+ifeq ($(CORNER),tt)
+	$(SIGNOFF) sim $(CONFIG) loop --corner tt
+else
+	@echo "make loop CORNER=$(CORNER): the settling run is not built yet (pending rows lock_settle, lock_count, lock_sign, model_agreement)" >&2; exit 1
+endif
+
+loop-transistors: netlists osdi
+	$(SIGNOFF) sim $(CONFIG) loop --corner $(CORNER)
+
+bench: netlists osdi
+ifeq ($(MISMATCH),0)
+	@if echo " $(BENCHES) " | grep -q " $(BLOCK) "; then \
+	  $(SIGNOFF) sim $(CONFIG) $(BLOCK) --corner $(CORNER); \
+	else echo "make bench BLOCK=$(BLOCK): no such bench yet (signoff/pending lists what is not built)" >&2; exit 1; fi
+else
+	@echo "make bench MISMATCH=1: the mismatch benches are not built yet (pending rows iq_error_mismatch, duty_mismatch, ref_spur_mismatch)" >&2; exit 1
+endif
+
+model:
+	@echo "make model: the behavioural model fit is not built yet (pending rows lock_time, phase_margin, bandwidth)" >&2; exit 1
+
+budget:
+	@echo "make budget: the noise budget is not built yet (pending rows jitter, phase_noise_1mhz, tap_gain)" >&2; exit 1
+
+layout:
+	@echo "make layout: the I/Q divider layout is not drawn yet (pending cell div2_iq layout)" >&2; exit 1
+
+sweeps:
+	@echo "make sweeps: the long sweeps are not built yet (signoff/pending)" >&2; exit 1
+
+datasheet:
+	@echo "make datasheet: the datasheet is not built yet (signoff/pending)" >&2; exit 1
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+signoff: netlists osdi
+	$(SIGNOFF) run $(CONFIG)
+
+clean:
+	rm -rf build

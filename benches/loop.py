@@ -1,0 +1,144 @@
+#!/usr/bin/env python3
+"""Whole transistor loop: lock from a preset band and control voltage after a reference phase step."""
+
+import os
+import resource
+import subprocess
+import sys
+from pathlib import Path
+
+HERE = Path(__file__).resolve().parent
+sys.path.insert(0, str(HERE))
+
+from measure import crossings, lock_figures, phase_error, read_wrdata, settling_time, supply_power  # noqa: E402
+
+ROOT = HERE.parent
+REF_PERIOD = 6.4e-9
+EDGE = 50e-12
+SOURCE_OHMS = 50
+
+# Band whose typical tuning curve crosses 5.0 GHz nearest the window centre, and the mid trim code
+BAND = 8
+TRIM = 16
+
+# The reference edge after release leads the free-running feedback edge by this much
+STEP = 0.5e-9
+START_UP = 40e-9
+SETTLE_RUN = 1.0e-6
+LOCK_CYCLES = 20
+
+
+def deck(name, ref_edges, release, stop, folder, vdd):
+    band = "\n".join(f"vband{bit} band{bit} 0 {vdd if BAND >> bit & 1 else 0}" for bit in range(4))
+    trim = "\n".join(f"vtrim{bit} trim{bit} 0 {vdd if TRIM >> bit & 1 else 0}" for bit in range(5))
+    ramp = 20e-12
+    pwl = ["0 0"]
+    for edge in ref_edges:
+        pwl += [f"{edge:.6e} 0", f"{edge + EDGE:.6e} {vdd}",
+                f"{edge + REF_PERIOD / 2:.6e} {vdd}", f"{edge + REF_PERIOD / 2 + EDGE:.6e} 0"]
+    pwl_text = "\n+ ".join(" ".join(pwl[index:index + 4]) for index in range(0, len(pwl), 4))
+    return f"""* gunmetal-iq whole transistor loop, {name}
+.include "{os.environ['SIGNOFF_HEADER']}"
+.include "{os.environ['SIGNOFF_NETLIST']}"
+.include "{ROOT / 'circuits' / 'vco.spice'}"
+.include "{ROOT / 'circuits' / 'pll_top.spice'}"
+
+* supply and reference
+vvdd vdd 0 {vdd}
+vref ref_source 0 pwl(
++ {pwl_text})
+rref ref_source ref {SOURCE_OHMS}
+
+* preset codes; the clamp holds vctrl at the window centre until release
+{band}
+{trim}
+ven_bias en_bias 0 {vdd}
+ven_vco en_vco 0 {vdd}
+ven_div en_div 0 {vdd}
+ven_cp en_cp 0 pwl(0 0 {release:.6e} 0 {release + ramp:.6e} {vdd})
+vclamp clamp 0 pwl(0 {vdd} {release:.6e} {vdd} {release + ramp:.6e} 0)
+ven_det en_det 0 0
+vcmp_clk cmp_clk 0 0
+vcmp_az cmp_az 0 0
+
+xtop ref oi_p oi_n oq_p oq_n clk_cfg fb phase_ok vc_low vc_high cmp_out vctrl
++ band0 band1 band2 band3 trim0 trim1 trim2 trim3 trim4
++ en_bias en_vco en_div en_cp clamp en_det cmp_clk cmp_az vdd 0 pll_top
+
+* serializer load, 50 fF a side
+cload_ip oi_p 0 50f
+cload_in oi_n 0 50f
+cload_qp oq_p 0 50f
+cload_qn oq_n 0 50f
+
+* small differential kick to start the tank
+.ic v(xtop.tap_p)=1.02 v(xtop.tap_n)=0.98
+
+.tran 4p {stop:.6e} 0 4p
+.control
+set num_threads=1
+save v(ref) v(fb) v(vctrl) v(phase_ok) i(vvdd) v(oi_p) v(oi_n)
+run
+set wr_singlescale
+set wr_vecnames
+wrdata {folder / (name + '.txt')} v(ref) v(fb) v(vctrl) v(phase_ok) i(vvdd) v(oi_p) v(oi_n)
+.endc
+.end
+"""
+
+
+def simulate(name, text, folder):
+    path = folder / f"{name}.sp"
+    path.write_text(text)
+    with open(folder / f"{name}.log", "w") as log:
+        done = subprocess.run(["ngspice", "-b", str(path)], stdout=log, stderr=subprocess.STDOUT, cwd=folder)
+    output = (folder / f"{name}.log").read_text(errors="replace")
+    failed = [line for line in output.splitlines()
+              if line.lstrip().lower().startswith("error") or "timestep too small" in line.lower() or "aborted" in line.lower()]
+    if done.returncode or failed:
+        sys.exit(f"loop: ngspice failed in {name}: {failed[:2] or done.returncode}; see {folder / (name + '.log')}")
+    return read_wrdata(folder / f"{name}.txt")
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    half = vdd / 2
+
+    # Free-running feedback edges with the pump off and the clamp on
+    count = int((START_UP + 6 * REF_PERIOD) / REF_PERIOD) + 1
+    regular = [1e-9 + index * REF_PERIOD for index in range(count)]
+    stop = START_UP + 6 * REF_PERIOD
+    first = simulate("free_running", deck("free_running", regular, stop * 2, stop, folder, vdd), folder)
+    fb_edges = crossings(first["time"], first["v(fb)"], half)
+    fb_edges = fb_edges[fb_edges > START_UP]
+    if len(fb_edges) < 2:
+        sys.exit(f"loop: the feedback clock gave {len(fb_edges)} edges after {START_UP * 1e9:.0f} ns of start-up")
+    print(f"free_running_mhz = {1e-6 * (len(fb_edges) - 1) / (fb_edges[-1] - fb_edges[0]):.6f}")
+
+    # The same run, but the reference steps ahead of the feedback at release
+    target = fb_edges[0] - STEP
+    before = [edge for edge in regular if edge < target - REF_PERIOD / 2]
+    stop = target + SETTLE_RUN
+    after = [target + index * REF_PERIOD for index in range(int(SETTLE_RUN / REF_PERIOD) + 1)]
+    release = target - 1e-9
+    waves = simulate("settle", deck("settle", before + after, release, stop, folder, vdd), folder)
+
+    time, ref, fb = waves["time"], waves["v(ref)"], waves["v(fb)"]
+    keep = time >= release
+    figures = lock_figures(time[keep], ref[keep], fb[keep], half, half, cycles=LOCK_CYCLES)
+    edges, errors = phase_error(time[keep], ref[keep], fb[keep], half, half)
+    window_start = time[-1] - LOCK_CYCLES * REF_PERIOD
+    print(f"locked = {int(figures['locked'])}")
+    print(f"phase_pp_ps = {figures['pp_s'] * 1e12:.3f}")
+    print(f"frequency_error_ppm = {figures['ppm']:.3f}")
+    print(f"settle_ns = {settling_time(edges - release, errors, 10e-12) * 1e9:.2f}")
+    print(f"phase_error_final_ps = {errors[-LOCK_CYCLES:].mean() * 1e12:.2f}")
+    print(f"vctrl_final_v = {waves['v(vctrl)'][time >= window_start].mean():.4f}")
+    print(f"power_mw = {supply_power(time, waves['i(vvdd)'], vdd, window_start, time[-1]) * 1e3:.3f}")
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu_s = {used.ru_utime + used.ru_stime:.1f}")
+
+
+if __name__ == "__main__":
+    main()
