@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Whole transistor loop: lock from a preset band and control voltage after a reference phase step."""
 
+import argparse
 import os
 import resource
 import subprocess
@@ -28,7 +29,48 @@ SETTLE_RUN = 1.0e-6
 LOCK_CYCLES = 20
 
 
-def deck(name, ref_edges, release, stop, folder, vdd):
+# Behavioural stand-ins for the swap runs, each replacing one block of pll_top
+BEHAVIOURAL = {
+    "bias": """iib_vco vdd ib_vco 20u
+iib_div vdd ib_div 40u
+iib_buf vdd ib_buf 20u
+iib_cp vdd ib_cp 20u
+iib_det vdd ib_det 20u""",
+    "vcodiv": """nvcodiv vctrl fb vdd 0 vcodiv_model
+.model vcodiv_model vcodiv f0={f0} kvco={kvco} v0={v0}""",
+    "pfd": "xpfd ref fb up up_b dn dn_b vdd 0 pfd_behav",
+    "cp": """ncp up dn vctrl clamp en_cp vdd 0 chargepump_model
+.model chargepump_model chargepump icp=400u""",
+    "filter": "xfilter vctrl 0 loop_filter_behav",
+}
+TRANSISTOR = {
+    "bias": "xbias vdd 0 en_bias ib_vco ib_div ib_buf ib_cp ib_det bias",
+    "vcodiv": """xvco tap_p tap_n vctrl band0 band1 band2 band3 ib_vco en_vco vdd 0 vco
+xdiviq tap_p tap_n i_p i_n q_p q_n ib_div en_div vdd 0 div2_iq
+xtrim i_p i_n q_p q_n trim0 trim1 trim2 trim3 trim4 vdd 0 iq_trim
+xbuf i_p i_n q_p q_n oi_p oi_n oq_p oq_n ib_buf vdd 0 iq_buf
+xdiv2 i_p i_n half_p half_n ib_div vdd 0 div2
+xcml half_p half_n clk_div8 vdd 0 cml2cmos
+xtspc clk_div8 fb vdd 0 tspc_div8""",
+    "pfd": "xpfd ref fb up up_b dn dn_b vdd 0 pfd",
+    "cp": "xcp up up_b dn dn_b vctrl clamp ib_cp en_cp vdd 0 cp",
+    "filter": "xfilter vctrl 0 loop_filter",
+}
+# Free-running VCO and divider for the behavioural oscillator: 5.0 GHz near the window centre
+VCODIV = {"f0": 5.03e9, "kvco": 150e6, "v0": 0.85}
+
+
+def circuit(behavioural):
+    """pll_top when every block is transistors, else the blocks one by one."""
+    if not behavioural:
+        return """xtop ref oi_p oi_n oq_p oq_n clk_cfg fb phase_ok vc_low vc_high cmp_out vctrl
++ band0 band1 band2 band3 trim0 trim1 trim2 trim3 trim4
++ en_bias en_vco en_div en_cp clamp en_det cmp_clk cmp_az vdd 0 pll_top""", "xtop."
+    lines = [(BEHAVIOURAL if block in behavioural else TRANSISTOR)[block].format(**VCODIV) for block in TRANSISTOR]
+    return "\n".join(lines), ""
+
+
+def deck(name, ref_edges, release, stop, folder, vdd, behavioural=()):
     band = "\n".join(f"vband{bit} band{bit} 0 {vdd if BAND >> bit & 1 else 0}" for bit in range(4))
     trim = "\n".join(f"vtrim{bit} trim{bit} 0 {vdd if TRIM >> bit & 1 else 0}" for bit in range(5))
     ramp = 20e-12
@@ -37,12 +79,22 @@ def deck(name, ref_edges, release, stop, folder, vdd):
         pwl += [f"{edge:.6e} 0", f"{edge + EDGE:.6e} {vdd}",
                 f"{edge + REF_PERIOD / 2:.6e} {vdd}", f"{edge + REF_PERIOD / 2 + EDGE:.6e} 0"]
     pwl_text = "\n+ ".join(" ".join(pwl[index:index + 4]) for index in range(0, len(pwl), 4))
-    return f"""* gunmetal-iq whole transistor loop, {name}
+    body, prefix = circuit(behavioural)
+    models = "".join(f'.include "{ROOT / "model" / name}"\n' for name in ("pfd.spice", "loop_filter.spice"))
+    osdi = "".join(f"pre_osdi {ROOT / 'build' / 'osdi' / name}.osdi\n" for name in ("vcodiv", "chargepump"))
+    levels = "".join(f'.include "{ROOT / "circuits" / name}"\n' for name, needed in
+                     (("vco.spice", "vcodiv" not in behavioural), ("pll_top.spice", not behavioural)) if needed)
+    loads = "" if "vcodiv" in behavioural else """* serializer load, 50 fF a side
+cload_ip oi_p 0 50f
+cload_in oi_n 0 50f
+cload_qp oq_p 0 50f
+cload_qn oq_n 0 50f
+"""
+    kick = f".ic v({prefix}tap_p)=1.02 v({prefix}tap_n)=0.98" if "vcodiv" not in behavioural else ""
+    return f"""* gunmetal-iq loop, {name}
 .include "{os.environ['SIGNOFF_HEADER']}"
 .include "{os.environ['SIGNOFF_NETLIST']}"
-.include "{ROOT / 'circuits' / 'vco.spice'}"
-.include "{ROOT / 'circuits' / 'pll_top.spice'}"
-
+{levels}{models}
 * supply and reference
 vvdd vdd 0 {vdd}
 vref ref_source 0 pwl(
@@ -61,27 +113,20 @@ ven_det en_det 0 0
 vcmp_clk cmp_clk 0 0
 vcmp_az cmp_az 0 0
 
-xtop ref oi_p oi_n oq_p oq_n clk_cfg fb phase_ok vc_low vc_high cmp_out vctrl
-+ band0 band1 band2 band3 trim0 trim1 trim2 trim3 trim4
-+ en_bias en_vco en_div en_cp clamp en_det cmp_clk cmp_az vdd 0 pll_top
+{body}
 
-* serializer load, 50 fF a side
-cload_ip oi_p 0 50f
-cload_in oi_n 0 50f
-cload_qp oq_p 0 50f
-cload_qn oq_n 0 50f
-
+{loads}
 * small differential kick to start the tank
-.ic v(xtop.tap_p)=1.02 v(xtop.tap_n)=0.98
+{kick}
 
 .tran 4p {stop:.6e} 0 4p
 .control
-set num_threads=1
-save v(ref) v(fb) v(vctrl) v(phase_ok) i(vvdd) v(oi_p) v(oi_n)
+{osdi}set num_threads=1
+save v(ref) v(fb) v(vctrl) i(vvdd)
 run
 set wr_singlescale
 set wr_vecnames
-wrdata {folder / (name + '.txt')} v(ref) v(fb) v(vctrl) v(phase_ok) i(vvdd) v(oi_p) v(oi_n)
+wrdata {folder / (name + '.txt')} v(ref) v(fb) v(vctrl) i(vvdd)
 .endc
 .end
 """
@@ -101,6 +146,11 @@ def simulate(name, text, folder):
 
 
 def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--behavioural", default="", help=f"blocks to run behavioural, of {','.join(TRANSISTOR)}")
+    behavioural = tuple(filter(None, parser.parse_args().behavioural.split(",")))
+    if unknown := set(behavioural) - set(TRANSISTOR):
+        sys.exit(f"loop: no block {', '.join(sorted(unknown))}")
     folder = Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
     half = vdd / 2
@@ -109,7 +159,7 @@ def main():
     count = int((START_UP + 6 * REF_PERIOD) / REF_PERIOD) + 1
     regular = [1e-9 + index * REF_PERIOD for index in range(count)]
     stop = START_UP + 6 * REF_PERIOD
-    first = simulate("free_running", deck("free_running", regular, stop * 2, stop, folder, vdd), folder)
+    first = simulate("free_running", deck("free_running", regular, stop * 2, stop, folder, vdd, behavioural), folder)
     fb_edges = crossings(first["time"], first["v(fb)"], half)
     fb_edges = fb_edges[fb_edges > START_UP]
     if len(fb_edges) < 2:
@@ -122,7 +172,7 @@ def main():
     stop = target + SETTLE_RUN
     after = [target + index * REF_PERIOD for index in range(int(SETTLE_RUN / REF_PERIOD) + 1)]
     release = target - 1e-9
-    waves = simulate("settle", deck("settle", before + after, release, stop, folder, vdd), folder)
+    waves = simulate("settle", deck("settle", before + after, release, stop, folder, vdd, behavioural), folder)
 
     time, ref, fb = waves["time"], waves["v(ref)"], waves["v(fb)"]
     keep = time >= release
@@ -132,7 +182,10 @@ def main():
     print(f"locked = {int(figures['locked'])}")
     print(f"phase_pp_ps = {figures['pp_s'] * 1e12:.3f}")
     print(f"frequency_error_ppm = {figures['ppm']:.3f}")
-    print(f"settle_ns = {settling_time(edges - release, errors, 10e-12) * 1e9:.2f}")
+    try:
+        print(f"settle_ns = {settling_time(edges - release, errors, 10e-12) * 1e9:.2f}")
+    except ValueError as error:
+        print(f"loop: no settling time: {error}", file=sys.stderr)
     print(f"phase_error_final_ps = {errors[-LOCK_CYCLES:].mean() * 1e12:.2f}")
     print(f"vctrl_final_v = {waves['v(vctrl)'][time >= window_start].mean():.4f}")
     print(f"power_mw = {supply_power(time, waves['i(vvdd)'], vdd, window_start, time[-1]) * 1e3:.3f}")
