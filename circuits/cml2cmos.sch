@@ -4,21 +4,27 @@ K {}
 V {}
 S {}
 E {}
+T {Self-biased input inverter, p side} -60 -90 0 0 0.3 0.3 {}
+T {34 fF coupling} 50 -20 0 0 0.2 0.2 {}
+T {100 kOhm, bias at the trip point} 470 -20 0 0 0.2 0.2 {}
+T {3 to 1, trip near mid-rail} 910 -20 0 0 0.2 0.2 {}
+T {Self-biased input inverter, n side} -60 130 0 0 0.3 0.3 {}
+T {balances the div2 load} 50 200 0 0 0.2 0.2 {}
+T {Output inverters} -60 350 0 0 0.3 0.3 {}
+T {squares up the edges} 70 420 0 0 0.2 0.2 {}
+T {drives the first TSPC stage} 910 420 0 0 0.2 0.2 {}
 C {devices/ipin.sym} -300 -400 0 0 {name=p1 lab=in_p}
 C {devices/ipin.sym} -300 -370 0 0 {name=p2 lab=in_n}
 C {devices/opin.sym} -300 -340 0 0 {name=p3 lab=out}
 C {devices/iopin.sym} -300 -310 0 0 {name=p4 lab=vdd}
 C {devices/iopin.sym} -300 -280 0 0 {name=p5 lab=vss}
-T {Self-biased input inverter, p side} -60 -90 0 0 0.3 0.3 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 0 0 0 {name=C1 model=cap_mim_m3_1 W=4 L=4 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 -30 0 1 {name=l1 sel=true lab=in_p}
 C {devices/lab_pin.sym} 0 30 0 1 {name=l2 sel=true lab=gp}
-T {AC coupling} 50 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_xhigh_po.sym} 420 0 0 0 {name=R1 W=0.35 L=14 model=res_xhigh_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 420 -30 0 1 {name=l3 sel=true lab=ap}
 C {devices/lab_pin.sym} 420 30 0 1 {name=l4 sel=true lab=gp}
 C {devices/lab_pin.sym} 400 0 0 0 {name=l5 sel=true lab=vss}
-T {feedback bias at the trip point} 470 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 840 0 0 0 {name=M1 W=3 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 860 -30 0 1 {name=l6 sel=true lab=vdd}
@@ -31,11 +37,9 @@ C {devices/lab_pin.sym} 1280 -30 0 1 {name=l10 sel=true lab=ap}
 C {devices/lab_pin.sym} 1240 0 0 0 {name=l11 sel=true lab=gp}
 C {devices/lab_pin.sym} 1280 30 0 1 {name=l12 sel=true lab=vss}
 C {devices/lab_pin.sym} 1280 0 0 1 {name=l13 sel=true lab=vss}
-T {Self-biased input inverter, n side} -60 130 0 0 0.3 0.3 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 220 0 0 {name=C2 model=cap_mim_m3_1 W=4 L=4 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 190 0 1 {name=l14 sel=true lab=in_n}
 C {devices/lab_pin.sym} 0 250 0 1 {name=l15 sel=true lab=gn}
-T {balances the div2 load} 50 200 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_xhigh_po.sym} 420 220 0 0 {name=R2 W=0.35 L=14 model=res_xhigh_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 420 190 0 1 {name=l16 sel=true lab=an}
 C {devices/lab_pin.sym} 420 250 0 1 {name=l17 sel=true lab=gn}
@@ -52,7 +56,6 @@ C {devices/lab_pin.sym} 1280 190 0 1 {name=l23 sel=true lab=an}
 C {devices/lab_pin.sym} 1240 220 0 0 {name=l24 sel=true lab=gn}
 C {devices/lab_pin.sym} 1280 250 0 1 {name=l25 sel=true lab=vss}
 C {devices/lab_pin.sym} 1280 220 0 1 {name=l26 sel=true lab=vss}
-T {Output inverters} -60 350 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 440 0 0 {name=M5 W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 20 410 0 1 {name=l27 sel=true lab=vdd}

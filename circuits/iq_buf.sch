@@ -4,6 +4,16 @@ K {}
 V {}
 S {}
 E {}
+T {Reference} -60 -90 0 0 0.3 0.3 {}
+T {reference, 20 uA} 70 -20 0 0 0.2 0.2 {}
+T {Channel I} -60 130 0 0 0.3 0.3 {}
+T {700 Ohm, 0.35 V} 50 200 0 0 0.2 0.2 {}
+T {about 0.5 mA, light load on the divider} 910 200 0 0 0.2 0.2 {}
+T {22 x reference} 1750 200 0 0 0.2 0.2 {}
+T {350 Ohm, 0.3 V into 50 fF} 2150 200 0 0 0.2 0.2 {}
+T {about 1 mA, pole near 7 GHz} 490 420 0 0 0.2 0.2 {}
+T {45 x reference} 1330 420 0 0 0.2 0.2 {}
+T {Channel Q} -60 570 0 0 0.3 0.3 {}
 C {devices/ipin.sym} -300 -400 0 0 {name=p1 lab=i_p}
 C {devices/ipin.sym} -300 -370 0 0 {name=p2 lab=i_n}
 C {devices/ipin.sym} -300 -340 0 0 {name=p3 lab=q_p}
@@ -15,20 +25,16 @@ C {devices/opin.sym} -300 -190 0 0 {name=p8 lab=oq_n}
 C {devices/ipin.sym} -300 -160 0 0 {name=p9 lab=ibias}
 C {devices/iopin.sym} -300 -130 0 0 {name=p10 lab=vdd}
 C {devices/iopin.sym} -300 -100 0 0 {name=p11 lab=vss}
-T {Reference} -60 -90 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M1 W=2 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 20 -30 0 1 {name=l1 sel=true lab=ibias}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 sel=true lab=ibias}
 C {devices/lab_pin.sym} 20 30 0 1 {name=l3 sel=true lab=vss}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l4 sel=true lab=vss}
-T {reference, 20 uA} 70 -20 0 0 0.2 0.2 {}
-T {Channel I} -60 130 0 0 0.3 0.3 {}
 C {sky130_fd_pr/res_high_po.sym} 0 220 0 0 {name=R1 W=0.69 L=0.35 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 0 190 0 1 {name=l5 sel=true lab=vdd}
 C {devices/lab_pin.sym} 0 250 0 1 {name=l6 sel=true lab=ai_p}
 C {devices/lab_pin.sym} -20 220 0 0 {name=l7 sel=true lab=vss}
-T {first stage load} 50 200 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 420 220 0 0 {name=R2 W=0.69 L=0.35 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 420 190 0 1 {name=l8 sel=true lab=vdd}
 C {devices/lab_pin.sym} 420 250 0 1 {name=l9 sel=true lab=ai_n}
@@ -39,14 +45,13 @@ C {devices/lab_pin.sym} 860 190 0 1 {name=l11 sel=true lab=ai_n}
 C {devices/lab_pin.sym} 820 220 0 0 {name=l12 sel=true lab=i_p}
 C {devices/lab_pin.sym} 860 250 0 1 {name=l13 sel=true lab=t1i}
 C {devices/lab_pin.sym} 860 220 0 1 {name=l14 sel=true lab=vss}
-T {0.5 mA stage} 910 200 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1260 220 0 0 {name=M3 W=4 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 1280 190 0 1 {name=l15 sel=true lab=ai_p}
 C {devices/lab_pin.sym} 1240 220 0 0 {name=l16 sel=true lab=i_n}
 C {devices/lab_pin.sym} 1280 250 0 1 {name=l17 sel=true lab=t1i}
 C {devices/lab_pin.sym} 1280 220 0 1 {name=l18 sel=true lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1680 220 0 0 {name=M4 W=50 L=0.5 nf=10 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 1680 220 0 0 {name=M4 W=45 L=0.5 nf=9 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 1700 190 0 1 {name=l19 sel=true lab=t1i}
 C {devices/lab_pin.sym} 1660 220 0 0 {name=l20 sel=true lab=ibias}
@@ -56,7 +61,6 @@ C {sky130_fd_pr/res_high_po.sym} 2100 220 0 0 {name=R3 W=1.41 L=0.3 model=res_hi
 C {devices/lab_pin.sym} 2100 190 0 1 {name=l23 sel=true lab=vdd}
 C {devices/lab_pin.sym} 2100 250 0 1 {name=l24 sel=true lab=oi_n}
 C {devices/lab_pin.sym} 2080 220 0 0 {name=l25 sel=true lab=vss}
-T {output load} 2150 200 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 0 440 0 0 {name=R4 W=1.41 L=0.3 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 0 410 0 1 {name=l26 sel=true lab=vdd}
 C {devices/lab_pin.sym} 0 470 0 1 {name=l27 sel=true lab=oi_p}
@@ -67,20 +71,18 @@ C {devices/lab_pin.sym} 440 410 0 1 {name=l29 sel=true lab=oi_n}
 C {devices/lab_pin.sym} 400 440 0 0 {name=l30 sel=true lab=ai_p}
 C {devices/lab_pin.sym} 440 470 0 1 {name=l31 sel=true lab=t2i}
 C {devices/lab_pin.sym} 440 440 0 1 {name=l32 sel=true lab=vss}
-T {1.0 mA stage into 50 fF} 490 420 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 840 440 0 0 {name=M6 W=8 L=0.15 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 860 410 0 1 {name=l33 sel=true lab=oi_p}
 C {devices/lab_pin.sym} 820 440 0 0 {name=l34 sel=true lab=ai_n}
 C {devices/lab_pin.sym} 860 470 0 1 {name=l35 sel=true lab=t2i}
 C {devices/lab_pin.sym} 860 440 0 1 {name=l36 sel=true lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1260 440 0 0 {name=M7 W=100 L=0.5 nf=20 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 1260 440 0 0 {name=M7 W=90 L=0.5 nf=18 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 1280 410 0 1 {name=l37 sel=true lab=t2i}
 C {devices/lab_pin.sym} 1240 440 0 0 {name=l38 sel=true lab=ibias}
 C {devices/lab_pin.sym} 1280 470 0 1 {name=l39 sel=true lab=vss}
 C {devices/lab_pin.sym} 1280 440 0 1 {name=l40 sel=true lab=vss}
-T {Channel Q} -60 570 0 0 0.3 0.3 {}
 C {sky130_fd_pr/res_high_po.sym} 0 660 0 0 {name=R5 W=0.69 L=0.35 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 0 630 0 1 {name=l41 sel=true lab=vdd}
 C {devices/lab_pin.sym} 0 690 0 1 {name=l42 sel=true lab=aq_p}
@@ -101,7 +103,7 @@ C {devices/lab_pin.sym} 1280 630 0 1 {name=l51 sel=true lab=aq_p}
 C {devices/lab_pin.sym} 1240 660 0 0 {name=l52 sel=true lab=q_n}
 C {devices/lab_pin.sym} 1280 690 0 1 {name=l53 sel=true lab=t1q}
 C {devices/lab_pin.sym} 1280 660 0 1 {name=l54 sel=true lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1680 660 0 0 {name=M10 W=50 L=0.5 nf=10 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 1680 660 0 0 {name=M10 W=45 L=0.5 nf=9 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 1700 630 0 1 {name=l55 sel=true lab=t1q}
 C {devices/lab_pin.sym} 1660 660 0 0 {name=l56 sel=true lab=ibias}
@@ -127,7 +129,7 @@ C {devices/lab_pin.sym} 860 850 0 1 {name=l69 sel=true lab=oq_p}
 C {devices/lab_pin.sym} 820 880 0 0 {name=l70 sel=true lab=aq_n}
 C {devices/lab_pin.sym} 860 910 0 1 {name=l71 sel=true lab=t2q}
 C {devices/lab_pin.sym} 860 880 0 1 {name=l72 sel=true lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1260 880 0 0 {name=M13 W=100 L=0.5 nf=20 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 1260 880 0 0 {name=M13 W=90 L=0.5 nf=18 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 1280 850 0 1 {name=l73 sel=true lab=t2q}
 C {devices/lab_pin.sym} 1240 880 0 0 {name=l74 sel=true lab=ibias}

@@ -4,18 +4,26 @@ K {}
 V {}
 S {}
 E {}
+T {Divide-by-2 stage 1} -60 -90 0 0 0.3 0.3 {}
+T {input p-latch, first stage 2 x for 1.25 GHz} 70 -20 0 0 0.2 0.2 {}
+T {precharge stage} 1330 -20 0 0 0.2 0.2 {}
+T {output stage, Q fed back as D} 70 200 0 0 0.2 0.2 {}
+T {Divide-by-2 stage 2} -60 350 0 0 0.3 0.3 {}
+T {Divide-by-2 stage 3} -60 790 0 0 0.3 0.3 {}
+T {Output driver} -60 1230 0 0 0.3 0.3 {}
+T {isolates the dynamic node} 70 1300 0 0 0.2 0.2 {}
+T {drives the PFD clock pins} 910 1300 0 0 0.2 0.2 {}
+T {wire estimate to the PFD} 1730 1300 0 0 0.2 0.2 {}
 C {devices/ipin.sym} -300 -400 0 0 {name=p1 lab=clk}
 C {devices/opin.sym} -300 -370 0 0 {name=p2 lab=out}
 C {devices/iopin.sym} -300 -340 0 0 {name=p3 lab=vdd}
 C {devices/iopin.sym} -300 -310 0 0 {name=p4 lab=vss}
-T {Stage 1} -60 -90 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=M1 W=1.68 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 20 -30 0 1 {name=l1 sel=true lab=vdd}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 sel=true lab=q0}
 C {devices/lab_pin.sym} 20 30 0 1 {name=l3 sel=true lab=a0}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l4 sel=true lab=vdd}
-T {input p-latch} 70 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 420 0 0 0 {name=M2 W=1.68 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 440 -30 0 1 {name=l5 sel=true lab=a0}
@@ -34,7 +42,6 @@ C {devices/lab_pin.sym} 1280 -30 0 1 {name=l13 sel=true lab=vdd}
 C {devices/lab_pin.sym} 1240 0 0 0 {name=l14 sel=true lab=clk}
 C {devices/lab_pin.sym} 1280 30 0 1 {name=l15 sel=true lab=y0}
 C {devices/lab_pin.sym} 1280 0 0 1 {name=l16 sel=true lab=vdd}
-T {precharge stage} 1330 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1680 0 0 0 {name=M5 W=0.84 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 1700 -30 0 1 {name=l17 sel=true lab=y0}
@@ -53,7 +60,6 @@ C {devices/lab_pin.sym} 20 190 0 1 {name=l25 sel=true lab=vdd}
 C {devices/lab_pin.sym} -20 220 0 0 {name=l26 sel=true lab=y0}
 C {devices/lab_pin.sym} 20 250 0 1 {name=l27 sel=true lab=q0}
 C {devices/lab_pin.sym} 20 220 0 1 {name=l28 sel=true lab=vdd}
-T {output stage, Q fed back as D} 70 200 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 420 220 0 0 {name=M8 W=0.84 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 440 190 0 1 {name=l29 sel=true lab=q0}
@@ -66,7 +72,6 @@ C {devices/lab_pin.sym} 860 190 0 1 {name=l33 sel=true lab=c0}
 C {devices/lab_pin.sym} 820 220 0 0 {name=l34 sel=true lab=y0}
 C {devices/lab_pin.sym} 860 250 0 1 {name=l35 sel=true lab=vss}
 C {devices/lab_pin.sym} 860 220 0 1 {name=l36 sel=true lab=vss}
-T {Stage 2} -60 350 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 440 0 0 {name=M10 W=1.26 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 20 410 0 1 {name=l37 sel=true lab=vdd}
@@ -121,7 +126,6 @@ C {devices/lab_pin.sym} 860 630 0 1 {name=l69 sel=true lab=c1}
 C {devices/lab_pin.sym} 820 660 0 0 {name=l70 sel=true lab=y1}
 C {devices/lab_pin.sym} 860 690 0 1 {name=l71 sel=true lab=vss}
 C {devices/lab_pin.sym} 860 660 0 1 {name=l72 sel=true lab=vss}
-T {Stage 3} -60 790 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 880 0 0 {name=M19 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 20 850 0 1 {name=l73 sel=true lab=vdd}
@@ -176,7 +180,6 @@ C {devices/lab_pin.sym} 860 1070 0 1 {name=l105 sel=true lab=c2}
 C {devices/lab_pin.sym} 820 1100 0 0 {name=l106 sel=true lab=y2}
 C {devices/lab_pin.sym} 860 1130 0 1 {name=l107 sel=true lab=vss}
 C {devices/lab_pin.sym} 860 1100 0 1 {name=l108 sel=true lab=vss}
-T {Output driver} -60 1230 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 1320 0 0 {name=M28 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 20 1290 0 1 {name=l109 sel=true lab=vdd}
@@ -195,7 +198,6 @@ C {devices/lab_pin.sym} 860 1290 0 1 {name=l117 sel=true lab=vdd}
 C {devices/lab_pin.sym} 820 1320 0 0 {name=l118 sel=true lab=ob}
 C {devices/lab_pin.sym} 860 1350 0 1 {name=l119 sel=true lab=out}
 C {devices/lab_pin.sym} 860 1320 0 1 {name=l120 sel=true lab=vdd}
-T {drives the PFD clock pins} 910 1300 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1260 1320 0 0 {name=M31 W=1.26 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 1280 1290 0 1 {name=l121 sel=true lab=out}
@@ -205,4 +207,3 @@ C {devices/lab_pin.sym} 1280 1320 0 1 {name=l124 sel=true lab=vss}
 C {devices/capa.sym} 1680 1320 0 0 {name=C1 m=1 value=10f footprint=1206 device="ceramic capacitor"}
 C {devices/lab_pin.sym} 1680 1290 0 1 {name=l125 sel=true lab=out}
 C {devices/lab_pin.sym} 1680 1350 0 1 {name=l126 sel=true lab=vss}
-T {wire estimate} 1730 1300 0 0 0.2 0.2 {}
