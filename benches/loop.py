@@ -2,6 +2,7 @@
 """Whole transistor loop: lock from a preset band and control voltage after a reference phase step."""
 
 import argparse
+import math
 import os
 import resource
 import subprocess
@@ -19,7 +20,7 @@ EDGE = 50e-12
 SOURCE_OHMS = 50
 
 # Band whose typical tuning curve crosses 5.0 GHz nearest the window centre, and the mid trim code
-BAND = 8
+BAND = 6
 TRIM = 16
 
 # The reference edge after release leads the free-running feedback edge by this much
@@ -70,15 +71,13 @@ def circuit(behavioural):
     return "\n".join(lines), ""
 
 
-def deck(name, ref_edges, release, stop, folder, vdd, behavioural=()):
+def deck(name, first_edge, release, stop, folder, vdd, behavioural=()):
     band = "\n".join(f"vband{bit} band{bit} 0 {vdd if BAND >> bit & 1 else 0}" for bit in range(4))
     trim = "\n".join(f"vtrim{bit} trim{bit} 0 {vdd if TRIM >> bit & 1 else 0}" for bit in range(5))
-    ramp = 20e-12
-    pwl = ["0 0"]
-    for edge in ref_edges:
-        pwl += [f"{edge:.6e} 0", f"{edge + EDGE:.6e} {vdd}",
-                f"{edge + REF_PERIOD / 2:.6e} {vdd}", f"{edge + REF_PERIOD / 2 + EDGE:.6e} 0"]
-    pwl_text = "\n+ ".join(" ".join(pwl[index:index + 4]) for index in range(0, len(pwl), 4))
+    # Smooth edges with no breakpoints: a breakpoint that lands a rounding error away from a time
+    # point stops ngspice with 'timestep too small'.
+    sharp = 2.2 / (EDGE * 2 * math.pi / REF_PERIOD)
+    ramp = EDGE / 4.4
     body, prefix = circuit(behavioural)
     models = "".join(f'.include "{ROOT / "model" / name}"\n' for name in ("pfd.spice", "loop_filter.spice"))
     osdi = "".join(f"pre_osdi {ROOT / 'build' / 'osdi' / name}.osdi\n" for name in ("vcodiv", "chargepump"))
@@ -97,8 +96,7 @@ cload_qn oq_n 0 50f
 {levels}{models}
 * supply and reference
 vvdd vdd 0 {vdd}
-vref ref_source 0 pwl(
-+ {pwl_text})
+bref ref_source 0 v={vdd}*0.5*(1+tanh({sharp:.4f}*sin(6.283185307*(time-{first_edge:.9e})/{REF_PERIOD})))
 rref ref_source ref {SOURCE_OHMS}
 
 * preset codes; the clamp holds vctrl at the window centre until release
@@ -107,8 +105,8 @@ rref ref_source ref {SOURCE_OHMS}
 ven_bias en_bias 0 {vdd}
 ven_vco en_vco 0 {vdd}
 ven_div en_div 0 {vdd}
-ven_cp en_cp 0 pwl(0 0 {release:.6e} 0 {release + ramp:.6e} {vdd})
-vclamp clamp 0 pwl(0 {vdd} {release:.6e} {vdd} {release + ramp:.6e} 0)
+ben_cp en_cp 0 v={vdd}*0.5*(1+tanh((time-{release:.9e})/{ramp:.3e}))
+bclamp clamp 0 v={vdd}*0.5*(1-tanh((time-{release:.9e})/{ramp:.3e}))
 ven_det en_det 0 0
 vcmp_clk cmp_clk 0 0
 vcmp_az cmp_az 0 0
@@ -156,23 +154,19 @@ def main():
     half = vdd / 2
 
     # Free-running feedback edges with the pump off and the clamp on
-    count = int((START_UP + 6 * REF_PERIOD) / REF_PERIOD) + 1
-    regular = [1e-9 + index * REF_PERIOD for index in range(count)]
     stop = START_UP + 6 * REF_PERIOD
-    first = simulate("free_running", deck("free_running", regular, stop * 2, stop, folder, vdd, behavioural), folder)
+    first = simulate("free_running", deck("free_running", 1e-9, stop * 2, stop, folder, vdd, behavioural), folder)
     fb_edges = crossings(first["time"], first["v(fb)"], half)
     fb_edges = fb_edges[fb_edges > START_UP]
     if len(fb_edges) < 2:
         sys.exit(f"loop: the feedback clock gave {len(fb_edges)} edges after {START_UP * 1e9:.0f} ns of start-up")
     print(f"free_running_mhz = {1e-6 * (len(fb_edges) - 1) / (fb_edges[-1] - fb_edges[0]):.6f}")
 
-    # The same run, but the reference steps ahead of the feedback at release
+    # The same run with the reference placed so that, at release, it leads the feedback by STEP
     target = fb_edges[0] - STEP
-    before = [edge for edge in regular if edge < target - REF_PERIOD / 2]
-    stop = target + SETTLE_RUN
-    after = [target + index * REF_PERIOD for index in range(int(SETTLE_RUN / REF_PERIOD) + 1)]
     release = target - 1e-9
-    waves = simulate("settle", deck("settle", before + after, release, stop, folder, vdd, behavioural), folder)
+    stop = target + SETTLE_RUN
+    waves = simulate("settle", deck("settle", target, release, stop, folder, vdd, behavioural), folder)
 
     time, ref, fb = waves["time"], waves["v(ref)"], waves["v(fb)"]
     keep = time >= release
