@@ -9,6 +9,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
+
 HERE = Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE))
 
@@ -16,6 +18,7 @@ from measure import crossings, lock_figures, phase_error, read_wrdata, settling_
 
 ROOT = HERE.parent
 REF_PERIOD = 6.4e-9
+RATIO = 32
 EDGE = 50e-12
 SOURCE_OHMS = 50
 
@@ -23,12 +26,13 @@ SOURCE_OHMS = 50
 BAND = 6
 TRIM = 16
 
-# The reference edge after release leads the free-running feedback edge by this much
-STEP = 0.5e-9
-START_UP = 40e-9
-SETTLE_RUN = 1.0e-6
+# Control voltages either side of the window centre for the preset, and the reference's phase step
+TUNE_OFFSET = 0.05
+STEP = 0.1e-9
+START_UP = 30e-9
+STEP_AT = 60e-9
+SETTLE_RUN = 0.36e-6
 LOCK_CYCLES = 20
-
 
 # Behavioural stand-ins for the swap runs, each replacing one block of pll_top
 BEHAVIOURAL = {
@@ -41,7 +45,7 @@ iib_det vdd ib_det 20u""",
 .model vcodiv_model vcodiv f0={f0} kvco={kvco} v0={v0}""",
     "pfd": "xpfd ref fb up up_b dn dn_b vdd 0 pfd_behav",
     "cp": """ncp up dn vctrl clamp en_cp vdd 0 chargepump_model
-.model chargepump_model chargepump icp=400u""",
+.model chargepump_model chargepump icp=400u vclamp={preset}""",
     "filter": "xfilter vctrl 0 loop_filter_behav",
 }
 TRANSISTOR = {
@@ -57,69 +61,86 @@ xtspc clk_div8 fb vdd 0 tspc_div8""",
     "cp": "xcp up up_b dn dn_b vctrl clamp ib_cp en_cp vdd 0 cp",
     "filter": "xfilter vctrl 0 loop_filter",
 }
-# Free-running VCO and divider for the behavioural oscillator: 5.0 GHz near the window centre
-VCODIV = {"f0": 5.03e9, "kvco": 150e6, "v0": 0.85}
-
-
-def circuit(behavioural):
-    """pll_top when every block is transistors, else the blocks one by one."""
-    if not behavioural:
-        return """xtop ref oi_p oi_n oq_p oq_n clk_cfg fb phase_ok vc_low vc_high cmp_out vctrl
+TOP = """xtop ref oi_p oi_n oq_p oq_n clk_cfg fb phase_ok vc_low vc_high cmp_out vctrl
 + band0 band1 band2 band3 trim0 trim1 trim2 trim3 trim4
-+ en_bias en_vco en_div en_cp clamp en_det cmp_clk cmp_az vdd 0 pll_top""", "xtop."
-    lines = [(BEHAVIOURAL if block in behavioural else TRANSISTOR)[block].format(**VCODIV) for block in TRANSISTOR]
-    return "\n".join(lines), ""
-
-
-def deck(name, first_edge, release, stop, folder, vdd, behavioural=()):
-    band = "\n".join(f"vband{bit} band{bit} 0 {vdd if BAND >> bit & 1 else 0}" for bit in range(4))
-    trim = "\n".join(f"vtrim{bit} trim{bit} 0 {vdd if TRIM >> bit & 1 else 0}" for bit in range(5))
-    # Smooth edges with no breakpoints: a breakpoint that lands a rounding error away from a time
-    # point stops ngspice with 'timestep too small'.
-    sharp = 2.2 / (EDGE * 2 * math.pi / REF_PERIOD)
-    ramp = EDGE / 4.4
-    body, prefix = circuit(behavioural)
-    models = "".join(f'.include "{ROOT / "model" / name}"\n' for name in ("pfd.spice", "loop_filter.spice"))
-    osdi = "".join(f"pre_osdi {ROOT / 'build' / 'osdi' / name}.osdi\n" for name in ("vcodiv", "chargepump"))
-    levels = "".join(f'.include "{ROOT / "circuits" / name}"\n' for name, needed in
-                     (("vco.spice", "vcodiv" not in behavioural), ("pll_top.spice", not behavioural)) if needed)
-    loads = "" if "vcodiv" in behavioural else """* serializer load, 50 fF a side
++ en_bias en_vco en_div en_cp clamp en_det cmp_clk cmp_az vdd 0 pll_top"""
+LOADS = """* serializer load, 50 fF a side
 cload_ip oi_p 0 50f
 cload_in oi_n 0 50f
 cload_qp oq_p 0 50f
-cload_qn oq_n 0 50f
-"""
-    kick = f".ic v({prefix}tap_p)=1.02 v({prefix}tap_n)=0.98" if "vcodiv" not in behavioural else ""
+cload_qn oq_n 0 50f"""
+
+# Behavioural oscillator and divider for the swap runs
+VCODIV = {"f0": 5.03e9, "kvco": 150e6, "v0": 0.85}
+
+
+def circuit(behavioural, chain, preset):
+    """The blocks of the run, and the prefix of the tank's nodes. A chain run holds vctrl and has
+    only the bias, oscillator and dividers, to find the free-running feedback edges cheaply."""
+    blocks = ("bias", "vcodiv") if chain else tuple(TRANSISTOR)
+    if not chain and not behavioural:
+        return TOP, "xtop."
+    return "\n".join((BEHAVIOURAL if block in behavioural else TRANSISTOR)[block].format(preset=preset, **VCODIV)
+                     for block in blocks), ""
+
+
+def deck(name, folder, vdd, behavioural, chain, control, stop, reference=(1e-9, 0, 1, 0)):
+    """reference: the time of an edge before the step, the time that the reference starts (in a
+    low half), the time of the phase step (in a low half) and the step, which makes it lead."""
+    body, prefix = circuit(behavioural, chain, control)
+    transistor_chain = "vcodiv" not in behavioural
+    band = "\n".join(f"vband{bit} band{bit} 0 {vdd if BAND >> bit & 1 else 0}" for bit in range(4))
+    trim = "\n".join(f"vtrim{bit} trim{bit} 0 {vdd if TRIM >> bit & 1 else 0}" for bit in range(5))
+    levels = [name for name, needed in (("vco.spice", transistor_chain), ("pll_top.spice", not behavioural)) if needed]
+    includes = "\n".join(f'.include "{ROOT / "circuits" / level}"' for level in levels)
+    models = "\n".join(f'.include "{ROOT / "model" / model}"' for model in ("pfd.spice", "loop_filter.spice"))
+    osdi = "\n".join(f"pre_osdi {ROOT / 'build' / 'osdi' / model}.osdi" for model in ("vcodiv", "chargepump"))
+    # The behavioural pump holds the preset through its clamp, since ngspice crashes on an .ic at a
+    # node of OSDI devices alone; the transistor pump's clamp holds the window centre instead.
+    hold = f"vhold vctrl 0 {control:.4f}" if chain else "" if "cp" in behavioural else f".ic v(vctrl)={control:.4f}"
+    clamp = f"bclamp clamp 0 v={vdd}*0.5*(1-tanh((time-0.5e-9)/{EDGE / 4.4:.3e}))" if "cp" in behavioural else "vclamp clamp 0 0"
+    edge, start, step_at, step = reference
+    phase = f"6.283185307*((time-{edge:.9e})/{REF_PERIOD}+{step / REF_PERIOD:.6f}*0.5*(1+tanh((time-{step_at:.9e})/{4 * EDGE:.3e})))"
+    gate = f"0.5*(1+tanh((time-{start:.9e})/{4 * EDGE:.3e}))"
+    kick = f".ic v({prefix}tap_p)=1.02 v({prefix}tap_n)=0.98" if transistor_chain else ""
+
+    # Smooth edges with no breakpoints: a breakpoint that lands a rounding error away from a time
+    # point stops ngspice with 'timestep too small'.
+    sharp = 2.2 / (EDGE * 2 * math.pi / REF_PERIOD)
     return f"""* gunmetal-iq loop, {name}
 .include "{os.environ['SIGNOFF_HEADER']}"
 .include "{os.environ['SIGNOFF_NETLIST']}"
-{levels}{models}
+{includes}
+{models}
+
 * supply and reference
 vvdd vdd 0 {vdd}
-bref ref_source 0 v={vdd}*0.5*(1+tanh({sharp:.4f}*sin(6.283185307*(time-{first_edge:.9e})/{REF_PERIOD})))
+bref ref_source 0 v={vdd}*0.5*(1+tanh({sharp:.4f}*sin({phase})))*{gate}
 rref ref_source ref {SOURCE_OHMS}
 
-* preset codes; the clamp holds vctrl at the window centre until release
+* preset codes, pump on from the start
 {band}
 {trim}
 ven_bias en_bias 0 {vdd}
 ven_vco en_vco 0 {vdd}
 ven_div en_div 0 {vdd}
-ben_cp en_cp 0 v={vdd}*0.5*(1+tanh((time-{release:.9e})/{ramp:.3e}))
-bclamp clamp 0 v={vdd}*0.5*(1-tanh((time-{release:.9e})/{ramp:.3e}))
+ven_cp en_cp 0 {vdd}
+{clamp}
 ven_det en_det 0 0
 vcmp_clk cmp_clk 0 0
 vcmp_az cmp_az 0 0
 
 {body}
+{LOADS if transistor_chain else ""}
 
-{loads}
-* small differential kick to start the tank
+* preset control voltage, and a small differential kick to start the tank
+{hold}
 {kick}
 
 .tran 4p {stop:.6e} 0 4p
 .control
-{osdi}set num_threads=1
+{osdi}
+set num_threads=1
 save v(ref) v(fb) v(vctrl) i(vvdd)
 run
 set wr_singlescale
@@ -143,44 +164,71 @@ def simulate(name, text, folder):
     return read_wrdata(folder / f"{name}.txt")
 
 
+def feedback_edges(waves, half, name, after):
+    edges = crossings(waves["time"], waves["v(fb)"], half)
+    if len(edges[edges > START_UP]) < 2:
+        sys.exit(f"loop: the feedback clock of {name} gave {len(edges)} edges after {START_UP * 1e9:.0f} ns of start-up")
+    return edges[edges > after]
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--behavioural", default="", help=f"blocks to run behavioural, of {','.join(TRANSISTOR)}")
-    behavioural = tuple(filter(None, parser.parse_args().behavioural.split(",")))
+    parser.add_argument("--step-ns", type=float, default=STEP * 1e9, help="phase step of the reference, which then leads")
+    parser.add_argument("--f0-ghz", type=float, default=VCODIV["f0"] * 1e-9, help="behavioural oscillator at the window centre")
+    arguments = parser.parse_args()
+    behavioural = tuple(filter(None, arguments.behavioural.split(",")))
     if unknown := set(behavioural) - set(TRANSISTOR):
         sys.exit(f"loop: no block {', '.join(sorted(unknown))}")
+    VCODIV["f0"] = arguments.f0_ghz * 1e9
     folder = Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
     half = vdd / 2
+    centre = (0.35 + vdd - 0.45) / 2
+    short = START_UP + 3 * REF_PERIOD
 
-    # Free-running feedback edges with the pump off and the clamp on
-    stop = START_UP + 6 * REF_PERIOD
-    first = simulate("free_running", deck("free_running", 1e-9, stop * 2, stop, folder, vdd, behavioural), folder)
-    fb_edges = crossings(first["time"], first["v(fb)"], half)
-    fb_edges = fb_edges[fb_edges > START_UP]
-    if len(fb_edges) < 2:
-        sys.exit(f"loop: the feedback clock gave {len(fb_edges)} edges after {START_UP * 1e9:.0f} ns of start-up")
-    print(f"free_running_mhz = {1e-6 * (len(fb_edges) - 1) / (fb_edges[-1] - fb_edges[0]):.6f}")
+    # Preset control voltage: the chain's tuning either side of the window centre, interpolated
+    tuning = []
+    for index, control in enumerate((centre - TUNE_OFFSET, centre + TUNE_OFFSET)):
+        waves = simulate(f"tune{index}", deck(f"tune{index}", folder, vdd, behavioural, True, control, short), folder)
+        edges = feedback_edges(waves, half, f"tune{index}", START_UP)
+        tuning.append((control, (len(edges) - 1) / (edges[-1] - edges[0])))
+    (low, f_low), (high, f_high) = tuning
+    preset = low + (1 / REF_PERIOD - f_low) * (high - low) / (f_high - f_low)
+    print(f"kvco_mhz_per_v = {(f_high - f_low) * RATIO / (high - low) * 1e-6:.2f}")
+    print(f"preset_v = {preset:.4f}")
 
-    # The same run with the reference placed so that, at release, it leads the feedback by STEP
-    target = fb_edges[0] - STEP
-    release = target - 1e-9
-    stop = target + SETTLE_RUN
-    waves = simulate("settle", deck("settle", target, release, stop, folder, vdd, behavioural), folder)
+    # Free-running feedback edges at the preset, from the first one
+    waves = simulate("free_running", deck("free_running", folder, vdd, behavioural, True, preset, short), folder)
+    edges = feedback_edges(waves, half, "free_running", 0)
+    settled = edges[edges > START_UP]
+    print(f"free_running_mhz = {1e-6 * (len(settled) - 1) / (settled[-1] - settled[0]):.6f}")
+
+    # The whole loop from the same preset with the pump on: the reference starts in step with the
+    # feedback, and steps ahead of it once the oscillator's start-up has passed
+    aligned = settled[0]
+    start = edges[0] - REF_PERIOD / 4
+    step_at = aligned + round((STEP_AT - aligned) / REF_PERIOD) * REF_PERIOD - REF_PERIOD / 4
+    step = arguments.step_ns * 1e-9
+    stop = step_at + SETTLE_RUN
+    release = step_at
+    waves = simulate("settle", deck("settle", folder, vdd, behavioural, False, preset, stop,
+                                    (aligned, start, step_at, step)), folder)
 
     time, ref, fb = waves["time"], waves["v(ref)"], waves["v(fb)"]
     keep = time >= release
     figures = lock_figures(time[keep], ref[keep], fb[keep], half, half, cycles=LOCK_CYCLES)
-    edges, errors = phase_error(time[keep], ref[keep], fb[keep], half, half)
+    edge_times, errors = phase_error(time[keep], ref[keep], fb[keep], half, half)
     window_start = time[-1] - LOCK_CYCLES * REF_PERIOD
     print(f"locked = {int(figures['locked'])}")
     print(f"phase_pp_ps = {figures['pp_s'] * 1e12:.3f}")
     print(f"frequency_error_ppm = {figures['ppm']:.3f}")
+    print(f"phase_error_first_ps = {errors[0] * 1e12:.2f}")
+    print(f"phase_error_final_ps = {np.mean(errors[-LOCK_CYCLES:]) * 1e12:.2f}")
     try:
-        print(f"settle_ns = {settling_time(edges - release, errors, 10e-12) * 1e9:.2f}")
+        print(f"settle_ns = {settling_time(edge_times - release, errors, 10e-12) * 1e9:.2f}")
     except ValueError as error:
         print(f"loop: no settling time: {error}", file=sys.stderr)
-    print(f"phase_error_final_ps = {errors[-LOCK_CYCLES:].mean() * 1e12:.2f}")
     print(f"vctrl_final_v = {waves['v(vctrl)'][time >= window_start].mean():.4f}")
     print(f"power_mw = {supply_power(time, waves['i(vvdd)'], vdd, window_start, time[-1]) * 1e3:.3f}")
     used = resource.getrusage(resource.RUSAGE_CHILDREN)

@@ -4,6 +4,46 @@ K {}
 V {}
 S {}
 E {}
+T {20 uA unit reference} 340 -560 0 0 0.2 0.2 {}
+T {off when en low} 600 -560 0 0 0.2 0.2 {}
+T {en inverter} 860 -560 0 0 0.2 0.2 {}
+T {en inverter} 1120 -560 0 0 0.2 0.2 {}
+T {100 uA into the pfet reference} 1380 -560 0 0 0.2 0.2 {}
+T {cascode headroom, 0.25 V} 1630 -560 0 0 0.2 0.2 {}
+T {mirror reference, long L} 340 -360 0 0 0.2 0.2 {}
+T {reference cascode} 600 -360 0 0 0.2 0.2 {}
+T {5.5 mA source} 860 -360 0 0 0.2 0.2 {}
+T {cascode} 1120 -360 0 0 0.2 0.2 {}
+T {source off when en low} 1380 -360 0 0 0.2 0.2 {}
+T {2.75 mA at gm/Id 14, min L} 1640 -360 0 0 0.2 0.2 {}
+T {2.75 mA at gm/Id 14, min L} 340 -160 0 0 0.2 0.2 {}
+T {cross coupling, 7x gate C} 590 -160 0 0 0.2 0.2 {}
+T {cross coupling, 7x gate C} 850 -160 0 0 0.2 0.2 {}
+T {gate bias feed} 1110 -160 0 0 0.2 0.2 {}
+T {gate bias feed} 1370 -160 0 0 0.2 0.2 {}
+T {ctap divider, 1/3} 1630 -160 0 0 0.2 0.2 {}
+T {ctap divider, 1/3} 330 40 0 0 0.2 0.2 {}
+T {second harmonic filter} 590 40 0 0 0.2 0.2 {}
+T {reference, 1.0 V at ctap} 850 40 0 0 0.2 0.2 {}
+T {reference, 1.0 V at ctap} 1110 40 0 0 0.2 0.2 {}
+T {reference filter} 1370 40 0 0 0.2 0.2 {}
+T {OTA tail, 300 uA} 1640 40 0 0 0.2 0.2 {}
+T {OTA input, wide for gm} 340 240 0 0 0.2 0.2 {}
+T {OTA input, wide for gm} 600 240 0 0 0.2 0.2 {}
+T {OTA load} 860 240 0 0 0.2 0.2 {}
+T {OTA load} 1120 240 0 0 0.2 0.2 {}
+T {loop compensation} 1370 240 0 0 0.2 0.2 {}
+T {loop zero} 1630 240 0 0 0.2 0.2 {}
+T {pair off when en low} 340 440 0 0 0.2 0.2 {}
+T {centre-tap decoupling} 590 440 0 0 0.2 0.2 {}
+T {fixed tank C at the ends} 850 440 0 0 0.2 0.2 {}
+T {wire estimate} 1110 440 0 0 0.2 0.2 {}
+T {wire estimate} 1370 440 0 0 0.2 0.2 {}
+T {wire estimate} 1630 440 0 0 0.2 0.2 {}
+T {wire estimate} 330 640 0 0 0.2 0.2 {}
+T {wire estimate} 590 640 0 0 0.2 0.2 {}
+T {wire estimate} 850 640 0 0 0.2 0.2 {}
+T {wire estimate} 1110 640 0 0 0.2 0.2 {}
 C {devices/iopin.sym} -200 -600 0 0 {name=p1 lab=end_p}
 C {devices/iopin.sym} -200 -570 0 0 {name=p2 lab=end_n}
 C {devices/iopin.sym} -200 -540 0 0 {name=p3 lab=tap_p}
@@ -19,35 +59,30 @@ C {devices/lab_pin.sym} 320 -630 0 0 {name=l1 sig_type=std_logic lab=ibias}
 C {devices/lab_pin.sym} 280 -600 0 0 {name=l2 sig_type=std_logic lab=ibias}
 C {devices/lab_pin.sym} 320 -570 0 0 {name=l3 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 320 -600 0 0 {name=l4 sig_type=std_logic lab=vss}
-T {20 uA unit reference} 340 -560 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 560 -600 0 0 {name=M2 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 580 -630 0 0 {name=l5 sig_type=std_logic lab=ibias}
 C {devices/lab_pin.sym} 540 -600 0 0 {name=l6 sig_type=std_logic lab=en_b}
 C {devices/lab_pin.sym} 580 -570 0 0 {name=l7 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 580 -600 0 0 {name=l8 sig_type=std_logic lab=vss}
-T {off when en low} 600 -560 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 820 -600 0 0 {name=M3 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 840 -570 0 0 {name=l9 sig_type=std_logic lab=en_b}
 C {devices/lab_pin.sym} 800 -600 0 0 {name=l10 sig_type=std_logic lab=en}
 C {devices/lab_pin.sym} 840 -630 0 0 {name=l11 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 840 -600 0 0 {name=l12 sig_type=std_logic lab=vdd}
-T {en inverter} 860 -560 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1080 -600 0 0 {name=M4 W=0.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 1100 -630 0 0 {name=l13 sig_type=std_logic lab=en_b}
 C {devices/lab_pin.sym} 1060 -600 0 0 {name=l14 sig_type=std_logic lab=en}
 C {devices/lab_pin.sym} 1100 -570 0 0 {name=l15 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1100 -600 0 0 {name=l16 sig_type=std_logic lab=vss}
-T {en inverter} 1120 -560 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1340 -600 0 0 {name=M5 W=2 L=0.5 nf=1 mult=5 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 1360 -630 0 0 {name=l17 sig_type=std_logic lab=pcas}
 C {devices/lab_pin.sym} 1320 -600 0 0 {name=l18 sig_type=std_logic lab=ibias}
 C {devices/lab_pin.sym} 1360 -570 0 0 {name=l19 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1360 -600 0 0 {name=l20 sig_type=std_logic lab=vss}
-T {100 uA into the pfet reference} 1380 -560 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1600 -600 0 0 {name=R1
 W=0.69
 L=5.32
@@ -57,64 +92,54 @@ mult=1}
 C {devices/lab_pin.sym} 1600 -630 0 0 {name=l21 sig_type=std_logic lab=pbias}
 C {devices/lab_pin.sym} 1600 -570 0 0 {name=l22 sig_type=std_logic lab=pcas}
 C {devices/lab_pin.sym} 1580 -600 0 0 {name=l23 sig_type=std_logic lab=vss}
-T {cascode headroom, 0.25 V} 1630 -560 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 300 -400 0 0 {name=M6 W=24 L=0.5 nf=4 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 320 -370 0 0 {name=l24 sig_type=std_logic lab=pmid}
 C {devices/lab_pin.sym} 280 -400 0 0 {name=l25 sig_type=std_logic lab=pbias}
 C {devices/lab_pin.sym} 320 -430 0 0 {name=l26 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 320 -400 0 0 {name=l27 sig_type=std_logic lab=vdd}
-T {mirror reference, long L} 340 -360 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 560 -400 0 0 {name=M7 W=24 L=0.5 nf=4 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 580 -370 0 0 {name=l28 sig_type=std_logic lab=pbias}
 C {devices/lab_pin.sym} 540 -400 0 0 {name=l29 sig_type=std_logic lab=pcas}
 C {devices/lab_pin.sym} 580 -430 0 0 {name=l30 sig_type=std_logic lab=pmid}
 C {devices/lab_pin.sym} 580 -400 0 0 {name=l31 sig_type=std_logic lab=vdd}
-T {reference cascode} 600 -360 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 820 -400 0 0 {name=M8 W=24 L=0.5 nf=4 mult=60 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 840 -370 0 0 {name=l32 sig_type=std_logic lab=pout}
 C {devices/lab_pin.sym} 800 -400 0 0 {name=l33 sig_type=std_logic lab=pbias}
 C {devices/lab_pin.sym} 840 -430 0 0 {name=l34 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 840 -400 0 0 {name=l35 sig_type=std_logic lab=vdd}
-T {6 mA source} 860 -360 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1080 -400 0 0 {name=M9 W=24 L=0.5 nf=4 mult=60 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 1100 -370 0 0 {name=l36 sig_type=std_logic lab=ctap}
 C {devices/lab_pin.sym} 1060 -400 0 0 {name=l37 sig_type=std_logic lab=pcas}
 C {devices/lab_pin.sym} 1100 -430 0 0 {name=l38 sig_type=std_logic lab=pout}
 C {devices/lab_pin.sym} 1100 -400 0 0 {name=l39 sig_type=std_logic lab=vdd}
-T {cascode} 1120 -360 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1340 -400 0 0 {name=M10 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 1360 -370 0 0 {name=l40 sig_type=std_logic lab=pbias}
 C {devices/lab_pin.sym} 1320 -400 0 0 {name=l41 sig_type=std_logic lab=en}
 C {devices/lab_pin.sym} 1360 -430 0 0 {name=l42 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1360 -400 0 0 {name=l43 sig_type=std_logic lab=vdd}
-T {source off when en low} 1380 -360 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 -400 0 0 {name=M11 W=140 L=0.15 nf=28 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 1600 -400 0 0 {name=M11 W=360 L=0.15 nf=72 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 1620 -430 0 0 {name=l44 sig_type=std_logic lab=tap_p}
 C {devices/lab_pin.sym} 1580 -400 0 0 {name=l45 sig_type=std_logic lab=gate_p}
 C {devices/lab_pin.sym} 1620 -370 0 0 {name=l46 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1620 -400 0 0 {name=l47 sig_type=std_logic lab=vss}
-T {3 mA at gm/Id 10, min L} 1640 -360 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 -200 0 0 {name=M12 W=140 L=0.15 nf=28 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 300 -200 0 0 {name=M12 W=360 L=0.15 nf=72 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 320 -230 0 0 {name=l48 sig_type=std_logic lab=tap_n}
 C {devices/lab_pin.sym} 280 -200 0 0 {name=l49 sig_type=std_logic lab=gate_n}
 C {devices/lab_pin.sym} 320 -170 0 0 {name=l50 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 320 -200 0 0 {name=l51 sig_type=std_logic lab=vss}
-T {3 mA at gm/Id 10, min L} 340 -160 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 560 -200 0 0 {name=C1 model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 560 -200 0 0 {name=C1 model=cap_mim_m3_1 W=42 L=42 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 560 -230 0 0 {name=l52 sig_type=std_logic lab=tap_n}
 C {devices/lab_pin.sym} 560 -170 0 0 {name=l53 sig_type=std_logic lab=gate_p}
-T {cross coupling, 4x gate C} 590 -160 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 820 -200 0 0 {name=C2 model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 820 -200 0 0 {name=C2 model=cap_mim_m3_1 W=42 L=42 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 820 -230 0 0 {name=l54 sig_type=std_logic lab=tap_p}
 C {devices/lab_pin.sym} 820 -170 0 0 {name=l55 sig_type=std_logic lab=gate_n}
-T {cross coupling, 4x gate C} 850 -160 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1080 -200 0 0 {name=R2
 W=0.35
 L=4.06
@@ -124,7 +149,6 @@ mult=1}
 C {devices/lab_pin.sym} 1080 -230 0 0 {name=l56 sig_type=std_logic lab=vgb}
 C {devices/lab_pin.sym} 1080 -170 0 0 {name=l57 sig_type=std_logic lab=gate_p}
 C {devices/lab_pin.sym} 1060 -200 0 0 {name=l58 sig_type=std_logic lab=vss}
-T {gate bias feed} 1110 -160 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1340 -200 0 0 {name=R3
 W=0.35
 L=4.06
@@ -134,7 +158,6 @@ mult=1}
 C {devices/lab_pin.sym} 1340 -230 0 0 {name=l59 sig_type=std_logic lab=vgb}
 C {devices/lab_pin.sym} 1340 -170 0 0 {name=l60 sig_type=std_logic lab=gate_n}
 C {devices/lab_pin.sym} 1320 -200 0 0 {name=l61 sig_type=std_logic lab=vss}
-T {gate bias feed} 1370 -160 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1600 -200 0 0 {name=R4
 W=0.35
 L=99.54
@@ -144,7 +167,6 @@ mult=1}
 C {devices/lab_pin.sym} 1600 -230 0 0 {name=l62 sig_type=std_logic lab=ctap}
 C {devices/lab_pin.sym} 1600 -170 0 0 {name=l63 sig_type=std_logic lab=sense}
 C {devices/lab_pin.sym} 1580 -200 0 0 {name=l64 sig_type=std_logic lab=vss}
-T {ctap divider, 1/3} 1630 -160 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 300 0 0 0 {name=R5
 W=0.35
 L=49.29
@@ -154,11 +176,9 @@ mult=1}
 C {devices/lab_pin.sym} 300 -30 0 0 {name=l65 sig_type=std_logic lab=sense}
 C {devices/lab_pin.sym} 300 30 0 0 {name=l66 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 280 0 0 0 {name=l67 sig_type=std_logic lab=vss}
-T {ctap divider, 1/3} 330 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 560 0 0 0 {name=C3 model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 560 -30 0 0 {name=l68 sig_type=std_logic lab=sense}
 C {devices/lab_pin.sym} 560 30 0 0 {name=l69 sig_type=std_logic lab=vss}
-T {second harmonic filter} 590 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 820 0 0 0 {name=R6
 W=0.35
 L=220.14
@@ -168,7 +188,6 @@ mult=1}
 C {devices/lab_pin.sym} 820 -30 0 0 {name=l70 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 820 30 0 0 {name=l71 sig_type=std_logic lab=ref}
 C {devices/lab_pin.sym} 800 0 0 0 {name=l72 sig_type=std_logic lab=vss}
-T {reference, 1.0 V at ctap} 850 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1080 0 0 0 {name=R7
 W=0.35
 L=49.29
@@ -178,118 +197,109 @@ mult=1}
 C {devices/lab_pin.sym} 1080 -30 0 0 {name=l73 sig_type=std_logic lab=ref}
 C {devices/lab_pin.sym} 1080 30 0 0 {name=l74 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1060 0 0 0 {name=l75 sig_type=std_logic lab=vss}
-T {reference, 1.0 V at ctap} 1110 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1340 0 0 0 {name=C4 model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1340 -30 0 0 {name=l76 sig_type=std_logic lab=ref}
 C {devices/lab_pin.sym} 1340 30 0 0 {name=l77 sig_type=std_logic lab=vss}
-T {reference filter} 1370 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 0 0 0 {name=M13 W=3 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 1600 0 0 0 {name=M13 W=72 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 1620 30 0 0 {name=l78 sig_type=std_logic lab=otas}
 C {devices/lab_pin.sym} 1580 0 0 0 {name=l79 sig_type=std_logic lab=pbias}
 C {devices/lab_pin.sym} 1620 -30 0 0 {name=l80 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1620 0 0 0 {name=l81 sig_type=std_logic lab=vdd}
-T {OTA tail, 7 uA} 1640 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 300 200 0 0 {name=M14 W=4 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 300 200 0 0 {name=M14 W=80 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 320 230 0 0 {name=l82 sig_type=std_logic lab=ota_d}
 C {devices/lab_pin.sym} 280 200 0 0 {name=l83 sig_type=std_logic lab=sense}
 C {devices/lab_pin.sym} 320 170 0 0 {name=l84 sig_type=std_logic lab=otas}
 C {devices/lab_pin.sym} 320 200 0 0 {name=l85 sig_type=std_logic lab=vdd}
-T {OTA input} 340 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 560 200 0 0 {name=M15 W=4 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 560 200 0 0 {name=M15 W=80 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 580 230 0 0 {name=l86 sig_type=std_logic lab=vgb}
 C {devices/lab_pin.sym} 540 200 0 0 {name=l87 sig_type=std_logic lab=ref}
 C {devices/lab_pin.sym} 580 170 0 0 {name=l88 sig_type=std_logic lab=otas}
 C {devices/lab_pin.sym} 580 200 0 0 {name=l89 sig_type=std_logic lab=vdd}
-T {OTA input} 600 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 820 200 0 0 {name=M16 W=1 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 820 200 0 0 {name=M16 W=40 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 840 170 0 0 {name=l90 sig_type=std_logic lab=ota_d}
 C {devices/lab_pin.sym} 800 200 0 0 {name=l91 sig_type=std_logic lab=ota_d}
 C {devices/lab_pin.sym} 840 230 0 0 {name=l92 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 840 200 0 0 {name=l93 sig_type=std_logic lab=vss}
-T {OTA load} 860 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1080 200 0 0 {name=M17 W=1 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 1080 200 0 0 {name=M17 W=40 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 1100 170 0 0 {name=l94 sig_type=std_logic lab=vgb}
 C {devices/lab_pin.sym} 1060 200 0 0 {name=l95 sig_type=std_logic lab=ota_d}
 C {devices/lab_pin.sym} 1100 230 0 0 {name=l96 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1100 200 0 0 {name=l97 sig_type=std_logic lab=vss}
-T {OTA load} 1120 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1340 200 0 0 {name=C5 model=cap_mim_m3_1 W=32 L=32 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1340 170 0 0 {name=l98 sig_type=std_logic lab=vgb}
-C {devices/lab_pin.sym} 1340 230 0 0 {name=l99 sig_type=std_logic lab=vss}
-T {loop compensation} 1370 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 200 0 0 {name=M18 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {devices/lab_pin.sym} 1340 230 0 0 {name=l99 sig_type=std_logic lab=comp}
+C {sky130_fd_pr/res_high_po.sym} 1600 200 0 0 {name=R8
+W=0.35
+L=2.05
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 1600 170 0 0 {name=l100 sig_type=std_logic lab=comp}
+C {devices/lab_pin.sym} 1600 230 0 0 {name=l101 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1580 200 0 0 {name=l102 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 300 400 0 0 {name=M18 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1620 170 0 0 {name=l100 sig_type=std_logic lab=vgb}
-C {devices/lab_pin.sym} 1580 200 0 0 {name=l101 sig_type=std_logic lab=en_b}
-C {devices/lab_pin.sym} 1620 230 0 0 {name=l102 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1620 200 0 0 {name=l103 sig_type=std_logic lab=vss}
-T {pair off when en low} 1640 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 300 400 0 0 {name=C6 model=cap_mim_m3_1 W=45 L=45 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 300 370 0 0 {name=l104 sig_type=std_logic lab=ctap}
-C {devices/lab_pin.sym} 300 430 0 0 {name=l105 sig_type=std_logic lab=vss}
-T {centre-tap decoupling} 330 440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 560 400 0 0 {name=C7 model=cap_mim_m3_1 W=12 L=12 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 560 370 0 0 {name=l106 sig_type=std_logic lab=end_p}
-C {devices/lab_pin.sym} 560 430 0 0 {name=l107 sig_type=std_logic lab=end_n}
-T {fixed tank C at the ends} 590 440 0 0 0.2 0.2 {}
-C {devices/capa.sym} 820 400 0 0 {name=Cw1
+C {devices/lab_pin.sym} 320 370 0 0 {name=l103 sig_type=std_logic lab=vgb}
+C {devices/lab_pin.sym} 280 400 0 0 {name=l104 sig_type=std_logic lab=en_b}
+C {devices/lab_pin.sym} 320 430 0 0 {name=l105 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 320 400 0 0 {name=l106 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 560 400 0 0 {name=C6 model=cap_mim_m3_1 W=45 L=45 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 560 370 0 0 {name=l107 sig_type=std_logic lab=ctap}
+C {devices/lab_pin.sym} 560 430 0 0 {name=l108 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 820 400 0 0 {name=C7 model=cap_mim_m3_1 W=9.5 L=9.5 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 820 370 0 0 {name=l109 sig_type=std_logic lab=end_p}
+C {devices/lab_pin.sym} 820 430 0 0 {name=l110 sig_type=std_logic lab=end_n}
+C {devices/capa.sym} 1080 400 0 0 {name=Cw1
 m=1
 value=15f
 footprint=1206
 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 820 370 0 0 {name=l108 sig_type=std_logic lab=tap_p}
-C {devices/lab_pin.sym} 820 430 0 0 {name=l109 sig_type=std_logic lab=vss}
-T {wire estimate} 850 440 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1080 400 0 0 {name=Cw2
+C {devices/lab_pin.sym} 1080 370 0 0 {name=l111 sig_type=std_logic lab=tap_p}
+C {devices/lab_pin.sym} 1080 430 0 0 {name=l112 sig_type=std_logic lab=vss}
+C {devices/capa.sym} 1340 400 0 0 {name=Cw2
 m=1
 value=15f
 footprint=1206
 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1080 370 0 0 {name=l110 sig_type=std_logic lab=tap_n}
-C {devices/lab_pin.sym} 1080 430 0 0 {name=l111 sig_type=std_logic lab=vss}
-T {wire estimate} 1110 440 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1340 400 0 0 {name=Cw3
+C {devices/lab_pin.sym} 1340 370 0 0 {name=l113 sig_type=std_logic lab=tap_n}
+C {devices/lab_pin.sym} 1340 430 0 0 {name=l114 sig_type=std_logic lab=vss}
+C {devices/capa.sym} 1600 400 0 0 {name=Cw3
 m=1
 value=8f
 footprint=1206
 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1340 370 0 0 {name=l112 sig_type=std_logic lab=end_p}
-C {devices/lab_pin.sym} 1340 430 0 0 {name=l113 sig_type=std_logic lab=vss}
-T {wire estimate} 1370 440 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1600 400 0 0 {name=Cw4
+C {devices/lab_pin.sym} 1600 370 0 0 {name=l115 sig_type=std_logic lab=end_p}
+C {devices/lab_pin.sym} 1600 430 0 0 {name=l116 sig_type=std_logic lab=vss}
+C {devices/capa.sym} 300 600 0 0 {name=Cw4
 m=1
 value=8f
 footprint=1206
 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1600 370 0 0 {name=l114 sig_type=std_logic lab=end_n}
-C {devices/lab_pin.sym} 1600 430 0 0 {name=l115 sig_type=std_logic lab=vss}
-T {wire estimate} 1630 440 0 0 0.2 0.2 {}
-C {devices/capa.sym} 300 600 0 0 {name=Cw5
+C {devices/lab_pin.sym} 300 570 0 0 {name=l117 sig_type=std_logic lab=end_n}
+C {devices/lab_pin.sym} 300 630 0 0 {name=l118 sig_type=std_logic lab=vss}
+C {devices/capa.sym} 560 600 0 0 {name=Cw5
 m=1
 value=10f
 footprint=1206
 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 300 570 0 0 {name=l116 sig_type=std_logic lab=ctap}
-C {devices/lab_pin.sym} 300 630 0 0 {name=l117 sig_type=std_logic lab=vss}
-T {wire estimate} 330 640 0 0 0.2 0.2 {}
-C {devices/capa.sym} 560 600 0 0 {name=Cw6
+C {devices/lab_pin.sym} 560 570 0 0 {name=l119 sig_type=std_logic lab=ctap}
+C {devices/lab_pin.sym} 560 630 0 0 {name=l120 sig_type=std_logic lab=vss}
+C {devices/capa.sym} 820 600 0 0 {name=Cw6
 m=1
 value=3f
 footprint=1206
 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 560 570 0 0 {name=l118 sig_type=std_logic lab=gate_p}
-C {devices/lab_pin.sym} 560 630 0 0 {name=l119 sig_type=std_logic lab=vss}
-T {wire estimate} 590 640 0 0 0.2 0.2 {}
-C {devices/capa.sym} 820 600 0 0 {name=Cw7
+C {devices/lab_pin.sym} 820 570 0 0 {name=l121 sig_type=std_logic lab=gate_p}
+C {devices/lab_pin.sym} 820 630 0 0 {name=l122 sig_type=std_logic lab=vss}
+C {devices/capa.sym} 1080 600 0 0 {name=Cw7
 m=1
 value=3f
 footprint=1206
 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 820 570 0 0 {name=l120 sig_type=std_logic lab=gate_n}
-C {devices/lab_pin.sym} 820 630 0 0 {name=l121 sig_type=std_logic lab=vss}
-T {wire estimate} 850 640 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1080 570 0 0 {name=l123 sig_type=std_logic lab=gate_n}
+C {devices/lab_pin.sym} 1080 630 0 0 {name=l124 sig_type=std_logic lab=vss}

@@ -24,10 +24,12 @@ them has a test yet. Each is listed in ``signoff/pending`` until the logic bench
        is right. Acting on the flag at once steps to a wrong band.
      - Cold start from several early and late feedback phases, each locking in the band that the
        search chose.
-   * - BIAS lasts longer than the slowest start-up of the bias and the VCO, measured from enable
-       to settled frequency with transistors at every corner.
+   * - BIAS lasts longer than the slowest start-up of the bias, the VCO and the clamp, measured
+       from enable to settled frequency with transistors at every corner.
      - 64 cycles of ``clk_cfg`` are 0.82 us. A band decision made on a stopped or detuned VCO
-       cannot be undone by the binary search.
+       cannot be undone by the binary search. On the schematics the bias settles within 2% in
+       62 ns at ss, but the clamp takes 0.98 us at ss to bring vctrl from 0 V to within 10 mV of
+       the window centre, so 64 cycles are not enough.
      - The model's oscillator starts after the measured delay, and cold start still locks.
    * - When ACQUIRE succeeds and a valid frozen trim code exists, go straight to RUN. CAL runs on
        the first lock after reset and on a RECAL write only.
@@ -38,6 +40,6 @@ them has a test yet. Each is listed in ``signoff/pending`` until the logic bench
        CAL was not entered.
 
 The fourth case of the same review concerned the lock detector and is built into the
-``lock_det`` cell: it samples ``up`` a fixed delay after each reference edge and ``dn`` the same
-delay after each feedback edge, and asserts ``phase_ok`` only when both samples are low, so a
-feedback edge that comes early is seen as well as a late one.
+``lock_det`` cell: it samples ``up`` and ``dn`` a fixed delay after the earlier of the reference
+and feedback edges, and asserts ``phase_ok`` only when both are low, so a feedback edge that comes
+early is seen as well as a late one.

@@ -93,17 +93,20 @@ covers it. A covering run that is not built yet is named as such, and its rows s
      - With ``up`` and ``dn`` sampled after the reference edge alone, an early feedback edge
        reads as lock, so a loop running fast can report lock.
      - serious
-     - ``lock_det`` takes ``fb``, samples ``up`` after the reference edge and ``dn`` after the
-       feedback edge, later than the in-lock pulse at every corner, and needs both low.
-     - The ``lock_det`` cell's early and late cases, run on its schematic.
+     - ``lock_det`` takes ``fb`` and samples ``up`` and ``dn`` a fixed delay after the earlier of
+       the reference and feedback edges, later than the in-lock pulse at every corner, and needs
+       both low. A feedback edge 1 or 2 ns early now reads as no lock.
+     - The ``lock_det`` cell's early, late and in-lock cases at tt, ss and ff, run on its schematic
+       with the real ``pfd`` outside CI. A bench with rows for them is not built yet.
    * - S3
      - BIAS lasts 0.82 us, less than the bias and VCO start-up may take at ss, and the model's
        oscillator has no start-up time, so lock from reset is judged too kindly.
      - serious
      - Measure enable to settled frequency on transistors at each corner, delay the model's
        oscillator by it, and make BIAS longer than the worst case.
-     - The ``vco`` bench prints the tank's start-up time. The bias start-up, the model and the
-       logic are not built yet.
+     - The ``vco`` bench prints the tank's start-up time. The bias (62 ns at ss) and the clamp
+       (0.98 us at ss) were measured on their schematics outside CI. The model and the logic are
+       not built yet.
    * - S4
      - Automatic relock goes through CAL and replaces the frozen trim code without a register
        write.

@@ -8,6 +8,7 @@ module chargepump(up, dn, out, clamp, en, vdd, vss);
     parameter real icp = 400e-6;
     parameter real width = 0.05;     // switch transition, volts at the gate
     parameter real rclamp = 2e3;
+    parameter real vclamp = -1;      // clamp level; below zero takes the window centre
 
     real half, sup, sdn, son, shold, centre;
 
@@ -19,7 +20,7 @@ module chargepump(up, dn, out, clamp, en, vdd, vss);
         shold = 0.5 * (1 + tanh((V(clamp, vss) - half) / width));
 
         // Window centre, halfway between 0.35 V and vdd - 0.45 V
-        centre = 0.5 * (0.35 + V(vdd, vss) - 0.45);
+        centre = (vclamp < 0) ? 0.5 * (0.35 + V(vdd, vss) - 0.45) : vclamp;
 
         I(up, vss) <+ 0;
         I(dn, vss) <+ 0;
