@@ -1,5 +1,8 @@
 #!/usr/bin/env python3
-"""Whole transistor loop: lock from a preset band and control voltage after a reference phase step."""
+"""Whole transistor loop: lock from a preset band and control voltage after a reference phase step.
+
+The pump is on and the clamp holds vctrl at the window centre from the operating point, as ACQUIRE
+leaves them before it releases the clamp; the clamp is released as the reference steps ahead."""
 
 import argparse
 import math
@@ -18,7 +21,6 @@ from measure import crossings, lock_figures, phase_error, read_wrdata, settling_
 
 ROOT = HERE.parent
 REF_PERIOD = 6.4e-9
-RATIO = 32
 EDGE = 50e-12
 SOURCE_OHMS = 50
 
@@ -26,12 +28,18 @@ SOURCE_OHMS = 50
 BAND = 6
 TRIM = 16
 
-# Control voltages either side of the window centre for the preset, and the reference's phase step
-TUNE_OFFSET = 0.05
+# The reference's phase step. The clamp holds until the bias has settled and the phase detector has
+# seen reference edges, since the detector's flip-flops come out of the operating point in any
+# state. The oscillator's frequency still drifts by about 1500 ppm over its first 100 ns as the
+# varactor slices' bias settles (notes, oscillator drift after start-up), so the reference is placed
+# on the free-running feedback edge at the step, and the run after the step is long enough for the
+# filter's zero (R C1 = 0.23 us) to take out the offset between the clamp level and the lock point.
 STEP = 0.1e-9
 START_UP = 30e-9
-STEP_AT = 60e-9
-SETTLE_RUN = 0.36e-6
+STEP_AT = 100e-9
+SETTLE_RUN = 1.0e-6
+# Smooth edges are tanh of an argument clipped here, beyond which ngspice's cosh overflows
+CLIP = 30
 LOCK_CYCLES = 20
 
 # Behavioural stand-ins for the swap runs, each replacing one block of pll_top
@@ -45,7 +53,7 @@ iib_det vdd ib_det 20u""",
 .model vcodiv_model vcodiv f0={f0} kvco={kvco} v0={v0}""",
     "pfd": "xpfd ref fb up up_b dn dn_b vdd 0 pfd_behav",
     "cp": """ncp up dn vctrl clamp en_cp vdd 0 chargepump_model
-.model chargepump_model chargepump icp=400u vclamp={preset}""",
+.model chargepump_model chargepump icp=400u vclamp={preset:.4f}""",
     "filter": "xfilter vctrl 0 loop_filter_behav",
 }
 TRANSISTOR = {
@@ -86,7 +94,8 @@ def circuit(behavioural, chain, preset):
 
 def deck(name, folder, vdd, behavioural, chain, control, stop, reference=(1e-9, 0, 1, 0)):
     """reference: the time of an edge before the step, the time that the reference starts (in a
-    low half), the time of the phase step (in a low half) and the step, which makes it lead."""
+    low half), the time of the phase step and clamp release (in a low half) and the step, which
+    makes it lead. control: the held vctrl of a chain run, or the behavioural pump's clamp level."""
     body, prefix = circuit(behavioural, chain, control)
     transistor_chain = "vcodiv" not in behavioural
     band = "\n".join(f"vband{bit} band{bit} 0 {vdd if BAND >> bit & 1 else 0}" for bit in range(4))
@@ -95,13 +104,15 @@ def deck(name, folder, vdd, behavioural, chain, control, stop, reference=(1e-9, 
     includes = "\n".join(f'.include "{ROOT / "circuits" / level}"' for level in levels)
     models = "\n".join(f'.include "{ROOT / "model" / model}"' for model in ("pfd.spice", "loop_filter.spice"))
     osdi = "\n".join(f"pre_osdi {ROOT / 'build' / 'osdi' / model}.osdi" for model in ("vcodiv", "chargepump"))
-    # The behavioural pump holds the preset through its clamp, since ngspice crashes on an .ic at a
-    # node of OSDI devices alone; the transistor pump's clamp holds the window centre instead.
-    hold = f"vhold vctrl 0 {control:.4f}" if chain else "" if "cp" in behavioural else f".ic v(vctrl)={control:.4f}"
-    clamp = f"bclamp clamp 0 v={vdd}*0.5*(1-tanh((time-0.5e-9)/{EDGE / 4.4:.3e}))" if "cp" in behavioural else "vclamp clamp 0 0"
+    # A chain run holds vctrl; the whole loop's pump holds it through its clamp until the step.
     edge, start, step_at, step = reference
-    phase = f"6.283185307*((time-{edge:.9e})/{REF_PERIOD}+{step / REF_PERIOD:.6f}*0.5*(1+tanh((time-{step_at:.9e})/{4 * EDGE:.3e})))"
-    gate = f"0.5*(1+tanh((time-{start:.9e})/{4 * EDGE:.3e}))"
+    hold = f"vhold vctrl 0 {control:.4f}" if chain else ""
+
+    def rise(at, width):
+        return f"0.5*(1+tanh(max(-{CLIP},min({CLIP},(time-{at:.9e})/{width:.3e}))))"
+    clamp = f"bclamp clamp 0 v={vdd}*(1-{rise(step_at, EDGE / 4.4)})"
+    phase = f"6.283185307*((time-{edge:.9e})/{REF_PERIOD}+{step / REF_PERIOD:.6f}*{rise(step_at, 4 * EDGE)})"
+    gate = rise(start, 4 * EDGE)
     kick = f".ic v({prefix}tap_p)=1.02 v({prefix}tap_n)=0.98" if transistor_chain else ""
 
     # Smooth edges with no breakpoints: a breakpoint that lands a rounding error away from a time
@@ -118,7 +129,7 @@ vvdd vdd 0 {vdd}
 bref ref_source 0 v={vdd}*0.5*(1+tanh({sharp:.4f}*sin({phase})))*{gate}
 rref ref_source ref {SOURCE_OHMS}
 
-* preset codes, pump on from the start
+* preset codes, pump on and clamp holding from the start
 {band}
 {trim}
 ven_bias en_bias 0 {vdd}
@@ -133,7 +144,7 @@ vcmp_az cmp_az 0 0
 {body}
 {LOADS if transistor_chain else ""}
 
-* preset control voltage, and a small differential kick to start the tank
+* held control voltage of a chain run, and a small differential kick to start the tank
 {hold}
 {kick}
 
@@ -149,6 +160,43 @@ wrdata {folder / (name + '.txt')} v(ref) v(fb) v(vctrl) i(vvdd)
 .endc
 .end
 """
+
+
+def clamp_deck(folder, vdd):
+    """The pump's clamp level: the operating point of the bias and pump with the clamp on."""
+    return f"""* gunmetal-iq loop, clamp level
+.include "{os.environ['SIGNOFF_HEADER']}"
+.include "{os.environ['SIGNOFF_NETLIST']}"
+vvdd vdd 0 {vdd}
+ven_bias en_bias 0 {vdd}
+ven_cp en_cp 0 {vdd}
+vclamp clamp 0 {vdd}
+vup up 0 0
+vup_b up_b 0 {vdd}
+vdn dn 0 0
+vdn_b dn_b 0 {vdd}
+{TRANSISTOR["bias"]}
+{TRANSISTOR["cp"]}
+{TRANSISTOR["filter"]}
+.control
+set num_threads=1
+op
+print v(vctrl)
+.endc
+.end
+"""
+
+
+def clamp_level(folder, vdd):
+    path = folder / "clamp.sp"
+    path.write_text(clamp_deck(folder, vdd))
+    done = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True, cwd=folder)
+    (folder / "clamp.log").write_text(done.stdout + done.stderr)
+    for line in done.stdout.splitlines():
+        words = line.replace("=", " ").split()
+        if len(words) == 2 and words[0] == "v(vctrl)":
+            return float(words[1])
+    sys.exit(f"loop: no clamp level from the operating point (ngspice exit {done.returncode}); see {folder / 'clamp.log'}")
 
 
 def simulate(name, text, folder):
@@ -185,34 +233,29 @@ def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
     half = vdd / 2
     centre = (0.35 + vdd - 0.45) / 2
-    short = START_UP + 3 * REF_PERIOD
 
-    # Preset control voltage: the chain's tuning either side of the window centre, interpolated
-    tuning = []
-    for index, control in enumerate((centre - TUNE_OFFSET, centre + TUNE_OFFSET)):
-        waves = simulate(f"tune{index}", deck(f"tune{index}", folder, vdd, behavioural, True, control, short), folder)
-        edges = feedback_edges(waves, half, f"tune{index}", START_UP)
-        tuning.append((control, (len(edges) - 1) / (edges[-1] - edges[0])))
-    (low, f_low), (high, f_high) = tuning
-    preset = low + (1 / REF_PERIOD - f_low) * (high - low) / (f_high - f_low)
-    print(f"kvco_mhz_per_v = {(f_high - f_low) * RATIO / (high - low) * 1e-6:.2f}")
-    print(f"preset_v = {preset:.4f}")
-
-    # Free-running feedback edges at the preset, from the first one
-    waves = simulate("free_running", deck("free_running", folder, vdd, behavioural, True, preset, short), folder)
+    # Free-running feedback edges at the clamp level, up to the step
+    held = centre if "cp" in behavioural else clamp_level(folder, vdd)
+    print(f"clamp_v = {held:.4f}")
+    waves = simulate("free_running", deck("free_running", folder, vdd, behavioural, True, held, STEP_AT + 2 * REF_PERIOD),
+                     folder)
     edges = feedback_edges(waves, half, "free_running", 0)
-    settled = edges[edges > START_UP]
-    print(f"free_running_mhz = {1e-6 * (len(settled) - 1) / (settled[-1] - settled[0]):.6f}")
+    late = edges[(edges > STEP_AT - 6 * REF_PERIOD) & (edges < STEP_AT)]
+    if len(late) < 2:
+        sys.exit(f"loop: the free-running feedback gave {len(late)} edges in the six cycles before the step")
+    free_running = (len(late) - 1) / (late[-1] - late[0])
+    print(f"free_running_mhz = {free_running * 1e-6:.6f}")
+    print(f"free_running_ppm = {(free_running * REF_PERIOD - 1) * 1e6:.1f}")
 
-    # The whole loop from the same preset with the pump on: the reference starts in step with the
-    # feedback, and steps ahead of it once the oscillator's start-up has passed
-    aligned = settled[0]
+    # The whole loop with the pump on and the clamp holding: the reference starts with the feedback,
+    # stands on its last free-running edge before the step, and steps ahead of it as the clamp lets go
+    aligned = late[-1]
     start = edges[0] - REF_PERIOD / 4
     step_at = aligned + round((STEP_AT - aligned) / REF_PERIOD) * REF_PERIOD - REF_PERIOD / 4
     step = arguments.step_ns * 1e-9
     stop = step_at + SETTLE_RUN
     release = step_at
-    waves = simulate("settle", deck("settle", folder, vdd, behavioural, False, preset, stop,
+    waves = simulate("settle", deck("settle", folder, vdd, behavioural, False, held, stop,
                                     (aligned, start, step_at, step)), folder)
 
     time, ref, fb = waves["time"], waves["v(ref)"], waves["v(fb)"]
