@@ -38,8 +38,6 @@ STEP = 0.1e-9
 START_UP = 30e-9
 STEP_AT = 100e-9
 SETTLE_RUN = 1.0e-6
-# Smooth edges are tanh of an argument clipped here, beyond which ngspice's cosh overflows
-CLIP = 30
 LOCK_CYCLES = 20
 
 # Behavioural stand-ins for the swap runs, each replacing one block of pll_top
@@ -104,12 +102,16 @@ def deck(name, folder, vdd, behavioural, chain, control, stop, reference=(1e-9, 
     includes = "\n".join(f'.include "{ROOT / "circuits" / level}"' for level in levels)
     models = "\n".join(f'.include "{ROOT / "model" / model}"' for model in ("pfd.spice", "loop_filter.spice"))
     osdi = "\n".join(f"pre_osdi {ROOT / 'build' / 'osdi' / model}.osdi" for model in ("vcodiv", "chargepump"))
-    # A chain run holds vctrl; the whole loop's pump holds it through its clamp until the step.
+    # A chain run holds vctrl; the whole loop's pump holds it through its clamp until the step. The
+    # transistor loop's operating point is solved with vctrl at the clamp level, the clamp's own DC
+    # level: left free, Newton wandered and the kit's varactor model overflowed cosh on the way.
+    # ngspice crashes on an .ic at a node of OSDI devices alone, so the behavioural pump has none.
     edge, start, step_at, step = reference
-    hold = f"vhold vctrl 0 {control:.4f}" if chain else ""
+    hold = (f"vhold vctrl 0 {control:.4f}" if chain else
+            "" if "cp" in behavioural else f".ic v(vctrl)={control:.4f}")
 
     def rise(at, width):
-        return f"0.5*(1+tanh(max(-{CLIP},min({CLIP},(time-{at:.9e})/{width:.3e}))))"
+        return f"0.5*(1+tanh((time-{at:.9e})/{width:.3e}))"
     clamp = f"bclamp clamp 0 v={vdd}*(1-{rise(step_at, EDGE / 4.4)})"
     phase = f"6.283185307*((time-{edge:.9e})/{REF_PERIOD}+{step / REF_PERIOD:.6f}*{rise(step_at, 4 * EDGE)})"
     gate = rise(start, 4 * EDGE)

@@ -14,5 +14,5 @@ reference edges arrive.
 The loop bench now does what ACQUIRE does: the pump is on and the clamp holds vctrl at its level
 (0.841 V at tt, from the operating point) from the start, the reference starts in step with the
 free-running feedback at that level, and the clamp lets go as the reference steps 0.1 ns ahead, at
-about 100 ns. The run after the step is 0.6 us, since the loop must now also pull in the offset
-between the clamp level and the lock point. The outcome is run 5 in `runs/loop.md`.
+about 100 ns. The outcome is run 5 in `runs/loop.md`, and the next failure is in the notes
+(oscillator drift after start-up).
