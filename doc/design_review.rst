@@ -32,8 +32,10 @@ covers it. A covering run that is not built yet is named as such, and its rows s
      - serious
      - Nearer-band count, clamp at the window centre, varactor reach of 70 MHz each way at ss,
        ``vctrl_mon`` flags, one band step on a flag or timeout.
-     - ``vco`` bench prints the reach from the centre. The cold-start runs and logic bench
-       cases are not built yet.
+     - ``vco`` bench prints the reach from the centre. In the CI sign-off run of 2026-12-22 (schematic)
+       the bands that cover 4.90 to 5.10 GHz reach 69.4 MHz up and 65.9 MHz down from the window
+       centre at ss, short of the 70 MHz that the fix asks for; this is open. The cold-start runs
+       and logic bench cases are not built yet.
    * - R3
      - Lock declared on coarse counts reads a loop 0.4% off its target as locked.
      - serious
@@ -105,8 +107,10 @@ covers it. A covering run that is not built yet is named as such, and its rows s
      - Measure enable to settled frequency on transistors at each corner, delay the model's
        oscillator by it, and make BIAS longer than the worst case.
      - The ``vco`` bench prints the tank's start-up time. The bias (62 ns at ss) and the clamp
-       (0.98 us at ss) were measured on their schematics outside CI. The model and the logic are
-       not built yet.
+       (0.98 us at ss) were measured on their schematics outside CI. The whole loop's runs at tt
+       show the oscillator's frequency still falling by about 1500 ppm between 30 and 100 ns
+       after its operating point, as its varactor slices' bias settles, so the settled-frequency
+       time is longer than the tank's start-up. The model and the logic are not built yet.
    * - S4
      - Automatic relock goes through CAL and replaces the frozen trim code without a register
        write.

@@ -35,7 +35,9 @@ def tuning(printed, output, title, vdd):
     for band in bands:
         curve = [values[f"{kind}_b{band}_ghz"] for kind in ("flow", "fcentre", "fhigh")]
         axes.plot(controls, curve, marker=".", linewidth=1, color=plt.cm.viridis(band / max(bands)))
-    axes.axhspan(4.90, 5.10, color="0.85", zorder=0)
+        if band in (bands[0], bands[-1]):
+            axes.annotate(f"band {band}", (controls[0], curve[0]), textcoords="offset points", xytext=(4, 5 if band == bands[0] else -12), fontsize=8)
+    axes.axhspan(4.90, 5.10, color="0.85", zorder=0)  # the span that the band search must cover
     axes.set_xlabel("vctrl (V)")
     axes.set_ylabel("VCO frequency (GHz)")
     axes.set_title(title, fontsize=9)

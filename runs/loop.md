@@ -12,3 +12,9 @@ other runs). CPU is the bench's ngspice time.
 | 4 | Pump on from the operating point, clamp off, `.ic` on vctrl at the preset 0.868 V, reference started in step with the free-running feedback and stepped 0.1 ns ahead at 55 ns, 0.36 us after the step | Not locked: 65 ps peak to peak and +447 ppm over the last 20 cycles, phase error still falling from 415 ps. The phase detector came out of the operating point with its down output high, and the pump pulled vctrl from 0.87 V to 0.15 V before the first reference edge at 5.6 ns (notes, phase detector start state). Power 26.0 mW | 692 s |
 | 5 | Pump on and clamp holding vctrl at its level (0.841 V from the bias and pump's operating point) from the start, reference started in step with the free-running feedback at 0.841 V measured over 30 to 49 ns, stepped 0.1 ns ahead with the clamp released at 101 ns, 0.6 us after | The bench stopped on ngspice's 'out of range for cosh' from the clamp's tanh edge, printed after the run had ended at 0.70 us; read from its waveforms: not locked, 30.7 ps peak to peak and -240 ppm over the last 20 cycles, error -24 ps and falling with a 0.19 us tail. The phase error had grown to 300 ps during the hold: the oscillator's frequency fell by about 1500 ppm between 30 and 100 ns (notes, oscillator drift after start-up), and the lock point was 0.92 V against the clamp's 0.84 V | 1219 s |
 | 6 | As run 5, with the free-running pass run up to the step (0.841 V, -2655 ppm over its last six cycles) and the reference placed on its last edge before the step; 1.0 us after the step | The bench stopped on two 'out of range for cosh' errors from the kit's varactor model (`b.xtop.xvco.xvaractor.xc10.bcg`, `...xc18.bcg`) while gmin stepping searched the operating point. Read from its waveforms: locked, 2.2 ps peak to peak and +17 ppm over the last 20 cycles, phase error 300 ps at the release, 407 ps at most, -48 ps at most the other way, then a static -15 ps; vctrl 0.935 V at the end | about 2270 s (process table; the bench stopped before printing it) |
+| 7 | As run 6, with the operating point solved with vctrl held at the clamp level by `.ic` (released at t = 0). This is the `loop` bench of the CI sign-off run of 2026-12-22 on a clean clone of commit 609e1ec | Locked: 0.96 ps peak to peak and +7.4 ppm over the last 20 cycles; phase error 146 ps at the first edge after the release, 210 ps at most, settled within 10 ps of its final value 518 ns after the step, final error -17.2 ps (feedback early); vctrl 0.934 V at the end; power 26.0 mW | 2403 s |
+
+Runs 3 to 6 missed lock; run 6 locked by its waveforms but its bench stopped on the varactor
+model's error messages, so run 7 is the first measured lock. The -17 ps static phase error of run
+7 is not judged by any row. Its cause (unequal up and down currents, the detector's reset path or
+leakage) has not been run down; it is left as it is.
