@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Whole transistor loop: lock from a preset band and control voltage after a reference phase step.
 
-The pump is on and the clamp holds vctrl at the window centre from the operating point, as ACQUIRE
+The pump is on and the clamp holds vctrl at its level near the window centre from the operating point, as ACQUIRE
 leaves them before it releases the clamp; the clamp is released as the reference steps ahead."""
 
 import argparse
@@ -164,7 +164,7 @@ wrdata {folder / (name + '.txt')} v(ref) v(fb) v(vctrl) i(vvdd)
 """
 
 
-def clamp_deck(folder, vdd):
+def clamp_deck(vdd):
     """The pump's clamp level: the operating point of the bias and pump with the clamp on."""
     return f"""* gunmetal-iq loop, clamp level
 .include "{os.environ['SIGNOFF_HEADER']}"
@@ -189,19 +189,8 @@ print v(vctrl)
 """
 
 
-def clamp_level(folder, vdd):
-    path = folder / "clamp.sp"
-    path.write_text(clamp_deck(folder, vdd))
-    done = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True, cwd=folder)
-    (folder / "clamp.log").write_text(done.stdout + done.stderr)
-    for line in done.stdout.splitlines():
-        words = line.replace("=", " ").split()
-        if len(words) == 2 and words[0] == "v(vctrl)":
-            return float(words[1])
-    sys.exit(f"loop: no clamp level from the operating point (ngspice exit {done.returncode}); see {folder / 'clamp.log'}")
-
-
-def simulate(name, text, folder):
+def run_ngspice(name, text, folder):
+    """Runs a deck in batch and returns its log; any error line voids the run."""
     path = folder / f"{name}.sp"
     path.write_text(text)
     with open(folder / f"{name}.log", "w") as log:
@@ -211,6 +200,19 @@ def simulate(name, text, folder):
               if line.lstrip().lower().startswith("error") or "timestep too small" in line.lower() or "aborted" in line.lower()]
     if done.returncode or failed:
         sys.exit(f"loop: ngspice failed in {name}: {failed[:2] or done.returncode}; see {folder / (name + '.log')}")
+    return output
+
+
+def clamp_level(folder, vdd):
+    for line in run_ngspice("clamp", clamp_deck(vdd), folder).splitlines():
+        words = line.replace("=", " ").split()
+        if len(words) == 2 and words[0] == "v(vctrl)":
+            return float(words[1])
+    sys.exit(f"loop: no clamp level from the operating point; see {folder / 'clamp.log'}")
+
+
+def simulate(name, text, folder):
+    run_ngspice(name, text, folder)
     return read_wrdata(folder / f"{name}.txt")
 
 
