@@ -9,11 +9,11 @@ CONFIG := signoff/pll.toml
 SCHEMATICS := $(wildcard circuits/*.sch)
 NETLISTS := $(patsubst circuits/%.sch,build/netlist/%.spice,$(SCHEMATICS))
 MODELS := $(patsubst model/%.va,build/osdi/%.osdi,$(wildcard model/*.va))
-BENCHES := vco stress
+BENCHES := vco vco_temp stress pump lockdet
 
-.PHONY: all netlists symbols osdi loop loop-transistors bench model budget layout sweeps datasheet test signoff clean
+.PHONY: all netlists symbols osdi cosim loop loop-transistors bench model budget layout sweeps datasheet test signoff clean
 
-all: netlists osdi
+all: netlists osdi cosim
 
 netlists: $(NETLISTS)
 
@@ -32,16 +32,16 @@ build/osdi/%.osdi: model/%.va
 	@mkdir -p build/osdi
 	openvaf -o $@ $<
 
-# The whole transistor loop at typical; the behavioural settling run at other corners is not built yet
-loop: netlists osdi
-ifeq ($(CORNER),tt)
-	$(SIGNOFF) sim $(CONFIG) loop --corner tt
-else
-	@echo "make loop CORNER=$(CORNER): the settling run is not built yet (pending rows lock_settle, lock_count, lock_sign, model_agreement)" >&2; exit 1
-endif
+# Logic for d_cosim, built by Verilator through ngspice's vlnggen
+cosim:
+	$(MAKE) -C rtl cosim
 
-loop-transistors: netlists osdi
-	$(SIGNOFF) sim $(CONFIG) loop --corner $(CORNER)
+# The settling run and ten transistor cycles at the corner; the whole transistor loop at typical
+loop: netlists osdi cosim
+	$(SIGNOFF) sim $(CONFIG) settle --corner $(CORNER)
+
+loop-transistors: netlists osdi cosim
+	$(SIGNOFF) sim $(CONFIG) loop --corner tt
 
 bench: netlists osdi
 ifeq ($(MISMATCH),0)
@@ -52,8 +52,8 @@ else
 	@echo "make bench MISMATCH=1: the mismatch benches are not built yet (pending rows iq_error_mismatch, duty_mismatch, ref_spur_mismatch)" >&2; exit 1
 endif
 
-model:
-	@echo "make model: the behavioural model fit is not built yet (pending rows lock_time, phase_margin, bandwidth)" >&2; exit 1
+model: netlists osdi cosim
+	$(SIGNOFF) sim $(CONFIG) model --corner $(CORNER)
 
 budget:
 	@echo "make budget: the noise budget is not built yet (pending rows jitter, phase_noise_1mhz, tap_gain)" >&2; exit 1
