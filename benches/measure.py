@@ -6,7 +6,10 @@ import re
 import numpy as np
 
 LOCK_PP_LIMIT = 20e-12
-LOCK_PPM_LIMIT = 100.0
+LOCK_PPM_LIMIT = 10.0
+LOCK_CYCLES = 50
+WINDOW_LOW = 0.35
+WINDOW_TOP_MARGIN = 0.45
 GROUND_NAMES = ("0", "gnd")
 
 
@@ -117,23 +120,43 @@ def phase_error(t, ref, fb, level_ref, level_fb):
     return ref_edges[nearest], fb_edges - ref_edges[nearest]
 
 
-def lock_figures(t, ref, fb, level_ref, level_fb, cycles=20):
+def control_window(vdd):
+    return WINDOW_LOW, vdd - WINDOW_TOP_MARGIN
+
+
+def lock_figures(t, ref, fb, level_ref, level_fb, vctrl, vdd, cycles=LOCK_CYCLES):
+    if cycles < LOCK_CYCLES:
+        raise ValueError(f"lock is judged over at least {LOCK_CYCLES} reference cycles, not {cycles}")
+    t, vctrl = _check_trace(t, vctrl)
     ref_edges = crossings(t, ref, level_ref, "rise")
     if len(ref_edges) < cycles + 1:
         raise ValueError(f"too few reference edges for {cycles} cycles: {len(ref_edges)}")
     start, stop = ref_edges[-cycles - 1], ref_edges[-1]
 
     times, errors = phase_error(t, ref, fb, level_ref, level_fb)
-    window = errors[(times >= start) & (times <= stop)]
+    inside = (times >= start) & (times <= stop)
+    window = errors[inside]
     if len(window) < 2:
         raise ValueError(f"too few feedback edges in the last {cycles} reference cycles: {len(window)}")
     pp = float(window.max() - window.min())
 
-    ref_frequency = cycles / (stop - start)
-    fb_frequency = frequency(t, fb, level_fb, start, stop)
-    ppm = (fb_frequency / ref_frequency - 1.0) * 1e6
-    locked = int(pp <= LOCK_PP_LIMIT and abs(ppm) <= LOCK_PPM_LIMIT)
-    return {"pp_s": pp, "ppm": float(ppm), "locked": locked}
+    # Frequency error from the feedback edges paired with the window's first and last reference
+    # edges, so a wander that ends where it began reads no frequency error; without both pairs the
+    # feedback has slipped a cycle, and its own edge count gives the error.
+    first = errors[times == start]
+    last = errors[times == stop]
+    if len(first) == 1 and len(last) == 1:
+        ppm = ((stop - start) / (stop + last[0] - start - first[0]) - 1.0) * 1e6
+    else:
+        ppm = (frequency(t, fb, level_fb, start, stop) * (stop - start) / cycles - 1.0) * 1e6
+
+    low, high = control_window(vdd)
+    span = (t >= start) & (t <= stop)
+    vctrl_min, vctrl_max = float(vctrl[span].min()), float(vctrl[span].max())
+    in_window = int(low <= vctrl_min and vctrl_max <= high)
+    locked = int(pp <= LOCK_PP_LIMIT and abs(ppm) <= LOCK_PPM_LIMIT and in_window)
+    return {"pp_s": pp, "ppm": float(ppm), "vctrl_min": vctrl_min, "vctrl_max": vctrl_max,
+            "in_window": in_window, "locked": locked}
 
 
 def settling_time(times, errors, tolerance, final_samples=20):
@@ -154,6 +177,74 @@ def settling_time(times, errors, tolerance, final_samples=20):
         raise ValueError(f"error not settled within {tolerance:g} by the end of the record "
                          f"({times[-1]:g} s)")
     return float(times[outside[-1] + 1] - times[0])
+
+
+# phase step response
+
+def samples_before(t, v, edges, lead):
+    t, v = _check_trace(t, v)
+    at = np.asarray(edges, dtype=float) - lead
+    if at.ndim != 1 or len(at) == 0:
+        raise ValueError("no edges to sample at")
+    if at.min() < t[0] or at.max() > t[-1]:
+        raise ValueError(f"sample times [{at.min():g}, {at.max():g}] not inside the run [{t[0]:g}, {t[-1]:g}]")
+    return np.interp(at, t, v)
+
+
+def step_response(t, vctrl, ref_edges, period):
+    """vctrl a quarter period before each reference edge after the first, less its value a quarter
+    period before the first, which is the stepped edge. The pump is idle at those instants."""
+    edges = np.asarray(ref_edges, dtype=float)
+    if len(edges) < 2:
+        raise ValueError(f"a step response needs at least two reference edges, not {len(edges)}")
+    samples = samples_before(t, vctrl, edges, period / 4)
+    return samples[1:] - samples[0]
+
+
+def response_error(transistor, model):
+    """Largest difference of the two step responses over the largest transistor deviation, in percent."""
+    transistor = np.asarray(transistor, dtype=float)
+    model = np.asarray(model, dtype=float)
+    if transistor.ndim != 1 or transistor.shape != model.shape:
+        raise ValueError(f"step responses differ in shape: {transistor.shape} and {model.shape}")
+    if len(transistor) < 2:
+        raise ValueError("a step response needs at least two samples")
+    if not (np.all(np.isfinite(transistor)) and np.all(np.isfinite(model))):
+        raise ValueError("nan or inf in a step response")
+    scale = np.abs(transistor).max()
+    if not scale > 0:
+        raise ValueError("the transistor step response is flat")
+    return float(100.0 * np.abs(model - transistor).max() / scale)
+
+
+def edge_count(fb_edges, ref_edges, cycles):
+    """Feedback edges from half a period before the first reference edge to half a period before
+    the edge `cycles` later, so edges near the reference's are counted once."""
+    ref_edges = np.asarray(ref_edges, dtype=float)
+    if len(ref_edges) < cycles + 1:
+        raise ValueError(f"too few reference edges for {cycles} cycles: {len(ref_edges)}")
+    half = 0.5 * np.median(np.diff(ref_edges[:cycles + 1]))
+    fb_edges = np.asarray(fb_edges, dtype=float)
+    start, stop = ref_edges[0] - half, ref_edges[cycles] - half
+    return int(np.count_nonzero((fb_edges >= start) & (fb_edges < stop)))
+
+
+def correction_sign(deviation, errors, slope):
+    """1 when vctrl has moved the oscillator toward the reference by the last edge and the phase error
+    there is smaller than at the step. errors: feedback less reference from the stepped edge on;
+    slope: the oscillator's frequency change per volt of vctrl at the lock point."""
+    deviation = np.asarray(deviation, dtype=float)
+    errors = np.asarray(errors, dtype=float)
+    if len(deviation) < 1 or len(errors) < 2:
+        raise ValueError("too few samples to judge the correction")
+    if not (np.all(np.isfinite(deviation)) and np.all(np.isfinite(errors)) and np.isfinite(slope)):
+        raise ValueError("nan or inf in the correction")
+    if errors[0] == 0 or slope == 0:
+        raise ValueError("no phase error or no tuning slope to judge a correction against")
+
+    # A late feedback edge (positive error) needs a faster oscillator
+    needed = np.sign(errors[0]) * np.sign(slope)
+    return int(np.sign(deviation[-1]) == needed and abs(errors[-1]) < abs(errors[0]))
 
 
 # supply

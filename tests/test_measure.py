@@ -3,8 +3,9 @@ import os
 import numpy as np
 import pytest
 
-from measure import (column, crossings, frequency, lock_figures, netlist_devices, phase_error,
-                     read_wrdata, settling_time, supply_power, terminal_stress)
+from measure import (column, correction_sign, crossings, edge_count, frequency, lock_figures, netlist_devices,
+                     phase_error, read_wrdata, response_error, samples_before, settling_time, step_response,
+                     supply_power, terminal_stress)
 
 CASES = os.path.join(os.path.dirname(__file__), "cases")
 REF_PERIOD = 6.4e-9
@@ -20,7 +21,7 @@ def clock(t, rises, high, rise_time=20e-12):
     return np.interp(t, knots, values)
 
 
-def reference_pair(offsets, cycles=30, period=REF_PERIOD):
+def reference_pair(offsets, cycles=60, period=REF_PERIOD):
     t = np.arange(0.0, (cycles + 1) * REF_PERIOD, 2e-12)
     ref_edges = 1e-9 + REF_PERIOD * np.arange(cycles)
     fb_edges = 1e-9 + period * np.arange(cycles) + offsets
@@ -154,35 +155,188 @@ def test_phase_error_drops_edge_past_the_record():
     assert errors == pytest.approx([-50e-12] * 3, abs=1e-16)
 
 
+def lock(t, ref, fb, vctrl=0.9, **options):
+    return lock_figures(t, ref, fb, 0.9, 0.9, np.full_like(t, vctrl) if np.isscalar(vctrl) else vctrl, VDD, **options)
+
+
 def test_clean_loop_reads_locked():
     t, ref, fb, _ = reference_pair(15e-12)
-    figures = lock_figures(t, ref, fb, 0.9, 0.9)
+    figures = lock(t, ref, fb)
     assert figures["locked"] == 1
     assert figures["pp_s"] < 1e-15 and abs(figures["ppm"]) < 1
+    assert figures["in_window"] == 1
 
 
 @pytest.mark.parametrize("offset", [200.0, -200.0])
 def test_frequency_offset_reads_unlocked(offset):
     t, ref, fb, _ = reference_pair(15e-12, period=REF_PERIOD / (1 + offset * 1e-6))
-    figures = lock_figures(t, ref, fb, 0.9, 0.9)
+    figures = lock(t, ref, fb)
     assert figures["locked"] == 0
     assert figures["ppm"] == pytest.approx(offset, abs=1)
 
 
+@pytest.mark.parametrize("offset", [50.0, -50.0])
+def test_slow_slip_reads_unlocked(offset):
+    # 0.32 ps a cycle stays inside the 20 ps peak to peak over 50 cycles, so only the frequency catches it
+    t, ref, fb, _ = reference_pair(15e-12, period=REF_PERIOD / (1 + offset * 1e-6))
+    figures = lock(t, ref, fb)
+    assert figures["pp_s"] < 20e-12
+    assert figures["ppm"] == pytest.approx(offset, abs=0.5)
+    assert figures["locked"] == 0
+
+
+@pytest.mark.parametrize("offset", [5.0, -5.0])
+def test_small_offset_reads_locked(offset):
+    t, ref, fb, _ = reference_pair(15e-12, period=REF_PERIOD / (1 + offset * 1e-6))
+    figures = lock(t, ref, fb)
+    assert figures["ppm"] == pytest.approx(offset, abs=0.5)
+    assert figures["locked"] == 1
+
+
 @pytest.mark.parametrize("amplitude, locked", [(15e-12, 0), (7.5e-12, 1)])
 def test_wander_sets_lock(amplitude, locked):
-    cycle = np.arange(30)
-    t, ref, fb, _ = reference_pair(5e-12 + amplitude * np.sin(2 * np.pi * cycle / 20))
-    figures = lock_figures(t, ref, fb, 0.9, 0.9)
-    assert figures["pp_s"] == pytest.approx(2 * amplitude, abs=1e-16)
-    assert abs(figures["ppm"]) < 100
+    cycle = np.arange(60)
+    t, ref, fb, _ = reference_pair(5e-12 + amplitude * np.sin(2 * np.pi * cycle / 25))
+    figures = lock(t, ref, fb)
+    assert figures["pp_s"] == pytest.approx(2 * amplitude, rel=0.02)
+    assert abs(figures["ppm"]) < 1
     assert figures["locked"] == locked
 
 
+@pytest.mark.parametrize("vctrl, locked", [(0.34, 0), (0.36, 1), (VDD - 0.46, 1), (VDD - 0.44, 0)])
+def test_lock_needs_vctrl_inside_window(vctrl, locked):
+    t, ref, fb, _ = reference_pair(15e-12)
+    figures = lock(t, ref, fb, vctrl)
+    assert figures["in_window"] == locked
+    assert figures["locked"] == locked
+
+
+def test_window_is_judged_over_the_lock_cycles_only():
+    t, ref, fb, ref_edges = reference_pair(15e-12)
+    early = np.where(t < ref_edges[5], 0.2, 0.9)
+    assert lock(t, ref, fb, early)["locked"] == 1
+    late = np.where(t > ref_edges[-3], VDD - 0.3, 0.9)
+    figures = lock(t, ref, fb, late)
+    assert figures["vctrl_max"] == pytest.approx(VDD - 0.3)
+    assert figures["locked"] == 0
+
+
 def test_lock_needs_enough_cycles():
-    t, ref, fb, _ = reference_pair(15e-12, cycles=10)
-    with pytest.raises(ValueError, match="too few reference edges for 20 cycles"):
-        lock_figures(t, ref, fb, 0.9, 0.9)
+    t, ref, fb, _ = reference_pair(15e-12, cycles=40)
+    with pytest.raises(ValueError, match="too few reference edges for 50 cycles"):
+        lock(t, ref, fb)
+    t, ref, fb, _ = reference_pair(15e-12)
+    with pytest.raises(ValueError, match="at least 50 reference cycles"):
+        lock(t, ref, fb, cycles=20)
+
+
+# phase step response
+
+def synthetic_loop(icp, step=200e-12, cycles=10, kvco=150e6, points=64):
+    """vctrl of a charge-pump loop with the planned filter after the reference steps ahead. Each pump
+    pulse is an impulse of charge onto C2, and the filter relaxes exactly between pulses."""
+    resistor, c1, c2, fvco, v0 = 10e3, 24e-12, 1.6e-12, 5e9, 0.9
+    tau = resistor * c1 * c2 / (c1 + c2)
+    dt = REF_PERIOD / points
+    v1 = v2 = v0
+    error = step
+    time, wave, errors = [], [], []
+    for cycle in range(cycles + 1):
+        errors.append(error)
+        v2 += icp * error / c2
+        charge = c1 * v1 + c2 * v2
+        final = charge / (c1 + c2)
+        start = v2
+        mean = 0.0
+        for point in range(points):
+            time.append(cycle * REF_PERIOD + point * dt)
+            v2 = final + (start - final) * np.exp(-point * dt / tau)
+            wave.append(v2)
+            mean += v2 / points
+        v2 = final + (start - final) * np.exp(-REF_PERIOD / tau)
+        v1 = (charge - c2 * v2) / c1
+        error -= REF_PERIOD * kvco * (mean - v0) / fvco
+    # a cycle in lock ahead of the step
+    time = np.concatenate((dt * np.arange(points), REF_PERIOD + np.array(time)))
+    wave = np.concatenate((np.full(points, v0), wave))
+    edges = REF_PERIOD * np.arange(1, cycles + 2)
+    return time, wave, edges, np.array(errors)
+
+
+def test_step_response_samples_before_the_pulse():
+    t = np.linspace(0.0, 10e-9, 1001)
+    v = 0.5 + 1e7 * t
+    edges = np.array([2e-9, 4e-9, 8e-9])
+    assert samples_before(t, v, edges, 1e-9) == pytest.approx([0.51, 0.53, 0.57], abs=1e-12)
+    assert step_response(t, v, edges, 4e-9) == pytest.approx([0.02, 0.06], abs=1e-12)
+    with pytest.raises(ValueError, match="not inside the run"):
+        samples_before(t, v, [0.5e-9, 4e-9], 1e-9)
+
+
+def test_model_error_of_equal_responses_is_zero():
+    t, wave, edges, _ = synthetic_loop(400e-6)
+    response = step_response(t, wave, edges, REF_PERIOD)
+    assert response.max() > 10e-3
+    assert response_error(response, response) == 0.0
+
+
+@pytest.mark.parametrize("factor, low, high", [(2.0, 60, 120), (0.5, 40, 60), (1.1, 5, 15)])
+def test_model_error_catches_pump_current(factor, low, high):
+    t, wave, edges, _ = synthetic_loop(400e-6)
+    transistor = step_response(t, wave, edges, REF_PERIOD)
+    t, wave, edges, _ = synthetic_loop(400e-6 * factor)
+    model = step_response(t, wave, edges, REF_PERIOD)
+    assert low < response_error(transistor, model) < high
+
+
+def test_model_error_catches_a_swapped_sign():
+    t, wave, edges, _ = synthetic_loop(400e-6)
+    transistor = step_response(t, wave, edges, REF_PERIOD)
+    assert response_error(transistor, -transistor) == pytest.approx(200.0)
+
+
+@pytest.mark.parametrize("transistor, model, message", [
+    ([1e-3, 2e-3], [1e-3], "differ in shape"),
+    ([1e-3], [1e-3], "at least two samples"),
+    ([1e-3, np.nan], [1e-3, 2e-3], "nan or inf"),
+    ([0.0, 0.0], [1e-3, 2e-3], "flat"),
+])
+def test_model_error_rejects_bad_responses(transistor, model, message):
+    with pytest.raises(ValueError, match=message):
+        response_error(transistor, model)
+
+
+@pytest.mark.parametrize("error, count", [(0.0, 10), (-17e-12, 10), (3.0e-9, 10)])
+def test_edge_count_in_lock(error, count):
+    ref_edges = 10e-9 + REF_PERIOD * np.arange(12)
+    assert edge_count(ref_edges + error, ref_edges, 10) == count
+
+
+def test_edge_count_sees_a_missing_and_an_extra_edge():
+    ref_edges = 10e-9 + REF_PERIOD * np.arange(12)
+    assert edge_count(np.delete(ref_edges, 4), ref_edges, 10) == 9
+    assert edge_count(np.sort(np.append(ref_edges, ref_edges[4] + 2e-9)), ref_edges, 10) == 11
+    with pytest.raises(ValueError, match="too few reference edges"):
+        edge_count(ref_edges, ref_edges[:8], 10)
+
+
+@pytest.mark.parametrize("slope", [150e6, -150e6])
+def test_correction_sign_follows_the_tuning_slope(slope):
+    t, wave, edges, errors = synthetic_loop(400e-6)
+    deviation = step_response(t, wave, edges, REF_PERIOD)
+    assert deviation[-1] > 0 and abs(errors[-1]) < errors[0]
+    assert correction_sign(deviation, errors, slope) == int(slope > 0)
+    assert correction_sign(-deviation, errors, slope) == int(slope < 0)
+    assert correction_sign(-deviation, -errors, slope) == int(slope > 0)
+
+
+def test_correction_sign_needs_a_shrinking_error():
+    assert correction_sign([0.01], [100e-12, 120e-12], 150e6) == 0
+    assert correction_sign([0.01], [100e-12, 80e-12], 150e6) == 1
+    with pytest.raises(ValueError, match="no phase error"):
+        correction_sign([0.01], [0.0, 0.0], 150e6)
+    with pytest.raises(ValueError, match="too few"):
+        correction_sign([], [1e-12, 1e-12], 150e6)
 
 
 # settling
