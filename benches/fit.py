@@ -1,0 +1,322 @@
+"""Block fit at one corner: the parameters of the behavioural model, from the corner's own runs."""
+
+import os
+import re
+import resource
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+from scipy.optimize import least_squares
+
+HERE = Path(__file__).resolve().parent
+sys.path.insert(0, str(HERE))
+
+import iqmeasure  # noqa: E402
+from measure import column, read_wrdata  # noqa: E402
+
+BANDS = 16
+WINDOW_LOW = 0.35
+WINDOW_TOP_MARGIN = 0.45
+WINDOW_NAMES = ("lo", "mid", "hi")
+CONTROL_TOLERANCE = 1e-3
+
+# I/Q run: the divider is driven at 5.0 GHz through half the tank's 173 ohm at the taps, with the
+# tank's design swing of 0.66 V differential peak around the 1.0 V centre tap.
+CLOCK = 5.0e9
+TAP_DC = 1.0
+TAP_SWING = 0.66
+TAP_OHMS = 86.5
+TRIM_MID = 16
+TRIM_CODES = (16, 24, 8)
+TRIM_FIRST = 16e-9
+TRIM_DWELL = 5e-9
+TRIM_SETTLE = 1.8e-9
+TRIM_EDGE = 50e-12
+
+# An ngspice run that printed any of these failed, whatever its exit code
+FAILED_RUN = re.compile(r"^\s*error\b|\berror:|doanalyses:|simulation\(s\) aborted|timestep too small|"
+                        r"no such vector|fatal", re.IGNORECASE | re.MULTILINE)
+
+
+class Run:
+    """One plain deck from benches/, run in the corner's folder with its own setup include."""
+
+    def __init__(self, folder, name, parameters, outputs):
+        self.folder = Path(folder)
+        self.name = name
+        self.deck = HERE / f"fit_{name}.sp"
+        self.setup = self.folder / f"fit_{name}_setup.spice"
+        self.log = self.folder / f"fit_{name}.log"
+        self.outputs = [self.folder / output for output in outputs]
+        self.parameters = parameters
+
+    def fail(self, reason):
+        raise ValueError(f"fit: {reason} (deck {self.deck}, log {self.log})")
+
+    def run(self):
+        header = os.environ.get("SIGNOFF_HEADER")
+        netlist = os.environ.get("SIGNOFF_NETLIST")
+        if not header or not netlist:
+            raise ValueError("fit: SIGNOFF_HEADER and SIGNOFF_NETLIST must be set")
+        lines = [f'.include "{header}"', f'.include "{netlist}"']
+        lines += [f".param {name}={value:.9g}" for name, value in self.parameters.items()]
+        self.folder.mkdir(parents=True, exist_ok=True)
+        self.setup.write_text("\n".join(lines) + "\n")
+        for output in self.outputs:
+            output.unlink(missing_ok=True)
+
+        with open(self.log, "w") as handle:
+            result = subprocess.run(["ngspice", "-b", str(self.deck)], cwd=self.folder, stdout=handle,
+                                    stderr=subprocess.STDOUT)
+        text = self.log.read_text(errors="replace")
+        if result.returncode != 0:
+            self.fail(f"ngspice exited with {result.returncode}")
+        failed = FAILED_RUN.search(text)
+        if failed:
+            line = text[text.rfind("\n", 0, failed.start()) + 1:text.find("\n", failed.end())]
+            self.fail(f"ngspice reported {line.strip()!r}")
+        missing = [str(output) for output in self.outputs if not output.is_file()]
+        if missing:
+            self.fail(f"no output {', '.join(missing)}")
+        try:
+            return [read_wrdata(str(output)) for output in self.outputs]
+        except ValueError as error:
+            self.fail(str(error))
+
+
+def window(vdd):
+    top = vdd - WINDOW_TOP_MARGIN
+    return (WINDOW_LOW, 0.5 * (WINDOW_LOW + top), top)
+
+
+def finite(name, value, positive=False):
+    value = float(value)
+    if not np.isfinite(value) or (positive and value <= 0):
+        raise ValueError(f"fit: {name} = {value} is not a {'positive ' if positive else ''}finite number")
+    return value
+
+
+# loop filter
+
+def filter_impedance(frequency, r, c1, c2):
+    s = 2j * np.pi * np.asarray(frequency, dtype=float)
+    return (1 + s * r * c1) / (s * (c1 + c2 + s * r * c1 * c2))
+
+
+def filter_fit(frequency, impedance):
+    """R, C1 and C2 of a series R-C1 branch in parallel with C2, by least squares on the
+    relative complex error over the sweep."""
+    frequency = np.asarray(frequency, dtype=float)
+    impedance = np.asarray(impedance, dtype=complex)
+    if frequency.ndim != 1 or frequency.shape != impedance.shape or len(frequency) < 10:
+        raise ValueError(f"fit: filter sweep needs at least 10 points of equal shape, not "
+                         f"{frequency.shape} and {impedance.shape}")
+    if not (np.all(np.isfinite(frequency)) and np.all(np.isfinite(impedance))):
+        raise ValueError("fit: nan or inf in the filter sweep")
+    if np.any(frequency <= 0) or np.any(np.diff(frequency) <= 0):
+        raise ValueError("fit: filter sweep frequencies must be positive and rising")
+    if np.any(impedance.imag >= 0):
+        raise ValueError("fit: filter impedance is not capacitive across the sweep")
+
+    # starting point from the asymptotes: all capacitance at the bottom, C2 alone at the top
+    total = -1 / (2 * np.pi * frequency[0] * impedance[0].imag)
+    c2 = -1 / (2 * np.pi * frequency[-1] * impedance[-1].imag)
+    r = float(np.max(impedance.real))
+    if not (total > c2 > 0 and r > 0):
+        raise ValueError(f"fit: filter sweep does not look second order (C {total:.3g}, C2 {c2:.3g}, R {r:.3g})")
+    start = np.log([r, total - c2, c2])
+
+    def residual(logs):
+        error = (filter_impedance(frequency, *np.exp(logs)) - impedance) / np.abs(impedance)
+        return np.concatenate((error.real, error.imag))
+
+    result = least_squares(residual, start, x_scale=1.0, xtol=1e-12, ftol=1e-12)
+    worst = float(np.max(np.abs(residual(result.x))))
+    if not result.success or worst > 0.05:
+        raise ValueError(f"fit: filter model misses the sweep by {100 * worst:.1f}% at worst")
+    r, c1, c2 = np.exp(result.x)
+    return float(r), float(c1), float(c2), worst
+
+
+def measure_filter(folder, vdd):
+    run = Run(folder, "filter", {"vbias": window(vdd)[1]}, ["fit_filter.txt"])
+    (waves,) = run.run()
+    impedance = column(waves, "zre") + 1j * column(waves, "zim")
+    try:
+        r, c1, c2, worst = filter_fit(column(waves, "frequency"), impedance)
+    except ValueError as error:
+        run.fail(str(error))
+    return {"fit_r": r, "fit_c1": c1, "fit_c2": c2}
+
+
+# window monitor
+
+def threshold(sweep, output, level):
+    """The one sweep value at which output crosses level."""
+    sweep = np.asarray(sweep, dtype=float)
+    output = np.asarray(output, dtype=float) - level
+    if sweep.ndim != 1 or sweep.shape != output.shape or len(sweep) < 2:
+        raise ValueError("fit: threshold sweep and output differ in shape or are too short")
+    if not (np.all(np.isfinite(sweep)) and np.all(np.isfinite(output))):
+        raise ValueError("fit: nan or inf in a threshold sweep")
+    index = np.flatnonzero(np.sign(output[:-1]) * np.sign(output[1:]) < 0)
+    index = np.concatenate((index, np.flatnonzero(output == 0)))
+    if len(index) != 1:
+        raise ValueError(f"fit: {len(index)} crossings of {level:g} V in the sweep, expected one")
+    i = int(index[0])
+    if output[i] == 0:
+        return float(sweep[i])
+    fraction = output[i] / (output[i] - output[i + 1])
+    return float(sweep[i] + fraction * (sweep[i + 1] - sweep[i]))
+
+
+def measure_monitor(folder, vdd):
+    run = Run(folder, "monitor", {}, ["fit_monitor_up.txt", "fit_monitor_down.txt"])
+    up, down = run.run()
+    figures = {}
+    for name, flag in (("fit_vc_low", "v(vc_low)"), ("fit_vc_high", "v(vc_high)")):
+        try:
+            rising = threshold(column(up, "v-sweep"), column(up, flag), vdd / 2)
+            falling = -threshold(column(down, "negated"), column(down, flag), vdd / 2)
+        except ValueError as error:
+            run.fail(f"{flag}: {error}")
+        figures[name] = 0.5 * (rising + falling)
+    if not WINDOW_LOW / 2 < figures["fit_vc_low"] < figures["fit_vc_high"] < vdd:
+        run.fail(f"thresholds out of order: low {figures['fit_vc_low']:.4f} V, high {figures['fit_vc_high']:.4f} V")
+    return figures
+
+
+# I/Q path and detector
+
+def iq_windows():
+    """(code, start, stop) of each trim code's measuring window in the I/Q run."""
+    ends = [TRIM_FIRST + index * TRIM_DWELL for index in range(len(TRIM_CODES))]
+    return [(code, end - TRIM_DWELL + TRIM_SETTLE, end) for code, end in zip(TRIM_CODES, ends)]
+
+
+def iq_figures(waves, windows):
+    """Phase error and mean XOR output at each trim code, and the fitted trim and detector lines."""
+    t = column(waves, "time")
+    i_diff = column(waves, "v(oi_p)") - column(waves, "v(oi_n)")
+    q_diff = column(waves, "v(oq_p)") - column(waves, "v(oq_n)")
+    xor = column(waves, "v(xdet.out_p)") - column(waves, "v(xdet.out_n)")
+    codes, errors, means = [], [], []
+    for code, start, stop in windows:
+        codes.append(code)
+        errors.append(iqmeasure.iq_phase_error(t, i_diff, q_diff, start, stop))
+        means.append(iqmeasure.cycle_mean(t, xor, iqmeasure.whole_cycles(t, i_diff, start, stop)))
+    codes, errors, means = np.array(codes), np.array(errors), np.array(means)
+    if TRIM_MID not in codes or len(set(codes)) < 2 or np.ptp(errors) < 0.1:
+        raise ValueError(f"fit: trim codes {codes.tolist()} give errors {np.round(errors, 3).tolist()} deg, "
+                         f"too little spread for a slope")
+    slope = np.polyfit(codes - TRIM_MID, errors, 1)[0]
+    gain, offset = np.polyfit(errors, means, 1)
+    return {
+        "fit_iq_mid": float(errors[codes == TRIM_MID][0]),
+        "fit_trim_slope": float(slope),
+        "fit_det_gain": float(gain),
+        "fit_det_offset": float(offset),
+    }, codes, errors, means
+
+
+def measure_iq(folder, vdd, swing=TAP_SWING):
+    windows = iq_windows()
+    parameters = {"tap_dc": TAP_DC, "swing": swing, "fclk": CLOCK, "rtap": TAP_OHMS, "edge": TRIM_EDGE,
+                  "t_b": TRIM_FIRST, "t_c": TRIM_FIRST + TRIM_DWELL, "t_stop": windows[-1][2]}
+    parameters.update({f"code_{letter}": code for letter, code in zip("abc", TRIM_CODES)})
+    run = Run(folder, "iq", parameters, ["fit_iq.txt"])
+    (waves,) = run.run()
+    try:
+        figures, codes, errors, means = iq_figures(waves, windows)
+    except ValueError as error:
+        run.fail(str(error))
+    for code, error, mean in zip(codes, errors, means):
+        print(f"fit_iq_error_code{code} = {error:.6g}")
+        print(f"fit_det_mean_code{code} = {mean:.6g}")
+    return figures
+
+
+# all of it
+
+def write_params(folder, params):
+    lines = ["* Block fit of this corner, from its own runs"]
+    lines += [f".param {name}={value:.9g}" for name, value in params.items()]
+    (Path(folder) / "fit.spice").write_text("\n".join(lines) + "\n")
+
+
+def report(params, names):
+    for name in names:
+        print(f"{name} = {params[name]:.6g}")
+    sys.stdout.flush()
+
+
+def vco_figures(folder, vdd, controls):
+    import vco
+    table = np.asarray(vco.vco_table(folder, vdd, list(controls)), dtype=float)
+    if table.shape != (BANDS, len(controls)):
+        raise ValueError(f"fit: vco_table gave shape {table.shape}, expected {(BANDS, len(controls))}")
+    params = {}
+    for band in range(BANDS):
+        for position, name in enumerate(WINDOW_NAMES):
+            params[f"fit_f_b{band}_{name}"] = finite(f"band {band} at {controls[position]:.3f} V",
+                                                     table[band, position], positive=True)
+    params["fit_vco_startup"] = finite("vco_startup", vco.vco_startup(folder, vdd), positive=True)
+    return params
+
+
+def pump_figures(folder, vdd, controls):
+    import lockdet
+    import pump
+    figures = pump.pump_figures(folder, vdd)
+    measured = [float(value) for value in figures["controls"]]
+    if len(measured) != len(controls) or np.max(np.abs(np.subtract(measured, controls))) > CONTROL_TOLERANCE:
+        raise ValueError(f"fit: pump figures at {measured}, expected the window {list(controls)}")
+    params = {}
+    for key in ("iup", "idn", "idle"):
+        values = list(figures[key])
+        if len(values) != len(controls):
+            raise ValueError(f"fit: pump figure {key} has {len(values)} values, expected {len(controls)}")
+        for name, value in zip(WINDOW_NAMES, values):
+            params[f"fit_{key}_{name}"] = finite(f"pump {key} {name}", value, positive=key != "idle")
+    params["fit_vclamp"] = finite("pump vclamp", figures["vclamp"], positive=True)
+    params["fit_rclamp"] = finite("pump rclamp", figures["rclamp"], positive=True)
+    params["fit_cp_enable"] = finite("pump enable_s", figures["enable_s"], positive=True)
+    params["fit_pfd_reset"] = finite("pfd_reset_s", lockdet.pfd_reset_s(folder, vdd), positive=True)
+    params["fit_lock_sample"] = finite("lock_sample_s", lockdet.lock_sample_s(folder, vdd), positive=True)
+    return params
+
+
+def children_cpu():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def fit(folder, vdd):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    cpu = children_cpu()
+    controls = window(vdd)
+    params = {"fit_vdd": float(vdd)}
+    params.update({f"fit_win_{name}": value for name, value in zip(WINDOW_NAMES, controls)})
+    report(params, list(params))
+
+    for measure in (measure_filter, measure_monitor, measure_iq):
+        figures = measure(folder, vdd)
+        params.update(figures)
+        report(params, figures)
+
+    # The comparator's residual offset after auto-zero needs a clocked run of its own, which the
+    # fit does not make yet, so the model runs with no residual offset.
+    params["fit_cmp_offset"] = 0.0
+    print("fit_cmp_offset: not measured, 0 V written to fit.spice")
+
+    for measure in (pump_figures, vco_figures):
+        figures = measure(folder, vdd, controls)
+        params.update(figures)
+        report(params, figures)
+
+    write_params(folder, params)
+    print(f"fit_cpu_s = {children_cpu() - cpu:.1f}")
+    return params

@@ -1,0 +1,226 @@
+import os
+import re
+import sys
+import types
+
+import numpy as np
+import pytest
+
+import fit
+
+CASES = os.path.join(os.path.dirname(__file__), "cases")
+VDD = 1.8
+CONTROLS = (0.35, 0.85, 1.35)
+
+NAMES = (["fit_vdd", "fit_win_lo", "fit_win_mid", "fit_win_hi"]
+         + [f"fit_f_b{band}_{end}" for band in range(16) for end in ("lo", "mid", "hi")]
+         + ["fit_vco_startup"]
+         + [f"fit_{key}_{end}" for key in ("iup", "idn", "idle") for end in ("lo", "mid", "hi")]
+         + ["fit_vclamp", "fit_rclamp", "fit_cp_enable", "fit_r", "fit_c1", "fit_c2", "fit_pfd_reset",
+            "fit_lock_sample", "fit_vc_low", "fit_vc_high", "fit_iq_mid", "fit_trim_slope", "fit_det_gain",
+            "fit_det_offset", "fit_cmp_offset"])
+
+
+# loop filter
+
+def sweep():
+    return np.logspace(4, 9, 101)
+
+
+@pytest.mark.parametrize("r, c1, c2", [(10e3, 24e-12, 1.6e-12), (8.6e3, 21.2e-12, 1.42e-12),
+                                       (20e3, 1.6e-12, 24e-12)])
+def test_filter_fit_known_values(r, c1, c2):
+    frequency = sweep()
+    fitted = fit.filter_fit(frequency, fit.filter_impedance(frequency, r, c1, c2))
+    assert fitted[:3] == pytest.approx((r, c1, c2), rel=1e-6)
+    assert fitted[3] < 1e-6
+
+
+def test_filter_fit_tells_c1_from_c2():
+    frequency = sweep()
+    r, c1, c2, _ = fit.filter_fit(frequency, fit.filter_impedance(frequency, 10e3, 24e-12, 1.6e-12))
+    assert c1 > 10 * c2
+    r, c1, c2, _ = fit.filter_fit(frequency, fit.filter_impedance(frequency, 10e3, 12e-12, 1.6e-12))
+    assert c1 == pytest.approx(12e-12, rel=1e-6)
+
+
+def test_filter_fit_with_ripple():
+    frequency = sweep()
+    z = fit.filter_impedance(frequency, 10e3, 24e-12, 1.6e-12) * (1 + 0.002 * np.sin(np.arange(101)))
+    r, c1, c2, worst = fit.filter_fit(frequency, z)
+    assert (r, c1, c2) == pytest.approx((10e3, 24e-12, 1.6e-12), rel=0.01)
+    assert worst < 0.01
+
+
+def test_filter_fit_bad_input_fails():
+    frequency = sweep()
+    z = fit.filter_impedance(frequency, 10e3, 24e-12, 1.6e-12)
+    with pytest.raises(ValueError):
+        fit.filter_fit(frequency[:5], z[:5])
+    with pytest.raises(ValueError):
+        fit.filter_fit(frequency, z[:-1])
+    bad = z.copy()
+    bad[40] = np.nan
+    with pytest.raises(ValueError, match="nan"):
+        fit.filter_fit(frequency, bad)
+    with pytest.raises(ValueError):
+        fit.filter_fit(frequency[::-1], z[::-1])
+    with pytest.raises(ValueError, match="capacitive"):
+        fit.filter_fit(frequency, np.conj(z))
+    with pytest.raises(ValueError, match="misses"):
+        fit.filter_fit(frequency, z * (1 + 0.2 * np.sin(3 * np.log(frequency))))
+
+
+# thresholds
+
+def test_threshold_rising_and_falling():
+    sweep = np.linspace(0, 1.9, 96)
+    low_flag = np.where(sweep < 0.347, 1.8, 0.0)
+    assert fit.threshold(sweep, low_flag, 0.9) == pytest.approx(0.347, abs=0.02)
+    ramp = np.clip((sweep - 1.35) * 100 + 0.9, 0, 1.8)
+    assert fit.threshold(sweep, ramp, 0.9) == pytest.approx(1.35, abs=1e-9)
+    assert fit.threshold(sweep, 1.8 - ramp, 0.9) == pytest.approx(1.35, abs=1e-9)
+
+
+def test_threshold_none_or_two_fails():
+    sweep = np.linspace(0, 1.9, 96)
+    with pytest.raises(ValueError, match="0 crossings"):
+        fit.threshold(sweep, np.zeros_like(sweep), 0.9)
+    with pytest.raises(ValueError, match="2 crossings"):
+        fit.threshold(sweep, np.where(np.abs(sweep - 1) < 0.3, 1.8, 0), 0.9)
+    with pytest.raises(ValueError):
+        fit.threshold(sweep, np.full(3, 1.0), 0.9)
+
+
+# I/Q figures from synthetic waveforms
+
+def iq_waves(mid, slope, gain, offset):
+    period = 400e-12
+    t = np.arange(0.0, fit.iq_windows()[-1][2] + 10e-12, 1e-12)
+    lag = np.zeros_like(t)
+    for code, start, stop in fit.iq_windows():
+        lag[(t > start - fit.TRIM_SETTLE) & (t <= stop)] = mid + slope * (code - fit.TRIM_MID)
+    i = 0.38 * np.tanh(3 * np.sin(2 * np.pi * t / period))
+    q = 0.38 * np.tanh(3 * np.sin(2 * np.pi * t / period - np.radians(90 + lag)))
+    xor = offset + gain * lag + 0.2 * np.sin(4 * np.pi * t / period)
+    return {"time": t, "v(oi_p)": i / 2, "v(oi_n)": -i / 2, "v(oq_p)": q / 2 + 1.2, "v(oq_n)": -q / 2 + 1.2,
+            "v(xdet.out_p)": xor + 1.0, "v(xdet.out_n)": np.ones_like(t)}
+
+
+def test_iq_figures_known_values():
+    figures = fit.iq_figures(iq_waves(0.3, -0.44, 2.9e-3, 1.1e-4), fit.iq_windows())[0]
+    assert figures["fit_iq_mid"] == pytest.approx(0.3, abs=0.01)
+    assert figures["fit_trim_slope"] == pytest.approx(-0.44, abs=0.002)
+    assert figures["fit_det_gain"] == pytest.approx(2.9e-3, rel=0.01)
+    assert figures["fit_det_offset"] == pytest.approx(1.1e-4, abs=2e-6)
+
+
+def test_iq_figures_signs():
+    figures = fit.iq_figures(iq_waves(-0.5, 0.41, -3.1e-3, -2e-4), fit.iq_windows())[0]
+    assert figures["fit_iq_mid"] == pytest.approx(-0.5, abs=0.01)
+    assert figures["fit_trim_slope"] == pytest.approx(0.41, abs=0.002)
+    assert figures["fit_det_gain"] == pytest.approx(-3.1e-3, rel=0.01)
+    assert figures["fit_det_offset"] == pytest.approx(-2e-4, abs=2e-6)
+
+
+def test_iq_figures_flat_trim_or_missing_signal_fails():
+    with pytest.raises(ValueError, match="spread"):
+        fit.iq_figures(iq_waves(0.3, 0.0, 2.9e-3, 0.0), fit.iq_windows())
+    waves = iq_waves(0.3, -0.44, 2.9e-3, 0.0)
+    waves["v(oq_p)"] = waves["v(oq_n)"] = np.full_like(waves["time"], 1.2)
+    with pytest.raises(ValueError, match="fundamental"):
+        fit.iq_figures(waves, fit.iq_windows())
+    del waves["v(xdet.out_p)"]
+    with pytest.raises(ValueError, match="column"):
+        fit.iq_figures(waves, fit.iq_windows())
+
+
+def test_iq_windows_follow_the_deck_timing():
+    windows = fit.iq_windows()
+    assert [code for code, _, _ in windows] == list(fit.TRIM_CODES)
+    ends = [stop for _, _, stop in windows]
+    assert ends == pytest.approx([fit.TRIM_FIRST + k * fit.TRIM_DWELL for k in range(3)])
+    for code, start, stop in windows:
+        assert stop - start == pytest.approx(fit.TRIM_DWELL - fit.TRIM_SETTLE)
+
+
+# ngspice log check
+
+def test_failed_run_patterns():
+    with open(os.path.join(CASES, "fit_failed.log")) as handle:
+        failed = handle.read()
+    with open(os.path.join(CASES, "fit_passed.log")) as handle:
+        passed = handle.read()
+    assert fit.FAILED_RUN.search(failed)
+    assert not fit.FAILED_RUN.search(passed)
+    for line in ("ERROR: AC startfreq <= 0", "doAnalyses: TRAN:  Timestep too small",
+                 "Error: no such vector zre", "tran simulation(s) aborted"):
+        assert fit.FAILED_RUN.search(line), line
+
+
+# the whole fit, with the other benches' functions standing in
+
+def stand_ins(monkeypatch, table=None, controls=CONTROLS, startup=12e-9):
+    vco = types.ModuleType("vco")
+    vco.vco_table = lambda folder, vdd, points: (np.add.outer(5.5e9 - 60e6 * np.arange(16),
+                                                              150e6 * (np.array(points) - 0.85))
+                                                 if table is None else table)
+    vco.vco_startup = lambda folder, vdd: startup
+    pump = types.ModuleType("pump")
+    pump.pump_figures = lambda folder, vdd: {"controls": list(controls), "iup": [410e-6, 400e-6, 380e-6],
+                                             "idn": [395e-6, 400e-6, 405e-6], "idle": [-3e-3, 1e-3, 8e-3],
+                                             "vclamp": 0.87, "rclamp": 2.1e3, "enable_s": 110e-9}
+    lockdet = types.ModuleType("lockdet")
+    lockdet.pfd_reset_s = lambda folder, vdd: 160e-12
+    lockdet.lock_sample_s = lambda folder, vdd: 0.5e-9
+    for module in (vco, pump, lockdet):
+        monkeypatch.setitem(sys.modules, module.__name__, module)
+    monkeypatch.setattr(fit, "measure_filter", lambda folder, vdd: {"fit_r": 1e4, "fit_c1": 24e-12, "fit_c2": 1.6e-12})
+    monkeypatch.setattr(fit, "measure_monitor", lambda folder, vdd: {"fit_vc_low": 0.347, "fit_vc_high": 1.351})
+    monkeypatch.setattr(fit, "measure_iq", lambda folder, vdd: {"fit_iq_mid": 0.01, "fit_trim_slope": -0.43,
+                                                                "fit_det_gain": 2.9e-3, "fit_det_offset": 4e-5})
+
+
+def test_fit_writes_every_parameter(monkeypatch, tmp_path, capsys):
+    stand_ins(monkeypatch)
+    params = fit.fit(tmp_path, VDD)
+    assert sorted(params) == sorted(NAMES)
+
+    output = capsys.readouterr().out
+    printed = dict(re.findall(r"^(\w+) = (\S+)$", output, re.MULTILINE))
+    if "fit_cmp_offset: not measured" in output:
+        assert "fit_cmp_offset" not in printed and params["fit_cmp_offset"] == 0
+        printed["fit_cmp_offset"] = "0"
+    written = dict(re.findall(r"^\.param (\w+)=(\S+)$", (tmp_path / "fit.spice").read_text(), re.MULTILINE))
+    assert set(written) == set(NAMES)
+    for name in NAMES:
+        assert float(written[name]) == pytest.approx(params[name], rel=1e-8)
+        assert float(printed[name]) == pytest.approx(params[name], rel=1e-5)
+    assert "fit_cpu_s" in printed
+    assert params["fit_win_mid"] == pytest.approx(0.85)
+    assert params["fit_f_b0_hi"] == pytest.approx(5.5e9 + 150e6 * 0.5)
+    assert params["fit_f_b15_lo"] == pytest.approx(5.5e9 - 900e6 - 150e6 * 0.5)
+    assert params["fit_iup_hi"] == pytest.approx(380e-6)
+    assert params["fit_idn_lo"] == pytest.approx(395e-6)
+    assert params["fit_idle_hi"] == pytest.approx(8e-3)
+
+
+def test_fit_refuses_a_short_table(monkeypatch, tmp_path):
+    stand_ins(monkeypatch, table=np.full((15, 3), 5e9))
+    with pytest.raises(ValueError, match="shape"):
+        fit.fit(tmp_path, VDD)
+    assert not (tmp_path / "fit.spice").exists()
+
+
+def test_fit_refuses_nan_and_wrong_window(monkeypatch, tmp_path):
+    table = np.full((16, 3), 5e9)
+    table[3, 1] = np.nan
+    stand_ins(monkeypatch, table=table)
+    with pytest.raises(ValueError, match="band 3"):
+        fit.fit(tmp_path, VDD)
+    stand_ins(monkeypatch, controls=(0.35, 0.875, 1.35))
+    with pytest.raises(ValueError, match="window"):
+        fit.fit(tmp_path, VDD)
+    stand_ins(monkeypatch, startup=0.0)
+    with pytest.raises(ValueError, match="vco_startup"):
+        fit.fit(tmp_path, VDD)
