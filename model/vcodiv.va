@@ -1,36 +1,170 @@
-// VCO and divide-by-32 together as one harmonic oscillator at fvco/32
+// VCO and divide-by-32 as one harmonic oscillator at fvco/32
 `include "disciplines.vams"
 `include "constants.vams"
 
-module vcodiv(vctrl, out, vdd, vss);
-    inout vctrl, out, vdd, vss;
-    electrical vctrl, out, vdd, vss;
-    electrical x, y;
+module vcodiv(vctrl, out, band0, band1, band2, band3, en, vdd, vss);
+    inout vctrl, out, band0, band1, band2, band3, en, vdd, vss;
+    electrical vctrl, out, band0, band1, band2, band3, en, vdd, vss;
+    electrical x, y, z;
 
-    parameter real f0 = 5.0e9;       // VCO frequency at v0
-    parameter real kvco = 150e6;     // VCO gain, Hz/V
-    parameter real v0 = 0.85;
+    // tuning table: each band at the window's low end, centre and high end
+    parameter real f_b0_lo = 5e9;
+    parameter real f_b0_mid = 5e9;
+    parameter real f_b0_hi = 5e9;
+    parameter real f_b1_lo = 5e9;
+    parameter real f_b1_mid = 5e9;
+    parameter real f_b1_hi = 5e9;
+    parameter real f_b2_lo = 5e9;
+    parameter real f_b2_mid = 5e9;
+    parameter real f_b2_hi = 5e9;
+    parameter real f_b3_lo = 5e9;
+    parameter real f_b3_mid = 5e9;
+    parameter real f_b3_hi = 5e9;
+    parameter real f_b4_lo = 5e9;
+    parameter real f_b4_mid = 5e9;
+    parameter real f_b4_hi = 5e9;
+    parameter real f_b5_lo = 5e9;
+    parameter real f_b5_mid = 5e9;
+    parameter real f_b5_hi = 5e9;
+    parameter real f_b6_lo = 5e9;
+    parameter real f_b6_mid = 5e9;
+    parameter real f_b6_hi = 5e9;
+    parameter real f_b7_lo = 5e9;
+    parameter real f_b7_mid = 5e9;
+    parameter real f_b7_hi = 5e9;
+    parameter real f_b8_lo = 5e9;
+    parameter real f_b8_mid = 5e9;
+    parameter real f_b8_hi = 5e9;
+    parameter real f_b9_lo = 5e9;
+    parameter real f_b9_mid = 5e9;
+    parameter real f_b9_hi = 5e9;
+    parameter real f_b10_lo = 5e9;
+    parameter real f_b10_mid = 5e9;
+    parameter real f_b10_hi = 5e9;
+    parameter real f_b11_lo = 5e9;
+    parameter real f_b11_mid = 5e9;
+    parameter real f_b11_hi = 5e9;
+    parameter real f_b12_lo = 5e9;
+    parameter real f_b12_mid = 5e9;
+    parameter real f_b12_hi = 5e9;
+    parameter real f_b13_lo = 5e9;
+    parameter real f_b13_mid = 5e9;
+    parameter real f_b13_hi = 5e9;
+    parameter real f_b14_lo = 5e9;
+    parameter real f_b14_mid = 5e9;
+    parameter real f_b14_hi = 5e9;
+    parameter real f_b15_lo = 5e9;
+    parameter real f_b15_mid = 5e9;
+    parameter real f_b15_hi = 5e9;
+    parameter real win_lo = 0.35;
+    parameter real win_mid = 0.85;
+    parameter real win_hi = 1.35;
+
     parameter real ratio = 32;
-    parameter real sharp = 25;       // output edge sharpness
+    parameter real vco_scale = 1;
+    parameter real startup = 100e-9 from (0:inf);
+    parameter real phase0 = 0;           // phase at t = 0 when enabled from the start, deg; 0 is a rising edge
+    parameter real sharp = 25;           // output edge sharpness
     parameter real rout = 100;
-    parameter real phase0 = 0;       // starting phase, degrees at fvco/32
+    parameter real width = 0.05;         // logic input transition, V
+    parameter real max_step = 10e-12;
+    parameter real edge_step = 1e-12;
 
-    real w, scale;
+    real half, b0, b1, b2, b3, v, f, w, go, r2, hold, phase;
+
+    // Straight lines through the three points of a band, continued beyond the window
+    analog function real curve;
+        input v, v_lo, v_mid, v_hi, f_lo, f_mid, f_hi;
+        real v, v_lo, v_mid, v_hi, f_lo, f_mid, f_hi;
+        begin
+            if (v < v_mid)
+                curve = f_mid + (f_mid - f_lo) / (v_mid - v_lo) * (v - v_mid);
+            else
+                curve = f_mid + (f_hi - f_mid) / (v_hi - v_mid) * (v - v_mid);
+        end
+    endfunction
 
     analog begin
-        w = `M_TWO_PI * (f0 + kvco * (V(vctrl, vss) - v0)) / ratio;
-        scale = 1e-12;
+        half = 0.5 * V(vdd, vss);
+        b0 = 0.5 * (1 + tanh((V(band0, vss) - half) / width));
+        b1 = 0.5 * (1 + tanh((V(band1, vss) - half) / width));
+        b2 = 0.5 * (1 + tanh((V(band2, vss) - half) / width));
+        b3 = 0.5 * (1 + tanh((V(band3, vss) - half) / width));
 
-        // Two states, with amplitude held near 1 by a slow nonlinear damping
-        I(x) <+ scale * ddt(V(x)) - scale * w * V(y);
-        I(y) <+ scale * ddt(V(y)) + scale * w * V(x)
-                - scale * 0.05 * w * (1 - V(x) * V(x) - V(y) * V(y)) * V(y);
+        // Control voltage held at the rails
+        v = min(max(V(vctrl, vss), 0), V(vdd, vss));
 
-        // Start on the limit cycle at the given phase
-        I(x) <+ ($abstime < 1e-12) ? 1e3 * (V(x) - sin(phase0 * `M_PI / 180)) : 0;
-        I(y) <+ ($abstime < 1e-12) ? 1e3 * (V(y) - cos(phase0 * `M_PI / 180)) : 0;
+        // Band from its four bits, each weighted by how far it has switched
+        f = 0;
+        f = f + (1 - b0) * (1 - b1) * (1 - b2) * (1 - b3)
+                * curve(v, win_lo, win_mid, win_hi, f_b0_lo, f_b0_mid, f_b0_hi);
+        f = f + b0 * (1 - b1) * (1 - b2) * (1 - b3)
+                * curve(v, win_lo, win_mid, win_hi, f_b1_lo, f_b1_mid, f_b1_hi);
+        f = f + (1 - b0) * b1 * (1 - b2) * (1 - b3)
+                * curve(v, win_lo, win_mid, win_hi, f_b2_lo, f_b2_mid, f_b2_hi);
+        f = f + b0 * b1 * (1 - b2) * (1 - b3)
+                * curve(v, win_lo, win_mid, win_hi, f_b3_lo, f_b3_mid, f_b3_hi);
+        f = f + (1 - b0) * (1 - b1) * b2 * (1 - b3)
+                * curve(v, win_lo, win_mid, win_hi, f_b4_lo, f_b4_mid, f_b4_hi);
+        f = f + b0 * (1 - b1) * b2 * (1 - b3)
+                * curve(v, win_lo, win_mid, win_hi, f_b5_lo, f_b5_mid, f_b5_hi);
+        f = f + (1 - b0) * b1 * b2 * (1 - b3)
+                * curve(v, win_lo, win_mid, win_hi, f_b6_lo, f_b6_mid, f_b6_hi);
+        f = f + b0 * b1 * b2 * (1 - b3)
+                * curve(v, win_lo, win_mid, win_hi, f_b7_lo, f_b7_mid, f_b7_hi);
+        f = f + (1 - b0) * (1 - b1) * (1 - b2) * b3
+                * curve(v, win_lo, win_mid, win_hi, f_b8_lo, f_b8_mid, f_b8_hi);
+        f = f + b0 * (1 - b1) * (1 - b2) * b3
+                * curve(v, win_lo, win_mid, win_hi, f_b9_lo, f_b9_mid, f_b9_hi);
+        f = f + (1 - b0) * b1 * (1 - b2) * b3
+                * curve(v, win_lo, win_mid, win_hi, f_b10_lo, f_b10_mid, f_b10_hi);
+        f = f + b0 * b1 * (1 - b2) * b3
+                * curve(v, win_lo, win_mid, win_hi, f_b11_lo, f_b11_mid, f_b11_hi);
+        f = f + (1 - b0) * (1 - b1) * b2 * b3
+                * curve(v, win_lo, win_mid, win_hi, f_b12_lo, f_b12_mid, f_b12_hi);
+        f = f + b0 * (1 - b1) * b2 * b3
+                * curve(v, win_lo, win_mid, win_hi, f_b13_lo, f_b13_mid, f_b13_hi);
+        f = f + (1 - b0) * b1 * b2 * b3
+                * curve(v, win_lo, win_mid, win_hi, f_b14_lo, f_b14_mid, f_b14_hi);
+        f = f + b0 * b1 * b2 * b3
+                * curve(v, win_lo, win_mid, win_hi, f_b15_lo, f_b15_mid, f_b15_hi);
+        f = max(vco_scale * f, 1e6);
+        w = `M_TWO_PI * f / ratio;
+
+        // Start-up: z charges towards 1 with the time constant startup while en is high, so it
+        // passes 1 - 1/e exactly startup after en rises; it is discharged at once when en falls.
+        I(z) <+ ddt(V(z)) * 1e-12;
+        I(z) <+ -1e-12 * (V(en, vss) > half ? (1 - V(z)) / startup : -V(z) / 1e-10);
+        go = 0.5 * (1 + tanh((V(z) - 0.632) / 0.005));
+
+        // Two states rotating at w. The amplitude is pulled to 1 along the radius only, so the
+        // orbit stays a circle and the phase advances at exactly w. Held at x = -1 (output low)
+        // until the start-up has passed.
+        r2 = V(x) * V(x) + V(y) * V(y);
+        hold = 1e-3 * (1 - go);
+        I(x) <+ 1e-12 * (ddt(V(x)) - go * w * V(y) - go * 0.05 * w * (1 - r2) * V(x)) + hold * (V(x) + 1);
+        I(y) <+ 1e-12 * (ddt(V(y)) + go * w * V(x) - go * 0.05 * w * (1 - r2) * V(y)) + hold * V(y);
+
+        // Start on the limit cycle at phase0 when enabled from the start
+        I(x) <+ ($abstime < 1e-15) ? go * 1e3 * (V(x) - sin(phase0 * `M_PI / 180)) : 0;
+        I(y) <+ ($abstime < 1e-15) ? go * 1e3 * (V(y) - cos(phase0 * `M_PI / 180)) : 0;
+
+        // Steps halve towards each rising edge (phase 0) down to edge_step, so the logic that
+        // samples fb sees the edge within about edge_step
+        phase = atan2(V(x), V(y));
+        if (phase < 0)
+            $bound_step(max(edge_step, min(max_step, -0.5 * phase / w)));
+        else if (phase < 2 * edge_step * w)
+            $bound_step(edge_step);
+        else
+            $bound_step(max_step);
 
         I(vctrl, vss) <+ 0;
+        I(band0, vss) <+ 0;
+        I(band1, vss) <+ 0;
+        I(band2, vss) <+ 0;
+        I(band3, vss) <+ 0;
+        I(en, vss) <+ 0;
         I(out, vss) <+ (V(out, vss) - V(vdd, vss) * 0.5 * (1 + tanh(sharp * V(x)))) / rout;
     end
 endmodule
