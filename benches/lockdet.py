@@ -1,0 +1,152 @@
+#!/usr/bin/env python3
+"""Lock detector bench: phase_ok with the feedback in lock, early and late, driven by the phase detector."""
+
+import os
+import resource
+import sys
+from pathlib import Path
+
+import numpy as np
+
+HERE = Path(__file__).resolve().parent
+sys.path.insert(0, str(HERE))
+
+from measure import column, crossings, read_wrdata  # noqa: E402
+from pump import run_deck, write_setup  # noqa: E402
+
+# Cases of the deck (feedback offset after the reference) and the phase_ok each must give
+CASES = {"lock": ("0", 1), "lock_early": ("-50 ps", 1), "lock_late": ("+50 ps", 1),
+         "early": ("-1 ns", 0), "early2": ("-2 ns", 0), "late": ("+1 ns", 0), "late2": ("+2 ns", 0)}
+JUDGED_CYCLES = 3
+PERIOD = 6.4e-9
+
+
+def judged_start(t, ref, vdd):
+    edges = crossings(t, ref, vdd / 2)
+    if len(edges) < JUDGED_CYCLES + 2:
+        raise ValueError(f"{len(edges)} reference edges, need {JUDGED_CYCLES + 2}")
+    return edges[-JUDGED_CYCLES - 1]
+
+
+def held_level(t, v, level, start):
+    """1 if v stays above level from start on, 0 if it stays below, None if it crosses."""
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    window = v[t >= start]
+    if len(window) < 2:
+        raise ValueError(f"no samples after {start:g} s")
+    if np.all(window > level):
+        return 1
+    if np.all(window < level):
+        return 0
+    return None
+
+
+def overlaps(t, up, dn, level, start):
+    """Durations of each pulse with up and dn both above level, begun after start."""
+    both = np.minimum(np.asarray(up, dtype=float), np.asarray(dn, dtype=float))
+    rises = crossings(t, both, level, "rise")
+    falls = crossings(t, both, level, "fall")
+    rises = rises[rises >= start]
+    widths = []
+    for rise in rises:
+        later = falls[falls > rise]
+        if len(later) == 0:
+            raise ValueError(f"up and dn still both high at the end of the run ({rise:g} s)")
+        widths.append(later[0] - rise)
+    if not widths:
+        raise ValueError(f"no pulse with up and dn both high after {start:g} s")
+    return np.array(widths)
+
+
+def delays_after(clock_edges, sample_edges, start):
+    """Delay of each sample edge after start from the latest clock edge before it."""
+    clock_edges = np.asarray(clock_edges, dtype=float)
+    delays = []
+    for sample in np.asarray(sample_edges, dtype=float):
+        if sample < start:
+            continue
+        before = clock_edges[clock_edges < sample]
+        if len(before) == 0:
+            raise ValueError(f"sample edge at {sample:g} s has no clock edge before it")
+        delays.append(sample - before[-1])
+    if not delays:
+        raise ValueError(f"no sample edge after {start:g} s")
+    return np.array(delays)
+
+
+def lock_timing(waves, vdd):
+    """Reset pulse, sample delays and the sample's margin past the in-lock pulse, from a lock case."""
+    t = column(waves, "time")
+    half = vdd / 2
+    start = judged_start(t, column(waves, "v(ref)"), vdd)
+    up, dn = column(waves, "v(up)"), column(waves, "v(dn)")
+    reset = overlaps(t, up, dn, half, start)
+    delays = {}
+    margins = []
+    pulse_ends = np.sort(np.concatenate((crossings(t, up, half, "fall"), crossings(t, dn, half, "fall"))))
+    for side, clock in (("up", "v(ref)"), ("dn", "v(fb)")):
+        clock_edges = crossings(t, column(waves, clock), half)
+        sample_edges = crossings(t, column(waves, f"v(xlock.sample_{side})"), half)
+        delays[side] = delays_after(clock_edges, sample_edges, start)
+        margins.append(delays_after(pulse_ends, sample_edges[sample_edges >= start], start).min())
+    return {"reset_s": float(reset.mean()), "sample_up_s": float(delays["up"].mean()),
+            "sample_dn_s": float(delays["dn"].mean()), "margin_s": float(min(margins))}
+
+
+def case_figure(waves, vdd, expected):
+    """phase_ok over the judged cycles: 1 or 0 when held, else the value that fails the case."""
+    t = column(waves, "time")
+    held = held_level(t, column(waves, "v(phase_ok)"), vdd / 2,
+                      judged_start(t, column(waves, "v(ref)"), vdd))
+    return (1 - expected) if held is None else held
+
+
+def _lock_case(folder, vdd):
+    folder = Path(folder)
+    write_setup(folder, vdd, "lockdet_setup.spice")
+    run_deck("lockdet_lock.sp", folder)
+    return lock_timing(read_wrdata(folder / "lockdet_lock.txt"), vdd)
+
+
+# figures for the model's fit
+
+def pfd_reset_s(folder, vdd):
+    return _lock_case(folder, vdd)["reset_s"]
+
+
+def lock_sample_s(folder, vdd):
+    timing = _lock_case(folder, vdd)
+    return 0.5 * (timing["sample_up_s"] + timing["sample_dn_s"])
+
+
+def main():
+    if not os.environ.get("SIGNOFF_DIR") or not os.environ.get("SIGNOFF_VDD"):
+        raise ValueError("SIGNOFF_DIR and SIGNOFF_VDD must be set")
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    write_setup(folder, vdd, "lockdet_setup.spice")
+    run_deck("lockdet.sp", folder)
+
+    for case, (offset, expected) in CASES.items():
+        figure = case_figure(read_wrdata(folder / f"lockdet_{case}.txt"), vdd, expected)
+        if figure != expected:
+            print(f"lockdet: feedback {offset} gives phase_ok {figure}, should be {expected}", file=sys.stderr)
+        print(f"phase_ok_{case} = {figure}")
+
+    timing = lock_timing(read_wrdata(folder / "lockdet_lock.txt"), vdd)
+    print(f"sample_ns = {0.5 * (timing['sample_up_s'] + timing['sample_dn_s']) * 1e9:.4f}")
+    print(f"sample_up_ns = {timing['sample_up_s'] * 1e9:.4f}")
+    print(f"sample_dn_ns = {timing['sample_dn_s'] * 1e9:.4f}")
+    print(f"sample_margin_ps = {timing['margin_s'] * 1e12:.1f}")
+    print(f"pfd_reset_ps = {timing['reset_s'] * 1e12:.1f}")
+
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu_s = {used.ru_utime + used.ru_stime:.1f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except ValueError as error:
+        sys.exit(f"lockdet: {error}")

@@ -1,0 +1,94 @@
+import numpy as np
+import pytest
+
+from lockdet import case_figure, delays_after, held_level, lock_timing, overlaps
+
+VDD = 1.8
+PERIOD = 6.4e-9
+STEP = 5e-12
+
+
+def pulses(t, starts, width, rise=30e-12):
+    knots, values = [0.0], [0.0]
+    for start in starts:
+        knots += [start - rise / 2, start + rise / 2, start + width - rise / 2, start + width + rise / 2]
+        values += [0.0, VDD, VDD, 0.0]
+    knots.append(t[-1] + 1)
+    values.append(0.0)
+    return np.interp(t, knots, values)
+
+
+def lock_waves(up_delay=0.35e-9, dn_delay=0.35e-9, reset_end=0.70e-9, sample=1.20e-9, fb_offset=0.0,
+               phase_ok=None, cycles=7):
+    t = np.arange(0, cycles * PERIOD, STEP)
+    edges = 1e-9 + PERIOD * np.arange(cycles - 1)
+    waves = {"time": t,
+             "v(ref)": pulses(t, edges, PERIOD / 2),
+             "v(fb)": pulses(t, edges + fb_offset, PERIOD / 2),
+             "v(up)": pulses(t, edges + up_delay, reset_end - up_delay),
+             "v(dn)": pulses(t, edges + fb_offset + dn_delay, reset_end - fb_offset - dn_delay),
+             "v(xlock.sample_up)": pulses(t, edges + sample, 1e-9),
+             "v(xlock.sample_dn)": pulses(t, edges + fb_offset + sample, 1e-9)}
+    waves["v(phase_ok)"] = np.full_like(t, VDD) if phase_ok is None else phase_ok(t)
+    return waves
+
+
+# levels
+
+def test_held_level():
+    t = np.linspace(0, 10e-9, 101)
+    assert held_level(t, np.full_like(t, VDD), VDD / 2, 2e-9) == 1
+    assert held_level(t, np.zeros_like(t), VDD / 2, 2e-9) == 0
+    assert held_level(t, np.where(t > 5e-9, VDD, 0), VDD / 2, 2e-9) is None
+    assert held_level(t, np.where(t > 5e-9, VDD, 0), VDD / 2, 6e-9) == 1
+    with pytest.raises(ValueError):
+        held_level(t, np.zeros_like(t), VDD / 2, 20e-9)
+
+
+def test_case_figure_toggling_fails_either_way():
+    toggling = lambda t: np.where((t % PERIOD) > PERIOD / 2, VDD, 0.0)  # noqa: E731
+    assert case_figure(lock_waves(phase_ok=toggling), VDD, 1) == 0
+    assert case_figure(lock_waves(phase_ok=toggling), VDD, 0) == 1
+    assert case_figure(lock_waves(), VDD, 1) == 1
+    assert case_figure(lock_waves(phase_ok=lambda t: np.zeros_like(t)), VDD, 0) == 0
+
+
+# reset pulse and sample delay
+
+def test_overlaps_known_width_either_order():
+    t = np.arange(0, 20e-9, STEP)
+    up = pulses(t, [1e-9, 7.4e-9], 0.6e-9)
+    dn = pulses(t, [1.2e-9, 7.6e-9], 0.4e-9)
+    assert overlaps(t, up, dn, VDD / 2, 0) == pytest.approx([0.4e-9, 0.4e-9], abs=2e-12)
+    assert overlaps(t, dn, up, VDD / 2, 0) == pytest.approx([0.4e-9, 0.4e-9], abs=2e-12)
+    with pytest.raises(ValueError):
+        overlaps(t, up, np.zeros_like(t), VDD / 2, 0)
+
+
+def test_delays_after():
+    assert delays_after([1e-9, 7.4e-9], [2.2e-9, 8.6e-9], 0) == pytest.approx([1.2e-9, 1.2e-9])
+    with pytest.raises(ValueError):
+        delays_after([5e-9], [2e-9], 0)
+    with pytest.raises(ValueError):
+        delays_after([1e-9], [2e-9], 3e-9)
+
+
+def test_lock_timing_known_answer():
+    timing = lock_timing(lock_waves(), VDD)
+    assert timing["reset_s"] == pytest.approx(0.35e-9, abs=3e-12)
+    assert timing["sample_up_s"] == pytest.approx(1.20e-9, abs=3e-12)
+    assert timing["sample_dn_s"] == pytest.approx(1.20e-9, abs=3e-12)
+    assert timing["margin_s"] == pytest.approx(0.50e-9, abs=3e-12)
+
+
+def test_lock_timing_worst_side_either_way():
+    for offset in (40e-12, -40e-12):
+        timing = lock_timing(lock_waves(fb_offset=offset, reset_end=0.70e-9 + max(offset, 0)), VDD)
+        assert timing["margin_s"] == pytest.approx(0.50e-9 - abs(offset), abs=3e-12)
+
+
+def test_lock_timing_missing_column():
+    waves = lock_waves()
+    del waves["v(xlock.sample_dn)"]
+    with pytest.raises(ValueError):
+        lock_timing(waves, VDD)
