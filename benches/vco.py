@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""VCO bench: tuning curve of every band over the control window, and start-up in band 0."""
+"""VCO bench and the VCO measurements that the model fit uses."""
 
 import os
 import subprocess
@@ -15,6 +15,8 @@ from measure import crossings, read_wrdata  # noqa: E402
 
 ROOT = HERE.parent
 VCO = ROOT / "circuits" / "vco.spice"
+POINT_DECK = HERE / "vco.sp"
+STARTUP_DECK = HERE / "vco_startup.sp"
 
 BANDS = 16
 TARGET_LOW = 4.90e9
@@ -25,184 +27,373 @@ KVCO_STEP = 0.1
 Q_NOMINAL = 11
 Q_STARTUP = 10
 
-# Each point starts from the operating point, so the run must outlast the
-# common-mode loop's recovery from the start-up shift (40 to 60 ns).
-RUN = 64e-9
-WINDOW = 8e-9
 STEP = 4e-12
-STARTUP_RUN = 80e-9
-# 18 uA for 50 ps leaves about 1 mV across the taps
-STARTUP_KICK = 18e-6
-STARTUP_KICK_V = 1e-3
-KICK_END = 80e-12
+KICK = 10e-3
 MIN_AMPLITUDE = 0.1
+MIN_EDGES = 10
+DRIFT_LIMIT = 0.2e6
+
+# Run lengths of a tuning point. A point carried from its neighbour needs only the
+# tank's own start-up before its two windows; the first point of a chain and the
+# first after a control change start with the slow nodes away from their final values.
+POINT_STOP = 12e-9
+POINT_START = 4e-9
+CHANGE_STOP = 28e-9
+COLD_STOP = 60e-9
+RETRY_STOP = 28e-9
+RETRIES = 3
+END_AVERAGE = 2e-9
+
+# vco_settled_nodes
+SETTLE_STOP = 160e-9
+SETTLE_AVERAGE = 5e-9
+
+# Start-up from enable
+STARTUP_BAND = 7
+STARTUP_STOP = 250e-9
+STARTUP_EDGE = 1e-9
+STARTUP_WINDOW = 10
 
 
 def env(name):
     value = os.environ.get(name)
     if not value:
-        sys.exit(f"vco: {name} is not set")
+        raise ValueError(f"{name} is not set")
     return value
 
 
-def bench_circuit(vdd):
-    return f"""
-vsupply vdd 0 {vdd}
-ibias vdd ibias 20u
-ven en 0 {vdd}
-vband0 band0 0 {{band0}}
-vband1 band1 0 {{band1}}
-vband2 band2 0 {{band2}}
-vband3 band3 0 {{band3}}
-.param band0=0 band1=0 band2=0 band3=0 control={vdd / 2}
-
-* control voltage through the loop filter's resistor and shunt capacitor
-vcontrol vcontrol 0 {{control}}
-rcontrol vcontrol vctrl 10k
-ccontrol vctrl 0 1.6p
-
-.param qcoil={Q_NOMINAL}
-xvco tap_p tap_n vctrl band0 band1 band2 band3 ibias en vdd 0 vco q={{qcoil}}
-
-* divider load, its own 20 uA unit, outputs into their next stages' input estimate
-idiv vdd ibias_div 20u
-xdiv tap_p tap_n i_p i_n q_p q_n ibias_div en vdd 0 div2_iq
-ci_p i_p 0 40f
-ci_n i_n 0 40f
-cq_p q_p 0 40f
-cq_n q_n 0 40f
-
-* differential kick so the tank leaves its operating point at once
-ikick tap_p tap_n pulse(0 {{kick}} 20p 10p 10p 40p)
-.param kick=2m
-"""
+def window(vdd):
+    top = vdd - WINDOW_TOP_MARGIN
+    return WINDOW_LOW, 0.5 * (WINDOW_LOW + top), top
 
 
-def main():
+def band_levels(band, vdd):
+    if not 0 <= band < BANDS:
+        raise ValueError(f"band {band} is outside 0 to {BANDS - 1}")
+    return [vdd if band >> bit & 1 else 0.0 for bit in range(4)]
+
+
+# ngspice runs
+
+def write_setup(folder):
     header = env("SIGNOFF_HEADER")
     netlist = env("SIGNOFF_NETLIST")
-    rundir = Path(env("SIGNOFF_DIR"))
-    vdd = float(env("SIGNOFF_VDD"))
-    rundir.mkdir(parents=True, exist_ok=True)
+    (folder / "setup.spice").write_text(
+        f'.include "{header}"\n.include "{netlist}"\n.include "{VCO}"\n')
 
-    top = vdd - WINDOW_TOP_MARGIN
-    centre = 0.5 * (WINDOW_LOW + top)
-    controls = [WINDOW_LOW, centre - KVCO_STEP / 2, centre + KVCO_STEP / 2, top]
 
-    runs = []
-    control = ["set num_threads=1", "set wr_singlescale", "set wr_vecnames",
-               "save v(tap_p) v(tap_n) v(xvco.ctap)"]
-    # alterparam and reset start every point from a fresh operating point, since
-    # an operating point solved from the previous run's end state can be wrong
-    for band in range(BANDS):
-        for bit in range(4):
-            level = vdd if band >> bit & 1 else 0
-            control.append(f"alterparam band{bit}={level}")
-        for index, vc in enumerate(controls):
-            path = rundir / f"band{band:02d}_v{index}.txt"
-            runs.append((band, index, path))
-            control += [f"alterparam control={vc:.4f}",
-                        "reset",
-                        f"tran {STEP:g} {RUN:g} {RUN - 2 * WINDOW:g} {STEP:g}",
-                        f"wrdata {path} v(tap_p) v(tap_n) v(xvco.ctap)",
-                        "destroy all"]
-
-    # start-up in band 0 at the window top, coil Q at its low end, 1 mV kick
-    startup = rundir / "startup.txt"
-    control += [f"alterparam band{bit}=0" for bit in range(4)]
-    control += [f"alterparam qcoil={Q_STARTUP}",
-                f"alterparam kick={STARTUP_KICK:g}",
-                f"alterparam control={top:.4f}",
-                "reset",
-                f"tran {STEP:g} {STARTUP_RUN:g} 0 {STEP:g}",
-                f"wrdata {startup} v(tap_p) v(tap_n)",
-                "destroy all",
-                "quit"]
-
-    deck = rundir / "vco.sp"
-    deck.write_text(f"""* VCO tuning curves and start-up
-.include "{header}"
-.include "{netlist}"
-.include "{VCO}"
-{bench_circuit(vdd)}
-.control
-{chr(10).join(control)}
-.endc
-.end
-""")
-    log = rundir / "vco.log"
+def run_deck(folder, deck, name):
+    log = folder / f"{name}.log"
     with open(log, "w") as handle:
-        result = subprocess.run(["ngspice", "-b", str(deck)], cwd=rundir, stdout=handle,
+        result = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, stdout=handle,
                                 stderr=subprocess.STDOUT)
+    text = log.read_text(errors="replace")
     if result.returncode != 0:
-        sys.exit(f"vco: ngspice exited with {result.returncode}, see {log}")
+        raise ValueError(f"ngspice exited with {result.returncode} on {deck.name}, see {log}")
+    for line in text.splitlines():
+        lowered = line.lower()
+        # The varactor model's cosh overflows while Newton tries wild voltages in an
+        # operating point; the solve goes on to converge, so that message alone is kept.
+        if "out of range for cosh" in lowered:
+            continue
+        if lowered.startswith("error") or "simulation interrupted" in lowered or "aborted" in lowered:
+            raise ValueError(f"ngspice reported '{line.strip()}' on {deck.name}, see {log}")
+    return text
 
-    # frequency, amplitude and settling of every point
-    freq = np.zeros((BANDS, len(controls)))
-    amplitude = np.zeros((BANDS, len(controls)))
-    drift = 0.0
-    for band, index, path in runs:
-        waves = read_wrdata(path)
-        t = waves["time"]
-        vd = waves["v(tap_p)"] - waves["v(tap_n)"]
-        edges = crossings(t, vd, 0.0)
-        late = edges[edges >= t[-1] - WINDOW]
-        early = edges[edges < t[-1] - WINDOW]
-        swing = np.abs(vd[t >= t[-1] - WINDOW]).max()
-        if len(late) < 10 or len(early) < 10 or swing < MIN_AMPLITUDE:
-            sys.exit(f"vco: band {band} at {controls[index]:.3f} V does not oscillate ({path})")
-        f_late = (len(late) - 1) / (late[-1] - late[0])
-        f_early = (len(early) - 1) / (early[-1] - early[0])
-        freq[band, index] = f_late
-        amplitude[band, index] = swing
-        drift = max(drift, abs(f_late - f_early))
 
-    low, below, above, high = (freq[:, i] for i in range(4))
+def spice_list(name, values):
+    return f"set {name} = ( {' '.join(str(value) for value in values)} )"
+
+
+def run_points(folder, vdd, points, name="points"):
+    """Runs the tuning deck over points (dicts) in order; returns {point name: waves}."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    write_setup(folder)
+    levels = [band_levels(point["band"], vdd) for point in points]
+    lines = [".control",
+             spice_list("point_names", [point["name"] for point in points])]
+    for bit in range(4):
+        lines.append(spice_list(f"point_band{bit}", [f"{level[bit]:g}" for level in levels]))
+    fields = [("point_control", "control", ".5f"), ("point_q", "q", "g"),
+              ("point_kick", "kick", "g"), ("point_preset", "preset", "d"),
+              ("point_ctap", "ctap", ".6f"), ("point_vgb", "vgb", ".6f"),
+              ("point_step", "step", "g"), ("point_start", "start", "g"),
+              ("point_stop", "stop", "g"), ("point_tail", "tail", "g"),
+              ("point_nodes", "nodes", "d")]
+    for spice_name, key, form in fields:
+        lines.append(spice_list(spice_name, [format(point[key], form) for point in points]))
+    lines.append(".endc")
+    (folder / "points.spice").write_text("\n".join(lines) + "\n")
+
+    for point in points:
+        (folder / f"{point['name']}.txt").unlink(missing_ok=True)
+    run_deck(folder, POINT_DECK, name)
+    return {point["name"]: read_wrdata(folder / f"{point['name']}.txt") for point in points}
+
+
+def make_point(name, band, control, preset, stop, q=Q_NOMINAL, ctap=0.0, vgb=0.0):
+    return {"name": name, "band": band, "control": control, "q": q, "kick": KICK,
+            "preset": preset, "ctap": ctap, "vgb": vgb, "step": STEP,
+            "start": stop - (POINT_STOP - POINT_START), "stop": stop, "tail": END_AVERAGE,
+            "nodes": 0}
+
+
+# measurements
+
+def differential(waves):
+    return waves["time"], waves["v(tap_p)"] - waves["v(tap_n)"]
+
+
+def early_late(waves, label):
+    """Frequency over the first and second half of the record, and the swing."""
+    t, vd = differential(waves)
+    edges = crossings(t, vd, 0.0)
+    middle = 0.5 * (t[0] + t[-1])
+    early = edges[edges < middle]
+    late = edges[edges >= middle]
+    swing = float(np.abs(vd[t >= middle]).max())
+    if len(early) < MIN_EDGES or len(late) < MIN_EDGES or swing < MIN_AMPLITUDE:
+        raise ValueError(f"{label} does not oscillate ({len(early)} and {len(late)} edges, "
+                         f"{swing:.3f} V swing)")
+    f_early = (len(early) - 1) / (early[-1] - early[0])
+    f_late = (len(late) - 1) / (late[-1] - late[0])
+    return f_early, f_late, swing
+
+
+def end_average(waves, node, span):
+    t = waves["time"]
+    return float(waves[node][t >= t[-1] - span].mean())
+
+
+# tuning table
+
+def chain(bands, controls):
+    """Snake order: every band at one control, then back at the next."""
+    order = []
+    for index, _ in enumerate(controls):
+        sweep = list(bands) if index % 2 == 0 else list(reversed(list(bands)))
+        order += [(band, index) for band in sweep]
+    return order
+
+
+def measure_points(folder, vdd, bands, controls, q=Q_NOMINAL):
+    """Frequency (Hz), early-late drift (Hz) and swing (V) of every band at every control."""
+    folder = Path(folder)
+    bands = list(bands)
+    order = chain(bands, controls)
+    points = []
+    for position, (band, index) in enumerate(order):
+        if position == 0:
+            preset, stop = 0, COLD_STOP
+        elif index != order[position - 1][1]:
+            preset, stop = 1, CHANGE_STOP
+        else:
+            preset, stop = 1, POINT_STOP
+        points.append(make_point(f"b{band:02d}_c{index}", band, controls[index], preset, stop, q))
+    waves = run_points(folder, vdd, points, "points")
+
+    # Points that moved between their windows run again from their own end state,
+    # a fixed number of times at most.
+    results = {}
+    for point in points:
+        results[point["name"]] = early_late(waves[point["name"]],
+                                            f"band {point['band']} at {point['control']:.3f} V")
+    retries = 0
+    for attempt in range(RETRIES):
+        retry = []
+        for point in points:
+            f_early, f_late, _ = results[point["name"]]
+            if abs(f_late - f_early) > DRIFT_LIMIT:
+                record = waves[point["name"]]
+                retry.append(make_point(point["name"], point["band"], point["control"], 2, RETRY_STOP, q,
+                                        end_average(record, "v(xvco.ctap)", END_AVERAGE),
+                                        end_average(record, "v(xvco.xcore.vgb)", END_AVERAGE)))
+        if not retry:
+            break
+        retries += len(retry)
+        waves.update(run_points(folder, vdd, retry, f"retry{attempt + 1}"))
+        for point in retry:
+            results[point["name"]] = early_late(waves[point["name"]],
+                                                f"band {point['band']} at {point['control']:.3f} V")
+
+    freq = np.zeros((len(bands), len(controls)))
+    drift = np.zeros_like(freq)
+    swing = np.zeros_like(freq)
+    for row, band in enumerate(bands):
+        for index, control in enumerate(controls):
+            f_early, f_late, amplitude = results[f"b{band:02d}_c{index}"]
+            freq[row, index] = f_late
+            drift[row, index] = f_late - f_early
+            swing[row, index] = amplitude
+    return freq, drift, swing, retries
+
+
+def check_drift(bands, controls, drift):
+    for row, band in enumerate(bands):
+        for index, control in enumerate(controls):
+            if abs(drift[row, index]) > DRIFT_LIMIT:
+                raise ValueError(f"band {band} at {control:.3f} V moved {drift[row, index] / 1e6:.3f} MHz "
+                                 f"between its early and late windows")
+
+
+def vco_table(folder, vdd, controls, bands=range(BANDS)):
+    """VCO frequency (Hz, at the taps) of each band at each control voltage."""
+    bands = list(bands)
+    freq, drift, _, _ = measure_points(Path(folder) / "vco_table", vdd, bands, list(controls))
+    check_drift(bands, controls, drift)
+    return freq
+
+
+# settled state for a preset of the whole loop
+
+def vco_settled_nodes(folder, vdd, band, vctrl):
+    """Settled voltages of the slow nodes inside the vco instance, and the settled frequency."""
+    folder = Path(folder) / "vco_settled"
+    point = make_point(f"settle_b{band:02d}", band, vctrl, 0, SETTLE_STOP)
+    point["start"] = SETTLE_STOP - 2 * (POINT_STOP - POINT_START)
+    point["nodes"] = 1
+    waves = run_points(folder, vdd, [point], "settle")
+    f_early, f_late, _ = early_late(waves[point["name"]], f"band {band} at {vctrl:.3f} V")
+    if abs(f_late - f_early) > DRIFT_LIMIT:
+        raise ValueError(f"band {band} at {vctrl:.3f} V still moves {abs(f_late - f_early) / 1e6:.3f} MHz "
+                         f"after {SETTLE_STOP * 1e9:.0f} ns")
+    record = read_wrdata(folder / f"{point['name']}_nodes.txt")
+    nodes = {}
+    for column in record:
+        if column.startswith("v(xvco.") and column.endswith(")"):
+            nodes[column[len("v(xvco."):-1]] = end_average(record, column, SETTLE_AVERAGE)
+    if "ctap" not in nodes or "xcore.vgb" not in nodes:
+        raise ValueError(f"settled nodes missing from {folder}")
+    return nodes, f_late
+
+
+# start-up from enable
+
+def startup_record(folder, vdd, band, control, q, stop=STARTUP_STOP, name="startup"):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    write_setup(folder)
+    levels = band_levels(band, vdd)
+    lines = [".control"]
+    lines += [f"set startup_band{bit} = {levels[bit]:g}" for bit in range(4)]
+    lines += [f"set startup_control = {control:.5f}", f"set startup_q = {q:g}",
+              f"set startup_step = {STEP:g}", f"set startup_stop = {stop:g}", ".endc"]
+    (folder / "startup.spice").write_text("\n".join(lines) + "\n")
+    (folder / "startup.txt").unlink(missing_ok=True)
+    run_deck(folder, STARTUP_DECK, name)
+    return read_wrdata(folder / "startup.txt")
+
+
+def settling_from_enable(waves, edge=STARTUP_EDGE, cycles=STARTUP_WINDOW, tolerance=DRIFT_LIMIT,
+                         final_span=20e-9):
+    """Time from the enable edge until the running frequency stays within tolerance of its final value."""
+    t, vd = differential(waves)
+    swing = np.abs(vd[t >= t[-1] - final_span]).max()
+    if swing < MIN_AMPLITUDE:
+        raise ValueError(f"the tank does not start ({swing:.3f} V swing at the end)")
+    edges = crossings(t, vd, 0.0)
+    final_edges = edges[edges >= t[-1] - final_span]
+    if len(final_edges) < MIN_EDGES:
+        raise ValueError(f"too few edges at the end of the start-up run: {len(final_edges)}")
+    final = (len(final_edges) - 1) / (final_edges[-1] - final_edges[0])
+    running = cycles / (edges[cycles:] - edges[:-cycles])
+    outside = np.flatnonzero(np.abs(running - final) > tolerance)
+    if len(outside) == 0:
+        return float(edges[cycles] - edge), final
+    last = outside[-1]
+    if edges[last + cycles] >= t[-1] - final_span:
+        raise ValueError(f"frequency still moves more than {tolerance / 1e6:g} MHz "
+                         f"within the last {final_span * 1e9:.0f} ns of the start-up run")
+    return float(edges[last + 1 + cycles] - edge), final
+
+
+def vco_startup(folder, vdd, band=STARTUP_BAND, control=None, q=Q_NOMINAL):
+    """Seconds from enable (bias cell with it) to the settled VCO frequency."""
+    if control is None:
+        control = window(vdd)[1]
+    waves = startup_record(Path(folder) / "vco_startup", vdd, band, control, q)
+    seconds, _ = settling_from_enable(waves)
+    return seconds
+
+
+def startup_case(folder, vdd, band, control, q):
+    """Start-up from enable at one band and control: (ok, seconds, final swing)."""
+    waves = startup_record(folder, vdd, band, control, q, name=f"startup_b{band:02d}")
+    t, vd = differential(waves)
+    swing = float(np.abs(vd[t >= t[-1] - 20e-9]).max())
+    if swing < MIN_AMPLITUDE:
+        return 0, float("nan"), swing
+    seconds, _ = settling_from_enable(waves)
+    return 1, seconds, swing
+
+
+# bench
+
+def tuning_figures(freq, controls, swing):
+    low, above_low, below, above, below_top, top = (freq[:, i] for i in range(6))
+    step = controls[1] - controls[0]
     centre_f = 0.5 * (below + above)
-    kvco = (above - below) / KVCO_STEP
-    overlap = high[1:] - low[:-1]
-    # bands the search can pick: their range touches the target span
-    lock = (high >= TARGET_LOW) & (low <= TARGET_HIGH)
+    kvco = (above - below) / (controls[3] - controls[2])
+    kvco_low = (above_low - low) / step
+    kvco_top = (top - below_top) / (controls[5] - controls[4])
+    overlap = top[1:] - low[:-1]
+    lock = (top >= TARGET_LOW) & (low <= TARGET_HIGH)
     if not lock.any():
-        sys.exit("vco: no band reaches the 4.90 to 5.10 GHz span")
+        raise ValueError("no band reaches the 4.90 to 5.10 GHz span")
 
     figures = {
         "fmin_ghz": freq.min() / 1e9,
         "fmax_ghz": freq.max() / 1e9,
         "fmin_band": int(np.argmin(low)),
         "overlap_min_mhz": overlap.min() / 1e6,
-        "reach_up_mhz": (high - centre_f).min() / 1e6,
+        "reach_up_mhz": (top - centre_f).min() / 1e6,
         "reach_down_mhz": (centre_f - low).min() / 1e6,
-        "reach_up_lock_mhz": (high - centre_f)[lock].min() / 1e6,
+        "reach_up_lock_mhz": (top - centre_f)[lock].min() / 1e6,
         "reach_down_lock_mhz": (centre_f - low)[lock].min() / 1e6,
         "kvco_min_mhz_per_v": kvco.min() / 1e6,
         "kvco_max_mhz_per_v": kvco.max() / 1e6,
+        "kvco_low_min_mhz_per_v": kvco_low.min() / 1e6,
+        "kvco_low_max_mhz_per_v": kvco_low.max() / 1e6,
+        "kvco_top_min_mhz_per_v": kvco_top.min() / 1e6,
+        "kvco_top_max_mhz_per_v": kvco_top.max() / 1e6,
         "step_max_mhz": (centre_f[:-1] - centre_f[1:]).max() / 1e6,
-        "drift_max_mhz": drift / 1e6,
-        "amp_min_v": amplitude.min(),
-        "amp_max_v": amplitude.max(),
+        "swing_min_v": swing.min(),
+        "swing_max_v": swing.max(),
     }
-    for band in range(BANDS):
+    for band in range(len(freq)):
         figures[f"fcentre_b{band}_ghz"] = centre_f[band] / 1e9
-        figures[f"kvco_b{band}_mhz_per_v"] = kvco[band] / 1e6
         figures[f"flow_b{band}_ghz"] = low[band] / 1e9
-        figures[f"fhigh_b{band}_ghz"] = high[band] / 1e9
+        figures[f"fhigh_b{band}_ghz"] = top[band] / 1e9
+        figures[f"kvco_b{band}_mhz_per_v"] = kvco[band] / 1e6
+        figures[f"kvco_low_b{band}_mhz_per_v"] = kvco_low[band] / 1e6
+        figures[f"kvco_top_b{band}_mhz_per_v"] = kvco_top[band] / 1e6
+    return figures
 
-    # start-up: envelope from the kick to 90% of its final value
-    waves = read_wrdata(startup)
-    t = waves["time"]
-    vd = waves["v(tap_p)"] - waves["v(tap_n)"]
-    period = 1 / freq[0, 3]
-    starts = np.arange(KICK_END, t[-1] - period, period)
-    envelope = np.array([np.abs(vd[(t >= a) & (t < a + period)]).max() for a in starts])
-    final = envelope[-5:].mean()
-    growing = np.nonzero(envelope < 0.9 * final)[0]
-    settled = len(growing) > 0 and growing[-1] < len(envelope) - 10
-    startup_ok = int(envelope[0] < 3 * STARTUP_KICK_V and final > 2 * MIN_AMPLITUDE and settled)
-    figures["startup_kick_mv"] = envelope[0] * 1e3
-    figures["startup_amp_v"] = final
-    figures["startup_ok"] = startup_ok
-    figures["startup_ns"] = (starts[growing[-1] + 1] if len(growing) else 0.0) * 1e9
+
+def main():
+    folder = Path(env("SIGNOFF_DIR"))
+    vdd = float(env("SIGNOFF_VDD"))
+    folder.mkdir(parents=True, exist_ok=True)
+
+    low, centre, top = window(vdd)
+    controls = [low, low + KVCO_STEP, centre - KVCO_STEP / 2, centre + KVCO_STEP / 2,
+                top - KVCO_STEP, top]
+    bands = list(range(BANDS))
+    freq, drift, swing, retries = measure_points(folder, vdd, bands, controls)
+    check_drift(bands, controls, drift)
+    figures = tuning_figures(freq, controls, swing)
+    figures["drift_max_mhz"] = np.abs(drift).max() / 1e6
+    figures["points_rerun"] = retries
+
+    # start-up from enable with Q at its low end: the highest band at the window
+    # bottom (least gm margin) and band 0 at the window top (largest swing)
+    for name, band, control in (("startup", BANDS - 1, low), ("startup_b0", 0, top)):
+        ok, seconds, final = startup_case(folder / name, vdd, band, control, Q_STARTUP)
+        figures[f"{name}_ok"] = ok
+        figures[f"{name}_swing_v"] = final
+        if ok:
+            figures[f"{name}_ns"] = seconds * 1e9
 
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

@@ -1,0 +1,53 @@
+* VCO start-up from enable: bias cell, VCO and I/Q divider enabled together
+.include setup.spice
+.include startup.spice
+.param band0=0 band1=0 band2=0 band3=0 control=0.9 qcoil=10 edge=1n kick=18u
+
+vsupply vdd 0 {vdd}
+ven en 0 pwl(0 0 {edge} 0 {edge + 100p} {vdd})
+xbias vdd 0 en ib_vco ib_div ib_buf ib_cp ib_det bias
+
+* div2 shares ib_div, so its mirror input sits on that branch
+xdiv2_input ib_div ib_div 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
++ nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
+
+vband0 band0 0 {band0}
+vband1 band1 0 {band1}
+vband2 band2 0 {band2}
+vband3 band3 0 {band3}
+
+vcontrol vcontrol 0 {control}
+rcontrol vcontrol vctrl 10k
+ccontrol vctrl 0 1.6p
+
+xvco tap_p tap_n vctrl band0 band1 band2 band3 ib_vco en vdd 0 vco q={qcoil}
+
+xdiv tap_p tap_n i_p i_n q_p q_n ib_div en vdd 0 div2_iq
+ci_p i_p 0 40f
+ci_n i_n 0 40f
+cq_p q_p 0 40f
+cq_n q_n 0 40f
+
+* The simulation has no noise, so a train of 1 mV kicks across the taps, one a
+* nanosecond, stands in for it and lets the tank start once it can. The second
+* train is the first delayed by 40 periods and reversed, so the kicks end at 40 ns.
+ikick tap_p tap_n pulse(0 {kick} {edge} 10p 10p 30p 1n)
+ikick_end tap_n tap_p pulse(0 {kick} {edge + 40n} 10p 10p 30p 1n)
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(tap_p) v(tap_n) v(xvco.ctap) v(ib_vco)
+alterparam band0 = $startup_band0
+alterparam band1 = $startup_band1
+alterparam band2 = $startup_band2
+alterparam band3 = $startup_band3
+alterparam control = $startup_control
+alterparam qcoil = $startup_q
+reset
+tran $startup_step $startup_stop 0 $startup_step
+wrdata startup.txt v(tap_p) v(tap_n) v(xvco.ctap) v(ib_vco)
+quit
+.endc
+.end

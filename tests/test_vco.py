@@ -1,0 +1,93 @@
+import numpy as np
+import pytest
+
+import vco
+
+
+def tank(frequencies, spans, swing=0.6, step=4e-12):
+    """Differential tap record running at each frequency for its span, phase continuous."""
+    t = np.arange(0.0, sum(spans), step)
+    f = np.select([t < sum(spans[:k + 1]) for k in range(len(spans))], frequencies, frequencies[-1])
+    phase = 2 * np.pi * np.cumsum(f) * step
+    vd = swing * np.sin(phase)
+    return {"time": t, "v(tap_p)": 1.0 + vd / 2, "v(tap_n)": 1.0 - vd / 2}
+
+
+def chirp(f_final, f_offset, tau, stop, start=0.0, swing=0.6, step=4e-12):
+    t = np.arange(0.0, stop, step)
+    f = f_final + f_offset * np.exp(-(t - start) / tau)
+    vd = np.where(t >= start, swing, 0.0) * np.sin(2 * np.pi * np.cumsum(f) * step)
+    return {"time": t, "v(tap_p)": 1.0 + vd / 2, "v(tap_n)": 1.0 - vd / 2}
+
+
+def test_early_late_reads_each_half():
+    f_early, f_late, swing = vco.early_late(tank([5.0e9, 5.002e9], [4e-9, 4e-9]), "case")
+    assert f_early == pytest.approx(5.0e9, abs=0.3e6)
+    assert f_late == pytest.approx(5.002e9, abs=0.3e6)
+    assert swing == pytest.approx(0.6, rel=0.01)
+
+
+def test_early_late_keeps_the_order():
+    f_early, f_late, _ = vco.early_late(tank([5.002e9, 5.0e9], [4e-9, 4e-9]), "case")
+    assert f_late - f_early == pytest.approx(-2e6, abs=0.6e6)
+
+
+def test_early_late_fails_without_oscillation():
+    record = tank([5e9, 5e9], [4e-9, 4e-9], swing=0.01)
+    with pytest.raises(ValueError, match="does not oscillate"):
+        vco.early_late(record, "silent")
+
+
+def test_settling_from_enable_known_answer():
+    # 20 MHz off at the start, 20 ns time constant: within 0.2 MHz after 20 ns * ln(100)
+    record = chirp(5.0e9, 20e6, 20e-9, 300e-9, start=10e-9)
+    seconds, final = vco.settling_from_enable(record, edge=10e-9)
+    assert final == pytest.approx(5.0e9, abs=0.05e6)
+    assert seconds == pytest.approx(20e-9 * np.log(100), abs=8e-9)
+
+
+def test_settling_from_enable_fails_when_still_moving():
+    record = chirp(5.0e9, 20e6, 200e-9, 150e-9)
+    with pytest.raises(ValueError, match="still moves"):
+        vco.settling_from_enable(record, edge=0.0)
+
+
+def test_settling_from_enable_fails_without_start():
+    record = chirp(5.0e9, 0.0, 1e-9, 100e-9, swing=0.0)
+    with pytest.raises(ValueError, match="does not start"):
+        vco.settling_from_enable(record, edge=0.0)
+
+
+def test_band_levels_are_binary_lsb_first():
+    assert vco.band_levels(5, 1.8) == [1.8, 0.0, 1.8, 0.0]
+    assert vco.band_levels(8, 1.8) == [0.0, 0.0, 0.0, 1.8]
+    with pytest.raises(ValueError):
+        vco.band_levels(16, 1.8)
+
+
+def test_chain_snakes_through_the_bands():
+    assert vco.chain([0, 1, 2], [0.3, 0.8]) == [(0, 0), (1, 0), (2, 0), (2, 1), (1, 1), (0, 1)]
+
+
+def test_tuning_figures_known_table():
+    controls = [0.35, 0.45, 0.8, 0.9, 1.25, 1.35]
+    # three bands 100 MHz apart, each 150 MHz wide, 100 MHz/V in the middle
+    base = np.array([5.15e9, 5.05e9, 4.95e9])
+    shape = np.array([-75e6, -55e6, -5e6, 5e6, 55e6, 75e6])
+    freq = base[:, None] + shape[None, :]
+    figures = vco.tuning_figures(freq, controls, np.full_like(freq, 0.6))
+    assert figures["overlap_min_mhz"] == pytest.approx(50.0)
+    assert figures["kvco_max_mhz_per_v"] == pytest.approx(100.0)
+    assert figures["kvco_low_min_mhz_per_v"] == pytest.approx(200.0)
+    assert figures["kvco_top_min_mhz_per_v"] == pytest.approx(200.0)
+    assert figures["fmin_ghz"] == pytest.approx(4.875)
+    assert figures["fmax_ghz"] == pytest.approx(5.225)
+    assert figures["reach_up_mhz"] == pytest.approx(75.0)
+
+
+def test_tuning_figures_overlap_sign():
+    controls = [0.35, 0.45, 0.8, 0.9, 1.25, 1.35]
+    base = np.array([5.05e9, 4.95e9, 4.85e9])
+    shape = np.array([-40e6, -30e6, -5e6, 5e6, 30e6, 40e6])
+    figures = vco.tuning_figures(base[:, None] + shape[None, :], controls, np.ones((3, 6)))
+    assert figures["overlap_min_mhz"] == pytest.approx(-20.0)
