@@ -14,7 +14,7 @@ HERE = Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE))
 
 import iqmeasure  # noqa: E402
-from measure import column, read_wrdata  # noqa: E402
+from measure import column, crossings, read_wrdata  # noqa: E402
 
 BANDS = 16
 WINDOW_LOW = 0.35
@@ -34,6 +34,15 @@ TRIM_FIRST = 16e-9
 TRIM_DWELL = 5e-9
 TRIM_SETTLE = 1.8e-9
 TRIM_EDGE = 50e-12
+
+# Comparator run: auto-zero for three cycles of clk_cfg, then a differential ramp of 2 mV over 40
+# decisions, driven through a copy of the averager's last stage
+CMP_PERIOD = 12.8e-9
+CMP_EDGE = 100e-12
+CMP_AZ_CYCLES = 3
+CMP_DECISIONS = 40
+CMP_SPAN = 2e-3
+CMP_SIDE = 3
 
 # An ngspice run that printed any of these failed, whatever its exit code
 FAILED_RUN = re.compile(r"^\s*error\b|\berror:|doanalyses:|simulation\(s\) aborted|timestep too small|"
@@ -235,7 +244,54 @@ def measure_iq(folder, vdd, swing=TAP_SWING):
     for code, error, mean in zip(codes, errors, means):
         print(f"fit_iq_error_code{code} = {error:.6g}")
         print(f"fit_det_mean_code{code} = {mean:.6g}")
-    return figures
+    return figures, detector_level(waves, windows[-1])
+
+
+def detector_level(waves, last_window):
+    """Common-mode level of the XOR outputs over the last window, where the averager settles to."""
+    t = column(waves, "time")
+    _, start, stop = last_window
+    inside = (t >= start) & (t <= stop)
+    if inside.sum() < 10:
+        raise ValueError("fit: too few points in the last I/Q window for the detector level")
+    level = 0.5 * (column(waves, "v(xdet.out_p)") + column(waves, "v(xdet.out_n)"))
+    return float(level[inside].mean())
+
+
+# comparator
+
+def comparator_flip(waves, vdd, first_decision):
+    """Differential input at which the comparator's decisions turn from low to high, from the input
+    held at each rising clock edge and the output half a period later."""
+    t = column(waves, "time")
+    clock = column(waves, "v(clk)")
+    edges = crossings(t, clock, vdd / 2, "rise")
+    edges = edges[(edges > first_decision) & (edges + CMP_PERIOD / 2 < t[-1])]
+    if len(edges) < 2 * CMP_SIDE:
+        raise ValueError(f"fit: {len(edges)} comparator decisions after auto-zero, expected {CMP_DECISIONS}")
+    inputs = np.interp(edges, t, column(waves, "v(in_p)") - column(waves, "v(in_n)"))
+    decisions = np.interp(edges + CMP_PERIOD / 2, t, column(waves, "v(out)")) > vdd / 2
+    turns = np.flatnonzero(decisions[1:] != decisions[:-1])
+    if len(turns) != 1 or decisions[0] or not decisions[-1]:
+        raise ValueError(f"fit: comparator decisions {''.join('1' if d else '0' for d in decisions)} "
+                         f"do not turn once from low to high across the ramp")
+    turn = int(turns[0])
+    if turn + 1 < CMP_SIDE or len(decisions) - turn - 1 < CMP_SIDE:
+        raise ValueError(f"fit: comparator turns at decision {turn + 1} of {len(decisions)}, too near "
+                         f"an end of the ramp")
+    return float(0.5 * (inputs[turn] + inputs[turn + 1]))
+
+
+def measure_comparator(folder, vdd, level):
+    parameters = {"period": CMP_PERIOD, "edge": CMP_EDGE, "az_cycles": CMP_AZ_CYCLES,
+                  "decisions": CMP_DECISIONS, "span": CMP_SPAN, "cm": level}
+    run = Run(folder, "cmp", parameters, ["fit_cmp.txt"])
+    (waves,) = run.run()
+    try:
+        flip = comparator_flip(waves, vdd, CMP_AZ_CYCLES * CMP_PERIOD)
+    except ValueError as error:
+        run.fail(str(error))
+    return {"fit_cmp_offset": flip}
 
 
 # all of it
@@ -302,15 +358,14 @@ def fit(folder, vdd):
     params.update({f"fit_win_{name}": value for name, value in zip(WINDOW_NAMES, controls)})
     report(params, list(params))
 
-    for measure in (measure_filter, measure_monitor, measure_iq):
+    for measure in (measure_filter, measure_monitor):
         figures = measure(folder, vdd)
         params.update(figures)
         report(params, figures)
-
-    # The comparator's residual offset after auto-zero needs a clocked run of its own, which the
-    # fit does not make yet, so the model runs with no residual offset.
-    params["fit_cmp_offset"] = 0.0
-    print("fit_cmp_offset: not measured, 0 V written to fit.spice")
+    figures, level = measure_iq(folder, vdd)
+    figures.update(measure_comparator(folder, vdd, level))
+    params.update(figures)
+    report(params, figures)
 
     for measure in (pump_figures, vco_figures):
         figures = measure(folder, vdd, controls)

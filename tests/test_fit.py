@@ -144,6 +144,43 @@ def test_iq_windows_follow_the_deck_timing():
         assert stop - start == pytest.approx(fit.TRIM_DWELL - fit.TRIM_SETTLE)
 
 
+# comparator
+
+def comparator_waves(flip, sense=1, hold_low=False):
+    period = fit.CMP_PERIOD
+    t = np.arange(0.0, (fit.CMP_AZ_CYCLES + fit.CMP_DECISIONS + 1) * period, 20e-12)
+    clock = np.where(np.mod(t - period / 2, period) < period / 2, VDD, 0.0)
+    start = fit.CMP_AZ_CYCLES * period + period / 4
+    ramp = np.interp(t, [start, start + fit.CMP_DECISIONS * period], [-fit.CMP_SPAN / 2, fit.CMP_SPAN / 2])
+    edges = period / 2 + period * np.arange(len(t) * 20e-12 // period + 1)
+    held = np.interp(edges, t, ramp)
+    decided = np.where(sense * (held - flip) > 0, VDD, 0.0)
+    if hold_low:
+        decided[:] = 0.0
+    out = decided[np.clip(np.searchsorted(edges, t) - 1, 0, None)]
+    return {"time": t, "v(clk)": clock, "v(out)": out, "v(in_p)": 1.59 + ramp / 2, "v(in_n)": 1.59 - ramp / 2}
+
+
+@pytest.mark.parametrize("flip", [0.0, 1.2e-4, -3.3e-4])
+def test_comparator_flip_known_offset(flip):
+    found = fit.comparator_flip(comparator_waves(flip), VDD, fit.CMP_AZ_CYCLES * fit.CMP_PERIOD)
+    assert found == pytest.approx(flip, abs=fit.CMP_SPAN / fit.CMP_DECISIONS / 2 + 1e-6)
+
+
+def test_comparator_flip_wrong_sense_or_no_turn_fails():
+    start = fit.CMP_AZ_CYCLES * fit.CMP_PERIOD
+    with pytest.raises(ValueError, match="turn once"):
+        fit.comparator_flip(comparator_waves(0.0, sense=-1), VDD, start)
+    with pytest.raises(ValueError, match="turn once"):
+        fit.comparator_flip(comparator_waves(0.0, hold_low=True), VDD, start)
+    with pytest.raises(ValueError, match="near"):
+        fit.comparator_flip(comparator_waves(0.97e-3), VDD, start)
+    waves = comparator_waves(0.0)
+    waves["v(clk)"] = np.zeros_like(waves["time"])
+    with pytest.raises(ValueError, match="decisions"):
+        fit.comparator_flip(waves, VDD, start)
+
+
 # ngspice log check
 
 def test_failed_run_patterns():
@@ -177,8 +214,10 @@ def stand_ins(monkeypatch, table=None, controls=CONTROLS, startup=12e-9):
         monkeypatch.setitem(sys.modules, module.__name__, module)
     monkeypatch.setattr(fit, "measure_filter", lambda folder, vdd: {"fit_r": 1e4, "fit_c1": 24e-12, "fit_c2": 1.6e-12})
     monkeypatch.setattr(fit, "measure_monitor", lambda folder, vdd: {"fit_vc_low": 0.347, "fit_vc_high": 1.351})
-    monkeypatch.setattr(fit, "measure_iq", lambda folder, vdd: {"fit_iq_mid": 0.01, "fit_trim_slope": -0.43,
-                                                                "fit_det_gain": 2.9e-3, "fit_det_offset": 4e-5})
+    monkeypatch.setattr(fit, "measure_iq", lambda folder, vdd: ({"fit_iq_mid": 0.01, "fit_trim_slope": -0.43,
+                                                                 "fit_det_gain": 2.9e-3, "fit_det_offset": 4e-5},
+                                                                1.59))
+    monkeypatch.setattr(fit, "measure_comparator", lambda folder, vdd, level: {"fit_cmp_offset": -1e-5})
 
 
 def test_fit_writes_every_parameter(monkeypatch, tmp_path, capsys):
@@ -186,11 +225,7 @@ def test_fit_writes_every_parameter(monkeypatch, tmp_path, capsys):
     params = fit.fit(tmp_path, VDD)
     assert sorted(params) == sorted(NAMES)
 
-    output = capsys.readouterr().out
-    printed = dict(re.findall(r"^(\w+) = (\S+)$", output, re.MULTILINE))
-    if "fit_cmp_offset: not measured" in output:
-        assert "fit_cmp_offset" not in printed and params["fit_cmp_offset"] == 0
-        printed["fit_cmp_offset"] = "0"
+    printed = dict(re.findall(r"^(\w+) = (\S+)$", capsys.readouterr().out, re.MULTILINE))
     written = dict(re.findall(r"^\.param (\w+)=(\S+)$", (tmp_path / "fit.spice").read_text(), re.MULTILINE))
     assert set(written) == set(NAMES)
     for name in NAMES:
