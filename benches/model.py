@@ -1,0 +1,256 @@
+"""Fitted behavioural loop: cold start from reset, loop gain at the lock points, calibration and the
+phase step from lock."""
+
+import math
+import re
+import resource
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+HERE = Path(__file__).resolve().parent
+sys.path.insert(0, str(HERE))
+
+import loopgain  # noqa: E402
+from measure import LOCK_CYCLES, LOCK_PP_LIMIT, crossings, lock_figures, read_wrdata  # noqa: E402
+
+ROOT = HERE.parent
+LIBRARY = ROOT / "build" / "cosim" / "pll_ctrl.so"
+OSDI = [ROOT / "build" / "osdi" / f"{name}.osdi" for name in ("vcodiv", "refclock", "chargepump", "loopfilter")]
+
+REF_FREQ = 156.25e6
+REF_PERIOD = 1 / REF_FREQ
+REF_ENDS = (("nominal", 0.0), ("low", -2e4), ("high", 2e4))
+DIVIDER = 32
+TRIM_MID = 16
+
+# Cold start: reset released at RST_AT. The nominal run goes on through calibration; the runs at
+# the reference's ends stop soon after the 20 us that lock may take.
+RST_AT = 20e-9
+NOMINAL_STOP = 24e-6
+END_STOP = 21e-6
+COLD_STEP = 40e-12
+STEP_STEP = 10e-12
+SAMPLE_DELAY = 50e-9
+
+REGISTER_PINS = ["reg_we"] + [f"reg_addr{bit}" for bit in range(3)] + [f"reg_wdata{bit}" for bit in range(8)]
+
+# An ngspice run that printed any of these failed, whatever its exit code
+FAILED_RUN = re.compile(r"^\s*error\b|\berror:|doanalyses:|simulation\(s\) aborted|timestep too small|"
+                        r"no such vector|fatal|cannot open", re.IGNORECASE | re.MULTILINE)
+
+
+def fail(reason):
+    raise ValueError(f"model: {reason}")
+
+
+def param_lines(values):
+    lines = []
+    for name, value in values.items():
+        if isinstance(value, str):
+            lines.append(f'.param {name}="{value}"')
+        else:
+            value = float(value)
+            if not math.isfinite(value):
+                fail(f"parameter {name} is {value}")
+            lines.append(f".param {name}={value:.12g}")
+    return "\n".join(lines) + "\n"
+
+
+def stimulus(vdd, rst_at=RST_AT):
+    """Reset released at rst_at; the register port idle."""
+    lines = ["* reset and register port", f"vrst_n rst_n 0 pwl(0 0 {rst_at:.6e} 0 {rst_at + 100e-12:.6e} {vdd})"]
+    lines += [f"v{pin} {pin} 0 0" for pin in REGISTER_PINS]
+    return "\n".join(lines) + "\n"
+
+
+def simulate(folder, deck, name, case, stimulus_text=None):
+    """Runs one deck in folder/name with the corner's fit.spice, case.spice and stimulus.spice; returns
+    the run folder and the ngspice CPU seconds."""
+    fit_file = folder / "fit.spice"
+    if not fit_file.is_file():
+        fail(f"no fit at {fit_file}")
+    for path in OSDI + ([LIBRARY] if stimulus_text is not None else []):
+        if not path.is_file():
+            fail(f"{path} is missing (make osdi cosim)")
+    where = folder / name
+    where.mkdir(parents=True, exist_ok=True)
+    shutil.copyfile(fit_file, where / "fit.spice")
+    (where / "case.spice").write_text(f"* {name}\n" + param_lines(case))
+    if stimulus_text is not None:
+        (where / "stimulus.spice").write_text(stimulus_text)
+    for output in where.glob("*.txt"):
+        output.unlink()
+
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    with open(where / "ngspice.log", "w") as log:
+        done = subprocess.run(["ngspice", "-b", str(HERE / deck)], cwd=where, stdout=log, stderr=subprocess.STDOUT)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
+
+    text = (where / "ngspice.log").read_text(errors="replace")
+    failed = FAILED_RUN.search(text)
+    if done.returncode or failed:
+        line = failed.group(0) if failed else f"exit {done.returncode}"
+        fail(f"ngspice failed in {name}: {line!r}; see {where / 'ngspice.log'}")
+    return where, cpu
+
+
+def closed_run(folder, vdd, name, case, stimulus_text):
+    """The closed loop with the logic (benches/model_closed.sp): returns (closed waves, edge waves, CPU s)."""
+    case = {"pll_ctrl_library": str(LIBRARY), **case}
+    where, cpu = simulate(folder, "model_closed.sp", name, case, stimulus_text)
+    return read_wrdata(where / "closed.txt"), read_wrdata(where / "edges.txt"), cpu
+
+
+# Reading the closed runs
+
+def code(waves, prefix, bits, index, vdd):
+    return sum(int(waves[f"v({prefix}{bit})"][index] > vdd / 2) << bit for bit in range(bits))
+
+
+def phase_errors(edges, vdd):
+    """Reference edges and feedback minus reference at each, pairing each feedback edge with the
+    nearest reference edge."""
+    t = edges["time"]
+    ref = crossings(t, edges["v(ref)"], vdd / 2)
+    fb = crossings(t, edges["v(fb)"], vdd / 2)
+    if len(ref) < LOCK_CYCLES + 1 or len(fb) < LOCK_CYCLES + 1:
+        fail(f"too few edges for a phase error: {len(ref)} reference, {len(fb)} feedback")
+    after = np.clip(np.searchsorted(fb, ref), 1, len(fb) - 1)
+    nearest = np.where(ref - fb[after - 1] <= fb[after] - ref, after - 1, after)
+    return ref, fb[nearest] - ref
+
+
+def phase_settled(ref_edges, errors, tolerance):
+    """Time of the first reference edge from which every phase error stays within tolerance of the
+    mean of the last LOCK_CYCLES."""
+    final = errors[-LOCK_CYCLES:].mean()
+    outside = np.flatnonzero(np.abs(errors - final) > tolerance)
+    if len(outside) == 0:
+        return float(ref_edges[0])
+    if outside[-1] >= len(errors) - LOCK_CYCLES:
+        fail(f"phase error not within {tolerance * 1e12:.0f} ps of its final value over the last {LOCK_CYCLES} cycles")
+    return float(ref_edges[outside[-1] + 1])
+
+
+def locked_since(t, locked, vdd):
+    """Last rise of STATUS.locked, which must be high at the end of the run."""
+    if not locked[-1] > vdd / 2:
+        fail("STATUS.locked is low at the end of the run")
+    rises = crossings(t, locked, vdd / 2)
+    return float(rises[-1]) if len(rises) else float(t[0])
+
+
+def cold_start_figures(waves, edges, vdd, rst_at=RST_AT):
+    t = waves["time"]
+    ref_edges, errors = phase_errors(edges, vdd)
+    figures = lock_figures(edges["time"], edges["v(ref)"], edges["v(fb)"], vdd / 2, vdd / 2,
+                           np.interp(edges["time"], t, waves["v(vctrl)"]), vdd)
+    if not figures["locked"]:
+        fail(f"not locked over the last {LOCK_CYCLES} cycles: {figures['pp_s'] * 1e12:.1f} ps peak to peak, "
+             f"{figures['ppm']:.1f} ppm, vctrl {figures['vctrl_min']:.3f} to {figures['vctrl_max']:.3f} V")
+    flag = locked_since(t, waves["v(locked)"], vdd)
+    phase = phase_settled(ref_edges, errors, LOCK_PP_LIMIT / 2)
+    end = len(t) - 1
+    return {"lock_time_s": max(flag, phase) - rst_at, "flag_s": flag - rst_at, "phase_s": phase - rst_at,
+            "band": code(waves, "band", 4, end, vdd), "vctrl": float(waves["v(vctrl)"][-LOCK_CYCLES:].mean()),
+            "phase_error_s": float(errors[-LOCK_CYCLES:].mean()), "pp_s": figures["pp_s"], "ppm": figures["ppm"]}
+
+
+def calibration_figures(waves, vdd):
+    t = waves["time"]
+    done = crossings(t, waves["v(cal_done)"], vdd / 2)
+    if len(done) == 0:
+        fail("cal_done never rose")
+    index = int(np.searchsorted(t, done[0] + SAMPLE_DELAY))
+    if index >= len(t):
+        fail("the run ends before the code after cal_done can be read")
+    return {"cal_code": code(waves, "trim", 5, index, vdd), "cal_fail": int(waves["v(cal_fail)"][index] > vdd / 2),
+            "cal_done_s": float(done[0])}
+
+
+def iq_error(params, trim):
+    return loopgain.fitted(params, "fit_iq_mid") + loopgain.fitted(params, "fit_trim_slope") * (trim - TRIM_MID)
+
+
+# Phase step from lock
+
+def phase_step(folder, vdd, params, band, vctrl0, step_s, cycles, name):
+    """The fitted loop with the band fixed, the clamp off and the pump on, started in lock at vctrl0,
+    with the reference stepped ahead by step_s at its first edge, run for `cycles` reference cycles."""
+    folder = Path(folder)
+    if int(cycles) != cycles or cycles < 2:
+        fail(f"a phase step needs at least 2 cycles, not {cycles}")
+    if not (math.isfinite(step_s) and abs(step_s) < REF_PERIOD / 4):
+        fail(f"phase step {step_s} s is not within a quarter period")
+    frequency, _ = loopgain.vco_point(params, band, vctrl0)
+    feedback = frequency / DIVIDER
+
+    # Both clocks high at t = 0 and rising together at three quarters of a period; the reference's
+    # jump sits in its low half before that
+    first = 0.75 * REF_PERIOD
+    case = {f"band{bit}": int(band) >> bit & 1 for bit in range(4)}
+    case.update(vinit=vctrl0, fb_phase0=(360.0 * (1 - first * feedback)) % 360.0, ref_freq=REF_FREQ,
+                ref_phase0=first, ref_jump_at=first - REF_PERIOD / 4, ref_jump_s=step_s,
+                tstop=first + (cycles + 0.5) * REF_PERIOD, max_step=STEP_STEP)
+    where, cpu = simulate(folder, "model_step.sp", name, case)
+    waves = read_wrdata(where / "step.txt")
+
+    t = waves["time"]
+    ref = crossings(t, waves["v(ref)"], vdd / 2)
+    fb = crossings(t, waves["v(fb)"], vdd / 2)
+    if len(ref) < cycles or len(fb) < cycles:
+        fail(f"phase step {name}: {len(ref)} reference and {len(fb)} feedback edges, {cycles} expected")
+    ref = ref[:cycles]
+    after = np.clip(np.searchsorted(fb, ref), 1, len(fb) - 1)
+    nearest = np.where(ref - fb[after - 1] <= fb[after] - ref, after - 1, after)
+    return {"ref_edges": ref, "vctrl": np.interp(ref, t, waves["v(vctrl)"]), "phase_error": fb[nearest] - ref,
+            "time": t, "vctrl_wave": waves["v(vctrl)"], "cpu_s": cpu}
+
+
+# Bench
+
+def bench(folder, vdd, params):
+    folder = Path(folder)
+    cpu = {}
+    runs = {}
+    for name, ppm in REF_ENDS:
+        stop = NOMINAL_STOP if name == "nominal" else END_STOP
+        case = {"ref_freq": REF_FREQ, "ref_ppm": ppm, "rst_at": RST_AT, "tstop": stop, "max_step": COLD_STEP}
+        waves, edges, cpu[name] = closed_run(folder, vdd, f"cold_{name}", case, stimulus(vdd))
+        figures = cold_start_figures(waves, edges, vdd)
+        runs[name] = (waves, figures)
+        print(f"lock_time_us_{name} = {figures['lock_time_s'] * 1e6:.3f}")
+        print(f"locked_flag_us_{name} = {figures['flag_s'] * 1e6:.3f}")
+        print(f"phase_settled_us_{name} = {figures['phase_s'] * 1e6:.3f}")
+        print(f"band_{name} = {figures['band']}")
+        print(f"vctrl_v_{name} = {figures['vctrl']:.4f}")
+        print(f"phase_error_ps_{name} = {figures['phase_error_s'] * 1e12:.2f}")
+        print(f"cpu_s_{name} = {cpu[name]:.1f}")
+    print(f"lock_time_us = {max(figures['lock_time_s'] for _, figures in runs.values()) * 1e6:.3f}")
+
+    # Loop gain at each lock point
+    points = []
+    for name, (_, figures) in runs.items():
+        point = loopgain.lock_point(params, figures["band"], figures["vctrl"])
+        points.append(point)
+        print(f"kvco_mhz_per_v_{name} = {point['kvco'] * 1e-6:.2f}")
+        print(f"icp_ua_{name} = {point['icp'] * 1e6:.1f}")
+        print(f"phase_margin_deg_{name} = {point['phase_margin_deg']:.2f}")
+        print(f"bandwidth_mhz_{name} = {point['bandwidth_hz'] * 1e-6:.3f}")
+    worst = loopgain.worst(points)
+    print(f"phase_margin_deg = {worst['phase_margin_deg']:.2f}")
+    print(f"bandwidth_mhz = {worst['bandwidth_hz'] * 1e-6:.3f}")
+
+    # Calibration, in the nominal run after lock
+    calibration = calibration_figures(runs["nominal"][0], vdd)
+    print(f"cal_code = {calibration['cal_code']}")
+    print(f"cal_fail = {calibration['cal_fail']}")
+    print(f"cal_done_us = {(calibration['cal_done_s'] - RST_AT) * 1e6:.3f}")
+    print(f"cal_error_deg = {iq_error(params, calibration['cal_code']):.3f}")
+    print(f"iq_error_untrimmed_deg = {iq_error(params, TRIM_MID):.3f}")
+    print(f"model_cpu_s = {sum(cpu.values()):.1f}")
