@@ -24,6 +24,7 @@ OSDI = [ROOT / "build" / "osdi" / f"{name}.osdi" for name in ("vcodiv", "refcloc
 REF_FREQ = 156.25e6
 REF_PERIOD = 1 / REF_FREQ
 REF_ENDS = (("nominal", 0.0), ("low", -2e4), ("high", 2e4))
+REF_ENDS_PPM = dict(REF_ENDS)
 DIVIDER = 32
 TRIM_MID = 16
 
@@ -173,6 +174,17 @@ def calibration_figures(waves, vdd):
             "cal_done_s": float(done[0])}
 
 
+def worst_lock_time(runs):
+    """The longest lock time of the cold starts, with its run's name."""
+    if not runs:
+        fail("no cold start to take a lock time from")
+    name = max(runs, key=lambda key: runs[key]["lock_time_s"])
+    value = runs[name]["lock_time_s"]
+    if not (math.isfinite(value) and value > 0):
+        fail(f"lock time of {name} is {value}")
+    return name, value
+
+
 def iq_error(params, trim):
     return loopgain.fitted(params, "fit_iq_mid") + loopgain.fitted(params, "fit_trim_slope") * (trim - TRIM_MID)
 
@@ -223,7 +235,9 @@ def bench(folder, vdd, params):
         case = {"ref_freq": REF_FREQ, "ref_ppm": ppm, "rst_at": RST_AT, "tstop": stop, "max_step": COLD_STEP}
         waves, edges, cpu[name] = closed_run(folder, vdd, f"cold_{name}", case, stimulus(vdd))
         figures = cold_start_figures(waves, edges, vdd)
-        runs[name] = (waves, figures)
+        runs[name] = figures
+        if name == "nominal":
+            nominal = waves
         print(f"lock_time_us_{name} = {figures['lock_time_s'] * 1e6:.3f}")
         print(f"locked_flag_us_{name} = {figures['flag_s'] * 1e6:.3f}")
         print(f"phase_settled_us_{name} = {figures['phase_s'] * 1e6:.3f}")
@@ -231,11 +245,13 @@ def bench(folder, vdd, params):
         print(f"vctrl_v_{name} = {figures['vctrl']:.4f}")
         print(f"phase_error_ps_{name} = {figures['phase_error_s'] * 1e12:.2f}")
         print(f"cpu_s_{name} = {cpu[name]:.1f}")
-    print(f"lock_time_us = {max(figures['lock_time_s'] for _, figures in runs.values()) * 1e6:.3f}")
+    slowest, lock_time = worst_lock_time(runs)
+    print(f"lock_time_us = {lock_time * 1e6:.3f}")
+    print(f"lock_time_ref_ppm = {REF_ENDS_PPM[slowest]:.0f}")
 
     # Loop gain at each lock point
     points = []
-    for name, (_, figures) in runs.items():
+    for name, figures in runs.items():
         point = loopgain.lock_point(params, figures["band"], figures["vctrl"])
         points.append(point)
         print(f"kvco_mhz_per_v_{name} = {point['kvco'] * 1e-6:.2f}")
@@ -247,7 +263,7 @@ def bench(folder, vdd, params):
     print(f"bandwidth_mhz = {worst['bandwidth_hz'] * 1e-6:.3f}")
 
     # Calibration, in the nominal run after lock
-    calibration = calibration_figures(runs["nominal"][0], vdd)
+    calibration = calibration_figures(nominal, vdd)
     print(f"cal_code = {calibration['cal_code']}")
     print(f"cal_fail = {calibration['cal_fail']}")
     print(f"cal_done_us = {(calibration['cal_done_s'] - RST_AT) * 1e6:.3f}")
