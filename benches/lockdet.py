@@ -18,7 +18,8 @@ from pump import run_deck, write_setup  # noqa: E402
 CASES = {"lock": ("0", 1), "lock_early": ("-50 ps", 1), "lock_late": ("+50 ps", 1),
          "early": ("-1 ns", 0), "early2": ("-2 ns", 0), "late": ("+1 ns", 0), "late2": ("+2 ns", 0)}
 JUDGED_CYCLES = 3
-PERIOD = 6.4e-9
+CHARGE_CYCLES = 4
+OFFSET_STEP = 20e-12
 
 
 def judged_start(t, ref, vdd):
@@ -102,6 +103,31 @@ def case_figure(waves, vdd, expected):
     return (1 - expected) if held is None else held
 
 
+def cycle_charge(waves, vdd, cycles=CHARGE_CYCLES):
+    """Mean charge a cycle from the pump into the filter over the last whole reference cycles,
+    each taken from half a period before a reference edge."""
+    t = column(waves, "time")
+    current = column(waves, "i(vmeter)")
+    edges = crossings(t, column(waves, "v(ref)"), vdd / 2)
+    if len(edges) < cycles + 2:
+        raise ValueError(f"{len(edges)} reference edges, need {cycles + 2}")
+    half = 0.5 * np.median(np.diff(edges))
+    start, stop = edges[-cycles - 1] - half, edges[-1] - half
+    inner = (t > start) & (t < stop)
+    grid = np.concatenate(([start], t[inner], [stop]))
+    values = np.interp(grid, t, current)
+    return float(np.sum(0.5 * (values[1:] + values[:-1]) * np.diff(grid)) / cycles)
+
+
+def static_offset(charge_zero, charge_step, step):
+    """Feedback offset (fb after ref, s) at which the net charge a cycle is zero, from the charge
+    at zero offset and at a small late step."""
+    gain = (charge_step - charge_zero) / step
+    if not gain > 0:
+        raise ValueError(f"a later feedback edge must add up charge, got {gain:g} A")
+    return -charge_zero / gain
+
+
 def _lock_case(folder, vdd):
     folder = Path(folder)
     write_setup(folder, vdd, "lockdet_setup.spice")
@@ -135,6 +161,11 @@ def main():
         print(f"phase_ok_{case} = {figure}")
 
     timing = lock_timing(read_wrdata(folder / "lockdet_lock.txt"), vdd)
+
+    run_deck("lockdet_offset.sp", folder)
+    charges = [cycle_charge(read_wrdata(folder / f"lockdet_offset_{name}.txt"), vdd) for name in ("0", "20")]
+    print(f"charge_zero_fc = {charges[0] * 1e15:.2f}")
+    print(f"static_offset_ps = {static_offset(charges[0], charges[1], OFFSET_STEP) * 1e12:.2f}")
     print(f"sample_ns = {0.5 * (timing['sample_up_s'] + timing['sample_dn_s']) * 1e9:.4f}")
     print(f"sample_up_ns = {timing['sample_up_s'] * 1e9:.4f}")
     print(f"sample_dn_ns = {timing['sample_dn_s'] * 1e9:.4f}")

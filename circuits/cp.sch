@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {While clamped the tails are raised fourfold, so vctrl follows the ladder closely while C1 charges through R} -400 -480 0 0 0.3 0.3 {}
+T {While clamped the tails are doubled, so vctrl follows the ladder closely while C1 charges through R} -400 -480 0 0 0.3 0.3 {}
 T {Ladder tap at 8/17 of vdd, 0.85 V at 1.8 V} -400 -440 0 0 0.3 0.3 {}
 T {20 uA reference diode} 540 50 0 0 0.2 0.2 {}
 T {copy for pump pfet diode} 840 50 0 0 0.2 0.2 {}
@@ -19,16 +19,16 @@ T {amplifier pfet diode} 1440 270 0 0 0.2 0.2 {}
 T {matches M3} -60 490 0 0 0.2 0.2 {}
 T {400 uA up, Vsd sat 0.2 V} 240 490 0 0 0.2 0.2 {}
 T {400 uA down} 540 490 0 0 0.2 0.2 {}
-T {up switch, 25 mV drop} 840 490 0 0 0.2 0.2 {}
-T {up idle switch} 1140 490 0 0 0.2 0.2 {}
-T {down switch} 1440 490 0 0 0.2 0.2 {}
-T {down idle switch} -60 710 0 0 0.2 0.2 {}
-T {upper-window pair} 240 710 0 0 0.2 0.2 {}
+T {up switch, twice the first cut: the drop at 650 uA (ff, 125 C) had pushed the source out of saturation} 840 490 0 0 0.2 0.2 {}
+T {up idle switch, equal to the up switch} 1140 490 0 0 0.2 0.2 {}
+T {down switch, twice the first cut, for the window bottom} 1440 490 0 0 0.2 0.2 {}
+T {down idle switch, equal to the down switch} -60 710 0 0 0.2 0.2 {}
+T {upper-window pair, 60 uA tail, weak inversion for gm} 240 710 0 0 0.2 0.2 {}
 T {lvt load for headroom} 840 710 0 0 0.2 0.2 {}
-T {20 uA tail} 1440 710 0 0 0.2 0.2 {}
-T {lower-window pair} -60 930 0 0 0.2 0.2 {}
+T {60 uA tail} 1440 710 0 0 0.2 0.2 {}
+T {lower-window pair, 60 uA tail} -60 930 0 0 0.2 0.2 {}
 T {load} 540 930 0 0 0.2 0.2 {}
-T {20 uA tail} 1140 930 0 0 0.2 0.2 {}
+T {60 uA tail} 1140 930 0 0 0.2 0.2 {}
 T {idle hold, 0.8 pF} 1440 930 0 0 0.2 0.2 {}
 T {60 uA more while clamped} -60 1150 0 0 0.2 0.2 {}
 T {60 uA more while clamped} 540 1150 0 0 0.2 0.2 {}
@@ -135,85 +135,85 @@ C {devices/lab_pin.sym} 620 410 0 1 {name=l53 sig_type=std_logic lab=src_n}
 C {devices/lab_pin.sym} 580 440 0 0 {name=l54 sig_type=std_logic lab=vbn}
 C {devices/lab_pin.sym} 620 470 0 1 {name=l55 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 620 440 0 1 {name=l56 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 900 440 0 0 {name=M14 W=10 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 900 440 0 0 {name=M14 W=20 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 920 470 0 1 {name=l57 sig_type=std_logic lab=out}
 C {devices/lab_pin.sym} 880 440 0 0 {name=l58 sig_type=std_logic lab=up_b}
 C {devices/lab_pin.sym} 920 410 0 1 {name=l59 sig_type=std_logic lab=src_p}
 C {devices/lab_pin.sym} 920 440 0 1 {name=l60 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 440 0 0 {name=M15 W=10 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 1200 440 0 0 {name=M15 W=20 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 1220 470 0 1 {name=l61 sig_type=std_logic lab=idle}
 C {devices/lab_pin.sym} 1180 440 0 0 {name=l62 sig_type=std_logic lab=up}
 C {devices/lab_pin.sym} 1220 410 0 1 {name=l63 sig_type=std_logic lab=src_p}
 C {devices/lab_pin.sym} 1220 440 0 1 {name=l64 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 440 0 0 {name=M16 W=4 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 1500 440 0 0 {name=M16 W=8 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 1520 410 0 1 {name=l65 sig_type=std_logic lab=out}
 C {devices/lab_pin.sym} 1480 440 0 0 {name=l66 sig_type=std_logic lab=dn}
 C {devices/lab_pin.sym} 1520 470 0 1 {name=l67 sig_type=std_logic lab=src_n}
 C {devices/lab_pin.sym} 1520 440 0 1 {name=l68 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 0 660 0 0 {name=M17 W=4 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 0 660 0 0 {name=M17 W=8 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 20 630 0 1 {name=l69 sig_type=std_logic lab=idle}
 C {devices/lab_pin.sym} -20 660 0 0 {name=l70 sig_type=std_logic lab=dn_b}
 C {devices/lab_pin.sym} 20 690 0 1 {name=l71 sig_type=std_logic lab=src_n}
 C {devices/lab_pin.sym} 20 660 0 1 {name=l72 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 660 0 0 {name=M18 W=4 L=0.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 660 0 0 {name=M18 W=4 L=0.5 nf=1 mult=3 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 320 630 0 1 {name=l73 sig_type=std_logic lab=an_d}
 C {devices/lab_pin.sym} 280 660 0 0 {name=l74 sig_type=std_logic lab=amp_in}
 C {devices/lab_pin.sym} 320 690 0 1 {name=l75 sig_type=std_logic lab=an_t}
 C {devices/lab_pin.sym} 320 660 0 1 {name=l76 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 660 0 0 {name=M19 W=4 L=0.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 660 0 0 {name=M19 W=4 L=0.5 nf=1 mult=3 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 620 630 0 1 {name=l77 sig_type=std_logic lab=idle}
 C {devices/lab_pin.sym} 580 660 0 0 {name=l78 sig_type=std_logic lab=idle}
 C {devices/lab_pin.sym} 620 690 0 1 {name=l79 sig_type=std_logic lab=an_t}
 C {devices/lab_pin.sym} 620 660 0 1 {name=l80 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 660 0 0 {name=M20 W=4 L=0.5 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 660 0 0 {name=M20 W=4 L=0.5 nf=1 mult=3 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 920 690 0 1 {name=l81 sig_type=std_logic lab=an_d}
 C {devices/lab_pin.sym} 880 660 0 0 {name=l82 sig_type=std_logic lab=an_d}
 C {devices/lab_pin.sym} 920 630 0 1 {name=l83 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 920 660 0 1 {name=l84 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 660 0 0 {name=M21 W=4 L=0.5 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 660 0 0 {name=M21 W=4 L=0.5 nf=1 mult=3 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 1220 690 0 1 {name=l85 sig_type=std_logic lab=idle}
 C {devices/lab_pin.sym} 1180 660 0 0 {name=l86 sig_type=std_logic lab=an_d}
 C {devices/lab_pin.sym} 1220 630 0 1 {name=l87 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1220 660 0 1 {name=l88 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 660 0 0 {name=M22 W=2 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 1500 660 0 0 {name=M22 W=2 L=0.5 nf=1 mult=3 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 1520 630 0 1 {name=l89 sig_type=std_logic lab=an_t}
 C {devices/lab_pin.sym} 1480 660 0 0 {name=l90 sig_type=std_logic lab=ibias}
 C {devices/lab_pin.sym} 1520 690 0 1 {name=l91 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1520 660 0 1 {name=l92 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 880 0 0 {name=M23 W=8 L=0.5 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 880 0 0 {name=M23 W=8 L=0.5 nf=1 mult=3 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 20 910 0 1 {name=l93 sig_type=std_logic lab=ap_d}
 C {devices/lab_pin.sym} -20 880 0 0 {name=l94 sig_type=std_logic lab=amp_in}
 C {devices/lab_pin.sym} 20 850 0 1 {name=l95 sig_type=std_logic lab=ap_t}
 C {devices/lab_pin.sym} 20 880 0 1 {name=l96 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 880 0 0 {name=M24 W=8 L=0.5 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 880 0 0 {name=M24 W=8 L=0.5 nf=1 mult=3 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 320 910 0 1 {name=l97 sig_type=std_logic lab=idle}
 C {devices/lab_pin.sym} 280 880 0 0 {name=l98 sig_type=std_logic lab=idle}
 C {devices/lab_pin.sym} 320 850 0 1 {name=l99 sig_type=std_logic lab=ap_t}
 C {devices/lab_pin.sym} 320 880 0 1 {name=l100 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 600 880 0 0 {name=M25 W=4 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 600 880 0 0 {name=M25 W=4 L=0.5 nf=1 mult=3 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 620 850 0 1 {name=l101 sig_type=std_logic lab=ap_d}
 C {devices/lab_pin.sym} 580 880 0 0 {name=l102 sig_type=std_logic lab=ap_d}
 C {devices/lab_pin.sym} 620 910 0 1 {name=l103 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 620 880 0 1 {name=l104 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 900 880 0 0 {name=M26 W=4 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 900 880 0 0 {name=M26 W=4 L=0.5 nf=1 mult=3 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 920 850 0 1 {name=l105 sig_type=std_logic lab=idle}
 C {devices/lab_pin.sym} 880 880 0 0 {name=l106 sig_type=std_logic lab=ap_d}
 C {devices/lab_pin.sym} 920 910 0 1 {name=l107 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 920 880 0 1 {name=l108 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 880 0 0 {name=M27 W=16 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 1200 880 0 0 {name=M27 W=16 L=1 nf=1 mult=3 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 1220 910 0 1 {name=l109 sig_type=std_logic lab=ap_t}
 C {devices/lab_pin.sym} 1180 880 0 0 {name=l110 sig_type=std_logic lab=vba}

@@ -10,7 +10,7 @@ T {down flop} 240 50 0 0 0.2 0.2 {}
 T {both high} 540 50 0 0 0.2 0.2 {}
 T {reset delay against dead zone} 840 50 0 0 0.2 0.2 {}
 T {idle switch drive} 1140 50 0 0 0.2 0.2 {}
-T {up switch drive} 1440 50 0 0 0.2 0.2 {}
+T {up switch drive, sized with the switch so the up and down pulses match} 1440 50 0 0 0.2 0.2 {}
 T {down switch drive} -60 270 0 0 0.2 0.2 {}
 T {idle switch drive} 240 270 0 0 0.2 0.2 {}
 T {wire estimate} 540 270 0 0 0.2 0.2 {}
@@ -45,7 +45,7 @@ C {devices/lab_pin.sym} 940 0 0 1 {name=l13 sig_type=std_logic lab=rst_b}
 C {sky130_stdcells/buf_2.sym} 1200 0 0 0 {name=x5 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
 C {devices/lab_pin.sym} 1160 0 0 0 {name=l14 sig_type=std_logic lab=q_up}
 C {devices/lab_pin.sym} 1240 0 0 1 {name=l15 sig_type=std_logic lab=up}
-C {sky130_stdcells/inv_2.sym} 1500 0 0 0 {name=x6 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+C {sky130_stdcells/inv_4.sym} 1500 0 0 0 {name=x6 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
 C {devices/lab_pin.sym} 1460 0 0 0 {name=l16 sig_type=std_logic lab=q_up}
 C {devices/lab_pin.sym} 1540 0 0 1 {name=l17 sig_type=std_logic lab=up_b}
 C {sky130_stdcells/buf_2.sym} 0 220 0 0 {name=x7 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
