@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from lockdet import case_figure, delays_after, held_level, lock_timing, overlaps
+from lockdet import case_figure, cycle_charge, delays_after, held_level, lock_timing, overlaps, static_offset
 
 VDD = 1.8
 PERIOD = 6.4e-9
@@ -92,3 +92,32 @@ def test_lock_timing_missing_column():
     del waves["v(xlock.sample_dn)"]
     with pytest.raises(ValueError):
         lock_timing(waves, VDD)
+
+
+# charge a cycle and the static offset
+
+def charge_waves(charge_per_cycle, cycles=8):
+    t = np.arange(0, cycles * PERIOD, STEP)
+    edges = 1e-9 + PERIOD * np.arange(cycles - 1)
+    width = 0.4e-9
+    current = pulses(t, edges, width) / VDD * charge_per_cycle / width
+    return {"time": t, "v(ref)": pulses(t, edges, PERIOD / 2), "i(vmeter)": current}
+
+
+def test_cycle_charge_known_answer_and_sign():
+    assert cycle_charge(charge_waves(10e-15), VDD) == pytest.approx(10e-15, rel=0.01)
+    assert cycle_charge(charge_waves(-4e-15), VDD) == pytest.approx(-4e-15, rel=0.01)
+
+
+def test_cycle_charge_too_short():
+    waves = charge_waves(10e-15, cycles=4)
+    with pytest.raises(ValueError):
+        cycle_charge(waves, VDD)
+
+
+def test_static_offset():
+    # 400 uA a second of offset, 8 fC of extra up charge at zero offset: the feedback must lead by 20 ps
+    assert static_offset(8e-15, 8e-15 + 400e-6 * 20e-12, 20e-12) == pytest.approx(-20e-12)
+    assert static_offset(-8e-15, -8e-15 + 400e-6 * 20e-12, 20e-12) == pytest.approx(20e-12)
+    with pytest.raises(ValueError):
+        static_offset(8e-15, 0.0, 20e-12)
