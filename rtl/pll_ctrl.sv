@@ -179,7 +179,9 @@ module pll_ctrl #(
         .count         (locked ? drift : search_error)
     );
 
-    // Registered outputs to the analog blocks
+    // Registered outputs to the analog blocks. The calibration's code is held for the cycle of its
+    // done pulse, in which the sequencer takes the result, so the trim never passes through the
+    // old frozen code.
     always_ff @(posedge clk_cfg or negedge reset_n) begin
         if (!reset_n) begin
             band     <= 4'd8;
@@ -195,7 +197,8 @@ module pll_ctrl #(
             cmp_az   <= 1'b0;
         end else begin
             band     <= search_band;
-            trim     <= trim_force ? trim_value : (cal_busy ? cal_code : frozen_code);
+            trim     <= trim_force ? trim_value
+                        : (cal_busy || cal_finished) ? cal_code : frozen_code;
             en_bias  <= powered;
             en_vco   <= powered;
             en_div   <= powered;

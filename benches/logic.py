@@ -1,0 +1,672 @@
+#!/usr/bin/env python3
+"""Logic bench: the Icarus reset test, then pll_ctrl through d_cosim around the fitted model."""
+
+import os
+import re
+import resource
+import shutil
+import subprocess
+import sys
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+HERE = Path(__file__).resolve().parent
+ROOT = HERE.parent
+sys.path.insert(0, str(HERE))
+
+DECK = HERE / "model_closed.sp"
+LIBRARY = ROOT / "build" / "cosim" / "pll_ctrl.so"
+RTL = ROOT / "rtl"
+RESET_BENCH = RTL / "tb" / "pll_ctrl_reset_tb.sv"
+
+# Logic timing, as set by the parameters of rtl/pll_ctrl.sv and rtl/sequencer.sv
+FREF = 156.25e6
+COUNT_TARGET = 256
+BIAS_CYCLES = 117
+SEARCH_COUNTS_MAX = 6
+TIMEOUT_CYCLES = 313
+LOCK_TIME_MAX = 20e-6
+
+# Start-up that BIAS must outlast: the bias cell (62 ns) and the clamp from 0 V (0.98 us) at ss on
+# the first schematics
+STARTUP_REQUIRED = 62e-9 + 0.98e-6
+
+# State codes on state[2:0]
+BIAS, SEARCH, ACQUIRE, CAL, RUN, IDLE, RECAL = range(7)
+STATE_NAMES = {BIAS: "BIAS", SEARCH: "SEARCH", ACQUIRE: "ACQUIRE", CAL: "CAL", RUN: "RUN",
+               IDLE: "IDLE", RECAL: "RECAL"}
+
+# Register map
+CTRL, STATUS, BAND, TRIM, LOCKCFG, COUNT, STATE = range(7)
+ENABLE, RECAL_BIT, RELOCK_BIT, AUTO_RELOCK, BAND_FORCE, TRIM_FORCE = (1 << bit for bit in range(6))
+
+# Signals the checks read from closed.txt
+DIGITAL = ("phase_ok", "vc_low", "vc_high", "clamp", "en_cp", "det_chop", "locked", "lol",
+           "cal_done", "cal_fail")
+BUSES = {"band": ("band3", "band2", "band1", "band0"),
+         "trim": ("trim4", "trim3", "trim2", "trim1", "trim0"),
+         "state": ("state2", "state1", "state0"),
+         "rdata": tuple(f"rdata{bit}" for bit in range(7, -1, -1))}
+
+# A bus value held for less than this is an edge between two codes, not a code
+SETTLED = 1e-9
+
+# The state output leads the registered outputs by one clk_cfg cycle, and the first clk_cfg
+# edge applies the reset, so the waveforms are judged from JUDGE_FROM on
+OUTPUT_DELAY = 30e-9
+JUDGE_FROM = 50e-9
+
+# Locked may stay high this many reference cycles after the phase error leaves the lock
+# detector's window, which covers the 4 missed cycles and the synchronizers
+LOCK_GRACE_CYCLES = 20
+
+# Stimulus edges and register write timing
+EDGE = 100e-12
+WRITE_SETUP = 10e-9
+WRITE_PULSE = 20e-9
+RESET_AT = 100e-9
+
+FAILED_RUN = re.compile(r"^\s*error\b|\berror:|doanalyses:|simulation\(s\) aborted|timestep too small|"
+                        r"no such vector|fatal|failed to load|cannot open shared", re.IGNORECASE | re.MULTILINE)
+
+
+class BenchError(Exception):
+    """A check that could not run."""
+
+
+# reset test
+
+def reset_unknowns(text):
+    """Number of output bits the reset test saw unknown, from its printout."""
+    samples = re.findall(r"^reset_tb samples (\d+)\s*$", text, re.MULTILINE)
+    counts = re.findall(r"^reset_tb unknown_bits (\d+)\s*$", text, re.MULTILINE)
+    if len(samples) != 1 or len(counts) != 1:
+        raise BenchError("reset test: no single summary in its output")
+    if int(samples[0]) == 0:
+        raise BenchError("reset test: no output was sampled")
+    return int(counts[0])
+
+
+def reset_test(folder):
+    work = Path(folder) / "reset"
+    work.mkdir(parents=True, exist_ok=True)
+    for tool in ("iverilog", "vvp"):
+        if shutil.which(tool) is None:
+            raise BenchError(f"reset test: {tool} is not installed")
+    sources = sorted(str(path) for path in RTL.glob("*.sv"))
+    if not sources:
+        raise BenchError(f"reset test: no SystemVerilog under {RTL}")
+    image = work / "reset.vvp"
+    build = subprocess.run(["iverilog", "-g2012", "-o", str(image), str(RESET_BENCH), *sources],
+                           capture_output=True, text=True)
+    (work / "iverilog.log").write_text(build.stdout + build.stderr)
+    if build.returncode != 0:
+        raise BenchError(f"reset test: iverilog failed: {build.stderr.strip()[-500:]}")
+    run = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True, cwd=work)
+    (work / "vvp.log").write_text(run.stdout + run.stderr)
+    if run.returncode != 0:
+        raise BenchError(f"reset test: vvp exited with {run.returncode}")
+    for line in run.stdout.splitlines():
+        if line.startswith("reset_tb unknown output"):
+            print(f"logic: {line}", file=sys.stderr)
+    return reset_unknowns(run.stdout)
+
+
+# waveforms
+
+def read_closed(path):
+    """closed.txt as a dict of columns, names without v(), from a wr_singlescale table with names."""
+    path = Path(path)
+    if not path.is_file():
+        raise BenchError(f"no waveform file {path}")
+    with open(path) as handle:
+        header = handle.readline().split()
+        if not header:
+            raise BenchError(f"{path}: empty")
+        try:
+            float(header[0])
+        except ValueError:
+            pass
+        else:
+            raise BenchError(f"{path}: no vector names in the first row")
+        data = np.fromfile(handle, sep=" ")
+    names = [re.sub(r"^v\((.*)\)$", r"\1", name).lower() for name in header]
+    if len(set(names)) != len(names):
+        raise BenchError(f"{path}: repeated names {names}")
+    if data.size == 0 or data.size % len(names):
+        raise BenchError(f"{path}: {data.size} numbers do not fill rows of {len(names)}")
+    table = data.reshape(-1, len(names))
+    if len(table) < 2 or not np.all(np.isfinite(table)):
+        raise BenchError(f"{path}: too few rows, or nan or inf in the table")
+    if np.any(np.diff(table[:, 0]) < 0):
+        raise BenchError(f"{path}: time goes backwards")
+    return {name: table[:, column] for column, name in enumerate(names)}
+
+
+def signal(waves, name):
+    if name not in waves:
+        raise BenchError(f"no column {name!r} in the waveforms")
+    return waves[name]
+
+
+def bus_values(waves, bits, level):
+    value = np.zeros(len(signal(waves, "time")), dtype=int)
+    for bit in bits:
+        value = 2 * value + (signal(waves, bit) > level)
+    return value
+
+
+def segments(t, values, settled=SETTLED):
+    """Runs of one value as (value, start, end), with runs shorter than settled merged away."""
+    t = np.asarray(t, dtype=float)
+    values = np.asarray(values)
+    if t.shape != values.shape or len(t) < 2:
+        raise BenchError("segments: time and values differ in shape, or too few points")
+    change = np.flatnonzero(values[1:] != values[:-1]) + 1
+    starts = np.concatenate(([0], change))
+    ends = np.concatenate((change, [len(t) - 1]))
+    runs = []
+    for first, last in zip(starts, ends):
+        start, end = t[first], t[last]
+        value = int(values[first])
+        if runs and runs[-1][0] == value:
+            runs[-1] = (value, runs[-1][1], end)
+        elif end - start < settled and last != len(t) - 1:
+            continue
+        else:
+            runs.append((value, start, end))
+    merged = []
+    for run in runs:
+        if merged and merged[-1][0] == run[0]:
+            merged[-1] = (run[0], merged[-1][1], run[2])
+        else:
+            merged.append(run)
+    return merged
+
+
+def value_at(runs, time):
+    for value, start, end in runs:
+        if start <= time <= end:
+            return value
+    raise BenchError(f"no settled value at {time * 1e6:.3f} us")
+
+
+def rising_edges(t, v, level):
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    index = np.flatnonzero((v[:-1] < level) & (v[1:] >= level))
+    fraction = (level - v[index]) / (v[index + 1] - v[index])
+    return t[index] + fraction * (t[index + 1] - t[index])
+
+
+def phase_errors(ref_edges, fb_edges):
+    """Each reference edge with the nearest feedback edge's offset (positive when fb is late)."""
+    ref_edges = np.asarray(ref_edges, dtype=float)
+    fb_edges = np.asarray(fb_edges, dtype=float)
+    if len(ref_edges) == 0 or len(fb_edges) == 0:
+        return ref_edges, np.full(len(ref_edges), np.inf)
+    after = np.clip(np.searchsorted(fb_edges, ref_edges), 1, max(len(fb_edges) - 1, 1))
+    before = after - 1
+    if len(fb_edges) == 1:
+        return ref_edges, fb_edges[0] - ref_edges
+    late = fb_edges[after] - ref_edges
+    early = fb_edges[before] - ref_edges
+    return ref_edges, np.where(np.abs(early) <= np.abs(late), early, late)
+
+
+def false_lock_edges(times, errors, locked_runs, window, grace_cycles=LOCK_GRACE_CYCLES, period=1 / FREF):
+    """Reference edges at which locked is high although the phase error is outside the lock
+    detector's window, leaving the grace time before each fall of locked."""
+    bad = []
+    for value, start, end in locked_runs:
+        if value != 1:
+            continue
+        limit = end - grace_cycles * period
+        inside = (times >= start) & (times <= limit)
+        bad.extend(times[inside & (np.abs(errors) > window)])
+    return np.asarray(bad)
+
+
+# fitted model
+
+def band_frequency(params, band, vctrl, scale=1.0):
+    """VCO frequency of a band from the fitted table, straight between the window's three points
+    and continued beyond them, as the behavioural oscillator does."""
+    lo, mid, hi = (params[f"fit_win_{name}"] for name in ("lo", "mid", "hi"))
+    f_lo, f_mid, f_hi = (params[f"fit_f_b{band}_{name}"] for name in ("lo", "mid", "hi"))
+    if vctrl < mid:
+        frequency = f_mid + (f_mid - f_lo) / (mid - lo) * (vctrl - mid)
+    else:
+        frequency = f_mid + (f_hi - f_mid) / (hi - mid) * (vctrl - mid)
+    return scale * frequency
+
+
+def search_bands(params, fref, scale=1.0, tolerance=2.0):
+    """Bands the search may keep: the one whose count at the clamp level is nearest the target,
+    and its neighbour when the two distances differ by less than the counts' quantisation."""
+    vclamp = params["fit_vclamp"]
+    distance = []
+    for band in range(16):
+        count = COUNT_TARGET * band_frequency(params, band, vclamp, scale) / (32 * fref)
+        distance.append(abs(count - COUNT_TARGET))
+    distance = np.asarray(distance)
+    best = int(np.argmin(distance))
+    allowed = {best}
+    for neighbour in (best - 1, best + 1):
+        if 0 <= neighbour < 16 and distance[neighbour] - distance[best] < tolerance:
+            allowed.add(neighbour)
+    return allowed
+
+
+def ideal_code(params, iq_extra=0.0):
+    """Trim code, as a real number, where the fitted I/Q error is zero."""
+    slope = params["fit_trim_slope"]
+    if slope == 0 or not np.isfinite(slope):
+        raise BenchError(f"fit_trim_slope is {slope}")
+    return 16 - (params["fit_iq_mid"] + iq_extra) / slope
+
+
+def largest_step(runs):
+    """Largest change between successive settled codes."""
+    values = [value for value, _, _ in runs]
+    if len(values) < 2:
+        return 0
+    return int(np.max(np.abs(np.diff(values))))
+
+
+# stimulus
+
+@dataclass
+class Stimulus:
+    """Reset and register port of one case: reset pulses, writes, and the address held between."""
+    vdd: float
+    resets: list = field(default_factory=list)
+    writes: list = field(default_factory=list)
+    reads: list = field(default_factory=lambda: [(0.0, STATUS)])
+
+    def write(self, time, address, data):
+        self.writes.append((time, address, data))
+        return self
+
+    def read(self, time, address):
+        self.reads.append((time, address))
+        return self
+
+    def reset(self, time, length):
+        self.resets.append((time, length))
+        return self
+
+    def pwl(self, name, points):
+        if len(points) == 1:
+            return f"v{name} {name} 0 dc {points[0][1]:.6g}"
+        text = " ".join(f"{time:.9g} {level:.6g}" for time, level in points)
+        return f"v{name} {name} 0 pwl({text})"
+
+    @staticmethod
+    def steps(initial, changes):
+        points = [(0.0, initial)]
+        level = initial
+        for time, new in sorted(changes):
+            if new == level:
+                continue
+            points.append((time, level))
+            points.append((time + EDGE, new))
+            level = new
+        return points
+
+    def address_at(self, time):
+        for start, address, _ in sorted(self.writes):
+            if start - WRITE_SETUP <= time < start + WRITE_PULSE + WRITE_SETUP:
+                return address
+        held = [address for start, address in sorted(self.reads) if start <= time]
+        return held[-1] if held else STATUS
+
+    def text(self):
+        high = self.vdd
+        lines = ["* reset and register port of this case"]
+
+        resets = [(RESET_AT, high)]
+        for time, length in self.resets:
+            resets += [(time, 0.0), (time + length, high)]
+        lines.append(self.pwl("rst_n", self.steps(0.0, resets)))
+
+        enables, datas = [], []
+        for time, _, data in sorted(self.writes):
+            enables += [(time, high), (time + WRITE_PULSE, 0.0)]
+            datas.append((time - WRITE_SETUP, data))
+        lines.append(self.pwl("reg_we", self.steps(0.0, enables)))
+
+        # Each write holds its own address around the pulse, and the read address holds between
+        changes = sorted({time for time, _ in self.reads}
+                         | {time - WRITE_SETUP for time, _, _ in self.writes}
+                         | {time + WRITE_PULSE + WRITE_SETUP for time, _, _ in self.writes})
+        initial = self.address_at(0.0)
+        for bit in (2, 1, 0):
+            levels = [(time, high * ((self.address_at(time) >> bit) & 1)) for time in changes if time > 0]
+            lines.append(self.pwl(f"reg_addr{bit}", self.steps(high * ((initial >> bit) & 1), levels)))
+        for bit in range(7, -1, -1):
+            levels = [(time, high * ((data >> bit) & 1)) for time, data in datas]
+            lines.append(self.pwl(f"reg_wdata{bit}", self.steps(0.0, levels)))
+        return "\n".join(lines) + "\n"
+
+
+# cases
+
+@dataclass
+class Case:
+    name: str
+    tstop: float
+    stimulus_writes: list = field(default_factory=list)
+    reads: list = field(default_factory=list)
+    resets: list = field(default_factory=list)
+    ref_ppm: float = 0.0
+    ref_jump_at: float = 1.0
+    ref_jump_s: float = 0.0
+    ref_stop_at: float = 1.0
+    ref_stop_s: float = 0.0
+    vco_scale: float = 1.0
+    iq_extra: float = 0.0
+    det_extra: float = 0.0
+    startup: float = None
+    checks: list = field(default_factory=list)
+
+    @property
+    def fref(self):
+        return FREF * (1 + 1e-6 * self.ref_ppm)
+
+
+def case_text(case, params):
+    startup = params["fit_vco_startup"] if case.startup is None else case.startup
+    lines = [f"* case {case.name}",
+             f'.param pll_ctrl_library="{LIBRARY}"',
+             f".param tstop={case.tstop:.6g} rst_at={RESET_AT:.6g}",
+             f".param ref_ppm={case.ref_ppm:.6g} ref_phase0=0",
+             f".param ref_jump_at={case.ref_jump_at:.6g} ref_jump_s={case.ref_jump_s:.6g}",
+             f".param ref_stop_at={case.ref_stop_at:.6g} ref_stop_s={case.ref_stop_s:.6g}",
+             f".param case_vco_scale={case.vco_scale:.9g} case_iq_extra={case.iq_extra:.6g}",
+             f".param case_det_extra={case.det_extra:.6g} case_startup={startup:.6g}"]
+    return "\n".join(lines) + "\n"
+
+
+def run_case(folder, case, params, vdd):
+    work = Path(folder) / case.name
+    work.mkdir(parents=True, exist_ok=True)
+    shutil.copy(Path(folder) / "fit.spice", work / "fit.spice")
+    (work / "case.spice").write_text(case_text(case, params))
+    stimulus = Stimulus(vdd)
+    for write in case.stimulus_writes:
+        stimulus.write(*write)
+    for read in case.reads:
+        stimulus.read(*read)
+    for reset in case.resets:
+        stimulus.reset(*reset)
+    (work / "stimulus.spice").write_text(stimulus.text())
+
+    log = work / "closed.log"
+    with open(log, "w") as handle:
+        result = subprocess.run(["ngspice", "-b", str(DECK)], cwd=work, stdout=handle,
+                                stderr=subprocess.STDOUT)
+    text = log.read_text(errors="replace")
+    if result.returncode != 0 or FAILED_RUN.search(text):
+        raise BenchError(f"{case.name}: ngspice failed (exit {result.returncode}), see {log}")
+    waves = read_closed(work / "closed.txt")
+
+    # The table is large and every figure is taken from it here
+    (work / "closed.txt").unlink()
+    return waves
+
+
+class Judge:
+    """The checks of one case, each named and counted."""
+
+    def __init__(self, case, waves, params, vdd):
+        self.case = case
+        self.params = params
+        self.vdd = vdd
+        self.level = vdd / 2
+        keep = signal(waves, "time") >= JUDGE_FROM
+        if keep.sum() < 2:
+            raise BenchError(f"{case.name}: no waveform after {JUDGE_FROM * 1e9:.0f} ns")
+        waves = {name: values[keep] for name, values in waves.items()}
+        self.t = signal(waves, "time")
+        self.waves = waves
+        self.failures = []
+        self.count = 0
+        self.runs = {name: segments(self.t, signal(waves, name) > self.level) for name in DIGITAL}
+        for name, bits in BUSES.items():
+            self.runs[name] = segments(self.t, bus_values(waves, bits, self.level))
+        self.ref_edges = rising_edges(self.t, signal(waves, "ref"), self.level)
+        self.fb_edges = rising_edges(self.t, signal(waves, "fb"), self.level)
+
+    def check(self, name, ok, detail=""):
+        self.count += 1
+        if not ok:
+            self.failures.append(f"{self.case.name}.{name}")
+            print(f"logic: FAIL {self.case.name}.{name}: {detail}", file=sys.stderr)
+
+    # helpers
+
+    def states(self):
+        return [(value, start, end) for value, start, end in self.runs["state"]]
+
+    def first_time(self, name, value, after=0.0):
+        """First time at or after `after` that the signal holds value."""
+        for run_value, start, end in self.runs[name]:
+            if run_value == value and end > after:
+                return max(start, after)
+        return None
+
+    def next_change(self, name, value, after):
+        """First time after `after` that the signal changes to value."""
+        for run_value, start, _ in self.runs[name]:
+            if run_value == value and start > after:
+                return start
+        return None
+
+    def value(self, name, time):
+        return value_at(self.runs[name], time)
+
+    def state_spans(self, state):
+        return [(start, end) for value, start, end in self.states() if value == state]
+
+    # checks shared by the cases
+
+    def sequence(self, expected):
+        seen = [value for value, _, _ in self.states()]
+        self.check("sequence", seen[:len(expected)] == expected,
+                   f"states {[STATE_NAMES.get(s, s) for s in seen]}, expected to start "
+                   f"{[STATE_NAMES[s] for s in expected]}")
+
+    def bias_and_pump(self):
+        spans = self.state_spans(BIAS)
+        if not spans:
+            self.check("bias", False, "no BIAS state")
+            return
+        start, end = spans[0]
+        length = end - start
+        needed = max(STARTUP_REQUIRED, self.case.startup or self.params["fit_vco_startup"])
+        self.check("bias_length", length > needed,
+                   f"BIAS lasted {length * 1e6:.3f} us, the start-up to outlast is {needed * 1e6:.3f} us")
+        self.check("pump_on_in_bias", self.value("en_cp", start + OUTPUT_DELAY) == 1
+                   and self.value("clamp", start + OUTPUT_DELAY) == 1,
+                   "en_cp and clamp must both rise as BIAS begins")
+        acquire = self.state_spans(ACQUIRE)
+        if acquire:
+            pump_runs = [run for run in self.runs["en_cp"] if run[1] <= start + OUTPUT_DELAY <= run[2]]
+            self.check("pump_held_to_acquire", bool(pump_runs) and pump_runs[0][0] == 1
+                       and pump_runs[0][2] >= acquire[0][1],
+                       "en_cp fell between BIAS and ACQUIRE")
+            clamp_off = self.next_change("clamp", 0, start + OUTPUT_DELAY)
+            self.check("clamp_released_at_acquire", clamp_off is not None
+                       and abs(clamp_off - acquire[0][0]) < 2 / self.case.fref * 2,
+                       f"clamp fell at {clamp_off}, ACQUIRE began at {acquire[0][0]}")
+
+    def search(self, allowed):
+        spans = self.state_spans(SEARCH)
+        if not spans:
+            self.check("search", False, "no SEARCH state")
+            return None
+        start, end = spans[0]
+        bands = [value for value, run_start, run_end in self.runs["band"]
+                 if run_end > start and run_start < end]
+        self.check("search_counts", len(bands) <= SEARCH_COUNTS_MAX,
+                   f"{len(bands)} bands tried, at most {SEARCH_COUNTS_MAX}")
+        chosen = self.value("band", end + 2 * SETTLED)
+        self.check("search_band", chosen in allowed, f"band {chosen} kept, expected one of {sorted(allowed)}")
+        return chosen
+
+    def fb_running_before(self, time):
+        started = self.fb_edges[self.fb_edges < time]
+        self.check("oscillator_started", len(started) > 10,
+                   f"{len(started)} feedback edges before {time * 1e6:.3f} us")
+
+    def lock_within(self, limit):
+        rise = self.first_time("locked", 1)
+        self.check("locked", rise is not None and rise - RESET_AT <= limit,
+                   f"locked rose at {rise}, limit {limit * 1e6:.1f} us after reset")
+        return rise
+
+    def acquire_ignores_flags(self):
+        period = 2 / self.case.fref
+        for start, end in self.state_spans(ACQUIRE):
+            timeout = start + (TIMEOUT_CYCLES - 2) * period
+            runs = [value for value, run_start, run_end in self.runs["band"]
+                    if run_end > start + SETTLED and run_start < min(end, timeout)]
+            self.check("acquire_band_held", len(set(runs)) <= 1,
+                       f"band moved in ACQUIRE before the timeout: {runs}")
+
+    def true_lock(self):
+        window = self.params["fit_lock_sample"] - self.params["fit_pfd_reset"]
+        times, errors = phase_errors(self.ref_edges, self.fb_edges)
+        bad = false_lock_edges(times, errors, self.runs["locked"], window, period=1 / self.case.fref)
+        self.check("true_lock", len(bad) == 0,
+                   f"locked high at {len(bad)} reference edges with the phase error outside "
+                   f"{window * 1e9:.2f} ns, first at {bad[0] * 1e6:.3f} us" if len(bad) else "")
+
+    def calibrated(self, iq_extra=0.0, det_extra=0.0):
+        spans = self.state_spans(CAL)
+        if not spans:
+            self.check("cal", False, "no CAL state")
+            return None
+        end = spans[0][1] + OUTPUT_DELAY
+        done = self.first_time("cal_done", 1, after=spans[0][0])
+        self.check("cal_done", done is not None, "cal_done never rose")
+        self.check("cal_pass", self.value("cal_fail", end) == 0, "cal_fail set")
+        code = self.value("trim", end)
+        ideal = ideal_code(self.params, iq_extra)
+        self.check("cal_code", abs(code - ideal) <= 1.0,
+                   f"frozen code {code}, zero error at code {ideal:.2f}")
+        return code
+
+    def frozen_in_run(self):
+        for start, end in self.state_spans(RUN):
+            inside = [value for value, run_start, run_end in self.runs["trim"]
+                      if run_end > start + OUTPUT_DELAY and run_start < end - SETTLED]
+            self.check("trim_frozen", len(set(inside)) <= 1, f"trim moved in RUN: {inside}")
+            self.check("detector_off", self.value("det_chop", 0.5 * (start + end)) == 0
+                       and self.en_det_low(start, end), "detector core or chop on in RUN")
+
+    def en_det_low(self, start, end):
+        if "en_det" not in self.waves:
+            return True
+        inside = (self.t > start + SETTLED) & (self.t < end - SETTLED)
+        return not np.any(signal(self.waves, "en_det")[inside] > self.level)
+
+    def status_readback(self):
+        # STATUS read back on rdata against the pins, 2 clk_cfg cycles after any change
+        reads = [(time, address) for time, address in self.case.reads] or [(0.0, STATUS)]
+        if reads[0][1] != STATUS:
+            return
+        stop = reads[1][0] if len(reads) > 1 else self.t[-1]
+        probes = np.linspace(RESET_AT + 1e-6, stop - 0.1e-6, 25)
+        wrong = 0
+        for time in probes:
+            try:
+                rdata = self.value("rdata", time)
+                pins = (self.value("locked", time) | self.value("lol", time) << 1
+                        | self.value("cal_done", time) << 2 | self.value("cal_fail", time) << 3)
+                late = (self.value("locked", time - 30e-9) | self.value("lol", time - 30e-9) << 1
+                        | self.value("cal_done", time - 30e-9) << 2 | self.value("cal_fail", time - 30e-9) << 3)
+            except BenchError:
+                continue
+            if (rdata & 0x0F) not in (pins, late):
+                wrong += 1
+        self.check("status_readback", wrong == 0, f"{wrong} of {len(probes)} STATUS reads differ from the pins")
+
+
+def cold_start_case(name, ppm, startup_shift=0.0, tstop=18e-6, full=True):
+    def checks(judge):
+        judge.sequence([IDLE, BIAS, SEARCH, ACQUIRE, CAL, RUN] if full else [IDLE, BIAS, SEARCH, ACQUIRE])
+        judge.bias_and_pump()
+        judge.search(search_bands(judge.params, judge.case.fref))
+        judge.acquire_ignores_flags()
+        judge.lock_within(LOCK_TIME_MAX)
+        judge.true_lock()
+        judge.check("no_lol", judge.first_time("lol", 1) is None, "lol rose in a cold start")
+        if full:
+            judge.calibrated()
+            judge.frozen_in_run()
+        judge.status_readback()
+    case = Case(name, tstop, ref_ppm=ppm, checks=[checks])
+    case.startup_shift = startup_shift
+    return case
+
+
+def cases(params):
+    """Every case of the bench, with its checks."""
+    return [cold_start_case("cold_nominal", 0.0),
+            cold_start_case("cold_fast", 2e4),
+            cold_start_case("cold_slow", -2e4)]
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    broken = []
+
+    try:
+        print(f"unknown_outputs = {reset_test(folder)}")
+    except BenchError as error:
+        broken.append(str(error))
+        print(f"logic: {error}", file=sys.stderr)
+    sys.stdout.flush()
+
+    import fit
+    params = fit.fit(folder, vdd)
+    if not LIBRARY.is_file():
+        raise BenchError(f"no d_cosim library {LIBRARY}: run make cosim")
+
+    failures, checks, ran = [], 0, 0
+    for case in cases(params):
+        if case.startup is None and getattr(case, "startup_shift", 0.0):
+            case.startup = params["fit_vco_startup"] + case.startup_shift
+        try:
+            waves = run_case(folder, case, params, vdd)
+            judge = Judge(case, waves, params, vdd)
+            for check in case.checks:
+                check(judge)
+        except BenchError as error:
+            failures.append(f"{case.name}.run")
+            checks += 1
+            print(f"logic: FAIL {case.name}.run: {error}", file=sys.stderr)
+            continue
+        ran += 1
+        checks += judge.count
+        failures += judge.failures
+
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"logic: {ran} cases ran, CPU of the runs {cpu.ru_utime + cpu.ru_stime:.0f} s", file=sys.stderr)
+    print(f"failures = {len(failures)}")
+    print(f"cases = {ran}")
+    print(f"checks = {checks}")
+    if broken:
+        sys.exit("logic: " + "; ".join(broken))
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, ValueError, KeyError) as error:
+        sys.exit(f"logic: {error}")
