@@ -1,0 +1,352 @@
+"""Transistor loop benches: the settling run on the fitted oscillator, and the whole transistor loop
+started in lock with a reference phase step (ten cycles at every corner, until settled at typical)."""
+
+import os
+import resource
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+HERE = Path(__file__).resolve().parent
+sys.path.insert(0, str(HERE))
+
+from measure import (control_window, correction_sign, crossings, edge_count, lock_figures,  # noqa: E402
+                     phase_error, read_wrdata, response_error, settling_time, step_response, supply_power,
+                     LOCK_CYCLES)
+
+ROOT = HERE.parent
+REF_PERIOD = 6.4e-9
+TARGET = 5.0e9
+TRIM = 16
+
+# Reference phase step, ahead, for the ten cycles and the whole loop, and the settling tolerance
+STEP = 100e-12
+SETTLE_TOLERANCE = 10e-12
+TEN = 10
+
+# Settling run: vctrl starts at the clamp level, as ACQUIRE leaves it, with the reference a quarter
+# period ahead of the feedback
+SETTLE_ERROR = 0.5e-9
+SETTLE_FB_EDGE = 3e-9
+SETTLE_CYCLES = 160
+
+# Start in lock. A first short pass with the pump off finds how far vctrl moves as the tank starts
+# (the varactors' mean charge moves with the swing). The chain passes then start with that made good,
+# and give the oscillator's frequency and the feedback edges; vctrl is retuned while the frequency is
+# off by more than RETUNE_PPM, at most CHAIN_PASSES times in all. The locked run places the
+# reference on the last pass's feedback edges.
+LIFT_PASS = 6e-9
+LIFT_WINDOW = (0.5e-9, 2e-9)
+CHAIN_PASS = 26e-9
+CHAIN_PASSES = 3
+FREQUENCY_WINDOW = 10e-9
+RETUNE_PPM = 20.0
+TANK_KICK = 0.02
+
+# Whole loop: run for as many cycles as the fitted model needs to settle within SETTLE_TOLERANCE and
+# hold lock over the last LOCK_CYCLES, plus a margin, with at most MODEL_CYCLES
+MODEL_CYCLES = 160
+RUN_MARGIN = 8
+
+
+def fail(message):
+    raise ValueError(message)
+
+
+# lock point from the fitted table
+
+def lock_point(params, vdd, target=TARGET):
+    """The band whose fitted curve (straight lines through its three points, as in the model) meets the
+    target nearest the window centre, its vctrl there and the local tuning slope (Hz/V)."""
+    controls = [params[f"fit_win_{end}"] for end in ("lo", "mid", "hi")]
+    centre = controls[1]
+    best = None
+    for band in range(16):
+        frequencies = [params[f"fit_f_b{band}_{end}"] for end in ("lo", "mid", "hi")]
+        for segment in (0, 1):
+            f_start, f_stop = frequencies[segment], frequencies[segment + 1]
+            if f_start == f_stop or not min(f_start, f_stop) <= target <= max(f_start, f_stop):
+                continue
+            slope = (f_stop - f_start) / (controls[segment + 1] - controls[segment])
+            vctrl = controls[segment] + (target - f_start) / slope
+            if best is None or abs(vctrl - centre) < abs(best[1] - centre):
+                best = (band, vctrl, slope)
+    if best is None:
+        fail(f"no band of the fitted table reaches {target * 1e-9:.3f} GHz inside the window")
+    return best
+
+
+# runs
+
+def band_bits(band):
+    return {f"band{bit}": band >> bit & 1 for bit in range(4)}
+
+
+def trim_bits(code):
+    return {f"trim{bit}": code >> bit & 1 for bit in range(5)}
+
+
+def setup_text(folder, with_model):
+    lines = ["* run set-up", f'.include "{os.environ["SIGNOFF_HEADER"]}"', f'.include "{os.environ["SIGNOFF_NETLIST"]}"']
+    if with_model:
+        lines += [f'.include "{folder / "fit.spice"}"', f'.include "{ROOT / "model" / "vcodiv.spice"}"',
+                  ".control", f"pre_osdi {ROOT / 'build' / 'osdi' / 'vcodiv.osdi'}", ".endc"]
+    else:
+        lines += [f'.include "{ROOT / "circuits" / "vco.spice"}"', f'.include "{ROOT / "circuits" / "pll_top.spice"}"']
+    return "\n".join(lines) + "\n"
+
+
+class Runner:
+    """Runs the bench decks, each in its own folder under the bench's run folder, and keeps their CPU."""
+
+    def __init__(self, folder):
+        self.folder = folder
+        self.cpu = {}
+
+    def run(self, deck, name, case, presets):
+        where = self.folder / name
+        where.mkdir(parents=True, exist_ok=True)
+        (where / "setup.spice").write_text(setup_text(self.folder, deck == "settle.sp"))
+        (where / "case.spice").write_text("* run parameters\n" + "".join(
+            f".param {key}={value:.12g}\n" for key, value in case.items()))
+        (where / "presets.spice").write_text("* presets\n" + "".join(
+            f".ic v({node})={value:.6f}\n" for node, value in presets.items()))
+        waves = where / "waves.txt"
+        if waves.exists():
+            waves.unlink()
+
+        before = resource.getrusage(resource.RUSAGE_CHILDREN)
+        with open(where / "ngspice.log", "w") as log:
+            done = subprocess.run(["ngspice", "-b", str(HERE / deck)], stdout=log, stderr=subprocess.STDOUT,
+                                  cwd=where)
+        after = resource.getrusage(resource.RUSAGE_CHILDREN)
+        self.cpu[name] = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
+
+        output = (where / "ngspice.log").read_text(errors="replace")
+        failed = [line.strip() for line in output.splitlines()
+                  if line.lstrip().lower().startswith("error") or "timestep too small" in line.lower()
+                  or "aborted" in line.lower() or "out of range" in line.lower()]
+        if done.returncode or failed:
+            fail(f"ngspice failed in {name}: {failed[:2] or done.returncode}; see {where / 'ngspice.log'}")
+        return read_wrdata(waves)
+
+    def print_cpu(self, prefix):
+        for name, seconds in self.cpu.items():
+            print(f"{prefix}{name}_cpu_s = {seconds:.1f}")
+        print(f"{prefix}runs_cpu_s = {sum(self.cpu.values()):.1f}")
+        used = resource.getrusage(resource.RUSAGE_CHILDREN)
+        print(f"{prefix}bench_cpu_s = {used.ru_utime + used.ru_stime:.1f}")
+
+
+def edges_of(waves, name, vdd):
+    return crossings(waves["time"], waves[name], vdd / 2)
+
+
+def tank_frequency(waves, start, stop):
+    time = waves["time"]
+    differential = waves["v(xtop.tap_p)"] - waves["v(xtop.tap_n)"]
+    edges = crossings(time, differential, 0.0)
+    edges = edges[(edges >= start) & (edges <= stop)]
+    if len(edges) < 10:
+        fail(f"the tank gave {len(edges)} rising crossings in [{start * 1e9:.1f}, {stop * 1e9:.1f}] ns")
+    return (len(edges) - 1) / (edges[-1] - edges[0])
+
+
+# settling run
+
+def settling_run(runner, folder, vdd, params, band):
+    """Fitted oscillator and dividers, every other block as transistors, from the clamp level with the
+    reference a quarter period ahead, for SETTLE_CYCLES cycles."""
+    start = params["fit_vclamp"]
+    fb_phase = -360.0 * SETTLE_FB_EDGE / REF_PERIOD
+    ref_edge = SETTLE_FB_EDGE - SETTLE_ERROR
+    stop = ref_edge + SETTLE_CYCLES * REF_PERIOD + REF_PERIOD / 4
+    case = dict(supply=vdd, **band_bits(band), ref_edge=ref_edge, ref_start=ref_edge - REF_PERIOD / 4,
+                fb_phase=fb_phase, tstop=stop)
+    presets = {"vctrl": start, "xfilter.zero": start, "xpfd.rst_b": 0.0}
+    waves = runner.run("settle.sp", "settling", case, presets)
+
+    time, ref, fb, vctrl = waves["time"], waves["v(ref)"], waves["v(fb)"], waves["v(vctrl)"]
+    half = vdd / 2
+    figures = lock_figures(time, ref, fb, half, half, vctrl, vdd)
+    edge_times, errors = phase_error(time, ref, fb, half, half)
+    print(f"settle_start_v = {start:.4f}")
+    print(f"settle_start_error_ps = {errors[0] * 1e12:.1f}")
+    print(f"settled = {figures['locked']}")
+    print(f"settle_pp_ps = {figures['pp_s'] * 1e12:.3f}")
+    print(f"settle_ppm = {figures['ppm']:.3f}")
+    print(f"settle_vctrl_v = {vctrl[time >= time[-1] - LOCK_CYCLES * REF_PERIOD].mean():.4f}")
+    print(f"settle_final_error_ps = {errors[-20:].mean() * 1e12:.2f}")
+    try:
+        print(f"settle_time_ns = {settling_time(edge_times - edge_times[0], errors, SETTLE_TOLERANCE) * 1e9:.1f}")
+    except ValueError as error:
+        print(f"transistor: no settling time in the settling run: {error}", file=sys.stderr)
+    return figures["locked"]
+
+
+# whole transistor loop started in lock
+
+def start_in_lock(runner, folder, vdd, band, vctrl, slope):
+    """Presets that start the whole transistor deck in lock, the feedback edges that they give with the
+    pump off, and vctrl. vctrl is retuned by secant steps while the frequency misses the target."""
+    import vco
+
+    nodes, settled_hz = vco.vco_settled_nodes(folder, vdd, band, vctrl)
+    print(f"lock_vco_settled_mhz = {settled_hz * 1e-6:.3f}")
+    base = dict(supply=vdd, **band_bits(band), **trim_bits(TRIM), cp_on=0, ref_on=0)
+
+    def presets(control, lift):
+        values = {f"xtop.xvco.{node}": value for node, value in nodes.items()}
+        ctap = nodes.get("ctap", vdd / 2)
+        values.update({"vctrl": control - lift, "xtop.xfilter.zero": control, "xtop.xpfd.rst_b": 0.0,
+                       "xtop.tap_p": ctap + TANK_KICK, "xtop.tap_n": ctap - TANK_KICK})
+        return values
+
+    waves = runner.run("loop.sp", "lock_lift", dict(base, tstop=LIFT_PASS), presets(vctrl, 0.0))
+    window = (waves["time"] >= LIFT_WINDOW[0]) & (waves["time"] <= LIFT_WINDOW[1])
+    lift = waves["v(vctrl)"][window].mean() - vctrl
+    print(f"lock_start_lift_mv = {lift * 1e3:.2f}")
+
+    previous = None
+    for attempt in range(CHAIN_PASSES):
+        waves = runner.run("loop.sp", f"lock_chain{attempt + 1}", dict(base, tstop=CHAIN_PASS), presets(vctrl, lift))
+        frequency = tank_frequency(waves, CHAIN_PASS - FREQUENCY_WINDOW, CHAIN_PASS)
+        ppm = (frequency / TARGET - 1) * 1e6
+        print(f"lock_chain{attempt + 1}_ppm = {ppm:.1f}")
+        if abs(ppm) <= RETUNE_PPM or attempt == CHAIN_PASSES - 1:
+            break
+        if previous is not None and frequency != previous[1]:
+            slope = (frequency - previous[1]) / (vctrl - previous[0])
+        previous = (vctrl, frequency)
+        vctrl += (TARGET - frequency) / slope
+    print(f"lock_vctrl_v = {vctrl:.4f}")
+    print(f"lock_ppm = {ppm:.1f}")
+
+    fb = edges_of(waves, "v(fb)", vdd)
+    if len(fb) < 3:
+        fail(f"the feedback gave {len(fb)} edges in the {CHAIN_PASS * 1e9:.0f} ns chain pass")
+    return presets(vctrl, lift), fb, vctrl
+
+
+def locked_run(runner, folder, vdd, band, vctrl, slope, cycles, name):
+    """The whole transistor deck started in lock, the reference on the feedback edges of the chain pass
+    and stepped ahead by STEP at the first edge after them, for `cycles` cycles after the step."""
+    presets, fb, vctrl = start_in_lock(runner, folder, vdd, band, vctrl, slope)
+    stepped = fb[-1] + REF_PERIOD
+    stop = stepped + cycles * REF_PERIOD + REF_PERIOD / 4
+    case = dict(supply=vdd, **band_bits(band), **trim_bits(TRIM), cp_on=1, ref_on=1, ref_edge=fb[-1],
+                ref_start=fb[0] - REF_PERIOD / 4, step_at=stepped - REF_PERIOD / 4, step=STEP, tstop=stop)
+    waves = runner.run("loop.sp", name, case, presets)
+
+    time, ref, fb_wave = waves["time"], waves["v(ref)"], waves["v(fb)"]
+    half = vdd / 2
+    ref_edges = crossings(time, ref, half)
+    first = int(np.argmin(np.abs(ref_edges - (stepped - STEP))))
+    if abs(ref_edges[first] - (stepped - STEP)) > 20e-12:
+        fail(f"no reference edge at the step ({(stepped - STEP) * 1e9:.3f} ns)")
+    edge_times, errors = phase_error(time, ref, fb_wave, half, half)
+    before = errors[(edge_times > fb[0] + REF_PERIOD / 2) & (edge_times < ref_edges[first] - REF_PERIOD / 2)]
+    return waves, ref_edges[first:], edge_times, errors, before, vctrl
+
+
+def model_response(folder, vdd, params, band, vctrl, cycles, name):
+    import model
+
+    result = model.phase_step(folder, vdd, params, band, vctrl, STEP, cycles + 1, name)
+    edges = np.asarray(result["ref_edges"], dtype=float)
+    if len(edges) < cycles + 1:
+        fail(f"the model's phase step gave {len(edges)} reference edges for {cycles} cycles")
+    return result, edges
+
+
+def transistor_figures(prefix, waves, ref_edges, edge_times, errors, before, vdd, slope, cycles):
+    time, vctrl = waves["time"], waves["v(vctrl)"]
+    after = (edge_times >= ref_edges[0] - 1e-12) & (edge_times <= ref_edges[cycles] + 1e-12)
+    stepped = errors[after]
+    if not len(before):
+        fail("no reference edges in lock before the step")
+    print(f"{prefix}error_before_ps = {before.mean() * 1e12:.2f}")
+    print(f"{prefix}error_step_ps = {stepped[0] * 1e12:.2f}")
+    print(f"{prefix}error_last_ps = {stepped[-1] * 1e12:.2f}")
+    deviation = step_response(time, vctrl, ref_edges[:cycles + 1], REF_PERIOD)
+    print(f"{prefix}vctrl_deviation_max_mv = {np.abs(deviation).max() * 1e3:.3f}")
+    print(f"{prefix}vctrl_deviation_last_mv = {deviation[-1] * 1e3:.3f}")
+    return deviation, stepped
+
+
+def settle_bench(folder, vdd, params):
+    runner = Runner(folder)
+    band, fitted, slope = lock_point(params, vdd)
+    print(f"lock_band = {band}")
+    print(f"lock_fit_vctrl_v = {fitted:.4f}")
+    print(f"lock_slope_mhz_per_v = {slope * 1e-6:.1f}")
+
+    settling_run(runner, folder, vdd, params, band)
+
+    # ten cycles on transistors
+    waves, ref_edges, edge_times, errors, before, vctrl = locked_run(runner, folder, vdd, band, fitted, slope, TEN,
+                                                                     "ten_cycles")
+    count = edge_count(edges_of(waves, "v(fb)", vdd), ref_edges, TEN)
+    print(f"feedback_count = {count}")
+    print(f"count_error = {abs(count - TEN)}")
+    deviation, stepped = transistor_figures("ten_", waves, ref_edges, edge_times, errors, before, vdd, slope, TEN)
+    print(f"sign_ok = {correction_sign(deviation, stepped, slope)}")
+
+    result, model_edges = model_response(folder, vdd, params, band, fitted, TEN, "ten_model")
+    model = step_response(result["time"], result["vctrl_wave"], model_edges[:TEN + 1], REF_PERIOD)
+    print(f"model_vctrl_deviation_max_mv = {np.abs(model).max() * 1e3:.3f}")
+    print(f"model_error_pct = {response_error(deviation, model):.2f}")
+    runner.print_cpu("")
+
+
+def model_cycles(result, model_edges):
+    """Cycles after the step that the fitted model needs to settle within SETTLE_TOLERANCE, with the
+    settling time's 20 final samples, and to hold lock over the last LOCK_CYCLES."""
+    times, errors = np.asarray(result["ref_edges"], dtype=float), np.asarray(result["phase_error"], dtype=float)
+    if len(errors) != len(times):
+        fail("the model's phase error and reference edges differ in length")
+    outside = np.flatnonzero(np.abs(errors - errors[-20:].mean()) > SETTLE_TOLERANCE)
+    settled = int(outside[-1]) + 1 if len(outside) else 0
+    needed = max(settled + 20, LOCK_CYCLES)
+    if needed > len(errors) - 1:
+        fail(f"the fitted model has not settled within {len(errors) - 1} cycles")
+    return needed + RUN_MARGIN
+
+
+def loop_bench(folder, vdd, params):
+    runner = Runner(folder)
+    band, fitted, slope = lock_point(params, vdd)
+    print(f"lock_band = {band}")
+    print(f"lock_fit_vctrl_v = {fitted:.4f}")
+    print(f"lock_slope_mhz_per_v = {slope * 1e-6:.1f}")
+
+    result, model_edges = model_response(folder, vdd, params, band, fitted, MODEL_CYCLES, "loop_model")
+    cycles = model_cycles(result, model_edges)
+    print(f"loop_cycles = {cycles}")
+
+    waves, ref_edges, edge_times, errors, before, vctrl = locked_run(runner, folder, vdd, band, fitted, slope,
+                                                                     cycles, "loop")
+    time, ref, fb, vctrl_wave = waves["time"], waves["v(ref)"], waves["v(fb)"], waves["v(vctrl)"]
+    half = vdd / 2
+    deviation, stepped = transistor_figures("loop_", waves, ref_edges, edge_times, errors, before, vdd, slope,
+                                            cycles)
+    keep = time >= ref_edges[0] - REF_PERIOD / 2
+    figures = lock_figures(time[keep], ref[keep], fb[keep], half, half, vctrl_wave[keep], vdd)
+    window_start = ref_edges[cycles] - LOCK_CYCLES * REF_PERIOD
+    print(f"locked = {figures['locked']}")
+    print(f"phase_pp_ps = {figures['pp_s'] * 1e12:.3f}")
+    print(f"frequency_error_ppm = {figures['ppm']:.3f}")
+    print(f"phase_error_final_ps = {stepped[-LOCK_CYCLES:].mean() * 1e12:.2f}")
+    try:
+        print(f"settle_ns = {settling_time(ref_edges[:cycles + 1] - ref_edges[0], stepped, SETTLE_TOLERANCE) * 1e9:.2f}")
+    except ValueError as error:
+        print(f"transistor: no settling time: {error}", file=sys.stderr)
+    print(f"vctrl_final_v = {vctrl_wave[time >= window_start].mean():.4f}")
+    print(f"power_mw = {supply_power(time, waves['i(vvdd)'], vdd, window_start, ref_edges[cycles]) * 1e3:.3f}")
+
+    model = step_response(result["time"], result["vctrl_wave"], model_edges[:cycles + 1], REF_PERIOD)
+    print(f"model_vctrl_deviation_max_mv = {np.abs(model).max() * 1e3:.3f}")
+    print(f"model_error_pct = {response_error(deviation, model):.2f}")
+    runner.print_cpu("")
