@@ -62,6 +62,16 @@ JUDGE_FROM = 50e-9
 # detector's window, which covers the 4 missed cycles and the synchronizers
 LOCK_GRACE_CYCLES = 20
 
+# Case settings: the railed loop's shortfall and the slow slip, both from a rail taken this far
+# inside the supply, the I/Q error that no code can trim, the detector offset for the chopped
+# search (input-referred, deg) and the code of the forced case
+SHORT = 0.004
+SLIP = 0.001
+RAIL_MARGIN = 0.1
+CAL_FAIL_EXTRA = 12.0
+DET_OFFSET = 2.0
+FORCED_CODE = 5
+
 # Stimulus edges and register write timing
 EDGE = 100e-12
 WRITE_SETUP = 10e-9
@@ -574,6 +584,32 @@ class Judge:
         inside = (self.t > start + SETTLED) & (self.t < end - SETTLED)
         return not np.any(signal(self.waves, "en_det")[inside] > self.level)
 
+    def slip(self, start, stop):
+        """Feedback frequency against the reference over a span, as a fraction."""
+        ref = self.ref_edges[(self.ref_edges >= start) & (self.ref_edges <= stop)]
+        fb = self.fb_edges[(self.fb_edges >= start) & (self.fb_edges <= stop)]
+        if len(ref) < 10 or len(fb) < 10:
+            raise BenchError(f"{self.case.name}: too few edges for a slip between {start} and {stop}")
+        return ((len(fb) - 1) / (fb[-1] - fb[0])) / ((len(ref) - 1) / (ref[-1] - ref[0])) - 1
+
+    def report_release(self):
+        """Feedback phase against the reference when the clamp lets go, for the record."""
+        acquire = self.state_spans(ACQUIRE)
+        if not acquire:
+            return
+        release = self.next_change("clamp", 0, acquire[0][0] - OUTPUT_DELAY)
+        if release is None:
+            return
+        times, errors = phase_errors(self.ref_edges, self.fb_edges)
+        after = np.flatnonzero(times >= release)
+        if len(after):
+            degrees = 360 * errors[after[0]] * self.case.fref
+            flags = [name for name in ("vc_low", "vc_high")
+                     if self.next_change(name, 1, release) is not None
+                     and self.next_change(name, 1, release) < (self.first_time("locked", 1) or self.t[-1])]
+            print(f"logic: {self.case.name}: feedback {degrees:+.0f} deg at the clamp's release, "
+                  f"window flags before lock: {flags or 'none'}", file=sys.stderr)
+
     def status_readback(self):
         # STATUS read back on rdata against the pins, 2 clk_cfg cycles after any change
         reads = [(time, address) for time, address in self.case.reads] or [(0.0, STATUS)]
@@ -596,7 +632,24 @@ class Judge:
         self.check("status_readback", wrong == 0, f"{wrong} of {len(probes)} STATUS reads differ from the pins")
 
 
-def cold_start_case(name, ppm, startup_shift=0.0, tstop=18e-6, full=True):
+def forced_writes(band, trim=None, extra=0):
+    """Register writes just after reset that force the band (and the trim code) before BIAS ends."""
+    writes = [(300e-9, BAND, band)]
+    control = ENABLE | AUTO_RELOCK | BAND_FORCE | extra
+    if trim is not None:
+        writes.append((400e-9, TRIM, trim))
+        control |= TRIM_FORCE
+    writes.append((500e-9, CTRL, control))
+    return writes
+
+
+def best_band(params, fref, scale=1.0):
+    vclamp = params["fit_vclamp"]
+    counts = [abs(band_frequency(params, band, vclamp, scale) / (32 * fref) - 1) for band in range(16)]
+    return int(np.argmin(counts))
+
+
+def cold_start_case(name, ppm, startup=None, tstop=17e-6, full=True):
     def checks(judge):
         judge.sequence([IDLE, BIAS, SEARCH, ACQUIRE, CAL, RUN] if full else [IDLE, BIAS, SEARCH, ACQUIRE])
         judge.bias_and_pump()
@@ -608,17 +661,224 @@ def cold_start_case(name, ppm, startup_shift=0.0, tstop=18e-6, full=True):
         if full:
             judge.calibrated()
             judge.frozen_in_run()
+        else:
+            judge.report_release()
         judge.status_readback()
-    case = Case(name, tstop, ref_ppm=ppm, checks=[checks])
-    case.startup_shift = startup_shift
-    return case
+    return Case(name, tstop, ref_ppm=ppm, startup=startup, checks=[checks])
+
+
+def bias_startup_case(params):
+    def checks(judge):
+        judge.sequence([IDLE, BIAS, SEARCH, ACQUIRE])
+        judge.bias_and_pump()
+        search = judge.state_spans(SEARCH)
+        if search:
+            judge.fb_running_before(search[0][0])
+        judge.search(search_bands(judge.params, judge.case.fref))
+        judge.lock_within(LOCK_TIME_MAX)
+        judge.true_lock()
+    return Case("bias_startup", 13.5e-6, startup=STARTUP_REQUIRED, checks=[checks])
+
+
+def relock_case(name, params, **reference):
+    """Lock with the band forced, then release the force so that the relock searches; a reference
+    event in RUN must raise lol, and the relock must return to RUN with the trim code kept."""
+    band = best_band(params, FREF)
+    event = 8e-6
+    writes = forced_writes(band) + [(7.5e-6, CTRL, ENABLE | AUTO_RELOCK)]
+
+    def checks(judge):
+        calibrations = judge.state_spans(CAL)
+        judge.check("cal_once", len(calibrations) == 1 and calibrations[0][1] < event,
+                    f"CAL spans {calibrations}, expected one before {event * 1e6:.1f} us")
+        if not calibrations or judge.value("state", event - 0.1e-6) != RUN:
+            judge.check("run_before_event", False, "not in RUN before the reference event")
+            return
+        frozen = judge.value("trim", event - 0.1e-6)
+        lol = judge.next_change("lol", 1, event - 0.1e-6)
+        judge.check("lol_raised", lol is not None and lol - event < 1e-6,
+                    f"lol rose at {lol}, the event was at {event * 1e6:.1f} us")
+        after = [value for value, start, _ in judge.states() if start > event - 0.1e-6]
+        judge.check("relock_sequence", after[:4] == [BIAS, SEARCH, ACQUIRE, RUN],
+                    f"states after the event {[STATE_NAMES.get(s, s) for s in after]}")
+        judge.check("relock_locked", judge.value("locked", judge.t[-1]) == 1, "not locked at the end")
+        codes = {value for value, start, end in judge.runs["trim"] if end > event - 0.1e-6}
+        judge.check("trim_kept", codes == {frozen}, f"trim codes {sorted(codes)} after the event, frozen {frozen}")
+        search = [start for start, _ in judge.state_spans(SEARCH) if start > event]
+        if search:
+            chosen = judge.value("band", [end for start, end in judge.state_spans(SEARCH) if start > event][0]
+                                 + OUTPUT_DELAY)
+            allowed = search_bands(judge.params, judge.case.fref)
+            judge.check("relock_band", chosen in allowed, f"band {chosen}, expected one of {sorted(allowed)}")
+        judge.true_lock()
+    return Case(name, 22e-6, stimulus_writes=writes, checks=[checks], **reference)
+
+
+def railed_case(params):
+    """A band forced whose top rail is 0.4% short of the target: the loop slips and must never read
+    locked, and lol must rise after the timeout and its one retry."""
+    band = best_band(params, FREF)
+    rail = params["fit_vdd"] - RAIL_MARGIN
+    scale = (1 - SHORT) * 32 * FREF / band_frequency(params, band, rail)
+
+    def checks(judge):
+        judge.check("never_locked", judge.first_time("locked", 1) is None, "locked rose on a railed loop")
+        lol = judge.first_time("lol", 1)
+        latest = RESET_AT + (BIAS_CYCLES + 2 * TIMEOUT_CYCLES + 20) * 2 / FREF
+        judge.check("lol_after_retry", lol is not None and lol <= latest,
+                    f"lol rose at {lol}, expected by {latest * 1e6:.2f} us")
+        shortfall = judge.slip(judge.t[-1] - 2e-6, judge.t[-1])
+        judge.check("railed_setup", 0.5 * SHORT <= -shortfall <= 1.5 * SHORT,
+                    f"feedback {shortfall * 100:+.3f}% from the reference, the case is set for "
+                    f"{-SHORT * 100:.2f}%")
+    return Case("railed_short", 10.5e-6, stimulus_writes=forced_writes(band, 16), vco_scale=scale,
+                checks=[checks])
+
+
+def slow_slip_case(params):
+    """Locked with the band forced, the force moves two bands faster, where the bottom rail is 0.1%
+    fast of the target: the loop rails and slips slowly, and lol must rise."""
+    band = best_band(params, FREF)
+    faster = max(band - 2, 0)
+    rail = RAIL_MARGIN
+    scale = (1 + SLIP) * 32 * FREF / band_frequency(params, faster, rail)
+    event = 5e-6
+    writes = forced_writes(band, 16) + [(event, BAND, faster)]
+
+    def checks(judge):
+        judge.check("locked_first", judge.value("locked", event - 0.1e-6) == 1, "not locked before the band change")
+        lol = judge.next_change("lol", 1, event)
+        judge.check("lol_raised", lol is not None and lol - event < 2e-6,
+                    f"lol rose at {lol}, the band changed at {event * 1e6:.1f} us")
+        judge.true_lock()
+        slip = judge.slip(judge.t[-1] - 1.5e-6, judge.t[-1])
+        judge.check("slip_setup", 0.2 * SLIP <= slip <= 5 * SLIP,
+                    f"feedback {slip * 100:+.3f}% from the reference, the case is set for {SLIP * 100:+.2f}%")
+    return Case("slow_slip", 9e-6, stimulus_writes=writes, vco_scale=scale, checks=[checks])
+
+
+def cal_fail_case(params):
+    band = best_band(params, FREF)
+
+    def checks(judge):
+        judge.sequence([IDLE, BIAS, ACQUIRE, CAL, RUN])
+        run = judge.state_spans(RUN)
+        end = judge.t[-1]
+        judge.check("cal_fail_set", judge.value("cal_fail", end) == 1 and judge.value("cal_done", end) == 1,
+                    "cal_fail and cal_done must both be set")
+        rise = judge.first_time("locked", 1)
+        judge.check("still_locked", rise is not None and judge.value("locked", end) == 1
+                    and judge.first_time("lol", 1) is None
+                    and all(value == 1 for value, start, stop in judge.runs["locked"] if start >= rise),
+                    "the clocks must stay locked when CAL fails")
+        if run:
+            judge.check("middle_code", judge.value("trim", run[0][0] + OUTPUT_DELAY) == 16,
+                        "a failed calibration freezes code 16")
+        judge.frozen_in_run()
+        judge.true_lock()
+    return Case("cal_fail", 8.5e-6, stimulus_writes=forced_writes(band), iq_extra=CAL_FAIL_EXTRA,
+                checks=[checks])
+
+
+def chop_recal_case(params):
+    """A detector offset of 2 deg: the chopped search must still find the zero error code, and a
+    RECAL write must walk the live code one step at a time."""
+    band = best_band(params, FREF)
+    write = 7.5e-6
+    writes = forced_writes(band) + [(write, CTRL, ENABLE | AUTO_RELOCK | BAND_FORCE | RECAL_BIT)]
+
+    def checks(judge):
+        judge.calibrated(det_extra=DET_OFFSET)
+        spans = judge.state_spans(RECAL)
+        judge.check("recal_entered", len(spans) == 1 and spans[0][0] > write, f"RECAL spans {spans}")
+        if not spans:
+            return
+        start, end = spans[0]
+        live = [run for run in judge.runs["trim"] if run[2] > start and run[1] < end + OUTPUT_DELAY]
+        judge.check("recal_step", largest_step(live) <= 1,
+                    f"live trim steps up to {largest_step(live)} codes in RECAL: {[run[0] for run in live]}")
+        final = judge.value("trim", judge.t[-1])
+        ideal = ideal_code(judge.params)
+        judge.check("recal_code", abs(final - ideal) <= 1.0, f"code {final} after RECAL, zero error at {ideal:.2f}")
+        judge.check("recal_done", judge.value("cal_done", judge.t[-1]) == 1
+                    and judge.value("cal_fail", judge.t[-1]) == 0
+                    and judge.value("state", judge.t[-1]) == RUN, "RECAL did not return to RUN calibrated")
+        judge.check("recal_offset_seen", max(abs(run[0] - final) for run in live) >= 2,
+                    "the walk never left the final code by 2, so the offset was not seen")
+        judge.check("recal_locked", all(value == 1 for value, run_start, run_end in judge.runs["locked"]
+                                        if run_end > start), "lock lost in RECAL")
+    return Case("chop_recal", 11.5e-6, stimulus_writes=writes, det_extra=DET_OFFSET, checks=[checks])
+
+
+def force_case(params):
+    band = best_band(params, FREF)
+    code = FORCED_CODE
+    reads = [(3.0e-6, BAND), (3.5e-6, TRIM), (4.0e-6, LOCKCFG), (4.5e-6, STATE)]
+
+    def checks(judge):
+        judge.sequence([IDLE, BIAS, ACQUIRE, RUN])
+        bias = judge.state_spans(BIAS)
+        if bias:
+            bands = {value for value, start, end in judge.runs["band"] if end > bias[0][1] + OUTPUT_DELAY}
+            judge.check("band_forced", bands == {band}, f"bands {sorted(bands)}, forced {band}")
+        codes = {value for value, start, end in judge.runs["trim"] if end > 0.6e-6}
+        judge.check("trim_forced", codes == {code}, f"codes {sorted(codes)}, forced {code}")
+        expected = {BAND: band, TRIM: code, LOCKCFG: 0xF2, STATE: RUN}
+        for time, address in reads:
+            value = judge.value("rdata", time + 0.25e-6)
+            judge.check(f"read_{address}", value == expected[address],
+                        f"register {address} read {value:#x}, expected {expected[address]:#x}")
+        judge.lock_within(LOCK_TIME_MAX)
+        judge.true_lock()
+    return Case("force", 5e-6, stimulus_writes=forced_writes(band, code), reads=reads, checks=[checks])
+
+
+def reset_cal_case(params):
+    band = best_band(params, FREF)
+    reset = 5.0e-6
+    length = 0.2e-6
+    writes = forced_writes(band) + [(reset + length + time, address, data)
+                                    for time, address, data in forced_writes(band)]
+
+    def checks(judge):
+        judge.check("reset_in_cal", judge.value("state", reset - 20e-9) == CAL, "the reset did not fall in CAL")
+        during = reset + OUTPUT_DELAY
+        quiet = {"state": IDLE, "band": 8, "trim": 16, "en_cp": 0, "clamp": 0, "det_chop": 0,
+                 "locked": 0, "cal_done": 0, "cal_fail": 0}
+        wrong = {name: judge.value(name, during) for name, value in quiet.items()
+                 if judge.value(name, during) != value}
+        judge.check("reset_values", not wrong and judge.en_det_low(reset + OUTPUT_DELAY, reset + length),
+                    f"outputs in reset {wrong}")
+        after = [value for value, start, _ in judge.states() if start > reset]
+        judge.check("restart_sequence", after[:5] == [IDLE, BIAS, ACQUIRE, CAL, RUN],
+                    f"states after reset {[STATE_NAMES.get(s, s) for s in after]}")
+        judge.check("restart_calibrated", judge.value("cal_done", judge.t[-1]) == 1
+                    and judge.value("cal_fail", judge.t[-1]) == 0, "calibration after the reset did not pass")
+        code = judge.value("trim", judge.t[-1])
+        ideal = ideal_code(judge.params)
+        judge.check("restart_code", abs(code - ideal) <= 1.0, f"code {code}, zero error at {ideal:.2f}")
+        judge.true_lock()
+    return Case("reset_cal", 13e-6, stimulus_writes=writes, resets=[(reset, length)], checks=[checks])
 
 
 def cases(params):
     """Every case of the bench, with its checks."""
+    fb_period = 1 / FREF
+    startup = params["fit_vco_startup"]
     return [cold_start_case("cold_nominal", 0.0),
             cold_start_case("cold_fast", 2e4),
-            cold_start_case("cold_slow", -2e4)]
+            cold_start_case("cold_slow", -2e4),
+            cold_start_case("acquire_early", 0.0, startup + 0.25 * fb_period, 13.5e-6, full=False),
+            cold_start_case("acquire_late", 0.0, startup + 0.75 * fb_period, 13.5e-6, full=False),
+            bias_startup_case(params),
+            relock_case("relock_jump", params, ref_jump_at=8e-6, ref_jump_s=0.5 / FREF),
+            relock_case("relock_stop", params, ref_stop_at=8e-6, ref_stop_s=1e-6),
+            railed_case(params),
+            slow_slip_case(params),
+            cal_fail_case(params),
+            chop_recal_case(params),
+            force_case(params),
+            reset_cal_case(params)]
 
 
 def main():
@@ -640,8 +900,6 @@ def main():
 
     failures, checks, ran = [], 0, 0
     for case in cases(params):
-        if case.startup is None and getattr(case, "startup_shift", 0.0):
-            case.startup = params["fit_vco_startup"] + case.startup_shift
         try:
             waves = run_case(folder, case, params, vdd)
             judge = Judge(case, waves, params, vdd)

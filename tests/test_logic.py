@@ -1,0 +1,138 @@
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+import logic
+
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+def table(step=60e6):
+    """A fitted table with bands 60 MHz apart, 5.45 GHz for band 0 at the window centre."""
+    params = {"fit_win_lo": 0.35, "fit_win_mid": 0.85, "fit_win_hi": 1.35, "fit_vclamp": 0.85,
+              "fit_vdd": 1.8, "fit_iq_mid": 2.0, "fit_trim_slope": 0.45}
+    for band in range(16):
+        mid = 5.45e9 - band * step
+        params[f"fit_f_b{band}_lo"] = mid - 75e6
+        params[f"fit_f_b{band}_mid"] = mid
+        params[f"fit_f_b{band}_hi"] = mid + 80e6
+    return params
+
+
+# reset test printout
+
+def test_reset_summary_clean_and_unknown():
+    assert logic.reset_unknowns((CASES / "logic_reset_clean.txt").read_text()) == 0
+    assert logic.reset_unknowns((CASES / "logic_reset_unknown.txt").read_text()) == 2
+
+
+@pytest.mark.parametrize("text", [(CASES / "logic_reset_crashed.txt").read_text(), "",
+                                  "reset_tb samples 0\nreset_tb unknown_bits 0\n",
+                                  "reset_tb unknown_bits 0\nreset_tb unknown_bits 0\nreset_tb samples 4\n"])
+def test_reset_summary_missing_fails(text):
+    with pytest.raises(logic.BenchError):
+        logic.reset_unknowns(text)
+
+
+# waveform table
+
+def test_read_closed_columns_and_edges():
+    waves = logic.read_closed(CASES / "logic_closed.txt")
+    assert set(waves) == {"time", "ref", "fb", "locked"}
+    ref = logic.rising_edges(waves["time"], waves["ref"], 0.9)
+    fb = logic.rising_edges(waves["time"], waves["fb"], 0.9)
+    assert np.allclose(np.diff(ref), 6.4e-9, atol=10e-12)
+    times, errors = logic.phase_errors(ref, fb)
+    assert np.allclose(errors, 100e-12, atol=10e-12)
+    times, errors = logic.phase_errors(fb, ref)
+    assert np.allclose(errors, -100e-12, atol=10e-12)
+
+
+@pytest.mark.parametrize("name", ["logic_closed_nan.txt", "logic_closed_short.txt", "no_such_file.txt"])
+def test_read_closed_garbled_fails(name):
+    with pytest.raises(logic.BenchError):
+        logic.read_closed(CASES / name)
+
+
+# digital runs
+
+def test_segments_drop_edge_glitches():
+    t = np.arange(0, 100e-9, 0.1e-9)
+    values = np.where(t < 40e-9, 15, 16)
+    values[400:403] = 31
+    runs = logic.segments(t, values)
+    assert [run[0] for run in runs] == [15, 16]
+    assert runs[1][1] == pytest.approx(40.3e-9, abs=0.2e-9)
+    assert logic.value_at(runs, 10e-9) == 15 and logic.value_at(runs, 90e-9) == 16
+
+
+def test_bus_values_most_significant_first():
+    waves = {"time": np.array([0.0, 1.0]), "b1": np.array([1.8, 0.0]), "b0": np.array([0.0, 1.8])}
+    assert list(logic.bus_values(waves, ("b1", "b0"), 0.9)) == [2, 1]
+
+
+def test_largest_step():
+    assert logic.largest_step([(16, 0, 1), (15, 1, 2), (14, 2, 3), (15, 3, 4)]) == 1
+    assert logic.largest_step([(16, 0, 1), (9, 1, 2)]) == 7
+    assert logic.largest_step([(9, 0, 1), (16, 1, 2)]) == 7
+
+
+def test_false_lock_edges_with_grace():
+    period = 6.4e-9
+    times = np.arange(100) * period
+    errors = np.zeros(100)
+    errors[50:] = 2e-9
+    locked = [(0, 0.0, 10 * period), (1, 10 * period, 99 * period)]
+    bad = logic.false_lock_edges(times, errors, locked, 1e-9, grace_cycles=20, period=period)
+    assert len(bad) == 30 and bad[0] == pytest.approx(50 * period)
+    locked = [(1, 10 * period, 60 * period)]
+    assert len(logic.false_lock_edges(times, errors, locked, 1e-9, grace_cycles=20, period=period)) == 0
+    assert len(logic.false_lock_edges(times, -errors, [(1, 0.0, 99 * period)], 1e-9, 20, period)) == 30
+
+
+# fitted model
+
+def test_band_frequency_continues_past_the_window():
+    params = table()
+    assert logic.band_frequency(params, 0, 0.85) == pytest.approx(5.45e9)
+    assert logic.band_frequency(params, 0, 1.35) == pytest.approx(5.53e9)
+    assert logic.band_frequency(params, 0, 1.85) == pytest.approx(5.61e9)
+    assert logic.band_frequency(params, 2, 0.35) == pytest.approx(5.255e9)
+    assert logic.band_frequency(params, 2, 0.35, scale=2) == pytest.approx(10.51e9)
+
+
+def test_search_bands_nearest_and_ties():
+    params = table()
+    # 5.00 GHz lies between band 7 (5.03) and band 8 (4.97), nearer neither by 2 counts
+    assert logic.search_bands(params, 5.0e9 / 32) == {7, 8}
+    # 5.035 GHz: band 7 by far
+    assert logic.search_bands(params, 5.035e9 / 32) == {7}
+    assert logic.search_bands(params, 4.965e9 / 32) == {8}
+    assert logic.best_band(params, 5.035e9 / 32) == 7
+    assert logic.best_band(params, 4.965e9 / 32) == 8
+
+
+def test_ideal_code_sign_and_size():
+    params = table()
+    assert logic.ideal_code(params) == pytest.approx(16 - 2.0 / 0.45)
+    assert logic.ideal_code(params, iq_extra=-4.0) == pytest.approx(16 + 2.0 / 0.45)
+    params["fit_trim_slope"] = -0.45
+    assert logic.ideal_code(params) == pytest.approx(16 + 2.0 / 0.45)
+    params["fit_trim_slope"] = 0.0
+    with pytest.raises(logic.BenchError):
+        logic.ideal_code(params)
+
+
+# stimulus
+
+def test_stimulus_holds_the_write_address():
+    stimulus = logic.Stimulus(1.8).write(1e-6, logic.BAND, 5).read(2e-6, logic.TRIM)
+    assert stimulus.address_at(0.5e-6) == logic.STATUS
+    assert stimulus.address_at(1e-6 + 5e-9) == logic.BAND
+    assert stimulus.address_at(1.5e-6) == logic.STATUS
+    assert stimulus.address_at(2.5e-6) == logic.TRIM
+    for line in stimulus.text().splitlines()[1:]:
+        if "pwl(" in line:
+            numbers = [float(x) for x in line.split("pwl(")[1].rstrip(")").split()]
+            assert np.all(np.diff(numbers[0::2]) > 0)
