@@ -308,9 +308,17 @@ def report(params, names):
     sys.stdout.flush()
 
 
-def vco_figures(folder, vdd, controls):
+def outside(function, folder, *arguments):
+    """A measurement of another bench, with its failure named as the fit's."""
+    try:
+        return function(folder, *arguments)
+    except ValueError as error:
+        raise ValueError(f"fit: {function.__module__}.{function.__name__} in {folder}: {error}") from None
+
+
+def vco_table_figures(folder, vdd, controls):
     import vco
-    table = np.asarray(vco.vco_table(folder, vdd, list(controls)), dtype=float)
+    table = np.asarray(outside(vco.vco_table, folder, vdd, list(controls)), dtype=float)
     if table.shape != (BANDS, len(controls)):
         raise ValueError(f"fit: vco_table gave shape {table.shape}, expected {(BANDS, len(controls))}")
     params = {}
@@ -318,14 +326,18 @@ def vco_figures(folder, vdd, controls):
         for position, name in enumerate(WINDOW_NAMES):
             params[f"fit_f_b{band}_{name}"] = finite(f"band {band} at {controls[position]:.3f} V",
                                                      table[band, position], positive=True)
-    params["fit_vco_startup"] = finite("vco_startup", vco.vco_startup(folder, vdd), positive=True)
     return params
+
+
+def vco_startup_figures(folder, vdd, controls):
+    import vco
+    return {"fit_vco_startup": finite("vco_startup", outside(vco.vco_startup, folder, vdd), positive=True)}
 
 
 def pump_figures(folder, vdd, controls):
     import lockdet
     import pump
-    figures = pump.pump_figures(folder, vdd)
+    figures = outside(pump.pump_figures, folder, vdd)
     measured = [float(value) for value in figures["controls"]]
     if len(measured) != len(controls) or np.max(np.abs(np.subtract(measured, controls))) > CONTROL_TOLERANCE:
         raise ValueError(f"fit: pump figures at {measured}, expected the window {list(controls)}")
@@ -339,8 +351,9 @@ def pump_figures(folder, vdd, controls):
     params["fit_vclamp"] = finite("pump vclamp", figures["vclamp"], positive=True)
     params["fit_rclamp"] = finite("pump rclamp", figures["rclamp"], positive=True)
     params["fit_cp_enable"] = finite("pump enable_s", figures["enable_s"], positive=True)
-    params["fit_pfd_reset"] = finite("pfd_reset_s", lockdet.pfd_reset_s(folder, vdd), positive=True)
-    params["fit_lock_sample"] = finite("lock_sample_s", lockdet.lock_sample_s(folder, vdd), positive=True)
+    params["fit_pfd_reset"] = finite("pfd_reset_s", outside(lockdet.pfd_reset_s, folder, vdd), positive=True)
+    params["fit_lock_sample"] = finite("lock_sample_s", outside(lockdet.lock_sample_s, folder, vdd),
+                                       positive=True)
     return params
 
 
@@ -352,7 +365,7 @@ def children_cpu():
 def fit(folder, vdd):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    cpu = children_cpu()
+    start = children_cpu()
     controls = window(vdd)
     params = {"fit_vdd": float(vdd)}
     params.update({f"fit_win_{name}": value for name, value in zip(WINDOW_NAMES, controls)})
@@ -366,12 +379,18 @@ def fit(folder, vdd):
     figures.update(measure_comparator(folder, vdd, level))
     params.update(figures)
     report(params, figures)
+    cpu = {"own": children_cpu() - start}
 
-    for measure in (pump_figures, vco_figures):
+    for part, measure in (("pump", pump_figures), ("vco", vco_table_figures),
+                          ("vco_startup", vco_startup_figures)):
+        before = children_cpu()
         figures = measure(folder, vdd, controls)
+        cpu[part] = children_cpu() - before
         params.update(figures)
         report(params, figures)
 
     write_params(folder, params)
-    print(f"fit_cpu_s = {children_cpu() - cpu:.1f}")
+    for part, seconds in cpu.items():
+        print(f"fit_cpu_{part}_s = {seconds:.1f}")
+    print(f"fit_cpu_s = {children_cpu() - start:.1f}")
     return params

@@ -259,3 +259,15 @@ def test_fit_refuses_nan_and_wrong_window(monkeypatch, tmp_path):
     stand_ins(monkeypatch, startup=0.0)
     with pytest.raises(ValueError, match="vco_startup"):
         fit.fit(tmp_path, VDD)
+
+
+def test_fit_names_a_failed_outside_measurement(monkeypatch, tmp_path):
+    stand_ins(monkeypatch)
+
+    def vco_startup(folder, vdd):
+        raise ValueError("the tank does not start")
+
+    monkeypatch.setattr(sys.modules["vco"], "vco_startup", vco_startup)
+    with pytest.raises(ValueError, match=r"vco_startup in .*: the tank does not start"):
+        fit.fit(tmp_path, VDD)
+    assert not (tmp_path / "fit.spice").exists()
