@@ -1,13 +1,15 @@
 * gunmetal-iq closed behavioural loop: fitted model and control logic from reset
 * Run from its run folder, which holds fit.spice (the corner's fit), case.spice (.param overrides,
-* among them pll_ctrl_library, the logic's absolute path) and stimulus.spice (sources on rst_n and
-* the register port). The reference's first rising edge is at ref_phase0; ref_jump_s moves every
-* edge after ref_jump_at earlier, and the reference stays low from ref_stop_at.
+* among them pll_ctrl_library, the logic's absolute path, and the case_* values of the model) and
+* stimulus.spice (sources on rst_n and the register port). The reference has a rising edge at
+* ref_phase0 and every ref period from it; ref_jump_s moves every edge after ref_jump_at earlier, and
+* the reference stays low from ref_stop_at. closed.txt holds every signal on the tstep grid, and
+* edges.txt holds ref and fb at every time point, where their rising edges fall on 1 ps steps.
 
 .include "fit.spice"
 .param ref_freq=156.25meg ref_ppm=0 ref_phase0=1n ref_jump_at=1 ref_jump_s=0 ref_stop_at=1
 .param rst_at=20n tstop=20u tstep=0.5n max_step=40p
-.param vco_scale=1 iq_extra=0 det_extra=0 startup={fit_vco_startup}
+.param case_vco_scale=1 case_iq_extra=0 case_det_extra=0 case_startup={fit_vco_startup}
 .include "case.spice"
 .include "stimulus.spice"
 
@@ -26,7 +28,8 @@ rref ref_source ref 50
 xmodel ref clk_cfg fb phase_ok vc_low vc_high cmp_out vctrl
 + band0 band1 band2 band3 trim0 trim1 trim2 trim3 trim4
 + en_bias en_vco en_div en_cp clamp en_det det_chop cmp_clk cmp_az vdd 0 pll_model
-+ vco_scale={vco_scale} iq_extra={iq_extra} det_extra={det_extra} startup={startup} max_step={max_step}
++ vco_scale={case_vco_scale} iq_extra={case_iq_extra} det_extra={case_det_extra} startup={case_startup}
++ max_step={max_step}
 
 * control logic
 xctrl clk_cfg rst_n fb phase_ok vc_low vc_high cmp_out
