@@ -1,6 +1,6 @@
 * gunmetal-iq phase detector and pump: net charge a cycle near zero phase offset, for the static phase error
 .include lockdet_setup.spice
-.param offset=0 period=6.4n edge=50p first=2n vstart={(vdd - 0.1)/2}
+.param offset=0 period=6.4n edge=50p fb_edge=90p first=2n vstart={(vdd - 0.1)/2}
 
 * supply, bias and pump on, clamp off as in ACQUIRE
 vvdd vdd 0 {vdd}
@@ -8,11 +8,11 @@ ven_bias en_bias 0 {vdd}
 ven_cp en_cp 0 {vdd}
 vclamp clamp 0 0
 
-* reference and feedback clocks through 50 Ohm, with smooth 50 ps edges and no breakpoints;
-* the feedback's rising edges come offset after the reference's
+* reference and feedback through 50 Ohm with smooth edges and no breakpoints. The feedback edge is as
+* slow as the TSPC divider's output at tt (90 ps), because the static offset follows its edge rate.
 bref ref_source 0 v={vdd}*0.5*(1+tanh({2.2*period/(6.283185307*edge)}*sin(6.283185307*(time-{first})/{period})))
 rref ref_source ref 50
-bfb fb_source 0 v={vdd}*0.5*(1+tanh({2.2*period/(6.283185307*edge)}*sin(6.283185307*(time-{first}-{offset})/{period})))
+bfb fb_source 0 v={vdd}*0.5*(1+tanh({2.2*period/(6.283185307*fb_edge)}*sin(6.283185307*(time-{first}-{offset})/{period})))
 rfb fb_source fb 50
 
 * blocks, with an ammeter between the pump and the filter
@@ -34,11 +34,11 @@ set wr_vecnames
 alterparam offset=0
 reset
 tran 20p 45n
-wrdata lockdet_offset_0.txt v(ref) v(fb) v(vctrl) i(vmeter)
+wrdata lockdet_offset_0.txt v(ref) v(fb) v(up) v(dn) v(xcp.idle) v(vctrl) i(vmeter)
 alterparam offset=20p
 reset
 tran 20p 45n
-wrdata lockdet_offset_20.txt v(ref) v(fb) v(vctrl) i(vmeter)
+wrdata lockdet_offset_20.txt v(ref) v(fb) v(up) v(dn) v(xcp.idle) v(vctrl) i(vmeter)
 quit
 .endc
 .end

@@ -1,0 +1,55 @@
+# Pump and lock detector runs
+
+Runs of the `pump` and `lockdet` benches (`signoff sim signoff/pll.toml pump --corner C [--at temp=T]`), schematics with junction areas and wire estimates, plus the scratch runs that chose the sizes. CPU is the bench's ngspice time as it prints it (`cpu_s`). The corners are tt (1.8 V, 27 C), ss (1.71 V, 125 C) and ff (1.89 V, -40 C); `--at temp` keeps the corner's supply.
+
+## pump
+
+| Run | Set-up | Outcome | CPU |
+|---|---|---|---|
+| 1 | First-cut `cp`, ss | mismatch 6.63% (at 1.26 V: up 381.8, down 407.2 uA), idle node 106.9 mV off vctrl, clamp 0.802 V and 2.94 kOhm, enable 113 ns, vctrl kicked 671 mV by the enable under a settled clamp, clamp from cold 1.07 us | 8.3 s |
+| 2 | First-cut `cp`, tt and ff | mismatch 4.67% and 5.33%, idle 86.7 and 99.1 mV | 8.2, 8.0 s |
+| 3 | First-cut `cp`, tt, ss and ff at -40 and 125 C | mismatch 3.84 / 9.04% (tt), 3.07 / 6.63% (ss), 5.33 / 14.97% (ff); idle up to 144.8 mV (ff, 125 C). Misses the 10% at ff, 125 C (notes, pump switch headroom) | 6.6 to 8.3 s each |
+| 4 | Scratch DC sweeps (`benches/pump_dc.sp` on edited copies of the cell, nine process and temperature pairs): switches 4x wider (pfet 40 um, nfet 16 um) | mismatch at most 5.6%, idle 144 mV at most | about 20 s for nine pairs |
+| 5 | As 4, replica amplifier tails and pairs 3x | mismatch 5.6%, idle 72 mV at most; but the static offset at tt (pfd, cp, filter at 0.934 V, 50 ps edges) moved from -3.6 to -52.7 ps | 20 s, and 30 s for the offset |
+| 6 | As 5, sink 20/2 (same W/L) or 20/1 in place of 10/1, or 9.8/1 to centre the down current | no better: 5.8%, 6.5%, 6.0% at worst, idle 65 to 95 mV | 20 s each |
+| 7 | Switches 2x (pfet 20, nfet 8), tails 3x | mismatch 6.25% at ff, 125 C; static offset -19.0 ps at tt (50 ps edges) | 40 s |
+| 8 | As 7, with every switch driver of `pfd` 2x, with only the up and dn_b drivers 2x, only dn 2x, or only up_b 2x | static offset +30.9, -46.5, +18.5 and +11.8 ps (50 ps edges); the last is kept | 20 s each |
+| 9 | The committed cell (run 8, last), tt, ss, ff at their own temperatures | mismatch 4.11, 3.83, 5.34%; idle 45.9, 51.4, 44.7 mV; clamp 0.846, 0.805, 0.887 V and 1.36, 1.84, 0.91 kOhm; enable 114, 112, 114 ns; kick 585, 556, 603 mV, settled to 10 mV in 114, 114, 111 ns; clamp from cold 0.62, 0.87, 0.42 us | 7.5, 7.3, 8.6 s |
+| 10 | The committed cell at -40 and 125 C | mismatch 3.99 / 4.93% (tt), 2.94 / 3.83% (ss), 5.34 / 6.26% (ff); idle at most 77.4 mV (ff, 125 C); enable at most 171 ns (ss, -40 C); clamp from cold at most 0.99 us (ss, -40 C) | 6.1 to 7.1 s each |
+
+## lockdet
+
+| Run | Set-up | Outcome | CPU |
+|---|---|---|---|
+| 1 | First deck, 2 ps time step, six cases, ss, first-cut lock detector | 267 s for six cases; the step is now 20 ps (46 s for the same six, same edges to 3 ps) | 267 s |
+| 2 | First-cut lock detector, ss | fb 2 ns early read phase_ok high at every reference edge (notes, lock detector with far edges); the other cases right | 46 s |
+| 3 | Two samplers, tt, ss, ff | every case right; sample 1.14, 1.50, 0.88 ns after the edge, 443, 529, 337 ps past the in-lock pulse; reset pulse 327, 457, 243 ps | 36 to 38 s |
+| 4 | Run 3 with the committed pump, and the static offset at the window centre with 50 ps feedback edges | every case right; static offset +11.2, +14.0, +7.9 ps | 49 to 60 s |
+| 5 | As 4 with the feedback edge at 90 ps, as the TSPC divider gives at tt | every case right; static offset +2.56, +3.35, +0.61 ps; sample margin 375, 439, 290 ps; reset pulse 298, 418, 210 ps | 46 to 53 s |
+| 6 | As 5 at -40 and 125 C | every case right at all six; see below | 43 to 59 s each |
+
+| Corner | Sample after the edge, ns | Margin past the in-lock pulse, ps | Reset pulse, ps | Static offset, ps |
+|---|---|---|---|---|
+| tt, -40 C | 1.141 | 381 | 288 | -0.61 |
+| tt, 27 C | 1.142 | 375 | 298 | +2.56 |
+| tt, 125 C | 1.157 | 373 | 312 | +4.02 |
+| ss, -40 C | 1.573 | 516 | 396 | +9.42 |
+| ss, 125 C | 1.499 | 439 | 418 | +3.35 |
+| ff, -40 C | 0.875 | 290 | 210 | +0.61 |
+| ff, 125 C | 0.937 | 296 | 230 | -1.15 |
+
+## Static phase error analysis (scratch, tt, 0.934 V unless stated, pfd, cp and filter)
+
+| Cell | Feedback edge | Static offset | Charge a cycle at zero offset |
+|---|---|---|---|
+| First cut | 20 ps | +6.5 ps | -2.64 fC |
+| First cut | 50 ps | -3.6 ps | +1.46 fC |
+| First cut | 88 ps | -12.4 ps | +4.83 fC |
+| First cut | 100 ps | -13.8 ps | +5.38 fC |
+| First cut | 200 ps | -30.7 ps | +11.86 fC |
+| Committed | 50 ps | +11.8 ps | -4.78 fC |
+| Committed | 88 ps | +3.1 ps | -1.28 fC |
+| Committed, vctrl 0.35 V | 90 ps | -37.3 ps | +10.30 fC |
+| Committed, vctrl 1.35 V | 90 ps | +18.3 ps | -7.24 fC |
+
+The TSPC divider's output rises in 88, 106 and 76 ps (10 to 90%, tt, ss at 125 C, ff at -40 C) into the phase detector and lock detector, from a scratch run of tspc_div8 clocked at 1.25 GHz. Each of these runs took 14 to 16 s.
