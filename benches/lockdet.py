@@ -16,7 +16,8 @@ from pump import run_deck, write_setup  # noqa: E402
 
 # Cases of the deck (feedback offset after the reference) and the phase_ok each must give
 CASES = {"lock": ("0", 1), "lock_early": ("-50 ps", 1), "lock_late": ("+50 ps", 1),
-         "early": ("-1 ns", 0), "early2": ("-2 ns", 0), "late": ("+1 ns", 0), "late2": ("+2 ns", 0)}
+         "early": ("-1 ns", 0), "early2": ("-2 ns", 0), "late": ("+1 ns", 0), "late2": ("+2 ns", 0),
+         "no_fb": ("stopped", 0)}
 JUDGED_CYCLES = 3
 CHARGE_CYCLES = 4
 OFFSET_STEP = 20e-12

@@ -1,6 +1,6 @@
 * gunmetal-iq lock detector driven by the phase detector, with the pump and filter as its load
 .include lockdet_setup.spice
-.param offset=0 period=6.4n edge=50p first=2n
+.param offset=0 period=6.4n edge=50p first=2n fb_on=1
 
 * supply, bias and pump on, clamp off as in ACQUIRE
 vvdd vdd 0 {vdd}
@@ -9,10 +9,10 @@ ven_cp en_cp 0 {vdd}
 vclamp clamp 0 0
 
 * reference and feedback clocks through 50 Ohm, with smooth 50 ps edges and no breakpoints;
-* the feedback's rising edges come offset after the reference's
+* the feedback's rising edges come offset after the reference's, and fb_on=0 stops the feedback
 bref ref_source 0 v={vdd}*0.5*(1+tanh({2.2*period/(6.283185307*edge)}*sin(6.283185307*(time-{first})/{period})))
 rref ref_source ref 50
-bfb fb_source 0 v={vdd}*0.5*(1+tanh({2.2*period/(6.283185307*edge)}*sin(6.283185307*(time-{first}-{offset})/{period})))
+bfb fb_source 0 v={vdd*fb_on}*0.5*(1+tanh({2.2*period/(6.283185307*edge)}*sin(6.283185307*(time-{first}-{offset})/{period})))
 rfb fb_source fb 50
 
 * blocks
@@ -58,6 +58,11 @@ alterparam offset=2n
 reset
 tran 20p 45n
 wrdata lockdet_late2.txt v(ref) v(fb) v(up) v(dn) v(xlock.sample_up) v(xlock.sample_dn) v(phase_ok)
+alterparam offset=0
+alterparam fb_on=0
+reset
+tran 20p 45n
+wrdata lockdet_no_fb.txt v(ref) v(fb) v(up) v(dn) v(xlock.sample_up) v(xlock.sample_dn) v(phase_ok)
 quit
 .endc
 .end
