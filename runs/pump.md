@@ -27,6 +27,7 @@ Runs of the `pump` and `lockdet` benches (`signoff sim signoff/pll.toml pump --c
 | 4 | Run 3 with the committed pump, and the static offset at the window centre with 50 ps feedback edges | every case right; static offset +11.2, +14.0, +7.9 ps | 49 to 60 s |
 | 5 | As 4 with the feedback edge at 90 ps, as the TSPC divider gives at tt | every case right; static offset +2.56, +3.35, +0.61 ps; sample margin 375, 439, 290 ps; reset pulse 298, 418, 210 ps | 46 to 53 s |
 | 6 | As 5 at -40 and 125 C | every case right at all six; see below | 43 to 59 s each |
+| 7 | As 5 with a case of the feedback stopped, tt, ss, ff | phase_ok low with the feedback stopped at all three; the other figures as run 5 | 56, 54, 65 s |
 
 | Corner | Sample after the edge, ns | Margin past the in-lock pulse, ps | Reset pulse, ps | Static offset, ps |
 |---|---|---|---|---|
