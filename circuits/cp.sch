@@ -23,10 +23,10 @@ T {up switch, twice the first cut: the drop at 650 uA (ff, 125 C) had pushed the
 T {up idle switch, equal to the up switch} 1140 490 0 0 0.2 0.2 {}
 T {down switch, twice the first cut, for the window bottom} 1440 490 0 0 0.2 0.2 {}
 T {down idle switch, equal to the down switch} -60 710 0 0 0.2 0.2 {}
-T {upper-window pair, 60 uA tail, weak inversion for gm} 240 710 0 0 0.2 0.2 {}
+T {upper-window pair, 3x so the idle node holds closer against the up and down difference} 240 710 0 0 0.2 0.2 {}
 T {lvt load for headroom} 840 710 0 0 0.2 0.2 {}
 T {60 uA tail} 1440 710 0 0 0.2 0.2 {}
-T {lower-window pair, 60 uA tail} -60 930 0 0 0.2 0.2 {}
+T {lower-window pair, 3x as the upper one} -60 930 0 0 0.2 0.2 {}
 T {load} 540 930 0 0 0.2 0.2 {}
 T {60 uA tail} 1140 930 0 0 0.2 0.2 {}
 T {idle hold, 0.8 pF} 1440 930 0 0 0.2 0.2 {}
