@@ -16,6 +16,8 @@ Runs of the `pump` and `lockdet` benches (`signoff sim signoff/pll.toml pump --c
 | 8 | As 7, with every switch driver of `pfd` 2x, with only the up and dn_b drivers 2x, only dn 2x, or only up_b 2x | static offset +30.9, -46.5, +18.5 and +11.8 ps (50 ps edges); the last is kept | 20 s each |
 | 9 | The committed cell (run 8, last), tt, ss, ff at their own temperatures | mismatch 4.11, 3.83, 5.34%; idle 45.9, 51.4, 44.7 mV; clamp 0.846, 0.805, 0.887 V and 1.36, 1.84, 0.91 kOhm; enable 114, 112, 114 ns; kick 585, 556, 603 mV, settled to 10 mV in 114, 114, 111 ns; clamp from cold 0.62, 0.87, 0.42 us | 7.5, 7.3, 8.6 s |
 | 10 | The committed cell at -40 and 125 C | mismatch 3.99 / 4.93% (tt), 2.94 / 3.83% (ss), 5.34 / 6.26% (ff); idle at most 77.4 mV (ff, 125 C); enable at most 171 ns (ss, -40 C); clamp from cold at most 0.99 us (ss, -40 C) | 6.1 to 7.1 s each |
+| 11 | Crossings of the committed cell: ff at 125 C and 1.71 V (`--at temp=125 --at vdd=1.71`) | mismatch 5.11%, idle 78.8 mV, clamp from cold 0.50 us | 7.6 s |
+| 12 | Scratch DC sweeps of the crossings at 1.71 V: ss transistors with low resistors and capacitors, ff transistors with high ones, each at -40 and 125 C (`--at res=low` is read by signoff as a .param, so the run failed and these headers were written by hand) | mismatch 2.87 / 6.55% (ss, low passives), 4.00 / 4.32% (ff, high passives); idle at most 71.2 mV | 12 s for four |
 
 ## lockdet
 
