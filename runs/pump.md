@@ -18,6 +18,7 @@ Runs of the `pump` and `lockdet` benches (`signoff sim signoff/pll.toml pump --c
 | 10 | The committed cell at -40 and 125 C | mismatch 3.99 / 4.93% (tt), 2.94 / 3.83% (ss), 5.34 / 6.26% (ff); idle at most 77.4 mV (ff, 125 C); enable at most 171 ns (ss, -40 C); clamp from cold at most 0.99 us (ss, -40 C) | 6.1 to 7.1 s each |
 | 11 | Crossings of the committed cell: ff at 125 C and 1.71 V (`--at temp=125 --at vdd=1.71`) | mismatch 5.11%, idle 78.8 mV, clamp from cold 0.50 us | 7.6 s |
 | 12 | Scratch DC sweeps of the crossings at 1.71 V: ss transistors with low resistors and capacitors, ff transistors with high ones, each at -40 and 125 C (`--at res=low` is read by signoff as a .param, so the run failed and these headers were written by hand) | mismatch 2.87 / 6.55% (ss, low passives), 4.00 / 4.32% (ff, high passives); idle at most 71.2 mV | 12 s for four |
+| 13 | Scratch: the committed cell with the pump off (idle node against vctrl from the amplifier alone, tt), and with the amplifier loads 8/2 in place of 4/0.5 | the amplifier alone sits +21.9 mV off at 0.35 V and -11.7 mV at 1.35 V; longer loads take the worst idle offset from 45.9 to 42.9 mV (tt) and 77.3 to 71.8 mV (ff, 125 C), not kept | 3 s, 20 s |
 
 ## lockdet
 
