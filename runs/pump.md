@@ -57,3 +57,5 @@ Runs of the `pump` and `lockdet` benches (`signoff sim signoff/pll.toml pump --c
 | Committed, vctrl 1.35 V | 90 ps | +18.3 ps | -7.24 fC |
 
 The TSPC divider's output rises in 88, 106 and 76 ps (10 to 90%, tt, ss at 125 C, ff at -40 C) into the phase detector and lock detector, from a scratch run of tspc_div8 clocked at 1.25 GHz. Each of these runs took 14 to 16 s.
+
+A scratch run of the first cut at 50 ps (14 s) read the switch gates: up_b low from 284 to 652 ps after the reference edge, dn high from 356 to 699 ps, up from 372 to 700 ps and dn_b low from 420 to 630 ps.
