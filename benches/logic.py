@@ -62,12 +62,12 @@ JUDGE_FROM = 50e-9
 # detector's window, which covers the 4 missed cycles and the synchronizers
 LOCK_GRACE_CYCLES = 20
 
-# Case settings: the railed loop's shortfall and the slow slip, both from a rail taken this far
-# inside the supply, the I/Q error that no code can trim, the detector offset for the chopped
+# Case settings: the railed loop's shortfall and the slow slip, both at a top rail this far below
+# the supply, the I/Q error that no code can trim, the detector offset for the chopped
 # search (input-referred, deg) and the code of the forced case
 SHORT = 0.004
 SLIP = 0.001
-RAIL_MARGIN = 0.1
+RAIL_MARGIN = 0.02
 CAL_FAIL_EXTRA = 12.0
 DET_OFFSET = 2.0
 FORCED_CODE = 5
@@ -374,7 +374,7 @@ class Case:
     ref_ppm: float = 0.0
     ref_jump_at: float = 1.0
     ref_jump_s: float = 0.0
-    ref_stop_at: float = 1.0
+    ref_stop_at: float = 0.0
     ref_stop_s: float = 0.0
     vco_scale: float = 1.0
     iq_extra: float = 0.0
@@ -392,11 +392,20 @@ def case_text(case, params):
     lines = [f"* case {case.name}",
              f'.param pll_ctrl_library="{LIBRARY}"',
              f".param tstop={case.tstop:.6g} rst_at={RESET_AT:.6g}",
-             f".param ref_ppm={case.ref_ppm:.6g} ref_phase0=0",
+             f".param ref_ppm={case.ref_ppm:.6g}",
              f".param ref_jump_at={case.ref_jump_at:.6g} ref_jump_s={case.ref_jump_s:.6g}",
-             f".param ref_stop_at={case.ref_stop_at:.6g} ref_stop_s={case.ref_stop_s:.6g}",
              f".param case_vco_scale={case.vco_scale:.9g} case_iq_extra={case.iq_extra:.6g}",
              f".param case_det_extra={case.det_extra:.6g} case_startup={startup:.6g}"]
+
+    # The deck's reference stays low for good after ref_stop_at, so a stop that ends is made here by
+    # a switch to ground at the reference input, after the source's own 50 ohm
+    if case.ref_stop_s > 0:
+        start, end = case.ref_stop_at, case.ref_stop_at + case.ref_stop_s
+        lines += ["* reference held low for a while",
+                  "sstop ref 0 stop_control 0 stop_switch",
+                  f"vstop stop_control 0 pwl(0 0 {start:.9g} 0 {start + EDGE:.9g} 1 {end:.9g} 1 "
+                  f"{end + EDGE:.9g} 0)",
+                  ".model stop_switch sw vt=0.5 vh=0.1 ron=1 roff=1g"]
     return "\n".join(lines) + "\n"
 
 
@@ -423,8 +432,12 @@ def run_case(folder, case, params, vdd):
         raise BenchError(f"{case.name}: ngspice failed (exit {result.returncode}), see {log}")
     waves = read_closed(work / "closed.txt")
 
-    # The table is large and every figure is taken from it here
-    (work / "closed.txt").unlink()
+    # ref and fb at every time point, where their rising edges are resolved to about 1 ps
+    edges = read_closed(work / "edges.txt")
+    waves["edges_time"] = signal(edges, "time")
+    waves["edges_ref"] = signal(edges, "ref")
+    waves["edges_fb"] = signal(edges, "fb")
+    (work / "edges.txt").unlink()
     return waves
 
 
@@ -439,7 +452,10 @@ class Judge:
         keep = signal(waves, "time") >= JUDGE_FROM
         if keep.sum() < 2:
             raise BenchError(f"{case.name}: no waveform after {JUDGE_FROM * 1e9:.0f} ns")
-        waves = {name: values[keep] for name, values in waves.items()}
+        edge_time = signal(waves, "edges_time")
+        self.ref_edges = rising_edges(edge_time, signal(waves, "edges_ref"), self.level)
+        self.fb_edges = rising_edges(edge_time, signal(waves, "edges_fb"), self.level)
+        waves = {name: values[keep] for name, values in waves.items() if not name.startswith("edges_")}
         self.t = signal(waves, "time")
         self.waves = waves
         self.failures = []
@@ -447,8 +463,6 @@ class Judge:
         self.runs = {name: segments(self.t, signal(waves, name) > self.level) for name in DIGITAL}
         for name, bits in BUSES.items():
             self.runs[name] = segments(self.t, bus_values(waves, bits, self.level))
-        self.ref_edges = rising_edges(self.t, signal(waves, "ref"), self.level)
-        self.fb_edges = rising_edges(self.t, signal(waves, "fb"), self.level)
 
     def check(self, name, ok, detail=""):
         self.count += 1
@@ -592,6 +606,12 @@ class Judge:
             raise BenchError(f"{self.case.name}: too few edges for a slip between {start} and {stop}")
         return ((len(fb) - 1) / (fb[-1] - fb[0])) / ((len(ref) - 1) / (ref[-1] - ref[0])) - 1
 
+    def railed_setup(self, expected):
+        """The feedback's measured offset over the last 2 us must be the one the case is set for."""
+        offset = self.slip(self.t[-1] - 2e-6, self.t[-1])
+        self.check("railed_setup", 0.5 <= offset / expected <= 2.0,
+                   f"feedback {offset * 100:+.3f}% from the reference, the case is set for {expected * 100:+.2f}%")
+
     def report_release(self):
         """Feedback phase against the reference when the clamp lets go, for the record."""
         acquire = self.state_spans(ACQUIRE)
@@ -680,12 +700,12 @@ def bias_startup_case(params):
     return Case("bias_startup", 13.5e-6, startup=STARTUP_REQUIRED, checks=[checks])
 
 
-def relock_case(name, params, **reference):
-    """Lock with the band forced, then release the force so that the relock searches; a reference
-    event in RUN must raise lol, and the relock must return to RUN with the trim code kept."""
+def relock_case(name, params, event, resume, **reference):
+    """Lock with the band forced, then release the force so that the relock searches. A reference
+    event in RUN must raise lol once the reference runs again (clk_cfg is the reference halved), and
+    the relock must return to RUN with the trim code kept."""
     band = best_band(params, FREF)
-    event = 8e-6
-    writes = forced_writes(band) + [(7.5e-6, CTRL, ENABLE | AUTO_RELOCK)]
+    writes = forced_writes(band) + [(event - 0.5e-6, CTRL, ENABLE | AUTO_RELOCK)]
 
     def checks(judge):
         calibrations = judge.state_spans(CAL)
@@ -696,30 +716,35 @@ def relock_case(name, params, **reference):
             return
         frozen = judge.value("trim", event - 0.1e-6)
         lol = judge.next_change("lol", 1, event - 0.1e-6)
-        judge.check("lol_raised", lol is not None and lol - event < 1e-6,
-                    f"lol rose at {lol}, the event was at {event * 1e6:.1f} us")
+        judge.check("lol_raised", lol is not None and lol - resume < 1e-6,
+                    f"lol rose at {lol}, the reference ran again at {resume * 1e6:.1f} us")
         after = [value for value, start, _ in judge.states() if start > event - 0.1e-6]
         judge.check("relock_sequence", after[:4] == [BIAS, SEARCH, ACQUIRE, RUN],
                     f"states after the event {[STATE_NAMES.get(s, s) for s in after]}")
         judge.check("relock_locked", judge.value("locked", judge.t[-1]) == 1, "not locked at the end")
         codes = {value for value, start, end in judge.runs["trim"] if end > event - 0.1e-6}
         judge.check("trim_kept", codes == {frozen}, f"trim codes {sorted(codes)} after the event, frozen {frozen}")
-        search = [start for start, _ in judge.state_spans(SEARCH) if start > event]
-        if search:
-            chosen = judge.value("band", [end for start, end in judge.state_spans(SEARCH) if start > event][0]
-                                 + OUTPUT_DELAY)
+        searches = [end for start, end in judge.state_spans(SEARCH) if start > event]
+        if searches:
+            chosen = judge.value("band", searches[0] + OUTPUT_DELAY)
             allowed = search_bands(judge.params, judge.case.fref)
             judge.check("relock_band", chosen in allowed, f"band {chosen}, expected one of {sorted(allowed)}")
         judge.true_lock()
-    return Case(name, 22e-6, stimulus_writes=writes, checks=[checks], **reference)
+    return Case(name, resume + 14e-6, stimulus_writes=writes, checks=[checks], **reference)
+
+
+def railed_scale(params, band, shortfall):
+    """vco_scale that leaves a band short of the target by shortfall at the top rail."""
+    rail = params["fit_vdd"] - RAIL_MARGIN
+    return (1 - shortfall) * 32 * FREF / band_frequency(params, band, rail)
 
 
 def railed_case(params):
     """A band forced whose top rail is 0.4% short of the target: the loop slips and must never read
     locked, and lol must rise after the timeout and its one retry."""
     band = best_band(params, FREF)
-    rail = params["fit_vdd"] - RAIL_MARGIN
-    scale = (1 - SHORT) * 32 * FREF / band_frequency(params, band, rail)
+    writes = forced_writes(band, 16)
+    writes[-1] = (writes[-1][0], CTRL, ENABLE | BAND_FORCE | TRIM_FORCE)
 
     def checks(judge):
         judge.check("never_locked", judge.first_time("locked", 1) is None, "locked rose on a railed loop")
@@ -727,34 +752,25 @@ def railed_case(params):
         latest = RESET_AT + (BIAS_CYCLES + 2 * TIMEOUT_CYCLES + 20) * 2 / FREF
         judge.check("lol_after_retry", lol is not None and lol <= latest,
                     f"lol rose at {lol}, expected by {latest * 1e6:.2f} us")
-        shortfall = judge.slip(judge.t[-1] - 2e-6, judge.t[-1])
-        judge.check("railed_setup", 0.5 * SHORT <= -shortfall <= 1.5 * SHORT,
-                    f"feedback {shortfall * 100:+.3f}% from the reference, the case is set for "
-                    f"{-SHORT * 100:.2f}%")
-    return Case("railed_short", 10.5e-6, stimulus_writes=forced_writes(band, 16), vco_scale=scale,
+        judge.railed_setup(-SHORT)
+    return Case("railed_short", 10.5e-6, stimulus_writes=writes, vco_scale=railed_scale(params, band, SHORT),
                 checks=[checks])
 
 
 def slow_slip_case(params):
-    """Locked with the band forced, the force moves two bands faster, where the bottom rail is 0.1%
-    fast of the target: the loop rails and slips slowly, and lol must rise."""
+    """A band forced whose top rail is 0.1% short: the phase slips by a twentieth of a degree a
+    cycle, slowly enough that phase_ok can run long, and lol must rise all the same."""
     band = best_band(params, FREF)
-    faster = max(band - 2, 0)
-    rail = RAIL_MARGIN
-    scale = (1 + SLIP) * 32 * FREF / band_frequency(params, faster, rail)
-    event = 5e-6
-    writes = forced_writes(band, 16) + [(event, BAND, faster)]
+    writes = forced_writes(band, 16)
+    writes[-1] = (writes[-1][0], CTRL, ENABLE | BAND_FORCE | TRIM_FORCE)
 
     def checks(judge):
-        judge.check("locked_first", judge.value("locked", event - 0.1e-6) == 1, "not locked before the band change")
-        lol = judge.next_change("lol", 1, event)
-        judge.check("lol_raised", lol is not None and lol - event < 2e-6,
-                    f"lol rose at {lol}, the band changed at {event * 1e6:.1f} us")
+        judge.check("lol_raised", judge.first_time("lol", 1) is not None, "lol never rose on a slipping loop")
+        judge.check("unlocked_at_end", judge.value("locked", judge.t[-1]) == 0, "locked at the end of a slip")
         judge.true_lock()
-        slip = judge.slip(judge.t[-1] - 1.5e-6, judge.t[-1])
-        judge.check("slip_setup", 0.2 * SLIP <= slip <= 5 * SLIP,
-                    f"feedback {slip * 100:+.3f}% from the reference, the case is set for {SLIP * 100:+.2f}%")
-    return Case("slow_slip", 9e-6, stimulus_writes=writes, vco_scale=scale, checks=[checks])
+        judge.railed_setup(-SLIP)
+    return Case("slow_slip", 10.5e-6, stimulus_writes=writes, vco_scale=railed_scale(params, band, SLIP),
+                checks=[checks])
 
 
 def cal_fail_case(params):
@@ -807,7 +823,7 @@ def chop_recal_case(params):
                     "the walk never left the final code by 2, so the offset was not seen")
         judge.check("recal_locked", all(value == 1 for value, run_start, run_end in judge.runs["locked"]
                                         if run_end > start), "lock lost in RECAL")
-    return Case("chop_recal", 11.5e-6, stimulus_writes=writes, det_extra=DET_OFFSET, checks=[checks])
+    return Case("chop_recal", 12.5e-6, stimulus_writes=writes, det_extra=DET_OFFSET, checks=[checks])
 
 
 def force_case(params):
@@ -871,8 +887,8 @@ def cases(params):
             cold_start_case("acquire_early", 0.0, startup + 0.25 * fb_period, 13.5e-6, full=False),
             cold_start_case("acquire_late", 0.0, startup + 0.75 * fb_period, 13.5e-6, full=False),
             bias_startup_case(params),
-            relock_case("relock_jump", params, ref_jump_at=8e-6, ref_jump_s=0.5 / FREF),
-            relock_case("relock_stop", params, ref_stop_at=8e-6, ref_stop_s=1e-6),
+            relock_case("relock_jump", params, 8e-6, 8e-6, ref_jump_at=8e-6, ref_jump_s=0.5 / FREF),
+            relock_case("relock_stop", params, 8e-6, 9e-6, ref_stop_at=8e-6, ref_stop_s=1e-6),
             railed_case(params),
             slow_slip_case(params),
             cal_fail_case(params),

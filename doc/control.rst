@@ -1,45 +1,316 @@
 Control logic
 =============
 
-``pll_ctrl`` is not written yet. This page holds the rules that it must keep, so that the
-logic bench can test each of them when it lands. The states and registers follow the plan
-(BIAS, SEARCH, ACQUIRE, CAL, RUN at 78.125 MHz, with the register port on ``clk_cfg``).
+``pll_ctrl`` (``rtl/``) is the synthesisable SystemVerilog that starts the PLL, chooses its band,
+declares lock and its loss, calibrates the I/Q trim and serves the register port. It runs on
+``clk_cfg``, the reference divided by 2 (78.125 MHz), and needs no register write to reach lock
+after ``rst_n`` rises. ``rst_n`` is asserted asynchronously and released on the second
+``clk_cfg`` edge. The feedback clock ``fb`` is counted in its own clock domain.
 
-Rules from the design reviews
------------------------------
+The design is split into a few modules:
 
-The first three rules were found by working concrete cases through the plan, and none of
-them has a test yet. Each is listed in ``signoff/pending`` until the logic bench covers it.
+.. list-table::
+   :header-rows: 1
+
+   * - Module
+     - Contents
+   * - ``pll_ctrl``
+     - Top level: reset synchronizer, input synchronizers and the registered outputs
+   * - ``sequencer``
+     - States, band search, acquisition, relock
+   * - ``fb_counter``
+     - Feedback counter in the ``fb`` domain and its Gray-code crossing into ``clk_cfg``
+   * - ``lock_monitor``
+     - ``phase_ok`` runs and misses, window flags and the cumulative count drift
+   * - ``calibration``
+     - Chopped binary search of the trim code, and the one-code tracking of RECAL
+   * - ``reg_block``
+     - Register port
+
+Normal start-up
+---------------
+
+After reset the logic waits in IDLE for one cycle and enters BIAS, where it turns on the bias,
+oscillator, dividers and pump together with the clamp, which holds ``vctrl`` at the window centre.
+The pump stays on from here, so releasing the clamp is the only event at ACQUIRE.
+
+BIAS lasts ``BIAS_CYCLES`` = 117 cycles (1.50 us, the start-up budget). It must outlast the slowest
+start-up measured at any corner. On the first schematics that was the clamp, which took 0.98 us at
+ss to bring ``vctrl`` from 0 V to within 10 mV of the window centre, after the bias cell's 62 ns,
+so the figure to exceed is 1.04 us. The oscillator settles in about 100 ns after its bias. The
+VCO's tail is being redesigned, so ``BIAS_CYCLES`` is a parameter and the logic bench checks the
+BIAS length against both this figure and the model's fitted start-up.
+
+SEARCH chooses the band on counts of ``fb`` over 256 reference cycles (128 ``clk_cfg`` cycles),
+each after 16 cycles of settling, so a count takes 1.84 us. At lock ``fb`` runs at the reference,
+so the target count is 256, and one count is 3900 ppm. Band 0 is the fastest and band 15 the
+slowest. Four binary decisions keep each bit of the band while the count is above 256, which
+leaves the slowest band that is still fast. One more count of the target's other neighbour then
+keeps whichever of the two counts is nearer 256, so the search takes 5 counts (9.2 us), or 4 when
+even band 15 is fast. For example, with the target between band 5 (count 258.3) and band 6 (count
+255.4), the decisions try bands 8, 4, 6 and 5, keep 5, count band 6 and keep it.
+
+ACQUIRE releases the clamp and declares lock after 256 reference cycles of ``phase_ok`` in a row.
+``phase_ok`` is renewed once a reference cycle and ``clk_cfg`` is half the reference, so it is
+sampled on both edges of ``clk_cfg``. The window flags are not looked at before the timeout of 313
+cycles (4 us), because the first pump pulses after the release can move ``vctrl`` past a window
+end while the band is right. At the timeout a flag chooses the direction of one band step
+(``vc_high`` steps to the faster band, ``vc_low`` to the slower), and the timer starts once more.
+A second timeout raises ``lol``.
+
+The first lock after reset runs CAL, and ``locked`` is already high while it runs. CAL ends in RUN
+with the code frozen and the detector's XOR core off (``en_det`` low).
+
+.. list-table:: States
+   :header-rows: 1
+
+   * - Code
+     - State
+     - Outputs
+     - Leaves when
+   * - 5
+     - IDLE
+     - everything off
+     - ``enable`` is set (the reset value)
+   * - 0
+     - BIAS
+     - bias, oscillator, dividers and pump on, clamp on
+     - 117 cycles have passed; to ACQUIRE directly when ``band_force`` is set
+   * - 1
+     - SEARCH
+     - as BIAS, band under test
+     - 5 counts (4 when band 15 is still fast)
+   * - 2
+     - ACQUIRE
+     - clamp off
+     - 256 reference cycles of ``phase_ok`` (to CAL, or to RUN once a code is frozen), or a
+       second timeout (``lol``)
+   * - 3
+     - CAL
+     - ``en_det``, ``det_chop``, ``cmp_az`` and ``cmp_clk`` driven by the calibration
+     - done or failed (to RUN), or loss of lock
+   * - 4
+     - RUN
+     - trim code frozen, ``en_det`` low
+     - loss of lock, a RECAL write (to RECAL) or a RELOCK write (to BIAS)
+   * - 6
+     - RECAL
+     - as CAL, one code step at a time
+     - done or failed (to RUN), or loss of lock
+
+Loss of lock and relock
+-----------------------
+
+While ``locked`` is high (CAL, RUN, RECAL) the logic watches for 4 missed ``phase_ok`` in a row,
+either window flag, and a cumulative count drift of at least 2. The drift adds up the error of
+every 512-reference-cycle window from the moment of lock, so a slip too slow to show in one
+window still builds up. Each of these raises ``lol`` (sticky) and drops ``locked``.
+
+With ``auto_relock`` set (its reset value), and on a RELOCK write, the logic goes back through BIAS,
+so that the clamp can settle from wherever ``vctrl`` was left, and then runs SEARCH and ACQUIRE.
+Once a code is frozen, the relock returns straight to RUN with that code. CAL runs only on the
+first lock after reset and on a RECAL write, because the specification freezes the code until a
+register write recalibrates. Without ``auto_relock`` the logic stays where it is after ``lol``
+until a RELOCK write.
+
+The reference also clocks the logic, so a stopped reference stops the logic too. Loss of lock is
+then seen within a few cycles of the reference's return.
+
+I/Q calibration
+---------------
+
+The detector's XOR and the comparator have random offsets of a few degrees, more than the
+0.5 deg that the I/Q budget allows. CAL therefore searches twice. It first auto-zeroes the
+comparator (``cmp_az`` high for 16 cycles with ``cmp_clk`` low), then runs a 5-bit binary search
+of ``trim`` with ``det_chop`` low. A second search follows with ``det_chop`` high, which inverts the
+detector's Q input, and with the comparator's sense inverted in the logic, so that one search rule
+serves both. An offset moves the two crossings apart by the same amount in opposite directions, so
+their mean is free of it. The frozen code is ``(c1 + c2 + 1) / 2`` rounded down, where ``c1`` and
+``c2`` are the last codes below each crossing.
+
+Each decision waits 8 cycles after a code change for the detector's averager (two poles of about
+10 ns), strobes ``cmp_clk`` for one cycle, and reads ``cmp_out`` through a synchronizer 4 cycles
+later. Each search ends by deciding again at its code and the code above, which must disagree. A
+search that ends at code 0 or 31, or whose final pair does not flip, sets ``cal_fail``. The code
+then returns to 16 and the logic goes on to RUN, because the clocks are still locked.
+
+The comparator decides high when the error is positive for rising codes, which holds when the
+fitted ``fit_det_gain`` and ``fit_trim_slope`` have the same sign. Should the circuits give them
+opposite signs, ``TRIM_INVERT`` must be set.
+
+RECAL runs while the clocks are in use, so it never jumps. It starts from the frozen code and
+steps one code per decision towards the crossing with ``det_chop`` low, then with ``det_chop``
+high towards the other crossing, and finally walks one code at a time to their mean. A crossing
+past either end sets ``cal_fail`` and walks back to the old code. With a detector offset of 2 deg
+and a trim step of 0.45 deg the walk reaches about 4 codes either side of the final code, which
+is 2 deg of live I/Q error while RECAL runs.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Description
+   * - ``clk_cfg``
+     - in
+     - Logic clock, the reference divided by 2
+   * - ``rst_n``
+     - in
+     - Reset, active low
+   * - ``fb``
+     - in
+     - Feedback clock, up to 180 MHz during the search
+   * - ``phase_ok``
+     - in
+     - Lock detector output, renewed each reference cycle
+   * - ``vc_low``, ``vc_high``
+     - in
+     - Window flags of ``vctrl``
+   * - ``cmp_out``
+     - in
+     - Comparator decision, high when the averaged detector output is positive
+   * - ``reg_we``, ``reg_addr[2:0]``, ``reg_wdata[7:0]``
+     - in
+     - Register port, synchronous to ``clk_cfg``
+   * - ``reg_rdata[7:0]``
+     - out
+     - Register addressed one cycle earlier
+   * - ``band[3:0]``, ``trim[4:0]``
+     - out
+     - Band and trim code
+   * - ``en_bias``, ``en_vco``, ``en_div``, ``en_cp``
+     - out
+     - Enables, all high from BIAS on
+   * - ``clamp``
+     - out
+     - Holds ``vctrl`` at the window centre in BIAS and SEARCH
+   * - ``en_det``, ``det_chop``
+     - out
+     - Detector XOR core enable and input chop, used in CAL and RECAL only
+   * - ``cmp_clk``, ``cmp_az``
+     - out
+     - Comparator strobe and auto-zero
+   * - ``locked``, ``lol``, ``cal_done``, ``cal_fail``
+     - out
+     - Status, as in STATUS
+   * - ``state[2:0]``
+     - out
+     - State code
+
+Every output comes from a flop, one ``clk_cfg`` cycle after the state that sets it.
+
+Registers
+---------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Addr
+     - Register
+     - Bits
+   * - 0
+     - CTRL
+     - 0 ``enable`` (reset 1), 1 ``recal`` (write 1 to start, reads 0), 2 ``relock`` (write 1 to
+       start, reads 0), 3 ``auto_relock`` (reset 1), 4 ``band_force``, 5 ``trim_force``
+   * - 1
+     - STATUS
+     - 0 ``locked``, 1 ``lol`` (sticky, write 1 to clear), 2 ``cal_done``, 3 ``cal_fail``,
+       4 ``vc_low``, 5 ``vc_high``
+   * - 2
+     - BAND
+     - Reads the band in use. A write sets the forced band (reset 8)
+   * - 3
+     - TRIM
+     - Reads the code in use. A write sets the forced code (reset 16)
+   * - 4
+     - LOCKCFG
+     - 7:4 run length, lock after 16 x (value + 1) reference cycles of ``phase_ok`` (reset 15,
+       256 cycles), 3:0 count tolerance, loss of lock at a drift of this many counts, 0 turning
+       the drift check off (reset 2)
+   * - 5
+     - COUNT
+     - Signed, the last search count less 256, or the cumulative drift while locked
+   * - 6
+     - STATE
+     - 2:0 state code
+
+STATUS has no room for the state beside its six flags, so the state reads at address 6.
+
+With ``band_force`` set the band is the BAND register's at once, SEARCH is skipped and ACQUIRE
+takes no band step. With ``trim_force`` set the code is the TRIM register's at once, and CAL and
+RECAL are skipped. Clearing ``trim_force`` returns to the frozen code.
+
+Simulation model
+----------------
+
+``model/pll_ctrl.spice`` holds ``pll_ctrl_model``, which runs the logic through ngspice's d_cosim
+with the Verilator library ``build/cosim/pll_ctrl.so`` (``make cosim``). Its pins are analog at
+0 and ``supply`` (default ``fit_vdd``), through bridges with picosecond delays. The including deck
+defines the library's absolute path as ``.param pll_ctrl_library="..."``; ngspice stops with a
+formula error when it is missing. The library is built by ``vlnggen`` from ``rtl/cosim/pll_ctrl.v``,
+which gathers the inputs into one vector and the outputs into a 32-bit vector and a 1-bit one,
+because ngspice's Verilator shim reads each port through an ``int``. Verilator lists the 1-bit
+vector first, and the ``cosim`` rule checks that order in the generated ``outputs.h``.
+
+``make -C rtl synth`` maps the design with Yosys and fails on any latch, and ``make -C rtl reset``
+runs the Icarus reset test.
+
+Verification
+------------
+
+The ``logic`` bench (``benches/logic.py``) first runs the reset test in Icarus. Every output bit
+must be 0 or 1 from the first assertion of ``rst_n`` on, through a start-up, a RECAL write and a
+second reset asserted between clock edges. It prints ``unknown_outputs``.
+
+It then fits the behavioural model at tt and runs each case below through
+``benches/model_closed.sp``, with the logic closing its loops around the model. Every check that
+fails is named on stderr, and the bench prints ``failures``, ``cases`` and ``checks``. Some checks
+apply to every case that gets that far. ``locked`` may only be high while the phase error at each
+reference edge stays inside the lock detector's window (``fit_lock_sample`` less
+``fit_pfd_reset``), allowing 20 reference cycles for the reaction to a loss. The search must keep
+the band whose count at the clamp level is nearest 256, or its neighbour when the two are within
+2 counts. A frozen code must lie within 1 code of the fitted zero error code.
 
 .. list-table::
    :header-rows: 1
 
    * - Rule
-     - Why
-     - Case for the logic bench
-   * - In ACQUIRE, ignore ``vc_low`` and ``vc_high`` until the 4 us timeout, and then use them
-       only to choose the direction of the band step.
-     - With the clamp released at an arbitrary feedback phase, the first pump pulses move
-       ``vctrl`` by about 0.7 V (400 uA into C2, 10 kOhm to C1), past a window end, while the band
-       is right. Acting on the flag at once steps to a wrong band.
-     - Cold start from several early and late feedback phases, each locking in the band that the
-       search chose.
-   * - BIAS lasts longer than the slowest start-up of the bias, the VCO and the clamp, measured
-       from enable to settled frequency with transistors at every corner.
-     - 64 cycles of ``clk_cfg`` are 0.82 us. A band decision made on a stopped or detuned VCO
-       cannot be undone by the binary search. On the schematics the bias settles within 2% in
-       62 ns at ss, but the clamp takes 0.98 us at ss to bring vctrl from 0 V to within 10 mV of
-       the window centre, so 64 cycles are not enough.
-     - The model's oscillator starts after the measured delay, and cold start still locks.
-   * - When ACQUIRE succeeds and a valid frozen trim code exists, go straight to RUN. CAL runs on
-       the first lock after reset and on a RECAL write only.
-     - The specification freezes the trim code until a register write recalibrates. A relock
-       through CAL would replace a good code without a write, and could lose it if the search
-       fails.
-     - Loss of lock in RUN with ``auto_relock`` set: after relock the trim code is unchanged and
-       CAL was not entered.
+     - Case
+   * - Cold start at the reference's nominal and both 2% ends: the state sequence, BIAS length,
+       pump on under the clamp from BIAS, at most 6 counts, the band, lock within 20 us, CAL and
+       the frozen code in RUN with the detector off
+     - ``cold_nominal``, ``cold_fast``, ``cold_slow``
+   * - ACQUIRE ignores the window flags until its timeout, with the clamp released at other
+       feedback phases (the bench prints the phase at the release and any flag raised before lock)
+     - ``acquire_early``, ``acquire_late``, and the cold starts
+   * - BIAS outlasts the start-up, with the oscillator starting 1.04 us after its enable, and the
+       search still finds the band
+     - ``bias_startup``
+   * - Loss of lock on a half-cycle reference phase jump and on a reference stopped for 1 us, each
+       relocking through BIAS, SEARCH and ACQUIRE to RUN with the trim code kept and CAL not
+       entered
+     - ``relock_jump``, ``relock_stop``
+   * - A loop railed 0.4% short never reads locked, and ``lol`` rises after the retry
+     - ``railed_short``
+   * - A loop railed 0.1% short, which slips slowly, raises ``lol``
+     - ``slow_slip``
+   * - Calibration that cannot succeed (12 deg of I/Q error) sets ``cal_fail`` and ``cal_done``,
+       freezes code 16, and the clocks stay locked
+     - ``cal_fail``
+   * - A 2 deg detector offset is removed by the chopped search, and a RECAL write walks the live
+       code with no step over one code
+     - ``chop_recal``
+   * - ``band_force`` and ``trim_force``, with BAND, TRIM, LOCKCFG and STATE read back
+     - ``force``
+   * - Reset in the middle of CAL: every output at its reset value, then a full restart with a
+       passing calibration
+     - ``reset_cal``
 
-The fourth case of the same review concerned the lock detector and is built into the
-``lock_det`` cell: it samples ``up`` and ``dn`` a fixed delay after the earlier of the reference
-and feedback edges, and asserts ``phase_ok`` only when both are low, so a feedback edge that comes
-early is seen as well as a late one.
+The railed and slipping cases force a band and scale the oscillator so that the band's top rail
+(``fit_vdd`` less 20 mV) falls short of the target by the stated amount. Each checks its own
+set-up from the feedback's measured frequency over its last 2 us, and fails when that is off by
+more than a factor of 2. The cases other than the cold starts, the acquisition phases and
+``bias_startup`` force the band just after reset to skip the 9.2 us search.
