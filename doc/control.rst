@@ -134,9 +134,11 @@ later. Each search ends by deciding again at its code and the code above, which 
 search that ends at code 0 or 31, or whose final pair does not flip, sets ``cal_fail``. The code
 then returns to 16 and the logic goes on to RUN, because the clocks are still locked.
 
-The comparator decides high when the error is positive for rising codes, which holds when the
-fitted ``fit_det_gain`` and ``fit_trim_slope`` have the same sign. Should the circuits give them
-opposite signs, ``TRIM_INVERT`` must be set.
+The search rule needs to know which way the comparator turns as the code rises. ``cmp_out`` is
+high for a positive detector output, and the fit at tt gives a detector gain of +2.8 mV/deg and a
+trim slope of -0.43 deg per code, so the comparator is high below the crossing. ``TRIM_INVERT``
+(set) says so. It belongs to the circuits, not to a corner, and must change only if the trim or
+the detector is rewired.
 
 RECAL runs while the clocks are in use, so it never jumps. It starts from the frozen code and
 steps one code per decision towards the crossing with ``det_chop`` low, then with ``det_chop``

@@ -2,7 +2,7 @@
 module pll_ctrl #(
     parameter int   BIAS_CYCLES    = 117,
     parameter int   TIMEOUT_CYCLES = 313,
-    parameter logic TRIM_INVERT    = 1'b0
+    parameter logic TRIM_INVERT    = 1'b1
 ) (
     input  logic       clk_cfg,
     input  logic       rst_n,
