@@ -22,12 +22,14 @@ WINDOW_TOP_MARGIN = 0.45
 WINDOW_NAMES = ("lo", "mid", "hi")
 CONTROL_TOLERANCE = 1e-3
 
-# I/Q run: the divider is driven at 5.0 GHz through half the tank's 173 ohm at the taps, with the
-# tank's design swing of 0.66 V differential peak around the 1.0 V centre tap.
+# I/Q run: the divider is driven at 5.0 GHz through half the tank's 173 ohm at the taps, around the
+# 1.0 V centre tap, with the swing that the VCO table's run gave in the band nearest 5.0 GHz at the
+# window centre.
 CLOCK = 5.0e9
 TAP_DC = 1.0
-TAP_SWING = 0.66
 TAP_OHMS = 86.5
+SWING_SPAN = 4e-9
+MIN_SWING = 0.1
 TRIM_MID = 16
 TRIM_CODES = (16, 24, 8)
 TRIM_FIRST = 16e-9
@@ -230,7 +232,25 @@ def iq_figures(waves, windows):
     }, codes, errors, means
 
 
-def measure_iq(folder, vdd, swing=TAP_SWING):
+def tap_swing(folder, table):
+    """Differential peak swing at the taps over the end of the VCO table's run in the band nearest
+    5.0 GHz at the window centre. The table's own run files are read, so no VCO run is repeated."""
+    band = int(np.argmin(np.abs(np.asarray(table)[:, 1] - CLOCK)))
+    path = Path(folder) / "vco_table" / f"b{band:02d}_c1.txt"
+    try:
+        waves = read_wrdata(str(path))
+        t = column(waves, "time")
+        tail = t >= t[-1] - SWING_SPAN
+        difference = (column(waves, "v(tap_p)") - column(waves, "v(tap_n)"))[tail]
+    except ValueError as error:
+        raise ValueError(f"fit: tap swing of band {band}: {error}") from None
+    swing = 0.5 * float(difference.max() - difference.min())
+    if tail.sum() < 100 or swing < MIN_SWING:
+        raise ValueError(f"fit: tap swing of band {band} is {swing:.3f} V over {tail.sum()} points of {path}")
+    return band, swing
+
+
+def measure_iq(folder, vdd, swing):
     windows = iq_windows()
     parameters = {"tap_dc": TAP_DC, "swing": swing, "fclk": CLOCK, "rtap": TAP_OHMS, "edge": TRIM_EDGE,
                   "t_b": TRIM_FIRST, "t_c": TRIM_FIRST + TRIM_DWELL, "t_stop": windows[-1][2]}
@@ -375,19 +395,31 @@ def fit(folder, vdd):
         figures = measure(folder, vdd)
         params.update(figures)
         report(params, figures)
-    figures, level = measure_iq(folder, vdd)
-    figures.update(measure_comparator(folder, vdd, level))
-    params.update(figures)
-    report(params, figures)
     cpu = {"own": children_cpu() - start}
 
-    for part, measure in (("pump", pump_figures), ("vco", vco_table_figures),
-                          ("vco_startup", vco_startup_figures)):
+    for part, measure in (("pump", pump_figures), ("vco", vco_table_figures)):
         before = children_cpu()
         figures = measure(folder, vdd, controls)
         cpu[part] = children_cpu() - before
         params.update(figures)
         report(params, figures)
+
+    before = children_cpu()
+    table = [[params[f"fit_f_b{band}_{name}"] for name in WINDOW_NAMES] for band in range(BANDS)]
+    band, swing = tap_swing(folder, table)
+    print(f"fit_iq_band = {band}")
+    print(f"fit_iq_swing_v = {swing:.4g}")
+    figures, level = measure_iq(folder, vdd, swing)
+    figures.update(measure_comparator(folder, vdd, level))
+    params.update(figures)
+    report(params, figures)
+    cpu["own"] += children_cpu() - before
+
+    before = children_cpu()
+    figures = vco_startup_figures(folder, vdd, controls)
+    cpu["vco_startup"] = children_cpu() - before
+    params.update(figures)
+    report(params, figures)
 
     write_params(folder, params)
     for part, seconds in cpu.items():

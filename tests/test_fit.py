@@ -181,6 +181,26 @@ def test_comparator_flip_wrong_sense_or_no_turn_fails():
         fit.comparator_flip(waves, VDD, start)
 
 
+# tap swing from the VCO table's runs
+
+def test_tap_swing_of_the_band_nearest_5ghz(tmp_path):
+    table = np.array([[5.2e9, 5.3e9, 5.4e9], [4.9e9, 4.97e9, 5.05e9], [4.8e9, 4.85e9, 4.9e9]])
+    write_tank(tmp_path / "vco_table" / "b01_c1.txt", 0.66)
+    write_tank(tmp_path / "vco_table" / "b02_c1.txt", 0.3)
+    band, swing = fit.tap_swing(tmp_path, table)
+    assert band == 1
+    assert swing == pytest.approx(0.66, rel=2e-3)
+
+
+def test_tap_swing_missing_or_flat_fails(tmp_path):
+    table = np.array([[5.2e9, 5.3e9, 5.4e9], [4.9e9, 4.97e9, 5.05e9]])
+    with pytest.raises(ValueError, match="band 1"):
+        fit.tap_swing(tmp_path, table)
+    write_tank(tmp_path / "vco_table" / "b01_c1.txt", 0.02)
+    with pytest.raises(ValueError, match="swing of band 1 is 0.020"):
+        fit.tap_swing(tmp_path, table)
+
+
 # ngspice log check
 
 def test_failed_run_patterns():
@@ -197,11 +217,25 @@ def test_failed_run_patterns():
 
 # the whole fit, with the other benches' functions standing in
 
+def write_tank(path, swing, frequency=5.0e9, stop=12e-9):
+    t = np.arange(0.0, stop, 4e-12)
+    tap = 0.5 * swing * np.sin(2 * np.pi * frequency * t)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    rows = ["time v(tap_p) v(tap_n) v(xvco.ctap)"]
+    rows += [f"{a:.9e} {1.0 + b:.9e} {1.0 - b:.9e} 1.0" for a, b in zip(t, tap)]
+    path.write_text("\n".join(rows) + "\n")
+
+
 def stand_ins(monkeypatch, table=None, controls=CONTROLS, startup=12e-9):
     vco = types.ModuleType("vco")
-    vco.vco_table = lambda folder, vdd, points: (np.add.outer(5.5e9 - 60e6 * np.arange(16),
-                                                              150e6 * (np.array(points) - 0.85))
-                                                 if table is None else table)
+
+    def vco_table(folder, vdd, points):
+        frequencies = np.add.outer(5.5e9 - 60e6 * np.arange(16), 150e6 * (np.array(points) - 0.85))
+        for band in range(16):
+            write_tank(folder / "vco_table" / f"b{band:02d}_c1.txt", 0.5 + 0.01 * band)
+        return frequencies if table is None else table
+
+    vco.vco_table = vco_table
     vco.vco_startup = lambda folder, vdd: startup
     pump = types.ModuleType("pump")
     pump.pump_figures = lambda folder, vdd: {"controls": list(controls), "iup": [410e-6, 400e-6, 380e-6],
@@ -214,9 +248,9 @@ def stand_ins(monkeypatch, table=None, controls=CONTROLS, startup=12e-9):
         monkeypatch.setitem(sys.modules, module.__name__, module)
     monkeypatch.setattr(fit, "measure_filter", lambda folder, vdd: {"fit_r": 1e4, "fit_c1": 24e-12, "fit_c2": 1.6e-12})
     monkeypatch.setattr(fit, "measure_monitor", lambda folder, vdd: {"fit_vc_low": 0.347, "fit_vc_high": 1.351})
-    monkeypatch.setattr(fit, "measure_iq", lambda folder, vdd: ({"fit_iq_mid": 0.01, "fit_trim_slope": -0.43,
-                                                                 "fit_det_gain": 2.9e-3, "fit_det_offset": 4e-5},
-                                                                1.59))
+    monkeypatch.setattr(fit, "measure_iq", lambda folder, vdd, swing: ({"fit_iq_mid": 0.01, "fit_trim_slope": -0.43,
+                                                                        "fit_det_gain": 2.9e-3,
+                                                                        "fit_det_offset": 4e-5}, 1.59))
     monkeypatch.setattr(fit, "measure_comparator", lambda folder, vdd, level: {"fit_cmp_offset": -1e-5})
 
 
@@ -232,6 +266,8 @@ def test_fit_writes_every_parameter(monkeypatch, tmp_path, capsys):
         assert float(written[name]) == pytest.approx(params[name], rel=1e-8)
         assert float(printed[name]) == pytest.approx(params[name], rel=1e-5)
     assert "fit_cpu_s" in printed
+    assert float(printed["fit_iq_band"]) == 8
+    assert float(printed["fit_iq_swing_v"]) == pytest.approx(0.58, rel=3e-3)
     assert params["fit_win_mid"] == pytest.approx(0.85)
     assert params["fit_f_b0_hi"] == pytest.approx(5.5e9 + 150e6 * 0.5)
     assert params["fit_f_b15_lo"] == pytest.approx(5.5e9 - 900e6 - 150e6 * 0.5)
