@@ -14,5 +14,5 @@ At ff the 0.46 V case is the odd one out, with 0.90 deg of error at code 16 agai
 The tank's swing used to span about 0.46 V (ss, band 0, window bottom) to 0.96 V (ff, band 0, window top) in earlier VCO runs (notes, start-up margin at ss and end swing at ff), which at ff would have put the step at 0.35 deg a code, under the 0.39 deg that the trim needs for 6 deg of reach from the zero point.
 
 The fit therefore drives the divider with the swing that the VCO table's own run shows over its last 4 ns in the band nearest 5.0 GHz at the window centre, read from that run's waveform file, and prints it as `fit_iq_swing_v`.
-With the VCO's amplitude loop this was 0.61 V in band 9 at ff, which gives a step of 0.395 deg a code there (model bench at ff, schematic), only just above 0.39 deg.
+With the VCO's amplitude loop this was 0.61 V in band 9 at ff, which gives a step of 0.395 deg a code there (the fit's I/Q run at ff with that swing, schematic), only just above 0.39 deg.
 We have not changed the trim. The I/Q bench's own sweep of every code at 4.90, 5.00 and 5.10 GHz is what judges the step.
