@@ -29,3 +29,37 @@ The same run with the swing at 0.46 and 0.96 to 1.0 V moved the trim slope by up
 trim step and tap swing). The first full fit at tt stopped in the lock detector's run, which was
 still being written, and the VCO table alone took 265 s of CPU before it refused a point that moved
 0.249 MHz (band 0 at 1.35 V); both functions were work in progress at the time.
+
+## Model bench runs, 2026-12-22
+
+`signoff sim signoff/pll.toml model --corner C`: the whole fit, with the VCO's and the pump's and
+lock detector's functions as they stood in the work tree, followed by the model bench. I/Q run at
+the design swing of 0.66 V in these three runs.
+
+| Run | Corner | Outcome | Fit CPU (s) |
+|---|---|---|---|
+| 1 | tt | Every parameter fitted and written; the model bench then gave lock time 12.94 us, phase margin 60.87 deg, bandwidth 3.569 MHz | 439.7 in all (not split by part) |
+| 2 | ss | Stopped in `vco.vco_startup`: the frequency still moved more than 0.2 MHz within the last 20 ns of the start-up run. The fit's own figures, the pump's and the lock detector's were printed | not printed |
+| 3 | ff | Every parameter fitted and written; model bench: lock time 13.12 us, phase margin 61.5 deg, bandwidth 2.918 MHz | 744.2: own decks 60.1, pump and lock detector 17.7, VCO table 601.6, VCO start-up 64.9 |
+
+| Figure | tt (run 1) | ss (run 2) | ff (run 3) |
+|---|---|---|---|
+| fit_r (Ohm) | 9995 | 11922 | 8382 |
+| fit_c1, fit_c2 (pF) | 24.19, 1.609 | 27.14, 1.806 | 21.39, 1.422 |
+| fit_vc_low, fit_vc_high (V) | 0.3469, 1.3510 | 0.3502, 1.2830 | 0.3604, 1.4190 |
+| fit_iq_mid (deg) | 0.004 | 0.007 | -0.040 |
+| fit_trim_slope (deg a code) | -0.4285 | -0.4167 | -0.3873 |
+| fit_det_gain (mV/deg), fit_det_offset (uV) | 2.803, 33.6 | 2.752, -7.2 | 2.981, 18.4 |
+| fit_cmp_offset (uV) | -9.4 | -23.8 | 0.9 |
+| fit_iup (uA, lo mid hi) | 396.3 394.8 384.8 | 406.4 405.2 396.8 | 403.4 401.9 395.0 |
+| fit_idn (uA, lo mid hi) | 382.9 400.6 402.8 | 393.9 410.0 412.0 | 391.3 412.4 416.1 |
+| fit_idle (mV, lo mid hi) | 86.7 -17.5 -83.9 | 51.4 -3.1 -36.4 | 44.7 -7.5 -42.2 |
+| fit_vclamp (V), fit_rclamp (Ohm) | 0.8411, 2201 | 0.8048, 1843 | 0.8865, 914 |
+| fit_cp_enable (ns) | 115.3 | 111.7 | 113.9 |
+| fit_pfd_reset (ps), fit_lock_sample (ns) | 327, 1.142 | 418, 1.499 | 210, 0.875 |
+| fit_vco_startup (ns) | 167.6 | not measured | 214.7 |
+
+The fit's CPU is over its 5 minutes at both corners that finished, almost all of it in the VCO
+table. The tap swing of the VCO table's run at ff was 0.61 V in band 9, the band nearest 5.0 GHz
+at the window centre; the fit now drives the I/Q divider with that swing (notes, trim step and tap
+swing).
