@@ -1,8 +1,6 @@
 #!/usr/bin/env python3
-"""Device stress of the VCO and its divider load at the largest tank swing."""
+"""Device stress of the VCO and its divider load, from enable through the settled swing."""
 
-import os
-import subprocess
 import sys
 from pathlib import Path
 
@@ -10,97 +8,50 @@ HERE = Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE))
 
 from measure import netlist_devices, read_wrdata, terminal_stress  # noqa: E402
+from vco import VCO, band_levels, env, run_deck, window, write_setup  # noqa: E402
 
-ROOT = HERE.parent
-VCO = ROOT / "circuits" / "vco.spice"
-
-Q_HIGH = 12
-WINDOW_LOW = 0.35
-WINDOW_TOP_MARGIN = 0.45
-RUN = 80e-9
+DECK = HERE / "stress.sp"
 STEP = 4e-12
+RUN = 200e-9
 
-DUT = """xvco tap_p tap_n vctrl band0 band1 band2 band3 ibias en vdd 0 vco q={q}
-xdiv tap_p tap_n i_p i_n q_p q_n ibias_div en vdd 0 div2_iq""".format(q=Q_HIGH)
-
-
-def env(name):
-    value = os.environ.get(name)
-    if not value:
-        sys.exit(f"stress: {name} is not set")
-    return value
+# the deck's instances whose devices are judged; the coil is a model, not a device
+DUT = ["xvco tap_p tap_n vctrl band0 band1 band2 band3 ib_vco en vdd 0 vco q=12",
+       "xdiv tap_p tap_n i_p i_n q_p q_n ib_div en vdd 0 div2_iq"]
 
 
 def main():
-    header = env("SIGNOFF_HEADER")
-    netlist = env("SIGNOFF_NETLIST")
-    rundir = Path(env("SIGNOFF_DIR"))
+    folder = Path(env("SIGNOFF_DIR"))
     vdd = float(env("SIGNOFF_VDD"))
-    rundir.mkdir(parents=True, exist_ok=True)
+    folder.mkdir(parents=True, exist_ok=True)
+    write_setup(folder)
 
-    text = Path(netlist).read_text() + "\n" + VCO.read_text()
-    devices = [(path, nodes) for path, nodes in netlist_devices(text, DUT.splitlines())
+    text = Path(env("SIGNOFF_NETLIST")).read_text() + "\n" + VCO.read_text()
+    devices = [(path, nodes) for path, nodes in netlist_devices(text, DUT)
                if not path.startswith("xvco.xcoil.")]
     nodes = sorted({node for _, terminals in devices for node in terminals if node != "0"})
 
     # band 0 and the highest band, each at both window ends
-    top = vdd - WINDOW_TOP_MARGIN
-    cases = [(0, WINDOW_LOW), (0, top), (15, WINDOW_LOW), (15, top)]
-    control = ["set num_threads=1", "set wr_singlescale", "set wr_vecnames", "save " + " ".join(nodes)]
-    paths = []
-    for band, vc in cases:
-        for bit in range(4):
-            control.append(f"alterparam band{bit}={vdd if band >> bit & 1 else 0}")
-        path = rundir / f"stress_band{band:02d}_{vc:.2f}.txt"
-        paths.append(path)
-        control += [f"alterparam control={vc:.4f}", "reset",
-                    f"tran {STEP:g} {RUN:g} 0 {STEP:g}",
-                    f"wrdata {path} " + " ".join(nodes), "destroy all"]
-    control.append("quit")
-
-    deck = rundir / "stress.sp"
-    deck.write_text(f"""* VCO and divider device stress
-.include "{header}"
-.include "{netlist}"
-.include "{VCO}"
-
-vsupply vdd 0 {vdd}
-ibias vdd ibias 20u
-idiv vdd ibias_div 20u
-ven en 0 {vdd}
-vband0 band0 0 {{band0}}
-vband1 band1 0 {{band1}}
-vband2 band2 0 {{band2}}
-vband3 band3 0 {{band3}}
-vcontrol vcontrol 0 {{control}}
-rcontrol vcontrol vctrl 10k
-ccontrol vctrl 0 1.6p
-.param band0=0 band1=0 band2=0 band3=0 control={vdd / 2}
-
-{DUT}
-ci_p i_p 0 40f
-ci_n i_n 0 40f
-cq_p q_p 0 40f
-cq_n q_n 0 40f
-ikick tap_p tap_n pulse(0 2m 20p 10p 10p 40p)
-
-.control
-{chr(10).join(control)}
-.endc
-.end
-""")
-    log = rundir / "stress.log"
-    with open(log, "w") as handle:
-        result = subprocess.run(["ngspice", "-b", str(deck)], cwd=rundir, stdout=handle,
-                                stderr=subprocess.STDOUT)
-    if result.returncode != 0:
-        sys.exit(f"stress: ngspice exited with {result.returncode}, see {log}")
+    low, _, top = window(vdd)
+    cases = [(0, low), (0, top), (15, low), (15, top)]
+    names = [f"stress_band{band:02d}_{control:.2f}" for band, control in cases]
+    levels = [band_levels(band, vdd) for band, _ in cases]
+    lines = [".control",
+             f"set stress_nodes = ( {' '.join(nodes)} )",
+             f"set case_names = ( {' '.join(names)} )"]
+    for bit in range(4):
+        lines.append(f"set case_band{bit} = ( {' '.join(f'{level[bit]:g}' for level in levels)} )")
+    lines += [f"set case_control = ( {' '.join(f'{control:.4f}' for _, control in cases)} )",
+              f"set case_step = {STEP:g}", f"set case_stop = {RUN:g}", ".endc"]
+    (folder / "cases.spice").write_text("\n".join(lines) + "\n")
+    for name in names:
+        (folder / f"{name}.txt").unlink(missing_ok=True)
+    run_deck(folder, DECK, "stress")
 
     worst = (-1.0, None, None)
-    for path in paths:
-        waves = read_wrdata(path)
+    for name in names:
+        waves = read_wrdata(folder / f"{name}.txt")
         if waves["time"][-1] < 0.99 * RUN:
-            sys.exit(f"stress: {path} stops at {waves['time'][-1]:.3g} s")
+            raise ValueError(f"{name} stops at {waves['time'][-1]:.3g} s")
         found = terminal_stress(waves, devices)
         if found[0] > worst[0]:
             worst = found

@@ -39,7 +39,7 @@ DRIFT_LIMIT = 0.2e6
 POINT_STOP = 12e-9
 POINT_START = 4e-9
 CHANGE_STOP = 28e-9
-COLD_STOP = 60e-9
+COLD_STOP = 100e-9
 RETRY_STOP = 28e-9
 RETRIES = 3
 END_AVERAGE = 2e-9
@@ -118,6 +118,7 @@ def run_points(folder, vdd, points, name="points"):
     fields = [("point_control", "control", ".5f"), ("point_q", "q", "g"),
               ("point_kick", "kick", "g"), ("point_preset", "preset", "d"),
               ("point_ctap", "ctap", ".6f"), ("point_vgb", "vgb", ".6f"),
+              ("point_ctl", "ctl", ".6f"), ("point_ci", "ci", ".6f"),
               ("point_step", "step", "g"), ("point_start", "start", "g"),
               ("point_stop", "stop", "g"), ("point_tail", "tail", "g"),
               ("point_nodes", "nodes", "d")]
@@ -132,9 +133,14 @@ def run_points(folder, vdd, points, name="points"):
     return {point["name"]: read_wrdata(folder / f"{point['name']}.txt") for point in points}
 
 
-def make_point(name, band, control, preset, stop, q=Q_NOMINAL, ctap=0.0, vgb=0.0):
+PRESETS = {"ctap": "v(xvco.ctap)", "vgb": "v(xvco.xcore.vgb)", "ctl": "v(xvco.xcore.ctl)",
+           "ci": "v(xvco.xcore.ci)"}
+
+
+def make_point(name, band, control, preset, stop, q=Q_NOMINAL, values=None):
+    values = values or {key: 0.0 for key in PRESETS}
     return {"name": name, "band": band, "control": control, "q": q, "kick": KICK,
-            "preset": preset, "ctap": ctap, "vgb": vgb, "step": STEP,
+            "preset": preset, **values, "step": STEP,
             "start": stop - (POINT_STOP - POINT_START), "stop": stop, "tail": END_AVERAGE,
             "nodes": 0}
 
@@ -206,9 +212,9 @@ def measure_points(folder, vdd, bands, controls, q=Q_NOMINAL):
             f_early, f_late, _ = results[point["name"]]
             if abs(f_late - f_early) > DRIFT_LIMIT:
                 record = waves[point["name"]]
+                values = {key: end_average(record, node, END_AVERAGE) for key, node in PRESETS.items()}
                 retry.append(make_point(point["name"], point["band"], point["control"], 2, RETRY_STOP, q,
-                                        end_average(record, "v(xvco.ctap)", END_AVERAGE),
-                                        end_average(record, "v(xvco.xcore.vgb)", END_AVERAGE)))
+                                        values))
         if not retry:
             break
         retries += len(retry)
@@ -317,9 +323,9 @@ def vco_startup(folder, vdd, band=STARTUP_BAND, control=None, q=Q_NOMINAL):
     return seconds
 
 
-def startup_case(folder, vdd, band, control, q):
+def startup_case(folder, vdd, band, control, q, stop=STARTUP_STOP):
     """Start-up from enable at one band and control: (ok, seconds, final swing)."""
-    waves = startup_record(folder, vdd, band, control, q, name=f"startup_b{band:02d}")
+    waves = startup_record(folder, vdd, band, control, q, stop, f"startup_b{band:02d}")
     t, vd = differential(waves)
     swing = float(np.abs(vd[t >= t[-1] - 20e-9]).max())
     if swing < MIN_AMPLITUDE:

@@ -1,7 +1,8 @@
 * VCO tuning points: bias cell, I/Q divider load, each point preset from the one before
 .include setup.spice
 .include points.spice
-.param band0=0 band1=0 band2=0 band3=0 control=0.9 qcoil=11 kick=10m preset_ctap=1 preset_vgb=0.6
+.param band0=0 band1=0 band2=0 band3=0 control=0.9 qcoil=11 kick=10m
+.param preset_ctap=1 preset_vgb=0.6 preset_ctl=1.2 preset_ci=1.2
 
 vsupply vdd 0 {vdd}
 ven en 0 {vdd}
@@ -33,9 +34,10 @@ cq_n q_n 0 40f
 * differential kick that puts the tank near its final swing at once
 ikick tap_p tap_n pulse(0 {kick} 20p 10p 10p 40p)
 
-* The common-mode loop's slow nodes start where the last point ended, so the
-* tank starts at its settled bias and the varactor slices are not disturbed.
+* The common-mode and amplitude loops start where the last point ended, so the
+* tank starts at its settled bias and current and the varactor slices are not disturbed.
 .ic v(xvco.ctap)={preset_ctap} v(xvco.xcore.vgb)={preset_vgb}
+.ic v(xvco.xcore.ctl)={preset_ctl} v(xvco.xcore.ci)={preset_ci}
 
 .control
 set num_threads=1
@@ -43,12 +45,14 @@ set wr_singlescale
 set wr_vecnames
 save v(tap_p) v(tap_n)
 * slow nodes, written out for the points that ask for them
-set slow_nodes = ( v(xvco.ctap) v(xvco.xcore.vgb) v(xvco.xcore.comp) v(xvco.xcore.ota_d) v(xvco.xcore.sense) v(xvco.xcore.ref) v(xvco.xvaractor.local) v(xvco.xvaractor.bias_low) v(xvco.xvaractor.well_low) v(xvco.xvaractor.slice_p1) v(xvco.xvaractor.slice_p2) v(xvco.xvaractor.slice_p3) v(xvco.xvaractor.slice_p4) v(xvco.xvaractor.slice_n1) v(xvco.xvaractor.slice_n2) v(xvco.xvaractor.slice_n3) v(xvco.xvaractor.slice_n4) v(xvco.xbank.drain_p0) v(xvco.xbank.drain_p1) v(xvco.xbank.drain_p2) v(xvco.xbank.drain_p3) v(xvco.xbank.drain_n0) v(xvco.xbank.drain_n1) v(xvco.xbank.drain_n2) v(xvco.xbank.drain_n3) )
+set slow_nodes = ( v(xvco.ctap) v(xvco.xcore.vgb) v(xvco.xcore.ctl) v(xvco.xcore.ci) v(xvco.xcore.peak) v(xvco.xcore.level) v(xvco.xcore.comp) v(xvco.xcore.ota_d) v(xvco.xcore.sense) v(xvco.xcore.ref) v(xvco.xvaractor.local) v(xvco.xvaractor.bias_low) v(xvco.xvaractor.well_low) v(xvco.xvaractor.slice_p1) v(xvco.xvaractor.slice_p2) v(xvco.xvaractor.slice_p3) v(xvco.xvaractor.slice_p4) v(xvco.xvaractor.slice_n1) v(xvco.xvaractor.slice_n2) v(xvco.xvaractor.slice_n3) v(xvco.xvaractor.slice_n4) v(xvco.xbank.drain_p0) v(xvco.xbank.drain_p1) v(xvco.xbank.drain_p2) v(xvco.xbank.drain_p3) v(xvco.xbank.drain_n0) v(xvco.xbank.drain_n1) v(xvco.xbank.drain_n2) v(xvco.xbank.drain_n3) )
 save $slow_nodes
 
 let index = 1
 set carry_ctap = 0
 set carry_vgb = 0
+set carry_ctl = 0
+set carry_ci = 0
 foreach name $point_names
   alterparam band0 = $point_band0[$&index]
   alterparam band1 = $point_band1[$&index]
@@ -65,21 +69,29 @@ foreach name $point_names
     op
     let op_ctap = v(xvco.ctap)
     let op_vgb = v(xvco.xcore.vgb)
+    let op_ctl = v(xvco.xcore.ctl)
+    let op_ci = v(xvco.xcore.ci)
     set carry_ctap = "$&op_ctap"
     set carry_vgb = "$&op_vgb"
+    set carry_ctl = "$&op_ctl"
+    set carry_ci = "$&op_ci"
     setplot const
     destroy all
   end
   if mode = 2
     set carry_ctap = $point_ctap[$&index]
     set carry_vgb = $point_vgb[$&index]
+    set carry_ctl = $point_ctl[$&index]
+    set carry_ci = $point_ci[$&index]
   end
   alterparam preset_ctap = $carry_ctap
   alterparam preset_vgb = $carry_vgb
+  alterparam preset_ctl = $carry_ctl
+  alterparam preset_ci = $carry_ci
 
   reset
   tran $point_step[$&index] $point_stop[$&index] $point_start[$&index] $point_step[$&index]
-  wrdata {$name}.txt v(tap_p) v(tap_n) v(xvco.ctap) v(xvco.xcore.vgb)
+  wrdata {$name}.txt v(tap_p) v(tap_n) v(xvco.ctap) v(xvco.xcore.vgb) v(xvco.xcore.ctl) v(xvco.xcore.ci)
   if $point_nodes[$&index] = 1
     wrdata {$name}_nodes.txt $slow_nodes
   end
@@ -87,8 +99,12 @@ foreach name $point_names
   let tail = $point_stop[$&index] - $point_tail[$&index]
   meas tran end_ctap avg v(xvco.ctap) from=$&tail to=$point_stop[$&index]
   meas tran end_vgb avg v(xvco.xcore.vgb) from=$&tail to=$point_stop[$&index]
+  meas tran end_ctl avg v(xvco.xcore.ctl) from=$&tail to=$point_stop[$&index]
+  meas tran end_ci avg v(xvco.xcore.ci) from=$&tail to=$point_stop[$&index]
   set carry_ctap = "$&end_ctap"
   set carry_vgb = "$&end_vgb"
+  set carry_ctl = "$&end_ctl"
+  set carry_ci = "$&end_ci"
   setplot const
   destroy all
   let index = index + 1

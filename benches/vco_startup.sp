@@ -4,7 +4,10 @@
 .param band0=0 band1=0 band2=0 band3=0 control=0.9 qcoil=10 edge=1n kick=18u
 
 vsupply vdd 0 {vdd}
-ven en 0 pwl(0 0 {edge} 0 {edge + 100p} {vdd})
+* enable from the logic through two kit inverters
+ven en_in 0 pwl(0 0 {edge} 0 {edge + 100p} {vdd})
+xen_a en_in 0 0 vdd vdd en_b sky130_fd_sc_hd__inv_1
+xen_b en_b 0 0 vdd vdd en sky130_fd_sc_hd__inv_1
 xbias vdd 0 en ib_vco ib_div ib_buf ib_cp ib_det bias
 
 * div2 shares ib_div, so its mirror input sits on that branch

@@ -4,15 +4,15 @@ K {}
 V {}
 S {}
 E {}
-T {20 uA unit reference} 340 -560 0 0 0.2 0.2 {}
+T {20 uA unit reference, wide for mirror headroom} 340 -560 0 0 0.2 0.2 {}
 T {off when en low} 600 -560 0 0 0.2 0.2 {}
 T {en inverter} 860 -560 0 0 0.2 0.2 {}
 T {en inverter} 1120 -560 0 0 0.2 0.2 {}
-T {100 uA into the pfet reference} 1380 -560 0 0 0.2 0.2 {}
-T {cascode headroom, 0.25 V} 1630 -560 0 0 0.2 0.2 {}
+T {160 uA, the most the tail may take} 1380 -560 0 0 0.2 0.2 {}
+T {cascode headroom, 0.3 V at 160 uA} 1630 -560 0 0 0.2 0.2 {}
 T {mirror reference, long L} 340 -360 0 0 0.2 0.2 {}
 T {reference cascode} 600 -360 0 0 0.2 0.2 {}
-T {5.5 mA source} 860 -360 0 0 0.2 0.2 {}
+T {tail, 60x the reference} 860 -360 0 0 0.2 0.2 {}
 T {cascode} 1120 -360 0 0 0.2 0.2 {}
 T {source off when en low} 1380 -360 0 0 0.2 0.2 {}
 T {2.75 mA at gm/Id 14, min L} 1640 -360 0 0 0.2 0.2 {}
@@ -27,7 +27,7 @@ T {second harmonic filter} 590 40 0 0 0.2 0.2 {}
 T {reference, 1.0 V at ctap} 850 40 0 0 0.2 0.2 {}
 T {reference, 1.0 V at ctap} 1110 40 0 0 0.2 0.2 {}
 T {reference filter} 1370 40 0 0 0.2 0.2 {}
-T {OTA tail, 300 uA} 1640 40 0 0 0.2 0.2 {}
+T {OTA tail, 3x the reference} 1640 40 0 0 0.2 0.2 {}
 T {OTA input, wide for gm} 340 240 0 0 0.2 0.2 {}
 T {OTA input, wide for gm} 600 240 0 0 0.2 0.2 {}
 T {OTA load} 860 240 0 0 0.2 0.2 {}
@@ -53,7 +53,7 @@ C {devices/ipin.sym} -200 -450 0 0 {name=p6 lab=ibias}
 C {devices/ipin.sym} -200 -420 0 0 {name=p7 lab=en}
 C {devices/iopin.sym} -200 -390 0 0 {name=p8 lab=vdd}
 C {devices/iopin.sym} -200 -360 0 0 {name=p9 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 300 -600 0 0 {name=M1 W=2 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 300 -600 0 0 {name=M1 W=8 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 320 -630 0 0 {name=l1 sig_type=std_logic lab=ibias}
 C {devices/lab_pin.sym} 280 -600 0 0 {name=l2 sig_type=std_logic lab=ibias}
@@ -77,7 +77,7 @@ C {devices/lab_pin.sym} 1100 -630 0 0 {name=l13 sig_type=std_logic lab=en_b}
 C {devices/lab_pin.sym} 1060 -600 0 0 {name=l14 sig_type=std_logic lab=en}
 C {devices/lab_pin.sym} 1100 -570 0 0 {name=l15 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1100 -600 0 0 {name=l16 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1340 -600 0 0 {name=M5 W=2 L=0.5 nf=1 mult=5 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 1340 -600 0 0 {name=M5 W=8 L=0.5 nf=1 mult=8 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 1360 -630 0 0 {name=l17 sig_type=std_logic lab=pcas}
 C {devices/lab_pin.sym} 1320 -600 0 0 {name=l18 sig_type=std_logic lab=ibias}
@@ -85,7 +85,7 @@ C {devices/lab_pin.sym} 1360 -570 0 0 {name=l19 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1360 -600 0 0 {name=l20 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 1600 -600 0 0 {name=R1
 W=0.69
-L=5.32
+L=3.0
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -303,3 +303,175 @@ footprint=1206
 device="ceramic capacitor"}
 C {devices/lab_pin.sym} 1080 570 0 0 {name=l123 sig_type=std_logic lab=gate_n}
 C {devices/lab_pin.sym} 1080 630 0 0 {name=l124 sig_type=std_logic lab=vss}
+T {detector coupling, 50 fF} 340 840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 300 800 0 0 {name=C8 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 300 770 0 0 {name=l125 sig_type=std_logic lab=tap_p}
+C {devices/lab_pin.sym} 300 830 0 0 {name=l126 sig_type=std_logic lab=dg_p}
+T {detector coupling, 50 fF} 600 840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 560 800 0 0 {name=C9 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 560 770 0 0 {name=l127 sig_type=std_logic lab=tap_n}
+C {devices/lab_pin.sym} 560 830 0 0 {name=l128 sig_type=std_logic lab=dg_n}
+T {detector gate feed, 12 kOhm} 860 840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 820 800 0 0 {name=R9
+W=0.35
+L=13
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 820 770 0 0 {name=l129 sig_type=std_logic lab=vg}
+C {devices/lab_pin.sym} 820 830 0 0 {name=l130 sig_type=std_logic lab=dg_p}
+C {devices/lab_pin.sym} 800 800 0 0 {name=l131 sig_type=std_logic lab=vss}
+T {detector gate feed, 12 kOhm} 1120 840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1080 800 0 0 {name=R10
+W=0.35
+L=13
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 1080 770 0 0 {name=l132 sig_type=std_logic lab=vg}
+C {devices/lab_pin.sym} 1080 830 0 0 {name=l133 sig_type=std_logic lab=dg_n}
+C {devices/lab_pin.sym} 1060 800 0 0 {name=l134 sig_type=std_logic lab=vss}
+T {peak detector, lvt for headroom} 1380 840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1340 800 0 0 {name=M19 W=2 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1360 770 0 0 {name=l135 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1320 800 0 0 {name=l136 sig_type=std_logic lab=dg_p}
+C {devices/lab_pin.sym} 1360 830 0 0 {name=l137 sig_type=std_logic lab=peak}
+C {devices/lab_pin.sym} 1360 800 0 0 {name=l138 sig_type=std_logic lab=vss}
+T {peak detector, lvt for headroom} 1640 840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 800 0 0 {name=M20 W=2 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1620 770 0 0 {name=l139 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1580 800 0 0 {name=l140 sig_type=std_logic lab=dg_n}
+C {devices/lab_pin.sym} 1620 830 0 0 {name=l141 sig_type=std_logic lab=peak}
+C {devices/lab_pin.sym} 1620 800 0 0 {name=l142 sig_type=std_logic lab=vss}
+T {detector sink, 20 uA} 340 1040 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 1000 0 0 {name=M21 W=8 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 320 970 0 0 {name=l143 sig_type=std_logic lab=peak}
+C {devices/lab_pin.sym} 280 1000 0 0 {name=l144 sig_type=std_logic lab=ibias}
+C {devices/lab_pin.sym} 320 1030 0 0 {name=l145 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 320 1000 0 0 {name=l146 sig_type=std_logic lab=vss}
+T {peak hold, 0.2 pF} 600 1040 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 560 1000 0 0 {name=C10 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 560 970 0 0 {name=l147 sig_type=std_logic lab=peak}
+C {devices/lab_pin.sym} 560 1030 0 0 {name=l148 sig_type=std_logic lab=vss}
+T {replica of the detector pair} 860 1040 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 820 1000 0 0 {name=M22 W=2 L=0.15 nf=1 mult=2 model=nfet_01v8_lvt spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 840 970 0 0 {name=l149 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 800 1000 0 0 {name=l150 sig_type=std_logic lab=vh}
+C {devices/lab_pin.sym} 840 1030 0 0 {name=l151 sig_type=std_logic lab=level}
+C {devices/lab_pin.sym} 840 1000 0 0 {name=l152 sig_type=std_logic lab=vss}
+T {replica sink, 20 uA} 1120 1040 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1080 1000 0 0 {name=M23 W=8 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1100 970 0 0 {name=l153 sig_type=std_logic lab=level}
+C {devices/lab_pin.sym} 1060 1000 0 0 {name=l154 sig_type=std_logic lab=ibias}
+C {devices/lab_pin.sym} 1100 1030 0 0 {name=l155 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1100 1000 0 0 {name=l156 sig_type=std_logic lab=vss}
+T {as the peak hold} 1380 1040 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1340 1000 0 0 {name=C11 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1340 970 0 0 {name=l157 sig_type=std_logic lab=level}
+C {devices/lab_pin.sym} 1340 1030 0 0 {name=l158 sig_type=std_logic lab=vss}
+T {amplitude reference divider} 1640 1040 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1600 1000 0 0 {name=R11
+W=0.35
+L=33
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 1600 970 0 0 {name=l159 sig_type=std_logic lab=vh}
+C {devices/lab_pin.sym} 1600 1030 0 0 {name=l160 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1580 1000 0 0 {name=l161 sig_type=std_logic lab=vss}
+T {amplitude step, 0.10 of vdd} 340 1240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 300 1200 0 0 {name=R12
+W=0.35
+L=17.3
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 300 1170 0 0 {name=l162 sig_type=std_logic lab=vg}
+C {devices/lab_pin.sym} 300 1230 0 0 {name=l163 sig_type=std_logic lab=vh}
+C {devices/lab_pin.sym} 280 1200 0 0 {name=l164 sig_type=std_logic lab=vss}
+T {detector bias, 0.70 of vdd} 600 1240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 560 1200 0 0 {name=R13
+W=0.35
+L=120
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 560 1170 0 0 {name=l165 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 560 1230 0 0 {name=l166 sig_type=std_logic lab=vg}
+C {devices/lab_pin.sym} 540 1200 0 0 {name=l167 sig_type=std_logic lab=vss}
+T {reference filter} 860 1240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 820 1200 0 0 {name=C12 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 820 1170 0 0 {name=l168 sig_type=std_logic lab=vh}
+C {devices/lab_pin.sym} 820 1230 0 0 {name=l169 sig_type=std_logic lab=vss}
+T {holds vg while the taps' DC rises} 1120 1240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1080 1200 0 0 {name=C13 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1080 1170 0 0 {name=l170 sig_type=std_logic lab=vg}
+C {devices/lab_pin.sym} 1080 1230 0 0 {name=l171 sig_type=std_logic lab=vss}
+T {amplitude OTA input} 1380 1240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1340 1200 0 0 {name=M24 W=4 L=0.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1360 1170 0 0 {name=l172 sig_type=std_logic lab=oa_d}
+C {devices/lab_pin.sym} 1320 1200 0 0 {name=l173 sig_type=std_logic lab=level}
+C {devices/lab_pin.sym} 1360 1230 0 0 {name=l174 sig_type=std_logic lab=oa_t}
+C {devices/lab_pin.sym} 1360 1200 0 0 {name=l175 sig_type=std_logic lab=vss}
+T {amplitude OTA input} 1640 1240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 1200 0 0 {name=M25 W=4 L=0.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1620 1170 0 0 {name=l176 sig_type=std_logic lab=ctl}
+C {devices/lab_pin.sym} 1580 1200 0 0 {name=l177 sig_type=std_logic lab=peak}
+C {devices/lab_pin.sym} 1620 1230 0 0 {name=l178 sig_type=std_logic lab=oa_t}
+C {devices/lab_pin.sym} 1620 1200 0 0 {name=l179 sig_type=std_logic lab=vss}
+T {OTA tail, 40 uA} 340 1440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 1400 0 0 {name=M26 W=8 L=0.5 nf=1 mult=2 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 320 1370 0 0 {name=l180 sig_type=std_logic lab=oa_t}
+C {devices/lab_pin.sym} 280 1400 0 0 {name=l181 sig_type=std_logic lab=ibias}
+C {devices/lab_pin.sym} 320 1430 0 0 {name=l182 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 320 1400 0 0 {name=l183 sig_type=std_logic lab=vss}
+T {OTA load, lvt for headroom} 600 1440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 560 1400 0 0 {name=M27 W=4 L=0.5 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 580 1430 0 0 {name=l184 sig_type=std_logic lab=oa_d}
+C {devices/lab_pin.sym} 540 1400 0 0 {name=l185 sig_type=std_logic lab=oa_d}
+C {devices/lab_pin.sym} 580 1370 0 0 {name=l186 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 580 1400 0 0 {name=l187 sig_type=std_logic lab=vdd}
+T {OTA load, lvt for headroom} 860 1440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 820 1400 0 0 {name=M28 W=4 L=0.5 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 840 1430 0 0 {name=l188 sig_type=std_logic lab=ctl}
+C {devices/lab_pin.sym} 800 1400 0 0 {name=l189 sig_type=std_logic lab=oa_d}
+C {devices/lab_pin.sym} 840 1370 0 0 {name=l190 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 840 1400 0 0 {name=l191 sig_type=std_logic lab=vdd}
+T {loop zero, 20 kOhm} 1120 1440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1080 1400 0 0 {name=R14
+W=0.35
+L=21.5
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 1080 1370 0 0 {name=l192 sig_type=std_logic lab=ctl}
+C {devices/lab_pin.sym} 1080 1430 0 0 {name=l193 sig_type=std_logic lab=ci}
+C {devices/lab_pin.sym} 1060 1400 0 0 {name=l194 sig_type=std_logic lab=vss}
+T {loop integrator, 0.8 pF} 1380 1440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1340 1400 0 0 {name=C14 model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1340 1370 0 0 {name=l195 sig_type=std_logic lab=ci}
+C {devices/lab_pin.sym} 1340 1430 0 0 {name=l196 sig_type=std_logic lab=vdd}
+T {tail held off until enable} 1640 1440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 1400 0 0 {name=M29 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1620 1370 0 0 {name=l197 sig_type=std_logic lab=ctl}
+C {devices/lab_pin.sym} 1580 1400 0 0 {name=l198 sig_type=std_logic lab=en_b}
+C {devices/lab_pin.sym} 1620 1430 0 0 {name=l199 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1620 1400 0 0 {name=l200 sig_type=std_logic lab=vss}
+T {takes current off the reference} 340 1640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 1600 0 0 {name=M30 W=16 L=0.5 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 320 1630 0 0 {name=l201 sig_type=std_logic lab=pcas}
+C {devices/lab_pin.sym} 280 1600 0 0 {name=l202 sig_type=std_logic lab=ctl}
+C {devices/lab_pin.sym} 320 1570 0 0 {name=l203 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 320 1600 0 0 {name=l204 sig_type=std_logic lab=vdd}

@@ -4,11 +4,11 @@ K {}
 V {}
 S {}
 E {}
-T {taps' DC, tank loss under 1%} 330 -560 0 0 0.2 0.2 {}
-T {taps' DC, tank loss under 1%} 590 -560 0 0 0.2 0.2 {}
+T {taps' DC, tank loss about 3%} 330 -560 0 0 0.2 0.2 {}
+T {taps' DC, tank loss about 3%} 590 -560 0 0 0.2 0.2 {}
 T {local decoupling} 850 -560 0 0 0.2 0.2 {}
-T {lower slice bias, 0.65 of local} 1110 -560 0 0 0.2 0.2 {}
-T {lower slice bias, 0.65 of local} 1370 -560 0 0 0.2 0.2 {}
+T {lower slice bias, 0.65 of local, low Z} 1110 -560 0 0 0.2 0.2 {}
+T {lower slice bias, 0.65 of local, low Z} 1370 -560 0 0 0.2 0.2 {}
 T {bias decoupling} 1630 -560 0 0 0.2 0.2 {}
 T {level shift, about 0.9 V} 340 -360 0 0 0.2 0.2 {}
 T {follower load, up to 10 uA} 590 -360 0 0 0.2 0.2 {}
@@ -16,26 +16,26 @@ T {AC coupling, 2 to 5x slice C} 330 -160 0 0 0.2 0.2 {}
 T {AC coupling, 2 to 5x slice C} 590 -160 0 0 0.2 0.2 {}
 T {slice 1} 850 -160 0 0 0.2 0.2 {}
 T {slice 1} 1110 -160 0 0 0.2 0.2 {}
-T {slice bias feed} 1370 -160 0 0 0.2 0.2 {}
-T {slice bias feed} 1630 -160 0 0 0.2 0.2 {}
+T {slice bias feed, 15 ns} 1370 -160 0 0 0.2 0.2 {}
+T {slice bias feed, 15 ns} 1630 -160 0 0 0.2 0.2 {}
 T {AC coupling, 2 to 5x slice C} 330 240 0 0 0.2 0.2 {}
 T {AC coupling, 2 to 5x slice C} 590 240 0 0 0.2 0.2 {}
 T {slice 2} 850 240 0 0 0.2 0.2 {}
 T {slice 2} 1110 240 0 0 0.2 0.2 {}
-T {slice bias feed} 1370 240 0 0 0.2 0.2 {}
-T {slice bias feed} 1630 240 0 0 0.2 0.2 {}
+T {slice bias feed, 15 ns} 1370 240 0 0 0.2 0.2 {}
+T {slice bias feed, 15 ns} 1630 240 0 0 0.2 0.2 {}
 T {AC coupling, 2 to 5x slice C} 330 640 0 0 0.2 0.2 {}
 T {AC coupling, 2 to 5x slice C} 590 640 0 0 0.2 0.2 {}
 T {slice 3} 850 640 0 0 0.2 0.2 {}
 T {slice 3} 1110 640 0 0 0.2 0.2 {}
-T {slice bias feed} 1370 640 0 0 0.2 0.2 {}
-T {slice bias feed} 1630 640 0 0 0.2 0.2 {}
+T {slice bias feed, 15 ns} 1370 640 0 0 0.2 0.2 {}
+T {slice bias feed, 15 ns} 1630 640 0 0 0.2 0.2 {}
 T {AC coupling, 2 to 5x slice C} 330 1040 0 0 0.2 0.2 {}
 T {AC coupling, 2 to 5x slice C} 590 1040 0 0 0.2 0.2 {}
 T {slice 4} 850 1040 0 0 0.2 0.2 {}
 T {slice 4} 1110 1040 0 0 0.2 0.2 {}
-T {slice bias feed} 1370 1040 0 0 0.2 0.2 {}
-T {slice bias feed} 1630 1040 0 0 0.2 0.2 {}
+T {slice bias feed, 15 ns} 1370 1040 0 0 0.2 0.2 {}
+T {slice bias feed, 15 ns} 1630 1040 0 0 0.2 0.2 {}
 T {wire estimate} 330 1440 0 0 0.2 0.2 {}
 T {wire estimate} 590 1440 0 0 0.2 0.2 {}
 T {wire estimate} 850 1440 0 0 0.2 0.2 {}
@@ -45,7 +45,7 @@ C {devices/ipin.sym} -200 -540 0 0 {name=p3 lab=vctrl}
 C {devices/iopin.sym} -200 -510 0 0 {name=p4 lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 300 -600 0 0 {name=R1
 W=0.35
-L=19.14
+L=6.4
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -54,7 +54,7 @@ C {devices/lab_pin.sym} 300 -570 0 0 {name=l2 sig_type=std_logic lab=local}
 C {devices/lab_pin.sym} 280 -600 0 0 {name=l3 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 560 -600 0 0 {name=R2
 W=0.35
-L=19.14
+L=6.4
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -66,7 +66,7 @@ C {devices/lab_pin.sym} 820 -630 0 0 {name=l7 sig_type=std_logic lab=local}
 C {devices/lab_pin.sym} 820 -570 0 0 {name=l8 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 1080 -600 0 0 {name=R3
 W=0.35
-L=34.21
+L=8.55
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -75,7 +75,7 @@ C {devices/lab_pin.sym} 1080 -570 0 0 {name=l10 sig_type=std_logic lab=bias_low}
 C {devices/lab_pin.sym} 1060 -600 0 0 {name=l11 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 1340 -600 0 0 {name=R4
 W=0.35
-L=64.36
+L=16.1
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -116,7 +116,7 @@ C {devices/lab_pin.sym} 1080 -170 0 0 {name=l32 sig_type=std_logic lab=vctrl}
 C {devices/lab_pin.sym} 1040 -180 0 0 {name=l33 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 1340 -200 0 0 {name=R6
 W=0.35
-L=49.29
+L=12.9
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -125,7 +125,7 @@ C {devices/lab_pin.sym} 1340 -170 0 0 {name=l35 sig_type=std_logic lab=slice_p1}
 C {devices/lab_pin.sym} 1320 -200 0 0 {name=l36 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 1600 -200 0 0 {name=R7
 W=0.35
-L=49.29
+L=12.9
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -148,7 +148,7 @@ C {devices/lab_pin.sym} 1080 230 0 0 {name=l48 sig_type=std_logic lab=vctrl}
 C {devices/lab_pin.sym} 1040 220 0 0 {name=l49 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 1340 200 0 0 {name=R8
 W=0.35
-L=49.29
+L=12.9
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -157,7 +157,7 @@ C {devices/lab_pin.sym} 1340 230 0 0 {name=l51 sig_type=std_logic lab=slice_p2}
 C {devices/lab_pin.sym} 1320 200 0 0 {name=l52 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 1600 200 0 0 {name=R9
 W=0.35
-L=49.29
+L=12.9
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -180,7 +180,7 @@ C {devices/lab_pin.sym} 1080 630 0 0 {name=l64 sig_type=std_logic lab=well_low}
 C {devices/lab_pin.sym} 1040 620 0 0 {name=l65 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 1340 600 0 0 {name=R10
 W=0.35
-L=49.29
+L=12.9
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -189,7 +189,7 @@ C {devices/lab_pin.sym} 1340 630 0 0 {name=l67 sig_type=std_logic lab=slice_p3}
 C {devices/lab_pin.sym} 1320 600 0 0 {name=l68 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 1600 600 0 0 {name=R11
 W=0.35
-L=49.29
+L=12.9
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -212,7 +212,7 @@ C {devices/lab_pin.sym} 1080 1030 0 0 {name=l80 sig_type=std_logic lab=well_low}
 C {devices/lab_pin.sym} 1040 1020 0 0 {name=l81 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 1340 1000 0 0 {name=R12
 W=0.35
-L=49.29
+L=12.9
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -221,7 +221,7 @@ C {devices/lab_pin.sym} 1340 1030 0 0 {name=l83 sig_type=std_logic lab=slice_p4}
 C {devices/lab_pin.sym} 1320 1000 0 0 {name=l84 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 1600 1000 0 0 {name=R13
 W=0.35
-L=49.29
+L=12.9
 model=res_high_po
 spiceprefix=X
 mult=1}
