@@ -26,23 +26,25 @@ STEP = 100e-12
 SETTLE_TOLERANCE = 10e-12
 TEN = 10
 
-# Settling run: vctrl starts at the clamp level, as ACQUIRE leaves it, with the reference a quarter
-# period ahead of the feedback
+# Settling run: vctrl starts at the clamp level, as ACQUIRE leaves it, with the reference 0.5 ns ahead
+# of the feedback
 SETTLE_ERROR = 0.5e-9
 SETTLE_FB_EDGE = 3e-9
 SETTLE_CYCLES = 160
 
-# Start in lock. A first short pass with the pump off finds how far vctrl moves as the tank starts
-# (the varactors' mean charge moves with the swing). The chain passes then start with that made good,
-# and give the oscillator's frequency and the feedback edges; vctrl is retuned while the frequency is
-# off by more than RETUNE_PPM, at most CHAIN_PASSES times in all. The locked run places the
-# reference on the last pass's feedback edges.
-LIFT_PASS = 6e-9
+# Start in lock. The oscillator's slow nodes come from two settled points of the VCO bench around the
+# lock point, interpolated, since they follow vctrl and take about 100 ns to settle. Chain passes of the
+# whole deck with the pump off give the frequency and the feedback edges: the first also finds how far
+# vctrl moves as the tank starts (the varactors' mean charge moves with the swing), which the later
+# passes make good, and vctrl is retuned on the local slope while the frequency is off by more than
+# RETUNE_PPM, with CHAIN_PASSES passes at most. The locked run places the reference on the last pass's
+# feedback edges.
 LIFT_WINDOW = (0.5e-9, 2e-9)
-CHAIN_PASS = 26e-9
+CHAIN_PASS = 20e-9
 CHAIN_PASSES = 3
 FREQUENCY_WINDOW = 10e-9
 RETUNE_PPM = 20.0
+MIN_SLOPE_SPAN = 0.015
 TANK_KICK = 0.02
 
 # Whole loop: run for as many cycles as the fitted model needs to settle within SETTLE_TOLERANCE and
@@ -123,6 +125,7 @@ class Runner:
                                   cwd=where)
         after = resource.getrusage(resource.RUSAGE_CHILDREN)
         self.cpu[name] = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
+        print(f"{name}_cpu_s = {self.cpu[name]:.1f}")
 
         output = (where / "ngspice.log").read_text(errors="replace")
         failed = [line.strip() for line in output.splitlines()
@@ -132,12 +135,10 @@ class Runner:
             fail(f"ngspice failed in {name}: {failed[:2] or done.returncode}; see {where / 'ngspice.log'}")
         return read_wrdata(waves)
 
-    def print_cpu(self, prefix):
-        for name, seconds in self.cpu.items():
-            print(f"{prefix}{name}_cpu_s = {seconds:.1f}")
-        print(f"{prefix}runs_cpu_s = {sum(self.cpu.values()):.1f}")
+    def print_cpu(self):
+        print(f"runs_cpu_s = {sum(self.cpu.values()):.1f}")
         used = resource.getrusage(resource.RUSAGE_CHILDREN)
-        print(f"{prefix}bench_cpu_s = {used.ru_utime + used.ru_stime:.1f}")
+        print(f"bench_cpu_s = {used.ru_utime + used.ru_stime:.1f}")
 
 
 def edges_of(waves, name, vdd):
@@ -158,7 +159,7 @@ def tank_frequency(waves, start, stop):
 
 def settling_run(runner, folder, vdd, params, band):
     """Fitted oscillator and dividers, every other block as transistors, from the clamp level with the
-    reference a quarter period ahead, for SETTLE_CYCLES cycles."""
+    reference ahead by SETTLE_ERROR, for SETTLE_CYCLES cycles."""
     start = params["fit_vclamp"]
     fb_phase = -360.0 * SETTLE_FB_EDGE / REF_PERIOD
     ref_edge = SETTLE_FB_EDGE - SETTLE_ERROR
@@ -188,46 +189,66 @@ def settling_run(runner, folder, vdd, params, band):
 
 # whole transistor loop started in lock
 
-def start_in_lock(runner, folder, vdd, band, vctrl, slope):
+def start_in_lock(runner, folder, vdd, band, fitted, slope):
     """Presets that start the whole transistor deck in lock, the feedback edges that they give with the
-    pump off, and vctrl. vctrl is retuned by secant steps while the frequency misses the target."""
+    pump off, and vctrl."""
     import vco
 
-    nodes, settled_hz = vco.vco_settled_nodes(folder, vdd, band, vctrl)
-    print(f"lock_vco_settled_mhz = {settled_hz * 1e-6:.3f}")
     base = dict(supply=vdd, **band_bits(band), **trim_bits(TRIM), cp_on=0, ref_on=0)
+    first_nodes, first_hz = vco.vco_settled_nodes(folder, vdd, band, fitted)
+    print(f"lock_vco_first_mhz = {first_hz * 1e-6:.3f}")
 
-    def presets(control, lift):
+    def presets(control, lift, nodes):
         values = {f"xtop.xvco.{node}": value for node, value in nodes.items()}
         ctap = nodes.get("ctap", vdd / 2)
         values.update({"vctrl": control - lift, "xtop.xfilter.zero": control, "xtop.xpfd.rst_b": 0.0,
                        "xtop.tap_p": ctap + TANK_KICK, "xtop.tap_n": ctap - TANK_KICK})
         return values
 
-    waves = runner.run("loop.sp", "lock_lift", dict(base, tstop=LIFT_PASS), presets(vctrl, 0.0))
-    window = (waves["time"] >= LIFT_WINDOW[0]) & (waves["time"] <= LIFT_WINDOW[1])
-    lift = waves["v(vctrl)"][window].mean() - vctrl
-    print(f"lock_start_lift_mv = {lift * 1e3:.2f}")
-
-    previous = None
-    for attempt in range(CHAIN_PASSES):
-        waves = runner.run("loop.sp", f"lock_chain{attempt + 1}", dict(base, tstop=CHAIN_PASS), presets(vctrl, lift))
+    def chain(name, control, lift, nodes):
+        waves = runner.run("loop.sp", name, dict(base, tstop=CHAIN_PASS), presets(control, lift, nodes))
         frequency = tank_frequency(waves, CHAIN_PASS - FREQUENCY_WINDOW, CHAIN_PASS)
+        print(f"{name}_ppm = {(frequency / TARGET - 1) * 1e6:.1f}")
+        return waves, frequency
+
+    # First pass at the fitted lock point: the lift of vctrl as the tank starts, and the whole deck's
+    # frequency against the VCO bench's
+    waves, frequency = chain("lock_chain1", fitted, 0.0, first_nodes)
+    window = (waves["time"] >= LIFT_WINDOW[0]) & (waves["time"] <= LIFT_WINDOW[1])
+    lift = waves["v(vctrl)"][window].mean() - fitted
+    offset = frequency - first_hz
+    print(f"lock_start_lift_mv = {lift * 1e3:.2f}")
+    print(f"lock_deck_offset_ppm = {offset / TARGET * 1e6:.1f}")
+
+    # A second settled point of the VCO bench gives the local slope, and the slow nodes in between
+    step = (TARGET - frequency) / slope
+    second = fitted + np.sign(step or 1.0) * max(abs(step), MIN_SLOPE_SPAN)
+    second_nodes, second_hz = vco.vco_settled_nodes(folder, vdd, band, second)
+    local = (second_hz - first_hz) / (second - fitted)
+    if not local > 0 and not local < 0:
+        fail(f"no tuning slope between {fitted:.4f} and {second:.4f} V in band {band}")
+    print(f"lock_vco_second_mhz = {second_hz * 1e-6:.3f}")
+    print(f"lock_local_slope_mhz_per_v = {local * 1e-6:.1f}")
+
+    def nodes_at(control):
+        share = (control - fitted) / (second - fitted)
+        return {node: value + share * (second_nodes[node] - value) for node, value in first_nodes.items()
+                if node in second_nodes}
+
+    vctrl = fitted + (TARGET - offset - first_hz) / local
+    for attempt in range(2, CHAIN_PASSES + 1):
+        waves, frequency = chain(f"lock_chain{attempt}", vctrl, lift, nodes_at(vctrl))
         ppm = (frequency / TARGET - 1) * 1e6
-        print(f"lock_chain{attempt + 1}_ppm = {ppm:.1f}")
-        if abs(ppm) <= RETUNE_PPM or attempt == CHAIN_PASSES - 1:
+        if abs(ppm) <= RETUNE_PPM or attempt == CHAIN_PASSES:
             break
-        if previous is not None and frequency != previous[1]:
-            slope = (frequency - previous[1]) / (vctrl - previous[0])
-        previous = (vctrl, frequency)
-        vctrl += (TARGET - frequency) / slope
+        vctrl += (TARGET - frequency) / local
     print(f"lock_vctrl_v = {vctrl:.4f}")
     print(f"lock_ppm = {ppm:.1f}")
 
     fb = edges_of(waves, "v(fb)", vdd)
     if len(fb) < 3:
         fail(f"the feedback gave {len(fb)} edges in the {CHAIN_PASS * 1e9:.0f} ns chain pass")
-    return presets(vctrl, lift), fb, vctrl
+    return presets(vctrl, lift, nodes_at(vctrl)), fb, vctrl
 
 
 def locked_run(runner, folder, vdd, band, vctrl, slope, cycles, name):
@@ -273,7 +294,7 @@ def transistor_figures(prefix, waves, ref_edges, edge_times, errors, before, vdd
     deviation = step_response(time, vctrl, ref_edges[:cycles + 1], REF_PERIOD)
     print(f"{prefix}vctrl_deviation_max_mv = {np.abs(deviation).max() * 1e3:.3f}")
     print(f"{prefix}vctrl_deviation_last_mv = {deviation[-1] * 1e3:.3f}")
-    return deviation, stepped
+    return deviation, edge_times[after], stepped
 
 
 def settle_bench(folder, vdd, params):
@@ -291,14 +312,14 @@ def settle_bench(folder, vdd, params):
     count = edge_count(edges_of(waves, "v(fb)", vdd), ref_edges, TEN)
     print(f"feedback_count = {count}")
     print(f"count_error = {abs(count - TEN)}")
-    deviation, stepped = transistor_figures("ten_", waves, ref_edges, edge_times, errors, before, vdd, slope, TEN)
+    deviation, _, stepped = transistor_figures("ten_", waves, ref_edges, edge_times, errors, before, vdd, slope, TEN)
     print(f"sign_ok = {correction_sign(deviation, stepped, slope)}")
 
     result, model_edges = model_response(folder, vdd, params, band, fitted, TEN, "ten_model")
     model = step_response(result["time"], result["vctrl_wave"], model_edges[:TEN + 1], REF_PERIOD)
     print(f"model_vctrl_deviation_max_mv = {np.abs(model).max() * 1e3:.3f}")
     print(f"model_error_pct = {response_error(deviation, model):.2f}")
-    runner.print_cpu("")
+    runner.print_cpu()
 
 
 def model_cycles(result, model_edges):
@@ -330,7 +351,7 @@ def loop_bench(folder, vdd, params):
                                                                      cycles, "loop")
     time, ref, fb, vctrl_wave = waves["time"], waves["v(ref)"], waves["v(fb)"], waves["v(vctrl)"]
     half = vdd / 2
-    deviation, stepped = transistor_figures("loop_", waves, ref_edges, edge_times, errors, before, vdd, slope,
+    deviation, stepped_times, stepped = transistor_figures("loop_", waves, ref_edges, edge_times, errors, before, vdd, slope,
                                             cycles)
     keep = time >= ref_edges[0] - REF_PERIOD / 2
     figures = lock_figures(time[keep], ref[keep], fb[keep], half, half, vctrl_wave[keep], vdd)
@@ -340,7 +361,7 @@ def loop_bench(folder, vdd, params):
     print(f"frequency_error_ppm = {figures['ppm']:.3f}")
     print(f"phase_error_final_ps = {stepped[-LOCK_CYCLES:].mean() * 1e12:.2f}")
     try:
-        print(f"settle_ns = {settling_time(ref_edges[:cycles + 1] - ref_edges[0], stepped, SETTLE_TOLERANCE) * 1e9:.2f}")
+        print(f"settle_ns = {settling_time(stepped_times - ref_edges[0], stepped, SETTLE_TOLERANCE) * 1e9:.2f}")
     except ValueError as error:
         print(f"transistor: no settling time: {error}", file=sys.stderr)
     print(f"vctrl_final_v = {vctrl_wave[time >= window_start].mean():.4f}")
@@ -349,4 +370,4 @@ def loop_bench(folder, vdd, params):
     model = step_response(result["time"], result["vctrl_wave"], model_edges[:cycles + 1], REF_PERIOD)
     print(f"model_vctrl_deviation_max_mv = {np.abs(model).max() * 1e3:.3f}")
     print(f"model_error_pct = {response_error(deviation, model):.2f}")
-    runner.print_cpu("")
+    runner.print_cpu()

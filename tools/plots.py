@@ -68,7 +68,7 @@ def lock(waves_path, output, title):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("kind", choices=("tuning", "lock"))
-    parser.add_argument("data", help="tuning: the VCO bench's printed figures; lock: the loop bench's settle.txt")
+    parser.add_argument("data", help="tuning: the VCO bench's printed figures; lock: loop/waves.txt of the loop bench (or settling/waves.txt of the settle bench)")
     parser.add_argument("output")
     parser.add_argument("--title", default="")
     parser.add_argument("--vdd", type=float, default=1.8)

@@ -18,3 +18,23 @@ Runs 3 to 6 missed lock; run 6 locked by its waveforms but its bench stopped on 
 model's error messages, so run 7 is the first measured lock. The -17 ps static phase error of run
 7 is not judged by any row. Its cause (unequal up and down currents, the detector's reset path or
 leakage) has not been run down; it is left as it is.
+
+## Settle and loop benches from the lock point
+
+From here the whole transistor deck starts in lock: band and vctrl at the lock point of the fitted
+table, the oscillator's slow nodes preset to their settled values (`vco_settled_nodes` of the VCO
+bench), the filter's C1 at the lock point, the phase detector's reset held during the operating
+point, a short pass with the pump off to find how far vctrl moves as the tank starts, and chain
+passes that retune vctrl until the oscillator is within 20 ppm of 5 GHz. The reference is placed on
+the last chain pass's feedback edges and steps 100 ps ahead (notes, starting the transistor loop in
+lock). The settling run uses the fitted oscillator and dividers with every other block as transistors.
+Scratch runs (8 to 12) used a stand-in fit table (Kvco 166 MHz/V in band 6, pump 400 uA) and the
+netlists of commit 33a8621's parents, under /tmp; they are recorded for their CPU and set-up only.
+
+| Run | Set-up | Outcome | CPU |
+|---|---|---|---|
+| 8 | Scratch, tt. Settling run, reference 1.6 ns ahead, vctrl at the clamp level (0.841 V), 60 cycles, 10 ps steps, twice | Both void: the reference's gate term lost its parentheses and the reference ran at half the supply with false edges (notes, brace expressions in sources) | 139 and 149 s |
+| 9 | As run 8 with the reference fixed | Not settled in 384 ns: error 1.6 ns falling to -113 ps with a slow tail, vctrl driven to 1.34 V on the first cycles | 141 s (0.37 s a simulated ns) |
+| 10 | Scratch, tt. Settling run, reference 0.5 ns ahead, 250 cycles, 20 ps steps | Settled 429 ns after the first edge, locked by the 50-cycle rule (0.10 ps peak to peak, -0.3 ppm), static error -16.4 ps, vctrl 0.893 V | 353 s (0.22 s a simulated ns) |
+| 11 | Scratch, tt. Ten cycles: lift pass, two chain passes (261 ppm, then 107 ppm after a retune on the stand-in slope), locked run to 10 cycles after the step | Count 10, error 0.6 ps before the step, 98.8 ps at the step and 43.6 ps ten cycles on, vctrl up 50.2 mV, correction of the right sign. The lift pass's correction had the wrong sign (vctrl rises 5 mV as the tank starts), which left 6 ppm/ns of drift in the chain passes; fixed since | about 460 s for the four transistor passes (2.3 s a simulated ns) |
+| 12 | Scratch, run 11's waveforms against the fitted model's phase step on the stand-in table | model_error_pct 40.8: the stand-in's Kvco (166 MHz/V) is about twice the slope the chain passes saw (about 70 MHz/V), so the model corrects faster; the real fit is needed | seconds |
