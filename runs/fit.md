@@ -63,3 +63,27 @@ The fit's CPU is over its 5 minutes at both corners that finished, almost all of
 table. The tap swing of the VCO table's run at ff was 0.61 V in band 9, the band nearest 5.0 GHz
 at the window centre; the fit now drives the I/Q divider with that swing (notes, trim step and tap
 swing).
+
+Run 4 (tt, same command, after the I/Q run took the VCO table's swing) stopped in `vco.vco_table`:
+band 0 at 0.850 V moved 0.295 MHz between its early and late windows, so neither the I/Q run nor
+the comparator ran. 12.9 min of wall time, CPU not printed.
+
+## Detector output: XOR mean against the averager
+
+The fit reads the detector's differential output as the mean of the XOR outputs over whole I
+cycles, ahead of the 2 x 10 ns averager. To check that this is what the averager settles to, the
+fit's I/Q deck ran at tt with code 8 held for 122 ns (scratch, schematic, 0.66 V swing, 72 s CPU).
+
+| Window from | XOR mean (mV) | Averager output (mV) |
+|---|---|---|
+| 10 ns | 10.243 | 2.147 |
+| 20 ns | 10.431 | 4.757 |
+| 40 ns | 10.522 | 8.020 |
+| 80 ns | 10.563 | 10.097 |
+| 100 ns | 10.567 | 10.367 |
+| 115 ns | 10.567 | 10.462 |
+
+The averager's output closes on the XOR mean with a time constant of about 23 ns and nothing in
+between, since the comparator's inputs draw no DC current. The XOR mean itself creeps up by 1.2%
+between 20 and 100 ns as the detector's input coupling settles, so the fit's windows (13 to 26 ns)
+read the gain about 1% low.
