@@ -67,7 +67,7 @@ LOCK_GRACE_CYCLES = 20
 # search (input-referred, deg) and the code of the forced case
 SHORT = 0.004
 SLIP = 0.001
-RAIL_MARGIN = 0.02
+RAIL_MARGIN = 0.005
 CAL_FAIL_EXTRA = 12.0
 DET_OFFSET = 2.0
 FORCED_CODE = 5
@@ -624,9 +624,9 @@ class Judge:
         after = np.flatnonzero(times >= release)
         if len(after):
             degrees = 360 * errors[after[0]] * self.case.fref
+            lock = self.first_time("locked", 1) or self.t[-1]
             flags = [name for name in ("vc_low", "vc_high")
-                     if self.next_change(name, 1, release) is not None
-                     and self.next_change(name, 1, release) < (self.first_time("locked", 1) or self.t[-1])]
+                     if (self.first_time(name, 1, release) or np.inf) < lock]
             print(f"logic: {self.case.name}: feedback {degrees:+.0f} deg at the clamp's release, "
                   f"window flags before lock: {flags or 'none'}", file=sys.stderr)
 
@@ -669,22 +669,42 @@ def best_band(params, fref, scale=1.0):
     return int(np.argmin(counts))
 
 
-def cold_start_case(name, ppm, startup=None, tstop=17e-6, full=True):
+def cold_start_case(name, ppm, tstop=17e-6):
     def checks(judge):
-        judge.sequence([IDLE, BIAS, SEARCH, ACQUIRE, CAL, RUN] if full else [IDLE, BIAS, SEARCH, ACQUIRE])
+        judge.sequence([IDLE, BIAS, SEARCH, ACQUIRE, CAL, RUN])
         judge.bias_and_pump()
         judge.search(search_bands(judge.params, judge.case.fref))
         judge.acquire_ignores_flags()
         judge.lock_within(LOCK_TIME_MAX)
         judge.true_lock()
         judge.check("no_lol", judge.first_time("lol", 1) is None, "lol rose in a cold start")
-        if full:
-            judge.calibrated()
-            judge.frozen_in_run()
-        else:
-            judge.report_release()
+        judge.calibrated()
+        judge.frozen_in_run()
+        judge.report_release()
         judge.status_readback()
-    return Case(name, tstop, ref_ppm=ppm, startup=startup, checks=[checks])
+    return Case(name, tstop, ref_ppm=ppm, checks=[checks])
+
+
+def acquire_phase_case(params, quarter):
+    """The band forced to skip the search and released again in ACQUIRE, with the reference stepped
+    by quarters of a period just before the clamp lets go. Under the clamp the pump and phase
+    detector hold the feedback near one phase, so the step is what sets the phase at the release."""
+    band = best_band(params, FREF)
+    release = RESET_AT + (BIAS_CYCLES + 4) * 2 / FREF
+    writes = forced_writes(band) + [(release + 0.2e-6, CTRL, ENABLE | AUTO_RELOCK)]
+
+    def checks(judge):
+        judge.sequence([IDLE, BIAS, ACQUIRE])
+        judge.bias_and_pump()
+        judge.acquire_ignores_flags()
+        locked = judge.lock_within(LOCK_TIME_MAX)
+        if locked is not None:
+            judge.check("lock_band", judge.value("band", locked) == band,
+                        f"locked in band {judge.value('band', locked)}, forced {band} before ACQUIRE")
+        judge.true_lock()
+        judge.report_release()
+    return Case(f"acquire_{90 * quarter}", 5e-6, stimulus_writes=writes,
+                ref_jump_at=release - 0.1e-6, ref_jump_s=0.25 * quarter / FREF, checks=[checks])
 
 
 def bias_startup_case(params):
@@ -879,13 +899,10 @@ def reset_cal_case(params):
 
 def cases(params):
     """Every case of the bench, with its checks."""
-    fb_period = 1 / FREF
-    startup = params["fit_vco_startup"]
     return [cold_start_case("cold_nominal", 0.0),
             cold_start_case("cold_fast", 2e4),
             cold_start_case("cold_slow", -2e4),
-            cold_start_case("acquire_early", 0.0, startup + 0.25 * fb_period, 13.5e-6, full=False),
-            cold_start_case("acquire_late", 0.0, startup + 0.75 * fb_period, 13.5e-6, full=False),
+            *(acquire_phase_case(params, quarter) for quarter in range(4)),
             bias_startup_case(params),
             relock_case("relock_jump", params, 8e-6, 8e-6, ref_jump_at=8e-6, ref_jump_s=0.5 / FREF),
             relock_case("relock_stop", params, 8e-6, 9e-6, ref_stop_at=8e-6, ref_stop_s=1e-6),

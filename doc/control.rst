@@ -285,9 +285,11 @@ the band whose count at the clamp level is nearest 256, or its neighbour when th
        pump on under the clamp from BIAS, at most 6 counts, the band, lock within 20 us, CAL and
        the frozen code in RUN with the detector off
      - ``cold_nominal``, ``cold_fast``, ``cold_slow``
-   * - ACQUIRE ignores the window flags until its timeout, with the clamp released at other
-       feedback phases (the bench prints the phase at the release and any flag raised before lock)
-     - ``acquire_early``, ``acquire_late``, and the cold starts
+   * - ACQUIRE ignores the window flags until its timeout, with the clamp released at four
+       feedback phases a quarter period apart (the band forced through BIAS and released in
+       ACQUIRE, the reference stepped just before the release), each locking in its band. The
+       bench prints the phase at the release and any flag raised before lock
+     - ``acquire_0``, ``acquire_90``, ``acquire_180``, ``acquire_270``, and the cold starts
    * - BIAS outlasts the start-up, with the oscillator starting 1.04 us after its enable, and the
        search still finds the band
      - ``bias_startup``
@@ -312,7 +314,8 @@ the band whose count at the clamp level is nearest 256, or its neighbour when th
      - ``reset_cal``
 
 The railed and slipping cases force a band and scale the oscillator so that the band's top rail
-(``fit_vdd`` less 20 mV) falls short of the target by the stated amount. Each checks its own
+(``fit_vdd`` less 5 mV) falls short of the target by the stated amount. Each checks its own
 set-up from the feedback's measured frequency over its last 2 us, and fails when that is off by
-more than a factor of 2. The cases other than the cold starts, the acquisition phases and
-``bias_startup`` force the band just after reset to skip the 9.2 us search.
+more than a factor of 2. The cases other than the cold starts and ``bias_startup`` force the band just after reset to skip
+the 9.2 us search. Under the clamp the pump and phase detector hold the feedback near one phase,
+so the acquisition cases step the reference to set the phase at the release.
