@@ -1,0 +1,22 @@
+# Fitted behavioural model
+
+Runs of the behavioural model on this machine (8 cores shared with other runs), one ngspice run at a
+time. Runs 1 to 5 used a scratch fit typed from the first landing's tt figures (tuning from the
+README, 400 uA pump, the planned filter, 150 ps reset pulse, 0.5 ns lock sample); it stood in for
+the block fit until that existed and is not committed. From run 6 on the fit is the corner's own
+(`benches/fit.py`, schematic). CPU is ngspice's user time.
+
+| Run | Set-up | Outcome | CPU |
+|---|---|---|---|
+| 1 | Oscillator alone, band 6, vctrl held at 0.85 V, en at 10 ns, start-up 100 ns, 10 ps steps | 5.021061 GHz against 5.0211 GHz in the table (-7.8 ppm); first feedback edge at 111.95 ns, none before | 2 s |
+| 2 | Oscillator alone, the time of the last edge read from the states, 10, 40 and 100 ps steps, and 40 ps with reltol 1e-4, 1e-5, 1e-6 | The estimate swung 20, 80 and 143 ps within a cycle, growing with the step and falling only with reltol (0.36 ps at 1e-6); phase is no longer read from the states (notes, oscillator phase within a cycle) | 1 s each |
+| 3 | Loop with the band fixed (6) and the clamp released at 1.5 us, 6 us, steps at most 10, 20 and 40 ps | Locked at 0.740 V, the table's lock point. Over the last 3 us: -0.36 ps static error and 0.29 ps peak to peak at 20 ps steps, -3.7 ps and 1.5 ps at 40 ps. With the steps halved towards each edge (notes, edge steps) -0.19 ps and 0.24 ps at 40 ps | 26, 16, 10, then 6 s |
+| 4 | Closed deck with the logic (build/cosim/pll_ctrl.so of the same hour), cold start, 25 us, clamp 1 kOhm, trim slope -0.45 deg a code | STATUS.locked at 12.47 us in band 5 at 0.498 V; search counted with vctrl at 1.10 V; CAL searched down to code 0 twice and ended with cal_fail | 50 s |
+| 5 | `model.bench` on the scratch fit with clamp 300 Ohm and trim slope +0.45 deg a code | lock_time 13.15 us (-2%), bands 6, 8 and 4 at 0.73 to 0.76 V, phase margin 60.66 deg, bandwidth 3.676 MHz (+2%), cal_code 9, cal_fail 0 | 170 s |
+| 6 | `signoff sim signoff/pll.toml model --corner tt`, the corner's fit | lock_time 13.095 us (-2%), locked in bands 4, 6 and 2 at 0.378, 0.364 and 0.361 V, phase margin 60.79 deg, bandwidth 3.609 MHz (+2%); cal_code 16 with cal_fail 1. The search counted with vctrl pushed off the clamp level (notes, band search under the clamp), and CAL searched the wrong way for the fitted trim slope (-0.43 deg a code with a positive detector gain) | fit 416 s, model 137 s, 9.5 min wall |
+| 7 | As run 6 at ss | Stopped in the fit: the oscillator's start-up run still moved more than 0.2 MHz in its last 20 ns, so no model run | fit only, 6.7 min wall |
+| 8 | As run 6 at ff | lock_time 13.121 us (-2%), bands 8, 10 and 6 at 0.653, 0.557 and 0.712 V, phase margin 61.50 deg, bandwidth 2.918 MHz (-2%), cal_code 15, cal_fail 0 | fit 734 s, model 135 s, 14.7 min wall |
+| 9 | As run 6 on a clone with `tests/faults/filter_c2_side.patch` | fit_c2 6.397 pF, phase margin 36.59 deg (fails the 45 deg row), bandwidth 2.536 MHz, lock_time 13.095 us | model 155 s, 10.4 min wall |
+
+The pump's idle-node offset (fit_idle_*) is fitted but not used: its charge a pulse needs the
+current sources' drain capacitance, which the fit does not measure.
