@@ -40,3 +40,4 @@ netlists of commit 33a8621's parents, under /tmp; they are recorded for their CP
 | 12 | Scratch, run 11's waveforms against the fitted model's phase step on the stand-in table | model_error_pct 40.8: the stand-in's Kvco (166 MHz/V) is about twice the slope the chain passes saw (about 70 MHz/V), so the model corrects faster; the real fit is needed | seconds |
 | 13 | `settle` bench, tt, through signoff with the block fit (cells of 07:05) | Settling run settled: 160 ns within 10 ps of its final -2.3 ps, 0.77 ps peak to peak and -2.4 ppm over the last 50 cycles, vctrl 0.921 V. The bench then stopped in `vco_settled_nodes`, whose deck named a node of a VCO schematic still being edited; no ten-cycle figures | fit 397 s, settling run 277 s |
 | 14 | Scratch, tt, run 13's fit and netlists, the VCO bench's committed `vco_settled_nodes`. Ten cycles with the two-point start | VCO bench 5004.08 MHz at the fitted lock point 0.9196 V and 4999.62 MHz at 0.8882 V (141 MHz/V, against the fitted table's 163), whole deck 217 ppm above the VCO bench; chain passes at +1032, -63.6 and +3.3 ppm, vctrl 0.8852 V. Count 10, error -0.05 ps before the step, 100.1 ps at it and 54.2 ps ten cycles on, vctrl up 53.0 mV, sign right. model_error_pct 47.3: the model's error falls to 26.7 ps in ten cycles, the transistors' to 54.2 ps. The whole deck's frequency follows vctrl with a lag, its gain rising from 33 to 93 MHz/V over the ten cycles against 141 MHz/V settled (notes, tuning lag of the varactor bias) | 343 s of runs, 411 s with the VCO bench's two points |
+| 15 | Scratch `loop` bench, tt, run 13's fit and netlists, committed `vco_settled_nodes`. Started in lock as run 14, 100 ps step, 66 cycles after it (the fitted model's settling plus the 50-cycle lock window) | Not locked: 43.6 ps peak to peak and +57 ppm over the last 50 cycles, since the transistors settle more slowly than the model (within 10 ps 294 ns after the step, error -1.3 ps at the end against a final -14 ps). Error -0.05 ps before the step. Power 26.6 mW. model_error_pct 57.9 (tuning lag, as run 14). The run length follows the model, which is too short while the model misses the lag | 756 s of runs (loop run 633 s), 828 s with the VCO bench's points; about 1230 s with the fit of run 13 |
