@@ -194,6 +194,8 @@ def measure_points(folder, vdd, bands, controls, q=Q_NOMINAL):
             preset, stop = 0, COLD_STOP
         elif index != order[position - 1][1]:
             preset, stop = 1, CHANGE_STOP
+        elif position >= 2 and order[position - 2][1] == index:
+            preset, stop = 3, POINT_STOP
         else:
             preset, stop = 1, POINT_STOP
         points.append(make_point(f"b{band:02d}_c{index}", band, controls[index], preset, stop, q))

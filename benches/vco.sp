@@ -49,10 +49,14 @@ set slow_nodes = ( v(xvco.ctap) v(xvco.xcore.vgb) v(xvco.xcore.ctl) v(xvco.xcore
 save $slow_nodes
 
 let index = 1
-set carry_ctap = 0
-set carry_vgb = 0
-set carry_ctl = 0
-set carry_ci = 0
+set end1_ctap = 0
+set end1_vgb = 0
+set end1_ctl = 0
+set end1_ci = 0
+set end2_ctap = 0
+set end2_vgb = 0
+set end2_ctl = 0
+set end2_ci = 0
 foreach name $point_names
   alterparam band0 = $point_band0[$&index]
   alterparam band1 = $point_band1[$&index]
@@ -63,7 +67,12 @@ foreach name $point_names
   alterparam kick = $point_kick[$&index]
   let mode = $point_preset[$&index]
 
-  * preset 0: this point's own operating point, 1: carried from the last point, 2: given
+  * preset 0: this point's own operating point, 1: the last point's end state,
+  * 2: given, 3: extrapolated from the last two points along a band sweep
+  set carry_ctap = $end1_ctap
+  set carry_vgb = $end1_vgb
+  set carry_ctl = $end1_ctl
+  set carry_ci = $end1_ci
   if mode = 0
     reset
     op
@@ -84,6 +93,16 @@ foreach name $point_names
     set carry_ctl = $point_ctl[$&index]
     set carry_ci = $point_ci[$&index]
   end
+  if mode = 3
+    let next_ctap = 2 * $end1_ctap - $end2_ctap
+    let next_vgb = 2 * $end1_vgb - $end2_vgb
+    let next_ctl = 2 * $end1_ctl - $end2_ctl
+    let next_ci = 2 * $end1_ci - $end2_ci
+    set carry_ctap = "$&next_ctap"
+    set carry_vgb = "$&next_vgb"
+    set carry_ctl = "$&next_ctl"
+    set carry_ci = "$&next_ci"
+  end
   alterparam preset_ctap = $carry_ctap
   alterparam preset_vgb = $carry_vgb
   alterparam preset_ctl = $carry_ctl
@@ -101,10 +120,14 @@ foreach name $point_names
   meas tran end_vgb avg v(xvco.xcore.vgb) from=$&tail to=$point_stop[$&index]
   meas tran end_ctl avg v(xvco.xcore.ctl) from=$&tail to=$point_stop[$&index]
   meas tran end_ci avg v(xvco.xcore.ci) from=$&tail to=$point_stop[$&index]
-  set carry_ctap = "$&end_ctap"
-  set carry_vgb = "$&end_vgb"
-  set carry_ctl = "$&end_ctl"
-  set carry_ci = "$&end_ci"
+  set end2_ctap = $end1_ctap
+  set end2_vgb = $end1_vgb
+  set end2_ctl = $end1_ctl
+  set end2_ci = $end1_ci
+  set end1_ctap = "$&end_ctap"
+  set end1_vgb = "$&end_vgb"
+  set end1_ctl = "$&end_ctl"
+  set end1_ci = "$&end_ci"
   setplot const
   destroy all
   let index = index + 1
