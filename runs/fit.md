@@ -87,3 +87,6 @@ The averager's output closes on the XOR mean with a time constant of about 23 ns
 between, since the comparator's inputs draw no DC current. The XOR mean itself creeps up by 1.2%
 between 20 and 100 ns as the detector's input coupling settles, so the fit's windows (13 to 26 ns)
 read the gain about 1% low.
+
+Run 5 (tt, same command, VCO work tree of that time) stopped in `vco.vco_table` after 3.3 min:
+band 10 at 0.350 V did not oscillate (0.009 V swing), so the I/Q and comparator runs did not run.
