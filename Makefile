@@ -11,7 +11,7 @@ NETLISTS := $(patsubst circuits/%.sch,build/netlist/%.spice,$(SCHEMATICS))
 MODELS := $(patsubst model/%.va,build/osdi/%.osdi,$(wildcard model/*.va))
 BENCHES := vco vco_temp stress pump lockdet
 
-.PHONY: all netlists symbols osdi cosim loop loop-transistors bench model budget layout sweeps datasheet test signoff clean
+.PHONY: all netlists symbols osdi cosim loop loop-transistors bench model logic budget layout sweeps datasheet test signoff clean
 
 all: netlists osdi cosim
 
@@ -55,6 +55,10 @@ endif
 model: netlists osdi cosim
 	$(SIGNOFF) sim $(CONFIG) model --corner $(CORNER)
 
+# The Icarus reset test and the self-checking cases around the model fitted at typical
+logic: netlists osdi cosim
+	$(SIGNOFF) sim $(CONFIG) logic --corner tt
+
 budget:
 	@echo "make budget: the noise budget is not built yet (pending rows jitter, phase_noise_1mhz, tap_gain)" >&2; exit 1
 
@@ -70,7 +74,7 @@ datasheet:
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlists osdi
+signoff: netlists osdi cosim
 	$(SIGNOFF) run $(CONFIG)
 
 clean:
