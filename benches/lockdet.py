@@ -129,22 +129,15 @@ def static_offset(charge_zero, charge_step, step):
     return -charge_zero / gain
 
 
-def _lock_case(folder, vdd):
+# figures for the model's fit
+
+def fit_timing(folder, vdd):
+    """Reset pulse and mean sample delay from one run of the lock case."""
     folder = Path(folder)
     write_setup(folder, vdd, "lockdet_setup.spice")
     run_deck("lockdet_lock.sp", folder)
-    return lock_timing(read_wrdata(folder / "lockdet_lock.txt"), vdd)
-
-
-# figures for the model's fit
-
-def pfd_reset_s(folder, vdd):
-    return _lock_case(folder, vdd)["reset_s"]
-
-
-def lock_sample_s(folder, vdd):
-    timing = _lock_case(folder, vdd)
-    return 0.5 * (timing["sample_up_s"] + timing["sample_dn_s"])
+    timing = lock_timing(read_wrdata(folder / "lockdet_lock.txt"), vdd)
+    return {"reset_s": timing["reset_s"], "sample_s": 0.5 * (timing["sample_up_s"] + timing["sample_dn_s"])}
 
 
 def main():

@@ -242,8 +242,7 @@ def stand_ins(monkeypatch, table=None, controls=CONTROLS, startup=12e-9):
                                              "idn": [395e-6, 400e-6, 405e-6], "idle": [-3e-3, 1e-3, 8e-3],
                                              "vclamp": 0.87, "rclamp": 2.1e3, "enable_s": 110e-9}
     lockdet = types.ModuleType("lockdet")
-    lockdet.pfd_reset_s = lambda folder, vdd: 160e-12
-    lockdet.lock_sample_s = lambda folder, vdd: 0.5e-9
+    lockdet.fit_timing = lambda folder, vdd: {"reset_s": 160e-12, "sample_s": 0.5e-9}
     for module in (vco, pump, lockdet):
         monkeypatch.setitem(sys.modules, module.__name__, module)
     monkeypatch.setattr(fit, "measure_filter", lambda folder, vdd: {"fit_r": 1e4, "fit_c1": 24e-12, "fit_c2": 1.6e-12})
