@@ -41,6 +41,13 @@ T {wire estimate} 1140 2030 0 0 0.2 0.2 {}
 T {wire estimate} 1440 2030 0 0 0.2 0.2 {}
 T {wire estimate} -60 2250 0 0 0.2 0.2 {}
 T {wire estimate} 240 2250 0 0 0.2 0.2 {}
+T {up switch off while clamped, 4x the switch so the window top keeps its headroom} 540 2270 0 0 0.2 0.2 {}
+T {matches M39 in the idle branch, so the source sees the same drop either way} 840 2270 0 0 0.2 0.2 {}
+T {up to idle while clamped} 1140 2270 0 0 0.2 0.2 {}
+T {down to idle while clamped} 1440 2270 0 0 0.2 0.2 {}
+T {down switch off while clamped, 4x the switch} -60 2490 0 0 0.2 0.2 {}
+T {matches M42 in the idle branch} 240 2490 0 0 0.2 0.2 {}
+T {While clamped both switches steer to the idle branch, so the pump keeps its bias and only the clamp drives out} -400 -400 0 0 0.3 0.3 {}
 C {devices/ipin.sym} -400 -300 0 0 {name=p1 lab=up}
 C {devices/ipin.sym} -400 -270 0 0 {name=p2 lab=up_b}
 C {devices/ipin.sym} -400 -240 0 0 {name=p3 lab=dn}
@@ -137,25 +144,25 @@ C {devices/lab_pin.sym} 620 470 0 1 {name=l55 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 620 440 0 1 {name=l56 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 900 440 0 0 {name=M14 W=20 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 920 470 0 1 {name=l57 sig_type=std_logic lab=out}
+C {devices/lab_pin.sym} 920 470 0 1 {name=l57 sig_type=std_logic lab=usw}
 C {devices/lab_pin.sym} 880 440 0 0 {name=l58 sig_type=std_logic lab=up_b}
 C {devices/lab_pin.sym} 920 410 0 1 {name=l59 sig_type=std_logic lab=src_p}
 C {devices/lab_pin.sym} 920 440 0 1 {name=l60 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 440 0 0 {name=M15 W=20 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1220 470 0 1 {name=l61 sig_type=std_logic lab=idle}
+C {devices/lab_pin.sym} 1220 470 0 1 {name=l61 sig_type=std_logic lab=isw}
 C {devices/lab_pin.sym} 1180 440 0 0 {name=l62 sig_type=std_logic lab=up}
 C {devices/lab_pin.sym} 1220 410 0 1 {name=l63 sig_type=std_logic lab=src_p}
 C {devices/lab_pin.sym} 1220 440 0 1 {name=l64 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 1500 440 0 0 {name=M16 W=8 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1520 410 0 1 {name=l65 sig_type=std_logic lab=out}
+C {devices/lab_pin.sym} 1520 410 0 1 {name=l65 sig_type=std_logic lab=dsw}
 C {devices/lab_pin.sym} 1480 440 0 0 {name=l66 sig_type=std_logic lab=dn}
 C {devices/lab_pin.sym} 1520 470 0 1 {name=l67 sig_type=std_logic lab=src_n}
 C {devices/lab_pin.sym} 1520 440 0 1 {name=l68 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 0 660 0 0 {name=M17 W=8 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 20 630 0 1 {name=l69 sig_type=std_logic lab=idle}
+C {devices/lab_pin.sym} 20 630 0 1 {name=l69 sig_type=std_logic lab=jsw}
 C {devices/lab_pin.sym} -20 660 0 0 {name=l70 sig_type=std_logic lab=dn_b}
 C {devices/lab_pin.sym} 20 690 0 1 {name=l71 sig_type=std_logic lab=src_n}
 C {devices/lab_pin.sym} 20 660 0 1 {name=l72 sig_type=std_logic lab=vss}
@@ -368,3 +375,39 @@ C {devices/lab_pin.sym} 0 2230 0 0 {name=l215 sig_type=std_logic lab=vss}
 C {devices/capa.sym} 300 2200 0 0 {name=Cw4 m=1 value=5f footprint=1206 device="ceramic capacitor"}
 C {devices/lab_pin.sym} 300 2170 0 0 {name=l216 sig_type=std_logic lab=src_n}
 C {devices/lab_pin.sym} 300 2230 0 0 {name=l217 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 600 2320 0 0 {name=M39 W=80 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 620 2350 0 1 {name=l216 sig_type=std_logic lab=out}
+C {devices/lab_pin.sym} 580 2320 0 0 {name=l217 sig_type=std_logic lab=clamp}
+C {devices/lab_pin.sym} 620 2290 0 1 {name=l218 sig_type=std_logic lab=usw}
+C {devices/lab_pin.sym} 620 2320 0 1 {name=l219 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 900 2320 0 0 {name=M43 W=80 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 920 2350 0 1 {name=l220 sig_type=std_logic lab=idle}
+C {devices/lab_pin.sym} 880 2320 0 0 {name=l221 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 920 2290 0 1 {name=l222 sig_type=std_logic lab=isw}
+C {devices/lab_pin.sym} 920 2320 0 1 {name=l223 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 2320 0 0 {name=M40 W=20 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1220 2350 0 1 {name=l224 sig_type=std_logic lab=idle}
+C {devices/lab_pin.sym} 1180 2320 0 0 {name=l225 sig_type=std_logic lab=clamp_b}
+C {devices/lab_pin.sym} 1220 2290 0 1 {name=l226 sig_type=std_logic lab=src_p}
+C {devices/lab_pin.sym} 1220 2320 0 1 {name=l227 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 2320 0 0 {name=M41 W=8 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1520 2290 0 1 {name=l228 sig_type=std_logic lab=idle}
+C {devices/lab_pin.sym} 1480 2320 0 0 {name=l229 sig_type=std_logic lab=clamp}
+C {devices/lab_pin.sym} 1520 2350 0 1 {name=l230 sig_type=std_logic lab=src_n}
+C {devices/lab_pin.sym} 1520 2320 0 1 {name=l231 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 0 2540 0 0 {name=M42 W=32 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 20 2510 0 1 {name=l232 sig_type=std_logic lab=out}
+C {devices/lab_pin.sym} -20 2540 0 0 {name=l233 sig_type=std_logic lab=clamp_b}
+C {devices/lab_pin.sym} 20 2570 0 1 {name=l234 sig_type=std_logic lab=dsw}
+C {devices/lab_pin.sym} 20 2540 0 1 {name=l235 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 300 2540 0 0 {name=M44 W=32 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 320 2510 0 1 {name=l236 sig_type=std_logic lab=idle}
+C {devices/lab_pin.sym} 280 2540 0 0 {name=l237 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 320 2570 0 1 {name=l238 sig_type=std_logic lab=jsw}
+C {devices/lab_pin.sym} 320 2540 0 1 {name=l239 sig_type=std_logic lab=vss}

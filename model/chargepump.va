@@ -57,7 +57,8 @@ module chargepump(up, dn, out, clamp, en, vdd, vss);
         I(dn, vss) <+ 0;
         I(en, vss) <+ 0;
         I(clamp, vss) <+ 0;
-        I(vss, out) <+ V(on) * rails * (iup * sup - idn * sdn);
+        // Under the clamp both switches steer to the idle branch, so only the clamp drives out
+        I(vss, out) <+ V(on) * rails * (1 - shold) * (iup * sup - idn * sdn);
         I(out, vss) <+ shold * (v - vclamp) / rclamp;
     end
 endmodule

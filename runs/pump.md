@@ -19,6 +19,9 @@ Runs of the `pump` and `lockdet` benches (`signoff sim signoff/pll.toml pump --c
 | 11 | Crossings of the committed cell: ff at 125 C and 1.71 V (`--at temp=125 --at vdd=1.71`) | mismatch 5.11%, idle 78.8 mV, clamp from cold 0.50 us | 7.6 s |
 | 12 | Scratch DC sweeps of the crossings at 1.71 V: ss transistors with low resistors and capacitors, ff transistors with high ones, each at -40 and 125 C (`--at res=low` is read by signoff as a .param, so the run failed and these headers were written by hand) | mismatch 2.87 / 6.55% (ss, low passives), 4.00 / 4.32% (ff, high passives); idle at most 71.2 mV | 12 s for four |
 | 13 | Scratch: the committed cell with the pump off (idle node against vctrl from the amplifier alone, tt), and with the amplifier loads 8/2 in place of 4/0.5 | the amplifier alone sits +21.9 mV off at 0.35 V and -11.7 mV at 1.35 V; longer loads take the worst idle offset from 45.9 to 42.9 mV (tt) and 77.3 to 71.8 mV (ff, 125 C), not kept | 3 s, 20 s |
+| 14 | Scratch (`benches/pump.py` on edited copies of the cell, tt 27 C and ff 125 C): the up and down switches held off under the clamp by a series device after each (pfet 40/0.15 and nfet 16/0.15, or 80 and 32), with the idle branch kept on by a parallel device | mismatch 4.21% at tt; at ff, 125 C 8.54% (40/16) and 7.07% (80/32), against 6.26% without them, from the series device's drop at the window top | 8 to 10 s each |
+| 15 | As 14 with a matching series device in the idle branch too (always on), at ff, 125 C | mismatch 8.44% (40/16) and 6.90% (80/32); 80/32 is kept (notes, pump switches under the clamp) | 10 s each |
+| 16 | The committed cell with the switches held off under the clamp, tt at -40, 27 and 125 C | mismatch 3.71, 3.96, 5.15%; idle 38.8, 43.6, 59.7 mV; clamp 0.845 V, 1.41, 1.36, 1.31 kOhm; clamp from cold 0.626, 0.617, 0.630 us; enable 142, 114, 95 ns | 5.9, 5.2, 5.9 s |
 
 ## lockdet
 
@@ -31,6 +34,9 @@ Runs of the `pump` and `lockdet` benches (`signoff sim signoff/pll.toml pump --c
 | 5 | As 4 with the feedback edge at 90 ps, as the TSPC divider gives at tt | every case right; static offset +2.56, +3.35, +0.61 ps; sample margin 375, 439, 290 ps; reset pulse 298, 418, 210 ps | 46 to 53 s |
 | 6 | As 5 at -40 and 125 C | every case right at all six; see below | 43 to 59 s each |
 | 7 | As 5 with a case of the feedback stopped, tt, ss, ff | phase_ok low with the feedback stopped at all three; the other figures as run 5 | 56, 54, 65 s |
+| 8 | Scratch static offset (`lockdet_offset.sp`, tt, 27 C) with the clamp's series devices of pump runs 14 and 15 | +22.3 ps (series 40/16 ahead of the switch), +15.4 (80/32 ahead), +18.2 and +14.8 (after the switch), +13.7 (series devices alone), +2.9 (parallel idle devices alone), -3.9 and -2.8 ps with the matching series device in the idle branch (40/16, 80/32), against +2.6 ps for the cell before | 25 to 50 s each |
+| 9 | The committed cell with the switches held off under the clamp, tt at -40, 27 and 125 C | every case right; static offset -7.85, -2.76, -0.51 ps; sample 1.141, 1.142, 1.157 ns; margin 382, 375, 373 ps; reset pulse 284, 294, 309 ps | 53, 49, 47 s |
+| 10 | Scratch: pfd, cp and filter at tt with the clamp on, the feedback 5% slow, 400 ns from the clamp level | vctrl 0.851 to 1.165 V (mean 0.993 V) over 100 to 400 ns with the cell before; 0.8435 to 0.8467 V (mean 0.8446 V) with the switches held off | 50 s each |
 
 | Corner | Sample after the edge, ns | Margin past the in-lock pulse, ps | Reset pulse, ps | Static offset, ps |
 |---|---|---|---|---|

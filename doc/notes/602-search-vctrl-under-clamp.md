@@ -16,5 +16,5 @@ The model is not at fault here: the transistor pump drives its switches while cl
 clamp resistance is the pump bench's own figure. The count must be taken with vctrl at the clamp
 level. Either the clamp must be stiff against the pump (below about 100 Ohm for 20 mV at 200 uA),
 or the pump's switches must be held off while the clamp is on, which keeps the pump biased as the
-plan asks and leaves the clamp's release as the only event at ACQUIRE. Neither is done yet; the
-lock time and phase margin rows are met at tt as it is.
+plan asks and leaves the clamp's release as the only event at ACQUIRE. The pump now does the
+latter, and the behavioural pump with it (notes, pump switches under the clamp).
