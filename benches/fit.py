@@ -11,6 +11,7 @@ import numpy as np
 from scipy.optimize import least_squares
 
 HERE = Path(__file__).resolve().parent
+ROOT = HERE.parent
 sys.path.insert(0, str(HERE))
 
 import iqmeasure  # noqa: E402
@@ -37,6 +38,20 @@ TRIM_DWELL = 5e-9
 TRIM_SETTLE = 1.8e-9
 TRIM_EDGE = 50e-12
 
+# Tuning lag run: the band nearest 5.0 GHz at the window centre, started from the VCO table's end
+# state, once as it is and once with vctrl stepped up behind the filter's R and C2. The difference of
+# the two runs cancels the drift that both share after the preset.
+LAG_STEP = 0.05
+LAG_AT = 12e-9
+LAG_EDGE = 100e-12
+LAG_STOP = 100e-9
+LAG_SAVE = 4e-9
+LAG_GRID = 20e-12
+LAG_SMOOTH = 2e-9
+LAG_WORST_PS = 1.0
+LAG_PRESETS = {"ctap": "v(xvco.ctap)", "vgb": "v(xvco.xcore.vgb)", "ctl": "v(xvco.xcore.ctl)",
+               "ci": "v(xvco.xcore.ci)"}
+
 # Comparator run: auto-zero for three cycles of clk_cfg, then a differential ramp of 2 mV over 40
 # decisions, driven through a copy of the averager's last stage
 CMP_PERIOD = 12.8e-9
@@ -54,8 +69,9 @@ FAILED_RUN = re.compile(r"^\s*error\b|\berror:|doanalyses:|simulation\(s\) abort
 class Run:
     """One plain deck from benches/, run in the corner's folder with its own setup include."""
 
-    def __init__(self, folder, name, parameters, outputs):
+    def __init__(self, folder, name, parameters, outputs, includes=()):
         self.folder = Path(folder)
+        self.includes = list(includes)
         self.name = name
         self.deck = HERE / f"fit_{name}.sp"
         self.setup = self.folder / f"fit_{name}_setup.spice"
@@ -71,7 +87,7 @@ class Run:
         netlist = os.environ.get("SIGNOFF_NETLIST")
         if not header or not netlist:
             raise ValueError("fit: SIGNOFF_HEADER and SIGNOFF_NETLIST must be set")
-        lines = [f'.include "{header}"', f'.include "{netlist}"']
+        lines = [f'.include "{header}"', f'.include "{netlist}"'] + [f'.include "{path}"' for path in self.includes]
         lines += [f".param {name}={value:.9g}" for name, value in self.parameters.items()]
         self.folder.mkdir(parents=True, exist_ok=True)
         self.setup.write_text("\n".join(lines) + "\n")
@@ -232,10 +248,14 @@ def iq_figures(waves, windows):
     }, codes, errors, means
 
 
+def nearest_band(table):
+    return int(np.argmin(np.abs(np.asarray(table)[:, 1] - CLOCK)))
+
+
 def tap_swing(folder, table):
     """Differential peak swing at the taps over the end of the VCO table's run in the band nearest
     5.0 GHz at the window centre. The table's own run files are read, so no VCO run is repeated."""
-    band = int(np.argmin(np.abs(np.asarray(table)[:, 1] - CLOCK)))
+    band = nearest_band(table)
     path = Path(folder) / "vco_table" / f"b{band:02d}_c1.txt"
     try:
         waves = read_wrdata(str(path))
@@ -276,6 +296,96 @@ def detector_level(waves, last_window):
         raise ValueError("fit: too few points in the last I/Q window for the detector level")
     level = 0.5 * (column(waves, "v(xdet.out_p)") + column(waves, "v(xdet.out_n)"))
     return float(level[inside].mean())
+
+
+# tuning lag
+
+def lowpass(values, step, tau):
+    """First-order lag of a signal on a uniform grid, starting from its first value."""
+    alpha = step / tau
+    out = np.empty_like(values)
+    out[0] = values[0]
+    gain = 1 - alpha
+    for index in range(1, len(values)):
+        out[index] = gain * out[index - 1] + alpha * values[index - 1]
+    return out
+
+
+def lag_figures(still, stepped, step_at):
+    """Settled gain (Hz/V), immediate share of it and time constant of the slow share, fitted to the
+    phase that the stepped run gains on the still one after the step."""
+    try:
+        edges = [crossings(waves["time"], column(waves, "v(tap_p)") - column(waves, "v(tap_n)"), 0.0, "rise")
+                 for waves in (still, stepped)]
+        controls = [column(waves, "v(vctrl)") for waves in (still, stepped)]
+    except (KeyError, ValueError) as error:
+        raise ValueError(f"fit: lag runs unreadable: {error}") from None
+    count = min(len(edges[0]), len(edges[1]))
+    if count < 100:
+        raise ValueError(f"fit: {count} tank edges in the lag runs, too few")
+    before = edges[0][:count] < step_at
+    if before.sum() < 10 or np.max(np.abs(edges[1][:count][before] - edges[0][:count][before])) > 1e-13:
+        raise ValueError("fit: the lag runs differ before the step")
+    times = edges[0][:count]
+    lead = edges[0][:count] - edges[1][:count]
+    frequency = 1 / np.median(np.diff(edges[0][before]))
+
+    # control difference on a uniform grid, averaged over ten tank cycles against the ripple
+    grid = np.arange(times[0], times[-1], LAG_GRID)
+    difference = np.interp(grid, stepped["time"], controls[1]) - np.interp(grid, still["time"], controls[0])
+    width = max(int(round(LAG_SMOOTH / LAG_GRID)), 1)
+    padded = np.concatenate((np.zeros(width), difference, np.full(width, difference[-width:].mean())))
+    difference = np.convolve(padded, np.ones(width) / width, "same")[width:-width]
+    if not np.ptp(difference) > 1e-3:
+        raise ValueError(f"fit: vctrl moved {np.ptp(difference) * 1e3:.2f} mV in the lag runs, no step")
+
+    def predicted(values):
+        gain, share, tau = values
+        slow = lowpass(difference, LAG_GRID, tau)
+        shift = gain * (share * difference + (1 - share) * slow)
+        phase = np.concatenate(([0.0], np.cumsum(0.5 * (shift[1:] + shift[:-1])) * LAG_GRID)) / frequency
+        return np.interp(times, grid, phase)
+
+    def residual(values):
+        return (predicted(values) - lead) * 1e12
+
+    start = (np.ptp(lead) * frequency / max(np.ptp(difference) * (times[-1] - step_at), 1e-12), 0.5, 30e-9)
+    result = least_squares(residual, start, bounds=([1e6, 0.0, 1e-9], [2e9, 1.0, 1e-6]), x_scale=(1e8, 0.1, 1e-8))
+    gain, share, tau = (float(value) for value in result.x)
+    worst = float(np.max(np.abs(result.fun)))
+    if not result.success or worst > LAG_WORST_PS:
+        raise ValueError(f"fit: lag model misses the phase by {worst:.2f} ps at worst")
+    if tau > 0.5 * (times[-1] - step_at):
+        raise ValueError(f"fit: lag time constant {tau * 1e9:.0f} ns is too long for the "
+                         f"{(times[-1] - step_at) * 1e9:.0f} ns after the step")
+    return {"gain": gain, "share": share, "tau": tau, "worst_ps": worst}
+
+
+def measure_lag(folder, vdd, table, controls):
+    band = nearest_band(table)
+    path = Path(folder) / "vco_table" / f"b{band:02d}_c1.txt"
+    try:
+        record = read_wrdata(str(path))
+        t = column(record, "time")
+        tail = t >= t[-1] - 2e-9
+        presets = {name: float(column(record, node)[tail].mean()) for name, node in LAG_PRESETS.items()}
+    except ValueError as error:
+        raise ValueError(f"fit: end state of band {band}: {error}") from None
+    parameters = {"vdd": vdd, "control": controls[1], "step": LAG_STEP, "step_at": LAG_AT, "step_edge": LAG_EDGE,
+                  "stop": LAG_STOP, "save": LAG_SAVE, "kick": 10e-3}
+    parameters.update({f"band{bit}": vdd if band >> bit & 1 else 0.0 for bit in range(4)})
+    parameters.update({f"preset_{name}": value for name, value in presets.items()})
+    run = Run(folder, "lag", parameters, ["fit_lag_still.txt", "fit_lag_step.txt"],
+              includes=[ROOT / "circuits" / "vco.spice"])
+    still, stepped = run.run()
+    try:
+        figures = lag_figures(still, stepped, LAG_AT)
+    except ValueError as error:
+        run.fail(str(error))
+    print(f"fit_lag_band = {band}")
+    print(f"fit_lag_kvco = {figures['gain']:.6g}")
+    print(f"fit_lag_worst_ps = {figures['worst_ps']:.3g}")
+    return {"fit_lag_fast": figures["share"], "fit_lag_tau": figures["tau"]}
 
 
 # comparator
@@ -414,6 +524,12 @@ def fit(folder, vdd):
     params.update(figures)
     report(params, figures)
     cpu["own"] += children_cpu() - before
+
+    before = children_cpu()
+    figures = measure_lag(folder, vdd, table, controls)
+    cpu["lag"] = children_cpu() - before
+    params.update(figures)
+    report(params, figures)
 
     before = children_cpu()
     figures = vco_startup_figures(folder, vdd, controls)

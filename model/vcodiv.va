@@ -5,7 +5,7 @@
 module vcodiv(vctrl, out, band0, band1, band2, band3, en, vdd, vss);
     inout vctrl, out, band0, band1, band2, band3, en, vdd, vss;
     electrical vctrl, out, band0, band1, band2, band3, en, vdd, vss;
-    electrical x, y, z;
+    electrical x, y, z, slow;
 
     // tuning table: each band at the window's low end, centre and high end
     parameter real f_b0_lo = 5e9;
@@ -60,6 +60,10 @@ module vcodiv(vctrl, out, band0, band1, band2, band3, en, vdd, vss);
     parameter real win_mid = 0.85;
     parameter real win_hi = 1.35;
 
+    // share of the tuning gain that follows vctrl at once; the rest lags it by lag_tau
+    parameter real lag_fast = 1 from [0:1];
+    parameter real lag_tau = 30e-9 from (0:inf);
+
     parameter real ratio = 32;
     parameter real vco_scale = 1;
     parameter real startup = 100e-9 from (0:inf);
@@ -91,8 +95,12 @@ module vcodiv(vctrl, out, band0, band1, band2, band3, en, vdd, vss);
         b2 = 0.5 * (1 + tanh((V(band2, vss) - half) / width));
         b3 = 0.5 * (1 + tanh((V(band3, vss) - half) / width));
 
-        // Control voltage held at the rails
+        // Control voltage held at the rails. The varactor slices' bias follows it through RC
+        // networks, so part of the gain acts through the lagged copy slow.
         v = min(max(V(vctrl, vss), 0), V(vdd, vss));
+        I(slow) <+ 1e-12 * (ddt(V(slow)) - (v - V(slow)) / lag_tau);
+        I(slow) <+ ($abstime < 1e-15) ? 1e3 * (V(slow) - v) : 0;
+        v = lag_fast * v + (1 - lag_fast) * V(slow);
 
         // Band from its four bits, each weighted by how far it has switched
         f = 0;
