@@ -29,9 +29,9 @@ SEARCH_COUNTS_MAX = 6
 TIMEOUT_CYCLES = 313
 LOCK_TIME_MAX = 20e-6
 
-# Start-up that BIAS must outlast: the bias cell (62 ns) and the clamp from 0 V (0.98 us) at ss on
-# the first schematics
-STARTUP_REQUIRED = 62e-9 + 0.98e-6
+# Start-up that BIAS must outlast: the clamp from 0 V with the bias cell, 0.99 us at ss and -40 C on
+# the pump's schematic, the slowest of the pump bench's corners and of the fit's VCO start-ups
+STARTUP_REQUIRED = 0.99e-6
 
 # State codes on state[2:0]
 BIAS, SEARCH, ACQUIRE, CAL, RUN, IDLE, RECAL = range(7)
@@ -557,7 +557,7 @@ class Judge:
         for start, end in self.state_spans(ACQUIRE):
             timeout = start + (TIMEOUT_CYCLES - 2) * period
             runs = [value for value, run_start, run_end in self.runs["band"]
-                    if run_end > start + SETTLED and run_start < min(end, timeout)]
+                    if run_end > start + OUTPUT_DELAY and run_start < min(end, timeout)]
             self.check("acquire_band_held", len(set(runs)) <= 1,
                        f"band moved in ACQUIRE before the timeout: {runs}")
 
@@ -574,7 +574,7 @@ class Judge:
         if not spans:
             self.check("cal", False, "no CAL state")
             return None
-        end = spans[0][1] + OUTPUT_DELAY
+        end = min(spans[0][1] + OUTPUT_DELAY, self.t[-1])
         done = self.first_time("cal_done", 1, after=spans[0][0])
         self.check("cal_done", done is not None, "cal_done never rose")
         self.check("cal_pass", self.value("cal_fail", end) == 0, "cal_fail set")
@@ -669,7 +669,7 @@ def best_band(params, fref, scale=1.0):
     return int(np.argmin(counts))
 
 
-def cold_start_case(name, ppm, tstop=17e-6):
+def cold_start_case(name, ppm, tstop=23e-6):
     def checks(judge):
         judge.sequence([IDLE, BIAS, SEARCH, ACQUIRE, CAL, RUN])
         judge.bias_and_pump()
@@ -717,7 +717,7 @@ def bias_startup_case(params):
         judge.search(search_bands(judge.params, judge.case.fref))
         judge.lock_within(LOCK_TIME_MAX)
         judge.true_lock()
-    return Case("bias_startup", 13.5e-6, startup=STARTUP_REQUIRED, checks=[checks])
+    return Case("bias_startup", 21e-6, startup=STARTUP_REQUIRED, checks=[checks])
 
 
 def relock_case(name, params, event, resume, **reference):
@@ -750,7 +750,7 @@ def relock_case(name, params, event, resume, **reference):
             allowed = search_bands(judge.params, judge.case.fref)
             judge.check("relock_band", chosen in allowed, f"band {chosen}, expected one of {sorted(allowed)}")
         judge.true_lock()
-    return Case(name, resume + 14e-6, stimulus_writes=writes, checks=[checks], **reference)
+    return Case(name, resume + 20e-6, stimulus_writes=writes, checks=[checks], **reference)
 
 
 def railed_scale(params, band, shortfall):
@@ -933,12 +933,17 @@ def main():
 
     failures, checks, ran = [], 0, 0
     for case in cases(params):
+        judge = None
         try:
             waves = run_case(folder, case, params, vdd)
             judge = Judge(case, waves, params, vdd)
             for check in case.checks:
                 check(judge)
         except BenchError as error:
+            # The checks made before the one that could not run still count
+            if judge is not None:
+                checks += judge.count
+                failures += judge.failures
             failures.append(f"{case.name}.run")
             checks += 1
             print(f"logic: FAIL {case.name}.run: {error}", file=sys.stderr)

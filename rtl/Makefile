@@ -6,7 +6,7 @@ SOURCES := $(wildcard $(CURDIR)/*.sv)
 WRAPPER := $(CURDIR)/cosim/pll_ctrl.v
 VLNGGEN := $(dir $(shell command -v ngspice))../share/ngspice/scripts/vlnggen
 
-.PHONY: cosim synth reset
+.PHONY: cosim lint synth reset
 
 cosim: $(BUILD)/cosim/pll_ctrl.so
 
@@ -20,6 +20,11 @@ $(BUILD)/cosim/pll_ctrl.so: $(SOURCES) $(WRAPPER)
 	test -f $@ || { cat $(BUILD)/cosim/build.log >&2; exit 1; }
 	printf 'VL_DATA(8,rdata_low,0,0)\nVL_DATA(,outputs,31,0)\n' | cmp -s - <(grep VL_DATA $(BUILD)/cosim/pll_ctrl_obj_dir/outputs.h) \
 	  || { echo "rtl: unexpected output order in outputs.h" >&2; rm -f $@; exit 1; }
+
+# Every Verilator warning counts, the wrapper's file name aside (vlnggen names the library after it)
+lint:
+	verilator --lint-only -Wall --top-module pll_ctrl $(SOURCES)
+	verilator --lint-only -Wall -Wno-DECLFILENAME --top-module pll_ctrl_cosim $(WRAPPER) $(SOURCES)
 
 synth:
 	mkdir -p $(BUILD)/synth

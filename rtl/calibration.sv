@@ -189,12 +189,12 @@ module calibration #(
 
     // Both passes seen: the mean crossing, or back to the frozen code
     task automatic finish(input logic any_failed, input logic [4:0] below);
-        logic [5:0] sum;
-        sum = crossing_low + below + 6'd1;
+        logic [4:0] mean;
+        mean = 5'((6'(crossing_low) + 6'(below) + 6'd1) >> 1);
         failed <= any_failed;
         timer  <= '0;
         if (tracking) begin
-            target <= any_failed ? frozen_code : sum[5:1];
+            target <= any_failed ? frozen_code : mean;
             phase  <= WALK;
         end else begin
             phase    <= IDLE;
@@ -202,8 +202,8 @@ module calibration #(
             det_chop <= 1'b0;
             done     <= 1'b1;
             fail     <= any_failed;
-            result   <= any_failed ? 5'd16 : sum[5:1];
-            code     <= any_failed ? 5'd16 : sum[5:1];
+            result   <= any_failed ? 5'd16 : mean;
+            code     <= any_failed ? 5'd16 : mean;
         end
     endtask
 

@@ -219,9 +219,11 @@ module sequencer #(
         end
     endtask
 
-    // One band step chosen by the window flags and one retry after the timeout
+    // One band step chosen by the window flags and one retry after the timeout. Lock waits for
+    // both flags to be low, because RUN drops lock on either flag and a lock point outside the
+    // window would only relock into the same band.
     task automatic acquire();
-        if (run_length >= run_target) begin
+        if (run_length >= run_target && !vc_low && !vc_high) begin
             locked <= 1'b1;
             if (code_valid || trim_force) state <= RUN;
             else begin
