@@ -537,7 +537,7 @@ class Judge:
                  if run_end > start and run_start < end]
         self.check("search_counts", len(bands) <= SEARCH_COUNTS_MAX,
                    f"{len(bands)} bands tried, at most {SEARCH_COUNTS_MAX}")
-        chosen = self.value("band", end + 2 * SETTLED)
+        chosen = self.value("band", end + OUTPUT_DELAY)
         self.check("search_band", chosen in allowed, f"band {chosen} kept, expected one of {sorted(allowed)}")
         return chosen
 
