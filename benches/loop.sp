@@ -1,6 +1,7 @@
 * gunmetal-iq whole transistor loop started in lock, reference stepped ahead
 * Run from its run folder, which holds setup.spice (header, netlist, cells), case.spice (.param
-* values of the run) and presets.spice (.ic on vctrl, the filter and the oscillator's slow nodes).
+* values of the run), presets.spice (.ic on vctrl, the filter and the oscillator's slow nodes) and
+* stops.spice (a breakpoint where the bench reads the run so far and may go on).
 
 .param supply=1.8
 .param band0=0 band1=0 band2=0 band3=0
@@ -12,6 +13,7 @@
 .include "setup.spice"
 .include "case.spice"
 .include "presets.spice"
+.include "stops.spice"
 
 * supply
 vvdd vdd 0 {supply}
@@ -57,11 +59,12 @@ cload_qn oq_n 0 50f
 .tran 4p {tstop} 0 4p
 .control
 set num_threads=1
-save v(ref) v(fb) v(vctrl) v(xtop.xfilter.zero) v(xtop.tap_p) v(xtop.tap_n) i(vvdd)
+set wave_vectors = ( v(ref) v(fb) v(vctrl) v(xtop.xfilter.zero) v(xtop.tap_p) v(xtop.tap_n) i(vvdd) )
+save $wave_vectors
 run
 rusage totiter traniter trantime
 set wr_singlescale
 set wr_vecnames
-wrdata waves.txt v(ref) v(fb) v(vctrl) v(xtop.xfilter.zero) v(xtop.tap_p) v(xtop.tap_n) i(vvdd)
+wrdata waves.txt $wave_vectors
 .endc
 .end

@@ -5,6 +5,7 @@ import os
 import resource
 import subprocess
 import sys
+from time import sleep
 from pathlib import Path
 
 import numpy as np
@@ -47,10 +48,14 @@ RETUNE_PPM = 20.0
 MIN_SLOPE_SPAN = 0.015
 TANK_KICK = 0.02
 
-# Whole loop: run for as many cycles as the fitted model needs to settle within SETTLE_TOLERANCE and
-# hold lock over the last LOCK_CYCLES, plus a margin, with at most MODEL_CYCLES
+# Whole loop: the run first pauses where the fitted model has settled within SETTLE_TOLERANCE and held
+# lock over LOCK_CYCLES, plus a margin. The transistors can settle more slowly than the model (the
+# varactor bias lags vctrl), so the run goes on by CHECK_CYCLES at a time until their own error has
+# settled and their last LOCK_CYCLES read locked, or MAX_CYCLES after the step (about 20 CPU minutes).
 MODEL_CYCLES = 160
 RUN_MARGIN = 8
+CHECK_CYCLES = 16
+MAX_CYCLES = 130
 
 
 def fail(message):
@@ -107,7 +112,7 @@ class Runner:
         self.folder = folder
         self.cpu = {}
 
-    def run(self, deck, name, case, presets):
+    def prepare(self, deck, name, case, presets, stop=None):
         where = self.folder / name
         where.mkdir(parents=True, exist_ok=True)
         (where / "setup.spice").write_text(setup_text(self.folder, deck == "settle.sp"))
@@ -115,14 +120,13 @@ class Runner:
             f".param {key}={value:.12g}\n" for key, value in case.items()))
         (where / "presets.spice").write_text("* presets\n" + "".join(
             f".ic v({node})={value:.6f}\n" for node, value in presets.items()))
-        waves = where / "waves.txt"
-        if waves.exists():
-            waves.unlink()
+        (where / "stops.spice").write_text("* breakpoint\n" + (
+            "" if stop is None else f".control\nstop when time > {stop:.6e}\n.endc\n"))
+        for old in [where / "waves.txt", *where.glob("stop*.done")]:
+            old.unlink(missing_ok=True)
+        return where
 
-        before = resource.getrusage(resource.RUSAGE_CHILDREN)
-        with open(where / "ngspice.log", "w") as log:
-            done = subprocess.run(["ngspice", "-b", str(HERE / deck)], stdout=log, stderr=subprocess.STDOUT,
-                                  cwd=where)
+    def finish(self, name, where, returncode, before):
         after = resource.getrusage(resource.RUSAGE_CHILDREN)
         self.cpu[name] = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
         print(f"{name}_cpu_s = {self.cpu[name]:.1f}")
@@ -131,9 +135,51 @@ class Runner:
         failed = [line.strip() for line in output.splitlines()
                   if line.lstrip().lower().startswith("error") or "timestep too small" in line.lower()
                   or "aborted" in line.lower() or "out of range" in line.lower()]
-        if done.returncode or failed:
-            fail(f"ngspice failed in {name}: {failed[:2] or done.returncode}; see {where / 'ngspice.log'}")
-        return read_wrdata(waves)
+        if returncode or failed:
+            fail(f"ngspice failed in {name}: {failed[:2] or returncode}; see {where / 'ngspice.log'}")
+        return read_wrdata(where / "waves.txt")
+
+    def run(self, deck, name, case, presets):
+        where = self.prepare(deck, name, case, presets)
+        before = resource.getrusage(resource.RUSAGE_CHILDREN)
+        with open(where / "ngspice.log", "w") as log:
+            done = subprocess.run(["ngspice", "-b", str(HERE / deck)], stdout=log, stderr=subprocess.STDOUT,
+                                  cwd=where)
+        return self.finish(name, where, done.returncode, before)
+
+    def run_until(self, deck, name, case, presets, first_stop, next_stop):
+        """Runs the deck in ngspice's pipe mode, pausing at first_stop to read the waveforms so far.
+        next_stop(waves) gives the next pause, or None to end the run there."""
+        where = self.prepare(deck, name, case, presets, first_stop)
+        before = resource.getrusage(resource.RUSAGE_CHILDREN)
+        with open(where / "ngspice.log", "w") as log:
+            spice = subprocess.Popen(["ngspice", "-p", str(HERE / deck)], stdin=subprocess.PIPE, stdout=log,
+                                     stderr=subprocess.STDOUT, cwd=where, text=True)
+            pause, reached = 1, 0.0
+            command = "shell touch stop1.done\n"
+            while True:
+                spice.stdin.write(command)
+                spice.stdin.flush()
+                marker = where / f"stop{pause}.done"
+                while not marker.exists() and spice.poll() is None:
+                    sleep(1.0)
+                if not marker.exists():
+                    break
+                waves = read_wrdata(where / "waves.txt")
+                if waves["time"][-1] <= reached:
+                    break
+                reached = waves["time"][-1]
+                stop = next_stop(waves)
+                if stop is None or stop > case["tstop"]:
+                    break
+                pause += 1
+                command = (f"delete all\nstop when time > {stop:.6e}\nresume\nwrdata waves.txt $wave_vectors\n"
+                           f"shell touch stop{pause}.done\n")
+            if spice.poll() is None:
+                spice.stdin.write("quit\n")
+                spice.stdin.close()
+            returncode = spice.wait()
+        return self.finish(name, where, returncode, before)
 
     def print_cpu(self):
         print(f"runs_cpu_s = {sum(self.cpu.values()):.1f}")
@@ -251,15 +297,33 @@ def start_in_lock(runner, folder, vdd, band, fitted, slope):
     return presets(vctrl, lift, nodes_at(vctrl)), fb, vctrl
 
 
-def locked_run(runner, folder, vdd, band, vctrl, slope, cycles, name):
+def locked_run(runner, folder, vdd, band, vctrl, slope, cycles, name, more_cycles=None):
     """The whole transistor deck started in lock, the reference on the feedback edges of the chain pass
-    and stepped ahead by STEP at the first edge after them, for `cycles` cycles after the step."""
+    and stepped ahead by STEP at the first edge after them, for `cycles` cycles after the step. With
+    more_cycles(waves, first_edge), the run pauses there and goes on by CHECK_CYCLES while it says so,
+    to MAX_CYCLES at most."""
     presets, fb, vctrl = start_in_lock(runner, folder, vdd, band, vctrl, slope)
     stepped = fb[-1] + REF_PERIOD
-    stop = stepped + cycles * REF_PERIOD + REF_PERIOD / 4
+
+    def stop_after(count):
+        return stepped + count * REF_PERIOD + REF_PERIOD / 4
+
     case = dict(supply=vdd, **band_bits(band), **trim_bits(TRIM), cp_on=1, ref_on=1, ref_edge=fb[-1],
-                ref_start=fb[0] - REF_PERIOD / 4, step_at=stepped - REF_PERIOD / 4, step=STEP, tstop=stop)
-    waves = runner.run("loop.sp", name, case, presets)
+                ref_start=fb[0] - REF_PERIOD / 4, step_at=stepped - REF_PERIOD / 4, step=STEP,
+                tstop=stop_after(cycles if more_cycles is None else max(cycles, MAX_CYCLES)))
+    if more_cycles is None:
+        waves = runner.run("loop.sp", name, case, presets)
+    else:
+        run_to = [cycles]
+
+        def next_stop(waves):
+            if run_to[0] >= MAX_CYCLES or not more_cycles(waves, stepped - STEP):
+                return None
+            run_to[0] = min(run_to[0] + CHECK_CYCLES, MAX_CYCLES)
+            return stop_after(run_to[0])
+
+        waves = runner.run_until("loop.sp", name, case, presets, stop_after(cycles), next_stop)
+        cycles = run_to[0]
 
     time, ref, fb_wave = waves["time"], waves["v(ref)"], waves["v(fb)"]
     half = vdd / 2
@@ -267,9 +331,29 @@ def locked_run(runner, folder, vdd, band, vctrl, slope, cycles, name):
     first = int(np.argmin(np.abs(ref_edges - (stepped - STEP))))
     if abs(ref_edges[first] - (stepped - STEP)) > 20e-12:
         fail(f"no reference edge at the step ({(stepped - STEP) * 1e9:.3f} ns)")
+    if len(ref_edges) - first < cycles + 1:
+        fail(f"the run {name} stopped {len(ref_edges) - first - 1} cycles after the step, not {cycles}")
     edge_times, errors = phase_error(time, ref, fb_wave, half, half)
     before = errors[(edge_times > fb[0] + REF_PERIOD / 2) & (edge_times < ref_edges[first] - REF_PERIOD / 2)]
-    return waves, ref_edges[first:], edge_times, errors, before, vctrl
+    return waves, ref_edges[first:], edge_times, errors, before, vctrl, cycles
+
+
+def still_settling(waves, first_edge, vdd):
+    """True until the phase error after the step at first_edge has settled within SETTLE_TOLERANCE
+    (judged on its last 20 samples) and the last LOCK_CYCLES read locked."""
+    time, ref, fb = waves["time"], waves["v(ref)"], waves["v(fb)"]
+    half = vdd / 2
+    keep = time >= first_edge - REF_PERIOD / 2
+    edge_times, errors = phase_error(time, ref, fb, half, half)
+    after = edge_times >= first_edge - 20e-12
+    if np.count_nonzero(after) < LOCK_CYCLES + 1:
+        return True
+    try:
+        settling_time(edge_times[after], errors[after], SETTLE_TOLERANCE)
+    except ValueError:
+        return True
+    figures = lock_figures(time[keep], ref[keep], fb[keep], half, half, waves["v(vctrl)"][keep], vdd)
+    return not figures["locked"]
 
 
 def model_response(folder, vdd, params, band, vctrl, cycles, name):
@@ -297,6 +381,31 @@ def transistor_figures(prefix, waves, ref_edges, edge_times, errors, before, vdd
     return deviation, edge_times[after], stepped
 
 
+def tuning_gains(waves, ref_edges, cycles, vdd, divider=32):
+    """The whole deck's tuning gain in each cycle after the step: the oscillator's frequency from the
+    feedback period, against the mean vctrl over the same period, both less their values in lock
+    before the step (Hz/V)."""
+    time, vctrl = waves["time"], waves["v(vctrl)"]
+    fb = edges_of(waves, "v(fb)", vdd)
+
+    def period_points(starts):
+        frequency = divider / (fb[starts + 1] - fb[starts])
+        level = []
+        for start in starts:
+            span = (time >= fb[start]) & (time <= fb[start + 1])
+            level.append(np.trapezoid(vctrl[span], time[span]) / (time[span][-1] - time[span][0]))
+        return frequency, np.array(level)
+
+    first = int(np.searchsorted(fb, ref_edges[0] - REF_PERIOD / 2))
+    locked = np.arange(max(first - 3, 1), first - 1)
+    if len(locked) < 1:
+        fail("no feedback periods in lock before the step")
+    f_lock, v_lock = period_points(locked)
+    after = np.arange(first, min(first + cycles, len(fb) - 1))
+    frequency, level = period_points(after)
+    return (frequency - f_lock.mean()) / (level - v_lock.mean())
+
+
 def settle_bench(folder, vdd, params):
     runner = Runner(folder)
     band, fitted, slope = lock_point(params, vdd)
@@ -307,13 +416,15 @@ def settle_bench(folder, vdd, params):
     settling_run(runner, folder, vdd, params, band)
 
     # ten cycles on transistors
-    waves, ref_edges, edge_times, errors, before, vctrl = locked_run(runner, folder, vdd, band, fitted, slope, TEN,
-                                                                     "ten_cycles")
+    waves, ref_edges, edge_times, errors, before, vctrl, _ = locked_run(runner, folder, vdd, band, fitted, slope,
+                                                                        TEN, "ten_cycles")
     count = edge_count(edges_of(waves, "v(fb)", vdd), ref_edges, TEN)
     print(f"feedback_count = {count}")
     print(f"count_error = {abs(count - TEN)}")
     deviation, _, stepped = transistor_figures("ten_", waves, ref_edges, edge_times, errors, before, vdd, slope, TEN)
     print(f"sign_ok = {correction_sign(deviation, stepped, slope)}")
+    for cycle, gain in enumerate(tuning_gains(waves, ref_edges, TEN, vdd), start=1):
+        print(f"ten_gain_c{cycle}_mhz_per_v = {gain * 1e-6:.1f}")
 
     result, model_edges = model_response(folder, vdd, params, band, fitted, TEN, "ten_model")
     model = step_response(result["time"], result["vctrl_wave"], model_edges[:TEN + 1], REF_PERIOD)
@@ -345,14 +456,16 @@ def loop_bench(folder, vdd, params):
 
     result, model_edges = model_response(folder, vdd, params, band, fitted, MODEL_CYCLES, "loop_model")
     cycles = model_cycles(result, model_edges)
-    print(f"loop_cycles = {cycles}")
+    print(f"loop_model_cycles = {cycles}")
 
-    waves, ref_edges, edge_times, errors, before, vctrl = locked_run(runner, folder, vdd, band, fitted, slope,
-                                                                     cycles, "loop")
+    waves, ref_edges, edge_times, errors, before, vctrl, cycles = locked_run(
+        runner, folder, vdd, band, fitted, slope, cycles, "loop",
+        more_cycles=lambda waves, first_edge: still_settling(waves, first_edge, vdd))
+    print(f"loop_cycles = {cycles}")
     time, ref, fb, vctrl_wave = waves["time"], waves["v(ref)"], waves["v(fb)"], waves["v(vctrl)"]
     half = vdd / 2
-    deviation, stepped_times, stepped = transistor_figures("loop_", waves, ref_edges, edge_times, errors, before, vdd, slope,
-                                            cycles)
+    deviation, stepped_times, stepped = transistor_figures("loop_", waves, ref_edges, edge_times, errors, before,
+                                                           vdd, slope, cycles)
     keep = time >= ref_edges[0] - REF_PERIOD / 2
     figures = lock_figures(time[keep], ref[keep], fb[keep], half, half, vctrl_wave[keep], vdd)
     window_start = ref_edges[cycles] - LOCK_CYCLES * REF_PERIOD

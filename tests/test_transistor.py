@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from transistor import LOCK_CYCLES, RUN_MARGIN, lock_point, model_cycles
+from transistor import LOCK_CYCLES, RUN_MARGIN, Runner, lock_point, model_cycles, still_settling, tuning_gains
 
 VDD = 1.8
 
@@ -72,3 +72,112 @@ def test_model_cycles_fail_when_the_model_has_not_settled():
     broken["phase_error"] = broken["phase_error"][:-1]
     with pytest.raises(ValueError, match="differ in length"):
         model_cycles(broken, None)
+
+
+# run length of the whole loop
+
+PERIOD = 6.4e-9
+
+
+def clock(t, rises, rise_time=20e-12):
+    knots, values = [], []
+    for edge in rises:
+        knots += [edge - rise_time / 2, edge + rise_time / 2,
+                  edge + PERIOD / 2 - rise_time / 2, edge + PERIOD / 2 + rise_time / 2]
+        values += [0.0, VDD, VDD, 0.0]
+    return np.interp(t, knots, values)
+
+
+def stepped_loop(tau, cycles=90, step=100e-12, final=-5e-12):
+    """Reference stepped ahead at its fifth edge, feedback error decaying from the step to `final`."""
+    t = np.arange(0.0, (cycles + 5.5) * PERIOD, 2e-12)
+    ref_edges = 1e-9 + PERIOD * np.arange(cycles + 5)
+    errors = np.full(len(ref_edges), final)
+    after = np.arange(len(ref_edges)) >= 4
+    elapsed = ref_edges[after] - ref_edges[4]
+    errors[after] = final + (step - final) * np.exp(-elapsed / tau)
+    ref_edges[after] -= step
+    fb_edges = ref_edges + errors
+    waves = {"time": t, "v(ref)": clock(t, ref_edges), "v(fb)": clock(t, fb_edges), "v(vctrl)": np.full_like(t, 0.9)}
+    return waves, ref_edges[4]
+
+
+def test_run_goes_on_while_the_error_settles():
+    waves, first = stepped_loop(tau=50e-9)
+    assert not still_settling(waves, first, VDD)
+    waves, first = stepped_loop(tau=300e-9)
+    assert still_settling(waves, first, VDD)
+
+
+def test_run_goes_on_until_the_lock_window_is_there():
+    waves, first = stepped_loop(tau=50e-9, cycles=40)
+    assert still_settling(waves, first, VDD)
+
+
+def test_run_goes_on_with_vctrl_outside_the_window():
+    waves, first = stepped_loop(tau=50e-9)
+    waves["v(vctrl)"] = np.full_like(waves["time"], 1.5)
+    assert still_settling(waves, first, VDD)
+
+
+# tuning gain of the whole deck
+
+def test_tuning_gain_of_a_lagging_oscillator():
+    # vctrl steps by 50 mV at the stepped edge; the oscillator follows with 60 of 150 MHz/V at once
+    # and the rest with a 20 ns lag
+    step_at, cycles = 5 * PERIOD, 10
+    t = np.arange(0.0, (cycles + 7) * PERIOD, 1e-11)
+    vctrl = 0.9 + 0.05 * (t >= step_at)
+    gain = 60e6 + 90e6 * (1 - np.exp(-np.clip(t - step_at, 0, None) / 20e-9))
+    frequency = 5.0e9 + gain * (vctrl - 0.9)
+    phase = np.concatenate(([0.0], np.cumsum(0.5 * (frequency[1:] + frequency[:-1]) * np.diff(t)))) / 32
+    fb_edges = np.interp(np.arange(1, int(phase[-1])), phase, t)
+    waves = {"time": t, "v(vctrl)": vctrl, "v(fb)": clock(t, fb_edges)}
+    ref_edges = fb_edges[fb_edges >= step_at][:cycles + 1] - 50e-12
+    gains = tuning_gains(waves, ref_edges, cycles, VDD)
+    assert len(gains) == cycles
+    assert np.all(np.diff(gains) > 0)
+    assert 60e6 < gains[0] < 100e6
+    assert gains[-1] == pytest.approx(150e6, rel=0.05)
+
+
+# pauses of a run in ngspice's pipe mode
+
+RC_DECK = """* rc charged by a square wave, with the loop deck's breakpoint and vectors
+.include "case.spice"
+.include "stops.spice"
+vin in 0 pulse(0 1 0 1n 1n 50n 100n)
+r1 in out 1k
+c1 out 0 10p
+.tran 1n {tstop}
+.control
+set num_threads=1
+set wave_vectors = ( v(in) v(out) )
+save $wave_vectors
+run
+set wr_singlescale
+set wr_vecnames
+wrdata waves.txt $wave_vectors
+.endc
+.end
+"""
+
+
+def test_run_pauses_and_goes_on(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    deck = tmp_path / "rc.sp"
+    deck.write_text(RC_DECK)
+    pauses = []
+
+    def next_stop(waves):
+        pauses.append(waves["time"][-1])
+        return None if len(pauses) == 3 else pauses[-1] + 200e-9
+
+    runner = Runner(tmp_path)
+    waves = runner.run_until(str(deck), "rc", {"tstop": 2e-6}, {}, 300e-9, next_stop)
+    assert pauses == [pytest.approx(300e-9, abs=2e-9), pytest.approx(500e-9, abs=2e-9),
+                      pytest.approx(700e-9, abs=2e-9)]
+    assert waves["time"][-1] == pytest.approx(700e-9, abs=2e-9)
+    assert np.all(np.diff(waves["time"]) > 0)
+    assert runner.cpu["rc"] >= 0
