@@ -41,3 +41,19 @@ netlists of commit 33a8621's parents, under /tmp; they are recorded for their CP
 | 13 | `settle` bench, tt, through signoff with the block fit (cells of 07:05) | Settling run settled: 160 ns within 10 ps of its final -2.3 ps, 0.77 ps peak to peak and -2.4 ppm over the last 50 cycles, vctrl 0.921 V. The bench then stopped in `vco_settled_nodes`, whose deck named a node of a VCO schematic still being edited; no ten-cycle figures | fit 397 s, settling run 277 s |
 | 14 | Scratch, tt, run 13's fit and netlists, the VCO bench's committed `vco_settled_nodes`. Ten cycles with the two-point start | VCO bench 5004.08 MHz at the fitted lock point 0.9196 V and 4999.62 MHz at 0.8882 V (141 MHz/V, against the fitted table's 163), whole deck 217 ppm above the VCO bench; chain passes at +1032, -63.6 and +3.3 ppm, vctrl 0.8852 V. Count 10, error -0.05 ps before the step, 100.1 ps at it and 54.2 ps ten cycles on, vctrl up 53.0 mV, sign right. model_error_pct 47.3: the model's error falls to 26.7 ps in ten cycles, the transistors' to 54.2 ps. The whole deck's frequency follows vctrl with a lag, its gain rising from 33 to 93 MHz/V over the ten cycles against 141 MHz/V settled (notes, tuning lag of the varactor bias) | 343 s of runs, 411 s with the VCO bench's two points |
 | 15 | Scratch `loop` bench, tt, run 13's fit and netlists, committed `vco_settled_nodes`. Started in lock as run 14, 100 ps step, 66 cycles after it (the fitted model's settling plus the 50-cycle lock window) | Not locked: 43.6 ps peak to peak and +57 ppm over the last 50 cycles, since the transistors settle more slowly than the model (within 10 ps 294 ns after the step, error -1.3 ps at the end against a final -14 ps). Error -0.05 ps before the step. Power 26.6 mW. model_error_pct 57.9 (tuning lag, as run 14). The run length follows the model, which is too short while the model misses the lag | 756 s of runs (loop run 633 s), 828 s with the VCO bench's points; about 1230 s with the fit of run 13 |
+
+## Runs on the VCO with the amplitude loop
+
+From run 16 the VCO has the amplitude loop and the shorter varactor bias time constants, and the
+presets take the amplitude loop's nodes (`xcore.ctl`, `xcore.ci`, `xcore.peak`, `xcore.level` and the
+rest that `vco_settled_nodes` returns). Scratch runs 16 to 19 use a stand-in fit at tt: the block fit
+of the time with its VCO table replaced by the VCO bench's own points at tt (signoff run of 14:30,
+which stopped on band 0's drift after all 96 points had run), the window centre taken as the mean of
+its 0.80 and 0.90 V points. The netlists are those of 14:22, before the pump's clamp change.
+
+| Run | Set-up | Outcome | CPU |
+|---|---|---|---|
+| 16 | Scratch, tt. VCO alone (bias cell, I/Q divider load), band 6, vctrl from an ideal source at 0.9153 V stepped by +50 mV in 100 ps at 150 ns, 350 ns | Tank frequency over 2 ns windows after the step: 40.7 MHz/V at once, 65 after 10 ns, 81 after 20 ns, 106 after 60 ns, 120 after 180 ns. One lag fits as 40.4 MHz/V at once and 77.9 MHz/V with 31.9 ns (1.3 MHz/V rms); two lags fit as 33.4 MHz/V at once, 38.7 MHz/V with 13.5 ns and 48.6 MHz/V with 50.6 ns (0.14 MHz/V rms). `xvaractor.well_low` follows the step by +8.5 mV in 5 ns and +26 mV after 170 ns, so the slices on `well_low` carry the lag | 73 s |
+| 17 | Scratch, tt. Settling run (settle bench's first part), stand-in fit, lock point band 6 at 0.9153 V (148.8 MHz/V fitted) | Settled: 1.68 ps peak to peak and -5.2 ppm over the last 50 cycles, within 10 ps of its final 1.95 ps 365 ns after the first edge, vctrl 0.916 V | 198 s |
+| 18 | Scratch, tt. Ten cycles (settle bench's second part) after run 17 | VCO bench 5006.24 MHz at 0.9153 V and 4999.77 MHz at the second point (132.7 MHz/V local), whole deck 202.6 ppm above the VCO bench, lift 4.35 mV; chain passes at +1451, -72.3 and +4.6 ppm, vctrl 0.8633 V. Count 10, error -0.00 ps before the step, 100.07 ps at it and 54.88 ps ten cycles on, vctrl up 52.7 mV, sign right. Tuning gain of the whole deck by cycle: 28.2, 48.6, 59.2, 67.1, 73.6, 79.2, 83.6, 88.4, 91.9, 95.7 MHz/V. The bench then stopped in the model's phase step, since the model had just taken the lag's parameters, which the stand-in fit lacked | 162 s for the ten cycles, 563 s for the bench without the fit |
+| 19 | Scratch, run 18's waveforms against the model's phase step with the lagged oscillator, fitted anew (FIT's lag run: 128.5 MHz/V, 0.518 at once, 30 ns) | model_error_pct 31.2: the model's vctrl deviation peaks at 42.6 mV in cycle 6 and falls to 36.3 mV, the transistors' rises to 52.7 mV by cycle 10. With the lag's share and time constant set by hand in the stand-in, 0.34 and 32 ns gives 25.4, 0.34 and 45 ns 22.3, 0.28 and 50 ns 19.2 | fit 137 s, model seconds |
