@@ -707,6 +707,72 @@ def acquire_phase_case(params, quarter):
                 ref_jump_at=release - 0.1e-6, ref_jump_s=0.25 * quarter / FREF, checks=[checks])
 
 
+def band_reaches(params, band, fref, margin=5e6):
+    """Whether a band reaches the target with vctrl between the window flags: True or False, or
+    None when the target lies within margin of either end."""
+    target = 32 * fref
+    low = band_frequency(params, band, params["fit_vc_low"])
+    high = band_frequency(params, band, params["fit_vc_high"])
+    if low + margin < target < high - margin:
+        return True
+    if target < low - margin or target > high + margin:
+        return False
+    return None
+
+
+def timeout_step_case(params, offset):
+    """The band forced two bands from the best one and the force released in ACQUIRE. The loop
+    settles against a window end, and at the timeout the flag there must step the band once
+    towards the target. The stepped band then locks with both flags low if the fitted table lets
+    it reach the target inside the window; otherwise lol rises at the second timeout."""
+    best = best_band(params, FREF)
+    band = best + offset
+    if not 0 <= band < 16:
+        raise BenchError(f"timeout step: band {band} from best band {best} is outside 0 to 15")
+    toward = -1 if offset > 0 else 1
+    stepped = band + toward
+    reaches = band_reaches(params, stepped, FREF)
+    flag = "vc_high" if offset > 0 else "vc_low"
+    release = RESET_AT + (BIAS_CYCLES + 4) * 2 / FREF
+    writes = forced_writes(band) + [(release + 0.2e-6, CTRL, ENABLE | AUTO_RELOCK)]
+
+    def checks(judge):
+        judge.sequence([IDLE, BIAS, ACQUIRE])
+        judge.acquire_ignores_flags()
+        acquire = judge.state_spans(ACQUIRE)
+        if not acquire:
+            judge.check("acquire", False, "no ACQUIRE state")
+            return
+        start = acquire[0][0]
+        period = 2 / judge.case.fref
+        timeout = start + TIMEOUT_CYCLES * period
+        judge.check("flag_at_timeout", judge.value(flag, timeout - 0.1e-6) == 1,
+                    f"{flag} low just before the timeout at {timeout * 1e6:.2f} us")
+        bands = [(value, run_start) for value, run_start, run_end in judge.runs["band"]
+                 if run_end > start + OUTPUT_DELAY]
+        values = [value for value, _ in bands]
+        judge.check("one_step", values == [band, stepped] and abs(bands[1][1] - timeout) < 0.1e-6,
+                    f"bands {values} in ACQUIRE, expected {band} and then {stepped} at the timeout")
+        locked = judge.first_time("locked", 1)
+        lol = judge.first_time("lol", 1)
+        good_lock = (locked is not None and judge.value("band", locked) == stepped
+                     and judge.value("vc_low", locked) == 0 and judge.value("vc_high", locked) == 0
+                     and lol is None)
+        retry_lost = locked is None and lol is not None and abs(lol - (start + 2 * TIMEOUT_CYCLES * period)) < 0.1e-6
+        if reaches is True:
+            judge.check("step_locked", good_lock, f"band {stepped} reaches the target inside the window, "
+                        f"but locked rose at {locked} and lol at {lol}")
+        elif reaches is False:
+            judge.check("retry_lost", retry_lost, f"band {stepped} cannot reach the target inside the window, "
+                        f"but locked rose at {locked} and lol at {lol}")
+        else:
+            judge.check("step_outcome", good_lock or retry_lost, f"locked rose at {locked} and lol at {lol}")
+        judge.true_lock()
+        judge.report_release()
+    name = "timeout_slow_band" if offset > 0 else "timeout_fast_band"
+    return Case(name, 10.5e-6, stimulus_writes=writes, checks=[checks])
+
+
 def bias_startup_case(params):
     def checks(judge):
         judge.sequence([IDLE, BIAS, SEARCH, ACQUIRE])
@@ -903,6 +969,8 @@ def cases(params):
             cold_start_case("cold_fast", 2e4),
             cold_start_case("cold_slow", -2e4),
             *(acquire_phase_case(params, quarter) for quarter in range(4)),
+            timeout_step_case(params, 2),
+            timeout_step_case(params, -2),
             bias_startup_case(params),
             relock_case("relock_jump", params, 8e-6, 8e-6, ref_jump_at=8e-6, ref_jump_s=0.5 / FREF),
             relock_case("relock_stop", params, 8e-6, 9e-6, ref_stop_at=8e-6, ref_stop_s=1e-6),

@@ -113,6 +113,17 @@ def test_search_bands_nearest_and_ties():
     assert logic.best_band(params, 4.965e9 / 32) == 8
 
 
+def test_band_reaches_inside_the_window_only():
+    params = table()
+    params.update({"fit_vc_low": 0.35, "fit_vc_high": 1.35})
+    # band 8 spans 4.895 to 5.050 GHz between the flags, band 6 5.015 to 5.170 GHz
+    assert logic.band_reaches(params, 8, 5.0e9 / 32) is True
+    assert logic.band_reaches(params, 6, 5.0e9 / 32) is False
+    assert logic.band_reaches(params, 10, 5.0e9 / 32) is False
+    assert logic.band_reaches(params, 6, 5.013e9 / 32) is None
+    assert logic.band_reaches(params, 8, 5.053e9 / 32) is None
+
+
 def test_ideal_code_sign_and_size():
     params = table()
     assert logic.ideal_code(params) == pytest.approx(16 - 2.0 / 0.45)
