@@ -35,11 +35,18 @@ oscillator, dividers and pump together with the clamp, which holds ``vctrl`` at 
 The pump stays on from here, so releasing the clamp is the only event at ACQUIRE.
 
 BIAS lasts ``BIAS_CYCLES`` = 117 cycles (1.50 us, the start-up budget). It must outlast the slowest
-start-up measured at any corner. On the first schematics that was the clamp, which took 0.98 us at
-ss to bring ``vctrl`` from 0 V to within 10 mV of the window centre, after the bias cell's 62 ns,
-so the figure to exceed is 1.04 us. The oscillator settles in about 100 ns after its bias. The
-VCO's tail is being redesigned, so ``BIAS_CYCLES`` is a parameter and the logic bench checks the
-BIAS length against both this figure and the model's fitted start-up.
+start-up at any corner, and the start-ups run side by side from the same enable. The slowest is the
+clamp, which brings ``vctrl`` from 0 V to within 10 mV of its level in 0.62, 0.87 and 0.42 us at
+tt, ss and ff and in 0.99 us at ss and -40 C (``pump`` bench, schematic, with the bias cell and
+the loop filter). The oscillator reaches its settled frequency 168 ns (tt) and 215 ns (ff) after
+its enable, bias cell included (the fit's ``vco_startup``, schematic). Its ss figure has not been
+measured yet. BIAS therefore has 0.51 us of margin over the clamp. The logic bench checks the BIAS
+length against 0.99 us and the fitted start-up, and runs a case whose oscillator starts 0.99 us
+after its enable.
+
+While the clamp is on, the pump steers both of its sources into the idle branch, so it stays
+biased but does not drive ``vctrl``. The clamp alone then sets ``vctrl`` for the band search, and
+its release is the only event at ACQUIRE.
 
 SEARCH chooses the band on counts of ``fb`` over 256 reference cycles (128 ``clk_cfg`` cycles),
 each after 16 cycles of settling, so a count takes 1.84 us. At lock ``fb`` runs at the reference,
@@ -50,7 +57,10 @@ keeps whichever of the two counts is nearer 256, so the search takes 5 counts (9
 even band 15 is fast. For example, with the target between band 5 (count 258.3) and band 6 (count
 255.4), the decisions try bands 8, 4, 6 and 5, keep 5, count band 6 and keep it.
 
-ACQUIRE releases the clamp and declares lock after 256 reference cycles of ``phase_ok`` in a row.
+ACQUIRE releases the clamp and declares lock after 256 reference cycles of ``phase_ok`` in a row,
+once both window flags are low. A loop can settle with ``vctrl`` outside the window, and RUN would
+drop such a lock at once and relock into the same band, so the flags hold the lock off until the
+timeout steps the band instead.
 ``phase_ok`` is renewed once a reference cycle and ``clk_cfg`` is half the reference, so it is
 sampled on both edges of ``clk_cfg``. The window flags are not looked at before the timeout of 313
 cycles (4 us), because the first pump pulses after the release can move ``vctrl`` past a window
@@ -83,8 +93,8 @@ with the code frozen and the detector's XOR core off (``en_det`` low).
    * - 2
      - ACQUIRE
      - clamp off
-     - 256 reference cycles of ``phase_ok`` (to CAL, or to RUN once a code is frozen), or a
-       second timeout (``lol``)
+     - 256 reference cycles of ``phase_ok`` with both window flags low (to CAL, or to RUN once a
+       code is frozen), or a second timeout (``lol``)
    * - 3
      - CAL
      - ``en_det``, ``det_chop``, ``cmp_az`` and ``cmp_clk`` driven by the calibration
@@ -257,8 +267,8 @@ which gathers the inputs into one vector and the outputs into a 32-bit vector an
 because ngspice's Verilator shim reads each port through an ``int``. Verilator lists the 1-bit
 vector first, and the ``cosim`` rule checks that order in the generated ``outputs.h``.
 
-``make -C rtl synth`` maps the design with Yosys and fails on any latch, and ``make -C rtl reset``
-runs the Icarus reset test.
+``make -C rtl lint`` runs Verilator's lint with every warning on, ``make -C rtl synth`` maps the
+design with Yosys and fails on any latch, and ``make -C rtl reset`` runs the Icarus reset test.
 
 Verification
 ------------
@@ -290,7 +300,12 @@ the band whose count at the clamp level is nearest 256, or its neighbour when th
        ACQUIRE, the reference stepped just before the release), each locking in its band. The
        bench prints the phase at the release and any flag raised before lock
      - ``acquire_0``, ``acquire_90``, ``acquire_180``, ``acquire_270``, and the cold starts
-   * - BIAS outlasts the start-up, with the oscillator starting 1.04 us after its enable, and the
+   * - At the timeout the flag at the window end steps the band once towards the target (the band
+       forced two bands slower or faster than the best one through BIAS and released in ACQUIRE).
+       The stepped band then locks with both flags low when the fitted table lets it reach the
+       target between the flags, and otherwise ``lol`` rises at the second timeout with no lock
+     - ``timeout_slow_band``, ``timeout_fast_band``
+   * - BIAS outlasts the start-up, with the oscillator starting 0.99 us after its enable, and the
        search still finds the band
      - ``bias_startup``
    * - Loss of lock on a half-cycle reference phase jump and on a reference stopped for 1 us, each

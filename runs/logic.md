@@ -1,0 +1,39 @@
+# Logic runs
+
+Runs of `pll_ctrl` in Icarus, Verilator and through d_cosim around the behavioural model. CPU is
+ngspice's, summed over the cases by the driver, unless stated.
+
+## Scratch runs on a stand-in fit, 2026-12-22
+
+The fit stopped in the VCO table at this time, so these runs used a stand-in `fit.spice` in a
+scratch folder: the tt figures of the fit runs record (run 1) for the filter, window flags, pump,
+clamp, lock detector, I/Q and comparator, `fit_vco_startup` 167.6 ns, and a typed VCO table with
+band 0 at 5.44 GHz at the window centre, 60 MHz a band, 72 MHz down to 0.35 V and 66 MHz up to
+1.35 V. The target 5.0 GHz lies between band 7 (5.02 GHz) and band 8 (4.96 GHz). A small driver
+ran the cases of `benches/logic.py` directly, with the same checks as the bench. Figures are from
+the model, not from transistors.
+
+| Run | Set-up | Outcome | CPU |
+|---|---|---|---|
+| 1 | Work tree of 14:40, old pump model (pump driving `vctrl` under the clamp), `fit_rclamp` 2201 Ohm, 16 cases | 14 failures in 136 checks. The search kept band 6 (nominal), 4 (+2%) and 8 (-2%) against 7, 5 and 9, with vctrl 0.3 to 0.5 V off the clamp level during the counts. The cold starts locked at 0.30 V, below `vc_low`, lost lock 13 ns later and relocked into the same band (notes, lock outside the window). The relock cases kept band 6 and never returned to RUN | 414 s |
+| 2 | As 1 with `fit_rclamp` 50 Ohm, cold starts, `bias_startup` and relocks | Every search kept the nearest band. Three bench failures: `acquire_band_held` and `search_band` read the band before the output register had taken the search's last decision | 198 s |
+| 3 | As 1 with lock held off while a window flag is high | Cold start at the nominal reference locked at 16.5 us (band 7 after the timeout's step, 0.72 V). The cold starts could not be judged, because CAL ran past the 17 us run length (the bench then stopped a case at the first check that could not run, dropping the checks made before it; it now counts them). The search failures of run 1 remain, and the relocks reached ACQUIRE but not RUN | 365 s |
+| 4 | As 2 with the work tree's model of 15:05, cases 23 and 28 us long | Stopped: the fitted oscillator's new lag parameters were in the work tree's model and not in the stand-in, so every ngspice run failed (15 case failures). Later runs used a private copy of the tree | 40 s |
+| 5 | Committed pump model (both sources steered to the idle branch under the clamp), `fit_lag_fast` 1, 16 cases | 1 failure in 149 checks: `cold_slow.search_band` read the band one output cycle early (bench fixed; the search had kept band 9) | 418 s |
+| 6 | Tree at commit 505a7c6 (pump steered under the clamp, lagged tuning share), stand-in with `fit_lag_fast` 0.5 and `fit_lag_tau` 30 ns, 16 cases | 0 failures in 149 checks | 439 s |
+| 7 | As 6, the two timeout cases of d24b4c5 | 0 failures in 12 checks. Band 9 forced: `vc_high` at the timeout, one step to band 8, lock. Band 5 forced: `vc_low` at the timeout, one step to band 6, which the table cannot bring down to 5.0 GHz above `vc_low`, so `lol` at the second timeout and no lock | 43 s |
+| 8 | As 5 on a copy with `tests/faults/cal_chop_sense.patch` applied and `make cosim` rebuilt | 6 failures in 149 checks: `cal_pass` in the three cold starts and in `chop_recal`, `recal_done` in `chop_recal`, and `restart_calibrated` in `reset_cal` | 444 s |
+
+In run 6, lock from reset came at 12.5 us (nominal), 12.4 us (+2%) and 13.0 us (-2%), and CAL
+ended 2.8 to 2.9 us later. The feedback phase at the clamp's release was +125, -142, -53 and +38 deg
+in the four acquisition cases. A window flag rose for a moment after the release in six of the
+seven cases that release the clamp at their best band (the filter's resistor carries the first wide pump
+pulses), and each of them still locked, because the flags had fallen by the end of the 256 cycles.
+
+## Reset test and lint
+
+| Run | Outcome |
+|---|---|
+| `make -C rtl reset` (Icarus), after every change of the RTL above | 8548 samples, 0 unknown or floating output bits |
+| `make -C rtl lint` (Verilator 5.046, `-Wall`) | clean, after the calibration's mean was written without an unused bit |
+| `make -C rtl synth` (Yosys) | no latch |
