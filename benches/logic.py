@@ -687,8 +687,8 @@ def cold_start_case(name, ppm, tstop=23e-6):
 
 def acquire_phase_case(params, quarter):
     """The band forced to skip the search and released again in ACQUIRE, with the reference stepped
-    by quarters of a period just before the clamp lets go. Under the clamp the pump and phase
-    detector hold the feedback near one phase, so the step is what sets the phase at the release."""
+    by quarters of a period just before the clamp lets go. Under the clamp the feedback runs freely,
+    so the step moves its phase at the release by a quarter period from one case to the next."""
     band = best_band(params, FREF)
     release = RESET_AT + (BIAS_CYCLES + 4) * 2 / FREF
     writes = forced_writes(band) + [(release + 0.2e-6, CTRL, ENABLE | AUTO_RELOCK)]

@@ -331,6 +331,18 @@ the band whose count at the clamp level is nearest 256, or its neighbour when th
 The railed and slipping cases force a band and scale the oscillator so that the band's top rail
 (``fit_vdd`` less 5 mV) falls short of the target by the stated amount. Each checks its own
 set-up from the feedback's measured frequency over its last 2 us, and fails when that is off by
-more than a factor of 2. The cases other than the cold starts and ``bias_startup`` force the band just after reset to skip
-the 9.2 us search. Under the clamp the pump and phase detector hold the feedback near one phase,
-so the acquisition cases step the reference to set the phase at the release.
+more than a factor of 2. The cases other than the cold starts and ``bias_startup`` force the band
+just after reset to skip the 9.2 us search. Under the clamp the feedback runs freely at its band's
+frequency, so its phase at the release is set by the time since the enable. The acquisition cases
+therefore step the reference by a quarter period each just before the release, and the bench
+prints the phase that results.
+
+What was run
+------------
+
+The Icarus reset test, Verilator's lint and the Yosys latch check pass on the RTL as committed.
+The cases were run through a driver of the bench's own case functions around a stand-in fit
+(the fit's tt figures of its own runs and a typed VCO table), because the fit stopped in the VCO
+table at the time. All 18 cases passed there, and the planted calibration sense fault failed 6
+checks. The runs, their set-ups and CPU are in the logic runs record (scratch runs on a stand-in
+fit).
