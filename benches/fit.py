@@ -9,6 +9,7 @@ from pathlib import Path
 
 import numpy as np
 from scipy.optimize import least_squares
+from scipy.signal import lfilter
 
 HERE = Path(__file__).resolve().parent
 ROOT = HERE.parent
@@ -44,7 +45,7 @@ TRIM_EDGE = 50e-12
 LAG_STEP = 0.05
 LAG_AT = 12e-9
 LAG_EDGE = 100e-12
-LAG_STOP = 100e-9
+LAG_STOP = 120e-9
 LAG_SAVE = 4e-9
 LAG_GRID = 20e-12
 LAG_SMOOTH = 2e-9
@@ -302,18 +303,16 @@ def detector_level(waves, last_window):
 
 def lowpass(values, step, tau):
     """First-order lag of a signal on a uniform grid, starting from its first value."""
+    values = np.asarray(values, dtype=float)
     alpha = step / tau
-    out = np.empty_like(values)
+    out, _ = lfilter([0.0, alpha], [1.0, alpha - 1.0], values, zi=[(1 - alpha) * values[0]])
     out[0] = values[0]
-    gain = 1 - alpha
-    for index in range(1, len(values)):
-        out[index] = gain * out[index - 1] + alpha * values[index - 1]
     return out
 
 
 def lag_figures(still, stepped, step_at):
-    """Settled gain (Hz/V), immediate share of it and time constant of the slow share, fitted to the
-    phase that the stepped run gains on the still one after the step."""
+    """Settled gain (Hz/V), its immediate share and the shares and time constants of two lagged
+    parts, fitted to the phase that the stepped run gains on the still one after the step."""
     try:
         edges = [crossings(waves["time"], column(waves, "v(tap_p)") - column(waves, "v(tap_n)"), 0.0, "rise")
                  for waves in (still, stepped)]
@@ -339,26 +338,41 @@ def lag_figures(still, stepped, step_at):
     if not np.ptp(difference) > 1e-3:
         raise ValueError(f"fit: vctrl moved {np.ptp(difference) * 1e3:.2f} mV in the lag runs, no step")
 
+    # shares: fast, then the rest split between the short and the long lag
+    def parts(values):
+        gain, fast, split, short, long = values
+        return np.exp(gain), fast, (1 - fast) * split, (1 - fast) * (1 - split), np.exp(short), np.exp(long)
+
     def predicted(values):
-        gain, share, tau = values
-        slow = lowpass(difference, LAG_GRID, tau)
-        shift = gain * (share * difference + (1 - share) * slow)
+        gain, fast, first, second, short, long = parts(values)
+        shift = gain * (fast * difference + first * lowpass(difference, LAG_GRID, short)
+                        + second * lowpass(difference, LAG_GRID, long))
         phase = np.concatenate(([0.0], np.cumsum(0.5 * (shift[1:] + shift[:-1])) * LAG_GRID)) / frequency
         return np.interp(times, grid, phase)
 
     def residual(values):
         return (predicted(values) - lead) * 1e12
 
-    start = (np.ptp(lead) * frequency / max(np.ptp(difference) * (times[-1] - step_at), 1e-12), 0.5, 30e-9)
-    result = least_squares(residual, start, bounds=([1e6, 0.0, 1e-9], [2e9, 1.0, 1e-6]), x_scale=(1e8, 0.1, 1e-8))
-    gain, share, tau = (float(value) for value in result.x)
+    # a few starting points, since the two lags can trade places and shares
+    span = times[-1] - step_at
+    gain = np.ptp(lead) * frequency / max(np.ptp(difference) * span, 1e-12)
+    lower = [np.log(1e6), 0.0, 0.0, np.log(1e-9), np.log(1e-9)]
+    upper = [np.log(2e9), 1.0, 1.0, np.log(1e-6), np.log(1e-6)]
+    fits = [least_squares(residual, (np.log(gain), 0.4, 0.5, np.log(short), np.log(long)), bounds=(lower, upper),
+                          xtol=1e-10, ftol=1e-12, max_nfev=400)
+            for short, long in ((5e-9, 40e-9), (15e-9, 80e-9), (30e-9, 150e-9))]
+    result = min(fits, key=lambda item: item.cost)
+    gain, fast, first, second, short, long = (float(value) for value in parts(result.x))
+    if short > long:
+        first, second, short, long = second, first, long, short
     worst = float(np.max(np.abs(result.fun)))
-    if not result.success or worst > LAG_WORST_PS:
+    if worst > LAG_WORST_PS:
         raise ValueError(f"fit: lag model misses the phase by {worst:.2f} ps at worst")
-    if tau > 0.5 * (times[-1] - step_at):
-        raise ValueError(f"fit: lag time constant {tau * 1e9:.0f} ns is too long for the "
-                         f"{(times[-1] - step_at) * 1e9:.0f} ns after the step")
-    return {"gain": gain, "share": share, "tau": tau, "worst_ps": worst}
+    if second > 0.05 and long > span:
+        raise ValueError(f"fit: lag time constant {long * 1e9:.0f} ns is longer than the "
+                         f"{span * 1e9:.0f} ns after the step")
+    return {"gain": gain, "fast": fast, "short_share": first, "short": short, "long_share": second,
+            "long": long, "worst_ps": worst}
 
 
 def measure_lag(folder, vdd, table, controls):
@@ -384,8 +398,10 @@ def measure_lag(folder, vdd, table, controls):
         run.fail(str(error))
     print(f"fit_lag_band = {band}")
     print(f"fit_lag_kvco = {figures['gain']:.6g}")
+    print(f"fit_lag_long_share = {figures['long_share']:.4g}")
     print(f"fit_lag_worst_ps = {figures['worst_ps']:.3g}")
-    return {"fit_lag_fast": figures["share"], "fit_lag_tau": figures["tau"]}
+    return {"fit_lag_fast": figures["fast"], "fit_lag_short": figures["short_share"],
+            "fit_lag_tau_short": figures["short"], "fit_lag_tau_long": figures["long"]}
 
 
 # comparator

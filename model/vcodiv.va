@@ -5,7 +5,7 @@
 module vcodiv(vctrl, out, band0, band1, band2, band3, en, vdd, vss);
     inout vctrl, out, band0, band1, band2, band3, en, vdd, vss;
     electrical vctrl, out, band0, band1, band2, band3, en, vdd, vss;
-    electrical x, y, z, slow;
+    electrical x, y, z, short, long;
 
     // tuning table: each band at the window's low end, centre and high end
     parameter real f_b0_lo = 5e9;
@@ -60,9 +60,12 @@ module vcodiv(vctrl, out, band0, band1, band2, band3, en, vdd, vss);
     parameter real win_mid = 0.85;
     parameter real win_hi = 1.35;
 
-    // share of the tuning gain that follows vctrl at once; the rest lags it by lag_tau
+    // shares of the tuning gain: lag_fast follows vctrl at once, lag_short lags it by lag_tau_short
+    // and the rest by lag_tau_long
     parameter real lag_fast = 1 from [0:1];
-    parameter real lag_tau = 30e-9 from (0:inf);
+    parameter real lag_short = 0 from [0:1];
+    parameter real lag_tau_short = 15e-9 from (0:inf);
+    parameter real lag_tau_long = 70e-9 from (0:inf);
 
     parameter real ratio = 32;
     parameter real vco_scale = 1;
@@ -96,11 +99,13 @@ module vcodiv(vctrl, out, band0, band1, band2, band3, en, vdd, vss);
         b3 = 0.5 * (1 + tanh((V(band3, vss) - half) / width));
 
         // Control voltage held at the rails. The varactor slices' bias follows it through RC
-        // networks, so part of the gain acts through the lagged copy slow.
+        // networks, so part of the gain acts through the lagged copies short and long.
         v = min(max(V(vctrl, vss), 0), V(vdd, vss));
-        I(slow) <+ 1e-12 * (ddt(V(slow)) - (v - V(slow)) / lag_tau);
-        I(slow) <+ ($abstime < 1e-15) ? 1e3 * (V(slow) - v) : 0;
-        v = lag_fast * v + (1 - lag_fast) * V(slow);
+        I(short) <+ 1e-12 * (ddt(V(short)) - (v - V(short)) / lag_tau_short);
+        I(short) <+ ($abstime < 1e-15) ? 1e3 * (V(short) - v) : 0;
+        I(long) <+ 1e-12 * (ddt(V(long)) - (v - V(long)) / lag_tau_long);
+        I(long) <+ ($abstime < 1e-15) ? 1e3 * (V(long) - v) : 0;
+        v = lag_fast * v + lag_short * V(short) + max(1 - lag_fast - lag_short, 0) * V(long);
 
         // Band from its four bits, each weighted by how far it has switched
         f = 0;

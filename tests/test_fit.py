@@ -18,7 +18,8 @@ NAMES = (["fit_vdd", "fit_win_lo", "fit_win_mid", "fit_win_hi"]
          + [f"fit_{key}_{end}" for key in ("iup", "idn", "idle") for end in ("lo", "mid", "hi")]
          + ["fit_vclamp", "fit_rclamp", "fit_cp_enable", "fit_r", "fit_c1", "fit_c2", "fit_pfd_reset",
             "fit_lock_sample", "fit_vc_low", "fit_vc_high", "fit_iq_mid", "fit_trim_slope", "fit_det_gain",
-            "fit_det_offset", "fit_cmp_offset", "fit_lag_fast", "fit_lag_tau"])
+            "fit_det_offset", "fit_cmp_offset", "fit_lag_fast", "fit_lag_short",
+            "fit_lag_tau_short", "fit_lag_tau_long"])
 
 
 # loop filter
@@ -203,15 +204,15 @@ def test_tap_swing_missing_or_flat_fails(tmp_path):
 
 # tuning lag
 
-def lag_runs(gain=130e6, share=0.5, tau=30e-9, step=0.05, shift=0.0):
-    """Still and stepped tank records of a VCO whose gain acts partly through a lag, vctrl stepped
+def lag_runs(gain=130e6, fast=0.45, short_share=0.25, short=15e-9, long=70e-9, step=0.05, shift=0.0):
+    """Still and stepped tank records of a VCO whose gain acts partly through two lags, vctrl stepped
     behind 10 kOhm and 1.6 pF at fit.LAG_AT, with 5 GHz ripple on vctrl."""
     t = np.arange(fit.LAG_SAVE, fit.LAG_STOP, 4e-12)
-    rc = 16e-9
     after = np.clip(t - fit.LAG_AT - shift, 0, None)
-    control = step * (1 - np.exp(-after / rc))
-    slow = fit.lowpass(control, t[1] - t[0], tau)
-    frequency = 5.0e9 + gain * (share * control + (1 - share) * slow)
+    control = step * (1 - np.exp(-after / 16e-9))
+    lagged = short_share * fit.lowpass(control, t[1] - t[0], short) \
+        + (1 - fast - short_share) * fit.lowpass(control, t[1] - t[0], long)
+    frequency = 5.0e9 + gain * (fast * control + lagged)
     records = []
     for scale in (0.0, 1.0):
         cycles = np.concatenate(([0.0], np.cumsum(0.5 * (frequency[1:] + frequency[:-1]) * np.diff(t)))) * scale \
@@ -223,13 +224,17 @@ def lag_runs(gain=130e6, share=0.5, tau=30e-9, step=0.05, shift=0.0):
     return records
 
 
-@pytest.mark.parametrize("gain, share, tau", [(130e6, 0.5, 30e-9), (90e6, 0.8, 12e-9), (150e6, 0.2, 40e-9)])
-def test_lag_known_values(gain, share, tau):
-    still, stepped = lag_runs(gain, share, tau)
+@pytest.mark.parametrize("gain, fast, short_share, short, long", [(130e6, 0.45, 0.25, 15e-9, 70e-9),
+                                                                  (90e6, 0.7, 0.2, 5e-9, 40e-9),
+                                                                  (150e6, 0.3, 0.5, 20e-9, 60e-9)])
+def test_lag_known_values(gain, fast, short_share, short, long):
+    still, stepped = lag_runs(gain, fast, short_share, short, long)
     figures = fit.lag_figures(still, stepped, fit.LAG_AT)
     assert figures["gain"] == pytest.approx(gain, rel=0.03)
-    assert figures["share"] == pytest.approx(share, abs=0.03)
-    assert figures["tau"] == pytest.approx(tau, rel=0.08)
+    assert figures["fast"] == pytest.approx(fast, abs=0.03)
+    assert figures["short_share"] == pytest.approx(short_share, abs=0.05)
+    assert figures["short"] == pytest.approx(short, rel=0.2)
+    assert figures["long"] == pytest.approx(long, rel=0.2)
 
 
 def test_lag_without_a_step_or_with_runs_apart_fails():
@@ -294,8 +299,10 @@ def stand_ins(monkeypatch, table=None, controls=CONTROLS, startup=12e-9):
                                                                         "fit_det_gain": 2.9e-3,
                                                                         "fit_det_offset": 4e-5}, 1.59))
     monkeypatch.setattr(fit, "measure_comparator", lambda folder, vdd, level: {"fit_cmp_offset": -1e-5})
-    monkeypatch.setattr(fit, "measure_lag", lambda folder, vdd, table, controls: {"fit_lag_fast": 0.5,
-                                                                                 "fit_lag_tau": 30e-9})
+    monkeypatch.setattr(fit, "measure_lag", lambda folder, vdd, table, controls: {"fit_lag_fast": 0.45,
+                                                                                 "fit_lag_short": 0.25,
+                                                                                 "fit_lag_tau_short": 15e-9,
+                                                                                 "fit_lag_tau_long": 70e-9})
 
 
 def test_fit_writes_every_parameter(monkeypatch, tmp_path, capsys):

@@ -90,3 +90,28 @@ read the gain about 1% low.
 
 Run 5 (tt, same command, VCO work tree of that time) stopped in `vco.vco_table` after 3.3 min:
 band 10 at 0.350 V did not oscillate (0.009 V swing), so the I/Q and comparator runs did not run.
+
+## Tuning lag of the VCO
+
+The fit's lag run (`benches/fit_lag.sp`) starts the band nearest 5.0 GHz at the window centre from
+the VCO table's end state of that point, with the bias cell and the I/Q divider as load, and steps
+vctrl by 50 mV behind the filter's R and C2 at 12 ns. It runs twice, once without the step, and
+fits a settled gain, an immediate share of it and the time constant of the rest to the phase that
+the stepped run gains on the still one (`fit.lag_figures`). The still run drifts by 1.8 MHz over its
+first 80 ns as the varactor bias settles from the preset, which is why the step is read from the
+difference of the two runs and not from one.
+
+| Run | Set-up | Outcome | CPU |
+|---|---|---|---|
+| 1 | Scratch, one run of 130 ns, band 7 at 0.85 V from the VCO bench's table files at tt (14:34, VCO work tree of that time), step at 16 ns, with a second run without the step | 6.11 MHz more at 128 ns for the 50 mV step and still rising; a fit of gain, share and time constant gave 126 MHz/V, 0.51 and 32 ns, 0.18 ps worst error | 30.5 s each |
+| 2 | `fit.measure_lag` on the same files, 100 ns runs | fit_lag_fast 0.503, fit_lag_tau 27.4 ns, settled gain 123 MHz/V, 0.065 ps worst error | 47.7 s for both runs |
+| 2b | `fit.lag_figures` with two lags on the runs of run 1 (step at 16 ns, 114 ns after it) | settled gain 136 MHz/V, 0.44 at once, 0.24 with 15 ns and 0.32 with 74 ns, 0.007 ps worst error against 0.18 ps with one lag; over the first 100 ns alone 136 MHz/V, 0.45, 0.24 with 15 ns and 0.31 with 72 ns | under 2 s of Python |
+| 3 | Scratch phase step of the model (`model.phase_step`, 100 ps, ten cycles, band 6 at 0.85 V) on a made-up table of 141 MHz/V, with fit_lag_fast 1 and then 0.5 at 30 ns | phase error ten cycles on 34.9 ps without the lag and 46.3 ps with it | 0.3 s each |
+
+So with the shorter varactor bias feeds the lag is still material at tt: over half of the gain
+comes late, a quarter with about 15 ns and a third with about 70 ns, against the loop's own 53 ns.
+One lag left the 70 ns part out (the loop bench's runs put the model error at 31% with it), so the
+model's oscillator now takes `fit_lag_fast` of the gain from vctrl at once, `fit_lag_short` through
+a first-order lag of `fit_lag_tau_short` and the rest through one of `fit_lag_tau_long`. The lag
+runs last 120 ns, so that the long time constant is seen for more than one of its own. The transistor comparison (model_error_pct) is the settle and loop benches' figure
+and was not run here.
