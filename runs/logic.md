@@ -30,6 +30,15 @@ in the four acquisition cases. A window flag rose for a moment after the release
 seven cases that release the clamp at their best band (the filter's resistor carries the first wide pump
 pulses), and each of them still locked, because the flags had fallen by the end of the 256 cycles.
 
+## Logic bench runs
+
+`signoff sim signoff/pll.toml logic --corner tt` in a clean copy of the tree at the stated commit,
+after `make -j4 netlists osdi cosim` there. CPU is the run's user time.
+
+| Run | Commit | Outcome | CPU |
+|---|---|---|---|
+| 1 | 46b995a | `unknown_outputs = 0`. The fit measured the filter, flags, pump and lock detector (clamp 0.845 V and 1.36 kOhm, reset pulse 294 ps) and stopped in `vco.vco_table`: band 10 at 0.350 V did not oscillate. No case ran, and both rows of the bench were not measured | 210 s |
+
 ## Reset test and lint
 
 | Run | Outcome |
