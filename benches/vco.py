@@ -28,24 +28,25 @@ Q_NOMINAL = 11
 Q_STARTUP = 10
 
 STEP = 4e-12
-KICK = 10e-3
+KICK = 20e-3
 MIN_AMPLITUDE = 0.1
 MIN_EDGES = 10
 DRIFT_LIMIT = 0.2e6
 
-# Run lengths of a tuning point. A point carried from its neighbour needs only the
-# tank's own start-up before its two windows; the first point of a chain and the
-# first after a control change start with the slow nodes away from their final values.
-POINT_STOP = 12e-9
-POINT_START = 4e-9
-CHANGE_STOP = 28e-9
-COLD_STOP = 100e-9
-RETRY_STOP = 28e-9
-RETRIES = 3
+# Run lengths of a tuning point. Each point starts from the loops' state at the end of
+# the point before, one control step or one band away, and its varactor bias settles
+# from the operating point before the two windows. The first point starts from rough
+# values.
+POINT_STOP = 16e-9
+POINT_WINDOW = 3e-9
+LEAD_STOP = 40e-9
+RETRY_STOP = 24e-9
+RETRIES = 2
 END_AVERAGE = 2e-9
 
 # vco_settled_nodes
 SETTLE_STOP = 160e-9
+SETTLE_WINDOW = 8e-9
 SETTLE_AVERAGE = 5e-9
 
 # Start-up from enable
@@ -105,43 +106,98 @@ def spice_list(name, values):
     return f"set {name} = ( {' '.join(str(value) for value in values)} )"
 
 
+# Slow nodes that a point starts from. The varactor bias nodes are left to the
+# operating point, which sets them for the point's own control.
+PRESETS = {"ctap": "v(xvco.ctap)", "vgb": "v(xvco.xcore.vgb)", "ctl": "v(xvco.xcore.ctl)",
+           "ci": "v(xvco.xcore.ci)", "peak": "v(xvco.xcore.peak)"}
+
+SLOW_NODES = ["v(xvco.ctap)", "v(xvco.xcore.vgb)", "v(xvco.xcore.ctl)", "v(xvco.xcore.ci)",
+              "v(xvco.xcore.peak)", "v(xvco.xcore.level)", "v(xvco.xcore.comp)", "v(xvco.xcore.ota_d)",
+              "v(xvco.xcore.sense)", "v(xvco.xcore.ref)", "v(xvco.xcore.vg)", "v(xvco.xcore.vh)",
+              "v(xvco.xvaractor.local)", "v(xvco.xvaractor.bias_low)", "v(xvco.xvaractor.well_low)"]
+SLOW_NODES += [f"v(xvco.xvaractor.slice_{side}{slice})" for side in "pn" for slice in range(1, 5)]
+SLOW_NODES += [f"v(xvco.xbank.drain_{side}{bit})" for side in "pn" for bit in range(4)]
+
+
+def point_control(points, vdd):
+    """Presets, point lists and the ngspice loop over the points."""
+    levels = [band_levels(point["band"], vdd) for point in points]
+    lines = [".param " + " ".join(f"preset_{key}=0" for key in PRESETS)]
+    lines += [f".ic {node}={{preset_{key}}}" for key, node in PRESETS.items()]
+    lines += [".control",
+              "set num_threads=1",
+              "set wr_singlescale",
+              "set wr_vecnames",
+              spice_list("point_names", [point["name"] for point in points])]
+    for bit in range(4):
+        lines.append(spice_list(f"point_band{bit}", [f"{level[bit]:g}" for level in levels]))
+    fields = [("control", ".5f"), ("q", "g"), ("kick", "g"), ("preset", "d"), ("step", "g"),
+              ("start", "g"), ("stop", "g"), ("tail", "g"), ("nodes", "d")]
+    fields += [(key, ".6f") for key in PRESETS]
+    for key, form in fields:
+        lines.append(spice_list(f"point_{key}", [format(point[key], form) for point in points]))
+    written = " ".join(["v(tap_p)", "v(tap_n)"] + list(PRESETS.values()))
+    lines += [f"save v(tap_p) v(tap_n) {' '.join(SLOW_NODES)}",
+              "let index = 1"]
+    lines += [f"set end_{key} = 0" for key in PRESETS]
+    lines += ["foreach name $point_names"]
+    lines += [f"  alterparam {key} = $point_{key}[$&index]"
+              for key in ("band0", "band1", "band2", "band3", "control")]
+    lines += ["  alterparam qcoil = $point_q[$&index]",
+              "  alterparam kick = $point_kick[$&index]",
+              "  let mode = $point_preset[$&index]",
+              "  * preset 1: the last point's end state, 2: given"]
+    for key in PRESETS:
+        lines += [f"  set carry_{key} = $end_{key}",
+                  "  if mode = 2",
+                  f"    set carry_{key} = $point_{key}[$&index]",
+                  "  end",
+                  f"  alterparam preset_{key} = $carry_{key}"]
+    lines += ["  reset",
+              "  tran $point_step[$&index] $point_stop[$&index] $point_start[$&index] $point_step[$&index]",
+              f"  wrdata {{$name}}.txt {written}",
+              "  if $point_nodes[$&index] = 1",
+              f"    wrdata {{$name}}_nodes.txt {' '.join(SLOW_NODES)}",
+              "  end",
+              "  let tail = $point_stop[$&index] - $point_tail[$&index]"]
+    for key, node in PRESETS.items():
+        lines += [f"  meas tran end_{key} avg {node} from=$&tail to=$point_stop[$&index]",
+                  f"  set end_{key} = \"$&end_{key}\""]
+    lines += ["  setplot const",
+              "  destroy all",
+              "  let index = index + 1",
+              "end",
+              "quit",
+              ".endc"]
+    return "\n".join(lines) + "\n"
+
+
 def run_points(folder, vdd, points, name="points"):
     """Runs the tuning deck over points (dicts) in order; returns {point name: waves}."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     write_setup(folder)
-    levels = [band_levels(point["band"], vdd) for point in points]
-    lines = [".control",
-             spice_list("point_names", [point["name"] for point in points])]
-    for bit in range(4):
-        lines.append(spice_list(f"point_band{bit}", [f"{level[bit]:g}" for level in levels]))
-    fields = [("point_control", "control", ".5f"), ("point_q", "q", "g"),
-              ("point_kick", "kick", "g"), ("point_preset", "preset", "d"),
-              ("point_ctap", "ctap", ".6f"), ("point_vgb", "vgb", ".6f"),
-              ("point_ctl", "ctl", ".6f"), ("point_ci", "ci", ".6f"),
-              ("point_step", "step", "g"), ("point_start", "start", "g"),
-              ("point_stop", "stop", "g"), ("point_tail", "tail", "g"),
-              ("point_nodes", "nodes", "d")]
-    for spice_name, key, form in fields:
-        lines.append(spice_list(spice_name, [format(point[key], form) for point in points]))
-    lines.append(".endc")
-    (folder / "points.spice").write_text("\n".join(lines) + "\n")
-
+    (folder / "points.spice").write_text(point_control(points, vdd))
     for point in points:
         (folder / f"{point['name']}.txt").unlink(missing_ok=True)
     run_deck(folder, POINT_DECK, name)
     return {point["name"]: read_wrdata(folder / f"{point['name']}.txt") for point in points}
 
 
-PRESETS = {"ctap": "v(xvco.ctap)", "vgb": "v(xvco.xcore.vgb)", "ctl": "v(xvco.xcore.ctl)",
-           "ci": "v(xvco.xcore.ci)"}
+def rough_presets(vdd):
+    """Slow-node values near the settled ones at any corner, for the first point of a run."""
+    return {"ctap": 1.0, "vgb": 0.6, "ctl": vdd - 0.6, "ci": vdd - 0.6, "peak": 0.42 * vdd}
 
 
-def make_point(name, band, control, preset, stop, q=Q_NOMINAL, values=None):
+def end_state(waves):
+    return {key: end_average(waves, node, END_AVERAGE) for key, node in PRESETS.items()}
+
+
+def make_point(name, band, control, preset, stop, q=Q_NOMINAL, values=None, window=POINT_WINDOW):
     values = values or {key: 0.0 for key in PRESETS}
     return {"name": name, "band": band, "control": control, "q": q, "kick": KICK,
             "preset": preset, **values, "step": STEP,
-            "start": stop - (POINT_STOP - POINT_START), "stop": stop, "tail": END_AVERAGE,
+            "start": stop - 2 * window, "stop": stop, "tail": END_AVERAGE,
             "nodes": 0}
 
 
@@ -175,11 +231,11 @@ def end_average(waves, node, span):
 # tuning table
 
 def chain(bands, controls):
-    """Snake order: every band at one control, then back at the next."""
+    """Every control of one band, then the next band back along the controls."""
     order = []
-    for index, _ in enumerate(controls):
-        sweep = list(bands) if index % 2 == 0 else list(reversed(list(bands)))
-        order += [(band, index) for band in sweep]
+    for position, band in enumerate(bands):
+        sweep = range(len(controls)) if position % 2 == 0 else reversed(range(len(controls)))
+        order += [(band, index) for index in sweep]
     return order
 
 
@@ -187,18 +243,13 @@ def measure_points(folder, vdd, bands, controls, q=Q_NOMINAL):
     """Frequency (Hz), early-late drift (Hz) and swing (V) of every band at every control."""
     folder = Path(folder)
     bands = list(bands)
-    order = chain(bands, controls)
     points = []
-    for position, (band, index) in enumerate(order):
+    for position, (band, index) in enumerate(chain(bands, controls)):
+        name = f"b{band:02d}_c{index}"
         if position == 0:
-            preset, stop = 0, COLD_STOP
-        elif index != order[position - 1][1]:
-            preset, stop = 1, CHANGE_STOP
-        elif position >= 2 and order[position - 2][1] == index:
-            preset, stop = 3, POINT_STOP
+            points.append(make_point(name, band, controls[index], 2, LEAD_STOP, q, rough_presets(vdd)))
         else:
-            preset, stop = 1, POINT_STOP
-        points.append(make_point(f"b{band:02d}_c{index}", band, controls[index], preset, stop, q))
+            points.append(make_point(name, band, controls[index], 1, POINT_STOP, q))
     waves = run_points(folder, vdd, points, "points")
 
     # Points that moved between their windows run again from their own end state,
@@ -213,10 +264,8 @@ def measure_points(folder, vdd, bands, controls, q=Q_NOMINAL):
         for point in points:
             f_early, f_late, _ = results[point["name"]]
             if abs(f_late - f_early) > DRIFT_LIMIT:
-                record = waves[point["name"]]
-                values = {key: end_average(record, node, END_AVERAGE) for key, node in PRESETS.items()}
                 retry.append(make_point(point["name"], point["band"], point["control"], 2, RETRY_STOP, q,
-                                        values))
+                                        end_state(waves[point["name"]])))
         if not retry:
             break
         retries += len(retry)
@@ -258,8 +307,8 @@ def vco_table(folder, vdd, controls, bands=range(BANDS)):
 def vco_settled_nodes(folder, vdd, band, vctrl):
     """Settled voltages of the slow nodes inside the vco instance, and the settled frequency."""
     folder = Path(folder) / "vco_settled"
-    point = make_point(f"settle_b{band:02d}", band, vctrl, 0, SETTLE_STOP)
-    point["start"] = SETTLE_STOP - 2 * (POINT_STOP - POINT_START)
+    point = make_point(f"settle_b{band:02d}", band, vctrl, 2, SETTLE_STOP, values=rough_presets(vdd),
+                       window=SETTLE_WINDOW)
     point["nodes"] = 1
     waves = run_points(folder, vdd, [point], "settle")
     f_early, f_late, _ = early_late(waves[point["name"]], f"band {band} at {vctrl:.3f} V")

@@ -65,8 +65,20 @@ def test_band_levels_are_binary_lsb_first():
         vco.band_levels(16, 1.8)
 
 
-def test_chain_snakes_through_the_bands():
-    assert vco.chain([0, 1, 2], [0.3, 0.8]) == [(0, 0), (1, 0), (2, 0), (2, 1), (1, 1), (0, 1)]
+def test_chain_sweeps_the_controls_of_each_band():
+    assert vco.chain([0, 1, 2], [0.3, 0.8]) == [(0, 0), (0, 1), (1, 1), (1, 0), (2, 0), (2, 1)]
+
+
+def test_point_control_presets_every_slow_node():
+    first = vco.make_point("b00_c0", 0, 0.35, 2, 40e-9, values=vco.rough_presets(1.8))
+    second = vco.make_point("b00_c1", 0, 0.85, 1, 16e-9)
+    text = vco.point_control([first, second], 1.8)
+    for key, node in vco.PRESETS.items():
+        assert f".ic {node}={{preset_{key}}}" in text
+        assert f"alterparam preset_{key} = $carry_{key}" in text
+    assert "set point_names = ( b00_c0 b00_c1 )" in text
+    assert "set point_preset = ( 2 1 )" in text
+    assert "set point_band0 = ( 0 0 )" in text
 
 
 def test_tuning_figures_known_table():
