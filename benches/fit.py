@@ -368,8 +368,9 @@ def lag_figures(still, stepped, step_at):
     worst = float(np.max(np.abs(result.fun)))
     if worst > LAG_WORST_PS:
         raise ValueError(f"fit: lag model misses the phase by {worst:.2f} ps at worst")
-    if second > 0.05 and long > span:
-        raise ValueError(f"fit: lag time constant {long * 1e9:.0f} ns is longer than the "
+    # The long lag may run past the record (about 150 ns at ss, 125 C), but not far past it
+    if second > 0.05 and long > 2 * span:
+        raise ValueError(f"fit: lag time constant {long * 1e9:.0f} ns is over twice the "
                          f"{span * 1e9:.0f} ns after the step")
     return {"gain": gain, "fast": fast, "short_share": first, "short": short, "long_share": second,
             "long": long, "worst_ps": worst}
