@@ -17,6 +17,10 @@ the block fit until that existed and is not committed. From run 6 on the fit is 
 | 7 | As run 6 at ss | Stopped in the fit: the oscillator's start-up run still moved more than 0.2 MHz in its last 20 ns, so no model run | fit only, 6.7 min wall |
 | 8 | As run 6 at ff | lock_time 13.121 us (-2%), bands 8, 10 and 6 at 0.653, 0.557 and 0.712 V, phase margin 61.50 deg, bandwidth 2.918 MHz (-2%), cal_code 15, cal_fail 0 | fit 734 s, model 135 s, 14.7 min wall |
 | 9 | As run 6 on a clone with `tests/faults/filter_c2_side.patch` | fit_c2 6.397 pF, phase margin 36.59 deg (fails the 45 deg row), bandwidth 2.536 MHz, lock_time 13.095 us | model 155 s, 10.4 min wall |
+| 10 | `signoff sim signoff/pll.toml model --corner tt` with the pump that steers its switches to the idle branch under the clamp, the one-lag oscillator and the VCO work tree of 15:10 | Stopped in `vco.vco_table`: band 0 at 0.850 V moved 0.295 MHz between its early and late windows, so no model run | 698 s (11.7 min wall), almost all of it in the VCO table |
+| 11 | Scratch: run 10's fit again (`/tmp`, not committed) with the VCO table read from run 10's own point files without the drift check (band 0 and 1 at 0.850 V moved 0.295 and 0.230 MHz, every other point under 0.2 MHz), then the model bench. Oscillator with one lag (fit_lag_fast 0.517, fit_lag_tau 29.7 ns) | lock_time 12.663 us (-2%), locked in bands 6, 8 and 4 at 0.918, 0.906 and 0.906 V (nominal, -2%, +2%), phase margin 61.84 deg, bandwidth 2.897 MHz (+2%), cal_code 16 with cal_fail 1 | fit 155 s without the table (own decks 25.7, pump and lock detector 12.0, lag 49.4, VCO start-up 68.0), model 140 s |
+| 11b | Scratch: the nominal cold start of run 11 again with the control logic built from the work tree's `rtl/` (15:31), as it is and with the calibration's SETTLE_CYCLES at 16 in place of 8 | As it is: locked at 12.558 us, calibration searched 24, 20, 18, 17, then 16 and 17, chopped 8, 12, 14, 15, then 15 and 16, cal_fail 1 and code 16 at 15.43 us. With 16 cycles: the same codes, cal_fail 0 and code 16 at 16.86 us (notes, calibration decided before the averager settles) | about 50 s each |
+| 12 | As 6 at ss, started before the two-lag oscillator landed | Stopped by hand in the VCO table, because the oscillator's include changed under it and its model runs would have failed on the new parameters | not recorded |
 
 The pump's idle-node offset (fit_idle_*) is fitted but not used: its charge a pulse needs the
 current sources' drain capacitance, which the fit does not measure.
