@@ -23,6 +23,7 @@ the model, not from transistors.
 | 6 | Tree at commit 505a7c6 (pump steered under the clamp, lagged tuning share), stand-in with `fit_lag_fast` 0.5 and `fit_lag_tau` 30 ns, 16 cases | 0 failures in 149 checks | 439 s |
 | 7 | As 6, the two timeout cases of d24b4c5 | 0 failures in 12 checks. Band 9 forced: `vc_high` at the timeout, one step to band 8, lock. Band 5 forced: `vc_low` at the timeout, one step to band 6, which the table cannot bring down to 5.0 GHz above `vc_low`, so `lol` at the second timeout and no lock | 43 s |
 | 8 | As 5 on a copy with `tests/faults/cal_chop_sense.patch` applied and `make cosim` rebuilt | 6 failures in 149 checks: `cal_pass` in the three cold starts and in `chop_recal`, `recal_done` in `chop_recal`, and `restart_calibrated` in `reset_cal` | 444 s |
+| 9 | As 6 and 7 with stand-in 2: the filter, flag, pump and lock detector figures of logic bench run 1 below (clamp 1.36 kOhm, reset pulse 294 ps) and a typed table of 55 MHz a band, band 0 at 5.41 GHz, 80 MHz down and 60 MHz up, so that 5.0 GHz lies 25 MHz below band 7 and 30 MHz above band 8 | 0 failures in 161 checks over the 18 cases | 531 s |
 
 In run 6, lock from reset came at 12.5 us (nominal), 12.4 us (+2%) and 13.0 us (-2%), and CAL
 ended 2.8 to 2.9 us later. The feedback phase at the clamp's release was +125, -142, -53 and +38 deg
