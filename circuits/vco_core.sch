@@ -475,3 +475,7 @@ C {devices/lab_pin.sym} 320 1630 0 0 {name=l201 sig_type=std_logic lab=pcas}
 C {devices/lab_pin.sym} 280 1600 0 0 {name=l202 sig_type=std_logic lab=ctl}
 C {devices/lab_pin.sym} 320 1570 0 0 {name=l203 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 320 1600 0 0 {name=l204 sig_type=std_logic lab=vdd}
+T {slows the enable edge, 0.1 pF, so the driver's Miller kick stays inside the rails} 600 1640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 560 1600 0 0 {name=C15 model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 560 1570 0 0 {name=l205 sig_type=std_logic lab=en}
+C {devices/lab_pin.sym} 560 1630 0 0 {name=l206 sig_type=std_logic lab=vss}

@@ -13,5 +13,7 @@ Schematic runs. CPU is ngspice user time.
 | `signoff sim ... stress --corner ff` | detector bias 0.70 of vdd, enable through kit inverters | 1.945, 1.942, 1.935 V, met | 709 s |
 | vco_table, scratch driver on the tree's `vco.py` | tt, 16 bands at 0.35, 0.85 and 1.35 V; each band's controls in turn, loop nodes and swing detector preset from the point before, 20 mA kick, 16 ns a point with 3 ns windows | 48 points, 20 rerun once for 24 ns, every point within 0.2 MHz (largest 0.193 MHz); band 7 reads 4864.9, 4949.4 and 5021.8 MHz | 332 s |
 | `signoff sim ... stress --corner ss` | 0.1 pF MIM on `en` inside `vco_core` (note 655) | 1.905, 1.9107, 1.9203 V at -40, 27, 125 C, met; worst is now the bank switch of band 3 | 639 s |
+| `signoff sim ... stress --corner tt` | 0.1 pF MIM on `en` | 1.9052, 1.909, 1.9117 V at -40, 27, 125 C, met; worst is the band 3 bank switch | 646 s |
+| `signoff sim ... stress --corner ff` | 0.1 pF MIM on `en` | 1.9029, 1.9124, 1.9099 V at -40, 27, 125 C, met; worst is the band 3 bank switch, at 27 C the divider's `xm16` | 650 s |
 
 Not run yet: the `vco` bench at any corner on the new circuit, `vco_temp`, `stress` at tt and ss, and the reach at ss (vco_reach_ss).
