@@ -57,3 +57,5 @@ its 0.80 and 0.90 V points. The netlists are those of 14:22, before the pump's c
 | 17 | Scratch, tt. Settling run (settle bench's first part), stand-in fit, lock point band 6 at 0.9153 V (148.8 MHz/V fitted) | Settled: 1.68 ps peak to peak and -5.2 ppm over the last 50 cycles, within 10 ps of its final 1.95 ps 365 ns after the first edge, vctrl 0.916 V | 198 s |
 | 18 | Scratch, tt. Ten cycles (settle bench's second part) after run 17 | VCO bench 5006.24 MHz at 0.9153 V and 4999.77 MHz at the second point (132.7 MHz/V local), whole deck 202.6 ppm above the VCO bench, lift 4.35 mV; chain passes at +1451, -72.3 and +4.6 ppm, vctrl 0.8633 V. Count 10, error -0.00 ps before the step, 100.07 ps at it and 54.88 ps ten cycles on, vctrl up 52.7 mV, sign right. Tuning gain of the whole deck by cycle: 28.2, 48.6, 59.2, 67.1, 73.6, 79.2, 83.6, 88.4, 91.9, 95.7 MHz/V. The bench then stopped in the model's phase step, since the model had just taken the lag's parameters, which the stand-in fit lacked | 162 s for the ten cycles, 563 s for the bench without the fit |
 | 19 | Scratch, run 18's waveforms against the model's phase step with the lagged oscillator, fitted anew (FIT's lag run: 128.5 MHz/V, 0.518 at once, 30 ns) | model_error_pct 31.2: the model's vctrl deviation peaks at 42.6 mV in cycle 6 and falls to 36.3 mV, the transistors' rises to 52.7 mV by cycle 10. With the lag's share and time constant set by hand in the stand-in, 0.34 and 32 ns gives 25.4, 0.34 and 45 ns 22.3, 0.28 and 50 ns 19.2 | fit 137 s, model seconds |
+| 20 | Scratch `loop` bench, tt, stand-in fit of run 17 with the static tuning model. The run pauses where the model has settled and held lock (69 cycles after the step) and goes on by 16 cycles while the transistors' own error has not settled within 10 ps or their last 50 cycles do not read locked, to 130 cycles at most | Locked at the fourth pause, 117 cycles after the step: 0.87 ps peak to peak and -0.38 ppm over the last 50 cycles, error -0.09 ps at the end, vctrl 0.870 V. At 69 cycles the error was still coming back from -25 ps (27 ps peak to peak), and at 101 cycles it had 9.8 ps peak to peak but -27.9 ppm. Error 100.07 ps at the step, settled within 10 ps 326 ns after it. Power 27.3 mW. model_error_pct 53.4 against the static model (the model ran before the lag was added) | loop run 1462 s, runs 1598 s, bench 1676 s without the fit |
+| 21 | `settle` bench, tt, through signoff, fit of 15:32 | Stopped in the fit's lag run: lag time constant 118 ns longer than the 108 ns after the step. The VCO table ran (band 6: 4.9038, 4.9902, 5.0635 GHz at 0.35, 0.85, 1.35 V). No settle figures | 468 s, all in the fit |
