@@ -24,3 +24,13 @@ over their last 10 ns, and vctrl is retuned on the VCO bench's local slope until
 The locked run then repeats the last chain pass with the pump on and the reference placed on its
 feedback edges. At tt the phase error before the step was -0.05 ps, so the step of 100 ps starts
 from lock and the run is only as long as the step response needs.
+
+## Run length of the whole loop
+
+The model's settling time alone is too short a run when the transistors settle more slowly (run 15
+missed lock that way), so the loop bench now pauses ngspice where the model would have settled and
+held lock, reads the waveforms so far, and goes on by 16 cycles while the transistors' own phase error
+has not settled within 10 ps of its last 20 samples or their last 50 cycles do not read locked by the
+lock rule. It stops there, or 130 cycles after the step, and the figures are those of the whole record.
+At tt the error rings to -25 ps after the 100 ps step and takes 117 cycles (run 20), against 69 for
+the model, which costs about 1460 CPU seconds for the locked run alone.
