@@ -39,6 +39,8 @@ after `make -j4 netlists osdi cosim` there. CPU is the run's user time.
 | Run | Commit | Outcome | CPU |
 |---|---|---|---|
 | 1 | 46b995a | `unknown_outputs = 0`. The fit measured the filter, flags, pump and lock detector (clamp 0.845 V and 1.36 kOhm, reset pulse 294 ps) and stopped in `vco.vco_table`: band 10 at 0.350 V did not oscillate. No case ran, and both rows of the bench were not measured | 210 s |
+| 2 | 3dd95cc | `unknown_outputs = 0`. The fit passed the VCO table (band 6 at 4.904, 4.990 and 5.064 GHz at 0.35, 0.85 and 1.35 V, 43 to 49 MHz a band near 5 GHz), the I/Q run and the comparator, and stopped in its tuning lag run: a lag time constant of 118 ns, longer than the 108 ns after the step. No case ran | 453 s |
+| 3 | 3dd95cc with `tests/faults/cal_chop_sense.patch`, `make -j4 netlists osdi cosim` | Stopped in the fit's lag run as run 2, so the fault's `failures` was not measured on the bench itself | 464 s |
 
 ## Reset test and lint
 
