@@ -49,9 +49,11 @@ SETTLE_STOP = 160e-9
 SETTLE_WINDOW = 8e-9
 SETTLE_AVERAGE = 5e-9
 
-# Start-up from enable
+# Start-up from enable. At ss and ff the frequency creeps for 200 to 300 ns after the
+# tank starts, and a run that ends unsettled is repeated at twice its length.
 STARTUP_BAND = 7
-STARTUP_STOP = 250e-9
+STARTUP_STOP = 450e-9
+CREEP_LIMIT = DRIFT_LIMIT / 4
 STARTUP_EDGE = 1e-9
 STARTUP_WINDOW = 10
 
@@ -342,6 +344,10 @@ def startup_record(folder, vdd, band, control, q, stop=STARTUP_STOP, name="start
     return read_wrdata(folder / "startup.txt")
 
 
+class Unsettled(ValueError):
+    pass
+
+
 def settling_from_enable(waves, edge=STARTUP_EDGE, cycles=STARTUP_WINDOW, tolerance=DRIFT_LIMIT,
                          final_span=20e-9):
     """Time from the enable edge until the running frequency stays within tolerance of its final value."""
@@ -354,35 +360,68 @@ def settling_from_enable(waves, edge=STARTUP_EDGE, cycles=STARTUP_WINDOW, tolera
     if len(final_edges) < MIN_EDGES:
         raise ValueError(f"too few edges at the end of the start-up run: {len(final_edges)}")
     final = (len(final_edges) - 1) / (final_edges[-1] - final_edges[0])
+
+    # A creep of about 100 ns can stay inside the tolerance over the last window and
+    # still carry the frequency past it later, so the window before must agree closely.
+    before = edges[(edges >= t[-1] - 2 * final_span) & (edges < t[-1] - final_span)]
+    if len(before) < MIN_EDGES:
+        raise ValueError(f"too few edges before the end of the start-up run: {len(before)}")
+    creep = final - (len(before) - 1) / (before[-1] - before[0])
+    if abs(creep) > CREEP_LIMIT:
+        raise Unsettled(f"frequency still moves {creep / 1e6:.3f} MHz between the last two "
+                        f"{final_span * 1e9:.0f} ns windows of the start-up run")
+
     running = cycles / (edges[cycles:] - edges[:-cycles])
     outside = np.flatnonzero(np.abs(running - final) > tolerance)
     if len(outside) == 0:
         return float(edges[cycles] - edge), final
     last = outside[-1]
     if edges[last + cycles] >= t[-1] - final_span:
-        raise ValueError(f"frequency still moves more than {tolerance / 1e6:g} MHz "
-                         f"within the last {final_span * 1e9:.0f} ns of the start-up run")
+        raise Unsettled(f"frequency still moves more than {tolerance / 1e6:g} MHz "
+                        f"within the last {final_span * 1e9:.0f} ns of the start-up run")
     return float(edges[last + 1 + cycles] - edge), final
+
+
+def final_swing(waves, span=20e-9):
+    t, vd = differential(waves)
+    return float(np.abs(vd[t >= t[-1] - span]).max())
+
+
+def settled_startup(folder, vdd, band, control, q, stop=STARTUP_STOP, name="startup"):
+    """Start-up run from enable, repeated at twice the length if the tank has not started
+    or settled: (waves, seconds, final frequency), seconds None if it never starts."""
+    for length in (stop, 2 * stop):
+        last = length > stop
+        waves = startup_record(folder, vdd, band, control, q, length, name)
+        if final_swing(waves) < MIN_AMPLITUDE:
+            if last:
+                return waves, None, None
+            continue
+        try:
+            seconds, final = settling_from_enable(waves)
+        except Unsettled:
+            if last:
+                raise
+            continue
+        return waves, seconds, final
 
 
 def vco_startup(folder, vdd, band=STARTUP_BAND, control=None, q=Q_NOMINAL):
     """Seconds from enable (bias cell with it) to the settled VCO frequency."""
     if control is None:
         control = window(vdd)[1]
-    waves = startup_record(Path(folder) / "vco_startup", vdd, band, control, q)
-    seconds, _ = settling_from_enable(waves)
+    waves, seconds, _ = settled_startup(Path(folder) / "vco_startup", vdd, band, control, q)
+    if seconds is None:
+        raise ValueError(f"band {band} at {control:.3f} V does not start ({final_swing(waves):.3f} V swing)")
     return seconds
 
 
 def startup_case(folder, vdd, band, control, q, stop=STARTUP_STOP):
     """Start-up from enable at one band and control: (ok, seconds, final swing)."""
-    waves = startup_record(folder, vdd, band, control, q, stop, f"startup_b{band:02d}")
-    t, vd = differential(waves)
-    swing = float(np.abs(vd[t >= t[-1] - 20e-9]).max())
-    if swing < MIN_AMPLITUDE:
-        return 0, float("nan"), swing
-    seconds, _ = settling_from_enable(waves)
-    return 1, seconds, swing
+    waves, seconds, _ = settled_startup(folder, vdd, band, control, q, stop, f"startup_b{band:02d}")
+    if seconds is None:
+        return 0, float("nan"), final_swing(waves)
+    return 1, seconds, final_swing(waves)
 
 
 # bench

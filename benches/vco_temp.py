@@ -4,23 +4,16 @@
 import sys
 from pathlib import Path
 
-import numpy as np
-
 HERE = Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE))
 
-from vco import (BANDS, MIN_AMPLITUDE, Q_NOMINAL, Q_STARTUP, differential, env,  # noqa: E402
-                 settling_from_enable, startup_case, startup_record, window)
-
-RUN = 400e-9
+from vco import BANDS, Q_NOMINAL, Q_STARTUP, env, settled_startup, startup_case, window  # noqa: E402
 
 
 def settled_frequency(folder, vdd, band, control):
-    waves = startup_record(folder, vdd, band, control, Q_NOMINAL, RUN, f"range_b{band:02d}")
-    t, vd = differential(waves)
-    if np.abs(vd[t >= t[-1] - 20e-9]).max() < MIN_AMPLITUDE:
+    _, seconds, final = settled_startup(folder, vdd, band, control, Q_NOMINAL, name=f"range_b{band:02d}")
+    if seconds is None:
         raise ValueError(f"band {band} at {control:.3f} V does not oscillate")
-    _, final = settling_from_enable(waves)
     return final
 
 
@@ -34,7 +27,7 @@ def main():
         "fmin_ghz": settled_frequency(folder / "range_low", vdd, BANDS - 1, low) / 1e9,
         "fmax_ghz": settled_frequency(folder / "range_high", vdd, 0, top) / 1e9,
     }
-    ok, seconds, swing = startup_case(folder / "startup", vdd, BANDS - 1, low, Q_STARTUP, RUN)
+    ok, seconds, swing = startup_case(folder / "startup", vdd, BANDS - 1, low, Q_STARTUP)
     figures["startup_ok"] = ok
     figures["startup_swing_v"] = swing
     if ok:

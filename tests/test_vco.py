@@ -103,3 +103,53 @@ def test_tuning_figures_overlap_sign():
     shape = np.array([-40e6, -30e6, -5e6, 5e6, 30e6, 40e6])
     figures = vco.tuning_figures(base[:, None] + shape[None, :], controls, np.ones((3, 6)))
     assert figures["overlap_min_mhz"] == pytest.approx(-20.0)
+
+
+def test_settled_startup_doubles_an_unsettled_run(monkeypatch, tmp_path):
+    lengths = []
+
+    def record(folder, vdd, band, control, q, stop, name):
+        lengths.append(stop)
+        # 60 ns time constant: still moving after 150 ns, settled well before 300 ns
+        return chirp(5.0e9, 20e6, 60e-9 if stop < 200e-9 else 30e-9, stop)
+
+    monkeypatch.setattr(vco, "startup_record", record)
+    _, seconds, final = vco.settled_startup(tmp_path, 1.8, 7, 0.9, 11, stop=150e-9)
+    assert lengths == [150e-9, 300e-9]
+    assert final == pytest.approx(5.0e9, abs=0.05e6)
+    assert seconds == pytest.approx(30e-9 * np.log(100), abs=8e-9)
+
+
+def test_settled_startup_keeps_a_settled_first_run(monkeypatch, tmp_path):
+    lengths = []
+
+    def record(folder, vdd, band, control, q, stop, name):
+        lengths.append(stop)
+        return chirp(5.0e9, 20e6, 20e-9, stop)
+
+    monkeypatch.setattr(vco, "startup_record", record)
+    vco.settled_startup(tmp_path, 1.8, 7, 0.9, 11, stop=300e-9)
+    assert lengths == [300e-9]
+
+
+def test_settled_startup_reports_a_tank_that_never_starts(monkeypatch, tmp_path):
+    monkeypatch.setattr(vco, "startup_record",
+                        lambda folder, vdd, band, control, q, stop, name: chirp(5.0e9, 0.0, 1e-9, stop, swing=0.0))
+    ok, seconds, swing = vco.startup_case(tmp_path, 1.8, 15, 0.35, 10, stop=100e-9)
+    assert ok == 0 and np.isnan(seconds) and swing == 0.0
+    with pytest.raises(ValueError, match="does not start"):
+        vco.vco_startup(tmp_path, 1.8)
+
+
+def test_settled_startup_fails_when_the_long_run_still_moves(monkeypatch, tmp_path):
+    monkeypatch.setattr(vco, "startup_record",
+                        lambda folder, vdd, band, control, q, stop, name: chirp(5.0e9, 20e6, 200e-9, stop))
+    with pytest.raises(ValueError, match="still moves"):
+        vco.settled_startup(tmp_path, 1.8, 7, 0.9, 11, stop=100e-9)
+
+
+def test_settling_from_enable_catches_a_slow_creep():
+    # 100 ns time constant: within 0.2 MHz over the last 20 ns, but 0.4 MHz from its end
+    record = chirp(5.0e9, 20e6, 100e-9, 400e-9)
+    with pytest.raises(ValueError, match="still moves"):
+        vco.settling_from_enable(record, edge=0.0)

@@ -15,5 +15,11 @@ Schematic runs. CPU is ngspice user time.
 | `signoff sim ... stress --corner ss` | 0.1 pF MIM on `en` inside `vco_core` (note 655) | 1.905, 1.9107, 1.9203 V at -40, 27, 125 C, met; worst is now the bank switch of band 3 | 639 s |
 | `signoff sim ... stress --corner tt` | 0.1 pF MIM on `en` | 1.9052, 1.909, 1.9117 V at -40, 27, 125 C, met; worst is the band 3 bank switch | 646 s |
 | `signoff sim ... stress --corner ff` | 0.1 pF MIM on `en` | 1.9029, 1.9124, 1.9099 V at -40, 27, 125 C, met; worst is the band 3 bank switch, at 27 C the divider's `xm16` | 650 s |
+| vco_startup, scratch driver | tt, band 7 at 0.85 V, amplitude loop, 300 ns | 193 ns from enable | 72 s |
+| vco_startup, scratch, 500 ns record | ss, band 7 at 0.80 V | tank starts at 75 ns, frequency creeps 3 MHz with about 100 ns time constant, within 0.2 MHz of the 480 to 500 ns mean from 375 ns (note 657) | 124 s |
+| vco_startup, scratch, 300 ns record | ff, band 7 at 0.90 V | within 0.2 MHz of the last 20 ns from 240 ns, still creeping 0.06 MHz between the last two 20 ns windows | 73 s |
+| vco_startup with the creep check, 450 ns | tt | 193 ns | 116 s |
+| vco_startup with the creep check, 450 ns | ss | 363 ns | 127 s |
+| vco_startup with the creep check, 450 ns | ff | 266 ns | 122 s |
 
 Not run yet: the `vco` bench at any corner on the new circuit, `vco_temp`, `stress` at tt and ss, and the reach at ss (vco_reach_ss).
