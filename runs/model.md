@@ -21,6 +21,10 @@ the block fit until that existed and is not committed. From run 6 on the fit is 
 | 11 | Scratch: run 10's fit again (`/tmp`, not committed) with the VCO table read from run 10's own point files without the drift check (band 0 and 1 at 0.850 V moved 0.295 and 0.230 MHz, every other point under 0.2 MHz), then the model bench. Oscillator with one lag (fit_lag_fast 0.517, fit_lag_tau 29.7 ns) | lock_time 12.663 us (-2%), locked in bands 6, 8 and 4 at 0.918, 0.906 and 0.906 V (nominal, -2%, +2%), phase margin 61.84 deg, bandwidth 2.897 MHz (+2%), cal_code 16 with cal_fail 1 | fit 155 s without the table (own decks 25.7, pump and lock detector 12.0, lag 49.4, VCO start-up 68.0), model 140 s |
 | 11b | Scratch: the nominal cold start of run 11 again with the control logic built from the work tree's `rtl/` (15:31), as it is and with the calibration's SETTLE_CYCLES at 16 in place of 8 | As it is: locked at 12.558 us, calibration searched 24, 20, 18, 17, then 16 and 17, chopped 8, 12, 14, 15, then 15 and 16, cal_fail 1 and code 16 at 15.43 us. With 16 cycles: the same codes, cal_fail 0 and code 16 at 16.86 us (notes, calibration decided before the averager settles) | about 50 s each |
 | 12 | As 6 at ss, started before the two-lag oscillator landed | Stopped by hand in the VCO table, because the oscillator's include changed under it and its model runs would have failed on the new parameters | not recorded |
+| 13 | As 10 at ss, with the two-lag oscillator, the lag check at twice the record and the VCO work tree of 15:37 (VCO table of 15:31) | The VCO table passed. Own fits: fit_lag_fast 0.174, fit_lag_short 0.493 with 22.0 ns, the rest with 156 ns (settled gain 138 MHz/V, band 3). Then stopped in `vco.vco_startup`: the frequency still moved more than 0.2 MHz in the last 20 ns of the start-up run, so no model run | 492 s (8.2 min wall) |
+| 15 | Scratch at ss: run 13's fit again with the VCO table read from run 13's own point files (every point within 0.2 MHz) and the oscillator's start-up taken as 150 ns (run 13's start-up record settles within about 2 MHz from 140 ns and still drifts 0.45 MHz in its last 20 ns), then the model bench | lock_time 12.807 us (-2%), locked in bands 4, 5 and 2 at 1.012, 0.698 and 0.890 V (nominal, -2%, +2%), phase margin 58.86 deg, bandwidth 3.279 MHz (+2%), cal_code 16, cal_fail 0. Lag fit: 0.152 at once, 0.456 with 18.0 ns, the rest with 109 ns | fit 104 s without the VCO's parts (own decks 26.6, pump and lock detector 15.9, lag 61.8), model 145 s |
+| 14 | As 13 at ff (`--out build/signoff/fit.model.ff`, since signoff keeps one run a folder) | Stopped in `vco.vco_table`: band 0 at 1.440 V moved -0.240 MHz between its early and late windows (bands 0 to 4 at 1.44 V moved 0.218 to 0.273 MHz) | 512 s (8.6 min wall) |
+| 16 | Scratch at ff: run 14's fit again with the VCO table read from run 14's own point files (bands 0 to 4 at 1.44 V moved 0.218 to 0.273 MHz, the rest within 0.2 MHz), the VCO start-up run as it stands, then the model bench | lock_time 13.160 us (-2%), locked in bands 9, 12 and 7 at 0.872, 1.042 and 0.944 V (nominal, -2%, +2%), phase margin 59.51 deg, bandwidth 2.255 MHz (-2%), cal_code 15, cal_fail 0. Start-up 266 ns. Lag fit: 0.717 at once, 0.052 with 3.9 ns, the rest with 38 ns | fit 214 s without the VCO table (own decks 28.7, pump and lock detector 13.8, lag 62.3, VCO start-up 108.9), model 170 s |
 
 The pump's idle-node offset (fit_idle_*) is fitted but not used: its charge a pulse needs the
 current sources' drain capacitance, which the fit does not measure.
