@@ -115,3 +115,18 @@ model's oscillator now takes `fit_lag_fast` of the gain from vctrl at once, `fit
 a first-order lag of `fit_lag_tau_short` and the rest through one of `fit_lag_tau_long`. The lag
 runs last 120 ns, so that the long time constant is seen for more than one of its own. The transistor comparison (model_error_pct) is the settle and loop benches' figure
 and was not run here.
+
+## Lag and CPU of the fit by corner
+
+From model runs 11, 13, 15 and 16 (schematic; the band nearest 5.0 GHz at the window centre).
+
+| Corner | Band | At once | Short lag | Long lag | Settled gain (MHz/V) |
+|---|---|---|---|---|---|
+| tt (run 11, one lag) | 6 | 0.517 | | 0.483 with 29.7 ns | 128 |
+| ss (run 13) | 3 | 0.174 | 0.493 with 22.0 ns | 0.333 with 156 ns | 138 |
+| ss (run 15) | 3 | 0.152 | 0.456 with 18.0 ns | 0.392 with 109 ns | 136 |
+| ff (run 16) | 9 | 0.717 | 0.052 with 3.9 ns | 0.231 with 38 ns | 162 |
+
+At ss and 125 C only a sixth of the gain follows vctrl at once and a third comes with over 100 ns, longer than the record after the step, so the long part is only roughly known there. Runs 13 and 15 were set up alike (same setup file, the table's end state copied from run 13's folder after it stopped), yet their lag records differ from the first point on. A repeat of run 15's lag deck gave the same file as run 15, so ngspice is repeatable here and something in run 13's inputs must have differed, which we could not trace because its folder was emptied by the next run.
+
+The fit's CPU without the VCO table and start-up (VCO functions) is 95 to 105 s a corner: own decks 26 to 29 s (filter 0.3, monitor 3, I/Q 15, comparator 9 to 15), pump and lock detector 12 to 16 s (the lock case now runs once for both the reset pulse and the sample delay, 6 to 7 s less), lag 49 to 62 s. The VCO start-up took 68 s at tt and 109 s at ff, and the VCO table 5 to 8 min in runs 10, 13 and 14.
