@@ -22,6 +22,7 @@ Runs of the `pump` and `lockdet` benches (`signoff sim signoff/pll.toml pump --c
 | 14 | Scratch (`benches/pump.py` on edited copies of the cell, tt 27 C and ff 125 C): the up and down switches held off under the clamp by a series device after each (pfet 40/0.15 and nfet 16/0.15, or 80 and 32), with the idle branch kept on by a parallel device | mismatch 4.21% at tt; at ff, 125 C 8.54% (40/16) and 7.07% (80/32), against 6.26% without them, from the series device's drop at the window top | 8 to 10 s each |
 | 15 | As 14 with a matching series device in the idle branch too (always on), at ff, 125 C | mismatch 8.44% (40/16) and 6.90% (80/32); 80/32 is kept (notes, pump switches under the clamp) | 10 s each |
 | 16 | The committed cell with the switches held off under the clamp, tt at -40, 27 and 125 C | mismatch 3.71, 3.96, 5.15%; idle 38.8, 43.6, 59.7 mV; clamp 0.845 V, 1.41, 1.36, 1.31 kOhm; clamp from cold 0.626, 0.617, 0.630 us; enable 142, 114, 95 ns | 5.9, 5.2, 5.9 s |
+| 17 | As 16 at ss and ff, each at -40, 27 and 125 C | every row met. ss: mismatch 2.58, 2.87, 3.92%; idle 37.0, 39.7, 50.5 mV; clamp from cold 0.986, 0.898, 0.865 us. ff: mismatch 5.04, 5.17, 6.90%; idle 41.5, 50.0, 78.7 mV; clamp from cold 0.424, 0.435, 0.468 us | 5 to 10 s each |
 
 ## lockdet
 
@@ -37,6 +38,7 @@ Runs of the `pump` and `lockdet` benches (`signoff sim signoff/pll.toml pump --c
 | 8 | Scratch static offset (`lockdet_offset.sp`, tt, 27 C) with the clamp's series devices of pump runs 14 and 15 | +22.3 ps (series 40/16 ahead of the switch), +15.4 (80/32 ahead), +18.2 and +14.8 (after the switch), +13.7 (series devices alone), +2.9 (parallel idle devices alone), -3.9 and -2.8 ps with the matching series device in the idle branch (40/16, 80/32), against +2.6 ps for the cell before | 25 to 50 s each |
 | 9 | The committed cell with the switches held off under the clamp, tt at -40, 27 and 125 C | every case right; static offset -7.85, -2.76, -0.51 ps; sample 1.141, 1.142, 1.157 ns; margin 382, 375, 373 ps; reset pulse 284, 294, 309 ps | 53, 49, 47 s |
 | 10 | Scratch: pfd, cp and filter at tt with the clamp on, the feedback 5% slow, 400 ns from the clamp level | vctrl 0.851 to 1.165 V (mean 0.993 V) over 100 to 400 ns with the cell before; 0.8435 to 0.8467 V (mean 0.8446 V) with the switches held off | 50 s each |
+| 11 | As 9 at ss and ff, each at -40, 27 and 125 C | every case right at all six; static offset +0.63, -1.46, -3.53 ps (ss) and -5.26, -2.63, -4.17 ps (ff); sample margin 517, 476, 438 ps (ss) and 291, 298, 296 ps (ff); reset pulse 391, 399, 414 ps (ss) and 207, 214, 227 ps (ff) | 45 to 60 s each |
 
 | Corner | Sample after the edge, ns | Margin past the in-lock pulse, ps | Reset pulse, ps | Static offset, ps |
 |---|---|---|---|---|

@@ -13,4 +13,6 @@ The series switches cost headroom and timing. With them alone the static phase o
 | clamp from cold, us | 0.626 | 0.617 | 0.630 |
 | static offset, ps | -7.85 | -2.76 | -0.51 |
 
-The behavioural pump (`chargepump`) drives no current into out while `clamp` is high, so the fitted model searches at the clamp level too. The ss and ff corners of the pump and lock detector benches have not been rerun on this cell.
+At ss and ff every row of the two benches still holds at -40, 27 and 125 C, with the worst mismatch 6.90% (ff, 125 C) and the static offset between -5.3 and +0.6 ps (pump run 17, lockdet run 11).
+
+The behavioural pump (`chargepump`) drives no current into out while `clamp` is high, so the fitted model searches at the clamp level too. At tt its cold starts now lock in bands 6, 8 and 4 at 0.906 to 0.918 V, near the window centre, where they locked at 0.361 to 0.378 V before (model runs record, runs 6 and 11; run 11 is a scratch fit with the VCO table read from an earlier run's files).
