@@ -669,7 +669,7 @@ def best_band(params, fref, scale=1.0):
     return int(np.argmin(counts))
 
 
-def cold_start_case(name, ppm, tstop=23e-6):
+def cold_start_case(name, ppm, tstop=25e-6):
     def checks(judge):
         judge.sequence([IDLE, BIAS, SEARCH, ACQUIRE, CAL, RUN])
         judge.bias_and_pump()
@@ -720,19 +720,29 @@ def band_reaches(params, band, fref, margin=5e6):
     return None
 
 
-def timeout_step_case(params, offset):
-    """The band forced two bands from the best one and the force released in ACQUIRE. The loop
-    settles against a window end, and at the timeout the flag there must step the band once
-    towards the target. The stepped band then locks with both flags low if the fitted table lets
-    it reach the target inside the window; otherwise lol rises at the second timeout."""
+def unreachable_band(params, fref, best, direction):
+    """The band nearest the best one, on the side of direction, that cannot reach the target with
+    vctrl between the window flags."""
+    band = best + direction
+    while 0 <= band < 16:
+        if band_reaches(params, band, fref) is False:
+            return band
+        band += direction
+    raise BenchError(f"no band {'above' if direction > 0 else 'below'} band {best} misses the target")
+
+
+def timeout_step_case(params, direction):
+    """The band forced to the nearest band on one side of the best one that misses the target
+    inside the window, and the force released in ACQUIRE. The loop settles against a window end,
+    and at the timeout the flag there must step the band once towards the target. The stepped band
+    then locks with both flags low if the fitted table lets it reach the target inside the window,
+    and otherwise lol rises at the second timeout."""
     best = best_band(params, FREF)
-    band = best + offset
-    if not 0 <= band < 16:
-        raise BenchError(f"timeout step: band {band} from best band {best} is outside 0 to 15")
-    toward = -1 if offset > 0 else 1
+    band = unreachable_band(params, FREF, best, direction)
+    toward = -direction
     stepped = band + toward
     reaches = band_reaches(params, stepped, FREF)
-    flag = "vc_high" if offset > 0 else "vc_low"
+    flag = "vc_high" if direction > 0 else "vc_low"
     release = RESET_AT + (BIAS_CYCLES + 4) * 2 / FREF
     writes = forced_writes(band) + [(release + 0.2e-6, CTRL, ENABLE | AUTO_RELOCK)]
 
@@ -769,7 +779,7 @@ def timeout_step_case(params, offset):
             judge.check("step_outcome", good_lock or retry_lost, f"locked rose at {locked} and lol at {lol}")
         judge.true_lock()
         judge.report_release()
-    name = "timeout_slow_band" if offset > 0 else "timeout_fast_band"
+    name = "timeout_slow_band" if direction > 0 else "timeout_fast_band"
     return Case(name, 10.5e-6, stimulus_writes=writes, checks=[checks])
 
 
@@ -878,7 +888,7 @@ def cal_fail_case(params):
                         "a failed calibration freezes code 16")
         judge.frozen_in_run()
         judge.true_lock()
-    return Case("cal_fail", 8.5e-6, stimulus_writes=forced_writes(band), iq_extra=CAL_FAIL_EXTRA,
+    return Case("cal_fail", 10.5e-6, stimulus_writes=forced_writes(band), iq_extra=CAL_FAIL_EXTRA,
                 checks=[checks])
 
 
@@ -886,7 +896,7 @@ def chop_recal_case(params):
     """A detector offset of 2 deg: the chopped search must still find the zero error code, and a
     RECAL write must walk the live code one step at a time."""
     band = best_band(params, FREF)
-    write = 7.5e-6
+    write = 10e-6
     writes = forced_writes(band) + [(write, CTRL, ENABLE | AUTO_RELOCK | BAND_FORCE | RECAL_BIT)]
 
     def checks(judge):
@@ -909,7 +919,7 @@ def chop_recal_case(params):
                     "the walk never left the final code by 2, so the offset was not seen")
         judge.check("recal_locked", all(value == 1 for value, run_start, run_end in judge.runs["locked"]
                                         if run_end > start), "lock lost in RECAL")
-    return Case("chop_recal", 12.5e-6, stimulus_writes=writes, det_extra=DET_OFFSET, checks=[checks])
+    return Case("chop_recal", 18.5e-6, stimulus_writes=writes, det_extra=DET_OFFSET, checks=[checks])
 
 
 def force_case(params):
@@ -960,7 +970,7 @@ def reset_cal_case(params):
         ideal = ideal_code(judge.params)
         judge.check("restart_code", abs(code - ideal) <= 1.0, f"code {code}, zero error at {ideal:.2f}")
         judge.true_lock()
-    return Case("reset_cal", 13e-6, stimulus_writes=writes, resets=[(reset, length)], checks=[checks])
+    return Case("reset_cal", 15.5e-6, stimulus_writes=writes, resets=[(reset, length)], checks=[checks])
 
 
 def cases(params):
@@ -969,11 +979,11 @@ def cases(params):
             cold_start_case("cold_fast", 2e4),
             cold_start_case("cold_slow", -2e4),
             *(acquire_phase_case(params, quarter) for quarter in range(4)),
-            timeout_step_case(params, 2),
-            timeout_step_case(params, -2),
+            timeout_step_case(params, 1),
+            timeout_step_case(params, -1),
             bias_startup_case(params),
-            relock_case("relock_jump", params, 8e-6, 8e-6, ref_jump_at=8e-6, ref_jump_s=0.5 / FREF),
-            relock_case("relock_stop", params, 8e-6, 9e-6, ref_stop_at=8e-6, ref_stop_s=1e-6),
+            relock_case("relock_jump", params, 10.5e-6, 10.5e-6, ref_jump_at=10.5e-6, ref_jump_s=0.5 / FREF),
+            relock_case("relock_stop", params, 10.5e-6, 11.5e-6, ref_stop_at=10.5e-6, ref_stop_s=1e-6),
             railed_case(params),
             slow_slip_case(params),
             cal_fail_case(params),

@@ -138,9 +138,12 @@ serves both. An offset moves the two crossings apart by the same amount in oppos
 their mean is free of it. The frozen code is ``(c1 + c2 + 1) / 2`` rounded down, where ``c1`` and
 ``c2`` are the last codes below each crossing.
 
-Each decision waits 8 cycles after a code change for the detector's averager (two poles of about
-10 ns), strobes ``cmp_clk`` for one cycle, and reads ``cmp_out`` through a synchronizer 4 cycles
-later. Each search ends by deciding again at its code and the code above, which must disagree. A
+Each decision waits 16 cycles (205 ns) after a code change for the detector's averager, strobes
+``cmp_clk`` for one cycle, and reads ``cmp_out`` through a synchronizer 4 cycles later. The
+averager's slower pole is about 23 to 26 ns, so 16 cycles leave well under 0.1% of a code step
+(1.25 mV at the detector) against a comparator that resolves a few microvolts. With 8 cycles a
+crossing that fell near a code was read on the wrong side (notes, calibration settling). A full
+calibration takes about 4.3 us. Each search ends by deciding again at its code and the code above, which must disagree. A
 search that ends at code 0 or 31, or whose final pair does not flip, sets ``cal_fail``. The code
 then returns to 16 and the logic goes on to RUN, because the clocks are still locked.
 

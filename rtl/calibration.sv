@@ -8,7 +8,7 @@
 // the detector and comparator offsets then cancel in the mean.
 module calibration #(
     parameter int   AZ_CYCLES     = 16,
-    parameter int   SETTLE_CYCLES = 8,
+    parameter int   SETTLE_CYCLES = 16,
     parameter int   CHOP_CYCLES   = 24,
     parameter logic INVERT        = 1'b0
 ) (

@@ -124,6 +124,16 @@ def test_band_reaches_inside_the_window_only():
     assert logic.band_reaches(params, 8, 5.053e9 / 32) is None
 
 
+def test_unreachable_band_either_side():
+    params = table()
+    params.update({"fit_vc_low": 0.35, "fit_vc_high": 1.35})
+    # 5.0 GHz: bands 7 and 8 reach it, 6 and 9 miss it
+    assert logic.unreachable_band(params, 5.0e9 / 32, 7, 1) == 9
+    assert logic.unreachable_band(params, 5.0e9 / 32, 8, -1) == 6
+    with pytest.raises(logic.BenchError):
+        logic.unreachable_band(params, 5.5e9 / 32, 0, -1)
+
+
 def test_ideal_code_sign_and_size():
     params = table()
     assert logic.ideal_code(params) == pytest.approx(16 - 2.0 / 0.45)
