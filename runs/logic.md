@@ -25,7 +25,7 @@ the model, not from transistors.
 | 8 | As 5 on a copy with `tests/faults/cal_chop_sense.patch` applied and `make cosim` rebuilt | 6 failures in 149 checks: `cal_pass` in the three cold starts and in `chop_recal`, `recal_done` in `chop_recal`, and `restart_calibrated` in `reset_cal` | 444 s |
 | 9 | As 6 and 7 with stand-in 2: the filter, flag, pump and lock detector figures of logic bench run 1 below (clamp 1.36 kOhm, reset pulse 294 ps) and a typed table of 55 MHz a band, band 0 at 5.41 GHz, 80 MHz down and 60 MHz up, so that 5.0 GHz lies 25 MHz below band 7 and 30 MHz above band 8 | 0 failures in 161 checks over the 18 cases | 531 s |
 | 10 | Tree at 3dd95cc (two-part tuning lag). Stand-in 3: every figure of logic bench run 2 below, which is the fit at tt up to its lag run (real VCO table, band 6 nearest 5.0 GHz), the two-part lag of the fit runs record (0.44 at once, 0.24 with 15 ns, the rest with 74 ns) and `fit_vco_startup` 167.6 ns. 18 cases | 7 failures in 161 checks. `cal_pass` in the three cold starts and `restart_calibrated` in `reset_cal`: the chopped search's crossing fell on code 16 and was read before the averager had settled (notes, calibration settling). `timeout_fast_band` (3 checks): band 4, two from the best, reaches 5.0 GHz above `vc_low` in this table and locked before the timeout, so the case's set-up was wrong, not the logic | 506 s |
-| 11 | bb0e156: the calibration's settling at 16 cycles, the timeout cases forcing the nearest band that misses the target inside the window (bands 8 and 4, stepping to 7 and 5), the cases after CAL moved later. Stand-in 3 | 0 failures in 161 checks. Lock from reset at 12.5 us (nominal, band 6), 12.3 us (+2%, band 4) and 12.8 us (-2%), CAL 4.3 to 4.4 us. Release phases in the acquisition cases -70, +21, +109 and -160 deg | 579 s |
+| 11 | bb0e156: the calibration's settling at 16 cycles, the timeout cases forcing the nearest band that misses the target inside the window (bands 8 and 3, each stepping once to 7 and 4 at the timeout and locking there), the cases after CAL moved later. Stand-in 3 | 0 failures in 161 checks. Lock from reset at 12.5 us (nominal, band 6), 12.3 us (+2%, band 4) and 12.8 us (-2%), CAL 4.3 to 4.4 us. Release phases in the acquisition cases -70, +21, +109 and -160 deg | 579 s |
 
 In run 6, lock from reset came at 12.5 us (nominal), 12.4 us (+2%) and 13.0 us (-2%), and CAL
 ended 2.8 to 2.9 us later. The feedback phase at the clamp's release was +125, -142, -53 and +38 deg
