@@ -59,4 +59,4 @@ its 0.80 and 0.90 V points. The netlists are those of 14:22, before the pump's c
 | 19 | Scratch, run 18's waveforms against the model's phase step with the lagged oscillator, fitted anew (FIT's lag run: 128.5 MHz/V, 0.518 at once, 30 ns) | model_error_pct 31.2: the model's vctrl deviation peaks at 42.6 mV in cycle 6 and falls to 36.3 mV, the transistors' rises to 52.7 mV by cycle 10. With the lag's share and time constant set by hand in the stand-in, 0.34 and 32 ns gives 25.4, 0.34 and 45 ns 22.3, 0.28 and 50 ns 19.2 | fit 137 s, model seconds |
 | 20 | Scratch `loop` bench, tt, stand-in fit of run 17 with the static tuning model. The run pauses where the model has settled and held lock (69 cycles after the step) and goes on by 16 cycles while the transistors' own error has not settled within 10 ps or their last 50 cycles do not read locked, to 130 cycles at most | Locked at the fourth pause, 117 cycles after the step: 0.87 ps peak to peak and -0.38 ppm over the last 50 cycles, error -0.09 ps at the end, vctrl 0.870 V. At 69 cycles the error was still coming back from -25 ps (27 ps peak to peak), and at 101 cycles it had 9.8 ps peak to peak but -27.9 ppm. Error 100.07 ps at the step, settled within 10 ps 326 ns after it. Power 27.3 mW. model_error_pct 53.4 against the static model (the model ran before the lag was added) | loop run 1462 s, runs 1598 s, bench 1676 s without the fit |
 | 21 | `settle` bench, tt, through signoff, fit of 15:32 | Stopped in the fit's lag run: lag time constant 118 ns longer than the 108 ns after the step. The VCO table ran (band 6: 4.9038, 4.9902, 5.0635 GHz at 0.35, 0.85, 1.35 V). No settle figures | 468 s, all in the fit |
-| 22 | `settle` bench, tt, through signoff (commits to 2f1aa5e, fit with the two-part lag: 0.469 at once, 0.295 with 23.5 ns, 0.236 with 118 ns, lag run's gain 143.2 MHz/V) | All four figures. Settling run settled: 0.63 ps peak to peak and -1.79 ppm over the last 50 cycles, within 10 ps of its final -3.40 ps 416 ns after the first edge, vctrl 0.918 V. Lock point band 6 at 0.9171 V (146.8 MHz/V fitted); VCO bench 4999.03 MHz there and 4997.09 MHz at the second point (128.9 MHz/V local); whole deck 222.6 ppm above the VCO bench, lift 3.68 mV; chain passes at +27.7, -37.1 and -0.1 ppm, vctrl 0.9174 V. count_error 0 (10 edges), error -0.12 ps before the step, 99.82 ps at it and 57.35 ps ten cycles on, vctrl up 56.3 mV, sign_ok 1. Tuning gain by cycle: 10.9, 31.2, 43.9, 52.8, 60.1, 66.3, 72.1, 76.9, 81.5, 85.3 MHz/V. model_error_pct 31.23 (unmet): the model's deviation peaks at 43.5 mV | fit 622 s, settling run 302 s, chain passes 78, 69 and 62 s, ten cycles 246 s; bench 1380 s, 1387 s in all (23 min wall with 8 workers on the machine) |
+| 22 | `settle` bench, tt, through signoff (commits to 2f1aa5e, fit with the two-part lag: 0.469 at once, 0.295 with 23.5 ns, 0.236 with 118 ns, lag run's gain 143.2 MHz/V) | All four figures. Settling run settled: 0.63 ps peak to peak and -1.79 ppm over the last 50 cycles, within 10 ps of its final -3.40 ps 416 ns after the first edge, vctrl 0.918 V. Lock point band 6 at 0.9171 V (146.8 MHz/V fitted); VCO bench 4999.03 MHz there and 4997.09 MHz at the second point (128.9 MHz/V local); whole deck 222.6 ppm above the VCO bench, lift 3.68 mV; chain passes at +27.7, -37.1 and -0.1 ppm, vctrl 0.9174 V. count_error 0 (10 edges), error -0.12 ps before the step, 99.82 ps at it and 57.35 ps ten cycles on, vctrl up 56.3 mV, sign_ok 1. Tuning gain by cycle: 10.9, 31.2, 43.9, 52.8, 60.1, 66.3, 72.1, 76.9, 81.5, 85.3 MHz/V. model_error_pct 31.23 (unmet): the model's deviation peaks at 43.5 mV | fit 535 s (VCO table 328 s), settling run 302 s, chain passes 78, 69 and 62 s, ten cycles 246 s, the VCO bench's two points and the model about 88 s; bench 1380 s (23 min wall with 8 workers on the machine) |
