@@ -36,12 +36,11 @@ DRIFT_LIMIT = 0.2e6
 # Run lengths of a tuning point. Each point starts from the loops' state at the end of
 # the point before, one control step or one band away, and its varactor bias settles
 # from the operating point before the two windows. The first point starts from rough
-# values.
+# values. At ff and -40 C a few points need a third, longer rerun.
 POINT_STOP = 16e-9
 POINT_WINDOW = 3e-9
 LEAD_STOP = 40e-9
-RETRY_STOP = 24e-9
-RETRIES = 2
+RETRY_STOPS = (24e-9, 36e-9, 48e-9)
 END_AVERAGE = 2e-9
 
 # vco_settled_nodes
@@ -254,19 +253,19 @@ def measure_points(folder, vdd, bands, controls, q=Q_NOMINAL):
             points.append(make_point(name, band, controls[index], 1, POINT_STOP, q))
     waves = run_points(folder, vdd, points, "points")
 
-    # Points that moved between their windows run again from their own end state,
-    # a fixed number of times at most.
+    # Points that moved between their windows run again from their own end state, for
+    # longer each time, a fixed number of times at most.
     results = {}
     for point in points:
         results[point["name"]] = early_late(waves[point["name"]],
                                             f"band {point['band']} at {point['control']:.3f} V")
     retries = 0
-    for attempt in range(RETRIES):
+    for attempt, stop in enumerate(RETRY_STOPS):
         retry = []
         for point in points:
             f_early, f_late, _ = results[point["name"]]
             if abs(f_late - f_early) > DRIFT_LIMIT:
-                retry.append(make_point(point["name"], point["band"], point["control"], 2, RETRY_STOP, q,
+                retry.append(make_point(point["name"], point["band"], point["control"], 2, stop, q,
                                         end_state(waves[point["name"]])))
         if not retry:
             break

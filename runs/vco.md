@@ -21,5 +21,7 @@ Schematic runs. CPU is ngspice user time.
 | vco_startup with the creep check, 450 ns | tt | 193 ns | 116 s |
 | vco_startup with the creep check, 450 ns | ss | 363 ns | 127 s |
 | vco_startup with the creep check, 450 ns | ff | 266 ns | 122 s |
+| `signoff sim ... vco --corner ss` | 96 points (6 controls), each band's controls in turn; start-up cases at Q 10 with the creep check | fmin 4.3983 GHz, fmax 5.2873 GHz, overlap 54.52 MHz, all met; reach from the window centre 47.99 up and 46.24 MHz down over all bands, 62.37 up and 59.77 MHz down over the bands that cover 4.90 to 5.10 GHz (vco_reach_ss still open); Kvco 86.9 to 131.2 MHz/V at the centre; 36 points rerun, largest drift 0.196 MHz; band 15 at 0.35 V starts in 462 ns and band 0 at 1.26 V in 434 ns, both after a 900 ns rerun | 1371 s |
+| `signoff sim ... vco --corner ff` | as at ss, two reruns of 24 ns | failed: band 0 at 0.945 V still moved -0.211 MHz after the second rerun (41 points rerun once, 16 twice); a third rerun of 48 ns added | 904 s |
 
 Not run yet: the `vco` bench at any corner on the new circuit, `vco_temp`, `stress` at tt and ss, and the reach at ss (vco_reach_ss).
