@@ -106,6 +106,7 @@ difference of the two runs and not from one.
 | 1 | Scratch, one run of 130 ns, band 7 at 0.85 V from the VCO bench's table files at tt (14:34, VCO work tree of that time), step at 16 ns, with a second run without the step | 6.11 MHz more at 128 ns for the 50 mV step and still rising; a fit of gain, share and time constant gave 126 MHz/V, 0.51 and 32 ns, 0.18 ps worst error | 30.5 s each |
 | 2 | `fit.measure_lag` on the same files, 100 ns runs | fit_lag_fast 0.503, fit_lag_tau 27.4 ns, settled gain 123 MHz/V, 0.065 ps worst error | 47.7 s for both runs |
 | 2b | `fit.lag_figures` with two lags on the runs of run 1 (step at 16 ns, 114 ns after it) | settled gain 136 MHz/V, 0.44 at once, 0.24 with 15 ns and 0.32 with 74 ns, 0.007 ps worst error against 0.18 ps with one lag; over the first 100 ns alone 136 MHz/V, 0.45, 0.24 with 15 ns and 0.31 with 72 ns | under 2 s of Python |
+| 2c | Scratch: the lag deck of model run 17 (tt, band 6) with vctrl stepped from the source through 1 Ohm in place of the filter's 10 kOhm, so the step has its 100 ps edge | Two lags: 0.394 at once, 0.350 with 17.0 ns, 0.256 with 102 ns, 144 MHz/V, 0.17 ps worst error (0.008 ps behind 10 kOhm). A fit with three lags put 0.29 at once, 0.10 within 0.2 ns, 0.35 with 18 ns and 0.26 with 142 ns | 57.5 s for both runs |
 | 3 | Scratch phase step of the model (`model.phase_step`, 100 ps, ten cycles, band 6 at 0.85 V) on a made-up table of 141 MHz/V, with fit_lag_fast 1 and then 0.5 at 30 ns | phase error ten cycles on 34.9 ps without the lag and 46.3 ps with it | 0.3 s each |
 
 So with the shorter varactor bias feeds the lag is still material at tt: over half of the gain
@@ -115,6 +116,8 @@ model's oscillator now takes `fit_lag_fast` of the gain from vctrl at once, `fit
 a first-order lag of `fit_lag_tau_short` and the rest through one of `fit_lag_tau_long`. The lag
 runs last 120 ns, so that the long time constant is seen for more than one of its own. The transistor comparison (model_error_pct) is the settle and loop benches' figure
 and was not run here.
+
+The share that acts at once depends on how fast vctrl moves: 0.47 behind the filter's R and C2 and 0.39 from a sharp step at tt (run 2c), and in the whole transistor deck the tuning gain in the first cycle after a phase step was 11 MHz/V of about 145 (loop runs record, run 22). So the fitted model still answers a pump pulse faster than the transistors, which is in line with the 31% model error that the settle bench read with the two-lag fit. A third, few-nanosecond lag, fitted from a sharp step, is the next thing to try. It was not done here.
 
 ## Lag and CPU of the fit by corner
 
