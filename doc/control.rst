@@ -38,7 +38,7 @@ BIAS lasts ``BIAS_CYCLES`` = 117 cycles (1.50 us, the start-up budget). It must 
 start-up at any corner, and the start-ups run side by side from the same enable. The slowest is the
 clamp, which brings ``vctrl`` from 0 V to within 10 mV of its level in 0.62, 0.87 and 0.42 us at
 tt, ss and ff and in 0.99 us at ss and -40 C (``pump`` bench, schematic, with the bias cell and
-the loop filter). The oscillator reaches its settled frequency 168 ns (tt) and 215 ns (ff) after
+the loop filter). The oscillator reaches its settled frequency 191 ns (tt) and 215 ns (ff) after
 its enable, bias cell included (the fit's ``vco_startup``, schematic). Its ss figure has not been
 measured yet. BIAS therefore has 0.51 us of margin over the clamp. The logic bench checks the BIAS
 length against 0.99 us and the fitted start-up, and runs a case whose oscillator starts 0.99 us
@@ -344,8 +344,10 @@ What was run
 ------------
 
 The Icarus reset test, Verilator's lint and the Yosys latch check pass on the RTL as committed.
-The cases were run through a driver of the bench's own case functions around a stand-in fit
-(the fit's tt figures of its own runs and a typed VCO table), because the fit stopped in the VCO
-table at the time. All 18 cases passed there, and the planted calibration sense fault failed 6
-checks. The runs, their set-ups and CPU are in the logic runs record (scratch runs on a stand-in
-fit).
+The ``logic`` bench ran once at tt on a clean copy of the tree, with the fit at tt on the block
+schematics: no unknown output, and all 18 cases and 161 checks passed. Lock from reset came at
+12.2 to 12.8 us over the reference's nominal and 2% ends, and CAL took 4.3 to 4.4 us more. The
+same bench with the planted calibration sense fault failed 6 checks. The bench took about 21 CPU
+minutes, of which the fit took 10. Earlier runs on stand-in fits, and their set-ups, are in the
+logic runs record. The VCO's start-up at ss has not been measured yet, so BIAS is judged against
+the clamp's 0.99 us and the start-up fitted at tt.

@@ -43,6 +43,8 @@ after `make -j4 netlists osdi cosim` there. CPU is the run's user time.
 | 1 | 46b995a | `unknown_outputs = 0`. The fit measured the filter, flags, pump and lock detector (clamp 0.845 V and 1.36 kOhm, reset pulse 294 ps) and stopped in `vco.vco_table`: band 10 at 0.350 V did not oscillate. No case ran, and both rows of the bench were not measured | 210 s |
 | 2 | 3dd95cc | `unknown_outputs = 0`. The fit passed the VCO table (band 6 at 4.904, 4.990 and 5.064 GHz at 0.35, 0.85 and 1.35 V, 43 to 49 MHz a band near 5 GHz), the I/Q run and the comparator, and stopped in its tuning lag run: a lag time constant of 118 ns, longer than the 108 ns after the step. No case ran | 453 s |
 | 3 | 3dd95cc with `tests/faults/cal_chop_sense.patch`, `make -j4 netlists osdi cosim` | Stopped in the fit's lag run as run 2, so the fault's `failures` was not measured on the bench itself | 464 s |
+| 4 | bb0e156 | `unknown_outputs = 0`, `failures = 0`, `cases = 18`, `checks = 161`; rows `logic_bench` and `logic_reset` met. Lock from reset at 12.4 us (nominal), 12.2 us (+2%) and 12.8 us (-2%), CAL 4.3 to 4.4 us, code 16 frozen (zero error at 16.02). Release phases -25, +68 and +123 deg in the cold starts and +148, -121, -32 and +60 deg in the acquisition cases. `fit_vco_startup` 191 ns. Fit 584 s of CPU (VCO table 333, start-up 119, lag 66, own decks 57, pump 9); the cases and reset test about 645 s | 1251 s (19.8 min user, 1.1 min system), run beside run 5 |
+| 5 | bb0e156 with `tests/faults/cal_chop_sense.patch` applied to a copy, `make -j4 netlists osdi cosim` there | `failures = 6` of 161 checks, row `logic_bench` missed: `cal_pass` in the three cold starts and in `chop_recal`, `recal_done` in `chop_recal`, `restart_calibrated` in `reset_cal`. `unknown_outputs = 0` | 1277 s (20.2 min user, 1.1 min system) |
 
 ## Reset test and lint
 
