@@ -57,16 +57,18 @@ keeps whichever of the two counts is nearer 256, so the search takes 5 counts (9
 even band 15 is fast. For example, with the target between band 5 (count 258.3) and band 6 (count
 255.4), the decisions try bands 8, 4, 6 and 5, keep 5, count band 6 and keep it.
 
-ACQUIRE releases the clamp and declares lock after 256 reference cycles of ``phase_ok`` in a row,
-once both window flags are low. A loop can settle with ``vctrl`` outside the window, and RUN would
-drop such a lock at once and relock into the same band, so the flags hold the lock off until the
-timeout steps the band instead.
+ACQUIRE releases the clamp and declares lock after 256 reference cycles of ``phase_ok`` in a row.
 ``phase_ok`` is renewed once a reference cycle and ``clk_cfg`` is half the reference, so it is
-sampled on both edges of ``clk_cfg``. The window flags are not looked at before the timeout of 313
-cycles (4 us), because the first pump pulses after the release can move ``vctrl`` past a window
+sampled on both edges of ``clk_cfg``. The window flags move no band before the timeout of 313
+cycles (4 us), because the first pump pulses after the release can push ``vctrl`` past a window
 end while the band is right. At the timeout a flag chooses the direction of one band step
 (``vc_high`` steps to the faster band, ``vc_low`` to the slower), and the timer starts once more.
 A second timeout raises ``lol``.
+
+Lock is also held off while either flag is high. A loop can settle with ``vctrl`` outside the
+window, and RUN would drop such a lock at once and relock into the same band, so the lock waits
+and the timeout steps the band instead. A flag raised for a moment by the release has fallen long
+before the 256 cycles are up.
 
 The first lock after reset runs CAL, and ``locked`` is already high while it runs. CAL ends in RUN
 with the code frozen and the detector's XOR core off (``en_det`` low).
