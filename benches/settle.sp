@@ -1,6 +1,7 @@
 * gunmetal-iq settling run: fitted oscillator and dividers, every other block as transistors
 * Run from its run folder, which holds setup.spice (header, netlist, fit, cells and the oscillator's
-* compiled model), case.spice (.param values of the run) and presets.spice (.ic on vctrl and the filter).
+* compiled model), case.spice (.param values of the run), presets.spice (.ic on vctrl and the filter)
+* and stops.spice (a breakpoint where the bench reads the run so far and may go on).
 
 .param supply=1.8
 .param band0=0 band1=0 band2=0 band3=0
@@ -10,6 +11,7 @@
 .include "setup.spice"
 .include "case.spice"
 .include "presets.spice"
+.include "stops.spice"
 
 * supply
 vvdd vdd 0 {supply}
@@ -53,11 +55,12 @@ xrefdiv ref clk_cfg vdd 0 refdiv2
 .tran 20p {tstop} 0 20p
 .control
 set num_threads=1
-save v(ref) v(fb) v(vctrl) v(xfilter.zero) v(phase_ok) i(vvdd)
+set wave_vectors = ( v(ref) v(fb) v(vctrl) v(xfilter.zero) v(phase_ok) i(vvdd) )
+save $wave_vectors
 run
 rusage totiter traniter trantime
 set wr_singlescale
 set wr_vecnames
-wrdata waves.txt v(ref) v(fb) v(vctrl) v(xfilter.zero) v(phase_ok) i(vvdd)
+wrdata waves.txt $wave_vectors
 .endc
 .end

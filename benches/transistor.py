@@ -28,10 +28,13 @@ SETTLE_TOLERANCE = 10e-12
 TEN = 10
 
 # Settling run: vctrl starts at the clamp level, as ACQUIRE leaves it, with the reference 0.5 ns ahead
-# of the feedback
+# of the feedback. It pauses after SETTLE_CYCLES and goes on by CHECK_CYCLES while the error has not
+# settled or the last LOCK_CYCLES do not read locked, to SETTLE_MAX_CYCLES at most, since the lock point
+# can sit 0.2 V from the clamp level (ss).
 SETTLE_ERROR = 0.5e-9
 SETTLE_FB_EDGE = 3e-9
 SETTLE_CYCLES = 160
+SETTLE_MAX_CYCLES = 320
 
 # Start in lock. The oscillator's slow nodes come from two settled points of the VCO bench around the
 # lock point, interpolated, since they follow vctrl and take about 100 ns to settle. Chain passes of the
@@ -105,6 +108,14 @@ def setup_text(folder, with_model):
     return "\n".join(lines) + "\n"
 
 
+def failed_lines(log):
+    output = log.read_text(errors="replace") if log.exists() else ""
+    return [line.strip() for line in output.splitlines()
+            if line.lstrip().lower().startswith("error") or "timestep too small" in line.lower()
+            or "aborted" in line.lower() or "out of range" in line.lower() or "y/n" in line.lower()
+            or "cannot compute" in line.lower()]
+
+
 class Runner:
     """Runs the bench decks, each in its own folder under the bench's run folder, and keeps their CPU."""
 
@@ -131,10 +142,7 @@ class Runner:
         self.cpu[name] = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
         print(f"{name}_cpu_s = {self.cpu[name]:.1f}")
 
-        output = (where / "ngspice.log").read_text(errors="replace")
-        failed = [line.strip() for line in output.splitlines()
-                  if line.lstrip().lower().startswith("error") or "timestep too small" in line.lower()
-                  or "aborted" in line.lower() or "out of range" in line.lower()]
+        failed = failed_lines(where / "ngspice.log")
         if returncode or failed:
             fail(f"ngspice failed in {name}: {failed[:2] or returncode}; see {where / 'ngspice.log'}")
         return read_wrdata(where / "waves.txt")
@@ -161,7 +169,9 @@ class Runner:
                 spice.stdin.write(command)
                 spice.stdin.flush()
                 marker = where / f"stop{pause}.done"
-                while not marker.exists() and spice.poll() is None:
+                # In pipe mode a question (such as whether to run on after a parameter error) would
+                # take the next command as its answer, so the log is watched while ngspice runs.
+                while not marker.exists() and spice.poll() is None and not failed_lines(where / "ngspice.log"):
                     sleep(1.0)
                 if not marker.exists():
                     break
@@ -175,7 +185,9 @@ class Runner:
                 pause += 1
                 command = (f"delete all\nstop when time > {stop:.6e}\nresume\nwrdata waves.txt $wave_vectors\n"
                            f"shell touch stop{pause}.done\n")
-            if spice.poll() is None:
+            if spice.poll() is None and failed_lines(where / "ngspice.log"):
+                spice.kill()
+            elif spice.poll() is None:
                 spice.stdin.write("quit\n")
                 spice.stdin.close()
             returncode = spice.wait()
@@ -205,15 +217,27 @@ def tank_frequency(waves, start, stop):
 
 def settling_run(runner, folder, vdd, params, band):
     """Fitted oscillator and dividers, every other block as transistors, from the clamp level with the
-    reference ahead by SETTLE_ERROR, for SETTLE_CYCLES cycles."""
+    reference ahead by SETTLE_ERROR, until settled and locked (SETTLE_CYCLES to SETTLE_MAX_CYCLES)."""
     start = params["fit_vclamp"]
     fb_phase = -360.0 * SETTLE_FB_EDGE / REF_PERIOD
     ref_edge = SETTLE_FB_EDGE - SETTLE_ERROR
-    stop = ref_edge + SETTLE_CYCLES * REF_PERIOD + REF_PERIOD / 4
+
+    def stop_after(count):
+        return ref_edge + count * REF_PERIOD + REF_PERIOD / 4
+
     case = dict(supply=vdd, **band_bits(band), ref_edge=ref_edge, ref_start=ref_edge - REF_PERIOD / 4,
-                fb_phase=fb_phase, tstop=stop)
+                fb_phase=fb_phase, tstop=stop_after(SETTLE_MAX_CYCLES))
     presets = {"vctrl": start, "xfilter.zero": start, "xpfd.rst_b": 0.0}
-    waves = runner.run("settle.sp", "settling", case, presets)
+    run_to = [SETTLE_CYCLES]
+
+    def next_stop(waves):
+        if run_to[0] >= SETTLE_MAX_CYCLES or not still_settling(waves, ref_edge, vdd):
+            return None
+        run_to[0] = min(run_to[0] + CHECK_CYCLES, SETTLE_MAX_CYCLES)
+        return stop_after(run_to[0])
+
+    waves = runner.run_until("settle.sp", "settling", case, presets, stop_after(SETTLE_CYCLES), next_stop)
+    print(f"settle_cycles = {run_to[0]}")
 
     time, ref, fb, vctrl = waves["time"], waves["v(ref)"], waves["v(fb)"], waves["v(vctrl)"]
     half = vdd / 2

@@ -181,3 +181,12 @@ def test_run_pauses_and_goes_on(tmp_path, monkeypatch):
     assert waves["time"][-1] == pytest.approx(700e-9, abs=2e-9)
     assert np.all(np.diff(waves["time"]) > 0)
     assert runner.cpu["rc"] >= 0
+
+
+def test_run_with_a_parameter_error_fails_without_waiting(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    deck = tmp_path / "rc.sp"
+    deck.write_text(RC_DECK.replace("c1 out 0 10p", "c1 out 0 {missing_value}"))
+    with pytest.raises(ValueError, match="ngspice failed in rc"):
+        Runner(tmp_path).run_until(str(deck), "rc", {"tstop": 2e-6}, {}, 300e-9, lambda waves: None)
