@@ -44,7 +44,7 @@ SETTLE_MAX_CYCLES = 320
 # RETUNE_PPM, with CHAIN_PASSES passes at most. The locked run places the reference on the last pass's
 # feedback edges.
 LIFT_WINDOW = (0.5e-9, 2e-9)
-CHAIN_PASS = 20e-9
+CHAIN_PASS = 26e-9
 CHAIN_PASSES = 3
 FREQUENCY_WINDOW = 10e-9
 RETUNE_PPM = 20.0
