@@ -28,6 +28,7 @@ the block fit until that existed and is not committed. From run 6 on the fit is 
 | 17 | `signoff sim signoff/pll.toml model --corner tt`, the tree of 15:54 (pump held off under the clamp, two-lag oscillator, VCO table of 15:31 and start-up of 15:54) | lock_time 12.794 us (-2%), locked in bands 6, 8 and 4 at 0.922, 0.905 and 0.910 V (nominal, -2%, +2%), phase margin 61.87 deg, bandwidth 2.870 MHz (+2%), cal_code 16 with cal_fail 1 (notes, calibration decided before the averager settles). Lag: 0.469 at once, 0.295 with 23.5 ns, 0.236 with 118 ns | fit 582 s (own decks 64.0, pump and lock detector 11.3, VCO table 338.2, lag 58.5, VCO start-up 110.4), model 146 s, 12.4 min wall |
 | 18 | As 17 at ss (`--out build/signoff/fit.model.ss`), VCO start-up of 15:54 | lock_time 12.729 us (-2%), locked in bands 4, 5 and 2 at 1.012, 0.698 and 0.889 V (nominal, -2%, +2%), phase margin 58.88 deg, bandwidth 3.278 MHz (+2%), cal_code 16 with cal_fail 1. Start-up 362 ns. Lag as run 13 (0.174, 0.493 with 22.0 ns, 0.333 with 156 ns) | fit 540 s (own decks 39.5, pump and lock detector 10.6, VCO table 312.5, lag 62.0, VCO start-up 115.4), model 157 s, 12.0 min wall |
 | 19 | As 17 at ff (`--out build/signoff/fit.model.ff`), VCO table of 15:31 | Stopped in `vco.vco_table` as run 14: band 0 at 1.440 V moved -0.240 MHz between its early and late windows | 565 s (9.6 min wall) |
+| 20 | As 19 with the VCO table of 16:20 (a third, longer rerun for drifting points) | lock_time 13.134 us (-2%), locked in bands 9, 12 and 7 at 0.872, 1.042 and 0.944 V (nominal, -2%, +2%), phase margin 59.51 deg, bandwidth 2.254 MHz (-2%), cal_code 15, cal_fail 0. Start-up 266 ns. Lag: 0.697 at once, 0.098 with 7.4 ns, 0.206 with 47 ns | fit 738 s (own decks 59.9, pump and lock detector 11.6, VCO table 494.3, lag 63.5, VCO start-up 108.2), model 147 s, 15.0 min wall |
 
 The pump's idle-node offset (fit_idle_*) is fitted but not used: its charge a pulse needs the
 current sources' drain capacitance, which the fit does not measure.
