@@ -7,6 +7,7 @@ import resource
 import shutil
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -49,6 +50,9 @@ BUSES = {"band": ("band3", "band2", "band1", "band0"),
          "trim": ("trim4", "trim3", "trim2", "trim1", "trim0"),
          "state": ("state2", "state1", "state0"),
          "rdata": tuple(f"rdata{bit}" for bit in range(7, -1, -1))}
+
+# ngspice runs at a time, fixed rather than taken from the machine's load
+CASE_WORKERS = 4
 
 # A bus value held for less than this is an edge between two codes, not a code
 SETTLED = 1e-9
@@ -409,7 +413,8 @@ def case_text(case, params):
     return "\n".join(lines) + "\n"
 
 
-def run_case(folder, case, params, vdd):
+def simulate_case(folder, case, params, vdd):
+    """Write the case's decks and run ngspice in its own folder, returning the folder."""
     work = Path(folder) / case.name
     work.mkdir(parents=True, exist_ok=True)
     shutil.copy(Path(folder) / "fit.spice", work / "fit.spice")
@@ -430,6 +435,10 @@ def run_case(folder, case, params, vdd):
     text = log.read_text(errors="replace")
     if result.returncode != 0 or FAILED_RUN.search(text):
         raise BenchError(f"{case.name}: ngspice failed (exit {result.returncode}), see {log}")
+    return work
+
+
+def case_waves(work):
     waves = read_closed(work / "closed.txt")
 
     # ref and fb at every time point, where their rising edges are resolved to about 1 ps
@@ -1009,11 +1018,31 @@ def main():
     if not LIBRARY.is_file():
         raise BenchError(f"no d_cosim library {LIBRARY}: run make cosim")
 
+    # runs in parallel, judged in case order
+    bench_cases = cases(params)
+    pool = ThreadPoolExecutor(max_workers=CASE_WORKERS)
+    try:
+        runs = [pool.submit(simulate_case, folder, case, params, vdd) for case in bench_cases]
+        failures, checks, ran = judge_cases(bench_cases, runs, params, vdd)
+    finally:
+        pool.shutdown(wait=True, cancel_futures=True)
+
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"logic: {ran} cases ran, CPU of the runs {cpu.ru_utime + cpu.ru_stime:.0f} s", file=sys.stderr)
+    print(f"failures = {len(failures)}")
+    print(f"cases = {ran}")
+    print(f"checks = {checks}")
+    if broken:
+        sys.exit("logic: " + "; ".join(broken))
+
+
+def judge_cases(bench_cases, runs, params, vdd):
+    """Checks of every case in order, from its finished run; a run that failed is one failure."""
     failures, checks, ran = [], 0, 0
-    for case in cases(params):
+    for case, run in zip(bench_cases, runs):
         judge = None
         try:
-            waves = run_case(folder, case, params, vdd)
+            waves = case_waves(run.result())
             judge = Judge(case, waves, params, vdd)
             for check in case.checks:
                 check(judge)
@@ -1029,14 +1058,7 @@ def main():
         ran += 1
         checks += judge.count
         failures += judge.failures
-
-    cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"logic: {ran} cases ran, CPU of the runs {cpu.ru_utime + cpu.ru_stime:.0f} s", file=sys.stderr)
-    print(f"failures = {len(failures)}")
-    print(f"cases = {ran}")
-    print(f"checks = {checks}")
-    if broken:
-        sys.exit("logic: " + "; ".join(broken))
+    return failures, checks, ran
 
 
 if __name__ == "__main__":

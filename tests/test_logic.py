@@ -1,3 +1,4 @@
+from concurrent.futures import Future
 from pathlib import Path
 
 import numpy as np
@@ -157,3 +158,17 @@ def test_stimulus_holds_the_write_address():
         if "pwl(" in line:
             numbers = [float(x) for x in line.split("pwl(")[1].rstrip(")").split()]
             assert np.all(np.diff(numbers[0::2]) > 0)
+
+
+# case runs
+
+def test_failed_runs_count_in_case_order():
+    runs = []
+    for name in ("first", "second"):
+        run = Future()
+        run.set_exception(logic.BenchError(f"{name}: ngspice failed"))
+        runs.append(run)
+    bench_cases = [logic.Case("first", 1e-6), logic.Case("second", 1e-6)]
+    failures, checks, ran = logic.judge_cases(bench_cases, runs, table(), 1.8)
+    assert failures == ["first.run", "second.run"]
+    assert (checks, ran) == (2, 0)
