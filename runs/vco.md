@@ -23,5 +23,9 @@ Schematic runs. CPU is ngspice user time.
 | vco_startup with the creep check, 450 ns | ff | 266 ns | 122 s |
 | `signoff sim ... vco --corner ss` | 96 points (6 controls), each band's controls in turn; start-up cases at Q 10 with the creep check | fmin 4.3983 GHz, fmax 5.2873 GHz, overlap 54.52 MHz, all met; reach from the window centre 47.99 up and 46.24 MHz down over all bands, 62.37 up and 59.77 MHz down over the bands that cover 4.90 to 5.10 GHz (vco_reach_ss still open); Kvco 86.9 to 131.2 MHz/V at the centre; 36 points rerun, largest drift 0.196 MHz; band 15 at 0.35 V starts in 462 ns and band 0 at 1.26 V in 434 ns, both after a 900 ns rerun | 1371 s |
 | `signoff sim ... vco --corner ff` | as at ss, two reruns of 24 ns | failed: band 0 at 0.945 V still moved -0.211 MHz after the second rerun (41 points rerun once, 16 twice); a third rerun of 48 ns added | 904 s |
+| `signoff sim ... vco_temp --corner tt --at temp=-40,125` | from enable with the bias cell; range points at Q 11, start-up case band 15 at 0.35 V with Q 10; 450 ns runs, doubled when unsettled | -40 C: fmin 4.5298 GHz, fmax 5.4042 GHz, start-up ok in 478 ns (0.566 V swing); 125 C: fmin 4.5270 GHz, fmax 5.4027 GHz, start-up ok in 497 ns (0.652 V swing); both fmin runs needed the 900 ns rerun | 1776 s |
+| `signoff sim ... vco_temp --corner ss --at temp=-40,125` | as at tt | -40 C: fmin 4.3943 GHz, fmax 5.2836 GHz, start-up ok in 551 ns (0.408 V swing, the amplitude loop at its limit); 125 C: fmin 4.3979 GHz, fmax 5.2866 GHz, start-up ok in 462 ns (0.593 V swing) | 2068 s |
+| `signoff sim ... vco --corner ff` | reruns of 24, 36 and 48 ns | fmin 4.6793 GHz, fmax 5.5375 GHz, overlap 121.12 MHz, all met; reach 68.37 up and 87.63 MHz down over all bands, 71.64 and 91.67 MHz over the bands that cover 4.90 to 5.10 GHz; Kvco 143.8 to 216.0 MHz/V at the centre; 57 points rerun, none a third time, largest drift 0.195 MHz; band 15 at 0.35 V starts in 376 ns, band 0 at 1.44 V in 291 ns | 1170 s |
+| `signoff sim ... vco_temp --corner ff --at temp=-40,125` | as at tt | -40 C: fmin 4.6790 GHz, fmax 5.5370 GHz, start-up ok in 376 ns (0.621 V swing); 125 C: fmin 4.6686 GHz, fmax 5.5222 GHz, start-up ok in 463 ns (0.707 V swing) | 1179 s |
 
-Not run yet: the `vco` bench at any corner on the new circuit, `vco_temp`, `stress` at tt and ss, and the reach at ss (vco_reach_ss).
+Not run yet: the `vco` bench at tt on the current code (the tt table above is the fit's 48 points), and `vco_table` at ss and ff on its own. The table's CPU at tt is about twice the 2.5 minutes budgeted in the block fit, and the `vco` bench took 1371 s at ss against its 15 minutes. The reach at ss (vco_reach_ss) is still short of 70 MHz each way.
