@@ -27,5 +27,6 @@ Schematic runs. CPU is ngspice user time.
 | `signoff sim ... vco_temp --corner ss --at temp=-40,125` | as at tt | -40 C: fmin 4.3943 GHz, fmax 5.2836 GHz, start-up ok in 551 ns (0.408 V swing, the amplitude loop at its limit); 125 C: fmin 4.3979 GHz, fmax 5.2866 GHz, start-up ok in 462 ns (0.593 V swing) | 2068 s |
 | `signoff sim ... vco --corner ff` | reruns of 24, 36 and 48 ns | fmin 4.6793 GHz, fmax 5.5375 GHz, overlap 121.12 MHz, all met; reach 68.37 up and 87.63 MHz down over all bands, 71.64 and 91.67 MHz over the bands that cover 4.90 to 5.10 GHz; Kvco 143.8 to 216.0 MHz/V at the centre; 57 points rerun, none a third time, largest drift 0.195 MHz; band 15 at 0.35 V starts in 376 ns, band 0 at 1.44 V in 291 ns | 1170 s |
 | `signoff sim ... vco_temp --corner ff --at temp=-40,125` | as at tt | -40 C: fmin 4.6790 GHz, fmax 5.5370 GHz, start-up ok in 376 ns (0.621 V swing); 125 C: fmin 4.6686 GHz, fmax 5.5222 GHz, start-up ok in 463 ns (0.707 V swing) | 1179 s |
+| vco_settled_nodes, scratch driver | tt, band 7 at 0.85 V, 160 ns from rough presets | 4949.376 MHz, 31 nodes; the table's 16 ns point read 4949.40 MHz. Scratch 100 ns fresh runs of band 7 at 0.35 and 1.35 V read 4864.61 and 5021.16 MHz against the table's 4864.92 and 5021.83 MHz | 39 s |
 
 Not run yet: the `vco` bench at tt on the current code (the tt table above is the fit's 48 points), and `vco_table` at ss and ff on its own. The table's CPU at tt is about twice the 2.5 minutes budgeted in the block fit, and the `vco` bench took 1371 s at ss against its 15 minutes. The reach at ss (vco_reach_ss) is still short of 70 MHz each way.
