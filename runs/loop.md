@@ -63,3 +63,4 @@ its 0.80 and 0.90 V points. The netlists are those of 14:22, before the pump's c
 | 23 | `loop` bench, tt, through signoff (commits to 2f1aa5e with the run-length rule of run 20; fit as run 22) | Started in lock as run 22 (chain passes +27.7, -37.1, -0.1 ppm, vctrl 0.9174 V, error -0.12 ps before the step). The model settles in 82 cycles; the transistors read locked at the third pause, 114 cycles after the step: locked 1, 2.75 ps peak to peak and +2.56 ppm over the last 50 cycles, error -4.99 ps over them, settled within 10 ps 333 ns after the step, vctrl 0.9256 V. power_mw 26.70. model_error_pct 44.09 (unmet): the transistors' vctrl deviation is 54.8 mV at cycle 12 against the model's 31.3 mV, rings to -4.7 mV at cycle 42 (model -6.5 mV at 48), overshoots to +7.7 mV at cycle 78 and is still +5.8 mV at cycle 108, where the model's is 0.3 mV | fit 530 s (VCO table 332 s), chain passes 90, 67 and 73 s, locked run 2052 s; bench 2898 s (49 min wall with 8 workers on the machine) |
 | 24 | `settle` bench, ss, through signoff (commits to 306401f) | Settling run not settled after 160 cycles: lock point band 3 at 0.6097 V (143.6 MHz/V fitted), 0.20 V below the clamp level 0.8042 V it starts from; 20.86 ps peak to peak and -65.2 ppm over the last 50 cycles, error -21.3 ps at the end, within 10 ps of it 806 ns after the first edge. The settling run now goes on until settled, as the loop bench does. Ten cycles: VCO bench 5001.70 MHz at the lock point (148.4 MHz/V local), whole deck 387.6 ppm above it, chain passes +727, -73.8 and +0.4 ppm, vctrl 0.5877 V; then stopped, since the feedback gave only two edges in the 20 ns chain pass (the divider starts later at ss). Chain passes are now 26 ns | fit 578 s (VCO table 336 s), settling run 309 s, chain passes 65, 60 and 62 s; no bench total printed |
 | 25 | `settle` bench, ss, through signoff (commits to 957f2e5: settling run until settled, 26 ns chain passes) | All four figures, all met. Settling run settled at the fifth pause, 224 cycles: 2.87 ps peak to peak and -8.96 ppm over the last 50 cycles, within 10 ps of its final -14.3 ps 896 ns after the first edge, vctrl 0.611 V (lock point band 3 at 0.6097 V, 143.6 MHz/V fitted, from the clamp level 0.8042 V). VCO bench 5001.70 and 4998.24 MHz (148.2 MHz/V local), whole deck 330.8 ppm above it, lift 5.63 mV, chain passes +670, -66.4 and +0.6 ppm, vctrl 0.5894 V. count_error 0, error -0.40 ps before the step, 98.60 ps at it and 34.45 ps ten cycles on, vctrl up 61.4 mV, sign_ok 1. Tuning gain by cycle: 71.6, 83.4, 88.7, 92.7, 96.0, 99.2, 102.0, 104.8, 107.5, 110.1 MHz/V. model_error_pct 10.79 | fit 564 s (VCO table 337 s), settling run 406 s, chain passes 66, 69 and 72 s, ten cycles 243 s; bench 1497 s (25 min wall) |
+| 26 | `settle` bench, ff, through signoff with a copy of the configuration under another name (so that its run folder did not clash with run 25's), same commits and benches | All four figures, all met. Settling run settled at 160 cycles: 1.71 ps peak to peak and -5.34 ppm over the last 50 cycles, within 10 ps of its final -4.51 ps 474 ns after the first edge, vctrl 0.870 V (lock point band 9, 185.8 MHz/V fitted, from 0.8863 V). VCO bench 5000.03 and 4997.36 MHz (178.0 MHz/V local), whole deck 183.0 ppm above it, lift 5.86 mV, chain passes +188, -75.7 and -1.0 ppm, vctrl 0.8656 V. count_error 0, error 0.11 ps before the step, 99.69 ps at it and 30.11 ps ten cycles on, vctrl up 43.6 mV at most, sign_ok 1. Tuning gain by cycle: 94.4, 114.0, 122.8, 128.5, 132.7, 136.5, 139.6, 142.4, 145.2, 147.7 MHz/V. model_error_pct 19.54 | fit 776 s (VCO table 502 s), settling run 284 s, chain passes 79, 94 and 105 s, ten cycles 276 s; bench 1697 s (28 min wall) |
