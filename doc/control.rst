@@ -346,10 +346,12 @@ What was run
 ------------
 
 The Icarus reset test, Verilator's lint and the Yosys latch check pass on the RTL as committed.
-The ``logic`` bench ran once at tt on a clean copy of the tree, with the fit at tt on the block
+The ``logic`` bench ran at tt on a clean copy of the tree, with the fit at tt on the block
 schematics: no unknown output, and all 18 cases and 161 checks passed. Lock from reset came at
 12.2 to 12.8 us over the reference's nominal and 2% ends, and CAL took 4.3 to 4.4 us more. The
-same bench with the planted calibration sense fault failed 6 checks. The bench took about 21 CPU
-minutes, of which the fit took 10. Earlier runs on stand-in fits, and their set-ups, are in the
-logic runs record. The VCO's start-up at ss has not been measured yet, so BIAS is judged against
+same bench with the planted calibration sense fault failed 6 checks. The bench takes about 20 CPU
+minutes, of which the fit takes 10. After the fit, the case decks run four at a time and are
+judged in case order, so the cases take about 3 minutes of wall time and the whole bench about
+12 minutes. Earlier runs on stand-in fits, and their set-ups, are in the logic runs record. The
+VCO's start-up at ss has not been measured yet, so BIAS is judged against
 the clamp's 0.99 us and the start-up fitted at tt.

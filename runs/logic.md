@@ -46,6 +46,7 @@ after `make -j4 netlists osdi cosim` there. CPU is the run's user time.
 | 4 | bb0e156 | `unknown_outputs = 0`, `failures = 0`, `cases = 18`, `checks = 161`; rows `logic_bench` and `logic_reset` met. Lock from reset at 12.4 us (nominal), 12.2 us (+2%) and 12.8 us (-2%), CAL 4.3 to 4.4 us, code 16 frozen (zero error at 16.02). Release phases -25, +68 and +123 deg in the cold starts and +148, -121, -32 and +60 deg in the acquisition cases. `fit_vco_startup` 191 ns. Fit 584 s of CPU (VCO table 333, start-up 119, lag 66, own decks 57, pump 9); the cases and reset test about 645 s | 1251 s (19.8 min user, 1.1 min system), run beside run 5 |
 | 5 | bb0e156 with `tests/faults/cal_chop_sense.patch` applied to a copy, `make -j4 netlists osdi cosim` there | `failures = 6` of 161 checks, row `logic_bench` missed: `cal_pass` in the three cold starts and in `chop_recal`, `recal_done` in `chop_recal`, `restart_calibrated` in `reset_cal`. `unknown_outputs = 0` | 1277 s (20.2 min user, 1.1 min system) |
 | 6 | c672a33 (case decks four at a time, judged in case order) | `unknown_outputs = 0`, `failures = 0`, `cases = 18`, `checks = 161`; rows `logic_bench` and `logic_reset` met. The release phases are those of run 4, and `fit_vco_startup` is 191 ns again. Wall 738 s: the reset test and fit 9.4 min (16:43:23 to 16:52:47), the 18 case decks 2.9 min, against about 10.7 min one after another in run 4. The machine carried three other benches' runs meanwhile | 1216 s (19.2 min user, 1.1 min system) |
+| 7 | c672a33 with `tests/faults/cal_chop_sense.patch` applied to a copy, `make -j4 netlists osdi cosim` there, after run 6 | `failures = 6` of 161 checks in 18 cases, row `logic_bench` missed: the same six checks as run 5. `unknown_outputs = 0`. Wall 730 s: the reset test and fit 9.2 min (16:57:16 to 17:06:25), the case decks 3.0 min, beside other benches' runs (load about 7) | 1210 s (19.1 min user, 1.1 min system) |
 
 ## Reset test and lint
 
