@@ -3,10 +3,10 @@ Design review
 
 The plan was reviewed twice before and during the first design work. The first review found
 R1 to R9 by working concrete cases through the plan with hand calculation. The second found
-S1 to S4 the same way. Nothing in either review was simulated. The table keeps each failing
-case, its severity, the fix now in the design (or the reason for none) and the test or run that
-covers it. A covering run that is not built yet is named as such, and its rows stand in
-``signoff/pending``.
+S1 to S4 the same way. Neither review was simulated. The table gives each failing case, its
+severity, the fix now in the design (or the reason for none) and the test or run that covers it.
+A covering run that is not built yet is named as such, and its rows stand in ``signoff/pending``.
+The figures name their runs, which the records in ``runs/`` describe.
 
 .. list-table::
    :header-rows: 1
@@ -32,17 +32,19 @@ covers it. A covering run that is not built yet is named as such, and its rows s
      - serious
      - Nearer-band count, clamp at the window centre, varactor reach of 70 MHz each way at ss,
        ``vctrl_mon`` flags, one band step on a flag or timeout.
-     - ``vco`` bench prints the reach from the centre. In the CI sign-off run of 2026-12-22 (schematic)
-       the bands that cover 4.90 to 5.10 GHz reach 69.4 MHz up and 65.9 MHz down from the window
-       centre at ss, short of the 70 MHz that the fix asks for; this is open. The cold-start runs
-       and logic bench cases are not built yet.
+     - ``vco`` bench prints the reach from the centre. At ss the bands that cover 4.90 to 5.10 GHz
+       reach 62.37 MHz up and 59.77 MHz down (VCO runs, schematic), short of the 70 MHz that the
+       fix asks for, so ``vco_reach_ss`` stays open. The model's cold starts at ss still lock at
+       the nominal reference and both 2% ends (model run 18), and the logic bench's timeout cases
+       step one band in the flag's direction.
    * - R3
      - Lock declared on coarse counts reads a loop 0.4% off its target as locked.
      - serious
      - Lock from ``phase_ok`` over 256 cycles, loss of lock on missed ``phase_ok``, count drift
        or a window flag.
-     - ``lock_det`` is built with both edges sampled (see S2). The logic bench cases are not
-       built yet.
+     - ``lock_det`` is built with both edges sampled (see S2). The logic bench's cases
+       ``railed_short`` (a loop 0.4% short must not read locked) and ``slow_slip`` (loss of lock
+       must rise) pass at tt (logic runs).
    * - R4
      - The MIM bank step grows 14 to 21% at ss while the varactor range does not, so adjacent
        bands lose their overlap.
@@ -56,16 +58,17 @@ covers it. A covering run that is not built yet is named as such, and its rows s
      - serious
      - Offset-biased varactor slices, filter zero near a quarter and pole near four times the
        crossover.
-     - ``vco`` bench prints Kvco per band. ``lock_tt`` runs the whole loop to settling. The
-       model's phase margin is not built yet.
+     - ``vco`` bench prints Kvco per band at both window ends. ``phase_margin`` from the model
+       fitted at each corner: 61.87, 58.88 and 59.51 deg (model runs 17, 18, 20).
    * - R6
      - The raw detector offset makes a chopped search clip at 0 or 31 and report success, and
        RECAL stepped the live clocks by up to 7 deg.
      - serious
      - Symmetric XOR, auto-zeroed comparator, one binary search with a sign-flip check,
        RECAL tracking one code at a time.
-     - ``iq_detector`` and ``comparator`` are built and sit in the loop switched off. The I/Q
-       mismatch bench and the logic bench are not built yet.
+     - The logic bench's ``cal_fail`` case (an error no code can trim sets cal_fail and keeps
+       the clocks locked) and ``chop_recal`` (RECAL moves one code at a time) pass at tt (logic
+       runs). The I/Q mismatch bench is not built yet.
    * - R7
      - The detector sensed at the divider while the row is judged at the buffer loads, and
        div2 loaded I alone.
@@ -81,7 +84,7 @@ covers it. A covering run that is not built yet is named as such, and its rows s
    * - R9
      - The loop bench takes 25 to 50 minutes, past the default time-out of one run.
      - moderate
-     - ``minutes = 60`` for the ``loop`` bench, CPU time recorded.
+     - ``minutes = 90`` for the ``loop`` bench, CPU time recorded.
      - The ``loop`` bench's CPU time, recorded in the README.
    * - S1
      - At the clamp release the feedback phase is arbitrary, and the first pump pulses can push
@@ -89,8 +92,9 @@ covers it. A covering run that is not built yet is named as such, and its rows s
      - serious
      - ACQUIRE ignores the window flags until its timeout and then uses them only for the
        direction of the band step.
-     - Not built yet: the rule is in the control logic description, and the cold-start cases
-       from several feedback phases are pending.
+     - The logic bench's four acquisition cases release the clamp at feedback phases of +148,
+       -121, -32 and +60 deg, and its two timeout cases step one band each way; all pass at tt
+       (logic runs).
    * - S2
      - With ``up`` and ``dn`` sampled after the reference edge alone, an early feedback edge
        reads as lock, so a loop running fast can report lock.
@@ -98,23 +102,116 @@ covers it. A covering run that is not built yet is named as such, and its rows s
      - ``lock_det`` takes ``fb`` and samples ``up`` and ``dn`` a fixed delay after the earlier of
        the reference and feedback edges, later than the in-lock pulse at every corner, and needs
        both low. A feedback edge 1 or 2 ns early now reads as no lock.
-     - The ``lock_det`` cell's early, late and in-lock cases at tt, ss and ff, run on its schematic
-       with the real ``pfd`` outside CI. A bench with rows for them is not built yet.
+     - The ``lockdet`` bench's rows of the project's own (in lock, 50 ps early and late, 1 and
+       2 ns early and late, feedback stopped, sample margin) at -40, 27 and 125 C at every
+       corner, all met (lockdet runs 9 and 11).
    * - S3
      - BIAS lasts 0.82 us, less than the bias and VCO start-up may take at ss, and the model's
        oscillator has no start-up time, so lock from reset is judged too kindly.
      - serious
      - Measure enable to settled frequency on transistors at each corner, delay the model's
        oscillator by it, and make BIAS longer than the worst case.
-     - The ``vco`` bench prints the tank's start-up time. The bias (62 ns at ss) and the clamp
-       (0.98 us at ss) were measured on their schematics outside CI. The whole loop's runs at tt
-       show the oscillator's frequency still falling by about 1500 ppm between 30 and 100 ns
-       after its operating point, as its varactor slices' bias settles, so the settled-frequency
-       time is longer than the tank's start-up. The model and the logic are not built yet.
+     - BIAS lasts 1.50 us. The clamp from 0 V, bias cell included, takes at most 0.986 us (ss,
+       -40 C, ``clamp_start`` row), and the VCO reaches its settled frequency 193, 363 and 266 ns
+       after enable at tt, ss and ff (VCO runs). The model's oscillator starts after the fitted
+       start-up, and the logic bench's ``bias_startup`` case passes (logic runs).
    * - S4
      - Automatic relock goes through CAL and replaces the frozen trim code without a register
        write.
      - moderate
      - After ACQUIRE, go straight to RUN when a valid frozen code exists.
-     - Not built yet: the rule is in the control logic description, and the logic bench case is
-       pending.
+     - The logic bench's relock cases, after a reference phase jump and a stopped reference,
+       relock with the trim code kept and CAL skipped (logic runs).
+
+Review of the first landing
+---------------------------
+
+The first landing (the whole loop on first-cut transistors, locking at typical) was reviewed by
+reading its netlists, bench scripts, notes and waveforms. F1 was confirmed by operating points of
+the ``bias`` cell at all nine process and temperature pairs and by the ``stress`` bench fed from
+it. The rest came from reading and hand calculation. Each finding now has a run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - ``ib_vco`` spans 13.0 to 31.5 uA over process and temperature, and the tank's swing
+       followed it: 2.40 V across the end MIM at ff and 125 C with the ``bias`` cell in place of
+       an ideal 20 uA, while at ss and -40 C the tail would fall to about 3.9 mA.
+     - serious
+     - Every VCO deck takes its current from the ``bias`` cell. An amplitude loop on the tail
+       (peak detectors at the taps, an OTA integrator) sets the swing, so it no longer follows
+       the reference (notes, tank swing followed the bias reference).
+     - ``device_stress`` at 1.89 V at -40, 27 and 125 C at every corner (``stress`` bench, from
+       enable), and the rows ``vco_temp_fmin``, ``vco_temp_fmax`` and ``vco_temp_startup``
+       (``vco_temp`` bench, band 15 at the window bottom with coil Q 10) at both temperature
+       ends at every corner. With a 0.1 pF capacitor on the core's enable input (notes, enable undershoot), the stress bench reads at most 1.912, 1.920 and 1.912 V at tt, ss and ff, and band 15 starts at the window bottom with Q 10 at -40 and 125 C at every corner, the slowest in 551 ns at ss and -40 C (VCO runs, schematic).
+   * - F2
+     - The pump current and Kvco follow the reference and the process, so the bandwidth may
+       span 1.2 to 7 MHz.
+     - moderate
+     - The spread is shown on the model fitted at each corner rather than designed out.
+     - ``phase_margin``, ``bandwidth`` and ``lock_time`` at every corner (``model`` bench).
+       The fitted model gives 61.87, 58.88 and 59.51 deg, 2.87, 3.28 and 2.25 MHz and at most 12.79, 12.73 and 13.13 us at tt, ss and ff (model runs 17, 18 and 20). The crossings of ``make sweeps`` are not built yet.
+   * - F3
+     - The XOR's random offset (about 1.3 deg rms) is larger than the I/Q budget allows, and one
+       search cannot remove it.
+     - serious
+     - CAL runs a second search with ``det_chop`` high and the comparator's sense inverted and
+       freezes the mean code. The detector's chop switch comes with the drawn divider.
+     - Logic bench case with a 2 deg detector offset, which the chopped search must remove.
+       The logic bench's case ``chop_recal`` (2 deg detector offset, then a RECAL write) passes with the fitted model at tt, and the planted fault ``cal_chop_sense`` fails six of its checks (logic runs). ``iq_error_mismatch`` on the extracted divider is not built yet.
+   * - F4
+     - The trim step falls steeply with the divider's output capacitance, so extracted wiring
+       may leave the reach short of 6 deg, and only four codes were measured.
+     - serious
+     - Size the units on the extracted divider and measure every code at 4.90, 5.00 and
+       5.10 GHz.
+     - Not built yet: ``trim_step`` and ``trim_span`` come with the drawn divider and stand in
+       ``signoff/pending``.
+   * - F5
+     - ``locked`` accepted 100 ppm over 20 cycles, so a loop slipping 0.64 ps a cycle passed.
+     - serious
+     - ``locked`` needs the frequency error within 10 ppm over at least 50 cycles and vctrl
+       inside the window.
+     - The unit test of a 50 ppm slip, which must read unlocked (``tests/test_measure.py``), and
+       ``lock_tt`` (``loop`` bench). The whole loop at tt read locked 114 cycles after a 100 ps step, 2.75 ps peak to peak and +2.56 ppm over its last 50 cycles (loop run 23, schematic).
+   * - F6
+     - VCO points were read 48 to 64 ns after their operating point while the varactor slices'
+       bias settled over about 100 ns, and Kvco was read only at the window centre.
+     - moderate
+     - Slice feeds cut from 46 to 12 kOhm, each point preset from its neighbour and read after
+       its slow nodes settle, and a point whose early and late frequencies differ by more than
+       0.2 MHz fails. Kvco is printed at both window ends.
+     - ``vco`` bench and the fit's frequency table at every corner. Every point of the ``vco`` bench stays within 0.2 MHz at tt, ss and ff, after up to three reruns (VCO runs, schematic).
+   * - F7
+     - The pump's up and down currents may differ by 6 to 10% near the window top at ss, and
+       the idle node drifts from vctrl, which shows as static phase error (-17 ps at tt).
+     - moderate
+     - Pump switches doubled and the replica amplifier's tails tripled. The static error was
+       split into its causes (notes, static phase error).
+     - Rows of the project's own ``pump_mismatch``, ``pump_idle_offset`` and
+       ``static_phase_offset`` at -40, 27 and 125 C at every corner (``pump`` and ``lockdet``
+       benches). Mismatch at most 5.15, 3.92 and 6.90%, idle node at most 78.7 mV from vctrl and static offset -7.85 to +0.63 ps over the corners and temperatures (pump runs 16 and 17, lockdet runs 9 and 11). The static error splits into the up and down currents, the switch drive and the feedback edge (notes, static phase error). ``ref_spur`` is not built yet.
+   * - F8
+     - CI took 41 minutes with the loop bench at tt alone, mostly because the loop started at
+       the clamp level with the slice bias still drifting.
+     - moderate
+     - The ``loop`` and ``settle`` benches start the phase step from the lock point with the
+       oscillator's slow nodes preset to their settled values. The block fit is budgeted.
+     - CI wall time and each bench's CPU in the README. The fit still takes 530 to 776 s of CPU a corner and the ``loop`` bench 2898 s at tt, so CI takes longer than 45 minutes; both stand in ``signoff/pending``.
+   * - F9
+     - The pump takes 100 to 130 ns to turn on, with the up source ahead of the sink, and kicks
+       vctrl by about 0.45 V, which at ACQUIRE could trip the window flags.
+     - moderate
+     - The logic enables the pump with the bias and the clamp at the start of BIAS, so the kick
+       falls inside the clamp's own start-up and the clamp's release is the only event at
+       ACQUIRE (notes, pump enable under the clamp).
+     - ``clamp_start`` at -40, 27 and 125 C at every corner (``pump`` bench), against BIAS of
+       1.50 us, and the logic bench's cold starts. BIAS lasts 1.50 us against a clamp start of at most 0.986 us (ss, -40 C) and a VCO start-up of 193, 363 and 266 ns at tt, ss and ff (VCO runs), and the logic bench's start-up case waits for them (logic runs).

@@ -7,9 +7,10 @@ the I/Q phase error after lock. The oscillator is an LC VCO whose NMOS cross-cou
 taps of a 1:1 tapped coil, so the tank swings about twice the pair's swing. That buys phase noise
 without stressing the pair. Everything runs from one 1.8 V supply (1.71 to 1.89 V) over -40 to 125 C.
 
-This is the first landing. Every analog block exists as first-cut transistors and the whole loop
-locks on transistors at the typical corner. The control logic, the behavioural model, the noise
-budget, the I/Q calibration benches and the drawn divider come next; `signoff/pending` lists them.
+The whole loop locks on transistors at typical, and the control logic `pll_ctrl` starts it,
+searches the band, locks, calibrates the I/Q trim and watches for loss of lock around a behavioural
+model fitted at each corner. The noise budget, the spur and ripple benches, the drawn divider and
+the logic's flow come next; `signoff/pending` lists them.
 
 ```
  refclk ──►┌─────┐ up,dn ┌────┐    ┌────────┐ vctrl ┌──────────────────────┐ taps ┌─────────┐ I,Q ┌────────┐ 2.5 GHz
@@ -19,43 +20,69 @@ budget, the I/Q calibration benches and the drawn divider come next; `signoff/pe
               │ fb  ┌───────────┐ ┌──────────┐ │  vctrl_mon    │ band[3:0]                      │          comparator
               └─────┤ tspc_div8 ◄─┤ cml2cmos ◄─┴── div2 ◄──────┼────────────────────────────────┘
                     └───────────┘ └──────────┘                 │
-           lock_det, refdiv2, bias                pll_ctrl (not built yet)
+           lock_det, refdiv2, bias                pll_ctrl
 ```
 
 ## Results
 
-Every figure below comes from a schematic simulation in ngspice with junction areas and estimated
-wire loads (no layout is drawn yet), run by the named bench through `signoff sim` or `signoff run`
-at the named corner. None comes from the model or from an extracted layout.
+Every transistor figure below comes from a schematic simulation in ngspice with junction areas and
+estimated wire loads (no layout is drawn yet), run by the named bench through `signoff sim` on the
+tree of 2026-12-22. Model figures come from the behavioural model fitted at that corner to the same
+schematics. The run records in `runs/` name each run, its set-up and its CPU.
 
-All figures in this table come from the CI sign-off run of 2026-12-22 (`.ci/run` on a clean clone
-of commit 609e1ec, `signoff run signoff/pll.toml`, verdict SIGNOFF OPEN); `runs/signoff.md` keeps
-its whole table.
+| Row | Limit | tt | ss | ff | Bench (run) | Source | Status |
+|---|---|---|---|---|---|---|---|
+| VCO lowest frequency, band 15 at 0.35 V | at most 4.90 GHz | 4.528 | 4.398 | 4.679 | `vco` (VCO runs) | schematic | met |
+| VCO highest frequency, band 0 at the window top | at least 5.10 GHz | 5.402 | 5.287 | 5.538 | `vco` (VCO runs) | schematic | met |
+| Smallest overlap of adjacent bands | at least 10 MHz | 88.7 | 54.5 | 121.1 | `vco` (VCO runs) | schematic | met |
+| Largest voltage across two terminals of a device, 1.89 V, worst of -40, 27, 125 C | at most 1.95 V | 1.912 | 1.920 | 1.912 | `stress` (VCO runs) | schematic | met |
+| VCO lowest frequency at -40 / 125 C (own row) | at most 4.90 GHz | 4.530 / 4.527 | 4.394 / 4.398 | 4.679 / 4.669 | `vco_temp` (VCO runs) | schematic | met |
+| VCO highest frequency at -40 / 125 C (own row) | at least 5.10 GHz | 5.404 / 5.403 | 5.284 / 5.287 | 5.537 / 5.522 | `vco_temp` (VCO runs) | schematic | met |
+| Band 15 starts at the window bottom, Q 10, -40 / 125 C (own row) | 1 | 1 / 1 | 1 / 1 | 1 / 1 | `vco_temp` (VCO runs) | schematic | met |
+| Pump up and down mismatch over the window, worst of three temperatures (own row) | at most 10% | 5.15 | 3.92 | 6.90 | `pump` (pump runs 16, 17) | schematic | met |
+| Static phase offset at the window centre, three temperatures (own row) | within 20 ps | -7.85 to -0.51 | -3.53 to +0.63 | -5.26 to -2.63 | `lockdet` (lockdet runs 9, 11) | schematic | met |
+| Lock from reset, band search included, worst of the nominal and both 2% reference ends | at most 20 us | 12.79 | 12.73 | 13.13 | `model` (model runs 17, 18, 20) | model | met |
+| Phase margin at the worst lock point | at least 45 deg | 61.87 | 58.88 | 59.51 | `model` (model runs 17, 18, 20) | model | met |
+| Bandwidth (stretch) | 2 to 4.5 MHz | 2.87 | 3.28 | 2.25 | `model` (model runs 17, 18, 20) | model | met |
+| Settling run from preset codes with a phase error | 1 | 1 | 1 | 1 | `settle` (loop runs 22, 25, 26) | schematic, fitted oscillator | met |
+| Feedback edges in ten transistor cycles, less ten | 0 | 0 | 0 | 0 | `settle` (loop runs 22, 25, 26) | schematic | met |
+| Correction of the right sign in ten transistor cycles | 1 | 1 | 1 | 1 | `settle` (loop runs 22, 25, 26) | schematic | met |
+| Model against ten transistor cycles, phase step | at most 20% | 31.23 | 10.79 | 19.54 | `settle` (loop runs 22, 25, 26) | schematic and model | unmet at tt |
+| Whole transistor loop locks after a 100 ps reference step | 1 | 1 | | | `loop` (loop run 23) | schematic | met |
+| Model against the whole transistor loop, phase step | at most 20% | 44.09 | | | `loop` (loop run 23) | schematic and model | unmet |
+| Analog power of the locked loop | at most 36 mW | 26.70 | | | `loop` (loop run 23) | schematic | met |
+| Self-checking logic bench, failed checks (18 cases, 161 checks) | 0 | 0 | | | `logic` (logic runs) | RTL around the model | met |
+| Logic outputs unknown after reset (Icarus) | 0 | 0 | | | `logic` (logic runs) | RTL | met |
 
-| Row | Limit | tt | ss | ff | Bench | Status |
-|---|---|---|---|---|---|---|
-| VCO lowest frequency (band 15, vctrl 0.35 V) | at most 4.90 GHz | 4.521 | 4.393 | 4.675 | `vco` | met, schematic |
-| VCO highest frequency (band 0, vctrl vdd - 0.45 V) | at least 5.10 GHz | 5.419 | 5.300 | 5.556 | `vco` | met, schematic |
-| Smallest overlap of adjacent bands | at least 10 MHz | 97.5 | 64.5 | 128.5 | `vco` | met, schematic |
-| Largest voltage across two terminals of a device, at 1.89 V | at most 1.95 V | 1.910 | 1.909 | 1.915 | `stress` | met, schematic |
-| Whole transistor loop locks from preset codes after a 0.1 ns reference step | 1 | 1 | | | `loop` | met, schematic (tt only) |
-| Analog power of the locked loop | at most 36 mW | 26.0 | | | `loop` | met, schematic (tt only) |
+The rows of the project's own at -40, 27 and 125 C also cover the pump's idle node (at most 78.7 mV
+from vctrl against 100), the clamp's start from 0 V (at most 0.986 us against 1.2, and BIAS lasts
+1.50 us) and the lock detector's in-lock, early, late and stopped-feedback cases, which read right at
+every corner and temperature. The model's cold starts lock near the window centre at tt (bands 6, 8
+and 4 at 0.905 to 0.922 V) because the pump's switches are held off while the clamp is on, so the
+band search counts at the clamp level. The tuning lag behind the two unmet rows is described in the
+notes (tuning lag of the varactor bias): the slices biased from `well_low` follow vctrl with time
+constants of about 20 and 120 ns at tt, so the transistors' correction after a step is slower than
+the model's. The planted faults are caught in CI: `bank_drain_vdd` by `device_stress`,
+`filter_c2_side` by `phase_margin` (36.59 deg at tt on a patched copy, model run 9) and
+`cal_chop_sense` by `logic_bench` (6 failed checks on a patched copy, logic runs).
 
-The same runs also printed, for the design rather than against a row: Kvco from 112 MHz/V (band 15)
-to 203 MHz/V (band 0) at tt, 91 to 158 at ss and 160 to 235 at ff; tank start-up in band 0 in
-2.3, 3.1 and 1.5 ns (tt, ss, ff); over the last 20 reference cycles of the loop, 0.96 ps peak to
-peak phase error and +7.4 ppm frequency error, settled 518 ns after the step, with a static phase
-error of -17 ps. The bands that can lock reach 69.4 MHz up and 65.9 MHz down from the window
-centre at ss, short of the 70 MHz the design review asks for (open, in `signoff/pending`). The
-planted fault (the bank's off-state drains tied to vdd) is caught by the stress row: 2.347 V at ff
-in a `signoff run --only faults` of 2026-12-22, and the CI run's fault check passed too.
+### Model against transistors
+
+`model_error_pct` compares the control voltage's response to the same reference phase step. Both
+runs start in lock at the same band and control voltage, and the reference steps 100 ps ahead. In
+each cycle after the step, vctrl is sampled a quarter of a reference period before the reference
+edge, where the pump is idle, less its value before the step. The figure is the largest difference
+between the model's and the transistors' samples over the largest transistor sample, in percent.
+The settle bench takes ten cycles, the loop bench every cycle until the transistors read locked.
+A unit test builds both responses from the loop's difference equations and reads 60 to 120% for a
+pump current twice the other's and 200% for a swapped sign.
 
 ![VCO tuning curves at tt](doc/plots/tuning.png)
 
 ![Lock transient at tt](doc/plots/lock.png)
 
-Both plots are drawn by `tools/plots.py` from the CI run's `vco` and `loop` folders (schematic,
-tt).
+Both plots are drawn by `tools/plots.py` from bench run folders of the first landing (`vco` and
+`loop` at tt, schematic); they have not been redrawn on the cells of this landing.
 
 The limits are the specification's. A row not listed here is not built yet and stands in
 `signoff/pending`.
@@ -68,46 +95,72 @@ Icarus Verilog, Verilator, Yosys, Magic, Netgen, KLayout) and the sky130A PDK un
 
 ```
 tools/setup.sh
-make test loop CORNER=tt
+make test model CORNER=tt
 ```
 
-`make test` is the test command: it runs the measurement code's unit tests with pytest.
-`make loop CORNER=tt` builds the netlists and the Verilog-A models and runs the whole transistor loop
-at typical. `make bench BLOCK=vco CORNER=ff` runs one block bench, and `make signoff` the whole
-sign-off. CI (`.ci/run`) does all of this from a clean clone.
+`make test` is the test command: it runs the unit tests of the measurement, fit and model code with
+pytest. The other targets build the netlists, the Verilog-A models and the logic's d_cosim library
+first, then run one bench through `signoff sim`:
+
+| Target | Runs |
+|---|---|
+| `make model CORNER=X` | the block fit at corner X and the model's cold starts, loop gain and calibration |
+| `make loop CORNER=X` | the block fit, the settling run and the ten transistor cycles at corner X |
+| `make loop-transistors` | the block fit and the whole transistor loop at typical |
+| `make logic` | the Icarus reset test and the self-checking logic cases around the model fitted at typical |
+| `make bench BLOCK=B CORNER=X` | one block bench: `vco`, `vco_temp`, `stress`, `pump` or `lockdet` |
+| `make signoff` | the whole sign-off |
+
+CI (`.ci/run`) builds, tests and signs off from a clean clone.
 
 ## Sign-off
 
 The project needs the `signoff` command, which judges every figure against the locked limits
-(`signoff/pll.limits.toml`, a copy of the specification's rows) over the tt, ss and ff corners. Its
-last line is the verdict, and only SIGNOFF PASS is signed off. While rows or parts are still open,
-it ends with SIGNOFF OPEN, and `signoff/pending` says what is open and why.
+(`signoff/pll.limits.toml`, a copy of the specification's rows) over the tt, ss and ff corners, and
+checks that each planted fault fails its row. Its last line is the verdict, and only SIGNOFF PASS is
+signed off. While rows or parts are still open, it ends with SIGNOFF OPEN, and `signoff/pending`
+says what is open and why.
 
 ## Run time
 
-The CI run of 2026-12-22 took 2471 s (41 minutes) wall on this 8-core machine, with the three
-corners of each bench run side by side. The `loop` bench dominates: its ngspice runs took 2403 s of
-CPU (R9 of the design review; its time-out is 60 minutes). The `vco` bench took 13 to 14 minutes
-wall a corner, from its folders' file times.
+CPU of each bench at one corner, from the runs named in the results table (ngspice and Python
+user time, with 8 workers on the machine):
+
+| Bench | CPU a corner | Of which the block fit |
+|---|---|---|
+| `loop` (tt only) | 2898 s | 530 s |
+| `settle` | 1380 to 1697 s | 535 to 776 s |
+| `logic` (tt only) | 1216 s | about 560 s |
+| `model` | 697 to 885 s | 540 to 738 s |
+| `vco` | 926 to 1371 s | |
+| `vco_temp` (two temperatures) | 1179 to 2068 s | |
+| `stress` (three temperatures) | 639 to 650 s | |
+| `lockdet` (three temperatures) | about 150 s | |
+| `pump` (three temperatures) | about 20 s | |
+
+The block fit is over its budget of about 5 CPU minutes a corner, mostly for the VCO's frequency
+table (about 330 s) and start-up run (about 120 s), and CI takes longer than 45 minutes, as the
+`loop` bench alone runs for about 48 minutes. Both stand in `signoff/pending`. CI_TIME_SENTENCE
 
 ## Repository
 
 | Folder | Contents |
 |---|---|
 | `circuits/` | One leaf cell a file: xschem schematics and symbols, the coil's SPICE model, and the `vco` and `pll_top` levels of instances |
-| `benches/` | The bench scripts (`vco.py`, `stress.py`, `loop.py`) and the measurement code (`measure.py`) |
-| `model/` | Behavioural blocks in Verilog-A and XSPICE, used for the swap runs of the loop |
+| `rtl/` | The control logic `pll_ctrl` in SystemVerilog, its Icarus reset test and its d_cosim wrapper |
+| `benches/` | The bench scripts and their ngspice decks, the block fit (`fit.py`), the model bench (`model.py`), the transistor loop benches (`transistor.py`), the logic bench (`logic.py`) and the measurement code (`measure.py`) |
+| `model/` | The behavioural model: Verilog-A oscillator with dividers, pump and filter, XSPICE phase detector, lock detector and I/Q path, and `pll_ctrl` through d_cosim |
 | `signoff/` | The sign-off configuration, the locked limits and the list of open items |
-| `tests/` | Unit tests of the measurement code, their cases, and planted faults |
-| `doc/` | The design review, the control-logic rules, design notes and plots |
-| `runs/` | Records of runs: the whole-loop runs, the swap runs and the table of the CI sign-off run |
-| `tools/` | Netlisting and set-up scripts |
+| `tests/` | Unit tests, their cases, and planted faults |
+| `doc/` | The design review, the control logic's document, design notes and plots |
+| `runs/` | Records of runs, failures included |
+| `tools/` | Netlisting, set-up and plotting scripts |
 
 The schematics connect by net labels on device pins. `make netlists` turns each into a SPICE
 subcircuit under `build/netlist/`, and `make symbols` rewrites the symbols from the schematics.
 
 ## Design notes
 
-`doc/design_review.rst` keeps the review of the plan, `doc/control.rst` the rules that the control
-logic must keep, and `doc/notes/` a short note on every design failure met so far, with its cause
+`doc/design_review.rst` keeps both reviews with the run that covers each finding, `doc/control.rst`
+the control logic's document, and `doc/notes/` a short note on every design failure met so far, with its cause
 and fix.
