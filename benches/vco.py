@@ -2,8 +2,10 @@
 """VCO bench and the VCO measurements that the model fit uses."""
 
 import os
+import shutil
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -42,19 +44,31 @@ POINT_WINDOW = 3e-9
 LEAD_STOP = 40e-9
 RETRY_STOPS = (24e-9, 36e-9, 48e-9)
 END_AVERAGE = 2e-9
+ABORT_SHIFT = 0.1e-9
 
 # vco_settled_nodes
 SETTLE_STOP = 160e-9
 SETTLE_WINDOW = 8e-9
 SETTLE_AVERAGE = 5e-9
 
-# Start-up from enable. At ss and ff the frequency creeps for 200 to 300 ns after the
-# tank starts, and a run that ends unsettled is repeated at twice its length.
+# Settled-frequency start-up for the fit. At ss and ff the frequency creeps for 200 to
+# 300 ns after the tank starts, and a run that ends unsettled is repeated at twice its length.
 STARTUP_BAND = 7
 STARTUP_STOP = 450e-9
 CREEP_LIMIT = DRIFT_LIMIT / 4
 STARTUP_EDGE = 1e-9
 STARTUP_WINDOW = 10
+
+# Tank start-up cases of the benches, judged on the swing in one fixed run
+SWING_STOP = 400e-9
+SWING_BLOCK = 1e-9
+SWING_TOLERANCE = 0.1
+SWING_FINAL_SPAN = 20e-9
+SWING_HOLD = 40e-9
+SWING_CREEP = SWING_TOLERANCE / 4
+
+# vco_table
+TABLE_CHAINS = 4
 
 
 def env(name):
@@ -84,6 +98,10 @@ def write_setup(folder):
         f'.include "{header}"\n.include "{netlist}"\n.include "{VCO}"\n')
 
 
+class Aborted(ValueError):
+    pass
+
+
 def run_deck(folder, deck, name):
     log = folder / f"{name}.log"
     with open(log, "w") as handle:
@@ -98,7 +116,9 @@ def run_deck(folder, deck, name):
         # operating point; the solve goes on to converge, so that message alone is kept.
         if "out of range for cosh" in lowered:
             continue
-        if lowered.startswith("error") or "simulation interrupted" in lowered or "aborted" in lowered:
+        if "aborted" in lowered:
+            raise Aborted(f"ngspice reported '{line.strip()}' on {deck.name}, see {log}")
+        if lowered.startswith("error") or "simulation interrupted" in lowered:
             raise ValueError(f"ngspice reported '{line.strip()}' on {deck.name}, see {log}")
     return text
 
@@ -181,7 +201,18 @@ def run_points(folder, vdd, points, name="points"):
     (folder / "points.spice").write_text(point_control(points, vdd))
     for point in points:
         (folder / f"{point['name']}.txt").unlink(missing_ok=True)
-    run_deck(folder, POINT_DECK, name)
+    try:
+        run_deck(folder, POINT_DECK, name)
+    except Aborted:
+        # A fresh 40 ns point has aborted with a time step too small in its very last
+        # step (tt band 12 and ss band 15 at 0.35 V). The whole run is thrown away and
+        # repeated once on a time grid shifted by a tenth of a nanosecond.
+        points = [dict(point, start=point["start"] + ABORT_SHIFT, stop=point["stop"] + ABORT_SHIFT)
+                  for point in points]
+        (folder / "points.spice").write_text(point_control(points, vdd))
+        for point in points:
+            (folder / f"{point['name']}.txt").unlink(missing_ok=True)
+        run_deck(folder, POINT_DECK, f"{name}_shifted")
     return {point["name"]: read_wrdata(folder / f"{point['name']}.txt") for point in points}
 
 
@@ -295,10 +326,42 @@ def check_drift(bands, controls, drift):
                                  f"between its early and late windows")
 
 
+def split_bands(bands, count=TABLE_CHAINS):
+    """Neighbouring bands in count runs of near equal length."""
+    bands = list(bands)
+    count = min(count, len(bands))
+    size, extra = divmod(len(bands), count)
+    runs, start = [], 0
+    for index in range(count):
+        stop = start + size + (1 if index < extra else 0)
+        runs.append(bands[start:stop])
+        start = stop
+    return runs
+
+
 def vco_table(folder, vdd, controls, bands=range(BANDS)):
     """VCO frequency (Hz, at the taps) of each band at each control voltage."""
     bands = list(bands)
-    freq, drift, _, _ = measure_points(Path(folder) / "vco_table", vdd, bands, list(controls))
+    controls = list(controls)
+    folder = Path(folder) / "vco_table"
+    runs = split_bands(bands)
+
+    # one ngspice chain a run of bands, each in its own folder
+    def measure(index):
+        return measure_points(folder / f"chain{index}", vdd, runs[index], controls)
+
+    with ThreadPoolExecutor(max_workers=len(runs)) as pool:
+        results = list(pool.map(measure, range(len(runs))))
+    freq = np.vstack([result[0] for result in results])
+    drift = np.vstack([result[1] for result in results])
+
+    # The fit reads the tap swing and slow nodes of each band's points from here.
+    for index, run in enumerate(runs):
+        for band in run:
+            for control in range(len(controls)):
+                name = f"b{band:02d}_c{control}.txt"
+                shutil.copyfile(folder / f"chain{index}" / name, folder / name)
+
     check_drift(bands, controls, drift)
     return freq
 
@@ -415,12 +478,50 @@ def vco_startup(folder, vdd, band=STARTUP_BAND, control=None, q=Q_NOMINAL):
     return seconds
 
 
-def startup_case(folder, vdd, band, control, q, stop=STARTUP_STOP):
-    """Start-up from enable at one band and control: (ok, seconds, final swing)."""
-    waves, seconds, _ = settled_startup(folder, vdd, band, control, q, stop, f"startup_b{band:02d}")
+def swing_blocks(waves, block=SWING_BLOCK):
+    """Largest tap swing in each block of the record: (block start times, swings)."""
+    t, vd = differential(waves)
+    index = np.floor((t - t[0]) / block).astype(int)
+    starts = np.flatnonzero(np.diff(index, prepend=-1))
+    return t[starts], np.maximum.reduceat(np.abs(vd), starts)
+
+
+def swing_start(waves, edge=STARTUP_EDGE, tolerance=SWING_TOLERANCE, final_span=SWING_FINAL_SPAN,
+                hold=SWING_HOLD):
+    """Seconds from the enable edge until the swing stays within tolerance of its final
+    level, and that level; None for the seconds if the tank has not got there by the end
+    or its swing still grows between the last two windows."""
+    starts, swings = swing_blocks(waves)
+    end = waves["time"][-1]
+    whole = starts + SWING_BLOCK <= end + 1e-15
+    starts, swings = starts[whole], swings[whole]
+    final = float(swings[starts >= end - final_span].mean())
+    if final < MIN_AMPLITUDE:
+        return None, final
+    before = float(swings[(starts >= end - 2 * final_span) & (starts < end - final_span)].mean())
+    if abs(final - before) > SWING_CREEP * final:
+        return None, final
+
+    # The last block outside the band sets the time, and the swing must then hold for
+    # a while, so that a tank still growing at the end of the run does not pass.
+    outside = np.flatnonzero(np.abs(swings - final) > tolerance * final)
+    if len(outside) == 0:
+        return float(starts[0] - edge), final
+    if outside[-1] + 1 >= len(starts):
+        return None, final
+    reached = starts[outside[-1] + 1]
+    if reached > end - hold:
+        return None, final
+    return float(reached - edge), final
+
+
+def startup_case(folder, vdd, band, control, q, stop=SWING_STOP):
+    """Tank start from enable at one band and control: (ok, seconds, final swing)."""
+    waves = startup_record(folder, vdd, band, control, q, stop, f"startup_b{band:02d}")
+    seconds, final = swing_start(waves)
     if seconds is None:
-        return 0, float("nan"), final_swing(waves)
-    return 1, seconds, final_swing(waves)
+        return 0, float("nan"), final
+    return 1, seconds, final
 
 
 # bench

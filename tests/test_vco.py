@@ -1,3 +1,5 @@
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -153,3 +155,128 @@ def test_settling_from_enable_catches_a_slow_creep():
     record = chirp(5.0e9, 20e6, 100e-9, 400e-9)
     with pytest.raises(ValueError, match="still moves"):
         vco.settling_from_enable(record, edge=0.0)
+
+
+def growing(stop, start, tau, swing=0.6, frequency=5.0e9, creep=0.0, creep_tau=200e-9, step=4e-12):
+    """Tap record whose swing grows from start towards its final value with time constant tau."""
+    t = np.arange(0.0, stop, step)
+    amplitude = np.where(t >= start, swing * (1.0 - np.exp(-(t - start) / tau)), 0.0)
+    f = frequency + creep * np.exp(-t / creep_tau)
+    vd = amplitude * np.sin(2 * np.pi * np.cumsum(f) * step)
+    return {"time": t, "v(tap_p)": 1.0 + vd / 2, "v(tap_n)": 1.0 - vd / 2}
+
+
+def test_swing_start_known_answer():
+    # within 10% of the final swing at start + tau * ln(10)
+    record = growing(400e-9, 50e-9, 30e-9)
+    seconds, final = vco.swing_start(record, edge=10e-9)
+    assert final == pytest.approx(0.6, rel=0.01)
+    assert seconds == pytest.approx(40e-9 + 30e-9 * np.log(10), abs=1.5e-9)
+
+
+def test_swing_start_reads_none_without_start():
+    seconds, final = vco.swing_start(growing(400e-9, 50e-9, 30e-9, swing=0.002), edge=0.0)
+    assert seconds is None and final < vco.MIN_AMPLITUDE
+
+
+def test_swing_start_reads_none_while_still_growing():
+    # 300 ns time constant: about 6% growth over the last 40 ns of a 400 ns run
+    seconds, _ = vco.swing_start(growing(400e-9, 50e-9, 300e-9), edge=0.0)
+    assert seconds is None
+
+
+def test_startup_case_runs_once_and_judges_the_swing(monkeypatch, tmp_path):
+    lengths = []
+
+    def record(folder, vdd, band, control, q, stop, name):
+        lengths.append(stop)
+        # frequency still creeping at the end, which the swing judgement leaves alone
+        return growing(stop, 60e-9, 25e-9, creep=20e6)
+
+    monkeypatch.setattr(vco, "startup_record", record)
+    ok, seconds, swing = vco.startup_case(tmp_path, 1.8, 15, 0.35, 10)
+    assert lengths == [vco.SWING_STOP]
+    assert ok == 1
+    assert seconds == pytest.approx(59e-9 + 25e-9 * np.log(10), abs=1.5e-9)
+    assert swing == pytest.approx(0.6, rel=0.01)
+
+
+def test_startup_case_reads_zero_for_a_tank_that_never_starts(monkeypatch, tmp_path):
+    monkeypatch.setattr(vco, "startup_record",
+                        lambda folder, vdd, band, control, q, stop, name: growing(stop, 50e-9, 30e-9, swing=0.0))
+    ok, seconds, _ = vco.startup_case(tmp_path, 1.8, 15, 0.35, 10)
+    assert ok == 0 and np.isnan(seconds)
+
+
+def test_split_bands_in_four_runs_of_neighbours():
+    assert vco.split_bands(range(16)) == [[0, 1, 2, 3], [4, 5, 6, 7], [8, 9, 10, 11], [12, 13, 14, 15]]
+    assert vco.split_bands(range(6)) == [[0, 1], [2, 3], [4], [5]]
+    assert vco.split_bands([7, 8]) == [[7], [8]]
+
+
+def test_vco_table_runs_four_chains_and_keeps_the_points_for_the_fit(monkeypatch, tmp_path):
+    calls = []
+
+    def measure(folder, vdd, bands, controls, q=vco.Q_NOMINAL):
+        calls.append((Path(folder).name, list(bands)))
+        Path(folder).mkdir(parents=True, exist_ok=True)
+        for band in bands:
+            for index in range(len(controls)):
+                (Path(folder) / f"b{band:02d}_c{index}.txt").write_text(f"{band} {index}\n")
+        freq = np.array([[5e9 - 1e8 * band + 1e8 * control for control in controls] for band in bands])
+        return freq, np.zeros_like(freq), np.full_like(freq, 0.6), 0
+
+    monkeypatch.setattr(vco, "measure_points", measure)
+    freq = vco.vco_table(tmp_path, 1.8, [0.35, 0.85, 1.35])
+    assert sorted(calls) == [("chain0", [0, 1, 2, 3]), ("chain1", [4, 5, 6, 7]),
+                             ("chain2", [8, 9, 10, 11]), ("chain3", [12, 13, 14, 15])]
+    assert freq.shape == (16, 3)
+    assert freq[9, 2] == pytest.approx(5e9 - 9e8 + 1.35e8)
+    assert (tmp_path / "vco_table" / "b13_c1.txt").read_text() == "13 1\n"
+
+
+def test_vco_table_fails_on_drift_in_any_chain(monkeypatch, tmp_path):
+    def measure(folder, vdd, bands, controls, q=vco.Q_NOMINAL):
+        Path(folder).mkdir(parents=True, exist_ok=True)
+        for band in bands:
+            for index in range(len(controls)):
+                (Path(folder) / f"b{band:02d}_c{index}.txt").write_text("0\n")
+        freq = np.full((len(bands), len(controls)), 5e9)
+        drift = np.where(np.array(bands)[:, None] == 10, 0.3e6, 0.0) * np.ones_like(freq)
+        return freq, drift, np.full_like(freq, 0.6), 0
+
+    monkeypatch.setattr(vco, "measure_points", measure)
+    with pytest.raises(ValueError, match="band 10"):
+        vco.vco_table(tmp_path, 1.8, [0.35, 0.85, 1.35])
+
+
+def test_run_points_repeats_an_aborted_run_once_on_a_shifted_grid(monkeypatch, tmp_path):
+    monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
+    runs = []
+
+    def run_deck(folder, deck, name):
+        runs.append((name, (Path(folder) / "points.spice").read_text()))
+        if len(runs) == 1:
+            raise vco.Aborted("ngspice reported 'tran simulation(s) aborted'")
+
+    monkeypatch.setattr(vco, "run_deck", run_deck)
+    monkeypatch.setattr(vco, "read_wrdata", lambda path: {"time": np.zeros(1)})
+    point = vco.make_point("b12_c0", 12, 0.35, 2, 40e-9, values=vco.rough_presets(1.8))
+    vco.run_points(tmp_path, 1.8, [point])
+    assert [name for name, _ in runs] == ["points", "points_shifted"]
+    assert "set point_stop = ( 4e-08 )" in runs[0][1]
+    assert "set point_stop = ( 4.01e-08 )" in runs[1][1]
+
+
+def test_run_points_fails_when_the_shifted_run_aborts_too(monkeypatch, tmp_path):
+    monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
+
+    def run_deck(folder, deck, name):
+        raise vco.Aborted(f"ngspice reported 'tran simulation(s) aborted' on {name}")
+
+    monkeypatch.setattr(vco, "run_deck", run_deck)
+    point = vco.make_point("b12_c0", 12, 0.35, 2, 40e-9, values=vco.rough_presets(1.8))
+    with pytest.raises(ValueError, match="points_shifted"):
+        vco.run_points(tmp_path, 1.8, [point])
