@@ -44,7 +44,7 @@ POINT_WINDOW = 3e-9
 LEAD_STOP = 40e-9
 RETRY_STOPS = (24e-9, 36e-9, 48e-9)
 END_AVERAGE = 2e-9
-ABORT_SHIFT = 0.1e-9
+ABORT_SHIFTS = (0.1e-9, 4e-9)
 
 # vco_settled_nodes
 SETTLE_STOP = 160e-9
@@ -204,15 +204,21 @@ def run_points(folder, vdd, points, name="points"):
     try:
         run_deck(folder, POINT_DECK, name)
     except Aborted:
-        # A fresh 40 ns point has aborted with a time step too small in its very last
-        # step (tt band 12 and ss band 15 at 0.35 V). The whole run is thrown away and
-        # repeated once on a time grid shifted by a tenth of a nanosecond.
-        points = [dict(point, start=point["start"] + ABORT_SHIFT, stop=point["stop"] + ABORT_SHIFT)
-                  for point in points]
-        (folder / "points.spice").write_text(point_control(points, vdd))
-        for point in points:
-            (folder / f"{point['name']}.txt").unlink(missing_ok=True)
-        run_deck(folder, POINT_DECK, f"{name}_shifted")
+        # A fresh 40 ns point can abort with a time step too small in its very last
+        # step (tt band 12 and ss band 15 at 0.35 V, ff band 1 at 1.44 V). The whole run
+        # is thrown away and repeated on time grids shifted by 0.1 and then 4 ns.
+        for attempt, shift in enumerate(ABORT_SHIFTS):
+            shifted = [dict(point, start=point["start"] + shift, stop=point["stop"] + shift)
+                       for point in points]
+            (folder / "points.spice").write_text(point_control(shifted, vdd))
+            for point in points:
+                (folder / f"{point['name']}.txt").unlink(missing_ok=True)
+            try:
+                run_deck(folder, POINT_DECK, f"{name}_shifted{attempt + 1}")
+                break
+            except Aborted:
+                if attempt == len(ABORT_SHIFTS) - 1:
+                    raise
     return {point["name"]: read_wrdata(folder / f"{point['name']}.txt") for point in points}
 
 

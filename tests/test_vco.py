@@ -264,12 +264,12 @@ def test_run_points_repeats_an_aborted_run_once_on_a_shifted_grid(monkeypatch, t
     monkeypatch.setattr(vco, "read_wrdata", lambda path: {"time": np.zeros(1)})
     point = vco.make_point("b12_c0", 12, 0.35, 2, 40e-9, values=vco.rough_presets(1.8))
     vco.run_points(tmp_path, 1.8, [point])
-    assert [name for name, _ in runs] == ["points", "points_shifted"]
+    assert [name for name, _ in runs] == ["points", "points_shifted1"]
     assert "set point_stop = ( 4e-08 )" in runs[0][1]
     assert "set point_stop = ( 4.01e-08 )" in runs[1][1]
 
 
-def test_run_points_fails_when_the_shifted_run_aborts_too(monkeypatch, tmp_path):
+def test_run_points_fails_when_every_shifted_run_aborts(monkeypatch, tmp_path):
     monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
     monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
 
@@ -278,5 +278,5 @@ def test_run_points_fails_when_the_shifted_run_aborts_too(monkeypatch, tmp_path)
 
     monkeypatch.setattr(vco, "run_deck", run_deck)
     point = vco.make_point("b12_c0", 12, 0.35, 2, 40e-9, values=vco.rough_presets(1.8))
-    with pytest.raises(ValueError, match="points_shifted"):
+    with pytest.raises(ValueError, match="points_shifted2"):
         vco.run_points(tmp_path, 1.8, [point])
