@@ -2,6 +2,7 @@
 """VCO bench and the VCO measurements that the model fit uses."""
 
 import os
+import re
 import shutil
 import subprocess
 import sys
@@ -102,7 +103,38 @@ class Aborted(ValueError):
     pass
 
 
-def run_deck(folder, deck, name):
+# ngspice's last step onto a stop time can shrink to one ULP and abort. The run's data is then
+# complete up to the stop, so such an abort is taken as the run's end.
+LAST_STEP = re.compile(r"timestep too small; time = ([-+0-9.e]+)")
+LAST_STEP_TOLERANCE = 1e-6
+
+
+def check_log(text, name, stops=()):
+    """Raises on an ngspice error in a run's log; an abort counts only away from every stop time."""
+    at_stop = False
+    for line in text.splitlines():
+        lowered = line.lower()
+        # The varactor model's cosh overflows while Newton tries wild voltages in an
+        # operating point; the solve goes on to converge, so that message alone is kept.
+        if "out of range for cosh" in lowered:
+            continue
+        last = LAST_STEP.search(lowered)
+        if last:
+            time = float(last[1])
+            at_stop = any(abs(time - stop) <= LAST_STEP_TOLERANCE * stop for stop in stops)
+            if not at_stop:
+                raise Aborted(f"ngspice reported '{line.strip()}' on {name}")
+            continue
+        if "aborted" in lowered:
+            if at_stop:
+                at_stop = False
+                continue
+            raise Aborted(f"ngspice reported '{line.strip()}' on {name}")
+        if lowered.startswith("error") or "simulation interrupted" in lowered:
+            raise ValueError(f"ngspice reported '{line.strip()}' on {name}")
+
+
+def run_deck(folder, deck, name, stops=()):
     log = folder / f"{name}.log"
     with open(log, "w") as handle:
         result = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, stdout=handle,
@@ -110,16 +142,12 @@ def run_deck(folder, deck, name):
     text = log.read_text(errors="replace")
     if result.returncode != 0:
         raise ValueError(f"ngspice exited with {result.returncode} on {deck.name}, see {log}")
-    for line in text.splitlines():
-        lowered = line.lower()
-        # The varactor model's cosh overflows while Newton tries wild voltages in an
-        # operating point; the solve goes on to converge, so that message alone is kept.
-        if "out of range for cosh" in lowered:
-            continue
-        if "aborted" in lowered:
-            raise Aborted(f"ngspice reported '{line.strip()}' on {deck.name}, see {log}")
-        if lowered.startswith("error") or "simulation interrupted" in lowered:
-            raise ValueError(f"ngspice reported '{line.strip()}' on {deck.name}, see {log}")
+    try:
+        check_log(text, deck.name, stops)
+    except Aborted as error:
+        raise Aborted(f"{error}, see {log}") from None
+    except ValueError as error:
+        raise ValueError(f"{error}, see {log}") from None
     return text
 
 
@@ -202,11 +230,10 @@ def run_points(folder, vdd, points, name="points"):
     for point in points:
         (folder / f"{point['name']}.txt").unlink(missing_ok=True)
     try:
-        run_deck(folder, POINT_DECK, name)
+        run_deck(folder, POINT_DECK, name, [point["stop"] for point in points])
     except Aborted:
-        # A fresh 40 ns point can abort with a time step too small in its very last
-        # step (tt band 12 and ss band 15 at 0.35 V, ff band 1 at 1.44 V). The whole run
-        # is thrown away and repeated on time grids shifted by 0.1 and then 4 ns.
+        # An abort away from a stop time voids the whole run, which is repeated on time
+        # grids shifted by 0.1 and then 4 ns.
         for attempt, shift in enumerate(ABORT_SHIFTS):
             shifted = [dict(point, start=point["start"] + shift, stop=point["stop"] + shift)
                        for point in points]
@@ -214,7 +241,8 @@ def run_points(folder, vdd, points, name="points"):
             for point in points:
                 (folder / f"{point['name']}.txt").unlink(missing_ok=True)
             try:
-                run_deck(folder, POINT_DECK, f"{name}_shifted{attempt + 1}")
+                run_deck(folder, POINT_DECK, f"{name}_shifted{attempt + 1}",
+                         [point["stop"] for point in shifted])
                 break
             except Aborted:
                 if attempt == len(ABORT_SHIFTS) - 1:

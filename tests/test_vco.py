@@ -255,7 +255,7 @@ def test_run_points_repeats_an_aborted_run_once_on_a_shifted_grid(monkeypatch, t
     monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
     runs = []
 
-    def run_deck(folder, deck, name):
+    def run_deck(folder, deck, name, stops=()):
         runs.append((name, (Path(folder) / "points.spice").read_text()))
         if len(runs) == 1:
             raise vco.Aborted("ngspice reported 'tran simulation(s) aborted'")
@@ -273,10 +273,39 @@ def test_run_points_fails_when_every_shifted_run_aborts(monkeypatch, tmp_path):
     monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
     monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
 
-    def run_deck(folder, deck, name):
+    def run_deck(folder, deck, name, stops=()):
         raise vco.Aborted(f"ngspice reported 'tran simulation(s) aborted' on {name}")
 
     monkeypatch.setattr(vco, "run_deck", run_deck)
     point = vco.make_point("b12_c0", 12, 0.35, 2, 40e-9, values=vco.rough_presets(1.8))
     with pytest.raises(ValueError, match="points_shifted2"):
         vco.run_points(tmp_path, 1.8, [point])
+
+
+LAST_STEP_LOG = """ Reference value :  3.89200e-08doAnalyses: TRAN:  Timestep too small; time = {time}, timestep = 5e-24: trouble with node "xbias.en_b"
+
+
+tran simulation(s) aborted
+
+No. of Data Rows : 1501
+"""
+
+
+def test_last_step_abort_at_the_stop_is_the_end():
+    vco.check_log(LAST_STEP_LOG.format(time="4e-08"), "points", [24e-9, 40e-9])
+
+
+@pytest.mark.parametrize("time, stops", [("3.9e-08", [40e-9]), ("4e-08", []), ("4e-08", [44e-9])])
+def test_abort_away_from_a_stop_fails(time, stops):
+    with pytest.raises(vco.Aborted):
+        vco.check_log(LAST_STEP_LOG.format(time=time), "points", stops)
+
+
+def test_abort_without_a_time_fails():
+    with pytest.raises(vco.Aborted):
+        vco.check_log("tran simulation(s) aborted\n", "points", [40e-9])
+
+
+def test_error_line_fails():
+    with pytest.raises(ValueError):
+        vco.check_log("Error: no such vector v(x)\n", "points", [40e-9])
