@@ -36,8 +36,8 @@ schematics. The run records in `runs/` name each run, its set-up and its CPU.
 | VCO highest frequency, band 0 at the window top | at least 5.10 GHz | 5.402 | 5.287 | 5.538 | `vco` (VCO runs) | schematic | met |
 | Smallest overlap of adjacent bands | at least 10 MHz | 88.7 | 54.5 | 121.1 | `vco` (VCO runs) | schematic | met |
 | Largest voltage across two terminals of a device, 1.89 V, worst of -40, 27, 125 C | at most 1.95 V | 1.912 | 1.920 | 1.912 | `stress` (VCO runs) | schematic | met |
-| VCO lowest frequency at -40 / 125 C (own row) | at most 4.90 GHz | 4.530 / 4.527 | 4.394 / 4.398 | 4.679 / 4.669 | `vco_temp` (VCO runs) | schematic | met |
-| VCO highest frequency at -40 / 125 C (own row) | at least 5.10 GHz | 5.404 / 5.403 | 5.284 / 5.287 | 5.537 / 5.522 | `vco_temp` (VCO runs) | schematic | met |
+| VCO lowest frequency at -40 / 125 C (own row) | at most 4.90 GHz | 4.530 / 4.527 | 4.399 / 4.399 | 4.679 / 4.669 | `vco_temp` (VCO runs) | schematic | met |
+| VCO highest frequency at -40 / 125 C (own row) | at least 5.10 GHz | 5.404 / 5.403 | 5.290 / 5.291 | 5.537 / 5.524 | `vco_temp` (VCO runs) | schematic | met |
 | Band 15 starts at the window bottom, Q 10, -40 / 125 C (own row) | 1 | 1 / 1 | 1 / 1 | 1 / 1 | `vco_temp` (VCO runs) | schematic | met |
 | Pump up and down mismatch over the window, worst of three temperatures (own row) | at most 10% | 5.15 | 3.92 | 6.90 | `pump` (pump runs 16, 17) | schematic | met |
 | Static phase offset at the window centre, three temperatures (own row) | within 20 ps | -7.85 to -0.51 | -3.53 to +0.63 | -5.26 to -2.63 | `lockdet` (lockdet runs 9, 11) | schematic | met |
@@ -132,8 +132,8 @@ user time, with 8 workers on the machine):
 | `settle` | 1380 to 1697 s | 535 to 776 s |
 | `logic` (tt only) | 1216 s | about 560 s |
 | `model` | 697 to 885 s | 540 to 738 s |
-| `vco` | 926 to 1371 s | |
-| `vco_temp` (two temperatures) | 1179 to 2068 s | |
+| `vco` | 671 s at tt (926 to 1371 s before the start-up cases were judged on the swing) | |
+| `vco_temp` (two temperatures) | 333 to 347 s | |
 | `stress` (three temperatures) | 639 to 650 s | |
 | `lockdet` (three temperatures) | about 150 s | |
 | `pump` (three temperatures) | about 20 s | |
