@@ -26,34 +26,36 @@ the logic's flow come next; `signoff/pending` lists them.
 ## Results
 
 Every transistor figure below comes from a schematic simulation in ngspice with junction areas and
-estimated wire loads (no layout is drawn yet), run by the named bench through `signoff sim` on the
-tree of 2026-12-22. Model figures come from the behavioural model fitted at that corner to the same
-schematics. The run records in `runs/` name each run, its set-up and its CPU.
+estimated wire loads (no layout is drawn yet). Model figures come from the behavioural model fitted
+at that corner to the same schematics. All come from the CI sign-off run of 2026-12-22 (`.ci/run`
+on a clean clone of commit f830cd1, `signoff run signoff/pll.toml`, verdict SIGNOFF OPEN), whose
+whole table `runs/signoff.md` keeps. The run records in `runs/` describe the benches' earlier runs.
 
-| Row | Limit | tt | ss | ff | Bench (run) | Source | Status |
+| Row | Limit | tt | ss | ff | Bench | Source | Status |
 |---|---|---|---|---|---|---|---|
-| VCO lowest frequency, band 15 at 0.35 V | at most 4.90 GHz | 4.528 | 4.398 | 4.679 | `vco` (VCO runs) | schematic | met |
-| VCO highest frequency, band 0 at the window top | at least 5.10 GHz | 5.402 | 5.287 | 5.538 | `vco` (VCO runs) | schematic | met |
-| Smallest overlap of adjacent bands | at least 10 MHz | 88.7 | 54.5 | 121.1 | `vco` (VCO runs) | schematic | met |
-| Largest voltage across two terminals of a device, 1.89 V, worst of -40, 27, 125 C | at most 1.95 V | 1.912 | 1.920 | 1.912 | `stress` (VCO runs) | schematic | met |
-| VCO lowest frequency at -40 / 125 C (own row) | at most 4.90 GHz | 4.530 / 4.527 | 4.399 / 4.399 | 4.679 / 4.669 | `vco_temp` (VCO runs) | schematic | met |
-| VCO highest frequency at -40 / 125 C (own row) | at least 5.10 GHz | 5.404 / 5.403 | 5.290 / 5.291 | 5.537 / 5.524 | `vco_temp` (VCO runs) | schematic | met |
-| Band 15 starts at the window bottom, Q 10, -40 / 125 C (own row) | 1 | 1 / 1 | 1 / 1 | 1 / 1 | `vco_temp` (VCO runs) | schematic | met |
-| Pump up and down mismatch over the window, worst of three temperatures (own row) | at most 10% | 5.15 | 3.92 | 6.90 | `pump` (pump runs 16, 17) | schematic | met |
-| Static phase offset at the window centre, three temperatures (own row) | within 20 ps | -7.85 to -0.51 | -3.53 to +0.63 | -5.26 to -2.63 | `lockdet` (lockdet runs 9, 11) | schematic | met |
-| Lock from reset, band search included, worst of the nominal and both 2% reference ends | at most 20 us | 12.79 | 12.73 | 13.13 | `model` (model runs 17, 18, 20) | model | met |
-| Phase margin at the worst lock point | at least 45 deg | 61.87 | 58.88 | 59.51 | `model` (model runs 17, 18, 20) | model | met |
-| Bandwidth (stretch) | 2 to 4.5 MHz | 2.87 | 3.28 | 2.25 | `model` (model runs 17, 18, 20) | model | met |
-| Settling run from preset codes with a phase error | 1 | 1 | 1 | 1 | `settle` (loop runs 22, 25, 26) | schematic, fitted oscillator | met |
-| Feedback edges in ten transistor cycles, less ten | 0 | 0 | 0 | 0 | `settle` (loop runs 22, 25, 26) | schematic | met |
-| Correction of the right sign in ten transistor cycles | 1 | 1 | 1 | 1 | `settle` (loop runs 22, 25, 26) | schematic | met |
-| Model against ten transistor cycles, phase step | at most 20% | 31.23 | 10.79 | 19.54 | `settle` (loop runs 22, 25, 26) | schematic and model | unmet at tt |
-| Whole transistor loop locks after a 100 ps reference step | 1 | 1 | | | `loop` (loop run 23) | schematic | met |
-| Model against the whole transistor loop, phase step | at most 20% | 44.09 | | | `loop` (loop run 23) | schematic and model | unmet |
-| Analog power of the locked loop | at most 36 mW | 26.70 | | | `loop` (loop run 23) | schematic | met |
-| Self-checking logic bench, failed checks (18 cases, 161 checks) | 0 | 0 | | | `logic` (logic runs) | RTL around the model | met |
-| Logic outputs unknown after reset (Icarus) | 0 | 0 | | | `logic` (logic runs) | RTL | met |
+| VCO lowest frequency, band 15 at 0.35 V | at most 4.90 GHz | 4.528 | 4.398 | 4.679 | `vco` | schematic | met |
+| VCO highest frequency, band 0 at the window top | at least 5.10 GHz | 5.402 | 5.287 | 5.538 | `vco` | schematic | met |
+| Smallest overlap of adjacent bands | at least 10 MHz | 88.7 | 54.5 | 121.1 | `vco` | schematic | met |
+| Largest voltage across two terminals of a device, 1.89 V, worst of -40, 27, 125 C | at most 1.95 V | 1.912 | 1.920 | 1.912 | `stress` | schematic | met |
+| VCO lowest frequency at -40 / 125 C (own row) | at most 4.90 GHz | 4.531 / 4.527 | 4.399 / 4.399 | 4.679 / 4.669 | `vco_temp` | schematic | met |
+| VCO highest frequency at -40 / 125 C (own row) | at least 5.10 GHz | 5.405 / 5.403 | 5.290 / 5.291 | 5.537 / 5.523 | `vco_temp` | schematic | met |
+| Band 15 starts at the window bottom, Q 10, -40 / 125 C (own row) | 1 | 1 / 1 | 1 / 1 | 1 / 1 | `vco_temp` | schematic | met |
+| Pump up and down mismatch over the window, worst of three temperatures (own row) | at most 10% | 5.15 | 3.92 | 6.90 | `pump` | schematic | met |
+| Static phase offset at the window centre, three temperatures (own row) | within 20 ps | -7.85 to -0.51 | -3.53 to +0.63 | -5.26 to -2.63 | `lockdet` | schematic | met |
+| Lock from reset, band search included, worst of the nominal and both 2% reference ends | at most 20 us | 12.79 | 12.66 | 13.13 | `model` | model | met |
+| Phase margin at the worst lock point | at least 45 deg | 61.87 | 58.91 | 59.56 | `model` | model | met |
+| Bandwidth (stretch) | 2 to 4.5 MHz | 2.87 | 3.27 | 2.26 | `model` | model | met |
+| Settling run from preset codes with a phase error | 1 | 1 | 1 | 1 | `settle` | schematic, fitted oscillator | met |
+| Feedback edges in ten transistor cycles, less ten | 0 | 0 | 0 | 0 | `settle` | schematic | met |
+| Correction of the right sign in ten transistor cycles | 1 | 1 | 1 | 1 | `settle` | schematic | met |
+| Model against ten transistor cycles, phase step | at most 20% | 30.36 | 13.74 | 19.33 | `settle` | schematic and model | unmet at tt |
+| Whole transistor loop locks after a 100 ps reference step | 1 | 1 | | | `loop` | schematic | met |
+| Model against the whole transistor loop, phase step | at most 20% | 42.58 | | | `loop` | schematic and model | unmet |
+| Analog power of the locked loop | at most 36 mW | 26.70 | | | `loop` | schematic | met |
+| Self-checking logic bench, failed checks (18 cases, 161 checks) | 0 | 0 | | | `logic` | RTL around the model | met |
+| Logic outputs unknown after reset (Icarus) | 0 | 0 | | | `logic` | RTL | met |
 
+The model's calibration freezes code 16, 16 and 15 at tt, ss and ff with cal_fail low.
 The rows of the project's own at -40, 27 and 125 C also cover the pump's idle node (at most 78.7 mV
 from vctrl against 100), the clamp's start from 0 V (at most 0.986 us against 1.2, and BIAS lasts
 1.50 us) and the lock detector's in-lock, early, late and stopped-feedback cases, which read right at
@@ -64,7 +66,8 @@ notes (tuning lag of the varactor bias): the slices biased from `well_low` follo
 constants of about 20 and 120 ns at tt, so the transistors' correction after a step is slower than
 the model's. The planted faults are caught in CI: `bank_drain_vdd` by `device_stress`,
 `filter_c2_side` by `phase_margin` (36.59 deg at tt on a patched copy, model run 9) and
-`cal_chop_sense` by `logic_bench` (6 failed checks on a patched copy, logic runs).
+`cal_chop_sense` by `logic_bench` (6 failed checks on a patched copy, logic runs), and the CI run's
+fault check passed (3 of 3 in 1082 s).
 
 ### Model against transistors
 
@@ -140,7 +143,9 @@ user time, with 8 workers on the machine):
 
 The block fit is over its budget of about 5 CPU minutes a corner, mostly for the VCO's frequency
 table (about 330 s) and start-up run (about 120 s), and CI takes longer than 45 minutes, as the
-`loop` bench alone runs for about 48 minutes. Both stand in `signoff/pending`. CI_TIME_SENTENCE
+`loop` bench alone runs for about 40 minutes. Both stand in `signoff/pending`. The CI run of
+2026-12-22 on a clean clone of f830cd1 took 3521 s (59 minutes) of wall on this 8-core machine:
+the sign-off's spec runs 2420 s and its planted faults 1082 s.
 
 ## Repository
 
