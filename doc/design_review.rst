@@ -205,7 +205,7 @@ it. The rest came from reading and hand calculation. Each finding now has a run 
      - moderate
      - The ``loop`` and ``settle`` benches start the phase step from the lock point with the
        oscillator's slow nodes preset to their settled values. The block fit is budgeted.
-     - CI wall time and each bench's CPU in the README. The fit still takes 530 to 776 s of CPU a corner and the ``loop`` bench 2898 s at tt, so CI takes longer than 45 minutes; both stand in ``signoff/pending``.
+     - CI wall time and each bench's CPU in the README. The fit still takes 530 to 776 s of CPU a corner and the ``loop`` bench 2898 s at tt, so CI took 3521 s on 2026-12-22, longer than 45 minutes; both stand in ``signoff/pending``.
    * - F9
      - The pump takes 100 to 130 ns to turn on, with the up source ahead of the sink, and kicks
        vctrl by about 0.45 V, which at ACQUIRE could trip the window flags.
