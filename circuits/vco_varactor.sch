@@ -4,14 +4,13 @@ K {}
 V {}
 S {}
 E {}
-T {taps' DC, tank loss about 3%} 330 -560 0 0 0.2 0.2 {}
-T {taps' DC, tank loss about 3%} 590 -560 0 0 0.2 0.2 {}
+T {local from the centre tap: stiff, no tank loss (note 760)} 330 -560 0 0 0.2 0.2 {}
 T {local decoupling} 850 -560 0 0 0.2 0.2 {}
-T {lower slice bias, 0.65 of local, low Z} 1110 -560 0 0 0.2 0.2 {}
-T {lower slice bias, 0.65 of local, low Z} 1370 -560 0 0 0.2 0.2 {}
+T {divider from ctap, 0.64 of local, 3.5 kOhm} 1110 -560 0 0 0.2 0.2 {}
+T {divider from ctap, 0.64 of local, 3.5 kOhm} 1370 -560 0 0 0.2 0.2 {}
 T {bias decoupling} 1630 -560 0 0 0.2 0.2 {}
-T {level shift, about 0.9 V} 340 -360 0 0 0.2 0.2 {}
-T {follower load, up to 10 uA} 590 -360 0 0 0.2 0.2 {}
+T {follower from ctap, 4 ns pole at well_low} 340 -360 0 0 0.2 0.2 {}
+T {follower load, up to 45 uA} 590 -360 0 0 0.2 0.2 {}
 T {AC coupling, 2 to 5x slice C} 330 -160 0 0 0.2 0.2 {}
 T {AC coupling, 2 to 5x slice C} 590 -160 0 0 0.2 0.2 {}
 T {slice 1} 850 -160 0 0 0.2 0.2 {}
@@ -41,32 +40,24 @@ T {wire estimate} 590 1440 0 0 0.2 0.2 {}
 T {wire estimate} 850 1440 0 0 0.2 0.2 {}
 C {devices/iopin.sym} -200 -600 0 0 {name=p1 lab=tap_p}
 C {devices/iopin.sym} -200 -570 0 0 {name=p2 lab=tap_n}
+C {devices/iopin.sym} -200 -480 0 0 {name=p5 lab=ctap}
 C {devices/ipin.sym} -200 -540 0 0 {name=p3 lab=vctrl}
 C {devices/iopin.sym} -200 -510 0 0 {name=p4 lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 300 -600 0 0 {name=R1
-W=0.35
-L=6.4
+W=0.69
+L=2.94
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 300 -630 0 0 {name=l1 sig_type=std_logic lab=tap_p}
+C {devices/lab_pin.sym} 300 -630 0 0 {name=l1 sig_type=std_logic lab=ctap}
 C {devices/lab_pin.sym} 300 -570 0 0 {name=l2 sig_type=std_logic lab=local}
 C {devices/lab_pin.sym} 280 -600 0 0 {name=l3 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 560 -600 0 0 {name=R2
-W=0.35
-L=6.4
-model=res_high_po
-spiceprefix=X
-mult=1}
-C {devices/lab_pin.sym} 560 -630 0 0 {name=l4 sig_type=std_logic lab=tap_n}
-C {devices/lab_pin.sym} 560 -570 0 0 {name=l5 sig_type=std_logic lab=local}
-C {devices/lab_pin.sym} 540 -600 0 0 {name=l6 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 820 -600 0 0 {name=C1 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 820 -630 0 0 {name=l7 sig_type=std_logic lab=local}
 C {devices/lab_pin.sym} 820 -570 0 0 {name=l8 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 1080 -600 0 0 {name=R3
 W=0.35
-L=8.55
+L=3.476
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -75,7 +66,7 @@ C {devices/lab_pin.sym} 1080 -570 0 0 {name=l10 sig_type=std_logic lab=bias_low}
 C {devices/lab_pin.sym} 1060 -600 0 0 {name=l11 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 1340 -600 0 0 {name=R4
 W=0.35
-L=16.1
+L=7.0
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -85,15 +76,15 @@ C {devices/lab_pin.sym} 1320 -600 0 0 {name=l14 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 -600 0 0 {name=C2 model=cap_mim_m3_1 W=15 L=15 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1600 -630 0 0 {name=l15 sig_type=std_logic lab=bias_low}
 C {devices/lab_pin.sym} 1600 -570 0 0 {name=l16 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 300 -400 0 0 {name=M1 W=1 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 300 -400 0 0 {name=M1 W=4 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 320 -430 0 0 {name=l17 sig_type=std_logic lab=local}
+C {devices/lab_pin.sym} 320 -430 0 0 {name=l17 sig_type=std_logic lab=ctap}
 C {devices/lab_pin.sym} 280 -400 0 0 {name=l18 sig_type=std_logic lab=vctrl}
 C {devices/lab_pin.sym} 320 -370 0 0 {name=l19 sig_type=std_logic lab=well_low}
 C {devices/lab_pin.sym} 320 -400 0 0 {name=l20 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 560 -400 0 0 {name=R5
 W=0.35
-L=49.29
+L=12.32
 model=res_high_po
 spiceprefix=X
 mult=1}

@@ -12,6 +12,9 @@ T {tap_p} 125 -24 0 1 0.2 0.2 {}
 B 5 147.5 -2.5 152.5 2.5 {name=tap_n dir=inout}
 L 7 130 0 150 0 {}
 T {tap_n} 125 -4 0 1 0.2 0.2 {}
+B 5 -152.5 17.5 -147.5 22.5 {name=ctap dir=inout}
+L 7 -150 20 -130 20 {}
+T {ctap} -125 16 0 0 0.2 0.2 {}
 B 5 -152.5 -22.5 -147.5 -17.5 {name=vctrl dir=in}
 L 4 -150 -20 -130 -20 {}
 T {vctrl} -125 -24 0 0 0.2 0.2 {}
