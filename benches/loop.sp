@@ -9,6 +9,8 @@
 .param cp_on=1 ref_on=1
 .param ref_period=6.4n ref_edge_width=50p
 .param ref_edge=10n ref_start=8n step_at=1 step=0 tstop=20n
+.param fb_e0=-60.4n fb_e1=-54n fb_e2=-47.6n fb_e3=-41.2n fb_e4=-34.8n fb_e5=-28.4n
+.param fb_e6=-22n fb_e7=-15.6n fb_e8=-9.2n fb_e9=-2.8n fb_e10=3.6n fb_e11=10n
 
 .include "setup.spice"
 .include "case.spice"
@@ -18,11 +20,15 @@
 * supply
 vvdd vdd 0 {supply}
 
-* reference through 50 ohm, smooth edges with no breakpoints: phase in cycles from the rising edge at
-* ref_edge, gated on at ref_start in a low half; every edge after step_at (also in a low half) comes
+* reference through 50 ohm, smooth edges with no breakpoints: phase in cycles, through the chain pass's
+* feedback edges fb_e0 to fb_e11 (the last one at ref_edge, phase 0), so that up to ref_edge the
+* reference meets the feedback as the pump-off pass had it while the tank's start settles, then at
+* ref_period; gated on at ref_start in a low half; every edge after step_at (also in a low half) comes
 * step earlier
 .param ref_sharp={2.2 / (ref_edge_width * 6.283185307 / ref_period)}
-bphase phase 0 v=(time - ({ref_edge})) / ({ref_period}) + ({step / ref_period}) * 0.5 * (1 + tanh((time - ({step_at})) / ({4 * ref_edge_width})))
+bphase phase 0 v=pwl(time, {fb_e0}, -11, {fb_e1}, -10, {fb_e2}, -9, {fb_e3}, -8, {fb_e4}, -7, {fb_e5}, -6,
++ {fb_e6}, -5, {fb_e7}, -4, {fb_e8}, -3, {fb_e9}, -2, {fb_e10}, -1, {fb_e11}, 0, {fb_e11 + 1e4 * ref_period}, 1e4)
++ + ({step / ref_period}) * 0.5 * (1 + tanh((time - ({step_at})) / ({4 * ref_edge_width})))
 bgate gate 0 v=({ref_on}) * 0.5 * (1 + tanh((time - ({ref_start})) / ({4 * ref_edge_width})))
 bref ref_source 0 v=({supply}) * v(gate) * 0.5 * (1 + tanh(({ref_sharp}) * sin(6.283185307 * v(phase))))
 rref ref_source ref 50

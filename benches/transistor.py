@@ -44,7 +44,12 @@ SETTLE_MAX_CYCLES = 320
 # RETUNE_PPM, with CHAIN_PASSES passes at most. The locked run places the reference on the last pass's
 # feedback edges.
 LIFT_WINDOW = (0.5e-9, 2e-9)
-CHAIN_PASS = 26e-9
+# The tank starts from a small kick, and its centre tap and the slice bias settle over about 60 ns
+# at tt (note 760), so each pass runs 80 ns and is judged on its last 10 ns. The reference of the
+# locked run meets the last REF_EDGES feedback edges of the last pass, so the run is in lock while
+# the start settles, and is stepped one period after the last of them.
+CHAIN_PASS = 80e-9
+REF_EDGES = 12
 CHAIN_PASSES = 3
 FREQUENCY_WINDOW = 10e-9
 RETUNE_PPM = 20.0
@@ -68,20 +73,30 @@ def fail(message):
 # lock point from the fitted table
 
 def lock_point(params, vdd, target=TARGET):
-    """The band whose fitted curve (straight lines through its three points, as in the model) meets the
-    target nearest the window centre, its vctrl there and the local tuning slope (Hz/V)."""
-    controls = [params[f"fit_win_{end}"] for end in ("lo", "mid", "hi")]
-    centre = controls[1]
+    """The band whose fitted curve (as the model has it, loopgain.vco_point) meets the target nearest
+    the window centre, its vctrl there and the local tuning slope (Hz/V)."""
+    import loopgain
+
+    low, centre, high = (params[f"fit_win_{end}"] for end in ("lo", "mid", "hi"))
     best = None
     for band in range(16):
-        frequencies = [params[f"fit_f_b{band}_{end}"] for end in ("lo", "mid", "hi")]
-        for segment in (0, 1):
-            f_start, f_stop = frequencies[segment], frequencies[segment + 1]
-            if f_start == f_stop or not min(f_start, f_stop) <= target <= max(f_start, f_stop):
+        for start, stop in ((low, centre), (centre, high)):
+            below = loopgain.vco_point(params, band, start)[0] - target
+            above = loopgain.vco_point(params, band, stop)[0] - target
+            if below * above > 0 or below == above:
                 continue
-            slope = (f_stop - f_start) / (controls[segment + 1] - controls[segment])
-            vctrl = controls[segment] + (target - f_start) / slope
-            if best is None or abs(vctrl - centre) < abs(best[1] - centre):
+            # bisection: the curve is monotonic within each half of the window
+            for _ in range(60):
+                middle = 0.5 * (start + stop)
+                error = loopgain.vco_point(params, band, middle)[0] - target
+                if (error < 0) == (below < 0):
+                    start, below = middle, error
+                else:
+                    stop = middle
+            vctrl = 0.5 * (start + stop)
+            slope = loopgain.vco_point(params, band, vctrl)[1]
+            # nearer by more than the bisection's rounding; on a tie the lower band stays
+            if best is None or abs(vctrl - centre) < abs(best[1] - centre) - 1e-9:
                 best = (band, vctrl, slope)
     if best is None:
         fail(f"no band of the fitted table reaches {target * 1e-9:.3f} GHz inside the window")
@@ -332,7 +347,13 @@ def locked_run(runner, folder, vdd, band, vctrl, slope, cycles, name, more_cycle
     def stop_after(count):
         return stepped + count * REF_PERIOD + REF_PERIOD / 4
 
+    # the reference's edges: the pass's last REF_EDGES feedback edges, any missing ones a period apart
+    # before the first
+    chained = list(fb[-REF_EDGES:])
+    while len(chained) < REF_EDGES:
+        chained.insert(0, chained[0] - REF_PERIOD)
     case = dict(supply=vdd, **band_bits(band), **trim_bits(TRIM), cp_on=1, ref_on=1, ref_edge=fb[-1],
+                **{f"fb_e{index}": edge for index, edge in enumerate(chained)},
                 ref_start=fb[0] - REF_PERIOD / 4, step_at=stepped - REF_PERIOD / 4, step=STEP,
                 tstop=stop_after(cycles if more_cycles is None else max(cycles, MAX_CYCLES)))
     if more_cycles is None:

@@ -8,7 +8,7 @@ VDD = 1.8
 
 def table(step=60e6, centre_band=6, centre=5.0e9, kvco=150e6):
     """Fitted table with band `centre_band` crossing `centre` at the window centre."""
-    params = {"fit_win_lo": 0.35, "fit_win_mid": 0.85, "fit_win_hi": 1.35}
+    params = {"fit_win_lo": 0.35, "fit_win_mid": 0.85, "fit_win_hi": 1.35, "fit_mid_ratio": 1.0}
     for band in range(16):
         mid = centre + (centre_band - band) * step
         params[f"fit_f_b{band}_lo"] = mid - kvco * 0.5
@@ -29,8 +29,11 @@ def test_lock_point_nearest_the_centre(offset, band, vctrl):
     assert found[1] == pytest.approx(vctrl, abs=1e-3)
 
 
-def test_lock_point_uses_the_segment_it_lands_in():
+def test_lock_point_uses_the_curve_it_lands_on():
+    # band 6's mean slope is 150 MHz/V and its centre slope 0.8 of that, 120 MHz/V, which also joins
+    # its centre and top points, so its upper half is straight
     params = table()
+    params["fit_mid_ratio"] = 0.8
     params["fit_f_b6_hi"] = 5.0e9 + 50e6
     params["fit_f_b6_lo"] = 5.0e9 - 100e6
     params["fit_f_b6_mid"] = 5.0e9 - 10e6
@@ -49,8 +52,8 @@ def test_lock_point_falling_curve():
 def test_lock_point_out_of_reach():
     with pytest.raises(ValueError, match="no band of the fitted table reaches"):
         lock_point(table(centre=6.0e9, step=10e6), VDD)
-    with pytest.raises(KeyError):
-        lock_point({"fit_win_lo": 0.35, "fit_win_mid": 0.85, "fit_win_hi": 1.35}, VDD)
+    with pytest.raises(ValueError, match="fit has no fit_f_b0"):
+        lock_point({"fit_win_lo": 0.35, "fit_win_mid": 0.85, "fit_win_hi": 1.35, "fit_mid_ratio": 1.0}, VDD)
 
 
 def model_result(settle_cycles, cycles=160, final=-3e-12):
