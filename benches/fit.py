@@ -48,6 +48,8 @@ LAG_EDGE = 100e-12
 LAG_STOP = 120e-9
 LAG_SAVE = 4e-9
 LAG_GRID = 20e-12
+# The centre gain as a share of the band's mean slope; outside this the curve would fold
+MID_RATIO_RANGE = (0.5, 1.5)
 LAG_SMOOTH = 2e-9
 LAG_WORST_PS = 1.0
 LAG_PRESETS = {"ctap": "v(xvco.ctap)", "vgb": "v(xvco.xcore.vgb)", "ctl": "v(xvco.xcore.ctl)",
@@ -168,8 +170,10 @@ def filter_fit(frequency, impedance):
     return float(r), float(c1), float(c2), worst
 
 
-def measure_filter(folder, vdd):
-    run = Run(folder, "filter", {"vbias": window(vdd)[1]}, ["fit_filter.txt"])
+def measure_filter(folder, vdd, tank):
+    """R, C1 and C2 at vctrl as the loop has it: C2 takes up the pump's, the monitor's and the
+    varactor's capacitance on vctrl (about 0.7 pF at tt)."""
+    run = Run(folder, "filter", {"vbias": window(vdd)[1], "vdd": vdd, "tank": tank}, ["fit_filter.txt"])
     (waves,) = run.run()
     impedance = column(waves, "zre") + 1j * column(waves, "zim")
     try:
@@ -251,6 +255,21 @@ def iq_figures(waves, windows):
 
 def nearest_band(table):
     return int(np.argmin(np.abs(np.asarray(table)[:, 1] - CLOCK)))
+
+
+def tank_dc(folder, table):
+    """The centre tap's DC over the end of the VCO table's run in the band nearest 5.0 GHz at the
+    window centre, read from the table's own run file."""
+    band = nearest_band(table)
+    path = Path(folder) / "vco_table" / f"b{band:02d}_c1.txt"
+    try:
+        record = read_wrdata(str(path))
+        t = column(record, "time")
+        value = float(column(record, LAG_PRESETS["ctap"])[t >= t[-1] - 2e-9].mean())
+    except ValueError as error:
+        raise ValueError(f"fit: tank DC of band {band}: {error}") from None
+    print(f"fit_tank_dc = {value:.4g}")
+    return value
 
 
 def tap_swing(folder, table):
@@ -401,8 +420,15 @@ def measure_lag(folder, vdd, table, controls):
     print(f"fit_lag_kvco = {figures['gain']:.6g}")
     print(f"fit_lag_long_share = {figures['long_share']:.4g}")
     print(f"fit_lag_worst_ps = {figures['worst_ps']:.3g}")
+    # The settled gain at the window centre against the band's mean slope over the window: the
+    # tuning curve is flatter at its centre than at its ends, which three points alone can't show
+    chord = (table[band][2] - table[band][0]) / (controls[2] - controls[0])
+    ratio = figures["gain"] / chord if chord > 0 else float("nan")
+    if not MID_RATIO_RANGE[0] <= ratio <= MID_RATIO_RANGE[1]:
+        raise ValueError(f"fit: centre gain {figures['gain'] * 1e-6:.1f} MHz/V is {ratio:.3g} times band "
+                         f"{band}'s mean slope {chord * 1e-6:.1f} MHz/V, outside {MID_RATIO_RANGE}")
     return {"fit_lag_fast": figures["fast"], "fit_lag_short": figures["short_share"],
-            "fit_lag_tau_short": figures["short"], "fit_lag_tau_long": figures["long"]}
+            "fit_lag_tau_short": figures["short"], "fit_lag_tau_long": figures["long"], "fit_mid_ratio": ratio}
 
 
 # comparator
@@ -518,10 +544,9 @@ def fit(folder, vdd):
     params.update({f"fit_win_{name}": value for name, value in zip(WINDOW_NAMES, controls)})
     report(params, list(params))
 
-    for measure in (measure_filter, measure_monitor):
-        figures = measure(folder, vdd)
-        params.update(figures)
-        report(params, figures)
+    figures = measure_monitor(folder, vdd)
+    params.update(figures)
+    report(params, figures)
     cpu = {"own": children_cpu() - start}
 
     for part, measure in (("pump", pump_figures), ("vco", vco_table_figures)):
@@ -533,6 +558,9 @@ def fit(folder, vdd):
 
     before = children_cpu()
     table = [[params[f"fit_f_b{band}_{name}"] for name in WINDOW_NAMES] for band in range(BANDS)]
+    figures = measure_filter(folder, vdd, tank_dc(folder, table))
+    params.update(figures)
+    report(params, figures)
     band, swing = tap_swing(folder, table)
     print(f"fit_iq_band = {band}")
     print(f"fit_iq_swing_v = {swing:.4g}")

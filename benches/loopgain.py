@@ -39,8 +39,9 @@ def window(params):
     return controls
 
 
-# Tuning curve as the oscillator model has it: straight lines through the three points of a band,
-# continued beyond the window with the end segments' slopes
+# Tuning curve as the oscillator model has it: through the three points of a band, two parabolas that
+# meet at the centre with the slope fit_mid_ratio times the band's mean slope over the window (the
+# measured centre gain), continued beyond the window as straight lines with the end slopes
 
 def vco_point(params, band, vctrl):
     """(frequency at the taps in Hz, local gain in Hz/V) of a band at vctrl."""
@@ -51,11 +52,15 @@ def vco_point(params, band, vctrl):
         raise ValueError(f"vctrl is {vctrl}")
     low, mid, high = window(params)
     f_low, f_mid, f_high = (fitted(params, f"fit_f_b{int(band)}_{name}") for name in WINDOW_NAMES)
-    if vctrl < mid:
-        slope = (f_mid - f_low) / (mid - low)
-    else:
-        slope = (f_high - f_mid) / (high - mid)
-    return f_mid + slope * (vctrl - mid), slope
+    ratio = positive("fit_mid_ratio", fitted(params, "fit_mid_ratio"))
+    centre = ratio * (f_high - f_low) / (high - low)
+    end, f_end = (low - mid, f_low) if vctrl < mid else (high - mid, f_high)
+    curvature = (f_end - f_mid - centre * end) / end ** 2
+    offset = vctrl - mid
+    if offset / end > 1:
+        slope = centre + 2 * curvature * end
+        return f_mid + centre * end + curvature * end ** 2 + slope * (offset - end), slope
+    return f_mid + centre * offset + curvature * offset ** 2, centre + 2 * curvature * offset
 
 
 def pump_current(params, vctrl):

@@ -19,7 +19,7 @@ nosc vctrl fb band0 band1 band2 band3 en vdd vss vcodiv_fitted
 + f_b13_lo={fit_f_b13_lo} f_b13_mid={fit_f_b13_mid} f_b13_hi={fit_f_b13_hi}
 + f_b14_lo={fit_f_b14_lo} f_b14_mid={fit_f_b14_mid} f_b14_hi={fit_f_b14_hi}
 + f_b15_lo={fit_f_b15_lo} f_b15_mid={fit_f_b15_mid} f_b15_hi={fit_f_b15_hi}
-+ win_lo={fit_win_lo} win_mid={fit_win_mid} win_hi={fit_win_hi}
++ win_lo={fit_win_lo} win_mid={fit_win_mid} win_hi={fit_win_hi} mid_ratio={fit_mid_ratio}
 + lag_fast={fit_lag_fast} lag_short={fit_lag_short} lag_tau_short={fit_lag_tau_short} lag_tau_long={fit_lag_tau_long}
 + vco_scale={vco_scale} startup={startup} phase0={phase0} max_step={max_step}
 .ends vcodiv_model

@@ -59,6 +59,7 @@ module vcodiv(vctrl, out, band0, band1, band2, band3, en, vdd, vss);
     parameter real win_lo = 0.35;
     parameter real win_mid = 0.85;
     parameter real win_hi = 1.35;
+    parameter real mid_ratio = 1 from (0:inf);
 
     // shares of the tuning gain: lag_fast follows vctrl at once, lag_short lags it by lag_tau_short
     // and the rest by lag_tau_long
@@ -79,15 +80,22 @@ module vcodiv(vctrl, out, band0, band1, band2, band3, en, vdd, vss);
 
     real half, b0, b1, b2, b3, v, f, w, go, r2, hold, phase;
 
-    // Straight lines through the three points of a band, continued beyond the window
+    // Through the three points of a band: two parabolas that meet at the centre with the slope
+    // mid_ratio times the band's mean slope over the window (the measured centre gain), continued
+    // beyond the window as straight lines with the end slopes
     analog function real curve;
-        input v, v_lo, v_mid, v_hi, f_lo, f_mid, f_hi;
-        real v, v_lo, v_mid, v_hi, f_lo, f_mid, f_hi;
+        input v, v_lo, v_mid, v_hi, f_lo, f_mid, f_hi, mid_ratio;
+        real v, v_lo, v_mid, v_hi, f_lo, f_mid, f_hi, mid_ratio;
+        real s, d, e, a;
         begin
-            if (v < v_mid)
-                curve = f_mid + (f_mid - f_lo) / (v_mid - v_lo) * (v - v_mid);
+            s = mid_ratio * (f_hi - f_lo) / (v_hi - v_lo);
+            e = (v < v_mid) ? v_lo - v_mid : v_hi - v_mid;
+            a = ((v < v_mid ? f_lo : f_hi) - f_mid - s * e) / (e * e);
+            d = v - v_mid;
+            if (d / e > 1)
+                curve = f_mid + s * e + a * e * e + (s + 2 * a * e) * (d - e);
             else
-                curve = f_mid + (f_hi - f_mid) / (v_hi - v_mid) * (v - v_mid);
+                curve = f_mid + s * d + a * d * d;
         end
     endfunction
 
@@ -110,37 +118,37 @@ module vcodiv(vctrl, out, band0, band1, band2, band3, en, vdd, vss);
         // Band from its four bits, each weighted by how far it has switched
         f = 0;
         f = f + (1 - b0) * (1 - b1) * (1 - b2) * (1 - b3)
-                * curve(v, win_lo, win_mid, win_hi, f_b0_lo, f_b0_mid, f_b0_hi);
+                * curve(v, win_lo, win_mid, win_hi, f_b0_lo, f_b0_mid, f_b0_hi, mid_ratio);
         f = f + b0 * (1 - b1) * (1 - b2) * (1 - b3)
-                * curve(v, win_lo, win_mid, win_hi, f_b1_lo, f_b1_mid, f_b1_hi);
+                * curve(v, win_lo, win_mid, win_hi, f_b1_lo, f_b1_mid, f_b1_hi, mid_ratio);
         f = f + (1 - b0) * b1 * (1 - b2) * (1 - b3)
-                * curve(v, win_lo, win_mid, win_hi, f_b2_lo, f_b2_mid, f_b2_hi);
+                * curve(v, win_lo, win_mid, win_hi, f_b2_lo, f_b2_mid, f_b2_hi, mid_ratio);
         f = f + b0 * b1 * (1 - b2) * (1 - b3)
-                * curve(v, win_lo, win_mid, win_hi, f_b3_lo, f_b3_mid, f_b3_hi);
+                * curve(v, win_lo, win_mid, win_hi, f_b3_lo, f_b3_mid, f_b3_hi, mid_ratio);
         f = f + (1 - b0) * (1 - b1) * b2 * (1 - b3)
-                * curve(v, win_lo, win_mid, win_hi, f_b4_lo, f_b4_mid, f_b4_hi);
+                * curve(v, win_lo, win_mid, win_hi, f_b4_lo, f_b4_mid, f_b4_hi, mid_ratio);
         f = f + b0 * (1 - b1) * b2 * (1 - b3)
-                * curve(v, win_lo, win_mid, win_hi, f_b5_lo, f_b5_mid, f_b5_hi);
+                * curve(v, win_lo, win_mid, win_hi, f_b5_lo, f_b5_mid, f_b5_hi, mid_ratio);
         f = f + (1 - b0) * b1 * b2 * (1 - b3)
-                * curve(v, win_lo, win_mid, win_hi, f_b6_lo, f_b6_mid, f_b6_hi);
+                * curve(v, win_lo, win_mid, win_hi, f_b6_lo, f_b6_mid, f_b6_hi, mid_ratio);
         f = f + b0 * b1 * b2 * (1 - b3)
-                * curve(v, win_lo, win_mid, win_hi, f_b7_lo, f_b7_mid, f_b7_hi);
+                * curve(v, win_lo, win_mid, win_hi, f_b7_lo, f_b7_mid, f_b7_hi, mid_ratio);
         f = f + (1 - b0) * (1 - b1) * (1 - b2) * b3
-                * curve(v, win_lo, win_mid, win_hi, f_b8_lo, f_b8_mid, f_b8_hi);
+                * curve(v, win_lo, win_mid, win_hi, f_b8_lo, f_b8_mid, f_b8_hi, mid_ratio);
         f = f + b0 * (1 - b1) * (1 - b2) * b3
-                * curve(v, win_lo, win_mid, win_hi, f_b9_lo, f_b9_mid, f_b9_hi);
+                * curve(v, win_lo, win_mid, win_hi, f_b9_lo, f_b9_mid, f_b9_hi, mid_ratio);
         f = f + (1 - b0) * b1 * (1 - b2) * b3
-                * curve(v, win_lo, win_mid, win_hi, f_b10_lo, f_b10_mid, f_b10_hi);
+                * curve(v, win_lo, win_mid, win_hi, f_b10_lo, f_b10_mid, f_b10_hi, mid_ratio);
         f = f + b0 * b1 * (1 - b2) * b3
-                * curve(v, win_lo, win_mid, win_hi, f_b11_lo, f_b11_mid, f_b11_hi);
+                * curve(v, win_lo, win_mid, win_hi, f_b11_lo, f_b11_mid, f_b11_hi, mid_ratio);
         f = f + (1 - b0) * (1 - b1) * b2 * b3
-                * curve(v, win_lo, win_mid, win_hi, f_b12_lo, f_b12_mid, f_b12_hi);
+                * curve(v, win_lo, win_mid, win_hi, f_b12_lo, f_b12_mid, f_b12_hi, mid_ratio);
         f = f + b0 * (1 - b1) * b2 * b3
-                * curve(v, win_lo, win_mid, win_hi, f_b13_lo, f_b13_mid, f_b13_hi);
+                * curve(v, win_lo, win_mid, win_hi, f_b13_lo, f_b13_mid, f_b13_hi, mid_ratio);
         f = f + (1 - b0) * b1 * b2 * b3
-                * curve(v, win_lo, win_mid, win_hi, f_b14_lo, f_b14_mid, f_b14_hi);
+                * curve(v, win_lo, win_mid, win_hi, f_b14_lo, f_b14_mid, f_b14_hi, mid_ratio);
         f = f + b0 * b1 * b2 * b3
-                * curve(v, win_lo, win_mid, win_hi, f_b15_lo, f_b15_mid, f_b15_hi);
+                * curve(v, win_lo, win_mid, win_hi, f_b15_lo, f_b15_mid, f_b15_hi, mid_ratio);
         f = max(vco_scale * f, 1e6);
         w = `M_TWO_PI * f / ratio;
 

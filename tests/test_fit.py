@@ -19,7 +19,7 @@ NAMES = (["fit_vdd", "fit_win_lo", "fit_win_mid", "fit_win_hi"]
          + ["fit_vclamp", "fit_rclamp", "fit_cp_enable", "fit_r", "fit_c1", "fit_c2", "fit_pfd_reset",
             "fit_lock_sample", "fit_vc_low", "fit_vc_high", "fit_iq_mid", "fit_trim_slope", "fit_det_gain",
             "fit_det_offset", "fit_cmp_offset", "fit_lag_fast", "fit_lag_short",
-            "fit_lag_tau_short", "fit_lag_tau_long"])
+            "fit_lag_tau_short", "fit_lag_tau_long", "fit_mid_ratio"])
 
 
 # loop filter
@@ -202,6 +202,22 @@ def test_tap_swing_missing_or_flat_fails(tmp_path):
         fit.tap_swing(tmp_path, table)
 
 
+# tank DC for the filter's run
+
+def test_tank_dc_is_the_end_of_the_nearest_band(tmp_path):
+    # the centre tap sits at 0.97 V and steps to 0.98 V over the last 2 ns, which alone count
+    table = np.array([[5.2e9, 5.3e9, 5.4e9], [4.9e9, 4.97e9, 5.05e9], [4.8e9, 4.85e9, 4.9e9]])
+    write_tank(tmp_path / "vco_table" / "b01_c1.txt", 0.66, ctap=0.97)
+    write_tank(tmp_path / "vco_table" / "b02_c1.txt", 0.66, ctap=1.2)
+    assert fit.tank_dc(tmp_path, table) == pytest.approx(0.98, abs=1e-4)
+
+
+def test_tank_dc_missing_fails(tmp_path):
+    table = np.array([[5.2e9, 5.3e9, 5.4e9], [4.9e9, 4.97e9, 5.05e9]])
+    with pytest.raises(ValueError, match="tank DC of band 1"):
+        fit.tank_dc(tmp_path, table)
+
+
 # tuning lag
 
 def lag_runs(gain=130e6, fast=0.45, short_share=0.25, short=15e-9, long=70e-9, step=0.05, shift=0.0):
@@ -265,12 +281,13 @@ def test_failed_run_patterns():
 
 # the whole fit, with the other benches' functions standing in
 
-def write_tank(path, swing, frequency=5.0e9, stop=12e-9):
+def write_tank(path, swing, frequency=5.0e9, stop=12e-9, ctap=1.0):
     t = np.arange(0.0, stop, 4e-12)
     tap = 0.5 * swing * np.sin(2 * np.pi * frequency * t)
     path.parent.mkdir(parents=True, exist_ok=True)
     rows = ["time v(tap_p) v(tap_n) v(xvco.ctap)"]
-    rows += [f"{a:.9e} {1.0 + b:.9e} {1.0 - b:.9e} 1.0" for a, b in zip(t, tap)]
+    rows += [f"{a:.9e} {ctap + b:.9e} {ctap - b:.9e} {ctap + 0.01 * (a > stop - 2e-9):.9e}"
+             for a, b in zip(t, tap)]
     path.write_text("\n".join(rows) + "\n")
 
 
@@ -293,7 +310,7 @@ def stand_ins(monkeypatch, table=None, controls=CONTROLS, startup=12e-9):
     lockdet.fit_timing = lambda folder, vdd: {"reset_s": 160e-12, "sample_s": 0.5e-9}
     for module in (vco, pump, lockdet):
         monkeypatch.setitem(sys.modules, module.__name__, module)
-    monkeypatch.setattr(fit, "measure_filter", lambda folder, vdd: {"fit_r": 1e4, "fit_c1": 24e-12, "fit_c2": 1.6e-12})
+    monkeypatch.setattr(fit, "measure_filter", lambda folder, vdd, tank: {"fit_r": 1e4, "fit_c1": 24e-12, "fit_c2": 1.6e-12})
     monkeypatch.setattr(fit, "measure_monitor", lambda folder, vdd: {"fit_vc_low": 0.347, "fit_vc_high": 1.351})
     monkeypatch.setattr(fit, "measure_iq", lambda folder, vdd, swing: ({"fit_iq_mid": 0.01, "fit_trim_slope": -0.43,
                                                                         "fit_det_gain": 2.9e-3,
@@ -302,7 +319,8 @@ def stand_ins(monkeypatch, table=None, controls=CONTROLS, startup=12e-9):
     monkeypatch.setattr(fit, "measure_lag", lambda folder, vdd, table, controls: {"fit_lag_fast": 0.45,
                                                                                  "fit_lag_short": 0.25,
                                                                                  "fit_lag_tau_short": 15e-9,
-                                                                                 "fit_lag_tau_long": 70e-9})
+                                                                                 "fit_lag_tau_long": 70e-9,
+                                                                                 "fit_mid_ratio": 0.86})
 
 
 def test_fit_writes_every_parameter(monkeypatch, tmp_path, capsys):

@@ -17,7 +17,7 @@ def table(**changes):
     params = {"fit_win_lo": 0.35, "fit_win_mid": 0.85, "fit_win_hi": 1.35,
               "fit_iup_lo": 420e-6, "fit_iup_mid": 400e-6, "fit_iup_hi": 380e-6,
               "fit_idn_lo": 380e-6, "fit_idn_mid": 400e-6, "fit_idn_hi": 440e-6,
-              "fit_r": 10e3, "fit_c1": 24e-12, "fit_c2": 1.6e-12}
+              "fit_r": 10e3, "fit_c1": 24e-12, "fit_c2": 1.6e-12, "fit_mid_ratio": 0.8}
     for band in range(16):
         mid = 5.3e9 - 50e6 * band
         params.update({f"fit_f_b{band}_lo": mid - 100e6, f"fit_f_b{band}_mid": mid,
@@ -51,13 +51,29 @@ def test_half_gain_lowers_crossover():
     assert margin != pytest.approx(PLANNED_MARGIN, abs=1)
 
 
-def test_tuning_curve_segments_and_continuation():
+def test_tuning_curve_parabolas_and_continuation():
+    # Each band: -100 MHz at 0.35 V, +50 MHz at 1.35 V about its centre, so a mean slope of 150 MHz/V
+    # and a centre slope of 0.8 x 150 = 120 MHz/V. Parabolas f = s d + a d^2 from the centre, with
+    # a = (f_end - s e) / e^2: below a = (-100 + 60) / 0.25 = -160, above a = (50 - 60) / 0.25 = -40
+    # (MHz/V^2). End slopes 120 + 160 = 280 and 120 - 40 = 80 MHz/V continue beyond the window.
     params = table()
-    assert vco_point(params, 0, 0.85) == (pytest.approx(5.3e9), pytest.approx(100e6))
-    assert vco_point(params, 0, 0.60) == (pytest.approx(5.25e9), pytest.approx(200e6))
-    assert vco_point(params, 0, 1.10) == (pytest.approx(5.325e9), pytest.approx(100e6))
-    assert vco_point(params, 2, 0.10) == (pytest.approx(5.2e9 - 150e6), pytest.approx(200e6))
-    assert vco_point(params, 2, 1.60) == (pytest.approx(5.2e9 + 75e6), pytest.approx(100e6))
+    assert vco_point(params, 0, 0.85) == (pytest.approx(5.3e9), pytest.approx(120e6))
+    assert vco_point(params, 0, 0.60) == (pytest.approx(5.3e9 - 40e6), pytest.approx(200e6))
+    assert vco_point(params, 0, 1.10) == (pytest.approx(5.3e9 + 27.5e6), pytest.approx(100e6))
+    assert vco_point(params, 0, 0.35) == (pytest.approx(5.2e9), pytest.approx(280e6))
+    assert vco_point(params, 0, 1.35) == (pytest.approx(5.35e9), pytest.approx(80e6))
+    assert vco_point(params, 2, 0.10) == (pytest.approx(5.2e9 - 170e6), pytest.approx(280e6))
+    assert vco_point(params, 2, 1.60) == (pytest.approx(5.2e9 + 70e6), pytest.approx(80e6))
+
+
+def test_tuning_curve_straight_when_the_centre_slope_is_the_mean():
+    params = table(fit_mid_ratio=1.0)
+    for band in range(16):
+        params[f"fit_f_b{band}_lo"] = params[f"fit_f_b{band}_mid"] - 75e6
+        params[f"fit_f_b{band}_hi"] = params[f"fit_f_b{band}_mid"] + 75e6
+    for vctrl in (0.0, 0.35, 0.6, 0.85, 1.1, 1.35, 1.8):
+        assert vco_point(params, 4, vctrl) == (pytest.approx(5.1e9 + 150e6 * (vctrl - 0.85)),
+                                               pytest.approx(150e6))
 
 
 def test_pump_current_over_and_beyond_the_window():
@@ -96,6 +112,10 @@ def test_missing_fit_value_fails():
     params = table()
     del params["fit_f_b5_hi"]
     with pytest.raises(ValueError, match="fit_f_b5_hi"):
+        vco_point(params, 5, 1.0)
+    params = table()
+    del params["fit_mid_ratio"]
+    with pytest.raises(ValueError, match="fit_mid_ratio"):
         vco_point(params, 5, 1.0)
 
 
