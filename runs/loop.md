@@ -64,3 +64,25 @@ its 0.80 and 0.90 V points. The netlists are those of 14:22, before the pump's c
 | 24 | `settle` bench, ss, through signoff (commits to 306401f) | Settling run not settled after 160 cycles: lock point band 3 at 0.6097 V (143.6 MHz/V fitted), 0.20 V below the clamp level 0.8042 V it starts from; 20.86 ps peak to peak and -65.2 ppm over the last 50 cycles, error -21.3 ps at the end, within 10 ps of it 806 ns after the first edge. The settling run now goes on until settled, as the loop bench does. Ten cycles: VCO bench 5001.70 MHz at the lock point (148.4 MHz/V local), whole deck 387.6 ppm above it, chain passes +727, -73.8 and +0.4 ppm, vctrl 0.5877 V; then stopped, since the feedback gave only two edges in the 20 ns chain pass (the divider starts later at ss). Chain passes are now 26 ns | fit 578 s (VCO table 336 s), settling run 309 s, chain passes 65, 60 and 62 s; no bench total printed |
 | 25 | `settle` bench, ss, through signoff (commits to 957f2e5: settling run until settled, 26 ns chain passes) | All four figures, all met. Settling run settled at the fifth pause, 224 cycles: 2.87 ps peak to peak and -8.96 ppm over the last 50 cycles, within 10 ps of its final -14.3 ps 896 ns after the first edge, vctrl 0.611 V (lock point band 3 at 0.6097 V, 143.6 MHz/V fitted, from the clamp level 0.8042 V). VCO bench 5001.70 and 4998.24 MHz (148.2 MHz/V local), whole deck 330.8 ppm above it, lift 5.63 mV, chain passes +670, -66.4 and +0.6 ppm, vctrl 0.5894 V. count_error 0, error -0.40 ps before the step, 98.60 ps at it and 34.45 ps ten cycles on, vctrl up 61.4 mV, sign_ok 1. Tuning gain by cycle: 71.6, 83.4, 88.7, 92.7, 96.0, 99.2, 102.0, 104.8, 107.5, 110.1 MHz/V. model_error_pct 10.79 | fit 564 s (VCO table 337 s), settling run 406 s, chain passes 66, 69 and 72 s, ten cycles 243 s; bench 1497 s (25 min wall) |
 | 26 | `settle` bench, ff, through signoff with a copy of the configuration under another name (so that its run folder did not clash with run 25's), same commits and benches | All four figures, all met. Settling run settled at 160 cycles: 1.71 ps peak to peak and -5.34 ppm over the last 50 cycles, within 10 ps of its final -4.51 ps 474 ns after the first edge, vctrl 0.870 V (lock point band 9, 185.8 MHz/V fitted, from 0.8863 V). VCO bench 5000.03 and 4997.36 MHz (178.0 MHz/V local), whole deck 183.0 ppm above it, lift 5.86 mV, chain passes +188, -75.7 and -1.0 ppm, vctrl 0.8656 V. count_error 0, error 0.11 ps before the step, 99.69 ps at it and 30.11 ps ten cycles on, vctrl up 43.6 mV at most, sign_ok 1. Tuning gain by cycle: 94.4, 114.0, 122.8, 128.5, 132.7, 136.5, 139.6, 142.4, 145.2, 147.7 MHz/V. model_error_pct 19.54 | fit 776 s (VCO table 502 s), settling run 284 s, chain passes 79, 94 and 105 s, ten cycles 276 s; bench 1697 s (28 min wall) |
+
+## Model agreement: the varactor bias, the start in lock, the tuning curve and vctrl's load
+
+Session of 2026-12-22 (evening), on the cells of commit cf71ffa and the changes named in each run.
+Scratch runs used the run folders of the CI run of that commit (header, cells and presets at tt) under
+/tmp; `signoff sim` runs are on the working tree. These are the attempts on `model_agreement` and
+`model_agreement_tt` (notes, varactor bias taken from the centre tap).
+
+| Run | Set-up | Outcome | CPU |
+|---|---|---|---|
+| 27 | Scratch, tt. The fit's lag deck (band 6, vctrl behind 10 kOhm and 1.6 pF from 0.85 V, stepped by 50 mV at 12 ns) run for 420 ns, with and without the step, on the varactor cell as it was; and an AC run of the cell alone (taps held at 0.993 V, vctrl 0.917 V) | `well_low` follows vctrl by 0.545 with a pole near 9.5 MHz: 16.7 kOhm and about 1 pF of slice wells. The frequency's share of its final step over vctrl's share: 0.74 at 50 ns, 0.90 at 100 ns, 0.96 at 150 ns; `local` drifts -1.7 mV over about 100 ns as the follower's current moves | 2 x 120 s |
+| 28 | Scratch, tt, as run 27 with the follower's drain on a node of its own fed from the taps through two 26 kOhm resistors, W=4 and a 13.2 kOhm load (four times the current at the same density) | `well_low` pole near 40 MHz, gain 0.565. Share ratio 0.88 at 50 ns, 0.95 at 100 ns, 0.98 at 150 ns; the slice gates now drift the other way through `local`. At the window top the 45 uA follower would drop about 0.6 V in the feed resistors, so this version was not kept | 2 x 120 s |
+| 29 | Scratch, tt, as run 28 with the follower's drain on a new `ctap` port of the cell (the coil's centre tap) | Same as run 28 (0.88, 0.95, 0.98) | 2 x 120 s |
+| 30 | Scratch, tt, as run 29 with `local` and `bias_low` from a divider on `ctap` (1.9, 4.4 and 7.9 kOhm) instead of two 7.3 kOhm resistors from the taps | Share ratio 0.89 at 50 ns, 0.96 at 100 ns, 0.99 at 150 ns; frequency at the preset point 4999.50 MHz against 4997.16 MHz. This is the cell as committed | 2 x 120 s |
+| 31 | `signoff sim signoff/pll.toml vco --corner tt` on the cell of run 30 | fmin 4.5302 GHz, fmax 5.4050 GHz, overlap 87.97 MHz (met; 4.528, 5.402 and 88.7 before), 3 points rerun (about 20 before), largest drift 0.185 MHz, band 15 start-up ok in 66 ns at 0.612 V swing | 582 s wall |
+| 32 | `signoff sim signoff/pll.toml settle --corner tt` on the cell of run 30, benches as in CI | settled 1, count_error 0, sign_ok 1; model_error_pct 34.61 (30.36 in CI). Lag fit 0.485 at once, 0.328 with 3.9 ns, 0.187 with 40 ns (gain 136.5 MHz/V); deck offset 166 ppm, chain passes +9.5, -48.9, -0.1 ppm; tuning gain by cycle 44.3 to 108.3 MHz/V (10.9 to 85.3 in run 22) | fit 483 s, bench 1235 s |
+| 33 | Scratch, tt, run 30's cell, the lag deck run for 1.5 us | 112.9 MHz/V at 30 ns, 129.9 at 80 ns, 136.8 at 200 ns and 137.2 MHz/V from 300 ns to 1.5 us: no slower tail | 2 x 400 s |
+| 34 | Scratch, tt, run 32's ten-cycle deck (whole transistor deck, presets of the lock point) with the pump off, 250 ns | The deck is not settled when the step comes at 30 ns: the centre tap starts at 0.981 V, overshoots to 0.994 V and settles at 0.992 V by about 60 ns, and the frequency falls from 5009.1 to 5006.9 MHz over the same time; then steady within 0.03 MHz. In run 32 the tank's frequency after the step rose by about 80 % of what the fitted model (its lag and 136.5 MHz/V) gives for the same vctrl | 520 s |
+| 35 | `signoff sim ... settle --corner tt`: chain passes of 80 ns, the reference on the last pass's feedback edges until the step; the model's tuning curve as two parabolas with the measured centre gain (`fit_mid_ratio`) | settled 1, count_error 0, sign_ok 1; model_error_pct 29.99. Deck offset 30.7 ppm (166 before), chain passes -28.9 and -15.9 ppm (two passes), error before the step -1.33 ps, tuning gain by cycle 60.5 to 119.7 MHz/V. The phase errors of model and transistors agree within 2 ps in every cycle, but the transistors' vctrl rises to 50.4 mV against the model's 41.7 mV | fit 415 s, chain passes 160 and 166 s, ten cycles 318 s, bench 1379 s |
+| 36 | Scratch: the vctrl node's impedance at tt with the filter, the idle pump from the bias cell, the monitor and the varactor cell (taps on 0.992 V); run 35's model step rerun with its C2 | C2 fits as 2.30 pF (1.61 pF for the filter alone; R 9953 Ohm, C1 24.21 pF, 2.4 % worst): vctrl's own decay after each pump pulse in run 35 is 20 ns, which 2.2 pF gives. With C2 = 2.30 pF the model's error on run 35's transistors is 23.86 % | seconds |
+| 37 | `signoff sim ... settle --corner tt` as run 35, with the fit's filter run on vctrl as the loop loads it (filter, idle pump from the bias cell, monitor, varactor cell on the tank's DC from the VCO table, 0.9967 V) | settled 1, count_error 0, sign_ok 1; model_error_pct 24.08 (unmet; best so far). C2 2.294 pF, R 9952 Ohm, C1 24.21 pF, fit_mid_ratio 0.855. The transistors' vctrl still rises to 50.4 mV against the model's 40.5 mV while their phase errors agree: from the filter's two node voltages the transistors put 2 to 7 fC more charge on vctrl each cycle than 400 uA times the phase error, growing with vctrl's deviation; its source is not found yet | fit 452 s, settling run 223 s, chain passes 167 and 163 s, ten cycles 351 s, bench 1426 s |
+| 38 | `signoff sim ... model --corner tt` with the changes of runs 35 and 37 | lock_time 12.663 us, phase_margin 56.93 deg, bandwidth 2.601 MHz (met; 12.79, 61.87 and 2.87 in CI): the 0.7 pF that the pump, monitor and varactor add to C2 costs about 5 deg of margin | fit 454 s |
