@@ -246,15 +246,11 @@ def false_lock_edges(times, errors, locked_runs, window, grace_cycles=LOCK_GRACE
 # fitted model
 
 def band_frequency(params, band, vctrl, scale=1.0):
-    """VCO frequency of a band from the fitted table, straight between the window's three points
-    and continued beyond them, as the behavioural oscillator does."""
-    lo, mid, hi = (params[f"fit_win_{name}"] for name in ("lo", "mid", "hi"))
-    f_lo, f_mid, f_hi = (params[f"fit_f_b{band}_{name}"] for name in ("lo", "mid", "hi"))
-    if vctrl < mid:
-        frequency = f_mid + (f_mid - f_lo) / (mid - lo) * (vctrl - mid)
-    else:
-        frequency = f_mid + (f_hi - f_mid) / (hi - mid) * (vctrl - mid)
-    return scale * frequency
+    """VCO frequency of a band from the fitted table, on the curve that the behavioural oscillator
+    draws (loopgain.vco_point), continued beyond the window."""
+    import loopgain
+
+    return scale * loopgain.vco_point(params, band, vctrl)[0]
 
 
 def search_bands(params, fref, scale=1.0, tolerance=2.0):

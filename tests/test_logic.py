@@ -10,9 +10,11 @@ CASES = Path(__file__).resolve().parent / "cases"
 
 
 def table(step=60e6):
-    """A fitted table with bands 60 MHz apart, 5.45 GHz for band 0 at the window centre."""
+    """A fitted table with bands 60 MHz apart, 5.45 GHz for band 0 at the window centre. The centre
+    slope is 160 MHz/V (160/155 of the mean), so each band's upper half is straight at 160 MHz/V and
+    its lower half a parabola through -75 MHz at 0.35 V."""
     params = {"fit_win_lo": 0.35, "fit_win_mid": 0.85, "fit_win_hi": 1.35, "fit_vclamp": 0.85,
-              "fit_vdd": 1.8, "fit_iq_mid": 2.0, "fit_trim_slope": 0.45}
+              "fit_vdd": 1.8, "fit_iq_mid": 2.0, "fit_trim_slope": 0.45, "fit_mid_ratio": 160 / 155}
     for band in range(16):
         mid = 5.45e9 - band * step
         params[f"fit_f_b{band}_lo"] = mid - 75e6
