@@ -189,7 +189,7 @@ it. The rest came from reading and hand calculation. Each finding now has a run 
      - Slice feeds cut from 46 to 12 kOhm, each point preset from its neighbour and read after
        its slow nodes settle, and a point whose early and late frequencies differ by more than
        0.2 MHz fails. Kvco is printed at both window ends.
-     - ``vco`` bench and the fit's frequency table at every corner. Every point of the ``vco`` bench stays within 0.2 MHz at tt, ss and ff, after up to three reruns (VCO runs, schematic).
+     - ``vco`` bench and the fit's frequency table at every corner. Every point of the ``vco`` bench stays within 0.2 MHz at tt, ss and ff, after up to three reruns (VCO runs, schematic). Since the slices' follower and bias divider hang from the coil's centre tap (notes, varactor bias taken from the centre tap), 3 of 96 points rerun at tt where about 20 did, and the frequency follows a vctrl step within about 150 ns (loop runs 27 to 33, schematic).
    * - F7
      - The pump's up and down currents may differ by 6 to 10% near the window top at ss, and
        the idle node drifts from vctrl, which shows as static phase error (-17 ps at tt).
@@ -205,7 +205,7 @@ it. The rest came from reading and hand calculation. Each finding now has a run 
      - moderate
      - The ``loop`` and ``settle`` benches start the phase step from the lock point with the
        oscillator's slow nodes preset to their settled values. The block fit is budgeted.
-     - CI wall time and each bench's CPU in the README. The fit still takes 530 to 776 s of CPU a corner and the ``loop`` bench 2898 s at tt, so CI took 3521 s on 2026-12-22, longer than 45 minutes; both stand in ``signoff/pending``.
+     - CI wall time and each bench's CPU in the README. The fit still takes 452 to 739 s of CPU a corner and the ``loop`` bench 2862 s at tt (45 minutes of wall, loop run 39), so CI takes longer than 45 minutes (3521 s in the CI run of f830cd1; 3165 s in the spec runs alone of the CI run of f66262f); both stand in ``signoff/pending`` with the attempts made.
    * - F9
      - The pump takes 100 to 130 ns to turn on, with the up source ahead of the sink, and kicks
        vctrl by about 0.45 V, which at ACQUIRE could trip the window flags.

@@ -27,30 +27,33 @@ the logic's flow come next; `signoff/pending` lists them.
 
 Every transistor figure below comes from a schematic simulation in ngspice with junction areas and
 estimated wire loads (no layout is drawn yet). Model figures come from the behavioural model fitted
-at that corner to the same schematics. All come from the CI sign-off run of 2026-12-22 (`.ci/run`
-on a clean clone of commit f830cd1, `signoff run signoff/pll.toml`, verdict SIGNOFF OPEN), whose
-whole table `runs/signoff.md` keeps. The run records in `runs/` describe the benches' earlier runs.
+at that corner to the same schematics. All come from the CI sign-off run of commit f66262f
+(`.ci/run` on a clean clone, `signoff run signoff/pll.toml`; loop run 39), except the logic rows,
+which come from the CI run of 55eb682 that carries the logic bench's fix (logic run 8), and the
+pump and lock detector rows, whose benches have not changed since the CI run of f830cd1. The
+table of that run is kept in `runs/signoff.md`. The run records in `runs/` describe the benches'
+earlier runs.
 
 | Row | Limit | tt | ss | ff | Bench | Source | Status |
 |---|---|---|---|---|---|---|---|
-| VCO lowest frequency, band 15 at 0.35 V | at most 4.90 GHz | 4.528 | 4.398 | 4.679 | `vco` | schematic | met |
-| VCO highest frequency, band 0 at the window top | at least 5.10 GHz | 5.402 | 5.287 | 5.538 | `vco` | schematic | met |
-| Smallest overlap of adjacent bands | at least 10 MHz | 88.7 | 54.5 | 121.1 | `vco` | schematic | met |
-| Largest voltage across two terminals of a device, 1.89 V, worst of -40, 27, 125 C | at most 1.95 V | 1.912 | 1.920 | 1.912 | `stress` | schematic | met |
-| VCO lowest frequency at -40 / 125 C (own row) | at most 4.90 GHz | 4.531 / 4.527 | 4.399 / 4.399 | 4.679 / 4.669 | `vco_temp` | schematic | met |
-| VCO highest frequency at -40 / 125 C (own row) | at least 5.10 GHz | 5.405 / 5.403 | 5.290 / 5.291 | 5.537 / 5.523 | `vco_temp` | schematic | met |
+| VCO lowest frequency, band 15 at 0.35 V | at most 4.90 GHz | 4.530 | 4.401 | 4.681 | `vco` | schematic | met |
+| VCO highest frequency, band 0 at the window top | at least 5.10 GHz | 5.405 | 5.292 | 5.539 | `vco` | schematic | met |
+| Smallest overlap of adjacent bands | at least 10 MHz | 88.0 | 53.6 | 119.9 | `vco` | schematic | met |
+| Largest voltage across two terminals of a device, 1.89 V, worst of -40, 27, 125 C | at most 1.95 V | 1.911 | 1.920 | 1.912 | `stress` | schematic | met |
+| VCO lowest frequency at -40 / 125 C (own row) | at most 4.90 GHz | 4.533 / 4.528 | 4.404 / 4.400 | 4.681 / 4.670 | `vco_temp` | schematic | met |
+| VCO highest frequency at -40 / 125 C (own row) | at least 5.10 GHz | 5.408 / 5.403 | 5.290 / 5.293 | 5.538 / 5.523 | `vco_temp` | schematic | met |
 | Band 15 starts at the window bottom, Q 10, -40 / 125 C (own row) | 1 | 1 / 1 | 1 / 1 | 1 / 1 | `vco_temp` | schematic | met |
 | Pump up and down mismatch over the window, worst of three temperatures (own row) | at most 10% | 5.15 | 3.92 | 6.90 | `pump` | schematic | met |
 | Static phase offset at the window centre, three temperatures (own row) | within 20 ps | -7.85 to -0.51 | -3.53 to +0.63 | -5.26 to -2.63 | `lockdet` | schematic | met |
-| Lock from reset, band search included, worst of the nominal and both 2% reference ends | at most 20 us | 12.79 | 12.66 | 13.13 | `model` | model | met |
-| Phase margin at the worst lock point | at least 45 deg | 61.87 | 58.91 | 59.56 | `model` | model | met |
-| Bandwidth (stretch) | 2 to 4.5 MHz | 2.87 | 3.27 | 2.26 | `model` | model | met |
+| Lock from reset, band search included, worst of the nominal and both 2% reference ends | at most 20 us | 12.66 | 12.66 | 12.66 | `model` | model | met |
+| Phase margin at the worst lock point | at least 45 deg | 56.93 | 54.12 | 55.57 | `model` | model | met |
+| Bandwidth (stretch) | 2 to 4.5 MHz | 2.60 | 2.89 | 2.27 | `model` | model | met |
 | Settling run from preset codes with a phase error | 1 | 1 | 1 | 1 | `settle` | schematic, fitted oscillator | met |
 | Feedback edges in ten transistor cycles, less ten | 0 | 0 | 0 | 0 | `settle` | schematic | met |
 | Correction of the right sign in ten transistor cycles | 1 | 1 | 1 | 1 | `settle` | schematic | met |
-| Model against ten transistor cycles, phase step | at most 20% | 30.36 | 13.74 | 19.33 | `settle` | schematic and model | unmet at tt |
+| Model against ten transistor cycles, phase step | at most 20% | 24.08 | 20.95 | 13.23 | `settle` | schematic and model | unmet at tt and ss |
 | Whole transistor loop locks after a 100 ps reference step | 1 | 1 | | | `loop` | schematic | met |
-| Model against the whole transistor loop, phase step | at most 20% | 42.58 | | | `loop` | schematic and model | unmet |
+| Model against the whole transistor loop, phase step | at most 20% | 25.23 | | | `loop` | schematic and model | unmet |
 | Analog power of the locked loop | at most 36 mW | 26.70 | | | `loop` | schematic | met |
 | Self-checking logic bench, failed checks (18 cases, 161 checks) | 0 | 0 | | | `logic` | RTL around the model | met |
 | Logic outputs unknown after reset (Icarus) | 0 | 0 | | | `logic` | RTL | met |
@@ -59,15 +62,20 @@ The model's calibration freezes code 16, 16 and 15 at tt, ss and ff with cal_fai
 The rows of the project's own at -40, 27 and 125 C also cover the pump's idle node (at most 78.7 mV
 from vctrl against 100), the clamp's start from 0 V (at most 0.986 us against 1.2, and BIAS lasts
 1.50 us) and the lock detector's in-lock, early, late and stopped-feedback cases, which read right at
-every corner and temperature. The model's cold starts lock near the window centre at tt (bands 6, 8
-and 4 at 0.905 to 0.922 V) because the pump's switches are held off while the clamp is on, so the
-band search counts at the clamp level. The tuning lag behind the two unmet rows is described in the
-notes (tuning lag of the varactor bias): the slices biased from `well_low` follow vctrl with time
-constants of about 20 and 120 ns at tt, so the transistors' correction after a step is slower than
-the model's. The planted faults are caught in CI: `bank_drain_vdd` by `device_stress`,
-`filter_c2_side` by `phase_margin` (36.59 deg at tt on a patched copy, model run 9) and
-`cal_chop_sense` by `logic_bench` (6 failed checks on a patched copy, logic runs), and the CI run's
-fault check passed (3 of 3 in 1082 s).
+every corner and temperature. The model's cold starts lock near the window centre because the
+pump's switches are held off while the clamp is on, so the band search counts at the clamp level.
+
+The model still answers the 100 ps step with about 10 mV less vctrl deviation than the transistors
+at tt (notes, varactor bias taken from the centre tap; loop runs 27 to 39). The varactor slices'
+bias now comes from the coil's centre tap, so the tuning follows vctrl within about 150 ns where it
+lagged for 300 ns; the transistor runs start the step after the tank has settled; the model's
+curve takes the measured gain at the window centre; and the fit reads C2 on vctrl as the loop loads
+it (2.29 pF at tt, where the filter alone has 1.61 pF, which also costs about 5 deg of phase margin).
+Model and transistors now give the same phase error within 2 ps in each of the ten cycles at tt,
+but the transistors put 2 to 7 fC a cycle more charge on vctrl than the pump current times the phase
+error, and the source of that charge is not found yet. The planted faults `bank_drain_vdd`
+(`device_stress`), `filter_c2_side` (`phase_margin`) and `cal_chop_sense` (`logic_bench`) are checked
+in CI.
 
 ### Model against transistors
 
@@ -126,26 +134,29 @@ says what is open and why.
 
 ## Run time
 
-CPU of each bench at one corner, from the runs named in the results table (ngspice and Python
-user time, with 8 workers on the machine):
+CPU of each bench at one corner (ngspice and Python user time, with 8 workers on the machine). The
+`loop`, `settle` and `model` figures are from the CI run of commit f66262f (loop run 39), the
+`logic` figure from the same run, the others from the CI run of f830cd1, whose
+benches are unchanged since apart from the varactor cell:
 
 | Bench | CPU a corner | Of which the block fit |
 |---|---|---|
-| `loop` (tt only) | 2898 s | 530 s |
-| `settle` | 1380 to 1697 s | 535 to 776 s |
-| `logic` (tt only) | 1216 s | about 560 s |
-| `model` | 697 to 885 s | 540 to 738 s |
-| `vco` | 671 s at tt (926 to 1371 s before the start-up cases were judged on the swing) | |
+| `loop` (tt only) | 2862 s | 462 s |
+| `settle` | 1581 to 2078 s | 466 to 727 s |
+| `logic` (tt only) | about 1490 s | 471 s |
+| `model` | 638 to 871 s | 498 to 739 s |
+| `vco` | 671 s at tt | |
 | `vco_temp` (two temperatures) | 333 to 347 s | |
 | `stress` (three temperatures) | 639 to 650 s | |
 | `lockdet` (three temperatures) | about 150 s | |
 | `pump` (three temperatures) | about 20 s | |
 
 The block fit is over its budget of about 5 CPU minutes a corner, mostly for the VCO's frequency
-table (about 330 s) and start-up run (about 120 s), and CI takes longer than 45 minutes, as the
-`loop` bench alone runs for about 40 minutes. Both stand in `signoff/pending`. The CI run of
-2026-12-22 on a clean clone of f830cd1 took 3521 s (59 minutes) of wall on this 8-core machine:
-the sign-off's spec runs 2420 s and its planted faults 1082 s.
+table (240 to 460 s) and start-up run (about 100 s), and CI takes longer than 45 minutes, as the
+`loop` bench alone runs for about 45 minutes (its locked run is one ngspice process of about
+1950 CPU seconds). Both stand in `signoff/pending`. The CI run of f66262f spent 3165 s in its spec runs alone (it
+was stopped in its fault checks to rerun CI on the logic bench's fix); the CI run of f830cd1 took
+3521 s in all.
 
 ## Repository
 

@@ -86,3 +86,4 @@ Scratch runs used the run folders of the CI run of that commit (header, cells an
 | 36 | Scratch: the vctrl node's impedance at tt with the filter, the idle pump from the bias cell, the monitor and the varactor cell (taps on 0.992 V); run 35's model step rerun with its C2 | C2 fits as 2.30 pF (1.61 pF for the filter alone; R 9953 Ohm, C1 24.21 pF, 2.4 % worst): vctrl's own decay after each pump pulse in run 35 is 20 ns, which 2.2 pF gives. With C2 = 2.30 pF the model's error on run 35's transistors is 23.86 % | seconds |
 | 37 | `signoff sim ... settle --corner tt` as run 35, with the fit's filter run on vctrl as the loop loads it (filter, idle pump from the bias cell, monitor, varactor cell on the tank's DC from the VCO table, 0.9967 V) | settled 1, count_error 0, sign_ok 1; model_error_pct 24.08 (unmet; best so far). C2 2.294 pF, R 9952 Ohm, C1 24.21 pF, fit_mid_ratio 0.855. The transistors' vctrl still rises to 50.4 mV against the model's 40.5 mV while their phase errors agree: from the filter's two node voltages the transistors put 2 to 7 fC more charge on vctrl each cycle than 400 uA times the phase error, growing with vctrl's deviation; its source is not found yet | fit 452 s, settling run 223 s, chain passes 167 and 163 s, ten cycles 351 s, bench 1426 s |
 | 38 | `signoff sim ... model --corner tt` with the changes of runs 35 and 37 | lock_time 12.663 us, phase_margin 56.93 deg, bandwidth 2.601 MHz (met; 12.79, 61.87 and 2.87 in CI): the 0.7 pF that the pump, monitor and varactor add to C2 costs about 5 deg of margin | fit 454 s |
+| 39 | `settle` and `loop` benches in the CI run of commit f66262f (`.ci/run` on a clean clone, empty HOME; the run was stopped in its fault checks to rerun CI on the logic bench's fix, so its spec figures are recorded here) | settle: settled 1, count_error 0, sign_ok 1 at tt, ss and ff; model_error_pct 24.08, 20.95 and 13.23 (30.36, 13.74 and 19.33 in the CI run of f830cd1): better at tt and ff, worse at ss. loop (tt): locked 1 at the fourth pause, 127 cycles after the step (-7.41 ppm and -6.28 ps over the last 50 cycles), power 26.70 mW, model_error_pct 25.23 (42.58 before); the model settles in 79 cycles. The spec runs took 3165 s of wall (2420 s before): the loop bench ran 45 minutes, its two 80 ns chain passes 364 s of CPU and its locked run 1951 s | settle 1581, 1889 and 2078 s; loop 2862 s (fit 462 s) |

@@ -1,16 +1,16 @@
-# Sign-off table, CI run of 2026-12-22
+# Sign-off table, CI run of commit f66262f (2026-12-22)
 
-Generated: copied unchanged from `build/signoff/pll/spec/table.md`, which `signoff run signoff/pll.toml` wrote in the CI run (`.ci/run`, empty HOME) on a clean clone of commit f830cd1 on 2026-12-22. Verdict of that run: SIGNOFF OPEN (spec 29 of 44 items passed in 2420 s, goals 0 of 1, lock 2 of 2; faults below). Every measured figure is from the schematic (no layout is extracted); the lock time, phase margin and bandwidth rows are the model fitted at each corner to the schematics.
+Generated: copied unchanged from `build/signoff/pll/spec/table.md`, which `signoff run signoff/pll.toml` wrote in the CI run (`.ci/run`, empty HOME) on a clean clone of commit f66262f on 2026-12-22. Its spec runs ended FAIL (28 of 44 items in 3165 s): `logic_bench` missed with one failed check (logic run 8), besides the rows that `signoff/pending` lists. The run was stopped in its fault checks to rerun CI on the logic bench's fix, so it has no verdict. Every measured figure is from the schematic (no layout is extracted); the lock time, phase margin and bandwidth rows are the model fitted at each corner to the schematics.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| VCO lowest frequency, highest band, control at the window's low end | at most 4.9 | 4.6793 | GHz | ff | 4.3983 | 4.6793 | met on the schematic |
-| VCO highest frequency, lowest band, control at the window's high end | at least 5.1 | 5.287 | GHz | ss | 5.287 | 5.5375 | met on the schematic |
-| Smallest overlap of two adjacent bands | at least 10 | 54.52 | MHz | ss | 54.52 | 121.12 | met on the schematic |
-| Largest voltage across any two terminals of any device, at 1.89 V supply, at both ends of the temperature range and at room temperature | at most 1.95 | 1.9203 | V | ss temp=125 vdd=1.89 | 1.9029 | 1.9203 | met on the schematic |
-| Lock from reset, band search included (model) | at most 20 | 13.134 | us | ff | 12.663 | 13.134 | met on the schematic |
-| Loop phase margin, worst band (model) | at least 45 | 58.91 | deg | ss | 58.91 | 61.87 | met on the schematic |
-| Loop bandwidth, each band (model) | at least 2, at most 4.5 | 2.264 | MHz | ff | 2.264 | 3.27 | met on the schematic (stretch) |
+| VCO lowest frequency, highest band, control at the window's low end | at most 4.9 | 4.6809 | GHz | ff | 4.4005 | 4.6809 | met on the schematic |
+| VCO highest frequency, lowest band, control at the window's high end | at least 5.1 | 5.2915 | GHz | ss | 5.2915 | 5.5386 | met on the schematic |
+| Smallest overlap of two adjacent bands | at least 10 | 53.587 | MHz | ss | 53.587 | 119.92 | met on the schematic |
+| Largest voltage across any two terminals of any device, at 1.89 V supply, at both ends of the temperature range and at room temperature | at most 1.95 | 1.9204 | V | ss temp=125 vdd=1.89 | 1.9029 | 1.9204 | met on the schematic |
+| Lock from reset, band search included (model) | at most 20 | 12.663 | us | tt | 12.663 | 12.663 | met on the schematic |
+| Loop phase margin, worst band (model) | at least 45 | 54.12 | deg | ss | 54.12 | 56.93 | met on the schematic |
+| Loop bandwidth, each band (model) | at least 2, at most 4.5 | 2.266 | MHz | ff | 2.266 | 2.893 | met on the schematic (stretch) |
 | Integrated jitter on I, 10 kHz to 50 MHz (model estimate) | at most 1.5 |  | ps |  |  |  | not measured |
 | Integrated jitter on I, stretch (model estimate) | at most 1.1 |  | ps |  |  |  | not measured (stretch) |
 | Closed-loop phase noise on I at 1 MHz offset (model estimate) | no limit |  | dBc/Hz |  |  |  | not measured (stretch) |
@@ -28,13 +28,13 @@ Generated: copied unchanged from `build/signoff/pll/spec/table.md`, which `signo
 | Largest I/Q trim step between adjacent codes | at most 0.5 |  | deg |  |  |  | not measured |
 | Smaller of the two trim reaches either side of the mid code | at least 6 |  | deg |  |  |  | not measured |
 | Whole transistor loop reaches and holds lock from preset codes with a phase error | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
-| Model against the whole transistor loop, phase step response | at most 20 | 42.58 | % | tt | 42.58 | 42.58 | missed on the schematic |
-| Analog power of the locked loop at typical | at most 36 | 26.704 | mW | tt | 26.704 | 26.704 | met on the schematic |
+| Model against the whole transistor loop, phase step response | at most 20 | 25.23 | % | tt | 25.23 | 25.23 | missed on the schematic |
+| Analog power of the locked loop at typical | at most 36 | 26.696 | mW | tt | 26.696 | 26.696 | met on the schematic |
 | Settling run, behavioural VCO and dividers fitted at the corner, settles from preset codes with a phase error | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
 | Ten reference cycles on transistors started in lock give the right count | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | Ten reference cycles on transistors give a correction of the right sign | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
-| Model against transistors on the phase step response | at most 20 | 30.36 | % | tt | 13.74 | 30.36 | missed on the schematic |
-| Self-checking logic bench around the model, failed checks | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| Model against transistors on the phase step response | at most 20 | 24.08 | % | tt | 13.23 | 24.08 | missed on the schematic |
+| Self-checking logic bench around the model, failed checks | at most 0 | 1 |  | tt | 1 | 1 | missed on the schematic |
 | Outputs unknown after reset in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | Routing and DRC violations of the logic's stock OpenROAD flow | at most 0 |  |  |  |  |  | not measured |
 | Worst setup slack at slow and fast, 5% derate | at least 0 |  | ns |  |  |  | not measured |
@@ -53,6 +53,6 @@ Generated: copied unchanged from `build/signoff/pll/spec/table.md`, which `signo
 | Lock detector reads no phase_ok, feedback stopped | at most 0 | 0 |  | tt temp=-40 | 0 | 0 | met on the schematic |
 | Lock detector's sample after the end of the in-lock pump pulse | at least 100 | 290.5 | ps | ff temp=-40 | 290.5 | 516.6 | met on the schematic |
 | Static phase offset of the phase detector and pump at the window centre | at least -20, at most 20 | -7.85 | ps | tt temp=-40 | -7.85 | 0.63 | met on the schematic |
-| VCO lowest frequency, band 15 at the window bottom, at both temperature ends | at most 4.9 | 4.679 | GHz | ff temp=-40 | 4.3986 | 4.679 | met on the schematic |
-| VCO highest frequency, band 0 at the window top, at both temperature ends | at least 5.1 | 5.2902 | GHz | ss temp=-40 | 5.2902 | 5.5374 | met on the schematic |
+| VCO lowest frequency, band 15 at the window bottom, at both temperature ends | at most 4.9 | 4.6806 | GHz | ff temp=-40 | 4.4003 | 4.6806 | met on the schematic |
+| VCO highest frequency, band 0 at the window top, at both temperature ends | at least 5.1 | 5.2896 | GHz | ss temp=-40 | 5.2896 | 5.5384 | met on the schematic |
 | Band 15 starts from enable at the window bottom with coil Q 10, at both temperature ends | at least 1 | 1 |  | tt temp=-40 | 1 | 1 | met on the schematic |
