@@ -29,7 +29,7 @@ Every transistor figure below comes from a schematic simulation in ngspice with 
 estimated wire loads (no layout is drawn yet). Model figures come from the behavioural model fitted
 at that corner to the same schematics. All come from the CI sign-off run of commit f66262f
 (`.ci/run` on a clean clone, `signoff run signoff/pll.toml`; loop run 39), except the logic rows,
-which come from the CI run of 55eb682 that carries the logic bench's fix (logic run 8), and the
+which come from the CI run of 55eb682 that carries the logic bench's fix (logic run 9), and the
 pump and lock detector rows, whose benches have not changed since the CI run of f830cd1. The
 table of that run is kept in `runs/signoff.md`. The run records in `runs/` describe the benches'
 earlier runs.
@@ -143,7 +143,7 @@ benches are unchanged since apart from the varactor cell:
 |---|---|---|
 | `loop` (tt only) | 2862 s | 462 s |
 | `settle` | 1581 to 2078 s | 466 to 727 s |
-| `logic` (tt only) | about 1490 s | 471 s |
+| `logic` (tt only) | about 1520 s | 497 s |
 | `model` | 638 to 871 s | 498 to 739 s |
 | `vco` | 671 s at tt | |
 | `vco_temp` (two temperatures) | 333 to 347 s | |

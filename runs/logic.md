@@ -48,6 +48,7 @@ after `make -j4 netlists osdi cosim` there. CPU is the run's user time.
 | 6 | c672a33 (case decks four at a time, judged in case order) | `unknown_outputs = 0`, `failures = 0`, `cases = 18`, `checks = 161`; rows `logic_bench` and `logic_reset` met. The release phases are those of run 4, and `fit_vco_startup` is 191 ns again. Wall 738 s: the reset test and fit 9.4 min (16:43:23 to 16:52:47), the 18 case decks 2.9 min, against about 10.7 min one after another in run 4. The machine carried three other benches' runs meanwhile | 1216 s (19.2 min user, 1.1 min system) |
 | 7 | c672a33 with `tests/faults/cal_chop_sense.patch` applied to a copy, `make -j4 netlists osdi cosim` there, after run 6 | `failures = 6` of 161 checks in 18 cases, row `logic_bench` missed: the same six checks as run 5. `unknown_outputs = 0`. Wall 730 s: the reset test and fit 9.2 min (16:57:16 to 17:06:25), the case decks 3.0 min, beside other benches' runs (load about 7) | 1210 s (19.1 min user, 1.1 min system) |
 | 8 | f66262f (the model's tuning curve as two parabolas with the measured centre gain), the logic bench of the CI run of that commit (`.ci/run` on a clean clone, empty HOME) | `unknown_outputs = 0`, `failures = 1` of 161 checks in 18 cases, row `logic_bench` missed: `slow_slip.railed_setup` read the feedback -0.002% from the reference where the case is set for -0.10%. The bench's `band_frequency` still drew the bands as straight lines, so the oscillator's scale that should leave the forced band 0.1% short at the rail left it able to lock. It now takes the model's curve from `loopgain.vco_point` (commit 55eb682) | 1020 s of case runs, fit 471 s |
+| 9 | 55eb682 (the bench's `band_frequency` on the model's curve), the logic bench of the CI run of that commit | `unknown_outputs = 0`, `failures = 0`, `cases = 18`, `checks = 161`; rows `logic_bench` and `logic_reset` met | 1025 s of case runs, fit 497 s |
 
 ## Reset test and lint
 
