@@ -27,12 +27,12 @@ the logic's flow come next; `signoff/pending` lists them.
 
 Every transistor figure below comes from a schematic simulation in ngspice with junction areas and
 estimated wire loads (no layout is drawn yet). Model figures come from the behavioural model fitted
-at that corner to the same schematics. All come from the CI sign-off run of commit f66262f
-(`.ci/run` on a clean clone, `signoff run signoff/pll.toml`; loop run 39), except the logic rows,
-which come from the CI run of 55eb682 that carries the logic bench's fix (logic run 9), and the
-pump and lock detector rows, whose benches have not changed since the CI run of f830cd1. The
-table of that run is kept in `runs/signoff.md`. The run records in `runs/` describe the benches'
-earlier runs.
+at that corner to the same schematics. All come from the CI sign-off run of commit 55eb682
+(`.ci/run` on a clean clone, `signoff run signoff/pll.toml`), whose whole table `runs/signoff.md`
+keeps. That run failed its fault check: the patch of `bank_drain_vdd` no longer applied after the
+varactor's instance line changed, and its context is corrected since (not yet rerun in CI). The
+CI run of f66262f before it gave the same figures except one failed logic check (logic
+runs 8 and 9, loop run 39). The run records in `runs/` describe the benches' earlier runs.
 
 | Row | Limit | tt | ss | ff | Bench | Source | Status |
 |---|---|---|---|---|---|---|---|
@@ -135,8 +135,8 @@ says what is open and why.
 ## Run time
 
 CPU of each bench at one corner (ngspice and Python user time, with 8 workers on the machine). The
-`loop`, `settle` and `model` figures are from the CI run of commit f66262f (loop run 39), the
-`logic` figure from the same run, the others from the CI run of f830cd1, whose
+`loop`, `settle` and `model` figures are from the CI run of commit f66262f (loop run 39, the same
+figures as the CI run of 55eb682), the `logic` figure from the CI run of 55eb682, the others from the CI run of f830cd1, whose
 benches are unchanged since apart from the varactor cell:
 
 | Bench | CPU a corner | Of which the block fit |
@@ -154,9 +154,9 @@ benches are unchanged since apart from the varactor cell:
 The block fit is over its budget of about 5 CPU minutes a corner, mostly for the VCO's frequency
 table (240 to 460 s) and start-up run (about 100 s), and CI takes longer than 45 minutes, as the
 `loop` bench alone runs for about 45 minutes (its locked run is one ngspice process of about
-1950 CPU seconds). Both stand in `signoff/pending`. The CI run of f66262f spent 3165 s in its spec runs alone (it
-was stopped in its fault checks to rerun CI on the logic bench's fix); the CI run of f830cd1 took
-3521 s in all.
+1950 CPU seconds). Both stand in `signoff/pending`. The CI run of 55eb682 took 4017 s of wall on this 8-core
+machine: the sign-off's spec runs 2992 s and its planted faults 1006 s (3521 s for the CI run of
+f830cd1).
 
 ## Repository
 

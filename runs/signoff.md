@@ -1,6 +1,6 @@
-# Sign-off table, CI run of commit f66262f (2026-12-22)
+# Sign-off table, CI run of commit 55eb682 (2026-12-22)
 
-Generated: copied unchanged from `build/signoff/pll/spec/table.md`, which `signoff run signoff/pll.toml` wrote in the CI run (`.ci/run`, empty HOME) on a clean clone of commit f66262f on 2026-12-22. Its spec runs ended FAIL (28 of 44 items in 3165 s): `logic_bench` missed with one failed check (logic run 8), besides the rows that `signoff/pending` lists. The run was stopped in its fault checks to rerun CI on the logic bench's fix, so it has no verdict. Every measured figure is from the schematic (no layout is extracted); the lock time, phase margin and bandwidth rows are the model fitted at each corner to the schematics.
+Generated: copied unchanged from `build/signoff/pll/spec/table.md`, which `signoff run signoff/pll.toml` wrote in the CI run (`.ci/run`, empty HOME) on a clean clone of commit 55eb682 on 2026-12-22 and 23. Verdict of that run: SIGNOFF FAIL (spec 29 of 44 items passed in 2992 s, goals 0 of 1, lock 2 of 2, faults 2 of 3 in 1006 s); `.ci/run` exited with 1, 4017 s of wall. The fault check failed because the patch of `bank_drain_vdd` no longer applied: its context in `circuits/vco.spice` held the varactor's instance line, which gained the `ctap` port in that commit. The patch's context is corrected after that run; CI has not been rerun on it. Every measured figure is from the schematic (no layout is extracted); the lock time, phase margin and bandwidth rows are the model fitted at each corner to the schematics.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -34,7 +34,7 @@ Generated: copied unchanged from `build/signoff/pll/spec/table.md`, which `signo
 | Ten reference cycles on transistors started in lock give the right count | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | Ten reference cycles on transistors give a correction of the right sign | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
 | Model against transistors on the phase step response | at most 20 | 24.08 | % | tt | 13.23 | 24.08 | missed on the schematic |
-| Self-checking logic bench around the model, failed checks | at most 0 | 1 |  | tt | 1 | 1 | missed on the schematic |
+| Self-checking logic bench around the model, failed checks | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | Outputs unknown after reset in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | Routing and DRC violations of the logic's stock OpenROAD flow | at most 0 |  |  |  |  |  | not measured |
 | Worst setup slack at slow and fast, 5% derate | at least 0 |  | ns |  |  |  | not measured |
