@@ -261,15 +261,21 @@ def tank_dc(folder, table):
     """The centre tap's DC over the end of the VCO table's run in the band nearest 5.0 GHz at the
     window centre, read from the table's own run file."""
     band = nearest_band(table)
-    path = Path(folder) / "vco_table" / f"b{band:02d}_c1.txt"
     try:
-        record = read_wrdata(str(path))
-        t = column(record, "time")
-        value = float(column(record, LAG_PRESETS["ctap"])[t >= t[-1] - 2e-9].mean())
+        value = end_state(folder, band, {"ctap": LAG_PRESETS["ctap"]})["ctap"]
     except ValueError as error:
         raise ValueError(f"fit: tank DC of band {band}: {error}") from None
     print(f"fit_tank_dc = {value:.4g}")
     return value
+
+
+def end_state(folder, band, nodes):
+    """Node voltages averaged over the last 2 ns of the VCO table's run of a band at the window
+    centre, read from the table's own run file."""
+    record = read_wrdata(str(Path(folder) / "vco_table" / f"b{band:02d}_c1.txt"))
+    t = column(record, "time")
+    tail = t >= t[-1] - 2e-9
+    return {name: float(column(record, node)[tail].mean()) for name, node in nodes.items()}
 
 
 def tap_swing(folder, table):
@@ -397,12 +403,8 @@ def lag_figures(still, stepped, step_at):
 
 def measure_lag(folder, vdd, table, controls):
     band = nearest_band(table)
-    path = Path(folder) / "vco_table" / f"b{band:02d}_c1.txt"
     try:
-        record = read_wrdata(str(path))
-        t = column(record, "time")
-        tail = t >= t[-1] - 2e-9
-        presets = {name: float(column(record, node)[tail].mean()) for name, node in LAG_PRESETS.items()}
+        presets = end_state(folder, band, LAG_PRESETS)
     except ValueError as error:
         raise ValueError(f"fit: end state of band {band}: {error}") from None
     parameters = {"vdd": vdd, "control": controls[1], "step": LAG_STEP, "step_at": LAG_AT, "step_edge": LAG_EDGE,
