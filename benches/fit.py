@@ -2,7 +2,6 @@
 
 import os
 import re
-import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -16,6 +15,7 @@ ROOT = HERE.parent
 sys.path.insert(0, str(HERE))
 
 import iqmeasure  # noqa: E402
+from parts import children_cpu, run_parts  # noqa: E402
 from measure import column, crossings, read_wrdata  # noqa: E402
 
 BANDS = 16
@@ -532,9 +532,17 @@ def pump_figures(folder, vdd, controls):
     return params
 
 
-def children_cpu():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
+def filter_figures(folder, vdd, table):
+    return measure_filter(folder, vdd, tank_dc(folder, table))
+
+
+def iq_figures_of(folder, vdd, table):
+    band, swing = tap_swing(folder, table)
+    print(f"fit_iq_band = {band}")
+    print(f"fit_iq_swing_v = {swing:.4g}")
+    figures, level = measure_iq(folder, vdd, swing)
+    figures.update(measure_comparator(folder, vdd, level))
+    return figures
 
 
 def fit(folder, vdd):
@@ -546,43 +554,26 @@ def fit(folder, vdd):
     params.update({f"fit_win_{name}": value for name, value in zip(WINDOW_NAMES, controls)})
     report(params, list(params))
 
-    figures = measure_monitor(folder, vdd)
-    params.update(figures)
-    report(params, figures)
-    cpu = {"own": children_cpu() - start}
-
-    for part, measure in (("pump", pump_figures), ("vco", vco_table_figures)):
-        before = children_cpu()
-        figures = measure(folder, vdd, controls)
-        cpu[part] = children_cpu() - before
+    # The parts of each step need nothing from each other and run at once; the second step reads
+    # the VCO table's run files.
+    cpu = dict.fromkeys(("own", "pump", "vco", "lag", "vco_startup"), 0.0)
+    first = run_parts({"monitor": (measure_monitor, (folder, vdd)),
+                       "pump": (pump_figures, (folder, vdd, controls)),
+                       "vco": (vco_table_figures, (folder, vdd, controls)),
+                       "vco_startup": (vco_startup_figures, (folder, vdd, controls))})
+    for part, (figures, seconds) in first.items():
+        cpu["own" if part == "monitor" else part] += seconds
         params.update(figures)
         report(params, figures)
 
-    before = children_cpu()
     table = [[params[f"fit_f_b{band}_{name}"] for name in WINDOW_NAMES] for band in range(BANDS)]
-    figures = measure_filter(folder, vdd, tank_dc(folder, table))
-    params.update(figures)
-    report(params, figures)
-    band, swing = tap_swing(folder, table)
-    print(f"fit_iq_band = {band}")
-    print(f"fit_iq_swing_v = {swing:.4g}")
-    figures, level = measure_iq(folder, vdd, swing)
-    figures.update(measure_comparator(folder, vdd, level))
-    params.update(figures)
-    report(params, figures)
-    cpu["own"] += children_cpu() - before
-
-    before = children_cpu()
-    figures = measure_lag(folder, vdd, table, controls)
-    cpu["lag"] = children_cpu() - before
-    params.update(figures)
-    report(params, figures)
-
-    before = children_cpu()
-    figures = vco_startup_figures(folder, vdd, controls)
-    cpu["vco_startup"] = children_cpu() - before
-    params.update(figures)
-    report(params, figures)
+    second = run_parts({"filter": (filter_figures, (folder, vdd, table)),
+                        "iq": (iq_figures_of, (folder, vdd, table)),
+                        "lag": (measure_lag, (folder, vdd, table, controls))})
+    for part, (figures, seconds) in second.items():
+        cpu["lag" if part == "lag" else "own"] += seconds
+        params.update(figures)
+        report(params, figures)
 
     write_params(folder, params)
     for part, seconds in cpu.items():

@@ -15,6 +15,7 @@ HERE = Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE))
 
 import loopgain  # noqa: E402
+from parts import run_parts  # noqa: E402
 from measure import LOCK_CYCLES, LOCK_PP_LIMIT, crossings, lock_figures, read_wrdata  # noqa: E402
 
 ROOT = HERE.parent
@@ -230,10 +231,12 @@ def bench(folder, vdd, params):
     folder = Path(folder)
     cpu = {}
     runs = {}
+    cold = {}
     for name, ppm in REF_ENDS:
         stop = NOMINAL_STOP if name == "nominal" else END_STOP
         case = {"ref_freq": REF_FREQ, "ref_ppm": ppm, "rst_at": RST_AT, "tstop": stop, "max_step": COLD_STEP}
-        waves, edges, cpu[name] = closed_run(folder, vdd, f"cold_{name}", case, stimulus(vdd))
+        cold[name] = (closed_run, (folder, vdd, f"cold_{name}", case, stimulus(vdd)))
+    for name, ((waves, edges, cpu[name]), _) in run_parts(cold).items():
         figures = cold_start_figures(waves, edges, vdd)
         runs[name] = figures
         if name == "nominal":

@@ -2,6 +2,7 @@
 """Device stress of the VCO and its divider load, from enable through the settled swing."""
 
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 HERE = Path(__file__).resolve().parent
@@ -23,7 +24,6 @@ def main():
     folder = Path(env("SIGNOFF_DIR"))
     vdd = float(env("SIGNOFF_VDD"))
     folder.mkdir(parents=True, exist_ok=True)
-    write_setup(folder)
 
     text = Path(env("SIGNOFF_NETLIST")).read_text() + "\n" + VCO.read_text()
     devices = [(path, nodes) for path, nodes in netlist_devices(text, DUT)
@@ -35,21 +35,29 @@ def main():
     cases = [(0, low), (0, top), (15, low), (15, top)]
     names = [f"stress_band{band:02d}_{control:.2f}" for band, control in cases]
     levels = [band_levels(band, vdd) for band, _ in cases]
-    lines = [".control",
-             f"set stress_nodes = ( {' '.join(nodes)} )",
-             f"set case_names = ( {' '.join(names)} )"]
-    for bit in range(4):
-        lines.append(f"set case_band{bit} = ( {' '.join(f'{level[bit]:g}' for level in levels)} )")
-    lines += [f"set case_control = ( {' '.join(f'{control:.4f}' for _, control in cases)} )",
-              f"set case_step = {STEP:g}", f"set case_stop = {RUN:g}", ".endc"]
-    (folder / "cases.spice").write_text("\n".join(lines) + "\n")
-    for name in names:
-        (folder / f"{name}.txt").unlink(missing_ok=True)
-    run_deck(folder, DECK, "stress")
+
+    # one ngspice run a case, at once
+    def run_case(index):
+        where = folder / f"case{index}"
+        where.mkdir(exist_ok=True)
+        write_setup(where)
+        band, control = cases[index]
+        lines = [".control",
+                 f"set stress_nodes = ( {' '.join(nodes)} )",
+                 f"set case_names = ( {names[index]} )"]
+        lines += [f"set case_band{bit} = ( {levels[index][bit]:g} )" for bit in range(4)]
+        lines += [f"set case_control = ( {control:.4f} )", f"set case_step = {STEP:g}", f"set case_stop = {RUN:g}",
+                  ".endc"]
+        (where / "cases.spice").write_text("\n".join(lines) + "\n")
+        (where / f"{names[index]}.txt").unlink(missing_ok=True)
+        run_deck(where, DECK, "stress")
+        return read_wrdata(where / f"{names[index]}.txt")
+
+    with ThreadPoolExecutor(max_workers=len(cases)) as pool:
+        records = list(pool.map(run_case, range(len(cases))))
 
     worst = (-1.0, None, None)
-    for name in names:
-        waves = read_wrdata(folder / f"{name}.txt")
+    for name, waves in zip(names, records):
         if waves["time"][-1] < 0.99 * RUN:
             raise ValueError(f"{name} stops at {waves['time'][-1]:.3g} s")
         found = terminal_stress(waves, devices)

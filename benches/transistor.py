@@ -16,6 +16,7 @@ sys.path.insert(0, str(HERE))
 from measure import (control_window, correction_sign, crossings, edge_count, lock_figures,  # noqa: E402
                      phase_error, read_wrdata, response_error, settling_time, step_response, supply_power,
                      LOCK_CYCLES)
+from parts import Part  # noqa: E402
 
 ROOT = HERE.parent
 REF_PERIOD = 6.4e-9
@@ -272,6 +273,13 @@ def settling_run(runner, folder, vdd, params, band):
     return figures["locked"]
 
 
+def settling_part(folder, vdd, params, band):
+    """The settling run in a process of its own: its runs' CPU."""
+    runner = Runner(folder)
+    settling_run(runner, folder, vdd, params, band)
+    return runner.cpu
+
+
 # whole transistor loop started in lock
 
 def start_in_lock(runner, folder, vdd, band, fitted, slope):
@@ -336,12 +344,12 @@ def start_in_lock(runner, folder, vdd, band, fitted, slope):
     return presets(vctrl, lift, nodes_at(vctrl)), fb, vctrl
 
 
-def locked_run(runner, folder, vdd, band, vctrl, slope, cycles, name, more_cycles=None):
-    """The whole transistor deck started in lock, the reference on the feedback edges of the chain pass
-    and stepped ahead by STEP at the first edge after them, for `cycles` cycles after the step. With
-    more_cycles(waves, first_edge), the run pauses there and goes on by CHECK_CYCLES while it says so,
-    to MAX_CYCLES at most."""
-    presets, fb, vctrl = start_in_lock(runner, folder, vdd, band, vctrl, slope)
+def locked_run(runner, vdd, band, start, cycles, name, more_cycles=None):
+    """The whole transistor deck started in lock (start_in_lock's presets and feedback edges), the
+    reference on the feedback edges of the chain pass and stepped ahead by STEP at the first edge after
+    them, for `cycles` cycles after the step. With more_cycles(waves, first_edge), the run pauses there
+    and goes on by CHECK_CYCLES while it says so, to MAX_CYCLES at most."""
+    presets, fb, vctrl = start
     stepped = fb[-1] + REF_PERIOD
 
     def stop_after(count):
@@ -458,11 +466,21 @@ def settle_bench(folder, vdd, params):
     print(f"lock_fit_vctrl_v = {fitted:.4f}")
     print(f"lock_slope_mhz_per_v = {slope * 1e-6:.1f}")
 
-    settling_run(runner, folder, vdd, params, band)
+    # The settling run and the model's ten cycles run beside the transistors' ten cycles
+    settling = Part(settling_part, folder, vdd, params, band)
+    ten_model = Part(model_response, folder, vdd, params, band, fitted, TEN, "ten_model")
+    try:
+        start = start_in_lock(runner, folder, vdd, band, fitted, slope)
+        waves, ref_edges, edge_times, errors, before, vctrl, _ = locked_run(runner, vdd, band, start, TEN,
+                                                                            "ten_cycles")
+    except ValueError:
+        settling.stop()
+        ten_model.stop()
+        raise
+    cpu, _ = settling.result()
+    runner.cpu.update(cpu)
+    (result, model_edges), _ = ten_model.result()
 
-    # ten cycles on transistors
-    waves, ref_edges, edge_times, errors, before, vctrl, _ = locked_run(runner, folder, vdd, band, fitted, slope,
-                                                                        TEN, "ten_cycles")
     count = edge_count(edges_of(waves, "v(fb)", vdd), ref_edges, TEN)
     print(f"feedback_count = {count}")
     print(f"count_error = {abs(count - TEN)}")
@@ -471,7 +489,6 @@ def settle_bench(folder, vdd, params):
     for cycle, gain in enumerate(tuning_gains(waves, ref_edges, TEN, vdd), start=1):
         print(f"ten_gain_c{cycle}_mhz_per_v = {gain * 1e-6:.1f}")
 
-    result, model_edges = model_response(folder, vdd, params, band, fitted, TEN, "ten_model")
     model = step_response(result["time"], result["vctrl_wave"], model_edges[:TEN + 1], REF_PERIOD)
     print(f"model_vctrl_deviation_max_mv = {np.abs(model).max() * 1e3:.3f}")
     print(f"model_error_pct = {response_error(deviation, model):.2f}")
@@ -499,12 +516,19 @@ def loop_bench(folder, vdd, params):
     print(f"lock_fit_vctrl_v = {fitted:.4f}")
     print(f"lock_slope_mhz_per_v = {slope * 1e-6:.1f}")
 
-    result, model_edges = model_response(folder, vdd, params, band, fitted, MODEL_CYCLES, "loop_model")
+    # the model's step response runs beside the chain passes
+    model_run = Part(model_response, folder, vdd, params, band, fitted, MODEL_CYCLES, "loop_model")
+    try:
+        start = start_in_lock(runner, folder, vdd, band, fitted, slope)
+    except ValueError:
+        model_run.stop()
+        raise
+    (result, model_edges), _ = model_run.result()
     cycles = model_cycles(result, model_edges)
     print(f"loop_model_cycles = {cycles}")
 
     waves, ref_edges, edge_times, errors, before, vctrl, cycles = locked_run(
-        runner, folder, vdd, band, fitted, slope, cycles, "loop",
+        runner, vdd, band, start, cycles, "loop",
         more_cycles=lambda waves, first_edge: still_settling(waves, first_edge, vdd))
     print(f"loop_cycles = {cycles}")
     time, ref, fb, vctrl_wave = waves["time"], waves["v(ref)"], waves["v(fb)"], waves["v(vctrl)"]

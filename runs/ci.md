@@ -1,0 +1,38 @@
+# CI time
+
+The attempts on CI's wall time (design review F8, `ci_time` in `signoff/pending`). Earlier attempts
+are in the loop record (benches ordered longest first, the others at nice 10, the VCO table and the
+logic cases in parallel processes, the transistor loop brought nearer the model).
+
+## Where the time goes
+
+Session of 2026-12-23, read from the run folders of the CI run of commit 55eb682 (4017 s of wall:
+spec runs 2992 s, planted faults 1006 s).
+
+- The sign-off starts its jobs in the order of the rows in the locked limits. The first eight were
+  the `vco` bench at three corners and five `stress` conditions; each `stress` job ran its four cases
+  in one ngspice process for about 3 minutes, so the `loop` job started 6.6 minutes after the spec
+  runs began and ended them 43 minutes later (fit 4 minutes, chain passes 7 minutes, locked run 31
+  minutes for 917 ns of the whole transistor deck).
+- The spec runs used about 17,400 s of CPU (`vco` about 2,100, `stress` 1,920, `vco_temp` 1,020,
+  `lockdet` 450, `pump` 60, `model` 2,250, `settle` 5,325, `loop` 2,729, `logic` 1,520), which is
+  36 minutes on 8 cores even if packed without a gap. The planted faults used about 5,700 s (the
+  `model` bench at three corners, the `logic` bench, `stress` at nine conditions), 12 minutes on 8
+  cores; in that run the sign-off started the `model` bench of the filter fault at ff only when its
+  ss run had ended. So CI cannot come under 45 minutes on this machine without cutting CPU, whatever
+  the order of the jobs.
+- The block fit runs in every `model`, `settle`, `loop` and `logic` job, twelve times in all, about
+  6,600 s of CPU.
+- The whole transistor deck costs about 2 CPU s a simulated ns, eight times the VCO tuning deck. It
+  holds 693 MOSFETs, of which the VCO, the dividers and the I/Q path hold 169; the rest are the phase
+  detector, lock detector, reference divider, pump, monitor, comparator and detector, which the
+  simulator evaluates at every 4 ps step like the rest.
+
+## Runs
+
+| Run | Set-up | Outcome | CPU |
+|---|---|---|---|
+| 1 | Scratch, tt: the locked run's folder from the CI run of 55eb682, stopped at 60 ns, with the kit's ngspice init file; the time step's ceiling at 4 ps (as the benches), 8 ps, 12 ps and 8 ps with reltol 2e-3. A first set without the init file, not comparable with CI, also tried Gear integration and a 20 ps ceiling | 4 ps reproduces the CI run's feedback edges exactly. 8 ps takes 89 s against 135 s, 12 ps 65 s, but the oscillator runs slower: the feedback edges fall 26 ps later each reference cycle at 8 ps (about 4,000 ppm) and 68 ps at 12 ps, trapezoidal integration's frequency error, which grows with the square of the step (about 0.13 % at 4 ps). A longer step would move every VCO figure and the lock point, so the step stays. reltol changed nothing (the step is at its ceiling). Gear was no faster than trapezoidal and shifted the frequency like an 8 ps step | 60 ns runs, 65 to 135 s each |
+| 2 | Scratch, the same deck with KLU in place of the Sparse solver | Aborts at 0.2 ns: the varactor model's charge expression overflows (cosh of 42,106) and the step shrinks to nothing at a bank switch's drain. On the VCO tuning deck KLU took 15.5 s against 16.0 s, so it was not pursued | seconds |
+| 3 | Scratch, the same deck with device bypass | Slower: stopped after 5 minutes, where the reference took 135 s | 300 s |
+| 4 | Parts of a bench that need nothing from each other run at once in forked processes (`benches/parts.py`): the fit's monitor, pump, VCO table and start-up, then its filter, I/Q with comparator, and lag; the `model` bench's three cold starts; the `settle` bench's settling run and the model's ten cycles beside the transistors' chain passes and ten cycles; the `loop` bench's model step beside its chain passes. `stress` runs its four cases in four processes. `signoff sim` at tt on the working tree, two or three benches at once | Same figures as the CI run of 55eb682 in every bench (`model`: lock_time 12.663 us, phase_margin 56.93 deg, cal code 16; `settle`: settled 1, count_error 0, sign_ok 1, model_error_pct 24.08; `stress`: 1.9055, 1.9086 and 1.9111 V). Wall: `stress` three temperatures in 1.4 minutes together (about 3 minutes each before), `model` 4.2 minutes (fit 3.3 minutes) with the `loop` bench's fit beside it, `settle` 20.5 minutes beside the `loop` bench. A first `model` run read cal_fail 1 because the working tree's d_cosim library predated the calibration change of commit bb0e156; after `make cosim` its figures equal CI's. The CPU is the same as before; only the wall is shorter | fit 462 to 472 s; `model` 612 s; `settle` 1610 s |
