@@ -17,6 +17,8 @@ HERE = Path(__file__).resolve().parent
 ROOT = HERE.parent
 sys.path.insert(0, str(HERE))
 
+from parts import workers  # noqa: E402
+
 DECK = HERE / "model_closed.sp"
 LIBRARY = ROOT / "build" / "cosim" / "pll_ctrl.so"
 RTL = ROOT / "rtl"
@@ -1016,7 +1018,7 @@ def main():
 
     # runs in parallel, judged in case order
     bench_cases = cases(params)
-    pool = ThreadPoolExecutor(max_workers=CASE_WORKERS)
+    pool = ThreadPoolExecutor(max_workers=workers(CASE_WORKERS))
     try:
         runs = [pool.submit(simulate_case, folder, case, params, vdd) for case in bench_cases]
         failures, checks, ran = judge_cases(bench_cases, runs, params, vdd)

@@ -3,6 +3,7 @@
 import contextlib
 import io
 import multiprocessing
+import os
 import resource
 import sys
 
@@ -12,24 +13,60 @@ def children_cpu():
     return usage.ru_utime + usage.ru_stime
 
 
-def _run(function, arguments, send):
+def spare_cores():
+    """Cores that the last minute's load leaves idle."""
+    return max(0, (os.cpu_count() or 1) - int(os.getloadavg()[0] + 0.5))
+
+
+def workers(wanted):
+    """How many of `wanted` runs a bench starts at once. A bench at normal priority takes them all.
+    One started at a lower priority takes only idle cores: when the sign-off's own jobs fill the
+    machine, more processes than cores slow every run (the whole loop's locked run took 2255 s of CPU
+    beside them, 1845 s without)."""
+    if os.nice(0) == 0:
+        return wanted
+    return max(1, min(wanted, spare_cores()))
+
+
+def _capture(function, arguments):
     printed = io.StringIO()
     before = children_cpu()
     try:
         with contextlib.redirect_stdout(printed):
             value = function(*arguments)
-        send.send(("value", value, printed.getvalue(), children_cpu() - before))
+        return "value", value, printed.getvalue(), children_cpu() - before
     except Exception as error:  # noqa: BLE001 - handed to the bench
-        send.send(("error", error, printed.getvalue(), children_cpu() - before))
+        return "error", error, printed.getvalue(), children_cpu() - before
+
+
+def _run(function, arguments, send):
+    try:
+        send.send(_capture(function, arguments))
     finally:
         send.close()
 
 
-class Part:
-    """One part in a forked process. What it prints is held back until the bench asks for its value,
-    so that figures from parts at once never share a line. Its CPU is that of the runs it started."""
+def _finish(kind, value, printed, cpu, exitcode=None):
+    sys.stdout.write(printed)
+    sys.stdout.flush()
+    if kind == "error":
+        raise value if value is not None else RuntimeError(
+            f"a bench part ended with exit code {exitcode} and no result")
+    return value, cpu
 
-    def __init__(self, function, *arguments):
+
+class Part:
+    """One part in a forked process, or in this one when `workers` gives no core to spare, in which
+    case it runs when its value is asked for. What it prints is held back until then, so that
+    figures from parts at once never share a line. Its CPU is that of the runs it started."""
+
+    def __init__(self, function, *arguments, fork=None):
+        self.function, self.arguments = function, arguments
+        self.process = None
+        if fork is None:
+            fork = workers(2) > 1
+        if not fork:
+            return
         context = multiprocessing.get_context("fork")
         # the fork copies what is still buffered
         sys.stdout.flush()
@@ -41,23 +78,34 @@ class Part:
 
     def result(self):
         """The part's value and CPU seconds, after printing what it printed; its error is raised here."""
+        if self.process is None:
+            return _finish(*_capture(self.function, self.arguments))
         try:
-            kind, value, printed, cpu = self.receive.recv()
+            outcome = self.receive.recv()
         except EOFError:
-            kind, value, printed, cpu = "error", None, "", 0.0
+            outcome = ("error", None, "", 0.0)
         finally:
             self.receive.close()
             self.process.join()
-        sys.stdout.write(printed)
-        sys.stdout.flush()
-        if kind == "error":
-            raise value if value is not None else RuntimeError(
-                f"a bench part ended with exit code {self.process.exitcode} and no result")
-        return value, cpu
+        return _finish(*outcome, exitcode=self.process.exitcode)
 
+    def result_quietly(self):
+        """As result, but returns what the part printed instead of printing it."""
+        try:
+            outcome = self.receive.recv()
+        except EOFError:
+            outcome = ("error", None, "", 0.0)
+        finally:
+            self.receive.close()
+            self.process.join()
+        if outcome[0] == "error":
+            _finish(*outcome, exitcode=self.process.exitcode)
+        return outcome[1:]
 
     def stop(self):
         """Ends the part at once, for a bench that fails before it needs the part's value."""
+        if self.process is None:
+            return
         if self.process.is_alive():
             self.process.terminate()
         self.process.join()
@@ -65,14 +113,23 @@ class Part:
 
 
 def run_parts(parts):
-    """{name: (function, arguments)} run at once; {name: (value, CPU s)} in the order given. Every part
-    ends before the first error is raised."""
-    started = {name: Part(function, *arguments) for name, (function, arguments) in parts.items()}
+    """{name: (function, arguments)} run at once, as many as `workers` gives; {name: (value, CPU s)}
+    in the order given. Every part ends before the first error is raised."""
+    items = list(parts.items())
+    count = workers(len(items))
+    forked = {name: Part(function, *arguments, fork=True) for name, (function, arguments) in items[:count - 1]}
+    # the other parts run here, one after another, beside the forked ones
+    outcomes = {name: _capture(function, arguments) for name, (function, arguments) in items[count - 1:]}
+    for name, part in forked.items():
+        try:
+            outcomes[name] = ("value", *part.result_quietly())
+        except Exception as failure:  # noqa: BLE001 - printed and raised in order below
+            outcomes[name] = ("error", failure, "", 0.0)
     done = {}
     error = None
-    for name, part in started.items():
+    for name, _ in items:
         try:
-            done[name] = part.result()
+            done[name] = _finish(*outcomes[name])
         except Exception as failure:  # noqa: BLE001 - every part ends first
             error = error or failure
     if error is not None:

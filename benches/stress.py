@@ -9,6 +9,7 @@ HERE = Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE))
 
 from measure import netlist_devices, read_wrdata, terminal_stress  # noqa: E402
+from parts import workers  # noqa: E402
 from vco import VCO, band_levels, env, run_deck, window, write_setup  # noqa: E402
 
 DECK = HERE / "stress.sp"
@@ -53,7 +54,7 @@ def main():
         run_deck(where, DECK, "stress")
         return read_wrdata(where / f"{names[index]}.txt")
 
-    with ThreadPoolExecutor(max_workers=len(cases)) as pool:
+    with ThreadPoolExecutor(max_workers=workers(len(cases))) as pool:
         records = list(pool.map(run_case, range(len(cases))))
 
     worst = (-1.0, None, None)

@@ -15,6 +15,7 @@ HERE = Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE))
 
 from measure import crossings, read_wrdata  # noqa: E402
+from parts import workers  # noqa: E402
 
 ROOT = HERE.parent
 VCO = ROOT / "circuits" / "vco.spice"
@@ -384,7 +385,7 @@ def vco_table(folder, vdd, controls, bands=range(BANDS)):
     def measure(index):
         return measure_points(folder / f"chain{index}", vdd, runs[index], controls)
 
-    with ThreadPoolExecutor(max_workers=len(runs)) as pool:
+    with ThreadPoolExecutor(max_workers=workers(len(runs))) as pool:
         results = list(pool.map(measure, range(len(runs))))
     freq = np.vstack([result[0] for result in results])
     drift = np.vstack([result[1] for result in results])

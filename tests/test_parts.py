@@ -46,3 +46,21 @@ def test_a_part_that_dies_is_an_error():
 
     with pytest.raises(RuntimeError, match="exit code 3"):
         parts.Part(die).result()
+
+
+def test_parts_run_here_in_order_when_no_core_is_spare(monkeypatch, capsys):
+    monkeypatch.setattr(parts, "workers", lambda wanted: 1)
+    done = parts.run_parts({"b": (square, (3,)), "a": (square, (4,))})
+    assert [value for value, _ in done.values()] == [9, 16]
+    assert capsys.readouterr().out.splitlines() == ["square_of = 3", "square_of = 4"]
+    deferred = parts.Part(square, 5, fork=False)
+    assert capsys.readouterr().out == ""
+    assert deferred.result()[0] == 25
+    assert capsys.readouterr().out == "square_of = 5\n"
+
+
+def test_some_parts_forked_and_the_rest_here(monkeypatch, capsys):
+    monkeypatch.setattr(parts, "workers", lambda wanted: 2)
+    with pytest.raises(ValueError, match="late"):
+        parts.run_parts({"one": (square, (2,)), "two": (broken, ("late",)), "three": (square, (3,))})
+    assert capsys.readouterr().out.splitlines() == ["square_of = 2", "broken_started = 1", "square_of = 3"]

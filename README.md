@@ -164,7 +164,7 @@ f830cd1).
 |---|---|
 | `circuits/` | One leaf cell a file: xschem schematics and symbols, the coil's SPICE model, and the `vco` and `pll_top` levels of instances |
 | `rtl/` | The control logic `pll_ctrl` in SystemVerilog, its Icarus reset test and its d_cosim wrapper |
-| `benches/` | The bench scripts and their ngspice decks, the block fit (`fit.py`), the model bench (`model.py`), the transistor loop benches (`transistor.py`), the logic bench (`logic.py`) and the measurement code (`measure.py`) |
+| `benches/` | The bench scripts and their ngspice decks, the block fit (`fit.py`), the model bench (`model.py`), the transistor loop benches (`transistor.py`), the logic bench (`logic.py`), the measurement code (`measure.py`) and the runner of a bench's independent parts (`parts.py`) |
 | `model/` | The behavioural model: Verilog-A oscillator with dividers, pump and filter, XSPICE phase detector, lock detector and I/Q path, and `pll_ctrl` through d_cosim |
 | `signoff/` | The sign-off configuration, the locked limits and the list of open items |
 | `tests/` | Unit tests, their cases, and planted faults |

@@ -1,6 +1,6 @@
-# Sign-off table, CI run of commit 55eb682 (2026-12-22)
+# Sign-off table, CI run of commit 64f1b95 (2026-12-23)
 
-Generated: copied unchanged from `build/signoff/pll/spec/table.md`, which `signoff run signoff/pll.toml` wrote in the CI run (`.ci/run`, empty HOME) on a clean clone of commit 55eb682 on 2026-12-22 and 23. Verdict of that run: SIGNOFF FAIL (spec 29 of 44 items passed in 2992 s, goals 0 of 1, lock 2 of 2, faults 2 of 3 in 1006 s); `.ci/run` exited with 1, 4017 s of wall. The fault check failed because the patch of `bank_drain_vdd` no longer applied: its context in `circuits/vco.spice` held the varactor's instance line, which gained the `ctap` port in that commit. The patch's context is corrected after that run; CI has not been rerun on it. Every measured figure is from the schematic (no layout is extracted); the lock time, phase margin and bandwidth rows are the model fitted at each corner to the schematics.
+Generated: copied unchanged from `build/signoff/pll/spec/table.md`, which `signoff run signoff/pll.toml` wrote in the CI run (`.ci/run`, empty HOME) on a clean clone of commit 64f1b95 on 2026-12-23. Verdict of that run: SIGNOFF OPEN (spec 29 of 44 items passed in 3383 s, goals 0 of 1, lock 2 of 2, faults 3 of 3 in 811 s); `.ci/run` exited with 0 after 4224 s of wall. Every figure equals the CI run of commit 55eb682; only the run time changed (runs, CI time). Every measured figure is from the schematic (no layout is extracted); the lock time, phase margin and bandwidth rows are the model fitted at each corner to the schematics.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
