@@ -205,7 +205,7 @@ it. The rest came from reading and hand calculation. Each finding now has a run 
      - moderate
      - The ``loop`` and ``settle`` benches start the phase step from the lock point with the
        oscillator's slow nodes preset to their settled values. The block fit is budgeted.
-     - CI wall time and each bench's CPU in the README. The fit still takes 452 to 739 s of CPU a corner and the ``loop`` bench 2862 s at tt (45 minutes of wall, loop run 39), so CI takes longer than 45 minutes (4017 s in the CI run of 55eb682, 3521 s in the CI run of f830cd1); both stand in ``signoff/pending`` with the attempts made.
+     - CI wall time and each bench's CPU in the README. The fit still takes 435 to 741 s of CPU a corner and the ``loop`` bench 2862 to 3213 s at tt (43 to 50 minutes of wall), so CI takes longer than 45 minutes (4549 s in the CI run of 0f343e7, 4224 s for 64f1b95, 4017 s for 55eb682). The benches use about 23,000 s of CPU, 48 minutes on 8 cores even without a gap, so their CPU must come down; running a bench's parts at once shortens a lone bench and not CI (runs, CI time). Both stand in ``signoff/pending`` with the attempts made.
    * - F9
      - The pump takes 100 to 130 ns to turn on, with the up source ahead of the sink, and kicks
        vctrl by about 0.45 V, which at ACQUIRE could trip the window flags.

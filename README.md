@@ -134,29 +134,34 @@ says what is open and why.
 
 ## Run time
 
-CPU of each bench at one corner (ngspice and Python user time, with 8 workers on the machine). The
-`loop`, `settle` and `model` figures are from the CI run of commit f66262f (loop run 39, the same
-figures as the CI run of 55eb682), the `logic` figure from the CI run of 55eb682, the others from the CI run of f830cd1, whose
-benches are unchanged since apart from the varactor cell:
+CPU of each bench at one corner (ngspice and Python user time) in the CI run of commit 0f343e7, with
+the sign-off's 8 workers on this 8-core machine; the `vco`, `vco_temp` and `stress` figures are from
+the CI run of f830cd1, whose benches differ since only in the varactor cell and in running parts at
+once:
 
 | Bench | CPU a corner | Of which the block fit |
 |---|---|---|
-| `loop` (tt only) | 2862 s | 462 s |
-| `settle` | 1581 to 2078 s | 466 to 727 s |
-| `logic` (tt only) | about 1520 s | 497 s |
-| `model` | 638 to 871 s | 498 to 739 s |
+| `loop` (tt only) | 3213 s | 435 s |
+| `settle` | 1657 to 2324 s | 456 to 741 s |
+| `logic` (tt only) | about 1510 s | 457 s |
+| `model` | 589 to 854 s | 445 to 715 s |
 | `vco` | 671 s at tt | |
 | `vco_temp` (two temperatures) | 333 to 347 s | |
 | `stress` (three temperatures) | 639 to 650 s | |
 | `lockdet` (three temperatures) | about 150 s | |
 | `pump` (three temperatures) | about 20 s | |
 
+A run's CPU grows with the machine's load: the `loop` bench's locked run took 1845 s alone or beside
+two other benches and 2255 to 2338 s in CI. A bench's independent parts (the fit's steps, the cold
+starts, the stress cases, the settling run beside the chain passes) run at once when the bench runs at
+normal priority or the machine has idle cores, and one after another otherwise (`benches/parts.py`).
+
 The block fit is over its budget of about 5 CPU minutes a corner, mostly for the VCO's frequency
-table (240 to 460 s) and start-up run (about 100 s), and CI takes longer than 45 minutes, as the
-`loop` bench alone runs for about 45 minutes (its locked run is one ngspice process of about
-1950 CPU seconds). Both stand in `signoff/pending`. The CI run of 55eb682 took 4017 s of wall on this 8-core
-machine: the sign-off's spec runs 2992 s and its planted faults 1006 s (3521 s for the CI run of
-f830cd1).
+table (225 to 460 s) and start-up run (about 105 s), and CI takes longer than 45 minutes: the benches
+use about 23,000 s of CPU, 48 minutes on 8 cores even without a gap, and the `loop` bench alone runs
+for 43 to 50 minutes (its locked run is one ngspice process). Both stand in `signoff/pending`, and the
+attempts are in the CI time record. The CI run of 0f343e7 took 4549 s of wall: the sign-off's spec
+runs 3306 s and its planted faults 1222 s (4224 s for 64f1b95, 4017 s for 55eb682).
 
 ## Repository
 

@@ -87,3 +87,4 @@ Scratch runs used the run folders of the CI run of that commit (header, cells an
 | 37 | `signoff sim ... settle --corner tt` as run 35, with the fit's filter run on vctrl as the loop loads it (filter, idle pump from the bias cell, monitor, varactor cell on the tank's DC from the VCO table, 0.9967 V) | settled 1, count_error 0, sign_ok 1; model_error_pct 24.08 (unmet; best so far). C2 2.294 pF, R 9952 Ohm, C1 24.21 pF, fit_mid_ratio 0.855. The transistors' vctrl still rises to 50.4 mV against the model's 40.5 mV while their phase errors agree: from the filter's two node voltages the transistors put 2 to 7 fC more charge on vctrl each cycle than 400 uA times the phase error, growing with vctrl's deviation; its source is not found yet | fit 452 s, settling run 223 s, chain passes 167 and 163 s, ten cycles 351 s, bench 1426 s |
 | 38 | `signoff sim ... model --corner tt` with the changes of runs 35 and 37 | lock_time 12.663 us, phase_margin 56.93 deg, bandwidth 2.601 MHz (met; 12.79, 61.87 and 2.87 in CI): the 0.7 pF that the pump, monitor and varactor add to C2 costs about 5 deg of margin | fit 454 s |
 | 39 | `settle` and `loop` benches in the CI run of commit f66262f (`.ci/run` on a clean clone, empty HOME; the run was stopped in its fault checks to rerun CI on the logic bench's fix, so its spec figures are recorded here) | settle: settled 1, count_error 0, sign_ok 1 at tt, ss and ff; model_error_pct 24.08, 20.95 and 13.23 (30.36, 13.74 and 19.33 in the CI run of f830cd1): better at tt and ff, worse at ss. loop (tt): locked 1 at the fourth pause, 127 cycles after the step (-7.41 ppm and -6.28 ps over the last 50 cycles), power 26.70 mW, model_error_pct 25.23 (42.58 before); the model settles in 79 cycles. The spec runs took 3165 s of wall (2420 s before): the loop bench ran 45 minutes, its two 80 ns chain passes 364 s of CPU and its locked run 1951 s | settle 1581, 1889 and 2078 s; loop 2862 s (fit 462 s) |
+| 40 | Scratch, tt, session of 2026-12-23: the `settle` bench's ten-cycle deck from a `signoff sim` run of commit 64f1b95's benches (same presets and reference), with zero-volt sources in a copy of `pll_top` between vctrl and the pump, the filter, the monitor and the VCO's varactor cell, and the pump's idle node and its two source nodes saved; the charge into each in every reference cycle | Before the step the pump gives 0.7 to 1.0 fC a cycle where 400 uA times the phase error (-2.2 to -3.0 ps) is -0.9 to -1.2 fC, and the varactor cell gives back 1.5 fC a cycle (about 0.23 uA). After the 100 ps step the pump's charge is 38.4 fC against 38.7 fC in the first cycle and then runs ahead of 400 uA times the error: 36.5 against 32.9 fC in the fourth cycle and 26.1 against 21.4 fC in the ninth, 1.7 to 2.8 fC beyond its offset in lock. Over the same cycles the idle node's offset from vctrl goes from 8.0 to 14.6 mV and back to 10.7 mV, and the pump's source nodes move about 40 mV (src_p from 351 to 308 mV above vctrl, src_n from 220 to 260 mV below) and recover over more than ten cycles. So the extra charge is the pump's own: its internal nodes lag a moving vctrl, which the model's pump, with a static idle offset, does not have. Not yet made part of the model or the design | 480 s each (two runs, the first lost its currents to a wrong vector name) |

@@ -1,6 +1,6 @@
-# Sign-off table, CI run of commit 64f1b95 (2026-12-23)
+# Sign-off table, CI run of commit 0f343e7 (2026-12-23)
 
-Generated: copied unchanged from `build/signoff/pll/spec/table.md`, which `signoff run signoff/pll.toml` wrote in the CI run (`.ci/run`, empty HOME) on a clean clone of commit 64f1b95 on 2026-12-23. Verdict of that run: SIGNOFF OPEN (spec 29 of 44 items passed in 3383 s, goals 0 of 1, lock 2 of 2, faults 3 of 3 in 811 s); `.ci/run` exited with 0 after 4224 s of wall. Every figure equals the CI run of commit 55eb682; only the run time changed (runs, CI time). Every measured figure is from the schematic (no layout is extracted); the lock time, phase margin and bandwidth rows are the model fitted at each corner to the schematics.
+Generated: copied unchanged from `build/signoff/pll/spec/table.md`, which `signoff run signoff/pll.toml` wrote in the CI run (`.ci/run`, empty HOME) on a clean clone of commit 0f343e7 on 2026-12-23. Verdict of that run: SIGNOFF OPEN (spec 29 of 44 items passed in 3306 s, goals 0 of 1, lock 2 of 2, faults 3 of 3 in 1222 s); `.ci/run` exited with 0 after 4549 s of wall. Every figure equals the CI runs of commits 55eb682 and 64f1b95; only the run time changed (runs, CI time). Every measured figure is from the schematic (no layout is extracted); the lock time, phase margin and bandwidth rows are the model fitted at each corner to the schematics.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
