@@ -10,5 +10,5 @@ Two checks broke on copies of what had changed (CI runs of f66262f and 55eb682, 
 - The planted fault `bank_drain_vdd` patches `circuits/vco.spice`, and its context held the
   varactor's instance line, which gained the `ctap` port. The patch stopped applying and the fault
   check failed. Fix: the patch's context line; the fault itself is unchanged, and a stress run on a
-  patched copy at ff, 125 C still reads 2.713 V against 1.95. The whole fault check has not been
-  rerun in CI since.
+  patched copy at ff, 125 C still reads 2.713 V against 1.95. The CI runs of 64f1b95 and
+  0f343e7 caught all three planted faults again.
