@@ -10,7 +10,8 @@ Cause, from a scratch run of the ten-cycle deck with zero-volt sources on every 
 14.6 mV one cycle after the step) and its two source nodes move about 40 mV and take more than ten
 cycles to recover, and the pump gives a further 1.7 to 2.8 fC a cycle. The model's pump takes its
 idle offset from DC points, so it has none of this. The filter, the monitor and the varactor cell
-take what the pump gives, and the varactor cell's own 0.23 uA does not change with the step.
+take what the pump gives; the varactor cell takes about 0.4 to 0.7 pF times vctrl's change in each
+cycle, on top of the 0.23 uA it gives back in lock.
 
 Fix, not yet made: either give the model's pump the measured lag (a charge per pulse that follows
 vctrl's rate of change, fitted from a pump run with vctrl stepped), or widen the idle amplifier's
