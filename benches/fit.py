@@ -55,6 +55,16 @@ LAG_WORST_PS = 1.0
 LAG_PRESETS = {"ctap": "v(xvco.ctap)", "vgb": "v(xvco.xcore.vgb)", "ctl": "v(xvco.xcore.ctl)",
                "ci": "v(xvco.xcore.ci)"}
 
+# Run folder of the VCO table and the index of its window-centre control: the whole table's, or the
+# centres-only run of a lock-band fit
+TABLE_RECORD = ("vco_table", 1)
+CENTRES_RECORD = ("vco_centres", 0)
+LOCK_ENDS = "vco_lock"
+
+# What each bench's fit measures. The settle and loop benches read the band centres, the lock band's
+# curve, the pump, the filter and the tuning lag; the model and logic benches read all of it.
+SCOPES = ("all", "lock")
+
 # Comparator run: auto-zero for three cycles of clk_cfg, then a differential ramp of 2 mV over 40
 # decisions, driven through a copy of the averager's last stage
 CMP_PERIOD = 12.8e-9
@@ -254,25 +264,33 @@ def iq_figures(waves, windows):
 
 
 def nearest_band(table):
-    return int(np.argmin(np.abs(np.asarray(table)[:, 1] - CLOCK)))
+    """The band whose frequency at the window centre is nearest 5.0 GHz; a table of one column holds
+    the centres alone."""
+    table = np.asarray(table)
+    return int(np.argmin(np.abs(table[:, 1 if table.shape[1] > 1 else 0] - CLOCK)))
 
 
-def tank_dc(folder, table):
+def tank_dc(folder, table, record=TABLE_RECORD):
     """The centre tap's DC over the end of the VCO table's run in the band nearest 5.0 GHz at the
     window centre, read from the table's own run file."""
     band = nearest_band(table)
     try:
-        value = end_state(folder, band, {"ctap": LAG_PRESETS["ctap"]})["ctap"]
+        value = end_state(folder, band, {"ctap": LAG_PRESETS["ctap"]}, record)["ctap"]
     except ValueError as error:
         raise ValueError(f"fit: tank DC of band {band}: {error}") from None
     print(f"fit_tank_dc = {value:.4g}")
     return value
 
 
-def end_state(folder, band, nodes):
+def record_path(folder, band, record=TABLE_RECORD):
+    name, control = record
+    return Path(folder) / name / f"b{band:02d}_c{control}.txt"
+
+
+def end_state(folder, band, nodes, record=TABLE_RECORD):
     """Node voltages averaged over the last 2 ns of the VCO table's run of a band at the window
     centre, read from the table's own run file."""
-    record = read_wrdata(str(Path(folder) / "vco_table" / f"b{band:02d}_c1.txt"))
+    record = read_wrdata(str(record_path(folder, band, record)))
     t = column(record, "time")
     tail = t >= t[-1] - 2e-9
     return {name: float(column(record, node)[tail].mean()) for name, node in nodes.items()}
@@ -282,7 +300,7 @@ def tap_swing(folder, table):
     """Differential peak swing at the taps over the end of the VCO table's run in the band nearest
     5.0 GHz at the window centre. The table's own run files are read, so no VCO run is repeated."""
     band = nearest_band(table)
-    path = Path(folder) / "vco_table" / f"b{band:02d}_c1.txt"
+    path = record_path(folder, band)
     try:
         waves = read_wrdata(str(path))
         t = column(waves, "time")
@@ -401,10 +419,10 @@ def lag_figures(still, stepped, step_at):
             "long": long, "worst_ps": worst}
 
 
-def measure_lag(folder, vdd, table, controls):
-    band = nearest_band(table)
+def lag_run(folder, vdd, band, controls, record=TABLE_RECORD):
+    """The tuning lag of a band at the window centre, from its end state in the VCO table's run."""
     try:
-        presets = end_state(folder, band, LAG_PRESETS)
+        presets = end_state(folder, band, LAG_PRESETS, record)
     except ValueError as error:
         raise ValueError(f"fit: end state of band {band}: {error}") from None
     parameters = {"vdd": vdd, "control": controls[1], "step": LAG_STEP, "step_at": LAG_AT, "step_edge": LAG_EDGE,
@@ -422,15 +440,26 @@ def measure_lag(folder, vdd, table, controls):
     print(f"fit_lag_kvco = {figures['gain']:.6g}")
     print(f"fit_lag_long_share = {figures['long_share']:.4g}")
     print(f"fit_lag_worst_ps = {figures['worst_ps']:.3g}")
-    # The settled gain at the window centre against the band's mean slope over the window: the
-    # tuning curve is flatter at its centre than at its ends, which three points alone can't show
-    chord = (table[band][2] - table[band][0]) / (controls[2] - controls[0])
+    return figures
+
+
+def lag_params(figures, band, ends, controls):
+    """The lag shares and the settled centre gain against the band's mean slope over the window
+    (ends: its frequencies at the low and high end). The tuning curve is flatter at its centre than
+    at its ends, which three points alone can't show."""
+    chord = (ends[1] - ends[0]) / (controls[2] - controls[0])
     ratio = figures["gain"] / chord if chord > 0 else float("nan")
     if not MID_RATIO_RANGE[0] <= ratio <= MID_RATIO_RANGE[1]:
         raise ValueError(f"fit: centre gain {figures['gain'] * 1e-6:.1f} MHz/V is {ratio:.3g} times band "
                          f"{band}'s mean slope {chord * 1e-6:.1f} MHz/V, outside {MID_RATIO_RANGE}")
     return {"fit_lag_fast": figures["fast"], "fit_lag_short": figures["short_share"],
             "fit_lag_tau_short": figures["short"], "fit_lag_tau_long": figures["long"], "fit_mid_ratio": ratio}
+
+
+def measure_lag(folder, vdd, table, controls):
+    band = nearest_band(table)
+    figures = lag_run(folder, vdd, band, controls)
+    return lag_params(figures, band, (table[band][0], table[band][2]), controls)
 
 
 # comparator
@@ -483,10 +512,10 @@ def report(params, names):
     sys.stdout.flush()
 
 
-def outside(function, folder, *arguments):
+def outside(function, folder, *arguments, **options):
     """A measurement of another bench, with its failure named as the fit's."""
     try:
-        return function(folder, *arguments)
+        return function(folder, *arguments, **options)
     except ValueError as error:
         raise ValueError(f"fit: {function.__module__}.{function.__name__} in {folder}: {error}") from None
 
@@ -502,6 +531,28 @@ def vco_table_figures(folder, vdd, controls):
             params[f"fit_f_b{band}_{name}"] = finite(f"band {band} at {controls[position]:.3f} V",
                                                      table[band, position], positive=True)
     return params
+
+
+def vco_centre_figures(folder, vdd, controls):
+    """Every band at the window centre alone, for a lock-band fit."""
+    import vco
+    centres = np.asarray(outside(vco.vco_table, folder, vdd, [controls[1]], name=CENTRES_RECORD[0]), dtype=float)
+    if centres.shape != (BANDS, 1):
+        raise ValueError(f"fit: vco_table gave shape {centres.shape} for the centres, expected {(BANDS, 1)}")
+    return {f"fit_f_b{band}_mid": finite(f"band {band} at {controls[1]:.3f} V", centres[band, 0], positive=True)
+            for band in range(BANDS)}
+
+
+def lock_end_figures(folder, vdd, controls, band):
+    """The lock band at the window's two ends."""
+    import vco
+    ends = np.asarray(outside(vco.vco_table, folder, vdd, [controls[0], controls[2]], bands=[band],
+                              name=LOCK_ENDS), dtype=float)
+    if ends.shape != (1, 2):
+        raise ValueError(f"fit: vco_table gave shape {ends.shape} for band {band}'s ends, expected (1, 2)")
+    return {f"fit_f_b{band}_{name}": finite(f"band {band} at {controls[position]:.3f} V", ends[0, index],
+                                             positive=True)
+            for index, (position, name) in enumerate(((0, "lo"), (2, "hi")))}
 
 
 def vco_startup_figures(folder, vdd, controls):
@@ -532,8 +583,8 @@ def pump_figures(folder, vdd, controls):
     return params
 
 
-def filter_figures(folder, vdd, table):
-    return measure_filter(folder, vdd, tank_dc(folder, table))
+def filter_figures(folder, vdd, table, record=TABLE_RECORD):
+    return measure_filter(folder, vdd, tank_dc(folder, table, record))
 
 
 def iq_figures_of(folder, vdd, table):
@@ -545,7 +596,12 @@ def iq_figures_of(folder, vdd, table):
     return figures
 
 
-def fit(folder, vdd):
+def fit(folder, vdd, scope="all"):
+    """The model's parameters at the corner, written to folder/fit.spice. scope "lock" measures only
+    what the settle and loop benches read: the band centres, the lock band's curve, the pump with the
+    phase detector's timing, the filter and the tuning lag."""
+    if scope not in SCOPES:
+        raise ValueError(f"fit: scope {scope!r} is not one of {SCOPES}")
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     start = children_cpu()
@@ -553,27 +609,48 @@ def fit(folder, vdd):
     params = {"fit_vdd": float(vdd)}
     params.update({f"fit_win_{name}": value for name, value in zip(WINDOW_NAMES, controls)})
     report(params, list(params))
+    cpu = dict.fromkeys(("own", "pump", "vco", "lag") + (("vco_startup",) if scope == "all" else ()), 0.0)
+
+    def take(results, kinds):
+        for part, (figures, seconds) in results.items():
+            cpu[kinds.get(part, "own")] += seconds
+            params.update(figures)
+            report(params, figures)
 
     # The parts of each step need nothing from each other and run at once; the second step reads
     # the VCO table's run files.
-    cpu = dict.fromkeys(("own", "pump", "vco", "lag", "vco_startup"), 0.0)
-    first = run_parts({"monitor": (measure_monitor, (folder, vdd)),
-                       "pump": (pump_figures, (folder, vdd, controls)),
-                       "vco": (vco_table_figures, (folder, vdd, controls)),
-                       "vco_startup": (vco_startup_figures, (folder, vdd, controls))})
-    for part, (figures, seconds) in first.items():
-        cpu["own" if part == "monitor" else part] += seconds
-        params.update(figures)
-        report(params, figures)
-
-    table = [[params[f"fit_f_b{band}_{name}"] for name in WINDOW_NAMES] for band in range(BANDS)]
-    second = run_parts({"filter": (filter_figures, (folder, vdd, table)),
+    if scope == "all":
+        take(run_parts({"monitor": (measure_monitor, (folder, vdd)),
+                        "pump": (pump_figures, (folder, vdd, controls)),
+                        "vco": (vco_table_figures, (folder, vdd, controls)),
+                        "vco_startup": (vco_startup_figures, (folder, vdd, controls))}),
+             {"pump": "pump", "vco": "vco", "vco_startup": "vco_startup"})
+        table = [[params[f"fit_f_b{band}_{name}"] for name in WINDOW_NAMES] for band in range(BANDS)]
+        take(run_parts({"filter": (filter_figures, (folder, vdd, table)),
                         "iq": (iq_figures_of, (folder, vdd, table)),
-                        "lag": (measure_lag, (folder, vdd, table, controls))})
-    for part, (figures, seconds) in second.items():
-        cpu["lag" if part == "lag" else "own"] += seconds
+                        "lag": (measure_lag, (folder, vdd, table, controls))}),
+             {"lag": "lag"})
+    else:
+        take(run_parts({"pump": (pump_figures, (folder, vdd, controls)),
+                        "vco": (vco_centre_figures, (folder, vdd, controls))}),
+             {"pump": "pump", "vco": "vco"})
+        centres = [[params[f"fit_f_b{band}_mid"]] for band in range(BANDS)]
+        band = nearest_band(centres)
+        params["fit_lock_band"] = band
+        report(params, ["fit_lock_band"])
+        results = run_parts({"ends": (lock_end_figures, (folder, vdd, controls, band)),
+                             "filter": (filter_figures, (folder, vdd, centres, CENTRES_RECORD)),
+                             "lag": (lag_run, (folder, vdd, band, controls, CENTRES_RECORD))})
+        lag, cpu_lag = results.pop("lag")
+        cpu["lag"] += cpu_lag
+        take(results, {"ends": "vco"})
+        figures = lag_params(lag, band, (params[f"fit_f_b{band}_lo"], params[f"fit_f_b{band}_hi"]), controls)
         params.update(figures)
         report(params, figures)
+        # the lock band's curve under names of its own, for the lock-band model files
+        lock = {f"fit_f_lock_{name}": params[f"fit_f_b{band}_{name}"] for name in WINDOW_NAMES}
+        params.update(lock)
+        report(params, lock)
 
     write_params(folder, params)
     for part, seconds in cpu.items():

@@ -202,6 +202,12 @@ def phase_step(folder, vdd, params, band, vctrl0, step_s, cycles, name):
         fail(f"phase step {step_s} s is not within a quarter period")
     frequency, _ = loopgain.vco_point(params, band, vctrl0)
     feedback = frequency / DIVIDER
+    # A lock-band fit holds one band's curve, which its own deck runs
+    deck = "model_step.sp"
+    if "fit_lock_band" in params:
+        if int(band) != int(params["fit_lock_band"]):
+            fail(f"a phase step in band {band} from a fit of band {int(params['fit_lock_band'])} alone")
+        deck = "model_lock_step.sp"
 
     # Both clocks high at t = 0 and rising together at three quarters of a period; the reference's
     # jump sits in its low half before that
@@ -210,7 +216,7 @@ def phase_step(folder, vdd, params, band, vctrl0, step_s, cycles, name):
     case.update(vinit=vctrl0, fb_phase0=(360.0 * (1 - first * feedback)) % 360.0, ref_freq=REF_FREQ,
                 ref_phase0=first, ref_jump_at=first - REF_PERIOD / 4, ref_jump_s=step_s,
                 tstop=first + (cycles + 0.5) * REF_PERIOD, max_step=STEP_STEP)
-    where, cpu = simulate(folder, "model_step.sp", name, case)
+    where, cpu = simulate(folder, deck, name, case)
     waves = read_wrdata(where / "step.txt")
 
     t = waves["time"]

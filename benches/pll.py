@@ -16,7 +16,7 @@ def main():
         sys.exit(f"pll: usage: pll.py {'|'.join(benches)}")
     folder = Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
-    params = fit.fit(folder, vdd)
+    params = fit.fit(folder, vdd, scope="all" if sys.argv[1] == "model" else "lock")
 
     if sys.argv[1] == "model":
         import model

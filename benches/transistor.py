@@ -80,7 +80,9 @@ def lock_point(params, vdd, target=TARGET):
 
     low, centre, high = (params[f"fit_win_{end}"] for end in ("lo", "mid", "hi"))
     best = None
-    for band in range(16):
+    # a lock-band fit has chosen its band from the centres, and holds that band's curve alone
+    bands = [int(params["fit_lock_band"])] if "fit_lock_band" in params else range(16)
+    for band in bands:
         for start, stop in ((low, centre), (centre, high)):
             below = loopgain.vco_point(params, band, start)[0] - target
             above = loopgain.vco_point(params, band, stop)[0] - target
@@ -117,7 +119,9 @@ def trim_bits(code):
 def setup_text(folder, with_model):
     lines = ["* run set-up", f'.include "{os.environ["SIGNOFF_HEADER"]}"', f'.include "{os.environ["SIGNOFF_NETLIST"]}"']
     if with_model:
-        lines += [f'.include "{folder / "fit.spice"}"', f'.include "{ROOT / "model" / "vcodiv.spice"}"',
+        fitted = folder / "fit.spice"
+        oscillator = "vcodiv_lock.spice" if "fit_lock_band=" in fitted.read_text() else "vcodiv.spice"
+        lines += [f'.include "{fitted}"', f'.include "{ROOT / "model" / oscillator}"',
                   ".control", f"pre_osdi {ROOT / 'build' / 'osdi' / 'vcodiv.osdi'}", ".endc"]
     else:
         lines += [f'.include "{ROOT / "circuits" / "vco.spice"}"', f'.include "{ROOT / "circuits" / "pll_top.spice"}"']

@@ -294,10 +294,12 @@ def write_tank(path, swing, frequency=5.0e9, stop=12e-9, ctap=1.0):
 def stand_ins(monkeypatch, table=None, controls=CONTROLS, startup=12e-9):
     vco = types.ModuleType("vco")
 
-    def vco_table(folder, vdd, points):
-        frequencies = np.add.outer(5.5e9 - 60e6 * np.arange(16), 150e6 * (np.array(points) - 0.85))
-        for band in range(16):
-            write_tank(folder / "vco_table" / f"b{band:02d}_c1.txt", 0.5 + 0.01 * band)
+    def vco_table(folder, vdd, points, bands=range(16), name="vco_table"):
+        bands = list(bands)
+        frequencies = np.add.outer(5.5e9 - 60e6 * np.array(bands), 150e6 * (np.array(points) - 0.85))
+        for band in bands:
+            for index in range(len(points)):
+                write_tank(folder / name / f"b{band:02d}_c{index}.txt", 0.5 + 0.01 * band, ctap=0.9 + 0.01 * band)
         return frequencies if table is None else table
 
     vco.vco_table = vco_table
@@ -376,3 +378,40 @@ def test_fit_names_a_failed_outside_measurement(monkeypatch, tmp_path):
     with pytest.raises(ValueError, match=r"vco_startup in .*: the tank does not start"):
         fit.fit(tmp_path, VDD)
     assert not (tmp_path / "fit.spice").exists()
+
+
+# lock-band fit for the settle and loop benches
+
+def test_lock_fit_measures_the_centres_and_the_lock_band(monkeypatch, tmp_path, capsys):
+    stand_ins(monkeypatch)
+
+    def lag_run(folder, vdd, band, controls, record):
+        assert (band, record) == (8, fit.CENTRES_RECORD)
+        return {"gain": 0.86 * 150e6, "fast": 0.45, "short_share": 0.25, "short": 15e-9, "long": 70e-9}
+
+    monkeypatch.setattr(fit, "lag_run", lag_run)
+    params = fit.fit(tmp_path, VDD, scope="lock")
+
+    # The stand-in table writes a record for each band and control that it is asked for. At 5.5 GHz
+    # less 60 MHz a band, band 8 sits at 5.02 GHz, the nearest to 5.0, and its centre tap ends at 0.99 V.
+    assert sorted(path.name for path in (tmp_path / "vco_centres").iterdir()) == \
+        [f"b{band:02d}_c0.txt" for band in range(16)]
+    assert sorted(path.name for path in (tmp_path / "vco_lock").iterdir()) == ["b08_c0.txt", "b08_c1.txt"]
+    assert not (tmp_path / "vco_table").exists()
+    assert params["fit_lock_band"] == 8
+    assert float(re.search(r"^fit_tank_dc = (\S+)$", capsys.readouterr().out, re.MULTILINE)[1]) == pytest.approx(0.99)
+    assert params["fit_f_b8_lo"] == pytest.approx(5.02e9 - 75e6)
+    assert params["fit_f_lock_hi"] == pytest.approx(5.02e9 + 75e6)
+    assert params["fit_f_lock_mid"] == params["fit_f_b8_mid"]
+    assert params["fit_mid_ratio"] == pytest.approx(0.86)
+    assert all(f"fit_f_b{band}_mid" in params for band in range(16))
+    assert not any(f"fit_f_b{band}_{end}" in params for band in range(16) if band != 8 for end in ("lo", "hi"))
+    for absent in ("fit_vco_startup", "fit_iq_mid", "fit_cmp_offset", "fit_vc_low"):
+        assert absent not in params
+    written = dict(re.findall(r"^\.param (\w+)=(\S+)$", (tmp_path / "fit.spice").read_text(), re.MULTILINE))
+    assert set(written) == set(params)
+
+
+def test_fit_refuses_an_unknown_scope(tmp_path):
+    with pytest.raises(ValueError, match="scope"):
+        fit.fit(tmp_path, VDD, scope="centres")

@@ -49,6 +49,17 @@ def test_lock_point_falling_curve():
     assert (band, slope) == (6, pytest.approx(-150e6))
 
 
+def test_lock_point_of_a_lock_band_fit():
+    # band 7's curve alone, with the other bands' centres: the band is the fit's, even where band 6
+    # would meet the target nearer the centre
+    params = {key: value for key, value in table(centre=5.0e9 + 20e6).items()
+              if key.endswith("_mid") or key.startswith("fit_f_b7_") or not key.startswith("fit_f_")}
+    params["fit_lock_band"] = 7
+    band, vctrl, slope = lock_point(params, VDD)
+    assert (band, slope) == (7, pytest.approx(150e6))
+    assert vctrl == pytest.approx(0.85 + 40e6 / 150e6)
+
+
 def test_lock_point_out_of_reach():
     with pytest.raises(ValueError, match="no band of the fitted table reaches"):
         lock_point(table(centre=6.0e9, step=10e6), VDD)
