@@ -135,3 +135,15 @@ From model runs 11, 13, 15 and 16 (schematic; the band nearest 5.0 GHz at the wi
 At ss and 125 C only a sixth of the gain follows vctrl at once and a third comes with over 100 ns, longer than the record after the step, so the long part is only roughly known there. Run 15, a scratch set up from run 13's folder after it stopped, wrote the same lag setup file as run 13, yet its lag records differ from the first point on. Run 18, on the tree, gave run 13's figures again, and a repeat of run 15's lag deck gave run 15's file again, so ngspice is repeatable here and the scratch copy's inputs must have differed in a way we could not trace (run 13's folder was emptied by the next run). The ss row of the table to trust is run 13's.
 
 The fit's CPU without the VCO table and start-up (VCO functions) is 95 to 135 s a corner: own decks 26 to 29 s in the scratch runs and 39.5, 64.0 and 59.9 s in runs 18, 17 and 20 (a repeat of run 17's I/Q and comparator decks alone took 13.2 and 10.1 s, so the rest of run 17's figure is unexplained, perhaps the load of the other workers on shared cores; filter 0.3 s, monitor 3 s), pump and lock detector 12 to 16 s (the lock case now runs once for both the reset pulse and the sample delay, 6 to 7 s less), lag 49 to 62 s. The VCO start-up took 68 to 115 s and the VCO table 312 to 338 s in runs 17 and 18 (5 to 8 min in runs 10, 13 and 14), so the whole fit took 582 s at tt, 540 s at ss and 738 s at ff (run 20, VCO table 494 s), over the 5 minutes mostly in the VCO table.
+
+## Each bench's fit measures what it reads
+
+Session of 2026-12-23. The `settle` and `loop` benches now fit the lock band alone (`fit.fit` with
+scope `lock`): every band at the window centre, the band nearest 5.0 GHz there at both window ends,
+the pump with the phase detector's and lock detector's timing, the filter and the tuning lag. They
+read no start-up, monitor, I/Q or comparator figure, and their model decks (`model/vcodiv_lock.spice`,
+`benches/model_lock_step.sp`) leave those out. The `model` and `logic` benches keep the whole fit.
+
+| Run | Set-up | Outcome | CPU |
+|---|---|---|---|
+| 21 | `signoff sim signoff/pll.toml settle --corner tt` on commit b259a5d, VCO table still as point runs (four chains of four bands at the centre, then one chain for the lock band's two ends), beside four other benches | Lock band 6 (as before), fit_mid_ratio 0.857, lag shares 0.484 at once, 0.331 with 4.0 ns, 0.186 with 40.8 ns. Settle rows as in the CI run of 0f343e7: settled 1, count_error 0, sign_ok 1, model_error_pct 24.09 (24.08 before) | fit 162.5 s (VCO 101.8, lag 51.1, pump and lock detector 8.9, filter 0.6), where the whole fit took 456 s at tt; bench 1034 s (1657 s before) |
