@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""Logic bench: the Icarus reset test, then pll_ctrl through d_cosim around the fitted model."""
+"""Logic bench: the Icarus reset test and unit benches, then pll_ctrl through d_cosim around the
+fitted model."""
 
 import os
 import re
@@ -23,6 +24,9 @@ DECK = HERE / "model_closed.sp"
 LIBRARY = ROOT / "build" / "cosim" / "pll_ctrl.so"
 RTL = ROOT / "rtl"
 RESET_BENCH = RTL / "tb" / "pll_ctrl_reset_tb.sv"
+
+# Icarus unit benches: name, bench and the modules it tests
+UNIT_BENCHES = [("lock_monitor", RTL / "tb" / "lock_monitor_tb.sv", [RTL / "lock_monitor.sv"])]
 
 # Logic timing, as set by the parameters of rtl/pll_ctrl.sv and rtl/sequencer.sv
 FREF = 156.25e6
@@ -128,6 +132,83 @@ def reset_test(folder):
         if line.startswith("reset_tb unknown output"):
             print(f"logic: {line}", file=sys.stderr)
     return reset_unknowns(run.stdout)
+
+
+# unit benches
+
+def unit_results(text, name):
+    """Checks of a unit bench from its printout, as (number of checks, names that failed). Every
+    line of the bench must parse, and its summary must agree with its check lines."""
+    prefix = f"{name}_tb "
+    passed, failed, summary = [], [], []
+    for line in text.splitlines():
+        if not line.startswith(prefix):
+            continue
+        body = line[len(prefix):].rstrip()
+        if match := re.fullmatch(r"check (\S+) pass", body):
+            passed.append(match.group(1))
+        elif match := re.fullmatch(r"check (\S+) FAIL\b.*", body):
+            failed.append(match.group(1))
+        elif match := re.fullmatch(r"checks (\d+) failures (\d+)", body):
+            summary.append((int(match.group(1)), int(match.group(2))))
+        else:
+            raise BenchError(f"{name} bench: unparsed line {line!r}")
+    names = passed + failed
+    if len(summary) != 1:
+        raise BenchError(f"{name} bench: no single summary in its output")
+    if not names:
+        raise BenchError(f"{name} bench: no check ran")
+    if len(set(names)) != len(names):
+        raise BenchError(f"{name} bench: a check printed twice")
+    if summary[0] != (len(names), len(failed)):
+        raise BenchError(f"{name} bench: summary {summary[0]} against {len(names)} checks and "
+                         f"{len(failed)} failures printed")
+    return len(names), failed
+
+
+def unit_bench(folder, name, bench, sources):
+    """Compile and run one Icarus unit bench, returning (checks, failed check names)."""
+    work = Path(folder) / "unit"
+    work.mkdir(parents=True, exist_ok=True)
+    for tool in ("iverilog", "vvp"):
+        if shutil.which(tool) is None:
+            raise BenchError(f"{name} bench: {tool} is not installed")
+    for path in (bench, *sources):
+        if not Path(path).is_file():
+            raise BenchError(f"{name} bench: no file {path}")
+    image = work / f"{name}.vvp"
+    build = subprocess.run(["iverilog", "-g2012", "-o", str(image), str(bench), *map(str, sources)],
+                           capture_output=True, text=True)
+    (work / f"{name}.iverilog.log").write_text(build.stdout + build.stderr)
+    if build.returncode != 0:
+        raise BenchError(f"{name} bench: iverilog failed: {build.stderr.strip()[-500:]}")
+    run = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True, cwd=work)
+    (work / f"{name}.vvp.log").write_text(run.stdout + run.stderr)
+    if run.returncode != 0:
+        raise BenchError(f"{name} bench: vvp exited with {run.returncode}")
+    for line in run.stdout.splitlines():
+        if " FAIL " in line:
+            print(f"logic: {line}", file=sys.stderr)
+    return unit_results(run.stdout, name)
+
+
+def unit_benches(folder, benches=None):
+    """Every unit bench, as (checks, failure names, errors). A bench that cannot build, run or be
+    read counts as one failed check and one error."""
+    checks, failures, errors = 0, [], []
+    for name, bench, sources in UNIT_BENCHES if benches is None else benches:
+        try:
+            count, failed = unit_bench(folder, name, bench, sources)
+        except BenchError as error:
+            checks += 1
+            failures.append(f"{name}.run")
+            errors.append(str(error))
+            print(f"logic: FAIL {name}.run: {error}", file=sys.stderr)
+            continue
+        checks += count
+        failures += [f"{name}.{check}" for check in failed]
+        print(f"logic: {name} bench: {count} checks, {len(failed)} failed", file=sys.stderr)
+    return checks, failures, errors
 
 
 # waveforms
@@ -1011,6 +1092,9 @@ def main():
         print(f"logic: {error}", file=sys.stderr)
     sys.stdout.flush()
 
+    unit_checks, unit_failures, unit_errors = unit_benches(folder)
+    broken += unit_errors
+
     import fit
     params = fit.fit(folder, vdd)
     if not LIBRARY.is_file():
@@ -1024,6 +1108,8 @@ def main():
         failures, checks, ran = judge_cases(bench_cases, runs, params, vdd)
     finally:
         pool.shutdown(wait=True, cancel_futures=True)
+    failures = unit_failures + failures
+    checks += unit_checks
 
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"logic: {ran} cases ran, CPU of the runs {cpu.ru_utime + cpu.ru_stime:.0f} s", file=sys.stderr)

@@ -1,12 +1,12 @@
 SHELL := /bin/bash
-# pll_ctrl: d_cosim library, synthesis check and reset test
+# pll_ctrl: d_cosim library, synthesis check, reset test and unit benches
 ROOT := $(abspath $(CURDIR)/..)
 BUILD := $(ROOT)/build
 SOURCES := $(wildcard $(CURDIR)/*.sv)
 WRAPPER := $(CURDIR)/cosim/pll_ctrl.v
 VLNGGEN := $(dir $(shell command -v ngspice))../share/ngspice/scripts/vlnggen
 
-.PHONY: cosim lint synth reset
+.PHONY: cosim lint synth reset unit
 
 cosim: $(BUILD)/cosim/pll_ctrl.so
 
@@ -34,3 +34,10 @@ reset:
 	mkdir -p $(BUILD)/reset
 	iverilog -g2012 -o $(BUILD)/reset/reset.vvp $(CURDIR)/tb/pll_ctrl_reset_tb.sv $(SOURCES)
 	vvp -n $(BUILD)/reset/reset.vvp
+
+# Each unit bench prints one line a check and a summary, which must show no failure
+unit:
+	mkdir -p $(BUILD)/unit
+	iverilog -g2012 -o $(BUILD)/unit/lock_monitor.vvp $(CURDIR)/tb/lock_monitor_tb.sv $(CURDIR)/lock_monitor.sv
+	vvp -n $(BUILD)/unit/lock_monitor.vvp | tee $(BUILD)/unit/lock_monitor.log
+	grep -q '^lock_monitor_tb checks [1-9][0-9]* failures 0$$' $(BUILD)/unit/lock_monitor.log

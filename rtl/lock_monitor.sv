@@ -1,7 +1,9 @@
 // Lock and loss-of-lock watch on phase_ok, the window flags and the feedback count.
 // phase_ok is a level that lock_det renews once a reference cycle, and clk_cfg runs at
 // half the reference, so we sample it on both clk_cfg edges to see every reference
-// cycle. The run of good cycles declares lock, and a run of misses, a window flag or
+// cycle. Each rising edge takes the falling-edge sample and then its own, in that order,
+// and counts misses one sample at a time, so a run of misses is seen whichever edge it
+// starts on. The run of good cycles declares lock, and a run of misses, a window flag or
 // a cumulative feedback count drift declares its loss once watch is high. The drift
 // adds up every window's count error from the moment watch rises, so a slip too slow
 // to show in one window still accumulates.
@@ -25,12 +27,14 @@ module lock_monitor #(
     output logic signed [7:0]      drift
 );
     localparam logic [8:0] DRIFT_LAST = 9'(DRIFT_CYCLES - 1);
-    localparam logic [2:0] MISS_MAX   = 3'(MISS_LIMIT);
+    localparam int         MISS_WIDTH = $clog2(MISS_LIMIT + 1);
+    localparam logic [MISS_WIDTH-1:0] MISS_MAX = MISS_WIDTH'(MISS_LIMIT);
     localparam logic signed [COUNT_WIDTH:0] EXPECT = (COUNT_WIDTH + 1)'(DRIFT_EXPECT);
 
     logic rise_meta, rise_sync;
     logic fall_meta, fall_sync, fall_late;
-    logic [2:0] misses;
+    logic [MISS_WIDTH-1:0] misses, misses_older, misses_newer;
+    logic miss_run;
     logic [8:0] drift_timer;
     logic [COUNT_WIDTH-1:0] drift_base;
     logic signed [COUNT_WIDTH:0] window_error;
@@ -65,31 +69,32 @@ module lock_monitor #(
         else fall_late <= fall_sync;
     end
 
-    // Runs of good and missed reference cycles
+    // Runs of good reference cycles
     always_ff @(posedge clk or negedge reset_n) begin
         if (!reset_n) begin
             run_length <= '0;
-            misses     <= '0;
         end else begin
             case ({fall_late, rise_sync})
-                2'b11: begin
-                    run_length <= (run_length >= 9'd510) ? 9'd511 : run_length + 9'd2;
-                    misses     <= '0;
-                end
-                2'b01: begin
-                    run_length <= 9'd1;
-                    misses     <= '0;
-                end
-                2'b10: begin
-                    run_length <= '0;
-                    misses     <= 3'd1;
-                end
-                default: begin
-                    run_length <= '0;
-                    misses     <= (misses >= 3'd6) ? 3'd7 : misses + 3'd2;
-                end
+                2'b11:   run_length <= (run_length >= 9'd510) ? 9'd511 : run_length + 9'd2;
+                2'b01:   run_length <= 9'd1;
+                default: run_length <= '0;
             endcase
             if (!run_enable) run_length <= '0;
+        end
+    end
+
+    // Misses one sample at a time, the older sample first. A run that reaches the limit on
+    // the older sample is flagged even when the newer one is good again.
+    assign misses_older = next_misses(misses, fall_late);
+    assign misses_newer = next_misses(misses_older, rise_sync);
+
+    always_ff @(posedge clk or negedge reset_n) begin
+        if (!reset_n) begin
+            misses   <= '0;
+            miss_run <= 1'b0;
+        end else begin
+            misses   <= misses_newer;
+            miss_run <= (misses_older == MISS_MAX) || (misses_newer == MISS_MAX);
         end
     end
 
@@ -121,5 +126,11 @@ module lock_monitor #(
     assign drift_lost = (tolerance != 4'd0)
         && ((drift_sum >= $signed({6'b0, tolerance})) || (drift_sum <= -$signed({6'b0, tolerance})));
 
-    assign lost = watch && ((misses >= MISS_MAX) || vc_low || vc_high || drift_lost);
+    assign lost = watch && (miss_run || vc_low || vc_high || drift_lost);
+
+    function automatic logic [MISS_WIDTH-1:0] next_misses(input logic [MISS_WIDTH-1:0] count,
+                                                          input logic ok);
+        if (ok) return '0;
+        return (count == MISS_MAX) ? MISS_MAX : count + 1'b1;
+    endfunction
 endmodule
