@@ -72,18 +72,26 @@ JUDGE_FROM = 50e-9
 # detector's window, which covers the 4 missed cycles and the synchronizers
 LOCK_GRACE_CYCLES = 20
 
+# locked must fall within this many reference cycles of the fourth missed phase_ok in a row: two
+# synchronizer flops, the monitor's flag and the sequencer's flop, each a clk_cfg cycle
+MISS_REACTION_CYCLES = 12
+
 # Case settings: the railed loop's shortfall and the slow slip, both at a top rail this far below
-# the supply, the I/Q error that no code can trim, the detector offset for the chopped
-# search (input-referred, deg) and the code of the forced case
+# the supply, the lock level of those two cases below the supply and the time of their reference
+# step, the I/Q error that no code can trim, the detector offset for the chopped search
+# (input-referred, deg) and the code of the forced case
 SHORT = 0.004
 SLIP = 0.001
 RAIL_MARGIN = 0.005
+LOCK_BELOW_RAIL = 0.15
+STEP_AT = 6e-6
 CAL_FAIL_EXTRA = 12.0
 DET_OFFSET = 2.0
 FORCED_CODE = 5
 
-# Stimulus edges and register write timing
+# Stimulus edges and register write timing, and the reference's first rising edge in the deck
 EDGE = 100e-12
+REF_FIRST = 1e-9
 WRITE_SETUP = 10e-9
 WRITE_PULSE = 20e-9
 RESET_AT = 100e-9
@@ -326,6 +334,18 @@ def false_lock_edges(times, errors, locked_runs, window, grace_cycles=LOCK_GRACE
     return np.asarray(bad)
 
 
+def miss_run_time(ref_edges, phase_ok_runs, after, stop, misses=4, period=1 / FREF):
+    """Time at which phase_ok, read half a reference period after each reference edge later than
+    after, first reads low on misses edges in a row, or None if it never does before stop."""
+    reads = np.asarray(ref_edges, dtype=float) + 0.5 * period
+    run = 0
+    for read in reads[(reads > after + 0.5 * period) & (reads < stop)]:
+        run = 0 if value_at(phase_ok_runs, read) else run + 1
+        if run == misses:
+            return read
+    return None
+
+
 # fitted model
 
 def band_frequency(params, band, vctrl, scale=1.0):
@@ -459,6 +479,9 @@ class Case:
     ref_jump_s: float = 0.0
     ref_stop_at: float = 0.0
     ref_stop_s: float = 0.0
+    ref_step_at: float = 0.0
+    ref_step: float = 0.0
+    flags_held: tuple = ()
     vco_scale: float = 1.0
     iq_extra: float = 0.0
     det_extra: float = 0.0
@@ -468,6 +491,14 @@ class Case:
     @property
     def fref(self):
         return FREF * (1 + 1e-6 * self.ref_ppm)
+
+    def step_edges(self):
+        """(switch time, last rising edge before it) of the reference step: the switch falls in the
+        low half of the cycle that starts at the last edge at or before ref_step_at."""
+        period = 1 / self.fref
+        first = REF_FIRST - self.ref_jump_s * (self.ref_step_at > self.ref_jump_at)
+        edge = first + np.floor((self.ref_step_at - first) / period) * period
+        return edge + 0.75 * period, edge
 
 
 def case_text(case, params):
@@ -489,6 +520,26 @@ def case_text(case, params):
                   f"vstop stop_control 0 pwl(0 0 {start:.9g} 0 {start + EDGE:.9g} 1 {end:.9g} 1 "
                   f"{end + EDGE:.9g} 0)",
                   ".model stop_switch sw vt=0.5 vh=0.1 ron=1 roff=1g"]
+
+    # A frequency step: the deck's reference stops in a low half, and a second source whose edges
+    # continue from the last one takes over through a switch. Its supply makes up the switch's
+    # divider against the 50 ohm, so ref keeps its full swing.
+    if case.ref_step:
+        switch, edge = case.step_edges()
+        lines += ["* reference stepped in frequency",
+                  f".param ref_stop_at={switch:.12g}",
+                  f"vstep_supply step_supply 0 {{fit_vdd*51/50}}",
+                  "nstep step_source step_supply 0 stepped_reference",
+                  f".model stepped_reference refclock freq={case.fref * (1 + case.ref_step):.12g} "
+                  f"first={edge:.12g} max_step={{max_step}}",
+                  "sstep step_source ref step_control 0 step_switch",
+                  f"vstep_control step_control 0 pwl(0 0 {switch:.12g} 0 {switch + EDGE:.12g} 1)",
+                  ".model step_switch sw vt=0.5 vh=0.1 ron=1 roff=1g"]
+
+    # A window flag held low by a threshold beyond the rails
+    for flag in case.flags_held:
+        threshold = {"vc_high": "2*fit_vdd", "vc_low": "-fit_vdd"}[flag]
+        lines.append(f".param fit_{flag}={{{threshold}}}")
     return "\n".join(lines) + "\n"
 
 
@@ -917,44 +968,74 @@ def relock_case(name, params, event, resume, **reference):
     return Case(name, resume + 20e-6, stimulus_writes=writes, checks=[checks], **reference)
 
 
-def railed_scale(params, band, shortfall):
-    """vco_scale that leaves a band short of the target by shortfall at the top rail."""
+def slip_case(name, params, shortfall, relock):
+    """The best band forced, the oscillator scaled so that the loop locks LOCK_BELOW_RAIL under the
+    supply with vc_high held low, and then in RUN the reference stepped up so far that the band's
+    top rail falls short of it by shortfall. The loop rails and slips, and the lock monitor must
+    drop locked and raise lol on its miss rule. With relock the logic then goes back through BIAS
+    to ACQUIRE, where the slipping loop must never read locked; without it the logic stays in RUN.
+    Either way the slip runs on to the end, where the bench measures it."""
+    band = best_band(params, FREF)
+    lock_level = params["fit_vdd"] - LOCK_BELOW_RAIL
+    scale = 32 * FREF / band_frequency(params, band, lock_level)
     rail = params["fit_vdd"] - RAIL_MARGIN
-    return (1 - shortfall) * 32 * FREF / band_frequency(params, band, rail)
+    step = scale * band_frequency(params, band, rail) / (32 * FREF * (1 - shortfall)) - 1
+    writes = forced_writes(band, 16)
+    control = ENABLE | BAND_FORCE | TRIM_FORCE | (AUTO_RELOCK if relock else 0)
+    writes[-1] = (writes[-1][0], CTRL, control)
+
+    def checks(judge):
+        switch, _ = judge.case.step_edges()
+        before = switch - 0.1e-6
+        judge.check("locked_before_step", judge.value("locked", before) == 1
+                    and judge.value("state", before) == RUN, "not locked in RUN before the step")
+        vctrl = float(np.interp(before, judge.t, signal(judge.waves, "vctrl")))
+        judge.check("lock_setup", abs(vctrl - lock_level) < 0.05,
+                    f"vctrl {vctrl:.3f} V before the step, the case is set for {lock_level:.3f} V")
+        lol = judge.first_time("lol", 1)
+        judge.check("no_lol_before_step", lol is None or lol > switch, f"lol rose at {lol}")
+        fall = judge.next_change("locked", 0, before)
+        judge.check("lost_with_lol", fall is not None and lol is not None
+                    and fall <= lol <= fall + 3 * 2 / judge.case.fref,
+                    f"locked fell at {fall} and lol rose at {lol}")
+        if fall is None:
+            return
+        rise = judge.first_time("locked", 1)
+        flags = [flag for flag in ("vc_low", "vc_high")
+                 if any(value == 1 and end > rise and start < fall for value, start, end in judge.runs[flag])]
+        judge.check("flags_low", not flags, f"{flags} high while locked")
+        missed = miss_run_time(judge.ref_edges, judge.runs["phase_ok"], switch, judge.t[-1],
+                               period=1 / judge.case.fref)
+        judge.check("lost_on_misses", missed is not None and missed < fall
+                    < missed + MISS_REACTION_CYCLES / judge.case.fref,
+                    f"locked fell at {fall}, the fourth missed phase_ok in a row was read at {missed}")
+        after = [value for value, start, _ in judge.states() if start > fall - OUTPUT_DELAY]
+        expected = [BIAS, ACQUIRE] if relock else []
+        judge.check("stays_lost", judge.first_time("locked", 1, after=fall) is None and after == expected,
+                    f"locked again, or states {[STATE_NAMES.get(state, state) for state in after]} after the "
+                    f"loss where {[STATE_NAMES[state] for state in expected]} were expected")
+        judge.true_lock()
+        judge.railed_setup(-shortfall)
+        cycles = np.count_nonzero((judge.ref_edges > switch) & (judge.ref_edges < fall))
+        at_fall = float(np.interp(fall, judge.t, signal(judge.waves, "vctrl")))
+        reaction = (fall - missed) * judge.case.fref if missed is not None else np.nan
+        print(f"logic: {name}: reference stepped {100 * step:+.3f}% at {switch * 1e6:.3f} us, locked "
+              f"fell {cycles} reference cycles later and {reaction:.1f} after the fourth miss, with vctrl "
+              f"{vctrl:.3f} V before the step and {at_fall:.3f} V at the fall", file=sys.stderr)
+    return Case(name, STEP_AT + (5.5e-6 if relock else 4.5e-6), stimulus_writes=writes, vco_scale=scale,
+                ref_step_at=STEP_AT, ref_step=step, flags_held=("vc_high",), checks=[checks])
 
 
 def railed_case(params):
-    """A band forced whose top rail is 0.4% short of the target: the loop slips and must never read
-    locked, and lol must rise after the timeout and its one retry."""
-    band = best_band(params, FREF)
-    writes = forced_writes(band, 16)
-    writes[-1] = (writes[-1][0], CTRL, ENABLE | BAND_FORCE | TRIM_FORCE)
-
-    def checks(judge):
-        judge.check("never_locked", judge.first_time("locked", 1) is None, "locked rose on a railed loop")
-        lol = judge.first_time("lol", 1)
-        latest = RESET_AT + (BIAS_CYCLES + 2 * TIMEOUT_CYCLES + 20) * 2 / FREF
-        judge.check("lol_after_retry", lol is not None and lol <= latest,
-                    f"lol rose at {lol}, expected by {latest * 1e6:.2f} us")
-        judge.railed_setup(-SHORT)
-    return Case("railed_short", 10.5e-6, stimulus_writes=writes, vco_scale=railed_scale(params, band, SHORT),
-                checks=[checks])
+    """Locked near the top rail, then railed 0.4% short of a stepped reference. The relock must
+    never read locked, though vc_high cannot hold it off."""
+    return slip_case("railed_short", params, SHORT, relock=True)
 
 
 def slow_slip_case(params):
-    """A band forced whose top rail is 0.1% short: the phase slips by a twentieth of a degree a
-    cycle, slowly enough that phase_ok can run long, and lol must rise all the same."""
-    band = best_band(params, FREF)
-    writes = forced_writes(band, 16)
-    writes[-1] = (writes[-1][0], CTRL, ENABLE | BAND_FORCE | TRIM_FORCE)
-
-    def checks(judge):
-        judge.check("lol_raised", judge.first_time("lol", 1) is not None, "lol never rose on a slipping loop")
-        judge.check("unlocked_at_end", judge.value("locked", judge.t[-1]) == 0, "locked at the end of a slip")
-        judge.true_lock()
-        judge.railed_setup(-SLIP)
-    return Case("slow_slip", 10.5e-6, stimulus_writes=writes, vco_scale=railed_scale(params, band, SLIP),
-                checks=[checks])
+    """Locked near the top rail, then railed 0.1% short: at the rail the phase slips by 6.4 ps a
+    reference cycle, and lol must rise all the same."""
+    return slip_case("slow_slip", params, SLIP, relock=False)
 
 
 def cal_fail_case(params):

@@ -114,9 +114,25 @@ Loss of lock and relock
 -----------------------
 
 While ``locked`` is high (CAL, RUN, RECAL) the logic watches for 4 missed ``phase_ok`` in a row,
-either window flag, and a cumulative count drift of at least 2. The drift adds up the error of
-every 512-reference-cycle window from the moment of lock, so a slip too slow to show in one
-window still builds up. Each of these raises ``lol`` (sticky) and drops ``locked``.
+either window flag, and a cumulative count drift of at least 2. Each of these raises ``lol``
+(sticky) and drops ``locked``.
+
+``lock_monitor`` takes ``phase_ok`` on both ``clk_cfg`` edges, one sample a reference cycle, and
+each rising edge hands it the falling-edge sample and its own, the older first. It counts misses
+one sample at a time in that order, saturating at 4, and a good sample clears the count. A run is
+flagged when the count reaches 4 on either sample of the pair, so it makes no difference which
+edge the run starts on. For example, misses on the rising-edge sample of cycle n, on both samples
+of cycle n+1 and on the falling-edge sample of cycle n+2 count 1, 2, 3 and 4, and lock is dropped
+although the rising-edge sample of n+2 is good again. The flag is a flop, and ``locked`` falls
+about 8 reference cycles after the fourth miss (synchronizers, flag and sequencer).
+
+The drift is counted in windows of 256 ``clk_cfg`` cycles (512 reference cycles) from the rise of
+``locked``. At the end of each window its feedback count less 512 is added to a signed sum, and
+lock is lost once the sum reaches the tolerance either way (LOCKCFG 3:0, reset 2). A slip too slow
+to show in one window therefore still builds up: one extra count holds lock, and a second extra
+count in any later window drops it. A steady slip at any rate leaves the lock detector's window
+long before it has slipped 2 counts, so the miss rule normally acts first, and the drift rule is
+the backstop for a slip that ``phase_ok`` does not see.
 
 With ``auto_relock`` set (its reset value), and on a RELOCK write, the logic goes back through BIAS,
 so that the clamp can settle from wherever ``vctrl`` was left, and then runs SEARCH and ACQUIRE.
@@ -282,6 +298,34 @@ The ``logic`` bench (``benches/logic.py``) first runs the reset test in Icarus. 
 must be 0 or 1 from the first assertion of ``rst_n`` on, through a start-up, a RECAL write and a
 second reset asserted between clock edges. It prints ``unknown_outputs``.
 
+It then runs the unit bench of ``lock_monitor`` in Icarus (``rtl/tb/lock_monitor_tb.sv``, also
+``make -C rtl unit``), which prints one line a check and a summary. The bench changes ``phase_ok``
+a quarter period after each ``clk_cfg`` edge, so exactly one edge takes each value, and drives
+``fb_count`` at two counts a cycle with extra counts where a check needs them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Check
+     - Stimulus and expected result
+   * - ``misses_4_rising``, ``misses_4_falling``
+     - 4 misses in a row starting on a rising-edge sample, and on a falling-edge sample, raise ``lost``
+   * - ``misses_3_rising``, ``misses_3_falling``
+     - 3 misses in a row at either alignment leave ``lost`` low
+   * - ``misses_5_rising``
+     - 5 misses raise ``lost``
+   * - ``drift_plus_1``, ``drift_minus_1``
+     - one extra or one missing count in a window, then three windows without, leave ``lost`` low
+       with the drift at +1 or -1
+   * - ``drift_plus_2``, ``drift_minus_2``
+     - a second count of the same sign three windows later raises ``lost``
+   * - ``drift_plus_2_one_window``
+     - two extra counts in one window raise ``lost``
+
+Its checks and failures count in the bench's ``checks`` and ``failures``, named
+``lock_monitor.NAME``. A unit bench that does not compile, run or print a summary that agrees
+with its check lines counts as the failed check ``lock_monitor.run``.
+
 It then fits the behavioural model at tt and runs each case below through
 ``benches/model_closed.sp``, with the logic closing its loops around the model. Every check that
 fails is named on stderr, and the bench prints ``failures``, ``cases`` and ``checks``. Some checks
@@ -317,9 +361,14 @@ the band whose count at the clamp level is nearest 256, or its neighbour when th
        relocking through BIAS, SEARCH and ACQUIRE to RUN with the trim code kept and CAL not
        entered
      - ``relock_jump``, ``relock_stop``
-   * - A loop railed 0.4% short never reads locked, and ``lol`` rises after the retry
+   * - Loss of lock in RUN on the miss rule: locked near the top rail, the reference then steps
+       so that the band's rail falls 0.4% short of it. ``locked`` must fall, with ``lol`` rising
+       within 3 ``clk_cfg`` cycles, within 12 reference cycles of the fourth missed ``phase_ok`` in
+       a row, with both window flags low while locked. The relock through BIAS and ACQUIRE must
+       never read the slipping loop as locked
      - ``railed_short``
-   * - A loop railed 0.1% short, which slips slowly, raises ``lol``
+   * - As ``railed_short`` with the rail 0.1% short, a slip of 6.4 ps a reference cycle at the rail,
+       and without ``auto_relock``, so the logic stays unlocked in RUN
      - ``slow_slip``
    * - Calibration that cannot succeed (12 deg of I/Q error) sets ``cal_fail`` and ``cal_done``,
        freezes code 16, and the clocks stay locked
@@ -333,11 +382,31 @@ the band whose count at the clamp level is nearest 256, or its neighbour when th
        passing calibration
      - ``reset_cal``
 
-The railed and slipping cases force a band and scale the oscillator so that the band's top rail
-(``fit_vdd`` less 5 mV) falls short of the target by the stated amount. Each checks its own
-set-up from the feedback's measured frequency over its last 2 us, and fails when that is off by
-more than a factor of 2. The cases other than the cold starts and ``bias_startup`` force the band
-just after reset to skip the 9.2 us search. Under the clamp the feedback runs freely at its band's
+The railed and slipping cases force the best band with ``trim_force`` set, and scale the
+oscillator so that the loop locks 0.15 V under the supply, where the pump still has most of its
+current. ``vc_high``'s threshold is moved above the supply in these two cases, so the flag stays
+low and neither the lock nor its loss can come from it. At 6 us, in RUN, the reference steps up in
+frequency so far that the band's top rail (``fit_vdd`` less 5 mV) falls short of it by the stated
+amount (+0.85% and +0.55% at tt). The step is made in a low half of the reference, the new edges
+continuing from the last one, so it carries no phase step. To the loop it is the same as scaling
+the oscillator down by that ratio, and the model's oscillator scale is fixed for a whole run. The
+loop rails and slips, and the miss rule drops lock.
+
+In ``railed_short`` the logic then relocks through BIAS and ACQUIRE into the same band, where only
+the run of ``phase_ok`` can refuse the lock. By hand, a run of good cycles lasts about 66 cycles at
+0.4% (the window's 1.70 ns at 25.6 ps a cycle). ``slow_slip`` runs without ``auto_relock`` and
+stays in RUN, because with ``vc_high`` held low a slip of 0.1% would give runs of about 265 good
+cycles, enough to declare lock for a moment. In the product ``vc_high`` holds such a lock off.
+Either way the slip runs on to the end. Each case checks its own set-up from ``vctrl`` before the
+step, which must lie within 50 mV of the lock level, and from the feedback's measured frequency
+over its last 2 us, which must be within a factor of 2 of the shortfall.
+
+No model case reaches the drift rule. A slip crosses the lock detector's window (0.85 ns either
+way at tt) in at most 265 cycles at 0.1%, long before 2 counts have slipped (about 2000 cycles),
+so the miss rule acts first. The unit bench covers the drift rule.
+
+The cases other than the cold starts and ``bias_startup`` force the band just after reset to skip
+the 9.2 us search. Under the clamp the feedback runs freely at its band's
 frequency, so its phase at the release is set by the time since the enable. The acquisition cases
 therefore step the reference by a quarter period each just before the release, and the bench
 prints the phase that results.

@@ -38,6 +38,37 @@ def test_reset_summary_missing_fails(text):
         logic.reset_unknowns(text)
 
 
+
+# unit bench printout
+
+def test_unit_results_clean_and_failed():
+    assert logic.unit_results((CASES / "logic_unit_clean.txt").read_text(), "lock_monitor") == (10, [])
+    # the lock monitor that counted misses in pairs misses a run of 4 from a rising-edge sample
+    assert logic.unit_results((CASES / "logic_unit_failed.txt").read_text(), "lock_monitor") == \
+        (10, ["misses_4_rising"])
+
+
+@pytest.mark.parametrize("text", [(CASES / "logic_unit_crashed.txt").read_text(), "",
+                                  "lock_monitor_tb checks 0 failures 0\n",
+                                  "lock_monitor_tb check a pass\nlock_monitor_tb checks 1 failures 1\n",
+                                  "lock_monitor_tb check a FAIL x\nlock_monitor_tb checks 1 failures 0\n",
+                                  "lock_monitor_tb check a pass\nlock_monitor_tb check a pass\n"
+                                  "lock_monitor_tb checks 2 failures 0\n",
+                                  "lock_monitor_tb check a pass\nlock_monitor_tb check b passed\n"
+                                  "lock_monitor_tb checks 1 failures 0\n",
+                                  "lock_monitor_tb check a pass\nlock_monitor_tb checks 1 failures 0\n"
+                                  "lock_monitor_tb checks 1 failures 0\n"])
+def test_unit_results_missing_or_garbled_fails(text):
+    with pytest.raises(logic.BenchError):
+        logic.unit_results(text, "lock_monitor")
+
+
+def test_unit_bench_that_cannot_build_counts_as_a_failure(tmp_path):
+    missing = tmp_path / "no_such_tb.sv"
+    checks, failures, errors = logic.unit_benches(tmp_path, [("lock_monitor", missing, [])])
+    assert (checks, failures, len(errors)) == (1, ["lock_monitor.run"], 1)
+
+
 # waveform table
 
 def test_read_closed_columns_and_edges():
@@ -94,6 +125,24 @@ def test_false_lock_edges_with_grace():
     assert len(logic.false_lock_edges(times, -errors, [(1, 0.0, 99 * period)], 1e-9, 20, period)) == 30
 
 
+
+def test_miss_run_time_finds_the_fourth_miss():
+    period = 6.4e-9
+    edges = np.arange(40) * period
+    # phase_ok low for 3 cycles from edge 10, then for 5 cycles from edge 20
+    low = [(10, 13), (20, 25)]
+    runs, level, start = [], 1, 0.0
+    for first, last in low:
+        runs += [(1, start, first * period + 1e-9), (0, first * period + 1e-9, last * period + 1e-9)]
+        start = last * period + 1e-9
+    runs.append((1, start, 40 * period))
+    found = logic.miss_run_time(edges, runs, 0.0, 40 * period, period=period)
+    assert found == pytest.approx(23.5 * period)
+    assert logic.miss_run_time(edges, runs, 0.0, 40 * period, misses=3, period=period) == pytest.approx(12.5 * period)
+    assert logic.miss_run_time(edges, runs, 21.5 * period, 40 * period, period=period) is None
+    assert logic.miss_run_time(edges, runs, 0.0, 22 * period, period=period) is None
+
+
 # fitted model
 
 def test_band_frequency_continues_past_the_window():
@@ -146,6 +195,42 @@ def test_ideal_code_sign_and_size():
     params["fit_trim_slope"] = 0.0
     with pytest.raises(logic.BenchError):
         logic.ideal_code(params)
+
+
+
+def test_slip_case_locks_below_the_rail_and_steps_past_it():
+    params = table()
+    case = logic.slip_case("slip", params, 0.004, relock=True)
+    band = logic.best_band(params, logic.FREF)
+    target = 32 * logic.FREF
+    lock = params["fit_vdd"] - logic.LOCK_BELOW_RAIL
+    rail = params["fit_vdd"] - logic.RAIL_MARGIN
+    assert case.vco_scale * logic.band_frequency(params, band, lock) == pytest.approx(target)
+    # after the step the rail falls short of the stepped reference by 0.4%
+    assert case.vco_scale * logic.band_frequency(params, band, rail) == \
+        pytest.approx((1 - 0.004) * target * (1 + case.ref_step))
+    assert case.ref_step > 0.004
+    assert logic.slip_case("slip", params, 0.001, relock=False).ref_step == pytest.approx(case.ref_step - 0.003, rel=0.05)
+
+
+def test_reference_step_in_a_low_half():
+    period = 1 / logic.FREF
+    case = logic.Case("step", 10e-6, ref_step_at=6e-6, ref_step=0.005, flags_held=("vc_high",))
+    switch, edge = case.step_edges()
+    assert (edge - logic.REF_FIRST) / period == pytest.approx(round((edge - logic.REF_FIRST) / period), abs=1e-6)
+    assert edge <= 6e-6 < edge + period
+    assert switch == pytest.approx(edge + 0.75 * period)
+    jumped = logic.Case("step", 10e-6, ref_jump_at=1e-6, ref_jump_s=0.25 * period, ref_step_at=6e-6)
+    # the jump moves the later edges a quarter period earlier
+    assert ((jumped.step_edges()[1] - edge) / period) % 1 == pytest.approx(0.75)
+    assert jumped.step_edges()[1] <= 6e-6 < jumped.step_edges()[1] + period
+    text = logic.case_text(case, dict(table(), fit_vco_startup=200e-9))
+    assert f".param ref_stop_at={switch:.12g}" in text
+    assert f"first={edge:.12g}" in text
+    assert f"freq={logic.FREF * 1.005:.12g}" in text
+    assert ".param fit_vc_high={2*fit_vdd}" in text and "fit_vc_low" not in text
+    plain = logic.case_text(logic.Case("plain", 10e-6), dict(table(), fit_vco_startup=200e-9))
+    assert "ref_stop_at" not in plain and "fit_vc_high" not in plain
 
 
 # stimulus
