@@ -414,13 +414,18 @@ prints the phase that results.
 What was run
 ------------
 
-The Icarus reset test, Verilator's lint and the Yosys latch check pass on the RTL as committed.
-The ``logic`` bench ran at tt on a clean copy of the tree, with the fit at tt on the block
-schematics: no unknown output, and all 18 cases and 161 checks passed. Lock from reset came at
-12.2 to 12.8 us over the reference's nominal and 2% ends, and CAL took 4.3 to 4.4 us more. The
-same bench with the planted calibration sense fault failed 6 checks. The bench takes about 20 CPU
-minutes, of which the fit takes 10. After the fit, the case decks run four at a time and are
-judged in case order, so the cases take about 3 minutes of wall time and the whole bench about
-12 minutes. Earlier runs on stand-in fits, and their set-ups, are in the logic runs record. The
-VCO's start-up at ss has not been measured yet, so BIAS is judged against
-the clamp's 0.99 us and the start-up fitted at tt.
+The Icarus reset test, the lock monitor's unit bench, Verilator's lint and the Yosys latch check
+pass on the RTL as committed. The ``logic`` bench ran at tt in the work tree, with the fit at tt on
+the block schematics: no unknown output, and all 18 cases and 182 checks passed, 10 of them the
+unit bench's. Lock from reset came at 12.2 to 12.7 us over the reference's nominal and 2% ends,
+and CAL took 4.2 to 4.4 us more. In the slip cases lock fell 33 and 69 reference cycles after the
+reference step, each 7.5 cycles after the fourth missed ``phase_ok``. The bench took about 1000
+CPU seconds, of which the fit took 420 to 460, and about 8 minutes of wall time with the case
+decks four at a time.
+
+With the planted calibration sense fault the bench failed 6 checks (an earlier run, before the
+unit bench and the rebuilt slip cases). With the miss rule deleted from a copy of the logic the
+unit bench failed its three checks of 4 and 5 misses, and the two slip cases alone on the same
+fit failed 5 checks. Earlier runs on stand-in fits, and their set-ups, are in the logic runs
+record. The VCO's start-up at ss has not been measured yet, so BIAS is judged against the clamp's
+0.99 us and the start-up fitted at tt.

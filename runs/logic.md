@@ -49,11 +49,39 @@ after `make -j4 netlists osdi cosim` there. CPU is the run's user time.
 | 7 | c672a33 with `tests/faults/cal_chop_sense.patch` applied to a copy, `make -j4 netlists osdi cosim` there, after run 6 | `failures = 6` of 161 checks in 18 cases, row `logic_bench` missed: the same six checks as run 5. `unknown_outputs = 0`. Wall 730 s: the reset test and fit 9.2 min (16:57:16 to 17:06:25), the case decks 3.0 min, beside other benches' runs (load about 7) | 1210 s (19.1 min user, 1.1 min system) |
 | 8 | f66262f (the model's tuning curve as two parabolas with the measured centre gain), the logic bench of the CI run of that commit (`.ci/run` on a clean clone, empty HOME) | `unknown_outputs = 0`, `failures = 1` of 161 checks in 18 cases, row `logic_bench` missed: `slow_slip.railed_setup` read the feedback -0.002% from the reference where the case is set for -0.10%. The bench's `band_frequency` still drew the bands as straight lines, so the oscillator's scale that should leave the forced band 0.1% short at the rail left it able to lock. It now takes the model's curve from `loopgain.vco_point` (commit 55eb682) | 1020 s of case runs, fit 471 s |
 | 9 | 55eb682 (the bench's `band_frequency` on the model's curve), the logic bench of the CI run of that commit | `unknown_outputs = 0`, `failures = 0`, `cases = 18`, `checks = 161`; rows `logic_bench` and `logic_reset` met | 1025 s of case runs, fit 497 s |
+| 10 | 3a8d33e (the lock monitor counts misses one sample at a time; its Icarus unit bench runs before the fit; the cases as before), `nice -n 5 signoff sim signoff/pll.toml logic --corner tt` in the work tree after `make -j2 netlists osdi cosim` | `unknown_outputs = 0`, `failures = 0`, `cases = 18`, `checks = 171` (10 of them the unit bench's); rows `logic_bench` and `logic_reset` met. Fit 422.7 s of CPU (VCO table 217.3, start-up 94.5, lag 51.4, own decks 50.7, pump 8.4), the 18 case decks 492 s of ngspice transient time (relock cases 56 and 58 s, cold starts 45 to 47 s, `bias_startup` 37 s, `chop_recal` 31 s, the rest 9 to 27 s). Wall 460 s at a load of 3 to 8 | 945 s (888.8 user, 55.8 system) |
+| 11 | 5cce4d0 (`railed_short` and `slow_slip` lock first and lose lock in RUN on a reference step), the same command after `make cosim` | `unknown_outputs = 0`, `failures = 0`, `cases = 18`, `checks = 182`; rows `logic_bench` and `logic_reset` met. Both slip cases locked at 3.89 us with vctrl 1.654 V (aimed at 1.650 V). `railed_short`: reference stepped +0.853% at 6.003 us, locked fell 33 reference cycles later, 7.5 cycles after the fourth missed `phase_ok` in a row, with lol one `clk_cfg` cycle after; the relock reached ACQUIRE and never read locked. `slow_slip`: stepped +0.550%, locked fell 69 cycles after the step, 7.5 after the fourth miss, vctrl 1.794 V at the fall. Lock from reset at 12.50, 12.16 and 12.66 us in the cold starts (bands 6, 4 and 8), CAL 4.2 to 4.4 us, code 16. Fit 462.4 s of CPU (VCO table 237.8, start-up 104.4, lag 56.9, own decks 52.7, pump 10.5), case decks 557 s of transient time (slip cases 26 and 23 s). Wall 508 s at a load of 5 to 6 | 1035 s (976.8 user, 58.5 system) |
+
+The bench's own CPU line (`CPU of the runs`, every child process including the fit) read 927 s in run
+10 and 1016 s in run 11. Against the plan's 900 s for this bench, the fit is about half. The tails
+after the last event the cases check are long: the relock cases run 7.5 us past their return to
+RUN and the cold starts 8 us past theirs, which is 20 to 30% of their transient time, about 55 s
+in all by proportion.
+
+## Scratch runs of the slip cases
+
+`railed_short` and `slow_slip` alone, from the work tree's `benches/logic.py`, on the fit of logic
+bench run 10 (`fit.spice` copied), through a small driver that calls the bench's `simulate_case`
+and `judge_cases`. Figures are from the model.
+
+| Run | Set-up | Outcome | CPU |
+|---|---|---|---|
+| S1 | First version of the rebuilt cases, flags checked over the whole run | 2 failures in 18 checks: `flags_low` in both, because `vc_low` is high at the start while `vctrl` is still at 0 V before the clamp. The check now covers the time `locked` is high | 49 s |
+| S2 | Both cases without `auto_relock`, staying in RUN after the loss | 0 failures in 18 checks, with the step and loss figures of run 11. The reference's edges ran at 6.400 ns up to 5.9978 us and 6.365 ns from 6.0042 us, with ref at 1.8 V high after the switch. In `slow_slip` the phase error grew from 8.6 ps before the step through 0.84 ns at 6.36 us, where `phase_ok` first missed | 54 s |
+| S3 | As S2 on a copy of 3a8d33e with `tests/faults/lock_miss_rule.patch` applied, `make cosim` and `make osdi` there | 3 failures in 13 checks: `railed_short.lost_on_misses` and `railed_short.true_lock` (lock fell at 10.42 us on the drift rule, 697 reference cycles after the step), and `slow_slip.lost_with_lol` (lock never fell, so its later checks did not run) | 47 s |
+| S4 | The cases of run 11 (`railed_short` relocking) | 0 failures in 18 checks, the figures of run 11 | 54 s |
+| S5 | As S4 on the patched copy of S3 | 5 failures in 13 checks: `railed_short.lost_on_misses`, `stays_lost` (still in BIAS at the end), `true_lock` (520 reference edges) and `railed_setup` (-1.843% in BIAS, where the clamp holds vctrl), after lock fell on the drift rule 697 cycles after the step, and `slow_slip.lost_with_lol` | 53 s |
+
+The Icarus part of the logic bench (`unit_benches` of `benches/logic.py`) on the same patched copy:
+3 failures in 10 checks, `lock_monitor.misses_4_rising`, `lock_monitor.misses_4_falling` and
+`lock_monitor.misses_5_rising`. On the product tree it passes all 10, and on the lock monitor
+before 3a8d33e it fails `misses_4_rising` alone.
 
 ## Reset test and lint
 
 | Run | Outcome |
 |---|---|
 | `make -C rtl reset` (Icarus), after every change of the RTL above | 8548 samples, 0 unknown or floating output bits |
+| `make -C rtl unit` (Icarus), lock monitor at 3a8d33e | 10 checks, 0 failures |
 | `make -C rtl lint` (Verilator 5.046, `-Wall`) | clean, after the calibration's mean was written without an unused bit |
 | `make -C rtl synth` (Yosys) | no latch |

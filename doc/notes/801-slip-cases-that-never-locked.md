@@ -15,4 +15,5 @@ reference cycles after the step, 7.5 cycles after the fourth miss.
 
 With the miss rule deleted from a copy of the logic (the planted fault `lock_miss_rule.patch`, the
 two cases alone on the same fit), `slow_slip` never lost lock within its 4.5 us after the step,
-and `railed_short` lost it on the drift rule 697 cycles after the step, so both cases fail there.
+and `railed_short` lost it on the drift rule 697 cycles after the step, so both cases fail there
+(5 failed checks).
