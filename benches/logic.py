@@ -77,7 +77,7 @@ LOCK_GRACE_CYCLES = 20
 MISS_REACTION_CYCLES = 12
 
 # Case settings: the railed loop's shortfall and the slow slip, both at a top rail this far below
-# the supply, the lock level of those two cases below the supply and the time of their reference
+# the supply, the lock level of those two cases below the supply and the time of their oscillator
 # step, the I/Q error that no code can trim, the detector offset for the chopped search
 # (input-referred, deg) and the code of the forced case
 SHORT = 0.004
@@ -89,9 +89,8 @@ CAL_FAIL_EXTRA = 12.0
 DET_OFFSET = 2.0
 FORCED_CODE = 5
 
-# Stimulus edges and register write timing, and the reference's first rising edge in the deck
+# Stimulus edges and register write timing
 EDGE = 100e-12
-REF_FIRST = 1e-9
 WRITE_SETUP = 10e-9
 WRITE_PULSE = 20e-9
 RESET_AT = 100e-9
@@ -479,10 +478,10 @@ class Case:
     ref_jump_s: float = 0.0
     ref_stop_at: float = 0.0
     ref_stop_s: float = 0.0
-    ref_step_at: float = 0.0
-    ref_step: float = 0.0
     flags_held: tuple = ()
     vco_scale: float = 1.0
+    scale_step: float = 0.0
+    scale_at: float = 1.0
     iq_extra: float = 0.0
     det_extra: float = 0.0
     startup: float = None
@@ -492,14 +491,6 @@ class Case:
     def fref(self):
         return FREF * (1 + 1e-6 * self.ref_ppm)
 
-    def step_edges(self):
-        """(switch time, last rising edge before it) of the reference step: the switch falls in the
-        low half of the cycle that starts at the last edge at or before ref_step_at."""
-        period = 1 / self.fref
-        first = REF_FIRST - self.ref_jump_s * (self.ref_step_at > self.ref_jump_at)
-        edge = first + np.floor((self.ref_step_at - first) / period) * period
-        return edge + 0.75 * period, edge
-
 
 def case_text(case, params):
     startup = params["fit_vco_startup"] if case.startup is None else case.startup
@@ -508,7 +499,9 @@ def case_text(case, params):
              f".param tstop={case.tstop:.6g} rst_at={RESET_AT:.6g}",
              f".param ref_ppm={case.ref_ppm:.6g}",
              f".param ref_jump_at={case.ref_jump_at:.6g} ref_jump_s={case.ref_jump_s:.6g}",
-             f".param case_vco_scale={case.vco_scale:.9g} case_iq_extra={case.iq_extra:.6g}",
+             f".param case_vco_scale={case.vco_scale:.9g} case_scale_step={case.scale_step:.9g} "
+             f"case_scale_at={case.scale_at:.9g}",
+             f".param case_iq_extra={case.iq_extra:.6g}",
              f".param case_det_extra={case.det_extra:.6g} case_startup={startup:.6g}"]
 
     # The deck's reference stays low for good after ref_stop_at, so a stop that ends is made here by
@@ -520,21 +513,6 @@ def case_text(case, params):
                   f"vstop stop_control 0 pwl(0 0 {start:.9g} 0 {start + EDGE:.9g} 1 {end:.9g} 1 "
                   f"{end + EDGE:.9g} 0)",
                   ".model stop_switch sw vt=0.5 vh=0.1 ron=1 roff=1g"]
-
-    # A frequency step: the deck's reference stops in a low half, and a second source whose edges
-    # continue from the last one takes over through a switch. Its supply makes up the switch's
-    # divider against the 50 ohm, so ref keeps its full swing.
-    if case.ref_step:
-        switch, edge = case.step_edges()
-        lines += ["* reference stepped in frequency",
-                  f".param ref_stop_at={switch:.12g}",
-                  f"vstep_supply step_supply 0 {{fit_vdd*51/50}}",
-                  "nstep step_source step_supply 0 stepped_reference",
-                  f".model stepped_reference refclock freq={case.fref * (1 + case.ref_step):.12g} "
-                  f"first={edge:.12g} max_step={{max_step}}",
-                  "sstep step_source ref step_control 0 step_switch",
-                  f"vstep_control step_control 0 pwl(0 0 {switch:.12g} 0 {switch + EDGE:.12g} 1)",
-                  ".model step_switch sw vt=0.5 vh=0.1 ron=1 roff=1g"]
 
     # A window flag held low by a threshold beyond the rails
     for flag in case.flags_held:
@@ -970,30 +948,31 @@ def relock_case(name, params, event, resume, **reference):
 
 def slip_case(name, params, shortfall, relock):
     """The best band forced, the oscillator scaled so that the loop locks LOCK_BELOW_RAIL under the
-    supply with vc_high held low, and then in RUN the reference stepped up so far that the band's
-    top rail falls short of it by shortfall. The loop rails and slips, and the lock monitor must
-    drop locked and raise lol on its miss rule. With relock the logic then goes back through BIAS
-    to ACQUIRE, where the slipping loop must never read locked; without it the logic stays in RUN.
-    Either way the slip runs on to the end, where the bench measures it."""
+    supply with vc_high held low, and then in RUN the oscillator's scale stepped down so far that
+    the band's top rail falls short of the target by shortfall, as an oscillator drifting over
+    temperature would. The loop rails and slips, and the lock monitor must drop locked and raise
+    lol on its miss rule. With relock the logic then goes back through BIAS to ACQUIRE, where the
+    slipping loop must never read locked; without it the logic stays in RUN. Either way the slip
+    runs on to the end, where the bench measures it."""
     band = best_band(params, FREF)
     lock_level = params["fit_vdd"] - LOCK_BELOW_RAIL
     scale = 32 * FREF / band_frequency(params, band, lock_level)
     rail = params["fit_vdd"] - RAIL_MARGIN
-    step = scale * band_frequency(params, band, rail) / (32 * FREF * (1 - shortfall)) - 1
+    step = (1 - shortfall) * 32 * FREF / (scale * band_frequency(params, band, rail)) - 1
     writes = forced_writes(band, 16)
     control = ENABLE | BAND_FORCE | TRIM_FORCE | (AUTO_RELOCK if relock else 0)
     writes[-1] = (writes[-1][0], CTRL, control)
 
     def checks(judge):
-        switch, _ = judge.case.step_edges()
-        before = switch - 0.1e-6
+        step_at = judge.case.scale_at
+        before = step_at - 0.1e-6
         judge.check("locked_before_step", judge.value("locked", before) == 1
                     and judge.value("state", before) == RUN, "not locked in RUN before the step")
         vctrl = float(np.interp(before, judge.t, signal(judge.waves, "vctrl")))
         judge.check("lock_setup", abs(vctrl - lock_level) < 0.05,
                     f"vctrl {vctrl:.3f} V before the step, the case is set for {lock_level:.3f} V")
         lol = judge.first_time("lol", 1)
-        judge.check("no_lol_before_step", lol is None or lol > switch, f"lol rose at {lol}")
+        judge.check("no_lol_before_step", lol is None or lol > step_at, f"lol rose at {lol}")
         fall = judge.next_change("locked", 0, before)
         judge.check("lost_with_lol", fall is not None and lol is not None
                     and fall <= lol <= fall + 3 * 2 / judge.case.fref,
@@ -1004,7 +983,7 @@ def slip_case(name, params, shortfall, relock):
         flags = [flag for flag in ("vc_low", "vc_high")
                  if any(value == 1 and end > rise and start < fall for value, start, end in judge.runs[flag])]
         judge.check("flags_low", not flags, f"{flags} high while locked")
-        missed = miss_run_time(judge.ref_edges, judge.runs["phase_ok"], switch, judge.t[-1],
+        missed = miss_run_time(judge.ref_edges, judge.runs["phase_ok"], step_at, judge.t[-1],
                                period=1 / judge.case.fref)
         judge.check("lost_on_misses", missed is not None and missed < fall
                     < missed + MISS_REACTION_CYCLES / judge.case.fref,
@@ -1016,19 +995,19 @@ def slip_case(name, params, shortfall, relock):
                     f"loss where {[STATE_NAMES[state] for state in expected]} were expected")
         judge.true_lock()
         judge.railed_setup(-shortfall)
-        cycles = np.count_nonzero((judge.ref_edges > switch) & (judge.ref_edges < fall))
+        cycles = np.count_nonzero((judge.ref_edges > step_at) & (judge.ref_edges < fall))
         at_fall = float(np.interp(fall, judge.t, signal(judge.waves, "vctrl")))
         reaction = (fall - missed) * judge.case.fref if missed is not None else np.nan
-        print(f"logic: {name}: reference stepped {100 * step:+.3f}% at {switch * 1e6:.3f} us, locked "
+        print(f"logic: {name}: oscillator scaled {100 * step:+.3f}% at {step_at * 1e6:.3f} us, locked "
               f"fell {cycles} reference cycles later and {reaction:.1f} after the fourth miss, with vctrl "
               f"{vctrl:.3f} V before the step and {at_fall:.3f} V at the fall", file=sys.stderr)
     return Case(name, STEP_AT + (5.5e-6 if relock else 4.5e-6), stimulus_writes=writes, vco_scale=scale,
-                ref_step_at=STEP_AT, ref_step=step, flags_held=("vc_high",), checks=[checks])
+                scale_step=step, scale_at=STEP_AT, flags_held=("vc_high",), checks=[checks])
 
 
 def railed_case(params):
-    """Locked near the top rail, then railed 0.4% short of a stepped reference. The relock must
-    never read locked, though vc_high cannot hold it off."""
+    """Locked near the top rail, then railed 0.4% short once the oscillator has stepped. The relock
+    must never read locked, though vc_high cannot hold it off."""
     return slip_case("railed_short", params, SHORT, relock=True)
 
 

@@ -9,7 +9,8 @@
 .include "fit.spice"
 .param ref_freq=156.25meg ref_ppm=0 ref_phase0=1n ref_jump_at=1 ref_jump_s=0 ref_stop_at=1
 .param rst_at=20n tstop=20u tstep=0.5n max_step=40p
-.param case_vco_scale=1 case_iq_extra=0 case_det_extra=0 case_startup={fit_vco_startup}
+.param case_vco_scale=1 case_scale_step=0 case_scale_at=1 case_iq_extra=0 case_det_extra=0
++ case_startup={fit_vco_startup}
 .include "case.spice"
 .include "stimulus.spice"
 
@@ -28,8 +29,8 @@ rref ref_source ref 50
 xmodel ref clk_cfg fb phase_ok vc_low vc_high cmp_out vctrl
 + band0 band1 band2 band3 trim0 trim1 trim2 trim3 trim4
 + en_bias en_vco en_div en_cp clamp en_det det_chop cmp_clk cmp_az vdd 0 pll_model
-+ vco_scale={case_vco_scale} iq_extra={case_iq_extra} det_extra={case_det_extra} startup={case_startup}
-+ max_step={max_step}
++ vco_scale={case_vco_scale} scale_step={case_scale_step} scale_at={case_scale_at} iq_extra={case_iq_extra}
++ det_extra={case_det_extra} startup={case_startup} max_step={max_step}
 
 * control logic
 xctrl clk_cfg rst_n fb phase_ok vc_low vc_high cmp_out

@@ -4,12 +4,14 @@
 .subckt pll_model ref clk_cfg fb phase_ok vc_low vc_high cmp_out vctrl
 + band0 band1 band2 band3 trim0 trim1 trim2 trim3 trim4
 + en_bias en_vco en_div en_cp clamp en_det det_chop cmp_clk cmp_az vdd vss
-+ vco_scale=1 iq_extra=0 det_extra=0 startup={fit_vco_startup} vinit=0 phase0=0 max_step=10p
++ vco_scale=1 scale_step=0 scale_at=1 iq_extra=0 det_extra=0 startup={fit_vco_startup} vinit=0 phase0=0
++ max_step=10p
 
 * oscillator and dividers, running once bias, VCO and dividers are all enabled
 ben_chain en_chain vss v={fit_vdd}*(v(en_bias,vss)>{fit_vdd/2})*(v(en_vco,vss)>{fit_vdd/2})*(v(en_div,vss)>{fit_vdd/2})
 xvcodiv vctrl fb band0 band1 band2 band3 en_chain vdd vss vcodiv_model
-+ vco_scale={vco_scale} startup={startup} phase0={phase0} max_step={max_step}
++ vco_scale={vco_scale} scale_step={scale_step} scale_at={scale_at} startup={startup} phase0={phase0}
++ max_step={max_step}
 
 * phase detector
 xpfd ref fb up dn vss pfd_model

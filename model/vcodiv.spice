@@ -1,6 +1,6 @@
 * VCO and divide-by-32 as one fitted oscillator, fb at fvco/32
 .subckt vcodiv_model vctrl fb band0 band1 band2 band3 en vdd vss
-+ vco_scale=1 startup={fit_vco_startup} phase0=0 max_step=10p
++ vco_scale=1 scale_step=0 scale_at=1 startup={fit_vco_startup} phase0=0 max_step=10p
 nosc vctrl fb band0 band1 band2 band3 en vdd vss vcodiv_fitted
 .model vcodiv_fitted vcodiv
 + f_b0_lo={fit_f_b0_lo} f_b0_mid={fit_f_b0_mid} f_b0_hi={fit_f_b0_hi}
@@ -21,5 +21,6 @@ nosc vctrl fb band0 band1 band2 band3 en vdd vss vcodiv_fitted
 + f_b15_lo={fit_f_b15_lo} f_b15_mid={fit_f_b15_mid} f_b15_hi={fit_f_b15_hi}
 + win_lo={fit_win_lo} win_mid={fit_win_mid} win_hi={fit_win_hi} mid_ratio={fit_mid_ratio}
 + lag_fast={fit_lag_fast} lag_short={fit_lag_short} lag_tau_short={fit_lag_tau_short} lag_tau_long={fit_lag_tau_long}
-+ vco_scale={vco_scale} startup={startup} phase0={phase0} max_step={max_step}
++ vco_scale={vco_scale} scale_step={scale_step} scale_at={scale_at} startup={startup} phase0={phase0}
++ max_step={max_step}
 .ends vcodiv_model

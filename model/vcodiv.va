@@ -70,6 +70,8 @@ module vcodiv(vctrl, out, band0, band1, band2, band3, en, vdd, vss);
 
     parameter real ratio = 32;
     parameter real vco_scale = 1;
+    parameter real scale_step = 0;       // relative step of the scale at scale_at
+    parameter real scale_at = 1;         // s, beyond any run
     parameter real startup = 100e-9 from (0:inf);
     parameter real phase0 = 0;           // phase at t = 0 when enabled from the start, deg; 0 is a rising edge
     parameter real sharp = 25;           // output edge sharpness
@@ -149,7 +151,8 @@ module vcodiv(vctrl, out, band0, band1, band2, band3, en, vdd, vss);
                 * curve(v, win_lo, win_mid, win_hi, f_b14_lo, f_b14_mid, f_b14_hi, mid_ratio);
         f = f + b0 * b1 * b2 * b3
                 * curve(v, win_lo, win_mid, win_hi, f_b15_lo, f_b15_mid, f_b15_hi, mid_ratio);
-        f = max(vco_scale * f, 1e6);
+        // Scale step smoothed by a 1 ns tanh, since transition() gives wrong results under OpenVAF
+        f = max(vco_scale * (1 + scale_step * 0.5 * (1 + tanh(($abstime - scale_at) / 1e-9))) * f, 1e6);
         w = `M_TWO_PI * f / ratio;
 
         // Start-up: z charges towards 1 with the time constant startup while en is high, so it

@@ -206,31 +206,27 @@ def test_slip_case_locks_below_the_rail_and_steps_past_it():
     lock = params["fit_vdd"] - logic.LOCK_BELOW_RAIL
     rail = params["fit_vdd"] - logic.RAIL_MARGIN
     assert case.vco_scale * logic.band_frequency(params, band, lock) == pytest.approx(target)
-    # after the step the rail falls short of the stepped reference by 0.4%
-    assert case.vco_scale * logic.band_frequency(params, band, rail) == \
-        pytest.approx((1 - 0.004) * target * (1 + case.ref_step))
-    assert case.ref_step > 0.004
-    assert logic.slip_case("slip", params, 0.001, relock=False).ref_step == pytest.approx(case.ref_step - 0.003, rel=0.05)
+    # after the step the rail falls short of the target by 0.4%
+    assert case.vco_scale * (1 + case.scale_step) * logic.band_frequency(params, band, rail) == \
+        pytest.approx((1 - 0.004) * target)
+    assert case.scale_step < -0.004
+    assert case.scale_at == logic.STEP_AT
+    slow = logic.slip_case("slip", params, 0.001, relock=False)
+    assert slow.scale_step == pytest.approx(case.scale_step + 0.003, rel=0.05)
+    assert slow.scale_at == logic.STEP_AT
 
 
-def test_reference_step_in_a_low_half():
-    period = 1 / logic.FREF
-    case = logic.Case("step", 10e-6, ref_step_at=6e-6, ref_step=0.005, flags_held=("vc_high",))
-    switch, edge = case.step_edges()
-    assert (edge - logic.REF_FIRST) / period == pytest.approx(round((edge - logic.REF_FIRST) / period), abs=1e-6)
-    assert edge <= 6e-6 < edge + period
-    assert switch == pytest.approx(edge + 0.75 * period)
-    jumped = logic.Case("step", 10e-6, ref_jump_at=1e-6, ref_jump_s=0.25 * period, ref_step_at=6e-6)
-    # the jump moves the later edges a quarter period earlier
-    assert ((jumped.step_edges()[1] - edge) / period) % 1 == pytest.approx(0.75)
-    assert jumped.step_edges()[1] <= 6e-6 < jumped.step_edges()[1] + period
-    text = logic.case_text(case, dict(table(), fit_vco_startup=200e-9))
-    assert f".param ref_stop_at={switch:.12g}" in text
-    assert f"first={edge:.12g}" in text
-    assert f"freq={logic.FREF * 1.005:.12g}" in text
+def test_oscillator_step_in_the_case_deck():
+    params = dict(table(), fit_vco_startup=200e-9)
+    case = logic.Case("step", 10e-6, vco_scale=1.02, scale_step=-0.005, scale_at=6e-6, flags_held=("vc_high",))
+    text = logic.case_text(case, params)
+    assert ".param case_vco_scale=1.02 case_scale_step=-0.005 case_scale_at=6e-06" in text
     assert ".param fit_vc_high={2*fit_vdd}" in text and "fit_vc_low" not in text
-    plain = logic.case_text(logic.Case("plain", 10e-6), dict(table(), fit_vco_startup=200e-9))
-    assert "ref_stop_at" not in plain and "fit_vc_high" not in plain
+    assert "refclock" not in text
+    # without a step the deck's defaults are written back unchanged
+    plain = logic.case_text(logic.Case("plain", 10e-6), params)
+    assert ".param case_vco_scale=1 case_scale_step=0 case_scale_at=1" in plain
+    assert "fit_vc_high" not in plain
 
 
 # stimulus
