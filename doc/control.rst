@@ -361,11 +361,11 @@ the band whose count at the clamp level is nearest 256, or its neighbour when th
        relocking through BIAS, SEARCH and ACQUIRE to RUN with the trim code kept and CAL not
        entered
      - ``relock_jump``, ``relock_stop``
-   * - Loss of lock in RUN on the miss rule: locked near the top rail, the reference then steps
-       so that the band's rail falls 0.4% short of it. ``locked`` must fall, with ``lol`` rising
-       within 3 ``clk_cfg`` cycles, within 12 reference cycles of the fourth missed ``phase_ok`` in
-       a row, with both window flags low while locked. The relock through BIAS and ACQUIRE must
-       never read the slipping loop as locked
+   * - Loss of lock in RUN on the miss rule: locked near the top rail, the model's oscillator
+       then steps down so that the band's rail falls 0.4% short of the target. ``locked`` must
+       fall, with ``lol`` rising within 3 ``clk_cfg`` cycles, within 12 reference cycles of the
+       fourth missed ``phase_ok`` in a row, with both window flags low while locked. The relock
+       through BIAS and ACQUIRE must never read the slipping loop as locked
      - ``railed_short``
    * - As ``railed_short`` with the rail 0.1% short, a slip of 6.4 ps a reference cycle at the rail,
        and without ``auto_relock``, so the logic stays unlocked in RUN
@@ -385,12 +385,12 @@ the band whose count at the clamp level is nearest 256, or its neighbour when th
 The railed and slipping cases force the best band with ``trim_force`` set, and scale the
 oscillator so that the loop locks 0.15 V under the supply, where the pump still has most of its
 current. ``vc_high``'s threshold is moved above the supply in these two cases, so the flag stays
-low and neither the lock nor its loss can come from it. At 6 us, in RUN, the reference steps up in
-frequency so far that the band's top rail (``fit_vdd`` less 5 mV) falls short of it by the stated
-amount (+0.85% and +0.55% at tt). The step is made in a low half of the reference, the new edges
-continuing from the last one, so it carries no phase step. To the loop it is the same as scaling
-the oscillator down by that ratio, and the model's oscillator scale is fixed for a whole run. The
-loop rails and slips, and the miss rule drops lock.
+low and neither the lock nor its loss can come from it. At 6 us, in RUN, the model's oscillator
+scale steps down, as an oscillator drifting over temperature would, so far that the band's top
+rail (``fit_vdd`` less 5 mV) falls short of the target by the stated amount (-0.845% and -0.547%
+at tt). The reference is left alone. The step (``scale_step`` at ``scale_at`` in the model) is a
+tanh of 1 ns, and the oscillator's phase stays continuous through it. The loop rails and slips,
+and the miss rule drops lock.
 
 In ``railed_short`` the logic then relocks through BIAS and ACQUIRE into the same band, where only
 the run of ``phase_ok`` can refuse the lock. By hand, a run of good cycles lasts about 66 cycles at
@@ -419,13 +419,13 @@ pass on the RTL as committed. The ``logic`` bench ran at tt in the work tree, wi
 the block schematics: no unknown output, and all 18 cases and 182 checks passed, 10 of them the
 unit bench's. Lock from reset came at 12.2 to 12.7 us over the reference's nominal and 2% ends,
 and CAL took 4.2 to 4.4 us more. In the slip cases lock fell 33 and 69 reference cycles after the
-reference step, each 7.5 cycles after the fourth missed ``phase_ok``. The bench took about 1000
-CPU seconds, of which the fit took 420 to 460, and about 8 minutes of wall time with the case
-decks four at a time.
+oscillator's step, 7.6 and 7.5 cycles after the fourth missed ``phase_ok``, as they did when the
+reference stepped instead. The bench took about 1000 CPU seconds, of which the fit took 420 to
+460, and 7 to 8 minutes of wall time with the case decks four at a time.
 
 With the planted calibration sense fault the bench failed 6 checks (an earlier run, before the
 unit bench and the rebuilt slip cases). With the miss rule deleted from a copy of the logic the
 unit bench failed its three checks of 4 and 5 misses, and the two slip cases alone on the same
-fit failed 5 checks. Earlier runs on stand-in fits, and their set-ups, are in the logic runs
-record. The VCO's start-up at ss has not been measured yet, so BIAS is judged against the clamp's
-0.99 us and the start-up fitted at tt.
+fit failed 5 checks, both with the reference step and with the oscillator's step. Earlier runs on
+stand-in fits, and their set-ups, are in the logic runs record. The VCO's start-up at ss has not
+been measured yet, so BIAS is judged against the clamp's 0.99 us and the start-up fitted at tt.

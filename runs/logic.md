@@ -51,18 +51,20 @@ after `make -j4 netlists osdi cosim` there. CPU is the run's user time.
 | 9 | 55eb682 (the bench's `band_frequency` on the model's curve), the logic bench of the CI run of that commit | `unknown_outputs = 0`, `failures = 0`, `cases = 18`, `checks = 161`; rows `logic_bench` and `logic_reset` met | 1025 s of case runs, fit 497 s |
 | 10 | 3a8d33e (the lock monitor counts misses one sample at a time; its Icarus unit bench runs before the fit; the cases as before), `nice -n 5 signoff sim signoff/pll.toml logic --corner tt` in the work tree after `make -j2 netlists osdi cosim` | `unknown_outputs = 0`, `failures = 0`, `cases = 18`, `checks = 171` (10 of them the unit bench's); rows `logic_bench` and `logic_reset` met. Fit 422.7 s of CPU (VCO table 217.3, start-up 94.5, lag 51.4, own decks 50.7, pump 8.4), the 18 case decks 492 s of ngspice transient time (relock cases 56 and 58 s, cold starts 45 to 47 s, `bias_startup` 37 s, `chop_recal` 31 s, the rest 9 to 27 s). Wall 460 s at a load of 3 to 8 | 945 s (888.8 user, 55.8 system) |
 | 11 | 5cce4d0 (`railed_short` and `slow_slip` lock first and lose lock in RUN on a reference step), the same command after `make cosim` | `unknown_outputs = 0`, `failures = 0`, `cases = 18`, `checks = 182`; rows `logic_bench` and `logic_reset` met. Both slip cases locked at 3.89 us with vctrl 1.654 V (aimed at 1.650 V). `railed_short`: reference stepped +0.853% at 6.003 us, locked fell 33 reference cycles later, 7.5 cycles after the fourth missed `phase_ok` in a row, with lol one `clk_cfg` cycle after; the relock reached ACQUIRE and never read locked. `slow_slip`: stepped +0.550%, locked fell 69 cycles after the step, 7.5 after the fourth miss, vctrl 1.794 V at the fall. Lock from reset at 12.50, 12.16 and 12.66 us in the cold starts (bands 6, 4 and 8), CAL 4.2 to 4.4 us, code 16. Fit 462.4 s of CPU (VCO table 237.8, start-up 104.4, lag 56.9, own decks 52.7, pump 10.5), case decks 557 s of transient time (slip cases 26 and 23 s). Wall 508 s at a load of 5 to 6 | 1035 s (976.8 user, 58.5 system) |
+| 12 | 0d1a525 (the slip cases lose lock on a step of the model's oscillator scale at 6 us, the reference left alone), `nice -n 5 signoff sim signoff/pll.toml logic --corner tt` in the work tree after `make -j2 netlists osdi cosim` | `unknown_outputs = 0`, `failures = 0`, `cases = 18`, `checks = 182`; rows `logic_bench` and `logic_reset` met. Both slip cases locked at 3.89 us with vctrl 1.654 V (aimed at 1.650 V). `railed_short`: oscillator scaled -0.845% at 6.000 us, locked fell 33 reference cycles later, 7.6 cycles after the fourth missed `phase_ok` in a row, lol 12.5 ns after; the relock reached ACQUIRE and never read locked, and the feedback ran -0.388% from the reference over the last 2 us (read afterwards from the run's `closed.txt`, on its 0.5 ns grid). `slow_slip`: scaled -0.547%, locked fell 69 cycles after the step, 7.5 after the fourth miss, vctrl 1.790 V at the fall, feedback -0.105% over the last 2 us. Lock from reset at 12.50, 12.16 and 12.66 us in the cold starts (bands 6, 4 and 8), CAL 4.2 to 4.4 us, code 16. Fit 437.5 s of CPU (VCO table 226.0, start-up 99.6, lag 50.7, own decks 52.2, pump 8.5), case decks 517 s of transient time (slip cases 23 and 20 s). Wall 429 s at a load of 2 to 5 | 989 s (931.9 user, 57.3 system) |
 
 The bench's own CPU line (`CPU of the runs`, every child process including the fit) read 927 s in run
-10 and 1016 s in run 11. Against the plan's 900 s for this bench, the fit is about half. The tails
-after the last event the cases check are long: the relock cases run 7.5 us past their return to
+10, 1016 s in run 11 and 970 s in run 12. Against the plan's 900 s for this bench, the fit is about
+half. The tails after the last event the cases check are long: the relock cases run 7.5 us past their return to
 RUN and the cold starts 8 us past theirs, which is 20 to 30% of their transient time, about 55 s
 in all by proportion.
 
 ## Scratch runs of the slip cases
 
 `railed_short` and `slow_slip` alone, from the work tree's `benches/logic.py`, on the fit of logic
-bench run 10 (`fit.spice` copied), through a small driver that calls the bench's `simulate_case`
-and `judge_cases`. Figures are from the model.
+bench run 10 (`fit.spice` copied, run 12's from S7 on), through a small driver that calls the
+bench's `simulate_case` and `judge_cases`, unless a run states otherwise. Figures are from the
+model.
 
 | Run | Set-up | Outcome | CPU |
 |---|---|---|---|
@@ -71,6 +73,8 @@ and `judge_cases`. Figures are from the model.
 | S3 | As S2 on a copy of 3a8d33e with `tests/faults/lock_miss_rule.patch` applied, `make cosim` and `make osdi` there | 3 failures in 13 checks: `railed_short.lost_on_misses` and `railed_short.true_lock` (lock fell at 10.42 us on the drift rule, 697 reference cycles after the step), and `slow_slip.lost_with_lol` (lock never fell, so its later checks did not run) | 47 s |
 | S4 | The cases of run 11 (`railed_short` relocking) | 0 failures in 18 checks, the figures of run 11 | 54 s |
 | S5 | As S4 on the patched copy of S3 | 5 failures in 13 checks: `railed_short.lost_on_misses`, `stays_lost` (still in BIAS at the end), `true_lock` (520 reference edges) and `railed_setup` (-1.843% in BIAS, where the clamp holds vctrl), after lock fell on the drift rule 697 cycles after the step, and `slow_slip.lost_with_lol` | 53 s |
+| S6 | The model's oscillator alone (`model/vcodiv.va` of 0d1a525, band 0 at 5.0 GHz, vctrl held at the centre, 2 us), with `scale_step` left out, with `scale_step=0 scale_at=1`, and with `scale_step=-0.005 scale_at=1u` | Left out and at the defaults the written `fb` waveforms are the same byte for byte. With the step the period of `fb` is 6.40005 ns before 1 us and 6.43222 ns after it, which is 1/(1 - 0.005) times the first | not measured |
+| S7 | The cases of run 12 on a copy of 0d1a525 (`git archive`) with `tests/faults/lock_miss_rule.patch` applied, `make osdi cosim` there, on the fit of run 12 | 5 failures in 13 checks, the five of S5: `railed_short.lost_on_misses`, `stays_lost` (still in BIAS at the end), `true_lock` (522 reference edges) and `railed_setup` (-1.788% in BIAS), after lock fell on the drift rule 697 cycles after the step, and `slow_slip.lost_with_lol` (lock never fell). The unit bench on the same copy: 3 failures in 10 checks, `misses_4_rising`, `misses_4_falling` and `misses_5_rising` | 43 s |
 
 The Icarus part of the logic bench (`unit_benches` of `benches/logic.py`) on the same patched copy:
 3 failures in 10 checks, `lock_monitor.misses_4_rising`, `lock_monitor.misses_4_falling` and
