@@ -9,6 +9,15 @@ DIVIDER = 32
 BANDS = 16
 WINDOW_NAMES = ("lo", "mid", "hi")
 
+# The phase detector acts once a reference period, which the loop gain takes as a delay of half a period
+REF_PERIOD = 1 / 156.25e6
+DELAY = REF_PERIOD / 2
+PADE_ORDER = 3
+
+# Step responses are built with time in microseconds, since in seconds the state-space matrices of
+# the delayed loop overflow
+STEP_UNIT = 1e-6
+
 
 def positive(name, value):
     try:
@@ -73,39 +82,99 @@ def pump_current(params, vctrl):
     return 0.5 * sum(currents)
 
 
+def lag_shares(params):
+    """(fast, short, tau_short, tau_long) of the fitted oscillator's tuning lag. The long lag takes
+    the rest of the gain."""
+    fast, short = (fitted(params, f"fit_lag_{name}") for name in ("fast", "short"))
+    taus = [positive(f"fit_lag_tau_{name}", fitted(params, f"fit_lag_tau_{name}")) for name in ("short", "long")]
+    if not (0 <= fast <= 1 and 0 <= short <= 1 and fast + short <= 1 + 1e-9):
+        raise ValueError(f"fit lag shares out of range: fast {fast}, short {short}")
+    return (fast, short, *taus)
+
+
 # Loop gain
 
-def loop_gain(icp, r, c1, c2, kvco, divider=DIVIDER):
-    """Open-loop gain in s (rad/s): pump Icp/2pi into the filter's impedance, oscillator 2pi Kvco/s
-    at the taps, divided by N. kvco in Hz/V."""
-    icp, r, c1, c2, kvco, divider = (positive(name, value) for name, value in
-                                     (("icp", icp), ("r", r), ("c1", c1), ("c2", c2), ("kvco", kvco),
-                                      ("divider", divider)))
-    s = control.tf("s")
+def loop_gain(icp, r, c1, c2, kvco, divider=DIVIDER, lag=None, delay=0.0, unit=1.0):
+    """Open-loop gain in s (rad per unit of time, in seconds): pump Icp/2pi into the filter's
+    impedance, oscillator 2pi Kvco/s at the taps, divided by N. kvco in Hz/V. lag is (fast, short,
+    tau_short, tau_long): the oscillator then passes fast of its gain at once, short through a lag of
+    tau_short and the rest through one of tau_long. delay (s) is a Pade approximant."""
+    icp, r, c1, c2, kvco, divider, unit = (positive(name, value) for name, value in
+                                           (("icp", icp), ("r", r), ("c1", c1), ("c2", c2), ("kvco", kvco),
+                                            ("divider", divider), ("unit", unit)))
+    s = control.tf("s") / unit
     series = c1 * c2 / (c1 + c2)
     impedance = (1 + s * r * c1) / (s * (c1 + c2) * (1 + s * r * series))
-    return icp * kvco * impedance / (divider * s)
+    gain = icp * kvco * impedance / (divider * s)
+    if lag is not None:
+        fast, short, tau_short, tau_long = lag
+        if not (0 <= fast <= 1 and 0 <= short <= 1 and fast + short <= 1 + 1e-9):
+            raise ValueError(f"lag shares out of range: fast {fast}, short {short}")
+        tau_short, tau_long = positive("tau_short", tau_short), positive("tau_long", tau_long)
+        rest = max(1 - fast - short, 0.0)
+        gain = gain * (fast + short / (1 + s * tau_short) + rest / (1 + s * tau_long))
+    delay = float(delay)
+    if not (math.isfinite(delay) and delay >= 0):
+        raise ValueError(f"delay must be finite and not negative, not {delay}")
+    if delay > 0:
+        numerator, denominator = control.pade(delay / unit, PADE_ORDER)
+        gain = gain * control.tf(numerator, denominator)
+    return gain
 
 
-def margins(icp, r, c1, c2, kvco, divider=DIVIDER):
+def margins(icp, r, c1, c2, kvco, divider=DIVIDER, lag=None, delay=0.0):
     """(phase margin in deg, unity-gain crossover in Hz) of the loop gain."""
-    gain = loop_gain(icp, r, c1, c2, kvco, divider)
+    gain = loop_gain(icp, r, c1, c2, kvco, divider, lag, delay)
     _, phase_margin, _, crossover = control.margin(gain)
     if not (math.isfinite(phase_margin) and math.isfinite(crossover) and crossover > 0):
         raise ValueError(f"loop gain has no unity-gain crossover (margin {phase_margin}, crossover {crossover})")
     return float(phase_margin), float(crossover) / (2 * math.pi)
 
 
-def lock_point(params, band, vctrl):
-    """Figures of the loop at a lock point, from the fitted tuning table, pump and filter."""
+def error_step(times, icp, r, c1, c2, kvco, divider=DIVIDER, lag=None, delay=0.0):
+    """Phase error after a unit step of the reference's phase at t = 0, 1/(1 + L), at times (s)."""
+    times = np.asarray(times, dtype=float)
+    if len(times) < 2 or not (np.all(np.isfinite(times)) and times[0] == 0 and np.all(np.diff(times) > 0)):
+        raise ValueError("step response times must start at 0 and rise")
+    gain = loop_gain(icp, r, c1, c2, kvco, divider, lag, delay, unit=STEP_UNIT)
+    response = control.step_response(control.feedback(1, gain), T=times / STEP_UNIT).outputs
+    response = np.asarray(response, dtype=float).reshape(-1)
+    if not np.all(np.isfinite(response)):
+        raise ValueError("closed-loop step response is not finite")
+    return response
+
+
+def overshoot(response):
+    """How far a unit error step swings past zero, as a share of the step. The response must have
+    settled near zero by its end."""
+    response = np.asarray(response, dtype=float)
+    if len(response) < 10 or not np.all(np.isfinite(response)):
+        raise ValueError("error step response too short or not finite")
+    tail = response[-max(len(response) // 10, 2):]
+    if np.max(np.abs(tail)) > 0.05:
+        raise ValueError(f"error step response ends {np.max(np.abs(tail)):.3f} of the step from zero")
+    return float(max(-response.min(), 0.0))
+
+
+def loop_values(params, band, vctrl):
+    """The fitted loop's pump current, filter and local tuning gain at a lock point."""
     frequency, kvco = vco_point(params, band, vctrl)
     if not kvco > 0:
         raise ValueError(f"band {band} has no positive gain at {vctrl:.3f} V: {kvco:g} Hz/V")
     icp = pump_current(params, vctrl)
     r, c1, c2 = (positive(name, fitted(params, f"fit_{name}")) for name in ("r", "c1", "c2"))
-    phase_margin, crossover = margins(icp, r, c1, c2, kvco)
-    return {"band": int(band), "vctrl": float(vctrl), "frequency": frequency, "kvco": kvco, "icp": icp,
-            "phase_margin_deg": phase_margin, "bandwidth_hz": crossover}
+    return frequency, {"icp": icp, "r": r, "c1": c1, "c2": c2, "kvco": kvco}
+
+
+def lock_point(params, band, vctrl):
+    """Figures of the loop at a lock point, from the fitted tuning table, lag, pump and filter. The
+    margin without the lag keeps the delay."""
+    frequency, values = loop_values(params, band, vctrl)
+    phase_margin, crossover = margins(**values, lag=lag_shares(params), delay=DELAY)
+    no_lag, _ = margins(**values, delay=DELAY)
+    return {"band": int(band), "vctrl": float(vctrl), "frequency": frequency, "kvco": values["kvco"],
+            "icp": values["icp"], "phase_margin_deg": phase_margin, "phase_margin_no_lag_deg": no_lag,
+            "bandwidth_hz": crossover}
 
 
 def worst(points, key="phase_margin_deg"):

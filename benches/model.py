@@ -36,6 +36,10 @@ NOMINAL_STOP = 24e-6
 END_STOP = 21e-6
 COLD_STEP = 40e-12
 STEP_STEP = 10e-12
+
+# Phase step at the worst lock point, against the loop gain's closed loop
+STEP_S = 100e-12
+STEP_CYCLES = 250
 SAMPLE_DELAY = 50e-9
 
 REGISTER_PINS = ["reg_we"] + [f"reg_addr{bit}" for bit in range(3)] + [f"reg_wdata{bit}" for bit in range(8)]
@@ -231,6 +235,25 @@ def phase_step(folder, vdd, params, band, vctrl0, step_s, cycles, name):
             "time": t, "vctrl_wave": waves["v(vctrl)"], "cpu_s": cpu}
 
 
+def step_comparison(folder, vdd, params, point):
+    """The model's phase error after a reference step at a lock point, less that of the same run
+    unstepped, as a share of the step at each reference edge, beside 1/(1 + L) of the fitted loop
+    gain at the same edges. Returns (model, loop gain, CPU s)."""
+    runs = {name: (phase_step, (folder, vdd, params, point["band"], point["vctrl"], step, STEP_CYCLES,
+                                f"step_{name}"))
+            for name, step in (("still", 0.0), ("stepped", STEP_S))}
+    results = {name: value for name, (value, _) in run_parts(runs).items()}
+    still, stepped = results["still"], results["stepped"]
+    if len(still["ref_edges"]) != STEP_CYCLES or len(stepped["ref_edges"]) != STEP_CYCLES:
+        fail("the phase step runs gave unequal edge counts")
+    model_response = (stepped["phase_error"] - still["phase_error"]) / STEP_S
+
+    _, values = loopgain.loop_values(params, point["band"], point["vctrl"])
+    times = REF_PERIOD * np.arange(STEP_CYCLES)
+    gain_response = loopgain.error_step(times, **values, lag=loopgain.lag_shares(params), delay=loopgain.DELAY)
+    return model_response, gain_response, still["cpu_s"] + stepped["cpu_s"]
+
+
 # Bench
 
 def bench(folder, vdd, params):
@@ -266,10 +289,19 @@ def bench(folder, vdd, params):
         print(f"kvco_mhz_per_v_{name} = {point['kvco'] * 1e-6:.2f}")
         print(f"icp_ua_{name} = {point['icp'] * 1e6:.1f}")
         print(f"phase_margin_deg_{name} = {point['phase_margin_deg']:.2f}")
+        print(f"phase_margin_no_lag_deg_{name} = {point['phase_margin_no_lag_deg']:.2f}")
         print(f"bandwidth_mhz_{name} = {point['bandwidth_hz'] * 1e-6:.3f}")
     worst = loopgain.worst(points)
     print(f"phase_margin_deg = {worst['phase_margin_deg']:.2f}")
+    print(f"phase_margin_no_lag_deg = {worst['phase_margin_no_lag_deg']:.2f}")
     print(f"bandwidth_mhz = {worst['bandwidth_hz'] * 1e-6:.3f}")
+
+    # Phase step at the worst lock point
+    model_response, gain_response, cpu["step"] = step_comparison(folder, vdd, params, worst)
+    print(f"step_overshoot_pct_model = {100 * loopgain.overshoot(model_response):.2f}")
+    print(f"step_overshoot_pct_loopgain = {100 * loopgain.overshoot(gain_response):.2f}")
+    print(f"step_difference_pct = {100 * np.max(np.abs(model_response - gain_response)):.2f}")
+    print(f"cpu_s_step = {cpu['step']:.1f}")
 
     # Calibration, in the nominal run after lock
     calibration = calibration_figures(nominal, vdd)
