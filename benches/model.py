@@ -196,13 +196,18 @@ def iq_error(params, trim):
 
 # Phase step from lock
 
-def phase_step(folder, vdd, params, band, vctrl0, step_s, cycles, name):
+def phase_step(folder, vdd, params, band, vctrl0, step_s, cycles, name, ref_ppm=0.0):
     """The fitted loop with the band fixed, the clamp off and the pump on, started in lock at vctrl0,
-    with the reference stepped ahead by step_s at its first edge, run for `cycles` reference cycles."""
+    with the reference (ref_ppm off nominal) stepped ahead by step_s at its first edge, run for
+    `cycles` reference cycles."""
     folder = Path(folder)
     if int(cycles) != cycles or cycles < 2:
         fail(f"a phase step needs at least 2 cycles, not {cycles}")
-    if not (math.isfinite(step_s) and abs(step_s) < REF_PERIOD / 4):
+    if not (math.isfinite(ref_ppm) and abs(ref_ppm) <= 5e4):
+        fail(f"reference offset {ref_ppm} ppm is out of range")
+    ref_freq = REF_FREQ * (1 + 1e-6 * ref_ppm)
+    period = 1 / ref_freq
+    if not (math.isfinite(step_s) and abs(step_s) < period / 4):
         fail(f"phase step {step_s} s is not within a quarter period")
     frequency, _ = loopgain.vco_point(params, band, vctrl0)
     feedback = frequency / DIVIDER
@@ -215,11 +220,11 @@ def phase_step(folder, vdd, params, band, vctrl0, step_s, cycles, name):
 
     # Both clocks high at t = 0 and rising together at three quarters of a period; the reference's
     # jump sits in its low half before that
-    first = 0.75 * REF_PERIOD
+    first = 0.75 * period
     case = {f"band{bit}": int(band) >> bit & 1 for bit in range(4)}
-    case.update(vinit=vctrl0, fb_phase0=(360.0 * (1 - first * feedback)) % 360.0, ref_freq=REF_FREQ,
-                ref_phase0=first, ref_jump_at=first - REF_PERIOD / 4, ref_jump_s=step_s,
-                tstop=first + (cycles + 0.5) * REF_PERIOD, max_step=STEP_STEP)
+    case.update(vinit=vctrl0, fb_phase0=(360.0 * (1 - first * feedback)) % 360.0, ref_freq=ref_freq,
+                ref_phase0=first, ref_jump_at=first - period / 4, ref_jump_s=step_s,
+                tstop=first + (cycles + 0.5) * period, max_step=STEP_STEP)
     where, cpu = simulate(folder, deck, name, case)
     waves = read_wrdata(where / "step.txt")
 
@@ -238,9 +243,11 @@ def phase_step(folder, vdd, params, band, vctrl0, step_s, cycles, name):
 def step_comparison(folder, vdd, params, point):
     """The model's phase error after a reference step at a lock point, less that of the same run
     unstepped, as a share of the step at each reference edge, beside 1/(1 + L) of the fitted loop
-    gain at the same edges. Returns (model, loop gain, CPU s)."""
+    gain at the same edges. The runs take the reference at which the point locked. Returns (model,
+    loop gain, CPU s)."""
+    ref_ppm = point.get("ref_ppm", 0.0)
     runs = {name: (phase_step, (folder, vdd, params, point["band"], point["vctrl"], step, STEP_CYCLES,
-                                f"step_{name}"))
+                                f"step_{name}", ref_ppm))
             for name, step in (("still", 0.0), ("stepped", STEP_S))}
     results = {name: value for name, (value, _) in run_parts(runs).items()}
     still, stepped = results["still"], results["stepped"]
@@ -249,7 +256,7 @@ def step_comparison(folder, vdd, params, point):
     model_response = (stepped["phase_error"] - still["phase_error"]) / STEP_S
 
     _, values = loopgain.loop_values(params, point["band"], point["vctrl"])
-    times = REF_PERIOD * np.arange(STEP_CYCLES)
+    times = np.arange(STEP_CYCLES) / (REF_FREQ * (1 + 1e-6 * ref_ppm))
     gain_response = loopgain.error_step(times, **values, lag=loopgain.lag_shares(params), delay=loopgain.DELAY)
     return model_response, gain_response, still["cpu_s"] + stepped["cpu_s"]
 
@@ -285,6 +292,7 @@ def bench(folder, vdd, params):
     points = []
     for name, figures in runs.items():
         point = loopgain.lock_point(params, figures["band"], figures["vctrl"])
+        point["ref_ppm"] = REF_ENDS_PPM[name]
         points.append(point)
         print(f"kvco_mhz_per_v_{name} = {point['kvco'] * 1e-6:.2f}")
         print(f"icp_ua_{name} = {point['icp'] * 1e6:.1f}")

@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from model import (calibration_figures, closed_run, code, cold_start_figures, locked_since, param_lines,
-                   phase_errors, phase_settled, stimulus, worst_lock_time)
+                   phase_errors, phase_settled, step_comparison, stimulus, worst_lock_time)
 
 VDD = 1.8
 PERIOD = 6.4e-9
@@ -161,3 +161,10 @@ def test_stimulus_drives_reset_and_every_register_pin():
 def test_closed_run_without_a_fit_fails(tmp_path):
     with pytest.raises(ValueError, match="no fit"):
         closed_run(tmp_path, VDD, "cold_nominal", {}, stimulus(VDD))
+
+
+def test_step_comparison_without_a_fit_fails(tmp_path):
+    params = {"fit_win_lo": 0.35, "fit_win_mid": 0.85, "fit_win_hi": 1.35, "fit_mid_ratio": 1.0,
+              "fit_f_b6_lo": 4.92e9, "fit_f_b6_mid": 5.0e9, "fit_f_b6_hi": 5.08e9}
+    with pytest.raises(ValueError, match="no fit"):
+        step_comparison(tmp_path, VDD, params, {"band": 6, "vctrl": 0.85})
