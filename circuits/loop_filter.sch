@@ -6,7 +6,7 @@ S {}
 E {}
 T {10 kOhm, 1 um wide: crossover near 2.5 MHz at 400 uA} -60 50 0 0 0.2 0.2 {}
 T {24 pF in 13 units: zero near a quarter of the crossover} 240 50 0 0 0.2 0.2 {}
-T {0.6 pF: with the pump, monitor and varactor, about 1.3 pF on vctrl and the pole near five times the crossover} 540 50 0 0 0.2 0.2 {}
+T {0.9 pF: with the pump, monitor and varactor, about 1.6 pF on vctrl, the planned pole} 540 50 0 0 0.2 0.2 {}
 T {wire estimate} 840 50 0 0 0.2 0.2 {}
 T {wire estimate, strap along the C1 units} 1140 50 0 0 0.2 0.2 {}
 C {devices/iopin.sym} -400 -300 0 0 {name=p1 lab=vctrl}
@@ -18,7 +18,7 @@ C {devices/lab_pin.sym} -20 0 0 0 {name=l3 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 300 0 0 0 {name=C1 model=cap_mim_m3_1 W=30.35 L=30.35 MF=13 spiceprefix=X}
 C {devices/lab_pin.sym} 300 -30 0 0 {name=l4 sig_type=std_logic lab=zero}
 C {devices/lab_pin.sym} 300 30 0 0 {name=l5 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 600 0 0 0 {name=C2 model=cap_mim_m3_1 W=17.1 L=17.1 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 0 0 0 {name=C2 model=cap_mim_m3_1 W=21 L=21 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 600 -30 0 0 {name=l6 sig_type=std_logic lab=vctrl}
 C {devices/lab_pin.sym} 600 30 0 0 {name=l7 sig_type=std_logic lab=vss}
 C {devices/capa.sym} 900 0 0 0 {name=Cw1 m=1 value=5f footprint=1206 device="ceramic capacitor"}
