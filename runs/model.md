@@ -29,6 +29,16 @@ the block fit until that existed and is not committed. From run 6 on the fit is 
 | 18 | As 17 at ss (`--out build/signoff/fit.model.ss`), VCO start-up of 15:54 | lock_time 12.729 us (-2%), locked in bands 4, 5 and 2 at 1.012, 0.698 and 0.889 V (nominal, -2%, +2%), phase margin 58.88 deg, bandwidth 3.278 MHz (+2%), cal_code 16 with cal_fail 1. Start-up 362 ns. Lag as run 13 (0.174, 0.493 with 22.0 ns, 0.333 with 156 ns) | fit 540 s (own decks 39.5, pump and lock detector 10.6, VCO table 312.5, lag 62.0, VCO start-up 115.4), model 157 s, 12.0 min wall |
 | 19 | As 17 at ff (`--out build/signoff/fit.model.ff`), VCO table of 15:31 | Stopped in `vco.vco_table` as run 14: band 0 at 1.440 V moved -0.240 MHz between its early and late windows | 565 s (9.6 min wall) |
 | 20 | As 19 with the VCO table of 16:20 (a third, longer rerun for drifting points) | lock_time 13.134 us (-2%), locked in bands 9, 12 and 7 at 0.872, 1.042 and 0.944 V (nominal, -2%, +2%), phase margin 59.51 deg, bandwidth 2.254 MHz (-2%), cal_code 15, cal_fail 0. Start-up 266 ns. Lag: 0.697 at once, 0.098 with 7.4 ns, 0.206 with 47 ns | fit 738 s (own decks 59.9, pump and lock detector 11.6, VCO table 494.3, lag 63.5, VCO start-up 108.2), model 147 s, 15.0 min wall |
+| 21 | `signoff sim signoff/pll.toml model --corner ss`, commit b259a5d with the loop gain that takes the oscillator's lag and half a reference period of delay (committed as dd3fb73), filter C2 1.61 pF | lock_time 12.663 us (-2%), locked in bands 4, 5 and 2 at 1.028, 0.661 and 0.884 V (nominal, -2%, +2%), phase margin 42.61 deg at the nominal point (fails the 45 deg row; 50.79 deg without the lag), bandwidth 2.721 MHz. Lag: 0.208 at once, 0.589 with 4.8 ns, the rest with 47 ns. fit_c2 2.486 pF. Phase step at the nominal point: overshoot 27.21% in the model against 33.04% from the loop gain, largest difference 7.63% of the step (notes, phase margin with the tuning lag) | fit 512 s, model 137 s (step 11 s), 9.4 min wall |
+| 22 | As 21 at tt | lock_time 12.663 us (-2%), bands 6, 8 and 4 at 0.912, 0.885 and 0.898 V, phase margin 47.89 deg at the +2% point (53.93 without the lag), bandwidth 2.492 MHz. Lag: 0.485 at once, 0.328 with 3.9 ns, the rest with 40 ns. fit_c2 2.294 pF. The phase step ran at the nominal reference from the +2% point, so its 28.68% against 28.48% and 14.19% difference are void (notes, phase step at a reference end) | fit 458 s, model 142 s (step 12 s), 10.0 min wall |
+| 23 | As 21 at ff | lock_time 12.663 us (-2%), bands 9, 12 and 7 at 0.859, 1.021 and 0.928 V, phase margin 49.04 deg at the -2% point (52.96 without the lag), bandwidth 2.217 MHz. Lag: 0.690 at once, 0.157 with 2.8 ns, the rest with 34 ns. fit_c2 2.131 pF. Then stopped in the phase step: taken at the nominal reference from the -2% point, the response ended 6.4% of the step from zero | fit 718 s, cold starts 140 s, 6.8 min wall |
+| 23b | Scratch: the phase steps of runs 21 to 23 again from their fits with the reference of the lock point (commit b3a46f2's `step_comparison`) | overshoot in the model against the loop gain: tt 24.95% against 28.49% (difference 6.97%), ss 27.20% against 33.04% (7.63%), ff 26.34% against 29.17% (6.25%). Loop gain with the lag alone: 25.83%, 29.32% and 27.22% | 11 s a corner |
+| 24 | As 21 at ss, commit b3a46f2: filter C2 0.6 pF (17.1 um), wire estimates of 5 fF on vctrl and 10 fF on the zero node | lock_time 12.663 us, the same bands and points as run 21, phase margin 51.59 deg (60.40 without the lag), bandwidth 2.963 MHz, fit_c2 1.358 pF. Phase step: 16.79% against 22.25%, difference 8.43% | fit 508 s, model 144 s, 4.4 min wall |
+| 25 | As 24 at tt | Stopped in the block fit: the filter model missed the loaded vctrl's sweep by 5.3% at 1 GHz against its 5% check (notes, filter fit on a smaller C2) | not printed, 2.6 min wall |
+| 26 | As 21 at ss, commit e7056d2: filter C2 0.9 pF (21 um) with the wire estimates | lock_time 12.663 us (-2%), bands 4, 5 and 2 at 1.028, 0.661 and 0.883 V, phase margin 48.55 deg at the nominal point (57.13 without the lag), bandwidth 2.890 MHz, fit_c2 1.694 pF (filter fit within 3.1%). Phase step: 20.01% in the model against 25.64%, difference 8.19% | fit 539 s, model 143 s (step 11 s), 3.5 min wall |
+| 27 | As 26 at tt | lock_time 12.663 us (-2%), bands 6, 8 and 4 at 0.911, 0.885 and 0.899 V, phase margin 52.68 deg at the +2% point (59.00 without the lag), bandwidth 2.601 MHz, fit_c2 1.586 pF (within 4.2%). Phase step: 19.47% in the model against 23.53%, difference 7.37% | fit 430 s, model 145 s (step 13 s), 3.6 min wall |
+| 28 | As 26 at ff | lock_time 12.663 us (-2%), bands 9, 12 and 7 at 0.859, 1.021 and 0.928 V, phase margin 52.61 deg at the -2% point (56.67 without the lag), bandwidth 2.287 MHz, fit_c2 1.503 pF (within 4.3%). Phase step: 23.60% against 26.11%, difference 6.52%. cal_code 15, cal_fail 0 | fit 656 s, model 140 s (step 14 s), 4.9 min wall |
+| 29 | As 27 on a copy of e7056d2 with `tests/faults/filter_c2_side.patch` (C2 42 um) | fit_c2 4.246 pF, phase margin 38.39 deg (fails the 45 deg row; 43.91 without the lag), bandwidth 2.220 MHz, lock_time 12.663 us with the same bands | fit 430 s, model 141 s, 3.6 min wall |
 
 The pump's idle-node offset (fit_idle_*) is fitted but not used: its charge a pulse needs the
 current sources' drain capacitance, which the fit does not measure.
