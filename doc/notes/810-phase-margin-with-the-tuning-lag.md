@@ -46,7 +46,9 @@ C1 are unchanged. Model runs 26 to 28 on the new filter:
 We tried 0.6 pF first, which gives 51.59 deg at ss (model run 24), but the block fit can't describe
 vctrl with it at tt (notes, filter fit on a smaller C2). With 1.6 pF on vctrl the pump's ripple is
 again what the plan's spur estimate assumed (about -60 dBc at 5% mismatch), about 3 dB more than
-with the old C2. The spur bench is not built yet.
+with the old C2. The spur bench is not built yet. The pump bench at ss (-40, 27 and 125 C) on the
+new filter reads the clamp's start at 0.978 us at worst against 0.986 us with the old one, and the
+pump's enable surge under the clamp at 686 mV against 636 mV.
 
 ## Range of the local gain
 
