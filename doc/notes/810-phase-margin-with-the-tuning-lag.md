@@ -30,11 +30,11 @@ With the filter's C2 at 1.61 pF the loop missed 45 deg at ss (model runs 21 to 2
 Two things add up at ss. Only 21% of the tuning gain acts at once, so the lag alone takes about
 8 deg at the crossover. And vctrl carries more than C2: the pump's output, the window monitor and
 the varactor slices whose wells sit on vctrl add about 0.7 pF, so the fit reads 2.49 pF at ss where
-the plan had 1.6 pF on the node. With R and C1 high at the ss corner the pole then sat at about
+the architecture has 1.6 pF on the node. With R and C1 high at the ss corner the pole then sat at about
 2.2 times the crossover.
 
 Fix: C2 is now 0.9 pF (21 um square), so vctrl again holds about 1.6 pF with its loads (fit_c2
-1.586 pF at tt) and the pole is back where the plan put it, at about four times the crossover. R and
+1.586 pF at tt) and the pole is back where the architecture puts it, at about four times the crossover. R and
 C1 are unchanged. Model runs 26 to 28 on the new filter:
 
 | Corner | Margin, lag and delay | Without the lag | Bandwidth | Lock time |
@@ -45,14 +45,14 @@ C1 are unchanged. Model runs 26 to 28 on the new filter:
 
 We tried 0.6 pF first, which gives 51.59 deg at ss (model run 24), but the block fit can't describe
 vctrl with it at tt (notes, filter fit on a smaller C2). With 1.6 pF on vctrl the pump's ripple is
-again what the plan's spur estimate assumed (about -60 dBc at 5% mismatch), about 3 dB more than
+again what the architecture's spur estimate assumes (about -60 dBc at 5% mismatch), about 3 dB more than
 with the old C2. The spur bench is not built yet. The pump bench at ss (-40, 27 and 125 C) on the
 new filter reads the clamp's start at 0.978 us at worst against 0.986 us with the old one, and the
 pump's enable surge under the clamp at 686 mV against 636 mV.
 
 ## Range of the local gain
 
-The plan asks for 45 deg for local Kvco from 0.3 to 3 times nominal (150 MHz/V). With the lag and the
+The fix of design review finding R5 asks for 45 deg for local Kvco from 0.3 to 3 times nominal (150 MHz/V). With the lag and the
 delay the new filter holds it over part of this range only (loop gain of the worst point of runs 26
 to 28, Kvco scaled):
 
