@@ -36,6 +36,10 @@ NOMINAL_STOP = 24e-6
 END_STOP = 21e-6
 COLD_STEP = 40e-12
 STEP_STEP = 10e-12
+
+# Phase step at the worst lock point, against the loop gain's closed loop
+STEP_S = 100e-12
+STEP_CYCLES = 250
 SAMPLE_DELAY = 50e-9
 
 REGISTER_PINS = ["reg_we"] + [f"reg_addr{bit}" for bit in range(3)] + [f"reg_wdata{bit}" for bit in range(8)]
@@ -192,13 +196,18 @@ def iq_error(params, trim):
 
 # Phase step from lock
 
-def phase_step(folder, vdd, params, band, vctrl0, step_s, cycles, name):
+def phase_step(folder, vdd, params, band, vctrl0, step_s, cycles, name, ref_ppm=0.0):
     """The fitted loop with the band fixed, the clamp off and the pump on, started in lock at vctrl0,
-    with the reference stepped ahead by step_s at its first edge, run for `cycles` reference cycles."""
+    with the reference (ref_ppm off nominal) stepped ahead by step_s at its first edge, run for
+    `cycles` reference cycles."""
     folder = Path(folder)
     if int(cycles) != cycles or cycles < 2:
         fail(f"a phase step needs at least 2 cycles, not {cycles}")
-    if not (math.isfinite(step_s) and abs(step_s) < REF_PERIOD / 4):
+    if not (math.isfinite(ref_ppm) and abs(ref_ppm) <= 5e4):
+        fail(f"reference offset {ref_ppm} ppm is out of range")
+    ref_freq = REF_FREQ * (1 + 1e-6 * ref_ppm)
+    period = 1 / ref_freq
+    if not (math.isfinite(step_s) and abs(step_s) < period / 4):
         fail(f"phase step {step_s} s is not within a quarter period")
     frequency, _ = loopgain.vco_point(params, band, vctrl0)
     feedback = frequency / DIVIDER
@@ -211,11 +220,11 @@ def phase_step(folder, vdd, params, band, vctrl0, step_s, cycles, name):
 
     # Both clocks high at t = 0 and rising together at three quarters of a period; the reference's
     # jump sits in its low half before that
-    first = 0.75 * REF_PERIOD
+    first = 0.75 * period
     case = {f"band{bit}": int(band) >> bit & 1 for bit in range(4)}
-    case.update(vinit=vctrl0, fb_phase0=(360.0 * (1 - first * feedback)) % 360.0, ref_freq=REF_FREQ,
-                ref_phase0=first, ref_jump_at=first - REF_PERIOD / 4, ref_jump_s=step_s,
-                tstop=first + (cycles + 0.5) * REF_PERIOD, max_step=STEP_STEP)
+    case.update(vinit=vctrl0, fb_phase0=(360.0 * (1 - first * feedback)) % 360.0, ref_freq=ref_freq,
+                ref_phase0=first, ref_jump_at=first - period / 4, ref_jump_s=step_s,
+                tstop=first + (cycles + 0.5) * period, max_step=STEP_STEP)
     where, cpu = simulate(folder, deck, name, case)
     waves = read_wrdata(where / "step.txt")
 
@@ -229,6 +238,27 @@ def phase_step(folder, vdd, params, band, vctrl0, step_s, cycles, name):
     nearest = np.where(ref - fb[after - 1] <= fb[after] - ref, after - 1, after)
     return {"ref_edges": ref, "vctrl": np.interp(ref, t, waves["v(vctrl)"]), "phase_error": fb[nearest] - ref,
             "time": t, "vctrl_wave": waves["v(vctrl)"], "cpu_s": cpu}
+
+
+def step_comparison(folder, vdd, params, point):
+    """The model's phase error after a reference step at a lock point, less that of the same run
+    unstepped, as a share of the step at each reference edge, beside 1/(1 + L) of the fitted loop
+    gain at the same edges. The runs take the reference at which the point locked. Returns (model,
+    loop gain, CPU s)."""
+    ref_ppm = point.get("ref_ppm", 0.0)
+    runs = {name: (phase_step, (folder, vdd, params, point["band"], point["vctrl"], step, STEP_CYCLES,
+                                f"step_{name}", ref_ppm))
+            for name, step in (("still", 0.0), ("stepped", STEP_S))}
+    results = {name: value for name, (value, _) in run_parts(runs).items()}
+    still, stepped = results["still"], results["stepped"]
+    if len(still["ref_edges"]) != STEP_CYCLES or len(stepped["ref_edges"]) != STEP_CYCLES:
+        fail("the phase step runs gave unequal edge counts")
+    model_response = (stepped["phase_error"] - still["phase_error"]) / STEP_S
+
+    _, values = loopgain.loop_values(params, point["band"], point["vctrl"])
+    times = np.arange(STEP_CYCLES) / (REF_FREQ * (1 + 1e-6 * ref_ppm))
+    gain_response = loopgain.error_step(times, **values, lag=loopgain.lag_shares(params), delay=loopgain.DELAY)
+    return model_response, gain_response, still["cpu_s"] + stepped["cpu_s"]
 
 
 # Bench
@@ -262,14 +292,24 @@ def bench(folder, vdd, params):
     points = []
     for name, figures in runs.items():
         point = loopgain.lock_point(params, figures["band"], figures["vctrl"])
+        point["ref_ppm"] = REF_ENDS_PPM[name]
         points.append(point)
         print(f"kvco_mhz_per_v_{name} = {point['kvco'] * 1e-6:.2f}")
         print(f"icp_ua_{name} = {point['icp'] * 1e6:.1f}")
         print(f"phase_margin_deg_{name} = {point['phase_margin_deg']:.2f}")
+        print(f"phase_margin_no_lag_deg_{name} = {point['phase_margin_no_lag_deg']:.2f}")
         print(f"bandwidth_mhz_{name} = {point['bandwidth_hz'] * 1e-6:.3f}")
     worst = loopgain.worst(points)
     print(f"phase_margin_deg = {worst['phase_margin_deg']:.2f}")
+    print(f"phase_margin_no_lag_deg = {worst['phase_margin_no_lag_deg']:.2f}")
     print(f"bandwidth_mhz = {worst['bandwidth_hz'] * 1e-6:.3f}")
+
+    # Phase step at the worst lock point
+    model_response, gain_response, cpu["step"] = step_comparison(folder, vdd, params, worst)
+    print(f"step_overshoot_pct_model = {100 * loopgain.overshoot(model_response):.2f}")
+    print(f"step_overshoot_pct_loopgain = {100 * loopgain.overshoot(gain_response):.2f}")
+    print(f"step_difference_pct = {100 * np.max(np.abs(model_response - gain_response)):.2f}")
+    print(f"cpu_s_step = {cpu['step']:.1f}")
 
     # Calibration, in the nominal run after lock
     calibration = calibration_figures(nominal, vdd)
