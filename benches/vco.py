@@ -374,11 +374,11 @@ def split_bands(bands, count=TABLE_CHAINS):
     return runs
 
 
-def vco_table(folder, vdd, controls, bands=range(BANDS)):
+def vco_table(folder, vdd, controls, bands=range(BANDS), name="vco_table"):
     """VCO frequency (Hz, at the taps) of each band at each control voltage."""
     bands = list(bands)
     controls = list(controls)
-    folder = Path(folder) / "vco_table"
+    folder = Path(folder) / name
     runs = split_bands(bands)
 
     # one ngspice chain a run of bands, each in its own folder
