@@ -215,3 +215,76 @@ it. The rest came from reading and hand calculation. Each finding now has a run 
        ACQUIRE (notes, pump enable under the clamp).
      - ``clamp_start`` at -40, 27 and 125 C at every corner (``pump`` bench), against BIAS of
        1.50 us, and the logic bench's cold starts. BIAS lasts 1.50 us against a clamp start of at most 0.986 us (ss, -40 C) and a VCO start-up of 193, 363 and 266 ns at tt, ss and ff (VCO runs), and the logic bench's start-up case waits for them (logic runs).
+
+Review of the third landing
+---------------------------
+
+The landings of the logic, the fitted model and the corners were reviewed from the netlists, the
+logic and its bench, the bench scripts and their run records. The findings taken up so far are
+below. G2 to G5, G8 and G10 and the revised plan's H1 and H3 to H5 are not built yet and stand in
+``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - G1
+     - CI took 4549 s of wall and about 23,000 s of CPU. The block fit ran twelve times, each
+       with the whole VCO table and a start-up run that only two benches read, and the
+       whole transistor deck's 80 ns start was simulated again in every pass.
+     - serious
+     - Each bench's fit measures what it reads: the ``settle`` and ``loop`` benches fit every
+       band at the window centre, the lock band's two ends, the pump, the filter and the lag,
+       with model files that leave the rest out. CI starts every sign-off configuration at once.
+       The VCO table as one transient per control and the passes from the first pass's end
+       state are not in yet.
+     - The ``settle`` bench at tt: fit 162.5 s of CPU against 456 s, bench 1034 s against 1657 s,
+       every row as before (fit run 21, schematic). CI wall time and each bench's CPU in the
+       README; ``ci_time`` and ``fit_cpu`` stay in ``signoff/pending``.
+   * - G6
+     - ``lock_monitor`` counted misses in pairs of samples, so four misses starting on a
+       rising-edge sample never raised ``lost``.
+     - serious
+     - Misses are counted one sample at a time, saturating at 4, and a good sample clears the
+       count (notes, lock monitor pair count).
+     - The lock monitor's Icarus bench, run by the ``logic`` bench: four misses raise ``lost`` at
+       both alignments, three do not, and the drift rule's checks (10 checks, 0 failures, logic
+       runs 11 and 12). On the old monitor it fails ``misses_4_rising``. The planted fault
+       ``lock_miss_rule`` deletes the miss rule and fails 3 of its checks (logic run S7).
+   * - G7
+     - ``slow_slip`` and ``railed_short`` never locked, so they passed with the miss and drift
+       rules deleted.
+     - serious
+     - Both cases lock 0.15 V under the supply with ``vc_high`` held low, then the model's
+       oscillator steps down in RUN so that the band's top rail falls 0.4% or 0.1% short
+       (notes, slip cases that never locked).
+     - ``logic_bench``: 182 checks, 0 failures (logic run 12, model fitted at tt). ``locked``
+       falls 33 and 69 reference cycles after the step, 7.5 cycles after the fourth miss, with
+       ``lol``. With the miss rule deleted the two cases fail 5 checks (logic run S7). The drift
+       rule is covered by the Icarus bench only.
+   * - G9
+     - ``phase_margin`` used the settled tuning slope without the oscillator's lag or the
+       sampling delay.
+     - moderate
+     - The loop gain takes the fitted lag shares and a third-order Pade delay of half a
+       reference period. With it the margin at ss was 42.61 deg, so the filter's own C2 went
+       from 1.61 to 0.9 pF, and vctrl again carries about 1.6 pF with its loads (notes, phase
+       margin with the tuning lag).
+     - ``phase_margin`` 52.68, 48.55 and 52.61 deg and ``bandwidth`` 2.60, 2.89 and 2.29 MHz at
+       tt, ss and ff, lock time 12.663 us (model runs 26 to 28, model fitted to the schematics).
+       A unit test checks the margin with and without the lag against hand-worked values. The
+       model's own phase step overshoots 19.5, 20.0 and 23.6% where the loop gain gives 23.5,
+       25.6 and 26.1%, so the row reads on the safe side. The planted fault ``filter_c2_side``
+       gives 38.39 deg at tt (model run 29).
+   * - H2
+     - The faults ran after the spec rows and ``div2_iq.toml`` after ``pll.toml``, leaving no
+       margin under 60 minutes.
+     - serious
+     - The whole transistor loop's rows are listed first, so its job starts first. CI starts
+       every configuration at once.
+     - CI wall time, the ``loop`` job's and the fault phase's, in the README.
