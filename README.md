@@ -33,6 +33,9 @@ keeps. That run failed its fault check: the patch of `bank_drain_vdd` no longer 
 varactor's instance line changed, and its context is corrected since (not yet rerun in CI). The
 CI run of f66262f before it gave the same figures except one failed logic check (logic
 runs 8 and 9, loop run 39). The run records in `runs/` describe the benches' earlier runs.
+The phase margin and bandwidth rows come from model runs 26 to 28 on the filter with the smaller C2
+and the loop gain with the tuning lag, and the logic rows from logic run 12; the `settle` and `loop`
+rows were not rerun on that filter before the CI run recorded in `runs/ci.md`.
 
 | Row | Limit | tt | ss | ff | Bench | Source | Status |
 |---|---|---|---|---|---|---|---|
@@ -46,8 +49,8 @@ runs 8 and 9, loop run 39). The run records in `runs/` describe the benches' ear
 | Pump up and down mismatch over the window, worst of three temperatures (own row) | at most 10% | 5.15 | 3.92 | 6.90 | `pump` | schematic | met |
 | Static phase offset at the window centre, three temperatures (own row) | within 20 ps | -7.85 to -0.51 | -3.53 to +0.63 | -5.26 to -2.63 | `lockdet` | schematic | met |
 | Lock from reset, band search included, worst of the nominal and both 2% reference ends | at most 20 us | 12.66 | 12.66 | 12.66 | `model` | model | met |
-| Phase margin at the worst lock point | at least 45 deg | 56.93 | 54.12 | 55.57 | `model` | model | met |
-| Bandwidth (stretch) | 2 to 4.5 MHz | 2.60 | 2.89 | 2.27 | `model` | model | met |
+| Phase margin at the worst lock point, with the tuning lag and half a reference period of delay | at least 45 deg | 52.68 | 48.55 | 52.61 | `model` | model | met |
+| Bandwidth (stretch) | 2 to 4.5 MHz | 2.60 | 2.89 | 2.29 | `model` | model | met |
 | Settling run from preset codes with a phase error | 1 | 1 | 1 | 1 | `settle` | schematic, fitted oscillator | met |
 | Feedback edges in ten transistor cycles, less ten | 0 | 0 | 0 | 0 | `settle` | schematic | met |
 | Correction of the right sign in ten transistor cycles | 1 | 1 | 1 | 1 | `settle` | schematic | met |
@@ -55,7 +58,7 @@ runs 8 and 9, loop run 39). The run records in `runs/` describe the benches' ear
 | Whole transistor loop locks after a 100 ps reference step | 1 | 1 | | | `loop` | schematic | met |
 | Model against the whole transistor loop, phase step | at most 20% | 25.23 | | | `loop` | schematic and model | unmet |
 | Analog power of the locked loop | at most 36 mW | 26.70 | | | `loop` | schematic | met |
-| Self-checking logic bench, failed checks (18 cases, 161 checks) | 0 | 0 | | | `logic` | RTL around the model | met |
+| Self-checking logic bench and the lock monitor's Icarus bench, failed checks (18 cases, 182 checks) | 0 | 0 | | | `logic` | RTL around the model | met |
 | Logic outputs unknown after reset (Icarus) | 0 | 0 | | | `logic` | RTL | met |
 
 The model's calibration freezes code 16, 16 and 15 at tt, ss and ff with cal_fail low.
@@ -70,7 +73,8 @@ at tt (notes, varactor bias taken from the centre tap; loop runs 27 to 39). The 
 bias now comes from the coil's centre tap, so the tuning follows vctrl within about 150 ns where it
 lagged for 300 ns; the transistor runs start the step after the tank has settled; the model's
 curve takes the measured gain at the window centre; and the fit reads C2 on vctrl as the loop loads
-it (2.29 pF at tt, where the filter alone has 1.61 pF, which also costs about 5 deg of phase margin).
+it. The filter's own C2 is now 0.9 pF, so vctrl carries about 1.6 pF with the pump, the monitor and
+the varactor cell on it, which wins back the margin that the tuning lag costs at ss.
 Model and transistors now give the same phase error within 2 ps in each of the ten cycles at tt,
 but the transistors put 2 to 7 fC a cycle more charge on vctrl than the pump current times the phase
 error, and the source of that charge is not found yet. The planted faults `bank_drain_vdd`
@@ -118,7 +122,7 @@ first, then run one bench through `signoff sim`:
 | `make model CORNER=X` | the block fit at corner X and the model's cold starts, loop gain and calibration |
 | `make loop CORNER=X` | the block fit, the settling run and the ten transistor cycles at corner X |
 | `make loop-transistors` | the block fit and the whole transistor loop at typical |
-| `make logic` | the Icarus reset test and the self-checking logic cases around the model fitted at typical |
+| `make logic` | the Icarus reset test, the lock monitor's Icarus bench and the self-checking logic cases around the model fitted at typical |
 | `make bench BLOCK=B CORNER=X` | one block bench: `vco`, `vco_temp`, `stress`, `pump` or `lockdet` |
 | `make signoff` | the whole sign-off |
 
@@ -168,7 +172,7 @@ runs 3306 s and its planted faults 1222 s (4224 s for 64f1b95, 4017 s for 55eb68
 | Folder | Contents |
 |---|---|
 | `circuits/` | One leaf cell a file: xschem schematics and symbols, the coil's SPICE model, and the `vco` and `pll_top` levels of instances |
-| `rtl/` | The control logic `pll_ctrl` in SystemVerilog, its Icarus reset test and its d_cosim wrapper |
+| `rtl/` | The control logic `pll_ctrl` in SystemVerilog, its Icarus reset test, the lock monitor's unit bench and its d_cosim wrapper |
 | `benches/` | The bench scripts and their ngspice decks, the block fit (`fit.py`), the model bench (`model.py`), the transistor loop benches (`transistor.py`), the logic bench (`logic.py`), the measurement code (`measure.py`) and the runner of a bench's independent parts (`parts.py`) |
 | `model/` | The behavioural model: Verilog-A oscillator with dividers, pump and filter, XSPICE phase detector, lock detector and I/Q path, and `pll_ctrl` through d_cosim |
 | `signoff/` | The sign-off configuration, the locked limits and the list of open items |
