@@ -147,3 +147,4 @@ read no start-up, monitor, I/Q or comparator figure, and their model decks (`mod
 | Run | Set-up | Outcome | CPU |
 |---|---|---|---|
 | 21 | `signoff sim signoff/pll.toml settle --corner tt` on commit b259a5d, VCO table still as point runs (four chains of four bands at the centre, then one chain for the lock band's two ends), beside four other benches | Lock band 6 (as before), fit_mid_ratio 0.857, lag shares 0.484 at once, 0.331 with 4.0 ns, 0.186 with 40.8 ns. Settle rows as in the CI run of 0f343e7: settled 1, count_error 0, sign_ok 1, model_error_pct 24.09 (24.08 before) | fit 162.5 s (VCO 101.8, lag 51.1, pump and lock detector 8.9, filter 0.6), where the whole fit took 456 s at tt; bench 1034 s (1657 s before) |
+| 22 | As run 21 on commit 0e88991, with the loop filter's C2 cut to 0.9 pF (model runs 24 to 28) | Lock band 6. settled 1, count_error 0, sign_ok 1; model_error_pct 29.38, worse than run 21's 24.09 on the old filter | fit 155.4 s; chain passes 155.5 and 148.9 s, ten cycles 288.7 s, settling run 229.2 s; bench 1046.5 s |
