@@ -27,15 +27,11 @@ the logic's flow come next; `signoff/pending` lists them.
 
 Every transistor figure below comes from a schematic simulation in ngspice with junction areas and
 estimated wire loads (no layout is drawn yet). Model figures come from the behavioural model fitted
-at that corner to the same schematics. All come from the CI sign-off run of commit 55eb682
-(`.ci/run` on a clean clone, `signoff run signoff/pll.toml`), whose whole table `runs/signoff.md`
-keeps. That run failed its fault check: the patch of `bank_drain_vdd` no longer applied after the
-varactor's instance line changed, and its context is corrected since (not yet rerun in CI). The
-CI run of f66262f before it gave the same figures except one failed logic check (logic
-runs 8 and 9, loop run 39). The run records in `runs/` describe the benches' earlier runs.
-The phase margin and bandwidth rows come from model runs 26 to 28 on the filter with the smaller C2
-and the loop gain with the tuning lag, and the logic rows from logic run 12; the `settle` and `loop`
-rows were not rerun on that filter before the CI run recorded in `runs/ci.md`.
+at that corner to the same schematics. All come from the CI sign-off run of commit 2311759
+(`.ci/run` on a clean clone, `signoff run signoff/pll.toml`, exit 0, SIGNOFF OPEN, faults 4 of 4
+caught), whose whole table `runs/signoff.md` keeps. The filter's C2 was cut for the phase margin
+with the tuning lag in that commit, which made the model's agreement with the transistors worse (24.08,
+20.95 and 13.23% before). The run records in `runs/` describe the benches' earlier runs.
 
 | Row | Limit | tt | ss | ff | Bench | Source | Status |
 |---|---|---|---|---|---|---|---|
@@ -54,10 +50,10 @@ rows were not rerun on that filter before the CI run recorded in `runs/ci.md`.
 | Settling run from preset codes with a phase error | 1 | 1 | 1 | 1 | `settle` | schematic, fitted oscillator | met |
 | Feedback edges in ten transistor cycles, less ten | 0 | 0 | 0 | 0 | `settle` | schematic | met |
 | Correction of the right sign in ten transistor cycles | 1 | 1 | 1 | 1 | `settle` | schematic | met |
-| Model against ten transistor cycles, phase step | at most 20% | 24.08 | 20.95 | 13.23 | `settle` | schematic and model | unmet at tt and ss |
+| Model against ten transistor cycles, phase step | at most 20% | 29.38 | 24.75 | 18.06 | `settle` | schematic and model | unmet at tt and ss |
 | Whole transistor loop locks after a 100 ps reference step | 1 | 1 | | | `loop` | schematic | met |
-| Model against the whole transistor loop, phase step | at most 20% | 25.23 | | | `loop` | schematic and model | unmet |
-| Analog power of the locked loop | at most 36 mW | 26.70 | | | `loop` | schematic | met |
+| Model against the whole transistor loop, phase step | at most 20% | 29.38 | | | `loop` | schematic and model | unmet |
+| Analog power of the locked loop | at most 36 mW | 26.69 | | | `loop` | schematic | met |
 | Self-checking logic bench and the lock monitor's Icarus bench, failed checks (18 cases, 182 checks) | 0 | 0 | | | `logic` | RTL around the model | met |
 | Logic outputs unknown after reset (Icarus) | 0 | 0 | | | `logic` | RTL | met |
 
@@ -138,34 +134,29 @@ says what is open and why.
 
 ## Run time
 
-CPU of each bench at one corner (ngspice and Python user time) in the CI run of commit 0f343e7, with
-the sign-off's 8 workers on this 8-core machine; the `vco`, `vco_temp` and `stress` figures are from
-the CI run of f830cd1, whose benches differ since only in the varactor cell and in running parts at
-once:
+CPU of each bench at one corner (ngspice and Python user time, as the bench prints it) in the CI run
+of commit 2311759 on a clean clone, with the sign-off's 8 workers on this 8-core machine, against the
+plan's budget a run. The `vco`, `vco_temp`, `stress`, `pump` and `lockdet` benches print no CPU of their
+own; their figures are from the CI run of f830cd1 and earlier, as those benches have not changed since.
 
-| Bench | CPU a corner | Of which the block fit |
-|---|---|---|
-| `loop` (tt only) | 3213 s | 435 s |
-| `settle` | 1657 to 2324 s | 456 to 741 s |
-| `logic` (tt only) | about 1510 s | 457 s |
-| `model` | 589 to 854 s | 445 to 715 s |
-| `vco` | 671 s at tt | |
-| `vco_temp` (two temperatures) | 333 to 347 s | |
-| `stress` (three temperatures) | 639 to 650 s | |
-| `lockdet` (three temperatures) | about 150 s | |
-| `pump` (three temperatures) | about 20 s | |
+| Bench | CPU a corner | Of which the block fit | Budget |
+|---|---|---|---|
+| `loop` (tt only) | 2149 s, 34.8 minutes of wall | 156 s (lock band) | 2400 s, 40 minutes |
+| `settle` | 1102 to 1445 s | 171 to 254 s (lock band) | 900 s (fit 120 s) |
+| `logic` (tt only) | about 990 s (logic run 12) | 432 s | 900 s |
+| `model` | fit and cold starts 569 to 786 s | 437 to 662 s | 420 s (fit 240 s) |
+| `vco` | 671 s at tt | | 400 s |
+| `vco_temp` (two temperatures) | 333 to 347 s | | 120 s a temperature |
+| `stress` (three temperatures) | 639 to 650 s | | 120 s a condition |
+| `lockdet` (three temperatures) | about 150 s | | 60 s a condition |
+| `pump` (three temperatures) | about 20 s | | 20 s a condition |
 
-A run's CPU grows with the machine's load: the `loop` bench's locked run took 1845 s alone or beside
-two other benches and 2255 to 2338 s in CI. A bench's independent parts (the fit's steps, the cold
-starts, the stress cases, the settling run beside the chain passes) run at once when the bench runs at
-normal priority or the machine has idle cores, and one after another otherwise (`benches/parts.py`).
-
-The block fit is over its budget of about 5 CPU minutes a corner, mostly for the VCO's frequency
-table (225 to 460 s) and start-up run (about 105 s), and CI takes longer than 45 minutes: the benches
-use about 23,000 s of CPU, 48 minutes on 8 cores even without a gap, and the `loop` bench alone runs
-for 43 to 50 minutes (its locked run is one ngspice process). Both stand in `signoff/pending`, and the
-attempts are in the CI time record. The CI run of 0f343e7 took 4549 s of wall: the sign-off's spec
-runs 3306 s and its planted faults 1222 s (4224 s for 64f1b95, 4017 s for 55eb682).
+The `settle` and `loop` benches fit the lock band alone (every band at the window centre, the lock
+band's two ends, pump, filter and lag), which took their fit from 435 to 741 s to 156 to 254 s. The
+whole transistor loop's job starts first, since its rows lead the locked limits, and its locked run of
+130 cycles is still most of it. The rest of the fit's CPU is the VCO table's point runs and the
+start-up run, which the `model` and `logic` benches read. The CI run took 3348 s of wall: spec runs
+2364 s and planted faults 962 s, over their 10 minutes. `signoff/pending` lists `ci_time` and `fit_cpu` with the attempts.
 
 ## Repository
 
