@@ -10,11 +10,16 @@ sys.path.insert(0, str(HERE))
 
 from measure import netlist_devices, read_wrdata, terminal_stress  # noqa: E402
 from parts import workers  # noqa: E402
-from vco import VCO, band_levels, env, run_deck, window, write_setup  # noqa: E402
+from vco import VCO, band_levels, enable_run, env, pause_at, swing_judge, window, write_setup  # noqa: E402
 
 DECK = HERE / "stress.sp"
 STEP = 4e-12
+
+# A case runs from enable until the tank's swing has settled and held, judged every 20 ns from
+# 100 ns on as the start-up cases are, and 200 ns at most.
 RUN = 200e-9
+FLOOR = 100e-9
+PAUSE = 20e-9
 
 # the deck's instances whose devices are judged; the coil is a model, not a device
 DUT = ["xvco tap_p tap_n vctrl band0 band1 band2 band3 ib_vco en vdd 0 vco q=12",
@@ -43,15 +48,18 @@ def main():
         where.mkdir(exist_ok=True)
         write_setup(where)
         band, control = cases[index]
-        lines = [".control",
+        lines = [".param " + " ".join(f"band{bit}={levels[index][bit]:g}" for bit in range(4))
+                 + f" control={control:.4f}",
+                 ".control",
                  f"set stress_nodes = ( {' '.join(nodes)} )",
-                 f"set case_names = ( {names[index]} )"]
-        lines += [f"set case_band{bit} = ( {levels[index][bit]:g} )" for bit in range(4)]
-        lines += [f"set case_control = ( {control:.4f} )", f"set case_step = {STEP:g}", f"set case_stop = {RUN:g}",
-                  ".endc"]
-        (where / "cases.spice").write_text("\n".join(lines) + "\n")
+                 f"set case_step = {STEP:g}",
+                 f"set case_stop = {RUN:.12e}",
+                 pause_at(FLOOR),
+                 ".endc"]
+        (where / "case.spice").write_text("\n".join(lines) + "\n")
         (where / f"{names[index]}.txt").unlink(missing_ok=True)
-        run_deck(where, DECK, "stress")
+        enable_run(where, DECK, "stress", ["v(tap_p)", "v(tap_n)"], swing_judge, FLOOR, PAUSE, RUN,
+                   f"wrdata {names[index]}.txt $stress_nodes\n")
         return read_wrdata(where / f"{names[index]}.txt")
 
     with ThreadPoolExecutor(max_workers=workers(len(cases))) as pool:
@@ -59,8 +67,9 @@ def main():
 
     worst = (-1.0, None, None)
     for name, waves in zip(names, records):
-        if waves["time"][-1] < 0.99 * RUN:
+        if waves["time"][-1] < 0.99 * FLOOR:
             raise ValueError(f"{name} stops at {waves['time'][-1]:.3g} s")
+        print(f"stress: {name} ran {waves['time'][-1] * 1e9:.0f} ns", file=sys.stderr)
         found = terminal_stress(waves, devices)
         if found[0] > worst[0]:
             worst = found

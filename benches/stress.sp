@@ -1,7 +1,10 @@
 * VCO and I/Q divider device stress, from enable to the settled swing
 .include setup.spice
-.include cases.spice
-.param band0=0 band1=0 band2=0 band3=0 control=0.9 qcoil=12 edge=1n kick=18u
+.include case.spice
+.param qcoil=12 edge=1n kick=18u
+
+* the time as a voltage, for pauses that set no breakpoint
+vclock clock 0 pwl(0 0 1 1)
 
 vsupply vdd 0 {vdd}
 * enable from the logic through two kit inverters
@@ -35,25 +38,12 @@ cq_n q_n 0 40f
 ikick tap_p tap_n pulse(0 {kick} {edge} 10p 10p 30p 1n)
 ikick_end tap_n tap_p pulse(0 {kick} {edge + 40n} 10p 10p 30p 1n)
 
+* The run pauses where its include asks, and the bench writes the record and goes on.
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save $stress_nodes
-let index = 1
-foreach name $case_names
-  alterparam band0 = $case_band0[$&index]
-  alterparam band1 = $case_band1[$&index]
-  alterparam band2 = $case_band2[$&index]
-  alterparam band3 = $case_band3[$&index]
-  alterparam control = $case_control[$&index]
-  reset
-  tran $case_step $case_stop 0 $case_step
-  wrdata {$name}.txt $stress_nodes
-  setplot const
-  destroy all
-  let index = index + 1
-end
-quit
+save $stress_nodes v(clock)
+tran $case_step $case_stop 0 $case_step
 .endc
 .end

@@ -6,6 +6,7 @@ import re
 import shutil
 import subprocess
 import sys
+import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -21,6 +22,7 @@ ROOT = HERE.parent
 VCO = ROOT / "circuits" / "vco.spice"
 POINT_DECK = HERE / "vco.sp"
 STARTUP_DECK = HERE / "vco_startup.sp"
+BANDS_DECK = HERE / "vco_bands.sp"
 
 BANDS = 16
 TARGET_LOW = 4.90e9
@@ -37,16 +39,22 @@ MIN_AMPLITUDE = 0.1
 MIN_EDGES = 10
 DRIFT_LIMIT = 0.2e6
 
-# Run lengths of a tuning point. Each point starts from the loops' state at the end of
-# the point before, one control step or one band away, and its varactor bias settles
-# from the operating point before the two windows. The first point starts from rough
-# values. At ff and -40 C a few points need a third, longer rerun.
-POINT_STOP = 16e-9
+# Point runs from an operating point, for vco_settled_nodes. An aborted run is repeated on time
+# grids shifted by 0.1 and then 4 ns.
 POINT_WINDOW = 3e-9
-LEAD_STOP = 40e-9
-RETRY_STOPS = (24e-9, 36e-9, 48e-9)
 END_AVERAGE = 2e-9
 ABORT_SHIFTS = (0.1e-9, 4e-9)
+
+# Tuning table: one run a control. The tank starts once from the kick and the presets, then dwells in
+# each band in turn, and the band bits move along 1 ns raised cosines with the tank running, so the
+# slow nodes carry over from band to band. A band is judged on the last two windows of its dwell,
+# and one that moves more than the drift limit between them dwells 4 ns longer, ten times at most.
+LEAD_DWELL = 40e-9
+BAND_DWELL = 12e-9
+BAND_RAMP = 1e-9
+EXTEND = 4e-9
+EXTEND_TRIES = 10
+POLL = 0.1
 
 # vco_settled_nodes
 SETTLE_STOP = 160e-9
@@ -54,24 +62,25 @@ SETTLE_WINDOW = 8e-9
 SETTLE_AVERAGE = 5e-9
 
 # Settled-frequency start-up for the fit. At ss and ff the frequency creeps for 200 to
-# 300 ns after the tank starts, and a run that ends unsettled is repeated at twice its length.
+# 300 ns after the tank starts. The run pauses every 20 ns from 200 ns on and ends once the
+# rule holds, at 900 ns at most.
 STARTUP_BAND = 7
-STARTUP_STOP = 450e-9
+STARTUP_FLOOR = 200e-9
+STARTUP_CEILING = 900e-9
+STARTUP_PAUSE = 20e-9
 CREEP_LIMIT = DRIFT_LIMIT / 4
 STARTUP_EDGE = 1e-9
 STARTUP_WINDOW = 10
 
-# Tank start-up cases of the benches, judged on the swing in one fixed run
+# Tank start-up cases of the benches, judged on the swing, from 100 ns on every 20 ns up to 400 ns
 SWING_STOP = 400e-9
+SWING_FLOOR = 100e-9
+SWING_PAUSE = 20e-9
 SWING_BLOCK = 1e-9
 SWING_TOLERANCE = 0.1
 SWING_FINAL_SPAN = 20e-9
 SWING_HOLD = 40e-9
 SWING_CREEP = SWING_TOLERANCE / 4
-
-# vco_table
-TABLE_CHAINS = 4
-
 
 def env(name):
     value = os.environ.get(name)
@@ -111,18 +120,35 @@ LAST_STEP_TOLERANCE = 1e-6
 
 
 def check_log(text, name, stops=()):
-    """Raises on an ngspice error in a run's log; an abort counts only away from every stop time."""
+    """Raises on an ngspice error in a run's log; an abort counts only away from every stop time,
+    and a pause that the run asked for is no interruption."""
     at_stop = False
+    paused = False
+    stopped = False
     for line in text.splitlines():
         lowered = line.lower()
         # The varactor model's cosh overflows while Newton tries wild voltages in an
         # operating point; the solve goes on to converge, so that message alone is kept.
         if "out of range for cosh" in lowered:
             continue
+        if "condition met: stop" in lowered:
+            stopped = True
+            continue
+        # A stop that the run asked for is reported as a pause, or in some runs as an iteration
+        # limit in the step that the pause cut short; the run resumes from the same state.
+        if "pause requested" in lowered or (stopped and "too many iterations without convergence" in lowered):
+            paused = True
+            stopped = False
+            continue
+        if lowered.strip():
+            stopped = False
+        if paused and "simulation interrupted" in lowered:
+            paused = False
+            continue
         last = LAST_STEP.search(lowered)
         if last:
-            time = float(last[1])
-            at_stop = any(abs(time - stop) <= LAST_STEP_TOLERANCE * stop for stop in stops)
+            moment = float(last[1])
+            at_stop = any(abs(moment - stop) <= LAST_STEP_TOLERANCE * stop for stop in stops)
             if not at_stop:
                 raise Aborted(f"ngspice reported '{line.strip()}' on {name}")
             continue
@@ -131,7 +157,7 @@ def check_log(text, name, stops=()):
                 at_stop = False
                 continue
             raise Aborted(f"ngspice reported '{line.strip()}' on {name}")
-        if lowered.startswith("error") or "simulation interrupted" in lowered:
+        if lowered.startswith("error") or "simulation interrupted" in lowered or "y/n" in lowered:
             raise ValueError(f"ngspice reported '{line.strip()}' on {name}")
 
 
@@ -150,6 +176,94 @@ def run_deck(folder, deck, name, stops=()):
     except ValueError as error:
         raise ValueError(f"{error}, see {log}") from None
     return text
+
+
+class Paused:
+    """One ngspice run in pipe mode, which the bench stops, reads and resumes as it goes."""
+
+    def __init__(self, folder, deck, name, stops=()):
+        self.folder, self.name, self.stops = Path(folder), name, stops
+        self.log = self.folder / f"{name}.log"
+        self.count = 0
+        for old in self.folder.glob(f"{name}_pause*.done"):
+            old.unlink()
+        self.output = open(self.log, "w")
+        self.process = subprocess.Popen(["ngspice", "-p", str(deck)], cwd=self.folder, stdin=subprocess.PIPE,
+                                        stdout=self.output, stderr=subprocess.STDOUT, text=True)
+
+    def send(self, commands):
+        """Sends commands and waits until ngspice has done them."""
+        self.count += 1
+        marker = self.folder / f"{self.name}_pause{self.count}.done"
+        try:
+            self.process.stdin.write(commands + f"shell touch {marker.name}\n")
+            self.process.stdin.flush()
+        except BrokenPipeError:
+            pass
+        # In pipe mode a question would take the next command as its answer, so the log is
+        # read while ngspice runs.
+        polls = 0
+        while not marker.exists() and self.process.poll() is None:
+            time.sleep(POLL)
+            polls += 1
+            if polls % 50 == 0:
+                self.check()
+        self.check()
+        if not marker.exists():
+            raise ValueError(f"ngspice stopped with {self.process.returncode} on {self.name}, see {self.log}")
+
+    def check(self):
+        try:
+            check_log(self.log.read_text(errors="replace"), self.name, self.stops)
+        except ValueError as error:
+            raise type(error)(f"{error}, see {self.log}") from None
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, kind, value, trace):
+        if kind is None and self.process.poll() is None:
+            self.process.stdin.write("quit\n")
+            self.process.stdin.close()
+        elif self.process.poll() is None:
+            self.process.kill()
+        code = self.process.wait()
+        self.output.close()
+        if kind is None and code != 0:
+            raise ValueError(f"ngspice exited with {code} on {self.name}, see {self.log}")
+
+
+def span_commands(path, vectors, start):
+    """ngspice commands that write the vectors from time `start` on to path, as a wrdata record of
+    its own. ngspice names no vector of another plot with a dot in it, so the span is copied in
+    the run's plot first."""
+    lines = ["let span_last = length(time) - 1",
+             f"let span_first = floor(length(time) * (1 - mean(time ge {start:.12e})) + 0.5)",
+             "let span_time = time[span_first, span_last]"]
+    lines += [f"let span_{index} = {vector}[span_first, span_last]" for index, vector in enumerate(vectors)]
+    lines += ["set run_plot = $curplot",
+              "setplot new",
+              "set span_plot = $curplot",
+              "let time = {$run_plot}.span_time"]
+    lines += [f"let {vector} = {{$run_plot}}.span_{index}" for index, vector in enumerate(vectors)]
+    lines += ["setscale time",
+              f"wrdata {path} {' '.join(vectors)}",
+              "setplot $run_plot",
+              "destroy $span_plot",
+              "unlet span_last span_first span_time " + " ".join(f"span_{index}" for index in range(len(vectors)))]
+    return "\n".join(lines) + "\n"
+
+
+def pause_at(stop):
+    """The ngspice command that pauses a run at its first time point past stop. ngspice makes a stop
+    on time a breakpoint, and the last step onto it can shrink to one ULP and abort, so the decks
+    carry the time as the voltage v(clock), and a stop on that sets no breakpoint."""
+    return f"stop when v(clock) > {stop:.12e}"
+
+
+def resume_commands(stop):
+    """ngspice commands that run on to the first time point past stop."""
+    return f"delete all\n{pause_at(stop)}\nresume\n"
 
 
 def spice_list(name, values):
@@ -297,108 +411,147 @@ def end_average(waves, node, span):
 
 # tuning table
 
-def chain(bands, controls):
-    """Every control of one band, then the next band back along the controls."""
-    order = []
-    for position, band in enumerate(bands):
-        sweep = range(len(controls)) if position % 2 == 0 else reversed(range(len(controls)))
-        order += [(band, index) for index in sweep]
-    return order
+def bands_control(vdd, control, first, presets, q, stop, ceiling):
+    """Parameters, presets and the start of a stepped run, up to its first pause."""
+    levels = band_levels(first, vdd)
+    values = {"control": f"{control:.5f}", "qcoil": f"{q:g}", "kick": f"{KICK:g}", "ramp": f"{BAND_RAMP:g}"}
+    values.update({f"band{bit}": f"{levels[bit]:g}" for bit in range(4)})
+    lines = [".param " + " ".join(f"{key}={value}" for key, value in values.items())]
+    lines += [f".ic {node}={presets[key]:.6f}" for key, node in PRESETS.items()]
+    lines += [".control",
+              "set num_threads=1",
+              "set wr_singlescale",
+              "set wr_vecnames",
+              f"save v(tap_p) v(tap_n) {' '.join(PRESETS.values())} v(clock)",
+              pause_at(stop),
+              f"tran {STEP:g} {ceiling:.12e} 0 {STEP:g}",
+              ".endc"]
+    return "\n".join(lines) + "\n"
 
 
-def measure_points(folder, vdd, bands, controls, q=Q_NOMINAL):
-    """Frequency (Hz), early-late drift (Hz) and swing (V) of every band at every control."""
-    folder = Path(folder)
-    bands = list(bands)
-    points = []
-    for position, (band, index) in enumerate(chain(bands, controls)):
-        name = f"b{band:02d}_c{index}"
-        if position == 0:
-            points.append(make_point(name, band, controls[index], 2, LEAD_STOP, q, rough_presets(vdd)))
-        else:
-            points.append(make_point(name, band, controls[index], 1, POINT_STOP, q))
-    waves = run_points(folder, vdd, points, "points")
+def step_commands(vdd, before, after, at):
+    """ngspice commands that move the band bits from band `before` to band `after`, starting at `at`."""
+    old, new = band_levels(before, vdd), band_levels(after, vdd)
+    lines = [f"alter vfrom{bit} dc = {old[bit]:g}" for bit in range(4)]
+    lines += [f"alter vto{bit} dc = {new[bit]:g}" for bit in range(4)]
+    lines.append(f"alter vstep_at dc = {at:.12e}")
+    return "\n".join(lines) + "\n"
 
-    # Points that moved between their windows run again from their own end state, for
-    # longer each time, a fixed number of times at most.
+
+def run_ceiling(count, shift=0.0):
+    """The stepped run's stop time, past the longest dwell that its bands can take."""
+    return LEAD_DWELL + shift + count * BAND_DWELL + count * EXTEND_TRIES * EXTEND + 10e-9
+
+
+def dwell_in_bands(run, vdd, sequence, files, shift=0.0):
+    """Drives a stepped run through the bands of sequence: for each band, its early and late
+    frequencies, its swing and the dwell's extensions. files[band] is where its judged span goes."""
+    judged = 2 * POINT_WINDOW
+    vectors = ["v(tap_p)", "v(tap_n)"] + list(PRESETS.values())
     results = {}
-    for point in points:
-        results[point["name"]] = early_late(waves[point["name"]],
-                                            f"band {point['band']} at {point['control']:.3f} V")
-    retries = 0
-    for attempt, stop in enumerate(RETRY_STOPS):
-        retry = []
-        for point in points:
-            f_early, f_late, _ = results[point["name"]]
-            if abs(f_late - f_early) > DRIFT_LIMIT:
-                retry.append(make_point(point["name"], point["band"], point["control"], 2, stop, q,
-                                        end_state(waves[point["name"]])))
-        if not retry:
-            break
-        retries += len(retry)
-        waves.update(run_points(folder, vdd, retry, f"retry{attempt + 1}"))
-        for point in retry:
-            results[point["name"]] = early_late(waves[point["name"]],
-                                                f"band {point['band']} at {point['control']:.3f} V")
+    commands = ""
+    stop = LEAD_DWELL + shift
+    for position, band in enumerate(sequence):
+        label = f"band {band}"
+        for tries in range(EXTEND_TRIES + 1):
+            run.send(commands + span_commands(files[band], vectors, stop - judged))
+            waves = read_wrdata(run.folder / files[band])
+            f_early, f_late, swing = early_late(waves, label)
+            reached = float(waves["time"][-1])
+            if abs(f_late - f_early) <= DRIFT_LIMIT:
+                break
+            if tries == EXTEND_TRIES:
+                raise ValueError(f"{label} still moves {(f_late - f_early) / 1e6:.3f} MHz between its early and "
+                                 f"late windows after {EXTEND_TRIES} longer dwells")
+            stop = reached + EXTEND
+            commands = resume_commands(stop)
+        results[band] = (f_early, f_late, swing, tries)
+        if position + 1 < len(sequence):
+            stop = reached + BAND_DWELL
+            commands = step_commands(vdd, band, sequence[position + 1], reached) + resume_commands(stop)
+    return results
+
+
+def step_bands(folder, vdd, control, sequence, files, q=Q_NOMINAL):
+    """One stepped run at one control through the bands of sequence, in its own folder; an aborted
+    run is repeated on a grid shifted by 0.1 and then 4 ns."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    write_setup(folder)
+    label = f"the bands at {control:.3f} V"
+    for attempt, shift in enumerate((0.0,) + ABORT_SHIFTS):
+        ceiling = run_ceiling(len(sequence), shift)
+        (folder / "bands.spice").write_text(bands_control(vdd, control, sequence[0], rough_presets(vdd), q,
+                                                          LEAD_DWELL + shift, ceiling))
+        for band in sequence:
+            (folder / files[band]).unlink(missing_ok=True)
+        name = "bands" if attempt == 0 else f"bands_shifted{attempt}"
+        try:
+            with Paused(folder, BANDS_DECK, name, [ceiling]) as run:
+                return dwell_in_bands(run, vdd, sequence, files, shift)
+        except Aborted:
+            if attempt == len(ABORT_SHIFTS):
+                raise
+        except ValueError as error:
+            raise ValueError(f"{label}: {error}") from None
+
+
+def stepped_runs(sequence):
+    """The sequence cut into runs wherever a step would release the bank's unit of 4 or 8. A released
+    unit's drains recharge through their feed resistors, about 12 ns for the unit of 4, and the step
+    from band 7 to 8 moves the most charge between the taps and the bank, so each run starts its
+    first band afresh instead."""
+    runs = [[sequence[0]]]
+    for before, after in zip(sequence, sequence[1:]):
+        if before & ~after & 0b1100:
+            runs.append([])
+        runs[-1].append(after)
+    return runs
+
+
+def measure_bands(folder, vdd, bands, controls, q=Q_NOMINAL):
+    """Frequency (Hz), early-late drift (Hz), swing (V) and the dwell's extensions of every band at
+    every control, in stepped runs through the bands in the order given (stepped_runs). Band NN's
+    judged span at control K is left in folder/bNN_cK.txt."""
+    folder = Path(folder)
+    bands, controls = list(bands), list(controls)
+    if len(set(bands)) != len(bands):
+        raise ValueError(f"bands {bands} repeat")
+    for band in bands:
+        band_levels(band, 1.0)
+    jobs = [(index, part, sequence) for index in range(len(controls))
+            for part, sequence in enumerate(stepped_runs(bands))]
+
+    def run(job):
+        index, part, sequence = job
+        files = {band: f"../b{band:02d}_c{index}.txt" for band in sequence}
+        return index, step_bands(folder / f"c{index}_r{part}", vdd, controls[index], sequence, files, q)
+
+    with ThreadPoolExecutor(max_workers=workers(len(jobs))) as pool:
+        results = list(pool.map(run, jobs))
 
     freq = np.zeros((len(bands), len(controls)))
     drift = np.zeros_like(freq)
     swing = np.zeros_like(freq)
-    for row, band in enumerate(bands):
-        for index, control in enumerate(controls):
-            f_early, f_late, amplitude = results[f"b{band:02d}_c{index}"]
+    extensions = np.zeros(freq.shape, dtype=int)
+    for index, result in results:
+        for band, (f_early, f_late, amplitude, tries) in result.items():
+            row = bands.index(band)
             freq[row, index] = f_late
             drift[row, index] = f_late - f_early
             swing[row, index] = amplitude
-    return freq, drift, swing, retries
+            extensions[row, index] = tries
+    return freq, drift, swing, extensions
 
 
-def check_drift(bands, controls, drift):
-    for row, band in enumerate(bands):
-        for index, control in enumerate(controls):
-            if abs(drift[row, index]) > DRIFT_LIMIT:
-                raise ValueError(f"band {band} at {control:.3f} V moved {drift[row, index] / 1e6:.3f} MHz "
-                                 f"between its early and late windows")
-
-
-def split_bands(bands, count=TABLE_CHAINS):
-    """Neighbouring bands in count runs of near equal length."""
+def vco_table(folder, vdd, controls, bands=range(BANDS), name="vco_table"):
+    """VCO frequency (Hz, at the taps) of each band at each control voltage, rows in the order of
+    bands. The runs step up through the bands, so that no step releases the bank's unit of 8 and
+    only the step from band 7 to 8, where the runs are cut, would release the unit of 4."""
     bands = list(bands)
-    count = min(count, len(bands))
-    size, extra = divmod(len(bands), count)
-    runs, start = [], 0
-    for index in range(count):
-        stop = start + size + (1 if index < extra else 0)
-        runs.append(bands[start:stop])
-        start = stop
-    return runs
-
-
-def vco_table(folder, vdd, controls, bands=range(BANDS)):
-    """VCO frequency (Hz, at the taps) of each band at each control voltage."""
-    bands = list(bands)
-    controls = list(controls)
-    folder = Path(folder) / "vco_table"
-    runs = split_bands(bands)
-
-    # one ngspice chain a run of bands, each in its own folder
-    def measure(index):
-        return measure_points(folder / f"chain{index}", vdd, runs[index], controls)
-
-    with ThreadPoolExecutor(max_workers=workers(len(runs))) as pool:
-        results = list(pool.map(measure, range(len(runs))))
-    freq = np.vstack([result[0] for result in results])
-    drift = np.vstack([result[1] for result in results])
-
-    # The fit reads the tap swing and slow nodes of each band's points from here.
-    for index, run in enumerate(runs):
-        for band in run:
-            for control in range(len(controls)):
-                name = f"b{band:02d}_c{control}.txt"
-                shutil.copyfile(folder / f"chain{index}" / name, folder / name)
-
-    check_drift(bands, controls, drift)
-    return freq
+    sequence = sorted(bands)
+    freq, _, _, _ = measure_bands(Path(folder) / name, vdd, sequence, controls)
+    return freq[[sequence.index(band) for band in bands]]
 
 
 # settled state for a preset of the whole loop
@@ -426,19 +579,85 @@ def vco_settled_nodes(folder, vdd, band, vctrl):
 
 # start-up from enable
 
-def startup_record(folder, vdd, band, control, q, stop=STARTUP_STOP, name="startup"):
+class Record:
+    """Waveforms of a paused run, put together from the spans written at its pauses."""
+
+    def __init__(self):
+        self.waves = None
+
+    def add(self, span):
+        if self.waves is None:
+            self.waves = span
+            return self.waves
+        if sorted(span) != sorted(self.waves):
+            raise ValueError(f"span vectors {sorted(span)} differ from the record's {sorted(self.waves)}")
+        later = span["time"] > self.waves["time"][-1]
+        self.waves = {name: np.concatenate([values, span[name][later]]) for name, values in self.waves.items()}
+        return self.waves
+
+
+def run_until(advance, judge, floor, pause, ceiling):
+    """Runs to floor, then on by pause at a time, until judge(waves, last) gives a value other than
+    None; the last step runs to the ceiling. advance(stop) runs to the first time point past stop
+    (to the end for None) and gives the waves so far. Returns (waves, value)."""
+    stop = floor
+    while True:
+        last = stop >= ceiling
+        waves = advance(None if last else stop)
+        value = judge(waves, last)
+        if value is not None or last:
+            return waves, value
+        stop = min(stop + pause, ceiling)
+
+
+def enable_run(folder, deck, name, vectors, judge, floor, pause, ceiling, finish=""):
+    """A deck from enable in pipe mode, which its include stops first at floor (or runs to the
+    ceiling), judged on vectors at every pause: (waves of vectors so far, judge's value). The
+    commands of finish run before ngspice quits."""
+    folder = Path(folder)
+    part = f"{name}_span.txt"
+    record = Record()
+    started = [False]
+
+    with Paused(folder, deck, name, [ceiling]) as run:
+        def advance(stop):
+            start = record.waves["time"][-1] if record.waves is not None else 0.0
+            commands = ""
+            if started[0]:
+                commands = resume_commands(stop) if stop is not None else "delete all\nresume\n"
+            run.send(commands + span_commands(part, vectors, start))
+            started[0] = True
+            return record.add(read_wrdata(folder / part))
+
+        waves, value = run_until(advance, judge, floor, pause, ceiling)
+        if finish:
+            run.send(finish)
+    (folder / part).unlink(missing_ok=True)
+    return waves, value
+
+
+STARTUP_VECTORS = ["v(tap_p)", "v(tap_n)", "v(xvco.ctap)", "v(ib_vco)"]
+
+
+def startup_run(folder, vdd, band, control, q, judge, floor, pause, ceiling, name="startup"):
+    """Start-up deck from enable at one band and control until judge holds: (waves, value). The
+    whole record is left in startup.txt."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     write_setup(folder)
     levels = band_levels(band, vdd)
-    lines = [".control"]
-    lines += [f"set startup_band{bit} = {levels[bit]:g}" for bit in range(4)]
-    lines += [f"set startup_control = {control:.5f}", f"set startup_q = {q:g}",
-              f"set startup_step = {STEP:g}", f"set startup_stop = {stop:g}", ".endc"]
-    (folder / "startup.spice").write_text("\n".join(lines) + "\n")
+    lines = [".param " + " ".join(f"band{bit}={levels[bit]:g}" for bit in range(4))
+             + f" control={control:.5f} qcoil={q:g}",
+             ".control",
+             f"set startup_step = {STEP:g}",
+             f"set startup_stop = {ceiling:.12e}",
+             f"set startup_vectors = ( {' '.join(STARTUP_VECTORS)} )"]
+    if floor < ceiling:
+        lines.append(pause_at(floor))
+    (folder / "startup.spice").write_text("\n".join(lines + [".endc"]) + "\n")
     (folder / "startup.txt").unlink(missing_ok=True)
-    run_deck(folder, STARTUP_DECK, name)
-    return read_wrdata(folder / "startup.txt")
+    return enable_run(folder, STARTUP_DECK, name, STARTUP_VECTORS, judge, floor, pause, ceiling,
+                      "wrdata startup.txt $startup_vectors\n")
 
 
 class Unsettled(ValueError):
@@ -484,23 +703,25 @@ def final_swing(waves, span=20e-9):
     return float(np.abs(vd[t >= t[-1] - span]).max())
 
 
-def settled_startup(folder, vdd, band, control, q, stop=STARTUP_STOP, name="startup"):
-    """Start-up run from enable, repeated at twice the length if the tank has not started
-    or settled: (waves, seconds, final frequency), seconds None if it never starts."""
-    for length in (stop, 2 * stop):
-        last = length > stop
-        waves = startup_record(folder, vdd, band, control, q, length, name)
-        if final_swing(waves) < MIN_AMPLITUDE:
-            if last:
-                return waves, None, None
-            continue
-        try:
-            seconds, final = settling_from_enable(waves)
-        except Unsettled:
-            if last:
-                raise
-            continue
-        return waves, seconds, final
+def settled_judge(waves, last):
+    """The start-up rule on the record so far: (seconds, final frequency) once it holds, (None, None)
+    for a tank that has not started by the end, None to run on."""
+    if final_swing(waves) < MIN_AMPLITUDE:
+        return (None, None) if last else None
+    try:
+        return settling_from_enable(waves)
+    except ValueError:
+        if last:
+            raise
+        return None
+
+
+def settled_startup(folder, vdd, band, control, q, name="startup"):
+    """Start-up run from enable that ends once the frequency has settled, at the ceiling at the
+    latest: (waves, seconds, final frequency), seconds None if it never starts."""
+    waves, (seconds, final) = startup_run(folder, vdd, band, control, q, settled_judge, STARTUP_FLOOR,
+                                          STARTUP_PAUSE, STARTUP_CEILING, name)
+    return waves, seconds, final
 
 
 def vco_startup(folder, vdd, band=STARTUP_BAND, control=None, q=Q_NOMINAL):
@@ -550,10 +771,17 @@ def swing_start(waves, edge=STARTUP_EDGE, tolerance=SWING_TOLERANCE, final_span=
     return float(reached - edge), final
 
 
+def swing_judge(waves, last):
+    """The swing rule on the record so far: (seconds, final swing) once it holds or at the end,
+    None to run on."""
+    seconds, final = swing_start(waves)
+    return (seconds, final) if seconds is not None or last else None
+
+
 def startup_case(folder, vdd, band, control, q, stop=SWING_STOP):
     """Tank start from enable at one band and control: (ok, seconds, final swing)."""
-    waves = startup_record(folder, vdd, band, control, q, stop, f"startup_b{band:02d}")
-    seconds, final = swing_start(waves)
+    _, (seconds, final) = startup_run(folder, vdd, band, control, q, swing_judge, SWING_FLOOR, SWING_PAUSE, stop,
+                                      f"startup_b{band:02d}")
     if seconds is None:
         return 0, float("nan"), final
     return 1, seconds, final
@@ -610,17 +838,22 @@ def main():
     low, centre, top = window(vdd)
     controls = [low, low + KVCO_STEP, centre - KVCO_STEP / 2, centre + KVCO_STEP / 2,
                 top - KVCO_STEP, top]
-    bands = list(range(BANDS))
-    freq, drift, swing, retries = measure_points(folder, vdd, bands, controls)
-    check_drift(bands, controls, drift)
+    freq, drift, swing, extensions = measure_bands(folder, vdd, range(BANDS), controls)
     figures = tuning_figures(freq, controls, swing)
     figures["drift_max_mhz"] = np.abs(drift).max() / 1e6
-    figures["points_rerun"] = retries
+    figures["dwell_extensions"] = int(extensions.sum())
 
     # start-up from enable with Q at its low end: the highest band at the window
     # bottom (least gm margin) and band 0 at the window top (largest swing)
-    for name, band, control in (("startup", BANDS - 1, low), ("startup_b0", 0, top)):
-        ok, seconds, final = startup_case(folder / name, vdd, band, control, Q_STARTUP)
+    cases = (("startup", BANDS - 1, low), ("startup_b0", 0, top))
+
+    def case(entry):
+        name, band, control = entry
+        return startup_case(folder / name, vdd, band, control, Q_STARTUP)
+
+    with ThreadPoolExecutor(max_workers=workers(len(cases))) as pool:
+        outcomes = list(pool.map(case, cases))
+    for (name, _, _), (ok, seconds, final) in zip(cases, outcomes):
         figures[f"{name}_ok"] = ok
         figures[f"{name}_swing_v"] = final
         if ok:

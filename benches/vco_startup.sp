@@ -1,7 +1,10 @@
 * VCO start-up from enable: bias cell, VCO and I/Q divider enabled together
 .include setup.spice
 .include startup.spice
-.param band0=0 band1=0 band2=0 band3=0 control=0.9 qcoil=10 edge=1n kick=18u
+.param edge=1n kick=18u
+
+* the time as a voltage, for pauses that set no breakpoint
+vclock clock 0 pwl(0 0 1 1)
 
 vsupply vdd 0 {vdd}
 * enable from the logic through two kit inverters
@@ -37,20 +40,12 @@ cq_n q_n 0 40f
 ikick tap_p tap_n pulse(0 {kick} {edge} 10p 10p 30p 1n)
 ikick_end tap_n tap_p pulse(0 {kick} {edge + 40n} 10p 10p 30p 1n)
 
+* The run pauses where its include asks, and the bench writes the record and goes on.
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(tap_p) v(tap_n) v(xvco.ctap) v(ib_vco)
-alterparam band0 = $startup_band0
-alterparam band1 = $startup_band1
-alterparam band2 = $startup_band2
-alterparam band3 = $startup_band3
-alterparam control = $startup_control
-alterparam qcoil = $startup_q
-reset
+save $startup_vectors v(clock)
 tran $startup_step $startup_stop 0 $startup_step
-wrdata startup.txt v(tap_p) v(tap_n) v(xvco.ctap) v(ib_vco)
-quit
 .endc
 .end

@@ -67,10 +67,6 @@ def test_band_levels_are_binary_lsb_first():
         vco.band_levels(16, 1.8)
 
 
-def test_chain_sweeps_the_controls_of_each_band():
-    assert vco.chain([0, 1, 2], [0.3, 0.8]) == [(0, 0), (0, 1), (1, 1), (1, 0), (2, 0), (2, 1)]
-
-
 def test_point_control_presets_every_slow_node():
     first = vco.make_point("b00_c0", 0, 0.35, 2, 40e-9, values=vco.rough_presets(1.8))
     second = vco.make_point("b00_c1", 0, 0.85, 1, 16e-9)
@@ -107,49 +103,6 @@ def test_tuning_figures_overlap_sign():
     assert figures["overlap_min_mhz"] == pytest.approx(-20.0)
 
 
-def test_settled_startup_doubles_an_unsettled_run(monkeypatch, tmp_path):
-    lengths = []
-
-    def record(folder, vdd, band, control, q, stop, name):
-        lengths.append(stop)
-        # 60 ns time constant: still moving after 150 ns, settled well before 300 ns
-        return chirp(5.0e9, 20e6, 60e-9 if stop < 200e-9 else 30e-9, stop)
-
-    monkeypatch.setattr(vco, "startup_record", record)
-    _, seconds, final = vco.settled_startup(tmp_path, 1.8, 7, 0.9, 11, stop=150e-9)
-    assert lengths == [150e-9, 300e-9]
-    assert final == pytest.approx(5.0e9, abs=0.05e6)
-    assert seconds == pytest.approx(30e-9 * np.log(100), abs=8e-9)
-
-
-def test_settled_startup_keeps_a_settled_first_run(monkeypatch, tmp_path):
-    lengths = []
-
-    def record(folder, vdd, band, control, q, stop, name):
-        lengths.append(stop)
-        return chirp(5.0e9, 20e6, 20e-9, stop)
-
-    monkeypatch.setattr(vco, "startup_record", record)
-    vco.settled_startup(tmp_path, 1.8, 7, 0.9, 11, stop=300e-9)
-    assert lengths == [300e-9]
-
-
-def test_settled_startup_reports_a_tank_that_never_starts(monkeypatch, tmp_path):
-    monkeypatch.setattr(vco, "startup_record",
-                        lambda folder, vdd, band, control, q, stop, name: chirp(5.0e9, 0.0, 1e-9, stop, swing=0.0))
-    ok, seconds, swing = vco.startup_case(tmp_path, 1.8, 15, 0.35, 10, stop=100e-9)
-    assert ok == 0 and np.isnan(seconds) and swing == 0.0
-    with pytest.raises(ValueError, match="does not start"):
-        vco.vco_startup(tmp_path, 1.8)
-
-
-def test_settled_startup_fails_when_the_long_run_still_moves(monkeypatch, tmp_path):
-    monkeypatch.setattr(vco, "startup_record",
-                        lambda folder, vdd, band, control, q, stop, name: chirp(5.0e9, 20e6, 200e-9, stop))
-    with pytest.raises(ValueError, match="still moves"):
-        vco.settled_startup(tmp_path, 1.8, 7, 0.9, 11, stop=100e-9)
-
-
 def test_settling_from_enable_catches_a_slow_creep():
     # 100 ns time constant: within 0.2 MHz over the last 20 ns, but 0.4 MHz from its end
     record = chirp(5.0e9, 20e6, 100e-9, 400e-9)
@@ -183,71 +136,6 @@ def test_swing_start_reads_none_while_still_growing():
     # 300 ns time constant: about 6% growth over the last 40 ns of a 400 ns run
     seconds, _ = vco.swing_start(growing(400e-9, 50e-9, 300e-9), edge=0.0)
     assert seconds is None
-
-
-def test_startup_case_runs_once_and_judges_the_swing(monkeypatch, tmp_path):
-    lengths = []
-
-    def record(folder, vdd, band, control, q, stop, name):
-        lengths.append(stop)
-        # frequency still creeping at the end, which the swing judgement leaves alone
-        return growing(stop, 60e-9, 25e-9, creep=20e6)
-
-    monkeypatch.setattr(vco, "startup_record", record)
-    ok, seconds, swing = vco.startup_case(tmp_path, 1.8, 15, 0.35, 10)
-    assert lengths == [vco.SWING_STOP]
-    assert ok == 1
-    assert seconds == pytest.approx(59e-9 + 25e-9 * np.log(10), abs=1.5e-9)
-    assert swing == pytest.approx(0.6, rel=0.01)
-
-
-def test_startup_case_reads_zero_for_a_tank_that_never_starts(monkeypatch, tmp_path):
-    monkeypatch.setattr(vco, "startup_record",
-                        lambda folder, vdd, band, control, q, stop, name: growing(stop, 50e-9, 30e-9, swing=0.0))
-    ok, seconds, _ = vco.startup_case(tmp_path, 1.8, 15, 0.35, 10)
-    assert ok == 0 and np.isnan(seconds)
-
-
-def test_split_bands_in_four_runs_of_neighbours():
-    assert vco.split_bands(range(16)) == [[0, 1, 2, 3], [4, 5, 6, 7], [8, 9, 10, 11], [12, 13, 14, 15]]
-    assert vco.split_bands(range(6)) == [[0, 1], [2, 3], [4], [5]]
-    assert vco.split_bands([7, 8]) == [[7], [8]]
-
-
-def test_vco_table_runs_four_chains_and_keeps_the_points_for_the_fit(monkeypatch, tmp_path):
-    calls = []
-
-    def measure(folder, vdd, bands, controls, q=vco.Q_NOMINAL):
-        calls.append((Path(folder).name, list(bands)))
-        Path(folder).mkdir(parents=True, exist_ok=True)
-        for band in bands:
-            for index in range(len(controls)):
-                (Path(folder) / f"b{band:02d}_c{index}.txt").write_text(f"{band} {index}\n")
-        freq = np.array([[5e9 - 1e8 * band + 1e8 * control for control in controls] for band in bands])
-        return freq, np.zeros_like(freq), np.full_like(freq, 0.6), 0
-
-    monkeypatch.setattr(vco, "measure_points", measure)
-    freq = vco.vco_table(tmp_path, 1.8, [0.35, 0.85, 1.35])
-    assert sorted(calls) == [("chain0", [0, 1, 2, 3]), ("chain1", [4, 5, 6, 7]),
-                             ("chain2", [8, 9, 10, 11]), ("chain3", [12, 13, 14, 15])]
-    assert freq.shape == (16, 3)
-    assert freq[9, 2] == pytest.approx(5e9 - 9e8 + 1.35e8)
-    assert (tmp_path / "vco_table" / "b13_c1.txt").read_text() == "13 1\n"
-
-
-def test_vco_table_fails_on_drift_in_any_chain(monkeypatch, tmp_path):
-    def measure(folder, vdd, bands, controls, q=vco.Q_NOMINAL):
-        Path(folder).mkdir(parents=True, exist_ok=True)
-        for band in bands:
-            for index in range(len(controls)):
-                (Path(folder) / f"b{band:02d}_c{index}.txt").write_text("0\n")
-        freq = np.full((len(bands), len(controls)), 5e9)
-        drift = np.where(np.array(bands)[:, None] == 10, 0.3e6, 0.0) * np.ones_like(freq)
-        return freq, drift, np.full_like(freq, 0.6), 0
-
-    monkeypatch.setattr(vco, "measure_points", measure)
-    with pytest.raises(ValueError, match="band 10"):
-        vco.vco_table(tmp_path, 1.8, [0.35, 0.85, 1.35])
 
 
 def test_run_points_repeats_an_aborted_run_once_on_a_shifted_grid(monkeypatch, tmp_path):
@@ -309,3 +197,310 @@ def test_abort_without_a_time_fails():
 def test_error_line_fails():
     with pytest.raises(ValueError):
         vco.check_log("Error: no such vector v(x)\n", "points", [40e-9])
+
+
+# pauses and spans of a run in pipe mode
+
+PAUSE_LOG = """Doing analysis at TEMP = 27.000000 and TNOM = 27.000000
+3 : condition met: stop  when time > 4e-08
+doAnalyses: pause requested
+
+tran simulation interrupted
+ngspice 140 -> resume
+4 : condition met: stop  when time > 5.2e-08
+doAnalyses: pause requested
+simulation interrupted
+"""
+
+
+def test_a_pause_is_no_interruption():
+    vco.check_log(PAUSE_LOG, "bands", [1e-6])
+
+
+def test_an_iteration_limit_at_a_stop_is_a_pause():
+    log = ("9 : condition met: stop  when v(clock) > 4e-08\n"
+           "doAnalyses: Too many iterations without convergence\n\n"
+           "tran simulation interrupted\nngspice 9892 -> resume\n")
+    vco.check_log(log, "bands", [1e-6])
+
+
+def test_an_iteration_limit_away_from_a_stop_fails():
+    log = "doAnalyses: Too many iterations without convergence\n\ntran simulation interrupted\n"
+    with pytest.raises(ValueError, match="interrupted"):
+        vco.check_log(log, "bands", [1e-6])
+
+
+def test_an_interruption_without_a_pause_fails():
+    with pytest.raises(ValueError, match="interrupted"):
+        vco.check_log("doAnalyses: TRAN\ntran simulation interrupted\n", "bands", [1e-6])
+
+
+def test_a_question_fails():
+    with pytest.raises(ValueError, match="y/n"):
+        vco.check_log(PAUSE_LOG + "Do you want to run the simulation anyway? y/n\n", "bands", [1e-6])
+
+
+def test_span_commands_copy_the_span_into_a_plot_of_its_own():
+    text = vco.span_commands("../b07_c1.txt", ["v(tap_p)", "v(xvco.ctap)"], 2.5e-8)
+    lines = text.splitlines()
+    assert "let span_first = floor(length(time) * (1 - mean(time ge 2.500000000000e-08)) + 0.5)" in lines
+    assert "let span_1 = v(xvco.ctap)[span_first, span_last]" in lines
+    assert "let v(xvco.ctap) = {$run_plot}.span_1" in lines
+    assert lines.index("setplot new") < lines.index("wrdata ../b07_c1.txt v(tap_p) v(xvco.ctap)")
+    assert lines[-1] == "unlet span_last span_first span_time span_0 span_1"
+
+
+def test_step_commands_move_every_bit_from_one_band_to_the_next():
+    lines = vco.step_commands(1.8, 7, 8, 1.2e-7).splitlines()
+    assert lines[:4] == ["alter vfrom0 dc = 1.8", "alter vfrom1 dc = 1.8", "alter vfrom2 dc = 1.8",
+                         "alter vfrom3 dc = 0"]
+    assert lines[4:8] == ["alter vto0 dc = 0", "alter vto1 dc = 0", "alter vto2 dc = 0", "alter vto3 dc = 1.8"]
+    assert lines[8] == "alter vstep_at dc = 1.200000000000e-07"
+
+
+def test_pauses_stop_on_the_clock_node_not_on_time():
+    assert vco.resume_commands(5.2e-8) == "delete all\nstop when v(clock) > 5.200000000000e-08\nresume\n"
+
+
+def test_bands_control_starts_in_the_first_band_from_the_presets():
+    text = vco.bands_control(1.8, 0.85, 5, vco.rough_presets(1.8), 11, 40e-9, 1e-6)
+    assert ".param control=0.85000 qcoil=11 kick=0.02 ramp=1e-09 band0=1.8 band1=0 band2=1.8 band3=0" in text
+    assert ".ic v(xvco.xcore.peak)=0.756000" in text
+    assert "stop when v(clock) > 4.000000000000e-08" in text
+    assert "v(clock)" in text.split("save ")[1].splitlines()[0]
+    assert "tran 4e-12 1.000000000000e-06 0 4e-12" in text
+    assert text.index("stop when") < text.index("tran ")
+
+
+class FakeRun:
+    """Stands in for a paused ngspice run: follows the band steps and pauses that the bench sends
+    and writes a tank record for each span. Each band runs at its own frequency plus an offset that
+    decays after each step with time constant tau."""
+
+    def __init__(self, folder, first, frequency, offset=0.0, tau=5e-9, stop=40e-9, step=4e-12):
+        self.folder = Path(folder)
+        self.band, self.step_at, self.now, self.stop = first, 0.0, 0.0, stop
+        self.frequency, self.offset, self.tau, self.grid = frequency, offset, tau, step
+        self.sent = []
+        self.levels = [0.0] * 4
+
+    def send(self, commands):
+        self.sent.append(commands)
+        for line in commands.splitlines():
+            words = line.split()
+            if line.startswith("alter vto"):
+                self.levels[int(words[1][3:])] = float(words[-1])
+            elif line.startswith("alter vstep_at"):
+                self.step_at = float(words[-1])
+                self.band = sum(1 << bit for bit in range(4) if self.levels[bit] > 0.9)
+            elif line.startswith("stop when v(clock) >"):
+                self.stop = float(words[-1])
+            elif line.startswith("let span_first"):
+                start = float(line.split("time ge ")[1].split(")")[0])
+            elif line.startswith("wrdata"):
+                self.write(words[1], start)
+
+    def write(self, name, start):
+        self.now = self.stop + self.grid / 2
+        t = np.arange(self.step_at, self.now, self.grid)
+        f = self.frequency(self.band) + self.offset * np.exp(-(t - self.step_at) / self.tau)
+        vd = 0.6 * np.sin(2 * np.pi * np.cumsum(f) * self.grid)
+        keep = t >= start
+        rows = ["time v(tap_p) v(tap_n)"] + [f"{a:.12e} {1 + b / 2:.9e} {1 - b / 2:.9e}"
+                                             for a, b in zip(t[keep], vd[keep])]
+        (self.folder / name).write_text("\n".join(rows) + "\n")
+
+
+def band_frequency(band):
+    return 5.3e9 - 50e6 * band
+
+
+def test_dwell_in_bands_steps_through_the_sequence(tmp_path):
+    run = FakeRun(tmp_path, 3, band_frequency)
+    files = {band: f"b{band:02d}.txt" for band in (3, 4, 5)}
+    results = vco.dwell_in_bands(run, 1.8, [3, 4, 5], files)
+    for band in (3, 4, 5):
+        f_early, f_late, swing, tries = results[band]
+        assert f_late == pytest.approx(band_frequency(band), abs=0.1e6)
+        assert tries == 0
+        assert swing == pytest.approx(0.6, rel=0.01)
+    # each later band dwells BAND_DWELL after the pause that ended the band before
+    assert run.now == pytest.approx(vco.LEAD_DWELL + 2 * vco.BAND_DWELL, abs=20e-12)
+    assert "alter vstep_at dc" in run.sent[1] and "alter vto2 dc = 1.8" in run.sent[1]
+
+
+def test_dwell_in_bands_extends_a_band_that_still_moves(tmp_path):
+    # 20 MHz off after each step with 3 ns: the drift falls under 0.2 MHz only after extensions
+    run = FakeRun(tmp_path, 0, band_frequency, offset=20e6, tau=3e-9)
+    results = vco.dwell_in_bands(run, 1.8, [0, 1], {0: "b00.txt", 1: "b01.txt"})
+    tries = results[1][3]
+    assert tries >= 1
+    f_early, f_late, _, _ = results[1]
+    assert abs(f_late - f_early) <= vco.DRIFT_LIMIT
+    # the extended dwell is BAND_DWELL plus EXTEND a try
+    assert run.now - run.step_at == pytest.approx(vco.BAND_DWELL + tries * vco.EXTEND, abs=1e-11)
+
+
+def test_dwell_in_bands_fails_after_its_tries(tmp_path):
+    # 100 MHz off with 1 us: about 0.3 MHz between the windows all through the lead's tries
+    run = FakeRun(tmp_path, 0, band_frequency, offset=100e6, tau=1e-6)
+    with pytest.raises(ValueError, match="band 0 still moves"):
+        vco.dwell_in_bands(run, 1.8, [0, 1], {0: "b00.txt", 1: "b01.txt"})
+    assert len(run.sent) == vco.EXTEND_TRIES + 1
+
+
+def test_stepped_runs_cut_where_the_unit_of_4_or_8_is_released():
+    assert vco.stepped_runs(list(range(16))) == [list(range(8)), list(range(8, 16))]
+    assert vco.stepped_runs([1, 0]) == [[1, 0]]
+    assert vco.stepped_runs([14, 15]) == [[14, 15]]
+    assert vco.stepped_runs([15, 14, 13, 12, 11, 10]) == [[15, 14, 13, 12], [11, 10]]
+    assert vco.stepped_runs([7]) == [[7]]
+
+
+def test_measure_bands_runs_each_control_in_its_stepped_runs(monkeypatch, tmp_path):
+    calls = []
+
+    def step_bands(folder, vdd, control, sequence, files, q=vco.Q_NOMINAL):
+        calls.append((Path(folder).name, control, list(sequence), dict(files)))
+        return {band: (band_frequency(band) + 1e8 * control - 0.1e6, band_frequency(band) + 1e8 * control,
+                       0.6, band % 2) for band in sequence}
+
+    monkeypatch.setattr(vco, "step_bands", step_bands)
+    freq, drift, swing, extensions = vco.measure_bands(tmp_path, 1.8, [6, 7, 8, 9], [0.35, 1.35])
+    calls.sort()
+    assert [call[:3] for call in calls] == [("c0_r0", 0.35, [6, 7]), ("c0_r1", 0.35, [8, 9]),
+                                            ("c1_r0", 1.35, [6, 7]), ("c1_r1", 1.35, [8, 9])]
+    assert calls[1][3] == {8: "../b08_c0.txt", 9: "../b09_c0.txt"}
+    assert freq[3, 1] == pytest.approx(band_frequency(9) + 1.35e8)
+    assert drift[0, 0] == pytest.approx(0.1e6)
+    assert extensions.tolist() == [[0, 0], [1, 1], [0, 0], [1, 1]]
+
+
+def test_vco_table_steps_up_and_keeps_the_order_asked(monkeypatch, tmp_path):
+    seen = []
+
+    def measure_bands(folder, vdd, bands, controls, q=vco.Q_NOMINAL):
+        seen.append((Path(folder), list(bands)))
+        freq = np.array([[band_frequency(band) + control for control in controls] for band in bands])
+        return freq, np.zeros_like(freq), np.full_like(freq, 0.6), np.zeros(freq.shape, dtype=int)
+
+    monkeypatch.setattr(vco, "measure_bands", measure_bands)
+    freq = vco.vco_table(tmp_path, 1.8, [0.35, 1.35], bands=[9, 2, 5], name="lock_band")
+    assert seen == [(tmp_path / "lock_band", [2, 5, 9])]
+    assert freq.shape == (3, 2)
+    assert freq[0, 1] == pytest.approx(band_frequency(9) + 1.35)
+    assert freq[1, 0] == pytest.approx(band_frequency(2) + 0.35)
+
+
+def test_measure_bands_refuses_repeated_bands(tmp_path):
+    with pytest.raises(ValueError, match="repeat"):
+        vco.measure_bands(tmp_path, 1.8, [3, 3], [0.85])
+
+
+# start-up runs that end once their rule holds
+
+def test_record_joins_spans_without_repeats():
+    record = vco.Record()
+    record.add({"time": np.array([0.0, 1.0, 2.0]), "v(x)": np.array([0.0, 1.0, 2.0])})
+    waves = record.add({"time": np.array([2.0, 3.0]), "v(x)": np.array([2.0, 3.0])})
+    assert list(waves["time"]) == [0.0, 1.0, 2.0, 3.0]
+    with pytest.raises(ValueError, match="differ"):
+        record.add({"time": np.array([4.0]), "v(y)": np.array([4.0])})
+
+
+def sliced(record):
+    """advance() over a synthetic record: the waves up to the first point past each stop."""
+    stops = []
+
+    def advance(stop):
+        stops.append(stop)
+        t = record["time"]
+        end = len(t) if stop is None else int(np.searchsorted(t, stop, side="right")) + 1
+        return {name: values[:end] for name, values in record.items()}
+
+    return advance, stops
+
+
+def test_run_until_ends_once_the_rule_holds():
+    # 20 MHz off at the start, 20 ns time constant: settled well before 300 ns
+    record = chirp(5.0e9, 20e6, 20e-9, 900e-9)
+    advance, stops = sliced(record)
+    waves, (seconds, final) = vco.run_until(advance, vco.settled_judge, 200e-9, 20e-9, 900e-9)
+    assert stops == [200e-9]
+    assert waves["time"][-1] == pytest.approx(200e-9, abs=10e-12)
+    # the full record gives the same answer within the rule's own tolerance
+    full_seconds, full_final = vco.settling_from_enable(record)
+    assert final == pytest.approx(full_final, abs=vco.CREEP_LIMIT)
+    assert seconds == pytest.approx(full_seconds, abs=4e-9)
+
+
+def test_run_until_pauses_while_the_frequency_creeps():
+    # 60 ns time constant: the creep check first holds near 300 ns, with the last window still
+    # about 0.15 MHz short of the final frequency, inside the rule's 0.2 MHz
+    record = chirp(5.0e9, 20e6, 60e-9, 900e-9)
+    advance, stops = sliced(record)
+    waves, (seconds, final) = vco.run_until(advance, vco.settled_judge, 200e-9, 20e-9, 900e-9)
+    assert len(stops) > 2 and stops[-1] is not None and stops[-1] < 400e-9
+    assert stops == pytest.approx([200e-9 + 20e-9 * index for index in range(len(stops))])
+    full_seconds, full_final = vco.settling_from_enable(record)
+    assert final == pytest.approx(full_final, abs=vco.DRIFT_LIMIT)
+    assert seconds == pytest.approx(full_seconds, abs=40e-9)
+
+
+def test_run_until_runs_to_the_ceiling_and_fails_a_run_that_never_settles():
+    record = chirp(5.0e9, 20e6, 400e-9, 900e-9)
+    advance, stops = sliced(record)
+    with pytest.raises(ValueError, match="still moves"):
+        vco.run_until(advance, vco.settled_judge, 200e-9, 100e-9, 900e-9)
+    assert stops[-1] is None and len(stops) == 8
+
+
+def test_settled_judge_reads_a_tank_that_never_starts():
+    record = chirp(5.0e9, 0.0, 1e-9, 300e-9, swing=0.0)
+    assert vco.settled_judge(record, last=False) is None
+    assert vco.settled_judge(record, last=True) == (None, None)
+
+
+def test_swing_judge_ends_once_the_swing_holds():
+    # within 10% at 60 ns + 25 ns ln(10) and held for 40 ns by 160 ns; the last two 20 ns windows
+    # first agree within 2.5% at 180 ns
+    record = growing(400e-9, 60e-9, 25e-9)
+    advance, stops = sliced(record)
+    _, (seconds, final) = vco.run_until(advance, vco.swing_judge, vco.SWING_FLOOR, vco.SWING_PAUSE,
+                                        vco.SWING_STOP)
+    assert stops == pytest.approx([100e-9, 120e-9, 140e-9, 160e-9, 180e-9])
+    # the final swing is 1% short of the full run's, which moves the time by a block or two
+    full = vco.swing_start(record)
+    assert seconds == pytest.approx(full[0], abs=3 * vco.SWING_BLOCK)
+    assert final == pytest.approx(full[1], rel=vco.SWING_CREEP)
+
+
+def test_swing_judge_gives_the_last_answer_at_the_ceiling():
+    record = growing(400e-9, 50e-9, 30e-9, swing=0.0)
+    advance, stops = sliced(record)
+    _, (seconds, final) = vco.run_until(advance, vco.swing_judge, vco.SWING_FLOOR, vco.SWING_PAUSE,
+                                        vco.SWING_STOP)
+    assert seconds is None and final == 0.0
+    assert stops[-1] is None
+
+
+def test_startup_case_reads_zero_for_a_tank_that_never_starts(monkeypatch, tmp_path):
+    def startup_run(folder, vdd, band, control, q, judge, floor, pause, ceiling, name="startup"):
+        assert (floor, pause, ceiling) == (vco.SWING_FLOOR, vco.SWING_PAUSE, vco.SWING_STOP)
+        waves = growing(ceiling, 50e-9, 30e-9, swing=0.0)
+        return waves, judge(waves, True)
+
+    monkeypatch.setattr(vco, "startup_run", startup_run)
+    ok, seconds, swing = vco.startup_case(tmp_path, 1.8, 15, 0.35, 10)
+    assert ok == 0 and np.isnan(seconds) and swing == 0.0
+
+
+def test_vco_startup_fails_for_a_tank_that_never_starts(monkeypatch, tmp_path):
+    def startup_run(folder, vdd, band, control, q, judge, floor, pause, ceiling, name="startup"):
+        assert (floor, pause, ceiling) == (vco.STARTUP_FLOOR, vco.STARTUP_PAUSE, vco.STARTUP_CEILING)
+        waves = chirp(5.0e9, 0.0, 1e-9, ceiling, swing=0.0)
+        return waves, judge(waves, True)
+
+    monkeypatch.setattr(vco, "startup_run", startup_run)
+    with pytest.raises(ValueError, match="does not start"):
+        vco.vco_startup(tmp_path, 1.8)
