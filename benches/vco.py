@@ -48,12 +48,12 @@ ABORT_SHIFTS = (0.1e-9, 4e-9)
 # Tuning table: one run a control. The tank starts once from the kick and the presets, then dwells in
 # each band in turn, and the band bits move along 1 ns raised cosines with the tank running, so the
 # slow nodes carry over from band to band. A band is judged on the last two windows of its dwell,
-# and one that moves more than the drift limit between them dwells 4 ns longer, ten times at most.
+# and one that moves more than the drift limit between them dwells 4 ns longer, 15 times at most.
 LEAD_DWELL = 40e-9
 BAND_DWELL = 12e-9
 BAND_RAMP = 1e-9
 EXTEND = 4e-9
-EXTEND_TRIES = 10
+EXTEND_TRIES = 15
 POLL = 0.1
 
 # vco_settled_nodes

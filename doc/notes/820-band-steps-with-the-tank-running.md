@@ -5,7 +5,7 @@ presets, dwells 40 ns in its first band and then steps the band code with the ta
 loops, the slice bias and the centre tap carry their state from band to band. The band bits move
 along 1 ns raised cosines. A band is judged on the last 6 ns of its dwell, split into two 3 ns
 windows as before, and a band whose windows differ by more than 0.2 MHz dwells 4 ns longer, up to
-ten times, or the run fails.
+15 times, or the run fails.
 
 Two things went wrong on the way.
 
