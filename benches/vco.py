@@ -489,9 +489,9 @@ def step_bands(folder, vdd, control, sequence, files, q=Q_NOMINAL):
         try:
             with Paused(folder, BANDS_DECK, name, [ceiling]) as run:
                 return dwell_in_bands(run, vdd, sequence, files, shift)
-        except Aborted:
+        except Aborted as error:
             if attempt == len(ABORT_SHIFTS):
-                raise
+                raise Aborted(f"{label}: {error}") from None
         except ValueError as error:
             raise ValueError(f"{label}: {error}") from None
 

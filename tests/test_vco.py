@@ -504,3 +504,30 @@ def test_vco_startup_fails_for_a_tank_that_never_starts(monkeypatch, tmp_path):
     monkeypatch.setattr(vco, "startup_run", startup_run)
     with pytest.raises(ValueError, match="does not start"):
         vco.vco_startup(tmp_path, 1.8)
+
+
+def test_step_bands_repeats_an_aborted_run_on_shifted_grids(monkeypatch, tmp_path):
+    monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
+    names, leads = [], []
+
+    class Aborting:
+        def __init__(self, folder, deck, name, stops=()):
+            names.append(name)
+            leads.append((Path(folder) / "bands.spice").read_text().split("stop when v(clock) > ")[1].split()[0])
+
+        def __enter__(self):
+            return self
+
+        def __exit__(self, *exception):
+            return False
+
+    def dwell(run, vdd, sequence, files, shift=0.0):
+        raise vco.Aborted("ngspice reported 'tran simulation(s) aborted'")
+
+    monkeypatch.setattr(vco, "Paused", Aborting)
+    monkeypatch.setattr(vco, "dwell_in_bands", dwell)
+    with pytest.raises(vco.Aborted, match="the bands at 0.850 V"):
+        vco.step_bands(tmp_path, 1.8, 0.85, [3, 4], {3: "b03.txt", 4: "b04.txt"})
+    assert names == ["bands", "bands_shifted1", "bands_shifted2"]
+    assert [float(lead) for lead in leads] == pytest.approx([40e-9, 40.1e-9, 44e-9])

@@ -40,3 +40,120 @@ Schematic runs. CPU is ngspice user time.
 | `signoff sim ... vco_temp --corner ff --at temp=-40,125` | repeats shifted by 0.1 and then 4 ns | -40 C: the same figures; 125 C: fmin 4.6692 GHz, fmax 5.5235 GHz, start-up ok, within 10% of 0.707 V at 43 ns, band 1 at 1.44 V ran through on the 4 ns shift; all met | 347 s for both |
 
 CPU counts the Python processes with ngspice. The four chains cost more CPU than one (three more first points of 40 ns, and the shifted repeat when a run aborts) but cut the table's wall time from about 330 to 133 s at tt. Not run yet: `vco_table` at ss and ff in four chains, the `vco` bench at ss and ff and `vco_temp` at tt with the swing judgement. The abort in the last step of a fresh 40 ns point (note 658) is not understood, and the shifted repeats only make it less likely to stop a bench. The reach at ss (vco_reach_ss) is still short of 70 MHz each way.
+
+## Stepped tuning runs and start-ups that end once their rule holds, 2026-12-23
+
+Schematic runs on the tree of commit c419ac6 ("points", "old") and of the stepped runs (note 820,
+note 821; commit f363955 unless named). CPU is user time of the Python process and its ngspice
+children. The machine was shared with other benches, at a load of about 1 to 20, so CPU figures of
+runs at different times compare only roughly; a run and its comparison ran at about the same load
+unless named. Scratch runs took the corner's header and cells from a `signoff sim` run folder of the
+same corner (ff header from the `pump` bench's ff run at -40 C and 1.89 V, which is the ff corner).
+
+| Run | Set-up | Outcome | CPU |
+|---|---|---|---|
+| `signoff sim ... vco --corner tt`, c419ac6 | 96 points, each band's controls in turn | fmin 4.53015 GHz, fmax 5.40496 GHz, overlap 87.967 MHz, as in the CI run; 3 points rerun, largest drift 0.185 MHz; start-up cases within 10% of 0.6115 and 0.6306 V at 66 and 64 ns | 535 s |
+| vco_table, scratch, c419ac6 | tt, 48 points in four chains | table below; 5 points rerun | 215 s, 95 s of wall |
+| vco_table, scratch, c419ac6 | ff, 48 points in four chains | table below | 481 s, 224 s of wall |
+| scratch, PWL band steps | tt, 0.85 V, bands 0 up to 15, 20 ns a band | ran; releasing steps creep (band 8 0.92 MHz between its windows at 20 ns) | 74 s |
+| scratch, PWL band steps | tt, 0.85 V, bands 15 down to 0 | aborted at the first step, 40 ns, time step too small (note 821) | 9 s |
+| stepped, one run through 16 bands, scratch | tt, 0.85 V, base dwell 12 ns, extensions of 4 ns | band 8 needed six extensions (36 ns); 16 extensions in all; 0.01 to 1.93 MHz below the points | 66 s |
+| band alone for 300 ns, scratch | tt, 0.85 V, bands 0, 8 and 15 | 5316.143, 4894.788 and 4597.435 MHz; the points read 1.70, 1.31 and 0.58 MHz higher | 67 to 69 s each |
+| stepped, 60 ns a band, scratch | tt, 0.85 V | every band 0.2 to 1.4 MHz below the points; band 8 4894.669 and band 15 4597.445 MHz, within 0.12 MHz of the 300 ns runs | 220 s |
+| stepped, one run a control, scratch | tt, three controls | band 8 at 1.35 V passed at once, 6.29 MHz below the points (note 820) | 206 s |
+| stepped, one run a control, scratch | ff, three controls | band 8 at 0.895 V passed at once, 5.23 MHz below the points, in a ring (note 820); 106 extensions | 269 s |
+| stepped, cut at the step from 7 to 8, stops on time, scratch | tt, three controls | worst 1.25 MHz from the points | 191 s |
+| the same, scratch | ff | failed: the run of bands 8 to 15 at 0.35 V aborted at its first pause at 40, 40.1 and 44 ns (note 821) | |
+| the same, stops half a step off the grid, scratch | ff and tt | failed: aborts at 40.002, 40.102 and 44.002 ns at both corners | |
+| ff, 0.35 V, band 8, scratch | one run to 60 ns, and one paused on v(clock) at 38 ns and resumed | the pause is reported as an iteration limit; the resumed run reads 4945.2284 and 4945.2328 MHz over 38 to 46 and 46 to 59 ns, as the run straight through, taps within 75 nV | |
+| stepped, pauses on v(clock), scratch (commit f363955 with ten extensions at most) | tt, three controls | table below; worst 1.25 MHz from the points; 27 extensions, at most three a band; no run aborted | 197 s, 38 s of wall |
+| the same, scratch | ff, three controls | table below; worst 1.08 MHz from the points; 105 extensions, at most four a band; no run aborted | 269 s, 53 s of wall |
+| `signoff sim ... vco --corner tt`, f363955 | 12 stepped runs (six controls, bands 0 to 7 and 8 to 15); start-up cases ending once the swing rule holds | fmin 4.52909 GHz, fmax 5.40503 GHz, overlap 88.185 MHz, all met; every point within 1.68 MHz of the old run's (band 12 at 1.35 V), 0.73 MHz lower on average; Kvco 110.0 to 171.8 MHz/V at the centre (108.5 to 164.0); 50 extensions, largest drift 0.200 MHz; start-up cases within 10% of 0.6163 and 0.6253 V at 66 and 64 ns, both ended at 120 ns | 443 s, 97 s of wall |
+| `signoff sim ... vco_temp --corner ss`, f363955 | range points as stepped runs of two bands; start-up case ending once the swing rule holds | -40 C: fmin 4.39851 GHz, fmax 5.29019 GHz, swings 0.4515 and 0.5768 V, start-up ok, within 10% of 0.4091 V at 213 ns, 21 extensions (band 0 at 1.26 V eight); 125 C: fmin 4.40122 GHz, fmax 5.29160 GHz, swings 0.6017 and 0.6515 V, start-up ok, within 10% of 0.5772 V at 89 ns, 9 extensions | 166 s for both |
+| `vco_temp` at ss, scratch, c419ac6 | the same headers | -40 C: fmin 4.40375 GHz, fmax 5.28955 GHz, swings 0.4542 and 0.5768 V, start-up within 10% of 0.4084 V at 212 ns; 125 C: fmin 4.40026 GHz, fmax 5.29338 GHz, swings 0.6140 and 0.6511 V, start-up within 10% of 0.5931 V at 90 ns; 6 points rerun at each | 300 s for both |
+| band alone for 300 ns, and stepped with 60 ns a band, scratch | ss, band 15 at 0.35 V at -40 C, band 0 at 1.26 V at 125 C | 4396.444 and 4396.453 MHz; 5289.627 and 5289.656 MHz. The stepped bench reads 2.07 and 1.97 MHz higher, the points 7.30 and 3.75 MHz higher | 38 to 68 s each |
+| `signoff sim ... stress --corner tt` | cases ending once the swing rule holds, 200 ns at most | 1.9052, 1.9086, 1.9111 V at -40, 27, 125 C, met; cases ran 100 to 160 ns | 404 s for three temperatures |
+| `stress` at tt, scratch, c419ac6 | the same headers, 200 ns cases | 1.9055, 1.9086, 1.9111 V | 596 s for three temperatures |
+| `signoff sim ... model --corner tt`, 9671c08 | the block fit on the stepped table (three controls, six runs) and the start-up that ends once its rule holds | every parameter fitted; fit_vco_startup 233.0 ns, fit_tank_dc 0.9941 V and fit_iq_swing_v 0.6258 V read from band 6's judged span; lock_time 12.663 us, phase margin 56.94 deg, bandwidth 2.597 MHz (CI run: 12.66 us, 56.93 deg, 2.60 MHz); fit CPU 360.9 s, of which VCO table 188.3 s, start-up 66.6 s, lag 48.1 s, own decks 50.2 s, pump 7.7 s | 479 s |
+
+The start-up runs side by side at tt (scratch drivers on the same header; the old runs at a load
+near 20, the new near 1):
+
+| Start-up | Old run | New run |
+|---|---|---|
+| fit, band 7 at 0.85 V, Q 11 (`vco_startup`) | 241.2 ns, final 4943.906 MHz, 450 ns, 94.5 s | 233.0 ns, final 4943.854 MHz, ended at 300 ns, 67.4 s |
+| case, band 15 at 0.35 V, Q 10 (`startup_case`) | 66 ns, 0.6115 V, 400 ns, 83.8 s | 66 ns, 0.6163 V, ended at 120 ns, 27.1 s |
+| case, band 0 at 1.35 V, Q 10 | 64 ns, 0.6306 V, 400 ns, 85.9 s | 64 ns, 0.6253 V, ended at 120 ns, 27.2 s |
+
+From the new start-up time on, the old 450 ns run's 10-cycle frequency stays within 0.253 MHz of
+its own final frequency, the rule's 0.2 MHz and the 0.05 MHz that the creep check allows the last
+window. The swing cases stay within 7.4 and 6.2% of the old runs' final swings from the new times
+on, inside the rule's 10%.
+
+Tuning tables at tt and ff (MHz, at the taps), the old points beside the stepped runs:
+
+tt:
+
+| Band | 0.350 V, points | 0.350 V, stepped | 0.850 V, points | 0.850 V, stepped | 1.350 V, points | 1.350 V, stepped |
+|---|---|---|---|---|---|---|
+| 0 | 5212.871 | 5212.871 | 5317.840 | 5316.630 | 5404.787 | 5405.026 |
+| 1 | 5158.452 | 5158.095 | 5259.036 | 5258.599 | 5344.891 | 5343.850 |
+| 2 | 5105.280 | 5104.541 | 5202.087 | 5202.077 | 5285.327 | 5284.836 |
+| 3 | 5053.579 | 5053.192 | 5148.184 | 5147.870 | 5227.987 | 5227.696 |
+| 4 | 5002.049 | 5001.406 | 5093.603 | 5093.216 | 5171.889 | 5170.809 |
+| 5 | 4953.834 | 4953.172 | 5042.945 | 5042.383 | 5117.894 | 5117.673 |
+| 6 | 4906.311 | 4905.150 | 4992.236 | 4991.777 | 5065.965 | 5064.760 |
+| 7 | 4860.322 | 4859.574 | 4944.449 | 4943.823 | 5015.214 | 5014.804 |
+| 8 | 4813.452 | 4813.452 | 4896.095 | 4895.106 | 4964.418 | 4964.252 |
+| 9 | 4770.318 | 4770.102 | 4849.925 | 4849.610 | 4916.614 | 4916.819 |
+| 10 | 4727.614 | 4726.985 | 4805.369 | 4804.395 | 4870.252 | 4869.761 |
+| 11 | 4686.355 | 4685.832 | 4761.736 | 4761.306 | 4824.959 | 4824.917 |
+| 12 | 4644.795 | 4643.543 | 4718.931 | 4717.735 | 4780.026 | 4778.857 |
+| 13 | 4605.828 | 4605.045 | 4677.500 | 4676.821 | 4737.326 | 4737.017 |
+| 14 | 4567.249 | 4566.310 | 4637.310 | 4636.151 | 4695.557 | 4694.902 |
+| 15 | 4529.888 | 4529.093 | 4598.014 | 4597.274 | 4654.939 | 4654.495 |
+
+ff:
+
+| Band | 0.350 V, points | 0.350 V, stepped | 0.895 V, points | 0.895 V, stepped | 1.440 V, points | 1.440 V, stepped |
+|---|---|---|---|---|---|---|
+| 0 | 5311.152 | 5311.228 | 5439.071 | 5439.198 | 5538.598 | 5538.145 |
+| 1 | 5261.909 | 5261.823 | 5386.300 | 5385.853 | 5482.940 | 5482.087 |
+| 2 | 5213.214 | 5212.888 | 5334.091 | 5333.741 | 5427.946 | 5427.734 |
+| 3 | 5166.416 | 5165.919 | 5284.080 | 5283.797 | 5375.334 | 5374.789 |
+| 4 | 5119.090 | 5118.641 | 5233.762 | 5233.272 | 5322.598 | 5321.808 |
+| 5 | 5074.920 | 5074.257 | 5186.538 | 5185.991 | 5272.943 | 5272.385 |
+| 6 | 5031.151 | 5030.221 | 5139.566 | 5139.288 | 5223.726 | 5223.227 |
+| 7 | 4988.714 | 4988.061 | 5095.076 | 5094.261 | 5176.694 | 5176.114 |
+| 8 | 4945.286 | 4945.286 | 5049.241 | 5048.404 | 5128.493 | 5127.418 |
+| 9 | 4905.398 | 4905.077 | 5006.435 | 5005.755 | 5084.028 | 5083.086 |
+| 10 | 4865.732 | 4865.204 | 4963.927 | 4963.679 | 5039.814 | 5039.268 |
+| 11 | 4827.327 | 4826.852 | 4923.689 | 4923.102 | 4997.469 | 4996.808 |
+| 12 | 4788.192 | 4787.942 | 4882.225 | 4881.844 | 4954.349 | 4953.914 |
+| 13 | 4752.128 | 4751.464 | 4843.916 | 4843.278 | 4914.107 | 4913.459 |
+| 14 | 4715.800 | 4715.148 | 4805.724 | 4804.828 | 4874.149 | 4873.367 |
+| 15 | 4680.724 | 4680.117 | 4768.615 | 4767.904 | 4835.659 | 4834.860 |
+
+Every band at every control agrees within 2 MHz (worst 1.25 MHz at tt, band 12 at 0.35 V, and
+1.08 MHz at ff, band 8 at 1.44 V), so the stepped runs replace the points in `vco_table` and in the
+`vco` bench. We hold the two within 2 MHz because the points themselves are not nearer than that to
+the settled frequency: they read 0.6 to 1.7 MHz high at tt and 3.8 to 7.3 MHz high at ss against a
+band run alone for 300 ns, where the stepped runs read -0.5 to +0.5 MHz at tt and about 2 MHz high
+at ss. The drift rule's 0.2 MHz bounds the slope over 3 ns, not the distance to the settled value,
+so it cannot serve as the tolerance between two methods. At 2 MHz the model's lock point moves by at
+most 23 mV of vctrl at the lowest centre gain (87 MHz/V at ss), a band overlap by at most 4 MHz
+against the row's 10 MHz and the 53.6 MHz at ss, and the band that the search keeps by a tenth of
+a frequency count (20 MHz). The stepped values are lower than the points' in 94 of the bench's 96
+places at tt and in 45 and 46 of the table's 48 at tt and ff. Band 0 at 0.35 V, which both start
+from the same presets for 40 ns, agrees within 1 kHz.
+
+CPU against the plan's budgets: `vco` 443 s at tt (400 s budget; the old bench 535 s), `vco_temp`
+83 s a temperature at ss (120 s; the old bench 150 s), `stress` 135 s a condition at tt (120 s;
+the old bench 199 s). The stepped table at three controls takes 197 s at tt and 269 s at ff, against
+215 and 481 s for the points: at tt the runs spend about as many nanoseconds as the points did, and
+the saving comes where the points needed many reruns. The first band of each run needs its 40 ns
+lead, and a band after a releasing step 16 to 28 ns.
+
+After the `vco_temp` run at ss, where band 0 at 1.26 V and -40 C took eight of the ten longer dwells
+then allowed, a band may take fifteen (commit 9671c08). No band of the tables or of the `vco`
+run at tt took more than four.
