@@ -75,6 +75,7 @@ same corner (ff header from the `pump` bench's ff run at -40 C and 1.89 V, which
 | `signoff sim ... stress --corner tt` | cases ending once the swing rule holds, 200 ns at most | 1.9052, 1.9086, 1.9111 V at -40, 27, 125 C, met; cases ran 100 to 160 ns | 404 s for three temperatures |
 | `stress` at tt, scratch, c419ac6 | the same headers, 200 ns cases | 1.9055, 1.9086, 1.9111 V | 596 s for three temperatures |
 | `signoff sim ... model --corner tt`, 9671c08 | the block fit on the stepped table (three controls, six runs) and the start-up that ends once its rule holds | every parameter fitted; fit_vco_startup 233.0 ns, fit_tank_dc 0.9941 V and fit_iq_swing_v 0.6258 V read from band 6's judged span; lock_time 12.663 us, phase margin 56.94 deg, bandwidth 2.597 MHz (CI run: 12.66 us, 56.93 deg, 2.60 MHz); fit CPU 360.9 s, of which VCO table 188.3 s, start-up 66.6 s, lag 48.1 s, own decks 50.2 s, pump 7.7 s | 479 s |
+| `signoff sim ... stress --corner tt` with the planted fault `bank_drain_vdd` applied, a38c8bf | cases ending once the swing rule holds | 2.6128 to 2.6776 V at the three temperatures, missed as it must be; the tree restored after | 325 s for three temperatures |
 
 The start-up runs side by side at tt (scratch drivers on the same header; the old runs at a load
 near 20, the new near 1):
