@@ -59,11 +59,13 @@ TANK_KICK = 0.02
 
 # Whole loop: the run first pauses where the fitted model has settled within SETTLE_TOLERANCE and held
 # lock over LOCK_CYCLES, plus a margin. The transistors can settle more slowly than the model (the
-# varactor bias lags vctrl), so the run goes on by CHECK_CYCLES at a time until their own error has
-# settled and their last LOCK_CYCLES read locked, or MAX_CYCLES after the step (about 20 CPU minutes).
+# varactor bias lags vctrl), so the run goes on by LOOP_CHECK_CYCLES at a time until their own error
+# has settled and their last LOCK_CYCLES read locked, or MAX_CYCLES after the step (about 20 CPU
+# minutes). The settling run goes on by CHECK_CYCLES.
 MODEL_CYCLES = 160
 RUN_MARGIN = 8
 CHECK_CYCLES = 16
+LOOP_CHECK_CYCLES = 4
 MAX_CYCLES = 130
 
 
@@ -348,7 +350,7 @@ def locked_run(runner, vdd, band, start, cycles, name, more_cycles=None):
     """The whole transistor deck started in lock (start_in_lock's presets and feedback edges), the
     reference on the feedback edges of the chain pass and stepped ahead by STEP at the first edge after
     them, for `cycles` cycles after the step. With more_cycles(waves, first_edge), the run pauses there
-    and goes on by CHECK_CYCLES while it says so, to MAX_CYCLES at most."""
+    and goes on by LOOP_CHECK_CYCLES while it says so, to MAX_CYCLES at most."""
     presets, fb, vctrl = start
     stepped = fb[-1] + REF_PERIOD
 
@@ -372,7 +374,7 @@ def locked_run(runner, vdd, band, start, cycles, name, more_cycles=None):
         def next_stop(waves):
             if run_to[0] >= MAX_CYCLES or not more_cycles(waves, stepped - STEP):
                 return None
-            run_to[0] = min(run_to[0] + CHECK_CYCLES, MAX_CYCLES)
+            run_to[0] = min(run_to[0] + LOOP_CHECK_CYCLES, MAX_CYCLES)
             return stop_after(run_to[0])
 
         waves = runner.run_until("loop.sp", name, case, presets, stop_after(cycles), next_stop)
