@@ -1,7 +1,8 @@
 * gunmetal-iq whole transistor loop started in lock, reference stepped ahead
 * Run from its run folder, which holds setup.spice (header, netlist, cells), case.spice (.param
-* values of the run), presets.spice (.ic on vctrl, the filter and the oscillator's slow nodes) and
-* stops.spice (a breakpoint where the bench reads the run so far and may go on).
+* values of the run), presets.spice (.ic on vctrl, the filter and the slow nodes), stops.spice (a
+* breakpoint where the bench reads the run so far and may go on) and record.spice (the slow nodes
+* that a chain pass writes to record.txt, for the passes after it).
 
 .param supply=1.8
 .param band0=0 band1=0 band2=0 band3=0
@@ -16,6 +17,7 @@
 .include "case.spice"
 .include "presets.spice"
 .include "stops.spice"
+.include "record.spice"
 
 * supply
 vvdd vdd 0 {supply}
@@ -67,10 +69,16 @@ cload_qn oq_n 0 50f
 set num_threads=1
 set wave_vectors = ( v(ref) v(fb) v(vctrl) v(xtop.xfilter.zero) v(xtop.tap_p) v(xtop.tap_n) i(vvdd) )
 save $wave_vectors
+if $?record_vectors
+  save $record_vectors
+end
 run
 rusage totiter traniter trantime
 set wr_singlescale
 set wr_vecnames
 wrdata waves.txt $wave_vectors
+if $?record_vectors
+  wrdata record.txt $record_vectors
+end
 .endc
 .end

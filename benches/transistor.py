@@ -46,16 +46,34 @@ SETTLE_MAX_CYCLES = 320
 # feedback edges.
 LIFT_WINDOW = (0.5e-9, 2e-9)
 # The tank starts from a small kick, and its centre tap and the slice bias settle over about 60 ns
-# at tt (note 760), so each pass runs 80 ns and is judged on its last 10 ns. The reference of the
-# locked run meets the last REF_EDGES feedback edges of the last pass, so the run is in lock while
-# the start settles, and is stepped one period after the last of them.
+# at tt (note 760), so the first pass runs 80 ns and is judged on its last 10 ns. The passes after
+# it and the locked run start from the first pass's end state (its means over END_SPAN), retuned,
+# and run START_PASS, judged on their last 10 ns. The reference of the locked run meets the last
+# REF_EDGES feedback edges of the last pass, so the run is in lock while the start settles, and is
+# stepped one period after the last of them. A start shorter than about 50 ns moves the ten-cycle
+# figures: the pump, on in the locked run only, walks the phase error by about -0.3 ps a cycle
+# before the step (note 831).
 CHAIN_PASS = 80e-9
+START_PASS = 50e-9
+END_SPAN = REF_PERIOD
 REF_EDGES = 12
 CHAIN_PASSES = 3
 FREQUENCY_WINDOW = 10e-9
 RETUNE_PPM = 20.0
 MIN_SLOPE_SPAN = 0.015
 TANK_KICK = 0.02
+
+# Slow nodes that the first pass hands on (note 830). The pump is off in the passes and on in the
+# locked run, so its nodes are left to the operating point, as are the bias cell's, which stay at
+# theirs, and the monitor's and the dividers', which follow vctrl and the tank within a few ns.
+CORE_NODES = ["vgb", "ctl", "ci", "peak", "level", "comp", "ota_d", "sense", "ref", "vg", "vh",
+              "gate_p", "gate_n", "dg_p", "dg_n"]
+END_NODES = (["vctrl", "xtop.xfilter.zero", "xtop.xvco.ctap"]
+             + [f"xtop.xvco.xcore.{node}" for node in CORE_NODES]
+             + [f"xtop.xvco.xvaractor.{node}" for node in ("local", "bias_low", "well_low")]
+             + [f"xtop.xvco.xvaractor.slice_{side}{index}" for side in "pn" for index in range(1, 5)]
+             + [f"xtop.xvco.xbank.drain_{side}{bit}" for side in "pn" for bit in range(4)]
+             + [f"xtop.xdet.{node}" for node in ("bias_lower", "bias_upper", "replica_tail")])
 
 # Whole loop: the run first pauses where the fitted model has settled within SETTLE_TOLERANCE and held
 # lock over LOCK_CYCLES, plus a margin. The transistors can settle more slowly than the model (the
@@ -141,7 +159,7 @@ class Runner:
         self.folder = folder
         self.cpu = {}
 
-    def prepare(self, deck, name, case, presets, stop=None):
+    def prepare(self, deck, name, case, presets, stop=None, record=()):
         where = self.folder / name
         where.mkdir(parents=True, exist_ok=True)
         (where / "setup.spice").write_text(setup_text(self.folder, deck == "settle.sp"))
@@ -151,7 +169,9 @@ class Runner:
             f".ic v({node})={value:.6f}\n" for node, value in presets.items()))
         (where / "stops.spice").write_text("* breakpoint\n" + (
             "" if stop is None else f".control\nstop when time > {stop:.6e}\n.endc\n"))
-        for old in [where / "waves.txt", *where.glob("stop*.done")]:
+        (where / "record.spice").write_text("* recorded nodes\n" + (
+            f".control\nset record_vectors = ( {' '.join(record)} )\n.endc\n" if record else ""))
+        for old in [where / "waves.txt", where / "record.txt", *where.glob("stop*.done")]:
             old.unlink(missing_ok=True)
         return where
 
@@ -165,8 +185,8 @@ class Runner:
             fail(f"ngspice failed in {name}: {failed[:2] or returncode}; see {where / 'ngspice.log'}")
         return read_wrdata(where / "waves.txt")
 
-    def run(self, deck, name, case, presets):
-        where = self.prepare(deck, name, case, presets)
+    def run(self, deck, name, case, presets, record=()):
+        where = self.prepare(deck, name, case, presets, record=record)
         before = resource.getrusage(resource.RUSAGE_CHILDREN)
         with open(where / "ngspice.log", "w") as log:
             done = subprocess.run(["ngspice", "-b", str(HERE / deck)], stdout=log, stderr=subprocess.STDOUT,
@@ -284,6 +304,64 @@ def settling_part(folder, vdd, params, band):
 
 # whole transistor loop started in lock
 
+def end_state(record, span=END_SPAN):
+    """Each node's mean over the last `span` of a pass's record (wrdata columns v(NODE)), weighted by
+    time, by node name."""
+    time = np.asarray(record["time"], dtype=float)
+    if len(time) < 2 or time[-1] - time[0] < span:
+        fail(f"a record of {(time[-1] - time[0]) * 1e9:.2f} ns is shorter than its end span "
+             f"of {span * 1e9:.2f} ns")
+    keep = time >= time[-1] - span
+    if np.count_nonzero(keep) < 2:
+        fail(f"fewer than two points in the last {span * 1e9:.2f} ns of the record")
+    width = time[keep][-1] - time[keep][0]
+    state = {}
+    for column, values in record.items():
+        if column == "time":
+            continue
+        if not (column.startswith("v(") and column.endswith(")")):
+            fail(f"the record's column {column} is not a node voltage")
+        state[column[2:-1]] = float(np.trapezoid(np.asarray(values, dtype=float)[keep], time[keep]) / width)
+    return state
+
+
+def kicked_nodes(band):
+    """The tank's AC-coupled nodes, each with the sign of the tap that it follows: the varactor
+    slices, the pair's gates, the peak detector's gates and the drains of the bank's open switches."""
+    signs = {f"xtop.xvco.xvaractor.slice_{side}{index}": sign for side, sign in (("p", 1), ("n", -1))
+             for index in range(1, 5)}
+    signs.update({"xtop.xvco.xcore.gate_n": 1, "xtop.xvco.xcore.gate_p": -1,
+                  "xtop.xvco.xcore.dg_p": 1, "xtop.xvco.xcore.dg_n": -1})
+    for bit in range(4):
+        if not band >> bit & 1:
+            signs.update({f"xtop.xvco.xbank.drain_p{bit}": 1, f"xtop.xvco.xbank.drain_n{bit}": -1})
+    return signs
+
+
+def retuned(end, change, lift, follows=None, kicks=None, kick=TANK_KICK):
+    """Presets for a pass from another pass's end state, with vctrl `change` away from it: vctrl (less
+    the lift of the tank's start) and the filter's zero node moved by the change, each node of
+    `follows` by its own move, the phase detector's reset held, and the tank kicked about its centre
+    tap with each node of `kicks` moved by the kick with the sign of its tap."""
+    presets = dict(end)
+    for node, move in (follows or {}).items():
+        if node not in presets:
+            fail(f"the end state has no node {node} to move with vctrl")
+        presets[node] += move
+    for node in ("vctrl", "xtop.xfilter.zero", "xtop.xvco.ctap"):
+        if node not in presets:
+            fail(f"the end state has no node {node}")
+    presets["vctrl"] += change - lift
+    presets["xtop.xfilter.zero"] += change
+    for node, sign in (kicks or {}).items():
+        if node not in presets:
+            fail(f"the end state has no node {node} to kick")
+        presets[node] += sign * kick
+    ctap = presets["xtop.xvco.ctap"]
+    presets.update({"xtop.xpfd.rst_b": 0.0, "xtop.tap_p": ctap + kick, "xtop.tap_n": ctap - kick})
+    return presets
+
+
 def start_in_lock(runner, folder, vdd, band, fitted, slope):
     """Presets that start the whole transistor deck in lock, the feedback edges that they give with the
     pump off, and vctrl."""
@@ -300,18 +378,24 @@ def start_in_lock(runner, folder, vdd, band, fitted, slope):
                        "xtop.tap_p": ctap + TANK_KICK, "xtop.tap_n": ctap - TANK_KICK})
         return values
 
-    def chain(name, control, lift, nodes):
-        waves = runner.run("loop.sp", name, dict(base, tstop=CHAIN_PASS), presets(control, lift, nodes))
-        frequency = tank_frequency(waves, CHAIN_PASS - FREQUENCY_WINDOW, CHAIN_PASS)
+    def chain(name, values, stop, record=()):
+        waves = runner.run("loop.sp", name, dict(base, tstop=stop), values, record=record)
+        frequency = tank_frequency(waves, stop - FREQUENCY_WINDOW, stop)
         print(f"{name}_ppm = {(frequency / TARGET - 1) * 1e6:.1f}")
         return waves, frequency
 
-    # First pass at the fitted lock point: the lift of vctrl as the tank starts, and the whole deck's
-    # frequency against the VCO bench's
-    waves, frequency = chain("lock_chain1", fitted, 0.0, first_nodes)
+    # First pass at the fitted lock point: the lift of vctrl as the tank starts, the whole deck's
+    # frequency against the VCO bench's, and the end state for the passes after it
+    waves, frequency = chain("lock_chain1", presets(fitted, 0.0, first_nodes), CHAIN_PASS,
+                             record=[f"v({node})" for node in END_NODES])
+    end = end_state(read_wrdata(runner.folder / "lock_chain1" / "record.txt"))
     window = (waves["time"] >= LIFT_WINDOW[0]) & (waves["time"] <= LIFT_WINDOW[1])
     lift = waves["v(vctrl)"][window].mean() - fitted
     offset = frequency - first_hz
+    # The later passes are judged START_PASS after their own kick, where the first pass still ran
+    # tens of ppm above its end, so the retune aims the first pass's frequency at that time
+    aimed = tank_frequency(waves, START_PASS - FREQUENCY_WINDOW, START_PASS)
+    print(f"lock_chain1_start_ppm = {(aimed / TARGET - 1) * 1e6:.1f}")
     print(f"lock_start_lift_mv = {lift * 1e3:.2f}")
     print(f"lock_deck_offset_ppm = {offset / TARGET * 1e6:.1f}")
 
@@ -330,9 +414,19 @@ def start_in_lock(runner, folder, vdd, band, fitted, slope):
         return {node: value + share * (second_nodes[node] - value) for node, value in first_nodes.items()
                 if node in second_nodes}
 
-    vctrl = fitted + (TARGET - offset - first_hz) / local
+    # Later passes and the locked run from the first pass's end state, retuned. The coupling
+    # capacitors take the kicked taps' voltages in the operating point, so the AC-coupled nodes are
+    # kicked with their taps, which brings the later starts nearer their end (note 830).
+    kicks = kicked_nodes(band)
+
+    def restart(control):
+        moved, start = nodes_at(control), nodes_at(fitted)
+        follows = {f"xtop.xvco.{node}": moved[node] - value for node, value in start.items()}
+        return retuned(end, control - fitted, lift, follows, kicks)
+
+    vctrl = fitted + (TARGET - aimed) / local
     for attempt in range(2, CHAIN_PASSES + 1):
-        waves, frequency = chain(f"lock_chain{attempt}", vctrl, lift, nodes_at(vctrl))
+        waves, frequency = chain(f"lock_chain{attempt}", restart(vctrl), START_PASS)
         ppm = (frequency / TARGET - 1) * 1e6
         if abs(ppm) <= RETUNE_PPM or attempt == CHAIN_PASSES:
             break
@@ -342,8 +436,8 @@ def start_in_lock(runner, folder, vdd, band, fitted, slope):
 
     fb = edges_of(waves, "v(fb)", vdd)
     if len(fb) < 3:
-        fail(f"the feedback gave {len(fb)} edges in the {CHAIN_PASS * 1e9:.0f} ns chain pass")
-    return presets(vctrl, lift, nodes_at(vctrl)), fb, vctrl
+        fail(f"the feedback gave {len(fb)} edges in the {START_PASS * 1e9:.0f} ns chain pass")
+    return restart(vctrl), fb, vctrl
 
 
 def locked_run(runner, vdd, band, start, cycles, name, more_cycles=None):

@@ -1,7 +1,13 @@
+from pathlib import Path
+
 import numpy as np
 import pytest
 
-from transistor import LOCK_CYCLES, RUN_MARGIN, Runner, lock_point, model_cycles, still_settling, tuning_gains
+from measure import read_wrdata
+from transistor import (END_NODES, LOCK_CYCLES, RUN_MARGIN, TANK_KICK, Runner, end_state, kicked_nodes,
+                        lock_point, model_cycles, retuned, still_settling, tuning_gains)
+
+CASES = Path(__file__).resolve().parent / "cases"
 
 VDD = 1.8
 
@@ -193,3 +199,88 @@ def test_run_with_a_parameter_error_fails_without_waiting(tmp_path, monkeypatch)
     deck.write_text(RC_DECK.replace("c1 out 0 10p", "c1 out 0 {missing_value}"))
     with pytest.raises(ValueError, match="ngspice failed in rc"):
         Runner(tmp_path).run_until(str(deck), "rc", {"tstop": 2e-6}, {}, 300e-9, lambda waves: None)
+
+
+# end state of a chain pass and the presets of the passes after it
+
+def test_end_state_is_the_time_mean_of_the_last_span():
+    # the slice carries a 5 GHz swing and ctap falls by 20 mV at 30 ns; the steps are 4 ps from
+    # 16 to 20 ns and 20 ps elsewhere, so a mean over the points would weight 16 to 20 ns five times
+    record = read_wrdata(CASES / "chain_record.txt")
+    state = end_state(record, span=6.4e-9)
+    assert set(state) == {"vctrl", "xtop.xfilter.zero", "xtop.xvco.ctap", "xtop.xvco.xvaractor.slice_p1"}
+    assert state["xtop.xvco.xvaractor.slice_p1"] == pytest.approx(0.55, abs=1e-6)
+    assert state["xtop.xvco.ctap"] == pytest.approx(0.99)
+    assert state["vctrl"] == pytest.approx(0.9, abs=1e-5)
+    wide = end_state(record, span=24e-9)
+    assert wide["xtop.xvco.ctap"] == pytest.approx((14 * 1.01 + 10 * 0.99) / 24, abs=1e-5)
+
+
+def test_end_state_fails_on_a_short_record_or_a_current():
+    record = read_wrdata(CASES / "chain_record.txt")
+    with pytest.raises(ValueError, match="shorter than its end span"):
+        end_state(record, span=50e-9)
+    record["i(vvdd)"] = np.zeros_like(record["time"])
+    with pytest.raises(ValueError, match="not a node voltage"):
+        end_state(record)
+
+
+def test_the_first_pass_hands_on_every_node_the_vco_bench_presets():
+    import vco
+
+    handed = set(END_NODES)
+    for column in vco.SLOW_NODES:
+        assert "xtop." + column[2:-1] in handed
+    assert {"vctrl", "xtop.xfilter.zero"} <= handed
+    assert not any(".xcp." in node or ".xbias." in node or ".xdiv" in node for node in handed)
+
+
+def test_kicked_nodes_follow_their_taps():
+    signs = kicked_nodes(6)
+    assert signs["xtop.xvco.xvaractor.slice_p3"] == 1 and signs["xtop.xvco.xvaractor.slice_n3"] == -1
+    # the pair's gates are cross-coupled, so gate_p follows tap_n
+    assert signs["xtop.xvco.xcore.gate_p"] == -1 and signs["xtop.xvco.xcore.gate_n"] == 1
+    # band 6 closes the switches of bits 1 and 2, whose drains then hold no charge of their own
+    drains = sorted(node for node in signs if ".xbank." in node)
+    assert drains == [f"xtop.xvco.xbank.drain_{side}{bit}" for side in "np" for bit in (0, 3)]
+    assert not any(".xbank." in node for node in kicked_nodes(15))
+    assert all(node in END_NODES for node in kicked_nodes(0))
+
+
+def end_of_pass():
+    return {"vctrl": 0.9067, "xtop.xfilter.zero": 0.9065, "xtop.xvco.ctap": 0.9928,
+            "xtop.xvco.xvaractor.well_low": 0.1479, "xtop.xvco.xvaractor.slice_p1": 0.5512,
+            "xtop.xvco.xvaractor.slice_n1": 0.5514, "xtop.xvco.xcore.ci": 1.1737}
+
+
+def test_retune_moves_vctrl_the_filter_and_the_nodes_that_follow():
+    end = end_of_pass()
+    presets = retuned(end, 0.002, 0.004, {"xtop.xvco.xvaractor.well_low": 0.0011, "xtop.xvco.ctap": -0.0003})
+    assert presets["vctrl"] == pytest.approx(0.9067 + 0.002 - 0.004)
+    assert presets["xtop.xfilter.zero"] == pytest.approx(0.9065 + 0.002)
+    assert presets["xtop.xvco.xvaractor.well_low"] == pytest.approx(0.1490)
+    assert presets["xtop.xvco.xcore.ci"] == end["xtop.xvco.xcore.ci"]
+    # the tank is kicked about the moved centre tap, with the phase detector's reset held
+    assert presets["xtop.tap_p"] == pytest.approx(0.9925 + TANK_KICK)
+    assert presets["xtop.tap_n"] == pytest.approx(0.9925 - TANK_KICK)
+    assert presets["xtop.xpfd.rst_b"] == 0.0
+    assert end == end_of_pass()
+
+
+def test_retune_moves_the_kicked_nodes_with_their_taps():
+    kicks = {"xtop.xvco.xvaractor.slice_p1": 1, "xtop.xvco.xvaractor.slice_n1": -1}
+    presets = retuned(end_of_pass(), 0.0, 0.0, kicks=kicks, kick=0.01)
+    assert presets["xtop.xvco.xvaractor.slice_p1"] == pytest.approx(0.5612)
+    assert presets["xtop.xvco.xvaractor.slice_n1"] == pytest.approx(0.5414)
+    assert presets["vctrl"] == pytest.approx(0.9067)
+
+
+def test_retune_fails_on_a_node_the_pass_did_not_record():
+    with pytest.raises(ValueError, match="no node xtop.xvco.xcore.vgb to move"):
+        retuned(end_of_pass(), 0.001, 0.0, {"xtop.xvco.xcore.vgb": 0.001})
+    with pytest.raises(ValueError, match="no node xtop.xvco.xbank.drain_p0 to kick"):
+        retuned(end_of_pass(), 0.0, 0.0, kicks={"xtop.xvco.xbank.drain_p0": 1})
+    short = end_of_pass()
+    del short["xtop.xfilter.zero"]
+    with pytest.raises(ValueError, match="no node xtop.xfilter.zero"):
+        retuned(short, 0.0, 0.0)
