@@ -88,3 +88,41 @@ Scratch runs used the run folders of the CI run of that commit (header, cells an
 | 38 | `signoff sim ... model --corner tt` with the changes of runs 35 and 37 | lock_time 12.663 us, phase_margin 56.93 deg, bandwidth 2.601 MHz (met; 12.79, 61.87 and 2.87 in CI): the 0.7 pF that the pump, monitor and varactor add to C2 costs about 5 deg of margin | fit 454 s |
 | 39 | `settle` and `loop` benches in the CI run of commit f66262f (`.ci/run` on a clean clone, empty HOME; the run was stopped in its fault checks to rerun CI on the logic bench's fix, so its spec figures are recorded here) | settle: settled 1, count_error 0, sign_ok 1 at tt, ss and ff; model_error_pct 24.08, 20.95 and 13.23 (30.36, 13.74 and 19.33 in the CI run of f830cd1): better at tt and ff, worse at ss. loop (tt): locked 1 at the fourth pause, 127 cycles after the step (-7.41 ppm and -6.28 ps over the last 50 cycles), power 26.70 mW, model_error_pct 25.23 (42.58 before); the model settles in 79 cycles. The spec runs took 3165 s of wall (2420 s before): the loop bench ran 45 minutes, its two 80 ns chain passes 364 s of CPU and its locked run 1951 s | settle 1581, 1889 and 2078 s; loop 2862 s (fit 462 s) |
 | 40 | Scratch, tt, session of 2026-12-23: the `settle` bench's ten-cycle deck from a `signoff sim` run of commit 64f1b95's benches (same presets and reference), with zero-volt sources in a copy of `pll_top` between vctrl and the pump, the filter, the monitor and the VCO's varactor cell, and the pump's idle node and its two source nodes saved; the charge into each in every reference cycle | Before the step the pump gives 0.7 to 1.0 fC a cycle where 400 uA times the phase error (-2.2 to -3.0 ps) is -0.9 to -1.2 fC, and the varactor cell gives back 1.5 fC a cycle (about 0.23 uA). After the 100 ps step the pump's charge is 38.4 fC against 38.7 fC in the first cycle and then runs ahead of 400 uA times the error: 36.5 against 32.9 fC in the fourth cycle and 26.1 against 21.4 fC in the ninth, 1.7 to 2.8 fC beyond its offset in lock. Over the same cycles the idle node's offset from vctrl goes from 8.0 to 14.6 mV and back to 10.7 mV, and the pump's source nodes move about 40 mV (src_p from 351 to 308 mV above vctrl, src_n from 220 to 260 mV below) and recover over more than ten cycles. So the extra charge is the pump's own: its internal nodes lag a moving vctrl, which the model's pump, with a static idle offset, does not have. Not yet made part of the model or the design | 480 s each (two runs, the first lost its currents to a wrong vector name) |
+
+## Shorter starts: chain passes from the first pass's end state, and a finer run length
+
+Session of 2026-12-23, on commit c419ac6 (the benches of the CI run of 0f343e7) and the changes
+named in each run (notes 830 to 832). `signoff sim` runs are on the working tree at tt, beside other
+runs on the machine. Scratch runs used copies of run 41's folders (header, cells, fit, first pass
+and VCO points) under a folder of their own, with the sign-off's ngspice init (note 832). Ten-cycle
+scratch runs (run 48) drive the `settle` bench's own functions on run 41's fit, first pass and VCO
+points, and compare with the fitted model's ten cycles rerun there (the same model_error_pct,
+24.08, on run 41's transistors). Figures are from the schematic; CPU is ngspice's.
+
+| Run | Set-up | Outcome | CPU |
+|---|---|---|---|
+| 41 | `settle` bench, tt, as in CI, with the first chain pass also writing 124 of the whole deck's slow and bias nodes (a record, which changes nothing in the run) | Every figure as in CI: settled 1, count_error 0, sign_ok 1, model_error_pct 24.08; chain passes -28.9 and -15.9 ppm, lift 3.96 mV, vctrl 0.9075 V; error -1.33 ps before the step, 96.82 ps at it and 38.19 ps ten cycles on, vctrl up 50.43 mV. The first pass's record, node by node: the tank runs +458 ppm (window to 10 ns), +68 ppm (to 30 ns) and -32 ppm (to 80 ns) and still drifts about -7 ppm a feedback period; the varactor slices, the pair's gates and the open bank drains start 8 to 23 mV from their end values (p side low, n side high) and settle over some 60 ns; the amplitude loop rings for about 15 ns (ctl +59 and -42 mV, swing 0.68 V against 0.625 V); `ci`, `vgb` and `ctap` carry 1 to 2 mV for about 50 ns; the bias cell's nodes stay within 0.01 mV; the pump's, monitor's and dividers' within a few ns of vctrl and the tank. In the ten-cycle run (pump on) the phase error walks from -0.21 to -2.95 ps over the twelve edges before the step (note 831) | fit 420 s, chain passes 156.5 and 156.7 s, ten cycles 337.0 s, settling run 229.8 s; runs 879.9 s, bench 1370.3 s (17 minutes of wall) |
+| 42 | Scratch, 30 ns passes from run 41's first-pass end state with no retune: every recorded node but the digital ones preset (A), and A with the AC-coupled nodes preset 20 mV with their taps (B), run by hand without the sign-off's ngspice init | Void: both ran 1600 to 1700 ppm fast (+1627 and +1613 ppm over 20 to 30 ns) | 68 and 61 s |
+| 43 | Scratch, run 41's first pass cut to 30 ns, without and with the init | Without it +1646 ppm over 25 to 30 ns; with it every feedback edge as in run 41 (+68 ppm): the init, not the presets, made run 42 void (note 832) | 50 and 60 s |
+| 44 | Scratch with the init, 30 ns passes from the end state, no retune (vctrl 0.9066 V less the lift): the slow nodes of note 830 (C), and C with the AC-coupled nodes kicked with their taps (D) | C: +54 and +45 ppm over the windows to 25 and 30 ns, feedback periods +354, +137, +67 ppm. D: +25 and +30 ppm, periods +223, +77, +39 ppm; the p-side slices start within 4 mV, the n side 11 mV low. The first pass ended at -29 ppm | 62 and 67 s |
+| 45 | Scratch as C with a kick of 2 mV and of 5 mV | Worse: the swing overshoots to 0.726 and 0.712 V, +99 and +72 ppm at 30 ns | 65 and 62 s |
+| 46 | Scratch as C with the taps unkicked and a 60 mA, 20 ps current pulse from a source at the deck's top level on `xtop.tap_n` and `xtop.tap_p` | Void: the source's nodes are new nodes of the top level, not the tank's, and the tank started from the operating point's imbalance (swing 0.045 V at 2 ns, 0.78 V at 4 ns) | 58 s |
+| 47 | Scratch as C with each AC-coupled node preset against its own offset in the first pass from 2 to 6 ns (+20 to +25 mV on the p side, -1 to -9 mV on the n side) | Overshoots the other way: -145 and -132 ppm over the windows to 25 and 30 ns | 65 s |
+| 48 | Ten-cycle scratch runs: 30 ns starts with the kicked AC-coupled nodes (K) and without (P); run 41's 80 ns start with one more pass to 5 ppm (O3); 50 ns kicked starts retuned on the first pass's end (K50) and on the first pass's frequency 40 to 50 ns after its kick (K50b) | count_error 0 and sign_ok 1 in all. K: passes +58.4 and -0.7 ppm (vctrl 0.9052 V), error -0.27 ps before the step and 99.40 ps at it, vctrl up 51.45 mV, model_error_pct 25.87. P: +81.3 and -2.0 ppm, 99.48 ps, 51.89 mV, 26.67. O3: -15.9 and 0.0 ppm (0.9081 V), 96.72 ps, 50.23 mV, 23.65. K50: +31.9 and +0.1 ppm (0.9062 V), 98.52 ps, 50.49 mV, 24.31. K50b: first pass +15.6 ppm at 40 to 50 ns, one pass at -12.7 ppm (0.9058 V), -1.16 ps at the step, 98.60 ps after it, 50.65 mV, 24.64. The 30 ns starts move the figure by the walk before the step (note 831); the 50 ns ones stay within the half point that the 80 ns start moves by itself (O3) | passes after the first and ten cycles: K 56.6, 59.5 and 181.3 s; P 57.1, 57.3 and 188.3 s; O3 166.4, 146.7 and 272.2 s; K50 109.9, 105.5 and 232.2 s; K50b 90.8 and 199.2 s |
+| 49 | Scratch, run 42's A (dividers' and buffers' tails preset too) again with the init | +46 ppm at 30 ns, as C: presetting those nodes moves only the first feedback edges | 64 s |
+| 50 | `settle` bench, tt, commit fb78a3d: the first pass 80 ns as before, writing its end state; the later passes and the ten-cycle run from it (K50b's rule), 50 ns starts | settled 1, count_error 0, sign_ok 1, model_error_pct 24.64 (24.08 in run 41); first pass -28.9 ppm (+15.6 ppm 40 to 50 ns after its kick), one more pass at -12.7 ppm, vctrl 0.9058 V; error -0.57 ps before the step, 98.60 ps at it, 40.31 ps ten cycles on, vctrl up 50.65 mV; settling run as run 41 (settled, -3.64 ps, 1.224 ps peak to peak) | fit 422.8 s, chain passes 164.7 and 97.3 s, ten cycles 226.0 s, settling run 231.0 s; runs 719.0 s, bench 1209.4 s (12 minutes of wall): 161 s less than run 41, of which the second pass 59 s and the ten cycles 111 s |
+| 51 | `loop` bench, tt, commits c50bf44 and ffa635d (run 50's start; the locked run judged every 4 cycles from the model's count, 16 before), `signoff sim` at normal priority | locked 1 at the eleventh pause, 119 cycles after the step (the model settles in 79): 2.97 ps peak to peak and -9.27 ppm over the last 50 cycles, error -6.56 ps over them, settled within 10 ps 326.4 ns after the step, vctrl 0.9087 V; power_mw 26.696; model_error_pct 26.14 (25.23 in run 39). Read again from the run's waves, the run was still settling at 111 and 115 cycles, so with 16-cycle pauses it would have run to 127 as in run 39; model_error_pct reads 26.14 for every length from 79 to 119 cycles, its largest difference being at cycle 10. Chain passes as run 50 (-28.9 and -12.7 ppm) | fit 432.8 s, chain passes 143.1 and 92.9 s, locked run 1462.4 s for 814.6 ns (1.80 s a simulated ns); runs 1698.5 s, bench 2200.1 s; 33.7 minutes of wall |
+
+Against run 41 and the CI runs, the two changes save at tt:
+
+| Change | Settle bench | Loop bench |
+|---|---|---|
+| Later passes and the locked run from the first pass's end state, 50 ns starts | second pass 59 s (97.3 against 156.7 s), ten cycles 111 s (226.0 against 337.0 s): runs 161 s less (run 50 against run 41) | second pass about 64 s, and 32 ns less before the step, about 58 s (estimate at 1.80 s a ns) |
+| Locked run judged every 4 cycles | none | 8 cycles (51.2 ns), about 92 s (estimate at 1.80 s a ns, less seven more pauses of about a second each) |
+
+The first change moves model_error_pct up: 24.64 against 24.08 (settle) and 26.14 against 25.23
+(loop); the second leaves it as it is. The cause is the shorter lead before the step (note 831): the step now meets -1.16 ps of error instead
+of -2.95 ps, and the error one edge after it is 98.60 ps, not 96.82 ps. The 80 ns start itself reads
+23.65 when one more pass lands at 0.0 ppm instead of -15.9 ppm (run 48, O3), so the retune's 20 ppm
+tolerance alone moves the ten-cycle figure by about half a point. Every other row reads the same:
+settled 1, count_error 0, sign_ok 1, locked 1 and power 26.70 mW.
