@@ -1176,6 +1176,7 @@ def main():
     print(f"failures = {len(failures)}")
     print(f"cases = {ran}")
     print(f"checks = {checks}")
+    print(f"cpu_s = {cpu.ru_utime + cpu.ru_stime:.1f}")
     if broken:
         sys.exit("logic: " + "; ".join(broken))
 

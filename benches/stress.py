@@ -9,7 +9,7 @@ HERE = Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE))
 
 from measure import netlist_devices, read_wrdata, terminal_stress  # noqa: E402
-from parts import workers  # noqa: E402
+from parts import children_cpu, workers  # noqa: E402
 from vco import VCO, band_levels, enable_run, env, pause_at, swing_judge, window, write_setup  # noqa: E402
 
 DECK = HERE / "stress.sp"
@@ -75,6 +75,7 @@ def main():
             worst = found
     print(f"stress: worst {worst[1]} across {worst[2][0]} and {worst[2][1]}", file=sys.stderr)
     print(f"vmax_v = {worst[0]:.4f}")
+    print(f"cpu_s = {children_cpu():.1f}")
 
 
 if __name__ == "__main__":

@@ -16,7 +16,7 @@ HERE = Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE))
 
 from measure import crossings, read_wrdata  # noqa: E402
-from parts import workers  # noqa: E402
+from parts import children_cpu, workers  # noqa: E402
 
 ROOT = HERE.parent
 VCO = ROOT / "circuits" / "vco.spice"
@@ -859,6 +859,7 @@ def main():
         if ok:
             figures[f"{name}_ns"] = seconds * 1e9
 
+    figures["cpu_s"] = children_cpu()
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 

@@ -8,7 +8,7 @@ from pathlib import Path
 HERE = Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE))
 
-from parts import workers  # noqa: E402
+from parts import children_cpu, workers  # noqa: E402
 from vco import BANDS, Q_STARTUP, env, measure_bands, startup_case, window  # noqa: E402
 
 
@@ -46,6 +46,7 @@ def main():
     if ok:
         figures["startup_ns"] = seconds * 1e9
 
+    figures["cpu_s"] = children_cpu()
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 

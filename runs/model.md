@@ -39,6 +39,8 @@ the block fit until that existed and is not committed. From run 6 on the fit is 
 | 27 | As 26 at tt | lock_time 12.663 us (-2%), bands 6, 8 and 4 at 0.911, 0.885 and 0.899 V, phase margin 52.68 deg at the +2% point (59.00 without the lag), bandwidth 2.601 MHz, fit_c2 1.586 pF (within 4.2%). Phase step: 19.47% in the model against 23.53%, difference 7.37% | fit 430 s, model 145 s (step 13 s), 3.6 min wall |
 | 28 | As 26 at ff | lock_time 12.663 us (-2%), bands 9, 12 and 7 at 0.859, 1.021 and 0.928 V, phase margin 52.61 deg at the -2% point (56.67 without the lag), bandwidth 2.287 MHz, fit_c2 1.503 pF (within 4.3%). Phase step: 23.60% against 26.11%, difference 6.52%. cal_code 15, cal_fail 0 | fit 656 s, model 140 s (step 14 s), 4.9 min wall |
 | 29 | As 27 on a copy of e7056d2 with `tests/faults/filter_c2_side.patch` (C2 42 um) | fit_c2 4.246 pF, phase margin 38.39 deg (fails the 45 deg row; 43.91 without the lag), bandwidth 2.220 MHz, lock_time 12.663 us with the same bands | fit 430 s, model 141 s, 3.6 min wall |
+| 30 | `signoff sim signoff/pll.toml model --corner tt` on commit e21932c with the netlists left from before C2 was cut (C2 28.2 um, no wire estimates) | Void as a record of the design: fit_c2 2.294 pF, phase margin 47.87 deg, bandwidth 2.484 MHz; it shows the old filter's margin with the lag | fit 364.3 s |
+| 31 | As 30 with the netlists rebuilt (`make all`) | lock_time 12.663 us (-2%), bands 6, 8 and 4, phase margin 52.65 deg at the +2% point (52.91 at the nominal point, 59.16 without the lag), bandwidth 2.593 MHz | fit 368.1 s (VCO table 192.3 s, start-up 66.1 s, lag 50.3 s, filter, monitor, I/Q and comparator 50.9 s, pump 8.5 s) against 430 s in run 27; bench about 512 s of CPU (ngspice and Python, `time`), 7.3 min of wall beside the logic bench |
 
 The pump's idle-node offset (fit_idle_*) is fitted but not used: its charge a pulse needs the
 current sources' drain capacitance, which the fit does not measure.
