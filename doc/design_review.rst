@@ -240,12 +240,15 @@ below. G2 to G5, G8 and G10 and the revised plan's H1 and H3 to H5 are not built
      - serious
      - Each bench's fit measures what it reads: the ``settle`` and ``loop`` benches fit every
        band at the window centre, the lock band's two ends, the pump, the filter and the lag,
-       with model files that leave the rest out. CI starts every sign-off configuration at once.
-       The VCO table as one transient per control and the passes from the first pass's end
-       state are not in yet.
+       with model files that leave the rest out. The VCO table is one transient a control that
+       steps the band code with the tank running, start-up runs stop once their rule holds, the
+       later chain passes and the locked run start from the first pass's end state, and the
+       locked run is judged every four cycles (notes 820, 821 and 830 to 832).
      - The ``settle`` bench at tt: fit 162.5 s of CPU against 456 s, bench 1034 s against 1657 s,
-       every row as before (fit run 21, schematic). CI wall time and each bench's CPU in the
-       README; ``ci_time`` and ``fit_cpu`` stay in ``signoff/pending``.
+       every row as before (fit run 21, schematic). The whole fit at tt 368 s against 430 s (model
+       run 31). CI run of f2341ae: 2888 s of wall against 3348 s, the ``loop`` job 32.0 minutes,
+       every row as before, each bench's CPU in the README. The fit and the faults are still over
+       their budgets, so ``ci_time`` and ``fit_cpu`` stay in ``signoff/pending``.
    * - G6
      - ``lock_monitor`` counted misses in pairs of samples, so four misses starting on a
        rising-edge sample never raised ``lost``.
@@ -276,7 +279,8 @@ below. G2 to G5, G8 and G10 and the revised plan's H1 and H3 to H5 are not built
        from 1.61 to 0.9 pF, and vctrl again carries about 1.6 pF with its loads (notes, phase
        margin with the tuning lag).
      - ``phase_margin`` 52.68, 48.55 and 52.61 deg and ``bandwidth`` 2.60, 2.89 and 2.29 MHz at
-       tt, ss and ff, lock time 12.663 us (model runs 26 to 28, model fitted to the schematics).
+       tt, ss and ff, lock time 12.663 us (model runs 26 to 28, model fitted to the schematics);
+       52.65, 48.42 and 52.59 deg in the CI run of f2341ae.
        A unit test checks the margin with and without the lag against hand-worked values. The
        model's own phase step overshoots 19.5, 20.0 and 23.6% where the loop gain gives 23.5,
        25.6 and 26.1%, so the row reads on the safe side. The planted fault ``filter_c2_side``
@@ -287,4 +291,6 @@ below. G2 to G5, G8 and G10 and the revised plan's H1 and H3 to H5 are not built
      - serious
      - The whole transistor loop's rows are listed first, so its job starts first. CI starts
        every configuration at once.
-     - CI wall time, the ``loop`` job's and the fault phase's, in the README.
+     - CI run of f2341ae: the ``loop`` job ran 32.0 minutes from the start, the spec runs 1922 s
+       and the faults 941 s, 2888 s of wall in all (README, run time). The faults are over their
+       10 minutes (``ci_time``).

@@ -27,39 +27,41 @@ the logic's flow come next; `signoff/pending` lists them.
 
 Every transistor figure below comes from a schematic simulation in ngspice with junction areas and
 estimated wire loads (no layout is drawn yet). Model figures come from the behavioural model fitted
-at that corner to the same schematics. All come from the CI sign-off run of commit 2311759
+at that corner to the same schematics. All come from the CI sign-off run of commit f2341ae
 (`.ci/run` on a clean clone, `signoff run signoff/pll.toml`, exit 0, SIGNOFF OPEN, faults 4 of 4
-caught), whose whole table `runs/signoff.md` keeps. The filter's C2 was cut for the phase margin
-with the tuning lag in that commit, which made the model's agreement with the transistors worse (24.08,
-20.95 and 13.23% before). The run records in `runs/` describe the benches' earlier runs.
+caught), whose whole table `runs/signoff.md` keeps. That commit measures the VCO table as stepped
+runs with the tank running and starts the later chain passes from the first pass's end state. The
+filter's C2 was cut to 0.9 pF for the phase margin with the tuning lag, which made the model's
+agreement with the transistors worse (24.08, 20.95 and 13.23% before). The run records in `runs/`
+describe the benches' earlier runs.
 
 | Row | Limit | tt | ss | ff | Bench | Source | Status |
 |---|---|---|---|---|---|---|---|
-| VCO lowest frequency, band 15 at 0.35 V | at most 4.90 GHz | 4.530 | 4.401 | 4.681 | `vco` | schematic | met |
-| VCO highest frequency, band 0 at the window top | at least 5.10 GHz | 5.405 | 5.292 | 5.539 | `vco` | schematic | met |
-| Smallest overlap of adjacent bands | at least 10 MHz | 88.0 | 53.6 | 119.9 | `vco` | schematic | met |
-| Largest voltage across two terminals of a device, 1.89 V, worst of -40, 27, 125 C | at most 1.95 V | 1.911 | 1.920 | 1.912 | `stress` | schematic | met |
-| VCO lowest frequency at -40 / 125 C (own row) | at most 4.90 GHz | 4.533 / 4.528 | 4.404 / 4.400 | 4.681 / 4.670 | `vco_temp` | schematic | met |
-| VCO highest frequency at -40 / 125 C (own row) | at least 5.10 GHz | 5.408 / 5.403 | 5.290 / 5.293 | 5.538 / 5.523 | `vco_temp` | schematic | met |
+| VCO lowest frequency, band 15 at 0.35 V | at most 4.90 GHz | 4.529 | 4.399 | 4.680 | `vco` | schematic | met |
+| VCO highest frequency, band 0 at the window top | at least 5.10 GHz | 5.405 | 5.291 | 5.538 | `vco` | schematic | met |
+| Smallest overlap of adjacent bands | at least 10 MHz | 88.2 | 54.5 | 119.7 | `vco` | schematic | met |
+| Largest voltage across two terminals of a device, 1.89 V, worst of -40, 27, 125 C | at most 1.95 V | 1.911 | 1.921 | 1.912 | `stress` | schematic | met |
+| VCO lowest frequency at -40 / 125 C (own row) | at most 4.90 GHz | 4.532 / 4.529 | 4.399 / 4.401 | 4.680 / 4.669 | `vco_temp` | schematic | met |
+| VCO highest frequency at -40 / 125 C (own row) | at least 5.10 GHz | 5.409 / 5.404 | 5.290 / 5.292 | 5.538 / 5.521 | `vco_temp` | schematic | met |
 | Band 15 starts at the window bottom, Q 10, -40 / 125 C (own row) | 1 | 1 / 1 | 1 / 1 | 1 / 1 | `vco_temp` | schematic | met |
 | Pump up and down mismatch over the window, worst of three temperatures (own row) | at most 10% | 5.15 | 3.92 | 6.90 | `pump` | schematic | met |
-| Static phase offset at the window centre, three temperatures (own row) | within 20 ps | -7.85 to -0.51 | -3.53 to +0.63 | -5.26 to -2.63 | `lockdet` | schematic | met |
-| Lock from reset, band search included, worst of the nominal and both 2% reference ends | at most 20 us | 12.66 | 12.66 | 12.66 | `model` | model | met |
-| Phase margin at the worst lock point, with the tuning lag and half a reference period of delay | at least 45 deg | 52.68 | 48.55 | 52.61 | `model` | model | met |
-| Bandwidth (stretch) | 2 to 4.5 MHz | 2.60 | 2.89 | 2.29 | `model` | model | met |
+| Static phase offset at the window centre, three temperatures (own row) | within 20 ps | -8.49 to +0.60 | -2.58 to +0.53 | -5.74 to -2.17 | `lockdet` | schematic | met |
+| Lock from reset, band search included, worst of the nominal and both 2% reference ends | at most 20 us | 12.66 | 12.66 | 12.79 | `model` | model | met |
+| Phase margin at the worst lock point, with the tuning lag and half a reference period of delay | at least 45 deg | 52.65 | 48.42 | 52.59 | `model` | model | met |
+| Bandwidth (stretch) | 2 to 4.5 MHz | 2.59 | 2.90 | 2.29 | `model` | model | met |
 | Settling run from preset codes with a phase error | 1 | 1 | 1 | 1 | `settle` | schematic, fitted oscillator | met |
 | Feedback edges in ten transistor cycles, less ten | 0 | 0 | 0 | 0 | `settle` | schematic | met |
 | Correction of the right sign in ten transistor cycles | 1 | 1 | 1 | 1 | `settle` | schematic | met |
-| Model against ten transistor cycles, phase step | at most 20% | 29.38 | 24.75 | 18.06 | `settle` | schematic and model | unmet at tt and ss |
+| Model against ten transistor cycles, phase step | at most 20% | 29.45 | 25.52 | 16.31 | `settle` | schematic and model | unmet at tt and ss |
 | Whole transistor loop locks after a 100 ps reference step | 1 | 1 | | | `loop` | schematic | met |
-| Model against the whole transistor loop, phase step | at most 20% | 29.38 | | | `loop` | schematic and model | unmet |
+| Model against the whole transistor loop, phase step | at most 20% | 29.75 | | | `loop` | schematic and model | unmet |
 | Analog power of the locked loop | at most 36 mW | 26.69 | | | `loop` | schematic | met |
 | Self-checking logic bench and the lock monitor's Icarus bench, failed checks (18 cases, 182 checks) | 0 | 0 | | | `logic` | RTL around the model | met |
 | Logic outputs unknown after reset (Icarus) | 0 | 0 | | | `logic` | RTL | met |
 
 The model's calibration freezes code 16, 16 and 15 at tt, ss and ff with cal_fail low.
 The rows of the project's own at -40, 27 and 125 C also cover the pump's idle node (at most 78.7 mV
-from vctrl against 100), the clamp's start from 0 V (at most 0.986 us against 1.2, and BIAS lasts
+from vctrl against 100), the clamp's start from 0 V (at most 0.978 us against 1.2, and BIAS lasts
 1.50 us) and the lock detector's in-lock, early, late and stopped-feedback cases, which read right at
 every corner and temperature. The model's cold starts lock near the window centre because the
 pump's switches are held off while the clamp is on, so the band search counts at the clamp level.
@@ -73,9 +75,10 @@ it. The filter's own C2 is now 0.9 pF, so vctrl carries about 1.6 pF with the pu
 the varactor cell on it, which wins back the margin that the tuning lag costs at ss.
 Model and transistors now give the same phase error within 2 ps in each of the ten cycles at tt,
 but the transistors put 2 to 7 fC a cycle more charge on vctrl than the pump current times the phase
-error, and the source of that charge is not found yet. The planted faults `bank_drain_vdd`
-(`device_stress`), `filter_c2_side` (`phase_margin`) and `cal_chop_sense` (`logic_bench`) are checked
-in CI.
+error. A scratch run traced it to the pump's own nodes, which lag a moving vctrl (notes), and the
+model's pump does not carry that charge yet. The planted faults `bank_drain_vdd`
+(`device_stress`), `filter_c2_side` (`phase_margin`), `cal_chop_sense` and `lock_miss_rule`
+(`logic_bench`) are checked in CI.
 
 ### Model against transistors
 
@@ -134,29 +137,35 @@ says what is open and why.
 
 ## Run time
 
-CPU of each bench at one corner (ngspice and Python user time, as the bench prints it) in the CI run
-of commit 2311759 on a clean clone, with the sign-off's 8 workers on this 8-core machine, against the
-plan's budget a run. The `vco`, `vco_temp`, `stress`, `pump` and `lockdet` benches print no CPU of their
-own; their figures are from the CI run of f830cd1 and earlier, as those benches have not changed since.
+CPU of each bench a run (ngspice and Python, as the bench prints it) in the CI run of commit f2341ae
+on a clean clone, with the sign-off's 8 workers on this 8-core machine, against the plan's budget a
+run. Every configuration's spec runs start at once, so the CPU figures carry the machine's full load.
 
-| Bench | CPU a corner | Of which the block fit | Budget |
+| Bench | CPU a run | Of which the block fit | Budget |
 |---|---|---|---|
-| `loop` (tt only) | 2149 s, 34.8 minutes of wall | 156 s (lock band) | 2400 s, 40 minutes |
-| `settle` | 1102 to 1445 s | 171 to 254 s (lock band) | 900 s (fit 120 s) |
-| `logic` (tt only) | about 990 s (logic run 12) | 432 s | 900 s |
-| `model` | fit and cold starts 569 to 786 s | 437 to 662 s | 420 s (fit 240 s) |
-| `vco` | 671 s at tt | | 400 s |
-| `vco_temp` (two temperatures) | 333 to 347 s | | 120 s a temperature |
-| `stress` (three temperatures) | 639 to 650 s | | 120 s a condition |
-| `lockdet` (three temperatures) | about 150 s | | 60 s a condition |
-| `pump` (three temperatures) | about 20 s | | 20 s a condition |
+| `loop` (tt only) | 1977 s, 32.0 minutes of wall | 172 s (lock band) | 2400 s, 40 minutes |
+| `settle` | 970 / 1148 / 1043 s | 159 / 172 / 194 s (lock band) | 900 s (fit 120 s) |
+| `logic` (tt only) | 944 s | 397 s | 900 s |
+| `model` | 539 / 566 / 609 s | 397 / 429 / 468 s | 420 s (fit 240 s) |
+| `vco` | 468 / 552 / 622 s | | 400 s |
+| `vco_temp`, -40 / 125 C | 59 / 59, 97 / 62, 60 / 52 s | | 120 s a temperature |
+| `stress`, -40 / 27 / 125 C | 130 / 109 / 108, 148 / 110 / 122, 110 / 94 / 95 s | | 120 s a condition |
+| `lockdet`, each temperature | 42 to 45 s | | 60 s a condition |
+| `pump`, each temperature | 5 to 6 s | | 20 s a condition |
 
-The `settle` and `loop` benches fit the lock band alone (every band at the window centre, the lock
-band's two ends, pump, filter and lag), which took their fit from 435 to 741 s to 156 to 254 s. The
-whole transistor loop's job starts first, since its rows lead the locked limits, and its locked run of
-130 cycles is still most of it. The rest of the fit's CPU is the VCO table's point runs and the
-start-up run, which the `model` and `logic` benches read. The CI run took 3348 s of wall: spec runs
-2364 s and planted faults 962 s, over their 10 minutes. `signoff/pending` lists `ci_time` and `fit_cpu` with the attempts.
+Figures separated by a slash are tt, ss and ff. The `settle` and `loop` benches fit the lock band
+alone (every band at the window centre, the lock band's two ends, pump, filter and lag). The VCO
+table runs as one transient a control value that steps the band code with the tank running, and the
+start-up runs stop once their own rule holds, which took the `vco_temp` bench from 333 to 347 s a
+corner to 111 to 159 s and `stress` from about 640 s to 300 to 380 s a corner. The later chain
+passes and the locked run start from the first pass's end state, and the locked run is judged every
+four cycles once the model's count is reached.
+
+The CI run took 2888 s of wall (3348 s before): the build and tests, spec runs 1922 s led by the
+`loop` job, and the planted faults 941 s, over their 10 minutes. The two logic faults each rerun the
+whole `logic` bench, fit included, and took 929 and 931 s of wall beside the `model` bench at three
+corners for `filter_c2_side` (852 s) and the stress cases for `bank_drain_vdd` (455 s).
+`signoff/pending` lists `ci_time` and `fit_cpu` with the attempts.
 
 ## Repository
 
