@@ -45,7 +45,7 @@ def test_a_part_that_dies_is_an_error():
         os._exit(3)
 
     with pytest.raises(RuntimeError, match="exit code 3"):
-        parts.Part(die).result()
+        parts.Part(die, fork=True).result()
 
 
 def test_parts_run_here_in_order_when_no_core_is_spare(monkeypatch, capsys):
