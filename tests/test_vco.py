@@ -342,7 +342,7 @@ def test_dwell_in_bands_extends_a_band_that_still_moves(tmp_path):
 
 
 def test_dwell_in_bands_fails_after_its_tries(tmp_path):
-    # 100 MHz off with 1 us: about 0.3 MHz between the windows all through the lead's tries
+    # 100 MHz off with 1 us: about 0.3 MHz between the windows through every longer dwell
     run = FakeRun(tmp_path, 0, band_frequency, offset=100e6, tau=1e-6)
     with pytest.raises(ValueError, match="band 0 still moves"):
         vco.dwell_in_bands(run, 1.8, [0, 1], {0: "b00.txt", 1: "b01.txt"})
