@@ -166,7 +166,7 @@ The CI run took 2888 s of wall (3348 s before): the build and tests, spec runs 1
 whole `logic` bench, fit included, and took 929 and 931 s of wall beside the `model` bench at three
 corners for `filter_c2_side` (852 s) and the stress cases for `bank_drain_vdd` (455 s).
 The next CI run, of 256d044 with the same code, took 4005 s of wall, over 60 minutes:
-the `loop` job about 52 minutes and every bench's CPU higher by a similar share, with the machine's
+the `loop` job about 52 minutes and every bench's CPU 6 to 58% higher, with the machine's
 other load not logged (`runs/ci.md`, run 9). `signoff/pending` lists `ci_time` and `fit_cpu` with the
 attempts.
 
