@@ -1156,7 +1156,8 @@ def main():
     broken += unit_errors
 
     import fit
-    params = fit.fit(folder, vdd)
+    import fitstore
+    params = fitstore.shared_fit(folder, vdd, "all", fit.fit)
     if not LIBRARY.is_file():
         raise BenchError(f"no d_cosim library {LIBRARY}: run make cosim")
 
