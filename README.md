@@ -161,6 +161,13 @@ corner to 111 to 159 s and `stress` from about 640 s to 300 to 380 s a corner. T
 passes and the locked run start from the first pass's end state, and the locked run is judged every
 four cycles once the model's count is reached.
 
+Benches that need the same fit share it: the `model` and `logic` benches at typical, the `settle`
+and `loop` benches at typical, and the logic's planted faults, which change only the logic. The first
+bench to need a fit measures it and stores its parameters in `build/fitstore/` under the hash of the
+corner's header, the cells' netlists and the bench, model and circuit sources, and the others read
+it. A bench that read a shared fit prints `fit_shared = 1` and no fit CPU of its own. The `loop` bench
+never waits for another bench's fit and measures its own when the fit is under way elsewhere.
+
 The CI run took 2888 s of wall (3348 s before): the build and tests, spec runs 1922 s led by the
 `loop` job, and the planted faults 941 s, over their 10 minutes. The two logic faults each rerun the
 whole `logic` bench, fit included, and took 929 and 931 s of wall beside the `model` bench at three
