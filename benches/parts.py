@@ -22,7 +22,10 @@ def workers(wanted):
     """How many of `wanted` runs a bench starts at once. A bench at normal priority takes them all.
     One started at a lower priority takes only idle cores: when the sign-off's own jobs fill the
     machine, more processes than cores slow every run (the whole loop's locked run took 2255 s of CPU
-    beside them, 1845 s without)."""
+    beside them, 1845 s without). BENCH_WORKERS, where set, caps the count on a shared machine."""
+    cap = int(os.environ.get("BENCH_WORKERS", "0") or 0)
+    if cap > 0:
+        wanted = min(wanted, cap)
     if os.nice(0) == 0:
         return wanted
     return max(1, min(wanted, spare_cores()))

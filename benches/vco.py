@@ -56,6 +56,13 @@ EXTEND = 4e-9
 EXTEND_TRIES = 15
 POLL = 0.1
 
+# A run that reads the swing also holds each band until the swing's envelope moves less than
+# HOLD_LIMIT between two judged spans HOLD_GAP apart, HOLD_TRIES times at most. The amplitude
+# loop's integrator settles over 50 to 150 ns from the presets, far slower than the frequency.
+HOLD_GAP = 20e-9
+HOLD_LIMIT = 0.005
+HOLD_TRIES = 10
+
 # vco_settled_nodes
 SETTLE_STOP = 160e-9
 SETTLE_WINDOW = 8e-9
@@ -367,7 +374,7 @@ def run_points(folder, vdd, points, name="points"):
 
 def rough_presets(vdd):
     """Slow-node values near the settled ones at any corner, for the first point of a run."""
-    return {"ctap": 1.0, "vgb": 0.6, "ctl": vdd - 0.6, "ci": vdd - 0.6, "peak": 0.42 * vdd}
+    return {"ctap": 1.0, "vgb": 0.6, "ctl": vdd - 0.8, "ci": vdd - 0.8, "peak": 0.42 * vdd}
 
 
 def end_state(waves):
@@ -438,14 +445,43 @@ def step_commands(vdd, before, after, at):
     return "\n".join(lines) + "\n"
 
 
-def run_ceiling(count, shift=0.0):
+def run_ceiling(count, shift=0.0, hold=False):
     """The stepped run's stop time, past the longest dwell that its bands can take."""
-    return LEAD_DWELL + shift + count * BAND_DWELL + count * EXTEND_TRIES * EXTEND + 10e-9
+    held = count * HOLD_TRIES * HOLD_GAP if hold else 0.0
+    return LEAD_DWELL + shift + count * BAND_DWELL + count * EXTEND_TRIES * EXTEND + held + 10e-9
 
 
-def dwell_in_bands(run, vdd, sequence, files, shift=0.0):
+def peaks(t, v):
+    """Times and heights of the positive local maxima of v, each the vertex of the parabola
+    through its three points."""
+    inner = np.flatnonzero((v[1:-1] > v[:-2]) & (v[1:-1] >= v[2:])) + 1
+    inner = inner[v[inner] > 0]
+    t0, t1, t2 = t[inner - 1], t[inner], t[inner + 1]
+    y0, y1, y2 = v[inner - 1], v[inner], v[inner + 1]
+    d0 = (y1 - y0) / (t1 - t0)
+    d1 = (y2 - y1) / (t2 - t1)
+    curve = (d1 - d0) / (t2 - t0)
+    # vertex of y0 + d0 (t - t0) + curve (t - t0)(t - t1)
+    with np.errstate(divide="ignore", invalid="ignore"):
+        at = np.where(curve < 0, 0.5 * (t0 + t1) - d0 / (2 * curve), t1)
+    at = np.clip(at, t0, t2)
+    height = y0 + d0 * (at - t0) + curve * (at - t0) * (at - t1)
+    return at, np.maximum(height, y1)
+
+
+def swing_level(waves):
+    """Mean of the tap swing's interpolated peaks, both polarities, over the record."""
+    t, vd = differential(waves)
+    heights = np.concatenate([peaks(t, vd)[1], peaks(t, -vd)[1]])
+    if len(heights) == 0:
+        raise ValueError("no swing in the record")
+    return float(heights.mean())
+
+
+def dwell_in_bands(run, vdd, sequence, files, shift=0.0, hold=False):
     """Drives a stepped run through the bands of sequence: for each band, its early and late
-    frequencies, its swing and the dwell's extensions. files[band] is where its judged span goes."""
+    frequencies, its swing and the dwell's extensions. files[band] is where its judged span goes.
+    With hold, a band also dwells until its swing holds (HOLD_GAP)."""
     judged = 2 * POINT_WINDOW
     vectors = ["v(tap_p)", "v(tap_n)"] + list(PRESETS.values())
     results = {}
@@ -465,6 +501,21 @@ def dwell_in_bands(run, vdd, sequence, files, shift=0.0):
                                  f"late windows after {EXTEND_TRIES} longer dwells")
             stop = reached + EXTEND
             commands = resume_commands(stop)
+        if hold:
+            level = swing_level(waves)
+            for holds in range(1, HOLD_TRIES + 1):
+                stop = reached + HOLD_GAP
+                run.send(resume_commands(stop) + span_commands(files[band], vectors, stop - judged))
+                waves = read_wrdata(run.folder / files[band])
+                f_early, f_late, swing = early_late(waves, label)
+                reached = float(waves["time"][-1])
+                previous, level = level, swing_level(waves)
+                if abs(level - previous) <= HOLD_LIMIT * level and abs(f_late - f_early) <= DRIFT_LIMIT:
+                    break
+                if holds == HOLD_TRIES:
+                    raise ValueError(f"{label}: the swing still moves {1e3 * (level - previous):.2f} mV in "
+                                     f"{HOLD_GAP * 1e9:.0f} ns after {HOLD_TRIES} longer dwells")
+            tries += holds
         results[band] = (f_early, f_late, swing, tries)
         if position + 1 < len(sequence):
             stop = reached + BAND_DWELL
@@ -472,7 +523,7 @@ def dwell_in_bands(run, vdd, sequence, files, shift=0.0):
     return results
 
 
-def step_bands(folder, vdd, control, sequence, files, q=Q_NOMINAL):
+def step_bands(folder, vdd, control, sequence, files, q=Q_NOMINAL, hold=False):
     """One stepped run at one control through the bands of sequence, in its own folder; an aborted
     run is repeated on a grid shifted by 0.1 and then 4 ns."""
     folder = Path(folder)
@@ -480,7 +531,7 @@ def step_bands(folder, vdd, control, sequence, files, q=Q_NOMINAL):
     write_setup(folder)
     label = f"the bands at {control:.3f} V"
     for attempt, shift in enumerate((0.0,) + ABORT_SHIFTS):
-        ceiling = run_ceiling(len(sequence), shift)
+        ceiling = run_ceiling(len(sequence), shift, hold)
         (folder / "bands.spice").write_text(bands_control(vdd, control, sequence[0], rough_presets(vdd), q,
                                                           LEAD_DWELL + shift, ceiling))
         for band in sequence:
@@ -488,7 +539,7 @@ def step_bands(folder, vdd, control, sequence, files, q=Q_NOMINAL):
         name = "bands" if attempt == 0 else f"bands_shifted{attempt}"
         try:
             with Paused(folder, BANDS_DECK, name, [ceiling]) as run:
-                return dwell_in_bands(run, vdd, sequence, files, shift)
+                return dwell_in_bands(run, vdd, sequence, files, shift, hold)
         except Aborted as error:
             if attempt == len(ABORT_SHIFTS):
                 raise Aborted(f"{label}: {error}") from None
@@ -509,7 +560,7 @@ def stepped_runs(sequence):
     return runs
 
 
-def measure_bands(folder, vdd, bands, controls, q=Q_NOMINAL):
+def measure_bands(folder, vdd, bands, controls, q=Q_NOMINAL, hold=False):
     """Frequency (Hz), early-late drift (Hz), swing (V) and the dwell's extensions of every band at
     every control, in stepped runs through the bands in the order given (stepped_runs). Band NN's
     judged span at control K is left in folder/bNN_cK.txt."""
@@ -525,7 +576,7 @@ def measure_bands(folder, vdd, bands, controls, q=Q_NOMINAL):
     def run(job):
         index, part, sequence = job
         files = {band: f"../b{band:02d}_c{index}.txt" for band in sequence}
-        return index, step_bands(folder / f"c{index}_r{part}", vdd, controls[index], sequence, files, q)
+        return index, step_bands(folder / f"c{index}_r{part}", vdd, controls[index], sequence, files, q, hold)
 
     with ThreadPoolExecutor(max_workers=workers(len(jobs))) as pool:
         results = list(pool.map(run, jobs))

@@ -14,8 +14,9 @@ from vco import BANDS, Q_STARTUP, env, measure_bands, startup_case, window  # no
 
 def tuning_point(folder, vdd, band, neighbour, control):
     """Frequency (Hz) and swing (V) of one tuning point, reached from the settled
-    neighbouring band at the same control, as in the tuning table's stepped run."""
-    freq, _, swing, extensions = measure_bands(folder, vdd, [neighbour, band], [control])
+    neighbouring band at the same control, as in the tuning table's stepped run, with each band
+    held until its swing has settled too."""
+    freq, _, swing, extensions = measure_bands(folder, vdd, [neighbour, band], [control], hold=True)
     return freq[1, 0], swing[1, 0], int(extensions.sum())
 
 
@@ -39,6 +40,8 @@ def main():
         "fmax_ghz": fmax / 1e9,
         "fmin_swing_v": swing_low,
         "fmax_swing_v": swing_high,
+        "swing_min_v": min(swing_low, swing_high),
+        "swing_max_v": max(swing_low, swing_high),
         "dwell_extensions": extensions_low + extensions_high,
         "startup_ok": ok,
         "startup_swing_v": swing,

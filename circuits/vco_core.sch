@@ -8,10 +8,10 @@ T {20 uA unit reference, wide for mirror headroom} 340 -560 0 0 0.2 0.2 {}
 T {off when en low} 600 -560 0 0 0.2 0.2 {}
 T {en inverter} 860 -560 0 0 0.2 0.2 {}
 T {en inverter} 1120 -560 0 0 0.2 0.2 {}
-T {160 uA, the most the tail may take} 1380 -560 0 0 0.2 0.2 {}
+T {240 uA, the most the tail may take} 1380 -560 0 0 0.2 0.2 {}
 T {cascode headroom, 0.3 V at 160 uA} 1630 -560 0 0 0.2 0.2 {}
-T {mirror reference, long L} 340 -360 0 0 0.2 0.2 {}
-T {reference cascode} 600 -360 0 0 0.2 0.2 {}
+T {mirror reference, lvt for headroom} 340 -360 0 0 0.2 0.2 {}
+T {reference cascode, lvt} 600 -360 0 0 0.2 0.2 {}
 T {tail, 60x the reference} 860 -360 0 0 0.2 0.2 {}
 T {cascode} 1120 -360 0 0 0.2 0.2 {}
 T {source off when en low} 1380 -360 0 0 0.2 0.2 {}
@@ -77,7 +77,7 @@ C {devices/lab_pin.sym} 1100 -630 0 0 {name=l13 sig_type=std_logic lab=en_b}
 C {devices/lab_pin.sym} 1060 -600 0 0 {name=l14 sig_type=std_logic lab=en}
 C {devices/lab_pin.sym} 1100 -570 0 0 {name=l15 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1100 -600 0 0 {name=l16 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1340 -600 0 0 {name=M5 W=8 L=0.5 nf=1 mult=8 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 1340 -600 0 0 {name=M5 W=8 L=0.5 nf=1 mult=12 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 1360 -630 0 0 {name=l17 sig_type=std_logic lab=pcas}
 C {devices/lab_pin.sym} 1320 -600 0 0 {name=l18 sig_type=std_logic lab=ibias}
@@ -92,25 +92,25 @@ mult=1}
 C {devices/lab_pin.sym} 1600 -630 0 0 {name=l21 sig_type=std_logic lab=pbias}
 C {devices/lab_pin.sym} 1600 -570 0 0 {name=l22 sig_type=std_logic lab=pcas}
 C {devices/lab_pin.sym} 1580 -600 0 0 {name=l23 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 300 -400 0 0 {name=M6 W=24 L=0.5 nf=4 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 -400 0 0 {name=M6 W=24 L=0.5 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 320 -370 0 0 {name=l24 sig_type=std_logic lab=pmid}
 C {devices/lab_pin.sym} 280 -400 0 0 {name=l25 sig_type=std_logic lab=pbias}
 C {devices/lab_pin.sym} 320 -430 0 0 {name=l26 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 320 -400 0 0 {name=l27 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 560 -400 0 0 {name=M7 W=24 L=0.5 nf=4 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 560 -400 0 0 {name=M7 W=24 L=0.5 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 580 -370 0 0 {name=l28 sig_type=std_logic lab=pbias}
 C {devices/lab_pin.sym} 540 -400 0 0 {name=l29 sig_type=std_logic lab=pcas}
 C {devices/lab_pin.sym} 580 -430 0 0 {name=l30 sig_type=std_logic lab=pmid}
 C {devices/lab_pin.sym} 580 -400 0 0 {name=l31 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 820 -400 0 0 {name=M8 W=24 L=0.5 nf=4 mult=60 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 820 -400 0 0 {name=M8 W=24 L=0.5 nf=4 mult=60 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 840 -370 0 0 {name=l32 sig_type=std_logic lab=pout}
 C {devices/lab_pin.sym} 800 -400 0 0 {name=l33 sig_type=std_logic lab=pbias}
 C {devices/lab_pin.sym} 840 -430 0 0 {name=l34 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 840 -400 0 0 {name=l35 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 1080 -400 0 0 {name=M9 W=24 L=0.5 nf=4 mult=60 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1080 -400 0 0 {name=M9 W=24 L=0.5 nf=4 mult=60 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 1100 -370 0 0 {name=l36 sig_type=std_logic lab=ctap}
 C {devices/lab_pin.sym} 1060 -400 0 0 {name=l37 sig_type=std_logic lab=pcas}
@@ -356,15 +356,15 @@ T {peak hold, 0.2 pF} 600 1040 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 560 1000 0 0 {name=C10 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 560 970 0 0 {name=l147 sig_type=std_logic lab=peak}
 C {devices/lab_pin.sym} 560 1030 0 0 {name=l148 sig_type=std_logic lab=vss}
-T {replica of the detector pair} 860 1040 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 820 1000 0 0 {name=M22 W=2 L=0.15 nf=1 mult=2 model=nfet_01v8_lvt spiceprefix=X
+T {replica, 4x the detector's current density} 860 1040 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 820 1000 0 0 {name=M22 W=2 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 840 970 0 0 {name=l149 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 800 1000 0 0 {name=l150 sig_type=std_logic lab=vh}
 C {devices/lab_pin.sym} 840 1030 0 0 {name=l151 sig_type=std_logic lab=level}
 C {devices/lab_pin.sym} 840 1000 0 0 {name=l152 sig_type=std_logic lab=vss}
-T {replica sink, 20 uA} 1120 1040 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1080 1000 0 0 {name=M23 W=8 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+T {replica sink, 40 uA} 1120 1040 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1080 1000 0 0 {name=M23 W=8 L=0.5 nf=1 mult=2 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 1100 970 0 0 {name=l153 sig_type=std_logic lab=level}
 C {devices/lab_pin.sym} 1060 1000 0 0 {name=l154 sig_type=std_logic lab=ibias}
@@ -377,17 +377,17 @@ C {devices/lab_pin.sym} 1340 1030 0 0 {name=l158 sig_type=std_logic lab=vss}
 T {amplitude reference divider} 1640 1040 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1600 1000 0 0 {name=R11
 W=0.35
-L=33
+L=26.46
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 1600 970 0 0 {name=l159 sig_type=std_logic lab=vh}
 C {devices/lab_pin.sym} 1600 1030 0 0 {name=l160 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1580 1000 0 0 {name=l161 sig_type=std_logic lab=vss}
-T {amplitude step, 0.10 of vdd} 340 1240 0 0 0.2 0.2 {}
+T {amplitude step, 0.14 of vdd} 340 1240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 300 1200 0 0 {name=R12
 W=0.35
-L=17.3
+L=23.84
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -397,11 +397,11 @@ C {devices/lab_pin.sym} 280 1200 0 0 {name=l164 sig_type=std_logic lab=vss}
 T {detector bias, 0.70 of vdd} 600 1240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 560 1200 0 0 {name=R13
 W=0.35
-L=120
+L=42.9
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 560 1170 0 0 {name=l165 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 560 1170 0 0 {name=l165 sig_type=std_logic lab=vpre}
 C {devices/lab_pin.sym} 560 1230 0 0 {name=l166 sig_type=std_logic lab=vg}
 C {devices/lab_pin.sym} 540 1200 0 0 {name=l167 sig_type=std_logic lab=vss}
 T {reference filter} 860 1240 0 0 0.2 0.2 {}
@@ -447,26 +447,26 @@ C {devices/lab_pin.sym} 840 1430 0 0 {name=l188 sig_type=std_logic lab=ctl}
 C {devices/lab_pin.sym} 800 1400 0 0 {name=l189 sig_type=std_logic lab=oa_d}
 C {devices/lab_pin.sym} 840 1370 0 0 {name=l190 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 840 1400 0 0 {name=l191 sig_type=std_logic lab=vdd}
-T {loop zero, 20 kOhm} 1120 1440 0 0 0.2 0.2 {}
+T {loop zero, 5 kOhm} 1120 1440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1080 1400 0 0 {name=R14
 W=0.35
-L=21.5
+L=5.38
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 1080 1370 0 0 {name=l192 sig_type=std_logic lab=ctl}
 C {devices/lab_pin.sym} 1080 1430 0 0 {name=l193 sig_type=std_logic lab=ci}
 C {devices/lab_pin.sym} 1060 1400 0 0 {name=l194 sig_type=std_logic lab=vss}
-T {loop integrator, 0.8 pF} 1380 1440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1340 1400 0 0 {name=C14 model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
+T {loop integrator, 3.2 pF, the loop's dominant pole} 1380 1440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1340 1400 0 0 {name=C14 model=cap_mim_m3_1 W=40 L=40 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1340 1370 0 0 {name=l195 sig_type=std_logic lab=ci}
 C {devices/lab_pin.sym} 1340 1430 0 0 {name=l196 sig_type=std_logic lab=vdd}
-T {tail held off until enable} 1640 1440 0 0 0.2 0.2 {}
+T {ctl preset to vpre until enable} 1640 1440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1600 1400 0 0 {name=M29 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 1620 1370 0 0 {name=l197 sig_type=std_logic lab=ctl}
 C {devices/lab_pin.sym} 1580 1400 0 0 {name=l198 sig_type=std_logic lab=en_b}
-C {devices/lab_pin.sym} 1620 1430 0 0 {name=l199 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1620 1430 0 0 {name=l199 sig_type=std_logic lab=vpre}
 C {devices/lab_pin.sym} 1620 1400 0 0 {name=l200 sig_type=std_logic lab=vss}
 T {takes current off the reference} 340 1640 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 1600 0 0 {name=M30 W=16 L=0.5 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
@@ -479,3 +479,13 @@ T {slows the enable edge, 0.1 pF, so the driver's Miller kick stays inside the r
 C {sky130_fd_pr/cap_mim_m3_1.sym} 560 1600 0 0 {name=C15 model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 560 1570 0 0 {name=l205 sig_type=std_logic lab=en}
 C {devices/lab_pin.sym} 560 1630 0 0 {name=l206 sig_type=std_logic lab=vss}
+T {start-up tap, 0.45 of vdd} 860 1640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 820 1600 0 0 {name=R15
+W=0.35
+L=77.1
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 820 1570 0 0 {name=l207 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 820 1630 0 0 {name=l208 sig_type=std_logic lab=vpre}
+C {devices/lab_pin.sym} 800 1600 0 0 {name=l209 sig_type=std_logic lab=vss}

@@ -360,7 +360,7 @@ def test_stepped_runs_cut_where_the_unit_of_4_or_8_is_released():
 def test_measure_bands_runs_each_control_in_its_stepped_runs(monkeypatch, tmp_path):
     calls = []
 
-    def step_bands(folder, vdd, control, sequence, files, q=vco.Q_NOMINAL):
+    def step_bands(folder, vdd, control, sequence, files, q=vco.Q_NOMINAL, hold=False):
         calls.append((Path(folder).name, control, list(sequence), dict(files)))
         return {band: (band_frequency(band) + 1e8 * control - 0.1e6, band_frequency(band) + 1e8 * control,
                        0.6, band % 2) for band in sequence}
@@ -522,7 +522,7 @@ def test_step_bands_repeats_an_aborted_run_on_shifted_grids(monkeypatch, tmp_pat
         def __exit__(self, *exception):
             return False
 
-    def dwell(run, vdd, sequence, files, shift=0.0):
+    def dwell(run, vdd, sequence, files, shift=0.0, hold=False):
         raise vco.Aborted("ngspice reported 'tran simulation(s) aborted'")
 
     monkeypatch.setattr(vco, "Paused", Aborting)
@@ -531,3 +531,16 @@ def test_step_bands_repeats_an_aborted_run_on_shifted_grids(monkeypatch, tmp_pat
         vco.step_bands(tmp_path, 1.8, 0.85, [3, 4], {3: "b03.txt", 4: "b04.txt"})
     assert names == ["bands", "bands_shifted1", "bands_shifted2"]
     assert [float(lead) for lead in leads] == pytest.approx([40e-9, 40.1e-9, 44e-9])
+
+
+def test_peaks_read_the_crest_between_samples():
+    t = np.arange(0, 20e-9, 4e-12) + 1.3e-12
+    v = 0.3 * np.sin(2 * np.pi * 5.37e9 * t + 0.4)
+    _, heights = vco.peaks(t, v)
+    assert np.abs(heights - 0.3).max() < 1e-5
+    assert np.abs(v).max() < 0.3 - 1e-8
+
+
+def test_swing_level_of_a_known_tank():
+    waves = tank([5.0e9], [10e-9], swing=0.6)
+    assert vco.swing_level(waves) == pytest.approx(0.6, rel=1e-4)
