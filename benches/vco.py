@@ -56,7 +56,7 @@ EXTEND = 4e-9
 EXTEND_TRIES = 15
 POLL = 0.1
 
-# A run that reads the swing also holds each band until the swing's envelope moves less than
+# A run that reads the swing holds the bands it reads until the swing's envelope moves less than
 # HOLD_LIMIT between two judged spans HOLD_GAP apart, HOLD_TRIES times at most. The amplitude
 # loop's integrator settles over 50 to 150 ns from the presets, far slower than the frequency.
 HOLD_GAP = 20e-9
@@ -445,10 +445,11 @@ def step_commands(vdd, before, after, at):
     return "\n".join(lines) + "\n"
 
 
-def run_ceiling(count, shift=0.0, hold=False):
-    """The stepped run's stop time, past the longest dwell that its bands can take."""
-    held = count * HOLD_TRIES * HOLD_GAP if hold else 0.0
-    return LEAD_DWELL + shift + count * BAND_DWELL + count * EXTEND_TRIES * EXTEND + held + 10e-9
+def run_ceiling(count, shift=0.0, held=0):
+    """The stepped run's stop time, past the longest dwell that its bands can take; held of them
+    also hold their swing."""
+    return (LEAD_DWELL + shift + count * BAND_DWELL + count * EXTEND_TRIES * EXTEND + held * HOLD_TRIES * HOLD_GAP
+            + 10e-9)
 
 
 def peaks(t, v):
@@ -478,10 +479,10 @@ def swing_level(waves):
     return float(heights.mean())
 
 
-def dwell_in_bands(run, vdd, sequence, files, shift=0.0, hold=False):
+def dwell_in_bands(run, vdd, sequence, files, shift=0.0, hold=()):
     """Drives a stepped run through the bands of sequence: for each band, its early and late
     frequencies, its swing and the dwell's extensions. files[band] is where its judged span goes.
-    With hold, a band also dwells until its swing holds (HOLD_GAP)."""
+    A band in hold also dwells until its swing holds (HOLD_GAP)."""
     judged = 2 * POINT_WINDOW
     vectors = ["v(tap_p)", "v(tap_n)"] + list(PRESETS.values())
     results = {}
@@ -501,7 +502,7 @@ def dwell_in_bands(run, vdd, sequence, files, shift=0.0, hold=False):
                                  f"late windows after {EXTEND_TRIES} longer dwells")
             stop = reached + EXTEND
             commands = resume_commands(stop)
-        if hold:
+        if band in hold:
             level = swing_level(waves)
             for holds in range(1, HOLD_TRIES + 1):
                 stop = reached + HOLD_GAP
@@ -523,7 +524,7 @@ def dwell_in_bands(run, vdd, sequence, files, shift=0.0, hold=False):
     return results
 
 
-def step_bands(folder, vdd, control, sequence, files, q=Q_NOMINAL, hold=False):
+def step_bands(folder, vdd, control, sequence, files, q=Q_NOMINAL, hold=()):
     """One stepped run at one control through the bands of sequence, in its own folder; an aborted
     run is repeated on a grid shifted by 0.1 and then 4 ns."""
     folder = Path(folder)
@@ -531,7 +532,7 @@ def step_bands(folder, vdd, control, sequence, files, q=Q_NOMINAL, hold=False):
     write_setup(folder)
     label = f"the bands at {control:.3f} V"
     for attempt, shift in enumerate((0.0,) + ABORT_SHIFTS):
-        ceiling = run_ceiling(len(sequence), shift, hold)
+        ceiling = run_ceiling(len(sequence), shift, len(set(hold) & set(sequence)))
         (folder / "bands.spice").write_text(bands_control(vdd, control, sequence[0], rough_presets(vdd), q,
                                                           LEAD_DWELL + shift, ceiling))
         for band in sequence:
@@ -560,7 +561,7 @@ def stepped_runs(sequence):
     return runs
 
 
-def measure_bands(folder, vdd, bands, controls, q=Q_NOMINAL, hold=False):
+def measure_bands(folder, vdd, bands, controls, q=Q_NOMINAL, hold=()):
     """Frequency (Hz), early-late drift (Hz), swing (V) and the dwell's extensions of every band at
     every control, in stepped runs through the bands in the order given (stepped_runs). Band NN's
     judged span at control K is left in folder/bNN_cK.txt."""

@@ -14,9 +14,9 @@ from vco import BANDS, Q_STARTUP, env, measure_bands, startup_case, window  # no
 
 def tuning_point(folder, vdd, band, neighbour, control):
     """Frequency (Hz) and swing (V) of one tuning point, reached from the settled
-    neighbouring band at the same control, as in the tuning table's stepped run, with each band
-    held until its swing has settled too."""
-    freq, _, swing, extensions = measure_bands(folder, vdd, [neighbour, band], [control], hold=True)
+    neighbouring band at the same control, as in the tuning table's stepped run, with the band held
+    until its swing has settled too."""
+    freq, _, swing, extensions = measure_bands(folder, vdd, [neighbour, band], [control], hold=[band])
     return freq[1, 0], swing[1, 0], int(extensions.sum())
 
 

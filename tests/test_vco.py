@@ -360,7 +360,7 @@ def test_stepped_runs_cut_where_the_unit_of_4_or_8_is_released():
 def test_measure_bands_runs_each_control_in_its_stepped_runs(monkeypatch, tmp_path):
     calls = []
 
-    def step_bands(folder, vdd, control, sequence, files, q=vco.Q_NOMINAL, hold=False):
+    def step_bands(folder, vdd, control, sequence, files, q=vco.Q_NOMINAL, hold=()):
         calls.append((Path(folder).name, control, list(sequence), dict(files)))
         return {band: (band_frequency(band) + 1e8 * control - 0.1e6, band_frequency(band) + 1e8 * control,
                        0.6, band % 2) for band in sequence}
@@ -522,7 +522,7 @@ def test_step_bands_repeats_an_aborted_run_on_shifted_grids(monkeypatch, tmp_pat
         def __exit__(self, *exception):
             return False
 
-    def dwell(run, vdd, sequence, files, shift=0.0, hold=False):
+    def dwell(run, vdd, sequence, files, shift=0.0, hold=()):
         raise vco.Aborted("ngspice reported 'tran simulation(s) aborted'")
 
     monkeypatch.setattr(vco, "Paused", Aborting)
