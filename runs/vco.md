@@ -158,3 +158,73 @@ lead, and a band after a releasing step 16 to 28 ns.
 After the `vco_temp` run at ss, where band 0 at 1.26 V and -40 C took eight of the ten longer dwells
 then allowed, a band may take fifteen (commit 9671c08). No band of the tables or of the `vco`
 run at tt took more than four.
+
+## Tail headroom, swing over temperature and the amplitude loop's step, 2026-12-23
+
+Schematic runs for design review G2, G3 and G4 (notes 840 to 843). Commit 923b109 holds the new
+tail reference, replica, set point and loop compensation, the `amp_step` bench and the swing hold
+in `vco_temp` on both bands of a range point; 4b98fa9 holds the swing on the read band alone and
+changes no circuit. Every `signoff sim` run had `-j 1` and BENCH_WORKERS set to 1 to 3 so that at
+most three ngspice processes ran at once, beside another helper's benches on the same machine (load
+3 to 6). CPU is what the bench prints: its Python process and ngspice children. Scratch runs used a
+header made from a `signoff sim` run folder's, with the kit's corner files swapped.
+
+| Run | Set-up | Outcome | CPU |
+|---|---|---|---|
+| scratch operating point, `bias` and `vco_core`, main's schematic | ctl forced to vdd, taps and centre tap at 1.0 V | tail ceiling 5.43 mA at ss, -40 C, 1.71 V (pcas 0.185 V); 8.61, 8.55, 8.72 and 13.73 mA at ss 125 C, tt 27 C, ff -40 C and ff 125 C | seconds |
+| the same, M5 12 units, M6 to M9 lvt | | 8.82 mA at ss, -40 C, 1.71 V (pcas 0.457 V); 13.39, 13.74, 14.26 and 22.34 mA | seconds |
+| scratch transient, band 15 at 0.35 V, Q 11, 200 ns from the presets, tail change only | ss -40 C, ss 125 C, tt 27 C | swing 0.5717, 0.6511 and 0.6364 V (largest sample, last 10 ns), the loop in control at ss and -40 C | 47 s each |
+| the same, replica one 2 um device at 40 uA, step 0.14 of vdd | ss -40 / 125 C, tt 27 / 125 C, ff -40 / 125 C | 0.5646 / 0.5424, 0.5898 / 0.5752, 0.6335 / 0.6147 V | 40 to 45 s each |
+| `signoff sim ... amp_step --corner ff --at temp=125`, old compensation (R14 20 kOhm, C14 0.8 pF, M29 to ground, presets at vdd - 0.6 V) | band 0 at the window top, Q 12, 5 uA set-point step | rings at about 125 MHz: step 21.1 mV, overshoot 70.8%, settling 23 ns | 50 s |
+| the same, `--corner tt --at temp=27` | | step 24.8 mV, overshoot 85.1%, settling 44 ns | 73 s |
+| `amp_step`, R14 5 kOhm, C14 3.2 pF, ctl preset to vpre, presets at vdd - 0.8 V, ff 125 C, tt 27 C, ss -40 C | | overshoot 0.4, 0.1 and 0.8%, settling 10, 5 and 40 ns, swing within 0.02, 0.005 and 0.21% over the last 40 ns | 68, 63, 90 s |
+| `signoff sim ... vco_temp --corner tt --at temp=27`, 923b109 | typical's figure for the swing rows | fmin 4.5258 GHz, fmax 5.4048 GHz, swings 0.5852 and 0.5969 V, start-up within 10% of 0.5629 V at 72 ns, 7 extensions | 113 s |
+| `signoff sim ... amp_step --corner tt,ss,ff`, 923b109 | -40 / 125 C | table below, every row met | 47 to 70 s a condition |
+| `signoff sim ... vco_temp --corner ss`, 923b109 | | -40 C: swings 0.5547 / 0.5768 V, 21 extensions, start-up 0.5169 V at 143 ns; 125 C: 0.5371 / 0.5525 V, 12 extensions, start-up 0.5028 V at 108 ns | 158 / 150 s |
+| the same, `--corner ff` | | -40 C: 0.6296 / 0.6393 V; 125 C: 0.6108 / 0.6207 V; start-up at 55 and 43 ns | 100 / 102 s |
+| the same, `--corner tt` | | -40 C: 0.5904 / 0.6024 V; 125 C: 0.5707 / 0.5823 V; start-up at 70 and 84 ns | 126 / 140 s |
+| `signoff sim ... stress --corner tt`, 923b109 | from enable, four cases a condition | 1.9041, 1.9071, 1.9097 V at -40, 27, 125 C, met | 164 / 153 / 177 s |
+| the same, `--corner ss` | | 1.9049, 1.9061, 1.9083 V, met | 191 / 189 / 194 s |
+| the same, `--corner ff` | | 1.9030, 1.9123, 1.9079 V, met | 157 / 150 / 141 s |
+| `signoff sim ... vco --corner ss`, 4b98fa9 | | fmin 4.38676 GHz, fmax 5.28008 GHz, overlap 54.62 MHz, all met; the lock bands reach 58.18 MHz up and 64.71 MHz down from the window centre (main: 62.73 and 59.63), short of 70 MHz (vco_reach_ss); Kvco 91.4 to 142.5 MHz/V; 63 extensions, largest drift 0.197 MHz; start-up cases 0.5028 V at 108 ns and 0.5248 V at 73 ns | 670 s |
+| the same, `--corner tt` | | fmin 4.52553 GHz, fmax 5.40606 GHz, overlap 87.43 MHz, all met; reach 66.63 up and 80.20 MHz down in the lock bands; Kvco 112.9 to 168.4 MHz/V; swings 0.580 to 0.605 V; 25 extensions; start-up cases 0.5629 V at 72 ns and 0.5788 V at 61 ns | 555 s |
+| `signoff sim ... model --corner tt`, 4b98fa9 | block fit with BENCH_WORKERS=1 | every parameter fitted; fit_vco_startup 215.7 ns (233.0 in model run 31), fit_tank_dc 1.008 V, fit_iq_swing_v 0.5885 V (0.6258); lock_time 12.663 us, phase margin 52.95 deg, bandwidth 2.614 MHz (run 31: 12.663 us, 52.65 deg, 2.593 MHz) | fit 485 s (VCO table 243, start-up 91, lag 68, own decks 71, pump 12), model 165 s, 11 min of wall |
+| `signoff sim ... vco_temp --corner ss`, 4b98fa9 | swing held on the read band only | -40 C: swings 0.5549 / 0.5764 V, 20 extensions; 125 C: 0.5355 / 0.5519 V, 8 extensions; fmin, fmax and start-up as before | 156 / 123 s |
+| the same, `--corner ff` | | -40 C: fmin 4.6859 GHz, fmax 5.5597 GHz, swings 0.6298 / 0.6401 V; 125 C: 4.6733 / 5.5453 GHz, 0.6114 / 0.6218 V; start-up at 55 and 43 ns; every row met | 84 / 76 s |
+| the same, `--corner tt` | | -40 C: 4.5281 / 5.4065 GHz, 0.5900 / 0.6023 V; 125 C: 4.5256 / 5.4094 GHz, 0.5698 / 0.5832 V; start-up at 70 and 84 ns; every row met | 84 / 100 s |
+| the same, `--corner tt --at temp=27` | | 4.5258 / 5.4049 GHz, swings 0.5848 / 0.5967 V, start-up 0.5629 V at 72 ns | 86 s |
+| `signoff sim ... vco --corner ff`, 4b98fa9 | | fmin 4.68586 GHz, fmax 5.55964 GHz, overlap 126.58 MHz, all met; reach 75.08 up and 94.59 MHz down in the lock bands; Kvco 125.6 to 182.3 MHz/V; swings 0.627 to 0.644 V; 1 extension; start-up cases 0.6144 V at 55 ns and 0.6260 V at 51 ns | 533 s |
+
+`amp_step` at 923b109, band 0 at the window top, Q 12, the corner's supply:
+
+| Corner, temperature | Swing before / after | Step | Overshoot | Settling | Modulation | CPU |
+|---|---|---|---|---|---|---|
+| tt, -40 C | 0.6012 / 0.6252 V | 24.0 mV | 0.84% | 5 ns | 0.018% | 50 s |
+| tt, 125 C | 0.5827 / 0.6090 V | 26.3 mV | 0.16% | 8 ns | 0.011% | 52 s |
+| ss, -40 C | 0.5746 / 0.6009 V | 26.3 mV | 0.76% | 40 ns | 0.21% | 70 s |
+| ss, 125 C | 0.5512 / 0.5811 V | 29.9 mV | 0.25% | 20 ns | 0.094% | 55 s |
+| ff, -40 C | 0.6388 / 0.6580 V | 19.1 mV | 10.5% | 6 ns | 0.034% | 47 s |
+| ff, 125 C | 0.6219 / 0.6440 V | 22.1 mV | 0.64% | 10 ns | 0.023% | 53 s |
+
+The first runs of `amp_step` read the crest with a wrong parabola (the slope term of the vertex),
+which showed the sampling phase's slide as a 3 mV sawtooth. The old-compensation runs and the
+three runs after the fix above are given as read again from their records with the corrected
+envelope; the table's runs used it. The ff, -40 C overshoot is a single 2 mV excess within 4 ns of
+the step, with no ring after it.
+
+
+The swing rows take typical's figure from the 923b109 run at tt and 27 C (0.5852 and 0.5969 V),
+10% each way: `vco_temp_swing_min` at least 0.527 V, `vco_temp_swing_max` at most 0.657 V. At
+4b98fa9 the smaller swing reads 0.5355 V at its lowest (ss, 125 C) and the larger 0.6401 V at its
+highest (ff, -40 C), so both rows are met at every corner and temperature end, the low end with
+1.6% to spare. From -40 to 125 C the swing now falls by 2.9 to 4.3% at each corner, where it rose
+by about 15% before. Typical's swing is 2 to 6% lower than before the change (0.585 to 0.605 V
+against 0.611 to 0.631 V in the start-up cases and 0.6258 V in the fit), and the ss, 125 C swing
+0.536 to 0.552 V against 0.60 to 0.65 V.
+
+CPU against the budgets a run: `vco` 670 / 555 / 533 s at ss / tt / ff against 400 s (CI run of
+f2341ae: 552 / 468 / 622 s); `vco_temp` 156 / 123 s at ss, 84 / 100 s at tt and 84 / 76 s at ff
+against 120 s a temperature, so ss is over; `stress` 141 to 194 s a condition against 120 s (CI
+run: 94 to 148 s); `amp_step` 47 to 70 s a condition against 120 s. The runs shared the machine
+with another helper's benches, so their CPU may read higher than a CI run's. As measured, `vco`,
+`stress` and `vco_temp` at ss are over their budgets.

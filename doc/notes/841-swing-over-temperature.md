@@ -10,4 +10,4 @@ The replica is now one 2 um lvt device (M22 from 2 units to 1) fed by 40 uA (M23
 | tt, 1.8 V | | 0.590 V | 0.575 V |
 | ff, 1.89 V | 0.634 V | | 0.615 V |
 
-These scratch swings are the largest sample in the last 10 ns, read before the loop's compensation changed (note 842). The figures that the rows `vco_temp_swing_min` and `vco_temp_swing_max` judge come from the `vco_temp` bench and are listed in runs/vco.md. The compensation now slightly overshoots the droop, so the swing falls by 2 to 4% from -40 to 125 C at each corner.
+These scratch swings are the largest sample in the last 10 ns, read before the loop's compensation changed (note 842). The figures that the rows `vco_temp_swing_min` and `vco_temp_swing_max` judge come from the `vco_temp` bench and are listed in runs/vco.md. The compensation now slightly overshoots the droop, so the swing falls by 2.9 to 4.3% from -40 to 125 C at each corner.
