@@ -55,7 +55,7 @@ def envelope(waves, block=BLOCK):
     order = np.argsort(times)
     times, heights = times[order], heights[order]
     index = np.floor((times - t[0]) / block).astype(int)
-    whole = times[0] + (index + 1) * block <= t[-1]
+    whole = t[0] + (index + 1) * block <= t[-1]
     index, heights = index[whole], heights[whole]
     if len(index) == 0:
         return np.zeros(0), np.zeros(0)
@@ -153,6 +153,7 @@ def run_step(folder, vdd):
 
         # the step, then on until the swing holds
         waves = advance(f"alter istep dc = {STEP_CURRENT:g}\n" + resume_commands(moment + REST))
+        held = 0
         for check in range(POST_CHECKS + 1):
             now = waves["time"][-1]
             starts, swings = envelope(waves)
@@ -160,11 +161,12 @@ def run_step(folder, vdd):
             early = span_mean(starts, swings, now - 2 * FINAL_SPAN, now - FINAL_SPAN)
             before = span_mean(starts, swings, moment - WINDOW, moment)
             if abs(late - early) <= FINAL_AGREE * abs(late - before):
+                held = 1
                 break
             if check == POST_CHECKS:
                 break
             waves = advance(resume_commands(now + PAUSE))
-        figures["post_settled"] = int(check < POST_CHECKS)
+        figures["post_settled"] = held
         run.send(f"wrdata record.txt {' '.join(VECTORS)}\n")
     (folder / part).unlink(missing_ok=True)
 

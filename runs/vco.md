@@ -194,6 +194,7 @@ header made from a `signoff sim` run folder's, with the kit's corner files swapp
 | the same, `--corner tt` | | -40 C: 4.5281 / 5.4065 GHz, 0.5900 / 0.6023 V; 125 C: 4.5256 / 5.4094 GHz, 0.5698 / 0.5832 V; start-up at 70 and 84 ns; every row met | 84 / 100 s |
 | the same, `--corner tt --at temp=27` | | 4.5258 / 5.4049 GHz, swings 0.5848 / 0.5967 V, start-up 0.5629 V at 72 ns | 86 s |
 | `signoff sim ... vco --corner ff`, 4b98fa9 | | fmin 4.68586 GHz, fmax 5.55964 GHz, overlap 126.58 MHz, all met; reach 75.08 up and 94.59 MHz down in the lock bands; Kvco 125.6 to 182.3 MHz/V; swings 0.627 to 0.644 V; 1 extension; start-up cases 0.6144 V at 55 ns and 0.6260 V at 51 ns | 533 s |
+| `signoff sim ... amp_step --corner tt --at temp=27`, aabf5dc | | swing 0.5960 to 0.6203 V, step 24.3 mV, overshoot 0.03%, settling 5 ns, modulation 0.005%, every row met | 52 s |
 
 `amp_step` at 923b109, band 0 at the window top, Q 12, the corner's supply:
 
