@@ -249,6 +249,39 @@ below. G2 to G5, G8 and G10 and the revised plan's H1 and H3 to H5 are not built
        run 31). CI run of f2341ae: 2888 s of wall against 3348 s, the ``loop`` job 32.0 minutes,
        every row as before, each bench's CPU in the README. The fit and the faults are still over
        their budgets, so ``ci_time`` and ``fit_cpu`` stay in ``signoff/pending``.
+   * - G2
+     - The amplitude loop's margin was never measured. A set-point step of about 4% in band 0 at
+       the window top, coil Q 12, rang at about 125 MHz with 70.8% overshoot at ff, 125 C and
+       85.1% at tt, 27 C (VCO runs, amplitude step on the old compensation).
+     - moderate
+     - R14 cut from 20 to 5 kOhm and C14 raised from 0.8 to 3.2 pF, so the integrator dominates
+       with its zero kept near 10 MHz. ctl is preset to a tap at 0.45 of vdd (R13 split into
+       R13 and R15) until enable, so start-up no longer begins from the rail (note 842).
+     - ``amp_step`` at every corner and both temperature ends: overshoot at most 10.5% (ff,
+       -40 C, one 2 mV excess within 4 ns), settling at most 40 ns, modulation over the last
+       40 ns at most 0.21% (VCO runs, amplitude step at 8ae25f3, schematic).
+   * - G3
+     - At ss, -40 C, 1.71 V the tail's reference branch ran out of headroom: with ctl at the
+       supply the tail stopped at 5.43 mA with M5 in triode, where the amplitude loop asks for
+       7.3 to 8.1 mA, so the swing followed the reference.
+     - serious
+     - M5 from 8 to 12 units and the tail's mirror pfets M6 to M9 as low-threshold devices. The
+       ceiling at ss, -40 C, 1.71 V is now 8.82 mA with 0.457 V on M5's drain (note 840).
+     - Scratch operating points of ``bias`` and ``vco_core`` with ctl at the supply (VCO runs).
+       ``vco_temp_swing_min`` and ``vco_temp_swing_max`` at both temperature ends at every
+       corner; ``stress`` from enable, ``device_stress`` at most 1.9123 V (VCO runs at 923b109,
+       schematic).
+   * - G4
+     - The peak detector reads 0.09 to 0.16 V under the true peak, more when hot, so the swing
+       rose about 15% from -40 to 125 C.
+     - moderate
+     - The set point's replica M22 runs at four times the detector's current density (one 2 um
+       device at 40 uA) and the step above it is 0.14 of vdd. The swing now falls 2.9 to 4.3%
+       from -40 to 125 C at each corner (note 841). Typical's swing is 2 to 6% lower than before.
+     - ``vco_temp_swing_min`` at least 0.527 V and ``vco_temp_swing_max`` at most 0.657 V, 10%
+       each way of typical's 0.5852 and 0.5969 V: 0.5355 V at the lowest (ss, 125 C) and
+       0.6401 V at the highest (ff, -40 C), VCO runs at 4b98fa9, schematic. ``trim_step`` and
+       ``trim_span`` at each corner's swing wait for the drawn divider (``signoff/pending``).
    * - G6
      - ``lock_monitor`` counted misses in pairs of samples, so four misses starting on a
        rising-edge sample never raised ``lost``.
