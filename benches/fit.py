@@ -577,6 +577,8 @@ def pump_figures(folder, vdd, controls):
     params["fit_vclamp"] = finite("pump vclamp", figures["vclamp"], positive=True)
     params["fit_rclamp"] = finite("pump rclamp", figures["rclamp"], positive=True)
     params["fit_cp_enable"] = finite("pump enable_s", figures["enable_s"], positive=True)
+    params["fit_cp_lag"] = finite("pump lag_s", figures["lag_s"], positive=True)
+    params["fit_cp_share"] = finite("pump share_f", figures["share_f"])
     timing = outside(lockdet.fit_timing, folder, vdd)
     params["fit_pfd_reset"] = finite("lockdet reset_s", timing["reset_s"], positive=True)
     params["fit_lock_sample"] = finite("lockdet sample_s", timing["sample_s"], positive=True)

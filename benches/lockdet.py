@@ -12,7 +12,7 @@ HERE = Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE))
 
 from measure import column, crossings, read_wrdata  # noqa: E402
-from pump import run_deck, write_setup  # noqa: E402
+from pump import WINDOW_LOW, WINDOW_TOP_MARGIN, run_deck, write_setup  # noqa: E402
 
 # Cases of the deck (feedback offset after the reference) and the phase_ok each must give
 CASES = {"lock": ("0", 1), "lock_early": ("-50 ps", 1), "lock_late": ("+50 ps", 1),
@@ -129,6 +129,16 @@ def static_offset(charge_zero, charge_step, step):
     return -charge_zero / gain
 
 
+def offset_charges(folder, vdd, point, control):
+    """Charge a cycle at zero and at a 20 ps late feedback, with vctrl starting at control. The
+    window ends run in folders of their own, because the deck's output names are fixed."""
+    folder = Path(folder) / point.strip("_") if point else Path(folder)
+    write_setup(folder, vdd, "lockdet_setup.spice")
+    (folder / "lockdet_point.spice").write_text(f".param vstart={control:.6g}\n")
+    run_deck("lockdet_offset.sp", folder)
+    return [cycle_charge(read_wrdata(folder / f"lockdet_offset_{name}.txt"), vdd) for name in ("0", "20")]
+
+
 # figures for the model's fit
 
 def fit_timing(folder, vdd):
@@ -156,10 +166,10 @@ def main():
 
     timing = lock_timing(read_wrdata(folder / "lockdet_lock.txt"), vdd)
 
-    run_deck("lockdet_offset.sp", folder)
-    charges = [cycle_charge(read_wrdata(folder / f"lockdet_offset_{name}.txt"), vdd) for name in ("0", "20")]
-    print(f"charge_zero_fc = {charges[0] * 1e15:.2f}")
-    print(f"static_offset_ps = {static_offset(charges[0], charges[1], OFFSET_STEP) * 1e12:.2f}")
+    for point, control in zip(("", "_low", "_top"), ((vdd - 0.1) / 2, WINDOW_LOW, vdd - WINDOW_TOP_MARGIN)):
+        charges = offset_charges(folder, vdd, point, control)
+        print(f"charge_zero{point}_fc = {charges[0] * 1e15:.2f}")
+        print(f"static_offset{point}_ps = {static_offset(charges[0], charges[1], OFFSET_STEP) * 1e12:.2f}")
     print(f"sample_ns = {0.5 * (timing['sample_up_s'] + timing['sample_dn_s']) * 1e9:.4f}")
     print(f"sample_up_ns = {timing['sample_up_s'] * 1e9:.4f}")
     print(f"sample_dn_ns = {timing['sample_dn_s'] * 1e9:.4f}")

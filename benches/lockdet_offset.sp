@@ -1,6 +1,7 @@
 * gunmetal-iq phase detector and pump: net charge a cycle near zero phase offset, for the static phase error
 .include lockdet_setup.spice
-.param offset=0 period=6.4n edge=50p fb_edge=90p first=2n vstart={(vdd - 0.1)/2}
+.include lockdet_point.spice
+.param offset=0 period=6.4n edge=50p fb_edge=90p first=2n
 
 * supply, bias and pump on, clamp off as in ACQUIRE
 vvdd vdd 0 {vdd}

@@ -21,6 +21,15 @@ SETTLE_TOLERANCE = 0.10
 CLAMP_TOLERANCE = 10e-3
 STATES = ("up", "down", "both", "idle")
 
+# vctrl step of pump_step.sp: nodes sampled half a nanosecond before each reference edge, when the
+# pump has been idle for most of a cycle; a node has recovered once it stays within a tenth of the
+# step of its value at the end of the run
+SAMPLE_LEAD = 0.5e-9
+RECOVERY_SHARE = 0.1
+STEP_NODES = ("idle", "src_p", "src_n")
+LAG_GRID = np.geomspace(6e-9, 200e-9, 36)
+SHARE_LIMIT = 1e-12
+
 
 def window(vdd):
     top = vdd - WINDOW_TOP_MARGIN
@@ -182,12 +191,100 @@ def start_time(folder, vdd, vclamp):
     return settled_after(t, vctrl, edges[0], vclamp, CLAMP_TOLERANCE)
 
 
+def cycle_charges(t, current, samples):
+    """Charge into the filter between consecutive samples."""
+    charges = []
+    for start, stop in zip(samples[:-1], samples[1:]):
+        inner = (t > start) & (t < stop)
+        grid = np.concatenate(([start], t[inner], [stop]))
+        values = np.interp(grid, t, current)
+        charges.append(np.sum(0.5 * (values[1:] + values[:-1]) * np.diff(grid)))
+    return np.array(charges)
+
+
+def step_samples(folder, vdd):
+    """Step time and size, and per cycle the sample times, the idle node's offset from vctrl, the
+    source nodes and the charge into the filter over the cycle that ends at the sample."""
+    waves = read_wrdata(Path(folder) / "pump_step.txt")
+    t = column(waves, "time")
+    vctrl = column(waves, "v(vctrl)")
+    edges = crossings(t, column(waves, "v(ref)"), vdd / 2, "rise")
+    if len(edges) < 8:
+        raise ValueError(f"pump_step.txt: {len(edges)} reference edges, need 8")
+    step = float(vctrl[-1] - vctrl[0])
+    if abs(step) < 1e-3:
+        raise ValueError(f"pump_step.txt: vctrl moved by {step:g} V")
+    step_at = crossings(t, vctrl, vctrl[0] + step / 2)
+    if len(step_at) != 1:
+        raise ValueError(f"pump_step.txt: vctrl crosses its mid level {len(step_at)} times")
+    samples = edges - SAMPLE_LEAD
+    nodes = {"idle": column(waves, "v(xcp.idle)") - vctrl,
+             "src_p": column(waves, "v(xcp.src_p)"), "src_n": column(waves, "v(xcp.src_n)")}
+    return {"step": step, "step_at": float(step_at[0]), "times": samples[1:],
+            "charge": cycle_charges(t, column(waves, "i(vmeter)"), samples),
+            **{name: np.interp(samples[1:], t, values) for name, values in nodes.items()}}
+
+
+def recovery_time(times, values, start, tolerance):
+    """From start until the samples stay within tolerance of the last one. A run that ends still
+    moving by more than half the tolerance a cycle counts as not recovered: the whole run after
+    start, so that the row fails."""
+    times = np.asarray(times, dtype=float)
+    values = np.asarray(values, dtype=float)
+    after = times > start
+    if np.count_nonzero(after) < 3:
+        raise ValueError(f"fewer than three samples after the step at {start:g} s")
+    if abs(values[-1] - values[-2]) > tolerance / 2:
+        return float(times[-1] - start), False
+    outside = np.flatnonzero(after & (np.abs(values - values[-1]) > tolerance))
+    if len(outside) == 0:
+        return float(times[after][0] - start), True
+    return float(times[outside[-1] + 1] - start), True
+
+
+def lag_fit(samples):
+    """The extra charge of each whole cycle after the step, against the last cycle's, as the model's
+    pump gives it: -share * step / period * lag * (exp(-a / lag) - exp(-b / lag)) for a cycle from
+    a to b after the step. The lag comes from a fixed grid and the share by least squares, held
+    within 1 pF either way."""
+    times, charge, step = samples["times"], samples["charge"], samples["step"]
+    starts = np.concatenate(([2 * times[0] - times[1]], times[:-1]))
+    after = starts > samples["step_at"] + 2e-9
+    if np.count_nonzero(after) < 4:
+        raise ValueError("fewer than four whole cycles after the step")
+    begin, end = starts[after] - samples["step_at"], times[after] - samples["step_at"]
+    period = float(np.median(end - begin))
+    extra = charge[after] - charge[-1]
+    best = None
+    for lag in LAG_GRID:
+        basis = lag / period * (np.exp(-begin / lag) - np.exp(-end / lag))
+        amplitude = float(basis @ extra / (basis @ basis))
+        error = float(np.sum((extra - amplitude * basis) ** 2))
+        if best is None or error < best[0]:
+            best = (error, lag, amplitude)
+    error, lag, amplitude = best
+    share = -amplitude / step
+    return {"lag": float(lag), "share": float(np.clip(share, -SHARE_LIMIT, SHARE_LIMIT)), "share_raw": share,
+            "rms_fc": float(np.sqrt(error / len(extra))) * 1e15}
+
+
+def step_figures(folder, vdd):
+    samples = step_samples(folder, vdd)
+    tolerance = RECOVERY_SHARE * abs(samples["step"])
+    figures = {}
+    for name in STEP_NODES:
+        figures[name], settled = recovery_time(samples["times"], samples[name], samples["step_at"], tolerance)
+        if not settled:
+            print(f"pump: {name} still moving at the end of the step run", file=sys.stderr)
+    return figures, lag_fit(samples)
+
+
 # figures for the model's fit
 
 def pump_figures(folder, vdd):
     folder = Path(folder)
     write_setup(folder, vdd, "pump_setup.spice")
-    for deck in ("pump_dc.sp", "pump_clamp.sp", "pump_enable.sp"):
+    for deck in ("pump_dc.sp", "pump_clamp.sp", "pump_enable.sp", "pump_step.sp"):
         run_deck(deck, folder)
     dc = dc_currents(folder)
     controls = window(vdd)
@@ -196,11 +293,13 @@ def pump_figures(folder, vdd):
         raise ValueError("the sweep misses a window end or the centre")
     vclamp, rclamp = clamp_figures(folder)
     enable = enable_time(folder, vdd)
+    lag = step_figures(folder, vdd)[1]
     return {"controls": list(controls),
             "iup": [float(dc["iup"][pick]) for pick in picks],
             "idn": [float(dc["idn"][pick]) for pick in picks],
             "idle": [float(dc["idle"][pick]) for pick in picks],
-            "vclamp": vclamp, "rclamp": rclamp, "enable_s": max(enable.values())}
+            "vclamp": vclamp, "rclamp": rclamp, "enable_s": max(enable.values()),
+            "lag_s": lag["lag"], "share_f": lag["share"]}
 
 
 def main():
@@ -209,7 +308,7 @@ def main():
         raise ValueError("SIGNOFF_DIR and SIGNOFF_VDD must be set")
     vdd = float(os.environ["SIGNOFF_VDD"])
     write_setup(folder, vdd, "pump_setup.spice")
-    for deck in ("pump_dc.sp", "pump_clamp.sp", "pump_enable.sp", "pump_surge.sp", "pump_start.sp"):
+    for deck in ("pump_dc.sp", "pump_clamp.sp", "pump_enable.sp", "pump_surge.sp", "pump_start.sp", "pump_step.sp"):
         run_deck(deck, folder)
 
     dc = dc_currents(folder)
@@ -239,6 +338,14 @@ def main():
     print(f"surge_mv = {move * 1e3:.1f}")
     print(f"surge_settle_ns = {settle * 1e9:.1f}")
     print(f"clamp_start_us = {start_time(folder, vdd, vclamp) * 1e6:.3f}")
+
+    recovery, lag = step_figures(folder, vdd)
+    print(f"recovery_ns = {max(recovery.values()) * 1e9:.2f}")
+    for name, seconds in recovery.items():
+        print(f"recovery_{name}_ns = {seconds * 1e9:.2f}")
+    print(f"lag_ns = {lag['lag'] * 1e9:.3f}")
+    print(f"share_ff = {lag['share_raw'] * 1e15:.2f}")
+    print(f"share_rms_fc = {lag['rms_fc']:.3f}")
 
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"cpu_s = {used.ru_utime + used.ru_stime:.1f}")

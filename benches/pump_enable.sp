@@ -26,12 +26,12 @@ set wr_vecnames
 alterparam up_on=1
 alterparam dn_on=0
 reset
-tran 0.2n 400n
+tran 0.2n 800n
 wrdata pump_enable_up.txt v(en) i(vmeter)
 alterparam up_on=0
 alterparam dn_on=1
 reset
-tran 0.2n 400n
+tran 0.2n 800n
 wrdata pump_enable_down.txt v(en) i(vmeter)
 quit
 .endc

@@ -4,7 +4,7 @@
 module chargepump(up, dn, out, clamp, en, vdd, vss);
     inout up, dn, out, clamp, en, vdd, vss;
     electrical up, dn, out, clamp, en, vdd, vss;
-    electrical on;
+    electrical on, held;
 
     parameter real iup_lo = 400e-6;
     parameter real iup_mid = 400e-6;
@@ -20,6 +20,9 @@ module chargepump(up, dn, out, clamp, en, vdd, vss);
     parameter real enable = 100e-9 from (0:inf);   // en to both currents within 10%
     parameter real width = 0.05;                   // logic input transition, V
     parameter real headroom = 0.1;                 // current source compliance, V
+    parameter real share = 0;                      // charge a reference period per volt of lag, F
+    parameter real lag = 1e-9 from (0:inf);        // idle node's lag behind out, s
+    parameter real period = 6.4e-9 from (0:inf);   // reference period
 
     real half, v, sup, sdn, shold, iup, idn, rails;
 
@@ -57,6 +60,12 @@ module chargepump(up, dn, out, clamp, en, vdd, vss);
         I(dn, vss) <+ 0;
         I(en, vss) <+ 0;
         I(clamp, vss) <+ 0;
+        // After out moves, the pump's own nodes (idle, sources, replica) give a charge each period
+        // that decays with one lag. It is spread over the period here, so that the loop sees it
+        // without a stiff node at every edge, and its sign is the fit's.
+        I(held, vss) <+ 1e-12 * (ddt(V(held, vss)) - (V(out, vss) - V(held, vss)) / lag);
+        I(vss, out) <+ V(on) * rails * (1 - shold) * share / period * (V(held, vss) - v);
+
         // Under the clamp both switches steer to the idle branch, so only the clamp drives out
         I(vss, out) <+ V(on) * rails * (1 - shold) * (iup * sup - idn * sdn);
         I(out, vss) <+ shold * (v - vclamp) / rclamp;

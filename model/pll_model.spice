@@ -24,6 +24,7 @@ ncp up dn vctrl clamp en_pump vdd vss chargepump_fitted
 + idn_lo={fit_idn_lo} idn_mid={fit_idn_mid} idn_hi={fit_idn_hi}
 + win_lo={fit_win_lo} win_mid={fit_win_mid} win_hi={fit_win_hi}
 + vclamp={fit_vclamp} rclamp={fit_rclamp} enable={fit_cp_enable}
++ share={fit_cp_share} lag={fit_cp_lag}
 nfilter vctrl vss loopfilter_fitted
 .model loopfilter_fitted loopfilter r={fit_r} c1={fit_c1} c2={fit_c2} vinit={vinit}
 

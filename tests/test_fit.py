@@ -16,7 +16,7 @@ NAMES = (["fit_vdd", "fit_win_lo", "fit_win_mid", "fit_win_hi"]
          + [f"fit_f_b{band}_{end}" for band in range(16) for end in ("lo", "mid", "hi")]
          + ["fit_vco_startup"]
          + [f"fit_{key}_{end}" for key in ("iup", "idn", "idle") for end in ("lo", "mid", "hi")]
-         + ["fit_vclamp", "fit_rclamp", "fit_cp_enable", "fit_r", "fit_c1", "fit_c2", "fit_pfd_reset",
+         + ["fit_vclamp", "fit_rclamp", "fit_cp_enable", "fit_cp_lag", "fit_cp_share", "fit_r", "fit_c1", "fit_c2", "fit_pfd_reset",
             "fit_lock_sample", "fit_vc_low", "fit_vc_high", "fit_iq_mid", "fit_trim_slope", "fit_det_gain",
             "fit_det_offset", "fit_cmp_offset", "fit_lag_fast", "fit_lag_short",
             "fit_lag_tau_short", "fit_lag_tau_long", "fit_mid_ratio"])
@@ -307,7 +307,8 @@ def stand_ins(monkeypatch, table=None, controls=CONTROLS, startup=12e-9):
     pump = types.ModuleType("pump")
     pump.pump_figures = lambda folder, vdd: {"controls": list(controls), "iup": [410e-6, 400e-6, 380e-6],
                                              "idn": [395e-6, 400e-6, 405e-6], "idle": [-3e-3, 1e-3, 8e-3],
-                                             "vclamp": 0.87, "rclamp": 2.1e3, "enable_s": 110e-9}
+                                             "vclamp": 0.87, "rclamp": 2.1e3, "enable_s": 110e-9,
+                                             "lag_s": 8e-9, "share_f": -60e-15}
     lockdet = types.ModuleType("lockdet")
     lockdet.fit_timing = lambda folder, vdd: {"reset_s": 160e-12, "sample_s": 0.5e-9}
     for module in (vco, pump, lockdet):

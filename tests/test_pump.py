@@ -4,6 +4,8 @@ import shutil
 import numpy as np
 import pytest
 
+import pump
+
 from pump import (clamp_figures, dc_currents, enable_time, final_value, mismatch_pct, settled_after,
                   slope, start_time, surge_figures)
 
@@ -173,3 +175,42 @@ def test_start_time(tmp_path):
     assert start_time(tmp_path, VDD, 0.8) == pytest.approx(200e-9 * np.log(80), rel=0.01)
     with pytest.raises(ValueError):
         start_time(tmp_path, VDD, 0.9)
+
+
+# recovery after a vctrl step
+
+def test_recovery_time_first_sample_and_last_exit():
+    times = np.arange(10) * 6.4e-9
+    values = np.array([0, 0, 0, -40e-3, -8e-3, -3e-3, -1e-3, -1e-3, -1e-3, -1e-3])
+    assert pump.recovery_time(times, values, 17e-9, 5e-3) == (pytest.approx(times[5] - 17e-9), True)
+    flat = np.full(10, 2e-3)
+    assert pump.recovery_time(times, flat, 17e-9, 5e-3) == (pytest.approx(times[3] - 17e-9), True)
+
+
+def test_recovery_time_still_moving_fails_the_row():
+    times = np.arange(10) * 6.4e-9
+    values = np.linspace(0, 90e-3, 10)
+    seconds, settled = pump.recovery_time(times, values, 17e-9, 5e-3)
+    assert not settled
+    assert seconds == pytest.approx(times[-1] - 17e-9)
+
+
+def test_lag_fit_known_answer():
+    period, step_at, step, lag, share = 6.4e-9, 24.4e-9, 50e-3, 9e-9, 80e-15
+    times = 2e-9 - 0.5e-9 + period * np.arange(1, 13)
+    end = times - step_at
+    begin = end - period
+    charge = 1.5e-15 - share * step * lag / period * (np.exp(-np.maximum(begin, 0) / lag) - np.exp(-end / lag))
+    fitted = pump.lag_fit({"times": times, "charge": charge, "step": step, "step_at": step_at})
+    assert fitted["lag"] == pytest.approx(lag, rel=0.06)
+    assert fitted["share"] == pytest.approx(share, rel=0.1)
+
+
+def test_lag_fit_flat_and_bounded():
+    times = 1.5e-9 + 6.4e-9 * np.arange(1, 13)
+    flat = pump.lag_fit({"times": times, "charge": np.full(12, 2e-15), "step": 50e-3, "step_at": 24.4e-9})
+    assert flat["share"] == 0
+    wild = np.where(times > 30e-9, 1e-9, 0.0)
+    wild[-1] = 0
+    bounded = pump.lag_fit({"times": times, "charge": wild, "step": 50e-3, "step_at": 24.4e-9})
+    assert abs(bounded["share"]) <= pump.SHARE_LIMIT
