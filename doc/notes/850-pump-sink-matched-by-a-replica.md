@@ -19,12 +19,11 @@ because the longer devices load the idle node.
 Up switches twice as wide (40 um, with 160 um series devices) gave the up source more room at the
 window top and took the idle offset at ff, 125 C, 1.71 V from -10.1 to -8.3 mV there, but moved the
 static phase offset at the window top from -10.8 to -22.0 ps (tt, 125 C, 1.71 V, scratch runs of
-`lockdet_offset.sp`), so they were not kept.
-
-| Figure | Before (pump runs 16, 17) | Now |
-|---|---|---|
-| Mismatch, worst | 6.90% (ff, 125 C) | see pump run 19 |
-| Idle offset, worst | 78.7 mV (ff, 125 C) | see pump run 19 |
+`lockdet_offset.sp`), so they were not kept. The up source units are 32 um wide in place of 16 um
+(with their mirror, M4 and M6, the replica's units and the trim diode's feed), which lowers their
+saturation voltage. In the scratch runs at ff, 125 C, 1.89 V that took the idle offset at the window
+top from -10.5 to -9.3 mV and the static offset there from -15.0 to -9.5 ps (-10.8 to -3.0 ps at tt,
+125 C, 1.71 V).
 
 The figures of the final cell at every corner, temperature and supply are in the pump runs record
-(run 19 and the lock detector's run 12).
+(pump run 20 and lock detector run 13).

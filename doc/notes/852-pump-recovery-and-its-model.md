@@ -20,4 +20,4 @@ nothing is measured (shares of 1 to 18 pF in the first runs). Its sign is the fi
 decks pass `fit_cp_share` and `fit_cp_lag` to `chargepump`.
 
 With the replica (note 850) the idle node is back within 5 mV one or two samples after the step
-(2.7 to 9.1 ns), and the extra charge is a few fC in the first cycles (pump run 19).
+(2.7 to 9.1 ns), and the extra charge is a few fC in the first cycles (pump run 20).
