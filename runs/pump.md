@@ -67,3 +67,76 @@ Runs of the `pump` and `lockdet` benches (`signoff sim signoff/pll.toml pump --c
 The TSPC divider's output rises in 88, 106 and 76 ps (10 to 90%, tt, ss at 125 C, ff at -40 C) into the phase detector and lock detector, from a scratch run of tspc_div8 clocked at 1.25 GHz. Each of these runs took 14 to 16 s.
 
 A scratch run of the first cut at 50 ps (14 s) read the switch gates: up_b low from 284 to 652 ps after the reference edge, dn high from 356 to 699 ps, up from 372 to 700 ps and dn_b low from 420 to 630 ps.
+
+## Session of 2026-12-23: pump matched over the window (design review G5, H4, H5)
+
+The pump's sink is now set by a replica branch and a matching amplifier (notes 850 to 852). The rows
+of the `pump` and `lockdet` benches are held at 1.71 and 1.89 V as well as at -40, 27 and 125 C, so
+each corner is six conditions; each was run as `signoff sim signoff/pll.toml BENCH --corner C --at
+vdd=V`, which runs the three temperatures at once (three ngspice processes). The corner's own 1.8 V
+(tt) was not run with the final cell. CPU is the bench's `cpu_s` with three conditions running at
+once beside another helper's benches.
+
+| Run | Set-up | Outcome | CPU |
+|---|---|---|---|
+| 18 | Scratch runs and `signoff sim` runs of the matching loop's versions, ff and tt at 1.71 V (the run folders were not kept) | the idle node sensed directly drove the trim to its end in the one-sided states; the replica with 40 uA tails and 4 pF on `rep` oscillated under the clamp (0.7 V on vctrl at about 60 ns) and rang after a 50 mV step (300 to 650 mV on the idle node); the follower with L 0.5 left +18 to -15 mV of its own offset (tt), L 1.5 about +-10 mV and L 2 about +-8 mV; with the follower at L 2 the idle node lagged a vctrl step by 10 to 25 ns until the pass switches from out were widened (note 851) | 10 to 35 s each |
+| 19 | The cell of run 20 with 16 um up source units, tt, ss and ff at 1.71 and 1.89 V, and lockdet at tt, 1.71 V (stopped there) | every pump row met but `pump_idle_offset` at ff, 125 C, 1.89 V: 10.47 mV (9.56 mV at 1.71 V). Static offset at tt, 1.71 V: -11.8 to -8.3 ps at 0.35 V, -13.4 to -4.9 at the centre, -12.7 to -10.8 at the top. Up switches twice as wide had given -22.0 ps at the top (tt, 125 C, 1.71 V), so they were taken back | pump 18 to 34 s, lockdet 102 to 109 s a condition |
+| 19b | Scratch DC sweeps of the idle state and `lockdet_offset.sp` at the window top, on edited copies of the cell: up source units 24 and 32 um wide | idle offset at 1.44 V (ff, 125 C, 1.89 V) -10.5, -9.5 and -9.3 mV for 16, 24 and 32 um; static offset at the top -10.8, -6.2 and -3.0 ps (tt, 125 C, 1.71 V) and -15.0, -11.8 and -9.5 ps (ff, 125 C, 1.89 V). 32 um is kept | 5 s a sweep, about 25 s an offset pair |
+| 20 | The cell of commit 81fb15c (follower at L 2 um, note 850), tt, ss and ff, each at 1.71 and 1.89 V and at -40, 27 and 125 C | every row met (table below): mismatch at most 0.774%, idle offset at most 9.27 mV (ff, 125 C, 1.89 V), recovery 2.7 or 9.1 ns, clamp from cold at most 0.94 us (ss, -40 C, 1.71 V). Enable of the down current 290 to 497 ns, from the trim filter (note 851) | 17.3 to 30.2 s a condition, over the 20 s budget; 25 to 31 s of wall for three conditions |
+
+| Corner | Temp, C | vdd, V | Mismatch, % | Idle offset, mV | Recovery, ns | Clamp start, us | Enable, ns | Lag, ns | Share, fF | CPU, s |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | -40 | 1.71 | 0.559 | 6.9 | 9.1 | 0.255 | 373.27 | 7.331 | -362.17 | 25.1 |
+| tt | 27 | 1.71 | 0.402 | 6.7 | 9.1 | 0.392 | 418.27 | 6 | -679.09 | 21.2 |
+| tt | 125 | 1.71 | 0.653 | 7.76 | 9.1 | 0.401 | 320.47 | 6 | -627.83 | 23.6 |
+| tt | -40 | 1.89 | 0.653 | 7.31 | 2.7 | 0.456 | 366.27 | 6 | -465.19 | 25.7 |
+| tt | 27 | 1.89 | 0.435 | 7.1 | 9.1 | 0.409 | 410.67 | 6 | -483.13 | 22.4 |
+| tt | 125 | 1.89 | 0.457 | 8.41 | 9.1 | 0.396 | 317.07 | 6 | -469.88 | 22.1 |
+| ss | -40 | 1.71 | 0.658 | 7.91 | 9.1 | 0.94 | 450.87 | 6 | 345.05 | 23.6 |
+| ss | 27 | 1.71 | 0.499 | 7.35 | 9.1 | 0.245 | 497.27 | 8.958 | -267.57 | 22.1 |
+| ss | 125 | 1.71 | 0.477 | 7.65 | 9.1 | 0.449 | 382.87 | 6 | -646.54 | 18.8 |
+| ss | -40 | 1.89 | 0.774 | 8.33 | 9.1 | 0.523 | 442.27 | 6 | -508.97 | 27.3 |
+| ss | 27 | 1.89 | 0.533 | 7.61 | 9.1 | 0.478 | 489.07 | 6 | -554.8 | 25.2 |
+| ss | 125 | 1.89 | 0.464 | 8.07 | 9.1 | 0.463 | 378.67 | 6 | -528.9 | 21.5 |
+| ff | -40 | 1.71 | 0.498 | 6.4 | 9.1 | 0.373 | 295.47 | 6 | -650.36 | 24.1 |
+| ff | 27 | 1.71 | 0.389 | 6.82 | 9.1 | 0.34 | 332.47 | 6 | -633.68 | 18 |
+| ff | 125 | 1.71 | 0.736 | 8.25 | 9.1 | 0.328 | 295.07 | 6 | -576.67 | 17.3 |
+| ff | -40 | 1.89 | 0.563 | 6.81 | 2.7 | 0.377 | 290.27 | 6 | -313.3 | 30.2 |
+| ff | 27 | 1.89 | 0.43 | 7.46 | 2.7 | 0.34 | 326.27 | 6 | -377.43 | 23.5 |
+| ff | 125 | 1.89 | 0.407 | 9.27 | 9.1 | 0.317 | 291.27 | 6 | -425.86 | 20.2 |
+
+Recovery is read at the samples half a nanosecond before each reference edge, 2.7, 9.1, 15.5 ns and
+so on after the step, so 9.1 ns means the second sample. Lag and share are the fitted pump's
+parameters from the same run (note 852); at ss, -40 C, 1.71 V the charge after the step has the
+other sign from the rest.
+
+## lockdet, session of 2026-12-23
+
+Static offsets are at 0.35 V, the window centre ((vdd - 0.1) / 2) and vdd - 0.45 V, each from two
+45 ns runs of `lockdet_offset.sp` (zero and 20 ps late feedback).
+
+| Run | Set-up | Outcome | CPU |
+|---|---|---|---|
+| 12 | The cell of pump run 19 (16 um up source units), tt at 1.71 V | every case right; static offset -11.8 / -13.4 / -12.7 ps (-40 C), -9.7 / -7.8 / -10.3 (27 C), -8.3 / -4.9 / -10.8 (125 C) at the bottom, centre and top | 102 to 109 s a condition |
+| 13 | The cell of commit 81fb15c (follower at L 2 um), tt, ss and ff, each at 1.71 and 1.89 V and at -40, 27 and 125 C | every row met (table below): static offset between -14.62 and +10.47 ps over the three points, sample margin at least 290.9 ps | 77.8 to 105.9 s a condition, over the 60 s budget; 87 to 107 s of wall for three conditions |
+
+| Corner | Temp, C | vdd, V | Cases | Static offset at 0.35 V, ps | At the centre, ps | At the top, ps | Sample margin, ps | Reset pulse, ps | CPU, s |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | -40 | 1.71 | every case right | -13.12 | -14.42 | -5.06 | 490 | 309.2 | 99.8 |
+| tt | 27 | 1.71 | every case right | -10.6 | -7.7 | -1.93 | 457.6 | 320.5 | 104.5 |
+| tt | 125 | 1.71 | every case right | -8.47 | -2.9 | -2.99 | 433.6 | 332.4 | 92.2 |
+| tt | -40 | 1.89 | every case right | -9.17 | -11.8 | -4.85 | 310.4 | 262.4 | 100.3 |
+| tt | 27 | 1.89 | every case right | -11.96 | -6.44 | -5.2 | 315.7 | 273.5 | 93.3 |
+| tt | 125 | 1.89 | every case right | -9.5 | -1.48 | -5.85 | 326.4 | 289.4 | 95.1 |
+| ss | -40 | 1.71 | every case right | -0.05 | -1.5 | 10.47 | 517.1 | 390.6 | 92.4 |
+| ss | 27 | 1.71 | every case right | -6.04 | -4.18 | 5 | 477.5 | 398.4 | 96.3 |
+| ss | 125 | 1.71 | every case right | -10.91 | -4 | -3.5 | 441 | 413.4 | 90.7 |
+| ss | -40 | 1.89 | every case right | -6.02 | -6.27 | 3.72 | 320.9 | 324.4 | 85.7 |
+| ss | 27 | 1.89 | every case right | -6.4 | -1.33 | 1.89 | 321.4 | 336.1 | 81.7 |
+| ss | 125 | 1.89 | every case right | -9.54 | -0.11 | -4.83 | 327.7 | 356.5 | 77.8 |
+| ff | -40 | 1.71 | every case right | -12.41 | -14.62 | -6.48 | 442.9 | 244.9 | 87.9 |
+| ff | 27 | 1.71 | every case right | -13.52 | -10.75 | -6.95 | 421.3 | 250.6 | 87.5 |
+| ff | 125 | 1.71 | every case right | -11.78 | -8.5 | -8.51 | 395.5 | 258.4 | 80 |
+| ff | -40 | 1.89 | every case right | -7.57 | -9.69 | -5.58 | 290.9 | 206.9 | 105.9 |
+| ff | 27 | 1.89 | every case right | -9.89 | -5.54 | -7.52 | 298.9 | 214 | 100.9 |
+| ff | 125 | 1.89 | every case right | -10.15 | -5.59 | -8.65 | 298.5 | 226.7 | 93.4 |

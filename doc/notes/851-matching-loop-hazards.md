@@ -10,12 +10,13 @@ Four versions of the matching loop failed before the one in `cp`. Each is a trap
   relaxation-oscillated at about 60 ns with 0.7 V on vctrl. The matching amplifier's tails are now
   switched off while `clamp` is high, so the trim rests at its diode level there.
 - With 40 uA tails and 4 pF on `rep`, a 50 mV step of vctrl threw the trim gate from 0.69 to 0.41 V
-  while the replica node caught up, and the idle node rang by 300 to 650 mV. The main trim gate is now
-  fed through 50 kOhm with 1.4 pF, and the 2 pF on `rep` goes to out in place of ground, so the
-  replica node follows a vctrl step at once and the loop only trims what is left.
-- The follower's longer devices put about 2 pF of gate behind the pass switches from out, which
-  made the idle node lag a step by 10 to 25 ns. The pass switches are now 8 and 16 um.
+  while the replica node caught up, and the idle node rang by 300 to 650 mV. The tails are now 20 and
+  40 uA with 2 pF on `rep`, and the main trim gate is fed through 50 kOhm with 1.4 pF, so what the
+  trim does while the replica catches up stays off the main sink.
+- Tying the 2 pF on `rep` to out in place of ground let the replica follow a step at once, but it
+  adds the matching loop to vctrl's impedance, so it was not kept.
 
-The trim filter slows the pump's enable. Down reaches 10% of its final value about 320 to 370 ns
-after `en` rises, against 95 to 170 ns before, so the enable run of the bench is now 800 ns long.
+The trim filter slows the pump's enable. Down comes within 10% of its final value 290 to 500 ns
+after `en` rises (pump run 20), against 95 to 171 ns before (runs 10 and 16), so the enable run is now
+800 ns long.
 Under the clamp the trim sits at its diode level, so this does not lengthen the clamp start.
