@@ -110,6 +110,31 @@ so on after the step, so 9.1 ns means the second sample. Lag and share are the f
 parameters from the same run (note 852); at ss, -40 C, 1.71 V the charge after the step has the
 other sign from the rest.
 
+| Run | Set-up | Outcome | CPU |
+|---|---|---|---|
+| 21 | The committed cell (commit bab2c66): follower back at L 0.5 um with its 1 and 2 um pass switches and 0.8 pF, matching pair inputs 2 and 4 um, because the L 2 follower broke the loop filter's fit (settle runs 1 and 2 below, note 850). tt, ss and ff, each at 1.71 and 1.89 V and at -40, 27 and 125 C | `pump_mismatch` and `clamp_start` met everywhere (mismatch 0.454 to 0.897%, clamp from cold 0.365 to 0.621 us). `pump_idle_offset` missed at every condition: 15.56 to 29.14 mV (worst ff, 125 C, 1.71 V). `pump_recovery` missed at ss, -40 C, 1.71 V (21.9 ns, idle node); 9.1 to 15.5 ns elsewhere. Enable 284 to 496 ns | 16.7 to 28.0 s a condition, over the 20 s budget |
+
+| Corner | Temp, C | vdd, V | Mismatch, % | Idle offset, mV | Recovery, ns | Clamp start, us | Enable, ns | Lag, ns | Share, fF | CPU, s |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | -40 | 1.71 | 0.578 | 17.6 | 9.1 | 0.487 | 366.27 | 6 | 154.06 | 24.5 |
+| tt | 27 | 1.71 | 0.454 | 17.8 | 9.1 | 0.478 | 416.47 | 6 | 115.77 | 20.9 |
+| tt | 125 | 1.71 | 0.522 | 18.58 | 9.1 | 0.478 | 314.27 | 6 | 187.41 | 16.7 |
+| tt | -40 | 1.89 | 0.668 | 17.89 | 9.1 | 0.532 | 359.47 | 6 | 114.01 | 22.1 |
+| tt | 27 | 1.89 | 0.5 | 18.32 | 9.1 | 0.487 | 408.67 | 6 | 133.67 | 21.6 |
+| tt | 125 | 1.89 | 0.533 | 19.6 | 9.1 | 0.472 | 311.87 | 6 | 217.05 | 20.6 |
+| ss | -40 | 1.71 | 0.578 | 17.41 | 21.9 | 0.365 | 443.47 | 7.331 | 213.51 | 23.2 |
+| ss | 27 | 1.71 | 0.514 | 16.75 | 15.5 | 0.524 | 495.67 | 6 | 195.25 | 20.5 |
+| ss | 125 | 1.71 | 0.516 | 15.56 | 15.5 | 0.555 | 372.27 | 6.632 | 198.58 | 16.8 |
+| ss | -40 | 1.89 | 0.661 | 17.57 | 9.1 | 0.621 | 435.67 | 6 | 175.5 | 21.4 |
+| ss | 27 | 1.89 | 0.548 | 17.21 | 9.1 | 0.571 | 487.07 | 6 | 163.05 | 20.2 |
+| ss | 125 | 1.89 | 0.517 | 16.92 | 15.5 | 0.561 | 369.67 | 6 | 256.39 | 17.3 |
+| ff | -40 | 1.71 | 0.574 | 17.95 | 9.1 | 0.436 | 289.07 | 6 | 71.34 | 28 |
+| ff | 27 | 1.71 | 0.469 | 19.15 | 9.1 | 0.405 | 330.87 | 6 | 71.41 | 21.1 |
+| ff | 125 | 1.71 | 0.771 | 29.14 | 9.1 | 0.389 | 297.27 | 6 | 142.48 | 22.9 |
+| ff | -40 | 1.89 | 0.663 | 18.21 | 9.1 | 0.435 | 283.67 | 6 | 75.39 | 26 |
+| ff | 27 | 1.89 | 0.532 | 19.96 | 9.1 | 0.4 | 324.47 | 6 | 103.69 | 19.6 |
+| ff | 125 | 1.89 | 0.897 | 28.93 | 9.1 | 0.378 | 293.67 | 6 | 160.47 | 19 |
+
 ## lockdet, session of 2026-12-23
 
 Static offsets are at 0.35 V, the window centre ((vdd - 0.1) / 2) and vdd - 0.45 V, each from two
@@ -140,3 +165,39 @@ Static offsets are at 0.35 V, the window centre ((vdd - 0.1) / 2) and vdd - 0.45
 | ff | -40 | 1.89 | every case right | -7.57 | -9.69 | -5.58 | 290.9 | 206.9 | 105.9 |
 | ff | 27 | 1.89 | every case right | -9.89 | -5.54 | -7.52 | 298.9 | 214 | 100.9 |
 | ff | 125 | 1.89 | every case right | -10.15 | -5.59 | -8.65 | 298.5 | 226.7 | 93.4 |
+
+| Run | Set-up | Outcome | CPU |
+|---|---|---|---|
+| 14 | The committed cell (commit bab2c66, pump run 21), tt, ss and ff, each at 1.71 and 1.89 V and at -40, 27 and 125 C | every phase_ok case right, sample margin at least 290.9 ps, static offset at the centre -15.21 to +0.67 ps and at the top -1.06 to +19.78 ps, met. `static_phase_offset_low` missed at 15 of 18 conditions: -28.40 to -16.18 ps at 0.35 V, where the follower puts the idle node about 18 mV above vctrl | 76.3 to 99.8 s a condition, over the 60 s budget |
+
+| Corner | Temp, C | vdd, V | Cases | Static offset at 0.35 V, ps | At the centre, ps | At the top, ps | Sample margin, ps | Reset pulse, ps | CPU, s |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | -40 | 1.71 | every case right | -26.29 | -14.97 | 2.09 | 490 | 309.2 | 99.8 |
+| tt | 27 | 1.71 | every case right | -21.86 | -7.94 | 6.87 | 457.6 | 320.5 | 94.5 |
+| tt | 125 | 1.71 | every case right | -22.09 | -2.57 | 6.48 | 433.6 | 332.3 | 96.4 |
+| tt | -40 | 1.89 | every case right | -24.55 | -12.52 | 2.98 | 310.4 | 262.3 | 90.6 |
+| tt | 27 | 1.89 | every case right | -24.74 | -6.42 | 4.12 | 315.7 | 273.4 | 80.6 |
+| tt | 125 | 1.89 | every case right | -23.59 | -0.82 | 4.16 | 326.4 | 289.3 | 85 |
+| ss | -40 | 1.71 | every case right | -16.18 | -2.53 | 19.78 | 517.1 | 390.6 | 81.7 |
+| ss | 27 | 1.71 | every case right | -19.73 | -4.47 | 15.32 | 477.5 | 398.4 | 79.4 |
+| ss | 125 | 1.71 | every case right | -23.24 | -3.66 | 8.3 | 441 | 413.3 | 77.2 |
+| ss | -40 | 1.89 | every case right | -23.24 | -6.8 | 13.18 | 320.9 | 324.4 | 79.7 |
+| ss | 27 | 1.89 | every case right | -21.16 | -1.43 | 12.32 | 321.4 | 336.1 | 78.8 |
+| ss | 125 | 1.89 | every case right | -22.9 | 0.67 | 7.13 | 327.7 | 356.5 | 76.3 |
+| ff | -40 | 1.71 | every case right | -22.98 | -15.21 | -0.05 | 442.9 | 244.9 | 84 |
+| ff | 27 | 1.71 | every case right | -23.28 | -10.9 | 0.61 | 421.3 | 250.6 | 81.2 |
+| ff | 125 | 1.71 | every case right | -28.4 | -8.4 | -1.03 | 395.5 | 258.2 | 78.9 |
+| ff | -40 | 1.89 | every case right | -18.67 | -10.25 | 1.22 | 290.9 | 206.8 | 88.6 |
+| ff | 27 | 1.89 | every case right | -19.47 | -5.33 | 0.87 | 298.9 | 214 | 83.5 |
+| ff | 125 | 1.89 | every case right | -24.84 | -5.29 | -1.06 | 298.5 | 226.6 | 85.8 |
+
+## settle, session of 2026-12-23
+
+`signoff sim signoff/pll.toml settle --corner tt` (schematic, the model fitted at tt with the pump's
+new lag and share), one at a time with nothing else of ours running.
+
+| Run | Set-up | Outcome | CPU |
+|---|---|---|---|
+| 1 | Commit 81fb15c (follower at L 2 um) with the replica's 2 pF tied to out | the fit stopped: the filter model misses the sweep by 23.9% (limit 5%), so no settle row was measured | 115 s of wall |
+| 2 | As 1 with the 2 pF tied to ground | the same, 24.2%. Scratch AC runs of `fit_filter.sp` on edited copies put it on the follower's input gates (table in note 850) | 102 s of wall |
+

@@ -22,7 +22,8 @@ at the top to -22.0 ps, so they were not kept.
 
 With the currents matched (mismatch under 1% everywhere), the idle node sits where the follower puts
 it, about +18 mV from vctrl at 0.35 V and -15 mV at the window top, so `pump_idle_offset` (10 mV) is
-not met. The offset comes from the follower's drain voltages: the input device's drain sits near
+not met (15.6 to 29.1 mV, pump run 21). At 0.35 V the same offset gives the switched nodes about
+9 fC a cycle, so `static_phase_offset_low` is missed too (-28.4 to -16.2 ps, lock detector run 14). The offset comes from the follower's drain voltages: the input device's drain sits near
 vdd - Vsg while the diode-connected device's drain is the idle node itself.
 
 A follower with every device at L 2 um (W 16 and 32 um, tails 120 uA) met the row at every corner,

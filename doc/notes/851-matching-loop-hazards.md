@@ -16,7 +16,7 @@ Four versions of the matching loop failed before the one in `cp`. Each is a trap
 - Tying the 2 pF on `rep` to out in place of ground let the replica follow a step at once, but it
   adds the matching loop to vctrl's impedance, so it was not kept.
 
-The trim filter slows the pump's enable. Down comes within 10% of its final value 290 to 500 ns
-after `en` rises (pump run 20), against 95 to 171 ns before (runs 10 and 16), so the enable run is now
+The trim filter slows the pump's enable. Down comes within 10% of its final value 284 to 496 ns
+after `en` rises (pump run 21), against 95 to 171 ns before (runs 10 and 16), so the enable run is now
 800 ns long.
 Under the clamp the trim sits at its diode level, so this does not lengthen the clamp start.

@@ -19,5 +19,6 @@ shorter than a reference period put most of the fitted charge into the step's ow
 nothing is measured (shares of 1 to 18 pF in the first runs). Its sign is the fit's. The model
 decks pass `fit_cp_share` and `fit_cp_lag` to `chargepump`.
 
-With the replica (note 850) the idle node is back within 5 mV one or two samples after the step
-(2.7 to 9.1 ns), and the extra charge is a few fC in the first cycles (pump run 20).
+With the replica (note 850) the idle node is back within 5 mV 9.1 to 15.5 ns after the step, and
+21.9 ns at ss, -40 C, 1.71 V, which misses the row; the wider follower of pump run 20 was back in
+2.7 to 9.1 ns everywhere. The fitted lag is 6 to 7.3 ns and the share 71 to 256 fF (pump run 21).
