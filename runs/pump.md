@@ -200,4 +200,4 @@ new lag and share), one at a time with nothing else of ours running.
 |---|---|---|---|
 | 1 | Commit 81fb15c (follower at L 2 um) with the replica's 2 pF tied to out | the fit stopped: the filter model misses the sweep by 23.9% (limit 5%), so no settle row was measured | 115 s of wall |
 | 2 | As 1 with the 2 pF tied to ground | the same, 24.2%. Scratch AC runs of `fit_filter.sp` on edited copies put it on the follower's input gates (table in note 850) | 102 s of wall |
-
+| 3 | The committed cell (commit bab2c66, pump run 21) | the fit passed (fit_cp_lag 6 ns, fit_cp_share 116 fF, idle offset 18.1 / 2.1 / -14.3 mV at the window's three points). settled 1 (416 ns, -5.81 ps, 0.777 ps peak to peak), count_error 0, sign_ok 1; ten cycles: error -1.26 ps before the step, 96.74 ps at it, 28.44 ps ten cycles on, vctrl up 54.05 mV against the model's 43.85 mV, so model_error_pct 25.82 (limit 20; 29.45 in the CI run of f2341ae). `model_agreement` still missed | fit 209.8 s (pump and lock detector 28.8, VCO 117.5, lag 62.2), chain passes 198.8 and 121.8 s, ten cycles 275.5 s, settling run 245.3 s; bench 1118.6 s, 779 s of wall |
