@@ -221,7 +221,7 @@ Review of the third landing
 
 The landings of the logic, the fitted model and the corners were reviewed from the netlists, the
 logic and its bench, the bench scripts and their run records. The findings taken up so far are
-below. G2 to G5, G8 and G10 and the revised plan's H1 and H3 to H5 are not built yet and stand in
+below. G8 and G10 and the revised plan's H1 and H3 are not built yet and stand in
 ``signoff/pending``.
 
 .. list-table::
@@ -282,6 +282,23 @@ below. G2 to G5, G8 and G10 and the revised plan's H1 and H3 to H5 are not built
        each way of typical's 0.5852 and 0.5969 V: 0.5355 V at the lowest (ss, 125 C) and
        0.6401 V at the highest (ff, -40 C), VCO runs at 4b98fa9, schematic. ``trim_step`` and
        ``trim_span`` at each corner's swing wait for the drawn divider (``signoff/pending``).
+   * - G5
+     - The pump's sink was a plain mirror, so down differed from up by 3 to 7% over the window
+       and the idle node sat up to 78.7 mV from vctrl (ff, 125 C), with its charge on the
+       switched nodes at the window ends.
+     - serious
+     - A replica branch, a seventh of the pump, and a matching amplifier with nfet and pfet
+       input pairs hold the replica's node at vctrl and set seven of the sink's 21 units, so
+       down equals up at the present vctrl. The up source's units are 32 um wide for room at the
+       window top (note 850).
+     - ``pump_mismatch`` 0.454 to 0.897% (3 to 7% before), ``static_phase_offset`` -15.21 to
+       +0.67 ps and ``static_phase_offset_top`` -1.06 to +19.78 ps, met at every corner, three
+       temperatures and both supply ends (pump run 21 and lock detector run 14, schematic).
+       Not met: ``pump_idle_offset`` 15.56 to 29.14 mV against 10 mV, now the idle follower's
+       own offset, and ``static_phase_offset_low`` -28.40 to -16.18 ps at 15 of 18 conditions.
+       A follower at L 2 um met both (pump run 20, lock detector run 13) but its input gates on
+       vctrl broke the loop filter's fit, so both rows stay in ``signoff/pending`` with the
+       attempts.
    * - G6
      - ``lock_monitor`` counted misses in pairs of samples, so four misses starting on a
        rising-edge sample never raised ``lost``.
@@ -327,3 +344,25 @@ below. G2 to G5, G8 and G10 and the revised plan's H1 and H3 to H5 are not built
      - CI run of f2341ae: the ``loop`` job ran 32.0 minutes from the start, the spec runs 1922 s
        and the faults 941 s, 2888 s of wall in all (README, run time). The faults are over their
        10 minutes (``ci_time``).
+   * - H4
+     - In lock the idle node was already within about 8 mV of vctrl at tt; the charge that the
+       model lacked came after a vctrl step, while the idle and source nodes recovered over
+       several cycles, and the replica amplifier was 21.9 mV off at 0.35 V.
+     - serious
+     - The matching amplifier works over the whole window with its two pairs. The ``pump`` bench
+       steps vctrl by 50 mV in lock and prints how long the idle and source nodes take to come
+       within 5 mV (``pump_recovery``, at most 19.2 ns, three reference periods), and the fitted
+       pump carries a charge that follows vctrl's change through one lag, fitted from the same
+       run (note 852).
+     - ``pump_recovery`` 9.1 to 15.5 ns at 17 of 18 conditions, 21.9 ns at ss, -40 C, 1.71 V
+       (pump run 21, in ``signoff/pending``). ``model_agreement`` at tt 25.82 against 29.45
+       before, still over 20 (settle run 3 of the pump record, model fitted to the schematics).
+   * - H5
+     - The fast hot crossing is ff, 125 C at 1.71 V, where the pump has its highest current
+       with the least room at the window top, and the pump and lock detector rows were held
+       at one supply.
+     - serious
+     - Every ``pump`` and ``lockdet`` row is held at 1.71 and 1.89 V as well as -40, 27 and
+       125 C at every corner. ``make sweeps`` is not built yet.
+     - Pump run 21 and lock detector run 14 (schematic): the worst idle offset is at ff, 125 C,
+       1.71 V (29.14 mV); every lock detector case is right at all 18 conditions.
