@@ -122,7 +122,7 @@ first, then run one bench through `signoff sim`:
 | `make loop CORNER=X` | the block fit, the settling run and the ten transistor cycles at corner X |
 | `make loop-transistors` | the block fit and the whole transistor loop at typical |
 | `make logic` | the Icarus reset test, the lock monitor's Icarus bench and the self-checking logic cases around the model fitted at typical |
-| `make bench BLOCK=B CORNER=X` | one block bench: `vco`, `vco_temp`, `stress`, `pump` or `lockdet` |
+| `make bench BLOCK=B CORNER=X` | one block bench: `vco`, `vco_temp`, `amp_step`, `stress`, `pump` or `lockdet` |
 | `make signoff` | the whole sign-off |
 
 CI (`.ci/run`) builds, tests and signs off from a clean clone.
