@@ -54,6 +54,7 @@ after `make -j4 netlists osdi cosim` there. CPU is the run's user time.
 | 12 | 0d1a525 (the slip cases lose lock on a step of the model's oscillator scale at 6 us, the reference left alone), `nice -n 5 signoff sim signoff/pll.toml logic --corner tt` in the work tree after `make -j2 netlists osdi cosim` | `unknown_outputs = 0`, `failures = 0`, `cases = 18`, `checks = 182`; rows `logic_bench` and `logic_reset` met. Both slip cases locked at 3.89 us with vctrl 1.654 V (aimed at 1.650 V). `railed_short`: oscillator scaled -0.845% at 6.000 us, locked fell 33 reference cycles later, 7.6 cycles after the fourth missed `phase_ok` in a row, lol 12.5 ns after; the relock reached ACQUIRE and never read locked, and the feedback ran -0.388% from the reference over the last 2 us (read afterwards from the run's `closed.txt`, on its 0.5 ns grid). `slow_slip`: scaled -0.547%, locked fell 69 cycles after the step, 7.5 after the fourth miss, vctrl 1.790 V at the fall, feedback -0.105% over the last 2 us. Lock from reset at 12.50, 12.16 and 12.66 us in the cold starts (bands 6, 4 and 8), CAL 4.2 to 4.4 us, code 16. Fit 437.5 s of CPU (VCO table 226.0, start-up 99.6, lag 50.7, own decks 52.2, pump 8.5), case decks 517 s of transient time (slip cases 23 and 20 s). Wall 429 s at a load of 2 to 5 | 989 s (931.9 user, 57.3 system) |
 | 13 | e21932c (the VCO table as stepped runs and the chain passes from the first pass's end state, merged), `signoff sim signoff/pll.toml logic` after `make netlists` only, with the model's compiled oscillator left from before `scale_step` | `failures = 2` of 182 checks: `railed_short.lost_with_lol` and `slow_slip.lost_with_lol`, locked never fell, because the stale compiled oscillator ignored the scale step and vctrl stayed at 1.654 V. Void as a record of the design | 14m1.6 s user, 55 s sys (`time`) |
 | 14 | As 13 after `make all` (the compiled model rebuilt) | `unknown_outputs = 0`, `failures = 0`, `cases = 18`, `checks = 182`; rows `logic_bench` and `logic_reset` met. `railed_short`: oscillator scaled -0.837% at 6.000 us, locked fell 33 reference cycles later, 6.6 after the fourth miss, vctrl 1.654 V before the step and 1.791 V at the fall; `slow_slip`: -0.538%, 69 cycles, 7.5 after the fourth miss, 1.788 V at the fall. Fit 441.9 s (VCO table 229.1, start-up 83.3, lag 59.9, own decks 59.9, pump 8.6), run beside the model and stress benches | 1008 s (the bench's own CPU line); 16m8.6 s user and 59.7 s sys by `time`, 5.0 min of wall |
+| 15 | d57305f (the repaired VCO and the matched pump merged, fits shared between benches), `signoff sim signoff/pll.toml logic --corner tt` in the work tree after `make all`, beside run 32 of the model bench | `unknown_outputs = 0`, `failures = 0`, `cases = 18`, `checks = 182`; rows `logic_bench` and `logic_reset` met. The bench read the model bench's fit from `build/fitstore/` (`fit_shared = 1`, `fit_cpu_s = 0.0`) | 549.6 s in all, no fit of its own |
 
 The bench's own CPU line (`CPU of the runs`, every child process including the fit) read 927 s in run
 10, 1016 s in run 11 and 970 s in run 12. Against the plan's 900 s for this bench, the fit is about
