@@ -41,7 +41,7 @@ the block fit until that existed and is not committed. From run 6 on the fit is 
 | 29 | As 27 on a copy of e7056d2 with `tests/faults/filter_c2_side.patch` (C2 42 um) | fit_c2 4.246 pF, phase margin 38.39 deg (fails the 45 deg row; 43.91 without the lag), bandwidth 2.220 MHz, lock_time 12.663 us with the same bands | fit 430 s, model 141 s, 3.6 min wall |
 | 30 | `signoff sim signoff/pll.toml model --corner tt` on commit e21932c with the netlists left from before C2 was cut (C2 28.2 um, no wire estimates) | Void as a record of the design: fit_c2 2.294 pF, phase margin 47.87 deg, bandwidth 2.484 MHz; it shows the old filter's margin with the lag | fit 364.3 s |
 | 31 | As 30 with the netlists rebuilt (`make all`) | lock_time 12.663 us (-2%), bands 6, 8 and 4, phase margin 52.65 deg at the +2% point (52.91 at the nominal point, 59.16 without the lag), bandwidth 2.593 MHz | fit 368.1 s (VCO table 192.3 s, start-up 66.1 s, lag 50.3 s, filter, monitor, I/Q and comparator 50.9 s, pump 8.5 s) against 430 s in run 27; bench about 512 s of CPU (ngspice and Python, `time`), 7.3 min of wall beside the logic bench |
-| 32 | `signoff sim signoff/pll.toml model --corner tt` on d57305f (the repaired VCO tail and swing, and the matched pump with its fitted recovery, merged; `make all` first), cal_code 16 with cal_fail 0, beside run 15 of the logic bench, which read this run's fit from the shared store | lock_time 12.663 us (-2%; 12.551 nominal, 12.267 at +2%), bands 6, 8 and 4, phase margin 52.90 deg at the +2% point (58.94 without the lag there), bandwidth 2.613 MHz; fit_cp_lag 6 ns, fit_cp_share 116 fF, idle offset 18.1, 2.1 and -14.3 mV at the window's three points | fit 465.3 s (fit_shared = 0), model 160.1 s |
+| 32 | `signoff sim signoff/pll.toml model --corner tt` on d57305f (the repaired VCO tail and swing, and the matched pump with its fitted recovery, merged; `make all` first), beside run 15 of the logic bench, which read this run's fit from the shared store | lock_time 12.663 us (-2%; 12.551 nominal, 12.267 at +2%), bands 6, 8 and 4, phase margin 52.90 deg at the +2% point (58.94 without the lag there), bandwidth 2.613 MHz, cal_code 16 with cal_fail 0; fit_cp_lag 6 ns, fit_cp_share 116 fF, idle offset 18.1, 2.1 and -14.3 mV at the window's three points | fit 465.3 s (fit_shared = 0), model 160.1 s |
 
 The pump's idle-node offset (fit_idle_*) is fitted but not used: its charge a pulse needs the
 current sources' drain capacitance, which the fit does not measure.
