@@ -41,3 +41,4 @@ spec runs 2992 s, planted faults 1006 s).
 | 7 | CI run of commit 2311759 (`.ci/run` on a clean clone, empty HOME, 2026-12-23): the settle and loop benches fit the lock band alone, the loop's rows lead the locked limits, every configuration starts at once, the filter's C2 is 0.9 pF and a fourth planted fault (`lock_miss_rule`) runs the logic bench again | Exit 0, SIGNOFF OPEN, spec 29 of 44 with only pending rows unmet, faults 4 of 4 caught. 3348 s of wall: spec runs 2364 s, faults 962 s. The loop job ran from the start to 34.8 minutes (fit 156 s, chain passes 150 and 141 s, locked run of 130 cycles, bench 2149 s of CPU). Settle 1102 to 1445 s of CPU a corner (fit 171 to 254 s), model fit 437 to 662 s, logic fit 432 s. Other runs (at nice 19) may have shared the machine during it, which was not logged | CI |
 | 8 | CI run of commit f2341ae (`.ci/run` on a clean clone, empty HOME, 2026-12-23, 15:44 to 16:32): the VCO table as stepped runs, start-ups that stop on their rule, the chain passes and the locked run from the first pass's end state, the locked run judged every four cycles, benches printing their CPU | Exit 0, SIGNOFF OPEN, spec 29 of 44 with only pending rows unmet, faults 4 of 4 caught. 2888 s of wall: spec runs 1922 s, faults 941 s. The loop job ran from 15:44:33 to 16:16:35 (32.0 minutes; fit 172 s, chain passes 150 and 100 s, locked run 1484 s of CPU; locked after the step, model_error_pct 29.75, power 26.692 mW). Every other spec job had ended by about 16:09. Faults, all four at once: `bank_drain_vdd` 455 s, `filter_c2_side` 852 s, `cal_chop_sense` 929 s, `lock_miss_rule` 931 s. Two other work trees were being read during the run; they were to start no simulation before 16:45, and the process list read at 16:08 held only the CI run's ngspice | 2888 s |
 | 9 | CI run of commit 256d044 (`git clone` beside the shared folder, `HOME=$(mktemp -d) CI=true bash .ci/run`, 2026-12-23, 19:06 to 20:13); the code is that of f2341ae, the commits after it change docs, run records, one unit test and one test comment | Exit 0, SIGNOFF OPEN, spec 29 of 44 with only pending rows unmet, faults 4 of 4 caught, every figure in the sign-off table the same as in run 8. 4005 s of wall, over 60 minutes: spec runs 3089 s, faults 889 s. The loop job ran to 19:58:08, about 52 minutes, over its 40: its bench took 3132 s of CPU (1977 s in run 8; locked run 2544 s against 1484 s, 126 cycles against about 119). Every bench's CPU rose, by 6 to 58% (settle at tt 1234 s against 970, model fit at tt 480 s against 397, vco at tt 518 s against 468, logic 1002 s against 944). No other job of the project ran on the machine (no file under the other work trees' build folders changed during the run); the load from outside the project was not logged, so the cause of the slower run is not known | 4005 s |
+| 10 | CI run of commit c5a4887 (`git clone` beside the shared folder, `HOME=$(mktemp -d) CI=true bash .ci/run`, 2026-12-23 23:58 to 2026-12-24 00:55): the repaired VCO tail, swing and amplitude loop with the `amp_step` bench, the pump matched by a replica with its recovery bench and fitted lag, the pump and lock detector rows at both supply ends, and block fits shared between benches through `build/fitstore/` | Exit 0, SIGNOFF OPEN, spec 35 of 53 with only pending rows unmet, faults 4 of 4 caught, 340 tests passed. 3370 s of wall: spec runs 2615 s, faults 728 s. The loop job ran from about 23:59:01 to 00:42:36 (43.6 minutes, over its 40): fit 159 s, chain passes 231, 117 and 121 s, locked run 1964 s of CPU for 127 cycles (1484 s for about 119 in run 8; the pump's replica branch and matching amplifier add devices to the whole deck), 2668 s in all; locked, model_error_pct 24.97, power 26.132 mW. The settle bench at tt took the lock band's fit first, so the loop measured its own, as designed. Every other spec job had ended by 00:29:08. The logic bench read the model bench's fit at tt (549 s of CPU against 944 s in run 8), and so did both logic faults (562 s each). Faults, all four at once from 00:42:37: `bank_drain_vdd` 645 s, `cal_chop_sense` 663 s, `lock_miss_rule` 662 s, `filter_c2_side` 727 s (its patched filter changes the fit's key, so it fits three corners anew). The machine's one-minute load was logged every minute (a loop outside the project reading /proc/loadavg and the three busiest processes): 8.0 to 8.6 through the spec runs with ngspice at the top, 1.0 from 00:35 while the loop ran alone, up to 22.9 as the faults started; nothing outside the project showed among the busiest processes | 3370 s |
