@@ -27,58 +27,67 @@ the logic's flow come next; `signoff/pending` lists them.
 
 Every transistor figure below comes from a schematic simulation in ngspice with junction areas and
 estimated wire loads (no layout is drawn yet). Model figures come from the behavioural model fitted
-at that corner to the same schematics. All come from the CI sign-off run of commit f2341ae
+at that corner to the same schematics. All come from the CI sign-off run of commit c5a4887
 (`.ci/run` on a clean clone, `signoff run signoff/pll.toml`, exit 0, SIGNOFF OPEN, faults 4 of 4
-caught), whose whole table `runs/signoff.md` keeps. That commit measures the VCO table as stepped
-runs with the tank running and starts the later chain passes from the first pass's end state. The
-filter's C2 was cut to 0.9 pF for the phase margin with the tuning lag, which made the model's
-agreement with the transistors worse (24.08, 20.95 and 13.23% before). The run records in `runs/`
-describe the benches' earlier runs.
+caught), whose whole table `runs/signoff.md` keeps. That commit has the VCO's repaired tail
+reference, set point and amplitude loop, and the pump's sink matched to its up source by a replica.
+The run records in `runs/` describe the benches' earlier runs.
 
 | Row | Limit | tt | ss | ff | Bench | Source | Status |
 |---|---|---|---|---|---|---|---|
-| VCO lowest frequency, band 15 at 0.35 V | at most 4.90 GHz | 4.529 | 4.399 | 4.680 | `vco` | schematic | met |
-| VCO highest frequency, band 0 at the window top | at least 5.10 GHz | 5.405 | 5.291 | 5.538 | `vco` | schematic | met |
-| Smallest overlap of adjacent bands | at least 10 MHz | 88.2 | 54.5 | 119.7 | `vco` | schematic | met |
-| Largest voltage across two terminals of a device, 1.89 V, worst of -40, 27, 125 C | at most 1.95 V | 1.911 | 1.921 | 1.912 | `stress` | schematic | met |
-| VCO lowest frequency at -40 / 125 C (own row) | at most 4.90 GHz | 4.532 / 4.529 | 4.399 / 4.401 | 4.680 / 4.669 | `vco_temp` | schematic | met |
-| VCO highest frequency at -40 / 125 C (own row) | at least 5.10 GHz | 5.409 / 5.404 | 5.290 / 5.292 | 5.538 / 5.521 | `vco_temp` | schematic | met |
+| VCO lowest frequency, band 15 at 0.35 V | at most 4.90 GHz | 4.526 | 4.387 | 4.686 | `vco` | schematic | met |
+| VCO highest frequency, band 0 at the window top | at least 5.10 GHz | 5.406 | 5.280 | 5.560 | `vco` | schematic | met |
+| Smallest overlap of adjacent bands | at least 10 MHz | 87.4 | 54.6 | 126.6 | `vco` | schematic | met |
+| Largest voltage across two terminals of a device, 1.89 V, worst of -40, 27, 125 C | at most 1.95 V | 1.910 | 1.908 | 1.912 | `stress` | schematic | met |
+| VCO lowest frequency at -40 / 125 C (own row) | at most 4.90 GHz | 4.528 / 4.526 | 4.383 / 4.388 | 4.686 / 4.673 | `vco_temp` | schematic | met |
+| VCO highest frequency at -40 / 125 C (own row) | at least 5.10 GHz | 5.407 / 5.409 | 5.272 / 5.279 | 5.560 / 5.545 | `vco_temp` | schematic | met |
 | Band 15 starts at the window bottom, Q 10, -40 / 125 C (own row) | 1 | 1 / 1 | 1 / 1 | 1 / 1 | `vco_temp` | schematic | met |
-| Pump up and down mismatch over the window, worst of three temperatures (own row) | at most 10% | 5.15 | 3.92 | 6.90 | `pump` | schematic | met |
-| Static phase offset at the window centre, three temperatures (own row) | within 20 ps | -8.49 to +0.60 | -2.58 to +0.53 | -5.74 to -2.17 | `lockdet` | schematic | met |
-| Lock from reset, band search included, worst of the nominal and both 2% reference ends | at most 20 us | 12.66 | 12.66 | 12.79 | `model` | model | met |
-| Phase margin at the worst lock point, with the tuning lag and half a reference period of delay | at least 45 deg | 52.65 | 48.42 | 52.59 | `model` | model | met |
-| Bandwidth (stretch) | 2 to 4.5 MHz | 2.59 | 2.90 | 2.29 | `model` | model | met |
+| Smaller tap swing of the two range points, -40 / 125 C (own row) | at least 0.527 V | 0.590 / 0.570 | 0.555 / 0.536 | 0.630 / 0.611 | `vco_temp` | schematic | met |
+| Larger tap swing of the two range points, -40 / 125 C (own row) | at most 0.657 V | 0.602 / 0.583 | 0.576 / 0.552 | 0.640 / 0.622 | `vco_temp` | schematic | met |
+| Swing overshoot after a 4% set-point step, band 0, Q 12, worst of -40 and 125 C (own row) | at most 20% | 0.83 | 0.81 | 10.53 | `amp_step` | schematic | met |
+| Swing within 10% of the step of its final value (own row) | at most 300 ns | 8 | 40 | 10 | `amp_step` | schematic | met |
+| Swing's peak to peak over the last 40 ns after the step (own row) | at most 1% | 0.018 | 0.21 | 0.036 | `amp_step` | schematic | met |
+| Pump up and down mismatch over the window, worst of three temperatures and two supplies (own row) | at most 10% | 0.67 | 0.66 | 0.90 | `pump` | schematic | met |
+| Pump idle node's largest offset from vctrl (own row) | at most 10 mV | 19.60 | 17.57 | 29.14 | `pump` | schematic | unmet |
+| Pump's idle and source nodes back after a 50 mV vctrl step (own row) | at most 19.2 ns | 9.1 | 21.9 | 9.1 | `pump` | schematic | unmet at ss |
+| Static phase offset at the window centre (own row) | within 20 ps | -14.97 to -0.82 | -6.80 to +0.67 | -15.21 to -5.29 | `lockdet` | schematic | met |
+| Static phase offset at 0.35 V (own row) | within 20 ps | -26.29 to -21.86 | -23.24 to -16.18 | -28.40 to -18.67 | `lockdet` | schematic | unmet |
+| Static phase offset at vdd - 0.45 V (own row) | within 20 ps | +2.09 to +6.87 | +7.13 to +19.78 | -1.06 to +1.22 | `lockdet` | schematic | met |
+| Lock from reset, band search included, worst of the nominal and both 2% reference ends | at most 20 us | 12.66 | 12.82 | 12.79 | `model` | model | met |
+| Phase margin at the worst lock point, with the tuning lag and half a reference period of delay | at least 45 deg | 52.90 | 49.23 | 51.34 | `model` | model | met |
+| Bandwidth (stretch) | 2 to 4.5 MHz | 2.61 | 2.99 | 2.13 | `model` | model | met |
 | Settling run from preset codes with a phase error | 1 | 1 | 1 | 1 | `settle` | schematic, fitted oscillator | met |
 | Feedback edges in ten transistor cycles, less ten | 0 | 0 | 0 | 0 | `settle` | schematic | met |
 | Correction of the right sign in ten transistor cycles | 1 | 1 | 1 | 1 | `settle` | schematic | met |
-| Model against ten transistor cycles, phase step | at most 20% | 29.45 | 25.52 | 16.31 | `settle` | schematic and model | unmet at tt and ss |
+| Model against ten transistor cycles, phase step | at most 20% | 24.97 | 17.10 | 27.47 | `settle` | schematic and model | unmet at tt and ff |
 | Whole transistor loop locks after a 100 ps reference step | 1 | 1 | | | `loop` | schematic | met |
-| Model against the whole transistor loop, phase step | at most 20% | 29.75 | | | `loop` | schematic and model | unmet |
-| Analog power of the locked loop | at most 36 mW | 26.69 | | | `loop` | schematic | met |
+| Model against the whole transistor loop, phase step | at most 20% | 24.97 | | | `loop` | schematic and model | unmet |
+| Analog power of the locked loop | at most 36 mW | 26.13 | | | `loop` | schematic | met |
 | Self-checking logic bench and the lock monitor's Icarus bench, failed checks (18 cases, 182 checks) | 0 | 0 | | | `logic` | RTL around the model | met |
 | Logic outputs unknown after reset (Icarus) | 0 | 0 | | | `logic` | RTL | met |
 
-The model's calibration freezes code 16, 16 and 15 at tt, ss and ff with cal_fail low.
-The rows of the project's own at -40, 27 and 125 C also cover the pump's idle node (at most 78.7 mV
-from vctrl against 100), the clamp's start from 0 V (at most 0.978 us against 1.2, and BIAS lasts
-1.50 us) and the lock detector's in-lock, early, late and stopped-feedback cases, which read right at
-every corner and temperature. The model's cold starts lock near the window centre because the
-pump's switches are held off while the clamp is on, so the band search counts at the clamp level.
+The pump and lock detector rows are held at 1.71 and 1.89 V and at -40, 27 and 125 C at every
+corner. The model's calibration freezes code 16, 16 and 15 at tt, ss and ff with cal_fail low.
+The project's own rows also cover the clamp's start from 0 V (at most 0.621 us against 1.2, and BIAS
+lasts 1.50 us) and the lock detector's in-lock, early, late and stopped-feedback cases, which read
+right at every corner, temperature and supply. The model's cold starts lock near the window centre
+because the pump's switches are held off while the clamp is on, so the band search counts at the
+clamp level.
 
-The model still answers the 100 ps step with about 10 mV less vctrl deviation than the transistors
-at tt (notes, varactor bias taken from the centre tap; loop runs 27 to 39). The varactor slices'
-bias now comes from the coil's centre tap, so the tuning follows vctrl within about 150 ns where it
-lagged for 300 ns; the transistor runs start the step after the tank has settled; the model's
-curve takes the measured gain at the window centre; and the fit reads C2 on vctrl as the loop loads
-it. The filter's own C2 is now 0.9 pF, so vctrl carries about 1.6 pF with the pump, the monitor and
-the varactor cell on it, which wins back the margin that the tuning lag costs at ss.
-Model and transistors now give the same phase error within 2 ps in each of the ten cycles at tt,
-but the transistors put 2 to 7 fC a cycle more charge on vctrl than the pump current times the phase
-error. A scratch run traced it to the pump's own nodes, which lag a moving vctrl (notes), and the
-model's pump does not carry that charge yet. The planted faults `bank_drain_vdd`
-(`device_stress`), `filter_c2_side` (`phase_margin`), `cal_chop_sense` and `lock_miss_rule`
-(`logic_bench`) are checked in CI.
+The pump's up and down currents now match within 0.9% at the present vctrl, so what is left of the
+idle node's offset is the idle follower's own (about +18 mV at 0.35 V and -15 mV at the window
+top), and it costs the static offset at 0.35 V. A follower at L 2 um met both rows, but its input
+gates on vctrl spoiled the loop filter's fit, so it was not kept (notes, pump sink matched by a
+replica). The VCO's swing now falls 3 to 4% from -40 to 125 C where it rose about 15%, and it
+is 2 to 6% lower at typical than before.
+
+The model answers the 100 ps step with less vctrl deviation than the transistors at tt and ff. The
+transistors put a few fC a cycle more charge on vctrl than the pump current times the phase error,
+from the pump's own nodes, which lag a moving vctrl (notes). The fitted pump now carries a charge
+that follows vctrl's change through one lag, fitted from the pump's recovery run, which took the
+figure at tt from 29.45 to 24.97% and at ss from 25.52 to 17.10%, while ff rose from 16.31 to 27.47%.
+The planted faults `bank_drain_vdd` (`device_stress`), `filter_c2_side` (`phase_margin`),
+`cal_chop_sense` and `lock_miss_rule` (`logic_bench`) are checked in CI.
 
 ### Model against transistors
 
@@ -125,6 +134,7 @@ first, then run one bench through `signoff sim`:
 | `make bench BLOCK=B CORNER=X` | one block bench: `vco`, `vco_temp`, `amp_step`, `stress`, `pump` or `lockdet` |
 | `make signoff` | the whole sign-off |
 
+A bench runs its independent parts at once; on a shared machine `BENCH_WORKERS=N` caps how many.
 CI (`.ci/run`) builds, tests and signs off from a clean clone.
 
 ## Sign-off
@@ -137,45 +147,47 @@ says what is open and why.
 
 ## Run time
 
-CPU of each bench a run (ngspice and Python, as the bench prints it) in the CI run of commit f2341ae
+CPU of each bench a run (ngspice and Python, as the bench prints it) in the CI run of commit c5a4887
 on a clean clone, with the sign-off's 8 workers on this 8-core machine, against the plan's budget a
 run. Every configuration's spec runs start at once, so the CPU figures carry the machine's full load.
 
 | Bench | CPU a run | Of which the block fit | Budget |
 |---|---|---|---|
-| `loop` (tt only) | 1977 s, 32.0 minutes of wall | 172 s (lock band) | 2400 s, 40 minutes |
-| `settle` | 970 / 1148 / 1043 s | 159 / 172 / 194 s (lock band) | 900 s (fit 120 s) |
-| `logic` (tt only) | 944 s | 397 s | 900 s |
-| `model` | 539 / 566 / 609 s | 397 / 429 / 468 s | 420 s (fit 240 s) |
-| `vco` | 468 / 552 / 622 s | | 400 s |
-| `vco_temp`, -40 / 125 C | 59 / 59, 97 / 62, 60 / 52 s | | 120 s a temperature |
-| `stress`, -40 / 27 / 125 C | 130 / 109 / 108, 148 / 110 / 122, 110 / 94 / 95 s | | 120 s a condition |
-| `lockdet`, each temperature | 42 to 45 s | | 60 s a condition |
-| `pump`, each temperature | 5 to 6 s | | 20 s a condition |
+| `loop` (tt only) | 2668 s, 43.6 minutes of wall | 159 s (lock band) | 2400 s, 40 minutes |
+| `settle` | 1300 / 1503 / 1474 s | 186 / 191 / 196 s (lock band) | 900 s (fit 120 s) |
+| `logic` (tt only) | 549 s | none, the `model` bench's fit at tt was read | 900 s |
+| `model` | 608 / 591 / 591 s | 459 / 448 / 447 s | 420 s (fit 240 s) |
+| `vco` | 465 / 517 / 446 s | | 400 s |
+| `vco_temp`, -40 / 125 C | 84 / 92, 139 / 120, 75 / 73 s | | 120 s a temperature |
+| `amp_step`, -40 / 125 C | 49 / 51, 71 / 55, 46 / 51 s | | 120 s a condition |
+| `stress`, -40 / 27 / 125 C | 129 / 141 / 140, 152 / 157 / 164, 130 / 121 / 119 s | | 120 s a condition |
+| `lockdet`, each temperature and supply | 77 to 98 s | | 60 s a condition |
+| `pump`, each temperature and supply | 15 to 27 s | | 20 s a condition |
 
 Figures separated by a slash are tt, ss and ff. The `settle` and `loop` benches fit the lock band
 alone (every band at the window centre, the lock band's two ends, pump, filter and lag). The VCO
 table runs as one transient a control value that steps the band code with the tank running, and the
-start-up runs stop once their own rule holds, which took the `vco_temp` bench from 333 to 347 s a
-corner to 111 to 159 s and `stress` from about 640 s to 300 to 380 s a corner. The later chain
-passes and the locked run start from the first pass's end state, and the locked run is judged every
-four cycles once the model's count is reached.
+start-up runs stop once their own rule holds. The later chain passes and the locked run start from
+the first pass's end state, and the locked run is judged every four cycles once the model's count
+is reached.
 
 Benches that need the same fit share it: the `model` and `logic` benches at typical, the `settle`
 and `loop` benches at typical, and the logic's planted faults, which change only the logic. The first
 bench to need a fit measures it and stores its parameters in `build/fitstore/` under the hash of the
 corner's header, the cells' netlists and the bench, model and circuit sources, and the others read
 it. A bench that read a shared fit prints `fit_shared = 1` and no fit CPU of its own. The `loop` bench
-never waits for another bench's fit and measures its own when the fit is under way elsewhere.
+never waits for another bench's fit and measures its own when the fit is under way elsewhere, as it
+did in this run.
 
-The CI run took 2888 s of wall (3348 s before): the build and tests, spec runs 1922 s led by the
-`loop` job, and the planted faults 941 s, over their 10 minutes. The two logic faults each rerun the
-whole `logic` bench, fit included, and took 929 and 931 s of wall beside the `model` bench at three
-corners for `filter_c2_side` (852 s) and the stress cases for `bank_drain_vdd` (455 s).
-The next CI run, of 256d044 with the same code, took 4005 s of wall, over 60 minutes:
-the `loop` job about 52 minutes and every bench's CPU 6 to 58% higher, with the machine's
-other load not logged (`runs/ci.md`, run 9). `signoff/pending` lists `ci_time` and `fit_cpu` with the
-attempts.
+The CI run took 3370 s of wall: the build and tests, spec runs 2615 s led by the `loop` job, and the
+planted faults 728 s (941 s in the run of f2341ae, where both logic faults fitted anew), over their
+10 minutes. The faults run at once: `filter_c2_side` (727 s) fits the `model` bench's three corners
+anew because its patched filter changes the fit, and the two logic faults read the stored fit (662
+and 663 s). The `loop` job took 43.6 minutes against 32.0 in the run of f2341ae: its locked run
+took 1964 s of CPU for 127 cycles against 1484 s for about 119, with the pump's replica branch and
+matching amplifier in the whole deck. The `loop`, `settle`, `model`, `vco`, `stress`, `lockdet` and
+`pump` benches and `vco_temp` at ss are over their budgets; `signoff/pending` lists `ci_time` and
+`fit_cpu` with the attempts (`runs/ci.md`, run 10).
 
 ## Repository
 
