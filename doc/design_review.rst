@@ -342,8 +342,10 @@ below. G8 and G10 and the revised plan's H1 and H3 are not built yet and stand i
      - The whole transistor loop's rows are listed first, so its job starts first. CI starts
        every configuration at once.
      - CI run of f2341ae: the ``loop`` job ran 32.0 minutes from the start, the spec runs 1922 s
-       and the faults 941 s, 2888 s of wall in all (README, run time). The faults are over their
-       10 minutes (``ci_time``).
+       and the faults 941 s, 2888 s of wall in all (README, run time). CI run of c5a4887, with
+       fits shared between benches and the repaired VCO and pump: 3370 s of wall, spec runs
+       2615 s with the ``loop`` job at 43.6 minutes, faults 728 s. The ``loop`` job and the faults
+       are over their 40 and 10 minutes (``ci_time``).
    * - H4
      - In lock the idle node was already within about 8 mV of vctrl at tt; the charge that the
        model lacked came after a vctrl step, while the idle and source nodes recovered over
@@ -355,8 +357,10 @@ below. G8 and G10 and the revised plan's H1 and H3 are not built yet and stand i
        pump carries a charge that follows vctrl's change through one lag, fitted from the same
        run (note 852).
      - ``pump_recovery`` 9.1 to 15.5 ns at 17 of 18 conditions, 21.9 ns at ss, -40 C, 1.71 V
-       (pump run 21, in ``signoff/pending``). ``model_agreement`` at tt 25.82 against 29.45
-       before, still over 20 (settle run 3 of the pump record, model fitted to the schematics).
+       (pump run 21 and the CI run of c5a4887, in ``signoff/pending``). ``model_agreement``
+       24.97, 17.10 and 27.47% at tt, ss and ff against 29.45, 25.52 and 16.31% before, so met
+       at ss only, and ``model_agreement_tt`` 24.97% against 29.75% (CI run of c5a4887, schematic
+       and model fitted to it).
    * - H5
      - The fast hot crossing is ff, 125 C at 1.71 V, where the pump has its highest current
        with the least room at the window top, and the pump and lock detector rows were held
