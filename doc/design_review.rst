@@ -243,12 +243,16 @@ below. G8 and G10 and the revised plan's H1 and H3 are not built yet and stand i
        with model files that leave the rest out. The VCO table is one transient a control that
        steps the band code with the tank running, start-up runs stop once their rule holds, the
        later chain passes and the locked run start from the first pass's end state, and the
-       locked run is judged every four cycles (notes 820, 821 and 830 to 832).
+       locked run is judged every four cycles (notes 820, 821 and 830 to 832). Benches that need
+       the same fit share it through a store keyed on the hash of its inputs, so the ``logic``
+       bench and its faults read the ``model`` bench's fit at tt.
      - The ``settle`` bench at tt: fit 162.5 s of CPU against 456 s, bench 1034 s against 1657 s,
        every row as before (fit run 21, schematic). The whole fit at tt 368 s against 430 s (model
        run 31). CI run of f2341ae: 2888 s of wall against 3348 s, the ``loop`` job 32.0 minutes,
        every row as before, each bench's CPU in the README. The fit and the faults are still over
-       their budgets, so ``ci_time`` and ``fit_cpu`` stay in ``signoff/pending``.
+       their budgets, so ``ci_time`` and ``fit_cpu`` stay in ``signoff/pending``. CI run of
+       c5a4887: the ``logic`` bench 549 s of CPU with the shared fit against 944 s, the faults
+       728 s of wall against 941 s.
    * - G2
      - The amplitude loop's margin was never measured. A set-point step of about 4% in band 0 at
        the window top, coil Q 12, rang at about 125 MHz with 70.8% overshoot at ff, 125 C and
