@@ -55,8 +55,10 @@ endif
 model: netlists osdi cosim
 	$(SIGNOFF) sim $(CONFIG) model --corner $(CORNER)
 
-# The Icarus reset test and the self-checking cases around the model fitted at typical
+# The RTL bench of pll_ctrl alone, then the Icarus reset test and the self-checking cases around the
+# model fitted at typical
 logic: netlists osdi cosim
+	$(SIGNOFF) sim $(CONFIG) logic_rtl --corner tt
 	$(SIGNOFF) sim $(CONFIG) logic --corner tt
 
 budget:

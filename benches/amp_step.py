@@ -11,8 +11,8 @@ sys.path.insert(0, str(HERE))
 
 from measure import read_wrdata  # noqa: E402
 from parts import children_cpu  # noqa: E402
-from vco import (PRESETS, STEP, KICK, Paused, Record, band_levels, env, pause_at, peaks,  # noqa: E402
-                 resume_commands, rough_presets, span_commands, window, write_setup)
+from vco import (CTAP_CREEP, STEP, Paused, Record, band_levels, centre_tap_error, ctap_creep, env,  # noqa: E402
+                 pause_at, peaks, resume_commands, span_commands, window, write_setup)
 
 DECK = HERE / "amp_step.sp"
 
@@ -23,12 +23,13 @@ Q = 12
 # The set point moves by about 12 mV, a 4% step of the swing
 STEP_CURRENT = 5e-6
 
-# Before the step the tank runs from the presets until the envelope's mean moves less than
-# SETTLED of the swing between two windows, checked every WINDOW from FLOOR, PRE_CHECKS times at most.
-FLOOR = 60e-9
+# Before the step the tank runs from enable until the envelope's mean moves less than SETTLED of the
+# swing and the centre tap less than CTAP_CREEP between two windows, checked every WINDOW from FLOOR,
+# PRE_CHECKS times at most.
+FLOOR = 100e-9
 WINDOW = 10e-9
 SETTLED = 1e-3
-PRE_CHECKS = 12
+PRE_CHECKS = 40
 
 # After the step the run goes on by PAUSE at a time from REST until the last two windows of
 # FINAL_SPAN agree within FINAL_AGREE of the step, POST_CHECKS times at most.
@@ -42,7 +43,7 @@ BLOCK = 1e-9
 SETTLE_BAND = 0.1
 MODULATION_SPAN = 40e-9
 
-VECTORS = ["v(tap_p)", "v(tap_n)"]
+VECTORS = ["v(tap_p)", "v(tap_n)", "v(xvco.ctap)", "v(xvco.xcore.sense)", "v(xvco.xcore.ref)"]
 
 
 def envelope(waves, block=BLOCK):
@@ -97,12 +98,11 @@ def modulation(starts, swings, stop):
     return float(100 * (part.max() - part.min()) / part.mean())
 
 
-def step_control(vdd, control, presets):
+def step_control(vdd, control):
     levels = band_levels(BAND, vdd)
-    values = {"control": f"{control:.5f}", "qcoil": f"{Q:g}", "kick": f"{KICK:g}"}
+    values = {"control": f"{control:.5f}", "qcoil": f"{Q:g}"}
     values.update({f"band{bit}": f"{levels[bit]:g}" for bit in range(4)})
     lines = [".param " + " ".join(f"{key}={value}" for key, value in values.items())]
-    lines += [f".ic {node}={presets[key]:.6f}" for key, node in PRESETS.items()]
     ceiling = FLOOR + PRE_CHECKS * WINDOW + REST + POST_CHECKS * PAUSE + 10e-9
     lines += [".control",
               "set num_threads=1",
@@ -120,7 +120,7 @@ def run_step(folder, vdd):
     folder.mkdir(parents=True, exist_ok=True)
     write_setup(folder)
     _, _, top = window(vdd)
-    text, ceiling = step_control(vdd, top, rough_presets(vdd))
+    text, ceiling = step_control(vdd, top)
     (folder / "step.spice").write_text(text)
     part = "span.txt"
     record = Record()
@@ -132,7 +132,7 @@ def run_step(folder, vdd):
             run.send(commands + span_commands(part, VECTORS, start))
             return record.add(read_wrdata(folder / part))
 
-        # settle from the presets, then step
+        # settle from enable, then step
         waves = advance("")
         settled = 0
         for check in range(PRE_CHECKS + 1):
@@ -140,14 +140,16 @@ def run_step(folder, vdd):
             starts, swings = envelope(waves)
             late = span_mean(starts, swings, now - WINDOW, now)
             early = span_mean(starts, swings, now - 2 * WINDOW, now - WINDOW)
-            if abs(late - early) <= SETTLED * late:
+            if abs(late - early) <= SETTLED * late and abs(ctap_creep(waves, WINDOW)) <= CTAP_CREEP:
                 settled = 1
                 break
             if check == PRE_CHECKS:
                 break
             waves = advance(resume_commands(now + WINDOW))
         moment = float(waves["time"][-1])
-        figures["pre_settled"] = settled
+        ctap, target, error = centre_tap_error(waves, WINDOW)
+        figures.update({"pre_settled": settled, "ctap_v": ctap, "ctap_target_v": target,
+                        "ctap_error_mv": 1e3 * error})
         figures["step_at_ns"] = moment * 1e9
         figures["modulation_before_pct"] = modulation(starts, swings, moment)
 
@@ -167,7 +169,7 @@ def run_step(folder, vdd):
                 break
             waves = advance(resume_commands(now + PAUSE))
         figures["post_settled"] = held
-        run.send(f"wrdata record.txt {' '.join(VECTORS)}\n")
+        run.send(f"wrdata record.txt {' '.join(VECTORS[:2])}\n")
     (folder / part).unlink(missing_ok=True)
 
     end = float(waves["time"][-1])

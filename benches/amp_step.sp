@@ -1,13 +1,17 @@
-* VCO amplitude loop: a small step of its set point with the tank running, bias cell and I/Q divider load
+* VCO amplitude loop: a small step of its set point once the tank has settled from enable, bias cell and I/Q divider load
 .include setup.spice
-* parameters, presets and the run's start
+* parameters and the run's start
 .include step.spice
+.param edge=1n kick=18u
 
 * the time as a voltage, for pauses that set no breakpoint
 vclock clock 0 pwl(0 0 1 1)
 
 vsupply vdd 0 {vdd}
-ven en 0 {vdd}
+* enable from the logic through two kit inverters
+ven en_in 0 pwl(0 0 {edge} 0 {edge + 100p} {vdd})
+xen_a en_in 0 0 vdd vdd en_b sky130_fd_sc_hd__inv_1
+xen_b en_b 0 0 vdd vdd en sky130_fd_sc_hd__inv_1
 xbias vdd 0 en ib_vco ib_div ib_buf ib_cp ib_det bias
 
 * div2 shares ib_div, so its mirror input sits on that branch
@@ -35,7 +39,8 @@ cq_n q_n 0 40f
 * the detector's peak to. The run turns it on with alter, so it sets no breakpoint.
 istep 0 xvco.xcore.level dc 0
 
-* differential kick that puts the tank near its final swing at once
-ikick tap_p tap_n pulse(0 {kick} 20p 10p 10p 40p 1)
+* 1 mV kicks once a nanosecond for the first 40 ns stand in for noise
+ikick tap_p tap_n pulse(0 {kick} {edge} 10p 10p 30p 1n)
+ikick_end tap_n tap_p pulse(0 {kick} {edge + 40n} 10p 10p 30p 1n)
 
 .end

@@ -533,21 +533,29 @@ def vco_table_figures(folder, vdd, controls):
     return params
 
 
-def vco_centre_figures(folder, vdd, controls):
+def vco_start(folder, vdd):
+    """Presets of the VCO's slow nodes from a start-up from enable, for the lock-band fit's tables."""
+    import vco
+    presets, _ = outside(vco.enable_presets, folder / "vco_start", vdd)
+    return presets
+
+
+def vco_centre_figures(folder, vdd, controls, presets=None):
     """Every band at the window centre alone, for a lock-band fit."""
     import vco
-    centres = np.asarray(outside(vco.vco_table, folder, vdd, [controls[1]], name=CENTRES_RECORD[0]), dtype=float)
+    centres = np.asarray(outside(vco.vco_table, folder, vdd, [controls[1]], name=CENTRES_RECORD[0],
+                                 presets=presets), dtype=float)
     if centres.shape != (BANDS, 1):
         raise ValueError(f"fit: vco_table gave shape {centres.shape} for the centres, expected {(BANDS, 1)}")
     return {f"fit_f_b{band}_mid": finite(f"band {band} at {controls[1]:.3f} V", centres[band, 0], positive=True)
             for band in range(BANDS)}
 
 
-def lock_end_figures(folder, vdd, controls, band):
+def lock_end_figures(folder, vdd, controls, band, presets=None):
     """The lock band at the window's two ends."""
     import vco
     ends = np.asarray(outside(vco.vco_table, folder, vdd, [controls[0], controls[2]], bands=[band],
-                              name=LOCK_ENDS), dtype=float)
+                              name=LOCK_ENDS, presets=presets), dtype=float)
     if ends.shape != (1, 2):
         raise ValueError(f"fit: vco_table gave shape {ends.shape} for band {band}'s ends, expected (1, 2)")
     return {f"fit_f_b{band}_{name}": finite(f"band {band} at {controls[position]:.3f} V", ends[0, index],
@@ -633,14 +641,17 @@ def fit(folder, vdd, scope="all"):
                         "lag": (measure_lag, (folder, vdd, table, controls))}),
              {"lag": "lag"})
     else:
-        take(run_parts({"pump": (pump_figures, (folder, vdd, controls)),
-                        "vco": (vco_centre_figures, (folder, vdd, controls))}),
-             {"pump": "pump", "vco": "vco"})
+        # One start-up from enable gives the presets of both tables
+        results = run_parts({"pump": (pump_figures, (folder, vdd, controls)), "start": (vco_start, (folder, vdd))})
+        presets, cpu_start = results.pop("start")
+        cpu["vco"] += cpu_start
+        take(results, {"pump": "pump"})
+        take(run_parts({"vco": (vco_centre_figures, (folder, vdd, controls, presets))}), {"vco": "vco"})
         centres = [[params[f"fit_f_b{band}_mid"]] for band in range(BANDS)]
         band = nearest_band(centres)
         params["fit_lock_band"] = band
         report(params, ["fit_lock_band"])
-        results = run_parts({"ends": (lock_end_figures, (folder, vdd, controls, band)),
+        results = run_parts({"ends": (lock_end_figures, (folder, vdd, controls, band, presets)),
                              "filter": (filter_figures, (folder, vdd, centres, CENTRES_RECORD)),
                              "lag": (lag_run, (folder, vdd, band, controls, CENTRES_RECORD))})
         lag, cpu_lag = results.pop("lag")

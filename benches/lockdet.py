@@ -18,6 +18,8 @@ from pump import WINDOW_LOW, WINDOW_TOP_MARGIN, run_deck, write_setup  # noqa: E
 CASES = {"lock": ("0", 1), "lock_early": ("-50 ps", 1), "lock_late": ("+50 ps", 1),
          "early": ("-1 ns", 0), "early2": ("-2 ns", 0), "late": ("+1 ns", 0), "late2": ("+2 ns", 0),
          "no_fb": ("stopped", 0)}
+SWING_CASE = "swing"
+SWING_CHANGES = 2
 JUDGED_CYCLES = 3
 CHARGE_CYCLES = 4
 OFFSET_STEP = 20e-12
@@ -96,6 +98,48 @@ def lock_timing(waves, vdd):
             "sample_dn_s": float(delays["dn"].mean()), "margin_s": float(min(margins))}
 
 
+def edges(t, v, level):
+    return np.sort(np.concatenate((crossings(t, v, level, "rise"), crossings(t, v, level, "fall"))))
+
+
+def renewals(waves, vdd):
+    """Each change of phase_ok after the first rising reference edge that has a clk_cfg edge on both
+    sides: the time to the nearer clk_cfg edge and the time after the latest falling reference
+    edge. Also the delays of clk_cfg's edges after the rising reference edges."""
+    t = column(waves, "time")
+    half = vdd / 2
+    ref = column(waves, "v(ref)")
+    rises = crossings(t, ref, half, "rise")
+    if len(rises) < 2:
+        raise ValueError(f"{len(rises)} rising reference edges, need 2")
+    clock = edges(t, column(waves, "v(clk_cfg)"), half)
+    clock = clock[clock > rises[0]]
+    if len(clock) < 2:
+        raise ValueError(f"clk_cfg has {len(clock)} edges after the first reference edge, need 2")
+    changes = edges(t, column(waves, "v(phase_ok)"), half)
+    changes = changes[(changes > rises[0]) & (changes > clock[0]) & (changes < clock[-1])]
+    margins = np.array([np.min(np.abs(clock - change)) for change in changes])
+    after_fall = (delays_after(crossings(t, ref, half, "fall"), changes, rises[0])
+                  if len(changes) else np.array([]))
+    return {"margin_s": margins, "after_fall_s": after_fall,
+            "clock_s": delays_after(rises, clock, rises[0])}
+
+
+def renewal_figures(cases, vdd):
+    """Smallest time from a change of phase_ok to the nearer clk_cfg edge over every case, with the
+    mean delays. The swing case must change phase_ok at least twice."""
+    found = {case: renewals(waves, vdd) for case, waves in cases.items()}
+    if SWING_CASE not in found:
+        raise ValueError(f"no {SWING_CASE} case")
+    if len(found[SWING_CASE]["margin_s"]) < SWING_CHANGES:
+        raise ValueError(f"phase_ok changed {len(found[SWING_CASE]['margin_s'])} times in the "
+                         f"{SWING_CASE} case, need {SWING_CHANGES}")
+    margins = np.concatenate([each["margin_s"] for each in found.values()])
+    return {"margin_s": float(margins.min()), "changes": int(len(margins)),
+            "phase_ok_s": float(np.concatenate([each["after_fall_s"] for each in found.values()]).mean()),
+            "clk_cfg_s": float(np.concatenate([each["clock_s"] for each in found.values()]).mean())}
+
+
 def case_figure(waves, vdd, expected):
     """phase_ok over the judged cycles: 1 or 0 when held, else the value that fails the case."""
     t = column(waves, "time")
@@ -158,11 +202,18 @@ def main():
     write_setup(folder, vdd, "lockdet_setup.spice")
     run_deck("lockdet.sp", folder)
 
+    waves = {case: read_wrdata(folder / f"lockdet_{case}.txt") for case in (*CASES, SWING_CASE)}
     for case, (offset, expected) in CASES.items():
-        figure = case_figure(read_wrdata(folder / f"lockdet_{case}.txt"), vdd, expected)
+        figure = case_figure(waves[case], vdd, expected)
         if figure != expected:
             print(f"lockdet: feedback {offset} gives phase_ok {figure}, should be {expected}", file=sys.stderr)
         print(f"phase_ok_{case} = {figure}")
+
+    renewal = renewal_figures(waves, vdd)
+    print(f"phase_ok_margin_ns = {renewal['margin_s'] * 1e9:.4f}")
+    print(f"phase_ok_changes = {renewal['changes']}")
+    print(f"phase_ok_delay_ns = {renewal['phase_ok_s'] * 1e9:.4f}")
+    print(f"clk_cfg_delay_ns = {renewal['clk_cfg_s'] * 1e9:.4f}")
 
     timing = lock_timing(read_wrdata(folder / "lockdet_lock.txt"), vdd)
 

@@ -28,17 +28,20 @@ xfilter vctrl 0 loop_filter
 * register input of the logic
 cphase_ok phase_ok 0 5f
 
+* The charge is taken up to half a period before the last rising reference edge (40.4 ns), so each
+* run stops just after that edge.
+
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 alterparam offset=0
 reset
-tran 20p 45n
+tran 20p 40.6n
 wrdata lockdet_offset_0.txt v(ref) v(fb) v(up) v(dn) v(xcp.idle) v(vctrl) i(vmeter)
 alterparam offset=20p
 reset
-tran 20p 45n
+tran 20p 40.6n
 wrdata lockdet_offset_20.txt v(ref) v(fb) v(up) v(dn) v(xcp.idle) v(vctrl) i(vmeter)
 quit
 .endc

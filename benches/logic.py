@@ -305,6 +305,12 @@ def rising_edges(t, v, level):
     return t[index] + fraction * (t[index + 1] - t[index])
 
 
+def both_edges(t, v, level):
+    """Rising and falling crossings of level, in time order."""
+    falling = rising_edges(t, -np.asarray(v, dtype=float), -level)
+    return np.sort(np.concatenate((rising_edges(t, v, level), falling)))
+
+
 def phase_errors(ref_edges, fb_edges):
     """Each reference edge with the nearest feedback edge's offset (positive when fb is late)."""
     ref_edges = np.asarray(ref_edges, dtype=float)
@@ -333,12 +339,12 @@ def false_lock_edges(times, errors, locked_runs, window, grace_cycles=LOCK_GRACE
     return np.asarray(bad)
 
 
-def miss_run_time(ref_edges, phase_ok_runs, after, stop, misses=4, period=1 / FREF):
-    """Time at which phase_ok, read half a reference period after each reference edge later than
-    after, first reads low on misses edges in a row, or None if it never does before stop."""
-    reads = np.asarray(ref_edges, dtype=float) + 0.5 * period
+def miss_run_time(samples, phase_ok_runs, after, stop, misses=4):
+    """Time of the sample at which phase_ok, read at each sample later than after, first reads low
+    misses samples in a row, or None if it never does before stop."""
+    samples = np.asarray(samples, dtype=float)
     run = 0
-    for read in reads[(reads > after + 0.5 * period) & (reads < stop)]:
+    for read in samples[(samples > after) & (samples < stop)]:
         run = 0 if value_at(phase_ok_runs, read) else run + 1
         if run == misses:
             return read
@@ -575,6 +581,11 @@ class Judge:
         waves = {name: values[keep] for name, values in waves.items() if not name.startswith("edges_")}
         self.t = signal(waves, "time")
         self.waves = waves
+
+        # phase_ok is read where the lock monitor reads it, on both edges of clk_cfg. It is renewed
+        # just after the reference's falling edge, so a read at a fixed offset from the rising edge
+        # can land on its change and take the wrong cycle.
+        self.cfg_edges = both_edges(self.t, signal(waves, "clk_cfg"), self.level)
         self.failures = []
         self.count = 0
         self.runs = {name: segments(self.t, signal(waves, name) > self.level) for name in DIGITAL}
@@ -983,8 +994,7 @@ def slip_case(name, params, shortfall, relock):
         flags = [flag for flag in ("vc_low", "vc_high")
                  if any(value == 1 and end > rise and start < fall for value, start, end in judge.runs[flag])]
         judge.check("flags_low", not flags, f"{flags} high while locked")
-        missed = miss_run_time(judge.ref_edges, judge.runs["phase_ok"], step_at, judge.t[-1],
-                               period=1 / judge.case.fref)
+        missed = miss_run_time(judge.cfg_edges, judge.runs["phase_ok"], step_at, judge.t[-1])
         judge.check("lost_on_misses", missed is not None and missed < fall
                     < missed + MISS_REACTION_CYCLES / judge.case.fref,
                     f"locked fell at {fall}, the fourth missed phase_ok in a row was read at {missed}")
@@ -1156,8 +1166,7 @@ def main():
     broken += unit_errors
 
     import fit
-    import fitstore
-    params = fitstore.shared_fit(folder, vdd, "all", fit.fit)
+    params = fit.fit(folder, vdd, "all")
     if not LIBRARY.is_file():
         raise BenchError(f"no d_cosim library {LIBRARY}: run make cosim")
 

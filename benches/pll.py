@@ -8,7 +8,6 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import fit  # noqa: E402
-import fitstore  # noqa: E402
 
 
 def main():
@@ -17,7 +16,7 @@ def main():
         sys.exit(f"pll: usage: pll.py {'|'.join(benches)}")
     folder = Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
-    params = fitstore.shared_fit(folder, vdd, "all" if sys.argv[1] == "model" else "lock", fit.fit)
+    params = fit.fit(folder, vdd, "all" if sys.argv[1] == "model" else "lock")
 
     if sys.argv[1] == "model":
         import model

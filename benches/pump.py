@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Charge pump bench: up and down currents over the control window, clamp, enable and surge."""
+"""Charge pump bench: up and down currents over the control window, clamp, release and recovery."""
 
 import os
 import resource
@@ -29,6 +29,11 @@ RECOVERY_SHARE = 0.1
 STEP_NODES = ("idle", "src_p", "src_n")
 LAG_GRID = np.geomspace(6e-9, 200e-9, 36)
 SHARE_LIMIT = 1e-12
+
+# clamp release of pump_release.sp: vctrl sampled a quarter period before each reference edge, its
+# steady drift from the pump's static offset taken from the last part of the span and removed
+RELEASE_SPAN = 300e-9
+DRIFT_SPAN = 100e-9
 
 
 def window(vdd):
@@ -166,20 +171,6 @@ def enable_time(folder, vdd):
     return times
 
 
-def surge_figures(folder, vdd):
-    """vctrl's largest move after the pump turns on under the clamp, and its settling within 10 mV."""
-    waves = read_wrdata(Path(folder) / "pump_surge.txt")
-    t = column(waves, "time")
-    vctrl = column(waves, "v(vctrl)")
-    edges = crossings(t, column(waves, "v(en)"), vdd / 2)
-    if len(edges) != 1:
-        raise ValueError(f"pump_surge.txt: {len(edges)} enable edges, not one")
-    before = float(np.interp(edges[0], t, vctrl))
-    move = vctrl[t >= edges[0]] - before
-    final = final_value(t, vctrl, 100e-9)
-    return float(move[np.argmax(np.abs(move))]), settled_after(t, vctrl, edges[0], final, CLAMP_TOLERANCE)
-
-
 def start_time(folder, vdd, vclamp):
     """From enable to vctrl within 10 mV of the clamp level, starting from a discharged filter."""
     waves = read_wrdata(Path(folder) / "pump_start.txt")
@@ -189,6 +180,39 @@ def start_time(folder, vdd, vclamp):
     if len(edges) != 1:
         raise ValueError(f"pump_start.txt: {len(edges)} enable edges, not one")
     return settled_after(t, vctrl, edges[0], vclamp, CLAMP_TOLERANCE)
+
+
+def release_figures(folder, vdd):
+    """vctrl after the clamp's release, less its sample before the release and less the drift of
+    the last DRIFT_SPAN of the span: the largest of that (V), the drift (V/s), the largest without
+    the drift taken off, and rep less vctrl at the release."""
+    waves = read_wrdata(Path(folder) / "pump_release.txt")
+    t = column(waves, "time")
+    vctrl = column(waves, "v(vctrl)")
+    releases = crossings(t, column(waves, "v(clamp)"), vdd / 2, "fall")
+    if len(releases) != 1:
+        raise ValueError(f"pump_release.txt: {len(releases)} clamp releases, not one")
+    release = float(releases[0])
+    if t[-1] < release + RELEASE_SPAN:
+        raise ValueError(f"pump_release.txt ends {(t[-1] - release) * 1e9:.1f} ns after the release, "
+                         f"not {RELEASE_SPAN * 1e9:.0f}")
+    edges = crossings(t, column(waves, "v(ref)"), vdd / 2, "rise")
+    if len(edges) < 3:
+        raise ValueError(f"pump_release.txt: {len(edges)} reference edges")
+    samples = edges - 0.25 * np.median(np.diff(edges))
+    before = samples[samples < release]
+    after = samples[(samples > release) & (samples <= release + RELEASE_SPAN)]
+    if len(before) == 0:
+        raise ValueError("pump_release.txt: no sample before the release")
+    moved = np.interp(after, t, vctrl) - np.interp(before[-1], t, vctrl)
+    late = after > release + RELEASE_SPAN - DRIFT_SPAN
+    if np.count_nonzero(late) < 3:
+        raise ValueError(f"{np.count_nonzero(late)} samples in the last {DRIFT_SPAN * 1e9:.0f} ns of the release")
+    drift = slope(after[late], moved[late])
+    excursion = moved - drift * (after - release)
+    rep = column(waves, "v(xcp.rep)") - vctrl
+    return {"excursion": float(np.max(np.abs(excursion))), "drift": drift,
+            "raw": float(np.max(np.abs(moved))), "rep": float(np.interp(before[-1], t, rep))}
 
 
 def cycle_charges(t, current, samples):
@@ -308,7 +332,7 @@ def main():
         raise ValueError("SIGNOFF_DIR and SIGNOFF_VDD must be set")
     vdd = float(os.environ["SIGNOFF_VDD"])
     write_setup(folder, vdd, "pump_setup.spice")
-    for deck in ("pump_dc.sp", "pump_clamp.sp", "pump_enable.sp", "pump_surge.sp", "pump_start.sp", "pump_step.sp"):
+    for deck in ("pump_dc.sp", "pump_clamp.sp", "pump_start.sp", "pump_release.sp", "pump_step.sp"):
         run_deck(deck, folder)
 
     dc = dc_currents(folder)
@@ -329,15 +353,13 @@ def main():
     print(f"clamp_offset_mv = {(vclamp - window(vdd)[1]) * 1e3:.2f}")
     print(f"rclamp_ohm = {rclamp:.1f}")
 
-    enable = enable_time(folder, vdd)
-    print(f"enable_ns = {max(enable.values()) * 1e9:.2f}")
-    print(f"enable_up_ns = {enable['up'] * 1e9:.2f}")
-    print(f"enable_down_ns = {enable['down'] * 1e9:.2f}")
-
-    move, settle = surge_figures(folder, vdd)
-    print(f"surge_mv = {move * 1e3:.1f}")
-    print(f"surge_settle_ns = {settle * 1e9:.1f}")
     print(f"clamp_start_us = {start_time(folder, vdd, vclamp) * 1e6:.3f}")
+
+    release = release_figures(folder, vdd)
+    print(f"release_excursion_mv = {release['excursion'] * 1e3:.2f}")
+    print(f"release_drift_mv_us = {release['drift'] * 1e-3:.2f}")
+    print(f"release_raw_mv = {release['raw'] * 1e3:.2f}")
+    print(f"release_rep_mv = {release['rep'] * 1e3:.1f}")
 
     recovery, lag = step_figures(folder, vdd)
     print(f"recovery_ns = {max(recovery.values()) * 1e9:.2f}")

@@ -1,5 +1,6 @@
 * gunmetal-iq pump: clamp level and output resistance with the pump on
 .include pump_setup.spice
+.option klu
 
 * supply, enables and switch levels (both switches to the idle branch)
 vvdd vdd 0 {vdd}

@@ -1,5 +1,6 @@
 * gunmetal-iq pump: up and down currents and idle node over the control window
 .include pump_setup.spice
+.option klu
 
 * supply, enables and switch levels
 vvdd vdd 0 {vdd}

@@ -1,5 +1,6 @@
 * gunmetal-iq pump: clamp settling from a discharged filter, bias, pump and clamp enabled together
 .include pump_setup.spice
+.option klu
 .param en_at=50n edge=0.1n
 
 * supply and enables, all rising together as the logic leaves reset

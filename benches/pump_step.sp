@@ -1,5 +1,6 @@
 * gunmetal-iq pump: idle and source nodes after a step of vctrl, pulsed in lock by the phase detector
 .include pump_setup.spice
+.option klu
 .param period=6.4n edge=50p fb_edge=90p first=2n step=50m step_edge=0.5n
 .param step_at={first + 3.5*period} vstart={(vdd - 0.1)/2}
 

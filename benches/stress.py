@@ -15,11 +15,13 @@ from vco import VCO, band_levels, enable_run, env, pause_at, swing_judge, window
 DECK = HERE / "stress.sp"
 STEP = 4e-12
 
-# A case runs from enable until the tank's swing has settled and held, judged every 20 ns from
-# 100 ns on as the start-up cases are, and 200 ns at most.
+# A case runs from enable until the tank's swing has settled and held, judged by the start-up cases'
+# rule every 5 ns from 100 ns on, and 200 ns at most. The stress figure is read from the whole record,
+# and on this grid most cases end 5 to 15 ns sooner than on the start-up cases' 20 ns. A 2 ns grid can
+# stop a case on the swing's dip after its first overshoot, while the swing still rises.
 RUN = 200e-9
 FLOOR = 100e-9
-PAUSE = 20e-9
+PAUSE = 5e-9
 
 # the deck's instances whose devices are judged; the coil is a model, not a device
 DUT = ["xvco tap_p tap_n vctrl band0 band1 band2 band3 ib_vco en vdd 0 vco q=12",

@@ -31,10 +31,12 @@ TEN = 10
 # Settling run: vctrl starts at the clamp level, as ACQUIRE leaves it, with the reference 0.5 ns ahead
 # of the feedback. It pauses after SETTLE_CYCLES and goes on by CHECK_CYCLES while the error has not
 # settled or the last LOCK_CYCLES do not read locked, to SETTLE_MAX_CYCLES at most, since the lock point
-# can sit 0.2 V from the clamp level (ss).
+# can sit 0.2 V from the clamp level (ss). The first pause comes where the fastest corner can have
+# settled and held lock over LOCK_CYCLES (the CI run of 703c1db read settled at 128 cycles at tt, 144
+# at ff and 256 at ss).
 SETTLE_ERROR = 0.5e-9
 SETTLE_FB_EDGE = 3e-9
-SETTLE_CYCLES = 160
+SETTLE_CYCLES = 96
 SETTLE_MAX_CYCLES = 320
 
 # Start in lock. The oscillator's slow nodes come from two settled points of the VCO bench around the
@@ -63,6 +65,13 @@ RETUNE_PPM = 20.0
 MIN_SLOPE_SPAN = 0.015
 TANK_KICK = 0.02
 
+# The locked run's reference meets the last pass's feedback edges less the phase detector and pump's
+# static offset at the lock point, where they put no net charge into the filter, so that the pump,
+# off in the passes and on in the locked run, leaves vctrl where the passes had it (note 900). The
+# offset is measured in the bench's own folder on the phase detector, lock detector, pump and filter
+# (the lock detector bench's offset deck) beside the chain passes.
+OFFSET_FOLDER = "lock_offset"
+
 # Slow nodes that the first pass hands on (note 830). The pump is off in the passes and on in the
 # locked run, so its nodes are left to the operating point, as are the bias cell's, which stay at
 # theirs, and the monitor's and the dividers', which follow vctrl and the tank within a few ns.
@@ -85,6 +94,11 @@ RUN_MARGIN = 8
 CHECK_CYCLES = 16
 LOOP_CHECK_CYCLES = 4
 MAX_CYCLES = 130
+
+# Drift of the phase error before the step, over DRIFT_CYCLES cycles. Above DRIFT_LIMIT the settle
+# bench subtracts a twin run without the step from its ten cycles.
+DRIFT_CYCLES = 4
+DRIFT_LIMIT = 0.1e-12
 
 
 def fail(message):
@@ -156,6 +170,14 @@ def failed_lines(log):
             or "cannot compute" in line.lower()]
 
 
+def wait_with_cpu(process):
+    """Exit code and CPU seconds of one child. Its own usage is read, since the bench's children's
+    total also takes in bench parts that end and are reaped while the run goes on."""
+    _, status, usage = os.wait4(process.pid, 0)
+    process.returncode = os.waitstatus_to_exitcode(status)
+    return process.returncode, usage.ru_utime + usage.ru_stime
+
+
 class Runner:
     """Runs the bench decks, each in its own folder under the bench's run folder, and keeps their CPU."""
 
@@ -179,9 +201,8 @@ class Runner:
             old.unlink(missing_ok=True)
         return where
 
-    def finish(self, name, where, returncode, before):
-        after = resource.getrusage(resource.RUSAGE_CHILDREN)
-        self.cpu[name] = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
+    def finish(self, name, where, returncode, cpu):
+        self.cpu[name] = cpu
         print(f"{name}_cpu_s = {self.cpu[name]:.1f}")
 
         failed = failed_lines(where / "ngspice.log")
@@ -191,17 +212,16 @@ class Runner:
 
     def run(self, deck, name, case, presets, record=()):
         where = self.prepare(deck, name, case, presets, record=record)
-        before = resource.getrusage(resource.RUSAGE_CHILDREN)
         with open(where / "ngspice.log", "w") as log:
-            done = subprocess.run(["ngspice", "-b", str(HERE / deck)], stdout=log, stderr=subprocess.STDOUT,
-                                  cwd=where)
-        return self.finish(name, where, done.returncode, before)
+            spice = subprocess.Popen(["ngspice", "-b", str(HERE / deck)], stdout=log, stderr=subprocess.STDOUT,
+                                     cwd=where)
+            returncode, cpu = wait_with_cpu(spice)
+        return self.finish(name, where, returncode, cpu)
 
     def run_until(self, deck, name, case, presets, first_stop, next_stop):
         """Runs the deck in ngspice's pipe mode, pausing at first_stop to read the waveforms so far.
         next_stop(waves) gives the next pause, or None to end the run there."""
         where = self.prepare(deck, name, case, presets, first_stop)
-        before = resource.getrusage(resource.RUSAGE_CHILDREN)
         with open(where / "ngspice.log", "w") as log:
             spice = subprocess.Popen(["ngspice", "-p", str(HERE / deck)], stdin=subprocess.PIPE, stdout=log,
                                      stderr=subprocess.STDOUT, cwd=where, text=True)
@@ -232,8 +252,8 @@ class Runner:
             elif spice.poll() is None:
                 spice.stdin.write("quit\n")
                 spice.stdin.close()
-            returncode = spice.wait()
-        return self.finish(name, where, returncode, before)
+            returncode, cpu = wait_with_cpu(spice)
+        return self.finish(name, where, returncode, cpu)
 
     def print_cpu(self):
         print(f"runs_cpu_s = {sum(self.cpu.values()):.1f}")
@@ -441,16 +461,30 @@ def start_in_lock(runner, folder, vdd, band, fitted, slope):
     fb = edges_of(waves, "v(fb)", vdd)
     if len(fb) < 3:
         fail(f"the feedback gave {len(fb)} edges in the {START_PASS * 1e9:.0f} ns chain pass")
-    return restart(vctrl), fb, vctrl
+    return restart(vctrl), fb, vctrl, local
 
 
-def locked_run(runner, vdd, band, start, cycles, name, more_cycles=None):
+def lock_offset(folder, vdd, control):
+    """The phase detector and pump's static offset with vctrl at control: the feedback's lag after
+    the reference (s) at which their net charge a cycle is zero, the loop's phase error in lock."""
+    import lockdet
+
+    charges = lockdet.offset_charges(Path(folder) / OFFSET_FOLDER, vdd, "", control)
+    return lockdet.static_offset(charges[0], charges[1], lockdet.OFFSET_STEP)
+
+
+def locked_run(runner, vdd, band, start, cycles, name, more_cycles=None, at_step=None, step=STEP, offset=0.0):
     """The whole transistor deck started in lock (start_in_lock's presets and feedback edges), the
-    reference on the feedback edges of the chain pass and stepped ahead by STEP at the first edge after
-    them, for `cycles` cycles after the step. With more_cycles(waves, first_edge), the run pauses there
-    and goes on by LOOP_CHECK_CYCLES while it says so, to MAX_CYCLES at most."""
-    presets, fb, vctrl = start
+    reference on the feedback edges of the chain pass and stepped ahead by `step` at the first edge
+    after them, for `cycles` cycles after the step. With more_cycles(waves, first_edge), the run pauses
+    there and goes on by LOOP_CHECK_CYCLES while it says so, to MAX_CYCLES at most. With
+    at_step(waves), the run first pauses where the step begins and hands over the waves so far. The
+    reference's edges come `offset` before the pass's feedback edges, the static offset (feedback after
+    reference) at which the loop holds lock."""
+    presets, fb, vctrl, _ = start
+    fb = np.asarray(fb, dtype=float) - offset
     stepped = fb[-1] + REF_PERIOD
+    step_at = stepped - REF_PERIOD / 4
 
     def stop_after(count):
         return stepped + count * REF_PERIOD + REF_PERIOD / 4
@@ -462,28 +496,34 @@ def locked_run(runner, vdd, band, start, cycles, name, more_cycles=None):
         chained.insert(0, chained[0] - REF_PERIOD)
     case = dict(supply=vdd, **band_bits(band), **trim_bits(TRIM), cp_on=1, ref_on=1, ref_edge=fb[-1],
                 **{f"fb_e{index}": edge for index, edge in enumerate(chained)},
-                ref_start=fb[0] - REF_PERIOD / 4, step_at=stepped - REF_PERIOD / 4, step=STEP,
+                ref_start=fb[0] - REF_PERIOD / 4, step_at=step_at, step=step,
                 tstop=stop_after(cycles if more_cycles is None else max(cycles, MAX_CYCLES)))
-    if more_cycles is None:
+    if more_cycles is None and at_step is None:
         waves = runner.run("loop.sp", name, case, presets)
     else:
         run_to = [cycles]
+        before_step = [at_step is not None]
 
         def next_stop(waves):
-            if run_to[0] >= MAX_CYCLES or not more_cycles(waves, stepped - STEP):
+            if before_step[0]:
+                before_step[0] = False
+                at_step(waves)
+                return stop_after(cycles)
+            if more_cycles is None or run_to[0] >= MAX_CYCLES or not more_cycles(waves, stepped - step):
                 return None
             run_to[0] = min(run_to[0] + LOOP_CHECK_CYCLES, MAX_CYCLES)
             return stop_after(run_to[0])
 
-        waves = runner.run_until("loop.sp", name, case, presets, stop_after(cycles), next_stop)
+        first_stop = step_at if at_step is not None else stop_after(cycles)
+        waves = runner.run_until("loop.sp", name, case, presets, first_stop, next_stop)
         cycles = run_to[0]
 
     time, ref, fb_wave = waves["time"], waves["v(ref)"], waves["v(fb)"]
     half = vdd / 2
     ref_edges = crossings(time, ref, half)
-    first = int(np.argmin(np.abs(ref_edges - (stepped - STEP))))
-    if abs(ref_edges[first] - (stepped - STEP)) > 20e-12:
-        fail(f"no reference edge at the step ({(stepped - STEP) * 1e9:.3f} ns)")
+    first = int(np.argmin(np.abs(ref_edges - (stepped - step))))
+    if abs(ref_edges[first] - (stepped - step)) > 20e-12:
+        fail(f"no reference edge at the step ({(stepped - step) * 1e9:.3f} ns)")
     if len(ref_edges) - first < cycles + 1:
         fail(f"the run {name} stopped {len(ref_edges) - first - 1} cycles after the step, not {cycles}")
     edge_times, errors = phase_error(time, ref, fb_wave, half, half)
@@ -509,10 +549,10 @@ def still_settling(waves, first_edge, vdd):
     return not figures["locked"]
 
 
-def model_response(folder, vdd, params, band, vctrl, cycles, name):
+def model_response(folder, vdd, params, band, vctrl, cycles, name, step=STEP):
     import model
 
-    result = model.phase_step(folder, vdd, params, band, vctrl, STEP, cycles + 1, name)
+    result = model.phase_step(folder, vdd, params, band, vctrl, step, cycles + 1, name)
     edges = np.asarray(result["ref_edges"], dtype=float)
     if len(edges) < cycles + 1:
         fail(f"the model's phase step gave {len(edges)} reference edges for {cycles} cycles")
@@ -559,27 +599,191 @@ def tuning_gains(waves, ref_edges, cycles, vdd, divider=32):
     return (frequency - f_lock.mean()) / (level - v_lock.mean())
 
 
+# phase-error response
+
+def pre_step_drift(edge_times, errors, step_edge, cycles=DRIFT_CYCLES, period=REF_PERIOD):
+    """Least-squares slope of the phase error at the last `cycles` + 1 reference edges before the
+    stepped edge (s a cycle)."""
+    times = np.asarray(edge_times, dtype=float)
+    errors = np.asarray(errors, dtype=float)
+    if times.ndim != 1 or times.shape != errors.shape:
+        fail(f"edge times and phase errors differ in shape: {times.shape} and {errors.shape}")
+    if not (np.all(np.isfinite(times)) and np.all(np.isfinite(errors)) and np.isfinite(step_edge)):
+        fail("nan or inf in the phase error before the step")
+    before = times < step_edge - period / 2
+    times, errors = times[before][-(cycles + 1):], errors[before][-(cycles + 1):]
+    if len(times) < cycles + 1:
+        fail(f"{len(times)} reference edges before the step, {cycles + 1} needed for the drift")
+    gaps = np.diff(np.append(times, step_edge))
+    if np.any(np.abs(gaps - period) > period / 10):
+        fail(f"the edges before the step are not a period apart: gaps {np.round(gaps * 1e9, 3)} ns")
+    return float(np.polyfit(np.arange(cycles + 1), errors, 1)[0])
+
+
+def phase_agreement(transistor, model, step):
+    """Largest difference of two phase-error responses to the same reference step, each less its
+    error in lock, in percent of the step."""
+    transistor = np.asarray(transistor, dtype=float)
+    model = np.asarray(model, dtype=float)
+    if transistor.ndim != 1 or transistor.shape != model.shape:
+        fail(f"phase responses differ in shape: {transistor.shape} and {model.shape}")
+    if len(transistor) < 2:
+        fail("a phase response needs at least two samples")
+    if not (np.all(np.isfinite(transistor)) and np.all(np.isfinite(model))):
+        fail("nan or inf in a phase response")
+    if not abs(step) > 0:
+        fail(f"the step is {step}")
+    return float(100.0 * np.abs(model - transistor).max() / abs(step))
+
+
+def vctrl_per_phase(deviation, response):
+    """vctrl's deviation a quarter period before each edge after the step against the phase error
+    summed over the edges before it, as one least-squares gain through zero (V per s of error held a
+    cycle). It stands for the pump current over the filter's capacitance."""
+    deviation = np.asarray(deviation, dtype=float)
+    response = np.asarray(response, dtype=float)
+    if deviation.ndim != 1 or response.ndim != 1 or len(response) < len(deviation) or len(deviation) < 2:
+        fail(f"{len(deviation)} vctrl samples against {len(response)} phase errors")
+    if not (np.all(np.isfinite(deviation)) and np.all(np.isfinite(response))):
+        fail("nan or inf in a step response")
+    held = np.cumsum(response[:len(deviation)])
+    if not np.dot(held, held) > 0:
+        fail("the phase response is flat")
+    return float(np.dot(deviation, held) / np.dot(held, held))
+
+
+def local_gain_fit(folder, params, band, vctrl, gain):
+    """A copy of the lock-band fit, written to folder/fit.spice, whose curve has the slope `gain`
+    (Hz/V) at vctrl: the centre slope of the curve set to suit, its ends as fitted."""
+    import fit
+    import loopgain
+
+    if "fit_lock_band" not in params or int(params["fit_lock_band"]) != int(band):
+        fail(f"a local gain needs the lock-band fit of band {band}")
+    ratio = params["fit_mid_ratio"]
+    first = loopgain.vco_point(params, band, vctrl)[1]
+    changed = dict(params, fit_mid_ratio=2 * ratio)
+    second = loopgain.vco_point(changed, band, vctrl)[1]
+    # the slope at a given vctrl is linear in the centre slope
+    if not abs(second - first) > 0:
+        fail(f"the fitted curve's slope at {vctrl:.4f} V does not follow its centre slope")
+    changed["fit_mid_ratio"] = ratio + ratio * (gain - first) / (second - first)
+    if not changed["fit_mid_ratio"] > 0:
+        fail(f"no positive centre slope gives {gain * 1e-6:.1f} MHz/V at {vctrl:.4f} V")
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    fit.write_params(folder, changed)
+    return changed
+
+
+def model_pair(folder, vdd, params, band, cycles, name):
+    """The fitted model's response to the step from its own lock point, and the same run unstepped:
+    (stepped result, still result, vctrl)."""
+    vctrl = lock_point(params, vdd)[1]
+    stepped, edges = model_response(folder, vdd, params, band, vctrl, cycles, name)
+    still, still_edges = model_response(folder, vdd, params, band, vctrl, cycles, f"{name}_still", step=0.0)
+    return (stepped, edges), (still, still_edges), vctrl
+
+
+def model_phase(stepped, still, cycles):
+    """The model's phase-error response at the stepped edge and the `cycles` after it."""
+    response = (np.asarray(stepped["phase_error"], dtype=float)[:cycles + 1]
+                - np.asarray(still["phase_error"], dtype=float)[:cycles + 1])
+    if len(response) < cycles + 1:
+        fail(f"the model's phase step gave {len(response)} edges for {cycles} cycles")
+    return response
+
+
+def model_vctrl(pair, cycles):
+    (stepped, edges), (still, still_edges), _ = pair
+    return (step_response(stepped["time"], stepped["vctrl_wave"], edges[:cycles + 1], REF_PERIOD)
+            - step_response(still["time"], still["vctrl_wave"], still_edges[:cycles + 1], REF_PERIOD))
+
+
+def compare(prefix, deviation, response, pair, cycles):
+    """Prints the model's figures against the transistors' responses and returns model_error_pct."""
+    (stepped, _), (still, _), vctrl = pair
+    model = model_vctrl(pair, cycles)
+    phase = model_phase(stepped, still, cycles)
+    print(f"{prefix}vctrl_v = {vctrl:.4f}")
+    print(f"{prefix}vctrl_deviation_max_mv = {np.abs(model).max() * 1e3:.3f}")
+    print(f"{prefix}phase_c1_ps = {phase[1] * 1e12:.2f}")
+    print(f"{prefix}phase_last_ps = {phase[-1] * 1e12:.2f}")
+    transistors, fitted = vctrl_per_phase(deviation, response), vctrl_per_phase(model, phase)
+    print(f"{prefix}vctrl_per_phase_mv_per_ps = {fitted * 1e3 * 1e-12:.4f}")
+    print(f"{prefix}vctrl_per_phase_ratio = {transistors / fitted:.4f}")
+    return response_error(deviation, model), phase_agreement(response, phase, STEP)
+
+
+def twin_part(folder, vdd, band, start, offset):
+    """The ten cycles again from the same start with no step: the run's waves and figures, and CPU."""
+    runner = Runner(folder)
+    return locked_run(runner, vdd, band, start, TEN, "ten_twin", step=0.0, offset=offset), runner.cpu
+
+
+def matched_errors(times, errors, twin_times, twin_errors, tolerance=1e-12):
+    """The twin's phase errors at the same reference edges as the run's."""
+    index = np.clip(np.searchsorted(twin_times, times), 1, len(twin_times) - 1)
+    index = np.where(np.abs(twin_times[index - 1] - times) < np.abs(twin_times[index] - times), index - 1, index)
+    if np.any(np.abs(twin_times[index] - times) > tolerance):
+        fail("the twin run's reference edges before the step differ from the stepped run's")
+    return twin_errors[index]
+
+
+def ending_parts(runs, folder, vdd, params):
+    """runs(folder, vdd, params, started), which puts every part it starts into `started`, so that a
+    failure ends them all before it is raised."""
+    started = []
+    try:
+        runs(folder, vdd, params, started)
+    except BaseException:
+        for part in started:
+            part.stop()
+        raise
+
+
 def settle_bench(folder, vdd, params):
+    ending_parts(settle_runs, folder, vdd, params)
+
+
+def settle_runs(folder, vdd, params, started):
     runner = Runner(folder)
     band, fitted, slope = lock_point(params, vdd)
     print(f"lock_band = {band}")
     print(f"lock_fit_vctrl_v = {fitted:.4f}")
     print(f"lock_slope_mhz_per_v = {slope * 1e-6:.1f}")
 
-    # The settling run and the model's ten cycles run beside the transistors' ten cycles
+    # The settling run and the model on the table's gain run beside the transistors' start, and the
+    # model on the start's local gain beside their ten cycles
     settling = Part(settling_part, folder, vdd, params, band)
-    ten_model = Part(model_response, folder, vdd, params, band, fitted, TEN, "ten_model")
-    try:
-        start = start_in_lock(runner, folder, vdd, band, fitted, slope)
-        waves, ref_edges, edge_times, errors, before, vctrl, _ = locked_run(runner, vdd, band, start, TEN,
-                                                                            "ten_cycles")
-    except ValueError:
-        settling.stop()
-        ten_model.stop()
-        raise
+    table_model = Part(model_pair, folder, vdd, params, band, TEN, "ten_model")
+    static = Part(lock_offset, folder, vdd, fitted)
+    twin = []
+    started.extend([settling, table_model, static])
+    start = start_in_lock(runner, folder, vdd, band, fitted, slope)
+    local_folder = folder / "local_gain"
+    local_params = local_gain_fit(local_folder, params, band, fitted, start[3])
+    local_model = Part(model_pair, local_folder, vdd, local_params, band, TEN, "ten_model")
+    started.append(local_model)
+    offset, cpu = static.result()
+    runner.cpu[OFFSET_FOLDER] = cpu
+    print(f"lock_static_offset_ps = {offset * 1e12:.2f}")
+    step_edge = start[1][-1] - offset + REF_PERIOD - STEP
+
+    # The twin starts at the step, once the drift before it is known
+    def at_step(waves):
+        times, errors = phase_error(waves["time"], waves["v(ref)"], waves["v(fb)"], vdd / 2, vdd / 2)
+        if abs(pre_step_drift(times, errors, step_edge)) > DRIFT_LIMIT:
+            twin.append(Part(twin_part, folder, vdd, band, start, offset))
+            started.append(twin[-1])
+
+    waves, ref_edges, edge_times, errors, before, vctrl, _ = locked_run(runner, vdd, band, start, TEN,
+                                                                        "ten_cycles", at_step=at_step,
+                                                                        offset=offset)
     cpu, _ = settling.result()
     runner.cpu.update(cpu)
-    (result, model_edges), _ = ten_model.result()
+    table_pair, _ = table_model.result()
+    local_pair, _ = local_model.result()
 
     count = edge_count(edges_of(waves, "v(fb)", vdd), ref_edges, TEN)
     print(f"feedback_count = {count}")
@@ -588,10 +792,37 @@ def settle_bench(folder, vdd, params):
     print(f"sign_ok = {correction_sign(deviation, stepped, slope)}")
     for cycle, gain in enumerate(tuning_gains(waves, ref_edges, TEN, vdd), start=1):
         print(f"ten_gain_c{cycle}_mhz_per_v = {gain * 1e-6:.1f}")
+    drift = pre_step_drift(edge_times, errors, ref_edges[0])
+    print(f"start_drift_ps = {drift * 1e12:.3f}")
 
-    model = step_response(result["time"], result["vctrl_wave"], model_edges[:TEN + 1], REF_PERIOD)
-    print(f"model_vctrl_deviation_max_mv = {np.abs(model).max() * 1e3:.3f}")
-    print(f"model_error_pct = {response_error(deviation, model):.2f}")
+    # Both responses less the twin's, or less the error at the last edge before the step
+    if twin:
+        (twin_run, cpu), _ = twin[0].result()
+        runner.cpu.update(cpu)
+        twin_waves, twin_edges, twin_times, twin_errors, twin_before, _, _ = twin_run
+        print("transistor: the drift before the step is over its limit, so the twin run without the step "
+              "is subtracted from the ten cycles", file=sys.stderr)
+        twin_deviation, _, twin_stepped = transistor_figures("twin_", twin_waves, twin_edges, twin_times, twin_errors,
+                                                             twin_before, vdd, slope, TEN)
+        deviation = deviation - twin_deviation
+        response = stepped - twin_stepped
+        early = edge_times < ref_edges[0] - REF_PERIOD / 2
+        compared = errors[early] - matched_errors(edge_times[early], errors[early], twin_times, twin_errors)
+        drift = pre_step_drift(edge_times[early], compared, ref_edges[0])
+    else:
+        response = stepped - before[-1]
+    print(f"twin_subtracted = {int(bool(twin))}")
+    print(f"pre_step_drift_ps = {drift * 1e12:.3f}")
+    print(f"ten_phase_c1_ps = {response[1] * 1e12:.2f}")
+    print(f"ten_phase_last_ps = {response[-1] * 1e12:.2f}")
+    print(f"ten_vctrl_compared_max_mv = {np.abs(deviation).max() * 1e3:.3f}")
+
+    table_error, table_phase = compare("table_model_", deviation, response, table_pair, TEN)
+    print(f"table_model_error_pct = {table_error:.2f}")
+    print(f"table_phase_agreement_pct = {table_phase:.2f}")
+    model_error, phase = compare("model_", deviation, response, local_pair, TEN)
+    print(f"model_error_pct = {model_error:.2f}")
+    print(f"phase_agreement_pct = {phase:.2f}")
     runner.print_cpu()
 
 
@@ -610,6 +841,10 @@ def model_cycles(result, model_edges):
 
 
 def loop_bench(folder, vdd, params):
+    ending_parts(loop_runs, folder, vdd, params)
+
+
+def loop_runs(folder, vdd, params, started):
     runner = Runner(folder)
     band, fitted, slope = lock_point(params, vdd)
     print(f"lock_band = {band}")
@@ -618,18 +853,25 @@ def loop_bench(folder, vdd, params):
 
     # the model's step response runs beside the chain passes
     model_run = Part(model_response, folder, vdd, params, band, fitted, MODEL_CYCLES, "loop_model")
-    try:
-        start = start_in_lock(runner, folder, vdd, band, fitted, slope)
-    except ValueError:
-        model_run.stop()
-        raise
+    static = Part(lock_offset, folder, vdd, fitted)
+    started.extend([model_run, static])
+    start = start_in_lock(runner, folder, vdd, band, fitted, slope)
+    offset, cpu = static.result()
+    runner.cpu[OFFSET_FOLDER] = cpu
+    print(f"lock_static_offset_ps = {offset * 1e12:.2f}")
     (result, model_edges), _ = model_run.result()
     cycles = model_cycles(result, model_edges)
     print(f"loop_model_cycles = {cycles}")
 
+    # the model on the start's local gain runs beside the locked run
+    local_folder = folder / "local_gain"
+    local_params = local_gain_fit(local_folder, params, band, fitted, start[3])
+    local_model = Part(model_pair, local_folder, vdd, local_params, band, MODEL_CYCLES, "loop_model")
+    started.append(local_model)
     waves, ref_edges, edge_times, errors, before, vctrl, cycles = locked_run(
-        runner, vdd, band, start, cycles, "loop",
+        runner, vdd, band, start, cycles, "loop", offset=offset,
         more_cycles=lambda waves, first_edge: still_settling(waves, first_edge, vdd))
+    local_pair, _ = local_model.result()
     print(f"loop_cycles = {cycles}")
     time, ref, fb, vctrl_wave = waves["time"], waves["v(ref)"], waves["v(fb)"], waves["v(vctrl)"]
     half = vdd / 2
@@ -649,7 +891,15 @@ def loop_bench(folder, vdd, params):
     print(f"vctrl_final_v = {vctrl_wave[time >= window_start].mean():.4f}")
     print(f"power_mw = {supply_power(time, waves['i(vvdd)'], vdd, window_start, ref_edges[cycles]) * 1e3:.3f}")
 
-    model = step_response(result["time"], result["vctrl_wave"], model_edges[:cycles + 1], REF_PERIOD)
-    print(f"model_vctrl_deviation_max_mv = {np.abs(model).max() * 1e3:.3f}")
-    print(f"model_error_pct = {response_error(deviation, model):.2f}")
+    drift = pre_step_drift(edge_times, errors, ref_edges[0])
+    print(f"pre_step_drift_ps = {drift * 1e12:.3f}")
+    response = stepped - before[-1]
+    print(f"loop_phase_c1_ps = {response[1] * 1e12:.2f}")
+
+    table = step_response(result["time"], result["vctrl_wave"], model_edges[:cycles + 1], REF_PERIOD)
+    print(f"table_model_vctrl_deviation_max_mv = {np.abs(table).max() * 1e3:.3f}")
+    print(f"table_model_error_pct = {response_error(deviation, table):.2f}")
+    model_error, phase = compare("model_", deviation, response, local_pair, cycles)
+    print(f"model_error_pct = {model_error:.2f}")
+    print(f"phase_agreement_pct = {phase:.2f}")
     runner.print_cpu()

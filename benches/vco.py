@@ -63,8 +63,7 @@ HOLD_GAP = 20e-9
 HOLD_LIMIT = 0.005
 HOLD_TRIES = 10
 
-# vco_settled_nodes
-SETTLE_STOP = 160e-9
+# vco_settled_nodes: the frequency judged on two windows, the nodes averaged over the end
 SETTLE_WINDOW = 8e-9
 SETTLE_AVERAGE = 5e-9
 
@@ -88,6 +87,15 @@ SWING_TOLERANCE = 0.1
 SWING_FINAL_SPAN = 20e-9
 SWING_HOLD = 40e-9
 SWING_CREEP = SWING_TOLERANCE / 4
+
+# Settled state from enable: from STATE_FLOOR on every STATE_PAUSE until the swing holds and the
+# centre tap moves less than CTAP_CREEP between two CTAP_WINDOW windows, STATE_CEILING at most. The
+# common-mode loop settles with about 30 ns after the tank starts.
+STATE_FLOOR = 120e-9
+STATE_PAUSE = 20e-9
+STATE_CEILING = 400e-9
+CTAP_WINDOW = 10e-9
+CTAP_CREEP = 1e-3
 
 def env(name):
     value = os.environ.get(name)
@@ -524,16 +532,19 @@ def dwell_in_bands(run, vdd, sequence, files, shift=0.0, hold=()):
     return results
 
 
-def step_bands(folder, vdd, control, sequence, files, q=Q_NOMINAL, hold=()):
-    """One stepped run at one control through the bands of sequence, in its own folder; an aborted
-    run is repeated on a grid shifted by 0.1 and then 4 ns."""
+def step_bands(folder, vdd, control, sequence, files, q=Q_NOMINAL, hold=(), presets=None):
+    """One stepped run at one control through the bands of sequence, in its own folder, from the
+    slow nodes' presets (enable_presets); an aborted run is repeated on a grid shifted by 0.1 and
+    then 4 ns."""
+    if presets is None or set(presets) != set(PRESETS):
+        raise ValueError(f"a stepped run needs presets of {', '.join(PRESETS)} from a run from enable")
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     write_setup(folder)
     label = f"the bands at {control:.3f} V"
     for attempt, shift in enumerate((0.0,) + ABORT_SHIFTS):
         ceiling = run_ceiling(len(sequence), shift, len(set(hold) & set(sequence)))
-        (folder / "bands.spice").write_text(bands_control(vdd, control, sequence[0], rough_presets(vdd), q,
+        (folder / "bands.spice").write_text(bands_control(vdd, control, sequence[0], presets, q,
                                                           LEAD_DWELL + shift, ceiling))
         for band in sequence:
             (folder / files[band]).unlink(missing_ok=True)
@@ -561,23 +572,27 @@ def stepped_runs(sequence):
     return runs
 
 
-def measure_bands(folder, vdd, bands, controls, q=Q_NOMINAL, hold=()):
+def measure_bands(folder, vdd, bands, controls, q=Q_NOMINAL, hold=(), presets=None):
     """Frequency (Hz), early-late drift (Hz), swing (V) and the dwell's extensions of every band at
     every control, in stepped runs through the bands in the order given (stepped_runs). Band NN's
-    judged span at control K is left in folder/bNN_cK.txt."""
+    judged span at control K is left in folder/bNN_cK.txt. Without presets, a start-up from enable
+    in folder/preset gives them first."""
     folder = Path(folder)
     bands, controls = list(bands), list(controls)
     if len(set(bands)) != len(bands):
         raise ValueError(f"bands {bands} repeat")
     for band in bands:
         band_levels(band, 1.0)
+    if presets is None:
+        presets, _ = enable_presets(folder / "preset", vdd)
     jobs = [(index, part, sequence) for index in range(len(controls))
             for part, sequence in enumerate(stepped_runs(bands))]
 
     def run(job):
         index, part, sequence = job
         files = {band: f"../b{band:02d}_c{index}.txt" for band in sequence}
-        return index, step_bands(folder / f"c{index}_r{part}", vdd, controls[index], sequence, files, q, hold)
+        return index, step_bands(folder / f"c{index}_r{part}", vdd, controls[index], sequence, files, q, hold,
+                                 presets)
 
     with ThreadPoolExecutor(max_workers=workers(len(jobs))) as pool:
         results = list(pool.map(run, jobs))
@@ -596,34 +611,29 @@ def measure_bands(folder, vdd, bands, controls, q=Q_NOMINAL, hold=()):
     return freq, drift, swing, extensions
 
 
-def vco_table(folder, vdd, controls, bands=range(BANDS), name="vco_table"):
+def vco_table(folder, vdd, controls, bands=range(BANDS), name="vco_table", presets=None):
     """VCO frequency (Hz, at the taps) of each band at each control voltage, rows in the order of
     bands. The runs step up through the bands, so that no step releases the bank's unit of 8 and
-    only the step from band 7 to 8, where the runs are cut, would release the unit of 4."""
+    only the step from band 7 to 8, where the runs are cut, would release the unit of 4. Without
+    presets (enable_presets), the table takes its own from a start-up from enable."""
     bands = list(bands)
     sequence = sorted(bands)
-    freq, _, _, _ = measure_bands(Path(folder) / name, vdd, sequence, controls)
+    freq, _, _, _ = measure_bands(Path(folder) / name, vdd, sequence, controls, presets=presets)
     return freq[[sequence.index(band) for band in bands]]
 
 
 # settled state for a preset of the whole loop
 
 def vco_settled_nodes(folder, vdd, band, vctrl):
-    """Settled voltages of the slow nodes inside the vco instance, and the settled frequency."""
+    """Settled voltages of the slow nodes inside the vco instance and the settled frequency, at the
+    end of a start-up from enable that runs until the swing, the centre tap and the frequency hold."""
     folder = Path(folder) / "vco_settled"
-    point = make_point(f"settle_b{band:02d}", band, vctrl, 2, SETTLE_STOP, values=rough_presets(vdd),
-                       window=SETTLE_WINDOW)
-    point["nodes"] = 1
-    waves = run_points(folder, vdd, [point], "settle")
-    f_early, f_late, _ = early_late(waves[point["name"]], f"band {band} at {vctrl:.3f} V")
-    if abs(f_late - f_early) > DRIFT_LIMIT:
-        raise ValueError(f"band {band} at {vctrl:.3f} V still moves {abs(f_late - f_early) / 1e6:.3f} MHz "
-                         f"after {SETTLE_STOP * 1e9:.0f} ns")
-    record = read_wrdata(folder / f"{point['name']}_nodes.txt")
+    waves = settled_state(folder, vdd, band, vctrl, Q_NOMINAL, SLOW_NODES, frequency=True)
+    _, f_late, _ = early_late(end_span(waves, 2 * SETTLE_WINDOW), f"band {band} at {vctrl:.3f} V")
     nodes = {}
-    for column in record:
-        if column.startswith("v(xvco.") and column.endswith(")"):
-            nodes[column[len("v(xvco."):-1]] = end_average(record, column, SETTLE_AVERAGE)
+    for column in waves:
+        if column in SLOW_NODES:
+            nodes[column[len("v(xvco."):-1]] = end_average(waves, column, SETTLE_AVERAGE)
     if "ctap" not in nodes or "xcore.vgb" not in nodes:
         raise ValueError(f"settled nodes missing from {folder}")
     return nodes, f_late
@@ -691,25 +701,27 @@ def enable_run(folder, deck, name, vectors, judge, floor, pause, ceiling, finish
 STARTUP_VECTORS = ["v(tap_p)", "v(tap_n)", "v(xvco.ctap)", "v(ib_vco)"]
 
 
-def startup_run(folder, vdd, band, control, q, judge, floor, pause, ceiling, name="startup"):
-    """Start-up deck from enable at one band and control until judge holds: (waves, value). The
-    whole record is left in startup.txt."""
+def startup_run(folder, vdd, band, control, q, judge, floor, pause, ceiling, name="startup",
+                vectors=STARTUP_VECTORS, keep=True):
+    """Start-up deck from enable at one band and control until judge holds: (waves, value). With
+    keep, the whole record is left in startup.txt."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     write_setup(folder)
     levels = band_levels(band, vdd)
+    vectors = list(vectors)
     lines = [".param " + " ".join(f"band{bit}={levels[bit]:g}" for bit in range(4))
              + f" control={control:.5f} qcoil={q:g}",
              ".control",
              f"set startup_step = {STEP:g}",
              f"set startup_stop = {ceiling:.12e}",
-             f"set startup_vectors = ( {' '.join(STARTUP_VECTORS)} )"]
+             f"set startup_vectors = ( {' '.join(vectors)} )"]
     if floor < ceiling:
         lines.append(pause_at(floor))
     (folder / "startup.spice").write_text("\n".join(lines + [".endc"]) + "\n")
     (folder / "startup.txt").unlink(missing_ok=True)
-    return enable_run(folder, STARTUP_DECK, name, STARTUP_VECTORS, judge, floor, pause, ceiling,
-                      "wrdata startup.txt $startup_vectors\n")
+    return enable_run(folder, STARTUP_DECK, name, vectors, judge, floor, pause, ceiling,
+                      "wrdata startup.txt $startup_vectors\n" if keep else "")
 
 
 class Unsettled(ValueError):
@@ -839,6 +851,136 @@ def startup_case(folder, vdd, band, control, q, stop=SWING_STOP):
     return 1, seconds, final
 
 
+# settled state from enable, the source of every preset
+
+STATE_VECTORS = ["v(tap_p)", "v(tap_n)", "v(xvco.xcore.sense)", "v(xvco.xcore.ref)"]
+
+
+def end_span(waves, span):
+    t = waves["time"]
+    chosen = t >= t[-1] - span
+    return {name: values[chosen] for name, values in waves.items()}
+
+
+def ctap_creep(waves, window=CTAP_WINDOW):
+    """Centre tap's move between the last two windows of the record (V)."""
+    t, ctap = waves["time"], waves["v(xvco.ctap)"]
+    last = ctap[t >= t[-1] - window]
+    before = ctap[(t >= t[-1] - 2 * window) & (t < t[-1] - window)]
+    if len(last) == 0 or len(before) == 0:
+        raise ValueError(f"the record is shorter than two {window * 1e9:.0f} ns windows")
+    return float(last.mean() - before.mean())
+
+
+def state_judge(waves, last, frequency=False):
+    """The settled-state rule on the record so far: (seconds to the swing, final swing) once the swing
+    holds (swing_start) and the centre tap moves less than CTAP_CREEP between its last two windows,
+    and with frequency once the frequency too moves less than the drift limit between its last two
+    SETTLE_WINDOW windows; (None, final swing) at the ceiling; None to run on."""
+    seconds, final = swing_start(waves)
+    held = seconds is not None and abs(ctap_creep(waves)) <= CTAP_CREEP
+    if held and frequency:
+        f_early, f_late, _ = early_late(end_span(waves, 2 * SETTLE_WINDOW), "the settled state")
+        held = abs(f_late - f_early) <= DRIFT_LIMIT
+    if held:
+        return seconds, final
+    return (None, final) if last else None
+
+
+def centre_tap_error(waves, span=CTAP_WINDOW):
+    """Centre tap, its target and the error (V) over the record's last span. The target is the centre
+    tap at which the sense divider meets the reference: the reference times the centre tap over the
+    sense node, each averaged over the span."""
+    needed = ("v(xvco.ctap)", "v(xvco.xcore.sense)", "v(xvco.xcore.ref)")
+    missing = [name for name in needed if name not in waves]
+    if missing:
+        raise ValueError(f"the record has no {', '.join(missing)}")
+    t = waves["time"]
+    chosen = t >= t[-1] - span
+    ctap, sense, ref = (float(waves[name][chosen].mean()) for name in needed)
+    if not np.isfinite([ctap, sense, ref]).all() or not sense > 0.05 * ctap > 0:
+        raise ValueError(f"no centre tap to judge: ctap {ctap:.4f} V, sense {sense:.4f} V, ref {ref:.4f} V")
+    target = ref * ctap / sense
+    return ctap, target, ctap - target
+
+
+def settled_state(folder, vdd, band=STARTUP_BAND, control=None, q=Q_NOMINAL, nodes=PRESETS.values(),
+                  frequency=False):
+    """Start-up from enable that runs until state_judge holds: the record of the taps, the centre
+    tap's sense and reference nodes and nodes. Fails if it does not hold by STATE_CEILING."""
+    if control is None:
+        control = window(vdd)[1]
+    vectors = STATE_VECTORS + [node for node in nodes if node not in STATE_VECTORS]
+    if "v(xvco.ctap)" not in vectors:
+        vectors.append("v(xvco.ctap)")
+
+    def judge(waves, last):
+        return state_judge(waves, last, frequency)
+
+    waves, (seconds, swing) = startup_run(folder, vdd, band, control, q, judge, STATE_FLOOR, STATE_PAUSE,
+                                          STATE_CEILING, "state", vectors=vectors, keep=False)
+    if seconds is None:
+        raise ValueError(f"band {band} at {control:.3f} V from enable: the swing ({swing:.3f} V) and the centre "
+                         f"tap ({1e3 * ctap_creep(waves):+.2f} mV in {CTAP_WINDOW * 1e9:.0f} ns) do not hold "
+                         f"by {STATE_CEILING * 1e9:.0f} ns")
+    return waves
+
+
+def state_figures(waves, label):
+    """Presets of the slow nodes from the settled end of a start-up record, and its figures: centre
+    tap, its target and error, frequency and swing at the end, and the run's length."""
+    ctap, target, error = centre_tap_error(waves)
+    _, frequency, _ = early_late(end_span(waves, SWING_FINAL_SPAN), label)
+    figures = {"ctap_v": ctap, "ctap_target_v": target, "ctap_error_mv": 1e3 * error,
+               "state_mhz": frequency / 1e6, "state_swing_v": final_swing(waves),
+               "state_ns": float(waves["time"][-1]) * 1e9}
+    return end_state(waves), figures
+
+
+def enable_presets(folder, vdd, band=STARTUP_BAND, control=None, q=Q_NOMINAL):
+    """Presets from the settled end of a start-up from enable in folder, and its figures
+    (state_figures)."""
+    waves = settled_state(folder, vdd, band, control, q)
+    return state_figures(waves, f"band {band} from enable")
+
+
+def startup_state(folder, vdd, band, control, q):
+    """Tank start from enable at one band and control, as startup_case, that runs on until the centre
+    tap holds too: (ok, seconds, final swing, presets, figures), the presets and figures those of
+    state_figures. A tank that starts but whose centre tap does not hold by the ceiling fails."""
+    vectors = STATE_VECTORS + [node for node in PRESETS.values() if node not in STATE_VECTORS]
+    waves, (seconds, final) = startup_run(folder, vdd, band, control, q, state_judge, SWING_FLOOR,
+                                          SWING_PAUSE, STATE_CEILING, f"startup_b{band:02d}", vectors=vectors,
+                                          keep=False)
+    if seconds is None:
+        seconds, final = swing_start(waves)
+        if seconds is None:
+            return 0, float("nan"), final, None, {}
+        raise ValueError(f"band {band} at {control:.3f} V from enable: the centre tap still moves "
+                         f"{1e3 * ctap_creep(waves):+.2f} mV in {CTAP_WINDOW * 1e9:.0f} ns at "
+                         f"{STATE_CEILING * 1e9:.0f} ns")
+    presets, figures = state_figures(waves, f"band {band} from enable")
+    return 1, seconds, final, presets, figures
+
+
+def table_ctap_offset(folder, files, ctap):
+    """Largest offset (V, signed) of the centre tap's mean over each judged span in files from ctap."""
+    worst = 0.0
+    for name in files:
+        path = Path(folder) / name
+        if not path.exists():
+            raise ValueError(f"no judged span {path}")
+        waves = read_wrdata(path)
+        if "v(xvco.ctap)" not in waves or len(waves["time"]) == 0:
+            raise ValueError(f"{path} has no centre tap")
+        offset = float(waves["v(xvco.ctap)"].mean()) - ctap
+        if not np.isfinite(offset):
+            raise ValueError(f"{path} gives no centre tap")
+        if abs(offset) > abs(worst):
+            worst = offset
+    return worst
+
+
 # bench
 
 def tuning_figures(freq, controls, swing):
@@ -886,26 +1028,32 @@ def main():
     folder = Path(env("SIGNOFF_DIR"))
     vdd = float(env("SIGNOFF_VDD"))
     folder.mkdir(parents=True, exist_ok=True)
-
     low, centre, top = window(vdd)
+
+    # Start-up from enable with Q at its low end: the highest band at the window bottom (least gm
+    # margin) and band 0 at the window top (largest swing). The second runs on until the centre tap
+    # holds, and its end state gives the table's presets.
+    cases = (("startup", BANDS - 1, low), ("startup_b0", 0, top))
+    jobs = [(startup_case, (folder / "startup", vdd, BANDS - 1, low, Q_STARTUP)),
+            (startup_state, (folder / "startup_b0", vdd, 0, top, Q_STARTUP))]
+    with ThreadPoolExecutor(max_workers=workers(len(jobs))) as pool:
+        futures = [pool.submit(function, *arguments) for function, arguments in jobs]
+        outcomes = [future.result() for future in futures]
+    *_, presets, state = outcomes[1]
+    if presets is None:
+        raise ValueError("band 0 does not start from enable at the window top, so the table has no presets")
+
     controls = [low, low + KVCO_STEP, centre - KVCO_STEP / 2, centre + KVCO_STEP / 2,
                 top - KVCO_STEP, top]
-    freq, drift, swing, extensions = measure_bands(folder, vdd, range(BANDS), controls)
+    freq, drift, swing, extensions = measure_bands(folder, vdd, range(BANDS), controls, presets=presets)
     figures = tuning_figures(freq, controls, swing)
     figures["drift_max_mhz"] = np.abs(drift).max() / 1e6
     figures["dwell_extensions"] = int(extensions.sum())
 
-    # start-up from enable with Q at its low end: the highest band at the window
-    # bottom (least gm margin) and band 0 at the window top (largest swing)
-    cases = (("startup", BANDS - 1, low), ("startup_b0", 0, top))
-
-    def case(entry):
-        name, band, control = entry
-        return startup_case(folder / name, vdd, band, control, Q_STARTUP)
-
-    with ThreadPoolExecutor(max_workers=workers(len(cases))) as pool:
-        outcomes = list(pool.map(case, cases))
-    for (name, _, _), (ok, seconds, final) in zip(cases, outcomes):
+    figures.update(state)
+    spans = [f"b{band:02d}_c{index}.txt" for band in range(BANDS) for index in range(len(controls))]
+    figures["table_ctap_offset_mv"] = 1e3 * table_ctap_offset(folder, spans, state["ctap_v"])
+    for (name, _, _), (ok, seconds, final, *_) in zip(cases, outcomes):
         figures[f"{name}_ok"] = ok
         figures[f"{name}_swing_v"] = final
         if ok:

@@ -9,14 +9,15 @@ HERE = Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE))
 
 from parts import children_cpu, workers  # noqa: E402
-from vco import BANDS, Q_STARTUP, env, measure_bands, startup_case, window  # noqa: E402
+from vco import BANDS, Q_STARTUP, env, measure_bands, startup_state, window  # noqa: E402
 
 
-def tuning_point(folder, vdd, band, neighbour, control):
+def tuning_point(folder, vdd, band, neighbour, control, presets):
     """Frequency (Hz) and swing (V) of one tuning point, reached from the settled
     neighbouring band at the same control, as in the tuning table's stepped run, with the band held
     until its swing has settled too."""
-    freq, _, swing, extensions = measure_bands(folder, vdd, [neighbour, band], [control], hold=[band])
+    freq, _, swing, extensions = measure_bands(folder, vdd, [neighbour, band], [control], hold=[band],
+                                               presets=presets)
     return freq[1, 0], swing[1, 0], int(extensions.sum())
 
 
@@ -26,14 +27,17 @@ def main():
     folder.mkdir(parents=True, exist_ok=True)
     low, _, top = window(vdd)
 
-    # both range points and the start-up from enable with Q at its low end, at once
-    runs = [(tuning_point, (folder / "range_low", vdd, BANDS - 1, BANDS - 2, low)),
-            (tuning_point, (folder / "range_high", vdd, 0, 1, top)),
-            (startup_case, (folder / "startup", vdd, BANDS - 1, low, Q_STARTUP))]
+    # The start-up from enable with Q at its low end runs on until the centre tap holds, and its end
+    # state gives both range points their presets.
+    ok, seconds, swing, presets, state = startup_state(folder / "startup", vdd, BANDS - 1, low, Q_STARTUP)
+    if presets is None:
+        raise ValueError("band 15 does not start from enable at the window bottom, so the range points have "
+                         "no presets")
+    runs = [(folder / "range_low", vdd, BANDS - 1, BANDS - 2, low, presets),
+            (folder / "range_high", vdd, 0, 1, top, presets)]
     with ThreadPoolExecutor(max_workers=workers(len(runs))) as pool:
-        futures = [pool.submit(function, *arguments) for function, arguments in runs]
-        (fmin, swing_low, extensions_low), (fmax, swing_high, extensions_high), (ok, seconds, swing) = \
-            [future.result() for future in futures]
+        (fmin, swing_low, extensions_low), (fmax, swing_high, extensions_high) = \
+            [future.result() for future in [pool.submit(tuning_point, *arguments) for arguments in runs]]
 
     figures = {
         "fmin_ghz": fmin / 1e9,
@@ -45,6 +49,7 @@ def main():
         "dwell_extensions": extensions_low + extensions_high,
         "startup_ok": ok,
         "startup_swing_v": swing,
+        **state,
     }
     if ok:
         figures["startup_ns"] = seconds * 1e9

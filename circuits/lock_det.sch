@@ -10,6 +10,7 @@ T {feedback delay, equal} -60 250 0 0 0.2 0.2 {}
 T {up still high: feedback late} -60 450 0 0 0.2 0.2 {}
 T {dn still high: feedback early} 340 450 0 0 0.2 0.2 {}
 T {neither side late} 740 450 0 0 0.2 0.2 {}
+T {renewed on the reference's falling edge, half a period from each clk_cfg edge} 340 650 0 0 0.2 0.2 {}
 T {wire estimate} 1220 40 0 0 0.2 0.2 {}
 T {wire estimate} 1220 240 0 0 0.2 0.2 {}
 C {devices/ipin.sym} -400 -300 0 0 {name=p1 lab=ref}
@@ -48,10 +49,17 @@ C {devices/lab_pin.sym} 490 390 0 1 {name=l18 sig_type=std_logic lab=early}
 C {sky130_stdcells/nor2_1.sym} 800 400 0 0 {name=x9 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
 C {devices/lab_pin.sym} 740 380 0 0 {name=l19 sig_type=std_logic lab=late}
 C {devices/lab_pin.sym} 740 420 0 0 {name=l20 sig_type=std_logic lab=early}
-C {devices/lab_pin.sym} 860 400 0 1 {name=l21 sig_type=std_logic lab=phase_ok}
+C {devices/lab_pin.sym} 860 400 0 1 {name=l21 sig_type=std_logic lab=ok_next}
 C {devices/capa.sym} 1200 0 0 0 {name=Cw1 m=1 value=2f footprint=1206 device="ceramic capacitor"}
 C {devices/lab_pin.sym} 1200 -30 0 0 {name=l22 sig_type=std_logic lab=sample_up}
 C {devices/lab_pin.sym} 1200 30 0 0 {name=l23 sig_type=std_logic lab=vss}
 C {devices/capa.sym} 1200 200 0 0 {name=Cw2 m=1 value=2f footprint=1206 device="ceramic capacitor"}
 C {devices/lab_pin.sym} 1200 170 0 0 {name=l24 sig_type=std_logic lab=sample_dn}
 C {devices/lab_pin.sym} 1200 230 0 0 {name=l25 sig_type=std_logic lab=vss}
+C {sky130_stdcells/inv_1.sym} 0 600 0 0 {name=x10 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+C {devices/lab_pin.sym} -40 600 0 0 {name=l26 sig_type=std_logic lab=ref}
+C {devices/lab_pin.sym} 40 600 0 1 {name=l27 sig_type=std_logic lab=ref_b}
+C {sky130_stdcells/dfxtp_1.sym} 400 600 0 0 {name=x11 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+C {devices/lab_pin.sym} 310 590 0 0 {name=l28 sig_type=std_logic lab=ref_b}
+C {devices/lab_pin.sym} 310 610 0 0 {name=l29 sig_type=std_logic lab=ok_next}
+C {devices/lab_pin.sym} 490 590 0 1 {name=l30 sig_type=std_logic lab=phase_ok}

@@ -21,15 +21,15 @@ T {cross coupling, 7x gate C} 590 -160 0 0 0.2 0.2 {}
 T {cross coupling, 7x gate C} 850 -160 0 0 0.2 0.2 {}
 T {gate bias feed} 1110 -160 0 0 0.2 0.2 {}
 T {gate bias feed} 1370 -160 0 0 0.2 0.2 {}
-T {ctap divider, 1/3} 1630 -160 0 0 0.2 0.2 {}
-T {ctap divider, 1/3} 330 40 0 0 0.2 0.2 {}
+T {ctap divider, 1/2} 1630 -160 0 0 0.2 0.2 {}
+T {ctap divider, 1/2} 330 40 0 0 0.2 0.2 {}
 T {second harmonic filter} 590 40 0 0 0.2 0.2 {}
 T {reference, 1.0 V at ctap} 850 40 0 0 0.2 0.2 {}
 T {reference, 1.0 V at ctap} 1110 40 0 0 0.2 0.2 {}
 T {reference filter} 1370 40 0 0 0.2 0.2 {}
-T {OTA tail, 3x the reference} 1640 40 0 0 0.2 0.2 {}
-T {OTA input, wide for gm} 340 240 0 0 0.2 0.2 {}
-T {OTA input, wide for gm} 600 240 0 0 0.2 0.2 {}
+T {OTA tail, lvt, 1.25x the reference} 1640 40 0 0 0.2 0.2 {}
+T {OTA input, lvt, L 1 for gain} 340 240 0 0 0.2 0.2 {}
+T {OTA input, lvt, L 1 for gain} 600 240 0 0 0.2 0.2 {}
 T {OTA load} 860 240 0 0 0.2 0.2 {}
 T {OTA load} 1120 240 0 0 0.2 0.2 {}
 T {loop compensation} 1370 240 0 0 0.2 0.2 {}
@@ -160,7 +160,7 @@ C {devices/lab_pin.sym} 1340 -170 0 0 {name=l60 sig_type=std_logic lab=gate_n}
 C {devices/lab_pin.sym} 1320 -200 0 0 {name=l61 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 1600 -200 0 0 {name=R4
 W=0.35
-L=99.54
+L=74.4
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -169,7 +169,7 @@ C {devices/lab_pin.sym} 1600 -170 0 0 {name=l63 sig_type=std_logic lab=sense}
 C {devices/lab_pin.sym} 1580 -200 0 0 {name=l64 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 300 0 0 0 {name=R5
 W=0.35
-L=49.29
+L=74.4
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -181,7 +181,7 @@ C {devices/lab_pin.sym} 560 -30 0 0 {name=l68 sig_type=std_logic lab=sense}
 C {devices/lab_pin.sym} 560 30 0 0 {name=l69 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 820 0 0 0 {name=R6
 W=0.35
-L=220.14
+L=196.16
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -190,7 +190,7 @@ C {devices/lab_pin.sym} 820 30 0 0 {name=l71 sig_type=std_logic lab=ref}
 C {devices/lab_pin.sym} 800 0 0 0 {name=l72 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 1080 0 0 0 {name=R7
 W=0.35
-L=49.29
+L=74.85
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -200,19 +200,19 @@ C {devices/lab_pin.sym} 1060 0 0 0 {name=l75 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1340 0 0 0 {name=C4 model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1340 -30 0 0 {name=l76 sig_type=std_logic lab=ref}
 C {devices/lab_pin.sym} 1340 30 0 0 {name=l77 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 0 0 0 {name=M13 W=72 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 0 0 0 {name=M13 W=30 L=0.5 nf=5 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 1620 30 0 0 {name=l78 sig_type=std_logic lab=otas}
 C {devices/lab_pin.sym} 1580 0 0 0 {name=l79 sig_type=std_logic lab=pbias}
 C {devices/lab_pin.sym} 1620 -30 0 0 {name=l80 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1620 0 0 0 {name=l81 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 300 200 0 0 {name=M14 W=80 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 200 0 0 {name=M14 W=80 L=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 320 230 0 0 {name=l82 sig_type=std_logic lab=ota_d}
 C {devices/lab_pin.sym} 280 200 0 0 {name=l83 sig_type=std_logic lab=sense}
 C {devices/lab_pin.sym} 320 170 0 0 {name=l84 sig_type=std_logic lab=otas}
 C {devices/lab_pin.sym} 320 200 0 0 {name=l85 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 560 200 0 0 {name=M15 W=80 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 560 200 0 0 {name=M15 W=80 L=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 580 230 0 0 {name=l86 sig_type=std_logic lab=vgb}
 C {devices/lab_pin.sym} 540 200 0 0 {name=l87 sig_type=std_logic lab=ref}
@@ -489,3 +489,7 @@ mult=1}
 C {devices/lab_pin.sym} 820 1570 0 0 {name=l207 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 820 1630 0 0 {name=l208 sig_type=std_logic lab=vpre}
 C {devices/lab_pin.sym} 800 1600 0 0 {name=l209 sig_type=std_logic lab=vss}
+T {flattens the sense divider, as C3 and the OTA gate} 1110 1640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1080 1600 0 0 {name=C16 model=cap_mim_m3_1 W=14 L=14 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1080 1570 0 0 {name=l210 sig_type=std_logic lab=ctap}
+C {devices/lab_pin.sym} 1080 1630 0 0 {name=l211 sig_type=std_logic lab=sense}

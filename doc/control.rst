@@ -57,13 +57,24 @@ keeps whichever of the two counts is nearer 256, so the search takes 5 counts (9
 even band 15 is fast. For example, with the target between band 5 (count 258.3) and band 6 (count
 255.4), the decisions try bands 8, 4, 6 and 5, keep 5, count band 6 and keep it.
 
+The last step can go back to the band counted before, so the band may change right after the last
+count. The chosen band then settles under the clamp for another 16 cycles (205 ns) before ACQUIRE,
+so that the clamp's release is the only event there.
+
 ACQUIRE releases the clamp and declares lock after 256 reference cycles of ``phase_ok`` in a row.
 ``phase_ok`` is renewed once a reference cycle and ``clk_cfg`` is half the reference, so it is
-sampled on both edges of ``clk_cfg``. The window flags move no band before the timeout of 313
-cycles (4 us), because the first pump pulses after the release can push ``vctrl`` past a window
-end while the band is right. At the timeout a flag chooses the direction of one band step
-(``vc_high`` steps to the faster band, ``vc_low`` to the slower), and the timer starts once more.
-A second timeout raises ``lol``.
+sampled on both edges of ``clk_cfg``. ``clk_cfg`` toggles on the reference's rising edge, and the
+lock detector renews ``phase_ok`` from a flop clocked on the falling edge, so each change comes
+about half a reference period (3.2 ns) from the nearer ``clk_cfg`` edge and every edge takes one
+renewal. The ``clk_cfg`` edge at a rising reference edge therefore takes the phase comparison of
+the cycle before. At tt the schematic gives ``clk_cfg`` 366 ps after the rising edge and
+``phase_ok`` 222 ps after the falling edge, 3.04 ns from the nearer ``clk_cfg`` edge, and the
+model uses the same two delays (pump and lock detector runs record, lock detector run 17).
+
+The window flags move no band before the timeout of 313 cycles (4 us), because the first pump
+pulses after the release can push ``vctrl`` past a window end while the band is right. At the
+timeout a flag chooses the direction of one band step (``vc_high`` steps to the faster band,
+``vc_low`` to the slower), and the timer starts once more. A second timeout raises ``lol``.
 
 Lock is also held off while either flag is high. A loop can settle with ``vctrl`` outside the
 window, and RUN would drop such a lock at once and relock into the same band, so the lock waits
@@ -91,7 +102,7 @@ with the code frozen and the detector's XOR core off (``en_det`` low).
    * - 1
      - SEARCH
      - as BIAS, band under test
-     - 5 counts (4 when band 15 is still fast)
+     - 5 counts (4 when band 15 is still fast) and 16 cycles for the chosen band
    * - 2
      - ACQUIRE
      - clamp off
@@ -100,7 +111,7 @@ with the code frozen and the detector's XOR core off (``en_det`` low).
    * - 3
      - CAL
      - ``en_det``, ``det_chop``, ``cmp_az`` and ``cmp_clk`` driven by the calibration
-     - done or failed (to RUN), or loss of lock
+     - done or failed (to RUN), ``trim_force`` (to RUN), or loss of lock
    * - 4
      - RUN
      - trim code frozen, ``en_det`` low
@@ -108,7 +119,7 @@ with the code frozen and the detector's XOR core off (``en_det`` low).
    * - 6
      - RECAL
      - as CAL, one code step at a time
-     - done or failed (to RUN), or loss of lock
+     - done or failed (to RUN), ``trim_force`` (to RUN), or loss of lock
 
 Loss of lock and relock
 -----------------------
@@ -136,9 +147,10 @@ the backstop for a slip that ``phase_ok`` does not see.
 
 With ``auto_relock`` set (its reset value), and on a RELOCK write, the logic goes back through BIAS,
 so that the clamp can settle from wherever ``vctrl`` was left, and then runs SEARCH and ACQUIRE.
-Once a code is frozen, the relock returns straight to RUN with that code. CAL runs only on the
-first lock after reset and on a RECAL write, because the specification freezes the code until a
-register write recalibrates. Without ``auto_relock`` the logic stays where it is after ``lol``
+Once a code is frozen by CAL or RECAL, the relock returns straight to RUN with that code. CAL runs
+only on the first lock that finds no frozen code and on a RECAL write, because the specification
+freezes the code until a register write recalibrates. A RELOCK write is not a loss of lock and
+leaves ``lol`` alone. Without ``auto_relock`` the logic stays where it is after ``lol``
 until a RELOCK write.
 
 The reference also clocks the logic, so a stopped reference stops the logic too. Loss of lock is
@@ -171,12 +183,39 @@ trim slope of -0.43 deg per code, so the comparator is high below the crossing. 
 (set) says so. It belongs to the circuits, not to a corner, and must change only if the trim or
 the detector is rewired.
 
-RECAL runs while the clocks are in use, so it never jumps. It starts from the frozen code and
+RECAL runs while the clocks are in use, so it never jumps. It is started by a RECAL write in RUN
+while locked with ``trim_force`` clear, and a RECAL write at any other time is ignored. It starts from the frozen code and
 steps one code per decision towards the crossing with ``det_chop`` low, then with ``det_chop``
 high towards the other crossing, and finally walks one code at a time to their mean. A crossing
 past either end sets ``cal_fail`` and walks back to the old code. With a detector offset of 2 deg
 and a trim step of 0.45 deg the walk reaches about 4 codes either side of the final code, which
 is 2 deg of live I/Q error while RECAL runs.
+
+Calibration cut short
+---------------------
+
+Every way out of CAL or RECAL other than its end aborts the calibration: a loss of lock, a RELOCK
+write, ``enable`` written low and ``trim_force`` set. The abort is taken from the state, so it
+also works in the cycle just after the calibration was started, when the calibration is not busy
+yet. The trim follows the calibration's code only while the state is CAL or RECAL. In every other
+state it is the frozen code, or the TRIM register's with ``trim_force``, and the calibration holds
+the frozen code while it is idle, so that a RECAL starts without a step.
+
+A calibration cut short leaves the frozen code and its valid mark as they were and sets
+``cal_abort`` (STATUS bit 6). A CAL cut short leaves ``cal_done`` and ``cal_fail`` low, and the
+next lock runs CAL again. A RECAL cut short raises ``cal_done`` again, so software polling it sees
+the end, and leaves ``cal_fail`` as it was, because that flag still belongs to the frozen code in
+use. Software that starts a RECAL therefore waits for ``cal_done`` and then reads ``cal_abort`` to
+see whether the new code was taken. ``cal_abort`` is cleared when CAL or RECAL starts.
+
+The trim returns to the frozen code in the cycle after the exit, which can be a step of a few codes
+after RECAL has walked away from it. Each exit relocks through BIAS, turns the PLL off or forces
+the code, so the clocks are not in use at that moment.
+
+For example, software that sets ``trim_force`` as soon as it sees ``locked``, which rises at CAL's
+entry about 4.3 us before ``cal_done``, cuts CAL short. The clocks stay locked on the forced code in
+RUN with ``cal_done`` low and ``cal_abort`` set. Clearing ``trim_force`` then gives the trim the
+frozen code (16 after reset), and the next relock runs CAL because no code was frozen.
 
 Ports
 -----
@@ -198,7 +237,7 @@ Ports
      - Feedback clock, up to 180 MHz during the search
    * - ``phase_ok``
      - in
-     - Lock detector output, renewed each reference cycle
+     - Lock detector output, renewed on each falling edge of the reference
    * - ``vc_low``, ``vc_high``
      - in
      - Window flags of ``vctrl``
@@ -251,7 +290,7 @@ Registers
    * - 1
      - STATUS
      - 0 ``locked``, 1 ``lol`` (sticky, write 1 to clear), 2 ``cal_done``, 3 ``cal_fail``,
-       4 ``vc_low``, 5 ``vc_high``
+       4 ``vc_low``, 5 ``vc_high``, 6 ``cal_abort`` (the last CAL or RECAL was cut short)
    * - 2
      - BAND
      - Reads the band in use. A write sets the forced band (reset 8)
@@ -270,11 +309,12 @@ Registers
      - STATE
      - 2:0 state code
 
-STATUS has no room for the state beside its six flags, so the state reads at address 6.
+STATUS has no room for the state beside its seven flags, so the state reads at address 6.
 
 With ``band_force`` set the band is the BAND register's at once, SEARCH is skipped and ACQUIRE
-takes no band step. With ``trim_force`` set the code is the TRIM register's at once, and CAL and
-RECAL are skipped. Clearing ``trim_force`` returns to the frozen code.
+takes no band step. With ``trim_force`` set the code is the TRIM register's at once, CAL and
+RECAL are skipped, and setting it during either cuts it short. Clearing ``trim_force`` returns to
+the frozen code.
 
 Simulation model
 ----------------
@@ -364,7 +404,8 @@ the band whose count at the clamp level is nearest 256, or its neighbour when th
    * - Loss of lock in RUN on the miss rule: locked near the top rail, the model's oscillator
        then steps down so that the band's rail falls 0.4% short of the target. ``locked`` must
        fall, with ``lol`` rising within 3 ``clk_cfg`` cycles, within 12 reference cycles of the
-       fourth missed ``phase_ok`` in a row, with both window flags low while locked. The relock
+       fourth missed ``phase_ok`` in a row as read on the ``clk_cfg`` edges, with both window
+       flags low while locked. The relock
        through BIAS and ACQUIRE must never read the slipping loop as locked
      - ``railed_short``
    * - As ``railed_short`` with the rail 0.1% short, a slip of 6.4 ps a reference cycle at the rail,
@@ -411,21 +452,125 @@ frequency, so its phase at the release is set by the time since the enable. The 
 therefore step the reference by a quarter period each just before the release, and the bench
 prints the phase that results.
 
+RTL bench
+---------
+
+The ``logic_rtl`` bench (``benches/logic_rtl.py``) runs ``pll_ctrl`` alone in Icarus
+(``rtl/tb/pll_ctrl_tb.sv``) around a behavioural loop written in the testbench, and takes about
+5 s of CPU. The reference runs at 156.25 MHz and ``clk_cfg`` toggles 10 ps after its rising edge.
+Under the clamp ``fb`` runs at its band's frequency, 1.2% a band apart, with band 5 counting 257
+and band 6 counting 254 in a window, so the search ends on band 5 by going back to the band it
+counted before. Once the clamp is released in band 4, 5 or 6, the loop locks after 40 reference
+cycles: ``fb`` follows the reference and ``phase_ok`` goes high. ``phase_ok`` is renewed 300 to
+475 ps after each falling edge of the reference, as the lock detector renews it. The detector and
+comparator are a sign in trim codes, with zero error at code 21.4 and an offset of 1.5 codes,
+and ``det_chop`` inverts the error but not the offset. CAL therefore finds crossings at 22.9 and
+19.9 and freezes code 21. The cases that run RECAL move the zero error to 24.4 first, so that the
+live code walks.
+
+Every case starts from a reset, and every wait is bounded in ``clk_cfg`` cycles. A case that runs
+out of cycles fails its remaining checks and its ``completed`` check. Four checks are made over
+every case:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Check
+     - Rule
+   * - ``trim_held``
+     - The trim moves only in CAL or RECAL, in the cycle after them, or within 2 cycles of a CTRL or
+       TRIM write
+   * - ``calibration_idle``
+     - ``en_det``, ``det_chop``, ``cmp_az`` and ``cmp_clk`` are low from the second cycle after CAL
+       or RECAL on
+   * - ``band_settled``
+     - No release of the clamp into ACQUIRE comes within 8 cycles of a band change
+   * - ``recal_steps``
+     - No trim step in RECAL is over one code
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Stimulus and expected result
+   * - ``cold_start``
+     - Start-up through BIAS, SEARCH, ACQUIRE and CAL to RUN, band 5, code 21, STATUS 0x05
+   * - ``relock_write``
+     - A RELOCK write in RUN goes through BIAS, SEARCH and ACQUIRE to RUN with the code kept, no CAL
+       and ``lol`` low
+   * - ``enable_low_bias``, ``_search``, ``_acquire``, ``_cal``, ``_run``, ``_recal``
+     - ``enable`` written low in that state: IDLE with every enable, the clamp and the calibration's
+       outputs low, ``locked`` low and the frozen code on the trim. ``cal_abort`` is set only after
+       CAL or RECAL, and after RECAL ``cal_done`` is high. Enabled again, the logic locks, and
+       calibrates only when no code was frozen
+   * - ``lol_window_flag``
+     - ``vc_high`` raised in RUN drops ``locked`` within 6 cycles with ``lol``, and the relock
+       returns to RUN with the code kept
+   * - ``lol_in_cal``
+     - A loss of lock in CAL aborts it with ``cal_abort`` set and ``cal_done`` low, the trim is 16
+       during the relock, and the relock runs CAL again to code 21
+   * - ``lol_in_recal``
+     - A loss of lock in RECAL once the live code has moved: ``cal_done`` and ``cal_abort`` high,
+       ``cal_fail`` low, the frozen code on the trim, and the relock straight to RUN
+   * - ``lockcfg``
+     - LOCKCFG written 0x70 and read back, lock 168 to 192 reference cycles after the release (a run
+       of 128 and the loop's 40), then 0xf2 written and read back
+   * - ``lol_clear``
+     - ``lol`` stays set through the relock, survives a STATUS write of 0 and is cleared by a write of
+       bit 1
+   * - ``trim_force_cal``
+     - ``trim_force`` set in CAL: RUN, locked, on the forced code at once, with ``cal_done`` and
+       ``cal_fail`` low and ``cal_abort`` set. Cleared in RUN, the trim returns to 16, and the next
+       relock runs CAL
+   * - ``recal_lol_relock``
+     - ``trim_force`` through the first lock (no CAL), cleared, then RECAL to code 21, then a loss of
+       lock: the relock goes straight to RUN with ``cal_done`` high throughout
+   * - ``recal_cut_short``
+     - A RELOCK write in RECAL once the live code has moved: ``cal_done`` and ``cal_abort`` high,
+       ``cal_fail`` low, the frozen code on the trim, and the relock straight to RUN
+   * - ``recal_then_relock``
+     - RECAL and RELOCK written in consecutive cycles: RECAL is entered, the calibration stops, and
+       the relock returns to RUN with the code kept
+   * - ``misses_3_rising``, ``misses_3_falling``, ``misses_4_rising``, ``misses_4_falling``
+     - 3 and 4 ``phase_ok`` renewals missed in RUN, the first sampled on a rising or a falling
+       ``clk_cfg`` edge. Three keep lock, and four drop it with ``lol`` within 24 cycles and relock
+
+The bench prints a line at each case's start, one line a check and a summary. Its reader needs
+every case once and in order, every check inside its case and a summary that agrees with the
+check lines, and it prints ``failures``, ``checks``, ``cases`` and ``cpu_s``. A bench that does not
+compile, crashes, runs past 120 s or prints anything it cannot read prints ``failures = 1`` and
+exits with an error. The row ``logic_rtl`` holds ``failures`` to 0 at tt, and the planted faults
+``cal_chop_sense`` and ``lock_miss_rule`` are judged on it. Patches in
+``tests/cases/logic_rtl_rules/`` remove one rule each from a copy of the logic, and each fails the
+bench (logic runs record). ``make -C rtl sequences`` runs the same testbench by hand.
+
 What was run
 ------------
 
-The Icarus reset test, the lock monitor's unit bench, Verilator's lint and the Yosys latch check
-pass on the RTL as committed. The ``logic`` bench ran at tt in the work tree, with the fit at tt on
-the block schematics: no unknown output, and all 18 cases and 182 checks passed, 10 of them the
-unit bench's. Lock from reset came at 12.2 to 12.7 us over the reference's nominal and 2% ends,
-and CAL took 4.2 to 4.4 us more. In the slip cases lock fell 33 and 69 reference cycles after the
-oscillator's step, 7.6 and 7.5 cycles after the fourth missed ``phase_ok``, as they did when the
-reference stepped instead. The bench took about 1000 CPU seconds, of which the fit took 420 to
-460, and 7 to 8 minutes of wall time with the case decks four at a time.
+The Icarus reset test, the lock monitor's unit bench, the RTL bench, Verilator's lint and the
+Yosys latch check pass on the RTL as committed. The RTL bench passes all 196 checks of its 21
+cases in about 5 s of CPU. On the RTL before the sequences of the section on the calibration cut
+short it failed 30 checks, and each of the eight rule patches and both planted faults fail it on a
+copy of the tree (logic runs record, runs R3 and R5 to R15).
 
-With the planted calibration sense fault the bench failed 6 checks (an earlier run, before the
-unit bench and the rebuilt slip cases). With the miss rule deleted from a copy of the logic the
-unit bench failed its three checks of 4 and 5 misses, and the two slip cases alone on the same
-fit failed 5 checks, both with the reference step and with the oscillator's step. Earlier runs on
+The ``logic`` bench ran at tt in the work tree on the same RTL, with its own fit at tt on the block
+schematics: no unknown output, and all 18 cases and 182 checks passed, 10 of them the unit bench's.
+Lock from reset came at 12.55 to 12.97 us over the reference's nominal and 2% ends, which includes
+the band's 205 ns of settling, and CAL took 4.2 to 4.4 us more. In the slip cases lock fell 33 and
+71 reference cycles after the oscillator's step, 6.6 and 7.5 cycles after the fourth missed
+``phase_ok``. The bench took 1556 CPU seconds, of which the fit took 739, and 17 minutes of wall
+time on a loaded machine (logic runs record, run 16).
+
+After main was merged, with the model's new lock detector and reference divider timing, the bench
+was stopped by its 30 minute time-out on a heavily loaded machine after 12 of its 18 cases, every
+one of them passing. The other six then passed their 49 checks on the same fit in a separate run
+(logic runs record, run 17 and scratch run S8), so the merged tree has no full bench run yet. In
+the slip cases lock fell 6.1 reference cycles after the fourth missed ``phase_ok`` as the lock
+monitor samples it.
+
+With the miss rule deleted from a copy of the logic the unit bench failed its three checks of 4
+and 5 misses, and the two slip cases alone on the same fit failed 5 checks, both with the reference
+step and with the oscillator's step. Both planted faults are now judged on the RTL bench, which
+the calibration sense fault fails in 12 checks and the miss rule fault in 19. Earlier runs on
 stand-in fits, and their set-ups, are in the logic runs record. The VCO's start-up at ss has not
 been measured yet, so BIAS is judged against the clamp's 0.99 us and the start-up fitted at tt.

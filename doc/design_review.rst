@@ -221,8 +221,8 @@ Review of the third landing
 
 The landings of the logic, the fitted model and the corners were reviewed from the netlists, the
 logic and its bench, the bench scripts and their run records. The findings taken up so far are
-below. G8 and G10 and the revised plan's H1 and H3 are not built yet and stand in
-``signoff/pending``.
+below. G8 and the revised plan's H1 and H3 are not built yet and stand in ``signoff/pending``.
+G10 was taken up with the register sequences of the last review and has its row there.
 
 .. list-table::
    :header-rows: 1
@@ -244,8 +244,8 @@ below. G8 and G10 and the revised plan's H1 and H3 are not built yet and stand i
        steps the band code with the tank running, start-up runs stop once their rule holds, the
        later chain passes and the locked run start from the first pass's end state, and the
        locked run is judged every four cycles (notes 820, 821 and 830 to 832). Benches that need
-       the same fit share it through a store keyed on the hash of its inputs, so the ``logic``
-       bench and its faults read the ``model`` bench's fit at tt.
+       the same fit shared it through a store keyed on the hash of its inputs, which J1 below
+       removed again: every bench now measures the fit it reads.
      - The ``settle`` bench at tt: fit 162.5 s of CPU against 456 s, bench 1034 s against 1657 s,
        every row as before (fit run 21, schematic). The whole fit at tt 368 s against 430 s (model
        run 31). CI run of f2341ae: 2888 s of wall against 3348 s, the ``loop`` job 32.0 minutes,
@@ -374,3 +374,144 @@ below. G8 and G10 and the revised plan's H1 and H3 are not built yet and stand i
        125 C at every corner. ``make sweeps`` is not built yet.
      - Pump run 21 and lock detector run 14 (schematic): the worst idle offset is at ff, 125 C,
        1.71 V (29.14 mV); every lock detector case is right at all 18 conditions.
+
+Review of the bench-cost and VCO-and-pump landings
+--------------------------------------------------
+
+The landings that cut the benches' cost, repaired the VCO's swing over temperature and matched the
+pump were reviewed from the schematics, the benches, the logic and the run records. Each finding
+below has its fix in the design and the run or test that covers it. Figures are from the
+schematic unless a row says model.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - J1
+     - A store of block fits keyed on a hash let later benches read another bench's fit, so the
+       ``logic`` bench and both logic faults were judged on the ``model`` bench's fit, chosen by
+       a race.
+     - serious
+     - The store and its reads are gone. Every bench measures the fit it reads in its own run
+       folder, and the lock-band fit runs one start-up from enable for both of its tables. The
+       logic faults point at the short RTL bench (J8).
+     - ``model`` at tt on its own fit: lock time 12.663 us, phase margin 52.90 deg, calibration
+       code 16, as before (model run 33, model fitted to the schematics). Fit runs 23 and 24.
+       The fits' CPU is in ``fit_cpu`` in ``signoff/pending``.
+   * - J2
+     - The common-mode amplifier's tail M13 was a regular-threshold pfet on ``pbias``, under
+       threshold, so the amplifier was starved. From enable the centre tap settled at 0.840 V at
+       tt (0.866 at ss, 0.777 at ff) against its target near 1.0 V, while every bench was preset
+       at 1.0 V.
+     - serious
+     - M13 is a pfet_01v8_lvt (W 30, L 0.5, 5 fingers), the inputs M14 and M15 are lvt at W 80,
+       L 1, the sense divider takes one half of the centre tap with C16 across its upper leg.
+       By hand and by an AC run with the loop cut, the loop crosses at 5.3 to 8.8 MHz with 74 to
+       77 deg of phase margin at every corner and both temperature ends (note 860). Every preset
+       of the VCO benches and of ``vco_settled_nodes`` comes from a run from enable (note 861).
+     - Rows ``vco_ctap`` (-5.74, -4.74 and -8.67 mV at tt, ss and ff), ``vco_table_ctap`` (3.22,
+       7.37 and -1.34 mV) and ``vco_temp_ctap`` (-7.56 to -2.46 mV at -40 and 125 C). VCO range,
+       overlap, swing, amp_step and stress rows met again (VCO runs of the centre-tap work, rows
+       14 to 26). The before and after table is in the VCO runs record. ``vco_reach_ss`` is still
+       short (62.92 up and 60.12 MHz down against 70).
+   * - J3
+     - ``lock_det`` renewed ``phase_ok`` about 1 ns after the reference's rising edge, where
+       ``refdiv2`` also toggles ``clk_cfg``, so the lock monitor sampled within about 1 ns of a
+       change.
+     - moderate
+     - ``phase_ok`` is renewed by a kit flop on the inverted reference, half a reference period
+       from each ``clk_cfg`` edge. The model's lock detector and reference divider take the
+       cells' delays at tt (222 ps after the falling edge, 366 ps after the rising edge, lock
+       detector run 17). The logic bench reads ``phase_ok`` on ``clk_cfg``'s edges.
+     - Row ``lockdet_phase_ok_margin``, 2.960 to 3.070 ns at every condition (at least 2 ns; lock
+       detector runs 22, 24 and 25). The known-answer test of the logic bench's miss count.
+   * - J4
+     - A RECAL that ended left ``code_valid`` low, so after trim_force, a RECAL and a loss of
+       lock the relock ran a whole CAL again.
+     - moderate
+     - A RECAL that ends marks its code valid.
+     - ``logic_rtl`` case ``recal_lol_relock``; it fails on the RTL before the fix and with the
+       rule removed (RTL bench runs R3 and R5).
+   * - J5
+     - trim_force written in CAL made the search decide on codes it did not drive and freeze
+       ``cal_fail`` with code 16 as valid.
+     - moderate
+     - trim_force aborts CAL and RECAL to RUN on the forced code and leaves the frozen code, its
+       valid mark, ``cal_done`` and ``cal_fail`` as they were, with ``cal_abort`` set.
+     - ``logic_rtl`` case ``trim_force_cal`` (RTL bench runs R3 and R6).
+   * - J6
+     - A RECAL cut short left ``cal_done`` and ``cal_fail`` low, so polling never ended, and the
+       trim stepped back to the old code in one cycle.
+     - moderate
+     - Every exit from RECAL before its end raises ``cal_done`` and ``cal_abort`` (STATUS bit 6).
+       The trim follows the calibration's code only in CAL and RECAL.
+     - ``logic_rtl`` cases ``recal_cut_short``, ``lol_in_recal`` and ``enable_low_recal`` (RTL
+       bench runs R3 and R7).
+   * - J7
+     - Under the clamp the matching amplifier was off and its replica node drifted 0.12 to
+       0.23 V below vctrl. At the release vctrl rose by up to 109 mV with equal up and down
+       pulses (pump run 22, ss, -40 C, 1.71 V).
+     - moderate
+     - The matching amplifier reads ``out`` and runs under the clamp, transmission gates hold
+       the switch nodes at ``idle`` while clamped, and the clamp lets go in two steps, the
+       follower's hold last through ``clamp_late``, an RC of a res_high_po and a MIM between two
+       inverters, 1.98 to 4.26 ns behind ``clamp`` (notes 881 to 883).
+     - Row ``pump_release_excursion``, 3.29 to 6.43 mV at every condition (at most 10 mV; pump
+       runs 37, 39 and 40). ``pump_recovery`` is now met at every condition (9.1 to 15.5 ns).
+   * - J8
+     - The logic bench had no case for a RELOCK write, enable written low, a loss of lock on a
+       window flag, a loss in CAL or RECAL, LOCKCFG, clearing ``lol`` or trim_force, and three
+       rules could be deleted with every case passing.
+     - moderate
+     - ``logic_rtl``, a self-checking Icarus bench of ``pll_ctrl`` alone with 21 cases and 196
+       checks, is its own sign-off bench and row. Both logic faults point at it and rerun in
+       seconds.
+     - Row ``logic_rtl`` (0 failures, RTL bench run R17). Eight rule-removal patches each fail
+       it (runs R5 to R12). ``cal_chop_sense`` fails 12 checks and ``lock_miss_rule`` 19 (runs
+       R13 and R14).
+   * - J9
+     - ``startup_ok`` and ``startup_b0_ok`` of the ``vco`` bench had no rows.
+     - moderate
+     - Rows ``vco_startup`` and ``vco_startup_b0`` at every corner.
+     - ``vco`` at tt, ss and ff, both 1.
+   * - J10
+     - The unit test of ``amp_step``'s overshoot accepted anything over 40% on a case that
+       reads 75.5%.
+     - moderate
+     - The case is checked within 2% of its known answer, and a second case reads 15.0%.
+     - ``tests/test_amp_step.py``.
+   * - J11
+     - ``model_agreement`` compared the model with transistor runs that still drifted when the
+       reference stepped (0.4 to -1.9 ps over seven cycles at tt).
+     - serious
+     - Both benches print the phase error's drift over the last four cycles before the step.
+       The ``settle`` bench subtracts a twin run without the step when it drifts over 0.1 ps a
+       cycle, and the model is compared less its own unstepped run. Both print the agreement of
+       the phase-error response, and the model is also run on the tuning gain at the lock point
+       (notes 870 and 871).
+     - Rows ``settle_pre_step_drift`` and ``loop_pre_step_drift`` (at most 0.1 ps a cycle),
+       ``settle_phase_agreement`` and ``loop_phase_agreement`` (at most 10%). At tt the phase
+       responses agree within 2.72% of the step while ``model_error_pct`` reads 27.81 (loop run
+       57, schematic and model). The repaired centre tap leaves the start's drift at -0.510 ps a
+       cycle (loop run 56), so ``loop_pre_step_drift`` stands in ``signoff/pending``. With
+       the reference placed at the phase detector's static offset the drift is -0.146 ps a cycle
+       and the whole loop's phase responses agree within 8.95% (loop run 59, note 900).
+   * - G10
+     - An exit from CAL or RECAL in the cycle after ``cal_start`` was missed, so the calibration
+       ran on and the trim walked during the relock.
+     - moderate
+     - The abort is taken from the state, and the trim follows the calibration's code only in
+       CAL and RECAL. The chosen band also settles under the clamp before its release, so the
+       release is the only event at ACQUIRE.
+     - ``logic_rtl`` case ``recal_then_relock`` and the checks made over every case (RTL bench
+       runs R3, R8 and R9).
+
+Also noted and taken up: the pump bench no longer runs its enable and surge decks, which no row
+read. The matching amplifier's triode at the window top at ss, -40 C, 1.71 V was read once (pump
+run 35), with the recovery at 28.3 ns at 0.35 V and 15.5 ns at the top, the same as before the
+release repair; no row reads the window ends yet.

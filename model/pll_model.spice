@@ -29,7 +29,7 @@ nfilter vctrl vss loopfilter_fitted
 .model loopfilter_fitted loopfilter r={fit_r} c1={fit_c1} c2={fit_c2} vinit={vinit}
 
 * lock detector and window flags
-xlock up dn phase_ok vss lockdet_model
+xlock ref up dn phase_ok vss lockdet_model
 bvc_low vc_low vss v={fit_vdd}*0.5*(1+tanh(({fit_vc_low}-v(vctrl,vss))/1m))
 bvc_high vc_high vss v={fit_vdd}*0.5*(1+tanh((v(vctrl,vss)-{fit_vc_high})/1m))
 
@@ -55,26 +55,33 @@ aout [upd dnd] [up dn] model_dac
 .ends pfd_model
 
 * Lock detector: up and dn sampled a fixed delay after the earlier of the reference and feedback
-* edges, phase_ok high when both are low. The earlier edge is where up or dn rises.
-.subckt lockdet_model up dn phase_ok vss
-ain [up dn] [upd dnd] model_adc
+* edges, phase_ok high when both are low, renewed on the reference's falling edge. The earlier edge
+* is where up or dn rises.
+.subckt lockdet_model ref up dn phase_ok vss
+ain [ref up dn] [refd upd dnd] model_adc
 aone one model_one
 aearly [upd dnd] early model_or
 aarm one early null sampled armed armed_b lock_dff
 adelay armed sampled lock_delay
 aboth [upd dnd] quiet model_nor
 asample quiet sampled null null ok ok_b lock_dff
-aout [ok] [phase_ok] model_dac
+aref_b refd ref_b model_inv
+arenew ok ref_b null null renewed renewed_b renew_dff
+aout [renewed] [phase_ok] model_dac
 .model lock_dff d_dff(clk_delay=10p set_delay=10p reset_delay=10p rise_delay=1p fall_delay=1p)
 .model lock_delay d_buffer(rise_delay={max(fit_lock_sample-20e-12,1e-12)} fall_delay=1p)
+* phase_ok 222 ps after the reference's falling edge at tt, 1.8 V, 27 C (lock detector run 17, schematic),
+* less the 13 ps of the bridges, the inverter and the flop's output
+.model renew_dff d_dff(clk_delay=209p set_delay=10p reset_delay=10p rise_delay=1p fall_delay=1p)
 .ends lockdet_model
 
-* Reference divided by 2 for the logic
+* Reference divided by 2 for the logic; clk_cfg 366 ps after the reference's rising edge at tt, 1.8 V,
+* 27 C (lock detector run 17, schematic), less the 12 ps of the bridges and the flop's output
 .subckt refdiv2_model ref clk_cfg vss
 ain [ref] [refd] model_adc
 atoggle toggle_b refd null null toggle toggle_b div_dff
 aout [toggle] [clk_cfg] model_dac
-.model div_dff d_dff(clk_delay=10p set_delay=10p reset_delay=10p rise_delay=1p fall_delay=1p ic=0)
+.model div_dff d_dff(clk_delay=354p set_delay=10p reset_delay=10p rise_delay=1p fall_delay=1p ic=0)
 .ends refdiv2_model
 
 * I/Q path: the trim code sets the I/Q error, the detector's average goes through its two-pole

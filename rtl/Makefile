@@ -6,7 +6,7 @@ SOURCES := $(wildcard $(CURDIR)/*.sv)
 WRAPPER := $(CURDIR)/cosim/pll_ctrl.v
 VLNGGEN := $(dir $(shell command -v ngspice))../share/ngspice/scripts/vlnggen
 
-.PHONY: cosim lint synth reset unit
+.PHONY: cosim lint synth reset unit sequences
 
 cosim: $(BUILD)/cosim/pll_ctrl.so
 
@@ -41,3 +41,11 @@ unit:
 	iverilog -g2012 -o $(BUILD)/unit/lock_monitor.vvp $(CURDIR)/tb/lock_monitor_tb.sv $(CURDIR)/lock_monitor.sv
 	vvp -n $(BUILD)/unit/lock_monitor.vvp | tee $(BUILD)/unit/lock_monitor.log
 	grep -q '^lock_monitor_tb checks [1-9][0-9]* failures 0$$' $(BUILD)/unit/lock_monitor.log
+
+# Register sequences of pll_ctrl alone, as the logic_rtl bench runs them
+sequences:
+	mkdir -p $(BUILD)/sequences
+	iverilog -g2012 -o $(BUILD)/sequences/pll_ctrl_tb.vvp $(CURDIR)/tb/pll_ctrl_tb.sv $(SOURCES)
+	cd $(BUILD)/sequences && vvp -n pll_ctrl_tb.vvp > pll_ctrl_tb.log
+	grep FAIL $(BUILD)/sequences/pll_ctrl_tb.log || true
+	grep -q '^pll_ctrl_tb checks [1-9][0-9]* failures 0$$' $(BUILD)/sequences/pll_ctrl_tb.log

@@ -19,7 +19,6 @@ module calibration #(
     input  logic       abort,
     input  logic [4:0] frozen_code,
     input  logic       cmp_out,
-    output logic       active,
     output logic [4:0] code,
     output logic       en_det,
     output logic       det_chop,
@@ -101,6 +100,7 @@ module calibration #(
                 cmp_az   <= 1'b0;
             end else begin
                 case (phase)
+                    // Idle on the frozen code, so that a RECAL starts from it without a step
                     IDLE: if (start) begin
                         phase    <= ZERO;
                         tracking <= track;
@@ -111,6 +111,8 @@ module calibration #(
                         det_chop <= 1'b0;
                         cmp_az   <= 1'b1;
                         timer    <= '0;
+                    end else begin
+                        code <= frozen_code;
                     end
 
                     // Comparator auto-zero with its clock held low
@@ -154,8 +156,6 @@ module calibration #(
             end
         end
     end
-
-    assign active = (phase != IDLE);
 
     // First decision of a pass
     task automatic begin_pass();

@@ -53,7 +53,7 @@ module pll_ctrl #(
     logic [4:0]  frozen_code;
     logic        lol_event, powered, clamp_on;
     logic        cal_start, cal_track, cal_abort;
-    logic        cal_busy, cal_finished, cal_failed;
+    logic        cal_finished, cal_failed, cal_aborted, calibrating;
     logic [4:0]  cal_code, cal_result;
     logic        det_on, chop, strobe, zero;
 
@@ -110,7 +110,6 @@ module pll_ctrl #(
         .lost          (lost),
         .vc_low        (vc_low_sync),
         .vc_high       (vc_high_sync),
-        .cal_busy      (cal_busy),
         .cal_finished  (cal_finished),
         .cal_failed    (cal_failed),
         .cal_result    (cal_result),
@@ -124,6 +123,8 @@ module pll_ctrl #(
         .lol_event     (lol_event),
         .cal_done      (cal_done),
         .cal_fail      (cal_fail),
+        .cal_aborted   (cal_aborted),
+        .calibrating   (calibrating),
         .run_enable    (run_enable),
         .powered       (powered),
         .clamp         (clamp_on),
@@ -138,7 +139,6 @@ module pll_ctrl #(
         .abort      (cal_abort),
         .frozen_code(frozen_code),
         .cmp_out    (cmp_sync),
-        .active     (cal_busy),
         .code       (cal_code),
         .en_det     (det_on),
         .det_chop   (chop),
@@ -171,6 +171,7 @@ module pll_ctrl #(
         .locked        (locked),
         .cal_done      (cal_done),
         .cal_fail      (cal_fail),
+        .cal_aborted   (cal_aborted),
         .vc_low        (vc_low_sync),
         .vc_high       (vc_high_sync),
         .state         (state),
@@ -179,9 +180,10 @@ module pll_ctrl #(
         .count         (locked ? drift : search_error)
     );
 
-    // Registered outputs to the analog blocks. The calibration's code is held for the cycle of its
-    // done pulse, in which the sequencer takes the result, so the trim never passes through the
-    // old frozen code.
+    // Registered outputs to the analog blocks. The trim follows the calibration's code only while
+    // the state is CAL or RECAL, which includes the cycle of its done pulse, in which the sequencer
+    // takes the result, so the trim never passes through the old frozen code. Any other exit
+    // returns it to the frozen code at once.
     always_ff @(posedge clk_cfg or negedge reset_n) begin
         if (!reset_n) begin
             band     <= 4'd8;
@@ -198,7 +200,7 @@ module pll_ctrl #(
         end else begin
             band     <= search_band;
             trim     <= trim_force ? trim_value
-                        : (cal_busy || cal_finished) ? cal_code : frozen_code;
+                        : calibrating ? cal_code : frozen_code;
             en_bias  <= powered;
             en_vco   <= powered;
             en_div   <= powered;

@@ -23,6 +23,7 @@ module reg_block (
     input  logic             locked,
     input  logic             cal_done,
     input  logic             cal_fail,
+    input  logic             cal_aborted,
     input  logic             vc_low,
     input  logic             vc_high,
     input  logic [2:0]       state,
@@ -86,7 +87,7 @@ module reg_block (
         end else begin
             case (addr)
                 CTRL:    rdata <= {2'b00, trim_force, band_force, auto_relock, 2'b00, enable};
-                STATUS:  rdata <= {2'b00, vc_high, vc_low, cal_fail, cal_done, lol, locked};
+                STATUS:  rdata <= {1'b0, cal_aborted, vc_high, vc_low, cal_fail, cal_done, lol, locked};
                 BAND:    rdata <= {4'b0000, band};
                 TRIM:    rdata <= {3'b000, trim};
                 LOCKCFG: rdata <= {run_field, tolerance};

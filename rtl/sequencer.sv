@@ -2,9 +2,11 @@
 // After reset it turns on the bias, oscillator, dividers and pump with the clamp holding
 // vctrl at the window centre, and waits out the slowest start-up. It then searches the
 // band on feedback counts (four binary decisions and one count of the target's other
-// neighbour, keeping the nearer band), releases the clamp and declares lock on a run
-// of phase_ok. The first lock after reset and a RECAL write run the calibration, while
-// a relock after loss of lock keeps the frozen trim code and returns straight to RUN.
+// neighbour, keeping the nearer band), lets the chosen band settle under the clamp,
+// releases the clamp and declares lock on a run of phase_ok. The first lock after reset
+// and a RECAL write run the calibration, while a relock once a code is frozen keeps it
+// and returns straight to RUN. Every way out of CAL or RECAL other than its end aborts
+// the calibration and leaves the frozen code as it was.
 module sequencer #(
     parameter int BIAS_CYCLES    = 117,
     parameter int SETTLE_CYCLES  = 16,
@@ -31,7 +33,6 @@ module sequencer #(
     input  logic                   vc_low,
     input  logic                   vc_high,
 
-    input  logic                   cal_busy,
     input  logic                   cal_finished,
     input  logic                   cal_failed,
     input  logic [4:0]             cal_result,
@@ -46,6 +47,8 @@ module sequencer #(
     output logic                   lol_event,
     output logic                   cal_done,
     output logic                   cal_fail,
+    output logic                   cal_aborted,
+    output logic                   calibrating,
     output logic                   run_enable,
     output logic                   powered,
     output logic                   clamp,
@@ -66,6 +69,10 @@ module sequencer #(
     localparam logic [9:0] TIMEOUT_LAST = 10'(TIMEOUT_CYCLES - 1);
     localparam logic [COUNT_WIDTH-1:0] TARGET = COUNT_WIDTH'(COUNT_TARGET);
 
+    // Search steps: four decisions, the neighbour's count, then the chosen band settling
+    localparam logic [2:0] NEIGHBOUR = 3'd4;
+    localparam logic [2:0] SETTLE    = 3'd5;
+
     logic [9:0]             timer;
     logic                   counting;
     logic [2:0]             search_step;
@@ -84,6 +91,8 @@ module sequencer #(
     assign count       = fb_count - count_start;
     assign error_now   = distance(count);
     assign error_tried = distance(tried_count);
+
+    assign calibrating = (state == CAL) || (state == RECAL);
 
     always_ff @(posedge clk or negedge reset_n) begin
         if (!reset_n) begin
@@ -104,6 +113,7 @@ module sequencer #(
             lol_event   <= 1'b0;
             cal_done    <= 1'b0;
             cal_fail    <= 1'b0;
+            cal_aborted <= 1'b0;
             cal_start   <= 1'b0;
             cal_track   <= 1'b0;
             cal_abort   <= 1'b0;
@@ -122,7 +132,7 @@ module sequencer #(
             if (!enable) begin
                 if (state != IDLE) go_idle();
             end else if (relock_request && state != IDLE) begin
-                cal_abort <= cal_busy;
+                leave_calibration();
                 enter_bias();
             end else begin
                 case (state)
@@ -147,6 +157,7 @@ module sequencer #(
 
                     CAL: begin
                         if (lost) lose_lock();
+                        else if (trim_force) force_trim();
                         else if (cal_finished) begin
                             state       <= RUN;
                             frozen_code <= cal_result;
@@ -159,18 +170,21 @@ module sequencer #(
                     RUN: begin
                         if (locked && lost) lose_lock();
                         else if (locked && recal_request && !trim_force) begin
-                            state     <= RECAL;
-                            cal_start <= 1'b1;
-                            cal_track <= 1'b1;
-                            cal_done  <= 1'b0;
+                            state       <= RECAL;
+                            cal_start   <= 1'b1;
+                            cal_track   <= 1'b1;
+                            cal_done    <= 1'b0;
+                            cal_aborted <= 1'b0;
                         end
                     end
 
                     RECAL: begin
                         if (lost) lose_lock();
+                        else if (trim_force) force_trim();
                         else if (cal_finished) begin
                             state       <= RUN;
                             frozen_code <= cal_result;
+                            code_valid  <= 1'b1;
                             cal_done    <= 1'b1;
                             cal_fail    <= cal_failed;
                         end
@@ -186,7 +200,9 @@ module sequencer #(
     task automatic search();
         logic       fast;
         logic [3:0] kept;
-        if (!counting) begin
+        if (search_step == SETTLE) begin
+            if (timer == SETTLE_LAST) enter_acquire();
+        end else if (!counting) begin
             if (timer == SETTLE_LAST) begin
                 counting    <= 1'b1;
                 timer       <= '0;
@@ -208,13 +224,14 @@ module sequencer #(
                 band        <= kept | (4'd4 >> search_step);
             end else if (search_step == 3'd3) begin
                 search_band <= kept;
-                search_step <= 3'd4;
-                if (kept == 4'd15) enter_acquire();
+                search_step <= NEIGHBOUR;
+                if (kept == 4'd15) search_step <= SETTLE;
                 else band <= (band == kept) ? kept + 1'b1 : kept;
             end else begin
-                // Keep the nearer of the two neighbours of the target
+                // Keep the nearer of the two neighbours of the target. The band may change
+                // here, so it settles under the clamp before the release.
                 if (error_tried < error_now) band <= tried_band;
-                enter_acquire();
+                search_step <= SETTLE;
             end
         end
     endtask
@@ -227,9 +244,12 @@ module sequencer #(
             locked <= 1'b1;
             if (code_valid || trim_force) state <= RUN;
             else begin
-                state     <= CAL;
-                cal_start <= 1'b1;
-                cal_track <= 1'b0;
+                state       <= CAL;
+                cal_start   <= 1'b1;
+                cal_track   <= 1'b0;
+                cal_done    <= 1'b0;
+                cal_fail    <= 1'b0;
+                cal_aborted <= 1'b0;
             end
         end else if (timer == TIMEOUT_LAST) begin
             timer      <= '0;
@@ -247,9 +267,9 @@ module sequencer #(
     endtask
 
     task automatic lose_lock();
+        leave_calibration();
         lol_event <= 1'b1;
         locked    <= 1'b0;
-        cal_abort <= cal_busy;
         if (auto_relock) enter_bias();
         else begin
             state <= RUN;
@@ -275,12 +295,30 @@ module sequencer #(
     endtask
 
     task automatic go_idle();
-        state     <= IDLE;
-        powered   <= 1'b0;
-        clamp     <= 1'b0;
-        locked    <= 1'b0;
-        hold      <= 1'b0;
-        cal_abort <= cal_busy;
+        leave_calibration();
+        state   <= IDLE;
+        powered <= 1'b0;
+        clamp   <= 1'b0;
+        locked  <= 1'b0;
+        hold    <= 1'b0;
+    endtask
+
+    // trim_force in CAL or RECAL: the clocks stay locked on the forced code
+    task automatic force_trim();
+        leave_calibration();
+        state <= RUN;
+    endtask
+
+    // Every exit from CAL or RECAL before its end. The abort is sent on the state, because
+    // the calibration is not busy yet in the cycle after cal_start. A RECAL cut short raises
+    // cal_done again so that software polling it sees the end, and cal_fail still belongs
+    // to the frozen code.
+    task automatic leave_calibration();
+        if (calibrating) begin
+            cal_abort   <= 1'b1;
+            cal_aborted <= 1'b1;
+            if (state == RECAL) cal_done <= 1'b1;
+        end
     endtask
 
     function automatic logic [COUNT_WIDTH-1:0] distance(input logic [COUNT_WIDTH-1:0] value);

@@ -27,12 +27,48 @@ def test_first_order_step_has_no_overshoot():
     assert 10e-9 <= settling <= 14e-9
 
 
-def test_ringing_step_shows_its_overshoot():
+def block_response(moment, tau, ring, stop, block=1e-9):
+    """Overshoot (%) and settling (s) of the step response 1 - exp(-t / tau) cos(2 pi ring t) read as
+    the envelope reads it, from its mean over each whole block of the record."""
+    t = np.arange(0.0, stop, 1e-12)
+    response = np.where(t >= moment, 1 - np.exp(-(t - moment) / tau) * np.cos(2 * np.pi * ring * (t - moment)), 0.0)
+    starts = np.arange(0.0, stop - block + 1e-15, block)
+    means = np.array([response[(t >= start) & (t < start + block)].mean() for start in starts])
+    after = starts >= moment
+    outside = np.flatnonzero(after & (np.abs(means - 1) > amp_step.SETTLE_BAND))
+    return 100 * (means[after].max() - 1), starts[outside[-1]] + block - moment
+
+
+def crest_overshoot(tau, ring):
+    """Overshoot (%) of 1 - exp(-t / tau) cos(w t) at its first crest, where tan(w t) = -1 / (w tau)."""
+    w = 2 * np.pi * ring
+    crest = (np.pi - np.arctan(1 / (w * tau))) / w
+    return 100 * np.exp(-crest / tau) * abs(np.cos(w * crest))
+
+
+def test_ringing_step_known_overshoot():
+    # 125 MHz ring with 20 ns: 82.0% at the crest, which the 1 ns blocks read as 75.5%
     waves = stepped_tank(0.60, 0.62, 60e-9, 20e-9, 260e-9, ring=125e6)
     starts, swings = amp_step.envelope(waves)
+    _, _, step, overshoot, settling = amp_step.step_figures(starts, swings, 60e-9, waves["time"][-1])
+    expected, expected_settling = block_response(60e-9, 20e-9, 125e6, waves["time"][-1])
+    assert crest_overshoot(20e-9, 125e6) == pytest.approx(82.0, abs=0.1)
+    assert expected == pytest.approx(75.5, abs=0.2)
+    assert overshoot == pytest.approx(expected, rel=0.02)
+    assert settling == pytest.approx(expected_settling, abs=1e-9)
+    assert step == pytest.approx(0.02, rel=0.01)
+
+
+def test_ringing_step_near_the_row():
+    # 25 MHz ring with 9.5 ns: 15.0% at the crest, slow enough that the blocks read it whole
+    waves = stepped_tank(0.60, 0.62, 60e-9, 9.5e-9, 360e-9, ring=25e6)
+    starts, swings = amp_step.envelope(waves)
     _, _, _, overshoot, settling = amp_step.step_figures(starts, swings, 60e-9, waves["time"][-1])
-    assert overshoot > 40
-    assert settling > 30e-9
+    expected, expected_settling = block_response(60e-9, 9.5e-9, 25e6, waves["time"][-1])
+    assert crest_overshoot(9.5e-9, 25e6) == pytest.approx(15.0, abs=0.1)
+    assert overshoot == pytest.approx(crest_overshoot(9.5e-9, 25e6), rel=0.02)
+    assert overshoot == pytest.approx(expected, rel=0.02)
+    assert settling == pytest.approx(expected_settling, abs=1e-9)
 
 
 def test_falling_swing_fails():

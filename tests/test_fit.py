@@ -293,8 +293,12 @@ def write_tank(path, swing, frequency=5.0e9, stop=12e-9, ctap=1.0):
 
 def stand_ins(monkeypatch, table=None, controls=CONTROLS, startup=12e-9):
     vco = types.ModuleType("vco")
+    vco.calls = []
 
-    def vco_table(folder, vdd, points, bands=range(16), name="vco_table"):
+    def vco_table(folder, vdd, points, bands=range(16), name="vco_table", presets=None):
+        vco.calls.append((name, presets))
+        (folder / name).mkdir(parents=True, exist_ok=True)
+        (folder / name / "presets.txt").write_text(repr(presets))
         bands = list(bands)
         frequencies = np.add.outer(5.5e9 - 60e6 * np.array(bands), 150e6 * (np.array(points) - 0.85))
         for band in bands:
@@ -304,6 +308,12 @@ def stand_ins(monkeypatch, table=None, controls=CONTROLS, startup=12e-9):
 
     vco.vco_table = vco_table
     vco.vco_startup = lambda folder, vdd: startup
+
+    def enable_presets(folder, vdd):
+        vco.calls.append(("start", folder.name))
+        return {"v(xvco.ctap)": 1.0}, {"ctap_error_mv": 0.5}
+
+    vco.enable_presets = enable_presets
     pump = types.ModuleType("pump")
     pump.pump_figures = lambda folder, vdd: {"controls": list(controls), "iup": [410e-6, 400e-6, 380e-6],
                                              "idn": [395e-6, 400e-6, 405e-6], "idle": [-3e-3, 1e-3, 8e-3],
@@ -385,6 +395,7 @@ def test_fit_names_a_failed_outside_measurement(monkeypatch, tmp_path):
 
 def test_lock_fit_measures_the_centres_and_the_lock_band(monkeypatch, tmp_path, capsys):
     stand_ins(monkeypatch)
+    vco = sys.modules["vco"]
 
     def lag_run(folder, vdd, band, controls, record):
         assert (band, record) == (8, fit.CENTRES_RECORD)
@@ -396,8 +407,8 @@ def test_lock_fit_measures_the_centres_and_the_lock_band(monkeypatch, tmp_path, 
     # The stand-in table writes a record for each band and control that it is asked for. At 5.5 GHz
     # less 60 MHz a band, band 8 sits at 5.02 GHz, the nearest to 5.0, and its centre tap ends at 0.99 V.
     assert sorted(path.name for path in (tmp_path / "vco_centres").iterdir()) == \
-        [f"b{band:02d}_c0.txt" for band in range(16)]
-    assert sorted(path.name for path in (tmp_path / "vco_lock").iterdir()) == ["b08_c0.txt", "b08_c1.txt"]
+        [f"b{band:02d}_c0.txt" for band in range(16)] + ["presets.txt"]
+    assert sorted(path.name for path in (tmp_path / "vco_lock").iterdir()) == ["b08_c0.txt", "b08_c1.txt", "presets.txt"]
     assert not (tmp_path / "vco_table").exists()
     assert params["fit_lock_band"] == 8
     assert float(re.search(r"^fit_tank_dc = (\S+)$", capsys.readouterr().out, re.MULTILINE)[1]) == pytest.approx(0.99)
@@ -411,6 +422,10 @@ def test_lock_fit_measures_the_centres_and_the_lock_band(monkeypatch, tmp_path, 
         assert absent not in params
     written = dict(re.findall(r"^\.param (\w+)=(\S+)$", (tmp_path / "fit.spice").read_text(), re.MULTILINE))
     assert set(written) == set(params)
+    # one start-up from enable presets both tables (the ends may run in a forked part)
+    assert [call for call in vco.calls if call[0] == "start"] == [("start", "vco_start")]
+    for name in (fit.CENTRES_RECORD[0], fit.LOCK_ENDS):
+        assert (tmp_path / name / "presets.txt").read_text() == "{'v(xvco.ctap)': 1.0}"
 
 
 def test_fit_refuses_an_unknown_scope(tmp_path):

@@ -1,7 +1,11 @@
+import re
+from pathlib import Path
+
 import numpy as np
 import pytest
 
-from lockdet import case_figure, cycle_charge, delays_after, held_level, lock_timing, overlaps, static_offset
+from lockdet import (case_figure, cycle_charge, delays_after, held_level, lock_timing, overlaps, renewal_figures,
+                     renewals, static_offset)
 
 VDD = 1.8
 PERIOD = 6.4e-9
@@ -115,9 +119,104 @@ def test_cycle_charge_too_short():
         cycle_charge(waves, VDD)
 
 
+def test_cycle_charge_reads_nothing_after_the_last_edge():
+    waves = charge_waves(10e-15)
+    waves["i(vmeter)"] = waves["i(vmeter)"] * (1 + waves["time"] / PERIOD)
+    last_edge = 1e-9 + PERIOD * 6
+    full = cycle_charge(waves, VDD)
+    cut = waves["time"] <= last_edge + 0.2e-9
+    assert cycle_charge({name: values[cut] for name, values in waves.items()}, VDD) == full
+    early = waves["time"] <= last_edge - 0.2e-9
+    assert abs(cycle_charge({name: values[early] for name, values in waves.items()}, VDD) - full) > 0.1 * full
+
+
 def test_static_offset():
     # 400 uA a second of offset, 8 fC of extra up charge at zero offset: the feedback must lead by 20 ps
     assert static_offset(8e-15, 8e-15 + 400e-6 * 20e-12, 20e-12) == pytest.approx(-20e-12)
     assert static_offset(-8e-15, -8e-15 + 400e-6 * 20e-12, 20e-12) == pytest.approx(20e-12)
     with pytest.raises(ValueError):
         static_offset(8e-15, 0.0, 20e-12)
+
+
+# phase_ok's renewal against clk_cfg
+
+def renewal_waves(change_after_ref, changes=(2, 4), clock_delay=0.4e-9, cycles=7):
+    """Reference, clk_cfg toggling clock_delay after each rising reference edge, and phase_ok
+    changing change_after_ref after the rising reference edges of the given cycles."""
+    t = np.arange(0, cycles * PERIOD, STEP)
+    edges = 1e-9 + PERIOD * np.arange(cycles - 1)
+    level, knots, values = 0.0, [0.0], [0.0]
+    for edge in edges:
+        knots += [edge + clock_delay - 15e-12, edge + clock_delay + 15e-12]
+        values += [level, VDD - level]
+        level = VDD - level
+    clock = np.interp(t, knots, values)
+    level, knots, values = VDD, [0.0], [VDD]
+    for index in changes:
+        change = edges[index] + change_after_ref
+        knots += [change - 15e-12, change + 15e-12]
+        values += [level, VDD - level]
+        level = VDD - level
+    knots.append(t[-1] + 1)
+    values.append(level)
+    return {"time": t, "v(ref)": pulses(t, edges, PERIOD / 2), "v(clk_cfg)": clock,
+            "v(phase_ok)": np.interp(t, knots, values)}
+
+
+def test_renewal_on_the_falling_edge():
+    # renewed 0.25 ns after the falling reference edge: 3.45 ns after the rising edge, 3.05 ns
+    # after its clk_cfg edge and 3.35 ns before the next one
+    found = renewals(renewal_waves(PERIOD / 2 + 0.25e-9), VDD)
+    assert found["margin_s"] == pytest.approx([3.05e-9, 3.05e-9], abs=3e-12)
+    assert found["after_fall_s"] == pytest.approx([0.25e-9, 0.25e-9], abs=3e-12)
+    assert found["clock_s"] == pytest.approx(0.4e-9, abs=3e-12)
+
+
+def test_renewal_on_the_rising_edge_fails_the_margin():
+    # renewed 1.1 ns after the same rising edge as clk_cfg, as the cell did before
+    found = renewals(renewal_waves(1.1e-9), VDD)
+    assert found["margin_s"] == pytest.approx([0.7e-9, 0.7e-9], abs=3e-12)
+
+
+def test_renewal_figures_smallest_of_either_order():
+    early = renewal_waves(PERIOD / 2 + 0.25e-9)
+    late = renewal_waves(PERIOD / 2 + 1.5e-9)
+    for cases in ({"swing": early, "lock": late}, {"swing": late, "lock": early}):
+        assert renewal_figures(cases, VDD)["margin_s"] == pytest.approx(2.1e-9, abs=3e-12)
+        assert renewal_figures(cases, VDD)["changes"] == 4
+
+
+def test_renewal_figures_need_changes_in_the_swing_case():
+    with pytest.raises(ValueError):
+        renewal_figures({"swing": renewal_waves(PERIOD / 2, changes=(3,))}, VDD)
+    with pytest.raises(ValueError):
+        renewal_figures({"lock": renewal_waves(PERIOD / 2)}, VDD)
+
+
+def test_renewal_needs_a_running_clk_cfg():
+    waves = renewal_waves(PERIOD / 2)
+    waves["v(clk_cfg)"] = np.zeros_like(waves["time"])
+    with pytest.raises(ValueError):
+        renewals(waves, VDD)
+    del waves["v(clk_cfg)"]
+    with pytest.raises(ValueError):
+        renewals(waves, VDD)
+
+
+# run lengths of the decks
+
+def deck_runs(name):
+    text = (Path(__file__).resolve().parent.parent / "benches" / name).read_text()
+    values = dict(re.findall(r"(\w+)=([\d.]+)n\b", text.split(".control")[0]))
+    stops = [float(stop) * 1e-9 for stop in re.findall(r"^tran 20p ([\d.]+)n$", text, re.MULTILINE)]
+    return float(values["period"]) * 1e-9, float(values["first"]) * 1e-9, stops
+
+
+@pytest.mark.parametrize("name, runs, after", [("lockdet.sp", 9, 2e-9), ("lockdet_offset.sp", 2, 0.2e-9)])
+def test_runs_end_after_the_last_edge_they_read(name, runs, after):
+    period, first, stops = deck_runs(name)
+    assert len(stops) == runs
+    for stop in stops:
+        last_edge = first + period * np.floor((stop - first) / period + 1e-9)
+        assert last_edge == pytest.approx(40.4e-9)
+        assert stop - last_edge == pytest.approx(after, abs=1e-15)

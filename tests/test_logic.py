@@ -126,21 +126,57 @@ def test_false_lock_edges_with_grace():
 
 
 
-def test_miss_run_time_finds_the_fourth_miss():
-    period = 6.4e-9
-    edges = np.arange(40) * period
-    # phase_ok low for 3 cycles from edge 10, then for 5 cycles from edge 20
-    low = [(10, 13), (20, 25)]
-    runs, level, start = [], 1, 0.0
-    for first, last in low:
-        runs += [(1, start, first * period + 1e-9), (0, first * period + 1e-9, last * period + 1e-9)]
-        start = last * period + 1e-9
-    runs.append((1, start, 40 * period))
-    found = logic.miss_run_time(edges, runs, 0.0, 40 * period, period=period)
-    assert found == pytest.approx(23.5 * period)
-    assert logic.miss_run_time(edges, runs, 0.0, 40 * period, misses=3, period=period) == pytest.approx(12.5 * period)
-    assert logic.miss_run_time(edges, runs, 21.5 * period, 40 * period, period=period) is None
-    assert logic.miss_run_time(edges, runs, 0.0, 22 * period, period=period) is None
+def lock_detector_timing(low_cycles, count=40, period=6.4e-9):
+    """clk_cfg's edges and phase_ok's runs as the model gives them: clk_cfg toggles 366 ps after each
+    rising reference edge, and phase_ok takes the cycle's result 222 ps after the falling edge."""
+    samples = np.arange(count) * period + 366e-12
+    runs, start = [], 0.0
+    for cycle in range(count):
+        renewed = cycle * period + 0.5 * period + 222e-12
+        value = 0 if cycle in low_cycles else 1
+        if runs and runs[-1][0] == value:
+            continue
+        if runs:
+            runs[-1] = (runs[-1][0], start, renewed)
+        runs.append((value, renewed, None))
+        start = renewed
+    runs[0] = (runs[0][0], 0.0, runs[0][2])
+    runs[-1] = (runs[-1][0], runs[-1][1], count * period)
+    return samples, runs, period
+
+
+def test_both_edges_rising_and_falling():
+    t = np.linspace(0, 40e-9, 4001)
+    clock = np.where((t // 6.4e-9) % 2 == 0, 0.0, 1.8)
+    found = logic.both_edges(t, clock, 0.9)
+    assert len(found) == 6
+    assert found == pytest.approx(np.arange(1, 7) * 6.4e-9, abs=10e-12)
+    assert logic.both_edges(t, 1.8 - clock, 0.9) == pytest.approx(found)
+
+
+def test_miss_run_time_reads_the_cycle_the_monitor_reads():
+    # low for cycles 10 to 12, then 20 to 24: the monitor reads cycle k at edge k + 1, so the fourth
+    # miss in a row is cycle 23 at edge 24, where a read at half a period would give 24.5 periods
+    samples, runs, period = lock_detector_timing({10, 11, 12, 20, 21, 22, 23, 24})
+    found = logic.miss_run_time(samples, runs, 0.0, 40 * period)
+    assert found == pytest.approx(24 * period + 366e-12, abs=1e-12)
+    three = logic.miss_run_time(samples, runs, 0.0, 40 * period, misses=3)
+    assert three == pytest.approx(13 * period + 366e-12, abs=1e-12)
+    assert logic.miss_run_time(samples, runs, 22.5 * period, 40 * period) is None
+    assert logic.miss_run_time(samples, runs, 0.0, 24 * period) is None
+
+
+def test_miss_run_time_three_misses_and_a_hit_restart_the_count():
+    samples, runs, period = lock_detector_timing({5, 6, 7, 9, 10, 11})
+    assert logic.miss_run_time(samples, runs, 0.0, 40 * period) is None
+    samples, runs, period = lock_detector_timing({5, 6, 7, 8, 10, 11})
+    assert logic.miss_run_time(samples, runs, 0.0, 40 * period) == pytest.approx(9 * period + 366e-12, abs=1e-12)
+
+
+def test_miss_run_time_sample_outside_the_waveform_fails():
+    samples, runs, period = lock_detector_timing({5, 6, 7, 8})
+    with pytest.raises(logic.BenchError):
+        logic.miss_run_time(samples + 50 * period, runs, 0.0, 100 * period)
 
 
 # fitted model

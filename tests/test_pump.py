@@ -6,8 +6,8 @@ import pytest
 
 import pump
 
-from pump import (clamp_figures, dc_currents, enable_time, final_value, mismatch_pct, settled_after,
-                  slope, start_time, surge_figures)
+from pump import (clamp_figures, dc_currents, enable_time, final_value, mismatch_pct, release_figures,
+                  settled_after, slope, start_time)
 
 CASES = os.path.join(os.path.dirname(__file__), "cases")
 VDD = 1.8
@@ -128,7 +128,7 @@ def test_final_value_flat_and_ramp():
         final_value(t, 400e-6 * t / t[-1], 50e-9)
 
 
-# enable, surge and start-up from synthetic runs
+# enable and start-up from synthetic runs
 
 def enable_case(folder, up_delay, down_delay):
     t = np.linspace(0, 400e-9, 8001)
@@ -158,16 +158,6 @@ def test_enable_time_missing_edge(tmp_path):
         enable_time(tmp_path, VDD)
 
 
-def test_surge_sign_and_settling(tmp_path):
-    t = np.linspace(0, 1.5e-6, 15001)
-    for sign in (1, -1):
-        bump = np.where(t > 60e-9, sign * 0.4 * np.exp(-np.clip(t - 60e-9, 0, None) / 100e-9), 0)
-        write_table(tmp_path / "pump_surge.txt", ["time", "v(en)", "v(vctrl)"], [t, smooth_edge(t, 50e-9), 0.8 + bump])
-        move, settle = surge_figures(tmp_path, VDD)
-        assert move == pytest.approx(sign * 0.4, rel=0.01)
-        assert settle == pytest.approx(10e-9 + 100e-9 * np.log(0.4 / 0.01), rel=0.01)
-
-
 def test_start_time(tmp_path):
     t = np.linspace(0, 3e-6, 30001)
     vctrl = np.where(t > 50e-9, 0.8 * (1 - np.exp(-np.clip(t - 50e-9, 0, None) / 200e-9)), 0)
@@ -175,6 +165,57 @@ def test_start_time(tmp_path):
     assert start_time(tmp_path, VDD, 0.8) == pytest.approx(200e-9 * np.log(80), rel=0.01)
     with pytest.raises(ValueError):
         start_time(tmp_path, VDD, 0.9)
+
+
+# clamp release
+
+PERIOD = 6.4e-9
+RELEASE_AT = 16.5e-9
+
+
+def release_case(folder, bump=0.0, drift=0.0, rep=-4e-3, span=320e-9, release=True):
+    """vctrl at 0.8 V with a bump that decays over 30 ns from the release, a steady drift (V/s) and
+    a ripple after each reference edge that the quarter-period samples must not see."""
+    t = np.arange(0, RELEASE_AT + span, 10e-12)
+    phase = (t - 2e-9) % PERIOD
+    ref = np.where(phase < PERIOD / 2, VDD, 0.0)
+    after = np.clip(t - RELEASE_AT, 0, None)
+    ripple = np.where((t > RELEASE_AT) & (phase < 1e-9), 20e-3, 0.0)
+    vctrl = 0.8 + np.where(t > RELEASE_AT, bump * np.exp(-after / 30e-9) + drift * after, 0.0) + ripple
+    clamp = VDD - smooth_edge(t, RELEASE_AT) if release else np.full_like(t, VDD)
+    write_table(folder / "pump_release.txt", ["time", "v(ref)", "v(clamp)", "v(vctrl)", "v(xcp.rep)"],
+                [t, ref, clamp, vctrl, vctrl + rep])
+
+
+def test_release_known_bump_either_sign(tmp_path):
+    for bump in (12e-3, -6e-3):
+        release_case(tmp_path, bump=bump)
+        figures = release_figures(tmp_path, VDD)
+        # the first sample comes 3.1 ns after the release
+        assert figures["excursion"] == pytest.approx(abs(bump) * np.exp(-3.1 / 30), rel=0.005)
+        assert figures["rep"] == pytest.approx(-4e-3, abs=1e-5)
+
+
+def test_release_steady_drift_is_not_an_excursion(tmp_path):
+    release_case(tmp_path, drift=20e3)
+    figures = release_figures(tmp_path, VDD)
+    assert figures["drift"] == pytest.approx(20e3, rel=0.01)
+    assert figures["excursion"] < 0.1e-3
+    assert figures["raw"] == pytest.approx(20e3 * 295e-9, rel=0.03)
+    release_case(tmp_path, bump=12e-3, drift=-20e3)
+    assert release_figures(tmp_path, VDD)["excursion"] == pytest.approx(12e-3 * np.exp(-3.1 / 30), rel=0.01)
+
+
+def test_release_bad_runs(tmp_path):
+    release_case(tmp_path, release=False)
+    with pytest.raises(ValueError):
+        release_figures(tmp_path, VDD)
+    release_case(tmp_path, span=200e-9)
+    with pytest.raises(ValueError):
+        release_figures(tmp_path, VDD)
+    (tmp_path / "pump_release.txt").unlink()
+    with pytest.raises(ValueError):
+        release_figures(tmp_path, VDD)
 
 
 # recovery after a vctrl step

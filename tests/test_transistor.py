@@ -4,8 +4,9 @@ import numpy as np
 import pytest
 
 from measure import read_wrdata
-from transistor import (END_NODES, LOCK_CYCLES, RUN_MARGIN, TANK_KICK, Runner, end_state, kicked_nodes,
-                        lock_point, model_cycles, retuned, still_settling, tuning_gains)
+from transistor import (END_NODES, LOCK_CYCLES, REF_PERIOD, RUN_MARGIN, TANK_KICK, Runner, end_state, ending_parts,
+                        kicked_nodes, local_gain_fit, lock_point, locked_run, matched_errors, model_cycles,
+                        phase_agreement, pre_step_drift, retuned, still_settling, tuning_gains, vctrl_per_phase)
 
 CASES = Path(__file__).resolve().parent / "cases"
 
@@ -295,3 +296,208 @@ def test_retune_fails_on_a_node_the_pass_did_not_record():
     del short["xtop.xfilter.zero"]
     with pytest.raises(ValueError, match="no node xtop.xfilter.zero"):
         retuned(short, 0.0, 0.0)
+
+
+# drift before the step
+
+def edges_before(count=12, step_edge=100e-9):
+    return step_edge - REF_PERIOD * np.arange(count, 0, -1), step_edge
+
+
+def test_drift_of_a_straight_walk():
+    times, step_edge = edges_before()
+    errors = -0.5e-12 * np.arange(len(times)) + 2e-12
+    assert pre_step_drift(times, errors, step_edge) == pytest.approx(-0.5e-12, rel=1e-6)
+    assert pre_step_drift(times, -errors, step_edge) == pytest.approx(0.5e-12, rel=1e-6)
+
+
+def test_drift_reads_the_last_four_cycles_only():
+    # flat for eight edges, then 0.4 ps a cycle; the stepped edge and those after it are left out
+    times, step_edge = edges_before()
+    errors = np.concatenate([np.zeros(7), 0.4e-12 * np.arange(1, 6)])
+    after = step_edge + REF_PERIOD * np.arange(3)
+    times, errors = np.concatenate([times, after]), np.concatenate([errors, [100e-12, 98e-12, 95e-12]])
+    assert pre_step_drift(times, errors, step_edge) == pytest.approx(0.4e-12, rel=1e-6)
+
+
+def test_drift_fails_on_missing_or_garbled_edges():
+    times, step_edge = edges_before()
+    errors = np.zeros(len(times))
+    with pytest.raises(ValueError, match="not a period apart"):
+        pre_step_drift(np.delete(times, -2), np.delete(errors, -2), step_edge)
+    with pytest.raises(ValueError, match="not a period apart"):
+        pre_step_drift(times[:-1], errors[:-1], step_edge)
+    with pytest.raises(ValueError, match="needed for the drift"):
+        pre_step_drift(times[-3:], errors[-3:], step_edge)
+    with pytest.raises(ValueError, match="nan or inf"):
+        pre_step_drift(times, np.where(np.arange(len(times)) == 10, np.nan, errors), step_edge)
+    with pytest.raises(ValueError, match="differ in shape"):
+        pre_step_drift(times, errors[1:], step_edge)
+
+
+def test_twin_errors_are_taken_at_the_same_edges():
+    times, _ = edges_before()
+    twin = np.arange(len(times)) * 1e-12
+    assert matched_errors(times[3:], np.zeros(9), times, twin) == pytest.approx(twin[3:])
+    with pytest.raises(ValueError, match="differ from the stepped run"):
+        matched_errors(times + 5e-12, np.zeros(len(times)), times, twin)
+
+
+# phase-error agreement
+
+def loop_response(pump=1.0, cycles=10, step=100e-12, zero=0.15, integral=0.02):
+    """Phase error after a reference step of a charge-pump loop in difference form: the pump's
+    charge in each cycle sets vctrl's proportional and integral parts, which advance the feedback
+    by the next edge. `pump` scales the current."""
+    errors, held = [step], 0.0
+    for _ in range(cycles):
+        held += pump * integral * errors[-1]
+        errors.append(errors[-1] - pump * zero * errors[-1] - held)
+    return np.array(errors)
+
+
+def test_agreement_of_equal_loops_and_a_known_difference():
+    response = loop_response()
+    assert phase_agreement(response, response, 100e-12) == 0.0
+    shifted = response.copy()
+    shifted[4] += 5e-12
+    # judged against the step, not the largest sample
+    assert phase_agreement(response * 0.8, shifted * 0.8, 100e-12) == pytest.approx(4.0)
+    assert phase_agreement(shifted, response, 100e-12) == pytest.approx(5.0)
+
+
+def test_agreement_catches_twice_the_pump_current():
+    error = phase_agreement(loop_response(), loop_response(pump=2.0), 100e-12)
+    assert 20 < error < 60
+    assert phase_agreement(loop_response(pump=2.0), loop_response(), 100e-12) == pytest.approx(error)
+
+
+def test_agreement_of_a_swapped_sign():
+    response = loop_response()
+    assert phase_agreement(response, -response, 100e-12) == pytest.approx(200.0)
+    assert phase_agreement(response, -response, -100e-12) == pytest.approx(200.0)
+
+
+def test_agreement_fails_on_garbled_responses():
+    response = loop_response()
+    with pytest.raises(ValueError, match="differ in shape"):
+        phase_agreement(response, response[:-1], 100e-12)
+    with pytest.raises(ValueError, match="nan or inf"):
+        phase_agreement(response, np.where(np.arange(len(response)) == 3, np.inf, response), 100e-12)
+    with pytest.raises(ValueError, match="at least two samples"):
+        phase_agreement(response[:1], response[:1], 100e-12)
+    with pytest.raises(ValueError, match="the step is"):
+        phase_agreement(response, response, 0.0)
+
+
+# vctrl per unit of phase error
+
+def test_vctrl_per_phase_of_a_known_integrator():
+    response = loop_response()
+    gain = 4e8
+    deviation = gain * np.cumsum(response)[:-1]
+    assert vctrl_per_phase(deviation, response) == pytest.approx(gain)
+    assert vctrl_per_phase(2 * deviation, response) == pytest.approx(2 * gain)
+    assert vctrl_per_phase(-deviation, response) == pytest.approx(-gain)
+
+
+def test_vctrl_per_phase_fails_on_garbled_input():
+    response = loop_response()
+    with pytest.raises(ValueError, match="vctrl samples against"):
+        vctrl_per_phase(np.ones(len(response) + 1), response)
+    with pytest.raises(ValueError, match="nan or inf"):
+        vctrl_per_phase(np.full(len(response) - 1, np.nan), response)
+    with pytest.raises(ValueError, match="flat"):
+        vctrl_per_phase(np.ones(5), np.zeros(6))
+
+
+# the model on the start's local gain
+
+def lock_band_fit():
+    params = {key: value for key, value in table().items()
+              if key.endswith("_mid") or key.startswith("fit_f_b6_") or not key.startswith("fit_f_")}
+    params.update(fit_lock_band=6, fit_mid_ratio=0.9)
+    params.update({f"fit_f_lock_{name}": params[f"fit_f_b6_{name}"] for name in ("lo", "mid", "hi")})
+    return params
+
+
+@pytest.mark.parametrize("vctrl, gain", [(0.85, 127.2e6), (0.91, 127.2e6), (0.78, 160e6)])
+def test_local_gain_sets_the_slope_at_the_point(tmp_path, vctrl, gain):
+    import loopgain
+
+    params = lock_band_fit()
+    changed = local_gain_fit(tmp_path, params, 6, vctrl, gain)
+    assert loopgain.vco_point(changed, 6, vctrl)[1] == pytest.approx(gain, rel=1e-9)
+    for end in (0.35, 1.35):
+        assert loopgain.vco_point(changed, 6, end)[0] == pytest.approx(loopgain.vco_point(params, 6, end)[0])
+    assert params["fit_mid_ratio"] == 0.9
+    assert f"fit_mid_ratio={changed['fit_mid_ratio']:.9g}" in (tmp_path / "fit.spice").read_text()
+
+
+def test_local_gain_needs_the_lock_band_fit(tmp_path):
+    with pytest.raises(ValueError, match="lock-band fit of band 5"):
+        local_gain_fit(tmp_path, lock_band_fit(), 5, 0.85, 127.2e6)
+    with pytest.raises(ValueError, match="lock-band fit"):
+        local_gain_fit(tmp_path, table(), 6, 0.85, 127.2e6)
+    with pytest.raises(ValueError, match="no positive centre slope"):
+        local_gain_fit(tmp_path, lock_band_fit(), 6, 0.85, -50e6)
+
+
+class CaseOnly:
+    """A runner that keeps the locked run's parameters and stops before ngspice."""
+
+    def run(self, deck, name, case, presets, record=()):
+        self.case = case
+        raise RuntimeError("no simulation")
+
+    run_until = None
+
+
+def locked_case(offset):
+    runner = CaseOnly()
+    fb = 10e-9 + REF_PERIOD * np.arange(15)
+    with pytest.raises(RuntimeError):
+        locked_run(runner, VDD, 6, ({}, fb, 0.9, 1e8), 10, "ten_cycles", offset=offset)
+    return runner.case, fb
+
+
+def test_reference_meets_the_feedback_edges_without_an_offset():
+    case, fb = locked_case(0.0)
+    assert [case[f"fb_e{index}"] for index in range(12)] == pytest.approx(list(fb[-12:]), abs=1e-18)
+    assert case["ref_edge"] == pytest.approx(fb[-1], abs=1e-18)
+    assert case["step_at"] == pytest.approx(fb[-1] + 0.75 * REF_PERIOD, abs=1e-18)
+
+
+@pytest.mark.parametrize("offset", [-9e-12, 5e-12])
+def test_reference_leads_the_feedback_by_the_static_offset(offset):
+    # feedback after reference by `offset` in lock: every reference edge sits offset before the feedback's
+    plain, _ = locked_case(0.0)
+    case, _ = locked_case(offset)
+    for key in [f"fb_e{index}" for index in range(12)] + ["ref_edge", "ref_start", "step_at", "tstop"]:
+        assert case[key] - plain[key] == pytest.approx(-offset, abs=1e-18), key
+
+
+class StoppedPart:
+    def __init__(self):
+        self.stopped = False
+
+    def stop(self):
+        self.stopped = True
+
+
+def test_a_failing_bench_ends_every_part_it_started():
+    parts = [StoppedPart(), StoppedPart()]
+
+    def runs(folder, vdd, params, started):
+        started.extend(parts)
+        raise OSError("handle is closed")
+
+    with pytest.raises(OSError):
+        ending_parts(runs, None, VDD, {})
+    assert all(part.stopped for part in parts)
+
+
+def test_a_bench_that_ends_well_stops_nothing():
+    parts = [StoppedPart()]
+    ending_parts(lambda folder, vdd, params, started: started.extend(parts), None, VDD, {})
+    assert not parts[0].stopped

@@ -272,6 +272,10 @@ def test_bands_control_starts_in_the_first_band_from_the_presets():
     assert text.index("stop when") < text.index("tran ")
 
 
+SETTLED_PRESETS = {"ctap": 0.9962, "vgb": 0.605, "ctl": 0.9866, "ci": 0.9864, "peak": 0.7537}
+SETTLED_PRESETS_SEEN = []
+
+
 class FakeRun:
     """Stands in for a paused ngspice run: follows the band steps and pauses that the bench sends
     and writes a tank record for each span. Each band runs at its own frequency plus an offset that
@@ -360,13 +364,24 @@ def test_stepped_runs_cut_where_the_unit_of_4_or_8_is_released():
 def test_measure_bands_runs_each_control_in_its_stepped_runs(monkeypatch, tmp_path):
     calls = []
 
-    def step_bands(folder, vdd, control, sequence, files, q=vco.Q_NOMINAL, hold=()):
+    presets = dict(SETTLED_PRESETS)
+    started = []
+
+    def enable_presets(folder, vdd):
+        started.append(Path(folder))
+        return presets, {}
+
+    def step_bands(folder, vdd, control, sequence, files, q=vco.Q_NOMINAL, hold=(), presets=None):
+        assert presets is SETTLED_PRESETS_SEEN[0]
         calls.append((Path(folder).name, control, list(sequence), dict(files)))
         return {band: (band_frequency(band) + 1e8 * control - 0.1e6, band_frequency(band) + 1e8 * control,
                        0.6, band % 2) for band in sequence}
 
+    SETTLED_PRESETS_SEEN[:] = [presets]
+    monkeypatch.setattr(vco, "enable_presets", enable_presets)
     monkeypatch.setattr(vco, "step_bands", step_bands)
     freq, drift, swing, extensions = vco.measure_bands(tmp_path, 1.8, [6, 7, 8, 9], [0.35, 1.35])
+    assert started == [tmp_path / "preset"]
     calls.sort()
     assert [call[:3] for call in calls] == [("c0_r0", 0.35, [6, 7]), ("c0_r1", 0.35, [8, 9]),
                                             ("c1_r0", 1.35, [6, 7]), ("c1_r1", 1.35, [8, 9])]
@@ -376,10 +391,34 @@ def test_measure_bands_runs_each_control_in_its_stepped_runs(monkeypatch, tmp_pa
     assert extensions.tolist() == [[0, 0], [1, 1], [0, 0], [1, 1]]
 
 
+def test_measure_bands_takes_given_presets_without_a_start_up(monkeypatch, tmp_path):
+    def enable_presets(folder, vdd):
+        raise AssertionError("no start-up expected")
+
+    seen = []
+
+    def step_bands(folder, vdd, control, sequence, files, q=vco.Q_NOMINAL, hold=(), presets=None):
+        seen.append(presets)
+        return {band: (5e9, 5e9, 0.6, 0) for band in sequence}
+
+    monkeypatch.setattr(vco, "enable_presets", enable_presets)
+    monkeypatch.setattr(vco, "step_bands", step_bands)
+    vco.measure_bands(tmp_path, 1.8, [0, 1], [0.85], presets=SETTLED_PRESETS)
+    assert seen == [SETTLED_PRESETS]
+
+
+def test_step_bands_refuses_a_run_without_presets(tmp_path):
+    with pytest.raises(ValueError, match="from a run from enable"):
+        vco.step_bands(tmp_path, 1.8, 0.85, [3, 4], {3: "b03.txt", 4: "b04.txt"})
+    partial = {key: value for key, value in SETTLED_PRESETS.items() if key != "ctap"}
+    with pytest.raises(ValueError, match="from a run from enable"):
+        vco.step_bands(tmp_path, 1.8, 0.85, [3, 4], {3: "b03.txt", 4: "b04.txt"}, presets=partial)
+
+
 def test_vco_table_steps_up_and_keeps_the_order_asked(monkeypatch, tmp_path):
     seen = []
 
-    def measure_bands(folder, vdd, bands, controls, q=vco.Q_NOMINAL):
+    def measure_bands(folder, vdd, bands, controls, q=vco.Q_NOMINAL, presets=None):
         seen.append((Path(folder), list(bands)))
         freq = np.array([[band_frequency(band) + control for control in controls] for band in bands])
         return freq, np.zeros_like(freq), np.full_like(freq, 0.6), np.zeros(freq.shape, dtype=int)
@@ -528,7 +567,7 @@ def test_step_bands_repeats_an_aborted_run_on_shifted_grids(monkeypatch, tmp_pat
     monkeypatch.setattr(vco, "Paused", Aborting)
     monkeypatch.setattr(vco, "dwell_in_bands", dwell)
     with pytest.raises(vco.Aborted, match="the bands at 0.850 V"):
-        vco.step_bands(tmp_path, 1.8, 0.85, [3, 4], {3: "b03.txt", 4: "b04.txt"})
+        vco.step_bands(tmp_path, 1.8, 0.85, [3, 4], {3: "b03.txt", 4: "b04.txt"}, presets=SETTLED_PRESETS)
     assert names == ["bands", "bands_shifted1", "bands_shifted2"]
     assert [float(lead) for lead in leads] == pytest.approx([40e-9, 40.1e-9, 44e-9])
 
@@ -544,3 +583,195 @@ def test_peaks_read_the_crest_between_samples():
 def test_swing_level_of_a_known_tank():
     waves = tank([5.0e9], [10e-9], swing=0.6)
     assert vco.swing_level(waves) == pytest.approx(0.6, rel=1e-4)
+
+
+# settled state from enable and the centre tap
+
+def centre_tap_record(ctap, ratio, ref, stop=40e-9, step=4e-12, ripple=0.02, frequency=5.0e9, settle=None):
+    """Centre tap with a second-harmonic ripple, its sense divider at ratio and the reference, over a
+    running tank. With settle (ctap offset, time constant), the centre tap approaches ctap."""
+    t = np.arange(0.0, stop, step)
+    level = np.full_like(t, ctap)
+    if settle is not None:
+        level = ctap + settle[0] * np.exp(-t / settle[1])
+    centre = level + ripple * np.sin(4 * np.pi * frequency * t)
+    record = tank([frequency], [stop], step=step)
+    record.update({"v(xvco.ctap)": centre, "v(xvco.xcore.sense)": ratio * centre,
+                   "v(xvco.xcore.ref)": np.full_like(t, ref)})
+    return record
+
+
+def test_centre_tap_error_known_answer():
+    # one half of 0.99 V against 0.5 V: the target is 1.0 V, 10 mV above
+    ctap, target, error = vco.centre_tap_error(centre_tap_record(0.99, 0.5, 0.5))
+    assert ctap == pytest.approx(0.99, abs=1e-4)
+    assert target == pytest.approx(1.0, abs=1e-4)
+    assert error == pytest.approx(-10e-3, abs=0.2e-3)
+
+
+def test_centre_tap_error_takes_the_divider_from_the_record():
+    # a third of 1.06 V against 0.35 V: target 1.05 V, 10 mV under the centre tap
+    _, target, error = vco.centre_tap_error(centre_tap_record(1.06, 1 / 3, 0.35))
+    assert target == pytest.approx(1.05, abs=1e-4)
+    assert error == pytest.approx(10e-3, abs=0.2e-3)
+
+
+def test_centre_tap_error_reads_only_the_end():
+    # 100 mV low at the start with 5 ns: settled over the last 10 ns of 80 ns
+    _, _, error = vco.centre_tap_error(centre_tap_record(1.0, 0.5, 0.5, stop=80e-9, settle=(-0.1, 5e-9)))
+    assert error == pytest.approx(0.0, abs=0.2e-3)
+
+
+def test_centre_tap_error_fails_on_a_missing_or_dead_node():
+    record = centre_tap_record(0.99, 0.5, 0.5)
+    del record["v(xvco.xcore.sense)"]
+    with pytest.raises(ValueError, match="no v\\(xvco.xcore.sense\\)"):
+        vco.centre_tap_error(record)
+    with pytest.raises(ValueError, match="no centre tap"):
+        vco.centre_tap_error(centre_tap_record(0.99, 0.0, 0.5, ripple=0.0))
+    garbled = centre_tap_record(0.99, 0.5, 0.5)
+    garbled["v(xvco.xcore.ref)"][-1] = np.nan
+    with pytest.raises(ValueError, match="no centre tap"):
+        vco.centre_tap_error(garbled)
+
+
+def test_ctap_creep_keeps_its_sign():
+    # 20 mV low with 30 ns: after 100 ns the last two 10 ns windows differ by about +0.34 mV
+    rising = centre_tap_record(1.0, 0.5, 0.5, stop=100e-9, settle=(-0.02, 30e-9))
+    expected = -0.02 * 30e-9 / 10e-9 * (1 - np.exp(-10e-9 / 30e-9)) * (np.exp(-90e-9 / 30e-9) - np.exp(-80e-9 / 30e-9))
+    assert vco.ctap_creep(rising) == pytest.approx(expected, rel=0.05)
+    falling = centre_tap_record(1.0, 0.5, 0.5, stop=100e-9, settle=(0.02, 30e-9))
+    assert vco.ctap_creep(falling) == pytest.approx(-expected, rel=0.05)
+
+
+def test_state_judge_waits_for_the_centre_tap():
+    # the swing holds from the start; the centre tap 0.2 V low with 30 ns moves about 1.7 mV between
+    # the last two windows at 120 ns and 0.45 mV at 160 ns
+    for stop, answer in ((120e-9, None), (160e-9, True)):
+        record = centre_tap_record(1.0, 0.5, 0.5, stop=stop, settle=(-0.2, 30e-9))
+        value = vco.state_judge(record, last=False)
+        assert (value is None) == (answer is None)
+    late = centre_tap_record(1.0, 0.5, 0.5, stop=120e-9, settle=(-0.2, 30e-9))
+    seconds, swing = vco.state_judge(late, last=True)
+    assert seconds is None and swing == pytest.approx(0.6, rel=0.01)
+
+
+def test_state_judge_with_frequency_waits_for_the_frequency():
+    record = centre_tap_record(1.0, 0.5, 0.5, stop=160e-9)
+    moving = chirp(5.0e9, 20e6, 100e-9, 160e-9)
+    record.update({"v(tap_p)": moving["v(tap_p)"], "v(tap_n)": moving["v(tap_n)"]})
+    assert vco.state_judge(record, last=False) is not None
+    assert vco.state_judge(record, last=False, frequency=True) is None
+
+
+def test_settled_state_fails_when_the_centre_tap_never_holds(monkeypatch, tmp_path):
+    def startup_run(folder, vdd, band, control, q, judge, floor, pause, ceiling, name="startup",
+                    vectors=(), keep=True):
+        assert (floor, pause, ceiling, keep) == (vco.STATE_FLOOR, vco.STATE_PAUSE, vco.STATE_CEILING, False)
+        assert "v(xvco.ctap)" in vectors and "v(xvco.xcore.ref)" in vectors
+        waves = centre_tap_record(1.0, 0.5, 0.5, stop=ceiling, settle=(-0.5, 200e-9))
+        return waves, judge(waves, True)
+
+    monkeypatch.setattr(vco, "startup_run", startup_run)
+    with pytest.raises(ValueError, match="do not hold by 400 ns"):
+        vco.enable_presets(tmp_path, 1.8)
+
+
+def test_enable_presets_from_the_settled_end(monkeypatch, tmp_path):
+    def startup_run(folder, vdd, band, control, q, judge, floor, pause, ceiling, name="startup",
+                    vectors=(), keep=True):
+        assert (band, control, q) == (vco.STARTUP_BAND, pytest.approx(0.85), vco.Q_NOMINAL)
+        waves = centre_tap_record(0.995, 0.5, 0.5, stop=200e-9)
+        for key, node in vco.PRESETS.items():
+            if node != "v(xvco.ctap)":
+                assert node in vectors
+                waves[node] = np.full_like(waves["time"], SETTLED_PRESETS[key])
+        return waves, judge(waves, False)
+
+    monkeypatch.setattr(vco, "startup_run", startup_run)
+    presets, figures = vco.enable_presets(tmp_path, 1.8)
+    assert presets["ctap"] == pytest.approx(0.995, abs=1e-3)
+    assert presets["ctl"] == pytest.approx(SETTLED_PRESETS["ctl"])
+    assert figures["ctap_error_mv"] == pytest.approx(-5.0, abs=0.2)
+    assert figures["state_mhz"] == pytest.approx(5000.0, abs=0.5)
+
+
+def write_span(path, ctap):
+    t = np.arange(0.0, 6e-9, 4e-12)
+    rows = ["time v(tap_p) v(tap_n) v(xvco.ctap)"]
+    rows += [f"{a:.12e} 1.0 1.0 {ctap + 0.02 * np.sin(2e10 * np.pi * a):.9e}" for a in t]
+    path.write_text("\n".join(rows) + "\n")
+
+
+@pytest.mark.parametrize("levels", [(1.003, 0.993, 0.999), (0.993, 1.003, 0.999)])
+def test_table_ctap_offset_picks_the_largest_either_order(tmp_path, levels):
+    names = []
+    for index, level in enumerate(levels):
+        write_span(tmp_path / f"b{index:02d}_c0.txt", level)
+        names.append(f"b{index:02d}_c0.txt")
+    assert vco.table_ctap_offset(tmp_path, names, 1.0) == pytest.approx(-7e-3, abs=0.1e-3)
+
+
+def test_table_ctap_offset_fails_on_a_missing_span(tmp_path):
+    write_span(tmp_path / "b00_c0.txt", 1.0)
+    with pytest.raises(ValueError, match="no judged span"):
+        vco.table_ctap_offset(tmp_path, ["b00_c0.txt", "b01_c0.txt"], 1.0)
+    (tmp_path / "b02_c0.txt").write_text("time v(tap_p) v(tap_n)\n0 1 1\n1e-9 1 1\n")
+    with pytest.raises(ValueError, match="has no centre tap"):
+        vco.table_ctap_offset(tmp_path, ["b02_c0.txt"], 1.0)
+
+
+def test_vco_settled_nodes_from_enable(monkeypatch, tmp_path):
+    seen = {}
+
+    def startup_run(folder, vdd, band, control, q, judge, floor, pause, ceiling, name="startup",
+                    vectors=(), keep=True):
+        seen.update(folder=Path(folder), band=band, control=control, vectors=list(vectors))
+        waves = centre_tap_record(0.998, 0.5, 0.5, stop=200e-9, frequency=5.01e9)
+        for index, node in enumerate(vco.SLOW_NODES):
+            if node != "v(xvco.ctap)":
+                waves[node] = np.full_like(waves["time"], 0.1 + 0.01 * index)
+        return waves, judge(waves, False)
+
+    monkeypatch.setattr(vco, "startup_run", startup_run)
+    nodes, frequency = vco.vco_settled_nodes(tmp_path, 1.8, 6, 0.91)
+    assert seen["folder"] == tmp_path / "vco_settled" and (seen["band"], seen["control"]) == (6, 0.91)
+    assert set(vco.SLOW_NODES) <= set(seen["vectors"])
+    assert nodes["ctap"] == pytest.approx(0.998, abs=1e-3)
+    assert nodes["xcore.vgb"] == pytest.approx(0.11)
+    assert len(nodes) == len(vco.SLOW_NODES)
+    assert frequency == pytest.approx(5.01e9, abs=0.2e6)
+
+
+def state_run(settle, swing=0.6):
+    def startup_run(folder, vdd, band, control, q, judge, floor, pause, ceiling, name="startup",
+                    vectors=(), keep=True):
+        assert (floor, pause, ceiling) == (vco.SWING_FLOOR, vco.SWING_PAUSE, vco.STATE_CEILING)
+        waves = centre_tap_record(1.0, 0.5, 0.5, stop=ceiling, settle=settle)
+        if swing == 0.0:
+            waves.update(growing(ceiling, 50e-9, 30e-9, swing=0.0))
+        for key, node in vco.PRESETS.items():
+            waves.setdefault(node, np.full_like(waves["time"], SETTLED_PRESETS[key]))
+        return waves, judge(waves, True)
+
+    return startup_run
+
+
+def test_startup_state_gives_presets_once_the_centre_tap_holds(monkeypatch, tmp_path):
+    monkeypatch.setattr(vco, "startup_run", state_run((-0.2, 30e-9)))
+    ok, seconds, swing, presets, figures = vco.startup_state(tmp_path, 1.8, 0, 1.35, 10)
+    assert ok == 1 and swing == pytest.approx(0.6, rel=0.01)
+    assert presets["ctap"] == pytest.approx(1.0, abs=1e-3) and presets["vgb"] == pytest.approx(0.605)
+    assert figures["ctap_error_mv"] == pytest.approx(0.0, abs=0.2)
+
+
+def test_startup_state_reads_zero_for_a_tank_that_never_starts(monkeypatch, tmp_path):
+    monkeypatch.setattr(vco, "startup_run", state_run(None, swing=0.0))
+    ok, seconds, swing, presets, figures = vco.startup_state(tmp_path, 1.8, 15, 0.35, 10)
+    assert ok == 0 and np.isnan(seconds) and presets is None
+
+
+def test_startup_state_fails_when_the_centre_tap_never_holds(monkeypatch, tmp_path):
+    monkeypatch.setattr(vco, "startup_run", state_run((-0.5, 300e-9)))
+    with pytest.raises(ValueError, match="centre tap still moves"):
+        vco.startup_state(tmp_path, 1.8, 15, 0.35, 10)

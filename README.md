@@ -27,67 +27,53 @@ the logic's flow come next; `signoff/pending` lists them.
 
 Every transistor figure below comes from a schematic simulation in ngspice with junction areas and
 estimated wire loads (no layout is drawn yet). Model figures come from the behavioural model fitted
-at that corner to the same schematics. All come from the CI sign-off run of commit c5a4887
-(`.ci/run` on a clean clone, `signoff run signoff/pll.toml`, exit 0, SIGNOFF OPEN, faults 4 of 4
-caught), whose whole table `runs/signoff.md` keeps. That commit has the VCO's repaired tail
-reference, set point and amplitude loop, and the pump's sink matched to its up source by a replica.
-The run records in `runs/` describe the benches' earlier runs.
+at that corner to the same schematics. Most figures come from the CI run of commit 703c1db (`.ci/run`
+on a clean clone, CI record run 12), read from its run folders because that run had not ended when
+they were read. The others come from the benches' own runs by `signoff sim`, each named by its record
+in `runs/`. Rows that this landing did not rerun give the CI sign-off run of commit c5a4887, before
+the repaired centre tap, pump release and lock detector, and say so.
 
-| Row | Limit | tt | ss | ff | Bench | Source | Status |
+| Row | Limit | tt | ss | ff | Run | Source | Status |
 |---|---|---|---|---|---|---|---|
-| VCO lowest frequency, band 15 at 0.35 V | at most 4.90 GHz | 4.526 | 4.387 | 4.686 | `vco` | schematic | met |
-| VCO highest frequency, band 0 at the window top | at least 5.10 GHz | 5.406 | 5.280 | 5.560 | `vco` | schematic | met |
-| Smallest overlap of adjacent bands | at least 10 MHz | 87.4 | 54.6 | 126.6 | `vco` | schematic | met |
-| Largest voltage across two terminals of a device, 1.89 V, worst of -40, 27, 125 C | at most 1.95 V | 1.910 | 1.908 | 1.912 | `stress` | schematic | met |
-| VCO lowest frequency at -40 / 125 C (own row) | at most 4.90 GHz | 4.528 / 4.526 | 4.383 / 4.388 | 4.686 / 4.673 | `vco_temp` | schematic | met |
-| VCO highest frequency at -40 / 125 C (own row) | at least 5.10 GHz | 5.407 / 5.409 | 5.272 / 5.279 | 5.560 / 5.545 | `vco_temp` | schematic | met |
-| Band 15 starts at the window bottom, Q 10, -40 / 125 C (own row) | 1 | 1 / 1 | 1 / 1 | 1 / 1 | `vco_temp` | schematic | met |
-| Smaller tap swing of the two range points, -40 / 125 C (own row) | at least 0.527 V | 0.590 / 0.570 | 0.555 / 0.536 | 0.630 / 0.611 | `vco_temp` | schematic | met |
-| Larger tap swing of the two range points, -40 / 125 C (own row) | at most 0.657 V | 0.602 / 0.583 | 0.576 / 0.552 | 0.640 / 0.622 | `vco_temp` | schematic | met |
-| Swing overshoot after a 4% set-point step, band 0, Q 12, worst of -40 and 125 C (own row) | at most 20% | 0.83 | 0.81 | 10.53 | `amp_step` | schematic | met |
-| Swing within 10% of the step of its final value (own row) | at most 300 ns | 8 | 40 | 10 | `amp_step` | schematic | met |
-| Swing's peak to peak over the last 40 ns after the step (own row) | at most 1% | 0.018 | 0.21 | 0.036 | `amp_step` | schematic | met |
-| Pump up and down mismatch over the window, worst of three temperatures and two supplies (own row) | at most 10% | 0.67 | 0.66 | 0.90 | `pump` | schematic | met |
-| Pump idle node's largest offset from vctrl (own row) | at most 10 mV | 19.60 | 17.57 | 29.14 | `pump` | schematic | unmet |
-| Pump's idle and source nodes back after a 50 mV vctrl step (own row) | at most 19.2 ns | 9.1 | 21.9 | 9.1 | `pump` | schematic | unmet at ss |
-| Static phase offset at the window centre (own row) | within 20 ps | -14.97 to -0.82 | -6.80 to +0.67 | -15.21 to -5.29 | `lockdet` | schematic | met |
-| Static phase offset at 0.35 V (own row) | within 20 ps | -26.29 to -21.86 | -23.24 to -16.18 | -28.40 to -18.67 | `lockdet` | schematic | unmet |
-| Static phase offset at vdd - 0.45 V (own row) | within 20 ps | +2.09 to +6.87 | +7.13 to +19.78 | -1.06 to +1.22 | `lockdet` | schematic | met |
-| Lock from reset, band search included, worst of the nominal and both 2% reference ends | at most 20 us | 12.66 | 12.82 | 12.79 | `model` | model | met |
-| Phase margin at the worst lock point, with the tuning lag and half a reference period of delay | at least 45 deg | 52.90 | 49.23 | 51.34 | `model` | model | met |
-| Bandwidth (stretch) | 2 to 4.5 MHz | 2.61 | 2.99 | 2.13 | `model` | model | met |
-| Settling run from preset codes with a phase error | 1 | 1 | 1 | 1 | `settle` | schematic, fitted oscillator | met |
-| Feedback edges in ten transistor cycles, less ten | 0 | 0 | 0 | 0 | `settle` | schematic | met |
-| Correction of the right sign in ten transistor cycles | 1 | 1 | 1 | 1 | `settle` | schematic | met |
-| Model against ten transistor cycles, phase step | at most 20% | 24.97 | 17.10 | 27.47 | `settle` | schematic and model | unmet at tt and ff |
-| Whole transistor loop locks after a 100 ps reference step | 1 | 1 | | | `loop` | schematic | met |
-| Model against the whole transistor loop, phase step | at most 20% | 24.97 | | | `loop` | schematic and model | unmet |
-| Analog power of the locked loop | at most 36 mW | 26.13 | | | `loop` | schematic | met |
-| Self-checking logic bench and the lock monitor's Icarus bench, failed checks (18 cases, 182 checks) | 0 | 0 | | | `logic` | RTL around the model | met |
-| Logic outputs unknown after reset (Icarus) | 0 | 0 | | | `logic` | RTL | met |
+| VCO lowest frequency, band 15 at 0.35 V | at most 4.90 GHz | 4.527 | 4.397 | 4.679 | CI of 703c1db | schematic | met |
+| VCO highest frequency, band 0 at the window top | at least 5.10 GHz | 5.402 | 5.288 | 5.537 | CI of 703c1db | schematic | met |
+| Smallest overlap of adjacent bands | at least 10 MHz | 88.2 | 55.0 | 119.7 | CI of 703c1db | schematic | met |
+| Centre tap less its target after the start-up from enable (own row) | within 20 mV | -5.74 | -4.74 | -8.67 | CI of 703c1db | schematic | met |
+| Tuning table's centre tap against the start-up's (own row) | within 10 mV | 3.22 | 7.37 | -1.34 | CI of 703c1db | schematic | met |
+| Band 15 and band 0 start from enable, Q 10 (own rows) | 1 | 1 | 1 | 1 | CI of 703c1db | schematic | met |
+| Largest voltage across two terminals of a device, 1.89 V, -40 / 27 / 125 C | at most 1.95 V | 1.905 / 1.908 / 1.910 | 1.905 / 1.907 / 1.909 | 1.903 / 1.912 / (not read) | CI of 703c1db | schematic | met |
+| Centre tap less its target at -40 / 125 C (own row) | within 20 mV | -5.40 / -4.09 | -3.79 / -2.46 | -7.56 / -6.64 | VCO runs, rows 22, 24, 25 | schematic | met |
+| Every other `vco_temp` row (range, start-up, swing) at -40 and 125 C | | met | met | met | VCO runs, rows 22, 24, 25 | schematic | met, smallest swing 0.5403 V at ss, 125 C |
+| Every `amp_step` row at -40 and 125 C | | met | met | met | VCO runs, rows 14, 21, 23 | schematic | met, overshoot at most 1.32% |
+| Pump up and down mismatch, worst of three temperatures and two supplies (own row) | at most 10% | 0.67 | 0.66 | 0.93 | CI of 703c1db | schematic | met |
+| Pump idle node's largest offset from vctrl (own row) | at most 10 mV | 19.56 | 17.57 | 29.00 | CI of 703c1db | schematic | unmet |
+| Pump's idle and source nodes back after a 50 mV vctrl step (own row) | at most 19.2 ns | 9.1 | 15.5 | 9.1 | CI of 703c1db | schematic | met |
+| vctrl's largest excursion in 300 ns after the clamp's release (own row) | at most 10 mV | 5.93 | 4.65 | 6.43 | CI of 703c1db | schematic | met |
+| Static phase offset at the window centre / top (own rows) | within 20 ps | -15.38 to -0.95 / +0.91 to +6.96 | -7.32 to +0.44 / +7.50 to +18.94 | -15.60 to -5.34 / -0.91 to +0.56 | CI of 703c1db | schematic | met |
+| Static phase offset at 0.35 V (own row) | within 20 ps | -26.69 to -22.44 | -24.37 to -16.55 | -29.32 to -19.06 | CI of 703c1db | schematic | unmet at 16 of 18 |
+| phase_ok's change to the nearer clk_cfg edge (own row) | at least 2 ns | 3.005 | 2.960 | 3.041 | CI of 703c1db | schematic | met |
+| Every lock detector case (in lock, early, late, stopped feedback) | | right | right | right | lock detector runs 22, 24, 25 | schematic | met |
+| Lock from reset, band search included, worst of the nominal and both 2% reference ends | at most 20 us | 13.030 | 13.043 | 12.873 | CI of 703c1db | model | met |
+| Phase margin at the worst lock point | at least 45 deg | 52.59 | 48.01 | 52.93 | CI of 703c1db | model | met |
+| Drift of the phase error before the step, ten cycles, twin subtracted (own row) | within 0.1 ps a cycle | 0.000 (-0.146 without) | 0.000 (-0.360 without) | 0.000 (+0.216 without) | CI of f18ed6b | schematic | met |
+| Phase-error agreement, model against ten transistor cycles (own row) | at most 10% | 2.97 | 0.63 | 2.77 | CI of f18ed6b | schematic and model | met |
+| Model against ten transistor cycles, vctrl | at most 20% | 27.68 | 18.83 | 18.75 | CI of f18ed6b | schematic and model | unmet at tt, met at ss and ff |
+| Whole transistor loop, drift before the step (own row) | within 0.1 ps a cycle | -0.146 | | | CI of f18ed6b | schematic | unmet |
+| Whole transistor loop, phase-error agreement (own row) | at most 10% | 8.95 | | | CI of f18ed6b | schematic and model | met |
+| Model against the whole transistor loop, vctrl | at most 20% | 27.16 | | | CI of f18ed6b | schematic and model | unmet |
+| Whole transistor loop locks after a 100 ps reference step | 1 | 1 | | | CI of 703c1db | schematic | met |
+| Analog power of the locked loop | at most 36 mW | 26.45 | | | CI of 703c1db | schematic | met |
+| RTL bench of `pll_ctrl` alone, failed checks (21 cases, 196 checks, own row) | 0 | 0 | | | RTL bench run R17 | RTL | met |
+| Self-checking logic bench around the model, failed checks (18 cases, 182 checks) | 0 | 0 | | | CI of 703c1db | RTL around the model | met |
+| Logic outputs unknown after reset (Icarus) | 0 | 0 | | | CI of 703c1db | RTL | met |
 
 The pump and lock detector rows are held at 1.71 and 1.89 V and at -40, 27 and 125 C at every
-corner. The model's calibration freezes code 16, 16 and 15 at tt, ss and ff with cal_fail low.
-The project's own rows also cover the clamp's start from 0 V (at most 0.621 us against 1.2, and BIAS
-lasts 1.50 us) and the lock detector's in-lock, early, late and stopped-feedback cases, which read
-right at every corner, temperature and supply. The model's cold starts lock near the window centre
-because the pump's switches are held off while the clamp is on, so the band search counts at the
-clamp level.
-
-The pump's up and down currents now match within 0.9% at the present vctrl, so what is left of the
-idle node's offset is the idle follower's own (about +18 mV at 0.35 V and -15 mV at the window
-top), and it costs the static offset at 0.35 V. A follower at L 2 um met both rows, but its input
-gates on vctrl spoiled the loop filter's fit, so it was not kept (notes, pump sink matched by a
-replica). The VCO's swing now falls 3 to 4% from -40 to 125 C where it rose about 15%, and it
-is 2 to 6% lower at typical than before.
-
-The model answers the 100 ps step with less vctrl deviation than the transistors at tt and ff. The
-transistors put a few fC a cycle more charge on vctrl than the pump current times the phase error,
-from the pump's own nodes, which lag a moving vctrl (notes). The fitted pump now carries a charge
-that follows vctrl's change through one lag, fitted from the pump's recovery run, which took the
-figure at tt from 29.45 to 24.97% and at ss from 25.52 to 17.10%, while ff rose from 16.31 to 27.47%.
-The planted faults `bank_drain_vdd` (`device_stress`), `filter_c2_side` (`phase_margin`),
-`cal_chop_sense` and `lock_miss_rule` (`logic_bench`) are checked in CI.
+corner. The VCO's centre tap now settles at its target from enable (0.997 V at tt against 0.840 V
+before), so every VCO bench, the block fit and the transistor loop start from a state that a run
+from enable reaches. With the tap at its target, band 7 runs 8 to 22 MHz lower at the same control,
+and Kvco at the window centre at ff rises about 16% because the varactor's bias hangs from the
+centre tap. The planted faults `bank_drain_vdd` (`device_stress`), `filter_c2_side`
+(`phase_margin`), `cal_chop_sense` and `lock_miss_rule` (both `logic_rtl`) are checked in CI.
 
 ### Model against transistors
 
@@ -97,8 +83,17 @@ each cycle after the step, vctrl is sampled a quarter of a reference period befo
 edge, where the pump is idle, less its value before the step. The figure is the largest difference
 between the model's and the transistors' samples over the largest transistor sample, in percent.
 The settle bench takes ten cycles, the loop bench every cycle until the transistors read locked.
-A unit test builds both responses from the loop's difference equations and reads 60 to 120% for a
-pump current twice the other's and 200% for a swapped sign.
+`phase_agreement_pct` does the same for the phase error at the feedback edges, in percent of the
+step.
+
+The transistor start still drifts a little before the step, because the tank's and the pump's slow
+nodes settle after the start (about -0.5 ps a cycle at tt). Both benches print that drift over the
+last four cycles before the step (`pre_step_drift_ps`). Where it is over 0.1 ps a cycle, the settle
+bench runs a twin of its ten cycles without the step and subtracts it, and says so
+(`twin_subtracted = 1`). The model is always compared less its own run without the step. The loop
+bench has no twin, because its run is CI's longest. A unit test builds both responses from the
+loop's difference equations and reads 60 to 120% for a pump current twice the other's and 200% for
+a swapped sign.
 
 ![VCO tuning curves at tt](doc/plots/tuning.png)
 
@@ -130,7 +125,7 @@ first, then run one bench through `signoff sim`:
 | `make model CORNER=X` | the block fit at corner X and the model's cold starts, loop gain and calibration |
 | `make loop CORNER=X` | the block fit, the settling run and the ten transistor cycles at corner X |
 | `make loop-transistors` | the block fit and the whole transistor loop at typical |
-| `make logic` | the Icarus reset test, the lock monitor's Icarus bench and the self-checking logic cases around the model fitted at typical |
+| `make logic` | the RTL bench of `pll_ctrl` alone (`logic_rtl`), then the Icarus reset test, the lock monitor's Icarus bench and the self-checking logic cases around the model fitted at typical |
 | `make bench BLOCK=B CORNER=X` | one block bench: `vco`, `vco_temp`, `amp_step`, `stress`, `pump` or `lockdet` |
 | `make signoff` | the whole sign-off |
 
@@ -147,47 +142,38 @@ says what is open and why.
 
 ## Run time
 
-CPU of each bench a run (ngspice and Python, as the bench prints it) in the CI run of commit c5a4887
-on a clean clone, with the sign-off's 8 workers on this 8-core machine, against the plan's budget a
-run. Every configuration's spec runs start at once, so the CPU figures carry the machine's full load.
+CPU of each bench a run (ngspice and Python, as the bench prints it), against the plan's budget a
+run. The first column is from this landing's own runs by `signoff sim` at a load of 2 to 7 on 8
+cores; the second from the CI run of 703c1db, whose spec runs kept the machine at a load of about 8
+and above. This machine runs the same code about twice as slowly as the one the budgets
+were set on (CI record run 11), so most figures read over the plan's budget.
 
-| Bench | CPU a run | Of which the block fit | Budget |
+| Bench | CPU a run, this landing | CI run of 703c1db | Budget |
 |---|---|---|---|
-| `loop` (tt only) | 2668 s, 43.6 minutes of wall | 159 s (lock band) | 2400 s, 40 minutes |
-| `settle` | 1300 / 1503 / 1474 s | 186 / 191 / 196 s (lock band) | 900 s (fit 120 s) |
-| `logic` (tt only) | 549 s | none, the `model` bench's fit at tt was read | 900 s |
-| `model` | 608 / 591 / 591 s | 459 / 448 / 447 s | 420 s (fit 240 s) |
-| `vco` | 465 / 517 / 446 s | | 400 s |
-| `vco_temp`, -40 / 125 C | 84 / 92, 139 / 120, 75 / 73 s | | 120 s a temperature |
-| `amp_step`, -40 / 125 C | 49 / 51, 71 / 55, 46 / 51 s | | 120 s a condition |
-| `stress`, -40 / 27 / 125 C | 129 / 141 / 140, 152 / 157 / 164, 130 / 121 / 119 s | | 120 s a condition |
-| `lockdet`, each temperature and supply | 77 to 98 s | | 60 s a condition |
-| `pump`, each temperature and supply | 15 to 27 s | | 20 s a condition |
+| `loop` (tt only) | fit 418 s, chain passes 837 s, locked run 4298 s, bench 5775 s (loop run 59) | 7022 s | 2400 s, 40 minutes |
+| `settle` | fit 535 s, chain passes 807 s, ten cycles 596 s, twin 602 s, settling run 498 s, bench 3261 s (loop run 60, tt) | 4541 / 5210 / 4377 s | 900 s (fit 120 s) |
+| `logic` (tt only) | not run in this landing | 2291 s, of which the fit 1256 s | 900 s |
+| `logic_rtl` (tt only) | not run in this landing | seconds | seconds |
+| `model` | not run in this landing | fit 1229 / 1310 / 1190 s and model runs 309 / 274 / 243 s | 420 s (fit 240 s) |
+| `vco` | not run in this landing | 1468 / 1558 / 1325 s | 400 s |
+| `vco_temp`, -40 / 125 C | not run in this landing | 220 / 222, 315 / 267, 187 / 178 s | 120 s a temperature |
+| `amp_step`, -40 / 125 C | not run in this landing | 202 / 238, 296 / 284, 219 / 224 s | 120 s a condition |
+| `stress`, -40 / 27 / 125 C | 326 / 318 / 361, 368 / 384 / 383, 287 / 331 / 338 s (VCO runs of the bench CPU work, rows 9 to 11; 5% less simulated time) | 403 / 405 / 351, 332 / 338 / 346, 321 / 307 / 347 s | 120 s a condition |
+| `lockdet`, each temperature and supply | 240.3 to 294.4 s (lock detector run 32) | 234.3 to 338.5 s | 60 s a condition |
+| `pump`, each temperature and supply | 56.1 to 88.5 s (pump run 44) | 73.2 to 116.3 s | 20 s a condition |
 
-Figures separated by a slash are tt, ss and ff. The `settle` and `loop` benches fit the lock band
-alone (every band at the window centre, the lock band's two ends, pump, filter and lag). The VCO
-table runs as one transient a control value that steps the band code with the tank running, and the
-start-up runs stop once their own rule holds. The later chain passes and the locked run start from
-the first pass's end state, and the locked run is judged every four cycles once the model's count
-is reached.
+Figures separated by a slash are tt, ss and ff. Every bench measures the fit that it reads in its
+own run folder, and no bench reads another's results. The VCO benches, the block fit and the
+transistor loop's start take their presets from a start-up from enable at the same corner and
+condition. The whole transistor deck costs about 4.7 CPU s a simulated ns alone on this machine.
+The monitor's ladder of three resistors in place of 36 saves about a seventh of every whole-deck and
+settling run (note 901), the lock detector's runs end just after the last edge they read, the pump's
+decks use the KLU solver, and the stress cases are judged every 5 ns.
 
-Benches that need the same fit share it: the `model` and `logic` benches at typical, the `settle`
-and `loop` benches at typical, and the logic's planted faults, which change only the logic. The first
-bench to need a fit measures it and stores its parameters in `build/fitstore/` under the hash of the
-corner's header, the cells' netlists and the bench, model and circuit sources, and the others read
-it. A bench that read a shared fit prints `fit_shared = 1` and no fit CPU of its own. The `loop` bench
-never waits for another bench's fit and measures its own when the fit is under way elsewhere, as it
-did in this run.
-
-The CI run took 3370 s of wall: the build and tests, spec runs 2615 s led by the `loop` job, and the
-planted faults 728 s (941 s in the run of f2341ae, where both logic faults fitted anew), over their
-10 minutes. The faults run at once: `filter_c2_side` (727 s) fits the `model` bench's three corners
-anew because its patched filter changes the fit, and the two logic faults read the stored fit (662
-and 663 s). The `loop` job took 43.6 minutes against 32.0 in the run of f2341ae: its locked run
-took 1964 s of CPU for 127 cycles against 1484 s for about 119, with the pump's replica branch and
-matching amplifier in the whole deck. The `loop`, `settle`, `model`, `vco`, `stress`, `lockdet` and
-`pump` benches and `vco_temp` at ss are over their budgets; `signoff/pending` lists `ci_time` and
-`fit_cpu` with the attempts (`runs/ci.md`, run 10).
+The whole transistor loop's run is CI's longest job: it reads locked only about 129 cycles after the
+step (note 900), about 105 minutes of wall under CI's load, and the planted faults follow it. The CI run of f18ed6b took 7742 s of wall (CI record run 17), over the 60 minutes that CI must stay under and over CI's 7200 s, so `ci_time` is pending. The
+benches' time-outs leave room for it (loop 115, settle 110, logic 75, vco 90 and model 60 minutes).
+`signoff/pending` lists `ci_time` and `fit_cpu` with their attempts, and `runs/ci.md` the CI runs.
 
 ## Repository
 

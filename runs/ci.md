@@ -42,3 +42,10 @@ spec runs 2992 s, planted faults 1006 s).
 | 8 | CI run of commit f2341ae (`.ci/run` on a clean clone, empty HOME, 2026-12-23, 15:44 to 16:32): the VCO table as stepped runs, start-ups that stop on their rule, the chain passes and the locked run from the first pass's end state, the locked run judged every four cycles, benches printing their CPU | Exit 0, SIGNOFF OPEN, spec 29 of 44 with only pending rows unmet, faults 4 of 4 caught. 2888 s of wall: spec runs 1922 s, faults 941 s. The loop job ran from 15:44:33 to 16:16:35 (32.0 minutes; fit 172 s, chain passes 150 and 100 s, locked run 1484 s of CPU; locked after the step, model_error_pct 29.75, power 26.692 mW). Every other spec job had ended by about 16:09. Faults, all four at once: `bank_drain_vdd` 455 s, `filter_c2_side` 852 s, `cal_chop_sense` 929 s, `lock_miss_rule` 931 s. Two other work trees were being read during the run; they were to start no simulation before 16:45, and the process list read at 16:08 held only the CI run's ngspice | 2888 s |
 | 9 | CI run of commit 256d044 (`git clone` beside the shared folder, `HOME=$(mktemp -d) CI=true bash .ci/run`, 2026-12-23, 19:06 to 20:13); the code is that of f2341ae, the commits after it change docs, run records, one unit test and one test comment | Exit 0, SIGNOFF OPEN, spec 29 of 44 with only pending rows unmet, faults 4 of 4 caught, every figure in the sign-off table the same as in run 8. 4005 s of wall, over 60 minutes: spec runs 3089 s, faults 889 s. The loop job ran to 19:58:08, about 52 minutes, over its 40: its bench took 3132 s of CPU (1977 s in run 8; locked run 2544 s against 1484 s, 126 cycles against about 119). Every bench's CPU rose, by 6 to 58% (settle at tt 1234 s against 970, model fit at tt 480 s against 397, vco at tt 518 s against 468, logic 1002 s against 944). No other job of the project ran on the machine (no file under the other work trees' build folders changed during the run); the load from outside the project was not logged, so the cause of the slower run is not known | 4005 s |
 | 10 | CI run of commit c5a4887 (`git clone` beside the shared folder, `HOME=$(mktemp -d) CI=true bash .ci/run`, 2026-12-23 23:58 to 2026-12-24 00:55): the repaired VCO tail, swing and amplitude loop with the `amp_step` bench, the pump matched by a replica with its recovery bench and fitted lag, the pump and lock detector rows at both supply ends, and block fits shared between benches through `build/fitstore/` | Exit 0, SIGNOFF OPEN, spec 35 of 53 with only pending rows unmet, faults 4 of 4 caught, 340 tests passed. 3370 s of wall: spec runs 2615 s, faults 728 s. The loop job ran from about 23:59:01 to 00:42:36 (43.6 minutes, over its 40): fit 159 s, chain passes 231, 117 and 121 s, locked run 1964 s of CPU for 127 cycles (1484 s for about 119 in run 8; the pump's replica branch and matching amplifier add devices to the whole deck), 2668 s in all; locked, model_error_pct 24.97, power 26.132 mW. The settle bench at tt took the lock band's fit first, so the loop measured its own, as designed. Every other spec job had ended by 00:29:08. The logic bench read the model bench's fit at tt (549 s of CPU against 944 s in run 8), and so did both logic faults (562 s each). Faults, all four at once from 00:42:37: `bank_drain_vdd` 645 s, `cal_chop_sense` 663 s, `lock_miss_rule` 662 s, `filter_c2_side` 727 s (its patched filter changes the fit's key, so it fits three corners anew). The machine's one-minute load was logged every minute (a loop outside the project reading /proc/loadavg and the three busiest processes): 8.0 to 8.6 through the spec runs with ngspice at the top, 1.0 from 00:35 while the loop ran alone, up to 22.9 as the faults started; nothing outside the project showed among the busiest processes | 3370 s |
+| 11 | Session of 2026-12-24 on this session's machine (8 cores reported as AMD EPYC at 1996 MHz, steal under 0.1%): the code of c5a4887 (a work tree at 9b0db3b, docs only after c5a4887) run again by `signoff sim` at tt while the machine was otherwise quiet, beside a 60 ns scratch run of the whole transistor deck of this landing | `pump` one condition alone (27 C, 1.8 V): 39.3 s of CPU, and 37.5 to 47.4 s at the six conditions run at once, against 15 to 27 s a condition in the CI run of c5a4887 under full load. `stress` 333.1, 351.0 and 352.7 s a temperature against 129 to 141 s. The whole transistor deck of this landing at tt ran 30 ns in 136 s and 60 ns in 283 s of CPU alone (about 4.7 s a simulated ns against about 2.4 in the CI run of c5a4887), and the same deck with the old `vco_core` and `lock_det` swapped in took 148 to 156 s for 30 ns, so the circuit changes are not what costs the time. This machine runs the same code about twice as slowly as the one of run 10, so CI, whose longest job is the whole transistor loop, cannot end in 60 minutes here | about 1,500 s |
+| 12 | CI run of commit 703c1db (`git clone` beside the shared folder, `HOME=$(mktemp -d) CI=true bash .ci/run`, from 2026-12-24 06:31 on this session's machine): the repaired centre tap with presets from enable, every bench on its own fit, the settle bench's twin, the new lock detector and pump release, the RTL bench | Build and 390 tests passed. Read from the run folders at 08:03, before the sign-off's own table: `model` lock_time 13.030 / 13.043 / 12.873 us, phase_margin 52.59 / 48.01 / 52.93 deg, bandwidth 2.571 / 2.884 / 2.571 MHz, code 16 / 16 / 15 (fit 1229 / 1310 / 1190 s of CPU); `logic` 0 failures in 182 checks and 0 unknown outputs (2291 s, of which the fit 1256 s); `vco` fmin 4.527 / 4.397 / 4.679 GHz, fmax 5.402 / 5.288 / 5.537 GHz, overlap 88.2 / 55.0 / 119.7 MHz, centre tap -5.74 / -4.74 / -8.67 mV from its target, table 3.22 / 7.37 / -1.34 mV from the start-up's, both start-ups 1 (1468 / 1558 / 1325 s); `stress` 1.9030 to 1.9123 V (307 to 405 s a condition); every `pump` row as in pump runs 37, 39 and 40 (73 to 117 s a condition); every `lockdet` row as in lock detector runs 22, 24 and 25, phase_ok margin 2.960 to 3.070 ns (234 to 339 s a condition); `settle` at tt twin subtracted, drift 0.000, phase agreement 2.86%, model_error_pct 27.94, and at ff 0.000, 2.47% and 18.20, and at ss (read at 08:12) 0.000, 0.85% and 18.81. The `loop` job's fit took 562 s, its chain passes 549, 309 and 382 s of CPU, and its locked run began about 07:10, about 40 minutes in; its first pause is at 597 ns and it runs at about 6 CPU s a simulated ns under the load, so it meets its 115-minute time-out near the session's end and the planted faults would follow it past CI's 120 minutes. The loop job ended at about 08:27, locked, power 26.445 mW, pre_step_drift_ps -0.534, model_error_pct 23.44, phase_agreement_pct 14.08; the spec runs then read 46 of 65 items passed in 6858 s, with `loop_phase_agreement` the one failure not on the pending list (added to it afterwards). The planted faults were still to run when the session ended | not finished |
+| 13 | Scratch, tt, 2026-12-24: the pre-step part of the CI run of 703c1db's locked run (its presets, case and netlist, stopped at 56 ns, one edge after the step), with the sign-off's ngspice init, four at once: every reference edge as in CI; every reference edge 9 ps later; 9 ps later with `vctrl_mon`'s ladder as three resistors; the same with KLU | As in CI, the phase error at the last five edges before the step reads -0.57 to -2.70 ps and its drift -0.534 ps a cycle, as the CI run printed. 9 ps later it reads -9.10 to -8.76 ps, drift +0.084 ps a cycle, so the walk is the loop moving to its static offset (note 900). The three-resistor ladder gives the same phase errors to 0.01 ps in 267 s of transient analysis against 334 s (the same deck with the string, beside it). KLU moved the errors by 0.06 ps and saved 2% more (262 s), so it is not taken | 262 to 334 s each |
+| 14 | Scratch, tt: the settle bench's settling deck from the CI run of 703c1db stopped at 150 ns, with the 36-unit string and with the three-resistor ladder, at once | 103.7 s against 88.0 s of transient analysis; vctrl at the end equal within 0.5 uV, the feedback edges within 0.002 ps (note 901) | 96 to 111 s each |
+| 15 | Scratch, tt, 27 C, 1.8 V: the lock detector bench's offset deck (phase detector, lock detector, pump and filter, feedback 0 and 20 ps late) at the loop's fitted lock point, 0.9261 V, on the netlist of 703c1db, through `transistor.lock_offset`; again with the bias cell's other outputs loaded by diode-connected nfets as in the settling deck | -5.72 ps both times, against about -7.8 ps on the whole deck (run 13, interpolated between 0 and 9 ps), so the offset deck leaves about 2 ps and a drift of about -0.14 ps a cycle at tt | about 60 s each |
+| 16 | Scratch, tt, 27 C, 1.8 V, as run 15 on the netlist with the three-resistor ladder: the offset deck at a 4 ps step in place of 20 ps; the offset deck with 0.7 pF more on vctrl (the loaded vctrl's fitted C2, 1.609 pF, less the drawn 0.9 pF) | -5.66 ps at 4 ps, so the deck's step is not the difference; -6.46 ps with the capacitor, so the oscillator's load on vctrl carries part of it (note 900) | about 60 and 300 s |
+| 17 | CI run of commit f18ed6b (`git clone` beside the shared folder, `HOME=$(mktemp -d) CI=true bash .ci/run`, 2026-12-24 18:27 to 20:36 on this machine): the reference at the static offset (note 900), the monitor's three-resistor ladder (note 901), the settling run's first pause at 96 cycles, the lock detector runs cut after their last edge, KLU in the pump decks, the stress cases judged every 5 ns, the filter fault listed first | Exit 0, SIGNOFF OPEN, spec 47 of 65 with only pending rows unmet, faults 4 of 4 caught, 396 tests passed. 7742 s of wall, over CI's 7200 s: spec runs 6288 s, faults 1396 s. The loop job ran from about 18:29 to 20:14: fit 524 s, chain passes 413, 331 and 326 s, its locked run from 18:56, locked at 129 cycles after the step as before, bench 6453 s of CPU (7022 s in run 12). `loop`: power 26.445 mW, pre_step_drift -0.146 ps, model_error_pct 27.16, phase_agreement_pct 8.95 (met). `settle`: static offsets -5.72 / -12.52 / -11.93 ps at tt / ss / ff, start drift -0.146 / -0.360 / +0.216 ps a cycle so every corner ran its twin, model_error_pct 27.68 / 18.83 / 18.75, phase agreement 2.97 / 0.63 / 2.77%, bench 3792 / 4752 / 3792 s (4541 / 5210 / 4377 s in run 12). The other benches ended at about 20:14 too, so the spec runs are bound by the machine's CPU as much as by the loop job | 7742 s |

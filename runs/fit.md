@@ -148,3 +148,5 @@ read no start-up, monitor, I/Q or comparator figure, and their model decks (`mod
 |---|---|---|---|
 | 21 | `signoff sim signoff/pll.toml settle --corner tt` on commit b259a5d, VCO table still as point runs (four chains of four bands at the centre, then one chain for the lock band's two ends), beside four other benches | Lock band 6 (as before), fit_mid_ratio 0.857, lag shares 0.484 at once, 0.331 with 4.0 ns, 0.186 with 40.8 ns. Settle rows as in the CI run of 0f343e7: settled 1, count_error 0, sign_ok 1, model_error_pct 24.09 (24.08 before) | fit 162.5 s (VCO 101.8, lag 51.1, pump and lock detector 8.9, filter 0.6), where the whole fit took 456 s at tt; bench 1034 s (1657 s before) |
 | 22 | As run 21 on commit 0e88991, with the loop filter's C2 cut to 0.9 pF (model runs 24 to 28) | Lock band 6. settled 1, count_error 0, sign_ok 1; model_error_pct 29.38, worse than run 21's 24.09 on the old filter | fit 155.4 s; chain passes 155.5 and 148.9 s, ten cycles 288.7 s, settling run 229.2 s; bench 1046.5 s |
+| 23 | `settle` bench at tt on f3f2ac3 (main with the VCO's centre-tap repair, whose tables take their presets from a start-up from enable), `signoff sim` at nice 5 with `BENCH_WORKERS=3` beside the `loop` bench and other benches (load 7 to 9 on 8 cores); the `loop` bench's fit in the same run | Lock band 6, lag gain 134.0 MHz/V, fit_mid_ratio 0.8375, lag shares 0.475 at once, 0.337 with 3.75 ns, 0.188 with 40.0 ns, tank dc 0.9974 V; the lock point 0.9261 V at 138.1 MHz/V | settle: fit 712.7 s (VCO 514.8, lag 135.0, pump 60.5); loop: fit 700.2 s (VCO 530.0, lag 128.4, pump 40.2); against 287.3 s in loop run 52 on the same machine before the merge: the centres' table and the lock band's ends each ran a start-up from enable of about 135 s |
+| 24 | Scratch: `fit.fit` with scope `lock` on run 23's header and cells (with the sign-off's ngspice init), commit 986f0eb's fit, in which one start-up from enable presets both tables | Every parameter as in run 23 | fit 540.9 s (VCO 389.6, lag 84.5, pump 65.6) against 712.7 s |

@@ -55,6 +55,8 @@ after `make -j4 netlists osdi cosim` there. CPU is the run's user time.
 | 13 | e21932c (the VCO table as stepped runs and the chain passes from the first pass's end state, merged), `signoff sim signoff/pll.toml logic` after `make netlists` only, with the model's compiled oscillator left from before `scale_step` | `failures = 2` of 182 checks: `railed_short.lost_with_lol` and `slow_slip.lost_with_lol`, locked never fell, because the stale compiled oscillator ignored the scale step and vctrl stayed at 1.654 V. Void as a record of the design | 14m1.6 s user, 55 s sys (`time`) |
 | 14 | As 13 after `make all` (the compiled model rebuilt) | `unknown_outputs = 0`, `failures = 0`, `cases = 18`, `checks = 182`; rows `logic_bench` and `logic_reset` met. `railed_short`: oscillator scaled -0.837% at 6.000 us, locked fell 33 reference cycles later, 6.6 after the fourth miss, vctrl 1.654 V before the step and 1.791 V at the fall; `slow_slip`: -0.538%, 69 cycles, 7.5 after the fourth miss, 1.788 V at the fall. Fit 441.9 s (VCO table 229.1, start-up 83.3, lag 59.9, own decks 59.9, pump 8.6), run beside the model and stress benches | 1008 s (the bench's own CPU line); 16m8.6 s user and 59.7 s sys by `time`, 5.0 min of wall |
 | 15 | d57305f (the repaired VCO and the matched pump merged, fits shared between benches), `signoff sim signoff/pll.toml logic --corner tt` in the work tree after `make all`, beside run 32 of the model bench | `unknown_outputs = 0`, `failures = 0`, `cases = 18`, `checks = 182`; rows `logic_bench` and `logic_reset` met. The bench read the model bench's fit from `build/fitstore/` (`fit_shared = 1`, `fit_cpu_s = 0.0`) | 549.6 s in all, no fit of its own |
+| 16 | dbcf8c2 (every exit from CAL and RECAL aborts on the state, trim_force aborts, a RECAL's end marks its code valid, STATUS bit 6, the chosen band settles 16 cycles under the clamp), `BENCH_WORKERS=2 nice -n 5 signoff sim signoff/pll.toml logic --corner tt` in the work tree after `make cosim`, with no stored fit | `unknown_outputs = 0`, `failures = 0`, `cases = 18`, `checks = 182` (10 of them the unit bench's); rows `logic_bench` and `logic_reset` met, with no change to the cases' expectations. The bench measured its own fit (`fit_shared = 0`): 739.2 s of CPU (VCO table 374.7, start-up 135.9, own decks 104.7, lag 90.6, pump 33.3), `fit_vco_startup` 215.7 ns. Lock from reset at 12.87, 12.55 and 12.97 us in the cold starts (bands 6, 4 and 8, read afterwards from the cases' `closed.txt`), 0.2 to 0.4 us later than run 12 with the band's 205 ns of settling, CAL 4.2 to 4.4 us, code 16. Release phases -165, -123 and -14 deg in the cold starts and +54, +141, -127 and -38 deg in the acquisition cases. `railed_short`: oscillator scaled -0.833% at 6.000 us, locked fell 33 reference cycles later, 6.6 after the fourth miss; `slow_slip`: -0.534%, 71 cycles, 7.5 after the fourth miss. Wall 17.2 min at a load of 6 to 8 (other engineers' benches) | 1556.4 s (the bench's line); 1566 s user and 43 s system by `time` |
+| 17 | 5fa2364 (main merged: the model's `phase_ok` 222 ps after the reference's falling edge and `clk_cfg` 366 ps after its rising edge; the bench reads the miss run on `clk_cfg`'s edges), `BENCH_WORKERS=2 nice -n 5 signoff sim signoff/pll.toml logic --corner tt` in the work tree after `make -j4 netlists osdi cosim`, with no stored fit | Not measured: signoff stopped the command at its 30 minute time-out, with the load on the machine at 8 to 29 from other benches, so neither row `logic_bench` nor `logic_reset` has a value. Before the stop, `unknown_outputs = 0`, the unit bench passed its 10 checks, and 12 of the 18 cases ran and were judged with no failing check (the cold starts, the four acquisition cases, both timeout cases, `bias_startup`, `relock_jump` and `relock_stop`). `railed_short`, `slow_slip`, `cal_fail`, `chop_recal`, `force` and `reset_cal` did not run. Own fit (`fit_shared = 0`): 1117.1 s of CPU (VCO table 703.3, own decks 141.1, lag 104.7, start-up 86.1, pump 81.9), `fit_vco_startup` 154.1 ns, zero error at code 16.03. From the cases' `closed.txt`, read afterwards: `locked` rose at 12.78, 12.58 and 13.13 us (rst_n at 0.1 us) at the nominal, +2% and -2% references, in bands 6, 4 and 8, CAL lasted 4.30, 4.22 and 4.39 us, and code 16 was frozen. On the 0.5 ns grid every change of `phase_ok` in the cold starts lay at least 2.75 ns from a `clk_cfg` edge. Release phases +55, +130 and -168 deg in the cold starts and -96, -4, +84 and +171 deg in the acquisition cases | 1863 s user and 40 s system by `time`, 30.0 min of wall, of which the fit 1117 s |
 
 The bench's own CPU line (`CPU of the runs`, every child process including the fit) read 927 s in run
 10, 1016 s in run 11 and 970 s in run 12. Against the plan's 900 s for this bench, the fit is about
@@ -78,11 +80,38 @@ model.
 | S5 | As S4 on the patched copy of S3 | 5 failures in 13 checks: `railed_short.lost_on_misses`, `stays_lost` (still in BIAS at the end), `true_lock` (520 reference edges) and `railed_setup` (-1.843% in BIAS, where the clamp holds vctrl), after lock fell on the drift rule 697 cycles after the step, and `slow_slip.lost_with_lol` | 53 s |
 | S6 | The model's oscillator alone (`model/vcodiv.va` of 0d1a525, band 0 at 5.0 GHz, vctrl held at the centre, 2 us), with `scale_step` left out, with `scale_step=0 scale_at=1`, and with `scale_step=-0.005 scale_at=1u` | Left out and at the defaults the written `fb` waveforms are the same byte for byte. With the step the period of `fb` is 6.40005 ns before 1 us and 6.43222 ns after it, which is 1/(1 - 0.005) times the first | not measured |
 | S7 | The cases of run 12 on a copy of 0d1a525 (`git archive`) with `tests/faults/lock_miss_rule.patch` applied, `make osdi cosim` there, on the fit of run 12 | 5 failures in 13 checks, the five of S5: `railed_short.lost_on_misses`, `stays_lost` (still in BIAS at the end), `true_lock` (522 reference edges) and `railed_setup` (-1.788% in BIAS), after lock fell on the drift rule 697 cycles after the step, and `slow_slip.lost_with_lol` (lock never fell). The unit bench on the same copy: 3 failures in 10 checks, `misses_4_rising`, `misses_4_falling` and `misses_5_rising` | 43 s |
+| S8 | The six cases that run 17 did not reach (`railed_short`, `slow_slip`, `cal_fail`, `chop_recal`, `force`, `reset_cal`) from the bench of 5fa2364, on run 17's own fit (`fit.spice` and `params.json` copied from its stored entry), three at a time through the small driver, at `nice -n 5` | 0 failures in 49 checks over the 6 cases. `railed_short`: oscillator scaled -0.844% at 6.000 us, locked fell 33 reference cycles later and 6.1 after the fourth miss read on the `clk_cfg` edges, vctrl 1.654 V before the step and 1.791 V at the fall. `slow_slip`: -0.545%, 69 cycles, 6.1 after the fourth miss, 1.796 V at the fall. Run 16's 6.6 and 7.5 cycles were counted from a read half a period after the reference edge, half a cycle before the lock monitor's own sample | 202 s |
 
 The Icarus part of the logic bench (`unit_benches` of `benches/logic.py`) on the same patched copy:
 3 failures in 10 checks, `lock_monitor.misses_4_rising`, `lock_monitor.misses_4_falling` and
 `lock_monitor.misses_5_rising`. On the product tree it passes all 10, and on the lock monitor
 before 3a8d33e it fails `misses_4_rising` alone.
+
+## RTL bench runs
+
+`benches/logic_rtl.py` (Icarus 13.0, `rtl/tb/pll_ctrl_tb.sv` around its behavioural loop), in the
+work tree or in a copy of the tree made by `git archive` at the stated commit. The logic alone, no
+model and no transistors. CPU is the bench's own `cpu_s` (iverilog and vvp).
+
+| Run | Set-up | Outcome | CPU |
+|---|---|---|---|
+| R1 | 5a5a9b0 (the new sequences) with the first version of the bench, `vvp` by hand | 2 failures in 196 checks: `lol_in_recal.no_cal` and `recal_cut_short.no_cal`. The bench's own mistake: both cases cleared their record of states while in RECAL and then counted RECAL itself as a new calibration. They now look for CAL only | 5.3 s (`time`) |
+| R2 | As R1 with the bench fixed | 0 failures in 196 checks over 21 cases, 482 us of simulated time | 5.3 s |
+| R3 | The RTL of 9b0db3b (before these sequences) with the bench of R2 | 30 failures in 196 checks: `band_settled` in the 16 cases that search (the band switched in the cycle of the release, as the design review noted), `trim_force_cal.forced`, `left_as_was` and `cleared` (J5: state stayed CAL), `recal_lol_relock.straight_to_run` (J4), `lol_in_recal.done`, `recal_cut_short.done` and `enable_low_recal.abort_flag` and `restart` (J6: cal_done low), `recal_then_relock.done`, `trim_held` (12 moves) and `calibration_idle` (318 cycles) (G10), `lol_in_recal.trim_held`, `lol_in_cal.aborted` and `enable_low_cal.abort_flag` (no cal_abort flag) | 5.2 s |
+| R4 | dbcf8c2, `BENCH_WORKERS=2 nice -n 5 signoff sim signoff/pll.toml logic_rtl --corner tt` in the work tree | `failures = 0`, `checks = 196`, `cases = 21`; row `logic_rtl` met | 5.2 s (6.9 s of wall in all) |
+| R5 | Copy of dbcf8c2 with `tests/cases/logic_rtl_rules/recal_validates_code.patch` (a finished RECAL does not mark its code valid) | 2 failures: `recal_lol_relock.straight_to_run`, `recal_lol_relock.done_held` | 4.2 s |
+| R6 | As R5 with `trim_force_aborts.patch` (trim_force ignored in CAL and RECAL) | 3 failures: `trim_force_cal.forced`, `left_as_was`, `cleared` | 3.9 s |
+| R7 | As R5 with `recal_cut_short_done.patch` (a RECAL cut short leaves cal_done low) | 5 failures: `enable_low_recal.abort_flag` and `restart`, `lol_in_recal.done`, `recal_cut_short.done`, `recal_then_relock.done` | 3.4 s |
+| R8 | As R5 with `abort_after_start.patch` (the abort lost in the cycle after cal_start) | 1 failure: `recal_then_relock.calibration_idle`. The trim stays held, because it follows the calibration only in CAL and RECAL | 3.3 s |
+| R9 | As R5 with `band_settles.patch` (the last band change and the release in one cycle) | 16 failures: `band_settled` in every case that searches | 3.2 s |
+| R10 | As R5 with `window_flag_rule.patch` (the window flags no longer drop lock) | 16 failures: the whole of `lol_window_flag`, `lol_clear.sticky` and `kept_by_zero`, and `trim_force_cal` from its relock on (its loss of lock comes from `vc_high`) | 5.5 s |
+| R11 | As R5 with `relock_branch.patch` (a RELOCK write ignored) | 23 failures: the whole of `relock_write` and `recal_then_relock`, and `recal_cut_short.done`, `code`, `relocked` | 3.4 s |
+| R12 | As R5 with `enable_branch.patch` (enable low ignored) | 72 failures: every check of the six `enable_low_` cases | 4.1 s |
+| R13 | As R5 with `tests/faults/cal_chop_sense.patch` as regenerated on the new RTL | 12 failures: `cold_start.code` (code 16 against zero error at 21.4) and `status` (cal_fail set), the four restarts that calibrate, `lol_in_cal.recalibrated`, `lol_in_recal.done` and `recal_cut_short.done` (cal_fail high from CAL), `trim_force_cal.recalibrated`, `recal_lol_relock.recal_code` and `relocked` | 3.2 s |
+| R14 | As R5 with `tests/faults/lock_miss_rule.patch` as regenerated | 19 failures: `misses_4_rising.lost`, `misses_4_falling.lost`, and every check of `lol_in_cal` and `lol_in_recal` after their loss of lock, which never came | 3.1 s |
+| R15 | Copies of cb7623f, each fault patch applied with `patch -p1`, the bench run, the patch reversed with `patch -R`, the bench run again | `cal_chop_sense`: 0, 12 and 0 failures in 196 checks (clean, patched, reversed); `lock_miss_rule`: 0, 19 and 0 | 3.1 to 5.3 s a run |
+| R16 | a8404fd, `BENCH_WORKERS=2 nice -n 5 signoff sim signoff/pll.toml logic_rtl --corner tt` in the work tree | `failures = 0`, `checks = 196`, `cases = 21`; row `logic_rtl` met | 5.1 s |
+| R17 | 5fa2364 (main merged: the new lock detector and pump, the model's `phase_ok` 222 ps after the reference's falling edge and `clk_cfg` 366 ps after its rising edge), `BENCH_WORKERS=2 nice -n 5 signoff sim signoff/pll.toml logic_rtl --corner tt` in the work tree after `make -j4 netlists osdi cosim` | `failures = 0`, `checks = 196`, `cases = 21`; row `logic_rtl` met. The RTL bench's own loop is unchanged by the merge | 6.3 s (8.1 s user, 0.3 s system, 8.4 s of wall by `time`) |
 
 ## Reset test and lint
 
@@ -92,3 +121,5 @@ before 3a8d33e it fails `misses_4_rising` alone.
 | `make -C rtl unit` (Icarus), lock monitor at 3a8d33e | 10 checks, 0 failures |
 | `make -C rtl lint` (Verilator 5.046, `-Wall`) | clean, after the calibration's mean was written without an unused bit |
 | `make -C rtl synth` (Yosys) | no latch |
+| `make -C rtl reset`, `unit`, `lint` and `synth` on 5a5a9b0 and again at bcf3e52 (the new sequences) | reset test 8552 samples with 0 unknown or floating output bits; lock monitor 10 checks, 0 failures; lint clean with `-Wall` after the calibration's unused `active` output and the sequencer's `cal_busy` input were removed; no latch |
+| `make -C rtl sequences` (the RTL bench's testbench by hand) at c31713a | 196 checks, 0 failures |

@@ -126,3 +126,33 @@ of -2.95 ps, and the error one edge after it is 98.60 ps, not 96.82 ps. The 80 n
 23.65 when one more pass lands at 0.0 ppm instead of -15.9 ppm (run 48, O3), so the retune's 20 ppm
 tolerance alone moves the ten-cycle figure by about half a point. Every other row reads the same:
 settled 1, count_error 0, sign_ok 1, locked 1 and power 26.70 mW.
+
+## The model compared on a settled start, and the start's local gain
+
+Session of 2026-12-24. Both benches print the drift of the phase error over the last four cycles
+before the step and the agreement of the phase-error response (largest difference from the model in
+percent of the step). Where the ten cycles drift by more than 0.1 ps a cycle, the settle bench runs
+a twin of the ten cycles with the step set to zero from the pause at the step, and subtracts it from
+both the phase error and vctrl. The model is run stepped and unstepped from its own lock point, once
+on the lock band's fitted curve (table) and once with that curve's slope at the lock point set to
+the start's local slope from the VCO bench's two settled points (notes 870 and 871). `signoff sim`
+runs at nice 5 with `BENCH_WORKERS=3`, beside other benches on the machine (load 6 to 9 on 8 cores),
+so their CPU runs about 2.7 times that of the same runs on a quiet machine (run 50). Figures are
+from the schematic and the model as named.
+
+| Run | Set-up | Outcome | CPU |
+|---|---|---|---|
+| 52 | `settle` bench, tt, commit 90ab9b1 (main at 9b0db3b, before the VCO's centre-tap repair), the fit measured by the bench itself | The bench stopped after the twin run on a wrong unpacking of the twin part's result, so it printed no agreement figure; run 53 reads them from its waves. Fit: lock band 6, lag gain 136.8 MHz/V, fit_mid_ratio 0.8529, lock point 0.9191 V at 139.7 MHz/V. Local slope 127.2 MHz/V (4999.925 and 5001.832 MHz). Chain passes -32.3, -78.9 and +1.3 ppm, vctrl 0.9219 V. Settling run settled 1 in 160 cycles (0.557 ps peak to peak, -1.74 ppm, -5.65 ps). Ten cycles: count_error 0, sign_ok 1, -1.24 ps before the step, 96.72 ps at it and 28.21 ps ten cycles on, vctrl up 53.49 mV at most; start_drift_ps -0.534, so the twin ran: -3.28 ps at the step edge and -7.24 ps ten cycles on, vctrl down 2.88 mV | fit 287.3 s (VCO 162.9, lag 83.4, pump 39.6); chain passes 439.3, 260.4 and 264.1 s; ten cycles 1400.1 s as printed, which takes in the settling part's 702.3 s reaped during the run (so about 698 s; each run's CPU is now read from its own process); twin 740.6 s |
+| 53 | Scratch: run 52's ten-cycle, twin and last chain-pass waves read again by the bench's own code with the unpacking repaired, the four model runs rerun from run 52's fit and local-gain fit | twin_subtracted 1, pre_step_drift_ps 0.000 (the two runs are the same deck until the step). Transistors less the twin: 98.40 ps one cycle on and 35.45 ps ten on, vctrl 55.92 mV at most. Table model: 97.49 and 34.19 ps, 44.19 mV, model_error_pct 30.21, phase_agreement_pct 3.30, transistors' vctrl per unit of phase error 1.249 times the model's. Local-gain model (fit_mid_ratio set for 127.2 MHz/V at 0.9191 V, lock point 0.9272 V): 97.69 and 38.07 ps, 44.67 mV, model_error_pct 27.64, phase_agreement_pct 2.62, ratio 1.245. Read without the twin (less the error at the last edge before the step): drift -0.534 ps, model_error_pct 26.19 (table) and 23.51 (local gain), phase_agreement_pct 3.39 and 7.27, so the twin's own 2.9 mV fall hides part of vctrl's difference and its 4 ps walk spoils the phase comparison | model runs about 20 s |
+| 54 | `settle` bench, tt, commit f3f2ac3 (main merged: the VCO's centre-tap repair with presets from a start-up from enable, the lock detector and pump changes), started with run 55 of the `loop` bench beside other benches (load 5 to 19 on 8 cores) | Stopped by signoff's 60-minute time-out while the settling run was going, so no row was measured. The settling part had not forked (no idle core when it started) and ran after the ten cycles. Fit as fit run 23 (lock point 0.9261 V at 138.1 MHz/V). Local slope 125.3 MHz/V (4999.495 and 4997.616 MHz); the whole deck ran 117.0 ppm from the VCO bench (-17.2 ppm in run 52); chain passes +16.1, +36.9 and -0.1 ppm, vctrl 0.9236 V. The ten cycles ran and wrote their waves; the twin had started at the step and was stopped with the bench | fit 712.7 s; chain passes 560.2, about 340 and 330.3 s; ten cycles 597.2 s |
+| 55 | `loop` bench, tt, commit f3f2ac3, started with run 54 (load 5 to 31 on 8 cores; the locked run's ngspice kept a whole core at nice 5) | Stopped by signoff's 90-minute time-out before the locked run's first pause at 590.6 ns (the model's 84 cycles after the step), so it wrote no waves and no row was measured. Fit as fit run 23, local slope 125.3 MHz/V, deck 117.0 ppm from the VCO bench, chain passes +16.1, +36.9 and -0.1 ppm, vctrl 0.9236 V, as in run 54 | fit 700.2 s; chain passes 557.5, 337.9 and 348.1 s; locked run over 3100 s without reaching 590.6 ns, against 1462 s for 814.6 ns in run 51 (the chain passes ran about 1.3 times run 52's on the merged cells at the same load) |
+| 56 | Scratch: run 54's ten-cycle waves read by the bench's own code with no twin, the model runs rerun from run 54's fit and local-gain fit (schematic and model) | count_error 0, sign_ok 1, -1.30 ps before the step, 96.76 ps at it and 28.59 ps ten cycles on, vctrl up 53.48 mV at most; start_drift_ps -0.510, so the repaired centre tap leaves the drift before the step about as it was (-0.534 in run 52). Against the error at the last edge before the step: table model model_error_pct 26.08, phase_agreement_pct 3.91; local-gain model 23.48 and 7.64; transistors' vctrl per unit of phase error 1.234 and 1.227 times the model's | model runs about 20 s |
+| 57 | Scratch: the twin of run 54's ten cycles (its own `ten_twin` case and presets, step 0, with the sign-off's ngspice init), run by hand after the bench had stopped, then read with run 54's ten cycles by the bench's own code | twin_subtracted 1, pre_step_drift_ps 0.000. Twin: -3.24 ps at the step edge and -7.50 ps ten cycles on, vctrl down 3.01 mV. Transistors less the twin: 98.48 ps one cycle on and 36.09 ps ten on, vctrl 55.97 mV at most. Table model: model_error_pct 30.29, phase_agreement_pct 3.22, ratio 1.246. Local-gain model (125.3 MHz/V at 0.9261 V, lock point 0.9355 V): model_error_pct 27.81, phase_agreement_pct 2.72, ratio 1.240 | twin 743.3 s (757 s of wall) |
+
+## The locked run at the static offset, 2026-12-24
+
+| Run | Set-up | Outcome | CPU |
+|---|---|---|---|
+| 58 | `settle` bench, tt, commit 3b07409 (the reference at the static offset of the offset deck, the three-resistor monitor ladder, the settling run's first pause at 96 cycles), `signoff sim` with `BENCH_WORKERS=4`, beside the `loop` bench and two other benches' work | The fit read as in the CI run of 703c1db (R, C1 and C2 within 0.02 ohm and 0.1 fF). Chain passes as in that run (15.6, 36.7 and -0.1 ppm), lock_static_offset_ps -5.72. The settling run read settled at 128 cycles (pp 1.909 ps, -5.965 ppm). The ten cycles drifted by -0.146 ps a cycle before the step (read from the paused run's waves by the bench's own `pre_step_drift`), so the twin ran. The bench then failed on its own fault: the local-gain model's part was taken by its place in the list, where the offset's part now stood (fixed in 6b284c2) | fit 497 s, settling 431 s, ten cycles 579 s |
+| 59 | `loop` bench, tt, commit 3b07409, `signoff sim` with `BENCH_WORKERS=3`, from 16:48 to 18:22 beside run 58, run 60 and two other benches' work (load 2 to 7 on 8 cores) | Fit as in the CI run of 703c1db, chain passes 15.6, 36.7 and -0.1 ppm, lock_static_offset_ps -5.72. Drift before the step -0.146 ps a cycle (missed, -0.534 before). The locked run read locked at 129 cycles after the step, as before: the frequency error over the lock window was still -57 ppm at 84 cycles (-60 before), so the slow tail after the step is the loop's own and not the start's. locked 1, phase_pp 2.855 ps, -8.922 ppm, power 26.445 mW, model_error_pct 27.16 (23.44 before), phase_agreement_pct 8.95 (14.08 before, now met), table_model_error_pct 28.47 | fit 418 s, chain passes 326, 259 and 252 s, locked run 4298 s, bench 5775 s |
+| 60 | `settle` bench, tt, commit 6b284c2 (run 58's fault repaired, every part ended when the bench fails), `signoff sim` with `BENCH_WORKERS=3`, from 17:34 to 18:24 beside run 59 | Every row as before: settled at 128 cycles, count_error 0, sign_ok 1, start drift -0.146 ps a cycle so the twin ran, pre_step_drift 0.000 after it, phase_agreement_pct 2.97 (2.86 before), model_error_pct 27.68 (27.94 before), table_model_error_pct 30.03 | fit 535 s, chain passes 342, 218 and 247 s, ten cycles 596 s, twin 602 s, settling 498 s, bench 3261 s |

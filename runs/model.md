@@ -45,3 +45,4 @@ the block fit until that existed and is not committed. From run 6 on the fit is 
 
 The pump's idle-node offset (fit_idle_*) is fitted but not used: its charge a pulse needs the
 current sources' drain capacitance, which the fit does not measure.
+| 33 | `signoff sim signoff/pll.toml model --corner tt` on bb637de (no fit store: the bench measures its own fit), at nice 5 with `BENCH_WORKERS=3` beside a `settle` run and other benches (load 6 to 9 on 8 cores) | lock_time 12.663 us (-2%; 12.551 nominal, 12.267 at +2%), bands 6, 8 and 4, phase margin 52.90 deg at the +2% point (58.94 without the lag), bandwidth 2.613 MHz, step overshoot 22.02% against 23.28% from the loop gain, cal_code 16 with cal_fail 0: every figure as in run 32 | fit 932.7 s (VCO table 397.4, start-up 179.2, lag 143.9, own decks 155.9, pump 55.9) against 465.3 s in run 32 on a quieter machine; model 252.3 s |

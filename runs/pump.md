@@ -75,7 +75,7 @@ of the `pump` and `lockdet` benches are held at 1.71 and 1.89 V as well as at -4
 each corner is six conditions; each was run as `signoff sim signoff/pll.toml BENCH --corner C --at
 vdd=V`, which runs the three temperatures at once (three ngspice processes). The corner's own 1.8 V
 (tt) was not run with the final cell. CPU is the bench's `cpu_s` with three conditions running at
-once beside another helper's benches.
+once beside other benches.
 
 | Run | Set-up | Outcome | CPU |
 |---|---|---|---|
@@ -201,3 +201,270 @@ new lag and share), one at a time with nothing else of ours running.
 | 1 | Commit 81fb15c (follower at L 2 um) with the replica's 2 pF tied to out | the fit stopped: the filter model misses the sweep by 23.9% (limit 5%), so no settle row was measured | 115 s of wall |
 | 2 | As 1 with the 2 pF tied to ground | the same, 24.2%. Scratch AC runs of `fit_filter.sp` on edited copies put it on the follower's input gates (table in note 850) | 102 s of wall |
 | 3 | The committed cell (commit bab2c66, pump run 21) | the fit passed (fit_cp_lag 6 ns, fit_cp_share 116 fF, idle offset 18.1 / 2.1 / -14.3 mV at the window's three points). settled 1 (416 ns, -5.81 ps, 0.777 ps peak to peak), count_error 0, sign_ok 1; ten cycles: error -1.26 ps before the step, 96.74 ps at it, 28.44 ps ten cycles on, vctrl up 54.05 mV against the model's 43.85 mV, so model_error_pct 25.82 (limit 20; 29.45 in the CI run of f2341ae). `model_agreement` still missed | fit 209.8 s (pump and lock detector 28.8, VCO 117.5, lag 62.2), chain passes 198.8 and 121.8 s, ten cycles 275.5 s, settling run 245.3 s; bench 1118.6 s, 779 s of wall |
+
+## Session of 2026-12-24: phase_ok's timing and the clamp release (design review J3, J7)
+
+The pump bench now runs `pump_dc.sp`, `pump_clamp.sp`, `pump_start.sp`, the new `pump_release.sp`
+and `pump_step.sp`; the enable deck runs only in the fit. The release case holds the clamp from the
+operating point with the phase detector in lock, lets it go 0.7 ns after a reference edge (where the
+logic releases it) and runs 320 ns more at a 20 ps step. CPU is the bench's `cpu_s`, with three of our
+conditions running at once beside the other branches' benches, and the release deck is most of it.
+
+### pump
+
+| Run | Set-up | Outcome | CPU |
+|---|---|---|---|
+| 22 | The cell of commit bab2c66 with the release case (release 1.6 ns after a reference edge), ss, -40 C, 1.71 V | `rep` 233.2 mV below vctrl at the release; the trim gate thrown from 0.72 to 0.18 V; vctrl up 98.2 mV over about 120 ns and still 61 mV up at the end, `release_excursion_mv` 109.09 (drift -91.6 mV/us taken off). Other figures as run 21 | 84.2 s |
+| 23 | Matching amplifier on `out` with its tails always on (M70, M71 removed), ss, -40 C, 1.71 V | `rep` -3.6 mV, excursion 15.93 mV, all of it a jump of 16 mV at the release that decays over about 50 ns; recovery 15.5 ns (21.9 before); clamp start 0.947 us (0.365 before) | 80.4 s |
+| 24 | Scratch: the release deck of run 23 at a maximum step of 20, 40, 50 and 100 ps | excursion 15.93, 15.84, 15.91 and 92.63 mV; drift -5.3, +9.3, -2.6 and -323.9 mV/us | 47, 26, 33 and 13 s |
+| 25 | Run 23 with `usw` and `dsw` held at idle under the clamp by transmission gates of 1 and 2 um, released a quarter period after a reference edge, 50 ps step | excursion 12.99 mV; `usw` still at 1.04 V at the release after the last pulse | 52.8 s |
+| 26 | Gates of 4 and 8 um, released 0.7 ns after a reference edge | 13.37 mV | 44.1 s |
+| 27 | Scratch: run 26 with the follower's boost tails never switched | 13.10 mV, so the boost is not the cause | 67.4 s |
+| 28 | Scratch release runs with the clocks stopped (10 ps step, 60 ns, ss, -40 C, 1.71 V), charge into `out` | cell of run 26: -9.0 fC in the first 0.5 ns and +23.5 fC from 0.5 to 3 ns, while `dsw` rose to 1.10 V and fell back; gates held 0.3 ns longer (four inv_1): -8.3 and +22.7 fC; held about 2.6 ns (four inv_1 loaded by 60 fF): -8.4 and +10.2 fC (note 882) | about 13 s each |
+| 29 | Gates on a `clamp_late` five clkdlybuf4s50_1 behind `clamp`, 50 ps step | ss, -40 C, 1.71 V: 9.45 mV; ff, 125 C, 1.71 V: 11.10 mV, where the same stopped-clock run took -17.8 fC from `out` in the first 0.5 ns | 70.8, 59.0 s |
+| 30 | Two-step release: the follower's switch to `out`, `amp_in`'s switches, the ladder and the boost tails on `clamp_late` too | 50 ps step: 3.25 mV (ss, -40 C, 1.71 V) and 7.53 mV (ff, 125 C, 1.71 V), with a four-cycle pattern of about 1.7 mV on the samples at ff; 20 ps step at ff, 125 C, 1.71 V: 6.30 mV, smooth samples, drift +19.0 mV/us where 50 ps gave -13.3. Stopped-clock runs at ff, 125 C with five and ten delay cells: vctrl -5.9 and -3.2 mV 5 ns after the release | 108.8, 85.6 s; 103.6 s for the 20 ps rerun |
+| 31 | The committed cell (commit 1f95972: eight delay cells, 20 ps step), tt at 1.71 and 1.89 V and -40, 27 and 125 C | every row met but `pump_idle_offset` (17.6 to 19.56 mV, as run 21); `pump_release_excursion` 4.20 to 5.96 mV | 136.5 to 182.3 s a condition |
+| 32 | As 31 at ss | every row met but `pump_idle_offset` (15.53 to 17.57 mV); `pump_recovery` now met at ss (at most 15.5 ns, 21.9 in run 21); release 2.84 to 4.44 mV | 141.6 to 164.1 s |
+| 33 | As 31 at ff | every row met but `pump_idle_offset` (17.95 to 29.0 mV); release 4.39 to 6.05 mV | 138.8 to 182.7 s |
+| 34 | Scratch stopped-clock release runs of the committed cell (10 ps step, 60 ns) at tt, 27 C, 1.71 V, ff, -40 C, 1.89 V and ss, -40 C, 1.71 V | `clamp_late` falls 3.03, 2.07 and 3.61 ns after `clamp`; `clamp_b` reaches 90% after 0.84, 0.73 and 1.04 ns | about 15 s each |
+| 35 | Scratch: `pump_step.sp` with vctrl held at 0.35 V and at vdd - 0.45 V in place of the centre, ss, -40 C, 1.71 V, on the committed cell and on the cell of commit bab2c66 | both cells the same: the idle node back after 28.3 ns at 0.35 V (`src_n` 28.3 ns) and 15.5 ns at the top (`src_p` 15.5 ns), so `pump_recovery` would miss at the window bottom there; the bench still reads it at the centre only | about 20 s each |
+
+| Corner | Temp, C | vdd, V | Mismatch, % | Idle offset, mV | Recovery, ns | Clamp start, us | Release, mV | Drift, mV/us | Release without drift taken off, mV | rep less vctrl, mV | CPU, s |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | -40 | 1.71 | 0.578 | 17.6 | 9.1 | 0.629 | 5.96 | 21.92 | 12.37 | -4.7 | 150.2 |
+| tt | -40 | 1.89 | 0.668 | 17.88 | 9.1 | 0.33 | 5.01 | 17.83 | 10.24 | -6.3 | 136.5 |
+| tt | 27 | 1.71 | 0.453 | 17.8 | 9.1 | 0.383 | 4.2 | 8.94 | 4.9 | -5.3 | 149.9 |
+| tt | 27 | 1.89 | 0.498 | 18.31 | 9.1 | 0.405 | 5.29 | 6.52 | 5.26 | -7.2 | 182.3 |
+| tt | 125 | 1.71 | 0.518 | 18.52 | 9.1 | 0.301 | 4.2 | -3.82 | 4.22 | -6.6 | 144.5 |
+| tt | 125 | 1.89 | 0.528 | 19.56 | 9.1 | 0.303 | 5.36 | -6.84 | 5.38 | -8.8 | 141.5 |
+| ss | -40 | 1.71 | 0.578 | 17.41 | 15.5 | 0.948 | 4.26 | -4.67 | 4.3 | -4.4 | 163.7 |
+| ss | -40 | 1.89 | 0.661 | 17.57 | 9.1 | 0.254 | 3.2 | 4.39 | 4.16 | -5.8 | 164.1 |
+| ss | 27 | 1.71 | 0.513 | 16.75 | 9.1 | 0.783 | 2.84 | -1.84 | 2.85 | -4.8 | 141.6 |
+| ss | 27 | 1.89 | 0.547 | 17.2 | 9.1 | 0.449 | 4.44 | -4.81 | 4.46 | -6.6 | 156.6 |
+| ss | 125 | 1.71 | 0.514 | 15.53 | 15.5 | 0.745 | 3.25 | -2.77 | 3.26 | -5.8 | 145.7 |
+| ss | 125 | 1.89 | 0.515 | 16.91 | 15.5 | 0.346 | 4.41 | -10.13 | 6.05 | -8 | 160.6 |
+| ff | -40 | 1.71 | 0.572 | 17.95 | 9.1 | 0.257 | 6.05 | 30.45 | 15.02 | -5.2 | 182.7 |
+| ff | -40 | 1.89 | 0.66 | 18.21 | 9.1 | 0.286 | 5.39 | 18.99 | 8.92 | -7 | 161.6 |
+| ff | 27 | 1.71 | 0.466 | 19.14 | 9.1 | 0.351 | 5.46 | 22.9 | 10.28 | -6 | 175.2 |
+| ff | 27 | 1.89 | 0.528 | 19.95 | 9.1 | 0.348 | 5.88 | 8.25 | 5.84 | -8 | 179 |
+| ff | 125 | 1.71 | 0.791 | 29 | 9.1 | 0.27 | 4.39 | 19.04 | 8.69 | -7.7 | 158.5 |
+| ff | 125 | 1.89 | 0.932 | 28.8 | 9.1 | 0.272 | 4.72 | 9.77 | 4.68 | -9.9 | 138.8 |
+
+Against run 21, `pump_mismatch` moved from 0.454 to 0.897% to 0.453 to 0.932%, `pump_idle_offset`
+from 15.56 to 29.14 mV to 15.53 to 29.0 mV, and `clamp_start` from 0.365 to 0.621 us to 0.254 to
+0.948 us (worst ss, -40 C, 1.71 V), all still on the same side of their limits. `pump_recovery` now
+meets its row everywhere at the centre (9.1 to 15.5 ns, 21.9 ns at ss, -40 C, 1.71 V in run 21). At
+the window ends it was read once, as a scratch run at ss, -40 C, 1.71 V (run 35).
+
+### lockdet
+
+The deck now holds `refdiv2` on the same reference with 50 fF on `clk_cfg`, and a ninth case
+(`swing`) moves the feedback from 0 to 2 ns late and back every four cycles.
+
+| Run | Set-up | Outcome | CPU |
+|---|---|---|---|
+| 15 | `phase_ok` on a falling-edge flop, tt, 27 C, 1.71 V, with the pump cell of commit bab2c66 | the bench stopped: the swing case read one change of `phase_ok`, because the measure took rising crossings only. Both edges are counted since | 117 s of wall |
+| 16 | As 15, tt at 1.71 and 1.89 V and -40, 27 and 125 C (cells read at 03:56, before any change to `cp`) | every case right; `phase_ok_margin_ns` 3.005 to 3.055; `phase_ok` 207 to 249 ps after the falling reference edge, `clk_cfg` 336 to 412 ps after the rising one; static offsets as run 14 within 0.5 ps (-26.14 to -21.69 ps at 0.35 V) | 202.9 to 252.7 s a condition |
+| 17 | As 16 at tt, 27 C, 1.8 V, for the model's delays | every case right; margin 3.036 ns; `phase_ok` 222.1 ps after the falling edge, `clk_cfg` 366.1 ps after the rising edge | 234.4 s |
+| 18 | The committed cells (commits 43bd2ee and 1f95972), tt at 1.71 and 1.89 V and -40, 27 and 125 C | every case right; margin 3.005 to 3.055 ns; `static_phase_offset_low` still missed at all six (-26.70 to -22.45 ps, against -26.29 to -21.86 in run 14) | 340.6 to 391.0 s |
+| 19 | As 18 at ss | every case right; margin 2.960 to 3.024 ns; `static_phase_offset_low` -24.37 to -16.56 ps (missed at five of six), centre and top met | 301.6 to 411.3 s |
+| 20 | As 18 at ff | every case right; margin 3.041 to 3.070 ns; `static_phase_offset_low` -29.32 to -19.06 ps (missed at five of six), centre and top met | 312.9 to 384.0 s |
+| 21 | Scratch: `lockdet_offset.sp` at 0.35 V, tt, -40 C, 1.71 V, on the cells of run 18 without the switch-node gates (M72 to M75) | static offset -26.13 ps against -26.70 ps with them and -26.29 ps in run 14, so at this condition the gates account for the whole move at the window bottom | 32.5 s |
+
+| Corner | Temp, C | vdd, V | Cases | Margin to clk_cfg, ns | phase_ok after the falling edge, ns | clk_cfg after the rising edge, ns | Static offset at 0.35 V, ps | At the centre, ps | At the top, ps | Sample margin, ps | Reset pulse, ps | CPU, s |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | -40 | 1.71 | every case right | 3.0052 | 0.2485 | 0.4122 | -26.7 | -15.38 | 0.91 | 489.9 | 309 | 364.1 |
+| tt | -40 | 1.89 | every case right | 3.046 | 0.2085 | 0.3416 | -25.04 | -13.12 | 1.47 | 310.3 | 262.3 | 358.3 |
+| tt | 27 | 1.71 | every case right | 3.0167 | 0.2424 | 0.4011 | -22.45 | -8.27 | 6.67 | 457.5 | 320.3 | 340.6 |
+| tt | 27 | 1.89 | every case right | 3.0501 | 0.2069 | 0.3397 | -25.43 | -6.71 | 3.61 | 315.4 | 273.5 | 374.5 |
+| tt | 125 | 1.71 | every case right | 3.0286 | 0.2384 | 0.3931 | -23.09 | -2.74 | 6.96 | 433.4 | 332.2 | 357 |
+| tt | 125 | 1.89 | every case right | 3.055 | 0.2087 | 0.3409 | -24.6 | -0.95 | 4.46 | 326.2 | 289.3 | 391 |
+| ss | -40 | 1.71 | every case right | 2.9602 | 0.3164 | 0.517 | -16.56 | -2.91 | 18.94 | 516.8 | 390.8 | 411.3 |
+| ss | -40 | 1.89 | every case right | 3.0162 | 0.2534 | 0.4114 | -23.75 | -7.32 | 11.61 | 320.8 | 324.1 | 374.2 |
+| ss | 27 | 1.71 | every case right | 2.9741 | 0.3104 | 0.5042 | -20.42 | -4.99 | 15.34 | 477.3 | 398.4 | 346.7 |
+| ss | 27 | 1.89 | every case right | 3.0168 | 0.2542 | 0.4146 | -21.94 | -1.81 | 11.9 | 321.1 | 336.1 | 368.6 |
+| ss | 125 | 1.71 | every case right | 2.9901 | 0.3031 | 0.4901 | -24.37 | -3.93 | 9.07 | 440.9 | 413.3 | 301.6 |
+| ss | 125 | 1.89 | every case right | 3.0238 | 0.2574 | 0.4171 | -24.02 | 0.44 | 7.49 | 327.6 | 356.4 | 309.8 |
+| ff | -40 | 1.71 | every case right | 3.0414 | 0.2064 | 0.3445 | -23.33 | -15.6 | -0.92 | 442.8 | 244.9 | 363.2 |
+| ff | -40 | 1.89 | every case right | 3.0681 | 0.1757 | 0.2911 | -19.06 | -10.6 | 0.09 | 291.1 | 205.8 | 384 |
+| ff | 27 | 1.71 | every case right | 3.0443 | 0.2017 | 0.3405 | -23.85 | -11.13 | 0.42 | 421.2 | 250.5 | 312.9 |
+| ff | 27 | 1.89 | every case right | 3.0699 | 0.1776 | 0.2944 | -20.08 | -5.48 | 0.55 | 298.7 | 214 | 314.6 |
+| ff | 125 | 1.71 | every case right | 3.0439 | 0.2059 | 0.3491 | -29.32 | -8.49 | -0.69 | 395.3 | 258.2 | 355.7 |
+| ff | 125 | 1.89 | every case right | 3.0649 | 0.1846 | 0.3095 | -25.72 | -5.34 | -0.76 | 298.3 | 226.5 | 345.2 |
+
+`lockdet_phase_ok_margin` reads 2.960 to 3.070 ns over the 18 conditions, worst at ss, -40 C, 1.71 V.
+Against run 14 the static offset moved by 0.4 to 1.1 ps towards negative at 0.35 V, so
+`static_phase_offset_low` is now missed at 16 of 18 conditions (-29.32 to -16.56 ps, 15 of 18 and
+-28.40 to -16.18 ps in run 14). The centre (-15.60 to +0.44 ps) and the top (-0.92 to +18.94 ps)
+still meet their rows. The CPU figures carry a machine load of 7 to 10 on 8 cores.
+
+## Session of 2026-12-24: a compact delay for clamp_late (design review J7)
+
+The eight delay cells behind `clamp_late` gave way to an inv_1, an RC of a res_high_po (0.35 by
+7.8 um) and a 10 by 10 um MIM, and an inv_1 (note 883). The release deck now also writes
+`clamp_late`, and its delay is read from the bench's own run folders. CPU is the bench's `cpu_s`.
+Our benches ran up to 24 ngspice processes at once because `signoff sim` starts every condition
+unless given `-j`, so the machine's load stood at 8 to 31 on 8 cores and the CPU figures of runs
+37, 39 and 40 carry that load. The lock detector runs from 24 on used `-j 2`.
+
+### pump
+
+| Run | Set-up | Outcome | CPU |
+|---|---|---|---|
+| 36 | Scratch: the delay alone (kit inv_1 cells, 20 fF on each output, 0.1 ns edge on `clamp`), tt, ss and ff at 1.71 and 1.89 V and -40, 27 and 125 C. First `clamp` through a res_high_po 0.35 by 19.3 um into a 10 by 10 um MIM, then an inv_1 driving 0.35 by 9.7 um | `clamp_late` falls 3.43 to 7.80 ns after `clamp` with the RC on `clamp`, 2.20 to 4.65 ns with its own inverter in front. We took 7.8 um to bring tt, 27 C, 1.71 V near the chain's 3.03 ns | under 2 s each |
+| 37 | The cell of commit 0db73ac with the release deck unchanged (336.4 ns, release two periods in), tt | every row met but `pump_idle_offset` (17.6 to 19.56 mV, as run 31); release 4.62 to 5.95 mV; `clamp_late` 2.53 to 3.18 ns after `clamp` | 123.1 to 133.2 s a condition |
+| 38 | Scratch: the release deck of run 37 at tt, 27 C, 1.71 V alone, as run 37, cut to 318 ns, and cut to 311.6 ns with the release one period in | excursion 4.6222, 4.6222 and 4.6379 mV; drift 8.935, 8.935 and 8.935 mV/us; the last is kept | 66.6, 70.0 and 56.8 s |
+| 39 | The cell of run 37 with the release deck of run 38, ss | every row met but `pump_idle_offset` (15.53 to 17.57 mV, as run 32); recovery 9.1 to 15.5 ns; release 3.29 to 4.65 mV; `clamp_late` 3.27 to 4.26 ns | 89.1 to 101.6 s |
+| 40 | As 39 at ff (a first start was refused by signoff because run 39 held the run folder, so it ran with its own `--out`) | every row met but `pump_idle_offset` (17.95 to 29.0 mV, as run 33); release 5.48 to 6.43 mV; `clamp_late` 1.98 to 2.39 ns | 93.0 to 112.9 s |
+| 41 | Scratch: the release deck of run 38 at tt, 125 C, 1.71 V on the committed cell, and on a copy with one more inv_1 after x4 so that `clamp_late` comes from an inverter with a sharp input | excursion 5.04 mV (delay 2.88 ns) and 5.64 mV (2.79 ns), so a sharper `clamp_late` edge does not win back the rise of run 37; the cell stays | 90.4, 80.2 s |
+
+| Corner | Temp, C | vdd, V | Mismatch, % | Idle offset, mV | Recovery, ns | Clamp start, us | Release, mV | Drift, mV/us | Release without drift taken off, mV | rep less vctrl, mV | CPU, s |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | -40 | 1.71 | 0.578 | 17.6 | 9.1 | 0.629 | 5.95 | 21.92 | 12.37 | -4.7 | 133.1 |
+| tt | -40 | 1.89 | 0.668 | 17.88 | 9.1 | 0.325 | 5 | 17.83 | 10.23 | -6.3 | 133.2 |
+| tt | 27 | 1.71 | 0.453 | 17.8 | 9.1 | 0.382 | 4.62 | 8.94 | 4.87 | -5.3 | 123.8 |
+| tt | 27 | 1.89 | 0.498 | 18.31 | 9.1 | 0.404 | 5.64 | 6.52 | 5.61 | -7.2 | 125.1 |
+| tt | 125 | 1.71 | 0.518 | 18.52 | 9.1 | 0.301 | 5.03 | -3.82 | 5.05 | -6.6 | 123.1 |
+| tt | 125 | 1.89 | 0.528 | 19.56 | 9.1 | 0.303 | 5.76 | -6.84 | 5.79 | -8.8 | 123.3 |
+| ss | -40 | 1.71 | 0.578 | 17.41 | 15.5 | 0.948 | 4.24 | -4.67 | 4.29 | -4.4 | 97.5 |
+| ss | -40 | 1.89 | 0.661 | 17.57 | 9.1 | 0.257 | 3.7 | 4.39 | 4.14 | -5.9 | 101.6 |
+| ss | 27 | 1.71 | 0.513 | 16.75 | 9.1 | 0.789 | 3.29 | -1.85 | 3.3 | -4.8 | 98.1 |
+| ss | 27 | 1.89 | 0.547 | 17.2 | 9.1 | 0.442 | 4.65 | -4.81 | 4.67 | -6.6 | 98.9 |
+| ss | 125 | 1.71 | 0.514 | 15.53 | 15.5 | 0.749 | 4.28 | -2.77 | 4.29 | -5.8 | 89.1 |
+| ss | 125 | 1.89 | 0.515 | 16.9 | 15.5 | 0.345 | 4.33 | -10.14 | 6.07 | -8 | 94.2 |
+| ff | -40 | 1.71 | 0.572 | 17.95 | 9.1 | 0.259 | 6.01 | 30.45 | 14.99 | -5.3 | 112.9 |
+| ff | -40 | 1.89 | 0.66 | 18.21 | 9.1 | 0.285 | 5.5 | 18.99 | 8.89 | -7 | 109.1 |
+| ff | 27 | 1.71 | 0.466 | 19.14 | 9.1 | 0.35 | 6.2 | 22.9 | 10.21 | -6 | 103 |
+| ff | 27 | 1.89 | 0.528 | 19.95 | 9.1 | 0.348 | 6.43 | 8.25 | 6.4 | -8 | 99 |
+| ff | 125 | 1.71 | 0.791 | 29 | 9.1 | 0.27 | 5.5 | 19.04 | 8.6 | -7.7 | 94.4 |
+| ff | 125 | 1.89 | 0.932 | 28.8 | 9.1 | 0.269 | 5.48 | 9.77 | 5.44 | -9.9 | 93 |
+
+Against runs 31 to 33, `pump_release_excursion` moved from 2.84 to 6.05 mV to 3.29 to 6.43 mV, worst
+at ff, 27 C, 1.89 V. It rose by 0.11 to 1.11 mV at 13 conditions and moved by less than 0.1 mV at
+the other five, four of them at -40 C. The rise is about as large at ss, where the delay grew, as at
+ff, where it shrank, so the delay's length does not explain it.
+Mismatch, idle offset, recovery and clamp start are the same as before to within the last digit.
+The tt figures come from the deck before run 38's cut, and run 38 puts the cut's effect at 0.016 mV.
+CPU fell from 136.5 to 182.7 s to 89.1 to 133.2 s a condition, still over the 20 s budget. Most of it
+is the release deck, which is 300 ns at a 20 ps step by the row's definition.
+
+### lockdet
+
+| Run | Set-up | Outcome | CPU |
+|---|---|---|---|
+| 22 | The cell of pump run 37, tt | every case right; margin 3.0052 to 3.055 ns; `static_phase_offset_low` -26.69 to -22.44 ps (missed at all six, as run 18), centre -15.38 to -0.95 ps and top 0.91 to 6.96 ps met | 295.4 to 321.7 s a condition, against 340.6 to 391.0 s in run 18 |
+| 23 | As 22 at ss, started beside runs 22, 39 and 40 with every condition at once | stopped by us after about 3 minutes to bring the machine's load down from 31, no figures | about 18 s a condition when stopped |
+| 24 | As 22 at ss, `-j 2` | every case right; margin 2.9602 to 3.0238 ns; `static_phase_offset_low` -24.37 to -16.55 ps (missed at five of six, as run 19), centre and top met | 213.8 to 331.8 s |
+| 25 | As 22 at ff, `-j 2` | every case right; margin 3.0414 to 3.0699 ns; `static_phase_offset_low` -29.32 to -19.06 ps (missed at five of six, as run 20), centre and top met | 228.1 to 330.5 s |
+
+| Corner | Temp, C | vdd, V | Cases | Margin to clk_cfg, ns | phase_ok after the falling edge, ns | clk_cfg after the rising edge, ns | Static offset at 0.35 V, ps | At the centre, ps | At the top, ps | Sample margin, ps | Reset pulse, ps | CPU, s |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | -40 | 1.71 | every case right | 3.0052 | 0.2485 | 0.4122 | -26.69 | -15.38 | 0.91 | 489.9 | 309 | 315.4 |
+| tt | -40 | 1.89 | every case right | 3.046 | 0.2085 | 0.3416 | -25.04 | -13.12 | 1.47 | 310.3 | 262.3 | 321.7 |
+| tt | 27 | 1.71 | every case right | 3.0167 | 0.2424 | 0.4011 | -22.44 | -8.26 | 6.68 | 457.5 | 320.3 | 311 |
+| tt | 27 | 1.89 | every case right | 3.0501 | 0.2069 | 0.3397 | -25.43 | -6.71 | 3.61 | 315.4 | 273.5 | 306.5 |
+| tt | 125 | 1.71 | every case right | 3.0286 | 0.2499 | 0.3931 | -23.09 | -2.74 | 6.96 | 433.4 | 332.2 | 300.6 |
+| tt | 125 | 1.89 | every case right | 3.055 | 0.2087 | 0.3406 | -24.6 | -0.95 | 4.46 | 326.2 | 289.3 | 295.4 |
+| ss | -40 | 1.71 | every case right | 2.9602 | 0.3164 | 0.517 | -16.55 | -2.91 | 18.94 | 516.8 | 390.8 | 331.8 |
+| ss | -40 | 1.89 | every case right | 3.0162 | 0.2534 | 0.4114 | -23.74 | -7.32 | 11.61 | 320.8 | 324.1 | 322.9 |
+| ss | 27 | 1.71 | every case right | 2.9741 | 0.3104 | 0.5042 | -20.42 | -4.99 | 15.34 | 477.3 | 398.4 | 274.8 |
+| ss | 27 | 1.89 | every case right | 3.0168 | 0.2542 | 0.4146 | -21.94 | -1.81 | 11.9 | 321.1 | 336.1 | 298.8 |
+| ss | 125 | 1.71 | every case right | 2.9901 | 0.3031 | 0.4901 | -24.37 | -3.92 | 9.07 | 440.9 | 413.3 | 213.8 |
+| ss | 125 | 1.89 | every case right | 3.0238 | 0.2574 | 0.4171 | -24.02 | 0.44 | 7.5 | 327.6 | 356.4 | 225.8 |
+| ff | -40 | 1.71 | every case right | 3.0414 | 0.2064 | 0.3445 | -23.32 | -15.6 | -0.91 | 442.8 | 244.9 | 327.8 |
+| ff | -40 | 1.89 | every case right | 3.0681 | 0.1757 | 0.2911 | -19.06 | -10.6 | 0.09 | 291.1 | 205.8 | 330.5 |
+| ff | 27 | 1.71 | every case right | 3.0443 | 0.2017 | 0.3405 | -23.85 | -11.13 | 0.42 | 421.2 | 250.5 | 280.6 |
+| ff | 27 | 1.89 | every case right | 3.0699 | 0.1776 | 0.2944 | -20.08 | -5.48 | 0.56 | 298.7 | 214 | 303.5 |
+| ff | 125 | 1.71 | every case right | 3.0439 | 0.2059 | 0.3491 | -29.32 | -8.49 | -0.69 | 395.3 | 258.2 | 236.1 |
+| ff | 125 | 1.89 | every case right | 3.0649 | 0.1849 | 0.3092 | -25.72 | -5.34 | -0.76 | 298.3 | 226.5 | 228.1 |
+
+Every lock detector figure matches runs 18 to 20 to within 0.01 ps, and the logic delays to within
+0.3 ps (`lockdet_phase_ok_margin`
+2.9602 to 3.0699 ns, `static_phase_offset` -15.60 to +0.44 ps, `static_phase_offset_top` -0.91 to
++18.94 ps, `static_phase_offset_low` -29.32 to -16.55 ps). CPU fell from 301.6 to 411.3 s to 213.8 to
+331.8 s a condition, still far over the 60 s budget, so the delay cells were not the main part of it.
+
+## Bench CPU, 2026-12-24
+
+The lock detector and pump benches were cut in CPU without changing what they measure. Every figure
+is compared with the same condition's figure in the CI run of 703c1db. The CPU is the bench's
+`cpu_s`, taken beside the other benches on the machine (load 4.7 to 6.8 on 8 cores), so it moves by
+several percent from run to run on its own. Scratch runs used the CI run's own set-up, cells and
+ngspice init, in folders under /tmp.
+
+### pump
+
+| Run | Set-up | Outcome | CPU |
+|---|---|---|---|
+| 42 | Scratch: the pump decks of 703c1db by hand at tt, 27 C, 1.89 V, each timed alone | user CPU `pump_dc.sp` 8.8 s, `pump_clamp.sp` 1.5 s, `pump_start.sp` 5.6 s, `pump_release.sp` 63.0 s (15588 time points at the 20 ps ceiling), `pump_step.sp` 13.1 s, and `pump_enable.sp`, which only the fit runs, 8.6 s | about 92 s for the bench's five decks |
+| 43 | Scratch: the release deck of run 42 on KLU | excursion, drift, raw excursion and rep the same as in the CI run (5.6524 mV, 6.522 mV/us, 5.6257 mV, -7.2 mV), waves within 2.6 nV on the same time points | 44.8 s |
+| 44 | `.option klu` in `pump_dc.sp`, `pump_clamp.sp`, `pump_start.sp`, `pump_release.sp` and `pump_step.sp` (commit 0524a14), tt, ss and ff with `-j 3` | every figure the same as in the CI run of 703c1db to the last printed digit at all 18 conditions: every row met but `pump_idle_offset` (15.53 to 29.0 mV, as in CI); release 3.29 to 6.43 mV, recovery 9.1 to 15.5 ns, clamp start 0.257 to 0.948 us | 56.1 to 88.5 s a condition, 1326.1 s in all |
+
+| Corner | Temp, C | vdd, V | CPU in the CI run of 703c1db, s | CPU in run 44, s |
+|---|---|---|---|---|
+| tt | -40 | 1.71 | 106.9 | 83.6 |
+| tt | -40 | 1.89 | 110.8 | 80.8 |
+| tt | 27 | 1.71 | 89.6 | 88.5 |
+| tt | 27 | 1.89 | 110.9 | 70.4 |
+| tt | 125 | 1.71 | 108.9 | 73.6 |
+| tt | 125 | 1.89 | 105.7 | 71.6 |
+| ss | -40 | 1.71 | 73.2 | 74.0 |
+| ss | -40 | 1.89 | 88.4 | 73.3 |
+| ss | 27 | 1.71 | 102.4 | 79.5 |
+| ss | 27 | 1.89 | 84.2 | 77.2 |
+| ss | 125 | 1.71 | 116.3 | 83.6 |
+| ss | 125 | 1.89 | 85.2 | 79.5 |
+| ff | -40 | 1.71 | 105.3 | 68.9 |
+| ff | -40 | 1.89 | 104.1 | 72.7 |
+| ff | 27 | 1.71 | 96.9 | 66.3 |
+| ff | 27 | 1.89 | 81.9 | 66.5 |
+| ff | 125 | 1.71 | 79.0 | 56.1 |
+| ff | 125 | 1.89 | 95.6 | 60.0 |
+
+KLU solves the same time steps as Sparse 1.3 with less time in the factor and solve (lockdet run
+28), and every pump figure matched at every condition, so no start state moved in the pump decks as
+the lock detector's did (note 910). The CPU fell from 1745.3 to 1326.1 s
+over the 18 conditions (24%), still three to four times the 20 s budget, because the release deck
+is 300 ns at the 20 ps ceiling. `pump_enable.sp` was left on Sparse 1.3, because only the fit runs it.
+
+### lockdet
+
+| Run | Set-up | Outcome | CPU |
+|---|---|---|---|
+| 26 | Scratch: `lockdet.sp` and `lockdet_offset.sp` of 703c1db at tt, 27 C, 1.89 V with `rusage` after each analysis, and one 0.2 ns transient for the operating point alone | every transient 2258 time points, each at the 20 ps ceiling with none rejected, 8039 Newton iterations, 19.3 to 19.7 s of analysis (offset deck 18.7 and 15.9 s). The operating point with its gmin stepping takes about 0.7 s and each `reset` about 0.8 s, so the time goes into the transient steps, most of it into the device load. The waves equal the CI run's exactly | about 20 s a transient |
+| 27 | Scratch: the bench at tt, 27 C, 1.89 V with a step ceiling of 40, 80 and 160 ps in place of 20 ps | far outside the tolerance: at 40 ps `phase_ok_delay_ns` 0.2240 (0.2069 in CI), `charge_zero_fc` 1.76 (2.74), `static_offset_low_ps` -32.53 (-25.43); at 160 ps `phase_ok_lock_late` 0 and the bench stopped on a negative charge gain. The ceiling stays | 175.9 and 124.9 s, the 160 ps run stopped |
+| 28 | Scratch: the lock case alone at tt, 27 C, 1.89 V on Sparse 1.3 and on KLU, side by side | the same 2258 points and 8039 iterations, waves within 7.3 nV, reset pulse and sample delays the same to 3e-22 s | 23.9 s Sparse, 20.9 s KLU |
+| 29 | The CI run's waves of all 18 conditions read up to earlier stops, no ngspice | with `lockdet.sp` read to 42 ns and `lockdet_offset.sp` to 40.5 ns every figure is the same to the last bit at all 18. Read to 41.6 ns the sample delays and margin move by up to 4.1 fs at eight conditions, and read to 41 ns the last reset pulse is cut off at 13 | seconds |
+| 30 | `lockdet.sp` at 42.4 ns and `lockdet_offset.sp` at 40.6 ns, both on KLU (commit 0524a14), tt, started without `-j` | `signoff sim` started all six conditions at once, stopped by us after about 20 s, no figures | none |
+| 31 | As 30 with `-j 3` | at -40 and 27 C every figure as in the CI run to the last digit; at 125 C `phase_ok_changes` 8 where CI read 9 (1.71 V) and 7 (1.89 V), and `phase_ok_delay_ns` 0.2384 against 0.2499 at 1.71 V, because the lock detector's flops start from another operating point on KLU (note 910) | 212.6 to 250.3 s |
+| 32 | `lockdet.sp` at 42.4 ns and `lockdet_offset.sp` at 40.6 ns on Sparse 1.3 as before (commit 4e674a2), tt, ss and ff with `-j 3` | every case right and every figure the same as in the CI run of 703c1db to the last printed digit at all 18 conditions (margin 2.9602 to 3.0699 ns, `static_phase_offset` -15.60 to +0.44 ps, `static_phase_offset_low` -29.32 to -16.55 ps, missed at 16 of 18 as in CI, top -0.91 to +18.94 ps, sample margin 291.1 to 516.8 ps) | 240.3 to 294.4 s, 4817.7 s in all |
+
+| Corner | Temp, C | vdd, V | CPU in the CI run of 703c1db, s | CPU in run 32, s |
+|---|---|---|---|---|
+| tt | -40 | 1.71 | 261.3 | 256.0 |
+| tt | -40 | 1.89 | 258.1 | 256.1 |
+| tt | 27 | 1.71 | 234.7 | 245.3 |
+| tt | 27 | 1.89 | 234.3 | 245.1 |
+| tt | 125 | 1.71 | 251.6 | 240.3 |
+| tt | 125 | 1.89 | 338.5 | 251.0 |
+| ss | -40 | 1.71 | 315.7 | 268.3 |
+| ss | -40 | 1.89 | 296.0 | 262.5 |
+| ss | 27 | 1.71 | 279.1 | 294.4 |
+| ss | 27 | 1.89 | 277.2 | 281.0 |
+| ss | 125 | 1.71 | 280.4 | 277.0 |
+| ss | 125 | 1.89 | 266.6 | 271.3 |
+| ff | -40 | 1.71 | 304.5 | 264.9 |
+| ff | -40 | 1.89 | 331.8 | 279.1 |
+| ff | 27 | 1.71 | 275.8 | 279.1 |
+| ff | 27 | 1.89 | 241.9 | 287.5 |
+| ff | 125 | 1.71 | 259.7 | 282.9 |
+| ff | 125 | 1.89 | 250.2 | 275.9 |
+
+The shorter runs take 7.4% fewer time points (2128 in place of 2258 for each of the nine cases and
+2038 for each of the six offset runs), and no figure moved. The CPU fell from 4957.4 to 4817.7 s over
+the 18 conditions, which is within what the machine's load moves it by, so the bench stays about
+four times over its 60 s budget. Its CPU is the transient steps at the 20 ps ceiling, about 8.5 ms
+each, and run 27 shows that the figures follow that ceiling by far more than the tolerance. Note
+that the static offsets move by several ps with the step ceiling (run 27 at 40 ps moved the centre
+from -6.71 to -3.16 ps and the bottom from -25.43 to -32.53 ps), so a 20 ps step is not yet
+converged for them.

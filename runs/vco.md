@@ -165,7 +165,7 @@ Schematic runs for design review G2, G3 and G4 (notes 840 to 843). Commit 923b10
 tail reference, replica, set point and loop compensation, the `amp_step` bench and the swing hold
 in `vco_temp` on both bands of a range point; 4b98fa9 holds the swing on the read band alone and
 changes no circuit. Every `signoff sim` run had `-j 1` and BENCH_WORKERS set to 1 to 3 so that at
-most three ngspice processes ran at once, beside another helper's benches on the same machine (load
+most three ngspice processes ran at once, beside other benches on the same machine (load
 3 to 6). CPU is what the bench prints: its Python process and ngspice children. Scratch runs used a
 header made from a `signoff sim` run folder's, with the kit's corner files swapped.
 
@@ -227,5 +227,104 @@ CPU against the budgets a run: `vco` 670 / 555 / 533 s at ss / tt / ff against 4
 f2341ae: 552 / 468 / 622 s); `vco_temp` 156 / 123 s at ss, 84 / 100 s at tt and 84 / 76 s at ff
 against 120 s a temperature, so ss is over; `stress` 141 to 194 s a condition against 120 s (CI
 run: 94 to 148 s); `amp_step` 45 to 82 s a condition against 120 s. The runs shared the machine
-with another helper's benches, so their CPU may read higher than a CI run's. As measured, `vco`,
+with other benches, so their CPU may read higher than a CI run's. As measured, `vco`,
 `stress` and `vco_temp` at ss are over their budgets.
+
+## Centre-tap amplifier and presets from enable, 2026-12-24
+
+Schematic runs for design review J2, J9 and J10 (notes 860 and 861). Commit 02439ba holds the
+circuit (M13, M14 and M15 on lvt devices, the sense divider at one half, C16), fb0bb4e the benches
+with a start-up of their own for the presets, and c65eec0 the presets from the start-up cases
+(the later runs). Every `signoff sim` run had BENCH_WORKERS=3 and `nice -n 5`, beside other benches on the
+same machine (load 6 to 10), so CPU reads about twice a quiet run's (the same `vco_temp` at tt took
+84 / 92 s in the CI run of c5a4887 and 215 / 198 s here, with the new circuit and the old presets).
+Scratch runs used headers made from a `signoff sim` run folder's with the kit's corner files swapped,
+`set num_threads=1`, and a start-up deck like `vco_startup.sp` (band 7 at the window centre, Q 11,
+unless named). "Target" is the reference times the centre tap over the sense node, averaged over
+the last 10 ns. A scratch start-up of 250 to 300 ns took 110 to 130 s of CPU.
+
+| Run | Set-up | Outcome | CPU |
+|---|---|---|---|
+| `signoff sim ... amp_step --corner tt`, 9b0db3b (main) | old circuit, rough presets | overshoot 0.83 / 0.17%, settling 5 / 8 ns, modulation 0.018 / 0.013% at -40 / 125 C, every row met | 69 / 70 s |
+| scratch start-up, 300 ns, main's circuit | tt, 27 C | centre tap 0.8395 V against 0.9998 V, `ota_d` 0.068 V, `otas` still charging (0.94 V at 300 ns), swing 0.590 V | 111 s |
+| the same, M13 pfet_01v8_lvt W 30 | tt 27 C, ss 125 C, ff -40 C | centre tap 0.9967 / 0.9483 / 1.0443 V against 1.0003 / 0.9502 / 1.0505 V | 113 to 128 s each |
+| the same, with device currents | ss -40 C, ff 125 C, tt 27 C | M13 at ss, -40 C: 0.17 V across it, saturation voltage 0.21 V (`otas` 1.537 V at 1.71 V), so in triode; errors -2.3, -5.8, -3.6 mV | about 125 s each |
+| the same, M14 and M15 pfet_01v8_lvt W 80 L 0.5, divider one third | ss -40 C, ff 125 C, tt 27 C | errors -12, -64 and -19.5 mV; M14 in triode at ff, 125 C (0.19 V against 0.21 V) | about 125 s each |
+| the same, divider one half (R4 = R5 74.4 um, R6 196.16 um, R7 74.85 um) | ss -40 C, ff 125 C, tt 27 C | errors -7.0, -19.6 and -10.9 mV: amplifier gain 17 (M14 and M15 gds 53 and 55 uS, operating point) | about 125 s each |
+| scratch operating points, tt, `ctl` held at 0.986 V | input L and W: 0.5 / 80, 1 / 80, 1 / 160, 0.8 / 120, 1.5 / 120 um; regular inputs | amplifier gain 17, 41, 43, 31, 53; 72 with regular inputs at one third | seconds |
+| scratch start-up, inputs lvt W 80 L 1, divider one half | ss -40 C, ff 125 C, tt 27 C | errors -3.1, -8.0, -4.5 mV; M13 0.34 / 0.76 / 0.54 V across against 0.21 / 0.40 / 0.28 V; the centre tap rings at about 8 MHz after start-up (1.086 V at 80 ns, 0.993 V at 160 ns at tt) | about 125 s each |
+| scratch AC loop gain, loop cut at M14's gate, the same circuit | tt 27 C | DC 396, crossover 6.0 MHz, phase margin 47.2 deg, gain margin 23.3 dB | seconds |
+| the same, C5 doubled / M13 W 18 / C3 1 um / C16 14 x 14 um across R4 | tt 27 C | phase margin 44.9 / 56.5 / 52.4 / 75.9 deg | seconds |
+| the same with C16 | tt -40, 27, 125 C; ss -40, 125 C; ff -40, 125 C | phase margin 74.4 to 77.1 deg, gain margin 43.7 to 44.8 dB, crossover 5.3 to 8.8 MHz (note 860) | seconds |
+| scratch start-up with C16 (the committed circuit) | ss -40 C, ff 125 C, tt 27 C | errors -3.1, -8.1, -4.4 mV (0.9475 / 0.9506, 1.042 / 1.0502, 0.9962 / 1.0006 V), no ringing | about 125 s each |
+| `signoff sim ... vco_temp --corner tt`, 02439ba | new circuit, rough presets | -40 C: fmin 4.5305, fmax 5.4067 GHz, swings 0.5917 / 0.6034 V; 125 C: 4.5257 / 5.4013 GHz, 0.5704 / 0.5825 V; start-up at 71 / 86 ns; every row met | 215 / 198 s |
+| `signoff sim ... amp_step --corner tt`, fb0bb4e | from enable, no presets | step at 260 / 280 ns; overshoot 0.56 / 0.59%, settling 24 / 23 ns, modulation 0.134 / 0.157%, centre tap -5.21 / -4.78 mV from its target at -40 / 125 C; every row met | 224 / 245 s |
+| `signoff sim ... vco_temp --corner tt`, fb0bb4e | presets from a start-up of their own (band 7, Q 11, ended at 200 ns) | fmin 4.5304 / 4.5257 GHz, fmax 5.4069 / 5.4013 GHz, swings 0.5908 to 0.6038 V, centre tap -5.41 / -5.38 mV; every row met | 335 / 349 s |
+| scratch `vco_settled_nodes`, the tree after fb0bb4e with its presets from the start-up cases | tt, band 6 at 0.90 V, header and cells of the `vco` run's folder | 4996.209 MHz, centre tap 0.9969 V, `vgb` 0.6027 V, 31 nodes; the start-up held at 200 ns | 129 s |
+| scratch start-ups, 250 ns, main's circuit and 02439ba | tt 27 C, ss 125 C, ff -40 C; band 7 at the window centre less and plus 50 mV | table below | 110 to 130 s each, 12 runs |
+| `signoff sim ... vco --corner tt`, presets from the start-up case of band 0 | | fmin 4.52679 GHz, fmax 5.40225 GHz, overlap 88.23 MHz; the lock bands reach 67.08 MHz up and 79.64 MHz down from the window centre; Kvco 108.05 to 168.79 MHz/V at the centre; swings 0.581 to 0.597 V; centre tap -5.74 mV from its target, the table's centre tap at most 3.22 mV from the start-up's; both start-up cases start; every row met. The figures that the summary line leaves out (band 7's, the extensions, CPU) were lost: the next `vco` run emptied the run folder before its `command.log` was read | not read, 1464 s of wall |
+| `signoff sim ... vco --corner ss`, the same tree | | fmin 4.39711 GHz, fmax 5.28829 GHz, overlap 54.98 MHz; the lock bands reach 62.92 MHz up and 60.12 MHz down from the window centre (58.18 and 64.71 on c5a4887), still short of 70 MHz (`vco_reach_ss`); Kvco 85.4 to 137.3 MHz/V at the centre, band 7 4809.52 MHz and 107.75 MHz/V there; swings 0.518 to 0.554 V; 74 extensions, largest drift 0.19996 MHz; centre tap 0.94734 V, -4.74 mV from its target at the end of the start-up case of band 0 (240 ns), the table's centre tap at most 7.37 mV from it; start-up cases 0.5063 V at 117 ns and 0.5360 V at 98 ns; every row met | 1292 s |
+| `signoff sim ... vco --corner ff`, the same tree | | fmin 4.67872 GHz, fmax 5.53723 GHz, overlap 119.65 MHz; the lock bands reach 70.59 MHz up and 91.37 MHz down (75.08 and 94.59 on 4b98fa9); Kvco 144.7 to 212.5 MHz/V at the centre (125.6 to 182.3 on 4b98fa9, whose table held the centre tap at its 1.0 V preset), band 7 5092.45 MHz and 176.38 MHz/V there; swings 0.628 to 0.639 V; no extension, largest drift 0.191 MHz; centre tap 1.04349 V, -8.67 mV from its target (160 ns), the table's at most 1.34 mV from it; start-up cases 0.6094 V at 58 ns and 0.6309 V at 59 ns; every row met | 787 s |
+| `signoff sim ... amp_step --corner ss`, up to 40 checks before the step | from enable | step at 320 / 340 ns, past the 300 ns that 20 checks allowed; overshoot 1.32 / 0.88%, settling 48 / 34 ns, modulation 0.374 / 0.277%, centre tap -3.63 / -3.11 mV at -40 / 125 C; every row met | 252 / 252 s |
+| `signoff sim ... vco_temp --corner ss`, the same tree | | -40 C: fmin 4.3986, fmax 5.2885 GHz, swings 0.5628 / 0.5786 V, 16 extensions, centre tap -3.79 mV; 125 C: 4.3978 / 5.2875 GHz, 0.5403 / 0.5526 V, 12 extensions, -2.46 mV; start-up within 10% at 152 / 129 ns, state held at 240 ns; every row met | 317 / 295 s |
+| `signoff sim ... amp_step --corner ff`, the same tree | from enable | step at 220 / 240 ns; overshoot 0.36 / 0.38% (10.53% at -40 C in the CI run of c5a4887, from the old presets), settling 12 / 20 ns, modulation 0.070 / 0.091%, centre tap -8.09 / -7.54 mV at -40 / 125 C; every row met | 142 / 149 s |
+| `signoff sim ... vco_temp --corner ff`, the same tree | | -40 C: fmin 4.6790, fmax 5.5370 GHz, swings 0.6304 / 0.6401 V, 2 extensions, centre tap -7.56 mV; 125 C: 4.6669 / 5.5199 GHz, 0.6112 / 0.6212 V, 4 extensions, -6.64 mV; start-up within 10% at 63 / 67 ns, state held at 160 ns; every row met | 148 / 142 s |
+| `signoff sim ... vco_temp --corner tt`, presets from the start-up case of band 15 | the start-up case runs on until the centre tap holds (180 / 200 ns) | -40 C: fmin 4.5305, fmax 5.4067 GHz, swings 0.5925 / 0.6031 V, centre tap -5.40 mV from its target; 125 C: 4.5260 / 5.4013 GHz, 0.5723 / 0.5832 V, -4.09 mV; start-up within 10% at 79 / 93 ns (71 / 86 ns with the shorter run, whose final level is read earlier); 7 extensions each; every row met | 185 / 197 s |
+| `signoff sim ... stress --corner tt`, the same tree | from enable, four cases a condition | 1.9049, 1.9079, 1.9102 V at -40, 27, 125 C and 1.89 V (1.9041, 1.9071, 1.9097 V on 923b109), met | 310 / 314 / 351 s |
+| scratch start-up, 150 ns, main's circuit and 02439ba side by side | tt, 27 C | 37521 time points each; 86.9 s on main's circuit, 100.8 s on the new one, so the new circuit costs about 16% more CPU a point and the rest of the rise in this session's figures is the machine's load | 87 / 101 s |
+
+Before and after the centre-tap change, from the scratch start-ups from enable above (band 7, Q 11,
+the corner's supply, 250 ns). The frequency at the window centre is the mean of the runs 50 mV
+either side of it, and Kvco their difference over 0.1 V. The centre tap and swing are those of the
+same runs, over the last 10 and 20 ns.
+
+| Corner | Circuit | Centre tap (target) | Band 7 at the window centre | Kvco at the window centre | Tap swing |
+|---|---|---|---|---|---|
+| tt, 27 C, 1.8 V | main, 9b0db3b | 0.840 V (1.000 V) | 4955.3 MHz | 122.6 MHz/V | 0.589 V |
+| tt, 27 C, 1.8 V | 02439ba | 0.997 V (1.001 V) | 4941.4 MHz | 134.7 MHz/V | 0.587 V |
+| ss, 125 C, 1.71 V | main, 9b0db3b | 0.866 V (0.952 V) | 4817.9 MHz | 113.3 MHz/V | 0.536 V |
+| ss, 125 C, 1.71 V | 02439ba | 0.949 V (0.953 V) | 4809.5 MHz | 107.4 MHz/V | 0.534 V |
+| ff, -40 C, 1.89 V | main, 9b0db3b | 0.777 V (1.050 V) | 5114.8 MHz | 128.9 MHz/V | 0.633 V |
+| ff, -40 C, 1.89 V | 02439ba | 1.043 V (1.051 V) | 5092.6 MHz | 176.2 MHz/V | 0.633 V |
+
+On main's circuit the centre tap from enable sat 86 to 273 mV under its target and the benches'
+1.0 V presets hid it. With the tap at its target, band 7 runs 8 to 22 MHz lower at the same control,
+and at ff the varactor's bias, which hangs from the centre tap, moves Kvco at the window centre by
+37%. The `vco` bench's own table on the presets from enable reads band 7 at the window centre at
+4809.52 MHz and 107.75 MHz/V at ss and 5092.45 MHz and 176.38 MHz/V at ff, in line with these
+runs; its figures for band 7 at tt were lost with the run folder.
+
+## Bench CPU, 2026-12-24
+
+Work on the CPU of `vco`, `stress`, `amp_step` and `vco_temp` without moving their figures, against
+the CI run of 703c1db (CI record run 12), whose run folders were read as kept. Every `signoff sim`
+run had `-j 1`, BENCH_WORKERS=3 and `nice -n 5`, beside other benches on the same machine (load 2 to
+6), so at a load over 5 the benches ran fewer cases at once. Scratch decks ran under /tmp with the
+sign-off's ngspice init and `set num_threads=1`. The re-readings of the CI run's records are Python
+on the kept files and ran no ngspice. In that run every bench took 0.7 to 0.9 s of CPU a simulated
+nanosecond, and about 3.1 Newton iterations a time point at the 4 ps ceiling, so the CPU follows the
+simulated time.
+
+| Run | Set-up | Outcome | CPU |
+|---|---|---|---|
+| scratch, the CI run's `c0_r0` deck of the `vco` table at tt, to 4 ps, 2 ns and 5 ns | band 0 at 0.35 V from the CI run's presets | the netlist and operating point take about 1 s; 1272 time points in 5 ns, 3975 Newton iterations, device load 74% of the analysis time | 1 / 3 / 4.4 s |
+| scratch, the same deck to 40 ns (the first dwell), default options and `reltol` 2e-3 | | 31375 against 30790 iterations, 14.77 against 14.86 s of analysis, so no saving; band 0 reads 5210.0269 MHz, the CI run's judged span the same, and 5210.0308 MHz with the option, swing 0.59203 against 0.59256 V. A first pair to 40.01 ns (with 5e-3 as well) ended the default run with the last-step abort; the option is not taken | 15 / 15 s (20 / 27 s in the first pair) |
+| the default 40 ns record above, read in 6 ns spans ending every 2 ns | | band 0 within 0.15 MHz of its 40 ns frequency from 24 ns, but the centre tap still falls 1.6 mV and the swing rises 0.7 mV from 24 to 40 ns, and every later band of the run carries that state, so the first dwell stays at 40 ns | no ngspice |
+| the CI run's 36 `stress` records (9 conditions, 4 cases), the swing rule re-judged on grids of 20, 10, 5, 2 and 1 ns from 100 ns | | the 20 ns grid gives every case's CI stop. Simulated time of the 36 cases 4960, 4780, 4690, 4570 and 4556 ns. `vmax_v` is the CI figure at 8 of 9 conditions on every grid; at ss, -40 C 1.9054 V reads 1.9053, 1.9052, 1.9051 and 1.9051 V. On the 2 ns grid the case of band 15 at 0.35 V, ss, 125 C stops at 102 ns on the swing's dip after its overshoot (note 915) | no ngspice |
+| the CI run's six `amp_step` records, the post-step rule re-judged with its first check 100, 80, 60 and 40 ns after the step | | only 100 ns gives the CI figures (all six held at their first check). At 80 ns five of the six hold at once, with overshoot 40 to 58% higher (0.5620 to 0.8591% at tt, -40 C) and modulation 43 to 65% higher; ss, -40 C still holds only at 100 ns. The first check stays at 100 ns | no ngspice |
+| the CI run's start-up records of the `vco` band 15 case and of the model fit's `vco_startup`, tt, ss and ff, on grids of 10, 5 and 2 ns | | at ss the `vco` case holds at 130 ns on a 10 ns grid with 0.4577 V and 85 ns against 200 ns, 0.5063 V and 117 ns (note 915); `fit_vco_startup` at tt reads 155.11 ns on a 10 ns grid against 154.10 ns. The start-up grids stay | no ngspice |
+| `signoff sim ... stress --corner tt`, 97e8b10 | judged every 2 ns | 1.9049, 1.9079, 1.9102 V at -40, 27, 125 C, the CI run's figures exactly; cases ran 120 / 120 / 128 / 128, 128 / 128 / 134 / 134 and 136 / 140 / 144 / 144 ns against 120 / 120 / 140 / 140, 140 ns each and 140 / 140 / 160 / 160 ns | 310 / 219 / 304 s (CI: 403.1 / 405.3 / 350.6 s) |
+| `signoff sim ... stress --corner ss`, 97e8b10 | judged every 2 ns | stopped by hand after about 40 s, once the 2 ns grid was seen to stop on the swing's dip; no figure | not read |
+| `signoff sim ... stress --corner tt`, a06262d | judged every 5 ns | 1.9049, 1.9079, 1.9102 V at -40, 27, 125 C, the CI run's figures exactly; cases ran 120 / 120 / 130 / 130, 130 / 130 / 135 / 135 and 140 / 140 / 145 / 145 ns, 1595 ns in all against 1680 ns in the CI run. The load was near 6, so the bench ran one case at a time and each nanosecond cost more CPU than in the 2 ns run above | 326.1 / 318.2 / 360.9 s |
+| `signoff sim -j 3 ... stress --corner ss` with BENCH_WORKERS=1, a06262d | judged every 5 ns, one case at a time in each of the three conditions | 1.9052, 1.9066, 1.9089 V at -40, 27, 125 C against 1.9054, 1.9066, 1.9089 V in the CI run (the -40 C figure as the CI records read on a 5 ns grid); cases ran 130 / 125 / 145 / 145, 140 / 135 / 155 / 150 and 155 / 155 / 170 / 100 ns, 1705 ns in all against 1800 ns | 367.6 / 383.6 / 382.5 s (CI: 332.4 / 338.4 / 345.7 s) |
+| `signoff sim -j 3 ... stress --corner ff` with BENCH_WORKERS=1, a06262d | as at ss | 1.9030, 1.9123, 1.9085 V at -40, 27, 125 C, the CI run's figures exactly; cases ran 110 / 110 / 115 / 115, 115 / 115 / 120 / 120 and 115 / 120 / 125 / 125 ns, 1405 ns in all against 1480 ns | 287.2 / 330.6 / 337.9 s (CI: 320.9 / 307.4 / 346.6 s) |
+| `signoff sim -j 3 ... stress --corner tt` with BENCH_WORKERS=1 and the planted fault `bank_drain_vdd`, on a copy of a06262d under /tmp with the patch applied and its netlists rebuilt | judged every 5 ns | 2.6355, 2.6137, 2.5699 V at -40, 27, 125 C, missed as it must be; cases ran 120 to 145 ns. The CI run of 703c1db left no figure of this fault, because its run ended before the fault's stress cases did | 314.2 / 319.5 / 340.9 s |
+
+Over the nine conditions the `stress` cases now simulate 4705 ns against 4960 ns in the CI run, 5.1%
+less, with every figure as the CI run's but ss, -40 C at 1.9052 V against 1.9054 V. The bench's CPU
+follows the simulated time at equal load, but these runs shared the machine at a load near 6
+and read 287 to 384 s a condition against the CI run's 307 to 405 s, some above and some below, so
+these CPU figures do not measure the cut.
+The tuning table, `vco_temp` and `amp_step` are unchanged: each later band, range point and step
+carries the state of the simulated time before it, and the re-readings above show no span of theirs
+that a figure leaves unread.
