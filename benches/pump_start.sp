@@ -3,8 +3,6 @@
 .option klu
 .param en_at=50n edge=0.1n
 
-* The run stops where BIAS ends, 1.5 us after the enable.
-
 * supply and enables, all rising together as the logic leaves reset
 vvdd vdd 0 {vdd}
 ben_bias en_bias 0 v={vdd}*0.5*(1+tanh(max(-20, min(20, (time-{en_at})/{edge}))))
@@ -25,7 +23,7 @@ xfilter vctrl 0 loop_filter
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 1n 1.55u
+tran 1n 3u
 wrdata pump_start.txt v(en) v(vctrl)
 quit
 .endc
