@@ -14,135 +14,15 @@ sys.path.insert(0, str(HERE))
 from measure import column, crossings, read_wrdata  # noqa: E402
 from pump import WINDOW_LOW, WINDOW_TOP_MARGIN, run_deck, write_setup  # noqa: E402
 
-# Cases of the deck (feedback offset after the reference, None for stopped) and the phase_ok each must give
-CASES = {"lock": (0.0, 1), "lock_early": (-50e-12, 1), "lock_late": (50e-12, 1),
-         "early": (-1e-9, 0), "early2": (-2e-9, 0), "late": (1e-9, 0), "late2": (2e-9, 0),
-         "no_fb": (None, 0)}
+# Cases of the deck (feedback offset after the reference) and the phase_ok each must give
+CASES = {"lock": ("0", 1), "lock_early": ("-50 ps", 1), "lock_late": ("+50 ps", 1),
+         "early": ("-1 ns", 0), "early2": ("-2 ns", 0), "late": ("+1 ns", 0), "late2": ("+2 ns", 0),
+         "no_fb": ("stopped", 0)}
 SWING_CASE = "swing"
 SWING_CHANGES = 2
 JUDGED_CYCLES = 3
 CHARGE_CYCLES = 4
 OFFSET_STEP = 20e-12
-
-# One run holds every case. The lock case comes first, from the operating point, for its first seven
-# reference edges; the swing follows, from 0 to 2 ns late and back and out to 2 ns again over six
-# periods. Each later case spans seven periods. Its offset ramps between two edges of the old one,
-# and then it has five rising reference edges before its judged cycles, as many as a case run alone
-# from the operating point has.
-PERIOD = 6.4e-9
-FIRST = 2e-9
-TAIL = 2e-9
-SWING = 2e-9
-SWING_CYCLES = 6
-CASE_CYCLES = 7
-RAMP_START = 2.3e-9
-RAMP_SPAN = 2e-9
-ORDER = ("late2", "late", "lock_late", "lock_early", "early", "early2", "no_fb")
-
-
-def reference_edge(index):
-    return FIRST + index * PERIOD
-
-
-def schedule():
-    """Span (start, stop) of each case in the run, the steps of the feedback's offset after the swing
-    as (size, start), and when the feedback stops (None if never)."""
-    spans = {"lock": (0.0, reference_edge(6) + TAIL),
-             SWING_CASE: (reference_edge(6) + TAIL, reference_edge(7 + SWING_CYCLES) + TAIL)}
-    steps = []
-    stop_at = None
-    offset = SWING
-    index = 7 + SWING_CYCLES
-    for case in ORDER:
-        spans[case] = (reference_edge(index) + TAIL, reference_edge(index + CASE_CYCLES) + TAIL)
-        target = CASES[case][0]
-        if target is None:
-            stop_at = reference_edge(index) + RAMP_START
-        elif target != offset:
-            steps.append((target - offset, reference_edge(index) + RAMP_START))
-            offset = target
-        index += CASE_CYCLES
-    return spans, steps, stop_at
-
-
-def raised_cosine(x):
-    return 0.5 * (1 - np.cos(np.pi * np.clip(x, 0, 1)))
-
-
-def feedback_offset(t, steps):
-    """The feedback's offset after the reference (s) at time t, as the deck's source gives it."""
-    t = np.asarray(t, dtype=float)
-    offset = SWING * 0.5 * (1 - np.cos(2 * np.pi * np.clip(t - reference_edge(7), 0, SWING_CYCLES * PERIOD)
-                                       / (4 * PERIOD)))
-    for size, start in steps:
-        offset = offset + size * raised_cosine((t - start) / RAMP_SPAN)
-    return offset
-
-
-def feedback_source(steps, stop_at):
-    """The deck's feedback source: the swing, then each step of the offset as a raised cosine."""
-    ramp = "0.5*(1-cos(3.141592654*min(1, max(0, (time-{start:.6g})/{span:.6g}))))"
-    terms = [f"{SWING:.6g}*0.5*(1-cos(6.283185307*min({SWING_CYCLES * PERIOD:.6g}, "
-             f"max(0, time-{reference_edge(7):.6g}))/{4 * PERIOD:.6g}))"]
-    terms += [f"{size:.6g}*" + ramp.format(start=start, span=RAMP_SPAN) for size, start in steps]
-    enable = "1" if stop_at is None else "(1-" + ramp.format(start=stop_at, span=RAMP_SPAN) + ")"
-    lines = "\n+ + ".join(terms)
-    return ("* feedback of the lock detector cases\n"
-            f"bfb fb_source 0 v={{vdd}}*{enable}*0.5*(1+tanh({{2.2*period/(6.283185307*edge)}}"
-            f"*sin(6.283185307*(time-{{first}}-(\n+ {lines}\n+ ))/{{period}})))\n")
-
-
-def cut(waves, spans):
-    """The run's wave split into the cases' spans."""
-    t = column(waves, "time")
-    end = max(stop for _, stop in spans.values())
-    if t[-1] < end - 1e-12:
-        raise ValueError(f"the run ends at {t[-1] * 1e9:.2f} ns, before the last case's span ({end * 1e9:.2f} ns)")
-    cases = {}
-    for case, (start, stop) in spans.items():
-        inside = (t >= start) & (t <= stop)
-        cases[case] = {name: np.asarray(values)[inside] for name, values in waves.items()}
-    return cases
-
-
-def feedback_offsets(cases, vdd):
-    """Mean delay of the feedback's rising edges after the reference's over each case's judged cycles,
-    None where the feedback has no edge there. The last judged reference edge is left out, because a
-    feedback edge 2 ns late falls on the end of the span."""
-    found = {}
-    for case, waves in cases.items():
-        t = column(waves, "time")
-        half = vdd / 2
-        start = judged_start(t, column(waves, "v(ref)"), vdd)
-        ref = crossings(t, column(waves, "v(ref)"), half, "rise")
-        ref = ref[ref >= start][:-1]
-        fb = crossings(t, column(waves, "v(fb)"), half, "rise")
-        fb = fb[fb >= start - PERIOD / 2]
-        if len(fb) == 0:
-            found[case] = None
-            continue
-        nearest = [fb[np.argmin(np.abs(fb - edge))] - edge for edge in ref]
-        found[case] = float(np.mean(nearest))
-    return found
-
-
-def check_offsets(cases, vdd, tolerance=5e-12):
-    """Each case's feedback must come at its offset from the lock case's, or be stopped."""
-    found = feedback_offsets(cases, vdd)
-    if found["lock"] is None:
-        raise ValueError("no feedback edge in the lock case")
-    for case, (offset, _) in CASES.items():
-        if offset is None:
-            if found[case] is not None:
-                raise ValueError(f"the feedback still runs in the {case} case")
-        elif found[case] is None or abs(found[case] - found["lock"] - offset) > tolerance:
-            raise ValueError(f"the feedback of the {case} case comes {found[case]} s after the reference, "
-                             f"not {offset:g} s after the lock case's")
-    return found
-
-
-def offset_label(offset):
-    return "stopped" if offset is None else f"{offset * 1e12:+.0f} ps"
 
 
 def judged_start(t, ref, vdd):
@@ -320,17 +200,13 @@ def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
     write_setup(folder, vdd, "lockdet_setup.spice")
-    spans, steps, stop_at = schedule()
-    (folder / "lockdet_feedback.spice").write_text(feedback_source(steps, stop_at))
     run_deck("lockdet.sp", folder)
 
-    waves = cut(read_wrdata(folder / "lockdet.txt"), spans)
-    check_offsets(waves, vdd)
+    waves = {case: read_wrdata(folder / f"lockdet_{case}.txt") for case in (*CASES, SWING_CASE)}
     for case, (offset, expected) in CASES.items():
         figure = case_figure(waves[case], vdd, expected)
         if figure != expected:
-            print(f"lockdet: feedback {offset_label(offset)} gives phase_ok {figure}, should be {expected}",
-                  file=sys.stderr)
+            print(f"lockdet: feedback {offset} gives phase_ok {figure}, should be {expected}", file=sys.stderr)
         print(f"phase_ok_{case} = {figure}")
 
     renewal = renewal_figures(waves, vdd)
@@ -339,7 +215,7 @@ def main():
     print(f"phase_ok_delay_ns = {renewal['phase_ok_s'] * 1e9:.4f}")
     print(f"clk_cfg_delay_ns = {renewal['clk_cfg_s'] * 1e9:.4f}")
 
-    timing = lock_timing(waves["lock"], vdd)
+    timing = lock_timing(read_wrdata(folder / "lockdet_lock.txt"), vdd)
 
     for point, control in zip(("", "_low", "_top"), ((vdd - 0.1) / 2, WINDOW_LOW, vdd - WINDOW_TOP_MARGIN)):
         charges = offset_charges(folder, vdd, point, control)

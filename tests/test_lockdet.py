@@ -4,7 +4,6 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-import lockdet
 from lockdet import (case_figure, cycle_charge, delays_after, held_level, lock_timing, overlaps, renewal_figures,
                      renewals, static_offset)
 
@@ -213,7 +212,7 @@ def deck_runs(name):
     return float(values["period"]) * 1e-9, float(values["first"]) * 1e-9, stops
 
 
-@pytest.mark.parametrize("name, runs, after", [("lockdet_offset.sp", 2, 0.2e-9)])
+@pytest.mark.parametrize("name, runs, after", [("lockdet.sp", 9, 2e-9), ("lockdet_offset.sp", 2, 0.2e-9)])
 def test_runs_end_after_the_last_edge_they_read(name, runs, after):
     period, first, stops = deck_runs(name)
     assert len(stops) == runs
@@ -221,129 +220,3 @@ def test_runs_end_after_the_last_edge_they_read(name, runs, after):
         last_edge = first + period * np.floor((stop - first) / period + 1e-9)
         assert last_edge == pytest.approx(40.4e-9)
         assert stop - last_edge == pytest.approx(after, abs=1e-15)
-
-
-def test_case_run_ends_with_the_last_span():
-    period, first, stops = deck_runs("lockdet.sp")
-    spans = lockdet.schedule()[0]
-    assert (period, first) == pytest.approx((lockdet.PERIOD, lockdet.FIRST))
-    assert stops == pytest.approx([max(stop for _, stop in spans.values())], abs=1e-15)
-
-
-# the cases' schedule in one run
-
-def test_schedule_spans_follow_each_other_with_their_edges():
-    spans = lockdet.schedule()[0]
-    assert set(spans) == {*lockdet.CASES, lockdet.SWING_CASE}
-    ordered = sorted(spans.values())
-    assert ordered[0][0] == 0
-    for (_, stop), (start, _) in zip(ordered[:-1], ordered[1:]):
-        assert start == pytest.approx(stop, abs=1e-18)
-    edges = lockdet.reference_edge(np.arange(80))
-    for case, (start, stop) in spans.items():
-        count = np.count_nonzero((edges > start) & (edges < stop))
-        assert count == {"lock": 7, "swing": 7}.get(case, lockdet.CASE_CYCLES), case
-
-
-def test_feedback_offset_holds_each_case_from_its_first_edge():
-    spans, steps, stop_at = lockdet.schedule()
-    for case, (offset, _) in lockdet.CASES.items():
-        start, stop = spans[case]
-        if offset is None:
-            assert start < stop_at and stop_at + lockdet.RAMP_SPAN < start + lockdet.PERIOD
-            continue
-        edges = lockdet.reference_edge(np.arange(80))
-        first = edges[edges > start][0]
-        t = np.linspace(first - 2.1e-9, stop, 2001)
-        assert lockdet.feedback_offset(t, steps) == pytest.approx(np.full_like(t, offset), abs=1e-18), case
-
-
-def test_each_case_settles_and_is_judged_as_in_a_run_of_its_own():
-    # A run of its own starts 2 ns before its first rising reference edge, has five rising edges
-    # before the judged cycles and ends 11.6 ns after the judged start.
-    spans, steps, stop_at = lockdet.schedule()
-    edges = lockdet.reference_edge(np.arange(80))
-    for case, (offset, _) in lockdet.CASES.items():
-        start, stop = spans[case]
-        inside = edges[(edges > start) & (edges < stop)]
-        judged = inside[-2] - lockdet.PERIOD / 2
-        assert stop - judged == pytest.approx(11.6e-9, abs=1e-15), case
-        settled = []
-        for edge in inside[inside < judged]:
-            if offset is None:
-                settled.append(stop_at + lockdet.RAMP_SPAN <= edge - 2e-9)
-            else:
-                t = np.linspace(edge - 2e-9, edge + 2e-9, 401)
-                settled.append(bool(np.all(np.abs(lockdet.feedback_offset(t, steps) - offset) < 1e-18)))
-        assert settled.count(True) == 5, case
-
-def test_feedback_offset_moves_slower_than_time():
-    # a faster move would turn the feedback's phase back and add edges
-    steps = lockdet.schedule()[1]
-    t = np.linspace(0, 410e-9, 400001)
-    assert np.max(np.abs(np.diff(lockdet.feedback_offset(t, steps)) / np.diff(t))) < 0.9
-
-
-def test_feedback_stops_while_low():
-    # the source's level while its amplitude ramps down, as a share of vdd
-    steps, stop_at = lockdet.schedule()[1:]
-    t = np.linspace(stop_at - 0.2e-9, stop_at + lockdet.RAMP_SPAN + 0.2e-9, 2001)
-    phase = 2 * np.pi * (t - lockdet.FIRST - lockdet.feedback_offset(t, steps)) / lockdet.PERIOD
-    sharpness = 2.2 * lockdet.PERIOD / (2 * np.pi * 50e-12)
-    level = 0.5 * (1 + np.tanh(sharpness * np.sin(phase)))
-    ramping = (t > stop_at) & (t < stop_at + lockdet.RAMP_SPAN)
-    assert np.max(level[ramping] * (1 - lockdet.raised_cosine((t[ramping] - stop_at) / lockdet.RAMP_SPAN))) < 1e-3
-
-
-def source_offset(source, t):
-    body = source.split("(time-{first}-(", 1)[1].rsplit("))/{period}", 1)[0].replace("\n+", " ")
-    return eval(body, {"time": t, "min": np.minimum, "max": np.maximum, "cos": np.cos})  # noqa: S307
-
-
-def test_feedback_source_gives_the_offset():
-    steps = lockdet.schedule()[1]
-    source = lockdet.feedback_source(*lockdet.schedule()[1:])
-    t = np.linspace(0, 410e-9, 20001)
-    assert source_offset(source, t) == pytest.approx(lockdet.feedback_offset(t, steps), abs=1e-15)
-    assert source.count("bfb fb_source 0 ") == 1
-
-
-def schedule_waves(offsets=None, stopped=True):
-    """Reference and feedback pulses of the whole run, the feedback at the schedule's offsets or at
-    the given offset of each case."""
-    spans, steps, stop_at = lockdet.schedule()
-    t = np.arange(0, max(stop for _, stop in spans.values()) + STEP / 2, STEP)
-    edges = lockdet.reference_edge(np.arange(80))
-    edges = edges[edges < t[-1]]
-    shifts = lockdet.feedback_offset(edges, steps)
-    for case, offset in (offsets or {}).items():
-        start, stop = spans[case]
-        shifts[(edges > start - 2.2e-9) & (edges < stop)] = offset
-    fb_edges = edges + shifts
-    if stopped:
-        fb_edges = fb_edges[fb_edges < stop_at]
-    return {"time": t, "v(ref)": pulses(t, edges, PERIOD / 2), "v(fb)": pulses(t, fb_edges, PERIOD / 2)}
-
-
-def test_check_offsets_reads_each_case():
-    spans = lockdet.schedule()[0]
-    found = lockdet.check_offsets(lockdet.cut(schedule_waves(), spans), VDD)
-    assert found["late2"] == pytest.approx(2e-9, abs=3e-12)
-    assert found["early"] == pytest.approx(-1e-9, abs=3e-12)
-    assert found["no_fb"] is None
-
-
-@pytest.mark.parametrize("offsets, stopped", [({"early": 1e-9}, True), ({"lock_late": -50e-12}, True),
-                                              ({"lock_early": -70e-12}, True), ({}, False)])
-def test_check_offsets_fails_a_wrong_case(offsets, stopped):
-    spans = lockdet.schedule()[0]
-    with pytest.raises(ValueError):
-        lockdet.check_offsets(lockdet.cut(schedule_waves(offsets, stopped), spans), VDD)
-
-
-def test_cut_fails_a_short_run():
-    spans = lockdet.schedule()[0]
-    waves = schedule_waves()
-    short = waves["time"] < 300e-9
-    with pytest.raises(ValueError):
-        lockdet.cut({name: values[short] for name, values in waves.items()}, spans)
