@@ -55,11 +55,16 @@ LAG_WORST_PS = 1.0
 LAG_PRESETS = {"ctap": "v(xvco.ctap)", "vgb": "v(xvco.xcore.vgb)", "ctl": "v(xvco.xcore.ctl)",
                "ci": "v(xvco.xcore.ci)"}
 
-# Run folder of the VCO table and the index of its window-centre control: the whole table's, or the
-# centres-only run of a lock-band fit
-TABLE_RECORD = ("vco_table", 1)
+# Run folder of the VCO table and the index of its window-centre control: the tank model's centres,
+# or the centres-only run of a lock-band fit
+TABLE_RECORD = ("vco_table", 0)
 CENTRES_RECORD = ("vco_centres", 0)
 LOCK_ENDS = "vco_lock"
+
+# Tank model of the VCO table: every band at the window centre, and these bands at both ends
+TANK_ENDS = "vco_table_ends"
+TANK_END_BANDS = (0, 15)
+TANK_WORST_MHZ = 5.0
 
 # What each bench's fit measures. The settle and loop benches read the band centres, the lock band's
 # curve, the pump, the filter and the tuning lag; the model and logic benches read all of it.
@@ -520,17 +525,92 @@ def outside(function, folder, *arguments, **options):
         raise ValueError(f"fit: {function.__module__}.{function.__name__} in {folder}: {error}") from None
 
 
-def vco_table_figures(folder, vdd, controls):
+# VCO table from the tank
+
+def band_bits(band):
+    return np.array([band >> bit & 1 for bit in range(4)], dtype=float)
+
+
+def tank_fit(points):
+    """The tank model 1/(2 pi f)^2 = A(vctrl) + sum of bit x D_bit through points (band, window
+    position, frequency in Hz), by least squares on the relative error. Returns the table of every
+    band at the three window positions (Hz) and the largest miss at the given points (Hz)."""
+    rows, targets, measured = [], [], []
+    for band, position, frequency in points:
+        frequency = finite(f"band {band} at window position {position}", frequency, positive=True)
+        if int(band) != band or not 0 <= band < BANDS or position not in range(len(WINDOW_NAMES)):
+            raise ValueError(f"fit: no tank point for band {band} at window position {position}")
+        control = np.zeros(len(WINDOW_NAMES))
+        control[position] = 1
+        rows.append(np.concatenate((control, band_bits(int(band)))))
+        targets.append((2 * np.pi * frequency) ** -2)
+        measured.append(frequency)
+    rows, targets, measured = np.array(rows), np.array(targets), np.array(measured)
+    if len(rows) == 0 or np.linalg.matrix_rank(rows) < rows.shape[1]:
+        raise ValueError(f"fit: {len(rows)} tank points do not fix A at the three controls and the four bits")
+
+    # weighted by 1/y, so that each point counts by its relative error
+    solution, *_ = np.linalg.lstsq(rows / targets[:, None], np.ones(len(targets)), rcond=None)
+    reach, bits = solution[:len(WINDOW_NAMES)], solution[len(WINDOW_NAMES):]
+    capacitance = reach[None, :] + np.array([band_bits(band) @ bits for band in range(BANDS)])[:, None]
+    if not np.all(capacitance > 0):
+        raise ValueError("fit: the tank model gives no frequency for some band")
+    table = 1 / (2 * np.pi * np.sqrt(capacitance))
+    fitted = np.array([table[int(band), position] for band, position, _ in points])
+    return table, float(np.max(np.abs(fitted - measured)))
+
+
+def vco_table_figures(folder, vdd, controls, presets):
+    """Every band at the window centre and the end bands at both ends, and the whole table from the
+    tank model through them."""
     import vco
-    table = np.asarray(outside(vco.vco_table, folder, vdd, list(controls)), dtype=float)
-    if table.shape != (BANDS, len(controls)):
-        raise ValueError(f"fit: vco_table gave shape {table.shape}, expected {(BANDS, len(controls))}")
-    params = {}
-    for band in range(BANDS):
-        for position, name in enumerate(WINDOW_NAMES):
-            params[f"fit_f_b{band}_{name}"] = finite(f"band {band} at {controls[position]:.3f} V",
-                                                     table[band, position], positive=True)
-    return params
+    centres = np.asarray(outside(vco.vco_table, folder, vdd, [controls[1]], name=TABLE_RECORD[0],
+                                 presets=presets), dtype=float)
+    if centres.shape != (BANDS, 1):
+        raise ValueError(f"fit: vco_table gave shape {centres.shape} for the centres, expected {(BANDS, 1)}")
+    ends = np.asarray(outside(vco.vco_table, folder, vdd, [controls[0], controls[2]], bands=TANK_END_BANDS,
+                              name=TANK_ENDS, presets=presets), dtype=float)
+    if ends.shape != (len(TANK_END_BANDS), 2):
+        raise ValueError(f"fit: vco_table gave shape {ends.shape} for the ends, expected {(len(TANK_END_BANDS), 2)}")
+
+    points = [(band, 1, centres[band, 0]) for band in range(BANDS)]
+    points += [(band, position, ends[row, column]) for row, band in enumerate(TANK_END_BANDS)
+               for column, position in enumerate((0, 2))]
+    table, worst = tank_fit(points)
+    for band, position, frequency in points:
+        print(f"fit_tank_b{band}_{WINDOW_NAMES[position]}_mhz = {frequency * 1e-6:.3f}")
+    print(f"fit_tank_residual_mhz = {worst * 1e-6:.3f}")
+    if worst > TANK_WORST_MHZ * 1e6:
+        raise ValueError(f"fit: the tank model misses a measured point by {worst * 1e-6:.2f} MHz")
+    return {f"fit_f_b{band}_{name}": float(table[band, position])
+            for band in range(BANDS) for position, name in enumerate(WINDOW_NAMES)}
+
+
+def vco_start_figures(folder, vdd, controls):
+    """One start-up from enable, the start-up band at the window centre, run until its frequency has
+    settled (the start-up time) and its slow nodes hold (the presets of the tables)."""
+    import vco
+
+    def judge(waves, last):
+        frequency = vco.settled_judge(waves, last)
+        state = vco.state_judge(waves, last)
+        if (frequency is not None and state is not None) or last:
+            return frequency, state
+        return None
+
+    vectors = list(dict.fromkeys(vco.STARTUP_VECTORS + vco.STATE_VECTORS + list(vco.PRESETS.values())))
+    try:
+        waves, (frequency, state) = vco.startup_run(
+            folder / "vco_start", vdd, vco.STARTUP_BAND, controls[1], vco.Q_NOMINAL, judge, vco.STARTUP_FLOOR,
+            vco.STARTUP_PAUSE, vco.STARTUP_CEILING, "start", vectors=vectors, keep=False)
+        seconds = frequency[0] if frequency else None
+        if seconds is None or state is None or state[0] is None:
+            raise ValueError(f"band {vco.STARTUP_BAND} at {controls[1]:.3f} V from enable does not settle by "
+                             f"{vco.STARTUP_CEILING * 1e9:.0f} ns (swing {vco.final_swing(waves):.3f} V)")
+        presets, _ = vco.state_figures(waves, f"band {vco.STARTUP_BAND} from enable")
+    except ValueError as error:
+        raise ValueError(f"fit: vco start-up in {folder / 'vco_start'}: {error}") from None
+    return presets, finite("vco_startup", seconds, positive=True)
 
 
 def vco_start(folder, vdd):
@@ -561,11 +641,6 @@ def lock_end_figures(folder, vdd, controls, band, presets=None):
     return {f"fit_f_b{band}_{name}": finite(f"band {band} at {controls[position]:.3f} V", ends[0, index],
                                              positive=True)
             for index, (position, name) in enumerate(((0, "lo"), (2, "hi")))}
-
-
-def vco_startup_figures(folder, vdd, controls):
-    import vco
-    return {"fit_vco_startup": finite("vco_startup", outside(vco.vco_startup, folder, vdd), positive=True)}
 
 
 def pump_figures(folder, vdd, controls):
@@ -630,11 +705,15 @@ def fit(folder, vdd, scope="all"):
     # The parts of each step need nothing from each other and run at once; the second step reads
     # the VCO table's run files.
     if scope == "all":
-        take(run_parts({"monitor": (measure_monitor, (folder, vdd)),
-                        "pump": (pump_figures, (folder, vdd, controls)),
-                        "vco": (vco_table_figures, (folder, vdd, controls)),
-                        "vco_startup": (vco_startup_figures, (folder, vdd, controls))}),
-             {"pump": "pump", "vco": "vco", "vco_startup": "vco_startup"})
+        # One start-up from enable gives the start-up time and the presets of the table's runs
+        results = run_parts({"pump": (pump_figures, (folder, vdd, controls)),
+                             "start": (vco_start_figures, (folder, vdd, controls)),
+                             "monitor": (measure_monitor, (folder, vdd))})
+        (presets, startup), cpu["vco_startup"] = results.pop("start")
+        params["fit_vco_startup"] = startup
+        report(params, ["fit_vco_startup"])
+        take(results, {"pump": "pump"})
+        take(run_parts({"vco": (vco_table_figures, (folder, vdd, controls, presets))}), {"vco": "vco"})
         table = [[params[f"fit_f_b{band}_{name}"] for name in WINDOW_NAMES] for band in range(BANDS)]
         take(run_parts({"filter": (filter_figures, (folder, vdd, table)),
                         "iq": (iq_figures_of, (folder, vdd, table)),

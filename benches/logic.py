@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 """Logic bench: the Icarus reset test and unit benches, then pll_ctrl through d_cosim around the
-fitted model."""
+model at its design values."""
 
 import os
 import re
@@ -21,6 +21,7 @@ sys.path.insert(0, str(HERE))
 from parts import workers  # noqa: E402
 
 DECK = HERE / "model_closed.sp"
+DESIGN = ROOT / "model" / "design.spice"
 LIBRARY = ROOT / "build" / "cosim" / "pll_ctrl.so"
 RTL = ROOT / "rtl"
 RESET_BENCH = RTL / "tb" / "pll_ctrl_reset_tb.sv"
@@ -94,9 +95,6 @@ EDGE = 100e-12
 WRITE_SETUP = 10e-9
 WRITE_PULSE = 20e-9
 RESET_AT = 100e-9
-
-FAILED_RUN = re.compile(r"^\s*error\b|\berror:|doanalyses:|simulation\(s\) aborted|timestep too small|"
-                        r"no such vector|fatal|failed to load|cannot open shared", re.IGNORECASE | re.MULTILINE)
 
 
 class BenchError(Exception):
@@ -527,11 +525,40 @@ def case_text(case, params):
     return "\n".join(lines) + "\n"
 
 
+def design_values(path=DESIGN):
+    """The model's design values, {name: value}, from the .param lines of path; any other line that
+    is not a comment or blank fails."""
+    path = Path(path)
+    if not path.is_file():
+        raise BenchError(f"no design values at {path}")
+    values = {}
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        if not line.strip() or line.startswith("*"):
+            continue
+        words = line.split()
+        if words[0].lower() != ".param" or len(words) < 2:
+            raise BenchError(f"{path}:{number}: not a .param line: {line!r}")
+        for word in words[1:]:
+            name, _, text = word.partition("=")
+            try:
+                value = float(text)
+            except ValueError:
+                raise BenchError(f"{path}:{number}: {word!r} is not a name and a number") from None
+            if not name or name in values or not np.isfinite(value):
+                raise BenchError(f"{path}:{number}: {word!r} repeats a name or is not finite")
+            values[name] = value
+    return values
+
+
 def simulate_case(folder, case, params, vdd):
     """Write the case's decks and run ngspice in its own folder, returning the folder."""
+    import model
+
     work = Path(folder) / case.name
     work.mkdir(parents=True, exist_ok=True)
-    shutil.copy(Path(folder) / "fit.spice", work / "fit.spice")
+    for old in list(work.glob("*.txt")) + list(work.glob("*.done")):
+        old.unlink()
+    shutil.copy(DESIGN, work / "values.spice")
     (work / "case.spice").write_text(case_text(case, params))
     stimulus = Stimulus(vdd)
     for write in case.stimulus_writes:
@@ -542,21 +569,22 @@ def simulate_case(folder, case, params, vdd):
         stimulus.reset(*reset)
     (work / "stimulus.spice").write_text(stimulus.text())
 
-    log = work / "closed.log"
-    with open(log, "w") as handle:
-        result = subprocess.run(["ngspice", "-b", str(DECK)], cwd=work, stdout=handle,
-                                stderr=subprocess.STDOUT)
-    text = log.read_text(errors="replace")
-    if result.returncode != 0 or FAILED_RUN.search(text):
-        raise BenchError(f"{case.name}: ngspice failed (exit {result.returncode}), see {log}")
+    try:
+        with model.Pipe(work, DECK) as run:
+            run.send("run\n")
+            run.write()
+    except ValueError as error:
+        raise BenchError(f"{case.name}: {error}") from None
     return work
 
 
 def case_waves(work):
-    waves = read_closed(work / "closed.txt")
-
-    # ref and fb at every time point, where their rising edges are resolved to about 1 ps
+    # ref and fb at every time point, where their rising edges are resolved to about 1 ps; the
+    # linearized rows past their last point are not the run's
     edges = read_closed(work / "edges.txt")
+    waves = read_closed(work / "closed.txt")
+    kept = signal(waves, "time") <= signal(edges, "time")[-1] * (1 + 1e-12)
+    waves = {name: values[kept] for name, values in waves.items()}
     waves["edges_time"] = signal(edges, "time")
     waves["edges_ref"] = signal(edges, "ref")
     waves["edges_fb"] = signal(edges, "fb")
@@ -1165,8 +1193,9 @@ def main():
     unit_checks, unit_failures, unit_errors = unit_benches(folder)
     broken += unit_errors
 
-    import fit
-    params = fit.fit(folder, vdd, "all")
+    params = design_values()
+    if abs(params.get("fit_vdd", 0.0) - vdd) > 1e-6:
+        raise BenchError(f"the design values are for {params.get('fit_vdd')} V, the bench runs at {vdd} V")
     if not LIBRARY.is_file():
         raise BenchError(f"no d_cosim library {LIBRARY}: run make cosim")
 

@@ -7,6 +7,7 @@ import resource
 import shutil
 import subprocess
 import sys
+import time
 from pathlib import Path
 
 import numpy as np
@@ -29,11 +30,17 @@ REF_ENDS_PPM = dict(REF_ENDS)
 DIVIDER = 32
 TRIM_MID = 16
 
-# Cold start: reset released at RST_AT. The nominal run goes on through calibration; the runs at
-# the reference's ends stop soon after the 20 us that lock may take.
+# Cold start: reset released at RST_AT. Each run pauses where its event rises, cal_done in the
+# nominal run and locked at the reference's ends, and runs on AFTER_CYCLES reference cycles, enough
+# to judge the lock over LOCK_CYCLES and to read the code after cal_done. While the phase error is
+# still settling it runs on as far again, EXTENSIONS times at most. A run whose event never comes
+# ends at its ceiling, soon after the 20 us that lock may take.
 RST_AT = 20e-9
+COLD_EVENTS = {"nominal": "cal_done", "low": "locked", "high": "locked"}
 NOMINAL_STOP = 24e-6
 END_STOP = 21e-6
+AFTER_CYCLES = LOCK_CYCLES + 10
+EXTENSIONS = 4
 COLD_STEP = 40e-12
 STEP_STEP = 10e-12
 
@@ -44,9 +51,21 @@ SAMPLE_DELAY = 50e-9
 
 REGISTER_PINS = ["reg_we"] + [f"reg_addr{bit}" for bit in range(3)] + [f"reg_wdata{bit}" for bit in range(8)]
 
-# An ngspice run that printed any of these failed, whatever its exit code
+# An ngspice run that printed any of these failed, whatever its exit code. A pause that the bench
+# asked for prints its own doAnalyses line, which is no failure.
 FAILED_RUN = re.compile(r"^\s*error\b|\berror:|doanalyses:|simulation\(s\) aborted|timestep too small|"
-                        r"no such vector|fatal|cannot open", re.IGNORECASE | re.MULTILINE)
+                        r"no such vector|fatal|cannot open|failed to load", re.IGNORECASE | re.MULTILINE)
+PAUSED = re.compile(r"^doAnalyses: pause requested\s*$", re.MULTILINE)
+
+# Vectors of the closed deck's records: ref and fb at every time point, where their rising edges
+# fall on 1 ps steps, and every signal on the tstep grid
+EDGE_VECTORS = ["v(ref)", "v(fb)"]
+CLOSED_VECTORS = ["v(ref)", "v(fb)", "v(vctrl)", "v(phase_ok)", "v(vc_low)", "v(vc_high)", "v(rst_n)", "v(clk_cfg)",
+                  "v(band0)", "v(band1)", "v(band2)", "v(band3)", "v(trim0)", "v(trim1)", "v(trim2)", "v(trim3)",
+                  "v(trim4)", "v(en_bias)", "v(en_vco)", "v(en_div)", "v(en_cp)", "v(clamp)", "v(en_det)",
+                  "v(det_chop)", "v(cmp_clk)", "v(cmp_az)", "v(cmp_out)", "v(locked)", "v(lol)", "v(cal_done)",
+                  "v(cal_fail)", "v(state0)", "v(state1)", "v(state2)"] + [f"v(rdata{bit})" for bit in range(8)]
+POLL = 0.05
 
 
 def fail(reason):
@@ -73,43 +92,161 @@ def stimulus(vdd, rst_at=RST_AT):
     return "\n".join(lines) + "\n"
 
 
-def simulate(folder, deck, name, case, stimulus_text=None):
-    """Runs one deck in folder/name with the corner's fit.spice, case.spice and stimulus.spice; returns
-    the run folder and the ngspice CPU seconds."""
-    fit_file = folder / "fit.spice"
-    if not fit_file.is_file():
-        fail(f"no fit at {fit_file}")
+def prepare(folder, name, case, stimulus_text=None, values=None, copy_as="fit.spice"):
+    """The run folder folder/name with the model's values (the corner's fit.spice unless given) as
+    copy_as, case.spice and stimulus.spice."""
+    folder = Path(folder)
+    values = Path(values) if values is not None else folder / "fit.spice"
+    if not values.is_file():
+        fail(f"no model values at {values}")
     for path in OSDI + ([LIBRARY] if stimulus_text is not None else []):
         if not path.is_file():
             fail(f"{path} is missing (make osdi cosim)")
     where = folder / name
     where.mkdir(parents=True, exist_ok=True)
-    shutil.copyfile(fit_file, where / "fit.spice")
+    shutil.copyfile(values, where / copy_as)
     (where / "case.spice").write_text(f"* {name}\n" + param_lines(case))
     if stimulus_text is not None:
         (where / "stimulus.spice").write_text(stimulus_text)
-    for output in where.glob("*.txt"):
+    for output in list(where.glob("*.txt")) + list(where.glob("*.done")):
         output.unlink()
+    return where
 
+
+def log_failure(text):
+    """The first line of an ngspice log that marks a failed run, or None."""
+    failed = FAILED_RUN.search(PAUSED.sub("", text))
+    return failed.group(0) if failed else None
+
+
+def simulate(folder, deck, name, case, stimulus_text=None):
+    """Runs one deck in batch in folder/name (prepare); returns the run folder and the ngspice CPU
+    seconds."""
+    where = prepare(folder, name, case, stimulus_text)
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     with open(where / "ngspice.log", "w") as log:
         done = subprocess.run(["ngspice", "-b", str(HERE / deck)], cwd=where, stdout=log, stderr=subprocess.STDOUT)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
 
-    text = (where / "ngspice.log").read_text(errors="replace")
-    failed = FAILED_RUN.search(text)
+    failed = log_failure((where / "ngspice.log").read_text(errors="replace"))
     if done.returncode or failed:
-        line = failed.group(0) if failed else f"exit {done.returncode}"
-        fail(f"ngspice failed in {name}: {line!r}; see {where / 'ngspice.log'}")
+        fail(f"ngspice failed in {name}: {failed or f'exit {done.returncode}'!r}; see {where / 'ngspice.log'}")
     return where, cpu
 
 
-def closed_run(folder, vdd, name, case, stimulus_text):
-    """The closed loop with the logic (benches/model_closed.sp): returns (closed waves, edge waves, CPU s)."""
+class Pipe:
+    """One ngspice run in pipe mode in its run folder, which the bench runs, pauses and reads."""
+
+    def __init__(self, where, deck):
+        self.where = Path(where)
+        self.log = self.where / "ngspice.log"
+        self.count = 0
+        self.output = open(self.log, "w")
+        self.process = subprocess.Popen(["ngspice", "-p", str(deck)], cwd=self.where, stdin=subprocess.PIPE,
+                                        stdout=self.output, stderr=subprocess.STDOUT, text=True)
+
+    def send(self, commands):
+        """Sends commands and waits until ngspice has done them."""
+        self.count += 1
+        marker = self.where / f"step{self.count}.done"
+        try:
+            self.process.stdin.write(commands + f"shell touch {marker.name}\n")
+            self.process.stdin.flush()
+        except BrokenPipeError:
+            pass
+        while not marker.exists() and self.process.poll() is None:
+            time.sleep(POLL)
+        failed = log_failure(self.log.read_text(errors="replace"))
+        if failed or not marker.exists():
+            fail(f"ngspice failed in {self.where.name}: {failed or f'exit {self.process.returncode}'!r}; "
+                 f"see {self.log}")
+
+    def now(self):
+        """Time of the run's last point."""
+        self.send("print time[length(time)-1] > now.txt\n")
+        match = re.search(r"=\s*(\S+)", (self.where / "now.txt").read_text())
+        if not match:
+            fail(f"no time in {self.where / 'now.txt'}")
+        return float(match[1])
+
+    def run_on(self, seconds):
+        """Runs on to the first time point past `seconds` from now."""
+        self.send(f"let run_on = time[length(time)-1] + {seconds:.12e}\ndelete all\n"
+                  f"stop when v(clock) > $&run_on\nresume\n")
+
+    def write(self):
+        """Writes edges.txt and closed.txt and returns the time of the run's last point. closed.txt is
+        linearized to the tran's stop time, so past that point its rows are not the run's."""
+        end = self.now()
+        self.send(f"set run_plot = $curplot\nwrdata edges.txt {' '.join(EDGE_VECTORS)}\nlinearize\n"
+                  f"wrdata closed.txt {' '.join(CLOSED_VECTORS)}\nsetplot $run_plot\n")
+        return end
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, kind, value, trace):
+        if self.process.poll() is None:
+            try:
+                self.process.stdin.write("quit\n")
+                self.process.stdin.close()
+            except BrokenPipeError:
+                pass
+            if kind is not None:
+                self.process.kill()
+        code = self.process.wait()
+        self.output.close()
+        if kind is None and code != 0:
+            fail(f"ngspice exited with {code} in {self.where.name}; see {self.log}")
+
+
+def records(where, end):
+    """(closed waves up to end, edge waves) of a run folder."""
+    closed = read_wrdata(Path(where) / "closed.txt")
+    kept = closed["time"] <= end * (1 + 1e-12)
+    return {key: values[kept] for key, values in closed.items()}, read_wrdata(Path(where) / "edges.txt")
+
+
+def closed_run(folder, vdd, name, case, stimulus_text, values=None):
+    """The closed loop with the logic (benches/model_closed.sp) on the model's values (the corner's
+    fit unless given) run to its stop time: returns (closed waves, edge waves, CPU s)."""
     case = {"pll_ctrl_library": str(LIBRARY), **case}
-    where, cpu = simulate(folder, "model_closed.sp", name, case, stimulus_text)
-    return read_wrdata(where / "closed.txt"), read_wrdata(where / "edges.txt"), cpu
+    where = prepare(folder, name, case, stimulus_text, values, "values.spice")
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    with Pipe(where, HERE / "model_closed.sp") as run:
+        run.send("run\n")
+        waves, edges = records(where, run.write())
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return waves, edges, after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
+
+
+class Unsettled(ValueError):
+    """A cold start whose phase error is still settling at the end of its record."""
+
+
+def cold_run(folder, vdd, name, case, stimulus_text, event):
+    """A cold start that pauses where `event` rises and runs on AFTER_CYCLES reference cycles, and
+    further while its phase error settles (EXTENSIONS at most). Returns (closed waves, edge waves,
+    figures, CPU s); a run whose event never comes ends at tstop and fails its judgement."""
+    case = {"pll_ctrl_library": str(LIBRARY), **case}
+    where = prepare(folder, name, case, stimulus_text, copy_as="values.spice")
+    period = 1 / (case["ref_freq"] * (1 + 1e-6 * case["ref_ppm"]))
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    with Pipe(where, HERE / "model_closed.sp") as run:
+        run.send(f"stop when v({event}) > {vdd / 2:.6g}\nrun\n")
+        for extension in range(EXTENSIONS + 1):
+            if run.now() < case["tstop"] * (1 - 1e-9):
+                run.run_on(AFTER_CYCLES * period)
+            waves, edges = records(where, run.write())
+            try:
+                figures = cold_start_figures(waves, edges, vdd)
+                break
+            except Unsettled:
+                if extension == EXTENSIONS or run.now() >= case["tstop"] * (1 - 1e-9):
+                    raise
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return waves, edges, figures, after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
 
 
 # Reading the closed runs
@@ -139,7 +276,8 @@ def phase_settled(ref_edges, errors, tolerance):
     if len(outside) == 0:
         return float(ref_edges[0])
     if outside[-1] >= len(errors) - LOCK_CYCLES:
-        fail(f"phase error not within {tolerance * 1e12:.0f} ps of its final value over the last {LOCK_CYCLES} cycles")
+        raise Unsettled(f"model: phase error not within {tolerance * 1e12:.0f} ps of its final value over the "
+                        f"last {LOCK_CYCLES} cycles")
     return float(ref_edges[outside[-1] + 1])
 
 
@@ -271,9 +409,8 @@ def bench(folder, vdd, params):
     for name, ppm in REF_ENDS:
         stop = NOMINAL_STOP if name == "nominal" else END_STOP
         case = {"ref_freq": REF_FREQ, "ref_ppm": ppm, "rst_at": RST_AT, "tstop": stop, "max_step": COLD_STEP}
-        cold[name] = (closed_run, (folder, vdd, f"cold_{name}", case, stimulus(vdd)))
-    for name, ((waves, edges, cpu[name]), _) in run_parts(cold).items():
-        figures = cold_start_figures(waves, edges, vdd)
+        cold[name] = (cold_run, (folder, vdd, f"cold_{name}", case, stimulus(vdd), COLD_EVENTS[name]))
+    for name, ((waves, edges, figures, cpu[name]), _) in run_parts(cold).items():
         runs[name] = figures
         if name == "nominal":
             nominal = waves
@@ -283,6 +420,7 @@ def bench(folder, vdd, params):
         print(f"band_{name} = {figures['band']}")
         print(f"vctrl_v_{name} = {figures['vctrl']:.4f}")
         print(f"phase_error_ps_{name} = {figures['phase_error_s'] * 1e12:.2f}")
+        print(f"run_us_{name} = {waves['time'][-1] * 1e6:.3f}")
         print(f"cpu_s_{name} = {cpu[name]:.1f}")
     slowest, lock_time = worst_lock_time(runs)
     print(f"lock_time_us = {lock_time * 1e6:.3f}")

@@ -1,12 +1,12 @@
 * gunmetal-iq closed behavioural loop: fitted model and control logic from reset
-* Run from its run folder, which holds fit.spice (the corner's fit), case.spice (.param overrides,
-* among them pll_ctrl_library, the logic's absolute path, and the case_* values of the model) and
-* stimulus.spice (sources on rst_n and the register port). The reference has a rising edge at
+* Run in pipe mode from its run folder, which holds values.spice (the corner's fit, or the model's
+* design values), case.spice (.param overrides, among them pll_ctrl_library, the logic's absolute path, and
+* the case_* values of the model) and stimulus.spice (sources on rst_n and the register port). The
+* bench runs the transient, pauses it and writes what it reads. The reference has a rising edge at
 * ref_phase0 and every ref period from it; ref_jump_s moves every edge after ref_jump_at earlier, and
-* the reference stays low from ref_stop_at. closed.txt holds every signal on the tstep grid, and
-* edges.txt holds ref and fb at every time point, where their rising edges fall on 1 ps steps.
+* the reference stays low from ref_stop_at.
 
-.include "fit.spice"
+.include "values.spice"
 .param ref_freq=156.25meg ref_ppm=0 ref_phase0=1n ref_jump_at=1 ref_jump_s=0 ref_stop_at=1
 .param rst_at=20n tstop=20u tstep=0.5n max_step=40p
 .param case_vco_scale=1 case_scale_step=0 case_scale_at=1 case_iq_extra=0 case_det_extra=0
@@ -32,6 +32,9 @@ xmodel ref clk_cfg fb phase_ok vc_low vc_high cmp_out vctrl
 + vco_scale={case_vco_scale} scale_step={case_scale_step} scale_at={case_scale_at} iq_extra={case_iq_extra}
 + det_extra={case_det_extra} startup={case_startup} max_step={max_step}
 
+* the time as a voltage, for pauses that set no breakpoint
+vclock clock 0 pwl(0 0 1 1)
+
 * control logic
 xctrl clk_cfg rst_n fb phase_ok vc_low vc_high cmp_out
 + reg_we reg_addr2 reg_addr1 reg_addr0
@@ -46,20 +49,9 @@ xctrl clk_cfg rst_n fb phase_ok vc_low vc_high cmp_out
 pre_osdi $inputdir/../build/osdi/vcodiv.osdi $inputdir/../build/osdi/refclock.osdi
 pre_osdi $inputdir/../build/osdi/chargepump.osdi $inputdir/../build/osdi/loopfilter.osdi
 set num_threads=1
-save v(ref) v(fb) v(vctrl) v(phase_ok) v(vc_low) v(vc_high) v(rst_n) v(clk_cfg)
-+ v(band0) v(band1) v(band2) v(band3) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4)
-+ v(en_bias) v(en_vco) v(en_div) v(en_cp) v(clamp) v(en_det) v(det_chop) v(cmp_clk) v(cmp_az) v(cmp_out)
-+ v(locked) v(lol) v(cal_done) v(cal_fail) v(state0) v(state1) v(state2)
-+ v(rdata0) v(rdata1) v(rdata2) v(rdata3) v(rdata4) v(rdata5) v(rdata6) v(rdata7)
-run
-rusage trantime
-
-* Edges at every time point, which are picosecond-fine at the rising edges; the rest on the tstep grid
 set wr_singlescale
 set wr_vecnames
-wrdata edges.txt v(ref) v(fb)
-linearize
-wrdata closed.txt v(ref) v(fb) v(vctrl) v(phase_ok) v(vc_low) v(vc_high) v(rst_n) v(clk_cfg)
+save v(ref) v(fb) v(vctrl) v(phase_ok) v(vc_low) v(vc_high) v(rst_n) v(clk_cfg) v(clock)
 + v(band0) v(band1) v(band2) v(band3) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4)
 + v(en_bias) v(en_vco) v(en_div) v(en_cp) v(clamp) v(en_det) v(det_chop) v(cmp_clk) v(cmp_az) v(cmp_out)
 + v(locked) v(lol) v(cal_done) v(cal_fail) v(state0) v(state1) v(state2)

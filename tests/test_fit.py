@@ -186,8 +186,8 @@ def test_comparator_flip_wrong_sense_or_no_turn_fails():
 
 def test_tap_swing_of_the_band_nearest_5ghz(tmp_path):
     table = np.array([[5.2e9, 5.3e9, 5.4e9], [4.9e9, 4.97e9, 5.05e9], [4.8e9, 4.85e9, 4.9e9]])
-    write_tank(tmp_path / "vco_table" / "b01_c1.txt", 0.66)
-    write_tank(tmp_path / "vco_table" / "b02_c1.txt", 0.3)
+    write_tank(fit.record_path(tmp_path, 1), 0.66)
+    write_tank(fit.record_path(tmp_path, 2), 0.3)
     band, swing = fit.tap_swing(tmp_path, table)
     assert band == 1
     assert swing == pytest.approx(0.66, rel=2e-3)
@@ -197,7 +197,7 @@ def test_tap_swing_missing_or_flat_fails(tmp_path):
     table = np.array([[5.2e9, 5.3e9, 5.4e9], [4.9e9, 4.97e9, 5.05e9]])
     with pytest.raises(ValueError, match="band 1"):
         fit.tap_swing(tmp_path, table)
-    write_tank(tmp_path / "vco_table" / "b01_c1.txt", 0.02)
+    write_tank(fit.record_path(tmp_path, 1), 0.02)
     with pytest.raises(ValueError, match="swing of band 1 is 0.020"):
         fit.tap_swing(tmp_path, table)
 
@@ -207,8 +207,8 @@ def test_tap_swing_missing_or_flat_fails(tmp_path):
 def test_tank_dc_is_the_end_of_the_nearest_band(tmp_path):
     # the centre tap sits at 0.97 V and steps to 0.98 V over the last 2 ns, which alone count
     table = np.array([[5.2e9, 5.3e9, 5.4e9], [4.9e9, 4.97e9, 5.05e9], [4.8e9, 4.85e9, 4.9e9]])
-    write_tank(tmp_path / "vco_table" / "b01_c1.txt", 0.66, ctap=0.97)
-    write_tank(tmp_path / "vco_table" / "b02_c1.txt", 0.66, ctap=1.2)
+    write_tank(fit.record_path(tmp_path, 1), 0.66, ctap=0.97)
+    write_tank(fit.record_path(tmp_path, 2), 0.66, ctap=1.2)
     assert fit.tank_dc(tmp_path, table) == pytest.approx(0.98, abs=1e-4)
 
 
@@ -291,6 +291,14 @@ def write_tank(path, swing, frequency=5.0e9, stop=12e-9, ctap=1.0):
     path.write_text("\n".join(rows) + "\n")
 
 
+def tank_truth(band, control):
+    """A tank of 5.45 GHz in band 0 at the window centre, 75 MHz either way at the ends, and a bank
+    that brings band 15 to 4.55 GHz."""
+    reach = np.interp(control, CONTROLS, [(2 * np.pi * f) ** -2 for f in (5.375e9, 5.45e9, 5.525e9)])
+    unit = ((2 * np.pi * 4.55e9) ** -2 - (2 * np.pi * 5.45e9) ** -2) / 15
+    return 1 / (2 * np.pi * np.sqrt(reach + unit * band))
+
+
 def stand_ins(monkeypatch, table=None, controls=CONTROLS, startup=12e-9):
     vco = types.ModuleType("vco")
     vco.calls = []
@@ -300,20 +308,26 @@ def stand_ins(monkeypatch, table=None, controls=CONTROLS, startup=12e-9):
         (folder / name).mkdir(parents=True, exist_ok=True)
         (folder / name / "presets.txt").write_text(repr(presets))
         bands = list(bands)
-        frequencies = np.add.outer(5.5e9 - 60e6 * np.array(bands), 150e6 * (np.array(points) - 0.85))
         for band in bands:
             for index in range(len(points)):
                 write_tank(folder / name / f"b{band:02d}_c{index}.txt", 0.5 + 0.01 * band, ctap=0.9 + 0.01 * band)
-        return frequencies if table is None else table
+        if table is not None:
+            return table(bands, points) if callable(table) else table
+        return np.add.outer(5.5e9 - 60e6 * np.array(bands), 150e6 * (np.array(points) - 0.85))
 
     vco.vco_table = vco_table
-    vco.vco_startup = lambda folder, vdd: startup
 
     def enable_presets(folder, vdd):
         vco.calls.append(("start", folder.name))
         return {"v(xvco.ctap)": 1.0}, {"ctap_error_mv": 0.5}
 
     vco.enable_presets = enable_presets
+
+    def vco_start_figures(folder, vdd, points):
+        vco.calls.append(("start", "vco_start"))
+        return {"v(xvco.ctap)": 1.0}, fit.finite("vco_startup", startup, positive=True)
+
+    monkeypatch.setattr(fit, "vco_start_figures", vco_start_figures)
     pump = types.ModuleType("pump")
     pump.pump_figures = lambda folder, vdd: {"controls": list(controls), "iup": [410e-6, 400e-6, 380e-6],
                                              "idn": [395e-6, 400e-6, 405e-6], "idle": [-3e-3, 1e-3, 8e-3],
@@ -336,8 +350,12 @@ def stand_ins(monkeypatch, table=None, controls=CONTROLS, startup=12e-9):
                                                                                  "fit_mid_ratio": 0.86})
 
 
+def tank_table(bands, points):
+    return np.array([[tank_truth(band, point) for point in points] for band in bands])
+
+
 def test_fit_writes_every_parameter(monkeypatch, tmp_path, capsys):
-    stand_ins(monkeypatch)
+    stand_ins(monkeypatch, table=tank_table)
     params = fit.fit(tmp_path, VDD)
     assert sorted(params) == sorted(NAMES)
 
@@ -348,11 +366,21 @@ def test_fit_writes_every_parameter(monkeypatch, tmp_path, capsys):
         assert float(written[name]) == pytest.approx(params[name], rel=1e-8)
         assert float(printed[name]) == pytest.approx(params[name], rel=1e-5)
     assert "fit_cpu_s" in printed
-    assert float(printed["fit_iq_band"]) == 8
-    assert float(printed["fit_iq_swing_v"]) == pytest.approx(0.58, rel=3e-3)
+    # band 6 at 5.030 GHz is the nearest to 5.0 at the window centre
+    assert float(printed["fit_iq_band"]) == 6
+    assert float(printed["fit_iq_swing_v"]) == pytest.approx(0.56, rel=3e-3)
     assert params["fit_win_mid"] == pytest.approx(0.85)
-    assert params["fit_f_b0_hi"] == pytest.approx(5.5e9 + 150e6 * 0.5)
-    assert params["fit_f_b15_lo"] == pytest.approx(5.5e9 - 900e6 - 150e6 * 0.5)
+    # the tank model brings back the ends of the bands that ran at the centre only
+    for band in range(16):
+        for end, control in zip(("lo", "mid", "hi"), CONTROLS):
+            assert params[f"fit_f_b{band}_{end}"] == pytest.approx(tank_truth(band, control), rel=1e-9)
+    assert float(printed["fit_tank_residual_mhz"]) == pytest.approx(0.0, abs=1e-3)
+    assert float(printed["fit_tank_b15_lo_mhz"]) == pytest.approx(tank_truth(15, CONTROLS[0]) * 1e-6, abs=1e-3)
+    # the start-up's presets reach both of the table's runs
+    assert sorted(path.name for path in (tmp_path / fit.TANK_ENDS).iterdir()) == \
+        ["b00_c0.txt", "b00_c1.txt", "b15_c0.txt", "b15_c1.txt", "presets.txt"]
+    for name in (fit.TABLE_RECORD[0], fit.TANK_ENDS):
+        assert (tmp_path / name / "presets.txt").read_text() == "{'v(xvco.ctap)': 1.0}"
     assert params["fit_iup_hi"] == pytest.approx(380e-6)
     assert params["fit_idn_lo"] == pytest.approx(395e-6)
     assert params["fit_idle_hi"] == pytest.approx(8e-3)
@@ -366,8 +394,11 @@ def test_fit_refuses_a_short_table(monkeypatch, tmp_path):
 
 
 def test_fit_refuses_nan_and_wrong_window(monkeypatch, tmp_path):
-    table = np.full((16, 3), 5e9)
-    table[3, 1] = np.nan
+    def table(bands, points):
+        values = tank_table(bands, points)
+        values[3 if len(bands) > 3 else 0, 0] = np.nan
+        return values
+
     stand_ins(monkeypatch, table=table)
     with pytest.raises(ValueError, match="band 3"):
         fit.fit(tmp_path, VDD)
@@ -382,11 +413,76 @@ def test_fit_refuses_nan_and_wrong_window(monkeypatch, tmp_path):
 def test_fit_names_a_failed_outside_measurement(monkeypatch, tmp_path):
     stand_ins(monkeypatch)
 
-    def vco_startup(folder, vdd):
-        raise ValueError("the tank does not start")
+    def vco_table(folder, vdd, points, bands=range(16), name="vco_table", presets=None):
+        raise ValueError("band 3 does not oscillate")
 
-    monkeypatch.setattr(sys.modules["vco"], "vco_startup", vco_startup)
-    with pytest.raises(ValueError, match=r"vco_startup in .*: the tank does not start"):
+    monkeypatch.setattr(sys.modules["vco"], "vco_table", vco_table)
+    with pytest.raises(ValueError, match=r"vco_table in .*: band 3 does not oscillate"):
+        fit.fit(tmp_path, VDD)
+    assert not (tmp_path / "fit.spice").exists()
+
+
+# tank model of the VCO table
+
+def tank_points(truth=tank_truth, ends=(0, 15)):
+    points = [(band, 1, truth(band, CONTROLS[1])) for band in range(16)]
+    return points + [(band, position, truth(band, CONTROLS[position])) for band in ends for position in (0, 2)]
+
+
+def test_tank_fit_gives_every_band_at_every_control():
+    table, worst = fit.tank_fit(tank_points())
+    expected = np.array([[tank_truth(band, control) for control in CONTROLS] for band in range(16)])
+    assert table == pytest.approx(expected, rel=1e-9)
+    assert worst < 1.0
+    # the order of the points does not matter
+    table, _ = fit.tank_fit(tank_points()[::-1])
+    assert table == pytest.approx(expected, rel=1e-9)
+
+
+def test_tank_fit_unequal_bits_and_a_missed_point():
+    # bit 2 weighs 3.5 units where a binary bank would give 4: band 5 (bits 0 and 2) at the low end,
+    # never measured, must follow
+    unit = ((2 * np.pi * 4.6e9) ** -2 - (2 * np.pi * 5.4e9) ** -2) / 14.5
+
+    def truth(band, control):
+        reach = np.interp(control, CONTROLS, [(2 * np.pi * f) ** -2 for f in (5.32e9, 5.4e9, 5.47e9)])
+        weights = np.array([1, 2, 3.5, 8])
+        return 1 / (2 * np.pi * np.sqrt(reach + unit * (fit.band_bits(band) @ weights)))
+
+    table, worst = fit.tank_fit(tank_points(truth))
+    assert table[5, 0] == pytest.approx(truth(5, CONTROLS[0]), rel=1e-9)
+    assert table[10, 2] == pytest.approx(truth(10, CONTROLS[2]), rel=1e-9)
+    # one point 2 MHz off shows in the largest miss, smaller than 2 MHz since the fit shares it out
+    points = tank_points(truth)
+    points[5] = (5, 1, points[5][2] + 2e6)
+    _, worst = fit.tank_fit(points)
+    assert 0.5e6 < worst < 2e6
+
+
+def test_tank_fit_without_the_ends_or_with_bad_points_fails():
+    with pytest.raises(ValueError, match="do not fix"):
+        fit.tank_fit(tank_points(ends=()))
+    # bit 0 never set in any point
+    with pytest.raises(ValueError, match="do not fix"):
+        fit.tank_fit([point for point in tank_points(ends=(0, 14)) if point[0] % 2 == 0])
+    points = tank_points()
+    points[3] = (3, 1, float("nan"))
+    with pytest.raises(ValueError, match="band 3"):
+        fit.tank_fit(points)
+    with pytest.raises(ValueError, match="band 16"):
+        fit.tank_fit(tank_points() + [(16, 1, 5e9)])
+    with pytest.raises(ValueError, match="position 3"):
+        fit.tank_fit(tank_points() + [(2, 3, 5e9)])
+
+
+def test_table_far_from_a_tank_fails(monkeypatch, tmp_path):
+    # straight lines 60 MHz a band apart and 250 MHz/V, which no tank of this form follows within 5 MHz
+    def table(bands, points):
+        return np.array([[5.5e9 - 60e6 * band + 250e6 * (point - 0.85) * (1 + band / 4) for point in points]
+                         for band in bands])
+
+    stand_ins(monkeypatch, table=table)
+    with pytest.raises(ValueError, match="tank model misses"):
         fit.fit(tmp_path, VDD)
     assert not (tmp_path / "fit.spice").exists()
 

@@ -291,3 +291,32 @@ def test_failed_runs_count_in_case_order():
     failures, checks, ran = logic.judge_cases(bench_cases, runs, table(), 1.8)
     assert failures == ["first.run", "second.run"]
     assert (checks, ran) == (2, 0)
+
+
+# design values of the model
+
+def test_design_values_of_the_model_file():
+    values = logic.design_values()
+    assert values["fit_vdd"] == 1.8
+    assert (values["fit_r"], values["fit_c1"], values["fit_c2"]) == (10e3, 24e-12, 1.6e-12)
+    assert values["fit_iup_mid"] == values["fit_idn_mid"] == 400e-6
+    # 60 MHz a band down from 5.45 GHz, 150 MHz/V across the 1 V window
+    assert values["fit_f_b0_mid"] == pytest.approx(5.45e9)
+    assert values["fit_f_b15_mid"] == pytest.approx(4.55e9)
+    assert values["fit_f_b7_hi"] - values["fit_f_b7_lo"] == pytest.approx(150e6)
+    # zero I/Q error halfway between codes 15 and 16
+    assert logic.ideal_code(values) == pytest.approx(15.5)
+    assert all(f"fit_f_b{band}_{end}" in values for band in range(16) for end in ("lo", "mid", "hi"))
+
+
+def test_design_values_garbled_or_missing_fail(tmp_path):
+    path = tmp_path / "design.spice"
+    path.write_text("* design\n.param fit_r=10e3 fit_c1=24e-12\n")
+    assert logic.design_values(path) == {"fit_r": 10e3, "fit_c1": 24e-12}
+    for text in (".param fit_r=10k\n", ".param fit_r=1 fit_r=2\n", "r1 a b 10k\n", ".param fit_r=nan\n",
+                 ".param =3\n"):
+        path.write_text(text)
+        with pytest.raises(logic.BenchError):
+            logic.design_values(path)
+    with pytest.raises(logic.BenchError, match="no design values"):
+        logic.design_values(tmp_path / "none.spice")

@@ -1,8 +1,8 @@
 import numpy as np
 import pytest
 
-from model import (calibration_figures, closed_run, code, cold_start_figures, locked_since, param_lines,
-                   phase_errors, phase_settled, step_comparison, stimulus, worst_lock_time)
+from model import (Unsettled, calibration_figures, closed_run, code, cold_start_figures, locked_since, log_failure,
+                   param_lines, phase_errors, phase_settled, records, step_comparison, stimulus, worst_lock_time)
 
 VDD = 1.8
 PERIOD = 6.4e-9
@@ -159,12 +159,38 @@ def test_stimulus_drives_reset_and_every_register_pin():
 
 
 def test_closed_run_without_a_fit_fails(tmp_path):
-    with pytest.raises(ValueError, match="no fit"):
+    with pytest.raises(ValueError, match="no model values"):
         closed_run(tmp_path, VDD, "cold_nominal", {}, stimulus(VDD))
 
 
 def test_step_comparison_without_a_fit_fails(tmp_path):
     params = {"fit_win_lo": 0.35, "fit_win_mid": 0.85, "fit_win_hi": 1.35, "fit_mid_ratio": 1.0,
               "fit_f_b6_lo": 4.92e9, "fit_f_b6_mid": 5.0e9, "fit_f_b6_hi": 5.08e9}
-    with pytest.raises(ValueError, match="no fit"):
+    with pytest.raises(ValueError, match="no model values"):
         step_comparison(tmp_path, VDD, params, {"band": 6, "vctrl": 0.85})
+
+
+def test_a_pause_is_no_failure_but_an_abort_is():
+    paused = "5 : condition met: stop  when v(locked) > 0.9\ndoAnalyses: pause requested\nsimulation interrupted\n"
+    assert log_failure(paused) is None
+    assert log_failure(paused + "doAnalyses: TRAN:  Timestep too small; time = 1.2e-05\n")
+    assert log_failure("Error: no such vector v(lockd)\n")
+    assert log_failure("cm_cosim: failed to load /x/pll_ctrl.so\n")
+
+
+def test_records_drop_the_rows_past_the_last_point(tmp_path):
+    rows = ["time v(vctrl)"] + [f"{0.5e-9 * index:.6e} {0.8 + index:.6e}" for index in range(10)]
+    (tmp_path / "closed.txt").write_text("\n".join(rows) + "\n")
+    (tmp_path / "edges.txt").write_text("time v(ref) v(fb)\n0 0 0\n2.1e-9 1.8 0\n")
+    waves, edges = records(tmp_path, 2.1e-9)
+    assert waves["time"][-1] == pytest.approx(2.0e-9)
+    assert len(waves["v(vctrl)"]) == 5
+    assert edges["time"][-1] == pytest.approx(2.1e-9)
+
+
+def test_phase_still_settling_is_its_own_failure():
+    # still drifting 0.5 ps a cycle over the last 50 cycles
+    errors = np.linspace(100e-12, 0.0, 200)
+    edges, ref = edge_waves(errors)
+    with pytest.raises(Unsettled):
+        phase_settled(ref, errors, 10e-12)
