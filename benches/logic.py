@@ -90,6 +90,10 @@ CAL_FAIL_EXTRA = 12.0
 DET_OFFSET = 2.0
 FORCED_CODE = 5
 
+# A case with an event pauses where that output rises (after event_after), runs on this long and
+# ends; tstop bounds a case whose event never comes
+RUN_ON = 1e-6
+
 # Stimulus edges and register write timing
 EDGE = 100e-12
 WRITE_SETUP = 10e-9
@@ -489,6 +493,8 @@ class Case:
     iq_extra: float = 0.0
     det_extra: float = 0.0
     startup: float = None
+    event: str = None
+    event_after: float = 0.0
     checks: list = field(default_factory=list)
 
     @property
@@ -556,7 +562,7 @@ def simulate_case(folder, case, params, vdd):
 
     work = Path(folder) / case.name
     work.mkdir(parents=True, exist_ok=True)
-    for old in list(work.glob("*.txt")) + list(work.glob("*.done")):
+    for old in work.glob("*.txt"):
         old.unlink()
     shutil.copy(DESIGN, work / "values.spice")
     (work / "case.spice").write_text(case_text(case, params))
@@ -569,18 +575,23 @@ def simulate_case(folder, case, params, vdd):
         stimulus.reset(*reset)
     (work / "stimulus.spice").write_text(stimulus.text())
 
+    pauses, run_on = [], None
+    if case.event is not None:
+        if case.event_after > 0:
+            pauses.append(f"v(clock) > {case.event_after:.12e}")
+        pauses.append(f"v({case.event}) > {vdd / 2:.6g}")
+        run_on = RUN_ON
+    (work / "control.spice").write_text(model.control(vdd, case.tstop, pauses, run_on))
     try:
-        with model.Pipe(work, DECK) as run:
-            run.send("run\n")
-            run.write()
+        model.run_deck(work, DECK.name)
     except ValueError as error:
         raise BenchError(f"{case.name}: {error}") from None
     return work
 
 
 def case_waves(work):
-    # ref and fb at every time point, where their rising edges are resolved to about 1 ps; the
-    # linearized rows past their last point are not the run's
+    # ref and fb at every time point, where their rising edges are resolved to about 1 ps; closed.txt
+    # is linearized up to the tran's stop time, so its rows past the last point are not the run's
     edges = read_closed(work / "edges.txt")
     waves = read_closed(work / "closed.txt")
     kept = signal(waves, "time") <= signal(edges, "time")[-1] * (1 + 1e-12)
@@ -838,7 +849,7 @@ def cold_start_case(name, ppm, tstop=25e-6):
         judge.frozen_in_run()
         judge.report_release()
         judge.status_readback()
-    return Case(name, tstop, ref_ppm=ppm, checks=[checks])
+    return Case(name, tstop, ref_ppm=ppm, event="cal_done", checks=[checks])
 
 
 def acquire_phase_case(params, quarter):
@@ -949,7 +960,7 @@ def bias_startup_case(params):
         judge.search(search_bands(judge.params, judge.case.fref))
         judge.lock_within(LOCK_TIME_MAX)
         judge.true_lock()
-    return Case("bias_startup", 21e-6, startup=STARTUP_REQUIRED, checks=[checks])
+    return Case("bias_startup", 21e-6, startup=STARTUP_REQUIRED, event="locked", checks=[checks])
 
 
 def relock_case(name, params, event, resume, **reference):
@@ -982,7 +993,8 @@ def relock_case(name, params, event, resume, **reference):
             allowed = search_bands(judge.params, judge.case.fref)
             judge.check("relock_band", chosen in allowed, f"band {chosen}, expected one of {sorted(allowed)}")
         judge.true_lock()
-    return Case(name, resume + 20e-6, stimulus_writes=writes, checks=[checks], **reference)
+    return Case(name, resume + 20e-6, stimulus_writes=writes, event="locked", event_after=resume + 1e-6,
+                checks=[checks], **reference)
 
 
 def slip_case(name, params, shortfall, relock):

@@ -7,7 +7,6 @@ import resource
 import shutil
 import subprocess
 import sys
-import time
 from pathlib import Path
 
 import numpy as np
@@ -31,16 +30,15 @@ DIVIDER = 32
 TRIM_MID = 16
 
 # Cold start: reset released at RST_AT. Each run pauses where its event rises, cal_done in the
-# nominal run and locked at the reference's ends, and runs on AFTER_CYCLES reference cycles, enough
-# to judge the lock over LOCK_CYCLES and to read the code after cal_done. While the phase error is
-# still settling it runs on as far again, EXTENSIONS times at most. A run whose event never comes
-# ends at its ceiling, soon after the 20 us that lock may take.
+# nominal run and locked at the reference's ends, and ends a number of reference cycles later. After
+# cal_done that is enough to judge the lock over LOCK_CYCLES and to read the code. Just after locked
+# rises the phase error can still step by a few ps (a 4 ps step 0.27 us after the flag at -2%, tt),
+# so the lock is judged 1 us after the flag. A run whose event never comes ends at its stop time,
+# soon after the 20 us that lock may take.
 RST_AT = 20e-9
-COLD_EVENTS = {"nominal": "cal_done", "low": "locked", "high": "locked"}
+COLD_EVENTS = {"nominal": ("cal_done", LOCK_CYCLES + 10), "low": ("locked", 160), "high": ("locked", 160)}
 NOMINAL_STOP = 24e-6
 END_STOP = 21e-6
-AFTER_CYCLES = LOCK_CYCLES + 10
-EXTENSIONS = 4
 COLD_STEP = 40e-12
 STEP_STEP = 10e-12
 
@@ -65,7 +63,6 @@ CLOSED_VECTORS = ["v(ref)", "v(fb)", "v(vctrl)", "v(phase_ok)", "v(vc_low)", "v(
                   "v(trim4)", "v(en_bias)", "v(en_vco)", "v(en_div)", "v(en_cp)", "v(clamp)", "v(en_det)",
                   "v(det_chop)", "v(cmp_clk)", "v(cmp_az)", "v(cmp_out)", "v(locked)", "v(lol)", "v(cal_done)",
                   "v(cal_fail)", "v(state0)", "v(state1)", "v(state2)"] + [f"v(rdata{bit})" for bit in range(8)]
-POLL = 0.05
 
 
 def fail(reason):
@@ -108,7 +105,7 @@ def prepare(folder, name, case, stimulus_text=None, values=None, copy_as="fit.sp
     (where / "case.spice").write_text(f"* {name}\n" + param_lines(case))
     if stimulus_text is not None:
         (where / "stimulus.spice").write_text(stimulus_text)
-    for output in list(where.glob("*.txt")) + list(where.glob("*.done")):
+    for output in where.glob("*.txt"):
         output.unlink()
     return where
 
@@ -119,10 +116,9 @@ def log_failure(text):
     return failed.group(0) if failed else None
 
 
-def simulate(folder, deck, name, case, stimulus_text=None):
-    """Runs one deck in batch in folder/name (prepare); returns the run folder and the ngspice CPU
+def run_deck(where, deck):
+    """Runs a deck of benches/ in batch in its run folder; returns the folder and the ngspice CPU
     seconds."""
-    where = prepare(folder, name, case, stimulus_text)
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     with open(where / "ngspice.log", "w") as log:
         done = subprocess.run(["ngspice", "-b", str(HERE / deck)], cwd=where, stdout=log, stderr=subprocess.STDOUT)
@@ -131,122 +127,69 @@ def simulate(folder, deck, name, case, stimulus_text=None):
 
     failed = log_failure((where / "ngspice.log").read_text(errors="replace"))
     if done.returncode or failed:
-        fail(f"ngspice failed in {name}: {failed or f'exit {done.returncode}'!r}; see {where / 'ngspice.log'}")
+        fail(f"ngspice failed in {where.name}: {failed or f'exit {done.returncode}'!r}; see {where / 'ngspice.log'}")
     return where, cpu
 
 
-class Pipe:
-    """One ngspice run in pipe mode in its run folder, which the bench runs, pauses and reads."""
-
-    def __init__(self, where, deck):
-        self.where = Path(where)
-        self.log = self.where / "ngspice.log"
-        self.count = 0
-        self.output = open(self.log, "w")
-        self.process = subprocess.Popen(["ngspice", "-p", str(deck)], cwd=self.where, stdin=subprocess.PIPE,
-                                        stdout=self.output, stderr=subprocess.STDOUT, text=True)
-
-    def send(self, commands):
-        """Sends commands and waits until ngspice has done them."""
-        self.count += 1
-        marker = self.where / f"step{self.count}.done"
-        try:
-            self.process.stdin.write(commands + f"shell touch {marker.name}\n")
-            self.process.stdin.flush()
-        except BrokenPipeError:
-            pass
-        while not marker.exists() and self.process.poll() is None:
-            time.sleep(POLL)
-        failed = log_failure(self.log.read_text(errors="replace"))
-        if failed or not marker.exists():
-            fail(f"ngspice failed in {self.where.name}: {failed or f'exit {self.process.returncode}'!r}; "
-                 f"see {self.log}")
-
-    def now(self):
-        """Time of the run's last point."""
-        self.send("print time[length(time)-1] > now.txt\n")
-        match = re.search(r"=\s*(\S+)", (self.where / "now.txt").read_text())
-        if not match:
-            fail(f"no time in {self.where / 'now.txt'}")
-        return float(match[1])
-
-    def run_on(self, seconds):
-        """Runs on to the first time point past `seconds` from now."""
-        self.send(f"let run_on = time[length(time)-1] + {seconds:.12e}\ndelete all\n"
-                  f"stop when v(clock) > $&run_on\nresume\n")
-
-    def write(self):
-        """Writes edges.txt and closed.txt and returns the time of the run's last point. closed.txt is
-        linearized to the tran's stop time, so past that point its rows are not the run's."""
-        end = self.now()
-        self.send(f"set run_plot = $curplot\nwrdata edges.txt {' '.join(EDGE_VECTORS)}\nlinearize\n"
-                  f"wrdata closed.txt {' '.join(CLOSED_VECTORS)}\nsetplot $run_plot\n")
-        return end
-
-    def __enter__(self):
-        return self
-
-    def __exit__(self, kind, value, trace):
-        if self.process.poll() is None:
-            try:
-                self.process.stdin.write("quit\n")
-                self.process.stdin.close()
-            except BrokenPipeError:
-                pass
-            if kind is not None:
-                self.process.kill()
-        code = self.process.wait()
-        self.output.close()
-        if kind is None and code != 0:
-            fail(f"ngspice exited with {code} in {self.where.name}; see {self.log}")
+def simulate(folder, deck, name, case, stimulus_text=None):
+    """Runs one deck in folder/name (prepare); returns the run folder and the ngspice CPU seconds."""
+    return run_deck(prepare(folder, name, case, stimulus_text), deck)
 
 
-def records(where, end):
-    """(closed waves up to end, edge waves) of a run folder."""
+def control(vdd, tstop, pauses=(), run_on=None):
+    """control.spice of a closed run: the transient up to each of pauses in turn (ngspice stop
+    conditions), then on for run_on seconds, and the records of it. A run that reaches tstop first
+    is not resumed, since ngspice would start it again."""
+    lines = ["* run control", ".control"]
+    pauses = list(pauses)
+    if pauses:
+        lines.append(f"stop when {pauses[0]}")
+    lines.append("run")
+    steps = [("delete all", f"stop when {pause}") for pause in pauses[1:]]
+    if run_on is not None:
+        steps.append((f"let run_on = time[length(time)-1] + {run_on:.12e}", "delete all",
+                      "stop when v(clock) > $&run_on"))
+    for step in steps:
+        lines.append(f"if time[length(time)-1] < {tstop * (1 - 1e-9):.12e}")
+        lines += [f"  {command}" for command in step] + ["  resume", "end"]
+    lines += [f"wrdata edges.txt {' '.join(EDGE_VECTORS)}",
+              "linearize",
+              f"wrdata closed.txt {' '.join(CLOSED_VECTORS)}",
+              ".endc"]
+    return "\n".join(lines) + "\n"
+
+
+def records(where):
+    """(closed waves, edge waves) of a closed run's folder. closed.txt is linearized up to the tran's
+    stop time, so its rows past the last point of a paused run are dropped."""
+    edges = read_wrdata(Path(where) / "edges.txt")
     closed = read_wrdata(Path(where) / "closed.txt")
-    kept = closed["time"] <= end * (1 + 1e-12)
-    return {key: values[kept] for key, values in closed.items()}, read_wrdata(Path(where) / "edges.txt")
+    kept = closed["time"] <= edges["time"][-1] * (1 + 1e-12)
+    return {key: values[kept] for key, values in closed.items()}, edges
 
 
-def closed_run(folder, vdd, name, case, stimulus_text, values=None):
+def closed_run(folder, vdd, name, case, stimulus_text, pauses=(), run_on=None, values=None):
     """The closed loop with the logic (benches/model_closed.sp) on the model's values (the corner's
-    fit unless given) run to its stop time: returns (closed waves, edge waves, CPU s)."""
+    fit unless given), run as control() has it: returns (closed waves, edge waves, CPU s)."""
     case = {"pll_ctrl_library": str(LIBRARY), **case}
     where = prepare(folder, name, case, stimulus_text, values, "values.spice")
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    with Pipe(where, HERE / "model_closed.sp") as run:
-        run.send("run\n")
-        waves, edges = records(where, run.write())
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return waves, edges, after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
+    (where / "control.spice").write_text(control(vdd, case["tstop"], pauses, run_on))
+    where, cpu = run_deck(where, "model_closed.sp")
+    return (*records(where), cpu)
 
 
 class Unsettled(ValueError):
     """A cold start whose phase error is still settling at the end of its record."""
 
 
-def cold_run(folder, vdd, name, case, stimulus_text, event):
-    """A cold start that pauses where `event` rises and runs on AFTER_CYCLES reference cycles, and
-    further while its phase error settles (EXTENSIONS at most). Returns (closed waves, edge waves,
-    figures, CPU s); a run whose event never comes ends at tstop and fails its judgement."""
-    case = {"pll_ctrl_library": str(LIBRARY), **case}
-    where = prepare(folder, name, case, stimulus_text, copy_as="values.spice")
+def cold_run(folder, vdd, name, case, stimulus_text, event, cycles):
+    """A cold start that pauses where `event` rises and runs on `cycles` reference cycles: returns
+    (closed waves, edge waves, figures, CPU s). A run whose event never comes ends at tstop and fails
+    its figures."""
     period = 1 / (case["ref_freq"] * (1 + 1e-6 * case["ref_ppm"]))
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    with Pipe(where, HERE / "model_closed.sp") as run:
-        run.send(f"stop when v({event}) > {vdd / 2:.6g}\nrun\n")
-        for extension in range(EXTENSIONS + 1):
-            if run.now() < case["tstop"] * (1 - 1e-9):
-                run.run_on(AFTER_CYCLES * period)
-            waves, edges = records(where, run.write())
-            try:
-                figures = cold_start_figures(waves, edges, vdd)
-                break
-            except Unsettled:
-                if extension == EXTENSIONS or run.now() >= case["tstop"] * (1 - 1e-9):
-                    raise
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return waves, edges, figures, after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
+    waves, edges, cpu = closed_run(folder, vdd, name, case, stimulus_text, [f"v({event}) > {vdd / 2:.6g}"],
+                                   cycles * period)
+    return waves, edges, cold_start_figures(waves, edges, vdd), cpu
 
 
 # Reading the closed runs
@@ -409,7 +352,7 @@ def bench(folder, vdd, params):
     for name, ppm in REF_ENDS:
         stop = NOMINAL_STOP if name == "nominal" else END_STOP
         case = {"ref_freq": REF_FREQ, "ref_ppm": ppm, "rst_at": RST_AT, "tstop": stop, "max_step": COLD_STEP}
-        cold[name] = (cold_run, (folder, vdd, f"cold_{name}", case, stimulus(vdd), COLD_EVENTS[name]))
+        cold[name] = (cold_run, (folder, vdd, f"cold_{name}", case, stimulus(vdd), *COLD_EVENTS[name]))
     for name, ((waves, edges, figures, cpu[name]), _) in run_parts(cold).items():
         runs[name] = figures
         if name == "nominal":

@@ -1,8 +1,8 @@
 * gunmetal-iq closed behavioural loop: fitted model and control logic from reset
-* Run in pipe mode from its run folder, which holds values.spice (the corner's fit, or the model's
-* design values), case.spice (.param overrides, among them pll_ctrl_library, the logic's absolute path, and
-* the case_* values of the model) and stimulus.spice (sources on rst_n and the register port). The
-* bench runs the transient, pauses it and writes what it reads. The reference has a rising edge at
+* Run from its run folder, which holds values.spice (the corner's fit, or the model's design
+* values), case.spice (.param overrides, among them pll_ctrl_library, the logic's absolute path, and
+* the case_* values of the model), stimulus.spice (sources on rst_n and the register port) and
+* control.spice (the run, its pauses and the records it writes). The reference has a rising edge at
 * ref_phase0 and every ref period from it; ref_jump_s moves every edge after ref_jump_at earlier, and
 * the reference stays low from ref_stop_at.
 
@@ -57,4 +57,5 @@ save v(ref) v(fb) v(vctrl) v(phase_ok) v(vc_low) v(vc_high) v(rst_n) v(clk_cfg) 
 + v(locked) v(lol) v(cal_done) v(cal_fail) v(state0) v(state1) v(state2)
 + v(rdata0) v(rdata1) v(rdata2) v(rdata3) v(rdata4) v(rdata5) v(rdata6) v(rdata7)
 .endc
+.include "control.spice"
 .end

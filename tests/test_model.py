@@ -1,8 +1,9 @@
 import numpy as np
 import pytest
 
-from model import (Unsettled, calibration_figures, closed_run, code, cold_start_figures, locked_since, log_failure,
-                   param_lines, phase_errors, phase_settled, records, step_comparison, stimulus, worst_lock_time)
+from model import (CLOSED_VECTORS, Unsettled, calibration_figures, closed_run, code, cold_start_figures, control,
+                   locked_since, log_failure, param_lines, phase_errors, phase_settled, records, step_comparison,
+                   stimulus, worst_lock_time)
 
 VDD = 1.8
 PERIOD = 6.4e-9
@@ -182,10 +183,26 @@ def test_records_drop_the_rows_past_the_last_point(tmp_path):
     rows = ["time v(vctrl)"] + [f"{0.5e-9 * index:.6e} {0.8 + index:.6e}" for index in range(10)]
     (tmp_path / "closed.txt").write_text("\n".join(rows) + "\n")
     (tmp_path / "edges.txt").write_text("time v(ref) v(fb)\n0 0 0\n2.1e-9 1.8 0\n")
-    waves, edges = records(tmp_path, 2.1e-9)
+    waves, edges = records(tmp_path)
     assert waves["time"][-1] == pytest.approx(2.0e-9)
     assert len(waves["v(vctrl)"]) == 5
     assert edges["time"][-1] == pytest.approx(2.1e-9)
+    (tmp_path / "edges.txt").unlink()
+    with pytest.raises(ValueError):
+        records(tmp_path)
+
+
+def test_control_pauses_in_turn_and_never_resumes_a_finished_run():
+    text = control(VDD, 20e-6, ["v(clock) > 1.15e-05", "v(locked) > 0.9"], 1e-6)
+    lines = text.splitlines()
+    assert lines[:4] == ["* run control", ".control", "stop when v(clock) > 1.15e-05", "run"]
+    assert text.count("resume") == 2
+    assert text.count("if time[length(time)-1] < 1.999999998000e-05") == 2
+    assert text.index("stop when v(locked) > 0.9") < text.index("+ 1.000000000000e-06")
+    assert lines[-4:] == ["wrdata edges.txt v(ref) v(fb)", "linearize",
+                          "wrdata closed.txt " + " ".join(CLOSED_VECTORS), ".endc"]
+    plain = control(VDD, 5e-6)
+    assert "stop" not in plain and "resume" not in plain and "\nrun\n" in plain
 
 
 def test_phase_still_settling_is_its_own_failure():
