@@ -15,7 +15,7 @@ HERE = Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE))
 
 import loopgain  # noqa: E402
-from parts import run_parts  # noqa: E402
+from parts import children_cpu, run_parts  # noqa: E402
 from measure import LOCK_CYCLES, LOCK_PP_LIMIT, crossings, lock_figures, read_wrdata  # noqa: E402
 
 ROOT = HERE.parent
@@ -400,3 +400,6 @@ def bench(folder, vdd, params):
     print(f"cal_error_deg = {iq_error(params, calibration['cal_code']):.3f}")
     print(f"iq_error_untrimmed_deg = {iq_error(params, TRIM_MID):.3f}")
     print(f"model_cpu_s = {sum(cpu.values()):.1f}")
+
+    # Whole bench, fit included
+    print(f"cpu_s = {children_cpu():.1f}")
