@@ -56,7 +56,7 @@ model: netlists osdi cosim
 	$(SIGNOFF) sim $(CONFIG) model --corner $(CORNER)
 
 # The RTL bench of pll_ctrl alone, then the Icarus reset test and the self-checking cases around the
-# model fitted at typical
+# model at its design values
 logic: netlists osdi cosim
 	$(SIGNOFF) sim $(CONFIG) logic_rtl --corner tt
 	$(SIGNOFF) sim $(CONFIG) logic --corner tt
