@@ -9,9 +9,9 @@ and fits nothing. Neither reads a stored fit.
 
 Both benches were run by `BENCH_WORKERS=2 signoff sim ... --corner tt` in this work tree under
 `/usr/bin/time -v`, at a load of 4 to 6 on 8 cores from the other work trees' runs. The `model` bench
-then ran at ss and at ff in the same way, one corner after the other, while the load fell to under 1. The figures
-before are from the CI run of 703c1db (`runs/ci.md`, run 12), which the README's results table and
-run-time table quote.
+then ran at ss and at ff in the same way, one corner after the other, while the load fell to under
+1. The figures before are from the CI run of 703c1db (`runs/ci.md`, run 12), which the README's
+results table and run-time table quote.
 
 ## Rows
 
@@ -68,7 +68,8 @@ overshoot of 25.85% against 26.39% (difference 6.79%), cal_code 16 and the start
 they locked in bands 9, 11 and 7 at 0.8734, 0.7648 and 0.9450 V (12.730, 12.873 and 12.455 us), with
 the worst margin 52.93 deg at the nominal point (57.18 deg without the lag), an overshoot of 22.92%
 against 25.16% (difference 7.22%), cal_code 15 with cal_fail 0 and the start-up 161.9 ns. At ff the
-fitted I/Q error at code 15 reads 0.358 deg against -0.034 deg at code 16, as the code was before.
+calibration's code 15 leaves a fitted I/Q error of 0.358 deg, where code 16 would leave -0.034 deg.
+The CI run of 703c1db chose code 15 at ff too.
 
 The phase step at the +2% point overshoots 22.12% in the model against 23.66% from the loop gain,
 with a largest difference of 6.91% of the step (12.1 s). The nominal run calibrates to code 16 with
