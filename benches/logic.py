@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 """Logic bench: the Icarus reset test and unit benches, then pll_ctrl through d_cosim around the
-fitted model."""
+model at its design values."""
 
 import os
 import re
@@ -21,6 +21,7 @@ sys.path.insert(0, str(HERE))
 from parts import workers  # noqa: E402
 
 DECK = HERE / "model_closed.sp"
+DESIGN = ROOT / "model" / "design.spice"
 LIBRARY = ROOT / "build" / "cosim" / "pll_ctrl.so"
 RTL = ROOT / "rtl"
 RESET_BENCH = RTL / "tb" / "pll_ctrl_reset_tb.sv"
@@ -89,14 +90,15 @@ CAL_FAIL_EXTRA = 12.0
 DET_OFFSET = 2.0
 FORCED_CODE = 5
 
+# A case with an event pauses where that output rises (after event_after), runs on this long and
+# ends; tstop bounds a case whose event never comes
+RUN_ON = 1e-6
+
 # Stimulus edges and register write timing
 EDGE = 100e-12
 WRITE_SETUP = 10e-9
 WRITE_PULSE = 20e-9
 RESET_AT = 100e-9
-
-FAILED_RUN = re.compile(r"^\s*error\b|\berror:|doanalyses:|simulation\(s\) aborted|timestep too small|"
-                        r"no such vector|fatal|failed to load|cannot open shared", re.IGNORECASE | re.MULTILINE)
 
 
 class BenchError(Exception):
@@ -491,6 +493,8 @@ class Case:
     iq_extra: float = 0.0
     det_extra: float = 0.0
     startup: float = None
+    event: str = None
+    event_after: float = 0.0
     checks: list = field(default_factory=list)
 
     @property
@@ -527,11 +531,40 @@ def case_text(case, params):
     return "\n".join(lines) + "\n"
 
 
+def design_values(path=DESIGN):
+    """The model's design values, {name: value}, from the .param lines of path; any other line that
+    is not a comment or blank fails."""
+    path = Path(path)
+    if not path.is_file():
+        raise BenchError(f"no design values at {path}")
+    values = {}
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        if not line.strip() or line.startswith("*"):
+            continue
+        words = line.split()
+        if words[0].lower() != ".param" or len(words) < 2:
+            raise BenchError(f"{path}:{number}: not a .param line: {line!r}")
+        for word in words[1:]:
+            name, _, text = word.partition("=")
+            try:
+                value = float(text)
+            except ValueError:
+                raise BenchError(f"{path}:{number}: {word!r} is not a name and a number") from None
+            if not name or name in values or not np.isfinite(value):
+                raise BenchError(f"{path}:{number}: {word!r} repeats a name or is not finite")
+            values[name] = value
+    return values
+
+
 def simulate_case(folder, case, params, vdd):
     """Write the case's decks and run ngspice in its own folder, returning the folder."""
+    import model
+
     work = Path(folder) / case.name
     work.mkdir(parents=True, exist_ok=True)
-    shutil.copy(Path(folder) / "fit.spice", work / "fit.spice")
+    for old in work.glob("*.txt"):
+        old.unlink()
+    shutil.copy(DESIGN, work / "values.spice")
     (work / "case.spice").write_text(case_text(case, params))
     stimulus = Stimulus(vdd)
     for write in case.stimulus_writes:
@@ -542,21 +575,27 @@ def simulate_case(folder, case, params, vdd):
         stimulus.reset(*reset)
     (work / "stimulus.spice").write_text(stimulus.text())
 
-    log = work / "closed.log"
-    with open(log, "w") as handle:
-        result = subprocess.run(["ngspice", "-b", str(DECK)], cwd=work, stdout=handle,
-                                stderr=subprocess.STDOUT)
-    text = log.read_text(errors="replace")
-    if result.returncode != 0 or FAILED_RUN.search(text):
-        raise BenchError(f"{case.name}: ngspice failed (exit {result.returncode}), see {log}")
+    pauses, run_on = [], None
+    if case.event is not None:
+        if case.event_after > 0:
+            pauses.append(f"v(clock) > {case.event_after:.12e}")
+        pauses.append(f"v({case.event}) > {vdd / 2:.6g}")
+        run_on = RUN_ON
+    (work / "control.spice").write_text(model.control(vdd, case.tstop, pauses, run_on))
+    try:
+        model.run_deck(work, DECK.name)
+    except ValueError as error:
+        raise BenchError(f"{case.name}: {error}") from None
     return work
 
 
 def case_waves(work):
-    waves = read_closed(work / "closed.txt")
-
-    # ref and fb at every time point, where their rising edges are resolved to about 1 ps
+    # ref and fb at every time point, where their rising edges are resolved to about 1 ps; closed.txt
+    # is linearized up to the tran's stop time, so its rows past the last point are not the run's
     edges = read_closed(work / "edges.txt")
+    waves = read_closed(work / "closed.txt")
+    kept = signal(waves, "time") <= signal(edges, "time")[-1] * (1 + 1e-12)
+    waves = {name: values[kept] for name, values in waves.items()}
     waves["edges_time"] = signal(edges, "time")
     waves["edges_ref"] = signal(edges, "ref")
     waves["edges_fb"] = signal(edges, "fb")
@@ -810,7 +849,7 @@ def cold_start_case(name, ppm, tstop=25e-6):
         judge.frozen_in_run()
         judge.report_release()
         judge.status_readback()
-    return Case(name, tstop, ref_ppm=ppm, checks=[checks])
+    return Case(name, tstop, ref_ppm=ppm, event="cal_done", checks=[checks])
 
 
 def acquire_phase_case(params, quarter):
@@ -921,7 +960,7 @@ def bias_startup_case(params):
         judge.search(search_bands(judge.params, judge.case.fref))
         judge.lock_within(LOCK_TIME_MAX)
         judge.true_lock()
-    return Case("bias_startup", 21e-6, startup=STARTUP_REQUIRED, checks=[checks])
+    return Case("bias_startup", 21e-6, startup=STARTUP_REQUIRED, event="locked", checks=[checks])
 
 
 def relock_case(name, params, event, resume, **reference):
@@ -954,7 +993,8 @@ def relock_case(name, params, event, resume, **reference):
             allowed = search_bands(judge.params, judge.case.fref)
             judge.check("relock_band", chosen in allowed, f"band {chosen}, expected one of {sorted(allowed)}")
         judge.true_lock()
-    return Case(name, resume + 20e-6, stimulus_writes=writes, checks=[checks], **reference)
+    return Case(name, resume + 20e-6, stimulus_writes=writes, event="locked", event_after=resume + 1e-6,
+                checks=[checks], **reference)
 
 
 def slip_case(name, params, shortfall, relock):
@@ -1165,8 +1205,9 @@ def main():
     unit_checks, unit_failures, unit_errors = unit_benches(folder)
     broken += unit_errors
 
-    import fit
-    params = fit.fit(folder, vdd, "all")
+    params = design_values()
+    if abs(params.get("fit_vdd", 0.0) - vdd) > 1e-6:
+        raise BenchError(f"the design values are for {params.get('fit_vdd')} V, the bench runs at {vdd} V")
     if not LIBRARY.is_file():
         raise BenchError(f"no d_cosim library {LIBRARY}: run make cosim")
 

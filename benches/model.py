@@ -15,7 +15,7 @@ HERE = Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE))
 
 import loopgain  # noqa: E402
-from parts import run_parts  # noqa: E402
+from parts import children_cpu, run_parts  # noqa: E402
 from measure import LOCK_CYCLES, LOCK_PP_LIMIT, crossings, lock_figures, read_wrdata  # noqa: E402
 
 ROOT = HERE.parent
@@ -29,9 +29,14 @@ REF_ENDS_PPM = dict(REF_ENDS)
 DIVIDER = 32
 TRIM_MID = 16
 
-# Cold start: reset released at RST_AT. The nominal run goes on through calibration; the runs at
-# the reference's ends stop soon after the 20 us that lock may take.
+# Cold start: reset released at RST_AT. Each run pauses where its event rises, cal_done in the
+# nominal run and locked at the reference's ends, and ends a number of reference cycles later. After
+# cal_done that is enough to judge the lock over LOCK_CYCLES and to read the code. Just after locked
+# rises the phase error can still step by a few ps (a 4 ps step 0.27 us after the flag at -2%, tt),
+# so the lock is judged 1 us after the flag. A run whose event never comes ends at its stop time,
+# soon after the 20 us that lock may take.
 RST_AT = 20e-9
+COLD_EVENTS = {"nominal": ("cal_done", LOCK_CYCLES + 10), "low": ("locked", 160), "high": ("locked", 160)}
 NOMINAL_STOP = 24e-6
 END_STOP = 21e-6
 COLD_STEP = 40e-12
@@ -44,9 +49,20 @@ SAMPLE_DELAY = 50e-9
 
 REGISTER_PINS = ["reg_we"] + [f"reg_addr{bit}" for bit in range(3)] + [f"reg_wdata{bit}" for bit in range(8)]
 
-# An ngspice run that printed any of these failed, whatever its exit code
+# An ngspice run that printed any of these failed, whatever its exit code. A pause that the bench
+# asked for prints its own doAnalyses line, which is no failure.
 FAILED_RUN = re.compile(r"^\s*error\b|\berror:|doanalyses:|simulation\(s\) aborted|timestep too small|"
-                        r"no such vector|fatal|cannot open", re.IGNORECASE | re.MULTILINE)
+                        r"no such vector|fatal|cannot open|failed to load", re.IGNORECASE | re.MULTILINE)
+PAUSED = re.compile(r"^doAnalyses: pause requested\s*$", re.MULTILINE)
+
+# Vectors of the closed deck's records: ref and fb at every time point, where their rising edges
+# fall on 1 ps steps, and every signal on the tstep grid
+EDGE_VECTORS = ["v(ref)", "v(fb)"]
+CLOSED_VECTORS = ["v(ref)", "v(fb)", "v(vctrl)", "v(phase_ok)", "v(vc_low)", "v(vc_high)", "v(rst_n)", "v(clk_cfg)",
+                  "v(band0)", "v(band1)", "v(band2)", "v(band3)", "v(trim0)", "v(trim1)", "v(trim2)", "v(trim3)",
+                  "v(trim4)", "v(en_bias)", "v(en_vco)", "v(en_div)", "v(en_cp)", "v(clamp)", "v(en_det)",
+                  "v(det_chop)", "v(cmp_clk)", "v(cmp_az)", "v(cmp_out)", "v(locked)", "v(lol)", "v(cal_done)",
+                  "v(cal_fail)", "v(state0)", "v(state1)", "v(state2)"] + [f"v(rdata{bit})" for bit in range(8)]
 
 
 def fail(reason):
@@ -73,43 +89,107 @@ def stimulus(vdd, rst_at=RST_AT):
     return "\n".join(lines) + "\n"
 
 
-def simulate(folder, deck, name, case, stimulus_text=None):
-    """Runs one deck in folder/name with the corner's fit.spice, case.spice and stimulus.spice; returns
-    the run folder and the ngspice CPU seconds."""
-    fit_file = folder / "fit.spice"
-    if not fit_file.is_file():
-        fail(f"no fit at {fit_file}")
+def prepare(folder, name, case, stimulus_text=None, values=None, copy_as="fit.spice"):
+    """The run folder folder/name with the model's values (the corner's fit.spice unless given) as
+    copy_as, case.spice and stimulus.spice."""
+    folder = Path(folder)
+    values = Path(values) if values is not None else folder / "fit.spice"
+    if not values.is_file():
+        fail(f"no model values at {values}")
     for path in OSDI + ([LIBRARY] if stimulus_text is not None else []):
         if not path.is_file():
             fail(f"{path} is missing (make osdi cosim)")
     where = folder / name
     where.mkdir(parents=True, exist_ok=True)
-    shutil.copyfile(fit_file, where / "fit.spice")
+    shutil.copyfile(values, where / copy_as)
     (where / "case.spice").write_text(f"* {name}\n" + param_lines(case))
     if stimulus_text is not None:
         (where / "stimulus.spice").write_text(stimulus_text)
     for output in where.glob("*.txt"):
         output.unlink()
+    return where
 
+
+def log_failure(text):
+    """The first line of an ngspice log that marks a failed run, or None."""
+    failed = FAILED_RUN.search(PAUSED.sub("", text))
+    return failed.group(0) if failed else None
+
+
+def run_deck(where, deck):
+    """Runs a deck of benches/ in batch in its run folder; returns the folder and the ngspice CPU
+    seconds."""
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     with open(where / "ngspice.log", "w") as log:
         done = subprocess.run(["ngspice", "-b", str(HERE / deck)], cwd=where, stdout=log, stderr=subprocess.STDOUT)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
 
-    text = (where / "ngspice.log").read_text(errors="replace")
-    failed = FAILED_RUN.search(text)
+    failed = log_failure((where / "ngspice.log").read_text(errors="replace"))
     if done.returncode or failed:
-        line = failed.group(0) if failed else f"exit {done.returncode}"
-        fail(f"ngspice failed in {name}: {line!r}; see {where / 'ngspice.log'}")
+        fail(f"ngspice failed in {where.name}: {failed or f'exit {done.returncode}'!r}; see {where / 'ngspice.log'}")
     return where, cpu
 
 
-def closed_run(folder, vdd, name, case, stimulus_text):
-    """The closed loop with the logic (benches/model_closed.sp): returns (closed waves, edge waves, CPU s)."""
+def simulate(folder, deck, name, case, stimulus_text=None):
+    """Runs one deck in folder/name (prepare); returns the run folder and the ngspice CPU seconds."""
+    return run_deck(prepare(folder, name, case, stimulus_text), deck)
+
+
+def control(vdd, tstop, pauses=(), run_on=None):
+    """control.spice of a closed run: the transient up to each of pauses in turn (ngspice stop
+    conditions), then on for run_on seconds, and the records of it. A run that reaches tstop first
+    is not resumed, since ngspice would start it again."""
+    lines = ["* run control", ".control"]
+    pauses = list(pauses)
+    if pauses:
+        lines.append(f"stop when {pauses[0]}")
+    lines.append("run")
+    steps = [("delete all", f"stop when {pause}") for pause in pauses[1:]]
+    if run_on is not None:
+        steps.append((f"let run_on = time[length(time)-1] + {run_on:.12e}", "delete all",
+                      "stop when v(clock) > $&run_on"))
+    for step in steps:
+        lines.append(f"if time[length(time)-1] < {tstop * (1 - 1e-9):.12e}")
+        lines += [f"  {command}" for command in step] + ["  resume", "end"]
+    lines += [f"wrdata edges.txt {' '.join(EDGE_VECTORS)}",
+              "linearize",
+              f"wrdata closed.txt {' '.join(CLOSED_VECTORS)}",
+              ".endc"]
+    return "\n".join(lines) + "\n"
+
+
+def records(where):
+    """(closed waves, edge waves) of a closed run's folder. closed.txt is linearized up to the tran's
+    stop time, so its rows past the last point of a paused run are dropped."""
+    edges = read_wrdata(Path(where) / "edges.txt")
+    closed = read_wrdata(Path(where) / "closed.txt")
+    kept = closed["time"] <= edges["time"][-1] * (1 + 1e-12)
+    return {key: values[kept] for key, values in closed.items()}, edges
+
+
+def closed_run(folder, vdd, name, case, stimulus_text, pauses=(), run_on=None, values=None):
+    """The closed loop with the logic (benches/model_closed.sp) on the model's values (the corner's
+    fit unless given), run as control() has it: returns (closed waves, edge waves, CPU s)."""
     case = {"pll_ctrl_library": str(LIBRARY), **case}
-    where, cpu = simulate(folder, "model_closed.sp", name, case, stimulus_text)
-    return read_wrdata(where / "closed.txt"), read_wrdata(where / "edges.txt"), cpu
+    where = prepare(folder, name, case, stimulus_text, values, "values.spice")
+    (where / "control.spice").write_text(control(vdd, case["tstop"], pauses, run_on))
+    where, cpu = run_deck(where, "model_closed.sp")
+    return (*records(where), cpu)
+
+
+class Unsettled(ValueError):
+    """A cold start whose phase error is still settling at the end of its record."""
+
+
+def cold_run(folder, vdd, name, case, stimulus_text, event, cycles):
+    """A cold start that pauses where `event` rises and runs on `cycles` reference cycles: returns
+    (closed waves, edge waves, figures, CPU s). A run whose event never comes ends at tstop and fails
+    its figures."""
+    period = 1 / (case["ref_freq"] * (1 + 1e-6 * case["ref_ppm"]))
+    waves, edges, cpu = closed_run(folder, vdd, name, case, stimulus_text, [f"v({event}) > {vdd / 2:.6g}"],
+                                   cycles * period)
+    return waves, edges, cold_start_figures(waves, edges, vdd), cpu
 
 
 # Reading the closed runs
@@ -139,7 +219,8 @@ def phase_settled(ref_edges, errors, tolerance):
     if len(outside) == 0:
         return float(ref_edges[0])
     if outside[-1] >= len(errors) - LOCK_CYCLES:
-        fail(f"phase error not within {tolerance * 1e12:.0f} ps of its final value over the last {LOCK_CYCLES} cycles")
+        raise Unsettled(f"model: phase error not within {tolerance * 1e12:.0f} ps of its final value over the "
+                        f"last {LOCK_CYCLES} cycles")
     return float(ref_edges[outside[-1] + 1])
 
 
@@ -271,9 +352,8 @@ def bench(folder, vdd, params):
     for name, ppm in REF_ENDS:
         stop = NOMINAL_STOP if name == "nominal" else END_STOP
         case = {"ref_freq": REF_FREQ, "ref_ppm": ppm, "rst_at": RST_AT, "tstop": stop, "max_step": COLD_STEP}
-        cold[name] = (closed_run, (folder, vdd, f"cold_{name}", case, stimulus(vdd)))
-    for name, ((waves, edges, cpu[name]), _) in run_parts(cold).items():
-        figures = cold_start_figures(waves, edges, vdd)
+        cold[name] = (cold_run, (folder, vdd, f"cold_{name}", case, stimulus(vdd), *COLD_EVENTS[name]))
+    for name, ((waves, edges, figures, cpu[name]), _) in run_parts(cold).items():
         runs[name] = figures
         if name == "nominal":
             nominal = waves
@@ -283,6 +363,7 @@ def bench(folder, vdd, params):
         print(f"band_{name} = {figures['band']}")
         print(f"vctrl_v_{name} = {figures['vctrl']:.4f}")
         print(f"phase_error_ps_{name} = {figures['phase_error_s'] * 1e12:.2f}")
+        print(f"run_us_{name} = {waves['time'][-1] * 1e6:.3f}")
         print(f"cpu_s_{name} = {cpu[name]:.1f}")
     slowest, lock_time = worst_lock_time(runs)
     print(f"lock_time_us = {lock_time * 1e6:.3f}")
@@ -319,3 +400,6 @@ def bench(folder, vdd, params):
     print(f"cal_error_deg = {iq_error(params, calibration['cal_code']):.3f}")
     print(f"iq_error_untrimmed_deg = {iq_error(params, TRIM_MID):.3f}")
     print(f"model_cpu_s = {sum(cpu.values()):.1f}")
+
+    # Whole bench, fit included
+    print(f"cpu_s = {children_cpu():.1f}")
