@@ -11,8 +11,8 @@ sys.path.insert(0, str(HERE))
 
 from measure import read_wrdata  # noqa: E402
 from parts import children_cpu  # noqa: E402
-from vco import (CTAP_CREEP, STEP, Paused, Record, band_levels, centre_tap_error, ctap_creep, env,  # noqa: E402
-                 pause_at, peaks, resume_commands, span_commands, window, write_setup)
+from vco import (CTAP_CREEP, SWING_STEP, Paused, Record, band_levels, centre_tap_error, ctap_creep,  # noqa: E402
+                 env, pause_at, peaks, resume_commands, span_commands, window, write_setup)
 
 DECK = HERE / "amp_step.sp"
 
@@ -110,7 +110,7 @@ def step_control(vdd, control):
               "set wr_vecnames",
               f"save {' '.join(VECTORS)} v(clock)",
               pause_at(FLOOR),
-              f"tran {STEP:g} {ceiling:.12e} 0 {STEP:g}",
+              f"tran {SWING_STEP:g} {ceiling:.12e} 0 {SWING_STEP:g}",
               ".endc"]
     return "\n".join(lines) + "\n", ceiling
 

@@ -8,24 +8,65 @@ from pathlib import Path
 HERE = Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE))
 
-from measure import netlist_devices, read_wrdata, terminal_stress  # noqa: E402
+import numpy as np  # noqa: E402
+
+from measure import column, netlist_devices, read_wrdata  # noqa: E402
 from parts import children_cpu, workers  # noqa: E402
-from vco import VCO, band_levels, enable_run, env, pause_at, swing_judge, window, write_setup  # noqa: E402
+from vco import (SWING_FLOOR, SWING_PAUSE, VCO, band_levels, enable_run, env, pause_at, peaks, swing_judge,  # noqa: E402
+                 window, write_setup)
 
 DECK = HERE / "stress.sp"
-STEP = 4e-12
+
+# No frequency is read here, so the step is 25 points a cycle at 5 GHz, not the tuning runs' 50. The
+# crests between samples are read off a parabola (crest_stress).
+STEP = 8e-12
 
 # A case runs from enable until the tank's swing has settled and held, judged by the start-up cases'
-# rule every 5 ns from 100 ns on, and 200 ns at most. The stress figure is read from the whole record,
-# and on this grid most cases end 5 to 15 ns sooner than on the start-up cases' 20 ns. A 2 ns grid can
-# stop a case on the swing's dip after its first overshoot, while the swing still rises.
+# rule (swing_judge) on their grid, and 200 ns at most. The stress figure is read from the whole record.
 RUN = 200e-9
-FLOOR = 100e-9
-PAUSE = 5e-9
 
 # the deck's instances whose devices are judged; the coil is a model, not a device
 DUT = ["xvco tap_p tap_n vctrl band0 band1 band2 band3 ib_vco en vdd 0 vco q=12",
        "xdiv tap_p tap_n i_p i_n q_p q_n ib_div en vdd 0 div2_iq"]
+
+
+def crest_stress(waves, devices):
+    """Largest voltage across any two terminals of any device: (volts, device, (terminal, terminal)).
+    Each device's spread is read at its crests, each the vertex of the parabola through the samples
+    about it, and at the record's ends."""
+    if not devices:
+        raise ValueError("no devices to check for terminal stress")
+    t = np.asarray(column(waves, "time"), dtype=float)
+
+    def trace(node):
+        if node == "0":
+            return np.zeros(len(t))
+        values = np.asarray(column(waves, node), dtype=float)
+        if len(values) != len(t):
+            raise ValueError(f"column {node} has {len(values)} points, time has {len(t)}")
+        return values
+
+    worst = (-1.0, None, None)
+    for path, nodes in devices:
+        if len(nodes) < 2:
+            raise ValueError(f"device {path} has fewer than two terminals")
+        stack = np.array([trace(node) for node in nodes])
+        spread = stack.max(axis=0) - stack.min(axis=0)
+        if not np.isfinite(spread).all():
+            raise ValueError(f"device {path} has a terminal voltage that is not finite")
+        moment = int(np.argmax(spread))
+        value = float(spread[moment])
+        at, heights = peaks(t, spread)
+        if len(heights) and heights.max() > value:
+            crest = int(np.argmax(heights))
+            value = float(heights[crest])
+            moment = int(np.argmin(np.abs(t - at[crest])))
+        if value > worst[0]:
+            high = int(np.argmax(stack[:, moment]))
+            low = int(np.argmin(stack[:, moment]))
+            first, second = sorted((high, low))
+            worst = (value, path, (nodes[first], nodes[second]))
+    return worst
 
 
 def main():
@@ -56,11 +97,11 @@ def main():
                  f"set stress_nodes = ( {' '.join(nodes)} )",
                  f"set case_step = {STEP:g}",
                  f"set case_stop = {RUN:.12e}",
-                 pause_at(FLOOR),
+                 pause_at(SWING_FLOOR),
                  ".endc"]
         (where / "case.spice").write_text("\n".join(lines) + "\n")
         (where / f"{names[index]}.txt").unlink(missing_ok=True)
-        enable_run(where, DECK, "stress", ["v(tap_p)", "v(tap_n)"], swing_judge, FLOOR, PAUSE, RUN,
+        enable_run(where, DECK, "stress", ["v(tap_p)", "v(tap_n)"], swing_judge, SWING_FLOOR, SWING_PAUSE, RUN,
                    f"wrdata {names[index]}.txt $stress_nodes\n")
         return read_wrdata(where / f"{names[index]}.txt")
 
@@ -69,10 +110,10 @@ def main():
 
     worst = (-1.0, None, None)
     for name, waves in zip(names, records):
-        if waves["time"][-1] < 0.99 * FLOOR:
+        if waves["time"][-1] < 0.99 * SWING_FLOOR:
             raise ValueError(f"{name} stops at {waves['time'][-1]:.3g} s")
         print(f"stress: {name} ran {waves['time'][-1] * 1e9:.0f} ns", file=sys.stderr)
-        found = terminal_stress(waves, devices)
+        found = crest_stress(waves, devices)
         if found[0] > worst[0]:
             worst = found
     print(f"stress: worst {worst[1]} across {worst[2][0]} and {worst[2][1]}", file=sys.stderr)

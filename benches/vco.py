@@ -34,6 +34,8 @@ Q_NOMINAL = 11
 Q_STARTUP = 10
 
 STEP = 4e-12
+# Runs that read no frequency, only swings and slow nodes, take 25 points a cycle
+SWING_STEP = 8e-12
 KICK = 20e-3
 MIN_AMPLITUDE = 0.1
 MIN_EDGES = 10
@@ -78,10 +80,11 @@ CREEP_LIMIT = DRIFT_LIMIT / 4
 STARTUP_EDGE = 1e-9
 STARTUP_WINDOW = 10
 
-# Tank start-up cases of the benches, judged on the swing, from 100 ns on every 20 ns up to 400 ns
+# Tank start-up cases of the benches, judged on the swing every 5 ns up to 400 ns. The kicks last
+# 40 ns and the rule needs the swing held for 40 ns, so it cannot hold before 80 ns.
 SWING_STOP = 400e-9
-SWING_FLOOR = 100e-9
-SWING_PAUSE = 20e-9
+SWING_FLOOR = 80e-9
+SWING_PAUSE = 5e-9
 SWING_BLOCK = 1e-9
 SWING_TOLERANCE = 0.1
 SWING_FINAL_SPAN = 20e-9
@@ -572,42 +575,64 @@ def stepped_runs(sequence):
     return runs
 
 
-def measure_bands(folder, vdd, bands, controls, q=Q_NOMINAL, hold=(), presets=None):
-    """Frequency (Hz), early-late drift (Hz), swing (V) and the dwell's extensions of every band at
-    every control, in stepped runs through the bands in the order given (stepped_runs). Band NN's
-    judged span at control K is left in folder/bNN_cK.txt. Without presets, a start-up from enable
-    in folder/preset gives them first."""
+def measure_plan(folder, vdd, plan, q=Q_NOMINAL, hold=(), presets=None, prefix=""):
+    """Stepped runs of a plan of (control index, control, bands), each entry's bands in the order given
+    and cut as stepped_runs cuts them: {(band, control index): (early and late frequency, swing,
+    extensions)}. Band NN's judged span at control K is left in folder/bNN_cK.txt, and the runs of
+    control K in folder/{prefix}cK_rN."""
     folder = Path(folder)
-    bands, controls = list(bands), list(controls)
-    if len(set(bands)) != len(bands):
-        raise ValueError(f"bands {bands} repeat")
-    for band in bands:
-        band_levels(band, 1.0)
+    jobs = []
+    for index, control, bands in plan:
+        bands = list(bands)
+        if len(set(bands)) != len(bands):
+            raise ValueError(f"bands {bands} repeat")
+        for band in bands:
+            band_levels(band, 1.0)
+        parts = sum(1 for job in jobs if job[0] == index)
+        jobs += [(index, control, parts + part, sequence) for part, sequence in enumerate(stepped_runs(bands))]
     if presets is None:
         presets, _ = enable_presets(folder / "preset", vdd)
-    jobs = [(index, part, sequence) for index in range(len(controls))
-            for part, sequence in enumerate(stepped_runs(bands))]
 
     def run(job):
-        index, part, sequence = job
+        index, control, part, sequence = job
         files = {band: f"../b{band:02d}_c{index}.txt" for band in sequence}
-        return index, step_bands(folder / f"c{index}_r{part}", vdd, controls[index], sequence, files, q, hold,
+        return index, step_bands(folder / f"{prefix}c{index}_r{part}", vdd, control, sequence, files, q, hold,
                                  presets)
 
     with ThreadPoolExecutor(max_workers=workers(len(jobs))) as pool:
         results = list(pool.map(run, jobs))
-
-    freq = np.zeros((len(bands), len(controls)))
-    drift = np.zeros_like(freq)
-    swing = np.zeros_like(freq)
-    extensions = np.zeros(freq.shape, dtype=int)
+    measured = {}
     for index, result in results:
-        for band, (f_early, f_late, amplitude, tries) in result.items():
-            row = bands.index(band)
-            freq[row, index] = f_late
-            drift[row, index] = f_late - f_early
-            swing[row, index] = amplitude
-            extensions[row, index] = tries
+        for band, values in result.items():
+            if (band, index) in measured:
+                raise ValueError(f"band {band} is measured twice at control {index}")
+            measured[band, index] = values
+    return measured
+
+
+def measure_bands(folder, vdd, bands, controls, q=Q_NOMINAL, hold=(), presets=None):
+    """Frequency (Hz), early-late drift (Hz), swing (V) and the dwell's extensions of every band at
+    every control, in stepped runs through the bands in the order given (measure_plan). Without
+    presets, a start-up from enable in folder/preset gives them first."""
+    bands, controls = list(bands), list(controls)
+    plan = [(index, control, bands) for index, control in enumerate(controls)]
+    measured = measure_plan(folder, vdd, plan, q, hold, presets)
+    return plan_arrays(measured, bands, len(controls))
+
+
+def plan_arrays(measured, bands, count):
+    """measure_plan's results as arrays of frequency, drift, swing and extensions, rows in the order
+    of bands and a column for each of count controls; a point not measured reads NaN (0 extensions)."""
+    freq = np.full((len(bands), count), np.nan)
+    drift = np.full_like(freq, np.nan)
+    swing = np.full_like(freq, np.nan)
+    extensions = np.zeros(freq.shape, dtype=int)
+    for (band, index), (f_early, f_late, amplitude, tries) in measured.items():
+        row = bands.index(band)
+        freq[row, index] = f_late
+        drift[row, index] = f_late - f_early
+        swing[row, index] = amplitude
+        extensions[row, index] = tries
     return freq, drift, swing, extensions
 
 
@@ -702,7 +727,7 @@ STARTUP_VECTORS = ["v(tap_p)", "v(tap_n)", "v(xvco.ctap)", "v(ib_vco)"]
 
 
 def startup_run(folder, vdd, band, control, q, judge, floor, pause, ceiling, name="startup",
-                vectors=STARTUP_VECTORS, keep=True):
+                vectors=STARTUP_VECTORS, keep=True, step=STEP):
     """Start-up deck from enable at one band and control until judge holds: (waves, value). With
     keep, the whole record is left in startup.txt."""
     folder = Path(folder)
@@ -713,7 +738,7 @@ def startup_run(folder, vdd, band, control, q, judge, floor, pause, ceiling, nam
     lines = [".param " + " ".join(f"band{bit}={levels[bit]:g}" for bit in range(4))
              + f" control={control:.5f} qcoil={q:g}",
              ".control",
-             f"set startup_step = {STEP:g}",
+             f"set startup_step = {step:g}",
              f"set startup_stop = {ceiling:.12e}",
              f"set startup_vectors = ( {' '.join(vectors)} )"]
     if floor < ceiling:
@@ -842,10 +867,10 @@ def swing_judge(waves, last):
     return (seconds, final) if seconds is not None or last else None
 
 
-def startup_case(folder, vdd, band, control, q, stop=SWING_STOP):
+def startup_case(folder, vdd, band, control, q, stop=SWING_STOP, step=SWING_STEP):
     """Tank start from enable at one band and control: (ok, seconds, final swing)."""
     _, (seconds, final) = startup_run(folder, vdd, band, control, q, swing_judge, SWING_FLOOR, SWING_PAUSE, stop,
-                                      f"startup_b{band:02d}")
+                                      f"startup_b{band:02d}", step=step)
     if seconds is None:
         return 0, float("nan"), final
     return 1, seconds, final
@@ -926,14 +951,16 @@ def settled_state(folder, vdd, band=STARTUP_BAND, control=None, q=Q_NOMINAL, nod
     return waves
 
 
-def state_figures(waves, label):
+def state_figures(waves, label, frequency=True):
     """Presets of the slow nodes from the settled end of a start-up record, and its figures: centre
-    tap, its target and error, frequency and swing at the end, and the run's length."""
+    tap, its target and error, swing at the end, the run's length and, with frequency, the frequency
+    at the end. A run on SWING_STEP reads its frequency too low, so it gives none."""
     ctap, target, error = centre_tap_error(waves)
-    _, frequency, _ = early_late(end_span(waves, SWING_FINAL_SPAN), label)
-    figures = {"ctap_v": ctap, "ctap_target_v": target, "ctap_error_mv": 1e3 * error,
-               "state_mhz": frequency / 1e6, "state_swing_v": final_swing(waves),
-               "state_ns": float(waves["time"][-1]) * 1e9}
+    _, late, _ = early_late(end_span(waves, SWING_FINAL_SPAN), label)
+    figures = {"ctap_v": ctap, "ctap_target_v": target, "ctap_error_mv": 1e3 * error}
+    if frequency:
+        figures["state_mhz"] = late / 1e6
+    figures.update({"state_swing_v": final_swing(waves), "state_ns": float(waves["time"][-1]) * 1e9})
     return end_state(waves), figures
 
 
@@ -944,14 +971,14 @@ def enable_presets(folder, vdd, band=STARTUP_BAND, control=None, q=Q_NOMINAL):
     return state_figures(waves, f"band {band} from enable")
 
 
-def startup_state(folder, vdd, band, control, q):
+def startup_state(folder, vdd, band, control, q, step=STEP):
     """Tank start from enable at one band and control, as startup_case, that runs on until the centre
     tap holds too: (ok, seconds, final swing, presets, figures), the presets and figures those of
     state_figures. A tank that starts but whose centre tap does not hold by the ceiling fails."""
     vectors = STATE_VECTORS + [node for node in PRESETS.values() if node not in STATE_VECTORS]
     waves, (seconds, final) = startup_run(folder, vdd, band, control, q, state_judge, SWING_FLOOR,
                                           SWING_PAUSE, STATE_CEILING, f"startup_b{band:02d}", vectors=vectors,
-                                          keep=False)
+                                          keep=False, step=step)
     if seconds is None:
         seconds, final = swing_start(waves)
         if seconds is None:
@@ -959,7 +986,7 @@ def startup_state(folder, vdd, band, control, q):
         raise ValueError(f"band {band} at {control:.3f} V from enable: the centre tap still moves "
                          f"{1e3 * ctap_creep(waves):+.2f} mV in {CTAP_WINDOW * 1e9:.0f} ns at "
                          f"{STATE_CEILING * 1e9:.0f} ns")
-    presets, figures = state_figures(waves, f"band {band} from enable")
+    presets, figures = state_figures(waves, f"band {band} from enable", frequency=step <= STEP)
     return 1, seconds, final, presets, figures
 
 
@@ -983,45 +1010,101 @@ def table_ctap_offset(folder, files, ctap):
 
 # bench
 
+def lock_bands(low, top):
+    """Bands whose span between the window ends reaches into 4.90 to 5.10 GHz."""
+    return (top >= TARGET_LOW) & (low <= TARGET_HIGH)
+
+
 def tuning_figures(freq, controls, swing):
+    """Range, overlap, gain and reach of a table of bands (rows) at the six controls. Every band needs
+    both window ends; an inner point may be NaN, and the figures that read it take the bands that
+    have it."""
     low, above_low, below, above, below_top, top = (freq[:, i] for i in range(6))
+    if not np.isfinite(low).all() or not np.isfinite(top).all():
+        raise ValueError("a band lacks a window end")
     step = controls[1] - controls[0]
     centre_f = 0.5 * (below + above)
     kvco = (above - below) / (controls[3] - controls[2])
     kvco_low = (above_low - low) / step
     kvco_top = (top - below_top) / (controls[5] - controls[4])
     overlap = top[1:] - low[:-1]
-    lock = (top >= TARGET_LOW) & (low <= TARGET_HIGH)
+    lock = lock_bands(low, top)
     if not lock.any():
         raise ValueError("no band reaches the 4.90 to 5.10 GHz span")
+    if not np.isfinite(centre_f[lock]).all():
+        raise ValueError("a band that reaches 4.90 to 5.10 GHz lacks its centre points")
+    steps = centre_f[:-1] - centre_f[1:]
+    for name, values in (("centre gain", kvco), ("gain at the bottom", kvco_low), ("gain at the top", kvco_top)):
+        if not np.isfinite(values).any():
+            raise ValueError(f"no band has its {name}")
 
     figures = {
-        "fmin_ghz": freq.min() / 1e9,
-        "fmax_ghz": freq.max() / 1e9,
+        "fmin_ghz": np.nanmin(freq) / 1e9,
+        "fmax_ghz": np.nanmax(freq) / 1e9,
         "fmin_band": int(np.argmin(low)),
         "overlap_min_mhz": overlap.min() / 1e6,
-        "reach_up_mhz": (top - centre_f).min() / 1e6,
-        "reach_down_mhz": (centre_f - low).min() / 1e6,
+        "reach_up_mhz": np.nanmin(top - centre_f) / 1e6,
+        "reach_down_mhz": np.nanmin(centre_f - low) / 1e6,
         "reach_up_lock_mhz": (top - centre_f)[lock].min() / 1e6,
         "reach_down_lock_mhz": (centre_f - low)[lock].min() / 1e6,
-        "kvco_min_mhz_per_v": kvco.min() / 1e6,
-        "kvco_max_mhz_per_v": kvco.max() / 1e6,
-        "kvco_low_min_mhz_per_v": kvco_low.min() / 1e6,
-        "kvco_low_max_mhz_per_v": kvco_low.max() / 1e6,
-        "kvco_top_min_mhz_per_v": kvco_top.min() / 1e6,
-        "kvco_top_max_mhz_per_v": kvco_top.max() / 1e6,
-        "step_max_mhz": (centre_f[:-1] - centre_f[1:]).max() / 1e6,
-        "swing_min_v": swing.min(),
-        "swing_max_v": swing.max(),
+        "kvco_min_mhz_per_v": np.nanmin(kvco) / 1e6,
+        "kvco_max_mhz_per_v": np.nanmax(kvco) / 1e6,
+        "kvco_low_min_mhz_per_v": np.nanmin(kvco_low) / 1e6,
+        "kvco_low_max_mhz_per_v": np.nanmax(kvco_low) / 1e6,
+        "kvco_top_min_mhz_per_v": np.nanmin(kvco_top) / 1e6,
+        "kvco_top_max_mhz_per_v": np.nanmax(kvco_top) / 1e6,
+        "swing_min_v": np.nanmin(swing),
+        "swing_max_v": np.nanmax(swing),
     }
+    if np.isfinite(steps).any():
+        figures["step_max_mhz"] = np.nanmax(steps) / 1e6
     for band in range(len(freq)):
-        figures[f"fcentre_b{band}_ghz"] = centre_f[band] / 1e9
         figures[f"flow_b{band}_ghz"] = low[band] / 1e9
         figures[f"fhigh_b{band}_ghz"] = top[band] / 1e9
-        figures[f"kvco_b{band}_mhz_per_v"] = kvco[band] / 1e6
-        figures[f"kvco_low_b{band}_mhz_per_v"] = kvco_low[band] / 1e6
-        figures[f"kvco_top_b{band}_mhz_per_v"] = kvco_top[band] / 1e6
+        per_band = {f"fcentre_b{band}_ghz": centre_f[band] / 1e9, f"kvco_b{band}_mhz_per_v": kvco[band] / 1e6,
+                    f"kvco_low_b{band}_mhz_per_v": kvco_low[band] / 1e6,
+                    f"kvco_top_b{band}_mhz_per_v": kvco_top[band] / 1e6}
+        figures.update({name: value for name, value in per_band.items() if np.isfinite(value)})
     return figures
+
+
+# The table measures every band at both window ends. Bands 0 and 15, the ends of the range, also get
+# the inner controls, and the bands that reach into 4.90 to 5.10 GHz the centre pair. Band 15 is
+# reached through band 14, so that it follows its neighbour as in the full run; band 14 is then a
+# lead-in, and its span at an inner control is not part of the table.
+EDGE_BANDS = [0, BANDS - 1]
+LEAD_IN = {BANDS - 1: BANDS - 2}
+
+
+def with_lead_ins(bands):
+    return sorted(set(bands) | {LEAD_IN[band] for band in bands if band in LEAD_IN})
+
+
+def table_plan(controls):
+    """The first pass: (control index, control, bands) of every band at both window ends, and of the
+    edge bands at the outer pair of inner controls."""
+    plan = [(0, controls[0], list(range(BANDS))), (5, controls[5], list(range(BANDS)))]
+    plan += [(index, controls[index], with_lead_ins(EDGE_BANDS)) for index in (1, 4)]
+    return plan
+
+
+def lock_plan(controls, measured):
+    """The second pass, from the first pass's window ends: the centre pair in the edge bands and in the
+    bands that reach into 4.90 to 5.10 GHz, and the bands of the table (judged_points)."""
+    low = np.array([measured[band, 0][1] for band in range(BANDS)])
+    top = np.array([measured[band, 5][1] for band in range(BANDS)])
+    lock = [int(band) for band in np.flatnonzero(lock_bands(low, top))]
+    if not lock:
+        raise ValueError("no band reaches the 4.90 to 5.10 GHz span")
+    return [(index, controls[index], with_lead_ins(EDGE_BANDS + lock)) for index in (2, 3)], lock
+
+
+def judged_points(lock):
+    """(band, control index) of every point of the table."""
+    points = {(band, index) for band in range(BANDS) for index in (0, 5)}
+    points |= {(band, index) for band in EDGE_BANDS for index in range(1, 5)}
+    points |= {(band, index) for band in lock for index in (2, 3)}
+    return points
 
 
 def main():
@@ -1045,13 +1128,22 @@ def main():
 
     controls = [low, low + KVCO_STEP, centre - KVCO_STEP / 2, centre + KVCO_STEP / 2,
                 top - KVCO_STEP, top]
-    freq, drift, swing, extensions = measure_bands(folder, vdd, range(BANDS), controls, presets=presets)
+    measured = measure_plan(folder, vdd, table_plan(controls), presets=presets)
+    second, lock = lock_plan(controls, measured)
+    measured.update(measure_plan(folder, vdd, second, presets=presets))
+    points = judged_points(lock)
+    missing = points - set(measured)
+    if missing:
+        raise ValueError(f"the table lacks {len(missing)} points, band {min(missing)[0]} first")
+    measured = {point: values for point, values in measured.items() if point in points}
+    freq, drift, swing, extensions = plan_arrays(measured, list(range(BANDS)), len(controls))
     figures = tuning_figures(freq, controls, swing)
-    figures["drift_max_mhz"] = np.abs(drift).max() / 1e6
+    figures["points"] = len(measured)
+    figures["drift_max_mhz"] = np.nanmax(np.abs(drift)) / 1e6
     figures["dwell_extensions"] = int(extensions.sum())
 
     figures.update(state)
-    spans = [f"b{band:02d}_c{index}.txt" for band in range(BANDS) for index in range(len(controls))]
+    spans = [f"b{band:02d}_c{index}.txt" for band, index in sorted(measured)]
     figures["table_ctap_offset_mv"] = 1e3 * table_ctap_offset(folder, spans, state["ctap_v"])
     for (name, _, _), (ok, seconds, final, *_) in zip(cases, outcomes):
         figures[f"{name}_ok"] = ok

@@ -9,7 +9,7 @@ HERE = Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE))
 
 from parts import children_cpu, workers  # noqa: E402
-from vco import BANDS, Q_STARTUP, env, measure_bands, startup_state, window  # noqa: E402
+from vco import BANDS, Q_STARTUP, SWING_STEP, env, measure_bands, startup_state, window  # noqa: E402
 
 
 def tuning_point(folder, vdd, band, neighbour, control, presets):
@@ -28,8 +28,9 @@ def main():
     low, _, top = window(vdd)
 
     # The start-up from enable with Q at its low end runs on until the centre tap holds, and its end
-    # state gives both range points their presets.
-    ok, seconds, swing, presets, state = startup_state(folder / "startup", vdd, BANDS - 1, low, Q_STARTUP)
+    # state gives both range points their presets. It reads no frequency, so it runs on the coarser step.
+    ok, seconds, swing, presets, state = startup_state(folder / "startup", vdd, BANDS - 1, low, Q_STARTUP,
+                                                       step=SWING_STEP)
     if presets is None:
         raise ValueError("band 15 does not start from enable at the window bottom, so the range points have "
                          "no presets")

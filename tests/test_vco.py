@@ -502,15 +502,15 @@ def test_settled_judge_reads_a_tank_that_never_starts():
 
 def test_swing_judge_ends_once_the_swing_holds():
     # within 10% at 60 ns + 25 ns ln(10) and held for 40 ns by 160 ns; the last two 20 ns windows
-    # first agree within 2.5% at 180 ns
+    # first agree within 2.5% at 170 ns
     record = growing(400e-9, 60e-9, 25e-9)
     advance, stops = sliced(record)
     _, (seconds, final) = vco.run_until(advance, vco.swing_judge, vco.SWING_FLOOR, vco.SWING_PAUSE,
                                         vco.SWING_STOP)
-    assert stops == pytest.approx([100e-9, 120e-9, 140e-9, 160e-9, 180e-9])
-    # the final swing is 1% short of the full run's, which moves the time by a block or two
+    assert stops == pytest.approx(list(np.arange(80e-9, 171e-9, 5e-9)))
+    # the final swing is 2% short of the full run's, which moves the time by four blocks
     full = vco.swing_start(record)
-    assert seconds == pytest.approx(full[0], abs=3 * vco.SWING_BLOCK)
+    assert seconds == pytest.approx(full[0], abs=5 * vco.SWING_BLOCK)
     assert final == pytest.approx(full[1], rel=vco.SWING_CREEP)
 
 
@@ -524,8 +524,8 @@ def test_swing_judge_gives_the_last_answer_at_the_ceiling():
 
 
 def test_startup_case_reads_zero_for_a_tank_that_never_starts(monkeypatch, tmp_path):
-    def startup_run(folder, vdd, band, control, q, judge, floor, pause, ceiling, name="startup"):
-        assert (floor, pause, ceiling) == (vco.SWING_FLOOR, vco.SWING_PAUSE, vco.SWING_STOP)
+    def startup_run(folder, vdd, band, control, q, judge, floor, pause, ceiling, name="startup", step=None):
+        assert (floor, pause, ceiling, step) == (vco.SWING_FLOOR, vco.SWING_PAUSE, vco.SWING_STOP, vco.SWING_STEP)
         waves = growing(ceiling, 50e-9, 30e-9, swing=0.0)
         return waves, judge(waves, True)
 
@@ -535,7 +535,8 @@ def test_startup_case_reads_zero_for_a_tank_that_never_starts(monkeypatch, tmp_p
 
 
 def test_vco_startup_fails_for_a_tank_that_never_starts(monkeypatch, tmp_path):
-    def startup_run(folder, vdd, band, control, q, judge, floor, pause, ceiling, name="startup"):
+    def startup_run(folder, vdd, band, control, q, judge, floor, pause, ceiling, name="startup", step=vco.STEP):
+        assert step == vco.STEP
         assert (floor, pause, ceiling) == (vco.STARTUP_FLOOR, vco.STARTUP_PAUSE, vco.STARTUP_CEILING)
         waves = chirp(5.0e9, 0.0, 1e-9, ceiling, swing=0.0)
         return waves, judge(waves, True)
@@ -745,7 +746,7 @@ def test_vco_settled_nodes_from_enable(monkeypatch, tmp_path):
 
 def state_run(settle, swing=0.6):
     def startup_run(folder, vdd, band, control, q, judge, floor, pause, ceiling, name="startup",
-                    vectors=(), keep=True):
+                    vectors=(), keep=True, step=vco.STEP):
         assert (floor, pause, ceiling) == (vco.SWING_FLOOR, vco.SWING_PAUSE, vco.STATE_CEILING)
         waves = centre_tap_record(1.0, 0.5, 0.5, stop=ceiling, settle=settle)
         if swing == 0.0:
@@ -775,3 +776,126 @@ def test_startup_state_fails_when_the_centre_tap_never_holds(monkeypatch, tmp_pa
     monkeypatch.setattr(vco, "startup_run", state_run((-0.5, 300e-9)))
     with pytest.raises(ValueError, match="centre tap still moves"):
         vco.startup_state(tmp_path, 1.8, 15, 0.35, 10)
+
+
+def sixteen_bands(controls, centre_kvco=120e6):
+    """A table of 16 bands 50 MHz apart, each 150 MHz wide, with the given centre gain."""
+    shape = np.array([-75e6, -55e6, -0.5 * KVCO_SPAN * centre_kvco, 0.5 * KVCO_SPAN * centre_kvco, 55e6, 75e6])
+    base = np.array([band_frequency(band) for band in range(16)])
+    return base[:, None] + shape[None, :]
+
+
+KVCO_SPAN = 0.1
+CONTROLS = [0.35, 0.45, 0.8, 0.9, 1.25, 1.35]
+
+
+def test_table_plan_keeps_both_window_ends_of_every_band():
+    plan = vco.table_plan(CONTROLS)
+    assert (0, 0.35, list(range(16))) in plan
+    assert (5, 1.35, list(range(16))) in plan
+    inner = sorted((index, bands) for index, _, bands in plan if index not in (0, 5))
+    assert inner == [(1, [0, 14, 15]), (4, [0, 14, 15])]
+
+
+def window_ends(freq):
+    return {(band, index): (freq[band, index], freq[band, index], 0.6, 0) for band in range(16) for index in (0, 5)}
+
+
+def test_lock_plan_adds_the_centre_pair_in_the_lock_and_edge_bands():
+    freq = sixteen_bands(CONTROLS)
+    plan, lock = vco.lock_plan(CONTROLS, window_ends(freq))
+    # bands 3 to 9 reach into 4.90 to 5.10 GHz
+    assert lock == list(range(3, 10))
+    bands = [0] + list(range(3, 10)) + [14, 15]
+    assert plan == [(2, 0.8, bands), (3, 0.9, bands)]
+    points = vco.judged_points(lock)
+    assert (14, 2) not in points and (15, 2) in points and (5, 3) in points and (5, 1) not in points
+    assert len(points) == 32 + 8 + 14
+
+
+def test_lock_plan_takes_band_14_as_a_lock_band_too():
+    freq = sixteen_bands(CONTROLS) + 550e6
+    plan, lock = vco.lock_plan(CONTROLS, window_ends(freq))
+    assert 14 in lock and 0 not in lock
+    assert plan[0][2] == [0] + lock + [15] if 15 not in lock else [0] + lock
+    assert (14, 2) in vco.judged_points(lock)
+
+
+def test_lock_plan_fails_when_no_band_reaches_the_span():
+    with pytest.raises(ValueError, match="no band"):
+        vco.lock_plan(CONTROLS, window_ends(sixteen_bands(CONTROLS) + 2e9))
+
+
+def test_tuning_figures_read_the_bands_measured_at_the_inner_controls():
+    freq = sixteen_bands(CONTROLS)
+    freq[5, 2:4] += [-7.5e6, 7.5e6]  # band 5 at twice the gain
+    freq[15, 1] = freq[15, 0] + 30e6  # band 15 with 300 MHz/V at the bottom
+    lock = vco.lock_bands(freq[:, 0], freq[:, 5])
+    for band in range(16):
+        if band not in (0, 14, 15):
+            freq[band, [1, 4]] = np.nan
+            if not lock[band]:
+                freq[band, 2:4] = np.nan
+    figures = vco.tuning_figures(freq, CONTROLS, np.where(np.isnan(freq), np.nan, 0.6))
+    assert figures["kvco_min_mhz_per_v"] == pytest.approx(120.0)
+    assert figures["kvco_max_mhz_per_v"] == pytest.approx(270.0)
+    assert figures["kvco_low_max_mhz_per_v"] == pytest.approx(300.0)
+    assert figures["kvco_low_min_mhz_per_v"] == pytest.approx(200.0)
+    assert figures["overlap_min_mhz"] == pytest.approx(100.0)
+    assert figures["fmin_ghz"] == pytest.approx((band_frequency(15) - 75e6) / 1e9)
+    assert "fcentre_b5_ghz" in figures and "fcentre_b1_ghz" not in figures
+    assert figures["swing_min_v"] == pytest.approx(0.6)
+
+
+def test_tuning_figures_fail_without_a_window_end_or_a_lock_centre():
+    freq = sixteen_bands(CONTROLS)
+    gap = freq.copy()
+    gap[3, 5] = np.nan
+    with pytest.raises(ValueError, match="window end"):
+        vco.tuning_figures(gap, CONTROLS, np.full_like(freq, 0.6))
+    lock = vco.lock_bands(freq[:, 0], freq[:, 5])
+    gap = freq.copy()
+    gap[int(np.flatnonzero(lock)[0]), 2] = np.nan
+    with pytest.raises(ValueError, match="centre points"):
+        vco.tuning_figures(gap, CONTROLS, np.full_like(freq, 0.6))
+
+
+def test_measure_plan_names_runs_and_spans_by_control(monkeypatch, tmp_path):
+    calls = []
+
+    def step_bands(folder, vdd, control, sequence, files, q=vco.Q_NOMINAL, hold=(), presets=None):
+        calls.append((Path(folder).name, control, list(sequence), dict(files)))
+        return {band: (5e9 - band, 5e9 + band, 0.6, 0) for band in sequence}
+
+    monkeypatch.setattr(vco, "step_bands", step_bands)
+    plan = [(0, 0.35, [6, 7, 8]), (2, 0.8, [0, 14, 15])]
+    measured = vco.measure_plan(tmp_path, 1.8, plan, presets=SETTLED_PRESETS, prefix="lock_")
+    assert sorted(call[:3] for call in calls) == [("lock_c0_r0", 0.35, [6, 7]), ("lock_c0_r1", 0.35, [8]),
+                                                  ("lock_c2_r0", 0.8, [0, 14, 15])]
+    assert sorted(measured) == [(0, 2), (6, 0), (7, 0), (8, 0), (14, 2), (15, 2)]
+    assert measured[15, 2] == (5e9 - 15, 5e9 + 15, 0.6, 0)
+    freq, drift, _, _ = vco.plan_arrays(measured, list(range(16)), 6)
+    assert freq[8, 0] == 5e9 + 8 and np.isnan(freq[8, 2]) and drift[15, 2] == 30
+
+
+def test_measure_plan_refuses_a_point_measured_twice(monkeypatch, tmp_path):
+    monkeypatch.setattr(vco, "step_bands", lambda folder, vdd, control, sequence, *rest, **named:
+                        {band: (5e9, 5e9, 0.6, 0) for band in sequence})
+    with pytest.raises(ValueError, match="twice"):
+        vco.measure_plan(tmp_path, 1.8, [(1, 0.45, [0]), (1, 0.45, [0, 15])], presets=SETTLED_PRESETS)
+
+
+def test_startup_state_on_the_coarse_step_gives_no_frequency(monkeypatch, tmp_path):
+    steps = []
+    fake = state_run((-0.2, 30e-9))
+
+    def startup_run(*arguments, step=vco.STEP, **named):
+        steps.append(step)
+        return fake(*arguments, step=step, **named)
+
+    monkeypatch.setattr(vco, "startup_run", startup_run)
+    _, _, _, _, fine = vco.startup_state(tmp_path, 1.8, 0, 1.35, 10)
+    _, _, _, _, coarse = vco.startup_state(tmp_path, 1.8, 0, 1.35, 10, step=vco.SWING_STEP)
+    assert steps == [vco.STEP, vco.SWING_STEP]
+    assert "state_mhz" in fine and "state_mhz" not in coarse
+    assert coarse["ctap_error_mv"] == fine["ctap_error_mv"]
