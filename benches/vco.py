@@ -90,6 +90,7 @@ SWING_TOLERANCE = 0.1
 SWING_FINAL_SPAN = 20e-9
 SWING_HOLD = 40e-9
 SWING_CREEP = SWING_TOLERANCE / 4
+SWING_STEADY = SWING_CREEP / 4
 
 # Settled state from enable: from STATE_FLOOR on every STATE_PAUSE until the swing holds and the
 # centre tap moves less than CTAP_CREEP between two CTAP_WINDOW windows, STATE_CEILING at most. The
@@ -832,10 +833,11 @@ def swing_blocks(waves, block=SWING_BLOCK):
 
 
 def swing_start(waves, edge=STARTUP_EDGE, tolerance=SWING_TOLERANCE, final_span=SWING_FINAL_SPAN,
-                hold=SWING_HOLD):
+                hold=SWING_HOLD, steady=False):
     """Seconds from the enable edge until the swing stays within tolerance of its final
     level, and that level; None for the seconds if the tank has not got there by the end
-    or its swing still grows between the last two windows."""
+    or its swing still grows between the last two windows, or with steady between the two halves
+    of the last."""
     starts, swings = swing_blocks(waves)
     end = waves["time"][-1]
     whole = starts + SWING_BLOCK <= end + 1e-15
@@ -846,6 +848,15 @@ def swing_start(waves, edge=STARTUP_EDGE, tolerance=SWING_TOLERANCE, final_span=
     before = float(swings[(starts >= end - 2 * final_span) & (starts < end - final_span)].mean())
     if abs(final - before) > SWING_CREEP * final:
         return None, final
+
+    # The window before can hold both the first overshoot and the dip after it, and match a final
+    # span in which the swing still rises (note 915).
+    if steady:
+        middle = end - final_span / 2
+        first = swings[(starts >= end - final_span) & (starts < middle)]
+        second = swings[starts >= middle]
+        if len(first) == 0 or len(second) == 0 or abs(second.mean() - first.mean()) > SWING_STEADY * final:
+            return None, final
 
     # The last block outside the band sets the time, and the swing must then hold for
     # a while, so that a tank still growing at the end of the run does not pass.
@@ -861,9 +872,9 @@ def swing_start(waves, edge=STARTUP_EDGE, tolerance=SWING_TOLERANCE, final_span=
 
 
 def swing_judge(waves, last):
-    """The swing rule on the record so far: (seconds, final swing) once it holds or at the end,
-    None to run on."""
-    seconds, final = swing_start(waves)
+    """The swing rule on the record so far, with the steady final span: (seconds, final swing) once it
+    holds or at the end, None to run on."""
+    seconds, final = swing_start(waves, steady=True)
     return (seconds, final) if seconds is not None or last else None
 
 
@@ -897,12 +908,12 @@ def ctap_creep(waves, window=CTAP_WINDOW):
     return float(last.mean() - before.mean())
 
 
-def state_judge(waves, last, frequency=False):
+def state_judge(waves, last, frequency=False, steady=False):
     """The settled-state rule on the record so far: (seconds to the swing, final swing) once the swing
-    holds (swing_start) and the centre tap moves less than CTAP_CREEP between its last two windows,
+    holds (swing_start, with steady or not) and the centre tap moves less than CTAP_CREEP between its last two windows,
     and with frequency once the frequency too moves less than the drift limit between its last two
     SETTLE_WINDOW windows; (None, final swing) at the ceiling; None to run on."""
-    seconds, final = swing_start(waves)
+    seconds, final = swing_start(waves, steady=steady)
     held = seconds is not None and abs(ctap_creep(waves)) <= CTAP_CREEP
     if held and frequency:
         f_early, f_late, _ = early_late(end_span(waves, 2 * SETTLE_WINDOW), "the settled state")
@@ -976,16 +987,20 @@ def startup_state(folder, vdd, band, control, q, step=STEP):
     tap holds too: (ok, seconds, final swing, presets, figures), the presets and figures those of
     state_figures. A tank that starts but whose centre tap does not hold by the ceiling fails."""
     vectors = STATE_VECTORS + [node for node in PRESETS.values() if node not in STATE_VECTORS]
-    waves, (seconds, final) = startup_run(folder, vdd, band, control, q, state_judge, SWING_FLOOR,
+
+    def judge(waves, last):
+        return state_judge(waves, last, steady=True)
+
+    waves, (seconds, final) = startup_run(folder, vdd, band, control, q, judge, SWING_FLOOR,
                                           SWING_PAUSE, STATE_CEILING, f"startup_b{band:02d}", vectors=vectors,
                                           keep=False, step=step)
     if seconds is None:
         seconds, final = swing_start(waves)
         if seconds is None:
             return 0, float("nan"), final, None, {}
-        raise ValueError(f"band {band} at {control:.3f} V from enable: the centre tap still moves "
-                         f"{1e3 * ctap_creep(waves):+.2f} mV in {CTAP_WINDOW * 1e9:.0f} ns at "
-                         f"{STATE_CEILING * 1e9:.0f} ns")
+        raise ValueError(f"band {band} at {control:.3f} V from enable: the swing does not hold steady or the "
+                         f"centre tap still moves ({1e3 * ctap_creep(waves):+.2f} mV in {CTAP_WINDOW * 1e9:.0f} "
+                         f"ns) at {STATE_CEILING * 1e9:.0f} ns")
     presets, figures = state_figures(waves, f"band {band} from enable", frequency=step <= STEP)
     return 1, seconds, final, presets, figures
 

@@ -502,13 +502,13 @@ def test_settled_judge_reads_a_tank_that_never_starts():
 
 def test_swing_judge_ends_once_the_swing_holds():
     # within 10% at 60 ns + 25 ns ln(10) and held for 40 ns by 160 ns; the last two 20 ns windows
-    # first agree within 2.5% at 170 ns
+    # first agree within 2.5% at 170 ns, and the halves of the last within 0.625% at 175 ns
     record = growing(400e-9, 60e-9, 25e-9)
     advance, stops = sliced(record)
     _, (seconds, final) = vco.run_until(advance, vco.swing_judge, vco.SWING_FLOOR, vco.SWING_PAUSE,
                                         vco.SWING_STOP)
-    assert stops == pytest.approx(list(np.arange(80e-9, 171e-9, 5e-9)))
-    # the final swing is 2% short of the full run's, which moves the time by four blocks
+    assert stops == pytest.approx(list(np.arange(80e-9, 176e-9, 5e-9)))
+    # the final swing is 1.5% short of the full run's, which moves the time by three blocks
     full = vco.swing_start(record)
     assert seconds == pytest.approx(full[0], abs=5 * vco.SWING_BLOCK)
     assert final == pytest.approx(full[1], rel=vco.SWING_CREEP)
@@ -899,3 +899,26 @@ def test_startup_state_on_the_coarse_step_gives_no_frequency(monkeypatch, tmp_pa
     assert steps == [vco.STEP, vco.SWING_STEP]
     assert "state_mhz" in fine and "state_mhz" not in coarse
     assert coarse["ctap_error_mv"] == fine["ctap_error_mv"]
+
+
+def overshoot_dip_rise(stop, step=4e-12, frequency=5.0e9):
+    """A tank that overshoots to 0.483 V at 90 ns, dips to 0.446 V at 105 ns and then rises by about
+    0.9 mV a nanosecond towards 0.56 V, as band 15 at ss (note 915)."""
+    t = np.arange(0.0, stop, step)
+    rise = np.interp(t, [0, 50e-9, 90e-9, 105e-9], [0.0, 0.0, 0.483, 0.446])
+    late = 0.56 - 0.114 * np.exp(-(t - 105e-9) / 127e-9)
+    amplitude = np.where(t < 105e-9, rise, late)
+    vd = amplitude * np.sin(2 * np.pi * frequency * t)
+    return {"time": t, "v(tap_p)": 1.0 + vd / 2, "v(tap_n)": 1.0 - vd / 2}
+
+
+def test_steady_swing_rule_waits_out_the_rise_after_the_dip():
+    early = overshoot_dip_rise(130e-9)
+    assert vco.swing_start(early)[0] is not None
+    assert vco.swing_start(early, steady=True)[0] is None
+    assert vco.swing_judge(early, last=False) is None
+    advance, stops = sliced(overshoot_dip_rise(400e-9))
+    _, (seconds, final) = vco.run_until(advance, vco.swing_judge, vco.SWING_FLOOR, vco.SWING_PAUSE,
+                                        vco.SWING_STOP)
+    assert stops[-1] is not None and stops[-1] > 200e-9
+    assert final > 0.51
