@@ -22,8 +22,12 @@ figure) was read on that short record, so it can be low by the rest of the swing
 39 mV under the limit of 1.95 V.
 
 Every 0/1 figure is the same either way, but the start-up swing and time depend on where the pauses
-fall. The `stress` bench now judges every 5 ns, which stops no case of that CI run on such a dip. A
-fix of the rule itself would require the swing not to rise across the final span (for example its two
-10 ns halves within a fraction of the 2.5% creep), or start the windows only after the swing's first
-peak. It is not made here, because it moves the start-up figures and the presets that the tuning
-table takes from the end of the settled state.
+fall, and a 5 ns grid alone does not rule the dip out.
+
+The fix is in the rule. `swing_judge` and the start-up state of `vco` and `vco_temp` now also ask
+that the two 10 ns halves of the final span agree within a quarter of the creep limit (0.625% of the
+final swing), so a swing that still rises after its dip keeps the run going. With that, the
+start-up cases and every `stress` case are judged every 5 ns from 80 ns, the earliest time the rule
+can hold after the 40 ns kicks. The settled state from enable that gives the fit and the loop their
+presets keeps the rule as it was. At tt the `stress` cases now run 145 to 170 ns, 15 to 25 ns longer
+than on the 5 ns grid without the steady halves (`runs/k3-vco-benches.md`).
