@@ -817,7 +817,7 @@ def test_lock_plan_takes_band_14_as_a_lock_band_too():
     freq = sixteen_bands(CONTROLS) + 550e6
     plan, lock = vco.lock_plan(CONTROLS, window_ends(freq))
     assert 14 in lock and 0 not in lock
-    assert plan[0][2] == [0] + lock + [15] if 15 not in lock else [0] + lock
+    assert lock == [14, 15] and plan[0][2] == [0, 14, 15]
     assert (14, 2) in vco.judged_points(lock)
 
 
