@@ -50,12 +50,25 @@ at tt. The lock bands' reach (the figures of the pending `vco_reach_ss`) reads 6
 | `vco_temp`, -40 / 125 C | 86 / 102 s | 95 / 91 s | 2 min 35 s | 2 min 26 s | 220 / 222 s |
 | `amp_step`, -40 / 125 C | 106 / 112 s | 59 / 59 s | 1 min 55 s | 1 min 2 s | 202 / 238 s |
 
-The CI run shared its cores with every other bench, so its CPU reads about twice a run on a
-quieter machine, and only the before and after columns measure the cuts. `vco_temp` saves nothing
-at tt: its start-up state on the coarser step now runs until the swing is steady as well, 190 and
-185 ns against 180 and 200 ns. The `stress` cases ran 1825 ns in all against 1595 ns, 15 to 25 ns
+The CI run shared its cores with every other bench, and its CPU reads 1.9 to 2.8 times the before
+column, so only the before and after columns measure the cuts. `vco_temp` saves nothing at tt (186
+against 188 s over both conditions). Its start-up state, its only run on the coarser step, ended at
+190 and 185 ns against 180 and 200 ns. The `stress` cases ran 1825 ns in all against 1595 ns, 15 to 25 ns
 longer each, because the steady final span holds later (note 915), and still took 42% less CPU on
 the 8 ps step.
+
+## Time-outs
+
+A run of one corner and condition on one quiet core takes about its CPU in wall. From the after
+column, with ss allowed 10% more than tt (`vco_temp` 60% more, as in the ss runs of `runs/vco.md`),
+three times that wall gives these `minutes`, against the time-outs of `signoff/pll.toml` today:
+
+| Bench | Longest run, one core | Three times | Today |
+|---|---|---|---|
+| `vco` | about 6.5 min | 20 | 90 |
+| `stress` | about 2 min (2.2 min with the fault) | 7 | 30 |
+| `vco_temp` | about 2.7 min | 8 | 45 |
+| `amp_step` | about 1.1 min | 4 | 15 |
 
 ## Planted fault
 
