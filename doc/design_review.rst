@@ -515,3 +515,58 @@ Also noted and taken up: the pump bench no longer runs its enable and surge deck
 read. The matching amplifier's triode at the window top at ss, -40 C, 1.71 V was read once (pump
 run 35), with the recovery at 28.3 ns at 0.35 V and 15.5 ns at the top, the same as before the
 release repair; no row reads the window ends yet.
+
+Review of the refused centre-tap and logic repairs
+--------------------------------------------------
+
+The repairs of the centre tap, the fits and the logic were refused by CI three times, the last run
+stopped at CI's 120-minute limit. The review timed landed main on a clean clone pinned to two
+cores and read the benches for where their CPU goes. Each finding below has its fix and the run that
+covers it. CPU figures are from the benches' own ``cpu_s`` on this project's machine (8 cores),
+whose speed moved between sessions, so a before and after pair is only compared within one session.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - K1
+     - The sign-off cost about 18,300 s of CPU, and a clean clone pinned to two cores took 134
+       minutes, past CI's 120. A run that timed out printed nothing of its cause.
+     - serious
+     - ``.ci/run`` prints its cores, each phase's wall, the CPU of the whole run and a table of
+       each bench's CPU from its ``cpu_s``, and stops the sign-off 105 minutes after the start
+       with the runs still going, their wall, CPU and log tails, and fails. Each bench has
+       ``minutes`` of about three times its quiet wall.
+     - CIRUN_K1
+   * - K2
+     - The planted faults reran long benches at every corner (the stress bench at nine
+       conditions, the model's fit at three corners, the logic bench twice with its fit), about
+       4,400 s.
+     - serious
+     - Both logic faults fail ``logic_rtl``, the Icarus bench of ``pll_ctrl`` alone. The filter
+       fault fails ``filter_margin``, the fitted filter's largest phase margin from the
+       ``filter`` bench (about 0.4 s a corner; the product reads 68.5 deg, the patched filter
+       50.6 deg against 65.5). ``bank_drain_vdd`` fails ``device_stress`` on the cut stress bench
+       (2.635 / 2.613 / 2.569 V at -40 / 27 / 125 C and tt against 1.95 V, VCO benches record).
+     - CIRUN_K2
+   * - K3
+     - Runs lasted longer than their rules need: stress cases judged from 100 ns, cold starts run
+       to 21 us past lock and ``cal_done``, the settling run judged over 160 cycles, the model's
+       VCO table measured as 48 dwells, every fit run again by each bench.
+     - moderate
+     - Each run stops on its own rule (stress and start-ups every 5 ns from 80 ns, cold starts at
+       lock and ``cal_done``, the settling run at the lock window). The model's VCO table is the
+       tank model 1/(2 pi f)^2 = A(vctrl) + sum of bit x D_bit through 20 measured points, with
+       its largest residual printed (0.82 / 0.93 / 0.59 MHz at tt / ss / ff). The ``vco`` bench
+       measures its inner controls in bands 0 and 15 and the lock bands. The lock-band fit
+       measures band centres around the band nearest 5.0 GHz. The ``logic`` bench runs on the
+       model's design values and fits nothing. Two cuts that weakened a judged run were tried
+       and not kept (notes 935 and 980).
+     - Before and after tables of every met row in the runs records of the VCO benches, the
+       model and logic benches, the pump and lock detector benches and the loop benches, and
+       CIRUN_K3
