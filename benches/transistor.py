@@ -15,7 +15,7 @@ sys.path.insert(0, str(HERE))
 
 from measure import (control_window, correction_sign, crossings, edge_count, lock_figures,  # noqa: E402
                      phase_error, read_wrdata, response_error, settling_time, step_response, supply_power,
-                     LOCK_CYCLES)
+                     LOCK_CYCLES, LOCK_PP_LIMIT)
 from parts import Part  # noqa: E402
 
 ROOT = HERE.parent
@@ -29,14 +29,15 @@ SETTLE_TOLERANCE = 10e-12
 TEN = 10
 
 # Settling run: vctrl starts at the clamp level, as ACQUIRE leaves it, with the reference 0.5 ns ahead
-# of the feedback. It pauses after SETTLE_CYCLES and goes on by CHECK_CYCLES while the error has not
-# settled or the last LOCK_CYCLES do not read locked, to SETTLE_MAX_CYCLES at most, since the lock point
-# can sit 0.2 V from the clamp level (ss). The first pause comes where the fastest corner can have
-# settled and held lock over LOCK_CYCLES (the CI run of 703c1db read settled at 128 cycles at tt, 144
-# at ff and 256 at ss).
+# of the feedback. It pauses after SETTLE_CYCLES, the first count at which the lock window is there,
+# and goes on by SETTLE_CHECK_CYCLES while the error has not settled or the last LOCK_CYCLES do not
+# read locked, to SETTLE_MAX_CYCLES at most, since the lock point can sit 0.2 V from the clamp level
+# (ss). A pause skips the counts whose lock window would still hold two edges further apart than the
+# lock rule's peak to peak (earliest_lock), so the long settling at ss takes few pauses.
 SETTLE_ERROR = 0.5e-9
 SETTLE_FB_EDGE = 3e-9
-SETTLE_CYCLES = 96
+SETTLE_CYCLES = LOCK_CYCLES
+SETTLE_CHECK_CYCLES = 2
 SETTLE_MAX_CYCLES = 320
 
 # Start in lock. The oscillator's slow nodes come from two settled points of the VCO bench around the
@@ -88,10 +89,9 @@ END_NODES = (["vctrl", "xtop.xfilter.zero", "xtop.xvco.ctap"]
 # lock over LOCK_CYCLES, plus a margin. The transistors can settle more slowly than the model (the
 # varactor bias lags vctrl), so the run goes on by LOOP_CHECK_CYCLES at a time until their own error
 # has settled and their last LOCK_CYCLES read locked, or MAX_CYCLES after the step (about 20 CPU
-# minutes). The settling run goes on by CHECK_CYCLES.
+# minutes).
 MODEL_CYCLES = 160
 RUN_MARGIN = 8
-CHECK_CYCLES = 16
 LOOP_CHECK_CYCLES = 4
 MAX_CYCLES = 130
 
@@ -295,7 +295,9 @@ def settling_run(runner, folder, vdd, params, band):
     def next_stop(waves):
         if run_to[0] >= SETTLE_MAX_CYCLES or not still_settling(waves, ref_edge, vdd):
             return None
-        run_to[0] = min(run_to[0] + CHECK_CYCLES, SETTLE_MAX_CYCLES)
+        edge_times, errors = phase_error(waves["time"], waves["v(ref)"], waves["v(fb)"], vdd / 2, vdd / 2)
+        earliest = earliest_lock(edge_times, errors, ref_edge)
+        run_to[0] = min(max(run_to[0] + SETTLE_CHECK_CYCLES, earliest), SETTLE_MAX_CYCLES)
         return stop_after(run_to[0])
 
     waves = runner.run_until("settle.sp", "settling", case, presets, stop_after(SETTLE_CYCLES), next_stop)
@@ -547,6 +549,27 @@ def still_settling(waves, first_edge, vdd):
         return True
     figures = lock_figures(time[keep], ref[keep], fb[keep], half, half, waves["v(vctrl)"][keep], vdd)
     return not figures["locked"]
+
+
+def earliest_lock(edge_times, errors, first_edge, period=REF_PERIOD, cycles=LOCK_CYCLES, limit=LOCK_PP_LIMIT):
+    """The first count of cycles after first_edge at which the last `cycles` cycles can read within
+    the lock rule's peak to peak, from the phase errors so far: a window that holds an edge and a
+    later one more than `limit` apart never does."""
+    times = np.asarray(edge_times, dtype=float)
+    errors = np.asarray(errors, dtype=float)
+    if times.ndim != 1 or times.shape != errors.shape:
+        fail(f"edge times and phase errors differ in shape: {times.shape} and {errors.shape}")
+    if not (np.all(np.isfinite(times)) and np.all(np.isfinite(errors)) and np.isfinite(first_edge)):
+        fail("nan or inf in the phase error of the settling run")
+    after = times >= first_edge - period / 2
+    counts, errors = np.rint((times[after] - first_edge) / period).astype(int), errors[after]
+    if not len(errors):
+        fail("no reference edges after the first edge")
+    later_high = np.maximum.accumulate(errors[::-1])[::-1]
+    later_low = np.minimum.accumulate(errors[::-1])[::-1]
+    spread = np.maximum(later_high - errors, errors - later_low)
+    wide = np.flatnonzero(spread > limit)
+    return int(counts[wide[-1]]) + cycles + 1 if len(wide) else cycles
 
 
 def model_response(folder, vdd, params, band, vctrl, cycles, name, step=STEP):

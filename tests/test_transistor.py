@@ -4,8 +4,8 @@ import numpy as np
 import pytest
 
 from measure import read_wrdata
-from transistor import (END_NODES, LOCK_CYCLES, REF_PERIOD, RUN_MARGIN, TANK_KICK, Runner, end_state, ending_parts,
-                        kicked_nodes, local_gain_fit, lock_point, locked_run, matched_errors, model_cycles,
+from transistor import (END_NODES, LOCK_CYCLES, REF_PERIOD, RUN_MARGIN, TANK_KICK, Runner, earliest_lock, end_state,
+                        ending_parts, kicked_nodes, local_gain_fit, lock_point, locked_run, matched_errors, model_cycles,
                         phase_agreement, pre_step_drift, retuned, still_settling, tuning_gains, vctrl_per_phase)
 
 CASES = Path(__file__).resolve().parent / "cases"
@@ -139,6 +139,52 @@ def test_run_goes_on_with_vctrl_outside_the_window():
     waves, first = stepped_loop(tau=50e-9)
     waves["v(vctrl)"] = np.full_like(waves["time"], 1.5)
     assert still_settling(waves, first, VDD)
+
+
+def settling_errors(counts, first=3e-9):
+    """Edge times a period apart from `first` and a phase error of 30 ps at the edges of `counts`,
+    2 ps elsewhere."""
+    edges = first + REF_PERIOD * np.arange(120)
+    errors = np.full(len(edges), 2e-12)
+    errors[list(counts)] = 30e-12
+    return edges, errors, first
+
+
+def test_earliest_lock_after_the_last_wide_edge():
+    edges, errors, first = settling_errors([10, 64])
+    assert earliest_lock(edges, errors, first) == 64 + LOCK_CYCLES + 1
+    assert earliest_lock(edges[:70], errors[:70], first) == 64 + LOCK_CYCLES + 1
+
+
+def test_earliest_lock_reads_a_fall_as_a_rise():
+    edges, errors, first = settling_errors([64])
+    assert earliest_lock(edges, -errors, first) == 64 + LOCK_CYCLES + 1
+
+
+def test_earliest_lock_within_the_limit():
+    edges, errors, first = settling_errors([64])
+    # 28 ps apart is wide, 14 ps (half of it) is not
+    assert earliest_lock(edges, 0.5 * errors, first) == LOCK_CYCLES
+    assert earliest_lock(edges, errors, first, limit=14e-12) == 64 + LOCK_CYCLES + 1
+
+
+def test_earliest_lock_counts_from_the_first_edge():
+    edges, errors, first = settling_errors([64])
+    assert earliest_lock(edges, errors, first + 10 * REF_PERIOD) == 54 + LOCK_CYCLES + 1
+    assert earliest_lock(edges, errors, first, cycles=60) == 64 + 60 + 1
+
+
+@pytest.mark.parametrize("change", ["short", "nan", "empty"])
+def test_earliest_lock_fails_on_bad_input(change):
+    edges, errors, first = settling_errors([64])
+    if change == "short":
+        errors = errors[:-1]
+    elif change == "nan":
+        errors[5] = np.nan
+    else:
+        first = edges[-1] + 10 * REF_PERIOD
+    with pytest.raises(ValueError):
+        earliest_lock(edges, errors, first)
 
 
 # tuning gain of the whole deck
