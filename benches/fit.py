@@ -61,6 +61,13 @@ TABLE_RECORD = ("vco_table", 1)
 CENTRES_RECORD = ("vco_centres", 0)
 LOCK_ENDS = "vco_lock"
 
+# A lock-band fit measures the centres of CENTRE_BANDS first, in one stepped run, and then
+# CENTRE_MORE bands further on the side of any neighbour of the nearest band that it has not
+# measured. The centres fall by about 50 MHz a band, so the band nearest 5.0 GHz with both
+# neighbours measured is the nearest of all 16.
+CENTRE_BANDS = range(3, 8)
+CENTRE_MORE = 3
+
 # What each bench's fit measures. The settle and loop benches read the band centres, the lock band's
 # curve, the pump, the filter and the tuning lag; the model and logic benches read all of it.
 SCOPES = ("all", "lock")
@@ -540,15 +547,49 @@ def vco_start(folder, vdd):
     return presets
 
 
-def vco_centre_figures(folder, vdd, controls, presets=None):
-    """Every band at the window centre alone, for a lock-band fit."""
+def vco_centre_figures(folder, vdd, controls, presets=None, bands=range(BANDS)):
+    """Bands at the window centre alone, for a lock-band fit."""
     import vco
-    centres = np.asarray(outside(vco.vco_table, folder, vdd, [controls[1]], name=CENTRES_RECORD[0],
+    bands = list(bands)
+    centres = np.asarray(outside(vco.vco_table, folder, vdd, [controls[1]], bands=bands, name=CENTRES_RECORD[0],
                                  presets=presets), dtype=float)
-    if centres.shape != (BANDS, 1):
-        raise ValueError(f"fit: vco_table gave shape {centres.shape} for the centres, expected {(BANDS, 1)}")
-    return {f"fit_f_b{band}_mid": finite(f"band {band} at {controls[1]:.3f} V", centres[band, 0], positive=True)
-            for band in range(BANDS)}
+    if centres.shape != (len(bands), 1):
+        raise ValueError(f"fit: vco_table gave shape {centres.shape} for the centres, expected {(len(bands), 1)}")
+    return {f"fit_f_b{band}_mid": finite(f"band {band} at {controls[1]:.3f} V", centres[row, 0], positive=True)
+            for row, band in enumerate(bands)}
+
+
+def measured_centres(figures):
+    """{band: centre frequency} from the fit_f_bN_mid figures."""
+    found = {}
+    for name, value in figures.items():
+        match = re.fullmatch(r"fit_f_b(\d+)_mid", name)
+        if match:
+            found[int(match[1])] = value
+    return dict(sorted(found.items()))
+
+
+def lock_band_search(folder, vdd, controls, presets=None):
+    """Centres of the bands around the one nearest 5.0 GHz (vco_centre_figures), measured until that
+    band's neighbours are in. Fails where the measured centres do not fall from band to band."""
+    figures = {}
+    bands = list(CENTRE_BANDS)
+    while bands:
+        figures.update(vco_centre_figures(folder, vdd, controls, presets, bands))
+        centres = measured_centres(figures)
+        band = min(centres, key=lambda key: (abs(centres[key] - CLOCK), key))
+        low, high = min(centres), max(centres)
+        if band - 1 >= 0 and band - 1 not in centres:
+            bands = list(range(max(0, low - CENTRE_MORE), low))
+        elif band + 1 < BANDS and band + 1 not in centres:
+            bands = list(range(high + 1, min(BANDS, high + 1 + CENTRE_MORE)))
+        else:
+            bands = []
+    values = list(centres.values())
+    if list(centres) != list(range(low, high + 1)) or any(later >= earlier for earlier, later in zip(values, values[1:])):
+        raise ValueError(f"fit: the band centres do not fall from band to band: "
+                         f"{ {key: round(value * 1e-6, 1) for key, value in centres.items()} } MHz")
+    return figures
 
 
 def lock_end_figures(folder, vdd, controls, band, presets=None):
@@ -646,8 +687,9 @@ def fit(folder, vdd, scope="all"):
         presets, cpu_start = results.pop("start")
         cpu["vco"] += cpu_start
         take(results, {"pump": "pump"})
-        take(run_parts({"vco": (vco_centre_figures, (folder, vdd, controls, presets))}), {"vco": "vco"})
-        centres = [[params[f"fit_f_b{band}_mid"]] for band in range(BANDS)]
+        take(run_parts({"vco": (lock_band_search, (folder, vdd, controls, presets))}), {"vco": "vco"})
+        # bands left out never come nearest
+        centres = [[params.get(f"fit_f_b{band}_mid", np.inf)] for band in range(BANDS)]
         band = nearest_band(centres)
         params["fit_lock_band"] = band
         report(params, ["fit_lock_band"])

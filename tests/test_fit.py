@@ -406,8 +406,9 @@ def test_lock_fit_measures_the_centres_and_the_lock_band(monkeypatch, tmp_path, 
 
     # The stand-in table writes a record for each band and control that it is asked for. At 5.5 GHz
     # less 60 MHz a band, band 8 sits at 5.02 GHz, the nearest to 5.0, and its centre tap ends at 0.99 V.
+    # Bands 3 to 7 come first, then 8 to 10 for band 7's missing neighbour, then band 8's are in.
     assert sorted(path.name for path in (tmp_path / "vco_centres").iterdir()) == \
-        [f"b{band:02d}_c0.txt" for band in range(16)] + ["presets.txt"]
+        [f"b{band:02d}_c0.txt" for band in range(3, 11)] + ["presets.txt"]
     assert sorted(path.name for path in (tmp_path / "vco_lock").iterdir()) == ["b08_c0.txt", "b08_c1.txt", "presets.txt"]
     assert not (tmp_path / "vco_table").exists()
     assert params["fit_lock_band"] == 8
@@ -416,7 +417,8 @@ def test_lock_fit_measures_the_centres_and_the_lock_band(monkeypatch, tmp_path, 
     assert params["fit_f_lock_hi"] == pytest.approx(5.02e9 + 75e6)
     assert params["fit_f_lock_mid"] == params["fit_f_b8_mid"]
     assert params["fit_mid_ratio"] == pytest.approx(0.86)
-    assert all(f"fit_f_b{band}_mid" in params for band in range(16))
+    assert sorted(name for name in params if re.fullmatch(r"fit_f_b\d+_mid", name)) == \
+        sorted(f"fit_f_b{band}_mid" for band in range(3, 11))
     assert not any(f"fit_f_b{band}_{end}" in params for band in range(16) if band != 8 for end in ("lo", "hi"))
     for absent in ("fit_vco_startup", "fit_iq_mid", "fit_cmp_offset", "fit_vc_low"):
         assert absent not in params
@@ -426,6 +428,52 @@ def test_lock_fit_measures_the_centres_and_the_lock_band(monkeypatch, tmp_path, 
     assert [call for call in vco.calls if call[0] == "start"] == [("start", "vco_start")]
     for name in (fit.CENTRES_RECORD[0], fit.LOCK_ENDS):
         assert (tmp_path / name / "presets.txt").read_text() == "{'v(xvco.ctap)': 1.0}"
+
+
+def centre_table(monkeypatch, centre):
+    """A stand-in VCO table whose band centres are centre(band); it keeps the bands of each call."""
+    vco = types.ModuleType("vco")
+    vco.asked = []
+
+    def vco_table(folder, vdd, points, bands=range(16), name="vco_table", presets=None):
+        vco.asked.append(list(bands))
+        return np.array([[centre(band)] for band in bands])
+
+    vco.vco_table = vco_table
+    monkeypatch.setitem(sys.modules, "vco", vco)
+    return vco
+
+
+@pytest.mark.parametrize("nearest, asked", [(5, [[3, 4, 5, 6, 7]]), (3, [[3, 4, 5, 6, 7], [0, 1, 2]]),
+                                            (1, [[3, 4, 5, 6, 7], [0, 1, 2]]),
+                                            (0, [[3, 4, 5, 6, 7], [0, 1, 2]]),
+                                            (9, [[3, 4, 5, 6, 7], [8, 9, 10]]),
+                                            (15, [[3, 4, 5, 6, 7], [8, 9, 10], [11, 12, 13], [14, 15]])])
+def test_lock_band_search_takes_the_nearest_band_with_its_neighbours(monkeypatch, tmp_path, nearest, asked):
+    vco = centre_table(monkeypatch, lambda band: 5.0e9 + 10e6 - 50e6 * (band - nearest))
+    figures = fit.lock_band_search(tmp_path, VDD, CONTROLS)
+    assert vco.asked == asked
+    centres = fit.measured_centres(figures)
+    assert min(centres, key=lambda band: abs(centres[band] - 5.0e9)) == nearest
+    assert figures[f"fit_f_b{nearest}_mid"] == pytest.approx(5.01e9)
+
+
+def test_lock_band_search_picks_the_nearer_of_two(monkeypatch, tmp_path):
+    # 5.0 GHz between bands 5 and 6, nearer 6, then nearer 5
+    centre_table(monkeypatch, lambda band: 5.0e9 + 30e6 - 50e6 * (band - 5))
+    assert fit.measured_centres(fit.lock_band_search(tmp_path, VDD, CONTROLS))[6] == pytest.approx(4.98e9)
+    centre_table(monkeypatch, lambda band: 5.0e9 + 20e6 - 50e6 * (band - 5))
+    centres = fit.measured_centres(fit.lock_band_search(tmp_path, VDD, CONTROLS))
+    assert min(centres, key=lambda band: abs(centres[band] - 5.0e9)) == 5
+
+
+@pytest.mark.parametrize("centre", [lambda band: 5.0e9 + 50e6 * (band - 5),
+                                    lambda band: 5.0e9 - 50e6 * (band - 5) + (80e6 if band == 7 else 0.0),
+                                    lambda band: np.nan])
+def test_lock_band_search_fails_on_centres_that_do_not_fall(monkeypatch, tmp_path, centre):
+    centre_table(monkeypatch, centre)
+    with pytest.raises(ValueError):
+        fit.lock_band_search(tmp_path, VDD, CONTROLS)
 
 
 def test_fit_refuses_an_unknown_scope(tmp_path):
