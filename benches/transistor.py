@@ -259,6 +259,9 @@ class Runner:
         print(f"runs_cpu_s = {sum(self.cpu.values()):.1f}")
         used = resource.getrusage(resource.RUSAGE_CHILDREN)
         print(f"bench_cpu_s = {used.ru_utime + used.ru_stime:.1f}")
+        # whole bench: the fit, every run and part, and this process's own reading of the waves
+        own = resource.getrusage(resource.RUSAGE_SELF)
+        print(f"cpu_s = {used.ru_utime + used.ru_stime + own.ru_utime + own.ru_stime:.1f}")
 
 
 def edges_of(waves, name, vdd):
