@@ -71,4 +71,16 @@ run at once while the chain passes go.
 
 ## Loop bench at tt
 
-Started at 02:26 UTC after the settle run; its figures were not in when this record was written.
+Started at 02:26 UTC after the settle run. The fit and chain passes were in when this record was
+written; the locked run started at about 02:41 and had not ended.
+
+| Part | CI of f18ed6b (load about 8 and above) | This run |
+|---|---|---|
+| Fit | 524 s | 177.8 s (pump 22.7, VCO 96.3, lag 57.7) |
+| Chain passes | 413, 331 and 326 s | 185.5, 103.3 and 139.5 s |
+| Locked run | about 4800 s, locked 129 cycles after the step | running |
+
+The fit and the chain passes read as in the settle bench (lock band 6, 0.9258 V, 138.0 MHz/V, local
+slope 125.5 MHz/V, passes +8.5, +36.8 and -0.0 ppm, vctrl 0.9236 V, static offset -5.72 ps). The model
+on the table's gain settles in 85 cycles with the margin (`loop_model_cycles`), where the locked run
+pauses first.
