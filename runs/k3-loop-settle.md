@@ -71,16 +71,31 @@ run at once while the chain passes go.
 
 ## Loop bench at tt
 
-Started at 02:26 UTC after the settle run. The fit and chain passes were in when this record was
-written; the locked run started at about 02:41 and had not ended.
+Started at 02:26 UTC after the settle run, ended at 03:09. Its locked run is unchanged, so every row
+reads as before within a few hundredths.
+
+| Row | Figure | Limit | Before (f18ed6b) | After | Status |
+|---|---|---|---|---|---|
+| `lock_tt` | `loop.locked` | at least 1 | 1 (129 cycles after the step) | 1 (129 cycles after the step) | met |
+| `power` | `loop.power_mw` | at most 36 mW | 26.445 | 26.445 | met |
+| `loop_phase_agreement` | `loop.phase_agreement_pct` | at most 10% | 8.95 | 8.89 | met |
+| `model_agreement_tt` | `loop.model_error_pct` | at most 20% | 27.16 | 27.19 | unmet, pending as before |
+| `loop_pre_step_drift` | `loop.pre_step_drift_ps` | within 0.1 ps | -0.146 | -0.146 | unmet, pending as before |
+
+At 129 cycles the loop read 2.855 ps peak to peak and -8.923 ppm, settled within 10 ps 320 ns after
+the step at -10.07 ps, vctrl 0.9249 V.
 
 | Part | CI of f18ed6b (load about 8 and above) | This run |
 |---|---|---|
 | Fit | 524 s | 177.8 s (pump 22.7, VCO 96.3, lag 57.7) |
 | Chain passes | 413, 331 and 326 s | 185.5, 103.3 and 139.5 s |
-| Locked run | about 4800 s, locked 129 cycles after the step | running |
+| Locked run | about 4800 s | 1840.3 s (first pause at 85 cycles, then every four to 129) |
+| All ngspice runs (`runs_cpu_s`) | not printed | 2280.1 s |
+| Bench (`cpu_s`) | 6453 s | 2600.5 s |
+| Wall | about 105 minutes | 42 min 25 s (`/usr/bin/time`: 2594 s user, 13 s system) |
 
 The fit and the chain passes read as in the settle bench (lock band 6, 0.9258 V, 138.0 MHz/V, local
-slope 125.5 MHz/V, passes +8.5, +36.8 and -0.0 ppm, vctrl 0.9236 V, static offset -5.72 ps). The model
-on the table's gain settles in 85 cycles with the margin (`loop_model_cycles`), where the locked run
-pauses first.
+slope 125.5 MHz/V, passes +8.5, +36.8 and -0.0 ppm, vctrl 0.9236 V, static offset -5.72 ps). The
+locked run's 1840 s against about 4800 s in CI is the load, not a change: the run and its stopping
+rule are as they were. The bench is still over its 2,300 s at this load, and only the chain passes'
+item of K3 is left to bring it down.
