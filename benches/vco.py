@@ -564,13 +564,14 @@ def step_bands(folder, vdd, control, sequence, files, q=Q_NOMINAL, hold=(), pres
 
 
 def stepped_runs(sequence):
-    """The sequence cut into runs wherever a step would release the bank's unit of 4 or 8. A released
-    unit's drains recharge through their feed resistors, about 12 ns for the unit of 4, and the step
-    from band 7 to 8 moves the most charge between the taps and the bank, so each run starts its
-    first band afresh instead."""
+    """The sequence cut into runs wherever a step would release the bank's unit of 4 or 8, or would
+    skip a band. A released unit's drains recharge through their feed resistors, about 12 ns for the
+    unit of 4, and the step from band 7 to 8 moves the most charge between the taps and the bank, so
+    each run starts its first band afresh instead. A skip such as band 6 to 14 moves the centre tap
+    by up to 30 mV at ss, more than a band's dwell lets it recover (note 945)."""
     runs = [[sequence[0]]]
     for before, after in zip(sequence, sequence[1:]):
-        if before & ~after & 0b1100:
+        if before & ~after & 0b1100 or abs(after - before) != 1:
             runs.append([])
         runs[-1].append(after)
     return runs

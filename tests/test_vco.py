@@ -361,6 +361,12 @@ def test_stepped_runs_cut_where_the_unit_of_4_or_8_is_released():
     assert vco.stepped_runs([7]) == [[7]]
 
 
+def test_stepped_runs_cut_where_a_band_is_skipped():
+    assert vco.stepped_runs([0, 14, 15]) == [[0], [14, 15]]
+    assert vco.stepped_runs([0, 3, 4, 5, 6, 14, 15]) == [[0], [3, 4, 5, 6], [14, 15]]
+    assert vco.stepped_runs([15, 14, 9, 8]) == [[15, 14], [9, 8]]
+
+
 def test_measure_bands_runs_each_control_in_its_stepped_runs(monkeypatch, tmp_path):
     calls = []
 
@@ -871,7 +877,7 @@ def test_measure_plan_names_runs_and_spans_by_control(monkeypatch, tmp_path):
     plan = [(0, 0.35, [6, 7, 8]), (2, 0.8, [0, 14, 15])]
     measured = vco.measure_plan(tmp_path, 1.8, plan, presets=SETTLED_PRESETS, prefix="lock_")
     assert sorted(call[:3] for call in calls) == [("lock_c0_r0", 0.35, [6, 7]), ("lock_c0_r1", 0.35, [8]),
-                                                  ("lock_c2_r0", 0.8, [0, 14, 15])]
+                                                  ("lock_c2_r0", 0.8, [0]), ("lock_c2_r1", 0.8, [14, 15])]
     assert sorted(measured) == [(0, 2), (6, 0), (7, 0), (8, 0), (14, 2), (15, 2)]
     assert measured[15, 2] == (5e9 - 15, 5e9 + 15, 0.6, 0)
     freq, drift, _, _ = vco.plan_arrays(measured, list(range(16)), 6)

@@ -16,6 +16,13 @@ after the jump, read up to 7.74 mV and are not judged, as none of its inner poin
 figure should follow the full table again, the plan can cut a run at every jump so that each group
 of neighbouring bands starts from the presets. That costs a 40 ns lead dwell for each extra run.
 
+At ss that was not a choice. The CI run of 24fa23a read `vco_table_ctap` 20.07 mV at ss against
+10 mV (CI record run 18): in the lock bands' run at the centre pair the step from band 6 to 14 threw
+the centre tap 31 mV off, and band 15 after it still read 20.07 and 12.59 mV at the two centre
+controls. `stepped_runs` now cuts a run wherever a band is skipped, so bands 14 and 15 start from the
+presets as in the full table. The same bench at ss then read 7.07 mV (7.37 in the CI run of
+703c1db), with 52 points, in 503 s of CPU against 437 s.
+
 **`vco_ctap` -5.74 to -6.05 mV and `vco_temp_ctap` at 125 C -4.09 to -5.65 mV.** Both are read at
 the end of a start-up state that is now judged every 5 ns, so it ends at the first pause where the
 rule holds (195 against 200 ns in `vco`, 185 against 200 ns in `vco_temp`). The `vco_temp` run is on
