@@ -542,7 +542,10 @@ whose speed moved between sessions, so a before and after pair is only compared 
        each bench's CPU from its ``cpu_s``, and stops the sign-off 105 minutes after the start
        with the runs still going, their wall, CPU and log tails, and fails. Each bench has
        ``minutes`` of about three times its quiet wall.
-     - CIRUN_K1
+     - The CI run of 8298c3f on 6 cores (CI record run 19): 3010 s of wall and 15,619 s of CPU,
+       with the table of each bench's CPU. The sign-off is over its 9,000 s, and the two-core run
+       of the same commit (CI record run 20) TWOCORE, so ``ci_time`` stands in
+       ``signoff/pending``.
    * - K2
      - The planted faults reran long benches at every corner (the stress bench at nine
        conditions, the model's fit at three corners, the logic bench twice with its fit), about
@@ -553,7 +556,8 @@ whose speed moved between sessions, so a before and after pair is only compared 
        ``filter`` bench (about 0.4 s a corner; the product reads 68.5 deg, the patched filter
        50.6 deg against 65.5). ``bank_drain_vdd`` fails ``device_stress`` on the cut stress bench
        (2.635 / 2.613 / 2.569 V at -40 / 27 / 125 C and tt against 1.95 V, VCO benches record).
-     - CIRUN_K2
+     - The fault phase of the CI run of 8298c3f: 4 of 4 caught in 887 s of CPU, of which the
+       stress bench 882 s, over the 500 s budget and listed under ``ci_time``.
    * - K3
      - Runs lasted longer than their rules need: stress cases judged from 100 ns, cold starts run
        to 21 us past lock and ``cal_done``, the settling run judged over 160 cycles, the model's
@@ -569,4 +573,6 @@ whose speed moved between sessions, so a before and after pair is only compared 
        and not kept (notes 935 and 980).
      - Before and after tables of every met row in the runs records of the VCO benches, the
        model and logic benches, the pump and lock detector benches and the loop benches, and
-       CIRUN_K3
+       the CI run of 8298c3f, in which every row met before is met. The cut VCO table missed
+       ``vco_table_ctap`` at ss in the CI run of 24fa23a (20.07 mV) and reads 7.07 mV since a
+       stepped run is cut wherever it skips a band (note 945).

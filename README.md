@@ -27,53 +27,56 @@ the logic's flow come next; `signoff/pending` lists them.
 
 Every transistor figure below comes from a schematic simulation in ngspice with junction areas and
 estimated wire loads (no layout is drawn yet). Model figures come from the behavioural model fitted
-at that corner to the same schematics. Most figures come from the CI run of commit 703c1db (`.ci/run`
-on a clean clone, CI record run 12), read from its run folders because that run had not ended when
-they were read. The others come from the benches' own runs by `signoff sim`, each named by its record
-in `runs/`. Rows that this landing did not rerun give the CI sign-off run of commit c5a4887, before
-the repaired centre tap, pump release and lock detector, and say so.
+at that corner to the same schematics. Every figure comes from the CI run of commit 8298c3f
+(`.ci/run` on a clean clone, CI record run 19), which ended SIGNOFF OPEN with only pending rows
+unmet and every planted fault caught. A figure for a range of conditions gives the worst or the
+span over them.
 
-| Row | Limit | tt | ss | ff | Run | Source | Status |
-|---|---|---|---|---|---|---|---|
-| VCO lowest frequency, band 15 at 0.35 V | at most 4.90 GHz | 4.527 | 4.397 | 4.679 | CI of 703c1db | schematic | met |
-| VCO highest frequency, band 0 at the window top | at least 5.10 GHz | 5.402 | 5.288 | 5.537 | CI of 703c1db | schematic | met |
-| Smallest overlap of adjacent bands | at least 10 MHz | 88.2 | 55.0 | 119.7 | CI of 703c1db | schematic | met |
-| Centre tap less its target after the start-up from enable (own row) | within 20 mV | -5.74 | -4.74 | -8.67 | CI of 703c1db | schematic | met |
-| Tuning table's centre tap against the start-up's (own row) | within 10 mV | 3.22 | 7.37 | -1.34 | CI of 703c1db | schematic | met |
-| Band 15 and band 0 start from enable, Q 10 (own rows) | 1 | 1 | 1 | 1 | CI of 703c1db | schematic | met |
-| Largest voltage across two terminals of a device, 1.89 V, -40 / 27 / 125 C | at most 1.95 V | 1.905 / 1.908 / 1.910 | 1.905 / 1.907 / 1.909 | 1.903 / 1.912 / (not read) | CI of 703c1db | schematic | met |
-| Centre tap less its target at -40 / 125 C (own row) | within 20 mV | -5.40 / -4.09 | -3.79 / -2.46 | -7.56 / -6.64 | VCO runs, rows 22, 24, 25 | schematic | met |
-| Every other `vco_temp` row (range, start-up, swing) at -40 and 125 C | | met | met | met | VCO runs, rows 22, 24, 25 | schematic | met, smallest swing 0.5403 V at ss, 125 C |
-| Every `amp_step` row at -40 and 125 C | | met | met | met | VCO runs, rows 14, 21, 23 | schematic | met, overshoot at most 1.32% |
-| Pump up and down mismatch, worst of three temperatures and two supplies (own row) | at most 10% | 0.67 | 0.66 | 0.93 | CI of 703c1db | schematic | met |
-| Pump idle node's largest offset from vctrl (own row) | at most 10 mV | 19.56 | 17.57 | 29.00 | CI of 703c1db | schematic | unmet |
-| Pump's idle and source nodes back after a 50 mV vctrl step (own row) | at most 19.2 ns | 9.1 | 15.5 | 9.1 | CI of 703c1db | schematic | met |
-| vctrl's largest excursion in 300 ns after the clamp's release (own row) | at most 10 mV | 5.93 | 4.65 | 6.43 | CI of 703c1db | schematic | met |
-| Static phase offset at the window centre / top (own rows) | within 20 ps | -15.38 to -0.95 / +0.91 to +6.96 | -7.32 to +0.44 / +7.50 to +18.94 | -15.60 to -5.34 / -0.91 to +0.56 | CI of 703c1db | schematic | met |
-| Static phase offset at 0.35 V (own row) | within 20 ps | -26.69 to -22.44 | -24.37 to -16.55 | -29.32 to -19.06 | CI of 703c1db | schematic | unmet at 16 of 18 |
-| phase_ok's change to the nearer clk_cfg edge (own row) | at least 2 ns | 3.005 | 2.960 | 3.041 | CI of 703c1db | schematic | met |
-| Every lock detector case (in lock, early, late, stopped feedback) | | right | right | right | lock detector runs 22, 24, 25 | schematic | met |
-| Lock from reset, band search included, worst of the nominal and both 2% reference ends | at most 20 us | 13.030 | 13.043 | 12.873 | CI of 703c1db | model | met |
-| Phase margin at the worst lock point | at least 45 deg | 52.59 | 48.01 | 52.93 | CI of 703c1db | model | met |
-| Drift of the phase error before the step, ten cycles, twin subtracted (own row) | within 0.1 ps a cycle | 0.000 (-0.146 without) | 0.000 (-0.360 without) | 0.000 (+0.216 without) | CI of f18ed6b | schematic | met |
-| Phase-error agreement, model against ten transistor cycles (own row) | at most 10% | 2.97 | 0.63 | 2.77 | CI of f18ed6b | schematic and model | met |
-| Model against ten transistor cycles, vctrl | at most 20% | 27.68 | 18.83 | 18.75 | CI of f18ed6b | schematic and model | unmet at tt, met at ss and ff |
-| Whole transistor loop, drift before the step (own row) | within 0.1 ps a cycle | -0.146 | | | CI of f18ed6b | schematic | unmet |
-| Whole transistor loop, phase-error agreement (own row) | at most 10% | 8.95 | | | CI of f18ed6b | schematic and model | met |
-| Model against the whole transistor loop, vctrl | at most 20% | 27.16 | | | CI of f18ed6b | schematic and model | unmet |
-| Whole transistor loop locks after a 100 ps reference step | 1 | 1 | | | CI of 703c1db | schematic | met |
-| Analog power of the locked loop | at most 36 mW | 26.45 | | | CI of 703c1db | schematic | met |
-| RTL bench of `pll_ctrl` alone, failed checks (21 cases, 196 checks, own row) | 0 | 0 | | | RTL bench run R17 | RTL | met |
-| Self-checking logic bench around the model, failed checks (18 cases, 182 checks) | 0 | 0 | | | CI of 703c1db | RTL around the model | met |
-| Logic outputs unknown after reset (Icarus) | 0 | 0 | | | CI of 703c1db | RTL | met |
+| Row | Limit | tt | ss | ff | Source | Status |
+|---|---|---|---|---|---|---|
+| VCO lowest frequency, band 15 at 0.35 V | at most 4.90 GHz | 4.527 | 4.397 | 4.679 | schematic | met |
+| VCO highest frequency, band 0 at the window top | at least 5.10 GHz | 5.402 | 5.288 | 5.537 | schematic | met |
+| Smallest overlap of adjacent bands | at least 10 MHz | 88.2 | 55.0 | 119.7 | schematic | met |
+| Centre tap less its target after the start-up from enable (own row) | within 20 mV | -6.05 | -5.03 | -8.67 | schematic | met |
+| Tuning table's centre tap against the start-up's (own row) | within 10 mV | 3.53 | 7.07 | -1.34 | schematic | met |
+| Band 15 and band 0 start from enable, Q 10 (own rows) | 1 | 1 | 1 | 1 | schematic | met |
+| Largest voltage across two terminals of a device, 1.89 V, -40 / 27 / 125 C | at most 1.95 V | 1.905 / 1.909 / 1.911 | 1.906 / 1.907 / 1.909 | 1.903 / 1.912 / 1.910 | schematic | met |
+| VCO range at -40 and 125 C, lowest / highest | at most 4.90 / at least 5.10 GHz | 4.531 / 5.401 | 4.399 / 5.288 | 4.679 / 5.520 | schematic | met |
+| Tank swing at -40 and 125 C, smallest and largest | 0.527 to 0.657 V | 0.572 to 0.603 | 0.540 to 0.579 | 0.611 to 0.640 | schematic | met |
+| Centre tap less its target at -40 / 125 C (own row) | within 20 mV | -5.36 / -5.65 | -3.00 / -3.55 | -7.97 / -7.56 | schematic | met |
+| Amplitude loop step at -40 and 125 C, overshoot / settling | at most 20% / 300 ns | 0.76% / 24.0 ns | 1.54% / 49.0 ns | 1.12% / 20.0 ns | schematic | met, held at every condition |
+| Pump up and down mismatch, three temperatures and two supplies (own row) | at most 10% | 0.67 | 0.66 | 0.93 | schematic | met |
+| Pump idle node's largest offset from vctrl (own row) | at most 10 mV | 19.56 | 17.57 | 29.00 | schematic | unmet |
+| Pump's idle and source nodes back after a 50 mV vctrl step (own row) | at most 19.2 ns | 9.1 | 15.5 | 9.1 | schematic | met |
+| Pump clamp's start (own row) | at most 1.2 us | 0.629 | 0.948 | 0.350 | schematic | met |
+| vctrl's largest excursion in 300 ns after the clamp's release (own row) | at most 10 mV | 5.93 | 4.65 | 6.43 | schematic | met |
+| Static phase offset at the window centre / top (own rows) | within 20 ps | -15.38 to -0.95 / +0.91 to +6.96 | -7.32 to +0.44 / +7.50 to +18.94 | -15.60 to -5.34 / -0.91 to +0.56 | schematic | met |
+| Static phase offset at 0.35 V (own row) | within 20 ps | -26.69 to -22.44 | -24.37 to -16.55 | -29.32 to -19.06 | schematic | unmet at 16 of 18 |
+| Lock detector's sample margin (own row) | at least 100 ps | 310.3 | 320.8 | 291.1 | schematic | met |
+| phase_ok's change to the nearer clk_cfg edge (own row) | at least 2 ns | 3.005 | 2.960 | 3.041 | schematic | met |
+| Every lock detector case (in lock, early, late, stopped feedback) | | right | right | right | schematic | met |
+| Lock from reset, band search included, worst of the nominal and both 2% reference ends | at most 20 us | 12.964 | 12.873 | 12.873 | model | met |
+| Phase margin at the worst lock point | at least 45 deg | 52.59 | 47.86 | 52.93 | model | met |
+| Largest phase margin of the fitted filter (own row) | at least 65.5 deg | 68.54 | 68.52 | 68.56 | schematic filter, model's equation | met |
+| Tank model's largest residual at its 20 measured points (printed) | | 0.719 MHz | 0.920 MHz | 0.594 MHz | schematic | printed |
+| Drift of the phase error before the step, ten cycles, twin subtracted (own row) | within 0.1 ps a cycle | 0.000 | 0.000 | 0.000 | schematic | met |
+| Phase-error agreement, model against ten transistor cycles (own row) | at most 10% | 2.92 | 1.64 | 2.77 | schematic and model | met |
+| Model against ten transistor cycles, vctrl | at most 20% | 27.71 | 18.17 | 18.75 | schematic and model | unmet at tt, met at ss and ff |
+| Whole transistor loop, drift before the step (own row) | within 0.1 ps a cycle | -0.146 | | | schematic | unmet |
+| Whole transistor loop, phase-error agreement (own row) | at most 10% | 8.89 | | | schematic and model | met |
+| Model against the whole transistor loop, vctrl | at most 20% | 27.19 | | | schematic and model | unmet |
+| Whole transistor loop locks after a 100 ps reference step | 1 | 1 (129 cycles) | | | schematic | met |
+| Analog power of the locked loop | at most 36 mW | 26.45 | | | schematic | met |
+| RTL bench of `pll_ctrl` alone, failed checks (21 cases, 196 checks, own row) | 0 | 0 | | | RTL | met |
+| Self-checking logic bench around the model at its design values, failed checks (18 cases, 182 checks) | 0 | 0 | | | RTL around the model | met |
+| Logic outputs unknown after reset (Icarus) | 0 | 0 | | | RTL | met |
 
 The pump and lock detector rows are held at 1.71 and 1.89 V and at -40, 27 and 125 C at every
-corner. The VCO's centre tap now settles at its target from enable (0.997 V at tt against 0.840 V
-before), so every VCO bench, the block fit and the transistor loop start from a state that a run
-from enable reaches. With the tap at its target, band 7 runs 8 to 22 MHz lower at the same control,
-and Kvco at the window centre at ff rises about 16% because the varactor's bias hangs from the
-centre tap. The planted faults `bank_drain_vdd` (`device_stress`), `filter_c2_side`
-(`phase_margin`), `cal_chop_sense` and `lock_miss_rule` (both `logic_rtl`) are checked in CI.
+corner. The VCO's centre tap settles at its target from enable, so every VCO bench, the block fit
+and the transistor loop start from a state that a run from enable reaches. The planted faults and
+what they fail in CI: `bank_drain_vdd` (`device_stress`, 2.565 to 2.650 V against 1.95 V),
+`filter_c2_side` (`filter_margin`, 50.56 to 50.62 deg against 65.5), `cal_chop_sense` and
+`lock_miss_rule` (both `logic_rtl`).
 
 ### Model against transistors
 
@@ -125,7 +128,7 @@ first, then run one bench through `signoff sim`:
 | `make model CORNER=X` | the block fit at corner X and the model's cold starts, loop gain and calibration |
 | `make loop CORNER=X` | the block fit, the settling run and the ten transistor cycles at corner X |
 | `make loop-transistors` | the block fit and the whole transistor loop at typical |
-| `make logic` | the RTL bench of `pll_ctrl` alone (`logic_rtl`), then the Icarus reset test, the lock monitor's Icarus bench and the self-checking logic cases around the model fitted at typical |
+| `make logic` | the RTL bench of `pll_ctrl` alone (`logic_rtl`), then the Icarus reset test, the lock monitor's Icarus bench and the self-checking logic cases around the model at its design values |
 | `make bench BLOCK=B CORNER=X` | one block bench: `vco`, `vco_temp`, `amp_step`, `stress`, `pump` or `lockdet` |
 | `make signoff` | the whole sign-off |
 
@@ -142,38 +145,38 @@ says what is open and why.
 
 ## Run time
 
-CPU of each bench a run (ngspice and Python, as the bench prints it), against the plan's budget a
-run. The first column is from this landing's own runs by `signoff sim` at a load of 2 to 7 on 8
-cores; the second from the CI run of 703c1db, whose spec runs kept the machine at a load of about 8
-and above. This machine runs the same code about twice as slowly as the one the budgets
-were set on (CI record run 11), so most figures read over the plan's budget.
+CPU of each bench over its corners and conditions, from the `cpu_s` that it prints, in the CI run
+of commit 8298c3f (CI record run 19), against the plan's budget. That run had 6 cores (pinned to
+cores 2 to 7 of 8) while the two-core run of the same commit used the other two, so both read a
+little slower than a run alone; the CI run of 24fa23a (CI record run 18) had all 8 cores to itself.
 
-| Bench | CPU a run, this landing | CI run of 703c1db | Budget |
-|---|---|---|---|
-| `loop` (tt only) | fit 418 s, chain passes 837 s, locked run 4298 s, bench 5775 s (loop run 59) | 7022 s | 2400 s, 40 minutes |
-| `settle` | fit 535 s, chain passes 807 s, ten cycles 596 s, twin 602 s, settling run 498 s, bench 3261 s (loop run 60, tt) | 4541 / 5210 / 4377 s | 900 s (fit 120 s) |
-| `logic` (tt only) | not run in this landing | 2291 s, of which the fit 1256 s | 900 s |
-| `logic_rtl` (tt only) | not run in this landing | seconds | seconds |
-| `model` | not run in this landing | fit 1229 / 1310 / 1190 s and model runs 309 / 274 / 243 s | 420 s (fit 240 s) |
-| `vco` | not run in this landing | 1468 / 1558 / 1325 s | 400 s |
-| `vco_temp`, -40 / 125 C | not run in this landing | 220 / 222, 315 / 267, 187 / 178 s | 120 s a temperature |
-| `amp_step`, -40 / 125 C | not run in this landing | 202 / 238, 296 / 284, 219 / 224 s | 120 s a condition |
-| `stress`, -40 / 27 / 125 C | 326 / 318 / 361, 368 / 384 / 383, 287 / 331 / 338 s (VCO runs of the bench CPU work, rows 9 to 11; 5% less simulated time) | 403 / 405 / 351, 332 / 338 / 346, 321 / 307 / 347 s | 120 s a condition |
-| `lockdet`, each temperature and supply | 240.3 to 294.4 s (lock detector run 32) | 234.3 to 338.5 s | 60 s a condition |
-| `pump`, each temperature and supply | 56.1 to 88.5 s (pump run 44) | 73.2 to 116.3 s | 20 s a condition |
+| Bench | Runs | CPU, CI run of 8298c3f | CPU, CI run of 24fa23a | Budget |
+|---|---|---|---|---|
+| `loop` | tt | 2539 s | 2550 s | 2300 s |
+| `settle` | 3 corners | 4548 s | 4750 s | 2200 s |
+| `model` | 3 corners | 1276 s | 1334 s | 900 s |
+| `logic` | tt | 565 s | 544 s | 300 s |
+| `logic_rtl` | tt | 2 s | 2 s | 30 s |
+| `vco` | 3 corners | 1235 s | 1229 s | 700 s |
+| `vco_temp` | 6 conditions | 485 s | 496 s | 400 s |
+| `stress` | 9 conditions | 979 s | 935 s | 500 s |
+| `amp_step` | 6 conditions | 356 s | 347 s | 250 s |
+| `pump` | 18 conditions | 646 s | 727 s | 250 s |
+| `lockdet` | 18 conditions | 1911 s | 1966 s | 700 s |
+| `filter` | 3 corners | 1 s | 1 s | |
+| faults (4 of 4 caught) | stress at 9 conditions, `logic_rtl` twice, `filter` | 887 s | 906 s | 500 s |
+| sign-off | | 15,430 s | 15,785 s | 9,000 s |
+| whole CI run | | 15,619 s, 3010 s of wall | 15,982 s, 2712 s of wall | |
 
-Figures separated by a slash are tt, ss and ff. Every bench measures the fit that it reads in its
-own run folder, and no bench reads another's results. The VCO benches, the block fit and the
-transistor loop's start take their presets from a start-up from enable at the same corner and
-condition. The whole transistor deck costs about 4.7 CPU s a simulated ns alone on this machine.
-The monitor's ladder of three resistors in place of 36 saves about a seventh of every whole-deck and
-settling run (note 901), the lock detector's runs end just after the last edge they read, the pump's
-decks use the KLU solver, and the stress cases are judged every 5 ns.
-
-The whole transistor loop's run is CI's longest job: it reads locked only about 129 cycles after the
-step (note 900), about 105 minutes of wall under CI's load, and the planted faults follow it. The CI run of f18ed6b took 7742 s of wall (CI record run 17), over the 60 minutes that CI must stay under and over CI's 7200 s, so `ci_time` is pending. The
-benches' time-outs leave room for it (loop 115, settle 110, logic 75, vco 90 and model 60 minutes).
-`signoff/pending` lists `ci_time` and `fit_cpu` with their attempts, and `runs/ci.md` the CI runs.
+`.ci/run` prints the cores it has, each phase's wall, this table and the CPU of the whole run. It
+stops the sign-off 105 minutes after its start, prints the runs still going with their wall, CPU
+and log tails, and fails. Every bench's `minutes` is about three times its wall at tt on a quiet
+machine (the K3 run records in `runs/`). On 8 cores the wall is the whole transistor loop (about 40
+minutes) and the fault phase (3 to 8 minutes). The sign-off is over its 9,000 s, so a clean clone
+pinned to two cores takes about half the CPU in wall, past the 100 minutes it must stay under (CI
+record run 20), and `ci_time` and `fit_cpu` are pending. The largest parts left are the lock
+detector's 18 conditions at about 106 s each, the settle bench's transistor runs (chain passes,
+ten cycles and the twin, about 950 s at tt) and the whole loop's locked run (about 1,900 s).
 
 ## Repository
 
@@ -181,13 +184,13 @@ benches' time-outs leave room for it (loop 115, settle 110, logic 75, vco 90 and
 |---|---|
 | `circuits/` | One leaf cell a file: xschem schematics and symbols, the coil's SPICE model, and the `vco` and `pll_top` levels of instances |
 | `rtl/` | The control logic `pll_ctrl` in SystemVerilog, its Icarus reset test, the lock monitor's unit bench and its d_cosim wrapper |
-| `benches/` | The bench scripts and their ngspice decks, the block fit (`fit.py`), the model bench (`model.py`), the transistor loop benches (`transistor.py`), the logic bench (`logic.py`), the measurement code (`measure.py`) and the runner of a bench's independent parts (`parts.py`) |
+| `benches/` | The bench scripts and their ngspice decks, the block fit (`fit.py`), the model bench (`model.py`), the transistor loop benches (`transistor.py`), the logic bench (`logic.py`), the loop filter's own bench (`filter.py`), the measurement code (`measure.py`) and the runner of a bench's independent parts (`parts.py`) |
 | `model/` | The behavioural model: Verilog-A oscillator with dividers, pump and filter, XSPICE phase detector, lock detector and I/Q path, and `pll_ctrl` through d_cosim |
 | `signoff/` | The sign-off configuration, the locked limits and the list of open items |
 | `tests/` | Unit tests, their cases, and planted faults |
 | `doc/` | The design review, the control logic's document, design notes and plots |
 | `runs/` | Records of runs, failures included |
-| `tools/` | Netlisting, set-up and plotting scripts |
+| `tools/` | Netlisting, set-up and plotting scripts, and CI's table of each bench's CPU (`cpu_table.py`) and report of the runs still going when it stops the sign-off (`running_runs.py`) |
 
 The schematics connect by net labels on device pins. `make netlists` turns each into a SPICE
 subcircuit under `build/netlist/`, and `make symbols` rewrites the symbols from the schematics.
