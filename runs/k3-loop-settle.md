@@ -1,4 +1,4 @@
-# Settle and loop benches on their own stopping rules (issue 25, K3)
+# Settle and loop benches on their own stopping rules (design review K3)
 
 Runs of `BENCH_WORKERS=2 signoff sim signoff/pll.toml BENCH --corner tt` on branch `loopsettle`,
 schematic, on this machine with three other sessions' benches beside them (load 4 to 5 on 8 cores).

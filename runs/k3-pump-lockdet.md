@@ -1,4 +1,4 @@
-# Pump and lock detector CPU (issue 25, K3)
+# Pump and lock detector CPU (design review K3)
 
 Two cuts were tried on the `pump` and `lockdet` benches: the pump's start-up deck stopped where BIAS
 ends, and the lock detector's eight phase_ok cases with the swing in one run with the feedback

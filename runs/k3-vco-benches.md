@@ -1,4 +1,4 @@
-# VCO benches on shorter runs (issue 25, K3)
+# VCO benches on shorter runs (design review K3)
 
 Schematic runs at tt of the `vco`, `stress`, `vco_temp` and `amp_step` benches, before and after the
 cuts. "Before" is commit aff4d22 (full 96-point table, every run on 4 ps, start-ups judged every

@@ -1,7 +1,7 @@
 # Lock detector cases in one stepped run
 
 We tried running the eight phase_ok cases and the swing in one transient, with the feedback's offset
-stepped from case to case by a raised cosine between two reference edges (issue 25, K3). The first
+stepped from case to case by a raised cosine between two reference edges (design review K3). The first
 schedule gave each case five reference periods. That left only three rising reference edges at the
 case's offset before its judged cycles, where a case run alone from the operating point has five, so
 each case settled for less time than before.

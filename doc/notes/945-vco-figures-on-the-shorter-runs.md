@@ -1,6 +1,6 @@
 # Figures that moved when the VCO benches were cut
 
-We cut the `vco`, `stress`, `vco_temp` and `amp_step` benches for issue 25 (K3) and ran them at tt
+We cut the `vco`, `stress`, `vco_temp` and `amp_step` benches for the design review's K3 and ran them at tt
 before and after (`runs/k3-vco-benches.md`). Every row is met either way, and most figures read the
 same to the printed digit. The ones below moved towards their limits, none by more than a fifth of
 its margin.
