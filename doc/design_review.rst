@@ -544,7 +544,8 @@ whose speed moved between sessions, so a before and after pair is only compared 
        ``minutes`` of about three times its quiet wall.
      - The CI run of 8298c3f on 6 cores (CI record run 19): 3010 s of wall and 15,619 s of CPU,
        with the table of each bench's CPU. The sign-off is over its 9,000 s, and the two-core run
-       of the same commit (CI record run 20) TWOCORE, so ``ci_time`` stands in
+       of the same commit (CI record run 20) was stopped by the guard at 105 minutes with the lock
+       detector's runs still going and printed, so ``ci_time`` stands in
        ``signoff/pending``.
    * - K2
      - The planted faults reran long benches at every corner (the stress bench at nine

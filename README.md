@@ -173,8 +173,9 @@ stops the sign-off 105 minutes after its start, prints the runs still going with
 and log tails, and fails. Every bench's `minutes` is about three times its wall at tt on a quiet
 machine (the K3 run records in `runs/`). On 8 cores the wall is the whole transistor loop (about 40
 minutes) and the fault phase (3 to 8 minutes). The sign-off is over its 9,000 s, so a clean clone
-pinned to two cores takes about half the CPU in wall, past the 100 minutes it must stay under (CI
-record run 20), and `ci_time` and `fit_cpu` are pending. The largest parts left are the lock
+pinned to two cores takes about half the CPU in wall, past the 100 minutes it must stay under. The
+two-core run of 8298c3f (CI record run 20) was stopped by the guard at 105 minutes with 12,439 s of
+CPU spent and the lock detector's runs still going, and `ci_time` and `fit_cpu` are pending. The largest parts left are the lock
 detector's 18 conditions at about 106 s each, the settle bench's transistor runs (chain passes,
 ten cycles and the twin, about 950 s at tt) and the whole loop's locked run (about 1,900 s).
 
