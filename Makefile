@@ -9,7 +9,7 @@ CONFIG := signoff/pll.toml
 SCHEMATICS := $(wildcard circuits/*.sch)
 NETLISTS := $(patsubst circuits/%.sch,build/netlist/%.spice,$(SCHEMATICS))
 MODELS := $(patsubst model/%.va,build/osdi/%.osdi,$(wildcard model/*.va))
-BENCHES := vco vco_temp stress amp_step pump lockdet
+BENCHES := vco vco_temp stress amp_step divider pump lockdet
 
 .PHONY: all netlists symbols osdi cosim loop loop-transistors bench model logic budget layout sweeps datasheet test signoff clean
 
