@@ -37,24 +37,26 @@ PASSIVE_LINES = {
     "cap": re.compile(r"(parameters_cap_)(\w+?)(\.spice)"),
     "rescap": re.compile(r"(rescap/res_)(\w+?)(__cap_)(\w+?)(__lin)?(\.spice)"),
 }
-PASSIVE_NAMES = {-1: ("low", "low", "low"), 1: ("high", "high", "high")}
+# parameter file's name and rescap file's name of each passive corner
+PASSIVE_NAMES = {-1: ("low", "low"), 0: ("nom", "typical"), 1: ("high", "high")}
 
 
 def crossed_header(text, passives):
-    """The corner's model header with the kit's resistors and capacitors moved to their low (-1) or high
-    (1) corner, or left as they are (0)."""
-    if passives not in (-1, 0, 1):
+    """The corner's model header with the kit's resistors and capacitors moved to their low (-1),
+    typical (0) or high (1) corner, or left as they are (None)."""
+    if passives is not None and passives not in PASSIVE_NAMES:
         raise ValueError(f"passives must be -1, 0 or 1, not {passives!r}")
     counts = {name: len(pattern.findall(text)) for name, pattern in PASSIVE_LINES.items()}
     if counts["res"] != 1 or counts["cap"] != 1 or counts["rescap"] != 2:
         raise ValueError(f"the header names its passive corner {counts} times (res, cap, rescap), "
                          "not once, once and twice")
-    if passives == 0:
+    if passives is None:
         return text
-    res, cap, _ = PASSIVE_NAMES[passives]
-    text = PASSIVE_LINES["res"].sub(rf"\g<1>{res}\3", text)
-    text = PASSIVE_LINES["cap"].sub(rf"\g<1>{cap}\3", text)
-    return PASSIVE_LINES["rescap"].sub(lambda match: f"{match[1]}{res}{match[3]}{cap}{match[5] or ''}{match[6]}", text)
+    parameters, rescap = PASSIVE_NAMES[passives]
+    text = PASSIVE_LINES["res"].sub(rf"\g<1>{parameters}\3", text)
+    text = PASSIVE_LINES["cap"].sub(rf"\g<1>{parameters}\3", text)
+    return PASSIVE_LINES["rescap"].sub(lambda match: f"{match[1]}{rescap}{match[3]}{rescap}{match[5] or ''}{match[6]}",
+                                       text)
 
 
 def divide_ratio(waves, start, stop, vdd):
@@ -103,7 +105,8 @@ class Judge:
 def main():
     folder = Path(env("SIGNOFF_DIR"))
     vdd = float(env("SIGNOFF_VDD"))
-    passives = int(float(os.environ.get("SIGNOFF_PASSIVES", "0")))
+    passives = os.environ.get("SIGNOFF_PASSIVES")
+    passives = int(float(passives)) if passives else None
     folder.mkdir(parents=True, exist_ok=True)
 
     header = crossed_header(Path(env("SIGNOFF_HEADER")).read_text(), passives)
@@ -129,7 +132,8 @@ def main():
     start = end - WINDOW
     ratio = divide_ratio(waves, start, end, vdd)
     swing, output = output_swing(waves, start, end)
-    print(f"divider: judged from {start * 1e9:.1f} to {end * 1e9:.1f} ns, passives {passives:+d}, "
+    print(f"divider: judged from {start * 1e9:.1f} to {end * 1e9:.1f} ns, passives "
+          f"{'of the corner' if passives is None else PASSIVE_NAMES[passives][0]}, "
           f"smallest swing on {output}", file=sys.stderr)
     print(f"ratio = {ratio:.5g}")
     print(f"swing_v = {swing:.4g}")

@@ -18,8 +18,8 @@ T {reference, 20 uA} 1750 200 0 0 0.2 0.2 {}
 T {Master latch (I)} -60 350 0 0 0.3 0.3 {}
 T {390 Ohm, 0.57 V swing at 1.45 mA} 50 420 0 0 0.2 0.2 {}
 T {load} 470 420 0 0 0.2 0.2 {}
-T {track pair, gm R about 2} 910 420 0 0 0.2 0.2 {}
-T {hold pair, regenerates in 100 ps} 1750 420 0 0 0.2 0.2 {}
+T {track pair, kept small to load the outputs less} 910 420 0 0 0.2 0.2 {}
+T {hold pair, wide for gm at 125 C and low R} 1750 420 0 0 0.2 0.2 {}
 T {clock pair, lvt for headroom} 70 640 0 0 0.2 0.2 {}
 T {tail 1.45 mA, 70 x reference} 910 640 0 0 0.2 0.2 {}
 T {Slave latch (Q)} -60 790 0 0 0.3 0.3 {}
@@ -108,25 +108,25 @@ C {sky130_fd_pr/res_high_po.sym} 420 440 0 0 {name=R5 W=2.85 L=2.2 model=res_hig
 C {devices/lab_pin.sym} 420 410 0 1 {name=l41 sel=true lab=vdd}
 C {devices/lab_pin.sym} 420 470 0 1 {name=l42 sel=true lab=i_n}
 C {devices/lab_pin.sym} 400 440 0 0 {name=l43 sel=true lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 840 440 0 0 {name=M7 W=16 L=0.15 nf=4 mult=1 model=nfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 840 440 0 0 {name=M7 W=12 L=0.15 nf=3 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 860 410 0 1 {name=l44 sel=true lab=i_n}
 C {devices/lab_pin.sym} 820 440 0 0 {name=l45 sel=true lab=q_n}
 C {devices/lab_pin.sym} 860 470 0 1 {name=l46 sel=true lab=tm_t}
 C {devices/lab_pin.sym} 860 440 0 1 {name=l47 sel=true lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1260 440 0 0 {name=M8 W=16 L=0.15 nf=4 mult=1 model=nfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1260 440 0 0 {name=M8 W=12 L=0.15 nf=3 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 1280 410 0 1 {name=l48 sel=true lab=i_p}
 C {devices/lab_pin.sym} 1240 440 0 0 {name=l49 sel=true lab=q_p}
 C {devices/lab_pin.sym} 1280 470 0 1 {name=l50 sel=true lab=tm_t}
 C {devices/lab_pin.sym} 1280 440 0 1 {name=l51 sel=true lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1680 440 0 0 {name=M9 W=12 L=0.15 nf=3 mult=1 model=nfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1680 440 0 0 {name=M9 W=20 L=0.15 nf=5 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 1700 410 0 1 {name=l52 sel=true lab=i_n}
 C {devices/lab_pin.sym} 1660 440 0 0 {name=l53 sel=true lab=i_p}
 C {devices/lab_pin.sym} 1700 470 0 1 {name=l54 sel=true lab=tm_h}
 C {devices/lab_pin.sym} 1700 440 0 1 {name=l55 sel=true lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2100 440 0 0 {name=M10 W=12 L=0.15 nf=3 mult=1 model=nfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2100 440 0 0 {name=M10 W=20 L=0.15 nf=5 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 2120 410 0 1 {name=l56 sel=true lab=i_p}
 C {devices/lab_pin.sym} 2080 440 0 0 {name=l57 sel=true lab=i_n}
@@ -158,25 +158,25 @@ C {sky130_fd_pr/res_high_po.sym} 420 880 0 0 {name=R7 W=2.85 L=2.2 model=res_hig
 C {devices/lab_pin.sym} 420 850 0 1 {name=l75 sel=true lab=vdd}
 C {devices/lab_pin.sym} 420 910 0 1 {name=l76 sel=true lab=q_n}
 C {devices/lab_pin.sym} 400 880 0 0 {name=l77 sel=true lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 840 880 0 0 {name=M14 W=16 L=0.15 nf=4 mult=1 model=nfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 840 880 0 0 {name=M14 W=12 L=0.15 nf=3 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 860 850 0 1 {name=l78 sel=true lab=q_n}
 C {devices/lab_pin.sym} 820 880 0 0 {name=l79 sel=true lab=i_p}
 C {devices/lab_pin.sym} 860 910 0 1 {name=l80 sel=true lab=ts_t}
 C {devices/lab_pin.sym} 860 880 0 1 {name=l81 sel=true lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1260 880 0 0 {name=M15 W=16 L=0.15 nf=4 mult=1 model=nfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1260 880 0 0 {name=M15 W=12 L=0.15 nf=3 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 1280 850 0 1 {name=l82 sel=true lab=q_p}
 C {devices/lab_pin.sym} 1240 880 0 0 {name=l83 sel=true lab=i_n}
 C {devices/lab_pin.sym} 1280 910 0 1 {name=l84 sel=true lab=ts_t}
 C {devices/lab_pin.sym} 1280 880 0 1 {name=l85 sel=true lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1680 880 0 0 {name=M16 W=12 L=0.15 nf=3 mult=1 model=nfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1680 880 0 0 {name=M16 W=20 L=0.15 nf=5 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 1700 850 0 1 {name=l86 sel=true lab=q_n}
 C {devices/lab_pin.sym} 1660 880 0 0 {name=l87 sel=true lab=q_p}
 C {devices/lab_pin.sym} 1700 910 0 1 {name=l88 sel=true lab=ts_h}
 C {devices/lab_pin.sym} 1700 880 0 1 {name=l89 sel=true lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2100 880 0 0 {name=M17 W=12 L=0.15 nf=3 mult=1 model=nfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2100 880 0 0 {name=M17 W=20 L=0.15 nf=5 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 2120 850 0 1 {name=l90 sel=true lab=q_p}
 C {devices/lab_pin.sym} 2080 880 0 0 {name=l91 sel=true lab=q_n}

@@ -577,3 +577,25 @@ whose speed moved between sessions, so a before and after pair is only compared 
        the CI run of 8298c3f, in which every row met before is met. The cut VCO table missed
        ``vco_table_ctap`` at ss in the CI run of 24fa23a (20.07 mV) and reads 7.07 mV since a
        stepped run is cut wherever it skips a band (note 945).
+
+Crossing corners
+----------------
+
+These faults were found in runs at crossings of the specification's ranges that the sign-off's
+corners do not pair (slow transistors with low passives, enables driven one by one).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - ``div2_iq`` stops dividing at 125 C with low passives, and with typical passives at tt,
+       1.71 V: hold-pair gm R 1.22 (note 205).
+     - serious
+     - Hold pairs W 20, track pairs W 12, gm R 1.64 or more.
+     - ``divider_ratio``, ``divider_swing``; divider runs 11 to 13.

@@ -39,7 +39,7 @@ def test_crossed_header_moves_every_passive_line_both_ways():
     assert "parameters_res_high.spice" in high and "rescap/res_high__cap_high__lin.spice" in high
     assert "low" not in high
     assert "parameters_fet_tt.spice" in high and ".temp 27" in high
-    assert divider.crossed_header(HEADER, 0) == HEADER
+    assert divider.crossed_header(HEADER, None) == HEADER
 
 
 def test_crossed_header_moves_a_corner_that_is_already_crossed():
@@ -47,6 +47,10 @@ def test_crossed_header_moves_a_corner_that_is_already_crossed():
                                                                                         "res_high__cap_high")
     low = divider.crossed_header(slow, -1)
     assert "high" not in low and low.count("_low") == 6
+    typical = divider.crossed_header(slow, 0)
+    assert "high" not in typical
+    assert "parameters_res_nom.spice" in typical and "parameters_cap_nom.spice" in typical
+    assert "rescap/res_typical__cap_typical__lin.spice" in typical
 
 
 def test_crossed_header_fails_on_a_header_without_its_passive_lines():

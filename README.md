@@ -129,7 +129,7 @@ first, then run one bench through `signoff sim`:
 | `make loop CORNER=X` | the block fit, the settling run and the ten transistor cycles at corner X |
 | `make loop-transistors` | the block fit and the whole transistor loop at typical |
 | `make logic` | the RTL bench of `pll_ctrl` alone (`logic_rtl`), then the Icarus reset test, the lock monitor's Icarus bench and the self-checking logic cases around the model at its design values |
-| `make bench BLOCK=B CORNER=X` | one block bench: `vco`, `vco_temp`, `amp_step`, `stress`, `pump` or `lockdet` |
+| `make bench BLOCK=B CORNER=X` | one block bench: `vco`, `vco_temp`, `amp_step`, `stress`, `divider`, `pump` or `lockdet` |
 | `make signoff` | the whole sign-off |
 
 A bench runs its independent parts at once; on a shared machine `BENCH_WORKERS=N` caps how many.
