@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Device stress of the VCO and its divider load, from enable through the settled swing."""
+"""Device stress of the VCO, the I/Q path and the feedback divider, from enable through the settled swing."""
 
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -21,13 +21,35 @@ DECK = HERE / "stress.sp"
 # crests between samples are read off a parabola (crest_stress).
 STEP = 8e-12
 
-# A case runs from enable until the tank's swing has settled and held, judged by the start-up cases'
-# rule (swing_judge) on their grid, and 200 ns at most. The stress figure is read from the whole record.
+# The tank cases run from enable until the tank's swing has settled and held, judged by the
+# start-up cases' rule (swing_judge) on their grid, and 200 ns at most; the divider carries the I/Q
+# path's load. The path case has the whole I/Q path and feedback divider, with the detector's enable
+# rising and falling, and runs through those edges only. Each figure is read from the whole record.
 RUN = 200e-9
+PATH_RUN = 60e-9
+PATH_DECK = HERE / "stress_path.sp"
 
-# the deck's instances whose devices are judged; the coil is a model, not a device
-DUT = ["xvco tap_p tap_n vctrl band0 band1 band2 band3 ib_vco en vdd 0 vco q=12",
-       "xdiv tap_p tap_n i_p i_n q_p q_n ib_div en vdd 0 div2_iq"]
+# the decks' instances whose devices are judged; the coil is a model, not a device
+TANK_DUT = ["xvco tap_p tap_n vctrl band0 band1 band2 band3 ib_vco en_vco vdd 0 vco q=12",
+            "xdiv tap_p tap_n i_p i_n q_p q_n ib_div en_div vdd 0 div2_iq"]
+PATH_DUT = TANK_DUT + ["xbias vdd 0 en_bias ib_vco ib_div ib_buf ib_cp ib_det bias",
+                       "xtrim i_p i_n q_p q_n trim0 trim1 trim2 trim3 trim4 vdd 0 iq_trim",
+                       "xbuf i_p i_n q_p q_n oi_p oi_n oq_p oq_n ib_buf vdd 0 iq_buf",
+                       "xdet oi_p oi_n oq_p oq_n avg_p avg_n ib_det en_det vdd 0 iq_detector",
+                       "xdiv2 i_p i_n half_p half_n ib_div vdd 0 div2",
+                       "xcml half_p half_n clk_div8 vdd 0 cml2cmos",
+                       "xtspc clk_div8 fb vdd 0 tspc_div8"]
+
+# vmax_v judges the VCO, the I/Q divider and the detector's enable inverter and switches; path_vmax_v
+# every other device of the path case
+DETECTOR_ENABLE = ("xdet.xm24", "xdet.xm25", "xdet.xm26", "xdet.xm27")
+
+
+def partition(devices):
+    """(devices that vmax_v judges, the others)."""
+    judged = [(path, nodes) for path, nodes in devices
+              if path.startswith(("xvco.", "xdiv.")) or path in DETECTOR_ENABLE]
+    return judged, [(path, nodes) for path, nodes in devices if (path, nodes) not in judged]
 
 
 def crest_stress(waves, devices):
@@ -69,20 +91,24 @@ def crest_stress(waves, devices):
     return worst
 
 
+def judged(text, top):
+    devices = [(path, nodes) for path, nodes in netlist_devices(text, top) if not path.startswith("xvco.xcoil.")]
+    return devices, sorted({node for _, terminals in devices for node in terminals if node != "0"})
+
+
 def main():
     folder = Path(env("SIGNOFF_DIR"))
     vdd = float(env("SIGNOFF_VDD"))
     folder.mkdir(parents=True, exist_ok=True)
 
     text = Path(env("SIGNOFF_NETLIST")).read_text() + "\n" + VCO.read_text()
-    devices = [(path, nodes) for path, nodes in netlist_devices(text, DUT)
-               if not path.startswith("xvco.xcoil.")]
-    nodes = sorted({node for _, terminals in devices for node in terminals if node != "0"})
+    tank_devices, tank_nodes = judged(text, TANK_DUT)
+    path_devices, path_nodes = judged(text, PATH_DUT)
 
-    # band 0 and the highest band, each at both window ends
+    # band 0 and the highest band, each at both window ends, then the path case in band 0 at the top
     low, _, top = window(vdd)
-    cases = [(0, low), (0, top), (15, low), (15, top)]
-    names = [f"stress_band{band:02d}_{control:.2f}" for band, control in cases]
+    cases = [(0, low), (0, top), (15, low), (15, top), (0, top)]
+    names = [f"stress_band{band:02d}_{control:.2f}" for band, control in cases[:-1]] + ["stress_path"]
     levels = [band_levels(band, vdd) for band, _ in cases]
 
     # one ngspice run a case, at once
@@ -91,33 +117,49 @@ def main():
         where.mkdir(exist_ok=True)
         write_setup(where)
         band, control = cases[index]
+        path = names[index] == "stress_path"
+        nodes = path_nodes if path else tank_nodes
         lines = [".param " + " ".join(f"band{bit}={levels[index][bit]:g}" for bit in range(4))
                  + f" control={control:.4f}",
                  ".control",
                  f"set stress_nodes = ( {' '.join(nodes)} )",
                  f"set case_step = {STEP:g}",
-                 f"set case_stop = {RUN:.12e}",
-                 pause_at(SWING_FLOOR),
-                 ".endc"]
-        (where / "case.spice").write_text("\n".join(lines) + "\n")
+                 f"set case_stop = {PATH_RUN if path else RUN:.12e}"]
+        if not path:
+            lines.append(pause_at(SWING_FLOOR))
+        (where / "case.spice").write_text("\n".join(lines + [".endc"]) + "\n")
         (where / f"{names[index]}.txt").unlink(missing_ok=True)
-        enable_run(where, DECK, "stress", ["v(tap_p)", "v(tap_n)"], swing_judge, SWING_FLOOR, SWING_PAUSE, RUN,
-                   f"wrdata {names[index]}.txt $stress_nodes\n")
+        finish = f"wrdata {names[index]}.txt $stress_nodes\n"
+        if path:
+            enable_run(where, PATH_DECK, "stress", ["v(tap_p)", "v(tap_n)"], lambda waves, last: last, PATH_RUN,
+                       PATH_RUN, PATH_RUN, finish)
+        else:
+            enable_run(where, DECK, "stress", ["v(tap_p)", "v(tap_n)"], swing_judge, SWING_FLOOR, SWING_PAUSE, RUN,
+                       finish)
         return read_wrdata(where / f"{names[index]}.txt")
 
     with ThreadPoolExecutor(max_workers=workers(len(cases))) as pool:
         records = list(pool.map(run_case, range(len(cases))))
 
+    path_judged, path_other = partition(path_devices)
     worst = (-1.0, None, None)
     for name, waves in zip(names, records):
-        if waves["time"][-1] < 0.99 * SWING_FLOOR:
+        path = name == "stress_path"
+        if waves["time"][-1] < 0.99 * (PATH_RUN if path else SWING_FLOOR):
             raise ValueError(f"{name} stops at {waves['time'][-1]:.3g} s")
         print(f"stress: {name} ran {waves['time'][-1] * 1e9:.0f} ns", file=sys.stderr)
-        found = crest_stress(waves, devices)
+        found = crest_stress(waves, path_judged if path else tank_devices)
+        print(f"stress: {name} worst {found[1]} across {found[2][0]} and {found[2][1]}, {found[0]:.4f} V",
+              file=sys.stderr)
         if found[0] > worst[0]:
             worst = found
+        if path:
+            other = crest_stress(waves, path_other)
+            print(f"stress: {name} worst of the other devices {other[1]} across {other[2][0]} and {other[2][1]}",
+                  file=sys.stderr)
     print(f"stress: worst {worst[1]} across {worst[2][0]} and {worst[2][1]}", file=sys.stderr)
     print(f"vmax_v = {worst[0]:.4f}")
+    print(f"path_vmax_v = {other[0]:.4f}")
     print(f"cpu_s = {children_cpu():.1f}")
 
 

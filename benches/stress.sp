@@ -7,11 +7,15 @@
 vclock clock 0 pwl(0 0 1 1)
 
 vsupply vdd 0 {vdd}
-* enable from the logic through two kit inverters
+* each enable from its own two kit inverters, as pll_ctrl's outputs drive pll_top
 ven en_in 0 pwl(0 0 {edge} 0 {edge + 100p} {vdd})
-xen_a en_in 0 0 vdd vdd en_b sky130_fd_sc_hd__inv_1
-xen_b en_b 0 0 vdd vdd en sky130_fd_sc_hd__inv_1
-xbias vdd 0 en ib_vco ib_div ib_buf ib_cp ib_det bias
+xbias_a en_in 0 0 vdd vdd bias_b sky130_fd_sc_hd__inv_1
+xbias_b bias_b 0 0 vdd vdd en_bias sky130_fd_sc_hd__inv_1
+xvco_a en_in 0 0 vdd vdd vco_b sky130_fd_sc_hd__inv_1
+xvco_b vco_b 0 0 vdd vdd en_vco sky130_fd_sc_hd__inv_1
+xdiv_a en_in 0 0 vdd vdd div_b sky130_fd_sc_hd__inv_1
+xdiv_b div_b 0 0 vdd vdd en_div sky130_fd_sc_hd__inv_1
+xbias vdd 0 en_bias ib_vco ib_div ib_buf ib_cp ib_det bias
 
 * div2 shares ib_div, so its mirror input sits on that branch
 xdiv2_input ib_div ib_div 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -26,9 +30,9 @@ vcontrol vcontrol 0 {control}
 rcontrol vcontrol vctrl 10k
 ccontrol vctrl 0 1.6p
 
-xvco tap_p tap_n vctrl band0 band1 band2 band3 ib_vco en vdd 0 vco q={qcoil}
+xvco tap_p tap_n vctrl band0 band1 band2 band3 ib_vco en_vco vdd 0 vco q={qcoil}
 
-xdiv tap_p tap_n i_p i_n q_p q_n ib_div en vdd 0 div2_iq
+xdiv tap_p tap_n i_p i_n q_p q_n ib_div en_div vdd 0 div2_iq
 ci_p i_p 0 40f
 ci_n i_n 0 40f
 cq_p q_p 0 40f

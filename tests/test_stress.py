@@ -55,3 +55,13 @@ def test_crest_stress_fails_on_a_missing_or_short_column():
         stress.crest_stress(waves, DEVICES)
     with pytest.raises(ValueError, match="no devices"):
         stress.crest_stress(tank_record(8e-12), [])
+
+
+def test_partition_judges_the_tank_divider_and_detector_enable_only():
+    devices = [("xvco.xbank.xm10", ["a", "b"]), ("xdiv.xm3", ["a", "b"]), ("xdiv2.xm3", ["a", "b"]),
+               ("xdet.xm24", ["a", "b"]), ("xdet.xm33", ["a", "b"]), ("xbias.xm7", ["a", "b"]),
+               ("xtspc.xm5", ["a", "b"])]
+    for order in (devices, devices[::-1]):
+        judged, other = stress.partition(order)
+        assert sorted(path for path, _ in judged) == ["xdet.xm24", "xdiv.xm3", "xvco.xbank.xm10"]
+        assert sorted(path for path, _ in other) == ["xbias.xm7", "xdet.xm33", "xdiv2.xm3", "xtspc.xm5"]
