@@ -256,3 +256,8 @@ C {devices/lab_pin.sym} 1680 1790 0 1 {name=l141 sel=true lab=vss}
 C {devices/capa.sym} 2100 1760 0 0 {name=C10 m=1 value=5f footprint=1206 device="ceramic capacitor"}
 C {devices/lab_pin.sym} 2100 1730 0 1 {name=l142 sel=true lab=q_n}
 C {devices/lab_pin.sym} 2100 1790 0 1 {name=l143 sel=true lab=vss}
+T {Enable edge} -60 1900 0 0 0.3 0.3 {}
+T {slows the enable edge, 0.1 pF, so its drivers' Miller kicks stay inside the rails} 40 2020 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1980 0 0 {name=C11 model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 0 1950 0 0 {name=l_en_mim1 sel=true lab=en}
+C {devices/lab_pin.sym} 0 2010 0 0 {name=l_en_mim2 sel=true lab=vss}

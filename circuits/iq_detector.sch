@@ -402,3 +402,8 @@ C {devices/lab_pin.sym} 1900 2420 0 0 {name=l216 lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2240 2420 0 0 {name=C14 model=cap_mim_m3_1 W=11.2 L=11.2 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2240 2390 0 0 {name=l217 lab=avg_n}
 C {devices/lab_pin.sym} 2240 2450 0 0 {name=l218 lab=vss}
+T {Enable edge} -60 2560 0 0 0.3 0.3 {}
+T {slows the enable edge, 0.1 pF, so its drivers' Miller kicks stay inside the rails} 40 2680 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 2640 0 0 {name=C15 model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 0 2610 0 0 {name=l_en_mim1 sel=true lab=en}
+C {devices/lab_pin.sym} 0 2670 0 0 {name=l_en_mim2 sel=true lab=vss}

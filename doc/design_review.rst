@@ -599,3 +599,9 @@ corners do not pair (slow transistors with low passives, enables driven one by o
      - serious
      - Hold pairs W 20, track pairs W 12, gm R 1.64 or more.
      - ``divider_ratio``, ``divider_swing``; divider runs 11 to 13.
+   * - L2
+     - Enables driven one by one, as ``pll_top`` wires them: the divider's and detector's enable
+       inverters reach 2.08 V (note 660).
+     - moderate
+     - 0.1 pF MIM on ``en`` in both cells.
+     - ``device_stress``; stress runs 1 and 2.
