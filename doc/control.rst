@@ -168,6 +168,10 @@ serves both. An offset moves the two crossings apart by the same amount in oppos
 their mean is free of it. The frozen code is ``(c1 + c2 + 1) / 2`` rounded down, where ``c1`` and
 ``c2`` are the last codes below each crossing.
 
+The chop is not built yet: ``iq_detector`` has no chop input and ``pll_top`` no ``det_chop`` port,
+so on the circuits as drawn the second search runs the wrong way and CAL fails, setting
+``cal_fail`` and returning the trim to code 16.
+
 Each decision waits 16 cycles (205 ns) after a code change for the detector's averager, strobes
 ``cmp_clk`` for one cycle, and reads ``cmp_out`` through a synchronizer 4 cycles later. The
 averager's slower pole is about 23 to 26 ns, so 16 cycles leave well under 0.1% of a code step
@@ -261,7 +265,8 @@ Ports
      - Holds ``vctrl`` at the window centre in BIAS and SEARCH
    * - ``en_det``, ``det_chop``
      - out
-     - Detector XOR core enable and input chop, used in CAL and RECAL only
+     - Detector XOR core enable and input chop, used in CAL and RECAL only; ``det_chop`` drives
+       nothing yet
    * - ``cmp_clk``, ``cmp_az``
      - out
      - Comparator strobe and auto-zero

@@ -9,7 +9,8 @@ without stressing the pair. Everything runs from one 1.8 V supply (1.71 to 1.89 
 
 The whole loop locks on transistors at typical, and the control logic `pll_ctrl` starts it,
 searches the band, locks, calibrates the I/Q trim and watches for loss of lock around a behavioural
-model fitted at each corner. The noise budget, the spur and ripple benches, the drawn divider and
+model fitted at each corner. The calibration works on the model only: on the circuits as drawn it
+fails until the detector's chop is built. The noise budget, the spur and ripple benches, the drawn divider and
 the logic's flow come next; `signoff/pending` lists them.
 
 ```
