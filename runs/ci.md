@@ -52,3 +52,4 @@ spec runs 2992 s, planted faults 1006 s).
 | 18 | CI run of commit 24fa23a (`git clone` beside the shared folder, `HOME=$(mktemp -d) CI=true bash .ci/run`, 2026-12-25 03:12 to 03:58 on 8 cores, load 1.8 at the start; no other job of the project ran during it): the fit and bench cuts of K3 (tank model of the VCO table, lock-band centres around the nearest band, the settling run's first pause at the lock window, the VCO table's inner controls at the range ends and in the lock bands, start-ups and stress judged every 5 ns from 80 ns on an 8 ps step, cold starts stopped at their events), the logic bench on the model's design values, the filter bench, and `.ci/run`'s record and guard | Exit 1: spec 47 of 66 items passed, and one row failed that is not pending, `vco_table_ctap` at ss, 20.07 mV against 10 (3.71 at tt). The lock bands' run at the centre pair stepped from band 6 to 14 and threw the centre tap 31 mV off (note 945). Faults 4 of 4 caught in 191 s of wall. Setup 5 s, build 7 s, tests 18 s (451 passed), sign-off 2682 s of wall, the whole run 2712 s and 15,982 s of CPU. Sign-off CPU from the benches' `cpu_s`: loop 2550 s, settle 1499 / 1721 / 1531 s (fit 213 / 234 / 238 s), model 437 / 457 / 440 s (fit 316 / 330 / 321 s), logic 544 s, logic_rtl 2 s, vco 407 / 437 / 384 s, stress 88 to 129 s a condition (935 s), vco_temp 65 to 106 s (496 s), amp_step 49 to 66 s (347 s), pump 35 to 45 s (727 s), lockdet 99 to 121 s (1966 s), filter 0.4 s a corner; spec 14,880 s, faults 906 s (the stress bench under `bank_drain_vdd` 901 s). Every spec job but the loop had ended by 03:46; the loop ran alone after that | 15,982 s |
 | 19 | CI run of commit 8298c3f (`git clone` beside the shared folder, `HOME=$(mktemp -d) CI=true taskset -c 2-7 bash .ci/run`, 2026-12-25 04:05 to 04:56, 6 cores, while run 20 used cores 0 and 1): run 18's code with the VCO table's stepped runs cut wherever they skip a band (note 945) | Exit 0, SIGNOFF OPEN, spec 48 of 66 items passed with only pending rows unmet, faults 4 of 4 caught in 496 s of wall, 452 tests passed. Setup 4 s, build 6 s, tests 17 s, sign-off 2982 s of wall, the whole run 3010 s and 15,619 s of CPU. `vco_table_ctap` 3.53 / 7.07 / -1.34 mV. Sign-off CPU from the benches' `cpu_s`: loop 2539 s (locked, 129 cycles after the step), settle 4548 s, model 1276 s, logic 565 s, logic_rtl 2 s, vco 1235 s, vco_temp 485 s, stress 979 s, amp_step 356 s, pump 646 s, lockdet 1911 s, filter 1 s; faults 887 s (stress under `bank_drain_vdd` 882 s); 15,430 s in all. Every figure is in the README's results | 15,619 s |
 | 20 | Two-core run of commit 8298c3f (`git clone` beside the shared folder, `HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run`, 2026-12-25 04:05:57 to 05:51, while run 19 used the other six cores until 04:56) | Exit 1: the guard stopped the sign-off 105 minutes after the start, with `lockdet` at tt, 125 C still running (about 50 s into each of its two conditions), and printed them. Setup 4 s, build 8 s, tests 17 s (452 passed), the whole run 6310 s of wall and 12,439 s of CPU. Done by then: loop 2562 s, settle 4474 s, model 1261 s, logic 560 s, vco 1362 s, stress 934 s, pump 720 s, lockdet 445 s over 4 of its 18 conditions. Not started: the other 12 lockdet conditions, `vco_temp`, `amp_step`, `filter`, `logic_rtl` and the planted faults, about 3,300 s of CPU by run 19's figures, so the whole run would take about 130 minutes on two cores | 12,439 s |
+| 21 | CI run of commit 681d57d (`git clone` to a folder with nothing beside it, `env -i` with the tools' PATH, the kit's variables and an empty HOME, `bash .ci/run`, 2026-12-25 17:25 to 18:32 on 8 cores; the load average at the start still held 12 from scratch runs that had ended): the divider bench and its rows, the wider hold pairs of `div2_iq`, the stress bench with each enable driven by its own kit cells and its path case, the enable capacitors in `div2_iq` and `iq_detector` | Exit 0, SIGNOFF OPEN with only pending rows unmet, spec 50 of 69, faults 4 of 4 caught (`bank_drain_vdd` 2.567 to 2.647 V). 4001 s of wall, 23,988 s of CPU in all, sign-off 23,705 s: loop 3793, settle 7070, model 1825, logic 745, vco 1577, vco_temp 538, stress 1487, divider 2121, amp_step 408, pump 836, lockdet 2078, faults 1224. `model_agreement` 28.67 / 13.89 / 19.78 at tt / ss / ff, `model_agreement_tt` 28.25; `lock` (signoff's comparison with the shared folder) was N/A because the clone had nothing beside it, and `signoff lock` was not run in that folder | 23,988 s |
