@@ -22,8 +22,8 @@ DECK = HERE / "stress.sp"
 STEP = 8e-12
 
 # The tank cases run from enable until the tank's swing has settled and held, judged by the
-# start-up cases' rule (swing_judge) on their grid, and 200 ns at most; the divider carries the I/Q
-# path's load. The path case has the whole I/Q path and feedback divider, with the detector's enable
+# start-up cases' rule (swing_judge) on their grid, and 200 ns at most; the divider carries 40 fF a
+# side in place of the I/Q path. The path case has the whole I/Q path and feedback divider, with the detector's enable
 # rising and falling, and runs through those edges only. Each figure is read from the whole record.
 RUN = 200e-9
 PATH_RUN = 60e-9
